@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Closed loop at 5.0 GHz from preset codes with a phase step, in the two-run form.
+
+The whole transistor loop takes about 41 minutes a corner for 80 reference cycles, so the
+settling run uses a behavioural oscillator and dividers fitted to the ring at this corner,
+with the detector, both pumps, the bias generator, the preset switch, C1 and C2 on
+transistors. A second run has every block on transistors, starts in lock and lasts 18
+reference cycles; it shows 20 output edges in every cycle and a correction of the right
+sign. lock_cycles and phase_error_ps come from the settling run, power_mw from the
+transistor run.
+"""
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bunsync import kit, measure, ngspice
+from bunsync.blocks import preset_level
+from bunsync.measure import NotLocked
+from bunsync.waveform import SimulationError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+REF_PERIOD = 4e-9
+N_DIV = 20
+SEL = (1, 1)
+TARGET = N_DIV / REF_PERIOD
+RELEASE = 10e-9
+SETTLE_CYCLES = 80
+LOCKED_CYCLES = 18
+STEP = 0.4e-9
+LOCKED_STEP = 20e-12
+FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+
+# instances that the settling run replaces with the behavioural oscillator and dividers
+RING_AND_DIVIDERS = ("xvco", "xd2s_out", "xbuf", "xdcc", "xd2s_div", "rmid_top", "rmid_bot",
+                     "xdiv2", "xdivn")
+
+# bench-only drivers, on their own supply so that the IP's power is its own
+BENCH_CELLS = """
+.subckt bench_inv in out vdd vss
+nn out in vss vss nmos_rvt l=20n nfin=4
+np out in vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inv
+.subckt bench_driver in out vdd vss
+rsource in mid {100*res_scale}
+x1 mid inner vdd vss bench_inv
+x2 inner out vdd vss bench_inv
+.ends bench_driver
+"""
+
+
+def deck_head(inputs, title, levels=(), extra=""):
+    lines = [title, f".include {inputs['header']}", f".include {inputs['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / level}.sp" for level in levels]
+    return "\n".join(lines) + "\n" + extra + BENCH_CELLS
+
+
+def control(tran, saves, data):
+    return f"""
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{tran}
+wrdata {data} {' '.join(saves)}
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
+def ring_deck(inputs, band, vctrl, name):
+    """Bias, ring and both converters at a held control voltage, kicked out of balance."""
+    vdd = inputs["vdd"]
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+    body = f"""
+vsupply vdd 0 {{vdd}}
+vctl vctrl 0 {vctrl:.5f}
+vpd pd 0 0
+{bits}
+vmid trim 0 {{vdd/2}}
+xbias vctrl vbp vbn pd vdd 0 bias
+xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
+xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
+xbuf clk_d2s clk_out vdd 0 outbuf
+xd2s_div ringp ringn trim clk_div vdd 0 d2s
+cw_ringp ringp 0 {{0.5f*cap_scale}}
+cw_ringn ringn 0 {{0.5f*cap_scale}}
+ikick ringp 0 pulse(0 20u 10p 10p 10p 30p 1)
+"""
+    saves = ["v(ringp)", "v(ringn)", "v(vbp)", "v(vbn)"]
+    return deck_head(inputs, "ring frequency", ["vco"]) + body + control("tran 1p 4n 0 2p", saves, f"{name}.dat")
+
+
+def ring_point(folder, name):
+    data = read_wrdata(folder / f"{name}.dat", stop=4e-9)
+    time = data["time"]
+    frequency = measure.mean_frequency(time, data["v(ringp)"] - data["v(ringn)"], 0.0, start=1.5e-9)
+    settled = time >= 1.5e-9
+    return frequency, float(np.mean(data["v(vbp)"][settled])), float(np.mean(data["v(vbn)"][settled]))
+
+
+def ring_points(inputs, points, prefix):
+    jobs = [(f"{prefix}_{index}", ring_deck(inputs, band, vctrl, f"{prefix}_{index}"))
+            for index, (band, vctrl) in enumerate(points)]
+    ngspice.run_all(jobs, inputs["folder"])
+    return [ring_point(inputs["folder"], name) for name, _ in jobs]
+
+
+def fit_oscillator(inputs, band, preset):
+    """Frequency against vbp in the chosen band, as a quadratic about the preset point."""
+    points = [(band, preset + offset) for offset in FIT_OFFSETS]
+    results = ring_points(inputs, points, "fit")
+    frequency, vbp, vbn = (np.array(column) for column in zip(*results))
+    centre = vbp[FIT_OFFSETS.index(0.0)]
+    coefficients = np.polyfit(vbp - centre, frequency, 2)
+    kvco = np.polyval(np.polyder(coefficients), 0.0)
+    return {"centre": centre, "coefficients": coefficients, "kvco": kvco,
+            "f_preset": frequency[FIT_OFFSETS.index(0.0)],
+            "vctrl": np.array([vctrl for _, vctrl in points]), "vbp": vbp, "vbn": vbn}
+
+
+def drivers(ref_delay, preset=True):
+    """Supplies, the reference and the release; without preset, vctrl holds on C1 until release."""
+    hold = "{vdd}" if preset else "0"
+    supply = "{vdd}" if preset else "pwl(0 0 100p {vdd})"
+    return f"""
+vsupply vdd 0 {supply}
+vbench vbench 0 {supply}
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
+xref_drv ref_src ref_clk vbench 0 bench_driver
+vrelease release_src 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})
+xcp_en_drv release_src cp_en vbench 0 bench_driver
+vhold hold_src 0 pwl(0 {hold} {RELEASE:.6e} {hold} {RELEASE + 20e-12:.6e} 0)
+xpreset_drv hold_src preset vbench 0 bench_driver
+rpd pd 0 1k
+"""
+
+
+def codes(band):
+    lines = [f"rband{bit} band{bit} {'vbench' if band >> bit & 1 else 0} 1k" for bit in range(3)]
+    lines += [f"rsel{bit} sel{bit} {'vbench' if SEL[bit] else 0} 1k" for bit in range(2)]
+    return "\n".join(lines)
+
+
+def settling_netlist(oscillator):
+    """bunsync with its ring, converters and dividers replaced by the fitted behaviour."""
+    text = (ROOT / "spice" / "bunsync.sp").read_text()
+    lines = [line for line in text.splitlines()
+             if not (line.split() and line.split()[0].lower() in RING_AND_DIVIDERS)]
+
+    # wire loads of nets that only the removed instances used would float
+    used = set()
+    for line in lines:
+        words = line.split()
+        if words and not words[0].lower().startswith(("*", "cw_")):
+            used.update(word.lower() for word in words[1:])
+    text = "\n".join(line for line in lines
+                     if not (line.lower().startswith("cw_") and line.split()[1].lower() not in used))
+    text = re.sub(r"\.subckt bunsync\b", ".subckt bunsync_settling", text)
+    text = re.sub(r"\.ends bunsync\b", ".ends bunsync_settling", text)
+
+    a2, a1, a0 = oscillator["coefficients"]
+    dv = f"(v(vbp)-{oscillator['centre']:.6f})"
+    behaviour = f"""
+* behavioural oscillator and dividers: output phase against the target ramp, in cycles
+bphase vss phase i={a0 - TARGET:.6e}+{a1:.6e}*{dv}+{a2:.6e}*{dv}*{dv}
+cphase phase vss 1
+bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TARGET:.6e}*time)/{N_DIV})))
+.ends bunsync_settling"""
+    return text.replace(".ends bunsync_settling", behaviour)
+
+
+def settling_deck(inputs, oscillator, band, preset, ref_delay, tstop, saves, data):
+    body = drivers(ref_delay) + codes(band) + f"""
+xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
+rclk_out clk_out 0 1meg
+.ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
+"""
+    head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
+    return head + body + control(f"tran 1p {tstop:.6e} 0 4p", saves, data)
+
+
+def transistor_deck(inputs, oscillator, band, vctrl, ref_delay, tstop, saves, data):
+    # powered up from zero with vctrl on C1 at its locked value and the bias outputs near
+    # theirs, so that the bias generator settles within a few nanoseconds before release
+    vbp = np.interp(vctrl, oscillator["vctrl"], oscillator["vbp"])
+    vbn = np.interp(vctrl, oscillator["vctrl"], oscillator["vbn"])
+    body = drivers(ref_delay, preset=False) + codes(band) + f"""
+xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync
+xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
+cload clk_out 0 {{20f*cap_scale}}
+.ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.5f} v(xdut.vbn)={vbn:.5f}
+"""
+    head = deck_head(inputs, "bunsync transistor run", ["vco", "bunsync"],
+                     kit.cell_netlist("INVx8_ASAP7_75t_R"))
+    return head + body + control(f"tran 1p {tstop:.6e} 0 4p uic", saves, data)
+
+
+def rising(data, name, vdd, start):
+    times = measure.crossings(data["time"], data[name], vdd / 2, "rise")
+    return times[times >= start]
+
+
+def first_fb_edge(inputs, make_deck, name, lead):
+    """fb_clk's first edge after release, so that the reference can lead it by a set step."""
+    stop = RELEASE + 1.5 * REF_PERIOD
+    deck = make_deck(RELEASE + 10 * REF_PERIOD, stop, ["v(fb_clk)"], f"{name}.dat")
+    ngspice.run(deck, name, inputs["folder"])
+    probe = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
+    edges = rising(probe, "v(fb_clk)", inputs["vdd"], RELEASE + lead + 0.2e-9)
+    if len(edges) == 0:
+        raise SimulationError(f"no fb_clk edge after release in {name}")
+    return edges[0] - lead
+
+
+def settling_run(inputs, oscillator, band, preset):
+    def make(ref_delay, stop, saves, data):
+        return settling_deck(inputs, oscillator, band, preset, ref_delay, stop, saves, data)
+
+    ref_delay = first_fb_edge(inputs, make, "settling_probe", STEP)
+    tstop = ref_delay + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)", "v(xdut.vbp)"]
+    ngspice.run(make(ref_delay, tstop, saves, "settling.dat"), "settling", inputs["folder"])
+    data = read_wrdata(inputs["folder"] / "settling.dat", stop=tstop)
+
+    vdd = inputs["vdd"]
+    ref = rising(data, "v(ref_clk)", vdd, RELEASE)
+    fb = rising(data, "v(fb_clk)", vdd, RELEASE)
+    ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
+
+    # output edges where the oscillator's phase passes a whole cycle
+    phase = data["v(xdut.phase)"] + TARGET * data["time"]
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    out = np.interp(whole, phase, data["time"])
+    periods = measure.cycle_periods(out, ref)
+
+    lock = measure.lock_cycle(errors[:-1], periods, REF_PERIOD, N_DIV)
+    return {
+        "lock": lock,
+        "step": errors[0],
+        "phase_error": measure.static_phase_error(errors[:-1]),
+        "vctrl": float(np.interp(ref[-1], data["time"], data["v(xdut.vctrl)"])),
+        "trajectory": np.column_stack([ref_times - ref_times[0], errors]),
+    }
+
+
+def transistor_run(inputs, oscillator, band, vctrl, offset):
+    def make(ref_delay, stop, saves, data):
+        return transistor_deck(inputs, oscillator, band, vctrl, ref_delay, stop, saves, data)
+
+    ref_delay = first_fb_edge(inputs, make, "transistor_probe", offset)
+    tstop = ref_delay + LOCKED_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
+    ngspice.run(make(ref_delay, tstop, saves, "transistor.dat"), "transistor", inputs["folder"])
+    data = read_wrdata(inputs["folder"] / "transistor.dat", stop=tstop)
+
+    vdd = inputs["vdd"]
+    ref = rising(data, "v(ref_clk)", vdd, RELEASE)
+    fb = rising(data, "v(fb_clk)", vdd, RELEASE)
+    out = rising(data, "v(clk_out)", vdd, RELEASE)
+    _, errors = measure.edge_errors(ref, fb, REF_PERIOD)
+    if np.isnan(errors).any():
+        raise SimulationError("transistor run: a reference edge has no fb_clk edge near it")
+    counts = np.array([np.count_nonzero((out >= start) & (out < stop)) for start, stop in zip(ref[:-1], ref[1:])])
+    if counts.min() != N_DIV or counts.max() != N_DIV:
+        raise SimulationError(f"transistor run: {counts.min()} to {counts.max()} output edges a reference cycle, not {N_DIV}")
+
+    # the step on top of the settled error must shrink
+    settled = offset - LOCKED_STEP
+    vctrl_change = float(data["v(xdut.vctrl)"][-1] - np.interp(ref[0], data["time"], data["v(xdut.vctrl)"]))
+    if abs(errors[-1] - settled) >= abs(errors[0] - settled):
+        raise SimulationError(f"transistor run: no correction towards {settled * 1e12:.1f} ps (error "
+                              f"{errors[0] * 1e12:.1f} ps at the start, {errors[-1] * 1e12:.1f} ps at the end)")
+
+    power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[-17], ref[-1])
+    return {"power": power, "start": errors[0], "end": errors[-1], "vctrl_change": vctrl_change}
+
+
+def main():
+    inputs = ngspice.signoff_inputs()
+    folder = inputs["folder"]
+
+    # blocks at this corner
+    preset = preset_level(inputs)
+    table = ring_points(inputs, [(band, preset) for band in range(8)], "band")
+    band = int(np.argmin([abs(frequency - TARGET) for frequency, _ in table]))
+    oscillator = fit_oscillator(inputs, band, preset)
+    fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    settling = settling_run(inputs, oscillator, band, preset)
+    settling_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu
+
+    # started in lock: settled vctrl, and fb_clk lagging by the settled error plus a small step
+    locked = transistor_run(inputs, oscillator, band, settling["vctrl"], settling["phase_error"] + LOCKED_STEP)
+    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu - settling_cpu
+
+    print("loop: lock_cycles and phase_error_ps from the settling run, power_mw from the transistor run")
+    print(f"band = {band}")
+    print(f"preset_v = {preset:.4f}")
+    print(f"f_preset_ghz = {oscillator['f_preset'] / 1e9:.4f}")
+    print(f"kvco_ghz_per_v = {oscillator['kvco'] / 1e9:.2f}")
+    print(f"step_ps = {settling['step'] * 1e12:.1f}")
+    print(f"lock_cycles = {settling['lock']}")
+    print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
+    print(f"locked_vctrl_v = {settling['vctrl']:.4f}")
+    print(f"transistor_start_ps = {locked['start'] * 1e12:.2f}")
+    print(f"transistor_end_ps = {locked['end'] * 1e12:.2f}")
+    print(f"transistor_vctrl_change_mv = {locked['vctrl_change'] * 1e3:.3f}")
+    print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"fitting_cpu_s = {fitting_cpu:.0f}")
+    print(f"settling_cpu_s = {settling_cpu:.0f}")
+    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
+    np.savetxt(folder / "phase_error.csv", settling["trajectory"], delimiter=",",
+               header="time_s,error_s", comments="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, NotLocked, ValueError, FileNotFoundError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

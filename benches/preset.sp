@@ -1,0 +1,52 @@
+preset testbench: settling from both rails and current with preset low
+
+Vdd vdd 0 {vdd}
+Vdoff vddoff 0 {vdd}
+
+* preset asserted at 1 ns through a small source resistance
+Vpre pres 0 pulse(0 {vdd} 1n 20p 20p 200n 400n)
+Rpre pres preset {500*res_scale}
+
+* loop capacitor starting from 0 and from vdd
+Xlow vlow preset vdd 0 preset
+Clow vlow 0 {40p*cap_scale} ic=0
+Xhigh vhigh preset vdd 0 preset
+Chigh vhigh 0 {40p*cap_scale} ic={vdd}
+
+* preset low, vctrl held at the preset level
+Voff voff 0 {0.48*vdd}
+Xoff voff 0 vddoff 0 preset
+
+.control
+set num_threads=1
+option method=trap
+
+* current with preset low, into the supply and into vctrl
+op
+let supply_off = -1e9*i(vdoff)
+let vctrl_off = -1e9*i(voff)
+echo "off_supply_na = $&supply_off"
+echo "off_vctrl_na = $&vctrl_off"
+
+* settling
+tran 10p 80n 0 20p uic
+let vsup = v(vdd)[0]
+meas tran level_low find v(vlow) at=80n > /dev/null
+meas tran level_high find v(vhigh) at=80n > /dev/null
+let lim_low = level_low - 1m
+let lim_high = level_high + 1m
+meas tran t_low when v(vlow)=$&lim_low rise=1 > /dev/null
+meas tran t_high when v(vhigh)=$&lim_high fall=1 > /dev/null
+let settle = 1e9*(max(t_low, t_high) - 1n)
+let level = (level_low + level_high)/2
+let fraction = level/vsup
+let gap = 1e3*abs(level_low - level_high)
+meas tran i_on avg i(vdd) from=60n to=80n > /dev/null
+let power_on = -1e3*i_on*vsup
+echo "settle_ns = $&settle"
+echo "preset_level_v = $&level"
+echo "preset_fraction = $&fraction"
+echo "end_gap_mv = $&gap"
+echo "on_power_mw = $&power_on"
+.endc
+.end

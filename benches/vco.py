@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bunsync import measure, ngspice
+from bunsync.blocks import preset_level
+from bunsync.waveform import SimulationError, read_wrdata
+
+BANDS = range(8)
+ID_FLOOR = 0.25
+COUNT_WINDOW = 32
+
+# dc sweep of vctrl, wide enough to hold the usable range at every corner
+SWEEP_START = 0.15
+SWEEP_STOP = 0.55
+SWEEP_STEP = 0.005
+
+# the ramp runs a little past the usable range, so both ends are measured, not extrapolated
+RAMP_MARGIN = 0.04
+SETTLE = 1.5e-9
+RAMP = 16e-9
+STEP = 2e-12
+
+PROBE_CURRENT = 1e-6
+CSV_POINTS = 21
+
+
+def header(inputs):
+    return (
+        f".include {inputs['header']}\n"
+        f".include {inputs['netlist']}\n"
+        f".include {Path.cwd() / 'spice' / 'vco.sp'}\n"
+    )
+
+
+def dc_deck(inputs, probe):
+    vdd = inputs["vdd"]
+    data = inputs["folder"] / f"dc_{'probe' if probe else 'bias'}.txt"
+    return f"""vco bench, bias and pump sweep
+{header(inputs)}
+vsup vdd 0 {vdd}
+vbiassup vddb 0 {vdd}
+vpd pd 0 0
+vctrl vctrl 0 0.3
+xbias vctrl vbp vbn pd vddb 0 bias
+ivbp vbp 0 {PROBE_CURRENT if probe else 0}
+
+* one stage held switched, its tail is i_d
+vtail cellvss 0 0
+xcell vdd 0 cellp celln vbp vbn vdd cellvss delay_cell
+
+* pump sourcing into vctrl, then sinking from it
+vupout upout vctrl 0
+xup vdd 0 0 vdd upout vbn vbp vdd 0 cp
+vdnout dnout vctrl 0
+xdn 0 vdd vdd 0 dnout vbn vbp vdd 0 cp
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc vctrl {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
+wrdata {data} v(vbp) v(vbn) i(vtail) i(vupout) i(vdnout) i(vbiassup)
+echo bunsync: analysis done
+.endc
+.end
+"""
+
+
+def ramp_deck(inputs, band, start, stop):
+    vdd = inputs["vdd"]
+    bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
+    data = inputs["folder"] / f"ramp_b{band}.txt"
+    end = SETTLE + RAMP
+    return f"""vco bench, band {band} ramp
+{header(inputs)}
+vring vddr 0 {vdd}
+vbiassup vddb 0 {vdd}
+vload vddl 0 {vdd}
+vpd pd 0 0
+vctrl vctrl 0 pwl(0 {start} {SETTLE} {start} {end} {stop})
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
+xbias vctrl vbp vbn pd vddb 0 bias
+xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
+
+* both d2s as load, trim at mid-rail
+vtrim trim 0 {vdd / 2}
+xd2sout outp outn trim clkout vddl 0 d2s
+xd2sdiv outp outn trim clkdiv vddl 0 d2s
+cw_outp outp 0 {{0.5f*cap_scale}}
+cw_outn outn 0 {{0.5f*cap_scale}}
+
+.ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p uic
+wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) i(vring) i(vbiassup)
+echo bunsync: analysis done
+.endc
+.end
+"""
+
+
+def read_dc(path):
+    data = read_wrdata(path)
+    return {
+        "vctrl": data["v-sweep"] if "v-sweep" in data else data["time"],
+        "vbp": data["v(vbp)"],
+        "vbn": data["v(vbn)"],
+        "id": np.abs(data["i(vtail)"]),
+        "up": data["i(vupout)"],
+        "dn": -data["i(vdnout)"],
+        "ibias": -data["i(vbiassup)"],
+    }
+
+
+def usable_span(dc, preset):
+    # x is the pump's own ratio at the preset point; each direction is held to it
+    x = np.interp(preset, dc["vctrl"], (dc["up"] + dc["dn"]) / 2 / dc["id"])
+    if not np.isfinite(x) or x <= 0:
+        raise SimulationError(f"pump ratio at preset is {x}")
+    if (dc["up"] <= 0).any() or (dc["dn"] <= 0).any():
+        low = dc["vctrl"][(dc["up"] <= 0) | (dc["dn"] <= 0)]
+        raise SimulationError(f"a pump runs backwards at vctrl {low[0]:.3f} V")
+    # the pumps alone match up to where the ring hardly runs, so the range also ends where i_d
+    # falls below a fraction of its preset value
+    floor = ID_FLOOR * np.interp(preset, dc["vctrl"], dc["id"])
+    keep = np.flatnonzero(dc["id"] >= floor)
+    keep = keep[: np.argmax(np.diff(np.append(keep, -2)) != 1) + 1]
+    low, high = measure.usable_range(dc["vctrl"][keep], dc["up"][keep], dc["dn"][keep], x * dc["id"][keep])
+    if not low <= preset <= high:
+        raise SimulationError(f"preset {preset:.3f} V lies outside the usable range {low:.3f} to {high:.3f} V")
+    return low, high, float(x)
+
+
+def band_curve(path, stop_time, low, high):
+    data = read_wrdata(path, stop=stop_time)
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[edges > SETTLE]
+    if edges.size < 20:
+        raise SimulationError(f"{path}: {edges.size} rising edges, the ring did not oscillate")
+    mid = (edges[1:] + edges[:-1]) / 2
+    freq = 1 / np.diff(edges)
+    vctrl = np.interp(mid, t, data["v(vctrl)"])
+
+    # periods from the last one below the usable range to the first one above it
+    if vctrl.min() > low or vctrl.max() < high:
+        raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
+    first = np.flatnonzero(vctrl <= low)[-1]
+    last = np.flatnonzero(vctrl >= high)[0]
+    inside = np.arange(first, last + 1)
+    if inside.size < 10:
+        raise SimulationError(f"{path}: {inside.size} periods inside the usable range")
+
+    # the ramp is slow, so the periods lie on one smooth curve; it must fall steadily with vctrl
+    vctrl, freq = vctrl[inside], freq[inside]
+    if (np.diff(vctrl) <= 0).any() or (np.diff(freq) >= 0).any():
+        raise SimulationError(f"{path}: the frequency does not fall steadily along the ramp")
+
+    return {"vctrl": vctrl, "freq": freq, "t": t, "edges": edges,
+            "iring": -data["i(vring)"], "ibias": -data["i(vbiassup)"]}
+
+
+def frequency(curve, vctrl):
+    return np.interp(vctrl, curve["vctrl"], curve["freq"])
+
+
+def slope(curve, vctrl, step=0.005):
+    return abs(frequency(curve, vctrl + step) - frequency(curve, vctrl - step)) / (2 * step)
+
+
+def power_at(curve, target, vdd):
+    edges = curve["edges"]
+    freq = 1 / np.diff(edges)
+    index = int(np.argmin(np.abs(freq - target)))
+    start = edges[max(index - 2, 0)]
+    stop = edges[min(index + 3, edges.size - 1)]
+    ring = measure.mean_power(curve["t"], -curve["iring"], vdd, start, stop)
+    bias = measure.mean_power(curve["t"], -curve["ibias"], vdd, start, stop)
+    return ring, bias, float(freq[index])
+
+
+def main():
+    inputs = ngspice.signoff_inputs()
+    folder = inputs["folder"]
+    vdd = inputs["vdd"]
+
+    # bias, pumps and the usable range
+    ngspice.run_all([("dc_bias", dc_deck(inputs, False)), ("dc_probe", dc_deck(inputs, True))], folder)
+    dc = read_dc(folder / "dc_bias.txt")
+    probe = read_dc(folder / "dc_probe.txt")
+    preset = preset_level(inputs)
+    low, high, ratio = usable_span(dc, preset)
+    grid = np.linspace(low, high, CSV_POINTS)
+
+    # one ramp a band
+    start = low - RAMP_MARGIN
+    stop = high + RAMP_MARGIN
+    jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop)) for band in BANDS]
+    ngspice.run_all(jobs, folder)
+    curves = [band_curve(folder / f"ramp_b{band}.txt", SETTLE + RAMP, low, high) for band in BANDS]
+
+    fmin = np.array([frequency(c, grid).min() for c in curves])
+    fmax = np.array([frequency(c, grid).max() for c in curves])
+    fpre = np.array([frequency(c, preset) for c in curves])
+    kvco = np.array([slope(c, preset) for c in curves])
+    overlap = measure.band_overlaps(fmin, fmax)
+    margin_up, margin_down = measure.count_margins(fpre, fmin, fmax, COUNT_WINDOW)
+
+    # 5 ghz operating point: the band whose preset frequency lies nearest
+    target = 5e9
+    near = int(np.argmin(np.abs(fpre - target)))
+    ring_power, bias_power, f_power = power_at(curves[near], target, vdd)
+    if abs(f_power / target - 1) > 0.05:
+        raise SimulationError(f"band {near} never runs within 5 % of 5 GHz")
+    fine = np.linspace(low, high, 2001)
+    v5 = fine[int(np.argmin(np.abs(frequency(curves[near], fine) - target)))]
+    if abs(frequency(curves[near], v5) / target - 1) > 0.01:
+        raise SimulationError(f"band {near} does not reach 5 GHz inside the usable range")
+    kvco5 = slope(curves[near], v5)
+
+    r_vbp = (np.interp(preset, probe["vctrl"], probe["vbp"]) - np.interp(preset, dc["vctrl"], dc["vbp"])) / -PROBE_CURRENT
+
+    # curve for the loop design
+    with open(folder / "vco_curve.csv", "w") as out:
+        out.write("band,vctrl,vbp,f_ghz\n")
+        for band, curve in zip(BANDS, curves):
+            for v in grid:
+                out.write(f"{band},{v:.4f},{np.interp(v, dc['vctrl'], dc['vbp']):.4f},"
+                          f"{frequency(curve, v) / 1e9:.4f}\n")
+
+    # figures
+    print(f"fmin_ghz = {fmin[0] / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax[-1] / 1e9:.4f}")
+    for value in overlap:
+        print(f"overlap_pct = {value:.2f}")
+    print(f"vctrl_lo_v = {low:.4f}")
+    print(f"vctrl_hi_v = {high:.4f}")
+    print(f"preset_v = {preset:.4f}")
+    print(f"vbp_preset_v = {np.interp(preset, dc['vctrl'], dc['vbp']):.4f}")
+    print(f"vbn_preset_v = {np.interp(preset, dc['vctrl'], dc['vbn']):.4f}")
+    print(f"id_preset_ua = {np.interp(preset, dc['vctrl'], dc['id']) * 1e6:.2f}")
+    print(f"pump_ratio = {ratio:.4f}")
+    print(f"r_vbp_preset_kohm = {r_vbp / 1e3:.4f}")
+    for band in BANDS:
+        print(f"f_preset_b{band}_ghz = {fpre[band] / 1e9:.4f}")
+        print(f"f_min_b{band}_ghz = {fmin[band] / 1e9:.4f}")
+        print(f"f_max_b{band}_ghz = {fmax[band] / 1e9:.4f}")
+        print(f"span_b{band} = {fmax[band] / fmin[band]:.4f}")
+        print(f"kvco_b{band}_ghz_per_v = {kvco[band] / 1e9:.2f}")
+        if np.isfinite(margin_up[band]):
+            print(f"margin_up_b{band}_pct = {margin_up[band]:.2f}")
+        if np.isfinite(margin_down[band]):
+            print(f"margin_down_b{band}_pct = {margin_down[band]:.2f}")
+    print(f"band_5g = {near}")
+    print(f"vctrl_5g_v = {v5:.4f}")
+    print(f"kvco_5g_ghz_per_v = {kvco5 / 1e9:.2f}")
+    print(f"ring_power_5g_mw = {ring_power * 1e3:.4f}")
+    print(f"bias_power_5g_mw = {bias_power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each case below is a concrete failure that was worked through by hand, the change made to the plan, and the run that now covers it. A second reading of the plan added the cases R1 to R5. Status is that of the current tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 16 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - Pump current follows I_D, so holding both pumps within 10 % of their mid-range value held I_D to ±10 % and each band to 1.1:1, which is short of 2:1 with eight bands.
+     - serious
+     - The usable control range is the vctrl span where each pump direction is within 10 % of its own x·I_D and up matches down within 2 %. Each band must span 1.3:1 over it.
+     - cp bench (both ratios against vctrl), vco bench (span of each band, every corner)
+     - covered
+   * - DR2
+     - The band search decides at the preset vctrl. With a bare 5 % overlap a target between two preset frequencies lands in a band that cannot reach it, and at ss a count of 30.7 against 32 set cal_fail although the band could reach the target.
+     - serious
+     - Each band reaches both neighbours' preset frequencies with a count margin of 2/W. The loop is released at an end band, and cal_fail is set only on a persistent count error there.
+     - vco bench (preset frequency and both margins of each band, every corner); cocotb sweep of the target across band edges
+     - vco part covered; cocotb sweep planned
+   * - DR3
+     - Four lock windows of 32 cycles took longer than the 100-cycle fallback, so every in-band mode change became a search.
+     - serious
+     - Relock counts to the Locked definition at the PFD. lockdet uses three windows of 16 and its latency is reported. A new search starts only on a count error of two or more that persists after release.
+     - relock bench
+     - planned
+   * - DR4
+     - A stopped reference froze the ref_clk logic with cp_en high, so the pumps ran and clk_out fell by about 1 GHz. A stopped fb_clk left fcount waiting for ever.
+     - serious
+     - bunsync_refmon in the fb_clk domain drops cp_en and clears locked. fcount reads 0 after W + 8 cycles.
+     - cocotb stopped-reference case; PFD and pump bench with the reference held
+     - planned
+   * - DR5
+     - At a 7 MHz bandwidth at ss an in-band relock takes about 162 cycles.
+     - serious
+     - Bandwidth 15 MHz at tt and 12 to 20 MHz over corners and modes. vctrl is preset before every release.
+     - relock bench at ss for every pair of N
+     - planned
+   * - DR6
+     - mode and band override crossed to ref_clk bit by bit, so a write could show a wrong divide ratio for one cycle.
+     - serious
+     - The ctrl word crosses whole, by req/ack.
+     - cocotb write swept over one reference period
+     - planned
+   * - DR7
+     - The loop resistor's noise was missing from the jitter budget and reaches 4.9 to 9.9 ps at ss with C1 = 10 pF.
+     - serious
+     - C1 near 40 pF, bandwidth 12 MHz or more, and .noise at vbp feeds the model.
+     - bias bench .noise at vbp; model test against the closed form of an RC filter; rj_ps at ss
+     - planned
+   * - DR8
+     - The spur budget assumed Kvco of 20 GHz/V, while the symmetric load gives 33 to 50 GHz/V.
+     - serious
+     - Ripple of 0.12 mV or less at 50 GHz/V, up and dn overlap of 80 ps or less at ss, dummy switches in the pumps.
+     - spur bench at ss printing its Kvco; pfd bench overlap at ss
+     - pfd part covered; spur bench planned
+   * - DR9
+     - The CPU time of the transistor loop was unproven.
+     - serious
+     - One run of about 80 cycles serves lock, phase error, power and the model comparison. Its time is measured on a 20 ns slice at ss first, and a corner that would take over 30 minutes uses the two-run form.
+     - the timing slice in the notes; the loop bench prints its CPU time
+     - covered
+   * - DR10
+     - Ring and converter offsets add to about 4 % of duty-cycle error against ±3 %.
+     - serious
+     - A slow duty-cycle corrector trims the output converter's threshold from the averaged clk_out.
+     - duty bench, 30 seeds at every corner and both frequencies
+     - planned
+   * - DR11
+     - Peaking at ζ = 0.7 is 2.3 dB in the sampled model, and N·C_B is constant across modes at one corner only.
+     - minor
+     - ζ target 0.8 to 1.4 and a peaking budget of 2.3 dB.
+     - model bench (ζ and peaking for each mode and corner)
+     - planned
+   * - R1
+     - A loop that never locks printed its own run length as its lock time, which met the 100-cycle limit.
+     - serious
+     - A run whose good cycles do not hold to its end raises an error, and the bench prints no figure. The same rule will hold in the relock bench.
+     - measurement tests with a limit cycle and with a late drift
+     - fixed
+   * - R2
+     - The reference monitor tripped on one fb_clk edge of jitter around zero phase error, and during acquisition.
+     - serious
+     - Trip after four fb_clk edges with no reference edge, armed only after release.
+     - logic bench case with jitter of both signs
+     - planned
+   * - R3
+     - A count error of one never cleared locked, so lock was reported several percent off frequency.
+     - serious
+     - A phase-error window of about 10 % of the reference period at the PFD clears locked after pull-in and counts as a persistent error.
+     - logic bench case with a reference 1 % beyond the top band
+     - planned
+   * - R4
+     - A remembered band that drifted out of reach took about 467 cycles to relock.
+     - serious
+     - After a mode change a search starts once the error has persisted 64 cycles after release.
+     - relock bench with an out-of-date band
+     - planned
+   * - R5
+     - With the reference stopped, enable = 0 never reached pd because the ctrl word waits for a ref_clk handshake.
+     - serious
+     - enable = 0 asserts pd directly from the cfg_clk domain, and the sequencer releases it.
+     - logic bench case that powers down with the reference stopped
+     - planned

@@ -1,0 +1,3 @@
+from bunsync import measure, waveform
+
+__all__ = ["measure", "waveform"]

@@ -1,0 +1,49 @@
+"""Batch ngspice runs for the command benches."""
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .waveform import SimulationError, check_log
+
+DONE = "echo bunsync: analysis done"
+
+
+def run(deck, name, folder):
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}, see {log}")
+    check_log(log)
+    return log
+
+
+def run_all(jobs, folder, parallel=2):
+    """Runs (name, deck) pairs, at most `parallel` at a time, and fails on the first error."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = [pool.submit(run, deck, name, folder) for name, deck in jobs]
+        return [future.result() for future in futures]
+
+
+def signoff_inputs():
+    """The corner's header and cell netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not netlist.read_text().strip():
+        raise SimulationError(f"empty cell netlist {netlist}")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": netlist,
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
