@@ -28,7 +28,8 @@ REF_PERIOD = 4e-9
 N_DIV = 20
 SEL = (1, 1)
 TARGET = N_DIV / REF_PERIOD
-RELEASE = 10e-9
+SETTLE_TIME = 10e-9
+RELEASE_LEAD = 0.3e-9
 SETTLE_CYCLES = 80
 LOCKED_CYCLES = 18
 STEP = 0.4e-9
@@ -126,7 +127,11 @@ def fit_oscillator(inputs, band, preset):
 
 
 def drivers(ref_delay, preset=True):
-    """Supplies, the reference and the release; without preset, vctrl holds on C1 until release."""
+    """Supplies, the reference, and the release just before its first edge.
+
+    Without preset, vctrl holds on C1 until release.
+    """
+    release = ref_delay - RELEASE_LEAD
     hold = "{vdd}" if preset else "0"
     supply = "{vdd}" if preset else "pwl(0 0 100p {vdd})"
     return f"""
@@ -134,9 +139,9 @@ vsupply vdd 0 {supply}
 vbench vbench 0 {supply}
 vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
 xref_drv ref_src ref_clk vbench 0 bench_driver
-vrelease release_src 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})
+vrelease release_src 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
 xcp_en_drv release_src cp_en vbench 0 bench_driver
-vhold hold_src 0 pwl(0 {hold} {RELEASE:.6e} {hold} {RELEASE + 20e-12:.6e} 0)
+vhold hold_src 0 pwl(0 {hold} {release:.6e} {hold} {release + 20e-12:.6e} 0)
 xpreset_drv hold_src preset vbench 0 bench_driver
 rpd pd 0 1k
 """
@@ -207,15 +212,19 @@ def rising(data, name, vdd, start):
     return times[times >= start]
 
 
-def first_fb_edge(inputs, make_deck, name, lead):
-    """fb_clk's first edge after release, so that the reference can lead it by a set step."""
-    stop = RELEASE + 1.5 * REF_PERIOD
-    deck = make_deck(RELEASE + 10 * REF_PERIOD, stop, ["v(fb_clk)"], f"{name}.dat")
+def first_reference(inputs, make_deck, name, lead):
+    """When the reference must first rise to lead fb_clk by a set step.
+
+    The probe runs unreleased to the first fb_clk edge after the settling time; the release
+    then comes just before that reference edge, so that no fb_clk edge falls between them.
+    """
+    stop = SETTLE_TIME + lead + 1.5 * REF_PERIOD
+    deck = make_deck(stop + REF_PERIOD, stop, ["v(fb_clk)"], f"{name}.dat")
     ngspice.run(deck, name, inputs["folder"])
     probe = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
-    edges = rising(probe, "v(fb_clk)", inputs["vdd"], RELEASE + lead + 0.2e-9)
+    edges = rising(probe, "v(fb_clk)", inputs["vdd"], SETTLE_TIME + lead)
     if len(edges) == 0:
-        raise SimulationError(f"no fb_clk edge after release in {name}")
+        raise SimulationError(f"no fb_clk edge after {SETTLE_TIME * 1e9:.0f} ns in {name}")
     return edges[0] - lead
 
 
@@ -223,15 +232,16 @@ def settling_run(inputs, oscillator, band, preset):
     def make(ref_delay, stop, saves, data):
         return settling_deck(inputs, oscillator, band, preset, ref_delay, stop, saves, data)
 
-    ref_delay = first_fb_edge(inputs, make, "settling_probe", STEP)
+    ref_delay = first_reference(inputs, make, "settling_probe", STEP)
     tstop = ref_delay + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 4
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)", "v(xdut.vbp)"]
     ngspice.run(make(ref_delay, tstop, saves, "settling.dat"), "settling", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "settling.dat", stop=tstop)
 
     vdd = inputs["vdd"]
-    ref = rising(data, "v(ref_clk)", vdd, RELEASE)
-    fb = rising(data, "v(fb_clk)", vdd, RELEASE)
+    release = ref_delay - RELEASE_LEAD
+    ref = rising(data, "v(ref_clk)", vdd, release)
+    fb = rising(data, "v(fb_clk)", vdd, release)
     ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
 
     # output edges where the oscillator's phase passes a whole cycle
@@ -254,22 +264,24 @@ def transistor_run(inputs, oscillator, band, vctrl, offset):
     def make(ref_delay, stop, saves, data):
         return transistor_deck(inputs, oscillator, band, vctrl, ref_delay, stop, saves, data)
 
-    ref_delay = first_fb_edge(inputs, make, "transistor_probe", offset)
+    ref_delay = first_reference(inputs, make, "transistor_probe", offset)
     tstop = ref_delay + LOCKED_CYCLES * REF_PERIOD + REF_PERIOD / 4
     saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
     ngspice.run(make(ref_delay, tstop, saves, "transistor.dat"), "transistor", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "transistor.dat", stop=tstop)
 
     vdd = inputs["vdd"]
-    ref = rising(data, "v(ref_clk)", vdd, RELEASE)
-    fb = rising(data, "v(fb_clk)", vdd, RELEASE)
-    out = rising(data, "v(clk_out)", vdd, RELEASE)
+    release = ref_delay - RELEASE_LEAD
+    ref = rising(data, "v(ref_clk)", vdd, release)
+    fb = rising(data, "v(fb_clk)", vdd, release)
+    out = rising(data, "v(clk_out)", vdd, release)
     _, errors = measure.edge_errors(ref, fb, REF_PERIOD)
     if np.isnan(errors).any():
         raise SimulationError("transistor run: a reference edge has no fb_clk edge near it")
-    counts = np.array([np.count_nonzero((out >= start) & (out < stop)) for start, stop in zip(ref[:-1], ref[1:])])
-    if counts.min() != N_DIV or counts.max() != N_DIV:
-        raise SimulationError(f"transistor run: {counts.min()} to {counts.max()} output edges a reference cycle, not {N_DIV}")
+    counts = np.array([np.count_nonzero((out >= first) & (out < last)) for first, last in zip(fb[:-1], fb[1:])])
+    if counts.size < LOCKED_CYCLES - 1 or counts.min() != N_DIV or counts.max() != N_DIV:
+        raise SimulationError(f"transistor run: {counts.min()} to {counts.max()} output edges "
+                              f"between fb_clk edges, not {N_DIV}")
 
     # the step on top of the settled error must shrink
     settled = offset - LOCKED_STEP
@@ -279,7 +291,8 @@ def transistor_run(inputs, oscillator, band, vctrl, offset):
                               f"{errors[0] * 1e12:.1f} ps at the start, {errors[-1] * 1e12:.1f} ps at the end)")
 
     power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[-17], ref[-1])
-    return {"power": power, "start": errors[0], "end": errors[-1], "vctrl_change": vctrl_change}
+    return {"power": power, "start": errors[0], "end": errors[-1], "vctrl_change": vctrl_change,
+            "vctrl_release": float(np.interp(release, data["time"], data["v(xdut.vctrl)"]))}
 
 
 def main():
@@ -289,7 +302,7 @@ def main():
     # blocks at this corner
     preset = preset_level(inputs)
     table = ring_points(inputs, [(band, preset) for band in range(8)], "band")
-    band = int(np.argmin([abs(frequency - TARGET) for frequency, _ in table]))
+    band = int(np.argmin([abs(point[0] - TARGET) for point in table]))
     oscillator = fit_oscillator(inputs, band, preset)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -311,6 +324,7 @@ def main():
     print(f"locked_vctrl_v = {settling['vctrl']:.4f}")
     print(f"transistor_start_ps = {locked['start'] * 1e12:.2f}")
     print(f"transistor_end_ps = {locked['end'] * 1e12:.2f}")
+    print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
     print(f"transistor_vctrl_change_mv = {locked['vctrl_change'] * 1e3:.3f}")
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
     print(f"fitting_cpu_s = {fitting_cpu:.0f}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each case below is a concrete failure that was worked through by hand, the change made to the plan, and the run that now covers it. A second reading of the plan added the cases R1 to R5. Status is that of the current tree.
+Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan. A status of planned means that the part is not built yet and the case is on the pending list.
 
 .. list-table::
    :header-rows: 1
