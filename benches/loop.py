@@ -126,18 +126,17 @@ def fit_oscillator(inputs, band, preset):
             "vctrl": np.array([vctrl for _, vctrl in points]), "vbp": vbp, "vbn": vbn}
 
 
-def drivers(ref_delay, preset=True):
-    """Supplies, the reference, and the release just before its first edge.
+def drivers(ref_start, release, preset=True):
+    """Supplies, the reference from ref_start, and the release.
 
-    Without preset, vctrl holds on C1 until release.
+    The detector is held reset until release. Without preset, vctrl holds on C1 until then.
     """
-    release = ref_delay - RELEASE_LEAD
     hold = "{vdd}" if preset else "0"
     supply = "{vdd}" if preset else "pwl(0 0 100p {vdd})"
     return f"""
 vsupply vdd 0 {supply}
 vbench vbench 0 {supply}
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
+vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
 xref_drv ref_src ref_clk vbench 0 bench_driver
 vrelease release_src 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
 xcp_en_drv release_src cp_en vbench 0 bench_driver
@@ -181,8 +180,8 @@ bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TA
     return text.replace(".ends bunsync_settling", behaviour)
 
 
-def settling_deck(inputs, oscillator, band, preset, ref_delay, tstop, saves, data):
-    body = drivers(ref_delay) + codes(band) + f"""
+def settling_deck(inputs, oscillator, band, preset, timing, tstop, saves, data):
+    body = drivers(*timing) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
 rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
@@ -191,12 +190,12 @@ rclk_out clk_out 0 1meg
     return head + body + control(f"tran 1p {tstop:.6e} 0 4p", saves, data)
 
 
-def transistor_deck(inputs, oscillator, band, vctrl, ref_delay, tstop, saves, data):
+def transistor_deck(inputs, oscillator, band, vctrl, timing, tstop, saves, data):
     # powered up from zero with vctrl on C1 at its locked value and the bias outputs near
     # theirs, so that the bias generator settles within a few nanoseconds before release
     vbp = np.interp(vctrl, oscillator["vctrl"], oscillator["vbp"])
     vbn = np.interp(vctrl, oscillator["vctrl"], oscillator["vbn"])
-    body = drivers(ref_delay, preset=False) + codes(band) + f"""
+    body = drivers(*timing, preset=False) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 {{20f*cap_scale}}
@@ -213,33 +212,46 @@ def rising(data, name, vdd, start):
 
 
 def first_reference(inputs, make_deck, name, lead):
-    """When the reference must first rise to lead fb_clk by a set step.
+    """Reference start and release for a reference edge that leads fb_clk by a set step.
 
-    The probe runs unreleased to the first fb_clk edge after the settling time; the release
-    then comes just before that reference edge, so that no fb_clk edge falls between them.
+    The probe runs unreleased past the settling time, with the reference running, and gives
+    fb_clk's edges and the reference driver's delay. The release comes just before the
+    chosen reference edge at the detector, so that no fb_clk edge falls between them.
     """
-    stop = SETTLE_TIME + lead + 1.5 * REF_PERIOD
-    deck = make_deck(stop + REF_PERIOD, stop, ["v(fb_clk)"], f"{name}.dat")
+    stop = SETTLE_TIME + lead + RELEASE_LEAD + 1.5 * REF_PERIOD
+    deck = make_deck((REF_PERIOD / 4, stop + REF_PERIOD), stop, ["v(ref_src)", "v(ref_clk)", "v(fb_clk)"],
+                     f"{name}.dat")
     ngspice.run(deck, name, inputs["folder"])
     probe = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
-    edges = rising(probe, "v(fb_clk)", inputs["vdd"], SETTLE_TIME + lead)
+
+    vdd = inputs["vdd"]
+    source = rising(probe, "v(ref_src)", vdd, REF_PERIOD / 2)
+    pin = rising(probe, "v(ref_clk)", vdd, REF_PERIOD / 2)
+    count = min(len(source), len(pin))
+    if count < 2:
+        raise SimulationError(f"reference driver gave {len(pin)} edges in {name}")
+    delay = float(np.mean(pin[:count] - source[:count]))
+    edges = rising(probe, "v(fb_clk)", vdd, SETTLE_TIME + lead + RELEASE_LEAD)
     if len(edges) == 0:
         raise SimulationError(f"no fb_clk edge after {SETTLE_TIME * 1e9:.0f} ns in {name}")
-    return edges[0] - lead
+
+    edge = edges[0] - lead
+    ref_start = (edge - delay) % REF_PERIOD
+    return ref_start, edge - RELEASE_LEAD
 
 
 def settling_run(inputs, oscillator, band, preset):
-    def make(ref_delay, stop, saves, data):
-        return settling_deck(inputs, oscillator, band, preset, ref_delay, stop, saves, data)
+    def make(timing, stop, saves, data):
+        return settling_deck(inputs, oscillator, band, preset, timing, stop, saves, data)
 
-    ref_delay = first_reference(inputs, make, "settling_probe", STEP)
-    tstop = ref_delay + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    timing = first_reference(inputs, make, "settling_probe", STEP)
+    release = timing[1]
+    tstop = release + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)", "v(xdut.vbp)"]
-    ngspice.run(make(ref_delay, tstop, saves, "settling.dat"), "settling", inputs["folder"])
+    ngspice.run(make(timing, tstop, saves, "settling.dat"), "settling", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "settling.dat", stop=tstop)
 
     vdd = inputs["vdd"]
-    release = ref_delay - RELEASE_LEAD
     ref = rising(data, "v(ref_clk)", vdd, release)
     fb = rising(data, "v(fb_clk)", vdd, release)
     ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
@@ -261,17 +273,17 @@ def settling_run(inputs, oscillator, band, preset):
 
 
 def transistor_run(inputs, oscillator, band, vctrl, offset):
-    def make(ref_delay, stop, saves, data):
-        return transistor_deck(inputs, oscillator, band, vctrl, ref_delay, stop, saves, data)
+    def make(timing, stop, saves, data):
+        return transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data)
 
-    ref_delay = first_reference(inputs, make, "transistor_probe", offset)
-    tstop = ref_delay + LOCKED_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    timing = first_reference(inputs, make, "transistor_probe", offset)
+    release = timing[1]
+    tstop = release + LOCKED_CYCLES * REF_PERIOD + REF_PERIOD / 2
     saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
-    ngspice.run(make(ref_delay, tstop, saves, "transistor.dat"), "transistor", inputs["folder"])
+    ngspice.run(make(timing, tstop, saves, "transistor.dat"), "transistor", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "transistor.dat", stop=tstop)
 
     vdd = inputs["vdd"]
-    release = ref_delay - RELEASE_LEAD
     ref = rising(data, "v(ref_clk)", vdd, release)
     fb = rising(data, "v(fb_clk)", vdd, release)
     out = rising(data, "v(clk_out)", vdd, release)
