@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn vco
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test signoff lock pending $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test signoff lock pending plots $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,11 @@ check: test signoff pending
 # transistor loop at the typical corner
 lock: venv
 	signoff sim signoff/bunsync.toml loop --corner tt
+
+# README plots from the vco and loop runs at tt
+plots: venv
+	signoff sim signoff/bunsync.toml vco loop --corner tt
+	python3 doc/plots.py
 
 $(addprefix bench-,$(BLOCKS)): bench-%: venv
 	signoff sim signoff/bunsync.toml $* --corner tt

@@ -35,21 +35,24 @@ LOCKED_CYCLES = 18
 STEP = 0.4e-9
 LOCKED_STEP = 20e-12
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+RING_SETTLE = 3e-9
+RING_STOP = 6e-9
 
 # instances that the settling run replaces with the behavioural oscillator and dividers
 RING_AND_DIVIDERS = ("xvco", "xd2s_out", "xbuf", "xdcc", "xd2s_div", "rmid_top", "rmid_bot",
                      "xdiv2", "xdivn")
 
-# bench-only drivers, on their own supply so that the IP's power is its own
+# bench-only drivers, on their own supply so that the IP's power is its own; two inverters
+# give real edges and a real source impedance
 BENCH_CELLS = """
 .subckt bench_inv in out vdd vss
 nn out in vss vss nmos_rvt l=20n nfin=4
 np out in vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inv
 .subckt bench_driver in out vdd vss
-rsource in mid {100*res_scale}
-x1 mid inner vdd vss bench_inv
+x1 in inner vdd vss bench_inv
 x2 inner out vdd vss bench_inv
+cw_inner inner vss {0.5f*cap_scale}
 .ends bench_driver
 """
 
@@ -75,12 +78,34 @@ wrdata {data} {' '.join(saves)}
 """
 
 
-def ring_deck(inputs, band, vctrl, name):
-    """Bias, ring and both converters at a held control voltage, kicked out of balance."""
+def bias_levels(inputs):
+    """vbp and vbn against vctrl, from a DC sweep of the bias generator with one stage as load."""
+    body = """
+vsupply vdd 0 {vdd}
+vctl vctrl 0 0.3
+vpd pd 0 0
+xbias vctrl vbp vbn pd vdd 0 bias
+xstage vdd 0 loadp loadn vbp vbn vdd 0 delay_cell
+"""
+    saves = ["v(vbp)", "v(vbn)"]
+    deck = deck_head(inputs, "bias levels") + body + control("dc vctl 0.15 0.55 0.005", saves, "bias.dat")
+    ngspice.run(deck, "bias", inputs["folder"])
+    data = read_wrdata(inputs["folder"] / "bias.dat")
+    return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"]}
+
+
+def ring_deck(inputs, levels, band, vctrl, name):
+    """Bias, ring and both converters at a held control voltage.
+
+    The operating point of the whole ring does not converge at every corner, so the run
+    starts from rest with the bias outputs at their DC levels and the ring out of balance.
+    """
     vdd = inputs["vdd"]
+    vbp = np.interp(vctrl, levels["vctrl"], levels["vbp"])
+    vbn = np.interp(vctrl, levels["vctrl"], levels["vbn"])
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 100p {{vdd}})
 vctl vctrl 0 {vctrl:.5f}
 vpd pd 0 0
 {bits}
@@ -89,34 +114,38 @@ xbias vctrl vbp vbn pd vdd 0 bias
 xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
 xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
 xbuf clk_d2s clk_out vdd 0 outbuf
+xload 0 vdd clk_out load_out INVx8_ASAP7_75t_R
+cload clk_out 0 {{20f*cap_scale}}
 xd2s_div ringp ringn trim clk_div vdd 0 d2s
 cw_ringp ringp 0 {{0.5f*cap_scale}}
 cw_ringn ringn 0 {{0.5f*cap_scale}}
-ikick ringp 0 pulse(0 20u 10p 10p 10p 30p 1)
+.ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(ringp)={vdd} v(ringn)={vctrl:.5f}
 """
     saves = ["v(ringp)", "v(ringn)", "v(vbp)", "v(vbn)"]
-    return deck_head(inputs, "ring frequency", ["vco"]) + body + control("tran 1p 4n 0 2p", saves, f"{name}.dat")
+    tran = f"tran 1p {RING_STOP:.3e} 0 2p uic"
+    head = deck_head(inputs, "ring frequency", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
+    return head + body + control(tran, saves, f"{name}.dat")
 
 
 def ring_point(folder, name):
-    data = read_wrdata(folder / f"{name}.dat", stop=4e-9)
+    data = read_wrdata(folder / f"{name}.dat", stop=RING_STOP)
     time = data["time"]
-    frequency = measure.mean_frequency(time, data["v(ringp)"] - data["v(ringn)"], 0.0, start=1.5e-9)
-    settled = time >= 1.5e-9
+    frequency = measure.mean_frequency(time, data["v(ringp)"] - data["v(ringn)"], 0.0, start=RING_SETTLE)
+    settled = time >= RING_SETTLE
     return frequency, float(np.mean(data["v(vbp)"][settled])), float(np.mean(data["v(vbn)"][settled]))
 
 
-def ring_points(inputs, points, prefix):
-    jobs = [(f"{prefix}_{index}", ring_deck(inputs, band, vctrl, f"{prefix}_{index}"))
+def ring_points(inputs, levels, points, prefix):
+    jobs = [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}"))
             for index, (band, vctrl) in enumerate(points)]
     ngspice.run_all(jobs, inputs["folder"])
     return [ring_point(inputs["folder"], name) for name, _ in jobs]
 
 
-def fit_oscillator(inputs, band, preset):
+def fit_oscillator(inputs, levels, band, preset):
     """Frequency against vbp in the chosen band, as a quadratic about the preset point."""
     points = [(band, preset + offset) for offset in FIT_OFFSETS]
-    results = ring_points(inputs, points, "fit")
+    results = ring_points(inputs, levels, points, "fit")
     frequency, vbp, vbn = (np.array(column) for column in zip(*results))
     centre = vbp[FIT_OFFSETS.index(0.0)]
     coefficients = np.polyfit(vbp - centre, frequency, 2)
@@ -187,7 +216,7 @@ rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
 """
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
-    return head + body + control(f"tran 1p {tstop:.6e} 0 4p", saves, data)
+    return head + body + control(f"tran 1p {tstop:.6e} 0 2p", saves, data)
 
 
 def transistor_deck(inputs, oscillator, band, vctrl, timing, tstop, saves, data):
@@ -313,9 +342,10 @@ def main():
 
     # blocks at this corner
     preset = preset_level(inputs)
-    table = ring_points(inputs, [(band, preset) for band in range(8)], "band")
+    levels = bias_levels(inputs)
+    table = ring_points(inputs, levels, [(band, preset) for band in range(8)], "band")
     band = int(np.argmin([abs(point[0] - TARGET) for point in table]))
-    oscillator = fit_oscillator(inputs, band, preset)
+    oscillator = fit_oscillator(inputs, levels, band, preset)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     settling = settling_run(inputs, oscillator, band, preset)
