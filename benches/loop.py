@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Closed loop at 5.0 GHz from preset codes with a phase step, in the two-run form.
 
-The whole transistor loop takes about 41 minutes a corner for 80 reference cycles, so the
+80 reference cycles of the whole transistor loop would take about 41 minutes at ss, so the
 settling run uses a behavioural oscillator and dividers fitted to the ring at this corner,
 with the detector, both pumps, the bias generator, the preset switch, C1 and C2 on
 transistors. A second run has every block on transistors, starts in lock and lasts 18
-reference cycles; it shows 20 output edges in every cycle and a correction of the right
-sign. lock_cycles and phase_error_ps come from the settling run, power_mw from the
+reference cycles. It must show 20 clk_out edges between fb_clk edges and a phase step that
+shrinks. lock_cycles and phase_error_ps come from the settling run, power_mw from the
 transistor run.
 """
 
@@ -30,7 +30,7 @@ SEL = (1, 1)
 TARGET = N_DIV / REF_PERIOD
 SETTLE_TIME = 10e-9
 RELEASE_LEAD = 0.3e-9
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 120
 LOCKED_CYCLES = 18
 STEP = 0.4e-9
 LOCKED_STEP = 20e-12
@@ -232,7 +232,7 @@ cload clk_out 0 {{20f*cap_scale}}
 """
     head = deck_head(inputs, "bunsync transistor run", ["vco", "bunsync"],
                      kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + control(f"tran 1p {tstop:.6e} 0 4p uic", saves, data)
+    return head + body + control(f"tran 1p {tstop:.6e} 0 2p uic", saves, data)
 
 
 def rising(data, name, vdd, start):
@@ -269,20 +269,26 @@ def first_reference(inputs, make_deck, name, lead):
     return ref_start, edge - RELEASE_LEAD
 
 
-def settling_run(inputs, oscillator, band, preset):
-    def make(timing, stop, saves, data):
-        return settling_deck(inputs, oscillator, band, preset, timing, stop, saves, data)
-
-    timing = first_reference(inputs, make, "settling_probe", STEP)
+def released_run(inputs, make, name, lead, cycles, saves):
+    """A probe to place the reference, then the run itself for a number of cycles from release."""
+    timing = first_reference(inputs, make, f"{name}_probe", lead)
     release = timing[1]
-    tstop = release + SETTLE_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)", "v(xdut.vbp)"]
-    ngspice.run(make(timing, tstop, saves, "settling.dat"), "settling", inputs["folder"])
-    data = read_wrdata(inputs["folder"] / "settling.dat", stop=tstop)
+    stop = release + cycles * REF_PERIOD + REF_PERIOD / 2
+    ngspice.run(make(timing, stop, ["v(ref_clk)", "v(fb_clk)"] + saves, f"{name}.dat"), name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
     vdd = inputs["vdd"]
     ref = rising(data, "v(ref_clk)", vdd, release)
     fb = rising(data, "v(fb_clk)", vdd, release)
+    return data, release, ref, fb
+
+
+def settling_run(inputs, oscillator, band, preset):
+    def make(timing, stop, saves, data):
+        return settling_deck(inputs, oscillator, band, preset, timing, stop, saves, data)
+
+    saves = ["v(xdut.phase)", "v(xdut.vctrl)"]
+    data, _, ref, fb = released_run(inputs, make, "settling", STEP, SETTLE_CYCLES, saves)
     ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
 
     # output edges where the oscillator's phase passes a whole cycle
@@ -305,16 +311,9 @@ def transistor_run(inputs, oscillator, band, vctrl, offset):
     def make(timing, stop, saves, data):
         return transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data)
 
-    timing = first_reference(inputs, make, "transistor_probe", offset)
-    release = timing[1]
-    tstop = release + LOCKED_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
-    ngspice.run(make(timing, tstop, saves, "transistor.dat"), "transistor", inputs["folder"])
-    data = read_wrdata(inputs["folder"] / "transistor.dat", stop=tstop)
-
+    saves = ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
+    data, release, ref, fb = released_run(inputs, make, "transistor", offset, LOCKED_CYCLES, saves)
     vdd = inputs["vdd"]
-    ref = rising(data, "v(ref_clk)", vdd, release)
-    fb = rising(data, "v(fb_clk)", vdd, release)
     out = rising(data, "v(clk_out)", vdd, release)
     _, errors = measure.edge_errors(ref, fb, REF_PERIOD)
     if np.isnan(errors).any():
