@@ -33,7 +33,7 @@ RELEASE_LEAD = 0.3e-9
 SETTLE_CYCLES = 120
 LOCKED_CYCLES = 18
 STEP = 0.4e-9
-LOCKED_STEP = 20e-12
+LOCKED_STEP = 30e-12
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 RING_SETTLE = 3e-9
 RING_STOP = 6e-9
@@ -150,8 +150,13 @@ def fit_oscillator(inputs, levels, band, preset):
     centre = vbp[FIT_OFFSETS.index(0.0)]
     coefficients = np.polyfit(vbp - centre, frequency, 2)
     kvco = np.polyval(np.polyder(coefficients), 0.0)
+    if not frequency.min() <= TARGET <= frequency.max():
+        raise SimulationError(f"band {band} spans {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz "
+                              f"about its preset point, short of the target")
+    order = np.argsort(frequency)
+    target_vctrl = float(np.interp(TARGET, frequency[order], np.array([v for _, v in points])[order]))
     return {"centre": centre, "coefficients": coefficients, "kvco": kvco,
-            "f_preset": frequency[FIT_OFFSETS.index(0.0)],
+            "f_preset": frequency[FIT_OFFSETS.index(0.0)], "target_vctrl": target_vctrl,
             "vctrl": np.array([vctrl for _, vctrl in points]), "vbp": vbp, "vbn": vbn}
 
 
@@ -302,6 +307,7 @@ def settling_run(inputs, oscillator, band, preset):
         "lock": lock,
         "step": errors[0],
         "phase_error": measure.static_phase_error(errors[:-1]),
+        "final_error": errors[-2],
         "vctrl": float(np.interp(ref[-1], data["time"], data["v(xdut.vctrl)"])),
         "trajectory": np.column_stack([ref_times - ref_times[0], errors]),
     }
@@ -350,8 +356,10 @@ def main():
     settling = settling_run(inputs, oscillator, band, preset)
     settling_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu
 
-    # started in lock: settled vctrl, and fb_clk lagging by the settled error plus a small step
-    locked = transistor_run(inputs, oscillator, band, settling["vctrl"], settling["phase_error"] + LOCKED_STEP)
+    # started in lock: vctrl where the ring runs at 5.0 GHz, and fb_clk lagging its settled
+    # phase by a step inside the lock window
+    locked = transistor_run(inputs, oscillator, band, oscillator["target_vctrl"],
+                            settling["final_error"] + LOCKED_STEP)
     transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu - settling_cpu
 
     print("loop: lock_cycles and phase_error_ps from the settling run, power_mw from the transistor run")
@@ -363,6 +371,7 @@ def main():
     print(f"lock_cycles = {settling['lock']}")
     print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
     print(f"locked_vctrl_v = {settling['vctrl']:.4f}")
+    print(f"target_vctrl_v = {oscillator['target_vctrl']:.4f}")
     print(f"transistor_start_ps = {locked['start'] * 1e12:.2f}")
     print(f"transistor_end_ps = {locked['end'] * 1e12:.2f}")
     print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
