@@ -46,9 +46,9 @@ Figures from `signoff sim signoff/bunsync.toml vco loop` on the schematic netlis
 | range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.94 GHz | 0.98 GHz | 1.06 GHz | vco bench, schematic | met |
 | range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.24 GHz | 7.15 GHz | 17.64 GHz | vco bench, schematic | met |
 | band_overlap: smallest of the seven pairs | ≥ 5 % | 283 % | 183 % | 307 % | vco bench, schematic | met |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | LOCK_TT | LOCK_SS | LOCK_FF | loop bench settling run, schematic | LOCK_STATUS |
-| phase_error: static phase error | ≤ 25 ps | SPE_TT | SPE_SS | SPE_FF | loop bench settling run, schematic | SPE_STATUS |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | POWER_TT | | | loop bench transistor run, schematic | met |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 32 | 78 | 26 | loop bench settling run, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 0.51 ps | 9.28 ps | 0.84 ps | loop bench settling run, schematic | met |
+| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 0.749 mW | (0.533 mW) | (0.982 mW) | loop bench transistor run, schematic | met (tt row) |
 | model_agreement | ≤ 20 % | | | | loop bench against the model | not built |
 | bandwidth, peaking, jitter | 5 to 25 MHz, ≤ 3 dB, ≤ 5 ps | | | | model bench | not built |
 | spur | ≤ −35 dBc at ss | | | | spur bench | not built |
@@ -65,9 +65,9 @@ The stretch rows (jitter of 4 ps, cold start within 400 cycles) are not built ei
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band chosen, preset frequency | BAND_TT | BAND_SS | BAND_FF |
-| Kvco in that band (df/dvbp) | KV_TT | KV_SS | KV_FF |
-| CPU time: fitting, settling, transistor run | CPU_TT | CPU_SS | CPU_FF |
+| band chosen, preset frequency | band 5, 4.76 GHz | band 7, 5.24 GHz | band 4, 5.13 GHz |
+| Kvco in that band (df/dvbp) | −33.0 GHz/V | −24.2 GHz/V | −43.5 GHz/V |
+| CPU time: fitting, settling, transistor run | 207 s, 850 s, 806 s | 202 s, 874 s, 747 s | 220 s, 830 s, 796 s |
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
