@@ -61,7 +61,7 @@ The stretch rows (jitter of 4 ps, cold start within 400 cycles) are not built ei
 
 ### The loop bench
 
-80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss (a timed 18 ns slice took 135 s), so the loop bench uses the specification's two-run form. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner (frequency against vbp in the chosen band, from five ring simulations) and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz, releases the loop with the reference 400 ps ahead of fb_clk, and runs 120 reference cycles. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts from the settled vctrl with fb_clk 20 ps behind its settled phase, and lasts 18 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a step that shrinks, and it gives power_mw. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
+80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss (a timed 18 ns slice took 135 s), so the loop bench uses the specification's two-run form. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner (frequency against vbp in the chosen band, from five ring simulations) and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz, releases the loop with the reference 400 ps ahead of fb_clk, and runs 120 reference cycles. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz with fb_clk 30 ps behind the settling run's final phase error, and lasts 18 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a step that shrinks, and it gives power_mw. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
