@@ -1,5 +1,8 @@
 """Short block simulations that more than one bench needs, each run afresh by its bench."""
 
+import re
+from pathlib import Path
+
 from . import ngspice
 from .waveform import read_wrdata
 
@@ -27,3 +30,34 @@ wrdata {name}.dat v(vctrl)
     ngspice.run(deck, name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=100e-9)
     return float(data["v(vctrl)"][-1])
+
+
+# instances of the top level that make up the ring, its converters and the dividers
+RING_AND_DIVIDERS = ("xvco", "xd2s_out", "xbuf", "xdcc", "xd2s_div", "rmid_top", "rmid_bot",
+                     "xdiv2", "xdivn")
+
+
+def core_netlist(top_path, name="bunsync_core"):
+    """The top level without its ring, converters and dividers, as subcircuit `name`.
+
+    The detector, both pumps, the bias generator, the preset switch, C1 and C2 stay as the
+    top level wires them, with the same ports, so that fb_clk becomes an input and clk_out
+    is left open. Wire loads of nets that only the removed instances used are dropped.
+    """
+    text = Path(top_path).read_text()
+    lines = [line for line in text.splitlines()
+             if not (line.split() and line.split()[0].lower() in RING_AND_DIVIDERS)]
+    if len(lines) != len(text.splitlines()) - len(RING_AND_DIVIDERS):
+        raise ValueError(f"{top_path} does not hold exactly one of each of {', '.join(RING_AND_DIVIDERS)}")
+
+    used = set()
+    for line in lines:
+        words = line.split()
+        if words and not words[0].lower().startswith(("*", "cw_", ".subckt")):
+            used.update(word.lower() for word in words[1:])
+    text = "\n".join(line for line in lines
+                     if not (line.lower().startswith("cw_") and line.split()[1].lower() not in used))
+    if not re.search(r"^\.subckt bunsync\b", text, re.MULTILINE | re.IGNORECASE):
+        raise ValueError(f"{top_path} holds no .subckt bunsync")
+    text = re.sub(r"\.subckt bunsync\b", f".subckt {name}", text, flags=re.IGNORECASE)
+    return re.sub(r"\.ends bunsync\b", f".ends {name}", text, flags=re.IGNORECASE) + "\n"
