@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+import resource
+import sys
+
+import numpy as np
+
+from bunsync import ngspice, noise, parameters, ring_noise
+from bunsync.blocks import preset_level
+from bunsync.model import LinearLoop, UnstableLoop, dbc_per_hz, rms_jitter
+from bunsync.waveform import SimulationError
+
+MODES = (10, 12, 16, 20)
+JITTER_N = 20
+NOISE_FREQS = np.logspace(4, 8, 161)
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def operating_points(inputs, levels, preset):
+    """For each N, the band whose preset frequency lies nearest the target, and the ring's gains there."""
+    f_preset = parameters.preset_frequencies(inputs, levels, preset)
+    points = {}
+    for n in MODES:
+        target = n * parameters.F_REF
+        band = int(np.argmin(np.abs(f_preset - target)))
+        points[n] = parameters.operating_point(inputs, levels, band, f_preset[band], preset, target, f"n{n}")
+    return f_preset, points
+
+
+def noise_sources(inputs, loop, point, pumps):
+    """Every device-noise estimate at the 5.0 GHz operating point, as the model's sources."""
+    freqs = NOISE_FREQS
+    duty = loop.params.reset_overlap * loop.params.f_ref
+    ring = ring_noise.ring_phase_noise(inputs, point["band"], point["vctrl"], freqs)
+    bias = noise.bias_generator(inputs, point["vctrl"], point["kn"], point["kp"], freqs)
+    pump = noise.pump(inputs, point["vctrl"], freqs)
+    sources = {
+        "reference": ("reference", noise.reference(freqs)),
+        "dividers and detector": ("divider", noise.detector_and_dividers(inputs, freqs)),
+        "ring thermal": ("vco", ring["thermal"]),
+        "ring flicker": ("vco", ring["flicker"]),
+        "pump 1": ("current_vctrl", pump * duty),
+        "pump 2": ("current_vbp", pump * duty * (pumps["icp2"] / pumps["icp1"]) ** 2),
+    }
+    for group, psd in bias.items():
+        sources[group] = ("frequency", psd)
+    return freqs, loop.output_noise(freqs, sources)
+
+
+def main():
+    inputs = ngspice.signoff_inputs()
+    folder = inputs["folder"]
+
+    # blocks at this corner
+    preset = preset_level(inputs)
+    levels = parameters.bias_levels(inputs)
+    f_preset, points = operating_points(inputs, levels, preset)
+    reference = points[JITTER_N]
+    pumps = parameters.pump_charges(inputs, levels, reference["vctrl"])
+    blocks_cpu = cpu()
+
+    # linear model at each N
+    loops = {}
+    for n, point in points.items():
+        impedance = parameters.vbp_impedance(inputs, point["vctrl"], f"impedance_n{n}")
+        ratio = parameters.pump_ratio(levels, point["vctrl"], reference["vctrl"])
+        loops[n] = LinearLoop(parameters.loop_parameters(n, point, pumps, impedance, ratio))
+
+    print("model: linear sampled loop on this corner's block simulations (schematic)")
+    print(f"preset_v = {preset:.4f}")
+    for band, value in enumerate(f_preset):
+        print(f"f_preset_b{band}_ghz = {value / 1e9:.4f}")
+    print(f"icp1_ua = {pumps['icp1'] * 1e6:.3f}")
+    print(f"icp2_ua = {pumps['icp2'] * 1e6:.3f}")
+    print(f"c1_pf = {pumps['c1'] * 1e12:.3f}")
+    print(f"reset_overlap_ps = {pumps['overlap'] * 1e12:.1f}")
+    print(f"static_error_ps = {-pumps['static_icp1'] / pumps['icp1'] * 1e12:.2f}")
+    unstable = []
+    for n, loop in loops.items():
+        p, point = loop.params, points[n]
+        print(f"band_n{n} = {point['band']}")
+        print(f"vctrl_n{n}_v = {point['vctrl']:.4f}")
+        print(f"kv_n{n}_ghz_per_v = {p.kv / 1e9:.2f}")
+        print(f"kn_n{n}_ghz_per_v = {point['kn'] / 1e9:.2f}")
+        print(f"kp_n{n}_ghz_per_v = {point['kp'] / 1e9:.2f}")
+        print(f"kp_loop_n{n}_ghz_per_v = {p.kp / 1e9:.2f}")
+        print(f"r_n{n}_kohm = {p.r / 1e3:.4f}")
+        print(f"c2_n{n}_pf = {p.c2 * 1e12:.3f}")
+        print(f"stable_n{n} = {int(loop.stable)}")
+        if not loop.stable:
+            # an unstable loop tracks nothing, so it has no bandwidth
+            print("bandwidth_mhz = 0")
+            unstable.append(n)
+            continue
+        print(f"zeta_n{n} = {loop.zeta():.3f}")
+        print(f"bandwidth_mhz = {loop.bandwidth() / 1e6:.3f}")
+        print(f"peaking_db = {loop.peaking_db():.3f}")
+
+    # phase noise at 5.0 GHz, an estimate from device noise
+    if unstable:
+        print(f"no jitter estimate: the loop is unstable at N = {', '.join(map(str, unstable))}")
+    else:
+        loop = loops[JITTER_N]
+        freqs, output = noise_sources(inputs, loop, reference, pumps)
+        f_out = loop.params.f_out
+        total = sum(output.values())
+        print("rj_ps is an estimate from device noise; ASAP7 sets no noise parameters, so flicker "
+              "rests on the BSIM-CMG defaults")
+        print(f"rj_ps = {rms_jitter(freqs, total, f_out) * 1e12:.3f}")
+        for name, s_phi in output.items():
+            print(f"rj_{name.replace(' ', '_')}_ps = {rms_jitter(freqs, s_phi, f_out) * 1e12:.3f}")
+        for offset in (1e5, 1e6, 1e7):
+            print(f"pn_{offset / 1e6:g}mhz_dbc_hz = {float(dbc_per_hz(np.interp(offset, freqs, total))):.1f}")
+        table = np.column_stack([freqs, total] + list(output.values()))
+        header = "offset_hz,total," + ",".join(output)
+        np.savetxt(folder / "phase_noise.csv", table, delimiter=",", header=header, comments="")
+
+    print(f"blocks_cpu_s = {blocks_cpu:.0f}")
+    print(f"cpu_s = {cpu():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, UnstableLoop, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,390 @@
+"""Block simulations at one corner that give the loop model its parameters."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, measure, ngspice
+from .blocks import core_netlist
+from .waveform import SimulationError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+F_REF = 250e6
+PERIOD = 1 / F_REF
+BANDS = 8
+
+# ring runs with vbn and vbp held, measured after the start-up
+RING_STOP = 3.5e-9
+RING_SETTLE = 1.5e-9
+GAIN_STEP = 5e-3
+
+# detector and pump runs: the pumps are released after the bias generator settles, then
+# compare with fb_clk behind and ahead of the reference by COMPARE_OFFSET
+COMPARE_OFFSET = 300e-12
+CORE_SETTLE = 8e-9
+CORE_CYCLES = 4
+
+# bench-only drivers on their own supply: two inverters give real edges and a real source impedance
+BENCH_DRIVER = """
+.subckt bench_inv in out vdd vss
+nn out in vss vss nmos_rvt l=20n nfin=4
+np out in vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inv
+.subckt bench_driver in out vdd vss
+x1 in inner vdd vss bench_inv
+x2 inner out vdd vss bench_inv
+cw_inner inner vss {0.5f*cap_scale}
+.ends bench_driver
+"""
+
+
+def _head(inputs, title, levels=(), extra=""):
+    lines = [title, f".include {inputs['header']}", f".include {inputs['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / level}.sp" for level in levels]
+    return "\n".join(lines) + "\n" + extra + BENCH_DRIVER
+
+
+def _control(analysis, saves, data, options=".options method=trap"):
+    return f"""
+{options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+wrdata {data} {' '.join(saves)}
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
+# bias levels
+
+def bias_levels(inputs, name="levels"):
+    """vbp, vbn, the cell's tail current and both pump currents against vctrl."""
+    body = """
+vsupply vdd 0 {vdd}
+vctl vctrl 0 0.3
+vpd pd 0 0
+xbias vctrl vbp vbn pd vdd 0 bias
+vtail cellvss 0 0
+xcell vdd 0 cellp celln vbp vbn vdd cellvss delay_cell
+xload2 vdd 0 load2p load2n vbp vbn vdd 0 delay_cell
+xload3 vdd 0 load3p load3n vbp vbn vdd 0 delay_cell
+vupout upout vctrl 0
+xup vdd 0 0 vdd upout vbn vbp vdd 0 cp
+vdnout dnout vctrl 0
+xdn 0 vdd vdd 0 dnout vbn vbp vdd 0 cp
+"""
+    saves = ["v(vbp)", "v(vbn)", "i(vtail)", "i(vupout)", "i(vdnout)"]
+    deck = _head(inputs, "bias levels") + body + _control("dc vctl 0.05 0.6 0.005", saves, f"{name}.dat", "")
+    ngspice.run(deck, name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat")
+    return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"],
+            "id": np.abs(data["i(vtail)"]), "up": data["i(vupout)"], "down": -data["i(vdnout)"]}
+
+
+def level(levels, name, vctrl):
+    return float(np.interp(vctrl, levels["vctrl"], levels[name]))
+
+
+# ring with its bias held
+
+def ring_deck(inputs, band, vbp, vbn, name):
+    vdd = inputs["vdd"]
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+    body = f"""
+vsupply vdd 0 {{vdd}}
+vbpset vbp 0 {vbp:.6f}
+vbnset vbn 0 {vbn:.6f}
+vctl vctrl 0 0
+{bits}
+vmid trim 0 {{vdd/2}}
+xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
+xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
+xbuf clk_d2s clk_out vdd 0 outbuf
+xload 0 vdd clk_out load_out INVx8_ASAP7_75t_R
+cload clk_out 0 {{20f*cap_scale}}
+xd2s_div ringp ringn trim clk_div vdd 0 d2s
+cw_ringp ringp 0 {{0.5f*cap_scale}}
+cw_ringn ringn 0 {{0.5f*cap_scale}}
+.ic v(ringp)={vdd} v(ringn)={vdd / 2}
+"""
+    head = _head(inputs, "ring with held bias", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
+    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 2p uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
+
+
+def ring_frequencies(inputs, points, prefix):
+    """Frequency of each (band, vbp, vbn) point."""
+    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}"))
+            for index, point in enumerate(points)]
+    ngspice.run_all(jobs, inputs["folder"])
+    result = []
+    for name, _ in jobs:
+        data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=RING_STOP)
+        result.append(measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
+                                             start=RING_SETTLE))
+    return np.array(result)
+
+
+def preset_frequencies(inputs, levels, preset):
+    vbp, vbn = level(levels, "vbp", preset), level(levels, "vbn", preset)
+    return ring_frequencies(inputs, [(band, vbp, vbn) for band in range(BANDS)], "preset")
+
+
+def ring_gains(inputs, levels, band, vctrl, prefix):
+    """Frequency, df/dvbn and df/dvbp at vctrl, and df/dvctrl through the bias levels."""
+    vbp, vbn = level(levels, "vbp", vctrl), level(levels, "vbn", vctrl)
+    points = [(band, vbp, vbn), (band, vbp, vbn + GAIN_STEP), (band, vbp + GAIN_STEP, vbn)]
+    freq, with_vbn, with_vbp = ring_frequencies(inputs, points, prefix)
+    kn = (with_vbn - freq) / GAIN_STEP
+    kp = (with_vbp - freq) / GAIN_STEP
+    step = 0.01
+    dvbp = (level(levels, "vbp", vctrl + step) - level(levels, "vbp", vctrl - step)) / (2 * step)
+    dvbn = (level(levels, "vbn", vctrl + step) - level(levels, "vbn", vctrl - step)) / (2 * step)
+    return {"band": band, "vctrl": vctrl, "frequency": freq, "kn": kn, "kp": kp,
+            "kv": kn * dvbn + kp * dvbp}
+
+
+def operating_point(inputs, levels, band, f_preset, preset, target, prefix):
+    """Ring gains where the band runs at the target, from one Newton step off the preset point."""
+    first = ring_gains(inputs, levels, band, preset, f"{prefix}_a")
+    vctrl = preset + (target - f_preset) / first["kv"]
+    if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
+        raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.2f} GHz")
+    return ring_gains(inputs, levels, band, vctrl, f"{prefix}_b")
+
+
+# detector, pumps and bias generator as the top level wires them
+
+def core_body(probe=True, top=None):
+    """The top level's detector, pumps, bias generator, preset switch, C1 and C2, flattened.
+
+    Each pump's output runs through a zero-volt source named after the pump's instance, so
+    that its current can be read.
+    """
+    text = core_netlist(top or ROOT / "spice" / "bunsync.sp")
+    body, pumps = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower().startswith((".subckt", ".ends")):
+            continue
+        if probe and words[0].lower().startswith("x") and words[-1].lower() == "cp":
+            instance, output = words[0].lower(), words[5].lower()
+            words[5] = f"{instance}_out"
+            body.append(" ".join(words))
+            body.append(f"vprobe_{instance} {instance}_out {output} 0")
+            pumps.append((instance, output))
+            continue
+        body.append(line)
+    if probe and not pumps:
+        raise SimulationError("the top level holds no charge pump")
+    return "\n".join(body) + "\n", pumps
+
+
+def ring_loads():
+    # the ring's tails on vbn and symmetric loads on vbp, the cells held still
+    return "".join(f"xringload{index} vdd vss ringload{index}p ringload{index}n vbp vbn vdd vss delay_cell\n"
+                   for index in range(3))
+
+
+def compare_deck(inputs, levels, vctrl, offset, name):
+    """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
+    vdd = inputs["vdd"]
+    body, pumps = core_body()
+    ref_start = CORE_SETTLE + PERIOD / 4
+    stop = ref_start + (CORE_CYCLES + 0.5) * PERIOD
+    release = ref_start - PERIOD / 2
+    deck = f"""
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vbench vbench 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {PERIOD / 2:.6e} {PERIOD:.6e})
+xref_drv ref_src ref_clk vbench 0 bench_driver
+vfb fb_src 0 pulse(0 {{vdd}} {ref_start + offset:.6e} 20p 20p {PERIOD / 2:.6e} {PERIOD:.6e})
+xfb_drv fb_src fb_clk vbench 0 bench_driver
+vrelease release_src 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
+xcp_en_drv release_src cp_en vbench 0 bench_driver
+rpd pd 0 1k
+rpreset preset 0 1k
+rband0 band0 0 1k
+rband1 band1 0 1k
+rband2 band2 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rclk_out clk_out 0 1meg
+{body}{ring_loads()}
+.ic v(vctrl)={vctrl:.5f} v(vbp)={level(levels, 'vbp', vctrl):.5f} v(vbn)={level(levels, 'vbn', vctrl):.5f}
+"""
+    saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
+    saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
+    tran = f"tran 1p {stop:.6e} 0 2p"
+    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat"), pumps, stop
+
+
+def _comparisons(data, vdd, pumps):
+    """Edge error, charge of each pump and vctrl step for each comparison."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref_clk)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb_clk)"], vdd / 2, "rise")
+    ref = ref[ref > CORE_SETTLE]
+    if ref.size < CORE_CYCLES:
+        raise SimulationError(f"{ref.size} reference edges after the settle, {CORE_CYCLES} needed")
+    _, errors = measure.edge_errors(ref, fb, PERIOD)
+    if np.isnan(errors).any():
+        raise SimulationError("a reference edge has no fb_clk edge within half a period")
+
+    rows = []
+    for edge, error in zip(ref[:CORE_CYCLES], errors[:CORE_CYCLES]):
+        start, stop = edge - PERIOD / 2, min(edge + PERIOD / 2, time[-1])
+        inside = (time >= start) & (time <= stop)
+        charge = {output: float(np.trapezoid(data[f"i(vprobe_{instance})"][inside], time[inside]))
+                  for instance, output in pumps}
+        step = float(np.interp(stop, time, data["v(vctrl)"]) - np.interp(start, time, data["v(vctrl)"]))
+        high_up = data["v(up)"][inside] > vdd / 2
+        high_dn = data["v(dn)"][inside] > vdd / 2
+        overlap = float(np.trapezoid((high_up & high_dn).astype(float), time[inside]))
+        rows.append({"error": float(error), "charge": charge, "step": step, "overlap": overlap})
+    return rows
+
+
+def pump_charges(inputs, levels, vctrl, prefix="compare"):
+    """icp1, icp2, C1, reset overlap and the static charge, from comparisons behind and ahead.
+
+    A probe's current is taken as flowing into the pump's output net (the current through
+    the zero-volt source from the pump towards the net).
+    """
+    runs = {}
+    jobs = []
+    for sign, label in ((1, "lag"), (-1, "lead")):
+        deck, pumps, stop = compare_deck(inputs, levels, vctrl, sign * COMPARE_OFFSET, f"{prefix}_{label}")
+        jobs.append((f"{prefix}_{label}", deck))
+        runs[label] = stop
+    ngspice.run_all(jobs, inputs["folder"])
+    outputs = {output for _, output in pumps}
+    if not {"vctrl", "vbp"} <= outputs:
+        raise SimulationError(f"pump outputs are {sorted(outputs)}, not vctrl and vbp")
+
+    rows = {}
+    for label, stop in runs.items():
+        data = read_wrdata(inputs["folder"] / f"{prefix}_{label}.dat", stop=stop)
+        rows[label] = _comparisons(data, inputs["vdd"], pumps)
+
+    def mean(label, key, output=None):
+        values = [row[key][output] if output else row[key] for row in rows[label][1:]]
+        return float(np.mean(values))
+
+    spread = mean("lag", "error") - mean("lead", "error")
+    result = {"error_lag": mean("lag", "error"), "error_lead": mean("lead", "error"),
+              "overlap": mean("lead", "overlap")}
+    for output, name in (("vctrl", "icp1"), ("vbp", "icp2")):
+        lag, lead = mean("lag", "charge", output), mean("lead", "charge", output)
+        result[name] = (lag - lead) / spread
+        result[f"static_{name}"] = (lag + lead) / 2 - result[name] * (mean("lag", "error") + mean("lead", "error")) / 2
+    result["c1"] = (mean("lag", "charge", "vctrl") - mean("lead", "charge", "vctrl")) / (
+        mean("lag", "step") - mean("lead", "step"))
+    return result
+
+
+def vbp_impedance(inputs, vctrl, name="impedance"):
+    """Small-signal impedance at vbp, and vbn's share of it, with the pumps off and vctrl held."""
+    body, _ = core_body(probe=False)
+    deck = f"""
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vctl vctrl 0 {vctrl:.5f}
+iinject 0 vbp dc 0 ac 1
+rpd pd 0 1k
+rpreset preset 0 1k
+rcp_en cp_en 0 1k
+rref ref_clk 0 1k
+rfb fb_clk 0 1k
+rband0 band0 0 1k
+rband1 band1 0 1k
+rband2 band2 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rclk_out clk_out 0 1meg
+{body}{ring_loads()}
+"""
+    # c1 sits on the held vctrl, so it is shorted and only c2 and the devices remain at vbp
+    saves = ["v(vbp)", "v(vbn)"]
+    analysis = "ac dec 20 1e4 1e11"
+    ngspice.run(_head(inputs, "impedance at vbp") + deck + _control(analysis, saves, f"{name}.dat", ""),
+                name, inputs["folder"])
+    data = read_wrdata_complex(inputs["folder"] / f"{name}.dat")
+    return fit_impedance(data["frequency"], data["v(vbp)"], data["v(vbn)"])
+
+
+def read_wrdata_complex(path):
+    """An ac wrdata file: frequency, then real and imaginary parts of each vector."""
+    text = Path(path).read_text()
+    lines = text.strip().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: no ac data")
+    names = lines[0].split()
+    rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    if rows.shape[1] != len(names):
+        raise SimulationError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
+    frequency = rows[:, 0]
+    vectors = {"frequency": frequency}
+    # with wr_singlescale each complex vector takes two columns, both headed by its name
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 >= len(names) or names[column + 1] != name:
+            raise SimulationError(f"{path}: vector {name} has no imaginary column")
+        vectors[name] = rows[:, column] + 1j * rows[:, column + 1]
+        column += 2
+    return vectors
+
+
+def fit_impedance(frequency, z_vbp, z_vbn):
+    """R and the corner of vbp's impedance, and vbn's response relative to vbp's, at low frequency."""
+    frequency = measure._vector("frequency", frequency)
+    measure._increasing("frequency", frequency)
+    z_vbp = np.asarray(z_vbp, dtype=complex)
+    z_vbn = np.asarray(z_vbn, dtype=complex)
+    if z_vbp.shape != frequency.shape or z_vbn.shape != frequency.shape:
+        raise ValueError("impedance and frequency arrays differ in length")
+    magnitude = np.abs(z_vbp)
+    r = float(magnitude[0])
+    if not math.isfinite(r) or r <= 0:
+        raise ValueError(f"impedance at {frequency[0]:.3g} Hz is {r!r}")
+    flat = magnitude[: max(3, frequency.size // 20)]
+    if flat.max() / flat.min() > 1.05:
+        raise ValueError("vbp's impedance is not flat at the lowest frequencies")
+    below = np.flatnonzero(magnitude < r / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("vbp's impedance never falls 3 dB")
+    index = int(below[0])
+    corner = float(np.exp(np.interp(-r / math.sqrt(2), -magnitude[index - 1:index + 1],
+                                    np.log(frequency[index - 1:index + 1]))))
+    tau = 1 / (2 * math.pi * corner)
+    return {"r": r, "tau": tau, "c2": tau / r, "vbn_share": float((z_vbn[0] / z_vbp[0]).real)}
+
+
+def loop_parameters(n, gains, pumps, impedance, ratio=1.0):
+    """LoopParameters at one operating point; ratio scales the pump currents to its vctrl."""
+    from .model import LoopParameters
+
+    c2 = impedance["c2"]
+    kp = gains["kp"] + gains["kn"] * impedance["vbn_share"]
+    overlap = pumps["overlap"]
+    mismatch = 0.0
+    if overlap > 0:
+        mismatch = float(np.clip(pumps["static_icp1"] / (pumps["icp1"] * overlap), -0.5, 0.5))
+    return LoopParameters(f_ref=F_REF, n=n, icp1=pumps["icp1"] * ratio, icp2=pumps["icp2"] * ratio,
+                          c1=pumps["c1"], c2=c2, r=impedance["r"], kv=gains["kv"], kp=kp,
+                          reset_overlap=overlap, mismatch=mismatch)
+
+
+def pump_ratio(levels, vctrl, reference):
+    current = (level(levels, "up", vctrl) + level(levels, "down", vctrl)) / 2
+    base = (level(levels, "up", reference) + level(levels, "down", reference)) / 2
+    if base <= 0 or current <= 0:
+        raise SimulationError(f"pump current {current:.3g} A at {vctrl:.3f} V against {base:.3g} A")
+    return current / base
+

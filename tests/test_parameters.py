@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from bunsync import parameters
+from bunsync.blocks import core_netlist
+from bunsync.waveform import SimulationError
+
+TOP = """* top
+.subckt bunsync ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss
+xpfd ref_clk fb_clk cp_en up upb dn dnb vdd vss pfd
+xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
+xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
+c1 vctrl vss {40p*cap_scale}
+xbias vctrl vbp vbn pd vdd vss bias
+xpreset vctrl preset vdd vss preset
+xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd vss vco
+xd2s_out ringp ringn trim clk_d2s vdd vss d2s
+xbuf clk_d2s clk_out vdd vss outbuf
+xdcc clk_out trim vdd vss dcc
+xd2s_div ringp ringn trim_mid clk_div vdd vss d2s
+rmid_top vdd trim_mid {200k*res_scale}
+rmid_bot trim_mid vss {200k*res_scale}
+xdiv2 clk_div div_half div_halfb vdd vss div2
+xdivn div_half sel0 sel1 fb_clk vdd vss divn
+cw_vctrl vctrl vss {0.5f*cap_scale}
+cw_ringp ringp vss {0.5f*cap_scale}
+.ends bunsync
+"""
+
+
+def write_top(tmp_path, text=TOP):
+    path = tmp_path / "bunsync.sp"
+    path.write_text(text)
+    return path
+
+
+def test_core_drops_the_ring_and_dividers(tmp_path):
+    text = core_netlist(write_top(tmp_path))
+    assert ".subckt bunsync_core ref_clk" in text
+    for instance in ("xvco", "xd2s_out", "xdivn", "rmid_top", "cw_ringp"):
+        assert instance not in text
+    assert "cw_vctrl" in text and "xcp2" in text
+
+
+def test_core_with_a_missing_instance_fails(tmp_path):
+    with pytest.raises(ValueError):
+        core_netlist(write_top(tmp_path, TOP.replace("xdcc clk_out trim vdd vss dcc\n", "")))
+
+
+def test_core_body_probes_each_pump(tmp_path):
+    body, pumps = parameters.core_body(top=write_top(tmp_path))
+    assert pumps == [("xcp1", "vctrl"), ("xcp2", "vbp")]
+    assert "xcp1 dn dnb up upb xcp1_out vbn vbp vdd vss cp" in body
+    assert "vprobe_xcp2 xcp2_out vbp 0" in body
+    assert ".subckt" not in body and ".ends" not in body
+
+
+def test_core_body_without_pumps_fails(tmp_path):
+    text = TOP.replace("xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp\n", "")
+    text = text.replace("xcp2 dn dnb up upb vbp vbn vbp vdd vss cp\n", "")
+    with pytest.raises(SimulationError):
+        parameters.core_body(top=write_top(tmp_path, text))
+
+
+def rc_impedance(r, c, freq):
+    return r / (1 + 2j * np.pi * freq * r * c)
+
+
+def test_impedance_fit_of_an_rc():
+    freq = np.logspace(4, 11, 141)
+    z = rc_impedance(1500, 2.5e-12, freq)
+    fit = parameters.fit_impedance(freq, z, -0.4 * z)
+    assert fit["r"] == pytest.approx(1500, rel=1e-4)
+    assert fit["c2"] == pytest.approx(2.5e-12, rel=0.01)
+    assert fit["tau"] == pytest.approx(1500 * 2.5e-12, rel=0.01)
+    assert fit["vbn_share"] == pytest.approx(-0.4)
+
+    halved = parameters.fit_impedance(freq, rc_impedance(750, 2.5e-12, freq), np.zeros(freq.size))
+    assert halved["r"] == pytest.approx(750, rel=1e-4)
+    assert halved["c2"] == pytest.approx(2.5e-12, rel=0.01)
+
+
+def test_impedance_fit_rejects_bad_input():
+    freq = np.logspace(4, 11, 141)
+    with pytest.raises(ValueError):
+        parameters.fit_impedance(freq, np.full(freq.size, 1000.0), np.zeros(freq.size))
+    with pytest.raises(ValueError):
+        parameters.fit_impedance(freq[:-1], rc_impedance(1500, 2.5e-12, freq), np.zeros(freq.size))
+    with pytest.raises(ValueError):
+        parameters.fit_impedance(freq, np.zeros(freq.size, dtype=complex), np.zeros(freq.size))
+
+
+def test_complex_wrdata(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency v(vbp) v(vbp) v(vbn) v(vbn)\n"
+                    " 1e4 1500 -0.5 -500 0.1\n 1e5 1499 -5 -499 1\n")
+    data = parameters.read_wrdata_complex(path)
+    assert data["v(vbp)"][1] == pytest.approx(1499 - 5j)
+    assert data["v(vbn)"][0] == pytest.approx(-500 + 0.1j)
+
+    path.write_text(" frequency v(vbp) v(vbn)\n 1e4 1500 -500\n 1e5 1499 -499\n")
+    with pytest.raises(SimulationError):
+        parameters.read_wrdata_complex(path)
+    path.write_text(" frequency v(vbp) v(vbp)\n 1e4 1500\n 1e5 1499 -5\n")
+    with pytest.raises((SimulationError, ValueError)):
+        parameters.read_wrdata_complex(path)
+
+
+def comparison_waveforms(error, icp, static, vdd=0.7, cycles=5):
+    """Square ref and fb edges, with each pump's charge icp·error + static in a 10 ps pulse."""
+    period = parameters.PERIOD
+    time = np.arange(0, parameters.CORE_SETTLE + (cycles + 0.5) * period, 1e-12)
+    ref_edges = parameters.CORE_SETTLE + period / 4 + period * np.arange(cycles)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    current = np.zeros(time.size)
+    for edge in ref_edges:
+        ref[(time >= edge) & (time < edge + period / 2)] = vdd
+        fb[(time >= edge + error) & (time < edge + error + period / 2)] = vdd
+        first = int(round((edge + 100e-12) / 1e-12))
+        current[first:first + 10] = (icp * error + static) / 10e-12
+    vctrl = 0.33 + np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2))) * 1e-12 / 40e-12
+    return {"time": time, "v(ref_clk)": ref, "v(fb_clk)": fb, "v(vctrl)": vctrl, "v(vbp)": vctrl,
+            "v(up)": np.zeros(time.size), "v(dn)": np.zeros(time.size),
+            "i(vprobe_xcp1)": current, "i(vprobe_xcp2)": -current}
+
+
+def test_comparisons_give_charge_and_step():
+    pumps = [("xcp1", "vctrl"), ("xcp2", "vbp")]
+    rows = parameters._comparisons(comparison_waveforms(300e-12, -30e-6, 0.0), 0.7, pumps)
+    assert len(rows) == parameters.CORE_CYCLES
+    for row in rows:
+        assert row["error"] == pytest.approx(300e-12, abs=2e-12)
+        assert row["charge"]["vctrl"] == pytest.approx(-30e-6 * 300e-12, rel=0.01)
+        assert row["charge"]["vbp"] == pytest.approx(30e-6 * 300e-12, rel=0.01)
+        assert row["step"] == pytest.approx(-30e-6 * 300e-12 / 40e-12, rel=0.01)
+
+    leading = parameters._comparisons(comparison_waveforms(-300e-12, -30e-6, 0.0), 0.7, pumps)
+    assert leading[0]["error"] == pytest.approx(-300e-12, abs=2e-12)
+    assert leading[0]["charge"]["vctrl"] > 0
+
+
+def test_comparisons_without_fb_edges_fail():
+    data = comparison_waveforms(300e-12, -30e-6, 0.0)
+    data["v(fb_clk)"] = np.zeros(data["time"].size)
+    with pytest.raises(SimulationError):
+        parameters._comparisons(data, 0.7, [("xcp1", "vctrl"), ("xcp2", "vbp")])
+
+
+def test_loop_parameters_follow_the_measured_signs():
+    gains = {"kv": -32e9, "kp": -12e9, "kn": 20e9}
+    pumps = {"icp1": -31e-6, "icp2": -31e-6, "c1": 40e-12, "overlap": 50e-12, "static_icp1": 0.0}
+    impedance = {"r": 1500.0, "c2": 2.5e-12, "tau": 3.75e-9, "vbn_share": -0.4}
+    params = parameters.loop_parameters(20, gains, pumps, impedance)
+    assert params.kp == pytest.approx(-12e9 - 0.4 * 20e9)
+    assert params.icp2 == pytest.approx(-31e-6)
+    swapped = parameters.loop_parameters(20, gains, dict(pumps, icp2=31e-6), impedance, ratio=0.5)
+    assert swapped.icp2 == pytest.approx(15.5e-6)
+    assert math.copysign(1, swapped.kp * swapped.icp2) < 0
