@@ -4,16 +4,26 @@
 Npdp pdb pd vdd vdd pmos_rvt l=20n nfin=1 $ minimum, logic only
 Npdn pdb pd vss vss nmos_rvt l=20n nfin=1 $ minimum, logic only
 
-* amplifier, rvt pmos pair because vctrl sits low and vbn must rise to about 0.55 v
-* its tail is gated by pd and not biased from the loop. this is the start-up: with no current in the
-* half-buffers the replica sits near vdd, above vctrl, so the amplifier drives vbn up.
-Namt1 amptail pd ampmid vdd pmos_rvt l=20n nfin=1 $ two in series, about 10 ua
-Namt2 ampmid pd vdd vdd pmos_rvt l=20n nfin=1 $ second of the stack
-Nami1 vbn vctrl amptail vdd pmos_rvt l=20n nfin=4 $ four fins keep the offset small against the replica error
-Nami2 ampdio rep amptail vdd pmos_rvt l=20n nfin=4 $ matched to nami1
-Naml1 ampdio ampdio vss vss nmos_rvt l=20n nfin=2 $ mirror load, diode on the replica side
-Naml2 vbn ampdio vss vss nmos_rvt l=20n nfin=2 $ matched to naml1
+* amplifier, first stage: slvt pmos pair into an nmos mirror. Its input noise reaches the ring as
+* noise on vctrl, so the pair runs wide and near weak inversion at about 0.2 ma a side.
+Namt amptail vbp vdd vdd pmos_slvt l=20n nfin=60 $ self-biased tail, about 0.44 ma at the preset point
+Nast1 amptail pd astmid vdd pmos_rvt l=20n nfin=1 $ start-up tail, on whenever pd is low
+Nast2 astmid pd vdd vdd pmos_rvt l=20n nfin=1 $ second of the stack, a few ua only
+Nami1 ampdio vctrl amptail vdd pmos_slvt l=20n nfin=160 $ gm sets the input noise; slvt leaves the tail its headroom
+Nami2 ampout rep amptail vdd pmos_slvt l=20n nfin=160 $ matched to nami1
+Naml1 ampdio ampdio vss vss nmos_lvt l=20n nfin=40 $ wide enough to keep ampdio below the pair's source at vctrl = 0.22 v
+Naml2 ampout ampdio vss vss nmos_lvt l=20n nfin=40 $ matched to naml1
+
+* amplifier, second stage: lets vbn swing to 0.55 v, which the pair's drain cannot reach at low vctrl
+Nams vbn ampout vss vss nmos_lvt l=20n nfin=4 $ a tenth of the mirror, so it balances the pull-up with ampout near ampdio
+Nampu1 ampsw vctrl vdd vdd pmos_slvt l=20n nfin=4 $ pull-up at vctrl, about 35 ua
+Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ power-down switch, on the vbn side because the transient stalls at pd's edge with it on the vdd side
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
+
+* The pull-up takes its gate from vctrl, not vbp, because a pull-up at vbp closes a positive loop
+* through the output half-buffer that latches the amplifier near the preset point.
+* cvbn sets the replica loop's dominant pole, near 0.7 ghz at the preset point (tt).
+Cvbn vbn vss {1p*cap_scale}
 
 * replica half-buffer, a copy of one side of the delay cell
 Nrtail rtail vbn vss vss nmos_slvt l=20n nfin=16 $ same as the cell tail, so i_d is copied one to one
@@ -35,8 +45,10 @@ Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 * wire loads
 Cw_pdb pdb vss {0.15f*cap_scale}
 Cw_amptail amptail vss {0.15f*cap_scale}
-Cw_ampmid ampmid vss {0.15f*cap_scale}
+Cw_astmid astmid vss {0.15f*cap_scale}
 Cw_ampdio ampdio vss {0.15f*cap_scale}
+Cw_ampout ampout vss {0.15f*cap_scale}
+Cw_ampsw ampsw vss {0.15f*cap_scale}
 Cw_rtail rtail vss {0.15f*cap_scale}
 Cw_rep rep vss {0.15f*cap_scale}
 Cw_otail otail vss {0.15f*cap_scale}
