@@ -15,21 +15,31 @@ Naml1 ampdio ampdio vss vss nmos_rvt l=20n nfin=2 $ mirror load, diode on the re
 Naml2 vbn ampdio vss vss nmos_rvt l=20n nfin=2 $ matched to naml1
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
 
-* replica half-buffer, a copy of one side of the delay cell
-Nrtail rtail vbn vss vss nmos_slvt l=20n nfin=16 $ same as the cell tail, so i_d is copied one to one
-Nrin rep vdd rtail vss nmos_slvt l=20n nfin=12 $ same as the cell pair, gate at vdd like the conducting side
-Nrdia rep rep vdd vdd pmos_slvt l=20n nfin=6 $ same as the cell load
-Nrbia rep vbp vdd vdd pmos_slvt l=20n nfin=6 $ same as the cell load
-Nrcro rep vdd vdd vdd pmos_slvt l=20n nfin=3 $ the other side is high, so off
-Nrcla rep rep vdd vdd pmos_rvt l=20n nfin=2 $ same as the cell clamp
+* replica half-buffer, a fifth of one side of the delay cell with the same stacks
+Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=48 $ a fifth of the cell tail, same current density
+Nrtail2 rtail vbn rtailmid vss nmos_slvt l=20n nfin=48 $ upper half of the stack
+Nrin rep vdd rtail vss nmos_slvt l=20n nfin=12 $ a fifth of the cell pair, gate at vdd like the conducting side
+Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=12 $ a fifth of the cell load
+Nrdia2 rep rep rdiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
+Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ a fifth of the cell load
+Nrbia2 rep vbp rbiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
+Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=6 $ the other side is high, so off
+Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=6 $ lower half of the stack
+Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=4 $ a fifth of the cell clamp
+Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=4 $ lower half of the stack
 
-* output half-buffer, diode load gives vbp and the loop resistor
-Notail otail vbn vss vss nmos_slvt l=20n nfin=16 $ full copy, loop resistor 1/gm of one cell load
-Noin vbp vdd otail vss nmos_slvt l=20n nfin=12 $ same as the cell pair
-Nodia vbp vbp vdd vdd pmos_slvt l=20n nfin=6 $ same as the cell load, both halves diode-connected
-Nobia vbp vbp vdd vdd pmos_slvt l=20n nfin=6 $ same as the cell load
-Nocro vbp vdd vdd vdd pmos_slvt l=20n nfin=3 $ off, keeps the node like the replica
-Nocla vbp vbp vdd vdd pmos_rvt l=20n nfin=2 $ same as the cell clamp
+* output half-buffer, the replica with both load halves diode-connected gives vbp and the loop resistor
+Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=48 $ y = 1/5, sets the loop resistor against the pumps' x = 1/20
+Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=48 $ upper half of the stack
+Noin vbp vdd otail vss nmos_slvt l=20n nfin=12 $ same as the replica pair
+Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ same as the replica load
+Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
+Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ same as the replica load, diode-connected
+Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
+Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=6 $ off, keeps the node like the replica
+Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=6 $ lower half of the stack
+Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=4 $ same as the replica clamp
+Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=4 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
 * wire loads
@@ -38,8 +48,18 @@ Cw_amptail amptail vss {0.15f*cap_scale}
 Cw_ampmid ampmid vss {0.15f*cap_scale}
 Cw_ampdio ampdio vss {0.15f*cap_scale}
 Cw_rtail rtail vss {0.15f*cap_scale}
+Cw_rtailmid rtailmid vss {0.15f*cap_scale}
+Cw_rdiamid rdiamid vss {0.15f*cap_scale}
+Cw_rbiamid rbiamid vss {0.15f*cap_scale}
+Cw_rcromid rcromid vss {0.15f*cap_scale}
+Cw_rclamid rclamid vss {0.15f*cap_scale}
 Cw_rep rep vss {0.15f*cap_scale}
 Cw_otail otail vss {0.15f*cap_scale}
+Cw_otailmid otailmid vss {0.15f*cap_scale}
+Cw_odiamid odiamid vss {0.15f*cap_scale}
+Cw_obiamid obiamid vss {0.15f*cap_scale}
+Cw_ocromid ocromid vss {0.15f*cap_scale}
+Cw_oclamid oclamid vss {0.15f*cap_scale}
 Cw_vbn vbn vss {0.15f*cap_scale}
 Cw_vbp vbp vss {0.15f*cap_scale}
 .ends bias
