@@ -1,21 +1,25 @@
 .subckt bias vctrl vbp vbn pd vdd vss
 
-* power-down inverter
+* power-down inverters
 Npdp pdb pd vdd vdd pmos_rvt l=20n nfin=1 $ minimum, logic only
 Npdn pdb pd vss vss nmos_rvt l=20n nfin=1 $ minimum, logic only
+Npdp2 pdbuf pdb vdd vdd pmos_rvt l=20n nfin=1 $ minimum, logic only
+Npdn2 pdbuf pdb vss vss nmos_rvt l=20n nfin=1 $ minimum, logic only
+
+* the tail turns on through a slow edge on pdbuf, because ngspice stalls at pd's edge when the
+* wide tail switches within a few picoseconds (bias-powerdown-edge.md)
+Cpdbuf pdbuf vss {5f*cap_scale}
 
 * amplifier, first stage: slvt pmos pair into an nmos mirror. Its input noise reaches the ring as
 * noise on vctrl, so the pair runs wide and near weak inversion at about 0.2 ma a side.
-Namt amptail vbp vdd vdd pmos_slvt l=20n nfin=60 $ self-biased tail, about 0.44 ma at the preset point
-Nast1 amptail pd astmid vdd pmos_rvt l=20n nfin=1 $ start-up tail, on whenever pd is low
-Nast2 astmid pd vdd vdd pmos_rvt l=20n nfin=1 $ second of the stack, a few ua only
-Nami1 ampdio vctrl amptail vdd pmos_slvt l=20n nfin=160 $ gm sets the input noise; slvt leaves the tail its headroom
-Nami2 ampout rep amptail vdd pmos_slvt l=20n nfin=160 $ matched to nami1
-Naml1 ampdio ampdio vss vss nmos_lvt l=20n nfin=40 $ wide enough to keep ampdio below the pair's source at vctrl = 0.22 v
-Naml2 ampout ampdio vss vss nmos_lvt l=20n nfin=40 $ matched to naml1
+Namt amptail pdbuf vdd vdd pmos_lvt l=20n nfin=30 $ tail, about 0.5 ma at the preset point (tt), on whenever pd is low; lvt keeps its leakage in power-down low
+Nami1 ampdio vctrl amptail vdd pmos_slvt l=20n nfin=200 $ gm sets the input noise; slvt leaves the tail its headroom
+Nami2 ampout rep amptail vdd pmos_slvt l=20n nfin=200 $ matched to nami1
+Naml1 ampdio ampdio vss vss nmos_lvt l=20n nfin=50 $ wide enough to keep ampdio below the pair's source at vctrl = 0.22 v
+Naml2 ampout ampdio vss vss nmos_lvt l=20n nfin=50 $ matched to naml1
 
 * amplifier, second stage: lets vbn swing to 0.55 v, which the pair's drain cannot reach at low vctrl
-Nams vbn ampout vss vss nmos_lvt l=20n nfin=4 $ a tenth of the mirror, so it balances the pull-up with ampout near ampdio
+Nams vbn ampout vss vss nmos_lvt l=20n nfin=6 $ balances the pull-up with ampout near ampdio, and can still sink it at vctrl = 0.22 v
 Nampu1 ampsw vctrl vdd vdd pmos_slvt l=20n nfin=4 $ pull-up at vctrl, about 35 ua
 Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ power-down switch, on the vbn side because the transient stalls at pd's edge with it on the vdd side
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
@@ -54,8 +58,8 @@ Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
 * wire loads
 Cw_pdb pdb vss {0.15f*cap_scale}
+Cw_pdbuf pdbuf vss {0.15f*cap_scale}
 Cw_amptail amptail vss {0.15f*cap_scale}
-Cw_astmid astmid vss {0.15f*cap_scale}
 Cw_ampdio ampdio vss {0.15f*cap_scale}
 Cw_ampout ampout vss {0.15f*cap_scale}
 Cw_ampsw ampsw vss {0.15f*cap_scale}
