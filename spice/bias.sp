@@ -10,9 +10,9 @@ Npdn2 pdbuf pdb vss vss nmos_rvt l=20n nfin=1 $ minimum, logic only
 * wide tail switches within a few picoseconds (bias-powerdown-edge.md)
 Cpdbuf pdbuf vss {5f*cap_scale}
 
-* amplifier, first stage: slvt pmos pair into an nmos mirror. Its input noise reaches the ring as
-* noise on vctrl, so the pair runs wide and near weak inversion at about 0.2 ma a side.
-Namt amptail pdbuf vdd vdd pmos_lvt l=20n nfin=30 $ tail, about 0.5 ma at the preset point (tt), on whenever pd is low; lvt keeps its leakage in power-down low
+* amplifier, first stage: slvt pmos pair into an nmos mirror. its input noise reaches the ring as
+* noise on vctrl, so the pair runs wide, near weak inversion, at about 0.25 ma a side.
+Namt amptail pdbuf vdd vdd pmos_lvt l=20n nfin=30 $ tail, about 0.5 ma (tt); lvt keeps the leakage in power-down low
 Nami1 ampdio vctrl amptail vdd pmos_slvt l=20n nfin=200 $ gm sets the input noise; slvt leaves the tail its headroom
 Nami2 ampout rep amptail vdd pmos_slvt l=20n nfin=200 $ matched to nami1
 Naml1 ampdio ampdio vss vss nmos_lvt l=20n nfin=50 $ wide enough to keep ampdio below the pair's source at vctrl = 0.22 v
@@ -20,14 +20,13 @@ Naml2 ampout ampdio vss vss nmos_lvt l=20n nfin=50 $ matched to naml1
 
 * amplifier, second stage: lets vbn swing to 0.55 v, which the pair's drain cannot reach at low vctrl
 Nams vbn ampout vss vss nmos_lvt l=20n nfin=6 $ balances the pull-up with ampout near ampdio, and can still sink it at vctrl = 0.22 v
-Nampu1 ampsw vctrl vdd vdd pmos_slvt l=20n nfin=4 $ pull-up at vctrl, about 35 ua
-Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ power-down switch, on the vbn side because the transient stalls at pd's edge with it on the vdd side
+Nampu1 ampsw pdbuf vdd vdd pmos_lvt l=20n nfin=2 $ pull-up, about 40 ua, the current that nams balances
+Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ second of the stack, on pd itself and on the vbn side (bias-powerdown-edge.md)
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
 
-* The pull-up takes its gate from vctrl, not vbp, because a pull-up at vbp closes a positive loop
-* through the output half-buffer that latches the amplifier near the preset point.
-* cvbn sets the replica loop's dominant pole, near 0.7 ghz at the preset point (tt).
-Cvbn vbn vss {1p*cap_scale}
+* the pull-up must not take its gate from vbp: that closes a positive loop through the output
+* half-buffer, which latches the amplifier near the preset point (bias-replica-loop.md)
+Cvbn vbn vss {1.5p*cap_scale} $ dominant pole of the replica loop, crossover 0.55 to 3.9 ghz at the 5 ghz point
 
 * replica half-buffer, a fifth of one side of the delay cell with the same stacks
 Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=48 $ a fifth of the cell tail, same current density
