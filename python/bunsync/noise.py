@@ -253,6 +253,10 @@ cw_up up 0 {{1f*cap_scale}}
 cw_upb upb 0 {{1f*cap_scale}}
 cw_dn dn 0 {{1f*cap_scale}}
 cw_dnb dnb 0 {{1f*cap_scale}}
+
+* the dividers' dynamic nodes leave no operating point at ff without a shunt; 1 gohm against
+* drivers of a few kohm adds no noise worth counting
+.options rshunt=1e9
 .options method=trap
 .control
 set num_threads=1

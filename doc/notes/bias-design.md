@@ -16,32 +16,43 @@ The bias generator turns the loop's control voltage into the two bias voltages o
 
 | Part | Devices | Notes |
 |---|---|---|
-| Amplifier | pmos_rvt pair, 4 fins; nmos_rvt mirror, 2 fins; tail two pmos_rvt in series with the gate on pd | The tail does not depend on the loop and is the start-up (below). The rvt pair lets vbn rise to about 0.55 V. |
-| Replica half-buffer | tail nmos_slvt 16, input nmos_slvt 12 (gate at vdd), load pmos_slvt 6 + 6, cross-coupled device 3 (off), clamp pmos_rvt 2 | One side of the delay cell, full size, so I_D of the replica equals I_D of a ring stage. |
-| Output half-buffer | as the replica, both load devices diode-connected | vbp; R = 1/(2·g_m,load) of one cell side |
-| Power-down | inverter for pdb, nmos on vbn, pmos on vbp | |
+| Amplifier, first stage | pmos_slvt pair of 200 fins, nmos_lvt mirror of 50 fins, pmos_lvt tail of 30 fins with its gate on pdbuf | About 0.25 mA a side at tt, near weak inversion. Its input noise sets the amplifier's share of the jitter. |
+| Amplifier, second stage | nmos_lvt of 6 fins driven by the first stage, pull-up of a pmos_lvt (2 fins, gate on pdbuf) and a pmos_rvt (4 fins, gate on pd) in series, 1.5 pF on vbn | Lets vbn reach 0.6 V at vctrl = 0.22 V. Cvbn is the replica loop's dominant pole. |
+| Replica half-buffer | a fifth of one side of the delay cell, with its stacks | I_D of the replica is a fifth of a ring stage's. |
+| Output half-buffer | as the replica, both load halves diode-connected | vbp and the loop resistor |
+| Power-down | two inverters (pdb, pdbuf, 5 fF on pdbuf), nmos on vbn, pmos on vbp | |
 
-With no current in the half-buffers the replica node rests close to vdd, above any vctrl in range, so the amplifier, whose tail runs whenever pd is low, drives vbn up. No zero-current state exists, and no separate start-up device is needed (bias-startup-convergence.md gives the two that were removed).
+The amplifier's input noise reaches the ring exactly as noise on vctrl would, so it is shaped by the loop like any frequency noise of the ring and is not filtered by anything inside the replica loop, whose crossover lies far above the loop bandwidth. The first loop's amplifier (4 fins at about 2 µA a side) gave about 8.6 ps of jitter at tt on its own (bias-noise.md). The input noise of a pair in weak inversion falls with its current only, so the pair is wide and runs at about 0.5 mA in all, most of the bias generator's power.
 
-The amplifier's input is a pmos pair because vctrl sits between 0.22 and 0.45 V. Its output on the vctrl side is vbn, so that a replica level above vctrl raises vbn. The direct path (vbn to the replica tail) dominates the path through vbp, so the loop is negative at every frequency, and the large vbn capacitance of the ring tails and pumps is its dominant pole.
+A pmos pair with a pmos tail must keep its common source one gate-source voltage above vctrl, and at vctrl = 0.22 V that leaves the pair's drain far below the 0.6 V that vbn needs at ff. The first stage therefore drives a second, inverting stage, whose output reaches 0.6 V at vctrl = 0.22 V (ff). With ampout high the nmos sinks the pull-up's 40 µA, and the six fins are sized so that it balances the pull-up with ampout near ampdio, which holds the replica within 4 mV of vctrl from 0.24 to 0.46 V at every corner, and within 8 mV at 0.22 V (DC sweeps of hand decks with the bench's loads). The slvt pair keeps the tail's headroom at the top of the range, and the mirror is wide enough that ampdio stays below the pair's common source at the bottom.
+
+The loop is negative at every frequency. A rise of the replica node lowers ampout, which lets vbn rise, and the replica's tail pulls the node back. Cvbn puts the crossover at 0.55 GHz (ss) to 3.9 GHz (ff) at the 5.0 GHz point, with 72 to 88° of phase margin (bias-replica-loop.md).
+
+Both the tail and the pull-up run whenever pd is low, so no state with zero current exists. With no current in the half-buffers the replica node sits near vdd, above any vctrl in range, so the first stage pulls ampout low and the pull-up raises vbn. The start-up ends when vbp has settled through C2 and the output half-buffer.
 
 ## Results (bias bench)
 
-The bench loads the generator with three delay cells, both pumps and C2 = 2.5 pF on vbp, holds vctrl at 0.48·vdd and releases pd at 5 ns.
+The bench loads the generator with three delay cells, both pumps and C2 = 2.5 pF on vbp, holds vctrl at 0.48·vdd, releases pd at 5 ns and steps vctrl up by 10 mV at 80 ns. Figures are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vbn at vctrl = 0.335 V (V) | 0.309 | 0.283 | 0.338 |
-| vbp at vctrl = 0.335 V (V) | 0.334 | 0.334 | 0.335 |
-| Replica error at 0.24 / 0.335 / 0.44 V (mV) | 6.8 / −0.8 / −2.7 | 7.4 / −0.9 / −2.9 | 15.2 / −0.3 / −2.6 |
-| Loop resistor at vbp, preset (kΩ) | 1.50 | 2.22 | 0.97 |
-| Start-up, pd low to vbn within 5 mV (ns) | 19.6 | 27.8 | 12.0 |
-| Supply current in power-down (nA) | below 5 | 290 | below 50 |
-| Bias power at 0.48·vdd (µW) | 168 | 119 | 252 |
+| vbn at vctrl = 0.335 V (V) | 0.273 | 0.247 | 0.297 |
+| Replica error at 0.24 / 0.335 / 0.44 V (mV) | 0.9 / −1.5 / −3.3 | 3.7 / −1.7 / −3.3 | 0.7 / −1.5 / −3.5 |
+| Loop resistor at vbp, preset, 1 kHz (kΩ) | 1.71 | 2.49 | 1.13 |
+| Start-up, pd low to vbn within 5 mV of its value at 75 to 80 ns (ns) | 28.0 | 41.7 | 17.2 |
+| Replica node after the 10 mV step: overshoot (%), time to within 1 mV (ps) | 8.4, 238 | 0.0, 654 | 14.1, 268 |
+| Bench supply current in power-down (nA) | −457 | 154 | −475 |
+| Bias power at 0.48·vdd (µW) | 552 | 395 | 797 |
+| CPU time of the bench run (s) | 11 | 11 | 16 |
 
-The start-up time is set by C2 on vbp, charged by the output half-buffer. It fits the ten reference cycles (40 ns) that the cold start allows.
+The power at tt sits within the 0.6 mW of the architecture's power budget. The power-down figure is the net current of the block's own supply with the ring and pumps attached. At tt it is negative because gate leakage of the ring's loads returns through the pull-up on vbp, and the block alone draws 125 nA there (hand copy of the bench at tt without the ring stages).
+
+## Noise
+
+The device-noise estimates of the three groups of this block are in bias-noise.md, made as noise-estimates.md describes. At the 5.0 GHz point and with the model's loop, the amplifier gives 1.3 ps (tt) and 1.5 ps (ss), the replica half-buffer 4.5 and 4.3 ps, and the output half-buffer (the loop resistor) 3.3 ps at both (1.0, 3.7 and 2.5 ps at ff). These are estimates, and their flicker parts rest on the BSIM-CMG defaults.
 
 ## Caveats
 
-- The power-down operating point does not converge at ff (−40 °C) when the pumps are attached, so the bench starts its transient with uic and an initial condition of vdd on vbp. A bench that starts in power-down should do the same.
-- The replica error grows to 15 mV at the bottom of the range at ff, where the replica tail runs out of drain voltage. See bias-replica-headroom.md.
+- Start-up at ss takes 41.7 ns, a little more than the ten reference cycles that the cold-start budget gives the bias. Most of it is vbp settling through C2 with the output half-buffer's current, and the first 10 ns are vbn slewing on the pull-up's 40 µA into Cvbn.
+- From a cold start with no C2 and no initial conditions (the vco bench's ramp decks) the bias needs about 10 ns to come up, so a deck that starts from rest must wait that long or set vbn and vbp with .ic. A class-AB pull-up on ampout halved that time but broke the comparison deck's operating point at ff again, so it was not kept.
+- The power-down operating point with the pumps attached does not converge at ff (−40 °C), so the bias bench starts its transient with uic and vbp at vdd.

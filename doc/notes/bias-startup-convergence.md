@@ -13,3 +13,5 @@ The second was a source follower, two stacked nmos_rvt devices with their gates 
 The amplifier's tail is two pmos_rvt devices in series with their gates on pd, so its current does not come from the self-biased loop. With no current in the half-buffers the replica's diode load pulls the replica node close to vdd, above any vctrl in range, so the amplifier steers its whole tail current into vbn and the loop starts. No state with zero current exists while pd is low, and the block needs no separate start-up device. The bias bench shows vbn within 5 mV of its final value 19.6 ns (tt), 27.8 ns (ss) and 12.0 ns (ff) after pd falls, with C2 = 2.5 pF on vbp.
 
 The power-down operating point now converges at every corner for the bias generator alone. It still fails at ff once the charge pumps are attached, because of leakage-only nodes inside the pumps, so the bias bench starts its transient with uic and vbp at vdd.
+
+The low-noise amplifier that replaced the first one keeps the principle: its tail and the second stage's pull-up both run whenever pd is low, through the inverter pdbuf, so the loop starts from the replica sitting near vdd as above (bias-design.md). Its start-up at ss takes 41.7 ns, set mostly by vbp settling through C2.
