@@ -14,17 +14,32 @@ COUNT_WINDOW = 32
 
 # dc sweep of vctrl, wide enough to hold the usable range at every corner
 SWEEP_START = 0.15
-SWEEP_STOP = 0.55
+SWEEP_STOP = 0.6
 SWEEP_STEP = 0.005
 
-# the ramp runs a little past the usable range, so both ends are measured, not extrapolated
+# the ramp runs a little past the usable range, so both ends are measured, not extrapolated;
+# the top margin also covers the bias generator's lag
 RAMP_MARGIN = 0.04
-SETTLE = 1.5e-9
-RAMP = 16e-9
+RAMP_MARGIN_TOP = 0.12
+SETTLE = 2.5e-9
+RAMP = 24e-9
 STEP = 2e-12
 
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
+
+# the ring's gain flattens where its tails run out of drain voltage, a little above the
+# pumps' own low end, so the range also starts where every band keeps this share of its
+# gain at the preset point
+GAIN_FLOOR = 0.25
+GAIN_GRID = 0.005
+
+# A runaway loop leaves the sink on, which pulls vctrl towards ground (below 0.15 V it acts as
+# a resistor, and at 0.05 V it still draws a quarter of x*i_d). The ring saturates once vbp
+# bottoms out, about 0.1 V below the pumps' low end, so any floor under that gives the same
+# reach; 0.05 V is the level of the first loop's reach check.
+REACH_FLOOR = 0.05
+REACH_BAND = 7
 
 
 def header(inputs):
@@ -69,10 +84,10 @@ echo bunsync: analysis done
 """
 
 
-def ramp_deck(inputs, band, start, stop):
+def ramp_deck(inputs, band, start, stop, name=None):
     vdd = inputs["vdd"]
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
-    data = inputs["folder"] / f"ramp_b{band}.txt"
+    data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
     end = SETTLE + RAMP
     return f"""vco bench, band {band} ramp
 {header(inputs)}
@@ -99,8 +114,8 @@ cw_outn outn 0 {{0.5f*cap_scale}}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p uic
-wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) i(vring) i(vbiassup)
+tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p
+wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
 echo bunsync: analysis done
 .endc
 .end
@@ -139,7 +154,7 @@ def usable_span(dc, preset):
     return low, high, float(x)
 
 
-def band_curve(path, stop_time, low, high):
+def periods(path, stop_time, dc):
     data = read_wrdata(path, stop=stop_time)
     t = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
@@ -148,8 +163,54 @@ def band_curve(path, stop_time, low, high):
     if edges.size < 20:
         raise SimulationError(f"{path}: {edges.size} rising edges, the ring did not oscillate")
     mid = (edges[1:] + edges[:-1]) / 2
-    freq = 1 / np.diff(edges)
-    vctrl = np.interp(mid, t, data["v(vctrl)"])
+    if dc is None:
+        return data, edges, np.interp(mid, t, data["v(vctrl)"]), 1 / np.diff(edges)
+
+    # The amplifier drives the tails' gates on vbn with a time constant of a few ns, so vbn
+    # lags the ramp by tens of millivolts of vctrl. Each period is placed at the vctrl that
+    # gives its mean vbn at DC, which the ring follows within a period.
+    order = np.argsort(dc["vbn"])
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (data["v(vbn)"][1:] + data["v(vbn)"][:-1]) / 2)])
+    vbn = np.diff(np.interp(edges, t, charge)) / np.diff(edges)
+    if vbn.min() < dc["vbn"].min() or vbn.max() > dc["vbn"].max():
+        raise SimulationError(f"{path}: vbn leaves the span of the DC sweep")
+    vctrl = np.interp(vbn, dc["vbn"][order], dc["vctrl"][order])
+    return data, edges, vctrl, 1 / np.diff(edges)
+
+
+def gain_floor(path, stop_time, dc, low, high, preset):
+    """Lowest vctrl from which the band's gain stays above GAIN_FLOOR of its gain at preset."""
+    _, _, vctrl, freq = periods(path, stop_time, dc)
+    grid = np.arange(low, high + GAIN_GRID / 2, GAIN_GRID)
+    if vctrl.min() > grid[0] or vctrl.max() < grid[-1]:
+        raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
+
+    # three-period average against noise in single periods
+    kernel = np.ones(3) / 3
+    vctrl = np.convolve(vctrl, kernel, "valid")
+    freq = np.convolve(freq, kernel, "valid")
+    if (np.diff(vctrl) <= 0).any():
+        raise SimulationError(f"{path}: vctrl does not rise steadily along the ramp")
+    gain = -np.gradient(np.interp(grid, vctrl, freq), grid)
+    floor = GAIN_FLOOR * np.interp(preset, grid, gain)
+    if floor <= 0:
+        raise SimulationError(f"{path}: the band does not slow as vctrl rises at the preset point")
+    weak = np.flatnonzero((gain < floor) & (grid < preset))
+    return float(grid[weak[-1] + 1]) if weak.size else float(grid[0])
+
+
+def reach(path, stop_time, dc):
+    # the ring saturates with the bias generator, so the ramp's own vctrl serves here
+    _, _, vctrl, freq = periods(path, stop_time, dc)
+    # highest frequency held over three periods, so one short period never sets it
+    smooth = np.convolve(freq, np.ones(3) / 3, "valid")
+    best = int(np.argmax(smooth))
+    return float(smooth[best]), float(vctrl[best + 1])
+
+
+def band_curve(path, stop_time, dc, low, high):
+    data, edges, vctrl, freq = periods(path, stop_time, dc)
+    t = data["time"]
 
     # periods from the last one below the usable range to the first one above it
     if vctrl.min() > low or vctrl.max() < high:
@@ -199,14 +260,22 @@ def main():
     probe = read_dc(folder / "dc_probe.txt")
     preset = preset_level(inputs)
     low, high, ratio = usable_span(dc, preset)
-    grid = np.linspace(low, high, CSV_POINTS)
 
-    # one ramp a band
+    # one ramp a band, and band 7 from the low end down to the floor for the reach
     start = low - RAMP_MARGIN
-    stop = high + RAMP_MARGIN
+    stop = high + RAMP_MARGIN_TOP
     jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop)) for band in BANDS]
+    jobs.append(("reach", ramp_deck(inputs, REACH_BAND, low, REACH_FLOOR, name="reach")))
     ngspice.run_all(jobs, folder)
-    curves = [band_curve(folder / f"ramp_b{band}.txt", SETTLE + RAMP, low, high) for band in BANDS]
+    reach_freq, reach_vctrl = reach(folder / "reach.txt", SETTLE + RAMP, None)
+
+    pump_low = low
+    low = max(gain_floor(folder / f"ramp_b{band}.txt", SETTLE + RAMP, dc, pump_low, high, preset)
+              for band in BANDS)
+    if not low <= preset <= high:
+        raise SimulationError(f"preset {preset:.3f} V lies outside the usable range {low:.3f} to {high:.3f} V")
+    grid = np.linspace(low, high, CSV_POINTS)
+    curves = [band_curve(folder / f"ramp_b{band}.txt", SETTLE + RAMP, dc, low, high) for band in BANDS]
 
     fmin = np.array([frequency(c, grid).min() for c in curves])
     fmax = np.array([frequency(c, grid).max() for c in curves])
@@ -242,6 +311,9 @@ def main():
     print(f"fmax_ghz = {fmax[-1] / 1e9:.4f}")
     for value in overlap:
         print(f"overlap_pct = {value:.2f}")
+    print(f"reach_ghz = {reach_freq / 1e9:.4f}")
+    print(f"reach_vctrl_v = {reach_vctrl:.4f}")
+    print(f"vctrl_lo_pump_v = {pump_low:.4f}")
     print(f"vctrl_lo_v = {low:.4f}")
     print(f"vctrl_hi_v = {high:.4f}")
     print(f"preset_v = {preset:.4f}")

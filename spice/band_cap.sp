@@ -1,15 +1,15 @@
 .subckt band_cap node b0 b1 b2 vdd vss
 
 * fixed load, a finger capacitor that sets the fastest band
-Cfix node vss {41f*cap_scale}
+Cfix node vss {49f*cap_scale}
 
 * switched capacitors 1:2:4, a high bit opens its pmos switch
-Nsw0 node b0 cap0 vdd pmos_slvt l=20n nfin=30 $ about 400 ohm, well under the stage delay with the unit
-Ncap0 vss cap0 vss vss nmos_slvt l=20n nfin=160 $ unit, about 10 ff in inversion
-Nsw1 node b1 cap1 vdd pmos_slvt l=20n nfin=60 $ scaled with the capacitor, same time constant
-Ncap1 vss cap1 vss vss nmos_slvt l=20n nfin=320 $ two units
-Nsw2 node b2 cap2 vdd pmos_slvt l=20n nfin=120 $ scaled with the capacitor
-Ncap2 vss cap2 vss vss nmos_slvt l=20n nfin=640 $ four units
+Nsw0 node b0 cap0 vdd pmos_slvt l=20n nfin=36 $ about 350 ohm, well under the stage delay with the unit
+Ncap0 vss cap0 vss vss nmos_slvt l=20n nfin=192 $ unit, about 12 ff in inversion
+Nsw1 node b1 cap1 vdd pmos_slvt l=20n nfin=72 $ scaled with the capacitor, same time constant
+Ncap1 vss cap1 vss vss nmos_slvt l=20n nfin=384 $ two units
+Nsw2 node b2 cap2 vdd pmos_slvt l=20n nfin=144 $ scaled with the capacitor
+Ncap2 vss cap2 vss vss nmos_slvt l=20n nfin=768 $ four units
 
 * an open capacitor is held at vss; left floating it stops the operating point converging at ff
 Nhold0 cap0 b0 vss vss nmos_rvt l=20n nfin=1 $ minimum, carries only leakage

@@ -15,31 +15,32 @@ Naml1 ampdio ampdio vss vss nmos_rvt l=20n nfin=2 $ mirror load, diode on the re
 Naml2 vbn ampdio vss vss nmos_rvt l=20n nfin=2 $ matched to naml1
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
 
-* replica half-buffer, a fifth of one side of the delay cell with the same stacks
-Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=48 $ a fifth of the cell tail, same current density
+* replica half-buffer, a sixth of one side of the delay cell with the same stacks
+Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=48 $ a sixth of the cell tail, same current density
 Nrtail2 rtail vbn rtailmid vss nmos_slvt l=20n nfin=48 $ upper half of the stack
-Nrin rep vdd rtail vss nmos_slvt l=20n nfin=12 $ a fifth of the cell pair, gate at vdd like the conducting side
-Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=12 $ a fifth of the cell load
+Nrin rep vdd rtail vss nmos_slvt l=20n nfin=12 $ a sixth of the cell pair, gate at vdd like the conducting side
+Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=12 $ a sixth of the cell load
 Nrdia2 rep rep rdiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
-Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ a fifth of the cell load
+Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ a sixth of the cell load
 Nrbia2 rep vbp rbiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
 Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=6 $ the other side is high, so off
 Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=6 $ lower half of the stack
-Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=4 $ a fifth of the cell clamp
+Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=4 $ a sixth of the cell clamp
 Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=4 $ lower half of the stack
 
-* output half-buffer, the replica with both load halves diode-connected gives vbp and the loop resistor
-Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=48 $ y = 1/5, sets the loop resistor against the pumps' x = 1/20
-Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=48 $ upper half of the stack
-Noin vbp vdd otail vss nmos_slvt l=20n nfin=12 $ same as the replica pair
-Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ same as the replica load
-Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
-Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ same as the replica load, diode-connected
-Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
-Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=6 $ off, keeps the node like the replica
-Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=6 $ lower half of the stack
-Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=4 $ same as the replica clamp
-Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=4 $ lower half of the stack
+* output half-buffer, an eighth of one side of the cell with both load halves diode-connected, gives vbp
+* and the loop resistor
+Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=36 $ y = 1/8 against the pumps' x = 1/24 keeps zeta at 0.8 or more at ff
+Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=36 $ upper half of the stack
+Noin vbp vdd otail vss nmos_slvt l=20n nfin=9 $ an eighth of the cell pair
+Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=9 $ an eighth of the cell load
+Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=9 $ lower half of the stack
+Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=9 $ an eighth of the cell load, diode-connected
+Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=9 $ lower half of the stack
+Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=4 $ off, keeps the node like the replica; 4.5 rounded down
+Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=4 $ lower half of the stack
+Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=3 $ an eighth of the cell clamp
+Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=3 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
 * wire loads

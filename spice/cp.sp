@@ -1,12 +1,12 @@
 .subckt cp up upb dn dnb out vbn vbp vdd vss
 
-* x = 1/20: each device below is a twentieth of its counterpart in the delay cell's
-* conducting half (tail 2 x 240, pair 60, symmetric load 2 x 60 + 2 x 60, clamp 2 x 20)
+* x = 1/24: each device below is a 24th of its counterpart in the delay cell's
+* conducting half (tail 2 x 288, pair 72, symmetric load 2 x 72 + 2 x 72, clamp 2 x 24)
 
 * sink
-Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=12 $ a twentieth of the tail stack
+Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=12 $ a 24th of the tail stack
 Ntail2 tail vbn tailmid vss nmos_slvt l=20n nfin=12 $ upper half of the stack
-Ndn out dn tail vss nmos_slvt l=20n nfin=3 $ a twentieth of the pair, gate swings to vdd like the pair
+Ndn out dn tail vss nmos_slvt l=20n nfin=3 $ a 24th of the pair, gate swings to vdd like the pair
 Ndnd dsink dnb tail vss nmos_slvt l=20n nfin=3 $ dummy, keeps the tail flowing while dn is low
 
 * dummy load for the sink, a copy of the source that rests near vctrl
@@ -17,10 +17,10 @@ Ndsp4 dsink vbp dsbmid vdd pmos_slvt l=20n nfin=3
 
 * source
 * With vbp close to vctrl, both halves of the symmetric load act as one
-* device at vbp, so a twentieth of the two stacks is one stack of six fins.
+* device at vbp, so a 24th of the two stacks is one stack of six fins.
 Nsrc1 srcmid vbp vdd vdd pmos_slvt l=20n nfin=6
 Nsrc2 src vbp srcmid vdd pmos_slvt l=20n nfin=6
-Nsrcc1 srccmid vbp vdd vdd pmos_rvt l=20n nfin=2 $ a twentieth of the clamp stack plus one fin, which makes up the switch drop
+Nsrcc1 srccmid vbp vdd vdd pmos_rvt l=20n nfin=2 $ a 24th of the clamp stack plus one fin, which makes up the switch drop
 Nsrcc2 src vbp srccmid vdd pmos_rvt l=20n nfin=1 $ uneven stack, 2 + 2 fins overshoots by 3 %
 Nup out upb src vdd pmos_slvt l=20n nfin=16 $ wide, the drop across it lowers i_up at low vctrl
 Nupd usink up src vdd pmos_slvt l=20n nfin=16 $ dummy, matched to nup

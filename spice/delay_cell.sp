@@ -1,34 +1,34 @@
 .subckt delay_cell inp inn outp outn vbp vbn vdd vss
 
 * tail at vbn, a stack of two (twice the drawn length) because its flicker noise moves the frequency directly
-Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=240 $ sets i_d, 20 times the pump tail, wide for headroom at low vctrl
-Ntail2 tail vbn tailmid vss nmos_slvt l=20n nfin=240 $ upper half of the stack
+Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=288 $ sets i_d, 24 times the pump tail, wide for headroom at low vctrl
+Ntail2 tail vbn tailmid vss nmos_slvt l=20n nfin=288 $ upper half of the stack
 
 * input pair, single devices for speed
-Nin1 outn inp tail vss nmos_slvt l=20n nfin=60 $ switches the whole tail with the vdd to vctrl swing
-Nin2 outp inn tail vss nmos_slvt l=20n nfin=60 $ matched to nin1
+Nin1 outn inp tail vss nmos_slvt l=20n nfin=72 $ switches the whole tail with the vdd to vctrl swing
+Nin2 outp inn tail vss nmos_slvt l=20n nfin=72 $ matched to nin1
 
 * symmetric load, every pmos below a stack of two
-Ndia1a diamid1 outn vdd vdd pmos_slvt l=20n nfin=60 $ diode half, slvt keeps the load on down to 0.665 v
-Ndia1b outn outn diamid1 vdd pmos_slvt l=20n nfin=60 $ lower half of the stack
-Nbia1a biamid1 vbp vdd vdd pmos_slvt l=20n nfin=60 $ equal to the diode for a symmetric load
-Nbia1b outn vbp biamid1 vdd pmos_slvt l=20n nfin=60 $ lower half of the stack
-Ndia2a diamid2 outp vdd vdd pmos_slvt l=20n nfin=60 $ mirror of the outn side
-Ndia2b outp outp diamid2 vdd pmos_slvt l=20n nfin=60 $ mirror of the outn side
-Nbia2a biamid2 vbp vdd vdd pmos_slvt l=20n nfin=60 $ mirror of the outn side
-Nbia2b outp vbp biamid2 vdd pmos_slvt l=20n nfin=60 $ mirror of the outn side
+Ndia1a diamid1 outn vdd vdd pmos_slvt l=20n nfin=72 $ diode half, slvt keeps the load on down to 0.665 v
+Ndia1b outn outn diamid1 vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
+Nbia1a biamid1 vbp vdd vdd pmos_slvt l=20n nfin=72 $ equal to the diode for a symmetric load
+Nbia1b outn vbp biamid1 vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
+Ndia2a diamid2 outp vdd vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
+Ndia2b outp outp diamid2 vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
+Nbia2a biamid2 vbp vdd vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
+Nbia2b outp vbp biamid2 vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
 
 * cross-coupled pair, half the diode so the stage never latches
-Ncro1a cromid1 outp vdd vdd pmos_slvt l=20n nfin=30 $ 30 against 60 + 20 fins of diode and clamp
-Ncro1b outn outp cromid1 vdd pmos_slvt l=20n nfin=30 $ lower half of the stack
-Ncro2a cromid2 outn vdd vdd pmos_slvt l=20n nfin=30 $ matched to ncro1
-Ncro2b outp outn cromid2 vdd pmos_slvt l=20n nfin=30 $ matched to ncro1
+Ncro1a cromid1 outp vdd vdd pmos_slvt l=20n nfin=36 $ 36 against 72 + 24 fins of diode and clamp
+Ncro1b outn outp cromid1 vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
+Ncro2a cromid2 outn vdd vdd pmos_slvt l=20n nfin=36 $ matched to ncro1
+Ncro2b outp outn cromid2 vdd pmos_slvt l=20n nfin=36 $ matched to ncro1
 
 * clamp, a higher-threshold diode that only conducts near the low level
-Ncla1a clamid1 outn vdd vdd pmos_rvt l=20n nfin=20 $ small, only shapes the low level
-Ncla1b outn outn clamid1 vdd pmos_rvt l=20n nfin=20 $ lower half of the stack
-Ncla2a clamid2 outp vdd vdd pmos_rvt l=20n nfin=20 $ matched to ncla1
-Ncla2b outp outp clamid2 vdd pmos_rvt l=20n nfin=20 $ matched to ncla1
+Ncla1a clamid1 outn vdd vdd pmos_rvt l=20n nfin=24 $ small, only shapes the low level
+Ncla1b outn outn clamid1 vdd pmos_rvt l=20n nfin=24 $ lower half of the stack
+Ncla2a clamid2 outp vdd vdd pmos_rvt l=20n nfin=24 $ matched to ncla1
+Ncla2b outp outp clamid2 vdd pmos_rvt l=20n nfin=24 $ matched to ncla1
 
 * wire loads
 Cw_tail tail vss {0.15f*cap_scale}

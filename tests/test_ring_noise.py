@@ -1,0 +1,213 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from bunsync import ring_noise
+from bunsync.waveform import SimulationError
+
+FREQS = np.logspace(4, 8, 9)
+POINTS = 48
+THETA = 2 * np.pi * np.arange(POINTS) / POINTS
+
+
+def one_source(a_p, a_n):
+    return {"m1": (np.full(POINTS, a_p), np.full(POINTS, a_n))}
+
+
+# white noise against the closed form
+
+def test_sinusoidal_sensitivity_into_one_output():
+    gain, current = 2e13, 3e-12
+    result = ring_noise.phase_noise(THETA, gain * np.sin(THETA), gain * np.sin(THETA - np.pi),
+                                    one_source(current, 0.0), {}, {}, FREQS, 1e3)
+    expected = 3 * gain ** 2 * current ** 2 / 2 / (2 * np.pi * FREQS) ** 2
+    assert result["thermal"] == pytest.approx(expected, rel=1e-9)
+    assert (result["flicker"] == 0).all()
+
+
+def test_correlated_outputs_add_before_squaring():
+    gain, current = 2e13, 3e-12
+    isf_p, isf_n = gain * np.sin(THETA), gain * np.sin(THETA - np.pi)
+    same = ring_noise.phase_noise(THETA, isf_p, isf_n, one_source(current, current), {}, {}, FREQS, 1e3)
+    opposite = ring_noise.phase_noise(THETA, isf_p, isf_n, one_source(current, -current), {}, {}, FREQS, 1e3)
+
+    # the outputs' sensitivities are opposite, so equal injections cancel and opposite ones double
+    assert same["thermal"] == pytest.approx(np.zeros(FREQS.size), abs=1e-30)
+    assert opposite["thermal"] == pytest.approx(4 * 3 * gain ** 2 * current ** 2 / 2 / (2 * np.pi * FREQS) ** 2)
+
+
+def test_white_formula_against_a_sampled_oscillator():
+    # frequency noise h(t) i(t) of a simulated white current: its PSD is mean(h^2) S_i (single-sided)
+    rng = np.random.default_rng(7)
+    period, samples_per_cycle, cycles = 1e-9, 16, 16384
+    step = period / samples_per_cycle
+    psd = 4e-24
+    t = np.arange(samples_per_cycle * cycles) * step
+    gain = 1e13
+    h = gain * (np.cos(2 * np.pi * t / period) + 0.3)
+    current = rng.normal(0, np.sqrt(psd / 2 / step), t.size)
+    freq, density = signal.welch(h * current, fs=1 / step, nperseg=4096)
+    low = (freq > 0) & (freq < 0.1 / period)
+    measured = np.mean(density[low])
+
+    model = ring_noise.phase_noise(np.linspace(0, 2 * np.pi, 64, endpoint=False),
+                                   gain * (np.cos(np.linspace(0, 2 * np.pi, 64, endpoint=False)) + 0.3),
+                                   np.zeros(64), {"m": (np.full(64, np.sqrt(psd)), np.zeros(64))},
+                                   {}, {}, np.array([1e6]), 1e3, stages=1)
+    assert measured == pytest.approx(model["thermal"][0] * (2 * np.pi * 1e6) ** 2, rel=0.05)
+
+
+# flicker
+
+def test_flicker_sees_the_cycle_average():
+    gain, current = 2e13, 5e-10
+    isf = gain * (np.sin(THETA) + 0.2)
+    result = ring_noise.phase_noise(THETA, isf, np.zeros(POINTS), {}, one_source(current, 0.0), {"m1": 1.0},
+                                    FREQS, 1e3)
+    expected = 3 * (0.2 * gain * current) ** 2 * (1e3 / FREQS) / (2 * np.pi * FREQS) ** 2
+    assert result["flicker"] == pytest.approx(expected, rel=1e-9)
+    assert (np.diff(np.log10(result["flicker"])) == pytest.approx(-3 * np.diff(np.log10(FREQS))))
+
+
+def test_flicker_sign_of_the_sensitivity_does_not_matter_but_its_offset_does():
+    current = 5e-10
+    up = ring_noise.phase_noise(THETA, 1e13 * (np.sin(THETA) + 0.1), np.zeros(POINTS), {},
+                                one_source(current, 0.0), {"m1": 1.0}, FREQS, 1e3)
+    down = ring_noise.phase_noise(THETA, -1e13 * (np.sin(THETA) + 0.1), np.zeros(POINTS), {},
+                                  one_source(current, 0.0), {"m1": 1.0}, FREQS, 1e3)
+    double = ring_noise.phase_noise(THETA, 1e13 * (np.sin(THETA) + 0.2), np.zeros(POINTS), {},
+                                    one_source(current, 0.0), {"m1": 1.0}, FREQS, 1e3)
+    assert up["flicker"] == pytest.approx(down["flicker"])
+    assert double["flicker"] == pytest.approx(4 * up["flicker"])
+
+
+# impulse sensitivity from edges
+
+def test_kick_response_recovers_known_shifts():
+    period = 2e-10
+    kicks = np.array([1.3, 5.1, 8.7, 12.2]) * period
+    shifts = np.array([0.4e-12, -0.3e-12, 0.25e-12, -0.1e-12])
+    edges = 0.3e-12 + np.arange(16) * period
+    for time, shift in zip(kicks, shifts):
+        edges[edges > time] += shift
+    found, residual, fitted = ring_noise.kick_response(edges, kicks, period * 1.001)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert residual < 1e-16
+    assert fitted == pytest.approx(period)
+
+
+def test_kick_response_fails_on_a_missing_edge():
+    period = 2e-10
+    edges = np.delete(np.arange(16) * period, 7)
+    with pytest.raises(ValueError):
+        ring_noise.kick_response(edges, np.array([2.5, 10.5]) * period, period)
+
+
+def test_kick_response_fails_with_no_clean_edges_after_a_kick():
+    period = 2e-10
+    edges = np.arange(10) * period
+    with pytest.raises(ValueError):
+        ring_noise.kick_response(edges, np.array([2.5, 8.6]) * period, period)
+
+
+def test_isf_fit_recovers_a_known_function():
+    theta = np.linspace(0, 2 * np.pi, 24, endpoint=False) + 0.1
+    values = 3 + 2 * np.cos(theta) - np.sin(2 * theta)
+    coefficients = ring_noise.fit_isf(theta, values, harmonics=3)
+    assert ring_noise.isf_value(coefficients, np.array([0.0, 1.0])) == pytest.approx(
+        [5.0, 3 + 2 * np.cos(1.0) - np.sin(2.0)])
+    with pytest.raises(ValueError):
+        ring_noise.fit_isf(theta[:5], values[:5], harmonics=3)
+
+
+def test_schedule_covers_the_cycle_at_every_node():
+    references = {node: index * 1e-10 / 6 for index, node in enumerate(ring_noise.NODES)}
+    times, nodes, signs = ring_noise.kick_schedule(references, 1e-10, 5e-10)
+    phases = np.array([(time - references[node]) / 1e-10 % 1 for time, node in zip(times, nodes)])
+    assert np.sort(phases) == pytest.approx((np.arange(ring_noise.KICKS) + 0.5) / ring_noise.KICKS)
+    assert (np.diff(times) >= ring_noise.KICK_SPACING * 1e-10 - 1e-22).all()
+    assert signs.sum() == 0
+
+
+# signs of the noise into both outputs
+
+def test_signed_amplitudes_from_magnitudes():
+    a_p = np.array([1.0, 2.0, 3.0])
+    a_n = np.array([-0.5, -1.0, 0.5])
+    p, n = ring_noise.signed_amplitudes(np.abs(a_p), np.abs(a_n), np.abs(a_p + a_n))
+    assert p == pytest.approx(a_p)
+    assert n == pytest.approx(a_n)
+
+    # the larger output is taken positive, in either order
+    n, p = ring_noise.signed_amplitudes(np.abs(a_n), np.abs(a_p), np.abs(a_p + a_n))
+    assert p == pytest.approx(a_p)
+    assert n == pytest.approx(a_n)
+
+
+def test_signed_amplitudes_reject_garbled_input():
+    with pytest.raises(ValueError):
+        ring_noise.signed_amplitudes([1.0, -2.0], [1.0, 1.0], [2.0, 1.0])
+    with pytest.raises(ValueError):
+        ring_noise.signed_amplitudes([1.0, np.nan], [1.0, 1.0], [2.0, 1.0])
+    with pytest.raises(ValueError):
+        ring_noise.signed_amplitudes([1.0], [1.0, 1.0], [2.0, 1.0])
+
+
+def test_phase_noise_rejects_a_bad_grid():
+    with pytest.raises(ValueError):
+        ring_noise.phase_noise(THETA, np.zeros(POINTS), np.zeros(POINTS), {}, {}, {}, np.array([0.0, 1e6]), 1e3)
+    with pytest.raises(ValueError):
+        ring_noise.phase_noise(THETA, np.zeros(5), np.zeros(POINTS), {}, {}, {}, FREQS, 1e3)
+
+
+# noise tables
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.8e}" for v in row) for row in rows) + "\n")
+
+
+def test_noise_table_reads_device_totals_and_flicker(tmp_path):
+    names = ["frequency", "inoise_spectrum", "onoise_n.xdut.nin1", "onoise_n.xdut.nin1_1overf",
+             "onoise_n.xdut.nin1_id", "onoise_n.xdut.nin1_id", "onoise_spectrum"]
+    write_table(tmp_path / "t.txt", names, [[1e3, 1, 3e-10, 2e-10, 1e-11, 0, 4e-10],
+                                            [1e5, 1, 5e-11, 2e-11, 1e-11, 0, 6e-11]])
+    table = ring_noise.read_noise_table(tmp_path / "t.txt")
+    assert list(table) == ["n.xdut.nin1"]
+    assert table["n.xdut.nin1"][0] == pytest.approx([3e-10, 5e-11])
+    assert table["n.xdut.nin1"][1] == pytest.approx([2e-10, 2e-11])
+
+
+def test_noise_table_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        ring_noise.read_noise_table(tmp_path / "absent.txt")
+    (tmp_path / "garbled.txt").write_text("frequency onoise_n.x.m1 onoise_n.x.m1_1overf\n1e3 nan 2\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_noise_table(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text("frequency onoise_n.x.m1 onoise_n.x.m1_1overf\n1e3 1e-10\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_noise_table(tmp_path / "short.txt")
+    (tmp_path / "text.txt").write_text("frequency onoise_n.x.m1 onoise_n.x.m1_1overf\n1e3 abc 1\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_noise_table(tmp_path / "text.txt")
+    (tmp_path / "noflicker.txt").write_text("frequency onoise_n.x.m1\n1e3 1e-10\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_noise_table(tmp_path / "noflicker.txt")
+
+
+def test_ring_phase_noise_fails_on_an_aborted_run(tmp_path, monkeypatch):
+    def aborted(deck, name, folder):
+        raise SimulationError(f"ngspice aborted {name}")
+
+    monkeypatch.setattr(ring_noise.ngspice, "run", aborted)
+    inputs = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "folder": tmp_path, "vdd": 0.7,
+              "corner": "tt"}
+    with pytest.raises(SimulationError):
+        ring_noise.ring_phase_noise(inputs, 7, 0.33, FREQS)
+
+
+def test_ring_phase_noise_fails_when_the_run_leaves_no_data(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring_noise.ngspice, "run", lambda deck, name, folder: None)
+    inputs = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "folder": tmp_path, "vdd": 0.7,
+              "corner": "tt"}
+    with pytest.raises(SimulationError):
+        ring_noise.ring_phase_noise(inputs, 7, 0.33, FREQS)
