@@ -84,7 +84,7 @@ echo bunsync: analysis done
 """
 
 
-def ramp_deck(inputs, band, start, stop, name=None):
+def ramp_deck(inputs, band, start, stop, name=None, uic=False):
     vdd = inputs["vdd"]
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
@@ -114,7 +114,7 @@ cw_outn outn 0 {{0.5f*cap_scale}}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p
+tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p{" uic" if uic else ""}
 wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
 echo bunsync: analysis done
 .endc
@@ -265,7 +265,9 @@ def main():
     start = low - RAMP_MARGIN
     stop = high + RAMP_MARGIN_TOP
     jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop)) for band in BANDS]
-    jobs.append(("reach", ramp_deck(inputs, REACH_BAND, low, REACH_FLOOR, name="reach")))
+    # the reach ramp starts with uic: its operating point at the low end failed at ff, and
+    # the frequency it reads has long saturated by the end of the ramp
+    jobs.append(("reach", ramp_deck(inputs, REACH_BAND, low, REACH_FLOOR, name="reach", uic=True)))
     ngspice.run_all(jobs, folder)
     reach_freq, reach_vctrl = reach(folder / "reach.txt", SETTLE + RAMP, None)
 
