@@ -28,6 +28,16 @@ let vctrl_off = -1e9*i(voff)
 echo "off_supply_na = $&supply_off"
 echo "off_vctrl_na = $&vctrl_off"
 
+* leakage into vctrl with preset low, at 0.486 of vdd, where the loop locks at
+* 5.0 GHz at ss; at tt and ff the lock sits up to 15 mV lower, where the
+* leakage differs by less than 0.2 nA
+let vsup_op = v(vdd)
+let lock_level = 0.486*vsup_op
+alter voff = $&lock_level
+op
+let leak = 1e9*i(voff)
+echo "leak_na = $&leak"
+
 * settling
 tran 10p 80n 0 20p uic
 let vsup = v(vdd)[0]

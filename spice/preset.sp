@@ -11,17 +11,18 @@
 * switch drive
 Ngbp presetb preset vdd vdd pmos_rvt l=20n nfin=16 $ drives the 240-fin pmos switch
 Ngbn presetb preset vss vss nmos_rvt l=20n nfin=16
-Ngnp gaten presetb vdd vdd pmos_rvt l=20n nfin=32 $ drives the 800-fin nmos switch
+Ngnp gaten presetb vdd vdd pmos_rvt l=20n nfin=32 $ drives the 776-fin nmos switch
 Ngnn gaten presetb vss vss nmos_rvt l=20n nfin=16
 
 * divider
-* The nmos switch has 800 fins against the pmos' 240 because an rvt pmos
-* leaks more per fin. At that ratio their off-state currents into vctrl
-* cancel at ss and 125 c, where they are largest.
-Nswp top presetb vdd vdd pmos_rvt l=20n nfin=240
+* Each switch leaks about 0.2 ua at ss and 125 c, and only their difference
+* reaches vctrl. An rvt pmos leaks about 3.2 times as much per fin as an rvt
+* nmos there, so the ratio below makes them cancel at the level where the loop
+* locks at 5.0 ghz at ss (0.486 of vdd).
+Nswp top presetb vdd vdd pmos_rvt l=20n nfin=240 $ 34 ohm at tt, 13 % of the top leg
 Rtop top vctrl {rtop*res_scale}
 Rbot vctrl bottom {rbot*res_scale}
-Nswn bottom gaten vss vss nmos_rvt l=20n nfin=800
+Nswn bottom gaten vss vss nmos_rvt l=20n nfin=776 $ leakage matched to nswp at ss
 
 * wire loads
 Cw_presetb presetb vss {0.15f*cap_scale}
