@@ -37,6 +37,7 @@ WINDOW_CYCLES = 6
 FIRST_OFFSETS = (0.0, 10e-12)
 OFFSET_LIMIT = 200e-12
 OFFSET_TOLERANCE = 0.1e-12
+OFFSET_RESOLUTION = 0.3e-12
 SEARCH_RUNS = 6
 LOCK_STEP = 2e-12
 
@@ -182,8 +183,8 @@ def gains(inputs, levels, band, preset, first):
     points.sort(key=lambda point: point["vctrl"])
     frequency = np.array([point["frequency"] for point in points])
     if not frequency.min() <= TARGET <= frequency.max():
-        # one more point, on the side of the target
-        side = -2 if frequency[0] > TARGET else 2
+        # one more point towards the target; the frequency falls as vctrl rises
+        side = 2 if frequency.min() > TARGET else -2
         points += ring_points(inputs, levels, [(band, preset + side * FIT_STEP)])
         points.sort(key=lambda point: point["vctrl"])
         frequency = np.array([point["frequency"] for point in points])
@@ -293,25 +294,30 @@ def locked_phase(inputs, locked):
 
     The slope comes from the first two runs, 10 ps apart, and is kept for every later step,
     because a secant through two close runs amplifies the simulator's error on the drift of
-    vctrl. The search stops once the next step would be under 0.1 ps.
+    vctrl. That error is worth up to 0.3 ps at ff, where the charge is not monotonic in the
+    offset below that, so the search also stops once two runs of opposite charge lie closer
+    than that and keeps the one nearer zero.
     """
     runs = [lock_run(inputs, locked, offset, f"lock_{index}") for index, offset in enumerate(FIRST_OFFSETS)]
     slope = (runs[1]["charge"] - runs[0]["charge"]) / (runs[1]["offset"] - runs[0]["offset"])
     if slope >= 0:
         raise SimulationError(f"net charge into C1 does not fall as fb_clk moves later "
                               f"({runs[0]['charge']:.3e} C to {runs[1]['charge']:.3e} C)")
-    last = min(runs, key=lambda run: abs(run["charge"]))
     while True:
+        last = min(runs, key=lambda run: abs(run["charge"]))
         step = -last["charge"] / slope
         if abs(step) < OFFSET_TOLERANCE:
+            return last, slope
+        early = [run["offset"] for run in runs if run["charge"] > 0]
+        late = [run["offset"] for run in runs if run["charge"] < 0]
+        if early and late and min(abs(first - second) for first in early for second in late) < OFFSET_RESOLUTION:
             return last, slope
         if len(runs) == SEARCH_RUNS:
             raise SimulationError(f"no locked phase within {SEARCH_RUNS} runs, last step {step * 1e12:.3f} ps")
         offset = last["offset"] + step
         if abs(offset) > OFFSET_LIMIT:
             raise SimulationError(f"locked phase beyond {OFFSET_LIMIT * 1e12:.0f} ps ({offset * 1e12:.1f} ps)")
-        last = lock_run(inputs, locked, offset, f"lock_{len(runs)}")
-        runs.append(last)
+        runs.append(lock_run(inputs, locked, offset, f"lock_{len(runs)}"))
 
 
 def loop_capacitor(path):

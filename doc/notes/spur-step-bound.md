@@ -10,4 +10,4 @@ The bench driver's inner node has only its wire load, and its edge at ff takes a
 
 ## Fix
 
-The lock runs use a 2 ps bound, the same as the loop bench. The charge per cycle is then monotonic and repeats within 0.01 µV of vctrl a cycle, and the search converges in three runs at every corner. The slope of the charge against the offset is taken from the first two runs, 10 ps apart, and kept, and the search stops when the next step is under 0.1 ps. Each lock run costs 50 to 80 s of CPU, so the bench takes 3 to 5 CPU minutes a corner.
+The lock runs use a 2 ps bound, the same as the loop bench. At tt and ss the charge per cycle is then monotonic and repeats within 0.01 µV of vctrl a cycle, and the search converges in three runs. At ff it is still not monotonic within about 0.3 ps of the locked phase (0.43 ps gave +0.14 µV a cycle, 0.48 ps +0.18 µV, 0.64 ps −0.24 µV), and a search held to 0.1 ps ran out of its six runs. The slope of the charge against the offset is now taken from the first two runs, 10 ps apart, and kept. The search stops when the next step is under 0.1 ps, or when two runs of opposite charge lie within 0.3 ps of each other, and then keeps the run nearer zero charge. locked_offset_ps therefore carries an error of up to 0.3 ps. Each lock run costs 50 to 80 s of CPU, so the bench takes 3 to 5 CPU minutes a corner.
