@@ -1,0 +1,67 @@
+# Runaway margin of the chain to fb_clk
+
+A ring that runs faster than the dividers can count gives a slow fb_clk. The detector then asks for a faster ring still, and the loop runs to the rail. The chain bench (benches/chain.py) measures how far the ring can run and how far above that the chain from the ring to the detector still works. The chain is the divider-path d2s, div2, divn at N = 10 (sel = 0) and the detector's fb input. The runaway margin is the lower of the count and detector limits over the reach, and the specification's row holds it to 1.1 at every corner.
+
+## Reach
+
+The reach is the frequency of band 7 at the lowest vctrl that the pumps can drive, where the ring saturates. A runaway loop leaves the sink pump on, so vctrl can fall well below the usable range, and the bench holds it at three points from the low end of the usable range down to 0.05 V. The low end comes from the vco bench's own DC sweep of the pumps, so that both benches use the same range. Each point is a transient of the bias generator and the ring in band 7, with both d2s on the ring nodes as in the vco bench. The run starts from rest with vbp and vbn at their DC levels for that vctrl, and the frequency is the mean over 0.8 to 2.5 ns (the ring settles within 0.5 ns). The highest of the three is the reach.
+
+## Counting
+
+The chain is first run on the real ring at its reach. One fb_clk period is skipped while the dividers start from rest, and the next four must each take exactly 10 ring cycles. The same run gives the mean upper and lower levels of both ring nodes, from which the bench takes the common mode and the differential amplitude.
+
+Above the reach the ring itself cannot be used, so a bench source stands in for it. Each ring node is driven by a sine at the measured common mode and amplitude through {1k*res_scale}. The sine runs for 15 cycles at the reach, then rises linearly to twice the reach over 200 cycles, and holds there for 25 cycles. One fb_clk period spans about 5 % of the sweep. The count of each period is the input phase from one fb_clk rising edge to the next, interpolated between the input edges and rounded to whole cycles (chain-chirp-count.md). count_max_ghz is the input frequency at the start of the first period that does not take exactly 10 cycles, or at the last fb_clk edge when every period counts. An fb_clk edge that never comes also counts as a failure.
+
+## Detector
+
+The detector is loaded by both pumps, biased at the preset point, as in the detector's own bench. Its ref input is driven by a 250 MHz pulse through two inverters on a bench supply. In the chirped run the reference edges are placed one reference period apart, counting back from the top of the chirp, so that the last one falls at twice the reach. The real-ring run places one reference edge among its counted periods. fb_clk is always faster than the reference, so dn must dominate. Around each reference edge, over two fb_clk periods either side, dn must be high for longer than up, and dn must be set again within two fb_clk periods after the edge has reset both outputs. pfd_max_ghz is the input frequency at the last reference edge that passes before the first that fails. The real ring at its reach counts as the first point of both sweeps, so a failure there caps both limits at the reach.
+
+## Figures
+
+| Figure | Description |
+|---|---|
+| ring_ghz_NNNmv | band 7 frequency at vctrl = NNN mV |
+| usable_low_v | low end of the usable range, from the pumps |
+| reach_ghz, reach_vctrl_v | the highest of the three points, and its vctrl |
+| ring_counts, ring_sign | 1 when the real ring at its reach counts 10 in every period, and when the detector gives the right sign there |
+| ring_common_v, ring_amplitude_v | common mode and single-ended amplitude of the ring nodes at the reach |
+| chirp_top_ghz | top of the chirp, twice the reach |
+| counted_to_top | 1 when every period of the chirp counted right, so count_max_ghz is a lower bound |
+| count_max_ghz, pfd_max_ghz | highest input frequency counted right, and with the right detector sign |
+| runaway_margin | min(count_max_ghz, pfd_max_ghz) / reach_ghz |
+| cpu_s | CPU time of the bench's ngspice runs |
+
+When the real ring already miscounts at its reach, or the detector gives the wrong sign there, the bench prints what it measured and exits with an error, and runaway_margin is not printed.
+
+## Results
+
+From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-layout, nothing extracted), with the blocks of this branch.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Usable range low end (V) | 0.220 | 0.220 | 0.240 |
+| Band 7 at the low end (GHz) | 11.23 | 7.13 | 17.66 |
+| Reach, at vctrl = 0.05 V (GHz) | 11.49 | 7.41 | 17.95 |
+| Ring nodes at the reach, common mode / amplitude (V) | 0.443 / 0.155 | 0.427 / 0.120 | 0.465 / 0.169 |
+| count_max_ghz | 22.98 | 14.83 | 35.90 |
+| pfd_max_ghz | 22.98 | 14.83 | 35.90 |
+| runaway_margin | 2.00 | 2.00 | 2.00 |
+| cpu_s | 133 | 157 | 157 |
+
+The chain counted right and the detector gave the right sign at every point up to the top of the chirp at every corner, so each limit is a lower bound set by the chirp, and the true margin is larger than 2.0.
+
+The redesigned ring (five times the current, stacked tails and loads, scaled band capacitors and pumps) was run in the same bench by hand, with its committed spice files in place of this branch's ring, bias generator, band capacitors and pumps.
+
+| Redesigned ring (hand runs, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Reach (GHz) | 11.53 | 7.61 | 17.52 |
+| Ring nodes at the reach, common mode / amplitude (V) | 0.433 / 0.168 | 0.414 / 0.128 | 0.456 / 0.185 |
+| runaway_margin | 2.00 | 2.00 | 2.00 |
+| cpu_s | 206 | 233 | 159 |
+
+## Limitations
+
+- Both limits stop at twice the reach, the top of the chirp.
+- A reference edge comes only every 4 ns, so the detector is checked at three to five frequencies in the chirp (two at ff). A failure between two checks is caught at the next one, and pfd_max_ghz then falls back to the last check that passed.
+- Above the reach the source keeps the ring's swing at the reach, while a faster ring would swing less.
+- No mismatch, and the dividers' lower limit (band 0 at ss, 125 °C) is not part of this bench.
