@@ -73,6 +73,16 @@ Results are from `signoff sim signoff/bunsync.toml div2|divn --corner tt|ss|ff` 
 
 Both dividers draw about 8 µW together at 5.0 GHz, tt, against an allocation of 0.6 mW. Margin was checked at ss with separate ngspice decks in the scratch area, which are not part of the benches. div2 divided correctly from 0.5 to 12 GHz, and divn divided by 5, 6, 8 and 10 at 4.5 GHz and by 6 at 0.25 GHz, where the toggle stage holds its dynamic nodes for 8 ns.
 
+## Range at the ring's reach
+
+The ring can run far above the band plan's frequencies when the loop runs away, up to its reach in band 7 with vctrl near ground. The chain bench (chain-design.md) runs div2 and divn at N = 10 behind the divider-path d2s, on the real ring at its reach and then from a source chirped to twice the reach. Every fb_clk period took exactly 10 input cycles up to the top of the chirp at every corner (`signoff sim` of the chain bench, schematic):
+
+| Corner | Reach (GHz) | Counted right up to (GHz) |
+|---|---|---|
+| tt | 11.49 | 22.98 |
+| ss | 7.41 | 14.83 |
+| ff | 17.95 | 35.90 |
+
 ## Limitations
 
 The results are pre-layout, with 0.15 fF on each internal net. Duty cycle and jitter of the divider output were not measured. Mismatch was not simulated. The div2 bench does not check the skew between out and outb.

@@ -34,3 +34,7 @@ From benches/pfd.sp. The clocks come from 20 ps pulses through 500 Ω, and the o
 The up and dn widths for the same phase error differ by 3 to 6 ps. That difference is a static offset of the same size at the PFD inputs and is counted in the PFD asymmetry term of the phase-error budget.
 
 Both window limits are met with little margin (1.5 ps at ff, 2.7 ps at ss), because the slvt chain spreads by 1.9 from ff to ss against a window of 2.0. A larger load on up/dn than two pumps will move both numbers, and the chain length is the knob: each pair of inverters adds about 4 ps at ff and 8 ps at ss.
+
+## Fast fb_clk
+
+The chain bench (chain-design.md) drives fb from divn at a tenth of the ring's frequency and ref from a 250 MHz reference through two inverters, and checks around each reference edge that dn dominates and is set again after the reset. The sign was right at every check up to a ring at twice its reach, that is fb at 2.30 GHz (tt), 1.48 GHz (ss) and 3.59 GHz (ff), with dn high for 73 to 95 % and up for 2 to 4 % of the two fb periods either side of the reference edge (chain bench at each corner, schematic).
