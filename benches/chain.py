@@ -245,19 +245,23 @@ def ring_check(inputs, levels, preset, vctrl, reach):
     step = 1 / (reach * 50)
     run = chain_run(inputs, levels, preset, ring(levels, vctrl), ref_start, step, stop, "count_ring",
                     "chain bench, real ring at its reach")
-    counted = run["fb"][run["fb"] > RING_SETTLE][SKIP_PERIODS:]
-    counts_ok, counts = chain.counts_exactly(run["input"], counted, N_DIV, COUNT_PERIODS)
-    edges = run["ref"][(run["ref"] > counted[0]) & (run["ref"] < stop - 2 * period)] if counted.size else []
-    if len(edges) == 0:
-        raise SimulationError("no reference edge inside the counted fb_clk periods on the real ring")
-    _, verdicts, up, dn = detector(run, edges, inputs["vdd"])
     data = run["data"]
     nodes = [chain.levels(data["time"], data[node], RING_SETTLE, stop) for node in ("v(ringp)", "v(ringn)")]
     highs, lows = zip(*nodes)
-    return {"counts_ok": counts_ok, "counts": counts, "sign_ok": bool(verdicts.all()),
-            "up": float(up.mean()), "dn": float(dn.mean()),
-            "common": float(np.mean(highs) + np.mean(lows)) / 2,
-            "amplitude": float(np.mean(highs) - np.mean(lows)) / 2}
+    result = {"counts_ok": False, "counts": [], "sign_ok": False,
+              "common": float(np.mean(highs) + np.mean(lows)) / 2,
+              "amplitude": float(np.mean(highs) - np.mean(lows)) / 2}
+
+    counted = run["fb"][run["fb"] > RING_SETTLE][SKIP_PERIODS:]
+    result["counts_ok"], result["counts"] = chain.counts_exactly(run["input"], counted, N_DIV, COUNT_PERIODS)
+    if not result["counts_ok"]:
+        return result
+    edges = run["ref"][(run["ref"] > counted[0]) & (run["ref"] < stop - 2 * period)]
+    if edges.size == 0:
+        raise SimulationError("no reference edge inside the counted fb_clk periods on the real ring")
+    _, verdicts, _, _ = detector(run, edges, inputs["vdd"])
+    result["sign_ok"] = bool(verdicts.all())
+    return result
 
 
 def chirp_check(inputs, levels, preset, reach, common, amplitude):
@@ -317,7 +321,7 @@ def main():
     failures = []
     if not real["counts_ok"]:
         failures.append(f"the chain miscounts the real ring at its reach (counts {list(real['counts'])})")
-    if pfd_max is None:
+    elif pfd_max is None:
         failures.append("the detector gives the wrong sign on the real ring at its reach")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
