@@ -286,8 +286,15 @@ def chirp_check(inputs, levels, preset, reach, common, amplitude):
     else:
         count_max = float(chain.frequency_at(run["input"], fb[failed])[0])
 
+    # past the first miscount fb_clk is no longer a tenth of the input, so the detector is
+    # judged only before it
     edges = run["ref"][run["ref"] >= ref_start]
-    frequency, verdicts, up, dn = detector(run, edges, inputs["vdd"])
+    if failed is not None:
+        edges = edges[edges < fb[failed]]
+    if edges.size:
+        frequency, verdicts, up, dn = detector(run, edges, inputs["vdd"])
+    else:
+        frequency, verdicts, up, dn = (np.array([]),) * 4
     return {"count_max": count_max, "counted_to_top": failed is None, "edges": frequency,
             "verdicts": verdicts, "up": up, "dn": dn, "top": top}
 

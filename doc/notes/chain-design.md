@@ -50,14 +50,23 @@ From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-
 
 The chain counted right and the detector gave the right sign at every point up to the top of the chirp at every corner, so each limit is a lower bound set by the chirp, and the true margin is larger than 2.0.
 
-The redesigned ring (five times the current, stacked tails and loads, scaled band capacitors and pumps) was run in the same bench by hand, with its committed spice files in place of this branch's ring, bias generator, band capacitors and pumps.
+Hand runs of the same bench with the chirp taken to four times the reach over 500 cycles found where the chain stops counting. Past that frequency the dividers drop input cycles, and the fb_clk periods take 12 to 37 of them. The bench judges the detector only at reference edges before the first miscount, since fb_clk is no longer a tenth of the input after it.
 
-| Redesigned ring (hand runs, schematic) | tt | ss | ff |
+| Chirp to four times the reach (hand runs, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Reach (GHz) | 11.53 | 7.61 | 17.52 |
+| First miscount (GHz) | 39.5 | 26.5 | 55.2 |
+| The same, over the reach | 3.44 | 3.57 | 3.07 |
+| Highest detector check with the right sign, below the first miscount (GHz) | 38.2 | 26.5 | 52.7 |
+
+The redesigned ring (commit 09e0037: five times the current, stacked tails and loads, scaled band capacitors and pumps) was run in the same bench, with its ring, bias generator, band capacitor and pump netlists put in place of this branch's for the run and not committed.
+
+| Redesigned ring (`signoff sim` of the chain bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Usable range low end (V) | 0.210 | 0.205 | 0.225 |
+| Reach, at vctrl = 0.05 V (GHz) | 11.53 | 7.61 | 17.52 |
 | Ring nodes at the reach, common mode / amplitude (V) | 0.433 / 0.168 | 0.414 / 0.128 | 0.456 / 0.185 |
 | runaway_margin | 2.00 | 2.00 | 2.00 |
-| cpu_s | 206 | 233 | 159 |
+| cpu_s | 130 | 152 | 146 |
 
 ## Limitations
 
