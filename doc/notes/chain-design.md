@@ -46,7 +46,7 @@ From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-
 | count_max_ghz | 22.98 | 14.83 | 35.90 |
 | pfd_max_ghz | 22.98 | 14.83 | 35.90 |
 | runaway_margin | 2.00 | 2.00 | 2.00 |
-| cpu_s | 133 | 157 | 157 |
+| cpu_s | 105 | 115 | 135 |
 
 The chain counted right and the detector gave the right sign at every point up to the top of the chirp at every corner, so each limit is a lower bound set by the chirp, and the true margin is larger than 2.0.
 
