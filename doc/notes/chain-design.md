@@ -73,4 +73,5 @@ The redesigned ring (commit 09e0037: five times the current, stacked tails and l
 - Both limits stop at twice the reach, the top of the chirp.
 - A reference edge comes only every 4 ns, so the detector is checked at three to five frequencies in the chirp (two at ff). A failure between two checks is caught at the next one, and pfd_max_ghz then falls back to the last check that passed.
 - Above the reach the source keeps the ring's swing at the reach, while a faster ring would swing less.
-- No mismatch, and the dividers' lower limit (band 0 at ss, 125 °C) is not part of this bench.
+- No mismatch.
+- The dividers' lower limit is not part of this bench. A hand run of the same chain on the real ring in band 0 at the top of the usable range (0.455 V) at ss, 125 °C, ran at 0.956 GHz with the ring nodes between 0.50 and 0.63 V, and every one of five fb_clk periods took exactly 10 cycles (schematic). That run needed a 2 ps step bound, since with 10 ps it stopped at 2.6 ns on a time step too small at the bias generator's power-down node.
