@@ -14,7 +14,7 @@ Above the reach the ring itself cannot be used, so a bench source stands in for 
 
 ## Detector
 
-The detector is loaded by both pumps, biased at the preset point, as in the detector's own bench. Its ref input is driven by a 250 MHz pulse through two inverters on a bench supply. In the chirped run the reference edges are placed one reference period apart, counting back from the top of the chirp, so that the last one falls at twice the reach. The real-ring run places one reference edge among its counted periods. fb_clk is always faster than the reference, so dn must dominate. Around each reference edge, over two fb_clk periods either side, dn must be high for longer than up, and dn must be set again within two fb_clk periods after the edge has reset both outputs. pfd_max_ghz is the input frequency at the last reference edge that passes before the first that fails. The real ring at its reach counts as the first point of both sweeps, so a failure there caps both limits at the reach.
+The detector is loaded by both pumps, biased at the preset point, as in the detector's own bench. Its ref input is driven by a 250 MHz pulse through two inverters on a bench supply. In the chirped run the reference edges are placed one reference period apart, counting back from the top of the chirp, so that the last one falls at twice the reach. The real-ring run places one reference edge among its counted periods. fb_clk is always faster than the reference, so dn must dominate. Around each reference edge, over two fb_clk periods either side, dn must be high for longer than up, and dn must be set again within two fb_clk periods after the edge has reset both outputs. Past the first miscount fb_clk is no longer a tenth of the input, so the detector is judged only at reference edges before it. pfd_max_ghz is the input frequency at the last reference edge that passes before the first that fails, with the real ring at its reach as the first point.
 
 ## Figures
 
@@ -50,7 +50,7 @@ From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-
 
 The chain counted right and the detector gave the right sign at every point up to the top of the chirp at every corner, so each limit is a lower bound set by the chirp, and the true margin is larger than 2.0.
 
-Hand runs of the same bench with the chirp taken to four times the reach over 500 cycles found where the chain stops counting. Past that frequency the dividers drop input cycles, and the fb_clk periods take 12 to 37 of them. The bench judges the detector only at reference edges before the first miscount, since fb_clk is no longer a tenth of the input after it.
+Hand runs of the same bench with the chirp taken to four times the reach over 500 cycles found where the chain stops counting. Past that frequency the dividers drop input cycles, and the fb_clk periods take 12 to 37 of them.
 
 | Chirp to four times the reach (hand runs, schematic) | tt | ss | ff |
 |---|---|---|---|
