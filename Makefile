@@ -26,9 +26,21 @@ pending:
 
 check: test signoff pending
 
-# transistor loop at the typical corner
+# transistor loop at the typical corner, then the bench's own figures with their runs.
+# signoff sim exits 1 both for a missed row and for a failed bench, so the target reads the
+# lock row: measured (met or missed) means that the loop locked, and only then exits 0
+LOCK_OUT := build/lock
+
 lock: venv
-	signoff sim signoff/bunsync.toml loop --corner tt
+	@mkdir -p $(LOCK_OUT)
+	@{ signoff sim signoff/bunsync.toml loop --corner tt --out $(LOCK_OUT)/sim; echo $$? > $(LOCK_OUT)/status; } \
+		| tee $(LOCK_OUT)/sim.log
+	@echo; cat $(LOCK_OUT)/sim/spec/loop/tt/command.log 2>/dev/null || true
+	@status=$$(cat $(LOCK_OUT)/status); \
+	if [ "$$status" = 0 ]; then exit 0; fi; \
+	if [ "$$status" = 1 ] && grep -Eq '^row lock_typical, (met|missed)' $(LOCK_OUT)/sim.log; then \
+		echo "the loop locked; rows missed above are recorded, not a failure of this target"; exit 0; fi; \
+	echo "the loop bench failed (signoff sim exit $$status)"; exit $$status
 
 # README plots from the vco and loop runs at tt
 plots: venv

@@ -1,28 +1,32 @@
 #!/usr/bin/env python3
-"""Closed loop at 5.0 GHz from preset codes with a phase step, in the two-run form.
+"""Closed loop at 5.0 GHz in the two-run form, and the loop model against the transistors.
 
-80 reference cycles of the whole transistor loop would take about 41 minutes at ss, so the
-settling run uses a behavioural oscillator and dividers fitted to the ring at this corner,
-with the detector, both pumps, the bias generator, the preset switch, C1 and C2 on
-transistors. A second run has every block on transistors, starts in lock and lasts 18
-reference cycles. It must show 20 clk_out edges between fb_clk edges and a phase step that
-shrinks. lock_cycles and phase_error_ps come from the settling run, power_mw from the
-transistor run.
+The whole transistor loop would need about 41 CPU minutes a corner to settle, so the
+settling run uses a behavioural ring and dividers fitted at this corner, and a short run
+with every block on transistors starts in lock after a phase step. Both runs are
+simulated side by side. The model takes its parameters from block simulations made here.
 """
 
+import math
+import os
 import re
 import resource
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bunsync import kit, measure, ngspice
-from bunsync.blocks import preset_level
+from bunsync import kit, measure
+from bunsync.blocks import core_netlist, preset_level
 from bunsync.measure import NotLocked
-from bunsync.waveform import SimulationError, read_wrdata
+from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
+from bunsync.ngspice import DONE, signoff_inputs
+from bunsync.waveform import SimulationError, check_log, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "bunsync.sp"
 
 REF_PERIOD = 4e-9
 N_DIV = 20
@@ -30,17 +34,35 @@ SEL = (1, 1)
 TARGET = N_DIV / REF_PERIOD
 SETTLE_TIME = 10e-9
 RELEASE_LEAD = 0.3e-9
-SETTLE_CYCLES = 120
-LOCKED_CYCLES = 18
-STEP = 0.4e-9
-LOCKED_STEP = 30e-12
+
+# settling run
+SETTLING_STEP = 0.4e-9
+LOCK_HOLD = 16
+SETTLING_MARGIN = 0.25
+SETTLING_MIN_MARGIN = 10
+SETTLING_MAX_CYCLES = 140
+
+# transistor run
+TRANSISTOR_STEP = 0.3e-9
+TRANSISTOR_CYCLES = 10
+POWER_CYCLES = 8
+
+# ring runs
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
+FIT_EXTENSIONS = 3
+KP_OFFSET = 0.01
+KP_CURRENT = 5e-6
 RING_SETTLE = 3e-9
 RING_STOP = 6e-9
 
-# instances that the settling run replaces with the behavioural oscillator and dividers
-RING_AND_DIVIDERS = ("xvco", "xd2s_out", "xbuf", "xdcc", "xd2s_div", "rmid_top", "rmid_bot",
-                     "xdiv2", "xdivn")
+# pump runs: fb_clk slides against the reference by LAG_STEP a cycle, so each comparison
+# has its own lag; slopes are fitted on lags of at least LAG_FIT
+LAG_START = -0.24e-9
+LAG_STEP = 0.06e-9
+LAG_COUNT = 9
+LAG_FIT = 0.1e-9
+PUMP_SETTLE = 2e-9
+PROBE_FREQUENCY = 1e6
 
 # bench-only drivers, on their own supply so that the IP's power is its own; two inverters
 # give real edges and a real source impedance
@@ -57,26 +79,114 @@ cw_inner inner vss {0.5f*cap_scale}
 """
 
 
+# ngspice runs
+
+def simulate(deck, name, folder):
+    """One ngspice run, checked, returning its own CPU time in seconds."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {path}, see {log}")
+    check_log(log)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate_all(jobs, folder):
+    """(name, deck) pairs, two at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(simulate, deck, name, folder) for name, deck in jobs]
+        return sum(future.result() for future in futures)
+
+
 def deck_head(inputs, title, levels=(), extra=""):
     lines = [title, f".include {inputs['header']}", f".include {inputs['netlist']}"]
     lines += [f".include {ROOT / 'spice' / level}.sp" for level in levels]
     return "\n".join(lines) + "\n" + extra + BENCH_CELLS
 
 
-def control(tran, saves, data):
+def control(analysis, saves, data):
     return f"""
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{tran}
+{analysis}
 wrdata {data} {' '.join(saves)}
-{ngspice.DONE}
+{DONE}
 .endc
 .end
 """
 
+
+def rising(data, name, vdd, start):
+    times = measure.crossings(data["time"], data[name], vdd / 2, "rise")
+    return times[times >= start]
+
+
+# values from the netlists
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a plain SPICE number: {text!r}")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def loop_capacitors(top_text, cap_scale):
+    """C1 and C2 of the top level, with the corner's capacitor spread."""
+    values = {}
+    for line in top_text.splitlines():
+        found = re.match(r"^(c1|c2)\s+\S+\s+\S+\s+\{\s*([^*}\s]+)\s*\*\s*cap_scale\s*\}", line.strip(),
+                         re.IGNORECASE)
+        if found:
+            values[found.group(1).lower()] = spice_number(found.group(2)) * cap_scale
+    if set(values) != {"c1", "c2"}:
+        raise ValueError(f"{TOP} does not give both c1 and c2 as {{C*cap_scale}}")
+    return values["c1"], values["c2"]
+
+
+def port_index(netlist_text, cell, port):
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            ports = [word.lower() for word in words[2:]]
+            if port in ports:
+                return ports.index(port) + 1
+    raise ValueError(f"no .subckt {cell} with a port {port} in the cell netlist")
+
+
+def metered_core(inputs):
+    """The top level without ring, converters and dividers, its pump outputs brought out.
+
+    vctrl and vbp become ports, and each pump drives them through its own port, so that a
+    zero-volt source outside measures its current.
+    """
+    text = core_netlist(TOP)
+    output = port_index(Path(inputs["netlist"]).read_text(), "cp", "out")
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line += " vctrl vbp cp1_out cp2_out"
+        elif words and words[0].lower() in ("xcp1", "xcp2"):
+            words[output] = f"{words[0].lower()[1:]}_out"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# bias and ring
 
 def bias_levels(inputs):
     """vbp and vbn against vctrl, from a DC sweep of the bias generator with one stage as load."""
@@ -89,20 +199,26 @@ xstage vdd 0 loadp loadn vbp vbn vdd 0 delay_cell
 """
     saves = ["v(vbp)", "v(vbn)"]
     deck = deck_head(inputs, "bias levels") + body + control("dc vctl 0.15 0.55 0.005", saves, "bias.dat")
-    ngspice.run(deck, "bias", inputs["folder"])
+    cpu = simulate(deck, "bias", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "bias.dat")
-    return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"]}
+    return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"]}, cpu
 
 
-def ring_deck(inputs, levels, band, vctrl, name):
-    """Bias, ring and both converters at a held control voltage.
+def ring_deck(inputs, levels, band, vctrl, name, held=None, current=0.0):
+    """Ring and both converters at a held vctrl, biased by the bias generator or, with
+    held = (vbp, vbn), by sources. current is pushed into vbp.
 
     The operating point of the whole ring does not converge at every corner, so the run
     starts from rest with the bias outputs at their DC levels and the ring out of balance.
     """
     vdd = inputs["vdd"]
-    vbp = np.interp(vctrl, levels["vctrl"], levels["vbp"])
-    vbn = np.interp(vctrl, levels["vctrl"], levels["vbn"])
+    if held:
+        vbp, vbn = held
+        bias = f"vbp_held vbp 0 {vbp:.5f}\nvbn_held vbn 0 {vbn:.5f}"
+    else:
+        vbp = np.interp(vctrl, levels["vctrl"], levels["vbp"])
+        vbn = np.interp(vctrl, levels["vctrl"], levels["vbn"])
+        bias = f"xbias vctrl vbp vbn pd vdd 0 bias\nipush 0 vbp {current:.4e}"
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
 vsupply vdd 0 pwl(0 0 100p {{vdd}})
@@ -110,7 +226,7 @@ vctl vctrl 0 {vctrl:.5f}
 vpd pd 0 0
 {bits}
 vmid trim 0 {{vdd/2}}
-xbias vctrl vbp vbn pd vdd 0 bias
+{bias}
 xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
 xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
 xbuf clk_d2s clk_out vdd 0 outbuf
@@ -135,30 +251,135 @@ def ring_point(folder, name):
     return frequency, float(np.mean(data["v(vbp)"][settled])), float(np.mean(data["v(vbn)"][settled]))
 
 
+def ring_jobs(inputs, levels, points, prefix):
+    """(band, vctrl, held, current) points as (name, deck) pairs."""
+    return [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}", held, current))
+            for index, (band, vctrl, held, current) in enumerate(points)]
+
+
 def ring_points(inputs, levels, points, prefix):
-    jobs = [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}"))
-            for index, (band, vctrl) in enumerate(points)]
-    ngspice.run_all(jobs, inputs["folder"])
-    return [ring_point(inputs["folder"], name) for name, _ in jobs]
+    """Frequency, vbp and vbn of each point, and the CPU time."""
+    jobs = ring_jobs(inputs, levels, points, prefix)
+    cpu = simulate_all(jobs, inputs["folder"])
+    return [ring_point(inputs["folder"], name) for name, _ in jobs], cpu
 
 
-def fit_oscillator(inputs, levels, band, preset):
-    """Frequency against vbp in the chosen band, as a quadratic about the preset point."""
-    points = [(band, preset + offset) for offset in FIT_OFFSETS]
-    results = ring_points(inputs, levels, points, "fit")
-    frequency, vbp, vbn = (np.array(column) for column in zip(*results))
-    centre = vbp[FIT_OFFSETS.index(0.0)]
-    coefficients = np.polyfit(vbp - centre, frequency, 2)
-    kvco = np.polyval(np.polyder(coefficients), 0.0)
-    if not frequency.min() <= TARGET <= frequency.max():
-        raise SimulationError(f"band {band} spans {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz "
-                              f"about its preset point, short of the target")
-    order = np.argsort(frequency)
-    target_vctrl = float(np.interp(TARGET, frequency[order], np.array([v for _, v in points])[order]))
-    return {"centre": centre, "coefficients": coefficients, "kvco": kvco,
-            "f_preset": frequency[FIT_OFFSETS.index(0.0)], "target_vctrl": target_vctrl,
-            "vctrl": np.array([vctrl for _, vctrl in points]), "vbp": vbp, "vbn": vbn}
+def fit_oscillator(inputs, levels, band, preset, centre_point):
+    """Frequency, vbp and vbn against vctrl in the chosen band, about the preset point.
 
+    Where the target lies outside the fitted span, the span grows by two points at a time
+    towards it, since a redesigned ring can tune more slowly than the present one.
+    """
+    offsets = [offset for offset in FIT_OFFSETS if offset != 0.0]
+    points = {preset + offset: result for offset, result in
+              zip(offsets, ring_points(inputs, levels, [(band, preset + offset, None, 0.0) for offset in offsets],
+                                       "fit")[0])}
+    points[preset] = centre_point
+    spacing = FIT_OFFSETS[-1] - FIT_OFFSETS[-2]
+    for extension in range(FIT_EXTENSIONS + 1):
+        vctrl = np.array(sorted(points))
+        frequency = np.array([points[value][0] for value in vctrl])
+        if frequency.min() <= TARGET <= frequency.max():
+            break
+        if extension == FIT_EXTENSIONS:
+            raise SimulationError(f"band {band} spans {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz "
+                                  f"from {vctrl[0]:.3f} to {vctrl[-1]:.3f} V, short of the target")
+        end, inner = (-1, -2) if abs(frequency[-1] - TARGET) < abs(frequency[0] - TARGET) else (0, 1)
+        direction = np.sign(vctrl[end] - vctrl[inner])
+        wider = [vctrl[end] + direction * spacing * step for step in (1, 2)]
+        results, _ = ring_points(inputs, levels, [(band, value, None, 0.0) for value in wider],
+                                 f"fit_wider{extension}")
+        points.update(zip(wider, results))
+
+    vbp = np.array([points[value][1] for value in vctrl])
+    vbn = np.array([points[value][2] for value in vctrl])
+    table = BandTable(vctrl, [frequency])
+    target_vctrl = table.vctrl_at(0, TARGET)
+    along = np.polyfit(vctrl, frequency, 2)
+    centre = float(np.interp(target_vctrl, vctrl, vbn))
+    return {"centre": centre, "along_vbn": np.polyfit(vbn - centre, frequency, 2),
+            "vbp_along_vbn": np.polyfit(vbn - centre, vbp, 2), "table": table,
+            "kv": float(np.polyval(np.polyder(along), target_vctrl)),
+            "f_preset": centre_point[0], "target_vctrl": target_vctrl,
+            "vctrl": vctrl, "vbp": vbp, "vbn": vbn}
+
+
+# detector, pumps and bias as the top level wires them
+
+def core_drivers(vctrl, ref_start, fb_start, fb_period, enable):
+    return f"""
+vsupply vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
+xref_drv ref_src ref_clk vbench 0 bench_driver
+vfb fb_src 0 pulse(0 {{vdd}} {fb_start:.6e} 20p 20p {fb_period / 2:.6e} {fb_period:.6e})
+xfb_drv fb_src fb_clk vbench 0 bench_driver
+rcp_en cp_en {'vbench' if enable else '0'} 1k
+rpreset preset 0 1k
+rpd pd 0 1k
+rband0 band0 0 1k
+rband1 band1 0 1k
+rband2 band2 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rclk_out clk_out 0 1meg
+xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 vctrl vbp cp1_out cp2_out bunsync_core
+vhold vctrl 0 {vctrl:.5f}
+vmeter1 cp1_out vctrl 0
+vmeter2 cp2_out vbp 0
+"""
+
+
+def pump_deck(inputs, core, vctrl):
+    """Both pumps driven by the detector at a lag that grows by LAG_STEP every cycle."""
+    fb_period = REF_PERIOD + LAG_STEP
+    ref_start = PUMP_SETTLE
+    stop = ref_start + LAG_COUNT * REF_PERIOD + REF_PERIOD / 2
+    body = core_drivers(vctrl, ref_start, ref_start + LAG_START, fb_period, True)
+    saves = ["v(ref_clk)", "v(fb_clk)", "i(vmeter1)", "i(vmeter2)", "v(xdut.up)", "v(xdut.dn)"]
+    return deck_head(inputs, "pump charge", extra=core) + body + control(
+        f"tran 1p {stop:.6e} 0 2p", saves, "pump.dat"), stop
+
+
+def pump_charges(inputs, stop):
+    data = read_wrdata(inputs["folder"] / "pump.dat", stop=stop)
+    vdd = inputs["vdd"]
+    time = data["time"]
+    ref = rising(data, "v(ref_clk)", vdd, PUMP_SETTLE - REF_PERIOD / 4)
+    fb = rising(data, "v(fb_clk)", vdd, 0.0)
+    _, lags = measure.edge_errors(ref, fb, REF_PERIOD)
+    usable = np.isfinite(lags) & (ref + REF_PERIOD / 2 <= time[-1])
+    ref, lags = ref[usable], lags[usable]
+    if ref.size < LAG_COUNT - 1:
+        raise SimulationError(f"pump run: {ref.size} comparisons, {LAG_COUNT - 1} needed")
+
+    # charge of each pump over one reference period centred on each comparison
+    charges = [measure.window_charges(time, data[meter], ref, REF_PERIOD) for meter in ("i(vmeter1)", "i(vmeter2)")]
+
+    # both detector outputs high after each comparison
+    both = (data["v(xdut.up)"] > vdd / 2) & (data["v(xdut.dn)"] > vdd / 2)
+    overlap = np.sum(np.diff(time)[both[:-1]]) / ref.size
+    return lags, charges[0], charges[1], overlap
+
+
+def resistance_deck(inputs, core, vctrl):
+    """Small-signal impedance at vbp, detector disabled, vctrl held."""
+    body = core_drivers(vctrl, 1.0, 1.0, 2.0, False) + "iprobe 0 vbp dc 0 ac 1\n"
+    return deck_head(inputs, "loop resistor", extra=core) + body + control(
+        f"ac lin 1 {PROBE_FREQUENCY:.3e} {PROBE_FREQUENCY:.3e}", ["vr(vbp)", "vi(vbp)"], "resistance.dat")
+
+
+def loop_resistance(inputs):
+    """R at vbp, the real part of its admittance taken apart from C2."""
+    data = read_wrdata(inputs["folder"] / "resistance.dat")
+    impedance = complex(data["vr(vbp)"][0], data["vi(vbp)"][0])
+    conductance = (1 / impedance).real
+    if not conductance > 0:
+        raise SimulationError(f"vbp shows an impedance of {impedance:.4g} ohm, with no positive resistance")
+    return 1 / conductance
+
+
+# the two runs
 
 def drivers(ref_start, release, preset=True):
     """Supplies, the reference from ref_start, and the release.
@@ -186,45 +407,86 @@ def codes(band):
     return "\n".join(lines)
 
 
+def polynomial(coefficients, variable):
+    a2, a1, a0 = coefficients
+    return f"({a0:.6e}+{a1:.6e}*{variable}+{a2:.6e}*{variable}*{variable})"
+
+
 def settling_netlist(oscillator):
-    """bunsync with its ring, converters and dividers replaced by the fitted behaviour."""
-    text = (ROOT / "spice" / "bunsync.sp").read_text()
-    lines = [line for line in text.splitlines()
-             if not (line.split() and line.split()[0].lower() in RING_AND_DIVIDERS)]
+    """bunsync with its ring, converters and dividers replaced by the fitted behaviour.
 
-    # wire loads of nets that only the removed instances used would float
-    used = set()
-    for line in lines:
-        words = line.split()
-        if words and not words[0].lower().startswith(("*", "cw_")):
-            used.update(word.lower() for word in words[1:])
-    text = "\n".join(line for line in lines
-                     if not (line.lower().startswith("cw_") and line.split()[1].lower() not in used))
-    text = re.sub(r"\.subckt bunsync\b", ".subckt bunsync_settling", text)
-    text = re.sub(r"\.ends bunsync\b", ".ends bunsync_settling", text)
-
-    a2, a1, a0 = oscillator["coefficients"]
-    dv = f"(v(vbp)-{oscillator['centre']:.6f})"
+    The ring's frequency follows vbn along the fitted curve, and vbp's departure from its
+    level on that curve through kp_held, so that the bias amplifier's own response of vbn
+    to a kick on vbp acts as it does in the transistor loop. The oscillator's phase is held
+    until cp_en rises, so that fb_clk's edges before release fall on whole reference
+    periods and the reference can be placed without a probe run.
+    """
+    text = core_netlist(TOP, "bunsync_settling")
+    dn = f"(v(vbn)-{oscillator['centre']:.6f})"
+    frequency = (f"{polynomial(oscillator['along_vbn'], dn)}+{oscillator['kp_held']:.6e}"
+                 f"*(v(vbp)-{polynomial(oscillator['vbp_along_vbn'], dn)})")
     behaviour = f"""
 * behavioural oscillator and dividers: output phase against the target ramp, in cycles
-bphase vss phase i={a0 - TARGET:.6e}+{a1:.6e}*{dv}+{a2:.6e}*{dv}*{dv}
+bphase vss phase i=({frequency}-{TARGET:.6e})*v(cp_en,vss)/v(vdd,vss)
 cphase phase vss 1
 bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TARGET:.6e}*time)/{N_DIV})))
 .ends bunsync_settling"""
-    return text.replace(".ends bunsync_settling", behaviour)
+    return re.sub(r"\.ends bunsync_settling\s*$", behaviour, text.rstrip())
 
 
-def settling_deck(inputs, oscillator, band, preset, timing, tstop, saves, data):
-    body = drivers(*timing) + codes(band) + f"""
+def settling_deck(inputs, oscillator, band, preset, cycles, name):
+    # first fb_clk edge that leaves room for the settling time, the step and the release lead
+    fb_edge = math.ceil((SETTLE_TIME + SETTLING_STEP + RELEASE_LEAD) / REF_PERIOD) * REF_PERIOD
+    edge = fb_edge - SETTLING_STEP
+    release = edge - RELEASE_LEAD
+    stop = release + cycles * REF_PERIOD + REF_PERIOD / 2
+    body = drivers(edge % REF_PERIOD, release) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
 rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
 """
+    saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
-    return head + body + control(f"tran 1p {tstop:.6e} 0 2p", saves, data)
+    return head + body + control(f"tran 1p {stop:.6e} 0 2p", saves, f"{name}.dat"), release, stop
 
 
-def transistor_deck(inputs, oscillator, band, vctrl, timing, tstop, saves, data):
+def settling_once(inputs, oscillator, band, preset, cycles, name):
+    deck, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, name)
+    cpu = simulate(deck, name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
+
+    vdd = inputs["vdd"]
+    ref = rising(data, "v(ref_clk)", vdd, release)
+    fb = rising(data, "v(fb_clk)", vdd, release)
+    ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
+
+    # output edges where the oscillator's phase passes a whole cycle
+    phase = data["v(xdut.phase)"] + TARGET * data["time"]
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    out = np.interp(whole, phase, data["time"])
+    periods = measure.cycle_periods(out, ref)
+    result = {"cycles": cycles, "cpu": cpu, "step": errors[0],
+              "trajectory": np.column_stack([ref_times - ref_times[0], errors])}
+    try:
+        result["lock"] = measure.lock_cycle(errors[:-1], periods, REF_PERIOD, N_DIV, hold=LOCK_HOLD)
+    except NotLocked as error:
+        result["failure"] = str(error)
+        return result
+    result["phase_error"] = measure.static_phase_error(errors[:-1], last=LOCK_HOLD)
+    return result
+
+
+def settling_run(inputs, oscillator, band, preset, cycles):
+    """The settling run, once more at the longest length if it does not hold lock to its end."""
+    first = settling_once(inputs, oscillator, band, preset, cycles, "settling")
+    if "lock" in first or cycles >= SETTLING_MAX_CYCLES:
+        return first, first["cpu"]
+    second = settling_once(inputs, oscillator, band, preset, SETTLING_MAX_CYCLES, "settling_long")
+    second["first_failure"] = first["failure"]
+    return second, first["cpu"] + second["cpu"]
+
+
+def transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data):
     # powered up from zero with vctrl on C1 at its locked value and the bias outputs near
     # theirs, so that the bias generator settles within a few nanoseconds before release
     vbp = np.interp(vctrl, oscillator["vctrl"], oscillator["vbp"])
@@ -237,25 +499,21 @@ cload clk_out 0 {{20f*cap_scale}}
 """
     head = deck_head(inputs, "bunsync transistor run", ["vco", "bunsync"],
                      kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + control(f"tran 1p {tstop:.6e} 0 2p uic", saves, data)
-
-
-def rising(data, name, vdd, start):
-    times = measure.crossings(data["time"], data[name], vdd / 2, "rise")
-    return times[times >= start]
+    return head + body + control(f"tran 1p {stop:.6e} 0 2p uic", saves, data)
 
 
 def first_reference(inputs, make_deck, name, lead):
-    """Reference start and release for a reference edge that leads fb_clk by a set step.
+    """Reference start and release for a reference edge that leads fb_clk by lead.
 
-    The probe runs unreleased past the settling time, with the reference running, and gives
-    fb_clk's edges and the reference driver's delay. The release comes just before the
-    chosen reference edge at the detector, so that no fb_clk edge falls between them.
+    The probe runs unreleased until the first fb_clk edge past the settling time, with the
+    reference running, and gives that edge and the reference driver's delay. The release
+    comes just before the chosen reference edge at the detector, so that no fb_clk edge
+    falls between them.
     """
-    stop = SETTLE_TIME + lead + RELEASE_LEAD + 1.5 * REF_PERIOD
+    stop = SETTLE_TIME + lead + RELEASE_LEAD + REF_PERIOD + 0.2e-9
     deck = make_deck((REF_PERIOD / 4, stop + REF_PERIOD), stop, ["v(ref_src)", "v(ref_clk)", "v(fb_clk)"],
                      f"{name}.dat")
-    ngspice.run(deck, name, inputs["folder"])
+    cpu = simulate(deck, name, inputs["folder"])
     probe = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
     vdd = inputs["vdd"]
@@ -271,122 +529,176 @@ def first_reference(inputs, make_deck, name, lead):
 
     edge = edges[0] - lead
     ref_start = (edge - delay) % REF_PERIOD
-    return ref_start, edge - RELEASE_LEAD
+    return (ref_start, edge - RELEASE_LEAD), cpu
 
 
-def released_run(inputs, make, name, lead, cycles, saves):
-    """A probe to place the reference, then the run itself for a number of cycles from release."""
-    timing = first_reference(inputs, make, f"{name}_probe", lead)
+def transistor_run(inputs, oscillator, band, vctrl):
+    def make(timing, stop, saves, data):
+        return transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data)
+
+    timing, cpu = first_reference(inputs, make, "transistor_probe", TRANSISTOR_STEP)
     release = timing[1]
-    stop = release + cycles * REF_PERIOD + REF_PERIOD / 2
-    ngspice.run(make(timing, stop, ["v(ref_clk)", "v(fb_clk)"] + saves, f"{name}.dat"), name, inputs["folder"])
-    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
+    stop = release + TRANSISTOR_CYCLES * REF_PERIOD + REF_PERIOD / 2
+    saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
+    cpu += simulate(make(timing, stop, saves, "transistor.dat"), "transistor", inputs["folder"])
+    data = read_wrdata(inputs["folder"] / "transistor.dat", stop=stop)
 
     vdd = inputs["vdd"]
     ref = rising(data, "v(ref_clk)", vdd, release)
     fb = rising(data, "v(fb_clk)", vdd, release)
-    return data, release, ref, fb
-
-
-def settling_run(inputs, oscillator, band, preset):
-    def make(timing, stop, saves, data):
-        return settling_deck(inputs, oscillator, band, preset, timing, stop, saves, data)
-
-    saves = ["v(xdut.phase)", "v(xdut.vctrl)"]
-    data, _, ref, fb = released_run(inputs, make, "settling", STEP, SETTLE_CYCLES, saves)
-    ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
-
-    # output edges where the oscillator's phase passes a whole cycle
-    phase = data["v(xdut.phase)"] + TARGET * data["time"]
-    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
-    out = np.interp(whole, phase, data["time"])
-    periods = measure.cycle_periods(out, ref)
-
-    lock = measure.lock_cycle(errors[:-1], periods, REF_PERIOD, N_DIV)
-    return {
-        "lock": lock,
-        "step": errors[0],
-        "phase_error": measure.static_phase_error(errors[:-1]),
-        "final_error": errors[-2],
-        "vctrl": float(np.interp(ref[-1], data["time"], data["v(xdut.vctrl)"])),
-        "trajectory": np.column_stack([ref_times - ref_times[0], errors]),
-    }
-
-
-def transistor_run(inputs, oscillator, band, vctrl, offset):
-    def make(timing, stop, saves, data):
-        return transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data)
-
-    saves = ["v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
-    data, release, ref, fb = released_run(inputs, make, "transistor", offset, LOCKED_CYCLES, saves)
-    vdd = inputs["vdd"]
     out = rising(data, "v(clk_out)", vdd, release)
     _, errors = measure.edge_errors(ref, fb, REF_PERIOD)
     if np.isnan(errors).any():
         raise SimulationError("transistor run: a reference edge has no fb_clk edge near it")
     counts = np.array([np.count_nonzero((out >= first) & (out < last)) for first, last in zip(fb[:-1], fb[1:])])
-    if counts.size < LOCKED_CYCLES - 1 or counts.min() != N_DIV or counts.max() != N_DIV:
+    if counts.size < TRANSISTOR_CYCLES - 1 or counts.min() != N_DIV or counts.max() != N_DIV:
         raise SimulationError(f"transistor run: {counts.min()} to {counts.max()} output edges "
                               f"between fb_clk edges, not {N_DIV}")
 
-    # the step on top of the settled error must shrink
-    settled = offset - LOCKED_STEP
-    vctrl_change = float(data["v(xdut.vctrl)"][-1] - np.interp(ref[0], data["time"], data["v(xdut.vctrl)"]))
-    if abs(errors[-1] - settled) >= abs(errors[0] - settled):
-        raise SimulationError(f"transistor run: no correction towards {settled * 1e12:.1f} ps (error "
-                              f"{errors[0] * 1e12:.1f} ps at the start, {errors[-1] * 1e12:.1f} ps at the end)")
+    # fb_clk starts behind, so the ring must speed up and the lag must shrink
+    if not (errors[0] > 0 and errors[1] < errors[0] and abs(errors[-1]) < abs(errors[0])):
+        raise SimulationError("transistor run: no correction of the right sign (error "
+                              + ", ".join(f"{error * 1e12:.1f}" for error in errors) + " ps)")
 
-    power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[-17], ref[-1])
-    return {"power": power, "start": errors[0], "end": errors[-1], "vctrl_change": vctrl_change,
+    power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[-POWER_CYCLES - 1], ref[-1])
+    return {"power": power, "errors": errors, "edges": counts.size, "cpu": cpu,
             "vctrl_release": float(np.interp(release, data["time"], data["v(xdut.vctrl)"]))}
 
 
+# model
+
+def model_parameters(inputs, oscillator, kp, pumps, resistance, top_text):
+    cap_scale = float(os.environ["SIGNOFF_CAP_SCALE"])
+    c1, c2 = loop_capacitors(top_text, cap_scale)
+    (up1, down1), (up2, down2), overlap = pumps
+    icp1 = (up1 + down1) / 2
+    icp2 = (up2 + down2) / 2
+    return LoopParameters(f_ref=1 / REF_PERIOD, n=N_DIV, icp1=icp1, icp2=icp2, c1=c1, c2=c2, r=resistance,
+                          kv=oscillator["kv"], kp=kp, reset_overlap=overlap,
+                          mismatch=(abs(up1) - abs(down1)) / abs(icp1))
+
+
+def predicted_lock(loop, preset, step):
+    """Lock cycle of the model's settling run, or None if it does not lock."""
+    result = loop.run(SETTLING_MAX_CYCLES, preset, step)
+    try:
+        return measure.lock_cycle(result["error"], 1 / result["frequency"], REF_PERIOD, N_DIV,
+                                  hold=LOCK_HOLD)
+    except NotLocked:
+        return None
+
+
+def settling_length(predicted):
+    if predicted is None:
+        return SETTLING_MAX_CYCLES
+    margin = max(SETTLING_MIN_MARGIN, math.ceil(SETTLING_MARGIN * predicted))
+    return min(SETTLING_MAX_CYCLES, predicted + LOCK_HOLD + margin)
+
+
 def main():
-    inputs = ngspice.signoff_inputs()
-    folder = inputs["folder"]
+    inputs = signoff_inputs()
+    top_text = TOP.read_text()
 
     # blocks at this corner
     preset = preset_level(inputs)
-    levels = bias_levels(inputs)
-    table = ring_points(inputs, levels, [(band, preset) for band in range(8)], "band")
+    levels, _ = bias_levels(inputs)
+    table, _ = ring_points(inputs, levels, [(band, preset, None, 0.0) for band in range(8)], "band")
     band = int(np.argmin([abs(point[0] - TARGET) for point in table]))
-    oscillator = fit_oscillator(inputs, levels, band, preset)
-    fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    oscillator = fit_oscillator(inputs, levels, band, preset, table[band])
+    target = oscillator["target_vctrl"]
+    vbp0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbp"]))
+    vbn0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbn"]))
 
-    settling = settling_run(inputs, oscillator, band, preset)
-    settling_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu
+    core = metered_core(inputs)
+    pump, pump_stop = pump_deck(inputs, core, target)
+    held = ring_jobs(inputs, levels, [(band, target, (vbp0 + sign * KP_OFFSET, vbn0), 0.0) for sign in (-1, 1)],
+                     "kp_held")
+    pushed = ring_jobs(inputs, levels, [(band, target, None, sign * KP_CURRENT) for sign in (-1, 1)], "kp")
+    simulate_all(held + pushed + [("pump", pump), ("resistance", resistance_deck(inputs, core, target))],
+                 inputs["folder"])
+    (f_low, _, _), (f_high, _, _) = (ring_point(inputs["folder"], name) for name, _ in held)
+    oscillator["kp_held"] = (f_high - f_low) / (2 * KP_OFFSET)
+    (f_low, vbp_low, _), (f_high, vbp_high, _) = (ring_point(inputs["folder"], name) for name, _ in pushed)
+    kp = (f_high - f_low) / (vbp_high - vbp_low)
+    lags, charge1, charge2, overlap = pump_charges(inputs, pump_stop)
+    pumps = (measure.pump_slopes(lags, charge1, LAG_FIT), measure.pump_slopes(lags, charge2, LAG_FIT), overlap)
+    resistance = loop_resistance(inputs)
 
-    # started in lock: vctrl where the ring runs at 5.0 GHz, and fb_clk lagging its settled
-    # phase by a step inside the lock window
-    locked = transistor_run(inputs, oscillator, band, oscillator["target_vctrl"],
-                            settling["final_error"] + LOCKED_STEP)
-    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitting_cpu - settling_cpu
+    params = model_parameters(inputs, oscillator, kp, pumps, resistance, top_text)
+    linear = LinearLoop(params)
+    if not linear.stable:
+        raise UnstableLoop("the model's loop is unstable with this corner's parameters")
+    model = LargeSignalLoop(params, oscillator["table"], 0)
+    predicted = predicted_lock(model, preset, SETTLING_STEP)
+    cycles = settling_length(predicted)
+    fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fitting_cpu = fitting_cpu.ru_utime + fitting_cpu.ru_stime
 
-    print("loop: lock_cycles and phase_error_ps from the settling run, power_mw from the transistor run")
+    print("blocks at this corner and the model from them, schematic")
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
     print(f"f_preset_ghz = {oscillator['f_preset'] / 1e9:.4f}")
-    print(f"kvco_ghz_per_v = {oscillator['kvco'] / 1e9:.2f}")
-    print(f"step_ps = {settling['step'] * 1e12:.1f}")
-    print(f"lock_cycles = {settling['lock']}")
-    print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
-    print(f"locked_vctrl_v = {settling['vctrl']:.4f}")
-    print(f"target_vctrl_v = {oscillator['target_vctrl']:.4f}")
-    print(f"transistor_start_ps = {locked['start'] * 1e12:.2f}")
-    print(f"transistor_end_ps = {locked['end'] * 1e12:.2f}")
+    print(f"target_vctrl_v = {target:.4f}")
+    print(f"kv_ghz_per_v = {params.kv / 1e9:.2f}")
+    print(f"kp_ghz_per_v = {params.kp / 1e9:.2f}")
+    print(f"kp_vbn_held_ghz_per_v = {oscillator['kp_held'] / 1e9:.2f}")
+    print(f"icp1_ua = {params.icp1 * 1e6:.2f}")
+    print(f"icp2_ua = {params.icp2 * 1e6:.2f}")
+    print(f"pump_mismatch_pct = {params.mismatch * 100:.2f}")
+    print(f"reset_overlap_ps = {params.reset_overlap * 1e12:.1f}")
+    print(f"r_ohm = {params.r:.0f}")
+    print(f"c1_pf = {params.c1 * 1e12:.2f}")
+    print(f"c2_pf = {params.c2 * 1e12:.3f}")
+    print(f"model_bandwidth_mhz = {linear.bandwidth() / 1e6:.2f}")
+    print(f"model_zeta = {linear.zeta():.2f}")
+    print(f"model_lock_cycles = {predicted if predicted is not None else -1}")
+    sys.stdout.flush()
+
+    # the two runs side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling_future = pool.submit(settling_run, inputs, oscillator, band, preset, cycles)
+        transistor_future = pool.submit(transistor_run, inputs, oscillator, band, target)
+        settling, settling_cpu = settling_future.result()
+        locked = transistor_future.result()
+
+    # model from the transistor run's own state at release
+    def simulate_model(count, vctrl0, error0):
+        return model.run(count, vctrl0, error0)["error"]
+
+    errors = locked["errors"]
+    model_errors = simulate_model(errors.size, locked["vctrl_release"], errors[0])
+    model_error = measure.model_error_pct(errors, simulate_model, locked["vctrl_release"])
+
+    print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, ring and dividers "
+          "behavioural, schematic")
+    print(f"settling_cycles = {settling['cycles']}")
+    print(f"settling_step_ps = {settling['step'] * 1e12:.1f}")
+    if "first_failure" in settling:
+        print(f"settling run of {cycles} cycles did not hold lock to its end ({settling['first_failure']})")
+    if "lock" in settling:
+        print(f"lock_cycles = {settling['lock']}")
+        print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
+
+    print("transistor run: every block on transistors, schematic")
+    print(f"transistor_cycles = {errors.size - 1}")
     print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
-    print(f"transistor_vctrl_change_mv = {locked['vctrl_change'] * 1e3:.3f}")
+    print("transistor run phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in errors))
+    print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in model_errors))
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"model_error_pct = {model_error:.1f}")
+
     print(f"fitting_cpu_s = {fitting_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
-    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
-    np.savetxt(folder / "phase_error.csv", settling["trajectory"], delimiter=",",
+    print(f"transistor_cpu_s = {locked['cpu']:.0f}")
+    np.savetxt(inputs["folder"] / "phase_error.csv", settling["trajectory"], delimiter=",",
                header="time_s,error_s", comments="")
+    if "lock" not in settling:
+        raise NotLocked(f"settling run of {settling['cycles']} cycles: {settling['failure']}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, NotLocked, ValueError, FileNotFoundError) as error:
+    except (SimulationError, NotLocked, UnstableLoop, ValueError, KeyError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

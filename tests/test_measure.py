@@ -11,9 +11,14 @@ from bunsync.measure import (
     lock_cycle,
     mean_frequency,
     mean_power,
+    model_error_pct,
+    pump_slopes,
     static_phase_error,
+    trajectory_error_pct,
     usable_range,
+    window_charges,
 )
+from bunsync.model import BandTable, LargeSignalLoop, LoopParameters
 
 PS = 1e-12
 NS = 1e-9
@@ -155,6 +160,93 @@ def test_static_phase_error():
         static_phase_error(errors)
 
 
+# model against transistors
+
+def decaying_step(step=300 * PS, cycles=11, constant=3.0):
+    return step * np.exp(-np.arange(cycles) / constant)
+
+
+def test_trajectory_error_of_known_difference():
+    measured = decaying_step()
+    modelled = measured.copy()
+    modelled[4] += 15 * PS
+    modelled[7] -= 6 * PS
+    assert trajectory_error_pct(measured, modelled) == pytest.approx(5.0)
+    assert trajectory_error_pct(modelled, measured, step=300 * PS) == pytest.approx(5.0)
+
+
+def test_trajectory_error_catches_factor_of_two_and_sign():
+    measured = decaying_step()
+    assert trajectory_error_pct(measured, 2 * measured) == pytest.approx(100.0)
+    assert trajectory_error_pct(measured, measured / 2) == pytest.approx(50.0)
+    assert trajectory_error_pct(measured, -measured) == pytest.approx(200.0)
+
+
+def test_model_error_starts_from_the_run_state():
+    measured = decaying_step()
+    calls = []
+
+    def simulate(cycles, vctrl0, error0):
+        calls.append((cycles, vctrl0, error0))
+        return decaying_step(error0, cycles, 3.3)
+
+    figure = model_error_pct(measured, simulate, 0.3312)
+    assert calls == [(11, 0.3312, pytest.approx(300 * PS))]
+    expected = np.max(np.abs(decaying_step(constant=3.3) - measured)) / (300 * PS) * 100
+    assert figure == pytest.approx(expected)
+    assert 2 < figure < 5
+
+
+def band_table():
+    vctrl = np.linspace(0.29, 0.41, 13)
+    return BandTable(vctrl, [5e9 - 33e9 * (vctrl - 0.35)])
+
+
+def loop_parameters(kp=-30e9):
+    return LoopParameters(f_ref=250e6, n=20, icp1=-32e-6, icp2=-32e-6, c1=40e-12, c2=2.5e-12, r=1400,
+                          kv=-33e9, kp=kp)
+
+
+def test_model_error_ignores_a_hand_over_error_in_vctrl():
+    # the transistors stand in as a loop with a 10 % stronger proportional path; a run
+    # released 2 mV away from the preset point must leave the figure nearly where it was
+    transistors = LargeSignalLoop(loop_parameters(kp=-33e9), band_table(), 0)
+    model = LargeSignalLoop(loop_parameters(), band_table(), 0)
+
+    def simulate(cycles, vctrl0, error0):
+        return model.run(cycles, vctrl0, error0)["error"]
+
+    figures = []
+    for vctrl in (0.35, 0.352):
+        run = transistors.run(11, vctrl, 300 * PS)["error"]
+        figures.append(model_error_pct(run, simulate, vctrl))
+    assert 1 < figures[0] < 15
+    assert figures[1] == pytest.approx(figures[0], abs=2.5)
+
+    # a model started from the preset point in place of the run's own vctrl moves by tens of
+    # percent, the failure that the comparison must not have
+    run = transistors.run(11, 0.352, 300 * PS)["error"]
+    assert model_error_pct(run, simulate, 0.35) > figures[0] + 30
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: trajectory_error_pct([300e-12, np.nan, 100e-12], [300e-12, 200e-12, 100e-12]),
+        lambda: trajectory_error_pct([300e-12, 200e-12], [300e-12, 200e-12, 100e-12]),
+        lambda: trajectory_error_pct([300e-12], [300e-12]),
+        lambda: trajectory_error_pct([0.0, 1e-12, 2e-12], [0.0, 1e-12, 2e-12]),
+        lambda: trajectory_error_pct([3e-10, 2e-10], [3e-10, 2e-10], step=np.inf),
+        lambda: model_error_pct([3e-10, 2e-10, 1e-10], lambda c, v, e: np.zeros(c - 1), 0.33),
+        lambda: model_error_pct([3e-10, 2e-10, 1e-10], lambda c, v, e: np.full(c, np.nan), 0.33),
+        lambda: model_error_pct([3e-10, 2e-10, 1e-10], lambda c, v, e: np.zeros(c), np.nan),
+    ],
+)
+def test_model_error_garbled_input_fails(call):
+    with pytest.raises(ValueError):
+        call()
+
+
 # power
 
 def test_mean_power_of_step_on_uneven_grid():
@@ -171,6 +263,45 @@ def test_mean_power_interpolates_window_ends():
     assert mean_power(t, i, 0.7, 1.3 * NS, 7.7 * NS) == pytest.approx(0.7 * 2e-3 * 4.5)
     with pytest.raises(ValueError, match="outside"):
         mean_power(t, i, 0.7, -1 * NS, 5 * NS)
+
+
+# pumps at the top level
+
+def test_window_charges_of_pulses():
+    # a -30 uA pulse of 100 ps after each of three edges, with 1 nA of leakage
+    edges = np.array([2.0, 6.0, 10.0]) * NS
+    t = uneven_grid(13 * NS, 20000)
+    i = np.full(t.size, 1e-9)
+    for edge, width in zip(edges, (100 * PS, 50 * PS, 200 * PS)):
+        i[(t >= edge) & (t < edge + width)] = -30e-6
+    charges = window_charges(t, i, edges, REF_PERIOD)
+    np.testing.assert_allclose(charges, [-3e-15, -1.5e-15, -6e-15], rtol=0.02)
+
+
+def test_window_charges_past_the_data():
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(ValueError):
+        window_charges(t, np.zeros(101), [9 * NS], REF_PERIOD)
+
+
+def test_pump_slopes_both_sides():
+    lags = np.arange(-240, 241, 60) * PS
+    # sinks 32 uA while fb lags and 30 uA while it leads, plus an offset from the overlap
+    charges = np.where(lags > 0, -32e-6 * lags, -30e-6 * lags) + 0.1e-15
+    lagging, leading = pump_slopes(lags, charges, 100 * PS)
+    assert lagging == pytest.approx(-32e-6)
+    assert leading == pytest.approx(-30e-6)
+    swapped = np.where(lags > 0, -30e-6 * lags, -32e-6 * lags)
+    assert pump_slopes(lags, swapped, 100 * PS) == pytest.approx((-30e-6, -32e-6))
+    assert pump_slopes(lags, -swapped, 100 * PS) == pytest.approx((30e-6, 32e-6))
+
+
+def test_pump_slopes_need_both_sides():
+    lags = np.array([-60, 0, 60, 120, 180]) * PS
+    with pytest.raises(ValueError, match="2 needed"):
+        pump_slopes(lags, -30e-6 * lags, 100 * PS)
+    with pytest.raises(ValueError):
+        pump_slopes(lags, np.zeros(4), 100 * PS)
 
 
 # bands and charge pump

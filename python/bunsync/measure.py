@@ -191,6 +191,35 @@ def static_phase_error(errors, last=16):
     return abs(float(tail.mean()))
 
 
+# model against transistors
+
+def trajectory_error_pct(measured, modelled, step=None):
+    """Largest difference between two phase-error trajectories, in percent of the step.
+
+    The step defaults to the measured first error, the error at release.
+    """
+    measured = _vector("measured", measured)
+    modelled = _vector("modelled", modelled)
+    _same_length(measured=measured, modelled=modelled)
+    step = measured[0] if step is None else _scalar("step", step)
+    if step == 0:
+        raise ValueError("the step is zero, so no error can be expressed against it")
+    return 100 * float(np.max(np.abs(modelled - measured))) / abs(step)
+
+
+def model_error_pct(errors, simulate, vctrl):
+    """Model error after a phase step, with the model started from the run's own state.
+
+    simulate(cycles, vctrl0, error0) returns the model's error at each of `cycles` reference
+    edges, the first being the release. It starts from the run's vctrl at release and its
+    first error, so that a hand-over error in vctrl does not count against the model.
+    """
+    errors = _vector("errors", errors)
+    vctrl = _scalar("vctrl", vctrl)
+    modelled = simulate(errors.size, vctrl, float(errors[0]))
+    return trajectory_error_pct(errors, modelled)
+
+
 # power
 
 def mean_power(t, i, vdd, start, stop):
@@ -203,6 +232,44 @@ def mean_power(t, i, vdd, start, stop):
     power = -vdd * np.interp(grid, t, i)
     energy = np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2
     return energy / (stop - start)
+
+
+# pumps at the top level
+
+def window_charges(t, i, centres, width):
+    """Charge of a current over a window of the given width centred on each of `centres`."""
+    t, i = _trace(t, i, "i")
+    centres = _vector("centres", centres, minimum=1)
+    width = _scalar("width", width, positive=True)
+    charges = []
+    for centre in centres:
+        start, stop = _window(t, centre - width / 2, centre + width / 2)
+        if stop - start < width * (1 - 1e-6):
+            raise ValueError(f"the window about {centre:.6g} runs past the data")
+        inner = (t > start) & (t < stop)
+        grid = np.concatenate(([start], t[inner], [stop]))
+        current = np.interp(grid, t, i)
+        charges.append(float(np.sum((current[1:] + current[:-1]) * np.diff(grid)) / 2))
+    return np.array(charges)
+
+
+def pump_slopes(lags, charges, least):
+    """Pump current while fb lags and while it leads, as the slope of charge against lag.
+
+    Only comparisons with |lag| >= least count, so the reset overlap and the detector's
+    shortest pulses stay out of the fit. Returns (lagging, leading), signed as the charge.
+    """
+    lags = _vector("lags", lags)
+    charges = _vector("charges", charges)
+    _same_length(lags=lags, charges=charges)
+    least = _scalar("least", least, positive=True)
+    slopes = []
+    for side in (lags >= least, lags <= -least):
+        if np.count_nonzero(side) < 2:
+            raise ValueError(f"{np.count_nonzero(side)} comparisons with a lag of {least:.3g} s or more on "
+                             f"one side, 2 needed")
+        slopes.append(float(np.polyfit(lags[side], charges[side], 1)[0]))
+    return tuple(slopes)
 
 
 # vco bands and charge pump
