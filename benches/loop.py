@@ -682,6 +682,8 @@ def main():
     print("transistor run: every block on transistors, schematic")
     print(f"transistor_cycles = {errors.size - 1}")
     print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
+    print(f"transistor run: exactly {N_DIV} clk_out edges in each of {locked['edges']} fb_clk periods, "
+          f"and the lag shrinks from {errors[0] * 1e12:.1f} ps")
     print("transistor run phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in errors))
     print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in model_errors))
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
