@@ -26,9 +26,9 @@ pending:
 
 check: test signoff pending
 
-# transistor loop at the typical corner, then the bench's own figures with their runs.
-# signoff sim exits 1 both for a missed row and for a failed bench, so the target reads the
-# lock row: measured (met or missed) means that the loop locked, and only then exits 0
+# the loop at the typical corner, then the bench's own figures under the run that made each.
+# signoff sim exits 1 for a missed row and for a failed bench alike, so the target reads the
+# lock row instead: measured (met or missed) means that the loop locked, and it then exits 0.
 LOCK_OUT := build/lock
 
 lock: venv

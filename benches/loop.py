@@ -61,6 +61,7 @@ LAG_START = -0.24e-9
 LAG_STEP = 0.06e-9
 LAG_COUNT = 9
 LAG_FIT = 0.1e-9
+PUMP_ENABLE = 1e-9
 PUMP_SETTLE = 2e-9
 PROBE_FREQUENCY = 1e6
 
@@ -307,6 +308,13 @@ def fit_oscillator(inputs, levels, band, preset, centre_point):
 # detector, pumps and bias as the top level wires them
 
 def core_drivers(vctrl, ref_start, fb_start, fb_period, enable):
+    # the detector is enabled after the operating point, since at ff the first time step
+    # failed with cp_en high from the start
+    if enable:
+        enable_line = (f"venable enable_src 0 pwl(0 0 {PUMP_ENABLE:.3e} 0 {PUMP_ENABLE + 20e-12:.3e} {{vdd}})\n"
+                       "xcp_en_drv enable_src cp_en vbench 0 bench_driver")
+    else:
+        enable_line = "rcp_en cp_en 0 1k"
     return f"""
 vsupply vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -314,7 +322,7 @@ vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF
 xref_drv ref_src ref_clk vbench 0 bench_driver
 vfb fb_src 0 pulse(0 {{vdd}} {fb_start:.6e} 20p 20p {fb_period / 2:.6e} {fb_period:.6e})
 xfb_drv fb_src fb_clk vbench 0 bench_driver
-rcp_en cp_en {'vbench' if enable else '0'} 1k
+{enable_line}
 rpreset preset 0 1k
 rpd pd 0 1k
 rband0 band0 0 1k
