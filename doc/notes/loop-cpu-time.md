@@ -14,9 +14,10 @@ Each run's CPU time is its own ngspice process's, from the operating system's ac
 
 | Corner | fitting_cpu_s | settling_cpu_s | transistor_cpu_s | Total | Settling run length |
 |---|---|---|---|---|---|
-| tt | 255 s | 304 s | 409 s | 16.1 min | 55 cycles (model 29, lock 27) |
-| ss | 247 s | 448 s | 383 s | 18.0 min | 84 cycles (model 54, lock 52) |
+| tt | 220 s | 327 s | 531 s | 18.0 min | 55 cycles (model 29, lock 27) |
+| ss | 269 s | 444 s | 366 s | 18.0 min | 85 cycles (model 55, lock 52) |
+| ff | 222 s | 284 s | 365 s | 14.5 min | 60 cycles (model 34, lock 37) |
 
-The figures come from `signoff sim signoff/bunsync.toml loop` on the schematic netlists. The wall time is about the fitting time plus the longer of the two runs.
+The figures come from `signoff sim signoff/bunsync.toml loop` on the schematic netlists, one corner at a time on a machine shared with other work. CPU time moves with the machine's load: three runs at tt with the same figures gave 220 to 282 s of fitting, 256 to 327 s of settling and 343 to 531 s of transistor run. The wall time is about the fitting time plus the longer of the two runs.
 
 The length rule has a cost in the static phase error. A settling run that stops 16 cycles plus the margin after lock still carries the tail of its transient in the last 16 cycles. At tt the run of 55 cycles gave 5.87 ps, with the error still swinging back from its −38 ps undershoot, while its last cycle read 1.3 ps. The first run of 95 cycles, with the earlier behavioural ring, had settled to 0.30 ps.

@@ -15,3 +15,11 @@ The loop bench now measures kp as the circuit has it: the ring and bias generato
 | model_error_pct | 13.7 % | 3.0 % |
 
 The value with vbn held is still printed (kp_vbn_held_ghz_per_v). The settling run's behavioural ring uses it as the ring's own gain from vbp, while its frequency follows vbn along the fitted curve, so that the transistor bias generator in that run supplies vbn's response itself. The earlier behavioural ring followed vbp alone, along the fitted curve, and so gave the proportional path the full df/dvbp of the curve (about −33 GHz/V at tt). It settled with less ringing but a slower tail, and locked four cycles later.
+
+The same bench at every corner (schematic, final runs, transistor run after a step of about 290 ps):
+
+| Corner | kp, vbn held | kp, amplifier acting | model ζ | model_error_pct |
+|---|---|---|---|---|
+| tt | −12.6 GHz/V | −20.9 GHz/V | 0.66 | 3.0 % |
+| ss | −11.6 GHz/V | −16.2 GHz/V | 0.86 | 2.2 % |
+| ff | −14.4 GHz/V | −26.3 GHz/V | 0.53 | 3.4 % |
