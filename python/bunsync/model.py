@@ -2,9 +2,10 @@
 
 Signs follow the circuit. The detector's up output is asserted while fb_clk lags the
 reference (t_fb - t_ref > 0), icp1 and icp2 are the currents that the pumps then drive
-into vctrl and vbp, and kv and kp are df/dvctrl and df/dvbp. The loop corrects when
-kv·icp1 > 0 and kp·icp2 > 0, so a slip that flips one of them shows up as a loop that
-does not.
+into vctrl and vbp, kv is df/dvctrl through the bias generator, and kp is df/dvbp as the
+proportional path sees it: vctrl held and the bias amplifier acting, so that vbn's answer
+to a change on vbp is included. The loop corrects when kv·icp1 > 0 and kp·icp2 > 0, so a
+slip that flips one of them shows up as a loop that does not.
 """
 
 import math
