@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import kit, measure
-from bunsync.blocks import core_netlist, preset_level
+from bunsync.blocks import core_netlist, loop_capacitors, preset_level
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
 from bunsync.ngspice import DONE, signoff_inputs
@@ -133,29 +133,6 @@ def rising(data, name, vdd, start):
 
 
 # values from the netlists
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    found = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not found:
-        raise ValueError(f"not a plain SPICE number: {text!r}")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
-
-
-def loop_capacitors(top_text, cap_scale):
-    """C1 and C2 of the top level, with the corner's capacitor spread."""
-    values = {}
-    for line in top_text.splitlines():
-        found = re.match(r"^(c1|c2)\s+\S+\s+\S+\s+\{\s*([^*}\s]+)\s*\*\s*cap_scale\s*\}", line.strip(),
-                         re.IGNORECASE)
-        if found:
-            values[found.group(1).lower()] = spice_number(found.group(2)) * cap_scale
-    if set(values) != {"c1", "c2"}:
-        raise ValueError(f"{TOP} does not give both c1 and c2 as {{C*cap_scale}}")
-    return values["c1"], values["c2"]
-
 
 def port_index(netlist_text, cell, port):
     for line in netlist_text.splitlines():

@@ -159,3 +159,15 @@ def test_loop_parameters_follow_the_measured_signs():
     swapped = parameters.loop_parameters(20, gains, dict(pumps, icp2=31e-6), impedance, ratio=0.5)
     assert swapped.icp2 == pytest.approx(15.5e-6)
     assert math.copysign(1, swapped.kp * swapped.icp2) < 0
+
+
+def test_loop_capacitors_of_the_top_level():
+    from bunsync.blocks import loop_capacitors
+
+    c1, c2 = loop_capacitors("c1 vctrl vss {160p*cap_scale}\nc2 vbp vss {10p*cap_scale}\n", 1.15)
+    assert c1 == pytest.approx(184e-12)
+    assert c2 == pytest.approx(11.5e-12)
+    with pytest.raises(ValueError):
+        loop_capacitors("c1 vctrl vss {160p*cap_scale}\n", 1.0)
+    with pytest.raises(ValueError):
+        loop_capacitors("c1 vctrl vss {160q*cap_scale}\nc2 vbp vss {10p*cap_scale}\n", 1.0)

@@ -6,16 +6,18 @@ from pathlib import Path
 from . import ngspice
 from .waveform import read_wrdata
 
+ROOT = Path(__file__).resolve().parents[2]
+
 
 def preset_level(inputs, name="preset"):
-    """vctrl as the preset switch holds it on the 40 pF loop capacitor at this corner."""
+    """vctrl as the preset switch holds it on the loop capacitor at this corner."""
     deck = f"""preset level
 .include {inputs['header']}
 .include {inputs['netlist']}
 vsupply vdd 0 {{vdd}}
 vpreset preset 0 {{vdd}}
 xpreset vctrl preset vdd 0 preset
-c1 vctrl 0 {{40p*cap_scale}}
+c1 vctrl 0 {{{top_capacitors()[0]:.6e}*cap_scale}}
 .ic v(vctrl)=0
 .control
 set num_threads=1
@@ -30,6 +32,34 @@ wrdata {name}.dat v(vctrl)
     ngspice.run(deck, name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=100e-9)
     return float(data["v(vctrl)"][-1])
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a plain SPICE number: {text!r}")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def loop_capacitors(top_text, cap_scale):
+    """C1 and C2 of the top level, with the corner's capacitor spread."""
+    values = {}
+    for line in top_text.splitlines():
+        found = re.match(r"^(c1|c2)\s+\S+\s+\S+\s+\{\s*([^*}\s]+)\s*\*\s*cap_scale\s*\}", line.strip(),
+                         re.IGNORECASE)
+        if found:
+            values[found.group(1).lower()] = spice_number(found.group(2)) * cap_scale
+    if set(values) != {"c1", "c2"}:
+        raise ValueError("the top level does not give both c1 and c2 as {C*cap_scale}")
+    return values["c1"], values["c2"]
+
+
+def top_capacitors(cap_scale=1.0):
+    """C1 and C2 as the top level has them, times cap_scale."""
+    return loop_capacitors((ROOT / "spice" / "bunsync.sp").read_text(), cap_scale)
 
 
 # instances of the top level that make up the ring, its converters and the dividers
