@@ -12,6 +12,9 @@ kn and kp come from held-bias ring runs (ring, both converters, output buffer an
 | Five times the current | tt | 6, 0.341 V (5.00 GHz) | 27.56 | −17.36 | −35.10 |
 | Five times the current | ss | 7, 0.317 V (5.00 GHz) | 14.51 | −13.90 | −24.25 |
 | Five times the current | ff | 4, 0.347 V (5.00 GHz) | 34.93 | −16.98 | −40.07 |
+| Six times the current | tt | 6, 0.341 V (5.00 GHz) | 27.67 | −17.46 | −34.21 |
+| Six times the current | ss | 7, 0.315 V (5.00 GHz) | 14.57 | −14.01 | −22.54 |
+| Six times the current | ff | 4, 0.347 V (5.00 GHz) | 35.04 | −17.05 | −39.11 |
 
 The first row moves each bias by ±4 mV. The others move it by 5 mV from the point where the band runs at 5.0 GHz, found as the model bench finds it.
 
@@ -40,8 +43,18 @@ Attempts 1 to 6 were judged on the first loop's ring at tt, with S_φ = S_f/f² 
 | Dividers and detector (ps) | 0.04 | 0.06 | 0.03 |
 | All of these, without the ring (ps) | 5.74 | 5.67 | 4.59 |
 
+The same design on the ring at six times the current, with the replica at a sixth and the output half-buffer at an eighth of a ring stage, and the model's loop from that merge (bandwidth 21.0 MHz and ζ 1.15 at tt, 16.3 MHz and 1.38 at ss, 24.0 MHz and 0.83 at ff):
+
+| Attempt 7, ring at six times the current, model's loop (simple loop in brackets) | tt | ss | ff |
+|---|---|---|---|
+| Bias amplifier (ps) | 1.13 (0.92) | 1.33 (0.90) | 0.88 (0.79) |
+| Bias replica (ps) | 3.97 (3.23) | 3.75 (2.52) | 3.23 (2.92) |
+| Loop resistor (ps) | 3.26 (2.66) | 3.30 (2.21) | 2.52 (2.28) |
+| Pumps, reference, dividers and detector (ps) | 0.11, 0.21, 0.15, 0.05 | 0.12, 0.26, 0.13, 0.07 | 2.52 (2.28)T |
+| All of these, without the ring (ps) | 5.27 | 5.18 | 4.20 |
+
 ## Result
 
-The amplifier went from 8.6 ps to about 1 ps at tt on the simple loop for 0.38 mW more. On the model's loop, whose bandwidth is lower and ζ below 1, it gives 1.30 ps at tt, 1.53 ps at ss and 1.00 ps at ff, against the 1.0 ps that the budget allows at ss. More is not available within the bias generator's 0.6 mW, because the pair's noise falls only with its current and the mirror adds as much again.
+The amplifier went from 8.6 ps to about 1 ps at tt on the simple loop for 0.38 mW more. On the model's loop it gives 1.30 ps at tt, 1.53 ps at ss and 1.00 ps at ff with the five-times ring (bandwidth 13 to 19 MHz), and 1.13, 1.33 and 0.88 ps with the six-times ring and its wider loop, against the 1.0 ps that the budget allows at ss. More is not available within the bias generator's 0.6 mW, because the pair's noise falls only with its current and the mirror adds as much again.
 
 The replica half-buffer and the loop resistor now dominate the bias generator's noise and miss the budget. Both are set by the half-buffers' size, a fifth of a ring stage, which is the ring's. The replica tail's thermal noise alone gives 2.2 ps at tt (simple loop), because the amplifier turns any current noise of the replica into vbn noise that moves every ring tail. The replica's noise falls as the square root of its size, so a full-size replica would bring it near 1.5 ps (simple loop) for about 0.5 mA more. The loop resistor's noise is set by R and kp for a given loop, so it moves with the loop's design (R, C1, bandwidth) rather than with this block.
