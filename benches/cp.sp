@@ -26,7 +26,7 @@ Xoff 0 vdd 0 vdd outoff vbn vbp vddoff 0 cp
 set num_threads=1
 set width=200
 set height=2000
-let x = 1/24
+let x = 1/6
 
 * sweep
 dc vctrl 0.15 0.55 0.005

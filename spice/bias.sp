@@ -28,32 +28,33 @@ Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
 * half-buffer, which latches the amplifier near the preset point (bias-replica-loop.md)
 Cvbn vbn vss {1.5p*cap_scale} $ dominant pole of the replica loop, crossover 0.55 to 3.9 ghz at the 5 ghz point
 
-* replica half-buffer, a sixth of one side of the delay cell with the same stacks
-Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=48 $ a sixth of the cell tail, same current density
-Nrtail2 rtail vbn rtailmid vss nmos_slvt l=20n nfin=48 $ upper half of the stack
-Nrin rep vdd rtail vss nmos_slvt l=20n nfin=12 $ a sixth of the cell pair, gate at vdd like the conducting side
-Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=12 $ a sixth of the cell load
-Nrdia2 rep rep rdiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
-Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=12 $ a sixth of the cell load
-Nrbia2 rep vbp rbiamid vdd pmos_slvt l=20n nfin=12 $ lower half of the stack
-Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=6 $ the other side is high, so off
-Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=6 $ lower half of the stack
-Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=4 $ a sixth of the cell clamp
-Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=4 $ lower half of the stack
+* replica half-buffer, one side of the delay cell at full size, because the amplifier turns the
+* replica's current noise into noise on vbn (bias-noise.md)
+Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=288 $ same as the cell tail, so i_d is copied one to one
+Nrtail2 rtail vbn rtailmid vss nmos_slvt l=20n nfin=288 $ upper half of the stack
+Nrin rep vdd rtail vss nmos_slvt l=20n nfin=72 $ same as the cell pair, gate at vdd like the conducting side
+Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=72 $ same as the cell load
+Nrdia2 rep rep rdiamid vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
+Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=72 $ same as the cell load
+Nrbia2 rep vbp rbiamid vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
+Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=36 $ the other side is high, so off
+Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
+Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=24 $ same as the cell clamp
+Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=24 $ lower half of the stack
 
-* output half-buffer, an eighth of one side of the cell with both load halves diode-connected, gives vbp
+* output half-buffer, half of one side of the cell with both load halves diode-connected, gives vbp
 * and the loop resistor
-Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=36 $ y = 1/8 against the pumps' x = 1/24 keeps zeta at 0.8 or more at ff
-Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=36 $ upper half of the stack
-Noin vbp vdd otail vss nmos_slvt l=20n nfin=9 $ an eighth of the cell pair
-Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=9 $ an eighth of the cell load
-Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=9 $ lower half of the stack
-Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=9 $ an eighth of the cell load, diode-connected
-Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=9 $ lower half of the stack
-Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=4 $ off, keeps the node like the replica; 4.5 rounded down
-Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=4 $ lower half of the stack
-Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=3 $ an eighth of the cell clamp
-Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=3 $ lower half of the stack
+Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=144 $ y = 1/2 against the pumps' x = 1/6 keeps zeta at 0.8 or more at ff
+Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=144 $ upper half of the stack
+Noin vbp vdd otail vss nmos_slvt l=20n nfin=36 $ half the cell pair
+Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=36 $ half the cell load
+Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
+Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=36 $ half the cell load, diode-connected
+Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
+Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=18 $ off, keeps the node like the replica
+Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=18 $ lower half of the stack
+Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=12 $ half the cell clamp
+Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=12 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
 * wire loads

@@ -1,7 +1,7 @@
 .subckt delay_cell inp inn outp outn vbp vbn vdd vss
 
 * tail at vbn, a stack of two (twice the drawn length) because its flicker noise moves the frequency directly
-Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=288 $ sets i_d, 24 times the pump tail, wide for headroom at low vctrl
+Ntail1 tailmid vbn vss vss nmos_slvt l=20n nfin=288 $ sets i_d, 6 times the pump tail, wide for headroom at low vctrl
 Ntail2 tail vbn tailmid vss nmos_slvt l=20n nfin=288 $ upper half of the stack
 
 * input pair, single devices for speed

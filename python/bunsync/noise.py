@@ -12,6 +12,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from . import measure, ngspice
+from .blocks import top_capacitors
 from .waveform import SimulationError, read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -26,7 +27,6 @@ SWEEP_MARGIN = 1.02
 # gains are handed to ngspice in GHz/V, so that the summing node stays near a volt
 GAIN_UNIT = 1e9
 
-C2 = "2.5p"
 
 # edge nodes of the fb path and of the detector's reference input, with the edge the detector acts on
 EDGE_NODES = {
@@ -168,7 +168,7 @@ xstage1 vdd 0 s1p s1n vbp vbn vdd 0 delay_cell
 xstage2 vdd 0 s2p s2n vbp vbn vdd 0 delay_cell
 xstage3 vdd 0 s3p s3n vbp vbn vdd 0 delay_cell
 xcp2 0 vdd 0 vdd vbp vbn vbp vdd 0 cp
-c2 vbp 0 {{{C2}*cap_scale}}
+c2 vbp 0 {{{top_capacitors()[1]:.6e}*cap_scale}}
 cw_vbp vbp 0 {{0.5f*cap_scale}}
 cw_vbn vbn 0 {{0.5f*cap_scale}}
 cw_vctrl vctrl 0 {{0.5f*cap_scale}}
