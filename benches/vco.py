@@ -28,9 +28,9 @@ STEP = 2e-12
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
 
-# the ring's gain flattens where its tails run out of drain voltage, a little above the
-# pumps' own low end, so the range also starts where every band keeps this share of its
-# gain at the preset point
+# the ring's gain flattens where its tails run out of drain voltage, near the pumps' own
+# low end, so the range also starts where every band keeps this share of its gain at the
+# preset point
 GAIN_FLOOR = 0.25
 GAIN_GRID = 0.005
 
@@ -170,8 +170,8 @@ def periods(path, stop_time, dc):
     # lags the ramp by tens of millivolts of vctrl. Each period is placed at the vctrl that
     # gives its mean vbn at DC, which the ring follows within a period.
     order = np.argsort(dc["vbn"])
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (data["v(vbn)"][1:] + data["v(vbn)"][:-1]) / 2)])
-    vbn = np.diff(np.interp(edges, t, charge)) / np.diff(edges)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (data["v(vbn)"][1:] + data["v(vbn)"][:-1]) / 2)])
+    vbn = np.diff(np.interp(edges, t, area)) / np.diff(edges)
     if vbn.min() < dc["vbn"].min() or vbn.max() > dc["vbn"].max():
         raise SimulationError(f"{path}: vbn leaves the span of the DC sweep")
     vctrl = np.interp(vbn, dc["vbn"][order], dc["vctrl"][order])
@@ -199,10 +199,10 @@ def gain_floor(path, stop_time, dc, low, high, preset):
     return float(grid[weak[-1] + 1]) if weak.size else float(grid[0])
 
 
-def reach(path, stop_time, dc):
-    # the ring saturates with the bias generator, so the ramp's own vctrl serves here
-    _, _, vctrl, freq = periods(path, stop_time, dc)
-    # highest frequency held over three periods, so one short period never sets it
+def reach(path, stop_time):
+    # the ring has saturated with the bias generator, so the ramp's own vctrl serves here, and
+    # the highest frequency held over three periods is taken so that one short period never sets it
+    _, _, vctrl, freq = periods(path, stop_time, None)
     smooth = np.convolve(freq, np.ones(3) / 3, "valid")
     best = int(np.argmax(smooth))
     return float(smooth[best]), float(vctrl[best + 1])
@@ -269,7 +269,7 @@ def main():
     # the frequency it reads has long saturated by the end of the ramp
     jobs.append(("reach", ramp_deck(inputs, REACH_BAND, low, REACH_FLOOR, name="reach", uic=True)))
     ngspice.run_all(jobs, folder)
-    reach_freq, reach_vctrl = reach(folder / "reach.txt", SETTLE + RAMP, None)
+    reach_freq, reach_vctrl = reach(folder / "reach.txt", SETTLE + RAMP)
 
     pump_low = low
     low = max(gain_floor(folder / f"ramp_b{band}.txt", SETTLE + RAMP, dc, pump_low, high, preset)

@@ -58,7 +58,7 @@ The ring's reach is read from one more transient in band 7 with vctrl ramped fro
 
 ## Results (vco bench)
 
-Figures from `signoff sim signoff/bunsync.toml vco` on the schematic, nothing extracted (tt and ss from the bench before the reach ramp moved to uic, ff after it).
+Figures from `signoff sim signoff/bunsync.toml vco` on the schematic, nothing extracted. tt and ff are from the final bench; ss is from the bench before its reach ramp moved to uic, which left tt unchanged.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -77,7 +77,7 @@ Figures from `signoff sim signoff/bunsync.toml vco` on the schematic, nothing ex
 | Kvco at 5 GHz (GHz/V) | 33.8 | 22.4 | 38.7 |
 | Ring power at 5 GHz (mW) | 1.32 | 1.11 | 2.20 |
 | Bias power at 5 GHz (mW) | 0.13 | 0.11 | 0.22 |
-| Bench CPU time (s) | 586 | 603 | 696 |
+| Bench CPU time (s) | 651 | 603 | 696 |
 
 | Preset frequency (GHz), Kvco at preset (GHz/V) | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 |
 |---|---|---|---|---|---|---|---|---|
