@@ -16,7 +16,7 @@ xstage2 vdd 0 s2p s2n vbp vbn vdd 0 delay_cell
 xstage3 vdd 0 s3p s3n vbp vbn vdd 0 delay_cell
 xcp1 0 vdd 0 vdd vctrl vbn vbp vdd 0 cp
 xcp2 0 vdd 0 vdd vbp vbn vbp vdd 0 cp
-c2 vbp 0 {10p*cap_scale}
+c2 vbp 0 {11p*cap_scale}
 .ic v(vbp)={vdd}
 cw_vbp vbp 0 {0.5f*cap_scale}
 cw_vbn vbn 0 {0.5f*cap_scale}

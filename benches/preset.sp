@@ -9,9 +9,9 @@ Rpre pres preset {500*res_scale}
 
 * loop capacitor starting from 0 and from vdd
 Xlow vlow preset vdd 0 preset
-Clow vlow 0 {160p*cap_scale} ic=0
+Clow vlow 0 {200p*cap_scale} ic=0
 Xhigh vhigh preset vdd 0 preset
-Chigh vhigh 0 {160p*cap_scale} ic={vdd}
+Chigh vhigh 0 {200p*cap_scale} ic={vdd}
 
 * preset low, vctrl held at the preset level
 Voff voff 0 {0.48*vdd}

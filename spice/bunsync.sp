@@ -8,11 +8,11 @@ xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
 xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
 
 * loop capacitor, and the third pole on vbp
-* Both are four times the first loop's, with the pumps four times stronger and the loop resistor
-* a quarter, because that halves the loop resistor's share of the jitter at the same bandwidth
-* and damping (loop-filter-scale.md).
-c1 vctrl vss {160p*cap_scale}
-c2 vbp vss {10p*cap_scale}
+* Both are five and four times the first loop's, with the pumps four times stronger and the loop
+* resistor near a quarter, because that halves the loop resistor's share of the jitter at the same
+* damping (loop-filter-scale.md).
+c1 vctrl vss {200p*cap_scale}
+c2 vbp vss {11p*cap_scale}
 
 * bias generator and preset
 xbias vctrl vbp vbn pd vdd vss bias
