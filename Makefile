@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn vco
+BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn vco chain spur model
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -42,9 +42,12 @@ lock: venv
 		echo "the loop locked; rows missed above are recorded, not a failure of this target"; exit 0; fi; \
 	echo "the loop bench failed (signoff sim exit $$status)"; exit $$status
 
-# README plots from the vco and loop runs at tt
+# README plots from the vco and loop runs at tt and the model run at ss, one bench a run so
+# that each keeps its own folder
 plots: venv
-	signoff sim signoff/bunsync.toml vco loop --corner tt
+	signoff sim signoff/bunsync.toml vco --corner tt
+	signoff sim signoff/bunsync.toml loop --corner tt
+	signoff sim signoff/bunsync.toml model --corner ss
 	python3 doc/plots.py
 
 $(addprefix bench-,$(BLOCKS)): bench-%: venv
