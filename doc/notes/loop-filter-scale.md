@@ -11,8 +11,18 @@ The loop resistor's noise on vbp is about 4kT·γ·R over the band of R and C2, 
 ## Fix
 
 - The replica half-buffer is one side of the delay cell at full size.
-- The pumps are at x = 1/6 and the output half-buffer at y = 1/2, four times both.
-- C1 is 160 pF and C2 10 pF.
-- The preset divider is a quarter of its resistance with switches four times wider, so that it settles C1 as fast as before. Its leakage rises four times with the pump current, so the static phase error that the leakage causes is unchanged.
+- The pumps are at x = 1/6, four times the previous x = 1/24.
+- The output half-buffer is at y = 5/9 against the previous 1/8, which puts R near 0.57 kΩ at tt.
+- C1 is 200 pF and C2 11 pF.
+- The preset divider is a quarter of its resistance with switches four times wider, so that it still settles C1 within about 30 ns. Its leakage rises four times with the pump current, so the static phase error that the leakage causes is unchanged.
 
-The model bench then gave 3.06 ps at tt and 3.66 ps at ss (model runs on a trial merge of the same blocks, schematic, estimate), with the ring's thermal noise the largest source at ss (2.5 ps). The bias generator now draws about 1.2 mW at tt against its 0.6 mW allocation, which the whole-IP limit of 12 mW leaves room for.
+A first step to y = 1/2 with C1 at 160 pF put the bandwidth at ff at 24.4 MHz, within 3 % of the specification's 25 MHz, so R was lowered by a tenth and C1 raised by a quarter, which moves the bandwidth down by a tenth and leaves ζ where it was. The model bench then gave the figures below (signoff sim model at each corner, schematic, jitter an estimate).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth, N = 10 to 20 (MHz) | 18.9 to 19.2 | 14.9 to 15.5 | 21.0 to 21.4 |
+| ζ | 1.11 to 1.16 | 1.34 to 1.39 | 0.84 to 0.90 |
+| Peaking (dB) | 1.31 to 1.38 | 1.23 to 1.29 | 1.76 to 1.90 |
+| rj_ps at 5.0 GHz | 3.16 | 3.78 | 2.39 |
+
+The ring's thermal noise is now the largest source at ss (2.6 ps). The bias generator draws about 1.1 mW at tt against its 0.6 mW allocation (bias bench), which the whole-IP limit of 12 mW leaves room for.
