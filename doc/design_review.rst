@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan. A status of planned means that the part is not built yet and the case is on the pending list.
+Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, and DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures. A status of planned means that the part is not built yet and the case is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +54,13 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - C1 near 40 pF, bandwidth 12 MHz or more, and .noise at vbp feeds the model.
      - bias bench .noise at vbp; model test against the closed form of an RC filter; rj_ps at ss
-     - planned
+     - covered: model bench (loop resistor share at every corner), model test against the kT/C of an RC filter
    * - DR8
      - The spur budget assumed Kvco of 20 GHz/V, while the symmetric load gives 33 to 50 GHz/V.
      - serious
      - Ripple of 0.12 mV or less at 50 GHz/V, up and dn overlap of 80 ps or less at ss, dummy switches in the pumps.
      - spur bench at ss printing its Kvco; pfd bench overlap at ss
-     - pfd part covered; spur bench planned
+     - covered: spur bench −84 dBc at ss; pfd bench overlap at ss
    * - DR9
      - The CPU time of the transistor loop was unproven.
      - serious
@@ -78,7 +78,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - minor
      - ζ target 0.8 to 1.4 and a peaking budget of 2.3 dB.
      - model bench (ζ and peaking for each mode and corner)
-     - planned
+     - covered: model bench prints ζ and peaking for each N at every corner
    * - R1
      - A loop that never locks printed its own run length as its lock time, which met the 100-cycle limit.
      - serious
@@ -109,3 +109,45 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - enable = 0 asserts pd directly from the cfg_clk domain, and the sequencer releases it.
      - logic bench case that powers down with the reference stopped
      - planned
+   * - DR12
+     - The ring drew 0.26 mW of its 1.5 mW budget and the bias generator's amplifier ran at about 10 µA on 2 to 4 fins, so the estimated jitter at 5.0 GHz was 11.9 ps at tt and 13.7 ps at ss against 5 ps, the bias generator's noise on vbn and vbp about 10 dB above the ring's.
+     - serious
+     - Ring current raised towards its budget with stacked devices, a quiet bias amplifier, and a bandwidth towards 15 to 20 MHz. The jitter budget carries a bias-amplifier term.
+     - model bench: rj_ps at every corner from the project's own device-noise estimates, each source's share printed
+     - covered: rj_ps 2.4 to 3.8 ps (estimate) at the three corners
+   * - DR13
+     - The ring reached 17.6 GHz at ff at the bottom of the usable range while the dividers were shown to 6.5 GHz only, and no bench showed the chain to fb_clk counting at the ring's reach.
+     - major
+     - The reach is band 7's frequency at the lowest vctrl that the pumps can drive. The chain from the ring to fb_clk and the detector must work to 1.1 times the reach at every corner.
+     - vco bench reach_ghz; chain bench count_max_ghz, pfd_max_ghz and runaway_margin (row runaway_margin ≥ 1.1, every corner)
+     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach
+   * - DR14
+     - Count windows on rising reference edges, where the fb_clk edges sit in lock, read a wrong count while the loop settles and restarted the search.
+     - serious
+     - Windows open and close on falling reference edges, and the search ends on the bracketing band whose count is nearest the target.
+     - logic bench with the ss band table and the window offset swept
+     - planned
+   * - DR15
+     - The model comparison was swamped by the hand-over, since 1 mV of vctrl error moves the settling trajectory by 13 to 17 % of a 400 ps step.
+     - serious
+     - The model starts from the transistor run's own state at release (phase error, and vctrl through the corner's band table), on a step large against the hand-over error.
+     - loop bench printing vctrl at release and model_error_pct; a unit test that moves the model's starting vctrl by 2 mV
+     - covered
+   * - DR16
+     - The loop bench took about 31 CPU minutes a corner on one thread with a fixed 120-cycle settling run, and lock at ss took 78 of 100 cycles.
+     - serious
+     - The settling run stops 16 cycles after lock, at most 140 cycles, and runs beside the transistor run. The model checks ζ at every corner and N.
+     - CPU time printed by every bench; lock_cycles at ss; model bench ζ for every N
+     - covered
+   * - DR17
+     - Static phase error was 9.3 ps at ss against 0.5 ps at tt, with no known cause.
+     - minor
+     - Each cause is measured and the cheap one is fixed.
+     - preset bench leak_na at every corner; model bench static_error_ps; loop bench phase_error_ps at ss
+     - covered: the 9.3 ps was the settling tail, the static causes add to about 1.5 ps at ss
+   * - DR18
+     - Power and static phase error were defined on 16 locked cycles of the whole deck, which the two-run form does not have.
+     - minor
+     - Power over the last 8 cycles of the transistor run, static phase error from the settling run, and every figure names its run.
+     - loop bench, each figure printed with its run
+     - covered
