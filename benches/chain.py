@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import chain, measure, ngspice
-from bunsync.blocks import preset_level
+from bunsync.blocks import BENCH_DRIVER, preset_level
 from bunsync.waveform import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,17 +55,6 @@ def chirp_from(reach):
     return Chirp(reach, t0, t1, (top - reach) / (t1 - t0), t1 + TOP_CYCLES / top)
 
 
-BENCH_CELLS = """
-.subckt bench_inv in out vdd vss
-nn out in vss vss nmos_rvt l=20n nfin=4
-np out in vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inv
-.subckt bench_driver in out vdd vss
-x1 in inner vdd vss bench_inv
-x2 inner out vdd vss bench_inv
-cw_inner inner vss {0.5f*cap_scale}
-.ends bench_driver
-"""
 
 
 def vco_bench():
@@ -81,7 +70,7 @@ def deck(inputs, title, body, tran, saves, data):
 .include {inputs['header']}
 .include {inputs['netlist']}
 .include {ROOT / 'spice' / 'vco.sp'}
-{BENCH_CELLS}
+{BENCH_DRIVER}
 {body}
 .options method=trap
 .control

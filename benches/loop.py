@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import kit, measure
-from bunsync.blocks import core_netlist, loop_capacitors, preset_level
+from bunsync.blocks import BENCH_DRIVER, core_netlist, loop_capacitors, preset_level
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
 from bunsync.ngspice import DONE, signoff_inputs
@@ -41,6 +41,7 @@ LOCK_HOLD = 16
 SETTLING_MARGIN = 0.25
 SETTLING_MIN_MARGIN = 10
 SETTLING_MAX_CYCLES = 140
+SETTLED_ERROR = 5e-12
 
 # transistor run
 TRANSISTOR_STEP = 0.3e-9
@@ -66,18 +67,6 @@ PUMP_SETTLE = 2e-9
 PROBE_FREQUENCY = 1e6
 
 # bench-only drivers, on their own supply so that the IP's power is its own; two inverters
-# give real edges and a real source impedance
-BENCH_CELLS = """
-.subckt bench_inv in out vdd vss
-nn out in vss vss nmos_rvt l=20n nfin=4
-np out in vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inv
-.subckt bench_driver in out vdd vss
-x1 in inner vdd vss bench_inv
-x2 inner out vdd vss bench_inv
-cw_inner inner vss {0.5f*cap_scale}
-.ends bench_driver
-"""
 
 
 # ngspice runs
@@ -109,7 +98,7 @@ def simulate_all(jobs, folder):
 def deck_head(inputs, title, levels=(), extra=""):
     lines = [title, f".include {inputs['header']}", f".include {inputs['netlist']}"]
     lines += [f".include {ROOT / 'spice' / level}.sp" for level in levels]
-    return "\n".join(lines) + "\n" + extra + BENCH_CELLS
+    return "\n".join(lines) + "\n" + extra + BENCH_DRIVER
 
 
 def control(analysis, saves, data):
@@ -564,20 +553,33 @@ def model_parameters(inputs, oscillator, kp, pumps, resistance, top_text):
 
 
 def predicted_lock(loop, preset, step):
-    """Lock cycle of the model's settling run, or None if it does not lock."""
+    """Lock cycle of the model's settling run and the cycle from which its error stays within
+    SETTLED_ERROR, or None for either that it does not reach."""
     result = loop.run(SETTLING_MAX_CYCLES, preset, step)
-    try:
-        return measure.lock_cycle(result["error"], 1 / result["frequency"], REF_PERIOD, N_DIV,
-                                  hold=LOCK_HOLD)
-    except NotLocked:
-        return None
+    cycles = []
+    for tolerance in (0.01, SETTLED_ERROR / REF_PERIOD):
+        try:
+            cycles.append(measure.lock_cycle(result["error"], 1 / result["frequency"], REF_PERIOD, N_DIV,
+                                             hold=LOCK_HOLD, phase_tol=tolerance))
+        except NotLocked:
+            cycles.append(None)
+    return tuple(cycles)
 
 
-def settling_length(predicted):
+def settling_length(predicted, settled):
+    """16 cycles past the predicted lock and a margin, and past the predicted settling.
+
+    The static phase error is the mean over the run's last 16 cycles, so at a corner whose
+    loop is damped well above 1 (ss) a run that ends soon after lock measures the tail of the
+    step instead.
+    """
     if predicted is None:
         return SETTLING_MAX_CYCLES
     margin = max(SETTLING_MIN_MARGIN, math.ceil(SETTLING_MARGIN * predicted))
-    return min(SETTLING_MAX_CYCLES, predicted + LOCK_HOLD + margin)
+    length = predicted + LOCK_HOLD + margin
+    if settled is not None:
+        length = max(length, settled + LOCK_HOLD)
+    return min(SETTLING_MAX_CYCLES, length)
 
 
 def main():
@@ -614,8 +616,8 @@ def main():
     if not linear.stable:
         raise UnstableLoop("the model's loop is unstable with this corner's parameters")
     model = LargeSignalLoop(params, oscillator["table"], 0)
-    predicted = predicted_lock(model, preset, SETTLING_STEP)
-    cycles = settling_length(predicted)
+    predicted, settled = predicted_lock(model, preset, SETTLING_STEP)
+    cycles = settling_length(predicted, settled)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitting_cpu = fitting_cpu.ru_utime + fitting_cpu.ru_stime
 
@@ -637,6 +639,7 @@ def main():
     print(f"model_bandwidth_mhz = {linear.bandwidth() / 1e6:.2f}")
     print(f"model_zeta = {linear.zeta():.2f}")
     print(f"model_lock_cycles = {predicted if predicted is not None else -1}")
+    print(f"model_settled_cycles = {settled if settled is not None else -1}")
     sys.stdout.flush()
 
     # the two runs side by side

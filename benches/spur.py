@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import measure, ngspice
-from bunsync.blocks import core_netlist, preset_level
+from bunsync.blocks import BENCH_DRIVER, core_netlist, preset_level
 from bunsync.ripple import deviation_bound, fm_spur_dbc, tone
 from bunsync.waveform import SimulationError, read_wrdata
 
@@ -41,18 +41,6 @@ OFFSET_RESOLUTION = 0.3e-12
 SEARCH_RUNS = 6
 LOCK_STEP = 2e-12
 
-# bench-only drivers, on their own supply, the same two inverters as the loop bench's
-BENCH_CELLS = """
-.subckt bench_inv in out vdd vss
-nn out in vss vss nmos_rvt l=20n nfin=4
-np out in vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inv
-.subckt bench_driver in out vdd vss
-x1 in inner vdd vss bench_inv
-x2 inner out vdd vss bench_inv
-cw_inner inner vss {0.5f*cap_scale}
-.ends bench_driver
-"""
 
 # the ring's load on the bias lines, added inside the top level's core
 HELD_RING = """
@@ -68,7 +56,7 @@ cw_ring_vbn vbn vss {0.5f*cap_scale}
 
 def deck_head(inputs, title, extra=""):
     return "\n".join([title, f".include {inputs['header']}", f".include {inputs['netlist']}",
-                      f".include {ROOT / 'spice' / 'vco.sp'}"]) + "\n" + extra + BENCH_CELLS
+                      f".include {ROOT / 'spice' / 'vco.sp'}"]) + "\n" + extra + BENCH_DRIVER
 
 
 def control(tran, saves, data, ic=""):

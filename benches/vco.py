@@ -185,10 +185,15 @@ def gain_floor(path, stop_time, dc, low, high, preset):
     if vctrl.min() > grid[0] or vctrl.max() < grid[-1]:
         raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
 
-    # three-period average against noise in single periods
+    # three-period average against noise in single periods, from the last period below the
+    # range to the first above it, since vbn still settles in the ramp's first periods
     kernel = np.ones(3) / 3
     vctrl = np.convolve(vctrl, kernel, "valid")
     freq = np.convolve(freq, kernel, "valid")
+    below, above = np.flatnonzero(vctrl <= grid[0]), np.flatnonzero(vctrl >= grid[-1])
+    if below.size == 0 or above.size == 0 or above[0] <= below[-1]:
+        raise SimulationError(f"{path}: the averaged periods do not cover {low:.3f} to {high:.3f} V")
+    vctrl, freq = vctrl[below[-1]:above[0] + 1], freq[below[-1]:above[0] + 1]
     if (np.diff(vctrl) <= 0).any():
         raise SimulationError(f"{path}: vctrl does not rise steadily along the ramp")
     gain = -np.gradient(np.interp(grid, vctrl, freq), grid)

@@ -9,6 +9,20 @@ from .waveform import read_wrdata
 ROOT = Path(__file__).resolve().parents[2]
 
 
+# bench-only drivers on their own supply: two inverters give real edges and a real source impedance
+BENCH_DRIVER = """
+.subckt bench_inv in out vdd vss
+nn out in vss vss nmos_rvt l=20n nfin=4
+np out in vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inv
+.subckt bench_driver in out vdd vss
+x1 in inner vdd vss bench_inv
+x2 inner out vdd vss bench_inv
+cw_inner inner vss {0.5f*cap_scale}
+.ends bench_driver
+"""
+
+
 def preset_level(inputs, name="preset"):
     """vctrl as the preset switch holds it on the loop capacitor at this corner."""
     deck = f"""preset level

@@ -221,7 +221,6 @@ hsense current 0 vsense 1
 
 
 def _edge_deck(inputs):
-    vdd = inputs["vdd"]
     period = 1 / F_CLOCK
     ref_period = 1 / F_REF
     saves = " ".join(f"v({node})" for node in EDGE_NODES)

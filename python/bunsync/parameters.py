@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure, ngspice
-from .blocks import core_netlist
+from .blocks import BENCH_DRIVER, core_netlist
 from .waveform import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,18 +25,6 @@ COMPARE_OFFSET = 300e-12
 CORE_SETTLE = 8e-9
 CORE_CYCLES = 4
 
-# bench-only drivers on their own supply: two inverters give real edges and a real source impedance
-BENCH_DRIVER = """
-.subckt bench_inv in out vdd vss
-nn out in vss vss nmos_rvt l=20n nfin=4
-np out in vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inv
-.subckt bench_driver in out vdd vss
-x1 in inner vdd vss bench_inv
-x2 inner out vdd vss bench_inv
-cw_inner inner vss {0.5f*cap_scale}
-.ends bench_driver
-"""
 
 
 def _head(inputs, title, levels=(), extra=""):
@@ -192,7 +180,6 @@ def ring_loads():
 
 def compare_deck(inputs, levels, vctrl, offset, name):
     """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
-    vdd = inputs["vdd"]
     body, pumps = core_body()
     ref_start = CORE_SETTLE + PERIOD / 4
     stop = ref_start + (CORE_CYCLES + 0.5) * PERIOD
