@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import resource
 import sys
 from pathlib import Path
 
@@ -344,6 +345,7 @@ def main():
     print(f"kvco_5g_ghz_per_v = {kvco5 / 1e9:.2f}")
     print(f"ring_power_5g_mw = {ring_power * 1e3:.4f}")
     print(f"bias_power_5g_mw = {bias_power * 1e3:.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 if __name__ == "__main__":

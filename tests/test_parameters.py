@@ -171,3 +171,14 @@ def test_loop_capacitors_of_the_top_level():
         loop_capacitors("c1 vctrl vss {160p*cap_scale}\n", 1.0)
     with pytest.raises(ValueError):
         loop_capacitors("c1 vctrl vss {160q*cap_scale}\nc2 vbp vss {10p*cap_scale}\n", 1.0)
+
+
+def test_project_files_come_from_the_working_folder(tmp_path, monkeypatch):
+    from bunsync.blocks import project_file
+
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bunsync.sp").write_text("* top\n")
+    monkeypatch.chdir(tmp_path)
+    assert project_file("spice", "bunsync.sp") == tmp_path / "spice" / "bunsync.sp"
+    with pytest.raises(FileNotFoundError):
+        project_file("spice", "vco.sp")

@@ -6,7 +6,17 @@ from pathlib import Path
 from . import ngspice
 from .waveform import read_wrdata
 
-ROOT = Path(__file__).resolve().parents[2]
+
+def project_file(*parts):
+    """A file of the project, under the root that every bench starts in.
+
+    The package can be installed from another checkout (a fault's copy of the project uses
+    the same environment), so files are never found relative to the package itself.
+    """
+    path = Path.cwd().joinpath(*parts)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; benches run from the project's root")
+    return path
 
 
 # bench-only drivers on their own supply: two inverters give real edges and a real source impedance
@@ -73,7 +83,7 @@ def loop_capacitors(top_text, cap_scale):
 
 def top_capacitors(cap_scale=1.0):
     """C1 and C2 as the top level has them, times cap_scale."""
-    return loop_capacitors((ROOT / "spice" / "bunsync.sp").read_text(), cap_scale)
+    return loop_capacitors(project_file("spice", "bunsync.sp").read_text(), cap_scale)
 
 
 # instances of the top level that make up the ring, its converters and the dividers

@@ -6,10 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure, ngspice
-from .blocks import BENCH_DRIVER, core_netlist
+from .blocks import BENCH_DRIVER, core_netlist, project_file
 from .waveform import SimulationError, read_wrdata
 
-ROOT = Path(__file__).resolve().parents[2]
 F_REF = 250e6
 PERIOD = 1 / F_REF
 BANDS = 8
@@ -29,7 +28,7 @@ CORE_CYCLES = 4
 
 def _head(inputs, title, levels=(), extra=""):
     lines = [title, f".include {inputs['header']}", f".include {inputs['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / level}.sp" for level in levels]
+    lines += [f".include {project_file('spice', level + '.sp')}" for level in levels]
     return "\n".join(lines) + "\n" + extra + BENCH_DRIVER
 
 
@@ -153,7 +152,7 @@ def core_body(probe=True, top=None):
     Each pump's output runs through a zero-volt source named after the pump's instance, so
     that its current can be read.
     """
-    text = core_netlist(top or ROOT / "spice" / "bunsync.sp")
+    text = core_netlist(top or project_file("spice", "bunsync.sp"))
     body, pumps = [], []
     for line in text.splitlines():
         words = line.split()

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
+from .blocks import project_file
 from .waveform import SimulationError, read_wrdata
 
-ROOT = Path(__file__).resolve().parents[2]
 STAGES = 3
 
 # ring nodes in the order of their phase, each a sixth of a period after the one before
@@ -44,7 +44,7 @@ def _ring_deck(inputs, title, band, vctrl, step, stop, extra="", save=""):
     return f"""{title}
 .include {inputs['header']}
 .include {inputs['netlist']}
-.include {ROOT / 'spice' / 'vco.sp'}
+.include {project_file('spice', 'vco.sp')}
 vring vddr 0 {vdd}
 vbiassup vddb 0 {vdd}
 vload vddl 0 {vdd}
