@@ -76,7 +76,6 @@ def main():
     print(f"icp2_ua = {pumps['icp2'] * 1e6:.3f}")
     print(f"c1_pf = {pumps['c1'] * 1e12:.3f}")
     print(f"reset_overlap_ps = {pumps['overlap'] * 1e12:.1f}")
-    print(f"static_error_ps = {-pumps['static_icp1'] / pumps['icp1'] * 1e12:.2f}")
     unstable = []
     for n, loop in loops.items():
         p, point = loop.params, points[n]
