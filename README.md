@@ -1,13 +1,13 @@
 # bunsync
 
-bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 40 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
+bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The measurement code is a small Python package (python/bunsync). The control logic, the loop model and the datasheet are not built yet; signoff/pending lists them.
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic, the relock and duty benches, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
 
 ## Block diagram
 
 ```
- ref_clk ──► PFD ──up/dn──► CP1 ──► vctrl ──┬── C1 (40 pF)
+ ref_clk ──► PFD ──up/dn──► CP1 ──► vctrl ──┬── C1 (200 pF)
               ▲            CP2 ──► vbp ──┐  │
               │                          ▼  ▼
               │            bias generator (replica) ──► vbp, vbn       preset ──► vctrl
@@ -24,7 +24,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 | Block | Ports | Netlist |
 |---|---|---|
 | pfd | ref fb en up upb dn dnb vdd vss | NAND-based tristate detector |
-| cp | up upb dn dnb out vbn vbp vdd vss | zero-offset pump with dummy switches, x = 1/4 of the delay cell |
+| cp | up upb dn dnb out vbn vbp vdd vss | zero-offset pump with dummy switches, x = 1/6 of the delay cell |
 | bias | vctrl vbp vbn pd vdd vss | replica bias generator |
 | delay_cell | inp inn outp outn vbp vbn vdd vss | modified Maneatis delay cell |
 | band_cap | node b0 b1 b2 vdd vss | switched MOS capacitors 1:2:4 |
@@ -39,40 +39,82 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from `signoff sim signoff/bunsync.toml vco loop` on the schematic netlists (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). The loop figures come from the two-run form described below. CI repeats these runs in `signoff run`, whose report is the record.
+Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-layout, no extraction) at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). CI repeats this run, and its report is the record. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.94 GHz | 0.98 GHz | 1.06 GHz | vco bench, schematic | met |
-| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.24 GHz | 7.15 GHz | 17.64 GHz | vco bench, schematic | met |
-| band_overlap: smallest of the seven pairs | ≥ 5 % | 283 % | 183 % | 307 % | vco bench, schematic | met |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 32 | 78 | 26 | loop bench settling run, schematic | met |
-| phase_error: static phase error | ≤ 25 ps | 0.51 ps | 9.28 ps | 0.84 ps | loop bench settling run, schematic | met |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 0.749 mW | (0.533 mW) | (0.982 mW) | loop bench transistor run, schematic | met (tt row) |
-| model_agreement | ≤ 20 % | | | | loop bench against the model | not built |
-| bandwidth, peaking, jitter | 5 to 25 MHz, ≤ 3 dB, ≤ 5 ps | | | | model bench | not built |
-| spur | ≤ −35 dBc at ss | | | | spur bench | not built |
+| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.85 GHz | 0.95 GHz | 0.92 GHz | vco bench, schematic | met |
+| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.43 GHz | 7.04 GHz | 17.61 GHz | vco bench, schematic | met |
+| band_overlap: smallest of the seven pairs | ≥ 5 % | 340 % | 195 % | 377 % | vco bench, schematic | met |
+| runaway_margin: counted and detected frequency over the reach | ≥ 1.1 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
+| bandwidth, N = 10 to 20 | 5 to 25 MHz | 18.9 to 19.2 MHz | 14.9 to 15.5 MHz | 21.0 to 21.4 MHz | model bench, model on block simulations | met |
+| peaking, N = 10 to 20 | ≤ 3 dB | 1.31 to 1.38 dB | 1.23 to 1.29 dB | 1.76 to 1.90 dB | model bench, model | met |
+| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.16 ps | 3.78 ps | 2.39 ps | model bench, model fed by device-noise estimates | met |
+| jitter_stretch (estimate) | ≤ 4 ps | 3.16 ps | 3.78 ps | 2.39 ps | model bench | met (stretch, gates nothing) |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 54 | 68 | 27 | loop bench, settling run, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 4.94 ps | 5.38 ps | 1.88 ps | loop bench, settling run, schematic | met |
+| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 2.95 mW | (2.38 mW) | (4.68 mW) | loop bench, transistor run, schematic | met (tt row) |
+| model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
+| spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
 | duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
 | relock_in_band, relock_search | ≤ 100, ≤ 300 cycles | | | | relock bench | not built |
 | logic_bench, logic_reset | 0 | | | | logic bench | not built |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
-The stretch rows (jitter of 4 ps, cold start within 400 cycles) are not built either. Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet.
+The cold-start stretch row is not built. Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. A planted fault (tests/faults/pump2_swapped.patch, pump 2 with up and dn swapped) must make the model bench find the loop unstable, which fails the bandwidth row.
+
+### The model bench
+
+The model bench measures the loop's parameters at each corner from block simulations in the same run: the band's preset frequency and, for each N, the band nearest the target, the control voltage where it runs there, and the ring's gains df/dvbn and df/dvbp with the other bias held (ring, both converters and the output buffer with its load, bias held by sources). Two transients of the detector, both pumps, the bias generator, C1 and C2, wired as the top level wires them, with fb_clk 300 ps behind and ahead of the reference, give each pump's signed current, C1 and the reset overlap. An ac run of the same circuit with vctrl held gives the loop resistor and C2 at vbp, and how far vbn follows vbp through the replica loop, which the proportional gain kp includes. The linear face then gives bandwidth, peaking and ζ for each N. At 5.0 GHz the noise sources are shaped by the closed loop and integrated from 10 kHz to 100 MHz.
+
+| Figure (model bench, schematic blocks) | tt | ss | ff |
+|---|---|---|---|
+| ζ, N = 10 to 20 | 1.11 to 1.16 | 1.34 to 1.39 | 0.84 to 0.90 |
+| pump current, C1 (with cap_scale) | 105 µA, 200 pF | 90 µA, 230 pF | 162 µA, 170 pF |
+| rj_ps, estimate | 3.16 | 3.78 | 2.39 |
+| ring, thermal / flicker | 1.71 / 0.08 ps | 2.63 / 0.11 ps | 1.15 / 0.05 ps |
+| bias amplifier | 1.19 ps | 1.41 ps | 0.92 ps |
+| bias replica | 1.71 ps | 1.61 ps | 1.39 ps |
+| loop resistor (output half-buffer) | 1.63 ps | 1.66 ps | 1.26 ps |
+| pump 1 / pump 2 | 0.06 / 0.10 ps | 0.06 / 0.13 ps | 0.05 / 0.07 ps |
+| reference floor (−150 dBc/Hz) | 0.14 ps | 0.13 ps | 0.16 ps |
+| dividers and detector (kT/C over slew) | 0.04 ps | 0.07 ps | 0.03 ps |
+| L(f) at 1 MHz, total | −102.0 dBc/Hz | −97.0 dBc/Hz | −109.3 dBc/Hz |
+| CPU time | 649 s | 658 s | 671 s |
+
+![phase noise by source](doc/img/phase_noise_ss.png)
 
 ### The loop bench
 
-80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss (a timed 18 ns slice took 135 s), so the loop bench uses the specification's two-run form. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner (frequency against vbp in the chosen band, from five ring simulations) and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz, releases the loop with the reference 400 ps ahead of fb_clk, and runs 120 reference cycles. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz with fb_clk 30 ps behind the settling run's final phase error, and lasts 18 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a step that shrinks, and it gives power_mw. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
+80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 5 ps, at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
 
-| Figure | tt | ss | ff |
+| Figure (loop bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| band chosen, preset frequency | band 5, 4.76 GHz | band 7, 5.24 GHz | band 4, 5.13 GHz |
-| Kvco in that band (df/dvbp) | −33.0 GHz/V | −24.2 GHz/V | −43.5 GHz/V |
-| CPU time: fitting, settling, transistor run | 207 s, 850 s, 806 s | 202 s, 874 s, 747 s | 220 s, 830 s, 796 s |
+| band chosen, preset frequency | band 6, 5.17 GHz | band 7, 5.05 GHz | band 4, 4.62 GHz |
+| Kvco in that band (df/dvctrl), kp | −33.7, −25.4 GHz/V | −22.2, −17.9 GHz/V | −38.6, −27.5 GHz/V |
+| settling run length | 106 cycles | 140 cycles | 56 cycles |
+| vctrl at release, transistor run | 0.3415 V | 0.3149 V | 0.3473 V |
+| CPU time: fitting, settling run, transistor run | 383, 703, 565 s | 359, 944, 508 s | 416, 343, 526 s |
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
 
-The plots are generated by doc/plots.py (`make plots`) from the vco and loop runs at tt.
+The plots are generated by doc/plots.py from a whole `signoff run` (or by `make plots` from single benches): tuning curves and the lock transient at tt, and phase noise by source at ss, the worst corner.
+
+### Other benches
+
+| Figure (schematic) | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| usable control range | 0.205 to 0.450 V | 0.220 to 0.455 V | 0.220 to 0.455 V | vco |
+| band span over it | 5.1 to 6.0 | 3.3 to 3.7 | 5.7 to 7.1 | vco |
+| smallest count margin | 49.7 % | 16.3 % | 51.6 % | vco |
+| ring power, bias power at 5.0 GHz | 1.39, 1.09 mW | 1.10, 0.81 mW | 2.20, 1.72 mW | vco |
+| reach (band 7 down to vctrl 0.05 V) | 11.84 GHz | 7.85 GHz | 17.83 GHz | chain |
+| highest frequency counted to fb_clk and judged by the detector | 23.7 GHz | 15.7 GHz | 35.7 GHz | chain (every check passed to the top of its sweep) |
+| ripple on vctrl and vbp at 250 MHz | | 0.25, 3.7 µV | | spur |
+| CPU time | vco CI_VCO_TT s, chain 190 s | vco CI_VCO_SS s, chain 177 s, spur 416 s | vco CI_VCO_FF s, chain 180 s | |
+
+The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (doc/notes/loop-filter-scale.md, bias-noise.md). The whole IP stays far under the 12 mW limit.
 
 ## Set-up
 
@@ -83,7 +125,7 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench-BLOCK` runs one block's testbench at the typical corner (for example `make bench-pfd`).
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`).
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 The pump (spice/cp.sp) follows the Maneatis zero-offset idea: each half is a scaled copy of a part of the delay cell that the bias generator already holds at the right current, so the pump needs no bias of its own and its current tracks the ring (Maneatis, "Low-jitter process-independent DLL and PLL based on self-biased techniques", IEEE JSSC 1996; Ghosh, "Design and Study of Phase Locked Loop for Space Applications in Sub-Micron CMOS Technology", section 5.6). The same cell is placed twice, as CP1 into vctrl and as CP2 into vbp.
 
-The current ratio is x = 1/24 of the delay cell's tail current I_D, fixed by fin counts. It sets I_CP near 28 µA at tt with the ring at six times the first cut's current, so both pumps stay within their 0.1 mW.
+The current ratio is x = 1/6 of the delay cell's tail current I_D, fixed by fin counts, which sets I_CP near 105 µA at tt. It was x = 1/24 (about 28 µA, within the pumps' 0.1 mW) until the loop filter was scaled by four to halve the loop resistor's noise (loop-filter-scale.md); the pumps now draw about 0.3 mW.
 
 | Half | Devices | Copy of |
 |---|---|---|

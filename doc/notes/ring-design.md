@@ -18,7 +18,7 @@ vctrl is a port of the vco level for the top level's wiring only. Inside, it car
 
 | Device | Flavour | nfin | Function |
 |---|---|---|---|
-| Ntail1, Ntail2 | nmos_slvt | 288 + 288, stacked | Tail at vbn. The pumps copy it at 1/24, the replica at 1/6. |
+| Ntail1, Ntail2 | nmos_slvt | 288 + 288, stacked | Tail at vbn. The pumps copy it at 1/6, the replica at full size (loop-filter-scale.md). |
 | Nin1, Nin2 | nmos_slvt | 72 | Input pair |
 | Ndia1a/b, Ndia2a/b | pmos_slvt | 72 + 72, stacked | Diode half of the symmetric load |
 | Nbia1a/b, Nbia2a/b | pmos_slvt | 72 + 72, stacked | Half of the symmetric load at vbp |
@@ -50,7 +50,7 @@ Each band_cap holds a fixed 49 fF capacitor ({49f*cap_scale}, a finger capacitor
 
 The preset fraction is 0.48·vdd, near the middle of the usable range at every corner.
 
-The usable control range is found by the vco bench from the charge pumps themselves (spice/cp.sp, x = 1/24): a DC sweep of vctrl with one pump sourcing and one sinking into it, against I_D taken from a switched delay cell on the same vbn and vbp. Each direction must stay within 10 % of x·I_D, with x the pumps' own ratio at the preset point, and up must match down within 2 %. The bench also ends the range where I_D falls below a quarter of its preset value (the slow bands hardly run there) and where any band's gain falls below a quarter of its gain at the preset point.
+The usable control range is found by the vco bench from the charge pumps themselves (spice/cp.sp, x = 1/6): a DC sweep of vctrl with one pump sourcing and one sinking into it, against I_D taken from a switched delay cell on the same vbn and vbp. Each direction must stay within 10 % of x·I_D, with x the pumps' own ratio at the preset point, and up must match down within 2 %. The bench also ends the range where I_D falls below a quarter of its preset value (the slow bands hardly run there) and where any band's gain falls below a quarter of its gain at the preset point.
 
 The frequency of each band is read from one transient in which vctrl ramps across the range in 24 ns, with the bias generator, the ring and both d2s as load. Each period gives one point of the curve, placed at the vctrl whose DC bias gives the period's mean vbn, because vbn lags the ramp (ring-bias-lag.md). The bench writes the curves to vco_curve.csv (band, vctrl, vbp, f_ghz) for the loop design.
 
