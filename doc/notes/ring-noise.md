@@ -12,7 +12,7 @@ Three runs are made on the ring as the vco bench has it (bias generator, vco lev
 | Kick run | Trap, 200 steps a cycle. 24 triangular kicks of 0.4 fC and 2 ps, 3.6 cycles apart, alternating in sign, placed in turn on n1p, n2p, outp, n1n, n2n and outn at phases stratified over the cycle. |
 | Frozen stage | One delay cell with its inputs, outputs, vbp and vbn held by DC sources at 24 points of one cycle of stage 2, taken from the kick run before its first kick. At each point .noise (default sparse solver, 1 kHz and 100 kHz) gives each device's noise current into outp, into outn and into both. |
 
-The rising edges of outp − outn are fitted with one period and one step a kick, leaving out the 1.5 periods after each kick. A step δt from a kick of charge q gives the sensitivity h = −2π·δt/(T·q) in rad/C. The six nodes are the same node a sixth of a period apart, so all kicks are read in the phase of the kicked node and fitted with one Fourier series of four harmonics. The fit leaves about 10 % of the sensitivity's rms and the six nodes agree with each other.
+The rising edges of outp − outn are fitted with one period and one step a kick, leaving out the 1.5 periods after each kick. A step δt from a kick of charge q gives the sensitivity h = −2π·δt/(T·q) in rad/C. The six nodes are the same node a sixth of a period apart, so all kicks are read in the phase of the kicked node and fitted with one Fourier series of four harmonics. The fit leaves about 10 % of the sensitivity's rms, and the kicks on the six nodes lie on one curve, although outp and outn also carry both d2s.
 
 Each device's noise current into the two outputs is taken with its sign: the magnitudes into outp and outn give both amplitudes, the magnitude into both gives the sign of their product, and the output that carries more over the cycle is counted positive. The effective sensitivity of a device at phase θ is h(θ)·a_p(θ) + h(θ − π)·a_n(θ). The thermal part of every generator except the flicker one gives
 
@@ -22,7 +22,7 @@ and the flicker part, whose fluctuation is slow against the cycle, gives
 
     S_phi(f) = 3 · Σ (mean over the cycle of h·a)² · (1 kHz / f)^EF / (2πf)²
 
-with EF from the two noise frequencies (1.0 for every device here). Both are single-sided in rad²/Hz, and the factor 3 counts the three stages. The CPU time is 90 to 130 s a corner.
+with EF from the two noise frequencies (1.0 for every device here). Both are single-sided in rad²/Hz, and the factor 3 counts the three stages. The CPU time is 90 to 160 s a corner.
 
 ## Attempts
 
@@ -41,4 +41,4 @@ Each attempt lists the ring's share of the integrated jitter (10 kHz to 100 MHz,
 
 Thermal noise sets the ring's jitter at every corner. The flicker part stays near a twentieth of it (0.06 to 0.1 ps), because the tails' noise enters both outputs of a stage together and the cycle average of the effective sensitivity is small for common-mode injection. The input pair carries about 45 % of the thermal part, the symmetric loads about 40 % and the tail about 8 % (attempt 1, ss).
 
-Attempt 3 sets the output half-buffer at y = 1/8, so that ζ stays at 0.8 or more at ff (it was 0.61 with y = 1/6, with 2.9 dB of peaking) and at 1.35 or less at ss, for every N. Against the continuous loop at 15 MHz the ring meets its 1.8 ps at ss from attempt 2 on. The sampled model gives 1.2 to 1.5 times more, most at ss, because the proportional charge on vbp spreads over R·C2 (3.6 ns at ff, 6.4 ns at tt, 9.9 ns at ss, up to 2.5 reference periods), so |1 − H| rises above 1 near the loop bandwidth. On attempt 2's loop at ss, a smaller C2 alone helped little (2.3 ps with 0.5 pF in place of 2.9 pF), and a bandwidth near 24 MHz still left 2.06 ps. The white phase noise falls as 1/P, so 1.8 ps at ss through the model needs about 1.8 times the ring's power, beyond its 1.5 mW.
+Attempt 3 sets the output half-buffer at y = 1/8, so that ζ stays at 0.8 or more at ff (it was 0.61 with y = 1/6, with 2.9 dB of peaking) and at 1.35 or less at ss, for every N. Against the continuous loop at 15 MHz the ring meets its 1.8 ps at ss from attempt 2 on. The sampled model gives 1.2 to 1.5 times more, most at ss, because the proportional charge on vbp spreads over R·C2 (3.6 ns at ff, 6.4 ns at tt, 9.9 ns at ss, up to 2.5 reference periods), so |1 − H| rises above 1 near the loop bandwidth. On attempt 3's loop, C2 at 1.5 pF in place of 2.5 pF gives 2.22 ps at ss (1.46 ps at tt, 1.04 ps at ff) with less peaking at every corner (0.98 dB at ss, 1.94 dB at ff) and the same bandwidth, at the cost of more ripple on vbp for the spur row. On attempt 2's loop a bandwidth near 24 MHz still left 2.06 ps at ss. The white phase noise falls as 1/P, so 1.8 ps at ss through the model needs about 1.8 times the ring's power, beyond its 1.5 mW.
