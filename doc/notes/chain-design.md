@@ -35,7 +35,7 @@ When the real ring already miscounts at its reach, or the detector gives the wro
 
 ## Results
 
-From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-layout, nothing extracted), with the blocks of this branch.
+From `signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`, schematic (pre-layout, nothing extracted), on the first loop's ring, bias generator and pumps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -58,7 +58,7 @@ Hand runs of the same bench with the chirp taken to four times the reach over 50
 | The same, over the reach | 3.44 | 3.57 | 3.07 |
 | Highest detector check with the right sign, below the first miscount (GHz) | 38.2 | 26.5 | 52.7 |
 
-The redesigned ring (commit 09e0037: five times the current, stacked tails and loads, scaled band capacitors and pumps) was run in the same bench, with its ring, bias generator, band capacitor and pump netlists put in place of this branch's for the run and not committed.
+The redesigned ring (commit 09e0037: five times the current, stacked tails and loads, scaled band capacitors and pumps) was run in the same bench, with its ring, bias generator, band capacitor and pump netlists in place of the first loop's. The CI run on the final blocks gives runaway_margin 2.00 at every corner (README, Results).
 
 | Redesigned ring (`signoff sim` of the chain bench, schematic) | tt | ss | ff |
 |---|---|---|---|

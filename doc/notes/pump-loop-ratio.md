@@ -6,7 +6,7 @@ The loop's bandwidth and damping follow from two device ratios: the pumps carry 
 
 ## Results
 
-A hand run of the model's linear face (python/bunsync/model.py and parameters.py from the model bench, runs/ring/model_CORNER) on this branch's blocks, schematic. The band is the one whose preset frequency lies nearest N·250 MHz.
+A hand run of the model's linear face (python/bunsync/model.py and parameters.py from the model bench, a hand run) on the ring at six times the first current with x = 1/24, schematic. The band is the one whose preset frequency lies nearest N·250 MHz.
 
 | Corner | N | Band | vctrl (V) | kv, kp (GHz/V) | R (kΩ) | I_CP (µA) | C1, C2 (pF) | ζ | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -34,7 +34,7 @@ The cross-coupled pair has half the fins of the diode, of the same flavour and s
 | I_D (µA) | 678 | 539 | 948 |
 | Zero-crossing offset either side on the triangle (mV) | 2.5 | 2.1 | 2.5 |
 
-The offset on the triangle is the same on both sides. A DC sweep of the differential input from −50 to 50 mV and back, with the stage loaded by a second stage (runs/ring/latch), finds the output's zero crossing within 0.1 µV of zero in both directions and a finite peak gain at the low end, the preset point and the high end of the range at every corner, so the stage never latches.
+The offset on the triangle is the same on both sides. A DC sweep of the differential input from −50 to 50 mV and back, with the stage loaded by a second stage (a hand deck), finds the output's zero crossing within 0.1 µV of zero in both directions and a finite peak gain at the low end, the preset point and the high end of the range at every corner, so the stage never latches.
 
 | Peak DC differential gain | vctrl = 0.21 V | 0.336 V | 0.45 V |
 |---|---|---|---|

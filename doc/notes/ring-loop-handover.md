@@ -10,4 +10,4 @@ The bench fits its behavioural oscillator from ring runs that start with uic and
 
 ## Fix
 
-None on this branch. The bias amplifier of the bias generator's own redesign settles vbn far faster; a copy of this branch with that bias generator (runs/ring/combo) was run on the same bench at tt. It locked: 57 cycles from release and a static phase error of 3.49 ps in the settling run, and in the transistor run the error went from 17.45 ps to −2.27 ps, which the bench accepts as a correction, with 2.15 mW for the whole deck (schematic, 1697 s of CPU). The first bench prints no model comparison, so its model_agreement row stays unmeasured.
+The redesigned bias amplifier (bias-design.md) settles vbn far faster. With it, the same first bench at tt locked in 57 cycles from release with a static phase error of 3.49 ps in the settling run, and in the transistor run the error went from 17.45 ps to −2.27 ps, which the bench accepts as a correction, with 2.15 mW for the whole deck (schematic, 1697 s of CPU). That bench printed no model comparison. The present loop bench (loop-cpu-time.md) fits its oscillator on the final blocks and met every loop row at every corner.

@@ -26,7 +26,7 @@ with EF from the two noise frequencies (1.0 for every device here). Both are sin
 
 ## Attempts
 
-Each attempt lists the ring's share of the integrated jitter (10 kHz to 100 MHz, 5.0 GHz, N = 20) in two forms: through |1 − H|² of a continuous second-order loop with 15 MHz bandwidth and ζ = 1, and through the model's sampled loop with the corner's own pumps, bias generator, C1 and C2 (runs/ring/model_CORNER, a hand run of the model's linear face on this branch's blocks). All are estimates on the schematic. The budget for the ring is 1.8 ps at ss.
+Each attempt lists the ring's share of the integrated jitter (10 kHz to 100 MHz, 5.0 GHz, N = 20) in two forms: through |1 − H|² of a continuous second-order loop with 15 MHz bandwidth and ζ = 1, and through the model's sampled loop with the corner's own pumps, bias generator, C1 and C2 (a hand run of the model's linear face on the blocks of that attempt). All are estimates on the schematic. The budget for the ring is 1.8 ps at ss.
 
 | Attempt | Ring | Ring power at 5.0 GHz, tt | Pumps, output half-buffer | Corner | L(1 MHz), thermal / flicker | Ring jitter, 15 MHz ζ = 1 | Ring jitter, model |
 |---|---|---|---|---|---|---|---|
