@@ -66,8 +66,6 @@ PUMP_ENABLE = 1e-9
 PUMP_SETTLE = 2e-9
 PROBE_FREQUENCY = 1e6
 
-# bench-only drivers, on their own supply so that the IP's power is its own; two inverters
-
 
 # ngspice runs
 
