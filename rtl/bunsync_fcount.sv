@@ -61,30 +61,26 @@ module bunsync_fcount #(
     .clk(ref_clk), .rst_n(ref_rst_n), .d(mark_seen), .q(echo)
   );
 
-  wire returned = waiting && echo != echo_last && echo == mark;
+  wire returned  = waiting && echo != echo_last && echo == mark;
+  wire late       = waiting && elapsed == 4'(GRACE - 1);
+
+  // held is stable from two ref_clk cycles before the echo is seen until the next window closes
+  assign valid = returned || late;
+  assign count = returned ? held : '0;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       echo_last <= 2'b00;
       waiting   <= 1'b0;
       elapsed   <= '0;
-      valid     <= 1'b0;
-      count     <= '0;
     end else begin
       echo_last <= echo;
-      valid     <= 1'b0;
 
       if (edge_request && close_request) begin
         waiting <= 1'b1;
         elapsed <= '0;
-      end else if (returned) begin
+      end else if (valid) begin
         waiting <= 1'b0;
-        valid   <= 1'b1;
-        count   <= held;
-      end else if (waiting && elapsed == 4'(GRACE - 1)) begin
-        waiting <= 1'b0;
-        valid   <= 1'b1;
-        count   <= '0;
       end else if (waiting) begin
         elapsed <= elapsed + 1'b1;
       end
