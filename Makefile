@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn vco ch
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test signoff lock pending plots $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,10 +21,21 @@ test: venv
 signoff: venv
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+# the controller: synthesis with no latch and a clean check, then Verilator's lint
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_OUT := build/rtl
+LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
+SYNTH := read_slang $(RTL); synth -top bunsync_ctrl; select -assert-none $(LATCHES); check -assert; stat
+
+rtl:
+	@mkdir -p $(RTL_OUT)
+	yosys -q -l $(RTL_OUT)/yosys.log -p '$(SYNTH)'
+	verilator --lint-only -Wall --top-module bunsync_ctrl $(RTL)
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test signoff pending
+check: rtl test signoff pending
 
 # the loop at the typical corner, then the bench's own figures under the run that made each.
 # signoff sim exits 1 for a missed row and for a failed bench alike, so the target reads the
