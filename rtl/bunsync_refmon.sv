@@ -40,18 +40,23 @@ module bunsync_refmon #(
     if (!fb_rst_n) begin
       ticks_seen <= 2'b00;
       quiet      <= '0;
-      lost       <= 1'b0;
-    end else if (!armed_fb) begin
+    end else if (!armed_fb || ticks_fb != ticks_seen) begin
       ticks_seen <= ticks_fb;
       quiet      <= '0;
-      lost       <= 1'b0;
-    end else if (ticks_fb != ticks_seen) begin
-      ticks_seen <= ticks_fb;
-      quiet      <= '0;
-    end else if (quiet == 3'(EDGES - 1)) begin
-      lost <= 1'b1;
-    end else begin
+    end else if (quiet != 3'(EDGES - 1)) begin
       quiet <= quiet + 1'b1;
     end
+
+  // trip
+  // armed clears lost without fb_clk, because fb_clk may be stopped (power-down, or a ring
+  // that does not start) when the sequencer takes the loop back. armed rises again only with
+  // lost already low and its input low, so the release of the clear is safe.
+  wire clear_n = fb_rst_n && armed;
+
+  always_ff @(posedge fb_clk or negedge clear_n)
+    if (!clear_n)
+      lost <= 1'b0;
+    else if (armed_fb && ticks_fb == ticks_seen && quiet == 3'(EDGES - 1))
+      lost <= 1'b1;
 
 endmodule

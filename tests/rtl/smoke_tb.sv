@@ -97,11 +97,12 @@ module smoke_tb;
 
   integer offset = 0;
   logic   sign = 1'b0;
+  logic   fb_stopped = 1'b0;
 
   always begin
-    if (pd) begin
+    if (pd || fb_stopped) begin
       fb_clk = 1'b0;
-      wait (!pd);
+      wait (!pd && !fb_stopped);
     end else if (align) begin
       @(posedge ref_clk);
       align  = 1'b0;
@@ -151,7 +152,19 @@ module smoke_tb;
   endtask
 
   integer windows = 0;
-  always @(posedge dut.search_close) windows++;
+  integer close_cycle = 0;
+  always @(posedge dut.search_close) begin
+    windows++;
+    if (close_cycle > 0 && cycle - close_cycle < 60)
+      $display("window period %0d cycles", cycle - close_cycle);
+    close_cycle = cycle;
+  end
+
+  time last_ref = 0;
+  always @(posedge ref_clk) last_ref = $time;
+  always @(negedge cp_en)
+    if (!pd && !preset && ref_running == 1'b0)
+      $display("cp_en low %0d ps after the last reference edge", $time - last_ref);
 
   integer releases = 0;
   integer release_cycle = 0;
@@ -285,6 +298,15 @@ module smoke_tb;
     ref_running = 1'b1;
     #200000;
     expect_true(pd && !dut.seq_cp_en, "sequencer off after the reference returns");
+
+    // fb_clk stopped: every window reads 0 and the search ends at band 7
+    fb_stopped = 1'b1;
+    start = cycle;
+    apb_write(4'h0, 8'b0000_0111);
+    wait (dut.cal_fail === 1'b1);
+    $display("fb_clk stopped: cal_fail %0d cycles after enable", cycle - start);
+    expect_true(band == 3'd7 && !locked, "fb_clk stopped ends in cal_fail at band 7");
+    fb_stopped = 1'b0;
 
     $display("failures = %0d", failures);
     $finish;
