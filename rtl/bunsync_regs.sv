@@ -30,6 +30,7 @@ module bunsync_regs (
 
   localparam logic [3:0] CTRL = 4'h0;
   localparam logic [3:0] STATUS = 4'h1;
+  localparam logic [5:0] STATUS_RESET = 6'b100_000;
 
   // apb access
   wire setup  = psel && !penable;
@@ -150,7 +151,7 @@ module bunsync_regs (
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      status_hold    <= '0;
+      status_hold    <= STATUS_RESET;
       status_request <= 1'b0;
       status_busy    <= 1'b0;
     end else if (status_busy) begin
@@ -169,7 +170,7 @@ module bunsync_regs (
   always_ff @(posedge cfg_clk or negedge cfg_rst_n)
     if (!cfg_rst_n) begin
       status_seen <= 1'b0;
-      mirror      <= '0;
+      mirror      <= STATUS_RESET;
     end else if (status_request_cfg != status_seen) begin
       status_seen <= status_request_cfg;
       mirror      <= status_hold;

@@ -1,0 +1,117 @@
+# Control logic
+
+The controller (rtl/, top module bunsync_ctrl) brings the loop up, picks the band, detects lock and holds the loop when the reference stops. It runs in three clock domains: cfg_clk for the APB registers and the clock monitors, ref_clk for the sequencer and the lock detector, and fb_clk for the counters and the reference monitor. rst_n is asynchronous and is released by a two-flop synchroniser in each domain. Every flop has an asynchronous reset, so every output is known while rst_n is low, and the design holds no latch, initial block or delay.
+
+| Module | Clock | Contents |
+|---|---|---|
+| bunsync_ctrl | all | top level, reset synchronisers, output gating |
+| bunsync_regs | cfg_clk, ref_clk | APB3 slave, ctrl hand-over to ref_clk, status hand-over to cfg_clk, sticky lock_lost |
+| bunsync_seq | ref_clk | start-up, band search, release, mode change, holdover, band memory |
+| bunsync_fcount | ref_clk, fb_clk | fb_clk edge count over a window of reference cycles, two instances (search and lock) |
+| bunsync_lockdet | ref_clk | lock flag, loss of lock, error persistence |
+| bunsync_refmon | fb_clk | drops cp_en when reference edges stop |
+| bunsync_clkmon | cfg_clk | round-trip monitors of ref_clk and fb_clk for the status register |
+| bunsync_sync, bunsync_reset_sync | any | two-flop synchroniser, reset synchroniser |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| rst_n | in | asynchronous | reset, active low |
+| cfg_clk | in | | register clock |
+| psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | cfg_clk | APB3 request, paddr is the word address |
+| prdata[7:0], pready, pslverr | out | cfg_clk | APB3 response, pready is always high |
+| ref_clk | in | | 250 MHz reference |
+| fb_clk | in | | divider output |
+| inwin | in | asynchronous | lock window at the detector, synchronised by two flops in ref_clk |
+| pd | out | cfg_clk and ref_clk | power-down of the bias generator |
+| preset | out | ref_clk | holds vctrl at the preset level |
+| cp_en | out | ref_clk and fb_clk | pump and detector enable |
+| band[2:0] | out | ref_clk | band code, 0 is the slowest band |
+| div_sel[1:0] | out | ref_clk | 0 to 3 select N = 10, 12, 16, 20 |
+| locked | out | ref_clk and fb_clk | lock flag, also status[0] |
+
+The outputs are registered in ref_clk except for three gates that act without a clock. pd is high when ctrl.enable is low or the sequencer is off, so the PLL powers down with ref_clk stopped. cp_en and locked are low when ctrl.enable is low or bunsync_refmon has tripped, and preset is low when ctrl.enable is low.
+
+## Registers
+
+Word addresses on paddr. Any other address returns 0 with pslverr high and ignores a write. Read data is registered in the setup phase and writes take effect in the access phase, so transfers need no wait state.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | ctrl | 0 | enable | 0 | read/write |
+| | | 2:1 | mode (N = 10, 12, 16, 20) | 0 | read/write |
+| | | 3 | band override enable | 0 | read/write |
+| | | 6:4 | override band | 0 | read/write |
+| | | 7 | restart | 0 | write 1, reads 1 until handed to ref_clk |
+| 0x1 | status | 0 | locked | 0 | read only |
+| | | 1 | searching | 0 | read only |
+| | | 2 | cal_fail | 0 | read only |
+| | | 3 | ref_lost | 1 until ref_clk is seen | read only |
+| | | 4 | lock_lost | 0 | sticky, write 1 to clear |
+| | | 7:5 | band | 4 | read only |
+
+A write to ctrl is handed to ref_clk as a whole word by a toggle request and acknowledge, so that mode and the override never reach the sequencer half old and half new. A write made while a hand-over is under way is sent once it ends. The word reaches ref_clk about 20 ns after the access phase (one cfg_clk cycle and two to three ref_clk cycles). locked, searching, cal_fail and band are sent to cfg_clk together in the same way whenever they change. status.locked reads 0 while either clock monitor reports its clock stopped, while refmon has tripped or while enable is 0, so that it never shows a lock left over from a clock that has stopped. status.ref_lost is set when the ref_clk monitor times out or refmon has tripped. lock_lost is set by each loss of lock that bunsync_lockdet reports and by a refmon trip while status.locked is set.
+
+## Sequencer
+
+bunsync_seq has six states. Every transition happens at a rising edge of ref_clk.
+
+| State | pd | preset | cp_en | Leaves when |
+|---|---|---|---|---|
+| OFF | 1 | 0 | 0 | enable is 1, to BIAS |
+| BIAS | 0 | 0 | 0 | 16 cycles have passed, to PRESET |
+| PRESET | 0 | 1 | 0 | 10 cycles have passed and refmon is clear, to COUNT for a search, else to RUN |
+| COUNT | 0 | 1 | 0 | a window of 32 cycles has closed, to WAIT |
+| WAIT | 0 | 1 | 0 | the count has returned, to COUNT at the next band or to RUN |
+| RUN | 0 | 0 | 1 | refmon trips or an error persists, to PRESET |
+
+enable = 0 sends every state to OFF at the first edge after the word arrives, and clears the band memory and cal_fail. A mode change, a change of the override, or restart sends every state except OFF and BIAS to PRESET. The new div_sel, the band and preset all change at that same edge. The band is then the override band if the override is enabled, else the band found last for that N if there is one, else 4 with a search to follow. restart clears the band memory first, so it always searches unless the override is enabled.
+
+### Band search
+
+The search starts at band 4 and keeps the range of bands not yet ruled out. Each window counts fb_clk edges over 32 reference cycles at the preset vctrl, and the target count is 32. A count below 32 rules out that band and every slower one, and a count above 32 rules out every faster one. The next band is the middle of what remains. The search ends at once on a count of exactly 32. Otherwise it ends when the range is empty, on whichever of the two bracketing bands has the count nearest 32 (the faster one on a tie), or on band 0 or band 7 when every count was above or below the target.
+
+Three windows settle every outcome except one. When bands 4, 2 and 1 all count above 32, band 0 must also be counted before the two can be compared, so a target below the preset frequency of band 1 takes a fourth window.
+
+The next window opens half a cycle after the band changes. A window takes 36 to 39 cycles from one opening to the next when fb_clk runs near the target, and 41 cycles when the count times out. The band found is stored for the current N, and the loop is released at once, because vctrl has been preset throughout the search.
+
+### Release and errors
+
+The loop is released by preset low and cp_en high at the same reference edge. From then on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search and is band 0 or band 7, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release.
+
+### Lost reference
+
+bunsync_refmon samples a 2-bit gray count of reference edges in fb_clk and trips on the fourth fb_clk edge in a row at which the count has not moved. The synchroniser adds two fb_clk edges, so cp_en and locked fall 6 to 7 fb_clk periods after the last reference edge (24 ns in lock). A gray count is used because a single toggle, sampled once a period with jitter of alternating sign, can look constant. In lock the count moves at least every second fb_clk edge, and fb_clk can run up to about three times the reference before a trip. refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles.
+
+## Counters
+
+bunsync_fcount opens and closes its windows at falling edges of ref_clk, half a period from the fb_clk edges in lock. A window edge is a step of a 2-bit gray mark. fb_clk counts continuously, and at each mark step seen through its synchroniser it holds the count and restarts, so windows can run back to back. The echo of the mark returns the count to ref_clk. A count is accepted only when the echo steps to the mark of the closing edge, so a late echo, or one left from before fb_clk stopped, is never taken for a new count. A count that has not returned 8 cycles after the window closed reads 0. The count has 9 bits and saturates at 511, which holds an fb_clk of up to 4 GHz over a window of 32 cycles.
+
+bunsync_lockdet runs windows of 16 cycles back to back from the first edge after release. Lock is reported after three windows in a row with a count of exactly 16 and inwin high at every edge. After that any edge with inwin low, or any window with a count error, clears locked at once and reports lock_lost.
+
+## Counts and overheads
+
+| Parameter | Value | Where |
+|---|---|---|
+| bias up | 16 reference cycles (64 ns against 50 ns at ss) | bunsync_seq BIAS_CYCLES |
+| preset before each release or search | 10 cycles | bunsync_seq PRESET_CYCLES |
+| search window, target | 32 cycles, 32 | bunsync_seq WINDOW |
+| count time-out after window close | 8 cycles | bunsync_fcount GRACE |
+| lock window, windows for lock | 16 cycles, 3 | bunsync_lockdet WINDOW, WINDOWS |
+| error persistence | 64 error cycles | bunsync_lockdet PERSIST |
+| refmon quiet edges | 4 fb_clk edges | bunsync_refmon EDGES |
+| clock monitor time-out | 32 cfg_clk cycles without a round trip | bunsync_clkmon LIMIT |
+
+The cycle counts below come from the Icarus smoke testbench (tests/rtl/smoke_tb.sv), in which a behavioural loop stands in for the analog blocks. It has bands 1.25 apart from 2.2 GHz at the preset point, each reaching 1.35 times either way, and it locks 30 cycles after release. They are the controller's own overheads, and the relock bench judges the loop.
+
+| Sequence | Controller cycles |
+|---|---|
+| cold start, pd low to release, three windows | 141 |
+| new N with no band stored, div_sel to release, four windows | 158 |
+| new N with a band stored, div_sel to release | 10 |
+| stored band out of date, div_sel to release in the new band | 200 |
+| lock flag after the loop has locked | 57 |
+| ctrl write to the sequencer | about 5 |
+
+With three windows a new N takes about 10 + 3 × 38 = 124 cycles before release, and a stored band out of date about 10 + 66 + 10 + 3 × 38 = 200. The 300-cycle limit then leaves the loop about 175 and 100 cycles to lock. A fourth window takes about 38 of those.
