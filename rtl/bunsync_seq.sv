@@ -140,7 +140,7 @@ module bunsync_seq #(
         pd      <= 1'b0;
         div_sel <= mode;
       end else if (change && state != BIAS) begin
-        // new N, override or restart: preset at the planned band
+        // new N, override or restart
         state            <= PRESET;
         timer            <= '0;
         div_sel          <= mode;
@@ -228,7 +228,7 @@ module bunsync_seq #(
 
           RUN: begin
             if (ref_lost) begin
-              // holdover: preset and release again at the held band
+              // holdover at the held band
               state  <= PRESET;
               timer  <= '0;
               search <= 1'b0;

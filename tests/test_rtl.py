@@ -58,8 +58,9 @@ def test_planted_reset_fault_is_caught(tmp_path):
     text = sequencer.read_text()
     removed = "      band             <= 3'd4;\n"
     assert text.count(removed) == 1
-    # deliberate test bug: band loses its reset, and the disabled sequencer never assigns it
-    sequencer.write_text(text.replace(removed, ""))
+    # band loses its reset, and the disabled sequencer never assigns it
+    planted = "// deliberate test bug: band has no reset\n" + text.replace(removed, "")
+    sequencer.write_text(planted)
     assert reset_test(tmp_path / "run", rtl.rtl_sources(copy), RESET_TB) == 3
 
 
