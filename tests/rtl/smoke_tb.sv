@@ -308,12 +308,49 @@ module smoke_tb;
     expect_true(band == 3'd7 && !locked, "fb_clk stopped ends in cal_fail at band 7");
     fb_stopped = 1'b0;
 
+    // target swept across every band at N = 20
+    begin
+      integer misses;
+      integer exact;
+      integer nearest;
+      real    error;
+      real    best;
+      misses = 0;
+      exact  = 0;
+      for (int step = 0; step <= 50; step++) begin
+        drift = 0.4 + 0.04 * step;
+        mark_releases = releases;
+        apb_write(4'h0, 8'b1000_0111);
+        wait (releases == mark_releases + 1);
+        best = 1.0e9;
+        for (int code = 0; code < 8; code++) begin
+          error = 6.4 * ring_ghz(3'(code)) - 32.0;
+          error = error < 0.0 ? -error : error;
+          if (error < best) begin
+            best    = error;
+            nearest = code;
+          end
+        end
+        error = 6.4 * ring_ghz(band) - 32.0;
+        error = error < 0.0 ? -error : error;
+        if (band == 3'(nearest))
+          exact++;
+        else if (error > best + 1.0) begin
+          misses++;
+          $display("drift %0.2f: band %0d, nearest %0d", drift, band, nearest);
+        end
+      end
+      $display("swept search: %0d of 51 targets end in the nearest band", exact);
+      expect_true(misses == 0, "swept search ends within one count of the nearest band");
+      drift = 1.0;
+    end
+
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #60000000;
+    #120000000;
     $display("time-out");
     $display("failures = %0d", failures + 1);
     $finish;

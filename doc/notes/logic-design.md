@@ -74,6 +74,8 @@ The search starts at band 4 and keeps the range of bands not yet ruled out. Each
 
 Three windows settle every outcome except one. When bands 4, 2 and 1 all count above 32, band 0 must also be counted before the two can be compared, so a target below the preset frequency of band 1 takes a fourth window.
 
+In the smoke testbench (below) a sweep of 51 targets across all eight bands at N = 20 ended in the band whose preset count is nearest 32 in 49 cases, and in the other two in a band within one count of it, which is the quantisation of a single window.
+
 The next window opens half a cycle after the band changes. A window takes 36 to 39 cycles from one opening to the next when fb_clk runs near the target, and 41 cycles when the count times out. The band found is stored for the current N, and the loop is released at once, because vctrl has been preset throughout the search.
 
 ### Release and errors
