@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn vco ch
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test rtl signoff lock pending plots $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots band-tables bench-logic $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -63,3 +63,10 @@ plots: venv
 
 $(addprefix bench-,$(BLOCKS)): bench-%: venv
 	signoff sim signoff/bunsync.toml $* --corner tt
+
+# the logic bench's band tables, from the vco bench at each corner in turn (about 12 CPU minutes each)
+band-tables: venv
+	@for corner in tt ss ff; do tests/cases/band_tables/generate.sh $$corner build/band_tables/$$corner || exit 1; done
+
+bench-logic: venv
+	signoff sim signoff/bunsync.toml logic

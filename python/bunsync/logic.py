@@ -1,0 +1,158 @@
+"""Inputs and results of the logic bench: corner data for the plant, the search's expected
+band, and the cocotb results file."""
+
+import csv
+import math
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from .model import BandTable, LoopParameters
+from .plant import LoopPlant, load_band_table
+
+MODES = (10, 12, 16, 20)
+CORNER_NAMES = ("tt", "ss", "ff")
+SEARCH_WINDOW = 32
+
+LOOP_COLUMNS = ("corner", "icp_ua", "c1_pf", "c2_pf", "r_ohm", "kp_per_v", "overlap_ps", "preset_ohm")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def _lines(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{what} {path} not found")
+    return [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def read_figures(path):
+    """The 'name = number' lines that a bench printed, first value of each name."""
+    figures = {}
+    for line in _lines(path, "bench figures"):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {match.group(1)} is not finite")
+        figures.setdefault(match.group(1), value)
+    return figures
+
+
+def read_loop_parameters(path, corner):
+    rows = list(csv.DictReader(_lines(path, "loop parameters")))
+    if not rows or tuple(rows[0].keys()) != LOOP_COLUMNS:
+        raise ValueError(f"{path}: columns must be {', '.join(LOOP_COLUMNS)}")
+    chosen = [row for row in rows if row["corner"] == corner]
+    if len(chosen) != 1:
+        raise ValueError(f"{path}: {len(chosen)} rows for corner {corner!r}")
+    values = {}
+    for name in LOOP_COLUMNS[1:]:
+        try:
+            values[name] = float(chosen[0][name])
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: {name} of {corner} is not a number: {chosen[0][name]!r}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} of {corner} is not finite")
+    return values
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    table: BandTable
+    loop: LoopParameters
+    preset_level: float
+    preset_resistance: float
+    kp_ratio: float
+    limits: tuple
+    floor: float
+    reach: float
+
+    def preset_frequency(self, band):
+        return float(self.table.frequency(band, self.preset_level))
+
+    def span(self, band):
+        """Lowest and highest frequency of a band inside the vctrl limits."""
+        grid = np.linspace(*self.limits, 201)
+        freq = self.table.frequency(band, grid)
+        return float(freq.min()), float(freq.max())
+
+    def plant(self, references, f_ref, n, vctrl, band=4, window=400e-12, start=0.0):
+        params = replace(self.loop, f_ref=f_ref, n=n)
+        return LoopPlant(params, self.table, references, preset_level=self.preset_level,
+                         preset_resistance=self.preset_resistance, window=window, vctrl=vctrl, band=band,
+                         kp_ratio=self.kp_ratio, vctrl_limits=self.limits, start=start)
+
+
+def load_corner(folder, name):
+    """A corner's band table (vco bench curve and figures) and loop parameters."""
+    folder = Path(folder)
+    figures = read_figures(folder / f"vco_{name}_figures.txt")
+    missing = [key for key in ("preset_v", "reach_ghz", "reach_vctrl_v") if key not in figures]
+    if missing:
+        raise ValueError(f"vco figures of {name} lack {', '.join(missing)}")
+    floor, reach = figures["reach_vctrl_v"], figures["reach_ghz"] * 1e9
+    curve = load_band_table(folder / f"vco_{name}.csv")
+    table = load_band_table(folder / f"vco_{name}.csv", reach=(floor, reach))
+    limits = (float(curve.vctrl[0]), float(curve.vctrl[-1]))
+    if not limits[0] <= figures["preset_v"] <= limits[1]:
+        raise ValueError(f"preset level {figures['preset_v']} V of {name} lies outside its curve")
+
+    values = read_loop_parameters(folder / "loop_parameters.csv", name)
+    icp = values["icp_ua"] * 1e-6
+    loop = LoopParameters(f_ref=250e6, n=20, icp1=icp, icp2=icp, c1=values["c1_pf"] * 1e-12,
+                          c2=values["c2_pf"] * 1e-12, r=values["r_ohm"],
+                          kv=float(curve.slope(7, figures["preset_v"])),
+                          kp=values["kp_per_v"] * curve.frequency(7, figures["preset_v"]),
+                          reset_overlap=values["overlap_ps"] * 1e-12)
+    return Corner(name=name, table=table, loop=loop, preset_level=figures["preset_v"],
+                  preset_resistance=values["preset_ohm"], kp_ratio=values["kp_per_v"], limits=limits,
+                  floor=floor, reach=reach)
+
+
+def search_bands(preset_frequencies, target, window=SEARCH_WINDOW, slack=1.0):
+    """Bands that a count search may end on: those whose count at the preset frequency lies
+    within `slack` counts of the nearest to the window length."""
+    freq = np.asarray(preset_frequencies, dtype=float)
+    if freq.ndim != 1 or freq.size == 0 or not np.isfinite(freq).all() or (freq <= 0).any():
+        raise ValueError("preset frequencies must be a list of positive numbers")
+    if not target > 0:
+        raise ValueError(f"target must be positive, got {target!r}")
+    distance = np.abs(window * freq / target - window)
+    return [int(band) for band in np.flatnonzero(distance <= distance.min() + slack)]
+
+
+def read_results(path):
+    """Cases of a cocotb results file: name to None for a pass, else the failure's message."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"results file {path} not found")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: not a results file ({error})") from None
+    cases = root.findall(".//testcase")
+    if root.tag not in ("testsuites", "testsuite"):
+        raise ValueError(f"{path}: not a results file (root {root.tag})")
+    results = {}
+    for case in cases:
+        name = case.get("name")
+        if not name:
+            raise ValueError(f"{path}: a case without a name")
+        problems = case.findall("failure") + case.findall("error")
+        skipped = case.findall("skipped")
+        if problems:
+            message = problems[0].get("message") or (problems[0].text or "").strip() or "failed"
+            results[name] = message.splitlines()[0] if message else "failed"
+        elif skipped:
+            results[name] = "skipped"
+        else:
+            results[name] = None
+    return results
