@@ -18,15 +18,19 @@ def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def operating_points(inputs, levels, preset):
+def operating_points(inputs, levels, preset, f_preset, modes):
     """For each N, the band whose preset frequency lies nearest the target, and the ring's gains there."""
-    f_preset = parameters.preset_frequencies(inputs, levels, preset)
-    points = {}
-    for n in MODES:
+    targets = {}
+    for n in modes:
         target = n * parameters.F_REF
-        band = int(np.argmin(np.abs(f_preset - target)))
-        points[n] = parameters.operating_point(inputs, levels, band, f_preset[band], preset, target, f"n{n}")
-    return f_preset, points
+        targets[n] = (int(np.argmin(np.abs(f_preset - target))), target)
+    return parameters.operating_points(inputs, levels, preset, f_preset, targets, "n" + "_".join(map(str, modes)))
+
+
+def linear_loop(inputs, levels, point, pumps, reference, n):
+    impedance = parameters.vbp_impedance(inputs, point["vctrl"], f"impedance_n{n}")
+    ratio = parameters.pump_ratio(levels, point["vctrl"], reference["vctrl"])
+    return LinearLoop(parameters.loop_parameters(n, point, pumps, impedance, ratio))
 
 
 def noise_sources(inputs, loop, point, pumps):
@@ -56,17 +60,20 @@ def main():
     # blocks at this corner
     preset = preset_level(inputs)
     levels = parameters.bias_levels(inputs)
-    f_preset, points = operating_points(inputs, levels, preset)
+    f_preset = parameters.preset_frequencies(inputs, levels, preset)
+    points = operating_points(inputs, levels, preset, f_preset, [JITTER_N])
     reference = points[JITTER_N]
     pumps = parameters.pump_charges(inputs, levels, reference["vctrl"])
-    blocks_cpu = cpu()
+    loops = {JITTER_N: linear_loop(inputs, levels, reference, pumps, reference, JITTER_N)}
 
-    # linear model at each N
-    loops = {}
-    for n, point in points.items():
-        impedance = parameters.vbp_impedance(inputs, point["vctrl"], f"impedance_n{n}")
-        ratio = parameters.pump_ratio(levels, point["vctrl"], reference["vctrl"])
-        loops[n] = LinearLoop(parameters.loop_parameters(n, point, pumps, impedance, ratio))
+    # the other modes only for a loop that is stable at 5.0 GHz
+    if loops[JITTER_N].stable:
+        others = [n for n in MODES if n != JITTER_N]
+        points.update(operating_points(inputs, levels, preset, f_preset, others))
+        for n in others:
+            loops[n] = linear_loop(inputs, levels, points[n], pumps, reference, n)
+    loops = dict(sorted(loops.items()))
+    blocks_cpu = cpu()
 
     print("model: linear sampled loop on this corner's block simulations (schematic)")
     print(f"preset_v = {preset:.4f}")
@@ -98,6 +105,9 @@ def main():
         print(f"peaking_db = {loop.peaking_db():.3f}")
 
     # phase noise at 5.0 GHz, an estimate from device noise
+    skipped = [n for n in MODES if n not in loops]
+    if skipped:
+        print(f"N = {', '.join(map(str, skipped))} not modelled: the loop is unstable at N = {JITTER_N}")
     if unstable:
         print(f"no jitter estimate: the loop is unstable at N = {', '.join(map(str, unstable))}")
     else:

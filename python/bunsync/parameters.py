@@ -16,7 +16,11 @@ BANDS = 8
 # ring runs with vbn and vbp held, measured after the start-up
 RING_STOP = 3.5e-9
 RING_SETTLE = 1.5e-9
+# 50 steps a cycle at 5 GHz; against a 2 ps bound it reads 0.12 % low in band 6 at tt and
+# takes half the CPU time
+RING_STEP = 4e-12
 GAIN_STEP = 5e-3
+SLOPE_STEP = 0.02
 
 # detector and pump runs: the pumps are released after the bias generator settles, then
 # compare with fb_clk behind and ahead of the reference by COMPARE_OFFSET
@@ -100,7 +104,7 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
 .ic v(ringp)={vdd} v(ringn)={vdd / 2}
 """
     head = _head(inputs, "ring with held bias", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 2p uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
+    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {RING_STEP:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
 
 
 def ring_frequencies(inputs, points, prefix):
@@ -121,11 +125,15 @@ def preset_frequencies(inputs, levels, preset):
     return ring_frequencies(inputs, [(band, vbp, vbn) for band in range(BANDS)], "preset")
 
 
-def ring_gains(inputs, levels, band, vctrl, prefix):
-    """Frequency, df/dvbn and df/dvbp at vctrl, and df/dvctrl through the bias levels."""
+def gain_points(levels, band, vctrl):
     vbp, vbn = level(levels, "vbp", vctrl), level(levels, "vbn", vctrl)
-    points = [(band, vbp, vbn), (band, vbp, vbn + GAIN_STEP), (band, vbp + GAIN_STEP, vbn)]
-    freq, with_vbn, with_vbp = ring_frequencies(inputs, points, prefix)
+    return [(band, vbp, vbn), (band, vbp, vbn + GAIN_STEP), (band, vbp + GAIN_STEP, vbn)]
+
+
+def gains(levels, band, vctrl, frequencies):
+    """Frequency, df/dvbn and df/dvbp at vctrl from the runs of gain_points, and df/dvctrl
+    through the bias levels."""
+    freq, with_vbn, with_vbp = frequencies
     kn = (with_vbn - freq) / GAIN_STEP
     kp = (with_vbp - freq) / GAIN_STEP
     step = 0.01
@@ -135,13 +143,37 @@ def ring_gains(inputs, levels, band, vctrl, prefix):
             "kv": kn * dvbn + kp * dvbp}
 
 
-def operating_point(inputs, levels, band, f_preset, preset, target, prefix):
-    """Ring gains where the band runs at the target, from one Newton step off the preset point."""
-    first = ring_gains(inputs, levels, band, preset, f"{prefix}_a")
-    vctrl = preset + (target - f_preset) / first["kv"]
-    if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
-        raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.2f} GHz")
-    return ring_gains(inputs, levels, band, vctrl, f"{prefix}_b")
+def ring_gains(inputs, levels, band, vctrl, prefix):
+    return gains(levels, band, vctrl, ring_frequencies(inputs, gain_points(levels, band, vctrl), prefix))
+
+
+def operating_points(inputs, levels, preset, f_preset, targets, prefix="n"):
+    """Ring gains where each band runs at its target, from one Newton step off the preset point.
+
+    targets maps a name to (band, target frequency). The step's slope comes from one ring run
+    at the bias levels of a nearby vctrl on the side of the target, against the band's preset
+    frequency.
+    """
+    steps, jobs = {}, []
+    for name, (band, target) in targets.items():
+        steps[name] = math.copysign(SLOPE_STEP, f_preset[band] - target)
+        vctrl = preset + steps[name]
+        jobs.append((band, level(levels, "vbp", vctrl), level(levels, "vbn", vctrl)))
+    near = dict(zip(targets, ring_frequencies(inputs, jobs, f"{prefix}_slope")))
+
+    points, jobs = {}, []
+    for name, (band, target) in targets.items():
+        slope = (near[name] - f_preset[band]) / steps[name]
+        if not slope < 0:
+            raise SimulationError(f"band {band} does not slow as vctrl rises at the preset point")
+        vctrl = preset + (target - f_preset[band]) / slope
+        if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
+            raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.2f} GHz")
+        points[name] = (band, vctrl)
+        jobs += gain_points(levels, band, vctrl)
+    frequencies = ring_frequencies(inputs, jobs, f"{prefix}_gains")
+    return {name: gains(levels, band, vctrl, frequencies[3 * index:3 * index + 3])
+            for index, (name, (band, vctrl)) in enumerate(points.items())}
 
 
 # detector, pumps and bias generator as the top level wires them
