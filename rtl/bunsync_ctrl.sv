@@ -32,7 +32,8 @@ module bunsync_ctrl (
   bunsync_reset_sync fb_reset  (.clk(fb_clk),  .rst_n(rst_n), .rst_n_sync(fb_rst_n));
 
   // registers
-  logic       enable;
+  logic       seq_pd;
+  logic       power_down;
   logic       ref_alive;
   logic       fb_alive;
   logic       ref_lost_fb;
@@ -49,11 +50,11 @@ module bunsync_ctrl (
   bunsync_regs regs (
     .cfg_clk, .cfg_rst_n, .psel, .penable, .pwrite, .paddr, .pwdata,
     .prdata, .pready, .pslverr,
-    .enable, .ref_alive, .fb_alive, .ref_lost_fb,
+    .power_down, .ref_alive, .fb_alive, .ref_lost_fb,
     .ref_clk, .ref_rst_n,
     .ref_enable, .ref_mode, .ref_override, .ref_override_band, .ref_restart,
     .ref_locked(lock_flag), .ref_searching(searching), .ref_cal_fail(cal_fail),
-    .ref_band(band), .ref_lock_lost(lock_lost)
+    .ref_band(band), .ref_lock_lost(lock_lost), .ref_off(seq_pd)
   );
 
   bunsync_clkmon clkmon (
@@ -74,7 +75,6 @@ module bunsync_ctrl (
   );
 
   // sequencer and its counter
-  logic                   seq_pd;
   logic                   seq_preset;
   logic                   search_edge;
   logic                   search_close;
@@ -122,11 +122,11 @@ module bunsync_ctrl (
   );
 
   // outputs
-  // enable and the refmon trip act on the pins without a clock, so that power-down works
+  // power_down and the refmon trip act on the pins without a clock, so that power-down works
   // with ref_clk stopped and the pumps stop as soon as the reference does.
-  assign pd     = !enable || seq_pd;
-  assign preset = enable && seq_preset;
-  assign cp_en  = enable && seq_cp_en && !ref_lost_fb;
-  assign locked = enable && lock_flag && !ref_lost_fb;
+  assign pd     = power_down || seq_pd;
+  assign preset = !power_down && seq_preset;
+  assign cp_en  = !power_down && seq_cp_en && !ref_lost_fb;
+  assign locked = !power_down && lock_flag && !ref_lost_fb;
 
 endmodule

@@ -9,7 +9,7 @@ module bunsync_regs (
   output logic [7:0] prdata,
   output logic       pready,
   output logic       pslverr,
-  output logic       enable,
+  output logic       power_down,
   input  logic       ref_alive,
   input  logic       fb_alive,
   input  logic       ref_lost_fb,
@@ -25,7 +25,8 @@ module bunsync_regs (
   input  logic       ref_searching,
   input  logic       ref_cal_fail,
   input  logic [2:0] ref_band,
-  input  logic       ref_lock_lost
+  input  logic       ref_lock_lost,
+  input  logic       ref_off
 );
 
   localparam logic [3:0] CTRL = 4'h0;
@@ -51,7 +52,7 @@ module bunsync_regs (
   wire write_ctrl   = access && pwrite && paddr == CTRL;
   wire write_status = access && pwrite && paddr == STATUS;
 
-  assign enable = ctrl[0];
+  wire enable = ctrl[0];
 
   // status as read
   logic refmon_lost;
@@ -62,7 +63,7 @@ module bunsync_regs (
     .clk(cfg_clk), .rst_n(cfg_rst_n), .d(ref_lost_fb), .q(refmon_lost)
   );
 
-  assign status_locked   = mirror[0] && enable && ref_alive && fb_alive && !refmon_lost;
+  assign status_locked   = mirror[0] && !power_down && ref_alive && fb_alive && !refmon_lost;
   assign status_ref_lost = !ref_alive || refmon_lost;
 
   wire [7:0] ctrl_read   = {restart_wanted || (ctrl_busy && ctrl_hold[7]), ctrl};
@@ -81,15 +82,30 @@ module bunsync_regs (
   logic ctrl_ack;
   logic ctrl_request_ref;
   logic ctrl_seen;
+  logic off_pending;
+  logic sequencer_off;
 
   bunsync_sync ctrl_ack_sync (
     .clk(cfg_clk), .rst_n(cfg_rst_n), .d(ctrl_seen), .q(ctrl_ack)
   );
 
+  bunsync_sync off_sync (
+    .clk(cfg_clk), .rst_n(cfg_rst_n), .d(ref_off), .q(sequencer_off)
+  );
+
+  // power-down
+  // enable = 0 raises power_down at once. It falls only after a word with enable = 0 has
+  // reached ref_clk and the sequencer is off, and a word with enable = 1 is sent only after
+  // that. pd is then always released by the sequencer with its whole bias-up count, even
+  // when enable is set again before ref_clk has seen it cleared.
+  wire off_in_flight = ctrl_busy && !ctrl_hold[0];
+
   always_ff @(posedge cfg_clk or negedge cfg_rst_n)
     if (!cfg_rst_n) begin
       ctrl           <= '0;
       restart_wanted <= 1'b0;
+      off_pending    <= 1'b0;
+      power_down     <= 1'b1;
       ctrl_hold      <= '0;
       ctrl_request   <= 1'b0;
       ctrl_busy      <= 1'b0;
@@ -98,19 +114,28 @@ module bunsync_regs (
       if (ctrl_busy && ctrl_ack == ctrl_request)
         ctrl_busy <= 1'b0;
 
-      if (!ctrl_busy && (ctrl_dirty || restart_wanted)) begin
-        ctrl_hold      <= {restart_wanted, ctrl};
+      if (!ctrl_busy && (ctrl_dirty || restart_wanted || off_pending)
+          && !(enable && !off_pending && power_down)) begin
+        ctrl_hold      <= {restart_wanted, ctrl[6:1], enable && !off_pending};
         ctrl_request   <= !ctrl_request;
         ctrl_busy      <= 1'b1;
-        ctrl_dirty     <= 1'b0;
+        ctrl_dirty     <= off_pending && enable;
         restart_wanted <= 1'b0;
+        off_pending    <= 1'b0;
       end
+
+      if (write_ctrl && !pwdata[0])
+        power_down <= 1'b1;
+      else if (enable && !off_pending && !off_in_flight && sequencer_off)
+        power_down <= 1'b0;
 
       if (write_ctrl) begin
         ctrl       <= pwdata[6:0];
         ctrl_dirty <= 1'b1;
         if (pwdata[7])
           restart_wanted <= 1'b1;
+        if (!pwdata[0])
+          off_pending <= 1'b1;
       end
     end
 

@@ -295,9 +295,19 @@ module smoke_tb;
     apb_write(4'h0, 8'b0000_0110);
     #12000;
     expect_true(pd && !cp_en && !locked, "power-down with the reference stopped");
+    apb_write(4'h0, 8'b0000_0111);
+    #100000;
+    expect_true(pd === 1'b1, "enable again with the reference stopped keeps pd high");
     ref_running = 1'b1;
+    wait (dut.seq.state == dut.seq.OFF);
+    wait (pd === 1'b0);
+    #1;
+    expect_true(dut.seq.state == dut.seq.BIAS && dut.seq.timer == 0,
+                "pd released by the sequencer at the start of bias-up");
+    wait (locked === 1'b1);
+    apb_write(4'h0, 8'b0000_0110);
     #200000;
-    expect_true(pd && !dut.seq_cp_en, "sequencer off after the reference returns");
+    expect_true(pd && !dut.seq_cp_en, "sequencer off after a power-down");
 
     // fb_clk stopped: every window reads 0 and the search ends at band 7
     fb_stopped = 1'b1;

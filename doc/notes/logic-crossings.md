@@ -13,5 +13,6 @@
 | armed (sequencer cp_en) | ref_clk | fb_clk | two flops, and an asynchronous clear of the refmon trip |
 | refmon trip | fb_clk | ref_clk, cfg_clk | two flops in each |
 | clock monitor request | cfg_clk | ref_clk, fb_clk | two flops, echoed back to cfg_clk through two flops |
-| enable to pd, preset, cp_en, locked | cfg_clk | pins | gate without a clock |
+| sequencer pd | ref_clk | cfg_clk | two flops |
+| power_down to pd, preset, cp_en, locked | cfg_clk | pins | gate without a clock |
 | refmon trip to cp_en, locked | fb_clk | pins | gate without a clock |
