@@ -51,7 +51,7 @@ Word addresses on paddr. Any other address returns 0 with pslverr high and ignor
 | | | 4 | lock_lost | 0 | sticky, write 1 to clear |
 | | | 7:5 | band | 4 | read only |
 
-A write to ctrl is handed to ref_clk as a whole word by a toggle request and acknowledge, so that mode and the override never reach the sequencer half old and half new. A write made while a hand-over is under way is sent once it ends. The word reaches ref_clk about 20 ns after the access phase (one cfg_clk cycle and two to three ref_clk cycles). locked, searching, cal_fail and band are sent to cfg_clk together in the same way whenever they change. status.locked reads 0 while either clock monitor reports its clock stopped, while refmon has tripped or while the PLL is powered down, so that it never shows a lock left over from a clock that has stopped. status.ref_lost is set when the ref_clk monitor times out or refmon has tripped. lock_lost is set by each loss of lock that bunsync_lockdet reports and by a refmon trip while status.locked is set.
+A write to ctrl is handed to ref_clk as a whole word by a toggle request and acknowledge, so that mode and the override never reach the sequencer half old and half new. A write made while a hand-over is under way is sent once it ends. The word reaches ref_clk 19 to 25 ns after the access phase (one cfg_clk cycle and two to three ref_clk cycles). locked, searching, cal_fail and band are sent to cfg_clk together in the same way whenever they change. status.locked reads 0 while either clock monitor reports its clock stopped, while refmon has tripped or while the PLL is powered down, so that it never shows a lock left over from a clock that has stopped. status.ref_lost is set when the ref_clk monitor times out or refmon has tripped. lock_lost is set by each loss of lock that bunsync_lockdet reports and by a refmon trip while status.locked is set.
 
 ## Sequencer
 
@@ -115,6 +115,7 @@ The cycle counts below come from the Icarus smoke testbench (tests/rtl/smoke_tb.
 | new N with a band stored, div_sel to release | 10 |
 | stored band out of date, div_sel to release in the new band | 200 |
 | lock flag after the loop has locked | 57 |
-| ctrl write to the sequencer | about 5 (about 7 when the write enables the PLL) |
+| ctrl write to the word in ref_clk | 5 to 6 |
+| ctrl write that enables the PLL to pd low | 8 |
 
 With three windows a new N takes about 10 + 3 × 38 = 124 cycles before release, and a stored band out of date about 10 + 66 + 10 + 3 × 38 = 200. The 300-cycle limit then leaves the loop about 175 and 100 cycles to lock. A fourth window takes about 38 of those.
