@@ -131,8 +131,8 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`).
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`).
 
 ## Tools
 
-The project needs ngspice (45, with the OSDI BSIM-CMG model), the ASAP7 kit under PDK_ROOT, Python 3 with numpy, scipy, control and matplotlib (installed into .venv by `make venv`), and `signoff`, the sign-off command of this machine. signoff runs the benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice (45, with the OSDI BSIM-CMG model), the ASAP7 kit under PDK_ROOT, Yosys with its built-in read_slang, Verilator and Icarus Verilog for the control logic, Python 3 with numpy, scipy, control and matplotlib (installed into .venv by `make venv`), and `signoff`, the sign-off command of this machine. signoff runs the benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.

@@ -84,7 +84,7 @@ The loop is released by preset low and cp_en high at the same reference edge. Fr
 
 ### Lost reference
 
-bunsync_refmon samples a 2-bit gray count of reference edges in fb_clk and trips on the fourth fb_clk edge in a row at which the count has not moved. The synchroniser adds two fb_clk edges, so cp_en and locked fall 6 to 7 fb_clk periods after the last reference edge (24 ns in lock). A gray count is used because a single toggle, sampled once a period with jitter of alternating sign, can look constant. In lock the count moves at least every second fb_clk edge, and fb_clk can run up to about three times the reference before a trip. refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles.
+bunsync_refmon samples a 2-bit gray count of reference edges in fb_clk and trips on the fourth fb_clk edge in a row at which the count has not moved. The synchroniser adds two fb_clk edges, so cp_en and locked fall 6 to 7 fb_clk periods after the last reference edge (24 ns in lock). A gray count is used because a single toggle, sampled once a period with jitter of alternating sign, can look constant. In lock the count moves at least every second fb_clk edge, and fb_clk can run up to about three times the reference before a trip. refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles. A reference that stops during the search or a preset is not caught by refmon, which is disarmed then. The sequencer simply waits for it, a window in progress counts too many edges, and if the band found is wrong the persistence rule searches again after release.
 
 ## Counters
 
