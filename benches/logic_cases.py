@@ -9,7 +9,8 @@ import cocotb
 from cocotb.triggers import First, Lock, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
-from bunsync.logic import MODES, SEARCH_WINDOW, load_corner, search_bands
+from bunsync import measure
+from bunsync.logic import MODES, load_corner, search_bands
 
 ROOT = Path(os.environ.get("BUNSYNC_ROOT", Path.cwd()))
 TABLES = ROOT / "tests" / "cases" / "band_tables"
@@ -312,6 +313,18 @@ class Harness:
             return bool((np.abs(errors) <= 0.01 * self.period).all()
                         and abs(cycles_out.mean() / plant.n - 1) <= 1e-3)
 
+    def plant_lock_cycle(self, since):
+        """Reference cycles from `since` to the first of 16 locked cycles that hold to the end."""
+        plant = self.plant
+        times = np.asarray(plant.ref_times)
+        first = int(np.searchsorted(times, since))
+        errors = plant.edge_errors()[first:-1]
+        periods = 1 / plant.cycle_frequency()[first:]
+        try:
+            return measure.lock_cycle(errors, periods, self.period, plant.n)
+        except (measure.NotLocked, ValueError):
+            return None
+
     def stop_reference(self, start, stop=math.inf):
         """Removes the reference edges from `start` to `stop`."""
         keep = (self.references < start) | (self.references >= stop)
@@ -496,7 +509,8 @@ async def vctrl_floor(dut):
     fastest = 1 / np.min(np.diff(harness.plant.fb_edges[before:])) if len(harness.plant.fb_edges) > before + 1 else 0
     harness.check(fastest > 0.9 * loaded.reach / mode,
                   f"fb_clk reached only {fastest / 1e6:.0f} MHz against {loaded.reach / mode / 1e6:.0f} MHz")
-    harness.check(relocked, "no relock after the runaway")
+    harness.check(relocked, f"no lock flag after the runaway (the model locked "
+                            f"{harness.plant_lock_cycle(disturbed)} cycles after it)")
     harness.check(harness.band() == 7, f"band {harness.band()} after the runaway")
     harness.check(harness.searches(disturbed) <= 1, f"{harness.searches(disturbed)} searches after the runaway")
     if relocked:
@@ -523,7 +537,8 @@ async def reference_stop(dut):
     harness.check(bool(drops), "cp_en never fell")
     if drops:
         edges = sum(time <= drops[0] for time in fb_after)
-        harness.check(edges <= 4, f"cp_en fell on the fb_clk edge {edges} after the last reference edge")
+        harness.check(edges <= 4, f"cp_en fell on the fb_clk edge {edges} after the last reference edge "
+                                  f"(the first {1e12 * (fb_after[0] - last):.0f} ps after it)")
         falls = harness.lock_falls(last)
         harness.check(bool(falls) and falls[0] <= drops[0] + 1e-12, "lock flag did not fall with cp_en")
 
