@@ -43,6 +43,9 @@ def build(folder):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no SystemVerilog sources under rtl/")
+
+    # the synchroniser is replaced by a model that resolves late changes either way
+    sources = [source for source in sources if source.name != "bunsync_sync.sv"] + [BENCHES / "logic_sync.sv"]
     runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build", always=True,
                  timescale=("1ps", "1fs"), log_file=folder / "build.log")
 
