@@ -24,7 +24,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Each band reaches both neighbours' preset frequencies with a count margin of 2/W. The loop is released at an end band, and cal_fail is set only on a persistent count error there.
      - vco bench (preset frequency and both margins of each band, every corner); cocotb sweep of the target across band edges
-     - vco part covered; cocotb sweep planned
+     - covered: vco bench; logic bench, 33 targets about the band edge next to 5.0 GHz with the ss and with the ff table, each ending in a band that holds the target and locking
    * - DR3
      - Four lock windows of 32 cycles took longer than the 100-cycle fallback, so every in-band mode change became a search.
      - serious
@@ -36,7 +36,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - bunsync_refmon in the fb_clk domain drops cp_en and clears locked. fcount reads 0 after W + 8 cycles.
      - cocotb stopped-reference case; PFD and pump bench with the reference held
-     - planned
+     - logic bench case fails: cp_en falls on the seventh fb_clk edge after the reference stops, not by the fourth (listed); holdover, ref_lost and relock at the held band pass; PFD and pump bench planned
    * - DR5
      - At a 7 MHz bandwidth at ss an in-band relock takes about 162 cycles.
      - serious
@@ -48,7 +48,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - The ctrl word crosses whole, by req/ack.
      - cocotb write swept over one reference period
-     - planned
+     - covered: logic bench, 20 write phases with cfg_clk at 10.3 ns and a synchroniser model that resolves late changes either way, div_sel only old or new
    * - DR7
      - The loop resistor's noise was missing from the jitter budget and reaches 4.9 to 9.9 ps at ss with C1 = 10 pF.
      - serious
@@ -90,13 +90,13 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Trip after four fb_clk edges with no reference edge, armed only after release.
      - logic bench case with jitter of both signs
-     - planned
+     - jitter case passes in the logic bench; the trip comes on the seventh fb_clk edge, not the fourth (listed)
    * - R3
      - A count error of one never cleared locked, so lock was reported several percent off frequency.
      - serious
      - A phase-error window of about 10 % of the reference period at the PFD clears locked after pull-in and counts as a persistent error.
      - logic bench case with a reference 1 % beyond the top band
-     - planned
+     - covered: logic bench, lock never reported and cal_fail set at band 7
    * - R4
      - A remembered band that drifted out of reach took about 467 cycles to relock.
      - serious
@@ -108,7 +108,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - enable = 0 asserts pd directly from the cfg_clk domain, and the sequencer releases it.
      - logic bench case that powers down with the reference stopped
-     - planned
+     - covered: logic bench, pd from cfg_clk alone and held until ref_clk runs again
    * - DR12
      - The ring drew 0.26 mW of its 1.5 mW budget and the bias generator's amplifier ran at about 10 µA on 2 to 4 fins, so the estimated jitter at 5.0 GHz was 11.9 ps at tt and 13.7 ps at ss against 5 ps, the bias generator's noise on vbn and vbp about 10 dB above the ring's.
      - serious
@@ -120,13 +120,13 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - major
      - The reach is band 7's frequency at the lowest vctrl that the pumps can drive. The chain from the ring to fb_clk and the detector must work to 1.1 times the reach at every corner.
      - vco bench reach_ghz; chain bench count_max_ghz, pfd_max_ghz and runaway_margin (row runaway_margin ≥ 1.1, every corner)
-     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach
+     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach; the logic bench case from the vctrl floor in band 7 fails, since a runaway there sets cal_fail (listed)
    * - DR14
      - Count windows on rising reference edges, where the fb_clk edges sit in lock, read a wrong count while the loop settles and restarted the search.
      - serious
      - Windows open and close on falling reference edges, and the search ends on the bracketing band whose count is nearest the target.
      - logic bench with the ss band table and the window offset swept
-     - planned
+     - covered: logic bench, five offsets from −100 to +100 ps at ss and N = 20, one search each and no count error after lock
    * - DR15
      - The model comparison was swamped by the hand-over, since 1 mV of vctrl error moves the settling trajectory by 13 to 17 % of a 400 ps step.
      - serious
