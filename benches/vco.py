@@ -24,11 +24,7 @@ RAMP_MARGIN = 0.04
 RAMP_MARGIN_TOP = 0.12
 SETTLE = 2.5e-9
 RAMP = 24e-9
-
-# bands 0 to 3 run below about 9 GHz at every corner, where 4 ps still gives 30 steps a cycle
 STEP = 2e-12
-SLOW_STEP = 4e-12
-SLOW_BANDS = range(4)
 
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
@@ -94,7 +90,6 @@ def ramp_deck(inputs, band, start, stop, name=None, uic=False):
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
     end = SETTLE + RAMP
-    step = SLOW_STEP if band in SLOW_BANDS else STEP
     return f"""vco bench, band {band} ramp
 {header(inputs)}
 vring vddr 0 {vdd}
@@ -120,7 +115,7 @@ cw_outn outn 0 {{0.5f*cap_scale}}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {step * 1e12:g}p {end * 1e9:g}n 0 {step * 1e12:g}p{" uic" if uic else ""}
+tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p{" uic" if uic else ""}
 wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
 echo bunsync: analysis done
 .endc

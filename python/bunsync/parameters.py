@@ -1,6 +1,7 @@
 """Block simulations at one corner that give the loop model its parameters."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +17,12 @@ BANDS = 8
 # ring runs with vbn and vbp held, measured after the start-up
 RING_STOP = 3.5e-9
 RING_SETTLE = 1.5e-9
-# 50 steps a cycle at 5 GHz; against a 2 ps bound it reads 0.12 % low in band 6 at tt and
-# takes half the CPU time
-RING_STEP = 4e-12
+# 67 steps a cycle at 5 GHz, for about a quarter less CPU time than a 2 ps bound. At 4 ps
+# every run at ff stopped with too small a time step in a tail stack's middle node; 3 ps ran
+# band 0 at ff within 0.02 % of the 2 ps frequency. A run that stops that way all the same
+# runs again at the fine step.
+RING_STEP = 3e-12
+RING_FINE_STEP = 2e-12
 GAIN_STEP = 5e-3
 SLOPE_STEP = 0.02
 
@@ -83,7 +87,7 @@ def level(levels, name, vctrl):
 
 # ring with its bias held
 
-def ring_deck(inputs, band, vbp, vbn, name):
+def ring_deck(inputs, band, vbp, vbn, name, step=RING_STEP):
     vdd = inputs["vdd"]
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
@@ -104,16 +108,29 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
 .ic v(ringp)={vdd} v(ringn)={vdd / 2}
 """
     head = _head(inputs, "ring with held bias", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {RING_STEP:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
+    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {step:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
 
 
-def ring_frequencies(inputs, points, prefix):
-    """Frequency of each (band, vbp, vbn) point."""
-    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}"))
-            for index, point in enumerate(points)]
-    ngspice.run_all(jobs, inputs["folder"])
+def _ring_run(inputs, point, name, step):
+    try:
+        ngspice.run(ring_deck(inputs, *point, name, step), name, inputs["folder"])
+    except SimulationError:
+        if step <= RING_FINE_STEP or "Timestep too small" not in (inputs["folder"] / f"{name}.log").read_text():
+            raise
+        print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {RING_FINE_STEP * 1e12:g} ps")
+        ngspice.run(ring_deck(inputs, *point, name, RING_FINE_STEP), name, inputs["folder"])
+
+
+def ring_frequencies(inputs, points, prefix, steps=None):
+    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step if given."""
+    steps = steps or [RING_STEP] * len(points)
+    names = [f"{prefix}_{index}" for index in range(len(points))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(_ring_run, inputs, point, name, step)
+                       for point, name, step in zip(points, names, steps)]:
+            future.result()
     result = []
-    for name, _ in jobs:
+    for name in names:
         data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=RING_STOP)
         result.append(measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
                                              start=RING_SETTLE))
