@@ -1,6 +1,3 @@
-"""Inputs and results of the logic bench: corner data for the plant, the search's expected
-band, and the cocotb results file."""
-
 import csv
 import math
 import re

@@ -1,9 +1,7 @@
-"""The large-signal loop as a plant that a controller drives between reference edges.
+"""The large-signal loop of model.py as a plant that a controller drives between events.
 
-The physics is that of LargeSignalLoop: the detector's state, both pumps into C1 and C2,
-the pumps' compliance at the vctrl limits and the ring's frequency from the band table plus
-kp times the excess on vbp. Here the reference edges are a list, so a stopped reference is a
-gap, and band, N, cp_en, preset and pd can change at any time between events.
+The physics is LargeSignalLoop's. The reference edges are a list, so a stopped reference is a
+gap, and band, N, cp_en, preset and pd can change at any time.
 """
 
 import csv
