@@ -21,6 +21,9 @@ REF_PERIOD = 4e-9
 CFG_PERIOD = 10.3e-9
 WINDOW = 400e-12
 LOCK_HOLD = 16
+
+# the reference runs for longer than any case may last in simulated time
+REFERENCE_SPAN = 400e-6
 HOLD_AFTER_LOCK = 100
 COLD_START_LIMIT = 1000
 CTRL, STATUS = 0, 1
@@ -57,7 +60,7 @@ def number(value):
 class Harness:
     """The controller with the loop plant around it, an APB master and monitors."""
 
-    def __init__(self, dut, corner_name, f_ref=250e6, vctrl=None, ref_high=None, cycles=6000, pin_delay=0.0):
+    def __init__(self, dut, corner_name, f_ref=250e6, vctrl=None, ref_high=None, pin_delay=0.0):
         self.dut = dut
         self.corner = corner(corner_name)
         self.f_ref = f_ref
@@ -67,7 +70,7 @@ class Harness:
         self.jitter = None
         # each case starts where the one before it ended in simulated time
         self.origin = get_sim_time("fs") * FEMTO
-        self.references = self.origin + self.period * np.arange(1, cycles + 1)
+        self.references = self.origin + self.period * np.arange(1, int(REFERENCE_SPAN / self.period) + 1)
         start_vctrl = self.corner.limits[1] if vctrl is None else vctrl
         self.plant = self.corner.plant(self.references, f_ref, MODES[0], start_vctrl, band=4, window=WINDOW,
                                        start=self.origin)
@@ -632,7 +635,8 @@ async def ctrl_write_sweep(dut):
         harness.finish()
     start = harness.now()
 
-    # each write's access edge at k/20 of a reference period after a rising reference edge
+    # each write's access edge within a fortieth of a period of k/20 of a reference period
+    # after a rising reference edge, at the first cfg_clk edge that lies there
     cfg_fs = 2 * round(CFG_PERIOD / 2 / FEMTO)
     for step in range(20):
         mode = new if step % 2 == 0 else old
@@ -640,9 +644,12 @@ async def ctrl_write_sweep(dut):
         phases = []
         for ahead in range(4, 200):
             edge_time = (harness.cfg_origin + (now_edge + ahead - 1) * cfg_fs) * FEMTO
-            phase = (edge_time - harness.origin) % harness.period
-            phases.append((abs(phase - step * harness.period / 20), ahead))
-        _, ahead = min(phases)
+            offset = (edge_time - harness.origin - step * harness.period / 20) % harness.period
+            phases.append((min(offset, harness.period - offset), ahead))
+            if phases[-1][0] <= harness.period / 40:
+                break
+        miss, ahead = min(phases)
+        harness.check(miss <= harness.period / 40, f"write {step} lands {miss * 1e12:.0f} ps off its phase")
         await harness.write(CTRL, ctrl_word(mode), edge=now_edge + ahead)
         await harness.wait(40)
     seen = {value for time, value in harness.div_sel_log if time >= start}
