@@ -342,10 +342,10 @@ async def cold_start(harness, mode, limit=COLD_START_LIMIT, word=None):
     await harness.start(ctrl_word(mode) if word is None else word)
     released = harness.now()
     if await harness.wait_for(harness.locked, limit):
-        harness.cold_start_cycles = harness.cycles(harness.now() - released)
+        harness.dut._log.info(f"lock flag {harness.cycles(harness.now() - released)} cycles after the enable write")
         return harness.now()
-    harness.check(False, f"no lock within {limit} reference cycles (band {harness.band()}, "
-                         f"status {harness.status_log[-1][1] if harness.status_log else None:#04x})")
+    status = f"{harness.status_log[-1][1]:#04x}" if harness.status_log else "never read"
+    harness.check(False, f"no lock within {limit} reference cycles (band {harness.band()}, status {status})")
     return None
 
 
@@ -562,7 +562,8 @@ async def reference_stop(dut):
     harness.check(harness.band() == band, f"band {harness.band()} after the restart, held {band}")
     harness.check(harness.searches() == searches, "a search after the reference returned")
     if relocked:
-        harness.relock_cycles = harness.cycles(harness.lock_rises(restart)[0] - restart)
+        harness.dut._log.info(f"lock flag {harness.cycles(harness.lock_rises(restart)[0] - restart)} cycles "
+                              "after the reference returned")
         await hold_lock(harness, harness.lock_rises(restart)[0])
     harness.finish()
 

@@ -122,7 +122,7 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, lock | pass |
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
 
-The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 2 and unknown_outputs = 0, in 63 s of wall time and 165 s of CPU time, children included. The bench's band tables come from the vco bench at tt and ss on this tree and at ff on an earlier tree, since the present vco bench aborts at ff (Band tables and loop parameters for the logic bench, in tests/cases/band_tables).
+The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 2 and unknown_outputs = 0, in 63 s of wall time and 165 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
 ### Other benches
 
