@@ -23,6 +23,7 @@ RING_SETTLE = 1.5e-9
 # runs again at the fine step.
 RING_STEP = 3e-12
 RING_FINE_STEP = 2e-12
+IMPEDANCE_NUDGE = 1e-3
 GAIN_STEP = 5e-3
 SLOPE_STEP = 0.02
 
@@ -324,7 +325,20 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
 
 
 def vbp_impedance(inputs, vctrl, name="impedance"):
-    """Small-signal impedance at vbp, and vbn's share of it, with the pumps off and vctrl held."""
+    """Small-signal impedance at vbp, and vbn's share of it, with the pumps off and vctrl held.
+
+    The operating point failed to converge at one vctrl at ff (0.37029 V, a singular matrix at
+    the preset switch) while 1 mV either side converged, so a failed run is made once more
+    1 mV higher, where the impedance differs by well under a percent.
+    """
+    try:
+        return _vbp_impedance(inputs, vctrl, name)
+    except (SimulationError, ValueError):
+        print(f"{name}: no operating point at vctrl {vctrl:.5f} V, run again at {vctrl + IMPEDANCE_NUDGE:.5f} V")
+        return _vbp_impedance(inputs, vctrl + IMPEDANCE_NUDGE, name)
+
+
+def _vbp_impedance(inputs, vctrl, name):
     body, _ = core_body(probe=False)
     deck = f"""
 vsupply vdd 0 {{vdd}}
