@@ -32,6 +32,9 @@ SLOPE_STEP = 0.02
 COMPARE_OFFSET = 300e-12
 CORE_SETTLE = 8e-9
 CORE_CYCLES = 4
+# the charges at 4 ps agree with a 2 ps bound within 0.01 % at ss for half the CPU time;
+# 6 ps moved the static charge by 7 %
+COMPARE_STEP = 4e-12
 
 
 
@@ -227,7 +230,7 @@ def ring_loads():
                    for index in range(3))
 
 
-def compare_deck(inputs, levels, vctrl, offset, name):
+def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP):
     """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
     body, pumps = core_body()
     ref_start = CORE_SETTLE + PERIOD / 4
@@ -256,7 +259,7 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
     saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
-    tran = f"tran 1p {stop:.6e} 0 2p"
+    tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
     return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat"), pumps, stop
 
 
@@ -292,13 +295,25 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
     A probe's current is taken as flowing into the pump's output net (the current through
     the zero-volt source from the pump towards the net).
     """
+    def compare(offset, name):
+        deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name)
+        try:
+            ngspice.run(deck, name, inputs["folder"])
+        except SimulationError:
+            if "Timestep too small" not in (inputs["folder"] / f"{name}.log").read_text():
+                raise
+            print(f"{name}: time step too small at {COMPARE_STEP * 1e12:g} ps, run again at "
+                  f"{RING_FINE_STEP * 1e12:g} ps")
+            deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name, RING_FINE_STEP)
+            ngspice.run(deck, name, inputs["folder"])
+        return pumps, stop
+
     runs = {}
-    jobs = []
-    for sign, label in ((1, "lag"), (-1, "lead")):
-        deck, pumps, stop = compare_deck(inputs, levels, vctrl, sign * COMPARE_OFFSET, f"{prefix}_{label}")
-        jobs.append((f"{prefix}_{label}", deck))
-        runs[label] = stop
-    ngspice.run_all(jobs, inputs["folder"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {label: pool.submit(compare, sign * COMPARE_OFFSET, f"{prefix}_{label}")
+                   for sign, label in ((1, "lag"), (-1, "lead"))}
+        for label, future in futures.items():
+            pumps, runs[label] = future.result()
     outputs = {output for _, output in pumps}
     if not {"vctrl", "vbp"} <= outputs:
         raise SimulationError(f"pump outputs are {sorted(outputs)}, not vctrl and vbp")
