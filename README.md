@@ -122,7 +122,7 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, lock | pass |
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
 
-The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 2 and unknown_outputs = 0, in 63 s of wall time and 165 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
+The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 2 and unknown_outputs = 0, in 44 s of wall time and 147 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
 ### Other benches
 
