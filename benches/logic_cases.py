@@ -508,6 +508,11 @@ async def vctrl_floor(dut):
     before = len(harness.plant.fb_edges)
     harness.plant.force(vctrl=loaded.floor)
     disturbed = harness.now()
+
+    # the runaway loses lock, so the sticky lock_lost is cleared before the relock is judged
+    harness.check(await harness.wait_for(lambda: harness.seen(LOCK_LOST, disturbed), 100, step=1),
+                  "lock_lost not set by the runaway")
+    await harness.write(STATUS, LOCK_LOST)
     relocked = await harness.wait_for(lambda: harness.lock_rises(disturbed + 1e-9) and harness.locked(), 800)
     fastest = 1 / np.min(np.diff(harness.plant.fb_edges[before:])) if len(harness.plant.fb_edges) > before + 1 else 0
     harness.check(fastest > 0.9 * loaded.reach / mode,

@@ -86,7 +86,7 @@ module bunsync_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable(ref_enable), .mode(ref_mode), .override(ref_override),
     .override_band(ref_override_band), .restart(ref_restart),
-    .ref_lost, .persist,
+    .ref_lost, .persist, .locked(lock_flag),
     .edge_request(search_edge), .close_request(search_close),
     .count_valid(search_valid), .count(search_count),
     .pd(seq_pd), .preset(seq_preset), .cp_en(seq_cp_en), .band, .div_sel,

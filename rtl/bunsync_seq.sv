@@ -13,6 +13,7 @@ module bunsync_seq #(
   input  logic                   restart,
   input  logic                   ref_lost,
   input  logic                   persist,
+  input  logic                   locked,
   output logic                   edge_request,
   output logic                   close_request,
   input  logic                   count_valid,
@@ -97,6 +98,12 @@ module bunsync_seq #(
   end
 
   wire [2:0] midpoint = 3'((next_lower + next_upper) >> 1);
+
+  // calibration failure
+  // Only an error that persists before the first lock after a search at an end band is a
+  // reference outside every band. Once the loop has locked, from_search is cleared and a
+  // later runaway searches again like any other persistent error.
+  wire end_band_failed = from_search && (band == 3'd0 || band == 3'd7);
 
   // sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -227,6 +234,9 @@ module bunsync_seq #(
           end
 
           RUN: begin
+            if (locked)
+              from_search <= 1'b0;
+
             if (ref_lost) begin
               // holdover at the held band
               state  <= PRESET;
@@ -235,7 +245,7 @@ module bunsync_seq #(
               preset <= 1'b1;
               cp_en  <= 1'b0;
             end else if (persist && !cal_fail && !applied_override) begin
-              if (from_search && (band == 3'd0 || band == 3'd7)) begin
+              if (end_band_failed) begin
                 cal_fail <= 1'b1;
               end else begin
                 state       <= PRESET;
