@@ -86,3 +86,28 @@ def test_smoke_sequences(tmp_path):
     text = run_testbench(SMOKE_TB, rtl.rtl_sources(RTL), tmp_path)
     assert "failures = 0" in text.splitlines()
     assert "FAIL" not in text
+
+
+REFMON_TB = ROOT / "tests" / "rtl" / "refmon_tb.sv"
+
+
+@needs_icarus
+def test_refmon_trips_by_fourth_edge_and_holds_with_jitter(tmp_path):
+    text = run_testbench(REFMON_TB, rtl.rtl_sources(RTL), tmp_path)
+    assert "failures = 0" in text.splitlines()
+    assert "FAIL" not in text
+    assert text.count("lost on fb_clk edge") == 6
+
+
+@needs_icarus
+def test_refmon_without_the_steady_rule_is_late(tmp_path):
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy)
+    monitor = copy / "bunsync_refmon.sv"
+    text = monitor.read_text()
+    rule = "empty && (steady || empty_last)"
+    assert text.count(rule) == 1
+    monitor.write_text(text.replace(rule, "empty && empty_last"))
+    printed = run_testbench(REFMON_TB, rtl.rtl_sources(copy), tmp_path / "run")
+    assert "FAIL stop low, fb_clk 1 ps after: lost by the fourth fb_clk edge" in printed
+    assert "failures = 0" not in printed.splitlines()

@@ -58,7 +58,7 @@ Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-l
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
 | duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
 | relock_in_band, relock_search | ≤ 100, ≤ 300 cycles | | | | relock bench | not built |
-| logic_bench: failing cases | 0 | 2 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | missed |
+| logic_bench: failing cases | 0 | 0 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
@@ -115,14 +115,14 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | window offset swept by ±100 ps (ref_clk high time), ss table, N = 20 | 5 | as a cold start, one search | pass |
 | reference too fast for band 7 (1.1 times its top) and too slow for band 0 (0.9 times its bottom), every table | 6 | cal_fail set, lock flag never set, end band | pass |
 | reference 1 % beyond band 7, tt | 1 | cal_fail, a search, band 7, vctrl within 10 mV of its limit, lock flag never set | pass |
-| band 7 at ss from vctrl at its floor, then a runaway in lock with vctrl set to the floor and the ring at its reach | 1 | lock, fb_clk at the reach over N, relock in band 7 | fails: cal_fail after the runaway and no lock flag, see the note cal_fail after a runaway in band 7 |
-| reference stopped for 150 cycles in lock and restarted, tt | 1 | cp_en low by the fourth fb_clk edge, lock flag low, ref_lost, vctrl held, relock at the held band with no search | fails: cp_en falls on the seventh edge, see the note Reference monitor trips on the seventh fb_clk edge; every other check passes |
+| band 7 at ss from vctrl at its floor, then a runaway in lock with vctrl set to the floor and the ring at its reach | 1 | lock, fb_clk at the reach over N, lock_lost set by the runaway, relock in band 7 after at most one search | pass |
+| reference stopped for 150 cycles in lock and restarted, tt | 1 | cp_en low by the fourth fb_clk edge, lock flag low, ref_lost, vctrl held, relock at the held band with no search | pass |
 | fb_clk jitter of both signs about the reference edge (±150 ps alternating and ±100 ps random), tt | 1 | cp_en, ref_lost and the lock flag unchanged over 600 cycles | pass |
 | power-down with the reference stopped, enable again before it returns, tt | 1 | pd from cfg_clk alone, no fb_clk edges, pd held until ref_clk runs, lock | pass |
 | ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, lock | pass |
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
 
-The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 2 and unknown_outputs = 0, in 44 s of wall time and 147 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
+The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 44 s of wall time and 148 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
 ### Other benches
 

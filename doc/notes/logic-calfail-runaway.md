@@ -10,4 +10,6 @@ After release, bunsync_lockdet counts error cycles and asks for a new search at 
 
 ## Fix
 
-Not made in this tree. A new search at the end band, with cal_fail set only if the error persists again after the search ends there, would keep the reference outside every band as a failure (reference_too_fast, reference_too_slow and reference_beyond_band7 cases) and let this case relock. The bench keeps vctrl_floor_band7_ss as a failing case until then.
+The sequencer now takes lockdet's lock flag and clears its record that the band came from a search at the first lock flag after the release. A persistent error in an end band sets cal_fail only before that first lock, so a reference outside every band still ends in cal_fail with no lock flag (the reference_too_fast, reference_too_slow and reference_beyond_band7 cases), and a runaway after lock starts a new search. In vctrl_floor_band7_ss the search after the runaway ends in band 7 again and the lock flag returns.
+
+The case also checked that lock_lost stayed clear after the relock, but never cleared the bit that the runaway itself sets, so it could not pass with a correct controller. It now waits for lock_lost after the runaway and writes 1 to clear it, as reference_stop_restart_tt does after the reference stops, and the check then covers any loss of lock after the relock.

@@ -9,7 +9,7 @@
 | window mark | ref_clk (falling edge) | fb_clk | 2-bit gray code through two flops |
 | window count (9 bits) | fb_clk | ref_clk | held with the echoed mark, read after the 2-bit gray echo passes two flops |
 | inwin | asynchronous | ref_clk | two flops |
-| reference tick | ref_clk | fb_clk | 2-bit gray code through two flops |
+| rising and falling reference ticks | ref_clk (both edges) | fb_clk | two 2-bit gray codes, each through one flop, read one fb_clk period after capture |
 | armed (sequencer cp_en) | ref_clk | fb_clk | two flops, and an asynchronous clear of the refmon trip |
 | refmon trip | fb_clk | ref_clk, cfg_clk | two flops in each |
 | clock monitor request | cfg_clk | ref_clk, fb_clk | two flops, echoed back to cfg_clk through two flops |

@@ -80,11 +80,25 @@ The next window opens half a cycle after the band changes. A window takes 36 to 
 
 ### Release and errors
 
-The loop is released by preset low and cp_en high at the same reference edge. From then on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search and is band 0 or band 7, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release.
+The loop is released by preset low and cp_en high at the same reference edge. From then on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search that ended at band 0 or band 7 and the lock flag has not been set since that release, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release. The first lock flag after the release ends this rule, so a later error that persists in an end band (a runaway, for example) starts a new search like any other.
 
 ### Lost reference
 
-bunsync_refmon samples a 2-bit gray count of reference edges in fb_clk and trips on the fourth fb_clk edge in a row at which the count has not moved. The synchroniser adds two fb_clk edges, so cp_en and locked fall 6 to 7 fb_clk periods after the last reference edge (24 ns in lock). A gray count is used because a single toggle, sampled once a period with jitter of alternating sign, can look constant. In lock the count moves at least every second fb_clk edge, and fb_clk can run up to about three times the reference before a trip. refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles. A reference that stops during the search or a preset is not caught by refmon, which is disarmed then. The sequencer simply waits for it, a window in progress counts too many edges, and if the band found is wrong the persistence rule searches again after release.
+bunsync_refmon keeps two 2-bit gray counts in ref_clk, one of rising and one of falling reference edges, and samples both at every fb_clk edge. An fb_clk period is empty when neither count has moved. refmon trips on an empty period if the falling count moved twice over the two periods before the previous one, and otherwise on the second empty period in a row.
+
+| Condition | Trip |
+|---|---|
+| reference stops low in lock | fourth fb_clk edge after the last rising reference edge |
+| reference stops high in lock | third or fourth fb_clk edge after it |
+| fb_clk jitter of either sign in lock | none |
+| fb_clk at 0.3 to 4 times a running reference, 50 % duty | none |
+| fb_clk at over 4 times a running reference | yes |
+
+In lock fb_clk sits on the rising reference edges, so the rising count may be sampled on either side of its change, while the falling count moves once in every period and changes half a reference period from the sample. No period is empty in lock, however the rising edges resolve. Gray counts are used so that a sample taken during a change reads the old or the new value, and both counts wrap after four edges, which sets the lower end of the range at about 0.3 times the reference. The first rule needs two falling edges in two periods, so fb_clk below about twice the reference, where every period holds a reference edge while the reference runs. The second rule needs three fb_clk edges inside one half period, so fb_clk above four times the reference. A reference duty cycle away from 50 % widens the first rule's range: with a longer half period of (0.5 + d) periods, fb_clk between 1/(0.5 + d) and 2 times the reference can trip it (1.82 to 2 at d = 5 %), and the trip is then handled as a lost reference.
+
+The samples pass one flop, not a two-flop synchroniser, because a second stage would move the trip past the fourth fb_clk edge. Every flop that reads a sample takes it one fb_clk period after it was captured, the settling time that a second stage would have, less the delay of the compare. cp_en and locked fell on the fourth fb_clk edge, 12 ns after the last reference edge, in the smoke testbench. The refmon testbench (tests/rtl/refmon_tb.sv) stops the reference with fb_clk 1 ps and 250 ps on either side of the last rising edge and runs fb_clk at 0.3 to 3.9 times the reference with no trip and at 4.5 times with a trip. The logic bench's model of late resolution covers bunsync_sync only, so the refmon testbench stands in for the two resolutions of a rising edge at the sample by placing fb_clk on either side of it.
+
+refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles. A reference that stops during the search or a preset is not caught by refmon, which is disarmed then. The sequencer simply waits for it, a window in progress counts too many edges, and if the band found is wrong the persistence rule searches again after release.
 
 ## Counters
 
@@ -102,7 +116,6 @@ bunsync_lockdet runs windows of 16 cycles back to back from the first edge after
 | count time-out after window close | 8 cycles | bunsync_fcount GRACE |
 | lock window, windows for lock | 16 cycles, 3 | bunsync_lockdet WINDOW, WINDOWS |
 | error persistence | 64 error cycles | bunsync_lockdet PERSIST |
-| refmon quiet edges | 4 fb_clk edges | bunsync_refmon EDGES |
 | clock monitor time-out | 32 cfg_clk cycles without a round trip | bunsync_clkmon LIMIT |
 
 The cycle counts below come from the Icarus smoke testbench (tests/rtl/smoke_tb.sv), in which a behavioural loop stands in for the analog blocks. It has bands 1.25 apart from 2.2 GHz at the preset point, each reaching 1.35 times either way, and it locks 30 cycles after release. They are the controller's own overheads, and the relock bench judges the loop.
