@@ -1,0 +1,251 @@
+"""Inputs and figures of the relock bench: the band table from ring runs, the plant's parameters
+from block simulations, and the cycle counts of the relock runs."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .model import BandTable, LoopParameters, _number
+
+HOLD = 16
+PHASE_TOLERANCE = 0.01
+FREQUENCY_TOLERANCE = 1e-3
+
+
+# band table
+
+def table_grid(low, preset, high, inner=0.35):
+    """Five control voltages: both ends of the usable range, the preset level and one either side.
+
+    The loop locks near the preset level in every mode, so two points lie close to it.
+    """
+    low, preset, high = (_number(name, value) for name, value in
+                         (("low", low), ("preset", preset), ("high", high)))
+    if not low < preset < high:
+        raise ValueError(f"preset {preset:.4f} V lies outside {low:.4f} to {high:.4f} V")
+    step = inner * min(preset - low, high - preset)
+    return np.array([low, preset - step, preset, preset + step, high])
+
+
+def band_table(grid, curves, presets, preset_index):
+    """BandTable of every band from a few whole curves and each band's preset frequency.
+
+    curves maps a band to its frequencies on the grid (at least three bands). Across bands
+    at one control voltage the period is fitted as a polynomial in the band code, since the
+    band capacitors add to the ring nodes' load in binary steps, and each band's curve is then
+    scaled so that it passes through its own measured preset frequency.
+    """
+    grid = measure._vector("grid", grid)
+    measure._increasing("grid", grid)
+    presets = measure._vector("presets", presets)
+    if (presets <= 0).any():
+        raise ValueError("preset frequencies must be positive")
+    if int(preset_index) != preset_index or not 0 <= preset_index < grid.size:
+        raise ValueError(f"preset_index {preset_index!r} is not a point of the grid")
+    if len(curves) < 3:
+        raise ValueError(f"{len(curves)} whole curves given, at least 3 needed")
+    bands = sorted(int(band) for band in curves)
+    if bands[0] < 0 or bands[-1] >= presets.size:
+        raise ValueError(f"bands {bands} lie outside 0 to {presets.size - 1}")
+    measured = np.array([measure._vector(f"curve of band {band}", curves[band]) for band in bands])
+    if measured.shape[1] != grid.size:
+        raise ValueError(f"curves hold {measured.shape[1]} points for a grid of {grid.size}")
+    if (measured <= 0).any():
+        raise ValueError("curve frequencies must be positive")
+
+    order = min(2, len(bands) - 1)
+    codes = np.arange(presets.size)
+    periods = np.empty((presets.size, grid.size))
+    for index in range(grid.size):
+        fit = np.polyfit(bands, 1 / measured[:, index], order)
+        periods[:, index] = np.polyval(fit, codes)
+    if (periods <= 0).any():
+        raise ValueError("the fitted period is not positive in every band")
+    freq = 1 / periods
+    freq *= (presets / freq[:, int(preset_index)])[:, None]
+    for row, band in enumerate(bands):
+        freq[band] = measured[row] * presets[band] / measured[row, int(preset_index)]
+
+    if (np.diff(freq, axis=1) >= 0).any():
+        raise ValueError("a band's frequency does not fall as vctrl rises")
+    if (np.diff(freq, axis=0) <= 0).any():
+        raise ValueError("a band is not faster than the one below it")
+    return BandTable(grid, freq)
+
+
+def scaled_table(table, scale):
+    scale = _number("scale", scale)
+    if scale <= 0:
+        raise ValueError(f"scale must be positive, got {scale!r}")
+    return BandTable(table.vctrl, table.freq * scale)
+
+
+def band_span(table, band, limits):
+    grid = np.linspace(*limits, 201)
+    freq = table.frequency(band, grid)
+    return float(freq.min()), float(freq.max())
+
+
+def drift_scale(table, preset, band):
+    """The ratio of `band`'s preset frequency to the band below's (above, for band 0).
+
+    Scaled by it, the band below runs where `band` ran, so a new search would end one band
+    away from the remembered one.
+    """
+    neighbour = band - 1 if band > 0 else 1
+    return float(table.frequency(band, preset) / table.frequency(neighbour, preset))
+
+
+def stale_scale(table, band, target, limits, margin=1.03):
+    """The smallest change of scale that leaves `target` outside `band` by `margin`, in the
+    direction where another band still holds it."""
+    low, high = band_span(table, band, limits)
+    candidates = []
+    for scale in (margin * target / low, target / (margin * high)):
+        holders = [other for other in range(table.bands)
+                   if other != band and scale * band_span(table, other, limits)[0] <= target
+                   <= scale * band_span(table, other, limits)[1]]
+        if holders:
+            candidates.append((abs(math.log(scale)), scale))
+    if not candidates:
+        raise ValueError(f"no change of scale moves {target / 1e9:.3f} GHz out of band {band} into another")
+    return min(candidates)[1]
+
+
+# plant parameters
+
+def pump_polarity(top_text):
+    """+1 or -1 for each pump output: the sign of its current while the detector's up is high."""
+    signs = {}
+    for line in top_text.splitlines():
+        words = line.split()
+        if len(words) == 11 and words[0].lower().startswith("x") and words[-1].lower() == "cp":
+            inputs = [word.lower() for word in words[1:5]]
+            if inputs == ["up", "upb", "dn", "dnb"]:
+                signs[words[5].lower()] = 1
+            elif inputs == ["dn", "dnb", "up", "upb"]:
+                signs[words[5].lower()] = -1
+            else:
+                raise ValueError(f"pump {words[0]} is driven by {' '.join(words[1:5])}")
+    if set(signs) != {"vctrl", "vbp"}:
+        raise ValueError(f"pump outputs are {sorted(signs)}, not vctrl and vbp")
+    return signs["vctrl"], signs["vbp"]
+
+
+def pump_currents(levels, vctrl, polarity):
+    """Mean magnitude and up-against-down mismatch of the pumps at vctrl.
+
+    levels["up"] is the current that a pump sources with its own up input high and
+    levels["down"] the one it sinks; polarity -1 means the detector's up drives the sink.
+    """
+    source = float(np.interp(vctrl, levels["vctrl"], levels["up"]))
+    sink = float(np.interp(vctrl, levels["vctrl"], levels["down"]))
+    if source <= 0 or sink <= 0:
+        raise ValueError(f"pump currents {source:.3g} and {sink:.3g} A at {vctrl:.3f} V")
+    with_up, with_down = (source, sink) if polarity > 0 else (sink, source)
+    nominal = (with_up + with_down) / 2
+    return nominal, (with_up - with_down) / nominal
+
+
+def settling_time_constant(time, voltage, low=0.03, high=0.3):
+    """Time constant of an exponential approach, fitted where the remaining error lies between
+    `low` and `high` of the whole step."""
+    time = measure._vector("time", time)
+    voltage = measure._vector("voltage", voltage)
+    measure._same_length(time=time, voltage=voltage)
+    measure._increasing("time", time)
+    final, start = voltage[-1], voltage[0]
+    step = final - start
+    if step == 0:
+        raise ValueError("the voltage does not move")
+    remaining = (final - voltage) / step
+    inside = (remaining <= high) & (remaining >= low)
+    if inside.sum() < 5:
+        raise ValueError("too few points between the fit limits; the run may not have settled")
+    slope = np.polyfit(time[inside], np.log(remaining[inside]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the voltage does not approach its final value")
+    tau = -1 / slope
+
+    # the final value is the last sample, so the run must last well past the fitted part
+    if time[-1] - time[inside][0] < 6 * tau:
+        raise ValueError("the voltage has not settled at the end of the run")
+    return tau
+
+
+def reset_overlap(time, up, down, threshold):
+    """Time that up and dn are both high, for each reference edge where both rise."""
+    time = measure._vector("time", time)
+    up, down = measure._vector("up", up), measure._vector("down", down)
+    measure._same_length(time=time, up=up, down=down)
+    both = (up > threshold) & (down > threshold)
+    starts = np.flatnonzero(both[1:] & ~both[:-1]) + 1
+    stops = np.flatnonzero(~both[1:] & both[:-1]) + 1
+    if starts.size == 0 or stops.size == 0:
+        raise ValueError("up and dn are never high together")
+    stops = stops[stops > starts[0]]
+    count = min(starts.size, stops.size)
+    if count == 0:
+        raise ValueError("the overlap does not end inside the run")
+    return (time[stops[:count]] - time[starts[:count]])
+
+
+# corner data handed to the cocotb run
+
+def save_corner(path, table, params, **values):
+    document = {"vctrl": table.vctrl.tolist(), "freq": table.freq.tolist(),
+                "params": {name: float(getattr(params, name)) for name in params.__dataclass_fields__}}
+    for name, value in values.items():
+        document[name] = value if isinstance(value, (list, tuple)) else _number(name, value)
+    Path(path).write_text(json.dumps(document, indent=1))
+
+
+def load_corner(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"corner file {path} not found")
+    try:
+        document = json.loads(path.read_text())
+        table = BandTable(document.pop("vctrl"), document.pop("freq"))
+        params = LoopParameters.from_mapping(document.pop("params"))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: not a corner file ({error})") from None
+    return table, params, document
+
+
+# cycle counts
+
+def cycles_to_lock(errors, frequencies, n, start, period, hold=HOLD):
+    """Reference cycles from edge `start` to the first of `hold` or more Locked cycles that last
+    to the end of the record.
+
+    errors[k] is the fb_clk edge's time error at reference edge k (nan with no edge within
+    half a period) and frequencies[k] the ring's mean frequency from edge k to edge k + 1.
+    """
+    errors = measure._vector("errors", errors, minimum=1, allow_nan=True)
+    frequencies = measure._vector("frequencies", frequencies, minimum=1, allow_nan=True)
+    if frequencies.size != errors.size - 1:
+        raise ValueError(f"{frequencies.size} cycle frequencies for {errors.size} reference edges")
+    if int(n) != n or n < 1:
+        raise ValueError(f"n must be a positive whole number, got {n!r}")
+    if int(start) != start or not 0 <= start < frequencies.size:
+        raise ValueError(f"start {start!r} is not a cycle of the record")
+    period = measure._scalar("period", period, positive=True)
+    start = int(start)
+    with np.errstate(divide="ignore"):
+        periods = np.where(frequencies[start:] > 0, 1 / frequencies[start:], np.inf)
+    return measure.lock_cycle(errors[start:-1], periods, period, n, hold=hold,
+                              phase_tol=PHASE_TOLERANCE, freq_tol=FREQUENCY_TOLERANCE)
+
+
+def edge_index(times, moment):
+    """Index of the last reference edge at or before `moment`."""
+    times = measure._vector("times", times, minimum=1)
+    index = int(np.searchsorted(times, _number("moment", moment) + 1e-15, side="right")) - 1
+    if index < 0:
+        raise ValueError(f"no reference edge at or before {moment:.6g} s")
+    return index
+

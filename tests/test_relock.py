@@ -1,0 +1,242 @@
+import math
+
+import numpy as np
+import pytest
+
+from bunsync.measure import NotLocked
+from bunsync.model import BandTable, LoopParameters
+from bunsync.relock import (band_span, band_table, cycles_to_lock, drift_scale, edge_index, load_corner,
+                            pump_currents, pump_polarity, reset_overlap, save_corner, scaled_table,
+                            settling_time_constant, stale_scale, table_grid)
+
+PERIOD = 4e-9
+N = 20
+F_OUT = N / PERIOD
+
+
+def trajectory(cycles=120, error0=400e-12, excess0=0.02, tau=10.0):
+    k = np.arange(cycles + 1)
+    errors = error0 * np.exp(-k / tau)
+    frequencies = F_OUT * (1 + excess0 * np.exp(-k[:-1] / tau))
+    return errors, frequencies
+
+
+# lock count
+
+def test_lock_count_known_trajectory():
+    # error within 40 ps from cycle 24 on, frequency within 0.1 % from cycle 30 on
+    errors, frequencies = trajectory()
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 30
+    assert cycles_to_lock(errors, frequencies, N, 5, PERIOD) == 25
+
+
+def test_lock_count_phase_sets_it():
+    errors, frequencies = trajectory(error0=3e-9, excess0=0.002)
+    # 3 ns decays below 40 ps at cycle 44, the frequency is good from cycle 7
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 44
+
+
+def test_lock_count_either_sign():
+    errors, frequencies = trajectory()
+    assert cycles_to_lock(-errors, F_OUT * 2 - frequencies, N, 0, PERIOD) == 30
+
+
+def test_lock_count_uses_the_mode():
+    errors, frequencies = trajectory()
+    # the same ring at N = 10 is 100 % fast
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, 10, 0, PERIOD)
+
+
+def test_lock_count_needs_the_good_cycles_to_hold():
+    errors, frequencies = trajectory()
+    errors[100] = 50e-12
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 101
+    errors[110] = -50e-12
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_never_locks():
+    errors, frequencies = trajectory(tau=1e6)
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_missing_edges_are_not_locked():
+    errors, frequencies = trajectory()
+    errors[60:] = np.nan
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_garbled_input():
+    errors, frequencies = trajectory()
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies[:-1], N, 0, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, 20.5, 0, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, N, frequencies.size, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, N, 0, -PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(["a"] * 5, frequencies[:4], N, 0, PERIOD)
+
+
+def test_edge_index():
+    times = np.arange(1, 11) * PERIOD
+    assert edge_index(times, 3 * PERIOD) == 2
+    assert edge_index(times, 3.5 * PERIOD) == 2
+    with pytest.raises(ValueError):
+        edge_index(times, 0.5 * PERIOD)
+
+
+# band table
+
+def ring(band, vctrl):
+    # a ring whose node load falls by one unit a band code, gm falling with vctrl
+    return 2e9 * (0.6 - vctrl) / 0.3 / (1 + 0.12 * (7 - band))
+
+
+def test_table_grid():
+    grid = table_grid(0.2, 0.34, 0.45)
+    assert grid[0] == 0.2 and grid[2] == 0.34 and grid[-1] == 0.45
+    assert np.all(np.diff(grid) > 0)
+    assert grid[3] - grid[2] == pytest.approx(0.35 * 0.11)
+    with pytest.raises(ValueError):
+        table_grid(0.2, 0.5, 0.45)
+
+
+def test_band_table_rebuilds_every_band():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    table = band_table(grid, curves, presets, 2)
+    expected = np.array([ring(band, grid) for band in range(8)])
+    assert np.allclose(table.freq, expected, rtol=1e-9)
+
+
+def test_band_table_follows_each_measured_preset():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    presets[5] *= 1.03
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    table = band_table(grid, curves, presets, 2)
+    assert table.frequency(5, grid[2]) == pytest.approx(presets[5], rel=1e-12)
+    assert np.allclose(table.freq[5], 1.03 * ring(5, grid), rtol=1e-9)
+    assert np.allclose(table.freq[6], ring(6, grid), rtol=1e-9)
+
+
+def test_band_table_garbled():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    with pytest.raises(ValueError):
+        band_table(grid, {0: curves[0], 7: curves[7]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, {**curves, 4: curves[4][:-1]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, {**curves, 4: curves[4][::-1]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, curves, presets[::-1], 2)
+    with pytest.raises(ValueError):
+        band_table(grid, curves, presets, 7)
+
+
+def synthetic_table():
+    grid = table_grid(0.2, 0.34, 0.45)
+    return BandTable(grid, np.array([ring(band, grid) for band in range(8)]))
+
+
+def test_drift_moves_one_band():
+    table = synthetic_table()
+    scale = drift_scale(table, 0.34, 4)
+    # band 3 now runs where band 4 did, so a search would end on band 3
+    assert scale == pytest.approx(1.48 / 1.36)
+    assert scaled_table(table, scale).frequency(4, 0.34) == pytest.approx(table.frequency(4, 0.34) * 1.48 / 1.36)
+    assert scaled_table(table, 1 / scale).frequency(4, 0.34) == pytest.approx(table.frequency(3, 0.34))
+    assert drift_scale(table, 0.34, 0) == pytest.approx(1.72 / 1.84)
+
+
+def test_stale_scale_leaves_the_band():
+    table = synthetic_table()
+    limits = (0.2, 0.45)
+    target = table.frequency(6, 0.34)
+    scale = stale_scale(table, 6, target, limits)
+    low, high = band_span(scaled_table(table, scale), 6, limits)
+    assert not low <= target <= high
+    assert max(low / target, target / high) == pytest.approx(1.03, rel=1e-9)
+    with pytest.raises(ValueError):
+        stale_scale(table, 6, target, limits, margin=100)
+
+
+# plant parameters
+
+TOP = """
+xpfd ref_clk fb_clk cp_en up upb dn dnb vdd vss pfd
+xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
+xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
+"""
+
+
+def test_pump_polarity():
+    assert pump_polarity(TOP) == (-1, -1)
+    swapped = TOP.replace("xcp2 dn dnb up upb", "xcp2 up upb dn dnb")
+    assert pump_polarity(swapped) == (-1, 1)
+    with pytest.raises(ValueError):
+        pump_polarity(TOP.replace("xcp2 dn dnb up upb", "xcp2 dn upb up dnb"))
+    with pytest.raises(ValueError):
+        pump_polarity(TOP.replace("xcp2", "* xcp2"))
+
+
+def test_pump_currents_both_orders():
+    levels = {"vctrl": np.array([0.3, 0.4]), "up": np.array([110e-6, 110e-6]), "down": np.array([100e-6, 100e-6])}
+    nominal, mismatch = pump_currents(levels, 0.35, -1)
+    assert nominal == pytest.approx(105e-6)
+    assert mismatch == pytest.approx(-10 / 105)
+    nominal, mismatch = pump_currents(levels, 0.35, 1)
+    assert mismatch == pytest.approx(10 / 105)
+    levels["down"] = np.array([0.0, 0.0])
+    with pytest.raises(ValueError):
+        pump_currents(levels, 0.35, 1)
+
+
+def test_settling_time_constant():
+    time = np.linspace(0, 100e-9, 10001)
+    tau = 6e-9
+    voltage = np.where(time < 1e-9, 0.0, 0.336 * (1 - np.exp(-(time - 1e-9) / tau)))
+    assert settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3)
+    assert settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3)
+    with pytest.raises(ValueError):
+        settling_time_constant(time[:2000], voltage[:2000])
+    with pytest.raises(ValueError):
+        settling_time_constant(time, np.full(time.size, 0.3))
+
+
+def test_reset_overlap():
+    time = np.arange(0, 10e-9, 1e-12)
+    up = ((time >= 1e-9) & (time < 1.08e-9)) | ((time >= 5e-9) & (time < 5.3e-9))
+    down = ((time >= 1.02e-9) & (time < 1.08e-9)) | ((time >= 5.25e-9) & (time < 5.3e-9))
+    overlaps = reset_overlap(time, up * 0.7, down * 0.7, 0.35)
+    assert overlaps == pytest.approx([60e-12, 50e-12], abs=1.5e-12)
+    with pytest.raises(ValueError):
+        reset_overlap(time, up * 0.7, np.zeros(time.size), 0.35)
+
+
+def test_corner_file(tmp_path):
+    table = synthetic_table()
+    params = LoopParameters(f_ref=250e6, n=20, icp1=-1e-4, icp2=-1e-4, c1=2e-10, c2=1.1e-11, r=530,
+                            kv=-3e10, kp=-2.5e10, reset_overlap=5e-11)
+    path = tmp_path / "corner.json"
+    save_corner(path, table, params, preset_level=0.336, limits=[0.2, 0.45])
+    loaded, loaded_params, values = load_corner(path)
+    assert np.array_equal(loaded.freq, table.freq)
+    assert loaded_params == params
+    assert values == {"preset_level": 0.336, "limits": [0.2, 0.45]}
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        load_corner(path)
+    with pytest.raises(FileNotFoundError):
+        load_corner(tmp_path / "none.json")
+    assert math.isfinite(values["preset_level"])
