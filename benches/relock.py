@@ -38,6 +38,7 @@ SPAN_START = 0.15
 
 TOPLEVEL = "bunsync_ctrl"
 MODULE = "relock_cases"
+CASES = ("mode_changes", "drifted_band")
 COCOTB_TIMEOUT = 900
 
 
@@ -148,12 +149,16 @@ def block_simulations(inputs):
 
 # cocotb run
 
+def cases():
+    return CASES + (("stale_band",) if os.environ.get("RELOCK_STALE_BAND") == "1" else ())
+
+
 def cocotb_group(folder):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
-                build_dir=folder / "sim_build", test_dir=folder,
+                build_dir=folder / "sim_build", test_dir=folder, test_filter=r"\.(" + "|".join(cases()) + r")$",
                 results_xml=str(folder / "results.xml"), extra_env={"RELOCK_DIR": str(folder)},
                 log_file=folder / "sim.log")
 
@@ -261,7 +266,7 @@ def main():
     names = {"in_band": "relock_in_band_cycles", "new_mode": "relock_search_cycles",
              "drifted_band": "relock_search_cycles", "stale_band": "relock_search_cycles",
              "cold_start": "cold_start_cycles"}
-    for case in ("mode_changes", "drifted_band", "stale_band"):
+    for case in cases():
         path = folder / f"{case}.json"
         if not path.is_file():
             broken.append(f"{case}: no record")
@@ -272,7 +277,8 @@ def main():
             # the stale cases repeat the mode case's cold start and first search
             if case != "mode_changes" and index < len(results) - 1:
                 continue
-            print(describe(run) + f" ({case}), searches {run['searches']}, band {run['band']}")
+            status = "none" if run["status"] is None else f"{run['status']:#04x}"
+            print(f"{describe(run)} ({case}): searches {run['searches']}, band {run['band']}, status {status}")
             if "failure" in run:
                 print(f"  no figure: {run['failure']}")
                 broken.append(f"{case}: {describe(run)}: {run['failure']}")

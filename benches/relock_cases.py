@@ -76,7 +76,8 @@ class Record:
         self.runs.append({"kind": kind, "from": old, "to": mode, "start": start,
                           "flag": harness.lock_rises(start)[0] if harness.lock_rises(start) else None,
                           "end": harness.now(), "searches": harness.searches(start),
-                          "band": harness.band()})
+                          "band": harness.band(),
+                          "status": harness.status_log[-1][1] if harness.status_log else None})
 
     def save(self):
         plant = self.harness.plant
@@ -129,16 +130,19 @@ def stale_case(name, scale_of):
             corner = record.corner
             band = record.runs[0]["band"]
             scale = scale_of(corner, band)
-            record.runs[-1]["scale"] = scale
             await record.change(name, 20, scaled_table(corner.table, scale))
             record.runs[-1]["scale"] = scale
         finally:
             record.save()
         if record.problems:
             raise AssertionError("; ".join(record.problems))
-    case.__name__ = name
+    case.__name__ = case.__qualname__ = name
     return cocotb.test(timeout_time=1000, timeout_unit="us")(case)
 
 
 drifted_band = stale_case("drifted_band", lambda corner, band: drift_scale(corner.table, corner.preset_level, band))
+
+# The bands span 3:1 or more against 2.5:1 between the outer preset frequencies, so a scale
+# that takes the target out of the remembered band also takes it past every preset frequency,
+# and the search ends on an end band. The bench leaves this case out unless asked for it.
 stale_band = stale_case("stale_band", lambda corner, band: stale_scale(corner.table, band, 20 * 250e6, corner.limits))
