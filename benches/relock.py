@@ -29,6 +29,10 @@ PERIOD = 1 / F_REF
 TARGET = 20 * F_REF
 FULL_BANDS = (0, 4, 7)
 
+# at the low end of vctrl the ring starts from uic too fast for the usual step (band 0 at
+# ff stopped with a time step too small at 4 ps), so those runs take half of it
+LOW_END_STEP = 2e-12
+
 # the lock window's bench is not part of this tree yet, so the plant's inwin uses a tenth
 # of the reference period
 WINDOW = 400e-12
@@ -117,13 +121,14 @@ def block_simulations(inputs):
     # band table: three whole bands on the grid, every other band at the preset level
     grid = table_grid(low, level, high)
     preset_index = 2
-    points, names = [], []
+    points, names, steps = [], [], []
     for band in range(parameters.BANDS):
         for index, vctrl in enumerate(grid):
             if band in FULL_BANDS or index == preset_index:
                 points.append((band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)))
                 names.append((band, index))
-    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "table")))
+                steps.append(LOW_END_STEP if index == 0 else parameters.RING_STEP)
+    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "table", steps)))
     presets = np.array([measured[(band, preset_index)] for band in range(parameters.BANDS)])
     curves = {band: np.array([measured[(band, index)] for index in range(grid.size)]) for band in FULL_BANDS}
     table = band_table(grid, curves, presets, preset_index)

@@ -83,7 +83,7 @@ def level(levels, name, vctrl):
 
 # ring with its bias held
 
-def ring_deck(inputs, band, vbp, vbn, name):
+def ring_deck(inputs, band, vbp, vbn, name, step=RING_STEP):
     vdd = inputs["vdd"]
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
@@ -104,13 +104,14 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
 .ic v(ringp)={vdd} v(ringn)={vdd / 2}
 """
     head = _head(inputs, "ring with held bias", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {RING_STEP:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
+    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {step:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
 
 
-def ring_frequencies(inputs, points, prefix):
-    """Frequency of each (band, vbp, vbn) point."""
-    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}"))
-            for index, point in enumerate(points)]
+def ring_frequencies(inputs, points, prefix, steps=None):
+    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step if given."""
+    steps = steps or [RING_STEP] * len(points)
+    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}", step))
+            for index, (point, step) in enumerate(zip(points, steps))]
     ngspice.run_all(jobs, inputs["folder"])
     result = []
     for name, _ in jobs:
