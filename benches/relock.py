@@ -8,6 +8,7 @@ import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
-from bunsync import ngspice, parameters  # noqa: E402
+from bunsync import measure, ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
 from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
@@ -29,9 +30,9 @@ PERIOD = 1 / F_REF
 TARGET = 20 * F_REF
 FULL_BANDS = (0, 4, 7)
 
-# at the low end of vctrl the ring starts from uic too fast for the usual step (band 0 at
-# ff stopped with a time step too small at 4 ps), so those runs take half of it
-LOW_END_STEP = 2e-12
+# a ring run that stops with a time step too small is run again at this step; at ff most
+# runs stop at the usual 4 ps
+RETRY_STEP = 2e-12
 
 # the lock window's bench is not part of this tree yet, so the plant's inwin uses a tenth
 # of the reference period
@@ -69,6 +70,26 @@ def usable_span(levels, preset):
           "id": levels["id"][keep]}
     low, high, _ = pump_span(dc, preset)
     return low, high
+
+
+def ring_run(inputs, point, name):
+    try:
+        ngspice.run(parameters.ring_deck(inputs, *point, name), name, inputs["folder"])
+    except SimulationError:
+        ngspice.run(parameters.ring_deck(inputs, *point, name, RETRY_STEP), name, inputs["folder"])
+        RETRIED.append(name)
+    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=parameters.RING_STOP)
+    return measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
+                                  start=parameters.RING_SETTLE)
+
+
+def ring_frequencies(inputs, points, prefix):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(ring_run, inputs, point, f"{prefix}_{index}") for index, point in enumerate(points)]
+        return np.array([future.result() for future in futures])
+
+
+RETRIED = []
 
 
 def overlap_deck(inputs, levels, vctrl):
@@ -121,14 +142,13 @@ def block_simulations(inputs):
     # band table: three whole bands on the grid, every other band at the preset level
     grid = table_grid(low, level, high)
     preset_index = 2
-    points, names, steps = [], [], []
+    points, names = [], []
     for band in range(parameters.BANDS):
         for index, vctrl in enumerate(grid):
             if band in FULL_BANDS or index == preset_index:
                 points.append((band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)))
                 names.append((band, index))
-                steps.append(LOW_END_STEP if index == 0 else parameters.RING_STEP)
-    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "table", steps)))
+    measured = dict(zip(names, ring_frequencies(inputs, points, "table")))
     presets = np.array([measured[(band, preset_index)] for band in range(parameters.BANDS)])
     curves = {band: np.array([measured[(band, index)] for index in range(grid.size)]) for band in FULL_BANDS}
     table = band_table(grid, curves, presets, preset_index)
@@ -136,7 +156,8 @@ def block_simulations(inputs):
     # 5.0 ghz point
     band = int(np.argmin(np.abs(presets - TARGET)))
     vctrl = table.vctrl_at(band, TARGET)
-    gains = parameters.ring_gains(inputs, levels, band, vctrl, "gains")
+    gains = parameters.gains(levels, band, vctrl,
+                             ring_frequencies(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
     impedance = parameters.vbp_impedance(inputs, vctrl)
     ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
     data = read_wrdata(folder / "overlap.dat")
@@ -264,6 +285,8 @@ def main():
     print(f"vbn_share = {blocks['impedance']['vbn_share']:.4f}")
     print(f"reset_overlap_ps = {params.reset_overlap * 1e12:.1f}")
     print(f"lock_window_ps = {WINDOW * 1e12:.0f}")
+    if RETRIED:
+        print(f"ring runs again at {RETRY_STEP * 1e12:.0f} ps after a time step too small: {', '.join(RETRIED)}")
 
     outcome = run_cocotb(folder)
     broken = [f"{name}: {message}" for name, message in outcome.items() if message is not None]

@@ -107,11 +107,10 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
     return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {step:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
 
 
-def ring_frequencies(inputs, points, prefix, steps=None):
-    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step if given."""
-    steps = steps or [RING_STEP] * len(points)
-    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}", step))
-            for index, (point, step) in enumerate(zip(points, steps))]
+def ring_frequencies(inputs, points, prefix):
+    """Frequency of each (band, vbp, vbn) point."""
+    jobs = [(f"{prefix}_{index}", ring_deck(inputs, *point, f"{prefix}_{index}"))
+            for index, point in enumerate(points)]
     ngspice.run_all(jobs, inputs["folder"])
     result = []
     for name, _ in jobs:
