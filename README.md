@@ -57,7 +57,8 @@ Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-l
 | model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
 | duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
-| relock_in_band, relock_search | ≤ 100, ≤ 300 cycles | | | | relock bench | not built |
+| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 74 | 106 | not measured | relock bench, model on schematic block simulations | missed at ss, ff stopped in the ring runs |
+| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 213 | 240 | not measured | relock bench, model | met at tt and ss |
 | logic_bench, logic_reset | 0 | | | | logic bench | not built |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 

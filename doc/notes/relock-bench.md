@@ -15,7 +15,7 @@ The relock bench (benches/relock.py) closes the controller's RTL around the larg
 | kp | ring gains at the 5.0 GHz point (df/dvbp plus df/dvbn times vbn's share), scaled with frequency in other bands |
 | reset overlap | detector with both inputs on one edge, both pumps as load |
 
-The other five bands come from the three whole curves. At each vctrl point the period is fitted as a quadratic in the band code, since the band capacitors load the ring nodes in binary steps, and each band is then scaled through its own measured preset frequency. On the vco bench's tt curves this fit stays within 0.45 % of every band before that scaling. The low-end runs take a 2 ps step, because band 0 at ff stopped with a time step too small at 4 ps.
+The other five bands come from the three whole curves. At each vctrl point the period is fitted as a quadratic in the band code, since the band capacitors load the ring nodes in binary steps, and each band is then scaled through its own measured preset frequency. On the vco bench's tt curves this fit stays within 0.45 % of every band before that scaling. A ring run that stops with a time step too small is run once more at a 2 ps step.
 
 The lock window of the plant is 400 ps, a tenth of the reference period, since the lock-window block has no bench in this tree yet.
 
@@ -25,30 +25,30 @@ One cocotb case starts cold at N = 20, makes a search at each new N (10, 12, 16)
 
 ## Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C` of this tree, model on schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C`, model on schematic block simulations. The tt and ss figures come from the runs before the 2 ps rerun of stopped ring runs was added, when only the low-end points ran at 2 ps. Latency is the lock flag's, counted from the first Locked cycle.
 
-| Run | tt cycles (latency) | ss cycles (latency) | ff cycles (latency) |
+| Run | tt cycles (latency) | ss cycles (latency) | ff |
 |---|---|---|---|
-| cold start, N = 20 | 173 (37) | 208 (20) | FF_COLD |
-| new N 20 to 10 | 213 (33) | 240 (7) | FF_20_10S |
-| new N 10 to 12 | 111 (44) | 220 (5) | FF_10_12S |
-| new N 12 to 16 | 179 (30) | 221 (5) | FF_12_16S |
-| remembered band, table drifted by one band, 10 to 20 | 81 (31) | 134 (10) | FF_DRIFT |
-| in band 16 to 10 | 60 (37) | 91 (6) | FF_16_10 |
-| in band 10 to 12 | 62 (35) | 106 (7) | FF_10_12 |
-| in band 12 to 10 | 34 (47) | 77 (−12) | FF_12_10 |
-| in band 10 to 16 | 65 (32) | 97 (0) | FF_10_16 |
-| in band 16 to 12 | 47 (34) | 94 (3) | FF_16_12 |
-| in band 12 to 16 | 67 (30) | 101 (−4) | FF_12_16 |
-| in band 16 to 20 | 52 (28) | 82 (15) | FF_16_20 |
-| in band 20 to 10 | 66 (31) | 100 (−3) | FF_20_10 |
-| in band 10 to 20 | 42 (39) | 61 (20) | FF_10_20 |
-| in band 20 to 12 | 56 (25) | 101 (−4) | FF_20_12 |
-| in band 12 to 20 | 48 (33) | 72 (25) | FF_12_20 |
-| in band 20 to 16 | 74 (23) | 82 (−1) | FF_20_16 |
-| CPU time, blocks and whole bench | 208 s, 229 s | 202 s, 223 s | FF_CPU |
+| cold start, N = 20 | 173 (37) | 208 (20) | – |
+| new N 20 to 10 | 213 (33) | 240 (7) | – |
+| new N 10 to 12 | 111 (44) | 220 (5) | – |
+| new N 12 to 16 | 179 (30) | 221 (5) | – |
+| remembered band, table drifted by one band, 10 to 20 | 81 (31) | 134 (10) | – |
+| in band 16 to 10 | 60 (37) | 91 (6) | – |
+| in band 10 to 12 | 62 (35) | 106 (7) | – |
+| in band 12 to 10 | 34 (47) | 77 (−12) | – |
+| in band 10 to 16 | 65 (32) | 97 (0) | – |
+| in band 16 to 12 | 47 (34) | 94 (3) | – |
+| in band 12 to 16 | 67 (30) | 101 (−4) | – |
+| in band 16 to 20 | 52 (28) | 82 (15) | – |
+| in band 20 to 10 | 66 (31) | 100 (−3) | – |
+| in band 10 to 20 | 42 (39) | 61 (20) | – |
+| in band 20 to 12 | 56 (25) | 101 (−4) | – |
+| in band 12 to 20 | 48 (33) | 72 (25) | – |
+| in band 20 to 16 | 74 (23) | 82 (−1) | – |
+| CPU time, blocks and whole bench | 208 s, 229 s | 202 s, 223 s | stopped in the ring runs |
 
-Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The block figures at tt (preset 0.3365 V, 30.3 Ω, band 6 at 0.3415 V for 5.0 GHz, icp −106 µA, R 0.531 kΩ, kp −25.0 GHz/V) lie within 1 % of the model bench's, apart from the reset overlap (44 ps against 54 ps in the model bench's loop deck).
+The ff column is empty because the bench stopped in its block simulations at ff (below). Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The block figures at tt (preset 0.3365 V, 30.3 Ω, band 6 at 0.3415 V for 5.0 GHz, icp −106 µA, R 0.531 kΩ, kp −25.0 GHz/V) lie within 1 % of the model bench's, apart from the reset overlap (44 ps against 54 ps in the model bench's loop deck).
 
 ## In-band relock at ss
 
@@ -63,6 +63,10 @@ The loop model at ss with the loop resistor scaled down, released from the prese
 | 0.75 times | 1.06 | 11.8 MHz | 77 cycles |
 
 A loop resistor near 0.75 times the present one at ss (ζ near 1, as the loop plan asks) would bring the worst in-band relock to about 87 cycles with the 10-cycle preset. The bandwidth then falls to about 12 MHz at ss, the floor of the loop plan's range, so the jitter figure must be rerun. A shorter preset (the preset settles to 1 % in about 10 ns) or a release that starts the divider on the reference edge would cut the controller's share, and both belong to the controller.
+
+## Ring runs at ff
+
+At ff most ring runs at held bias stopped with a time step too small (at the first stage's tail) when run at the 4 ps step, and passed at 2 ps, so the bench runs a stopped ring run once more at 2 ps. The next run at ff then stopped on band 4 at the top of the usable range (vctrl 0.455 V, vbp 0.451 V, vbn 0.222 V). From its start with uic, ringp − ringn stayed between 0.47 and 0.72 V from 1.5 to 3.5 ns, so it never crossed zero, although it moved with a period near 0.7 ns. The ring did not oscillate differentially there within the run, which would fit a stage held by its cross-coupled pair at low tail current or a slow start from the initial condition. The cause was not found, and no relock figure was made at ff.
 
 ## Band out of date
 
