@@ -25,7 +25,7 @@ One cocotb case starts cold at N = 20, makes a search at each new N (10, 12, 16)
 
 ## Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C`, model on schematic block simulations. The tt figures come from the bench as it stands (no ring run was rerun), and the ss figures from the run just before, in which only the low-end ring points ran at 2 ps. The tt cycle counts were the same in both. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C`, model on schematic block simulations. The tt and ss figures come from the bench as it stands (no ring run needed the 2 ps rerun at either corner). They match an earlier run at each corner in which only the low-end ring points ran at 2 ps. Latency is the lock flag's, counted from the first Locked cycle.
 
 | Run | tt cycles (latency) | ss cycles (latency) | ff |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Runs `signoff sim signoff/bunsync.toml relock --corner C`, model on schematic bl
 | in band 20 to 12 | 56 (25) | 101 (−4) | – |
 | in band 12 to 20 | 48 (33) | 72 (25) | – |
 | in band 20 to 16 | 74 (23) | 82 (−1) | – |
-| CPU time, blocks and whole bench | 164 s, 182 s | 202 s, 223 s | stopped in the ring runs |
+| CPU time, blocks and whole bench | 164 s, 182 s | 164 s, 184 s | stopped in the ring runs |
 
 The ff column is empty because the bench stopped in its block simulations at ff (below). Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The block figures at tt (preset 0.3365 V, 30.3 Ω, band 6 at 0.3415 V for 5.0 GHz, icp −106 µA, R 0.531 kΩ, kp −25.0 GHz/V) lie within 1 % of the model bench's, apart from the reset overlap (44 ps against 54 ps in the model bench's loop deck).
 
