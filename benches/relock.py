@@ -8,7 +8,6 @@ import signal
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,7 @@ ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
-from bunsync import measure, ngspice, parameters  # noqa: E402
+from bunsync import ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
 from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
@@ -30,9 +29,9 @@ PERIOD = 1 / F_REF
 TARGET = 20 * F_REF
 FULL_BANDS = (0, 4, 7)
 
-# a ring run that stops with a time step too small is run again at this step; at ff most
-# runs stop at the usual 4 ps
-RETRY_STEP = 2e-12
+# the top of the usable range leaves band 0 near 0.85 GHz at tt and 0.92 GHz at ff, which
+# the usual 2 ns window after the start-up sees with at most one rising edge
+SLOW_STOP = 6.5e-9
 
 # the lock window's bench is not part of this tree yet, so the plant's inwin uses a tenth
 # of the reference period
@@ -70,26 +69,6 @@ def usable_span(levels, preset):
           "id": levels["id"][keep]}
     low, high, _ = pump_span(dc, preset)
     return low, high
-
-
-def ring_run(inputs, point, name):
-    try:
-        ngspice.run(parameters.ring_deck(inputs, *point, name), name, inputs["folder"])
-    except SimulationError:
-        ngspice.run(parameters.ring_deck(inputs, *point, name, RETRY_STEP), name, inputs["folder"])
-        RETRIED.append(name)
-    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=parameters.RING_STOP)
-    return measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
-                                  start=parameters.RING_SETTLE)
-
-
-def ring_frequencies(inputs, points, prefix):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(ring_run, inputs, point, f"{prefix}_{index}") for index, point in enumerate(points)]
-        return np.array([future.result() for future in futures])
-
-
-RETRIED = []
 
 
 def overlap_deck(inputs, levels, vctrl):
@@ -142,13 +121,14 @@ def block_simulations(inputs):
     # band table: three whole bands on the grid, every other band at the preset level
     grid = table_grid(low, level, high)
     preset_index = 2
-    points, names = [], []
+    points, names, stops = [], [], []
     for band in range(parameters.BANDS):
         for index, vctrl in enumerate(grid):
             if band in FULL_BANDS or index == preset_index:
                 points.append((band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)))
                 names.append((band, index))
-    measured = dict(zip(names, ring_frequencies(inputs, points, "table")))
+                stops.append(SLOW_STOP if index == grid.size - 1 else parameters.RING_STOP)
+    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "table", stops=stops)))
     presets = np.array([measured[(band, preset_index)] for band in range(parameters.BANDS)])
     curves = {band: np.array([measured[(band, index)] for index in range(grid.size)]) for band in FULL_BANDS}
     table = band_table(grid, curves, presets, preset_index)
@@ -157,7 +137,7 @@ def block_simulations(inputs):
     band = int(np.argmin(np.abs(presets - TARGET)))
     vctrl = table.vctrl_at(band, TARGET)
     gains = parameters.gains(levels, band, vctrl,
-                             ring_frequencies(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
+                             parameters.ring_frequencies(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
     impedance = parameters.vbp_impedance(inputs, vctrl)
     ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
     data = read_wrdata(folder / "overlap.dat")
@@ -179,30 +159,30 @@ def cases():
     return CASES + (("stale_band",) if os.environ.get("RELOCK_STALE_BAND") == "1" else ())
 
 
-def cocotb_group(folder):
+def cocotb_group(folder, names):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
-                build_dir=folder / "sim_build", test_dir=folder, test_filter=r"\.(" + "|".join(cases()) + r")$",
+                build_dir=folder / "sim_build", test_dir=folder, test_filter=r"\.(" + "|".join(names) + r")$",
                 results_xml=str(folder / "results.xml"), extra_env={"RELOCK_DIR": str(folder)},
                 log_file=folder / "sim.log")
 
 
-def run_cocotb(folder):
+def run_cocotb(folder, names, sources=None):
     from cocotb_tools.runner import get_runner
     from bunsync.logic import read_results
 
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"missing tool: {tool}")
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources = sources or sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise SimulationError("no SystemVerilog sources under rtl/")
     get_runner("icarus").build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                                always=True, timescale=("1ps", "1fs"), log_file=folder / "build.log")
 
-    command = [sys.executable, str(BENCHES / "relock.py"), "--cocotb", str(folder)]
+    command = [sys.executable, str(BENCHES / "relock.py"), "--cocotb", str(folder), "--cases", *names]
     with open(folder / "cocotb.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
         try:
@@ -285,10 +265,8 @@ def main():
     print(f"vbn_share = {blocks['impedance']['vbn_share']:.4f}")
     print(f"reset_overlap_ps = {params.reset_overlap * 1e12:.1f}")
     print(f"lock_window_ps = {WINDOW * 1e12:.0f}")
-    if RETRIED:
-        print(f"ring runs again at {RETRY_STEP * 1e12:.0f} ps after a time step too small: {', '.join(RETRIED)}")
 
-    outcome = run_cocotb(folder)
+    outcome = run_cocotb(folder, cases())
     broken = [f"{name}: {message}" for name, message in outcome.items() if message is not None]
     figures = {"relock_in_band_cycles": [], "relock_search_cycles": [], "cold_start_cycles": []}
     names = {"in_band": "relock_in_band_cycles", "new_mode": "relock_search_cycles",
@@ -335,9 +313,10 @@ def main():
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--cocotb", type=Path)
+    parser.add_argument("--cases", nargs="+", default=list(CASES))
     arguments = parser.parse_args()
     if arguments.cocotb is not None:
-        cocotb_group(arguments.cocotb)
+        cocotb_group(arguments.cocotb, arguments.cases)
         sys.exit(0)
     try:
         main()

@@ -87,7 +87,7 @@ def level(levels, name, vctrl):
 
 # ring with its bias held
 
-def ring_deck(inputs, band, vbp, vbn, name, step=RING_STEP):
+def ring_deck(inputs, band, vbp, vbn, name, step=RING_STEP, stop=RING_STOP):
     vdd = inputs["vdd"]
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
@@ -108,30 +108,32 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
 .ic v(ringp)={vdd} v(ringn)={vdd / 2}
 """
     head = _head(inputs, "ring with held bias", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + _control(f"tran 1p {RING_STOP:.4e} 0 {step:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
+    return head + body + _control(f"tran 1p {stop:.4e} 0 {step:.1e} uic", ["v(ringp)", "v(ringn)"], f"{name}.dat")
 
 
-def _ring_run(inputs, point, name, step):
+def _ring_run(inputs, point, name, step, stop):
     try:
-        ngspice.run(ring_deck(inputs, *point, name, step), name, inputs["folder"])
+        ngspice.run(ring_deck(inputs, *point, name, step, stop), name, inputs["folder"])
     except SimulationError:
         if step <= RING_FINE_STEP or "Timestep too small" not in (inputs["folder"] / f"{name}.log").read_text():
             raise
         print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {RING_FINE_STEP * 1e12:g} ps")
-        ngspice.run(ring_deck(inputs, *point, name, RING_FINE_STEP), name, inputs["folder"])
+        ngspice.run(ring_deck(inputs, *point, name, RING_FINE_STEP, stop), name, inputs["folder"])
 
 
-def ring_frequencies(inputs, points, prefix, steps=None):
-    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step if given."""
+def ring_frequencies(inputs, points, prefix, steps=None, stops=None):
+    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step and stop time
+    if given."""
     steps = steps or [RING_STEP] * len(points)
+    stops = stops or [RING_STOP] * len(points)
     names = [f"{prefix}_{index}" for index in range(len(points))]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for future in [pool.submit(_ring_run, inputs, point, name, step)
-                       for point, name, step in zip(points, names, steps)]:
+        for future in [pool.submit(_ring_run, inputs, point, name, step, stop)
+                       for point, name, step, stop in zip(points, names, steps, stops)]:
             future.result()
     result = []
-    for name in names:
-        data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=RING_STOP)
+    for name, stop in zip(names, stops):
+        data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
         result.append(measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
                                              start=RING_SETTLE))
     return np.array(result)
