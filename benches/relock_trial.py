@@ -11,12 +11,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import relock  # noqa: E402
 
 
-def sequencer_sources(folder, preset_cycles):
-    """The RTL with the sequencer's preset count set to `preset_cycles`."""
+def sequencer_sources(folder, preset_cycles, rtl=ROOT / "rtl"):
+    """The RTL copied into `folder` with the sequencer's preset count set to `preset_cycles`."""
     copy = folder / "rtl"
     copy.mkdir(parents=True, exist_ok=True)
     sources = []
-    for source in sorted((ROOT / "rtl").glob("*.sv")):
+    for source in sorted(Path(rtl).glob("*.sv")):
         text = source.read_text()
         if source.name == "bunsync_seq.sv":
             text, count = re.subn(r"(parameter int PRESET_CYCLES\s*=\s*)\d+", rf"\g<1>{preset_cycles}", text)
@@ -24,6 +24,8 @@ def sequencer_sources(folder, preset_cycles):
                 raise ValueError("no PRESET_CYCLES default in bunsync_seq.sv")
         (copy / source.name).write_text(text)
         sources.append(copy / source.name)
+    if "bunsync_seq.sv" not in [source.name for source in sources]:
+        raise ValueError(f"no bunsync_seq.sv under {rtl}")
     return sources
 
 

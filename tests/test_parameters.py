@@ -182,3 +182,56 @@ def test_project_files_come_from_the_working_folder(tmp_path, monkeypatch):
     assert project_file("spice", "bunsync.sp") == tmp_path / "spice" / "bunsync.sp"
     with pytest.raises(FileNotFoundError):
         project_file("spice", "vco.sp")
+
+
+# ring runs
+
+def fake_ring(frequency, stopped=(), faster=()):
+    """A stand-in for ngspice that writes a ring at `frequency` (four times that for the runs
+    in `faster`) for as long as the deck's tran asks."""
+    decks = {}
+
+    def run(deck, name, folder):
+        words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+        stop, step = float(words[2]), float(words[4])
+        decks[name] = (stop, step)
+        if name in stopped and step > parameters.RING_FINE_STEP:
+            (folder / f"{name}.log").write_text("doAnalyses: Timestep too small\n")
+            raise SimulationError(f"{name}: analysis stopped")
+        time = np.arange(0, stop + step / 2, step / 4)
+        phase = 2 * np.pi * frequency * (4 if name in faster else 1) * time
+        rows = "\n".join(f"{t:.6e} {0.6 + 0.13 * math.sin(p):.6e} {0.6 - 0.13 * math.sin(p):.6e}"
+                         for t, p in zip(time, phase))
+        (folder / f"{name}.dat").write_text("time v(ringp) v(ringn)\n" + rows + "\n")
+
+    return run, decks
+
+
+@pytest.fixture
+def ring_inputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters.kit, "cell_netlist", lambda name: "")
+    return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+            "vdd": 0.7}
+
+
+def test_ring_run_to_its_own_stop(ring_inputs, monkeypatch):
+    run, decks = fake_ring(0.7e9, faster={"slow_1"})
+    monkeypatch.setattr(parameters.ngspice, "run", run)
+    points = [(0, 0.45, 0.22), (7, 0.45, 0.22)]
+    frequencies = parameters.ring_frequencies(ring_inputs, points, "slow", stops=[6.5e-9, parameters.RING_STOP])
+    assert decks["slow_0"] == (6.5e-9, parameters.RING_STEP)
+    assert decks["slow_1"] == (parameters.RING_STOP, parameters.RING_STEP)
+    assert frequencies == pytest.approx([0.7e9, 2.8e9], rel=1e-3)
+
+    # 0.7 ghz gives one rising edge in the usual window after the start-up
+    with pytest.raises(ValueError, match="rising crossing"):
+        parameters.ring_frequencies(ring_inputs, points[:1], "short")
+
+
+def test_ring_run_again_at_the_fine_step(ring_inputs, monkeypatch):
+    run, decks = fake_ring(5e9, stopped={"fine_1"})
+    monkeypatch.setattr(parameters.ngspice, "run", run)
+    frequencies = parameters.ring_frequencies(ring_inputs, [(6, 0.35, 0.3)] * 2, "fine")
+    assert decks["fine_0"][1] == parameters.RING_STEP
+    assert decks["fine_1"][1] == parameters.RING_FINE_STEP
+    assert frequencies == pytest.approx([5e9, 5e9], rel=1e-3)

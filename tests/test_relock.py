@@ -240,3 +240,40 @@ def test_corner_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         load_corner(tmp_path / "none.json")
     assert math.isfinite(values["preset_level"])
+
+
+# preset count trials
+
+def trial_module():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "relock_trial.py"
+    spec = importlib.util.spec_from_file_location("relock_trial", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_trial_sets_the_preset_count(tmp_path):
+    from pathlib import Path
+
+    rtl = Path(__file__).resolve().parents[1] / "rtl"
+    sources = trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+    assert sorted(source.name for source in sources) == sorted(source.name for source in rtl.glob("*.sv"))
+    text = (tmp_path / "trial" / "rtl" / "bunsync_seq.sv").read_text()
+    assert "parameter int PRESET_CYCLES = 4," in text
+    assert text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,") == (rtl / "bunsync_seq.sv").read_text()
+    assert (tmp_path / "trial" / "rtl" / "bunsync_ctrl.sv").read_text() == (rtl / "bunsync_ctrl.sv").read_text()
+
+
+def test_trial_without_the_count_fails(tmp_path):
+    rtl = tmp_path / "rtl_source"
+    rtl.mkdir()
+    (rtl / "bunsync_seq.sv").write_text("module bunsync_seq #(parameter int WINDOW = 32) ();\nendmodule\n")
+    with pytest.raises(ValueError, match="PRESET_CYCLES"):
+        trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+    (rtl / "bunsync_seq.sv").unlink()
+    (rtl / "other.sv").write_text("module other;\nendmodule\n")
+    with pytest.raises(ValueError, match="no bunsync_seq.sv"):
+        trial_module().sequencer_sources(tmp_path / "trial2", 4, rtl)
