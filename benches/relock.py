@@ -91,13 +91,14 @@ cw_upb upb 0 {{0.5f*cap_scale}}
 cw_dn dn 0 {{0.5f*cap_scale}}
 cw_dnb dnb 0 {{0.5f*cap_scale}}
 """
+    # at ff the operating point fails (nan on every node) without a shunt on each node
     control = """
-.options method=trap
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 9.5n 0 1p
+tran 1p 5.5n 0 1p
 wrdata overlap.dat v(up) v(dn)
 echo bunsync: analysis done
 .endc

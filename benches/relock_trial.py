@@ -3,12 +3,16 @@ import argparse
 import json
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
+from bunsync.model import LinearLoop, LoopParameters  # noqa: E402
+
+MODES = (10, 12, 16, 20)
 
 
 def sequencer_sources(folder, preset_cycles, rtl=ROOT / "rtl"):
@@ -29,16 +33,67 @@ def sequencer_sources(folder, preset_cycles, rtl=ROOT / "rtl"):
     return sources
 
 
-def main():
-    parser = argparse.ArgumentParser(
-        description="In-band relock of the relock bench's RTL and plant, from a corner file that the bench wrote, "
-                    "with the preset count and the loop resistor changed")
-    parser.add_argument("corner", type=Path, help="corner.json of a relock bench run")
-    parser.add_argument("out", type=Path)
-    parser.add_argument("--preset-cycles", type=int, required=True)
-    parser.add_argument("--resistor-scale", type=float, default=1.0)
-    arguments = parser.parse_args()
+def model_figures(text):
+    """name = value lines of a model bench's output."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name.strip():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return figures
 
+
+def model_loops(text):
+    """LinearLoop of each mode from a model bench's output, checked against its own figures.
+
+    The bench scales both pump currents to each mode's vctrl and prints only the 5.0 GHz
+    currents, so the scale is taken from its zeta, which goes as the square root of it, and
+    the bench's bandwidth and peaking must then come out again.
+    """
+    figures = model_figures(text)
+    missing = [name for name in ("icp1_ua", "icp2_ua", "c1_pf") if name not in figures]
+    loops = {}
+    for n in MODES:
+        names = [f"kv_n{n}_ghz_per_v", f"kp_loop_n{n}_ghz_per_v", f"r_n{n}_kohm", f"c2_n{n}_pf", f"zeta_n{n}"]
+        missing += [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"model output without {', '.join(missing)}")
+        block = text[text.find(f"zeta_n{n} ="):]
+        printed = model_figures("\n".join(block.splitlines()[:3]))
+        if "bandwidth_mhz" not in printed or "peaking_db" not in printed:
+            raise ValueError(f"model output without the bandwidth and peaking of N = {n}")
+        kv, kp, r, c2, zeta = (figures[name] for name in names)
+        params = LoopParameters(f_ref=relock.F_REF, n=n, icp1=figures["icp1_ua"] * 1e-6,
+                                icp2=figures["icp2_ua"] * 1e-6, c1=figures["c1_pf"] * 1e-12, c2=c2 * 1e-12,
+                                r=r * 1e3, kv=kv * 1e9, kp=kp * 1e9)
+        ratio = (zeta / LinearLoop(params).zeta()) ** 2
+        loop = LinearLoop(replace(params, icp1=params.icp1 * ratio, icp2=params.icp2 * ratio))
+        for got, want, name in ((loop.bandwidth() / 1e6, printed["bandwidth_mhz"], "bandwidth"),
+                                (loop.peaking_db(), printed["peaking_db"], "peaking")):
+            if abs(got - want) > 0.01 * abs(want) + 0.002:
+                raise ValueError(f"N = {n}: {name} {got:.3f} against the model bench's {want:.3f}")
+        loops[n] = loop
+    return loops
+
+
+def linear(arguments):
+    loops = model_loops(arguments.log.read_text())
+    for scale in arguments.scales:
+        rows = []
+        for n, loop in loops.items():
+            scaled = LinearLoop(replace(loop.params, r=loop.params.r * scale))
+            rows.append((n, scaled.zeta(), scaled.bandwidth() / 1e6, scaled.peaking_db()))
+        print(f"loop resistor x {scale:g}: " + ", ".join(
+            f"N = {n} zeta {zeta:.3f} bandwidth {bandwidth:.2f} MHz peaking {peaking:.2f} dB"
+            for n, zeta, bandwidth, peaking in rows))
+        print(f"  zeta {min(row[1] for row in rows):.3f} to {max(row[1] for row in rows):.3f}, "
+              f"worst peaking {max(row[3] for row in rows):.2f} dB")
+
+
+def in_band(arguments):
     if arguments.preset_cycles < 1 or arguments.resistor_scale <= 0:
         raise ValueError("the preset count and the resistor scale must be positive")
     folder = arguments.out.resolve()
@@ -65,6 +120,27 @@ def main():
         print(f"worst relock_in_band: {max(counts)} cycles over {len(counts)} runs")
     if broken or len(counts) != 12:
         print("trial failed: " + "; ".join(broken or [f"{len(counts)} in-band runs"]), file=sys.stderr)
+        sys.exit(1)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    band = commands.add_parser("in-band", help="in-band relock of the relock bench's RTL and plant from a corner "
+                               "file that the bench wrote, with the preset count and the loop resistor changed")
+    band.add_argument("corner", type=Path, help="corner.json of a relock bench run")
+    band.add_argument("out", type=Path)
+    band.add_argument("--preset-cycles", type=int, required=True)
+    band.add_argument("--resistor-scale", type=float, default=1.0)
+    model = commands.add_parser("linear", help="zeta, bandwidth and peaking of the model bench's loops with the "
+                                "loop resistor scaled")
+    model.add_argument("log", type=Path, help="output of a model bench run")
+    model.add_argument("scales", type=float, nargs="+")
+    arguments = parser.parse_args()
+    try:
+        (in_band if arguments.command == "in-band" else linear)(arguments)
+    except (ValueError, OSError) as error:
+        print(f"trial failed: {error}", file=sys.stderr)
         sys.exit(1)
 
 

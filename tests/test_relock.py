@@ -277,3 +277,42 @@ def test_trial_without_the_count_fails(tmp_path):
     (rtl / "other.sv").write_text("module other;\nendmodule\n")
     with pytest.raises(ValueError, match="no bunsync_seq.sv"):
         trial_module().sequencer_sources(tmp_path / "trial2", 4, rtl)
+
+
+def model_output(ratio=1.0):
+    from bunsync.model import LinearLoop
+
+    lines = ["model: linear sampled loop", "icp1_ua = -105.0", "icp2_ua = -104.9", "c1_pf = 200.0"]
+    for n, kv, kp in ((10, -17.75, -12.43), (12, -21.30, -15.05), (16, -26.91, -19.20), (20, -34.26, -25.09)):
+        params = LoopParameters(f_ref=250e6, n=n, icp1=-105e-6 * ratio, icp2=-104.9e-6 * ratio, c1=200e-12,
+                                c2=11.2e-12, r=520.0, kv=kv * 1e9, kp=kp * 1e9)
+        loop = LinearLoop(params)
+        lines += [f"kv_n{n}_ghz_per_v = {kv:.2f}", f"kp_loop_n{n}_ghz_per_v = {kp:.2f}", "r_n{0}_kohm = 0.5200".format(n),
+                  f"c2_n{n}_pf = 11.200", f"zeta_n{n} = {loop.zeta():.4f}",
+                  f"bandwidth_mhz = {loop.bandwidth() / 1e6:.3f}", f"peaking_db = {loop.peaking_db():.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_model_loops_take_the_pump_scale_from_zeta():
+    module = trial_module()
+    # pumps 1.2 times the printed 5.0 ghz currents give zeta sqrt(1.2) times higher
+    loops = module.model_loops(model_output(ratio=1.2))
+    assert sorted(loops) == [10, 12, 16, 20]
+    assert loops[20].params.icp1 == pytest.approx(-105e-6 * 1.2, rel=1e-3)
+    plain = module.model_loops(model_output())
+    assert loops[10].zeta() / plain[10].zeta() == pytest.approx(math.sqrt(1.2), rel=1e-3)
+
+
+def test_model_loops_garbled():
+    module = trial_module()
+    text = model_output()
+    with pytest.raises(ValueError, match="kv_n16"):
+        module.model_loops(text.replace("kv_n16_ghz_per_v", "kv_16"))
+    with pytest.raises(ValueError, match="N = 10"):
+        module.model_loops(text.replace("peaking_db", "peak_db", 1))
+    # a zeta that the other figures cannot give back its bandwidth and peaking
+    bad = text.replace("c2_n20_pf = 11.200", "c2_n20_pf = 2.000")
+    with pytest.raises(ValueError, match="N = 20"):
+        module.model_loops(bad)
+    with pytest.raises(ValueError, match="icp1_ua"):
+        module.model_loops("")
