@@ -20,8 +20,9 @@ from bunsync import ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
 from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
-from bunsync.relock import (band_table, cycles_to_lock, edge_index, pump_currents, pump_polarity,  # noqa: E402
-                            reset_overlap, save_corner, settling_time_constant, table_grid)
+from bunsync.relock import (band_table, curve_guesses, cycles_to_lock, edge_index, pump_currents,  # noqa: E402
+                            pump_polarity, reset_overlap, ring_window, save_corner, settling_time_constant,
+                            table_grid)
 from bunsync.waveform import SimulationError, read_wrdata  # noqa: E402
 
 F_REF = parameters.F_REF
@@ -29,13 +30,14 @@ PERIOD = 1 / F_REF
 TARGET = 20 * F_REF
 FULL_BANDS = (0, 4, 7)
 
-# the top of the usable range leaves band 0 near 0.85 GHz at tt and 0.92 GHz at ff, which
-# the usual 2 ns window after the start-up sees with at most one rising edge
-SLOW_STOP = 6.5e-9
-
 # the lock window's bench is not part of this tree yet, so the plant's inwin uses a tenth
 # of the reference period
 WINDOW = 400e-12
+
+# Ring runs at the preset level and at the 5.0 GHz point, where every band runs above 2.4 GHz
+# at every corner: two cycles or more of start-up and three or more measured.
+SHORT_SETTLE = 1.0e-9
+SHORT_STOP = 2.5e-9
 
 # the pumps' dc sweep is judged from here up, as the vco bench judges its own sweep
 SPAN_START = 0.15
@@ -71,13 +73,18 @@ def usable_span(levels, preset):
     return low, high
 
 
+def short_ring_runs(inputs, points, prefix):
+    return parameters.ring_frequencies(inputs, points, prefix, stops=[SHORT_STOP] * len(points),
+                                       settles=[SHORT_SETTLE] * len(points))
+
+
 def overlap_deck(inputs, levels, vctrl):
     vbp, vbn = parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)
     body = f"""
 vsupply vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 ven en 0 {{vdd}}
-vclock clock_src 0 pulse(0 {{vdd}} 1n 20p 20p 2n 4n)
+vclock clock_src 0 pulse(0 {{vdd}} 1n 20p 20p 1n 2n)
 xref_drv clock_src ref vbench 0 bench_driver
 xfb_drv clock_src fb vbench 0 bench_driver
 xpfd ref fb en up upb dn dnb vdd 0 pfd
@@ -98,7 +105,7 @@ cw_dnb dnb 0 {{0.5f*cap_scale}}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 5.5n 0 1p
+tran 1p 3.5n 0 1p
 wrdata overlap.dat v(up) v(dn)
 echo bunsync: analysis done
 .endc
@@ -119,18 +126,32 @@ def block_simulations(inputs):
     levels = parameters.bias_levels(inputs)
     low, high = usable_span(levels, level)
 
-    # band table: three whole bands on the grid, every other band at the preset level
+    # band table: every band at the preset level, then three whole bands on the grid
     grid = table_grid(low, level, high)
     preset_index = 2
-    points, names, stops = [], [], []
-    for band in range(parameters.BANDS):
+
+    def point(band, vctrl):
+        return band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)
+
+    presets = short_ring_runs(inputs, [point(band, level) for band in range(parameters.BANDS)], "preset")
+
+    # The curves run from 0.85 GHz to 18 GHz, so each run lasts a few cycles of its own, guessed
+    # from the tail current. A fixed 2 ns window sees one edge at the slow end, and fixed 3.5 ns
+    # runs put the bench over its CPU budget at ff.
+    currents = np.interp(grid, levels["vctrl"], levels["id"])
+    names, points, settles, stops = [], [], [], []
+    for band in FULL_BANDS:
+        guesses = curve_guesses(presets[band], currents, currents[preset_index])
         for index, vctrl in enumerate(grid):
-            if band in FULL_BANDS or index == preset_index:
-                points.append((band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)))
+            if index != preset_index:
+                settle, stop = ring_window(guesses[index], settle_cycles=3, cycles=3)
                 names.append((band, index))
-                stops.append(SLOW_STOP if index == grid.size - 1 else parameters.RING_STOP)
-    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "table", stops=stops)))
-    presets = np.array([measured[(band, preset_index)] for band in range(parameters.BANDS)])
+                points.append(point(band, vctrl))
+                settles.append(settle)
+                stops.append(stop)
+    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "curve", stops=stops, settles=settles)))
+    for band in FULL_BANDS:
+        measured[(band, preset_index)] = presets[band]
     curves = {band: np.array([measured[(band, index)] for index in range(grid.size)]) for band in FULL_BANDS}
     table = band_table(grid, curves, presets, preset_index)
 
@@ -138,7 +159,7 @@ def block_simulations(inputs):
     band = int(np.argmin(np.abs(presets - TARGET)))
     vctrl = table.vctrl_at(band, TARGET)
     gains = parameters.gains(levels, band, vctrl,
-                             parameters.ring_frequencies(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
+                             short_ring_runs(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
     impedance = parameters.vbp_impedance(inputs, vctrl)
     ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
     data = read_wrdata(folder / "overlap.dat")

@@ -121,21 +121,22 @@ def _ring_run(inputs, point, name, step, stop):
         ngspice.run(ring_deck(inputs, *point, name, RING_FINE_STEP, stop), name, inputs["folder"])
 
 
-def ring_frequencies(inputs, points, prefix, steps=None, stops=None):
-    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step and stop time
-    if given."""
+def ring_frequencies(inputs, points, prefix, steps=None, stops=None, settles=None):
+    """Frequency of each (band, vbp, vbn) point, at each one's own maximum step, stop time and
+    start of the measurement if given."""
     steps = steps or [RING_STEP] * len(points)
     stops = stops or [RING_STOP] * len(points)
+    settles = settles or [RING_SETTLE] * len(points)
     names = [f"{prefix}_{index}" for index in range(len(points))]
     with ThreadPoolExecutor(max_workers=2) as pool:
         for future in [pool.submit(_ring_run, inputs, point, name, step, stop)
                        for point, name, step, stop in zip(points, names, steps, stops)]:
             future.result()
     result = []
-    for name, stop in zip(names, stops):
+    for name, stop, settle in zip(names, stops, settles):
         data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
         result.append(measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
-                                             start=RING_SETTLE))
+                                             start=settle))
     return np.array(result)
 
 

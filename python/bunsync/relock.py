@@ -76,6 +76,32 @@ def band_table(grid, curves, presets, preset_index):
     return BandTable(grid, freq)
 
 
+def ring_window(guess, settle_cycles=5, cycles=4, shortest=0.5e-9):
+    """Start of the measurement and stop time of a held-bias ring run whose frequency is
+    about `guess`, in cycles of that guess. The start is never earlier than `shortest`."""
+    guess = _number("guess", guess)
+    if guess <= 0:
+        raise ValueError(f"guess must be positive, got {guess!r}")
+    if settle_cycles <= 0 or cycles < 2:
+        raise ValueError("the run needs a start-up and at least two measured cycles")
+    settle = max(shortest, settle_cycles / guess)
+
+    # whole picoseconds, since the deck gives the stop time to five digits
+    return settle, math.ceil((settle + cycles / guess) * 1e12) * 1e-12
+
+
+def curve_guesses(preset_frequency, currents, preset_current):
+    """A band's frequency at each grid point, taken as its preset frequency scaled by the ring's
+    tail current. The current overstates the spread between the ends of the range by about
+    a third at ff."""
+    currents = measure._vector("currents", currents)
+    preset_frequency = _number("preset_frequency", preset_frequency)
+    preset_current = _number("preset_current", preset_current)
+    if preset_frequency <= 0 or preset_current <= 0 or (currents <= 0).any():
+        raise ValueError("frequencies and currents must be positive")
+    return preset_frequency * currents / preset_current
+
+
 def scaled_table(table, scale):
     scale = _number("scale", scale)
     if scale <= 0:
