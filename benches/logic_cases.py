@@ -9,7 +9,8 @@ import cocotb
 from cocotb.triggers import First, Lock, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
-from bunsync.logic import MODES, SEARCH_WINDOW, load_corner, search_bands
+from bunsync import measure
+from bunsync.logic import MODES, load_corner, search_bands
 
 ROOT = Path(os.environ.get("BUNSYNC_ROOT", Path.cwd()))
 TABLES = ROOT / "tests" / "cases" / "band_tables"
@@ -20,6 +21,9 @@ REF_PERIOD = 4e-9
 CFG_PERIOD = 10.3e-9
 WINDOW = 400e-12
 LOCK_HOLD = 16
+
+# the reference runs for longer than any case may last in simulated time
+REFERENCE_SPAN = 400e-6
 HOLD_AFTER_LOCK = 100
 COLD_START_LIMIT = 1000
 CTRL, STATUS = 0, 1
@@ -56,7 +60,7 @@ def number(value):
 class Harness:
     """The controller with the loop plant around it, an APB master and monitors."""
 
-    def __init__(self, dut, corner_name, f_ref=250e6, vctrl=None, ref_high=None, cycles=6000, pin_delay=0.0):
+    def __init__(self, dut, corner_name, f_ref=250e6, vctrl=None, ref_high=None, pin_delay=0.0):
         self.dut = dut
         self.corner = corner(corner_name)
         self.f_ref = f_ref
@@ -66,7 +70,7 @@ class Harness:
         self.jitter = None
         # each case starts where the one before it ended in simulated time
         self.origin = get_sim_time("fs") * FEMTO
-        self.references = self.origin + self.period * np.arange(1, cycles + 1)
+        self.references = self.origin + self.period * np.arange(1, int(REFERENCE_SPAN / self.period) + 1)
         start_vctrl = self.corner.limits[1] if vctrl is None else vctrl
         self.plant = self.corner.plant(self.references, f_ref, MODES[0], start_vctrl, band=4, window=WINDOW,
                                        start=self.origin)
@@ -312,6 +316,18 @@ class Harness:
             return bool((np.abs(errors) <= 0.01 * self.period).all()
                         and abs(cycles_out.mean() / plant.n - 1) <= 1e-3)
 
+    def plant_lock_cycle(self, since):
+        """Reference cycles from `since` to the first of 16 locked cycles that hold to the end."""
+        plant = self.plant
+        times = np.asarray(plant.ref_times)
+        first = int(np.searchsorted(times, since))
+        errors = plant.edge_errors()[first:-1]
+        periods = 1 / plant.cycle_frequency()[first:]
+        try:
+            return measure.lock_cycle(errors, periods, self.period, plant.n)
+        except (measure.NotLocked, ValueError):
+            return None
+
     def stop_reference(self, start, stop=math.inf):
         """Removes the reference edges from `start` to `stop`."""
         keep = (self.references < start) | (self.references >= stop)
@@ -496,7 +512,8 @@ async def vctrl_floor(dut):
     fastest = 1 / np.min(np.diff(harness.plant.fb_edges[before:])) if len(harness.plant.fb_edges) > before + 1 else 0
     harness.check(fastest > 0.9 * loaded.reach / mode,
                   f"fb_clk reached only {fastest / 1e6:.0f} MHz against {loaded.reach / mode / 1e6:.0f} MHz")
-    harness.check(relocked, "no relock after the runaway")
+    harness.check(relocked, f"no lock flag after the runaway (the model locked "
+                            f"{harness.plant_lock_cycle(disturbed)} cycles after it)")
     harness.check(harness.band() == 7, f"band {harness.band()} after the runaway")
     harness.check(harness.searches(disturbed) <= 1, f"{harness.searches(disturbed)} searches after the runaway")
     if relocked:
@@ -523,7 +540,8 @@ async def reference_stop(dut):
     harness.check(bool(drops), "cp_en never fell")
     if drops:
         edges = sum(time <= drops[0] for time in fb_after)
-        harness.check(edges <= 4, f"cp_en fell on the fb_clk edge {edges} after the last reference edge")
+        harness.check(edges <= 4, f"cp_en fell on the fb_clk edge {edges} after the last reference edge "
+                                  f"(the first {1e12 * (fb_after[0] - last):.0f} ps after it)")
         falls = harness.lock_falls(last)
         harness.check(bool(falls) and falls[0] <= drops[0] + 1e-12, "lock flag did not fall with cp_en")
 
@@ -617,7 +635,8 @@ async def ctrl_write_sweep(dut):
         harness.finish()
     start = harness.now()
 
-    # each write's access edge at k/20 of a reference period after a rising reference edge
+    # each write's access edge within a fortieth of a period of k/20 of a reference period
+    # after a rising reference edge, at the first cfg_clk edge that lies there
     cfg_fs = 2 * round(CFG_PERIOD / 2 / FEMTO)
     for step in range(20):
         mode = new if step % 2 == 0 else old
@@ -625,9 +644,12 @@ async def ctrl_write_sweep(dut):
         phases = []
         for ahead in range(4, 200):
             edge_time = (harness.cfg_origin + (now_edge + ahead - 1) * cfg_fs) * FEMTO
-            phase = (edge_time - harness.origin) % harness.period
-            phases.append((abs(phase - step * harness.period / 20), ahead))
-        _, ahead = min(phases)
+            offset = (edge_time - harness.origin - step * harness.period / 20) % harness.period
+            phases.append((min(offset, harness.period - offset), ahead))
+            if phases[-1][0] <= harness.period / 40:
+                break
+        miss, ahead = min(phases)
+        harness.check(miss <= harness.period / 40, f"write {step} lands {miss * 1e12:.0f} ps off its phase")
         await harness.write(CTRL, ctrl_word(mode), edge=now_edge + ahead)
         await harness.wait(40)
     seen = {value for time, value in harness.div_sel_log if time >= start}
