@@ -14,7 +14,6 @@ from bunsync.relock import drift_scale, load_corner, scaled_table, stale_scale
 
 FOLDER = Path(os.environ["RELOCK_DIR"])
 CORNER = "relock"
-CYCLES = 16000
 COLD_LIMIT = 1000
 RELOCK_LIMIT = 800
 
@@ -36,7 +35,7 @@ class Record:
     def __init__(self, dut, name):
         self.corner, values = plant_corner()
         logic_cases._corners[CORNER] = self.corner
-        self.harness = Harness(dut, CORNER, cycles=CYCLES)
+        self.harness = Harness(dut, CORNER)
         self.harness.plant.window = values["window"]
         self.name = name
         self.runs = []
