@@ -186,9 +186,9 @@ def test_project_files_come_from_the_working_folder(tmp_path, monkeypatch):
 
 # ring runs
 
-def fake_ring(frequency, stopped=(), faster=()):
+def fake_ring(frequency, stopped=(), faster=(), start_up=0.0):
     """A stand-in for ngspice that writes a ring at `frequency` (four times that for the runs
-    in `faster`) for as long as the deck's tran asks."""
+    in `faster`, half of it until `start_up`) for as long as the deck's tran asks."""
     decks = {}
 
     def run(deck, name, folder):
@@ -199,7 +199,8 @@ def fake_ring(frequency, stopped=(), faster=()):
             (folder / f"{name}.log").write_text("doAnalyses: Timestep too small\n")
             raise SimulationError(f"{name}: analysis stopped")
         time = np.arange(0, stop + step / 2, step / 4)
-        phase = 2 * np.pi * frequency * (4 if name in faster else 1) * time
+        rate = frequency * (4 if name in faster else 1)
+        phase = 2 * np.pi * rate * (time - np.minimum(time, start_up) / 2)
         rows = "\n".join(f"{t:.6e} {0.6 + 0.13 * math.sin(p):.6e} {0.6 - 0.13 * math.sin(p):.6e}"
                          for t, p in zip(time, phase))
         (folder / f"{name}.dat").write_text("time v(ringp) v(ringn)\n" + rows + "\n")
@@ -235,3 +236,13 @@ def test_ring_run_again_at_the_fine_step(ring_inputs, monkeypatch):
     assert decks["fine_0"][1] == parameters.RING_STEP
     assert decks["fine_1"][1] == parameters.RING_FINE_STEP
     assert frequencies == pytest.approx([5e9, 5e9], rel=1e-3)
+
+
+def test_ring_run_measured_from_its_own_start(ring_inputs, monkeypatch):
+    run, _ = fake_ring(4e9, start_up=0.9e-9)
+    monkeypatch.setattr(parameters.ngspice, "run", run)
+    points = [(3, 0.35, 0.3)] * 2
+    frequencies = parameters.ring_frequencies(ring_inputs, points, "start", stops=[2.5e-9] * 2,
+                                              settles=[1.0e-9, 0.2e-9])
+    assert frequencies[0] == pytest.approx(4e9, rel=1e-3)
+    assert frequencies[1] < 3.8e9

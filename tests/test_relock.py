@@ -5,9 +5,9 @@ import pytest
 
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LoopParameters
-from bunsync.relock import (band_span, band_table, cycles_to_lock, drift_scale, edge_index, load_corner,
-                            pump_currents, pump_polarity, reset_overlap, save_corner, scaled_table,
-                            settling_time_constant, stale_scale, table_grid)
+from bunsync.relock import (band_span, band_table, curve_guesses, cycles_to_lock, drift_scale, edge_index,
+                            load_corner, pump_currents, pump_polarity, reset_overlap, ring_window, save_corner,
+                            scaled_table, settling_time_constant, stale_scale, table_grid)
 
 PERIOD = 4e-9
 N = 20
@@ -316,3 +316,34 @@ def test_model_loops_garbled():
         module.model_loops(bad)
     with pytest.raises(ValueError, match="icp1_ua"):
         module.model_loops("")
+
+
+# ring run windows
+
+def test_ring_window_in_cycles_of_the_guess():
+    settle, stop = ring_window(2e9, settle_cycles=3, cycles=3)
+    assert settle == pytest.approx(1.5e-9)
+    assert stop == pytest.approx(3.0e-9, abs=1e-12)
+    # a fast ring still gets the shortest start-up
+    settle, stop = ring_window(20e9, settle_cycles=3, cycles=3)
+    assert settle == pytest.approx(0.5e-9)
+    assert stop == pytest.approx(0.65e-9, abs=1e-12)
+    # the stop time is a whole number of picoseconds
+    assert ring_window(3.3e9)[1] * 1e12 == pytest.approx(round(ring_window(3.3e9)[1] * 1e12), abs=1e-6)
+
+
+def test_ring_window_garbled():
+    for guess in (0.0, -1e9, float("nan"), "fast"):
+        with pytest.raises((ValueError, TypeError)):
+            ring_window(guess)
+    with pytest.raises(ValueError):
+        ring_window(1e9, cycles=1)
+
+
+def test_curve_guesses_follow_the_current():
+    guesses = curve_guesses(4e9, [2e-3, 1e-3, 0.5e-3], 1e-3)
+    assert guesses == pytest.approx([8e9, 4e9, 2e9])
+    with pytest.raises(ValueError):
+        curve_guesses(4e9, [2e-3, 0.0], 1e-3)
+    with pytest.raises(ValueError):
+        curve_guesses(4e9, [2e-3], -1e-3)
