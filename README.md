@@ -2,7 +2,7 @@
 
 bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock and duty benches, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner. The duty bench, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
 
 ## Block diagram
 
@@ -57,13 +57,13 @@ Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-l
 | model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
 | duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
-| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 74 | 106 | not measured | relock bench, model on schematic block simulations | missed at ss, ff stopped in the ring runs |
-| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 213 | 240 | not measured | relock bench, model | met at tt and ss |
+| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 74 | 103 | 45 | relock bench, model on schematic block simulations | missed at ss |
+| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 214 | 242 | 191 | relock bench, model on schematic block simulations | met |
 | logic_bench: failing cases | 0 | 2 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | missed |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
-The cold-start stretch row is not built. Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. A planted fault (tests/faults/pump2_swapped.patch, pump 2 with up and dn swapped) must make the model bench find the loop unstable, which fails the bandwidth row.
+The cold-start stretch row (at most 400 cycles, printed and gating nothing) reads 176, 209 and 172 cycles at tt, ss and ff on the relock bench. Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. A planted fault (tests/faults/pump2_swapped.patch, pump 2 with up and dn swapped) must make the model bench find the loop unstable, which fails the bandwidth row.
 
 ### The model bench
 
