@@ -49,7 +49,7 @@ Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff, one 
 | in band 12 to 20 | 47 (34) | 85 (12) | 45 (52) |
 | in band 20 to 16 | 74 (23) | 81 (0) | 39 (42) |
 | worst in band | 74 | 103 | 45 |
-| CPU time, blocks and whole bench | 147 s, 165 s | 157 s, 178 s | 183 s, 200 s |
+| CPU time, blocks and whole bench | 153 s, 167 s | 147 s, 165 s | 176 s, 193 s |
 
 Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The bands found were 6, 0, 2 and 4 for N = 20, 10, 12 and 16 at tt, 7, 0, 3 and 5 at ss, and 4, 0, 1 and 3 at ff. The block figures at tt (preset 0.3365 V, 30.3 Ω, band 6 at 0.3416 V for 5.0 GHz, icp −106 µA, R 0.531 kΩ, kp −25.0 GHz/V) lie within 1 % of the model bench's, apart from the reset overlap (44 ps against 54 ps in the model bench's loop deck). The lock flag rises up to 12 cycles before the Locked definition is met at ss, because the lock window (400 ps) is far wider than the definition's 40 ps.
 

@@ -14,7 +14,7 @@ Once the table ran, the detector's overlap deck stopped at ff as well. Its opera
 
 The bench first runs every band at the preset level with a 2.5 ns run measured from 1.0 ns, since every band runs above 2.4 GHz there at every corner. It then guesses the frequency of each other point on the three whole curves as the band's preset frequency scaled by the ring's tail current from the pump sweep, and runs three guessed cycles of start-up (at least 0.5 ns) and three measured cycles. The current overstates the spread of the curve by up to a third, so the slow end gets more cycles than it needs and the fast end at least two cycles of start-up. The runs at the 5.0 GHz point for the ring gains use the preset runs' window. Against the fixed-window runs of the first fix (1.5 ns to 3.5 ns, 6.5 ns at the top of the range) every table point at ff agreed within 0.015 %. The overlap deck now carries a 1 TΩ shunt on every node (rshunt), which lets the operating point converge, and runs two clock edges instead of three.
 
-In the runs `signoff sim signoff/bunsync.toml relock --corner ff` (schematic blocks) the block simulations took 317 CPU seconds with the fixed windows and a three-edge overlap run, and 183 s with the windows above, for 200 s of the whole bench.
+In the runs `signoff sim signoff/bunsync.toml relock --corner ff` (schematic blocks) the block simulations took 317 CPU seconds with the fixed windows and a three-edge overlap run, and 176 s with the windows above, for 193 s of the whole bench.
 
 ## Time step at ff
 
