@@ -1,0 +1,349 @@
+import math
+
+import numpy as np
+import pytest
+
+from bunsync.measure import NotLocked
+from bunsync.model import BandTable, LoopParameters
+from bunsync.relock import (band_span, band_table, curve_guesses, cycles_to_lock, drift_scale, edge_index,
+                            load_corner, pump_currents, pump_polarity, reset_overlap, ring_window, save_corner,
+                            scaled_table, settling_time_constant, stale_scale, table_grid)
+
+PERIOD = 4e-9
+N = 20
+F_OUT = N / PERIOD
+
+
+def trajectory(cycles=120, error0=400e-12, excess0=0.02, tau=10.0):
+    k = np.arange(cycles + 1)
+    errors = error0 * np.exp(-k / tau)
+    frequencies = F_OUT * (1 + excess0 * np.exp(-k[:-1] / tau))
+    return errors, frequencies
+
+
+# lock count
+
+def test_lock_count_known_trajectory():
+    # error within 40 ps from cycle 24 on, frequency within 0.1 % from cycle 30 on
+    errors, frequencies = trajectory()
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 30
+    assert cycles_to_lock(errors, frequencies, N, 5, PERIOD) == 25
+
+
+def test_lock_count_phase_sets_it():
+    errors, frequencies = trajectory(error0=3e-9, excess0=0.002)
+    # 3 ns decays below 40 ps at cycle 44, the frequency is good from cycle 7
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 44
+
+
+def test_lock_count_either_sign():
+    errors, frequencies = trajectory()
+    assert cycles_to_lock(-errors, F_OUT * 2 - frequencies, N, 0, PERIOD) == 30
+
+
+def test_lock_count_uses_the_mode():
+    errors, frequencies = trajectory()
+    # the same ring at N = 10 is 100 % fast
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, 10, 0, PERIOD)
+
+
+def test_lock_count_needs_the_good_cycles_to_hold():
+    errors, frequencies = trajectory()
+    errors[100] = 50e-12
+    assert cycles_to_lock(errors, frequencies, N, 0, PERIOD) == 101
+    errors[110] = -50e-12
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_never_locks():
+    errors, frequencies = trajectory(tau=1e6)
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_missing_edges_are_not_locked():
+    errors, frequencies = trajectory()
+    errors[60:] = np.nan
+    with pytest.raises(NotLocked):
+        cycles_to_lock(errors, frequencies, N, 0, PERIOD)
+
+
+def test_lock_count_garbled_input():
+    errors, frequencies = trajectory()
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies[:-1], N, 0, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, 20.5, 0, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, N, frequencies.size, PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(errors, frequencies, N, 0, -PERIOD)
+    with pytest.raises(ValueError):
+        cycles_to_lock(["a"] * 5, frequencies[:4], N, 0, PERIOD)
+
+
+def test_edge_index():
+    times = np.arange(1, 11) * PERIOD
+    assert edge_index(times, 3 * PERIOD) == 2
+    assert edge_index(times, 3.5 * PERIOD) == 2
+    with pytest.raises(ValueError):
+        edge_index(times, 0.5 * PERIOD)
+
+
+# band table
+
+def ring(band, vctrl):
+    # a ring whose node load falls by one unit a band code, gm falling with vctrl
+    return 2e9 * (0.6 - vctrl) / 0.3 / (1 + 0.12 * (7 - band))
+
+
+def test_table_grid():
+    grid = table_grid(0.2, 0.34, 0.45)
+    assert grid[0] == 0.2 and grid[2] == 0.34 and grid[-1] == 0.45
+    assert np.all(np.diff(grid) > 0)
+    assert grid[3] - grid[2] == pytest.approx(0.35 * 0.11)
+    with pytest.raises(ValueError):
+        table_grid(0.2, 0.5, 0.45)
+
+
+def test_band_table_rebuilds_every_band():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    table = band_table(grid, curves, presets, 2)
+    expected = np.array([ring(band, grid) for band in range(8)])
+    assert np.allclose(table.freq, expected, rtol=1e-9)
+
+
+def test_band_table_follows_each_measured_preset():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    presets[5] *= 1.03
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    table = band_table(grid, curves, presets, 2)
+    assert table.frequency(5, grid[2]) == pytest.approx(presets[5], rel=1e-12)
+    assert np.allclose(table.freq[5], 1.03 * ring(5, grid), rtol=1e-9)
+    assert np.allclose(table.freq[6], ring(6, grid), rtol=1e-9)
+
+
+def test_band_table_garbled():
+    grid = table_grid(0.2, 0.34, 0.45)
+    presets = np.array([ring(band, grid[2]) for band in range(8)])
+    curves = {band: ring(band, grid) for band in (0, 4, 7)}
+    with pytest.raises(ValueError):
+        band_table(grid, {0: curves[0], 7: curves[7]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, {**curves, 4: curves[4][:-1]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, {**curves, 4: curves[4][::-1]}, presets, 2)
+    with pytest.raises(ValueError):
+        band_table(grid, curves, presets[::-1], 2)
+    with pytest.raises(ValueError):
+        band_table(grid, curves, presets, 7)
+
+
+def synthetic_table():
+    grid = table_grid(0.2, 0.34, 0.45)
+    return BandTable(grid, np.array([ring(band, grid) for band in range(8)]))
+
+
+def test_drift_moves_one_band():
+    table = synthetic_table()
+    scale = drift_scale(table, 0.34, 4)
+    # band 3 now runs where band 4 did, so a search would end on band 3
+    assert scale == pytest.approx(1.48 / 1.36)
+    assert scaled_table(table, scale).frequency(4, 0.34) == pytest.approx(table.frequency(4, 0.34) * 1.48 / 1.36)
+    assert scaled_table(table, 1 / scale).frequency(4, 0.34) == pytest.approx(table.frequency(3, 0.34))
+    assert drift_scale(table, 0.34, 0) == pytest.approx(1.72 / 1.84)
+
+
+def test_stale_scale_leaves_the_band():
+    table = synthetic_table()
+    limits = (0.2, 0.45)
+    target = table.frequency(6, 0.34)
+    scale = stale_scale(table, 6, target, limits)
+    low, high = band_span(scaled_table(table, scale), 6, limits)
+    assert not low <= target <= high
+    assert max(low / target, target / high) == pytest.approx(1.03, rel=1e-9)
+    with pytest.raises(ValueError):
+        stale_scale(table, 6, target, limits, margin=100)
+
+
+# plant parameters
+
+TOP = """
+xpfd ref_clk fb_clk cp_en up upb dn dnb vdd vss pfd
+xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
+xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
+"""
+
+
+def test_pump_polarity():
+    assert pump_polarity(TOP) == (-1, -1)
+    swapped = TOP.replace("xcp2 dn dnb up upb", "xcp2 up upb dn dnb")
+    assert pump_polarity(swapped) == (-1, 1)
+    with pytest.raises(ValueError):
+        pump_polarity(TOP.replace("xcp2 dn dnb up upb", "xcp2 dn upb up dnb"))
+    with pytest.raises(ValueError):
+        pump_polarity(TOP.replace("xcp2", "* xcp2"))
+
+
+def test_pump_currents_both_orders():
+    levels = {"vctrl": np.array([0.3, 0.4]), "up": np.array([110e-6, 110e-6]), "down": np.array([100e-6, 100e-6])}
+    nominal, mismatch = pump_currents(levels, 0.35, -1)
+    assert nominal == pytest.approx(105e-6)
+    assert mismatch == pytest.approx(-10 / 105)
+    nominal, mismatch = pump_currents(levels, 0.35, 1)
+    assert mismatch == pytest.approx(10 / 105)
+    levels["down"] = np.array([0.0, 0.0])
+    with pytest.raises(ValueError):
+        pump_currents(levels, 0.35, 1)
+
+
+def test_settling_time_constant():
+    time = np.linspace(0, 100e-9, 10001)
+    tau = 6e-9
+    voltage = np.where(time < 1e-9, 0.0, 0.336 * (1 - np.exp(-(time - 1e-9) / tau)))
+    assert settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3)
+    assert settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3)
+    with pytest.raises(ValueError):
+        settling_time_constant(time[:2000], voltage[:2000])
+    with pytest.raises(ValueError):
+        settling_time_constant(time, np.full(time.size, 0.3))
+
+
+def test_reset_overlap():
+    time = np.arange(0, 10e-9, 1e-12)
+    up = ((time >= 1e-9) & (time < 1.08e-9)) | ((time >= 5e-9) & (time < 5.3e-9))
+    down = ((time >= 1.02e-9) & (time < 1.08e-9)) | ((time >= 5.25e-9) & (time < 5.3e-9))
+    overlaps = reset_overlap(time, up * 0.7, down * 0.7, 0.35)
+    assert overlaps == pytest.approx([60e-12, 50e-12], abs=1.5e-12)
+    with pytest.raises(ValueError):
+        reset_overlap(time, up * 0.7, np.zeros(time.size), 0.35)
+
+
+def test_corner_file(tmp_path):
+    table = synthetic_table()
+    params = LoopParameters(f_ref=250e6, n=20, icp1=-1e-4, icp2=-1e-4, c1=2e-10, c2=1.1e-11, r=530,
+                            kv=-3e10, kp=-2.5e10, reset_overlap=5e-11)
+    path = tmp_path / "corner.json"
+    save_corner(path, table, params, preset_level=0.336, limits=[0.2, 0.45])
+    loaded, loaded_params, values = load_corner(path)
+    assert np.array_equal(loaded.freq, table.freq)
+    assert loaded_params == params
+    assert values == {"preset_level": 0.336, "limits": [0.2, 0.45]}
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        load_corner(path)
+    with pytest.raises(FileNotFoundError):
+        load_corner(tmp_path / "none.json")
+    assert math.isfinite(values["preset_level"])
+
+
+# preset count trials
+
+def trial_module():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "relock_trial.py"
+    spec = importlib.util.spec_from_file_location("relock_trial", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_trial_sets_the_preset_count(tmp_path):
+    from pathlib import Path
+
+    rtl = Path(__file__).resolve().parents[1] / "rtl"
+    sources = trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+    assert sorted(source.name for source in sources) == sorted(source.name for source in rtl.glob("*.sv"))
+    text = (tmp_path / "trial" / "rtl" / "bunsync_seq.sv").read_text()
+    assert "parameter int PRESET_CYCLES = 4," in text
+    assert text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,") == (rtl / "bunsync_seq.sv").read_text()
+    assert (tmp_path / "trial" / "rtl" / "bunsync_ctrl.sv").read_text() == (rtl / "bunsync_ctrl.sv").read_text()
+
+
+def test_trial_without_the_count_fails(tmp_path):
+    rtl = tmp_path / "rtl_source"
+    rtl.mkdir()
+    (rtl / "bunsync_seq.sv").write_text("module bunsync_seq #(parameter int WINDOW = 32) ();\nendmodule\n")
+    with pytest.raises(ValueError, match="PRESET_CYCLES"):
+        trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+    (rtl / "bunsync_seq.sv").unlink()
+    (rtl / "other.sv").write_text("module other;\nendmodule\n")
+    with pytest.raises(ValueError, match="no bunsync_seq.sv"):
+        trial_module().sequencer_sources(tmp_path / "trial2", 4, rtl)
+
+
+def model_output(ratio=1.0):
+    from bunsync.model import LinearLoop
+
+    lines = ["model: linear sampled loop", "icp1_ua = -105.0", "icp2_ua = -104.9", "c1_pf = 200.0"]
+    for n, kv, kp in ((10, -17.75, -12.43), (12, -21.30, -15.05), (16, -26.91, -19.20), (20, -34.26, -25.09)):
+        params = LoopParameters(f_ref=250e6, n=n, icp1=-105e-6 * ratio, icp2=-104.9e-6 * ratio, c1=200e-12,
+                                c2=11.2e-12, r=520.0, kv=kv * 1e9, kp=kp * 1e9)
+        loop = LinearLoop(params)
+        lines += [f"kv_n{n}_ghz_per_v = {kv:.2f}", f"kp_loop_n{n}_ghz_per_v = {kp:.2f}", "r_n{0}_kohm = 0.5200".format(n),
+                  f"c2_n{n}_pf = 11.200", f"zeta_n{n} = {loop.zeta():.4f}",
+                  f"bandwidth_mhz = {loop.bandwidth() / 1e6:.3f}", f"peaking_db = {loop.peaking_db():.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_model_loops_take_the_pump_scale_from_zeta():
+    module = trial_module()
+    # pumps 1.2 times the printed 5.0 ghz currents give zeta sqrt(1.2) times higher
+    loops = module.model_loops(model_output(ratio=1.2))
+    assert sorted(loops) == [10, 12, 16, 20]
+    assert loops[20].params.icp1 == pytest.approx(-105e-6 * 1.2, rel=1e-3)
+    plain = module.model_loops(model_output())
+    assert loops[10].zeta() / plain[10].zeta() == pytest.approx(math.sqrt(1.2), rel=1e-3)
+
+
+def test_model_loops_garbled():
+    module = trial_module()
+    text = model_output()
+    with pytest.raises(ValueError, match="kv_n16"):
+        module.model_loops(text.replace("kv_n16_ghz_per_v", "kv_16"))
+    with pytest.raises(ValueError, match="N = 10"):
+        module.model_loops(text.replace("peaking_db", "peak_db", 1))
+    # a zeta that the other figures cannot give back its bandwidth and peaking
+    bad = text.replace("c2_n20_pf = 11.200", "c2_n20_pf = 2.000")
+    with pytest.raises(ValueError, match="N = 20"):
+        module.model_loops(bad)
+    with pytest.raises(ValueError, match="icp1_ua"):
+        module.model_loops("")
+
+
+# ring run windows
+
+def test_ring_window_in_cycles_of_the_guess():
+    settle, stop = ring_window(2e9, settle_cycles=3, cycles=3)
+    assert settle == pytest.approx(1.5e-9)
+    assert stop == pytest.approx(3.0e-9, abs=1e-12)
+    # a fast ring still gets the shortest start-up
+    settle, stop = ring_window(20e9, settle_cycles=3, cycles=3)
+    assert settle == pytest.approx(0.5e-9)
+    assert stop == pytest.approx(0.65e-9, abs=1e-12)
+    # the stop time is a whole number of picoseconds
+    assert ring_window(3.3e9)[1] * 1e12 == pytest.approx(round(ring_window(3.3e9)[1] * 1e12), abs=1e-6)
+
+
+def test_ring_window_garbled():
+    for guess in (0.0, -1e9, float("nan"), "fast"):
+        with pytest.raises((ValueError, TypeError)):
+            ring_window(guess)
+    with pytest.raises(ValueError):
+        ring_window(1e9, cycles=1)
+
+
+def test_curve_guesses_follow_the_current():
+    guesses = curve_guesses(4e9, [2e-3, 1e-3, 0.5e-3], 1e-3)
+    assert guesses == pytest.approx([8e9, 4e9, 2e9])
+    with pytest.raises(ValueError):
+        curve_guesses(4e9, [2e-3, 0.0], 1e-3)
+    with pytest.raises(ValueError):
+        curve_guesses(4e9, [2e-3], -1e-3)
