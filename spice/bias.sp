@@ -42,19 +42,19 @@ Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
 Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=24 $ same as the cell clamp
 Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=24 $ lower half of the stack
 
-* output half-buffer, 5/9 of one side of the cell with both load halves diode-connected, gives vbp
+* output half-buffer, 47/72 of one side of the cell with both load halves diode-connected, gives vbp
 * and the loop resistor
-Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=160 $ y = 5/9 against the pumps' x = 1/6 keeps zeta at 0.8 or more at ff and the bandwidth under 23 mhz
-Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=160 $ upper half of the stack
-Noin vbp vdd otail vss nmos_slvt l=20n nfin=40 $ 5/9 of the cell pair
-Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=40 $ 5/9 of the cell load
-Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=40 $ lower half of the stack
-Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=40 $ 5/9 of the cell load, diode-connected
-Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=40 $ lower half of the stack
-Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=20 $ off, keeps the node like the replica
-Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=20 $ lower half of the stack
-Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=13 $ 5/9 of the cell clamp, rounded down
-Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=13 $ lower half of the stack
+Notail1 otailmid vbn vss vss nmos_slvt l=20n nfin=188 $ y = 47/72: zeta near 1.15 at ss, so that in-band relock stays within 100 cycles, and 0.71 or more at ff
+Notail2 otail vbn otailmid vss nmos_slvt l=20n nfin=188 $ upper half of the stack
+Noin vbp vdd otail vss nmos_slvt l=20n nfin=47 $ 47/72 of the cell pair
+Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=47 $ 47/72 of the cell load
+Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=47 $ lower half of the stack
+Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=47 $ 47/72 of the cell load, diode-connected
+Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=47 $ lower half of the stack
+Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=23 $ off, keeps the node like the replica
+Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=23 $ lower half of the stack
+Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=15 $ 47/72 of the cell clamp, rounded down
+Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=15 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
 * wire loads

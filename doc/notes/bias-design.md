@@ -19,7 +19,7 @@ The bias generator turns the loop's control voltage into the two bias voltages o
 | Amplifier, first stage | pmos_slvt pair of 200 fins, nmos_lvt mirror of 50 fins, pmos_lvt tail of 30 fins with its gate on pdbuf | About 0.25 mA a side at tt, near weak inversion. Its input noise sets the amplifier's share of the jitter. |
 | Amplifier, second stage | nmos_lvt of 6 fins driven by the first stage, pull-up of a pmos_lvt (2 fins, gate on pdbuf) and a pmos_rvt (4 fins, gate on pd) in series, 1.5 pF on vbn | Lets vbn reach 0.6 V at vctrl = 0.22 V. Cvbn is the replica loop's dominant pole. |
 | Replica half-buffer | one side of the delay cell at full size, with its stacks | I_D of the replica is a ring stage's, so that its noise on vbn stays low (loop-filter-scale.md). |
-| Output half-buffer | 5/9 of one side of the delay cell, both load halves diode-connected | vbp and the loop resistor |
+| Output half-buffer | 47/72 of one side of the delay cell, both load halves diode-connected | vbp and the loop resistor |
 | Power-down | two inverters (pdb, pdbuf, 5 fF on pdbuf), nmos on vbn, pmos on vbp | |
 
 The amplifier's input noise reaches the ring exactly as noise on vctrl would, so it is shaped by the loop like any frequency noise of the ring and is not filtered by anything inside the replica loop, whose crossover lies far above the loop bandwidth. The first loop's amplifier (4 fins at about 2 µA a side) gave about 8.6 ps of jitter at tt on its own (bias-noise.md). The input noise of a pair in weak inversion falls with its current only, so the pair is wide and runs at about 0.5 mA in all, most of the bias generator's power.
