@@ -295,7 +295,7 @@ rband2 band2 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rclk_out clk_out 0 1meg
-xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 vctrl vbp cp1_out cp2_out bunsync_core
+xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 vctrl vbp cp1_out cp2_out bunsync_core
 vhold vctrl 0 {vctrl:.5f}
 vmeter1 cp1_out vctrl 0
 vmeter2 cp2_out vbp 0
@@ -413,7 +413,7 @@ def settling_deck(inputs, oscillator, band, preset, cycles, name):
     release = edge - RELEASE_LEAD
     stop = release + cycles * REF_PERIOD + REF_PERIOD / 2
     body = drivers(edge % REF_PERIOD, release) + codes(band) + f"""
-xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
+xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
 rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
 """
@@ -464,7 +464,7 @@ def transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data):
     vbp = np.interp(vctrl, oscillator["vctrl"], oscillator["vbp"])
     vbn = np.interp(vctrl, oscillator["vctrl"], oscillator["vbn"])
     body = drivers(*timing, preset=False) + codes(band) + f"""
-xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync
+xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 {{20f*cap_scale}}
 .ic v(xdut.vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.5f} v(xdut.vbn)={vbn:.5f}

@@ -236,7 +236,7 @@ rband2 band2 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rclk_out clk_out 0 1meg
-xdut ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_core
+xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_core
 """
     ic = f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} v(xdut.vbn)={locked['vbn']:.6f}"
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.vctrl)", "v(xdut.vbp)", "v(xdut.vbn)"]

@@ -1,5 +1,5 @@
 * bunsync top level
-.subckt bunsync ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss
+.subckt bunsync ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss
 
 * phase detector and pumps
 * the ring slows as vctrl rises, so the detector's up pulse drives the pumps' sink
@@ -17,6 +17,9 @@ c2 vbp vss {11p*cap_scale}
 * bias generator and preset
 xbias vctrl vbp vbn pd vdd vss bias
 xpreset vctrl preset vdd vss preset
+
+* lock window on the detector's outputs, read by the controller
+xlockwin ref_clk up dn inwin vdd vss lockwin
 
 * ring
 xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd vss vco
@@ -36,6 +39,7 @@ xdivn div_half sel0 sel1 fb_clk vdd vss divn
 * wire loads between blocks
 cw_ref_clk ref_clk vss {0.5f*cap_scale}
 cw_fb_clk fb_clk vss {0.5f*cap_scale}
+cw_inwin inwin vss {0.5f*cap_scale}
 cw_cp_en cp_en vss {0.5f*cap_scale}
 cw_up up vss {0.5f*cap_scale}
 cw_upb upb vss {0.5f*cap_scale}

@@ -8,10 +8,11 @@ from bunsync.blocks import core_netlist
 from bunsync.waveform import SimulationError
 
 TOP = """* top
-.subckt bunsync ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss
+.subckt bunsync ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss
 xpfd ref_clk fb_clk cp_en up upb dn dnb vdd vss pfd
 xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
 xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
+xlockwin ref_clk up dn inwin vdd vss lockwin
 c1 vctrl vss {40p*cap_scale}
 xbias vctrl vbp vbn pd vdd vss bias
 xpreset vctrl preset vdd vss preset
@@ -38,7 +39,8 @@ def write_top(tmp_path, text=TOP):
 
 def test_core_drops_the_ring_and_dividers(tmp_path):
     text = core_netlist(write_top(tmp_path))
-    assert ".subckt bunsync_core ref_clk" in text
+    assert ".subckt bunsync_core ref_clk clk_out fb_clk inwin pd" in text
+    assert "xlockwin ref_clk up dn inwin vdd vss lockwin" in text
     for instance in ("xvco", "xd2s_out", "xdivn", "rmid_top", "cw_ringp"):
         assert instance not in text
     assert "cw_vctrl" in text and "xcp2" in text
@@ -54,6 +56,7 @@ def test_core_body_probes_each_pump(tmp_path):
     assert pumps == [("xcp1", "vctrl"), ("xcp2", "vbp")]
     assert "xcp1 dn dnb up upb xcp1_out vbn vbp vdd vss cp" in body
     assert "vprobe_xcp2 xcp2_out vbp 0" in body
+    assert "xlockwin ref_clk up dn inwin vdd vss lockwin" in body
     assert ".subckt" not in body and ".ends" not in body
 
 

@@ -94,9 +94,10 @@ RING_AND_DIVIDERS = ("xvco", "xd2s_out", "xbuf", "xdcc", "xd2s_div", "rmid_top",
 def core_netlist(top_path, name="bunsync_core"):
     """The top level without its ring, converters and dividers, as subcircuit `name`.
 
-    The detector, both pumps, the bias generator, the preset switch, C1 and C2 stay as the
-    top level wires them, with the same ports, so that fb_clk becomes an input and clk_out
-    is left open. Wire loads of nets that only the removed instances used are dropped.
+    The detector, the lock window on its outputs, both pumps, the bias generator, the preset
+    switch, C1 and C2 stay as the top level wires them, with the same ports, so that fb_clk
+    becomes an input, inwin stays an output and clk_out is left open. Wire loads of nets
+    that only the removed instances used are dropped.
     """
     text = Path(top_path).read_text()
     lines = [line for line in text.splitlines()

@@ -147,7 +147,7 @@ def operating_point(inputs, levels, band, f_preset, preset, target, prefix):
 # detector, pumps and bias generator as the top level wires them
 
 def core_body(probe=True, top=None):
-    """The top level's detector, pumps, bias generator, preset switch, C1 and C2, flattened.
+    """The top level's detector, lock window, pumps, bias generator, preset switch, C1 and C2, flattened.
 
     Each pump's output runs through a zero-volt source named after the pump's instance, so
     that its current can be read.

@@ -24,6 +24,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 | Block | Ports | Netlist |
 |---|---|---|
 | pfd | ref fb en up upb dn dnb vdd vss | NAND-based tristate detector |
+| lockwin | ref up dn inwin vdd vss | lock window on the detector's outputs |
 | cp | up upb dn dnb out vbn vbp vdd vss | zero-offset pump with dummy switches, x = 1/6 of the delay cell |
 | bias | vctrl vbp vbn pd vdd vss | replica bias generator |
 | delay_cell | inp inn outp outn vbp vbn vdd vss | modified Maneatis delay cell |
@@ -35,7 +36,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 | outbuf | in out vdd vss | tapered output buffer |
 | div2 | clk out outb vdd vss | TSPC divide-by-2 |
 | divn | clk sel0 sel1 out vdd vss | TSPC divide-by-5/6/8/10 |
-| bunsync | ref_clk clk_out fb_clk pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss | top level |
+| bunsync | ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss | top level |
 
 ## Results
 
