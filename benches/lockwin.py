@@ -21,7 +21,10 @@ OVERLAP = 45e-12
 OVERLAP_BEFORE = 60e-12
 OVERLAP_AFTER = 30e-12
 
-WIDTHS = np.arange(200e-12, 751e-12, 25e-12)
+# cycles of overlap alone before and after the sweep
+STEADY = 2
+
+WIDTHS = np.arange(250e-12, 651e-12, 25e-12)
 
 # each cycle's pulse is read within this span of its reference edge, and inwin from a little
 # after the falling edge that samples it to the next falling edge
@@ -76,7 +79,7 @@ wrdata lockwin.dat v(ref) v(up) v(dn) v(inwin) i(vsupply)
 def main():
     inputs = ngspice.signoff_inputs()
     vdd = inputs["vdd"]
-    cycles = lockwin.plan(FIRST_EDGE, PERIOD, OVERLAP_BEFORE, WIDTHS, OVERLAP, OVERLAP_AFTER)
+    cycles = lockwin.plan(FIRST_EDGE, PERIOD, OVERLAP_BEFORE, WIDTHS, OVERLAP, OVERLAP_AFTER, steady=STEADY)
     stop = cycles[-1].edge + PERIOD + PERIOD / 2 + READ_AFTER
     ngspice.run(deck(inputs, cycles, stop), "lockwin", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "lockwin.dat", stop=stop)

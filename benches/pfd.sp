@@ -15,12 +15,13 @@ Rfb fbs fb {500*res_scale}
 
 Xpfd ref fb en up upb dn dnb vddpfd 0 pfd
 
-* load: both pumps, biased near the preset point
+* load: both pumps, biased near the preset point, and the lock window
 Vctrl vctrl 0 {0.48*vdd}
 Vbp vbp 0 {0.48*vdd}
 Vbn vbn 0 {0.5*vdd}
 Xcp1 up upb dn dnb vctrl vbn vbp vdd 0 cp
 Xcp2 up upb dn dnb vctrl vbn vbp vdd 0 cp
+Xlockwin ref up dn inwin vdd 0 lockwin
 Cw_up up 0 {0.5f*cap_scale}
 Cw_upb upb 0 {0.5f*cap_scale}
 Cw_dn dn 0 {0.5f*cap_scale}

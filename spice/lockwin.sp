@@ -9,23 +9,15 @@ Nanyp anyp anyn vdd vdd pmos_rvt l=20n nfin=2 $ drives the precharge and the swi
 Nanyn anyp anyn vss vss nmos_rvt l=20n nfin=2 $ same as nanyp
 
 * ramp, precharged between pulses
-* The stack sets the window with the capacitor. Its gates are tied high and the switch sits
-* at the bottom, so no stack node floats while the switch is open.
+* The stack and the capacitor set the window. The stack's gates are tied high and the switch
+* sits at the bottom, so no stack node floats while the switch is open.
 Npre ramp anyp vdd vdd pmos_rvt l=20n nfin=2 $ recharges the ramp well within a reference period
-Nrs1 ramp vdd rs1 vss nmos_rvt l=20n nfin=1 $ twelve in series, about 9 ps of the window each
-Nrs2 rs1 vdd rs2 vss nmos_rvt l=20n nfin=1
-Nrs3 rs2 vdd rs3 vss nmos_rvt l=20n nfin=1
-Nrs4 rs3 vdd rs4 vss nmos_rvt l=20n nfin=1
-Nrs5 rs4 vdd rs5 vss nmos_rvt l=20n nfin=1
-Nrs6 rs5 vdd rs6 vss nmos_rvt l=20n nfin=1
-Nrs7 rs6 vdd rs7 vss nmos_rvt l=20n nfin=1
-Nrs8 rs7 vdd rs8 vss nmos_rvt l=20n nfin=1
-Nrs9 rs8 vdd rs9 vss nmos_rvt l=20n nfin=1
-Nrs10 rs9 vdd rs10 vss nmos_rvt l=20n nfin=1
-Nrs11 rs10 vdd rs11 vss nmos_rvt l=20n nfin=1
-Nrs12 rs11 vdd rsw vss nmos_rvt l=20n nfin=1
-Nsw rsw anyp vss vss nmos_rvt l=20n nfin=1 $ minimum, in series with the stack
-Ncap vss ramp vss vss nmos_rvt l=20n nfin=60 $ sets the window with the stack
+Nrs1 ramp vdd rs1 vss nmos_lvt l=20n nfin=1 $ four in series with the switch, lvt spreads least over corners
+Nrs2 rs1 vdd rs2 vss nmos_lvt l=20n nfin=1
+Nrs3 rs2 vdd rs3 vss nmos_lvt l=20n nfin=1
+Nrs4 rs3 vdd rsw vss nmos_lvt l=20n nfin=1
+Nsw rsw anyp vss vss nmos_lvt l=20n nfin=1 $ same as the stack
+Ncap vss ramp vss vss nmos_rvt l=20n nfin=184 $ about 11 ff, large against the wire loads that spread with cap_scale
 
 * wide pulse: ramp below the inverter's threshold
 Nwidep wide ramp vdd vdd pmos_rvt l=20n nfin=1 $ minimum
@@ -95,14 +87,6 @@ Cw_ramp ramp vss {0.15f*cap_scale}
 Cw_rs1 rs1 vss {0.15f*cap_scale}
 Cw_rs2 rs2 vss {0.15f*cap_scale}
 Cw_rs3 rs3 vss {0.15f*cap_scale}
-Cw_rs4 rs4 vss {0.15f*cap_scale}
-Cw_rs5 rs5 vss {0.15f*cap_scale}
-Cw_rs6 rs6 vss {0.15f*cap_scale}
-Cw_rs7 rs7 vss {0.15f*cap_scale}
-Cw_rs8 rs8 vss {0.15f*cap_scale}
-Cw_rs9 rs9 vss {0.15f*cap_scale}
-Cw_rs10 rs10 vss {0.15f*cap_scale}
-Cw_rs11 rs11 vss {0.15f*cap_scale}
 Cw_rsw rsw vss {0.15f*cap_scale}
 Cw_wide wide vss {0.15f*cap_scale}
 Cw_setn setn vss {0.15f*cap_scale}

@@ -1,0 +1,45 @@
+# Lock window
+
+The lock window (spice/lockwin.sp) tells the controller whether the detector's last up or dn pulse was wider than a fixed delay of about a tenth of the reference period. A NOR of up and dn and an inverter give anyp, high while either output is high. While anyp is low a pmos holds the timing node ramp at vdd. While it is high, four nmos_lvt devices in series with their gates tied high and a switch at the bottom discharge ramp, which carries an nmos_rvt capacitor of 184 fins (about 11 fF). Two inverters turn ramp falling below the first inverter's threshold into setn, which sets a NAND latch. The latch is cleared for the whole low phase of the reference, and a static transmission-gate flop samples it on the falling reference edge. inwin is the flop's output, inverted and buffered by a two-fin inverter.
+
+Every device has one gate length and is sized by fin count. The stack is lvt because it spreads least over the corners (see below). The rest is rvt at one or two fins, since nothing but the ramp is timed.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | in | reference clock, the same net as the detector's ref |
+| up, dn | in | the detector's outputs, as they drive the pumps |
+| inwin | out | high when the last pulse was inside the window, full swing, changes on the falling reference edge |
+| vdd, vss | supply | |
+
+The load on each of up and dn is one minimum NOR input (one nmos_rvt and one pmos_rvt fin), and ref drives one minimum inverter.
+
+## Timing
+
+An up pulse starts on the rising reference edge, and a dn pulse starts earlier and ends just after it, so every pulse of a cycle lies within half a period either side of the rising edge and ends after it. The falling edge samples the latch, and inwin then holds that cycle's verdict until the next falling edge, across the rising edge where the controller's synchroniser samples it. inwin therefore never changes near the controller's clock edge, and a pulse is reported one rising edge after it ends.
+
+Set wins in the latch. A dn pulse that crosses the window during the clear keeps setn low until the pulse ends after the rising edge, so the latch is still set when the clear ends two inverters after that edge. The clear starts two inverters after the flop closes, which is the flop's hold margin.
+
+The window is the ramp's fall from vdd to the first inverter's threshold plus a few gate delays. The stack's internal nodes carry wire loads that spread with cap_scale (0.85 to 1.15), so the stack has only four devices and the capacitor is large against them. A first netlist with twelve rvt devices and 36 fins spread by 1.8 from ff to ss, against 1.83 allowed by the 300 to 550 ps range.
+
+## Results
+
+From benches/lockwin.py under `signoff sim` (schematic). Up and dn come through the bench's two-inverter drivers in the detector's shape: the leading output for the whole width, the other for the last 45 ps, both rising 20 ps after the reference edge. The sweep runs from 250 to 650 ps in steps of 25 ps, up and dn on alternate cycles, so each window is the midpoint between the widest pulse read inside and the narrowest read outside, to ±12.5 ps. inwin drives an INVx1 input and 0.5 fF. Power is the block's mean supply power over a cycle of overlap alone (lock) and over the six widest sweep cycles (wide).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| window_up_ps | TT_UP | SS_UP | FF_UP | 300 to 550 |
+| window_dn_ps | TT_DN | SS_DN | FF_DN | 300 to 550 |
+| check_failures | TT_FAIL | SS_FAIL | FF_FAIL | 0 |
+| power_lock_uw | TT_PL | SS_PL | FF_PL | |
+| power_wide_uw | TT_PW | SS_PW | FF_PW | |
+| CPU seconds | TT_CPU | SS_CPU | FF_CPU | |
+
+The checks are: inwin high after two cycles of overlap alone (60 ps), every pulse below the window read high and every pulse above it read low, inwin high again after two cycles of overlap alone (30 ps) that follow the widest pulses, and inwin within 10 % of a rail from 0.3 ns after each falling edge to the next.
+
+The runs were lockwin_tt, lockwin5_ss and lockwin5_ff, one corner each. The bench needs a maximum time step of 1 ps (lockwin-operating-point.md), so a corner takes about five CPU minutes.
+
+## Not covered
+
+The window has not been simulated at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), nor with mismatch. A reference that stops leaves inwin at its last value.

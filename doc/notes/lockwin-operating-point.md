@@ -1,0 +1,19 @@
+# Lock window without an operating point
+
+## Symptoms
+
+The first two netlists of the lock window gave no operating point in the lockwin bench. Gmin and source stepping failed and every node came out NaN, or the transient's own operating point failed at its first step. Which corner failed changed with small edits elsewhere in the deck, such as the load on inwin.
+
+The first netlist kept its timing node precharged only for a short pulse after the falling reference edge, so at the operating point, with the reference still, the node was held by leakage alone. Its discharge stack had twelve devices with their gates on the pulse, so eleven nodes between off devices were held by leakage too. A deck of such a stack alone, with its top node precharged, converged for some stack lengths and not for others.
+
+The second netlist precharged the node between pulses, which fixed that, but it still failed at ss and tt. Removing the feedback of the set-reset latch that holds a wide pulse until it is sampled made it converge at every corner, and removing the feedback of the flop did not. With no clear at the operating point the latch had two stable states and nothing to choose between them.
+
+## Fix
+
+Every node of the block is now driven at the operating point with the reference low and up and dn low. The timing node is precharged whenever neither output is high, the stack's gates are tied high with a single switch at its bottom, and the latch is cleared for the whole low phase of the reference, which loses nothing because set wins and a dn pulse stays high past the rising edge. The flop's own feedback is left as it is. The operating point then converges at tt, ss and ff.
+
+The synchroniser's flop (the kit's DFFHQNx1) also has no operating point in ngspice as the load on inwin, so the bench loads inwin with an INVx1 input in its place.
+
+## Time step
+
+With a maximum step of 2 ps or more, the transient stopped with "timestep too small" about 45 ps after a rising reference edge, near the end of the latch's clear. The bench runs with a maximum step of 1 ps, which passes at every corner. The cause was not isolated.
