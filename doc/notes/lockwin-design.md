@@ -19,7 +19,7 @@ The load on each of up and dn is one minimum NOR input (one nmos_rvt and one pmo
 
 An up pulse starts on the rising reference edge, and a dn pulse starts earlier and ends just after it, so every pulse of a cycle lies within half a period either side of the rising edge and ends after it. The falling edge samples the latch, and inwin then holds that cycle's verdict until the next falling edge, across the rising edge where the controller's synchroniser samples it. inwin therefore never changes near the controller's clock edge, and a pulse is reported one rising edge after it ends.
 
-Set wins in the latch. A dn pulse that crosses the window during the clear keeps setn low until the pulse ends after the rising edge, so the latch is still set when the clear ends two inverters after that edge. The clear starts two inverters after the flop closes, which is the flop's hold margin.
+Set wins in the latch. A dn pulse that crosses the window during the clear keeps setn low until the pulse ends after the rising edge, so the latch is still set when the clear ends four gate delays after that edge. The clear reaches the latch about six gate delays after the flop closes on the falling edge, which is the flop's hold margin.
 
 The window is the ramp's fall from vdd to the first inverter's threshold plus a few gate delays. The stack's internal nodes carry wire loads that spread with cap_scale (0.85 to 1.15), so the stack has only four devices and the capacitor is large against them. A first netlist with twelve rvt devices and 36 fins spread by 1.8 from ff to ss, against 1.83 allowed by the 300 to 550 ps range.
 
@@ -29,16 +29,18 @@ From benches/lockwin.py under `signoff sim` (schematic). Up and dn come through 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| window_up_ps | TT_UP | SS_UP | FF_UP | 300 to 550 |
-| window_dn_ps | TT_DN | SS_DN | FF_DN | 300 to 550 |
-| check_failures | TT_FAIL | SS_FAIL | FF_FAIL | 0 |
-| power_lock_uw | TT_PL | SS_PL | FF_PL | |
-| power_wide_uw | TT_PW | SS_PW | FF_PW | |
-| CPU seconds | TT_CPU | SS_CPU | FF_CPU | |
+| window_up_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
+| window_dn_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
+| check_failures | 0 | 0 | 0 | 0 |
+| power_lock_uw | 0.56 | 0.49 | 0.68 | |
+| power_wide_uw | 1.68 | 1.38 | 2.10 | |
+| CPU seconds | 250 | 246 | 264 | |
 
 The checks are: inwin high after two cycles of overlap alone (60 ps), every pulse below the window read high and every pulse above it read low, inwin high again after two cycles of overlap alone (30 ps) that follow the widest pulses, and inwin within 10 % of a rail from 0.3 ns after each falling edge to the next.
 
-The runs were lockwin_tt, lockwin5_ss and lockwin5_ff, one corner each. The bench needs a maximum time step of 1 ps (lockwin-operating-point.md), so a corner takes about five CPU minutes.
+The runs were lockwin_tt, lockwin5_ss and lockwin5_ff, one corner each. Up and dn give the same window at every corner to the sweep's resolution, and the spread from ff to ss is 1.35. The bench needs a maximum time step of 1 ps (lockwin-operating-point.md), so a corner takes about four CPU minutes.
+
+The pfd bench now loads up and dn with the window as well as both pumps. Against the same bench without it, the reset pulse moved by −0.10 ps at ss and −0.13 ps at ff, the overlap by −0.12 ps and −0.23 ps, and the up-to-upb skew by at most 0.4 ps (runs pfd_ss, pfd_ff, pfd_base_ss, pfd_base_ff, schematic). At the top level the spur bench gives −74.97 dBc at ss with the window on the detector (run spur_ss, schematic), against −74.9 dBc without it in the last CI run.
 
 ## Not covered
 
