@@ -143,8 +143,8 @@ xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
 xd2s_div ringp ringn trim_mid clk_div vdd 0 d2s
 rmid_top vdd trim_mid {200k*res_scale}
 rmid_bot trim_mid 0 {200k*res_scale}
-cw_ringp ringp 0 {0.5f*cap_scale}
-cw_ringn ringn 0 {0.5f*cap_scale}
+cw_ringp ringp 0 {1.0f*cap_scale}
+cw_ringn ringn 0 {1.0f*cap_scale}
 cw_clk_d2s clk_d2s 0 {0.5f*cap_scale}
 cw_trim_mid trim_mid 0 {0.5f*cap_scale}
 cw_clk_div clk_div 0 {0.5f*cap_scale}

@@ -198,8 +198,8 @@ xbuf clk_d2s clk_out vdd 0 outbuf
 xload 0 vdd clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 {{20f*cap_scale}}
 xd2s_div ringp ringn trim clk_div vdd 0 d2s
-cw_ringp ringp 0 {{0.5f*cap_scale}}
-cw_ringn ringn 0 {{0.5f*cap_scale}}
+cw_ringp ringp 0 {{1.0f*cap_scale}}
+cw_ringn ringn 0 {{1.0f*cap_scale}}
 .ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(ringp)={vdd} v(ringn)={vctrl:.5f}
 """
     saves = ["v(ringp)", "v(ringn)", "v(vbp)", "v(vbn)"]

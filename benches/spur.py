@@ -48,9 +48,9 @@ HELD_RING = """
 xheld1 vdd vss held1p held1n vbp vbn vdd vss delay_cell
 xheld2 vdd vss held2p held2n vbp vbn vdd vss delay_cell
 xheld3 vdd vss held3p held3n vbp vbn vdd vss delay_cell
-cw_ring_vctrl vctrl vss {0.5f*cap_scale}
-cw_ring_vbp vbp vss {0.5f*cap_scale}
-cw_ring_vbn vbn vss {0.5f*cap_scale}
+cw_ring_vctrl vctrl vss {1.0f*cap_scale}
+cw_ring_vbp vbp vss {1.0f*cap_scale}
+cw_ring_vbn vbn vss {1.0f*cap_scale}
 """
 
 
@@ -110,8 +110,8 @@ xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
 * both converters as load
 xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
 xd2s_div ringp ringn trim clk_div vdd 0 d2s
-cw_ringp ringp 0 {{0.5f*cap_scale}}
-cw_ringn ringn 0 {{0.5f*cap_scale}}
+cw_ringp ringp 0 {{1.0f*cap_scale}}
+cw_ringn ringn 0 {{1.0f*cap_scale}}
 cw_clk_d2s clk_d2s 0 {{0.5f*cap_scale}}
 cw_clk_div clk_div 0 {{0.5f*cap_scale}}
 """

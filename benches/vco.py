@@ -107,8 +107,8 @@ xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
 vtrim trim 0 {vdd / 2}
 xd2sout outp outn trim clkout vddl 0 d2s
 xd2sdiv outp outn trim clkdiv vddl 0 d2s
-cw_outp outp 0 {{0.5f*cap_scale}}
-cw_outn outn 0 {{0.5f*cap_scale}}
+cw_outp outp 0 {{1.0f*cap_scale}}
+cw_outn outn 0 {{1.0f*cap_scale}}
 
 .ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
 .control

@@ -16,12 +16,13 @@ Nhold0 cap0 b0 vss vss nmos_rvt l=20n nfin=1 $ minimum, carries only leakage
 Nhold1 cap1 b1 vss vss nmos_rvt l=20n nfin=1 $ minimum
 Nhold2 cap2 b2 vss vss nmos_rvt l=20n nfin=1 $ minimum
 
-* wire loads
-Cw_node node vss {0.15f*cap_scale}
-Cw_cap0 cap0 vss {0.15f*cap_scale}
-Cw_cap1 cap1 vss {0.15f*cap_scale}
-Cw_cap2 cap2 vss {0.15f*cap_scale}
-Cw_b0 b0 vss {0.15f*cap_scale}
-Cw_b1 b1 vss {0.15f*cap_scale}
-Cw_b2 b2 vss {0.15f*cap_scale}
+* wire loads, twice the 0.15 fF estimate, since nothing analog is drawn on the kit and the
+* layout is stood in for by doubling the loads of the ring and the bias generator
+Cw_node node vss {0.3f*cap_scale}
+Cw_cap0 cap0 vss {0.3f*cap_scale}
+Cw_cap1 cap1 vss {0.3f*cap_scale}
+Cw_cap2 cap2 vss {0.3f*cap_scale}
+Cw_b0 b0 vss {0.3f*cap_scale}
+Cw_b1 b1 vss {0.3f*cap_scale}
+Cw_b2 b2 vss {0.3f*cap_scale}
 .ends band_cap

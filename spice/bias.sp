@@ -57,26 +57,27 @@ Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=13 $ 5/9 of the cell clamp, round
 Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=13 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down
 
-* wire loads
-Cw_pdb pdb vss {0.15f*cap_scale}
-Cw_pdbuf pdbuf vss {0.15f*cap_scale}
-Cw_amptail amptail vss {0.15f*cap_scale}
-Cw_ampdio ampdio vss {0.15f*cap_scale}
-Cw_ampout ampout vss {0.15f*cap_scale}
-Cw_ampsw ampsw vss {0.15f*cap_scale}
-Cw_rtail rtail vss {0.15f*cap_scale}
-Cw_rtailmid rtailmid vss {0.15f*cap_scale}
-Cw_rdiamid rdiamid vss {0.15f*cap_scale}
-Cw_rbiamid rbiamid vss {0.15f*cap_scale}
-Cw_rcromid rcromid vss {0.15f*cap_scale}
-Cw_rclamid rclamid vss {0.15f*cap_scale}
-Cw_rep rep vss {0.15f*cap_scale}
-Cw_otail otail vss {0.15f*cap_scale}
-Cw_otailmid otailmid vss {0.15f*cap_scale}
-Cw_odiamid odiamid vss {0.15f*cap_scale}
-Cw_obiamid obiamid vss {0.15f*cap_scale}
-Cw_ocromid ocromid vss {0.15f*cap_scale}
-Cw_oclamid oclamid vss {0.15f*cap_scale}
-Cw_vbn vbn vss {0.15f*cap_scale}
-Cw_vbp vbp vss {0.15f*cap_scale}
+* wire loads, twice the 0.15 fF estimate, since nothing analog is drawn on the kit and the
+* layout is stood in for by doubling the loads of the ring and the bias generator
+Cw_pdb pdb vss {0.3f*cap_scale}
+Cw_pdbuf pdbuf vss {0.3f*cap_scale}
+Cw_amptail amptail vss {0.3f*cap_scale}
+Cw_ampdio ampdio vss {0.3f*cap_scale}
+Cw_ampout ampout vss {0.3f*cap_scale}
+Cw_ampsw ampsw vss {0.3f*cap_scale}
+Cw_rtail rtail vss {0.3f*cap_scale}
+Cw_rtailmid rtailmid vss {0.3f*cap_scale}
+Cw_rdiamid rdiamid vss {0.3f*cap_scale}
+Cw_rbiamid rbiamid vss {0.3f*cap_scale}
+Cw_rcromid rcromid vss {0.3f*cap_scale}
+Cw_rclamid rclamid vss {0.3f*cap_scale}
+Cw_rep rep vss {0.3f*cap_scale}
+Cw_otail otail vss {0.3f*cap_scale}
+Cw_otailmid otailmid vss {0.3f*cap_scale}
+Cw_odiamid odiamid vss {0.3f*cap_scale}
+Cw_obiamid obiamid vss {0.3f*cap_scale}
+Cw_ocromid ocromid vss {0.3f*cap_scale}
+Cw_oclamid oclamid vss {0.3f*cap_scale}
+Cw_vbn vbn vss {0.3f*cap_scale}
+Cw_vbp vbp vss {0.3f*cap_scale}
 .ends bias

@@ -33,7 +33,8 @@ rmid_bot trim_mid vss {200k*res_scale}
 xdiv2 clk_div div_half div_halfb vdd vss div2
 xdivn div_half sel0 sel1 fb_clk vdd vss divn
 
-* wire loads between blocks
+* wire loads between blocks; those on the nets of the ring and the bias generator are twice
+* the 0.5 fF estimate, as the layout stand-in
 cw_ref_clk ref_clk vss {0.5f*cap_scale}
 cw_fb_clk fb_clk vss {0.5f*cap_scale}
 cw_cp_en cp_en vss {0.5f*cap_scale}
@@ -41,16 +42,16 @@ cw_up up vss {0.5f*cap_scale}
 cw_upb upb vss {0.5f*cap_scale}
 cw_dn dn vss {0.5f*cap_scale}
 cw_dnb dnb vss {0.5f*cap_scale}
-cw_vctrl vctrl vss {0.5f*cap_scale}
-cw_vbp vbp vss {0.5f*cap_scale}
-cw_vbn vbn vss {0.5f*cap_scale}
-cw_pd pd vss {0.5f*cap_scale}
+cw_vctrl vctrl vss {1.0f*cap_scale}
+cw_vbp vbp vss {1.0f*cap_scale}
+cw_vbn vbn vss {1.0f*cap_scale}
+cw_pd pd vss {1.0f*cap_scale}
 cw_preset preset vss {0.5f*cap_scale}
-cw_band0 band0 vss {0.5f*cap_scale}
-cw_band1 band1 vss {0.5f*cap_scale}
-cw_band2 band2 vss {0.5f*cap_scale}
-cw_ringp ringp vss {0.5f*cap_scale}
-cw_ringn ringn vss {0.5f*cap_scale}
+cw_band0 band0 vss {1.0f*cap_scale}
+cw_band1 band1 vss {1.0f*cap_scale}
+cw_band2 band2 vss {1.0f*cap_scale}
+cw_ringp ringp vss {1.0f*cap_scale}
+cw_ringn ringn vss {1.0f*cap_scale}
 cw_trim trim vss {0.5f*cap_scale}
 cw_clk_d2s clk_d2s vss {0.5f*cap_scale}
 cw_clk_out clk_out vss {0.5f*cap_scale}

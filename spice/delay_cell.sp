@@ -30,17 +30,18 @@ Ncla1b outn outn clamid1 vdd pmos_rvt l=20n nfin=24 $ lower half of the stack
 Ncla2a clamid2 outp vdd vdd pmos_rvt l=20n nfin=24 $ matched to ncla1
 Ncla2b outp outp clamid2 vdd pmos_rvt l=20n nfin=24 $ matched to ncla1
 
-* wire loads
-Cw_tail tail vss {0.15f*cap_scale}
-Cw_tailmid tailmid vss {0.15f*cap_scale}
-Cw_outp outp vss {0.15f*cap_scale}
-Cw_outn outn vss {0.15f*cap_scale}
-Cw_diamid1 diamid1 vss {0.15f*cap_scale}
-Cw_diamid2 diamid2 vss {0.15f*cap_scale}
-Cw_biamid1 biamid1 vss {0.15f*cap_scale}
-Cw_biamid2 biamid2 vss {0.15f*cap_scale}
-Cw_cromid1 cromid1 vss {0.15f*cap_scale}
-Cw_cromid2 cromid2 vss {0.15f*cap_scale}
-Cw_clamid1 clamid1 vss {0.15f*cap_scale}
-Cw_clamid2 clamid2 vss {0.15f*cap_scale}
+* wire loads, twice the 0.15 fF estimate, since nothing analog is drawn on the kit and the
+* layout is stood in for by doubling the loads of the ring and the bias generator
+Cw_tail tail vss {0.3f*cap_scale}
+Cw_tailmid tailmid vss {0.3f*cap_scale}
+Cw_outp outp vss {0.3f*cap_scale}
+Cw_outn outn vss {0.3f*cap_scale}
+Cw_diamid1 diamid1 vss {0.3f*cap_scale}
+Cw_diamid2 diamid2 vss {0.3f*cap_scale}
+Cw_biamid1 biamid1 vss {0.3f*cap_scale}
+Cw_biamid2 biamid2 vss {0.3f*cap_scale}
+Cw_cromid1 cromid1 vss {0.3f*cap_scale}
+Cw_cromid2 cromid2 vss {0.3f*cap_scale}
+Cw_clamid1 clamid1 vss {0.3f*cap_scale}
+Cw_clamid2 clamid2 vss {0.3f*cap_scale}
 .ends delay_cell

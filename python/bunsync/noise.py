@@ -169,9 +169,9 @@ xstage2 vdd 0 s2p s2n vbp vbn vdd 0 delay_cell
 xstage3 vdd 0 s3p s3n vbp vbn vdd 0 delay_cell
 xcp2 0 vdd 0 vdd vbp vbn vbp vdd 0 cp
 c2 vbp 0 {{{top_capacitors()[1]:.6e}*cap_scale}}
-cw_vbp vbp 0 {{0.5f*cap_scale}}
-cw_vbn vbn 0 {{0.5f*cap_scale}}
-cw_vctrl vctrl 0 {{0.5f*cap_scale}}
+cw_vbp vbp 0 {{1.0f*cap_scale}}
+cw_vbn vbn 0 {{1.0f*cap_scale}}
+cw_vctrl vctrl 0 {{1.0f*cap_scale}}
 """
 
 
