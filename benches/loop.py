@@ -20,7 +20,7 @@ import numpy as np
 
 from bunsync import kit, measure
 from bunsync.blocks import BENCH_DRIVER, core_netlist, loop_capacitors, preset_level
-from bunsync.measure import NotLocked
+from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
 from bunsync.ngspice import DONE, signoff_inputs
 from bunsync.waveform import SimulationError, check_log, read_wrdata
@@ -32,11 +32,12 @@ REF_PERIOD = 4e-9
 N_DIV = 20
 SEL = (1, 1)
 TARGET = N_DIV / REF_PERIOD
-SETTLE_TIME = 10e-9
+SETTLE_TIME = 6e-9
 RELEASE_LEAD = 0.3e-9
 
 # settling run
 SETTLING_STEP = 0.4e-9
+SETTLING_MAX_STEP = 3e-12
 LOCK_HOLD = 16
 SETTLING_MARGIN = 0.25
 SETTLING_MIN_MARGIN = 10
@@ -45,16 +46,19 @@ SETTLED_ERROR = 5e-12
 
 # transistor run
 TRANSISTOR_STEP = 0.3e-9
+TRANSISTOR_MAX_STEP = 4e-12
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 8
 
 # ring runs
+FIRST_BANDS = (5, 6)
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 FIT_EXTENSIONS = 3
 KP_OFFSET = 0.01
 KP_CURRENT = 5e-6
-RING_SETTLE = 3e-9
-RING_STOP = 6e-9
+RING_SETTLE = 1.5e-9
+RING_STOP = 3e-9
+RING_MAX_STEP = 4e-12
 
 # pump runs: fb_clk slides against the reference by LAG_STEP a cycle, so each comparison
 # has its own lag; slopes are fitted on lags of at least LAG_FIT
@@ -101,7 +105,7 @@ def deck_head(inputs, title, levels=(), extra=""):
 
 def control(analysis, saves, data):
     return f"""
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -203,7 +207,7 @@ cw_ringn ringn 0 {{0.5f*cap_scale}}
 .ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(ringp)={vdd} v(ringn)={vctrl:.5f}
 """
     saves = ["v(ringp)", "v(ringn)", "v(vbp)", "v(vbn)"]
-    tran = f"tran 1p {RING_STOP:.3e} 0 2p uic"
+    tran = f"tran 1p {RING_STOP:.3e} 0 {RING_MAX_STEP:.1e} uic"
     head = deck_head(inputs, "ring frequency", ["vco"], kit.cell_netlist("INVx8_ASAP7_75t_R"))
     return head + body + control(tran, saves, f"{name}.dat")
 
@@ -216,17 +220,34 @@ def ring_point(folder, name):
     return frequency, float(np.mean(data["v(vbp)"][settled])), float(np.mean(data["v(vbn)"][settled]))
 
 
-def ring_jobs(inputs, levels, points, prefix):
+def ring_jobs(inputs, levels, points, prefix, indices=None):
     """(band, vctrl, held, current) points as (name, deck) pairs."""
+    indices = range(len(points)) if indices is None else indices
     return [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}", held, current))
-            for index, (band, vctrl, held, current) in enumerate(points)]
+            for index, (band, vctrl, held, current) in zip(indices, points)]
 
 
-def ring_points(inputs, levels, points, prefix):
+def ring_points(inputs, levels, points, prefix, indices=None):
     """Frequency, vbp and vbn of each point, and the CPU time."""
-    jobs = ring_jobs(inputs, levels, points, prefix)
+    jobs = ring_jobs(inputs, levels, points, prefix, indices)
     cpu = simulate_all(jobs, inputs["folder"])
     return [ring_point(inputs["folder"], name) for name, _ in jobs], cpu
+
+
+def preset_band(inputs, levels, preset):
+    """The band whose preset frequency is nearest the target, and its ring point.
+
+    The preset frequency rises with the band, so the bands are run two at a time from
+    FIRST_BANDS towards the target until two neighbours bracket it or an end band is reached.
+    """
+    points = {}
+    bands = FIRST_BANDS
+    while bands:
+        results, _ = ring_points(inputs, levels, [(band, preset, None, 0.0) for band in bands], "band", bands)
+        points.update(zip(bands, results))
+        bands = bands_to_run({band: point[0] for band, point in points.items()}, TARGET, 8)
+    band = nearest_band({band: point[0] for band, point in points.items()}, TARGET)
+    return band, points[band]
 
 
 def fit_oscillator(inputs, levels, band, preset, centre_point):
@@ -419,7 +440,7 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
-    return head + body + control(f"tran 1p {stop:.6e} 0 2p", saves, f"{name}.dat"), release, stop
+    return head + body + control(f"tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.1e}", saves, f"{name}.dat"), release, stop
 
 
 def settling_once(inputs, oscillator, band, preset, cycles, name):
@@ -471,7 +492,7 @@ cload clk_out 0 {{20f*cap_scale}}
 """
     head = deck_head(inputs, "bunsync transistor run", ["vco", "bunsync"],
                      kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + control(f"tran 1p {stop:.6e} 0 2p uic", saves, data)
+    return head + body + control(f"tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.1e} uic", saves, data)
 
 
 def first_reference(inputs, make_deck, name, lead):
@@ -587,9 +608,8 @@ def main():
     # blocks at this corner
     preset = preset_level(inputs)
     levels, _ = bias_levels(inputs)
-    table, _ = ring_points(inputs, levels, [(band, preset, None, 0.0) for band in range(8)], "band")
-    band = int(np.argmin([abs(point[0] - TARGET) for point in table]))
-    oscillator = fit_oscillator(inputs, levels, band, preset, table[band])
+    band, centre_point = preset_band(inputs, levels, preset)
+    oscillator = fit_oscillator(inputs, levels, band, preset, centre_point)
     target = oscillator["target_vctrl"]
     vbp0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbp"]))
     vbn0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbn"]))

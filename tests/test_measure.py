@@ -4,6 +4,7 @@ import pytest
 from bunsync.measure import (
     NotLocked,
     band_overlaps,
+    bands_to_run,
     count_margins,
     crossings,
     cycle_periods,
@@ -12,6 +13,7 @@ from bunsync.measure import (
     mean_frequency,
     mean_power,
     model_error_pct,
+    nearest_band,
     pump_slopes,
     static_phase_error,
     trajectory_error_pct,
@@ -343,6 +345,53 @@ def test_count_margins():
     np.testing.assert_allclose(up[:2], [5.1903114, 2.4836601], rtol=1e-6)
     np.testing.assert_allclose(down[1:], [6.1333333, 5.8823529], rtol=1e-6)
     assert np.isnan(up[2]) and np.isnan(down[0])
+
+
+# band search
+
+BAND_GHZ = [2.51, 2.75, 3.04, 3.40, 3.84, 4.41, 5.17, 6.21]
+
+
+def search(table, target, first=(5, 6)):
+    run = {}
+    bands = first
+    while bands:
+        run.update((band, table[band]) for band in bands)
+        bands = bands_to_run(run, target, len(table))
+    return nearest_band(run, target), sorted(run)
+
+
+@pytest.mark.parametrize("target", [2.0, 2.6, 3.3, 4.0, 4.8, 5.0, 5.9, 7.0])
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.3])
+def test_band_search_matches_full_table(target, scale):
+    table = [value * scale for value in BAND_GHZ]
+    band, run = search(table, target)
+    assert band == int(np.argmin([abs(value - target) for value in table]))
+    assert run == list(range(run[0], run[-1] + 1))
+
+
+def test_band_search_runs_few_bands():
+    # target between bands 5 and 6: the first pair brackets it
+    assert search(BAND_GHZ, 5.0) == (6, [5, 6])
+    assert search(BAND_GHZ, 4.5) == (5, [5, 6])
+    # below band 5 the search walks down two at a time
+    assert search(BAND_GHZ, 3.9) == (4, [3, 4, 5, 6])
+    assert search(BAND_GHZ, 5.8) == (7, [5, 6, 7])
+
+
+def test_nearest_band_both_orders():
+    assert nearest_band({3: 4.90, 4: 5.20}, 5.0) == 3
+    assert nearest_band({3: 4.80, 4: 5.05}, 5.0) == 4
+    assert nearest_band({3: 4.90, 4: 5.10}, 5.0) == 3
+
+
+@pytest.mark.parametrize(
+    "run",
+    [{}, {5: 4.4, 7: 6.2}, {5: 5.2, 6: 4.4}, {5: 4.4, 6: 4.4}, {5: np.nan, 6: 5.2}, {7: 6.2, 8: 7.0}],
+)
+def test_band_search_bad_runs_raise(run):
+    with pytest.raises(ValueError):
+        bands_to_run(run, 5.0, 8)
 
 
 # bad inputs

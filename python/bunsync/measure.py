@@ -286,6 +286,38 @@ def band_overlaps(fmin, fmax):
     return 100 * (fmax[:-1] - fmin[1:]) / fmin[1:]
 
 
+def bands_to_run(frequencies, target, bands, count=2):
+    """The next bands to simulate in a search for the band nearest target, or () once found.
+
+    frequencies maps each band simulated so far to its frequency. Those bands must be
+    consecutive and their frequency must rise with the band, so the search moves away from
+    the run bands towards the target, count bands at a time.
+    """
+    run = sorted(frequencies)
+    if not run:
+        raise ValueError("no band simulated yet")
+    if run != list(range(run[0], run[-1] + 1)) or run[0] < 0 or run[-1] >= bands:
+        raise ValueError(f"bands {run} are not consecutive bands of 0 to {bands - 1}")
+    values = _vector("frequencies", [frequencies[band] for band in run], minimum=1)
+    target = _scalar("target", target, positive=True)
+    if (np.diff(values) <= 0).any():
+        raise ValueError("frequency does not rise with the band: "
+                         + ", ".join(f"band {band} {value:.6g}" for band, value in zip(run, values)))
+    if target < values[0] and run[0] > 0:
+        return tuple(range(max(0, run[0] - count), run[0]))
+    if target > values[-1] and run[-1] < bands - 1:
+        return tuple(range(run[-1] + 1, min(bands, run[-1] + 1 + count)))
+    return ()
+
+
+def nearest_band(frequencies, target):
+    """The band whose frequency is nearest target; the lower band on a tie."""
+    if not frequencies:
+        raise ValueError("no band simulated")
+    target = _scalar("target", target, positive=True)
+    return min(sorted(frequencies), key=lambda band: abs(_scalar(f"band {band}", frequencies[band]) - target))
+
+
 def usable_range(vctrl, i_up, i_dn, i_ref, tol=0.10, match=0.02):
     vctrl = _vector("vctrl", vctrl)
     i_up = np.abs(_vector("i_up", i_up))
