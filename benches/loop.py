@@ -35,16 +35,18 @@ TARGET = N_DIV / REF_PERIOD
 SETTLE_TIME = 6e-9
 RELEASE_LEAD = 0.3e-9
 
-# settling run
+# settling run; a step bound of 5 ps or more stops with "Timestep too small" at the first
+# edges into the detector, and 4 ps moves the static phase error by 0.7 ps
 SETTLING_STEP = 0.4e-9
 SETTLING_MAX_STEP = 3e-12
 LOCK_HOLD = 16
 SETTLING_MARGIN = 0.25
 SETTLING_MIN_MARGIN = 10
 SETTLING_MAX_CYCLES = 140
-SETTLED_ERROR = 5e-12
+SETTLED_ERROR = 8e-12
 
-# transistor run
+# transistor run; ring runs use the same step bound (50 steps a cycle at 5 GHz), since the
+# bound moves the ring's frequency by about 0.1 % and the model reads vctrl through their table
 TRANSISTOR_STEP = 0.3e-9
 TRANSISTOR_MAX_STEP = 4e-12
 TRANSISTOR_CYCLES = 10

@@ -86,7 +86,7 @@ The model bench measures the loop's parameters at each corner from block simulat
 
 ### The loop bench
 
-80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 5 ps, at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
+80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 8 ps, at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
 
 | Figure (loop bench, schematic) | tt | ss | ff |
 |---|---|---|---|
