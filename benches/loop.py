@@ -45,10 +45,10 @@ SETTLING_MIN_MARGIN = 10
 SETTLING_MAX_CYCLES = 140
 SETTLED_ERROR = 8e-12
 
-# transistor run; ring runs use the same step bound (50 steps a cycle at 5 GHz), since the
-# bound moves the ring's frequency by about 0.1 % and the model reads vctrl through their table
+# transistor run; ring runs use the same step bound, since the model reads vctrl through
+# their table, and at ff the ring's start-up stops with "Timestep too small" at 3 ps
 TRANSISTOR_STEP = 0.3e-9
-TRANSISTOR_MAX_STEP = 4e-12
+TRANSISTOR_MAX_STEP = 2e-12
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 8
 
@@ -60,7 +60,7 @@ KP_OFFSET = 0.01
 KP_CURRENT = 5e-6
 RING_SETTLE = 1.5e-9
 RING_STOP = 3e-9
-RING_MAX_STEP = 4e-12
+RING_MAX_STEP = 2e-12
 
 # pump runs: fb_clk slides against the reference by LAG_STEP a cycle, so each comparison
 # has its own lag; slopes are fitted on lags of at least LAG_FIT
@@ -107,7 +107,7 @@ def deck_head(inputs, title, levels=(), extra=""):
 
 def control(analysis, saves, data):
     return f"""
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
