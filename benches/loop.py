@@ -46,7 +46,7 @@ SETTLING_MAX_CYCLES = 140
 SETTLED_ERROR = 8e-12
 
 # transistor run; ring runs use the same step bound, since the model reads vctrl through
-# their table, and at ff the ring's start-up stops with "Timestep too small" at 3 ps
+# their table, and at ff the ring runs stop with "Timestep too small" at 3 ps
 TRANSISTOR_STEP = 0.3e-9
 TRANSISTOR_MAX_STEP = 2e-12
 TRANSISTOR_CYCLES = 10
