@@ -52,8 +52,8 @@ AVERAGE_RATE = 0.4e-3 / 1e-9
 TRIES = 3
 
 # dc sweeps of every seed's converter and corrector
-SWEEP = 0.08
-SWEEP_POINTS = 801
+SWEEP = 0.15
+SWEEP_POINTS = 1201
 TRIM_LOW = 0.05
 
 

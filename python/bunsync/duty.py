@@ -4,12 +4,15 @@ import numpy as np
 
 from .measure import _increasing, _scalar, _trace, _vector, crossings
 
+PERIOD_SPREAD = 0.25
+
 
 def cycles(t, v, level, start=None):
     """Rising edges, and the falling edge inside each cycle, of every whole cycle after start.
 
     A cycle runs from one rising crossing to the next. The trace may begin at either level,
-    and a cycle whose falling edge is missing or doubled is an error, not a short cycle.
+    and a cycle whose falling edge is missing or doubled, or whose period strays from the
+    median by more than PERIOD_SPREAD, is an error, not a short cycle.
     """
     t, v = _trace(t, v)
     level = _scalar("level", level)
@@ -21,6 +24,12 @@ def cycles(t, v, level, start=None):
     if rises.size < 2:
         raise ValueError(f"{rises.size} rising crossing(s) of {level:.6g}, at least 2 needed")
 
+    periods = np.diff(rises)
+    stray = np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD
+    if stray.any():
+        bad = int(np.flatnonzero(stray)[0])
+        raise ValueError(f"cycle from {rises[bad]:.6g} s lasts {periods[bad]:.4g} s, against a median of "
+                         f"{np.median(periods):.4g} s")
     inside = np.searchsorted(falls, rises[1:]) - np.searchsorted(falls, rises[:-1])
     if (inside != 1).any():
         bad = int(np.flatnonzero(inside != 1)[0])

@@ -107,7 +107,8 @@ def _expand(subcircuits, path, nodes, cell, offsets, keep, out):
             params = [word for word in words[6:] if not word.lower().startswith("delvtrand=")]
             if len(params) != len(words) - 6:
                 raise ValueError(f"{cell}: {element} already carries a delvtrand")
-            shift = offsets(f"{path}.{element.lower()}", _fins(params)) if offsets else 0.0
+            fins = _fins(params)
+            shift = offsets(f"{path}.{element.lower()}", fins) if offsets else 0.0
             out.append(" ".join([full] + [node(word) for word in words[1:5]] + [words[5]] + params
                                 + [f"delvtrand={shift:.6e}"]))
         elif kind in ("c", "r"):

@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from bunsync.duty import cycle_duties, cycle_means, cycles, duty_cycle, ripple, switching_point
+from bunsync.flatten import device_paths, draw_offsets, flatten, offset_lookup, read_subcircuits
+
+PS = 1e-12
+PERIOD = 200 * PS
+
+
+def square(duty, cycles_count=12, edge=10 * PS, delay=37 * PS, step=1 * PS, high_first=False):
+    """A clock from 0 to 1 with linear edges, high for the given fraction, its first rise at delay."""
+    t = np.arange(0, cycles_count * PERIOD, step)
+    rises = delay + PERIOD * np.arange(-1, cycles_count + 1)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - rise - duty * PERIOD) / edge + 0.5, 0, 1)
+    if not high_first:
+        v = np.where(t < delay - PERIOD / 2, 0.0, v)
+    return t, v
+
+
+# duty from a known waveform
+
+@pytest.mark.parametrize("known", [0.3, 0.5, 0.62])
+def test_duty_of_known_clock(known):
+    t, v = square(known)
+    assert duty_cycle(t, v, 0.5, 8) == pytest.approx(100 * known, abs=0.01)
+
+
+def test_duty_tells_high_from_low():
+    t, v = square(0.4)
+    assert duty_cycle(t, v, 0.5, 4) == pytest.approx(40, abs=0.01)
+    assert duty_cycle(t, 1 - v, 0.5, 4) == pytest.approx(60, abs=0.01)
+
+
+@pytest.mark.parametrize("high_first", [False, True])
+def test_duty_either_starting_level(high_first):
+    t, v = square(0.45, delay=150 * PS, high_first=high_first)
+    assert v[0] == (1.0 if high_first else 0.0)
+    rises, falls = cycles(t, v, 0.5)
+    assert np.all(falls > rises[:-1]) and np.all(falls < rises[1:])
+    assert duty_cycle(t, v, 0.5, 6) == pytest.approx(45, abs=0.01)
+
+
+def test_duty_reads_the_last_cycles():
+    t, v = square(0.5)
+    late = t > 6 * PERIOD
+    v = np.where(late, square(0.55)[1], v)
+    assert duty_cycle(t, v, 0.5, 4) == pytest.approx(55, abs=0.01)
+    assert cycle_duties(t, v, 0.5)[0] == pytest.approx(50, abs=0.01)
+
+
+def test_duty_rejects_a_glitch():
+    t, v = square(0.5)
+    glitch = (t > 3 * PERIOD + 60 * PS) & (t < 3 * PERIOD + 70 * PS)
+    v = np.where(glitch, 0.0, v)
+    with pytest.raises(ValueError, match="median"):
+        duty_cycle(t, v, 0.5, 8)
+
+
+@pytest.mark.parametrize("bad", ["flat", "short", "nan", "mismatched"])
+def test_duty_rejects_garbled_input(bad):
+    t, v = square(0.5)
+    if bad == "flat":
+        v = np.zeros_like(v)
+    elif bad == "short":
+        t, v = t[:150], v[:150]
+    elif bad == "nan":
+        v = v.copy()
+        v[500] = np.nan
+    else:
+        v = v[:-3]
+    with pytest.raises(ValueError):
+        duty_cycle(t, v, 0.5, 4)
+
+
+def test_duty_wants_enough_cycles():
+    t, v = square(0.5, cycles_count=3)
+    with pytest.raises(ValueError, match="whole cycles"):
+        duty_cycle(t, v, 0.5, 5)
+
+
+# cycle means
+
+def test_cycle_means_of_known_clock():
+    t, v = square(0.3, edge=20 * PS)
+    rises, _ = cycles(t, v, 0.5)
+    np.testing.assert_allclose(cycle_means(t, 0.7 * v, rises), 0.7 * 0.3, atol=1e-6)
+
+
+def test_cycle_means_between_samples():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 2.0, 2.0])
+    np.testing.assert_allclose(cycle_means(t, v, [0.5, 1.5]), [1.75])
+
+
+def test_cycle_means_reject_edges_outside():
+    t, v = square(0.5)
+    with pytest.raises(ValueError, match="leave the trace"):
+        cycle_means(t, v, [t[0], t[-1] + PERIOD])
+
+
+def test_ripple_of_square_wave():
+    t, v = square(0.5, edge=1 * PS, step=0.25 * PS)
+    rises, _ = cycles(t, v, 0.5)
+    times, running = ripple(t, v, rises[2], rises[3])
+    # a 50 % clock from 0 to 1 integrates to a triangle of a quarter period peak to peak
+    assert running.max() - running.min() == pytest.approx(PERIOD / 4, rel=0.02)
+    assert np.trapezoid(running, times) == pytest.approx(0, abs=1e-3 * PERIOD ** 2)
+    assert times[np.argmax(running)] == pytest.approx(rises[2] + PERIOD / 2, abs=2 * PS)
+
+
+# switching points
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_switching_point_either_direction(sign):
+    x = np.linspace(-0.1, 0.1, 201)
+    y = 0.35 + sign * np.tanh((x - 0.023) * 200) * 0.35
+    assert switching_point(x, y, 0.35) == pytest.approx(0.023, abs=1e-4)
+
+
+def test_switching_point_rejects_no_crossing_and_many():
+    x = np.linspace(-0.1, 0.1, 201)
+    with pytest.raises(ValueError, match="0 times"):
+        switching_point(x, np.full_like(x, 0.7), 0.35)
+    with pytest.raises(ValueError, match="3 times"):
+        switching_point(x, 0.35 + 0.3 * np.sin(40 * x), 0.35)
+
+
+def test_switching_point_rejects_unsorted_sweep():
+    x = np.linspace(0.1, -0.1, 201)
+    with pytest.raises(ValueError):
+        switching_point(x, x, 0.0)
+
+
+# flattening with offsets
+
+CELLS = """
+.subckt pair inp inn out vdd vss
+Nin1 out inp tail vss nmos_slvt l=20n nfin=4 $ comment
+Nin2 vdd inn tail vss nmos_slvt l=20n
++ nfin=16
+Cw_tail tail vss {0.15f*cap_scale}
+.ends pair
+.subckt top a b y vdd vss
+Xone a b y vdd vss pair
+Xtwo b a y vdd vss pair
+.ends top
+"""
+
+
+def test_flatten_names_and_nodes():
+    lines = flatten(read_subcircuits(CELLS), "xtop in1 in2 out vdd 0 top")
+    assert "n.xtop.xone.nin1 out in1 xtop.xone.tail 0 nmos_slvt l=20n nfin=4 delvtrand=0.000000e+00" in lines
+    assert "c.xtop.xtwo.cw_tail xtop.xtwo.tail 0 {0.15f*cap_scale}" in lines
+    assert len(lines) == 6
+
+
+def test_offsets_scale_with_fins():
+    subcircuits = read_subcircuits(CELLS)
+    devices = device_paths(subcircuits, ["xtop in1 in2 out vdd 0 top"])
+    assert [fins for _, fins in devices] == [4, 16, 4, 16]
+    many = [draw_offsets(devices, seed) for seed in range(2000)]
+    four = np.std([table["xtop.xone.nin1"] for table in many])
+    sixteen = np.std([table["xtop.xone.nin2"] for table in many])
+    assert four == pytest.approx(0.010, rel=0.06)
+    assert sixteen == pytest.approx(0.005, rel=0.06)
+
+
+def test_offsets_are_fixed_by_seed():
+    devices = device_paths(read_subcircuits(CELLS), ["xtop in1 in2 out vdd 0 top"])
+    assert draw_offsets(devices, 7) == draw_offsets(devices, 7)
+    assert draw_offsets(devices, 7) != draw_offsets(devices, 8)
+
+
+def test_offset_lookup_renames_and_zeroes():
+    table = {"xtop.xone.nin1": 0.01, "xtop.xone.nin2": -0.02, "xring.nin1": 0.03}
+    lookup = offset_lookup(table, {"xcopy": "xtop"}, zero_under=("xring",))
+    assert lookup("xcopy.xone.nin2", 16) == -0.02
+    assert lookup("xring.nin1", 4) == 0.0
+    with pytest.raises(ValueError, match="no offset"):
+        lookup("xother.nin1", 4)
+
+
+@pytest.mark.parametrize("text, match", [
+    (".subckt pair a b\nNin1 a b a a nmos_slvt l=20n\n.ends pair\n", "without nfin"),
+    (".subckt pair a b\nLone a b 1n\n.ends pair\n", "does not handle"),
+    (".subckt pair a b\nNin1 a b a a nmos_slvt nfin=2\n", "no .ends"),
+])
+def test_flatten_rejects_garbled_netlists(text, match):
+    with pytest.raises(ValueError, match=match):
+        flatten(read_subcircuits(text), "xone p q pair")
+
+
+def test_flatten_rejects_wrong_port_count():
+    with pytest.raises(ValueError, match="ports"):
+        flatten(read_subcircuits(CELLS), "xtop in1 in2 out vdd top")
