@@ -2,7 +2,6 @@
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -192,10 +191,6 @@ def equilibrium(difference, curve):
         raise SimulationError(f"{sign.size} balance points of the corrector over trim {trims[0]:.3f} to {trims[-1]:.3f} V")
     i = int(sign[0])
     return float(grid[i] - values[i] * (grid[i + 1] - grid[i]) / (values[i + 1] - values[i]))
-
-
-def line(trim, value, slope):
-    return lambda at: value + slope * (at - trim)
 
 
 def converter_offsets(data, label, vdd):
