@@ -13,11 +13,14 @@ from bunsync.waveform import SimulationError, read_wrdata
 SEEDS = range(1, 31)
 TARGETS = (2.5e9, 5.0e9)
 FREQUENCY_TOLERANCE = 0.02
+
+# ring mismatch off on the first ten seeds at 5.0 GHz only, to stay within the CPU budget
 RING_OFF_TARGETS = (5.0e9,)
+RING_OFF_SEEDS = range(1, 11)
 
 # trap; at 2.5 GHz both 8 ps and 6 ps stopped with "timestep too small" at a tail node of band 0
-STEPS = {2.5e9: 4e-12, 5.0e9: 4e-12}
-RETRY_STEP = 0.75
+STEP = 4e-12
+RETRY_STEP = 3e-12
 
 # the ring, both converters, the buffer and the corrector, wired as the top level wires them
 INSTANCES = (
@@ -30,6 +33,7 @@ INSTANCES = (
 RING = ("xvco",)
 RING_NODES = ("xvco.n1p", "xvco.n1n", "xvco.n2p", "xvco.n2n", "ringp", "ringn")
 AVERAGES = ("xdcc.avgp", "xdcc.avgn")
+DRIVEN = ("vdd", "vbp", "vbn", "vctrl", "band0", "band1", "band2", "trim")
 LOAD = "INVx8_ASAP7_75t_R"
 
 # band and bias search with trim held at mid supply
@@ -38,21 +42,30 @@ SEARCH_READ = 2
 SEARCH_STEP = 0.02
 SEARCH_TRIES = 3
 
-# held-trim runs read their first whole cycles; a kicked start needs two cycles more
+# held-trim runs read their whole cycles; a kicked start needs two cycles more
 KICK = 1
 PROBE_CYCLES = 2
 TRIM_SPLIT = 0.03
+FILTER_GUESS = 3e-9
 
-# closed-loop runs from the predicted state, read over their last cycles
+# closed-loop runs from the predicted state, read over their last cycles; a run that is not at
+# rest sets the next one's start, and one longer run is left for a seed that needs it
 LOOP_CYCLES = 5
+LONG_CYCLES = 12
 READ_CYCLES = 4
-TRIM_RATE = 0.1e-3 / 1e-9
-AVERAGE_RATE = 0.4e-3 / 1e-9
 TRIES = 3
+
+# at rest when the motion left in the last cycles can hold the duty at most this far from the
+# loop's balance, with the corrector's gain taken GAIN_MARGIN below the nominal loop's
+SETTLED_DUTY = 0.1
+GAIN_MARGIN = 0.8
+
+# the nominal loop is also started this far from its balance, to measure the corrector's gain
+GAIN_STEP = 0.01
 
 # dc sweeps of every seed's converter and corrector
 SWEEP = 0.15
-SWEEP_POINTS = 1201
+SWEEP_POINTS = 601
 TRIM_LOW = 0.05
 
 
@@ -62,7 +75,8 @@ def header(inputs):
             + kit.cell_netlist(LOAD))
 
 
-def control(tran, saves, data):
+def control(tran, saves, data, everything=None):
+    dump = f"wrdata {everything[0]} {' '.join(f'v({node})' for node in everything[1])}\n" if everything else ""
     return f"""
 .options method=trap
 .control
@@ -71,7 +85,7 @@ set wr_singlescale
 set wr_vecnames
 {tran}
 wrdata {data} {' '.join(saves)}
-{ngspice.DONE}
+{dump}{ngspice.DONE}
 .endc
 .end
 """
@@ -84,7 +98,27 @@ def blocks(subcircuits, offsets):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None):
+def nodes_of(netlist):
+    """Every node that the flat netlist's devices, resistors and capacitors touch."""
+    found = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            found.update(words[1:5])
+        elif kind in ("c", "r"):
+            found.update(words[1:3])
+    return sorted(found - {"0"} - set(DRIVEN))
+
+
+def node_lines(keyword, values, width=6):
+    items = [f"v({node})={value:.6f}" for node, value in values.items()]
+    return "".join(f"{keyword} {' '.join(items[i:i + width])}\n" for i in range(0, len(items), width))
+
+
+def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None, nodeset=None, everything=None):
     """The output path on its ring at a held bias; trim held by a source when given."""
     vdd = inputs["vdd"]
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if point['band'] >> bit & 1 else 0}" for bit in range(3))
@@ -92,6 +126,7 @@ def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None):
     if trim is not None:
         held = "vtrim trim 0 pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in trim) + ")\n"
     ic = ic or {"ringp": vdd, "ringn": vdd / 2}
+    guesses = {node: value for node, value in (nodeset or {}).items() if node not in ic}
     body = f"""duty bench, output path on its ring
 {header(inputs)}
 vsupply vdd 0 {{vdd}}
@@ -111,28 +146,31 @@ cw_clk_d2s clk_d2s 0 {{0.5f*cap_scale}}
 cw_clk_out clk_out 0 {{0.5f*cap_scale}}
 cw_trim_mid trim_mid 0 {{0.5f*cap_scale}}
 cw_clk_div clk_div 0 {{0.5f*cap_scale}}
-{held}.ic {' '.join(f'v({node})={value:.6f}' for node, value in ic.items())}
-"""
+{held}{node_lines('.ic', ic)}{node_lines('.nodeset', guesses)}"""
     saves = [f"v({node})" for node in RING_NODES + AVERAGES + ("clk_out", "xdcc.clkb", "trim")]
-    return body + control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", saves, data)
+    dump = (everything, nodes_of(netlist)) if everything else None
+    return body + control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", saves, data, dump)
 
 
 def dc_deck(inputs, subcircuits, tables, common, data):
     """Every table's output converter with its inputs forced and its corrector with its averages forced.
 
     One sweep source moves the converters' differential input and the correctors' differential
-    average together; the converters' trim sits at mid supply.
+    average together; the converters' trim sits at mid supply, and the nominal converter is
+    swept once more with trim TRIM_LOW lower for the slope of its offset against trim.
     """
     lines = []
     saves = []
     for label, table in tables:
         d2s, low, dcc = f"x{label}_d2s", f"x{label}_d2t", f"x{label}_dcc"
-        lookup = flatten.offset_lookup(table, {d2s: "xd2s_out", low: "xd2s_out", dcc: "xdcc"}) if table else None
+        lookup = flatten.offset_lookup(table, {d2s: "xd2s_out", dcc: "xdcc"}) if table else None
         lines += flatten.flatten(subcircuits, f"{d2s} inp inn trim_mid out_{label} vdd 0 d2s", lookup)
-        lines += flatten.flatten(subcircuits, f"{low} inp inn trim_low low_{label} vdd 0 d2s", lookup)
         lines += flatten.flatten(subcircuits, f"{dcc} clk_dc trim_{label} vdd 0 dcc", lookup)
         lines += [f"ep_{label} {dcc}.avgp average x 0 0.5", f"en_{label} {dcc}.avgn average x 0 -0.5"]
-        saves += [f"v(out_{label})", f"v(low_{label})", f"v(trim_{label})"]
+        saves += [f"v(out_{label})", f"v(trim_{label})"]
+        if table is None:
+            lines += flatten.flatten(subcircuits, f"{low} inp inn trim_low low_{label} vdd 0 d2s")
+            saves.append(f"v(low_{label})")
     deck = f"""duty bench, converters and correctors at dc
 {header(inputs)}
 vsupply vdd 0 {{vdd}}
@@ -157,7 +195,14 @@ def read_cycles(path, vdd, stop, start=0.0):
     for name, node in (("clock", "clk_out"), ("complement", "xdcc.clkb"), ("trim", "trim"),
                        ("plus", "xdcc.avgp"), ("minus", "xdcc.avgn")):
         rows[name] = duty.cycle_means(t, data[f"v({node})"], rises)
+    rows["average"] = rows["plus"] - rows["minus"]
     return data, rows
+
+
+def measured(rows, count):
+    """Window figures of a run: duty, frequency, clock means, trim and the averages' difference."""
+    names = ("clock", "complement", "trim", "average")
+    return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count)
 
 
 def dcc_curve(data, label):
@@ -177,76 +222,31 @@ def dcc_curve(data, label):
     return trim[low:high + 1], x[low:high + 1]
 
 
-def equilibrium(difference, curve):
-    """Trim at which the clocks' mean difference equals what the corrector needs to hold that trim.
-
-    difference(trim) is the mean of clk_out less that of its complement; curve is the
-    corrector's (trim, differential average) from the dc sweep.
-    """
-    trims, needed = curve
-    grid = np.linspace(trims[0], trims[-1], 2001)
-    values = np.array([difference(value) for value in grid]) - np.interp(grid, trims, needed)
-    sign = np.flatnonzero(np.sign(values[1:]) != np.sign(values[:-1]))
-    if sign.size != 1:
-        raise SimulationError(f"{sign.size} balance points of the corrector over trim {trims[0]:.3f} to {trims[-1]:.3f} V")
-    i = int(sign[0])
-    return float(grid[i] - values[i] * (grid[i + 1] - grid[i]) / (values[i + 1] - values[i]))
+def need(curve, trim):
+    trims, inputs = curve
+    if not trims[0] <= trim <= trims[-1]:
+        raise SimulationError(f"trim {trim:.4f} V lies outside the corrector's dc curve")
+    return float(np.interp(trim, trims, inputs))
 
 
-def converter_offsets(data, label, vdd):
-    """The output converter's input offset at trim vdd/2 - TRIM_LOW and at vdd/2."""
-    x = data["v-sweep"]
-    return (duty.switching_point(x, data[f"v(low_{label})"], vdd / 2),
-            duty.switching_point(x, data[f"v(out_{label})"], vdd / 2))
-
-
-def equivalent_trim(seed, nominal, vdd):
-    """Maps a trim on the seed's converter to the trim that gives the nominal converter the same offset."""
-    low = vdd / 2 - TRIM_LOW
-    slope = (nominal[1] - nominal[0]) / TRIM_LOW
-    if abs(slope) < 1e-3:
-        raise SimulationError(f"the converter's offset moves {slope:.3g} V per volt of trim")
-
-    def mapped(trim):
-        shift = seed[0] - nominal[0] + (trim - low) * ((seed[1] - nominal[1]) - (seed[0] - nominal[0])) / TRIM_LOW
-        return trim + shift / slope
-
-    return mapped
-
-
-def filter_time(data, rows):
-    """Time constant of the averaging filters, fitted to their ripple over the last whole cycle."""
-    t = data["time"]
-    start, stop = rows["rise"][-1], rows["rise"][-1] + rows["period"][-1]
-    times, running = duty.ripple(t, data["v(clk_out)"], start, stop)
-    measured = np.interp(times, t, data["v(xdcc.avgp)"])
-    measured = measured - np.trapezoid(measured, times) / (stop - start)
-    inverse = float(np.dot(running, measured) / np.dot(running, running))
-    if inverse <= 0:
-        raise SimulationError("the averaging filter's ripple does not follow clk_out")
-    return 1 / inverse
-
-
-def start_ripple(data, rows, tau):
-    """Each average's ripple at time zero, from the first whole cycle of its clock carried back one period."""
-    t = data["time"]
-    start, period = rows["rise"][0], rows["period"][0]
-    if start > period:
-        raise SimulationError("the first whole cycle starts more than a period in")
-    offsets = []
-    for node in ("clk_out", "xdcc.clkb"):
-        times, running = duty.ripple(t, data[f"v({node})"], start, start + period)
-        offsets.append(float(np.interp(period, times, running)) / tau)
-    return tuple(offsets)
+def state_at(everything, moment, skip=()):
+    """Every plain node voltage at one moment of a run, as guesses for the next run's operating point."""
+    t = everything["time"]
+    found = {}
+    for name, values in everything.items():
+        node = name[2:-1]
+        if name == "time" or node in skip:
+            continue
+        found[node] = float(np.interp(moment, t, values))
+    return found
 
 
 def snapshot(data, rows, vdd):
-    """Ring nodes at a moment where clk_out has settled low and the ring still holds it there.
+    """The moment, and the ring nodes there, where clk_out has settled low and the ring still holds it.
 
     The moment lies halfway between a falling edge of clk_out and the ring's next rising
     crossing, so that the operating point solved with the ring nodes held gives clk_out low,
-    as the running loop has it, and the first whole cycle starts soon after. The averages'
-    ripple at that moment is kept as an offset from their cycle means.
+    as the running loop has it, and the first whole cycle starts soon after.
     """
     t = data["time"]
     ring = data["v(ringp)"] - data["v(ringn)"]
@@ -263,10 +263,33 @@ def snapshot(data, rows, vdd):
     held = float(np.interp(moment, t, ring))
     if held > -0.1:
         raise SimulationError(f"the ring holds only {-held * 1e3:.0f} mV at the snapshot")
-    nodes = {node: float(np.interp(moment, t, data[f"v({node})"])) for node in RING_NODES}
-    ripple = (float(np.interp(moment, t, data["v(xdcc.avgp)"])) - rows["plus"][k],
-              float(np.interp(moment, t, data["v(xdcc.avgn)"])) - rows["minus"][k])
-    return nodes, ripple
+    return moment, {node: float(np.interp(moment, t, data[f"v({node})"])) for node in RING_NODES}
+
+
+def last_cycle(rows):
+    return rows["rise"][-1], rows["rise"][-1] + rows["period"][-1]
+
+
+def start_ripple(data, rows, tau, moment=None):
+    """Offsets of the averages and trim from their cycle means at time zero of a run from a snapshot.
+
+    The averages are taken in periodic steady state on the run's last whole cycle of clk_out and
+    its complement, and trim as the run had it. The phase is that of the snapshot's moment in
+    this run's second last cycle, or, for a run that itself started from the snapshot, that of
+    its own time zero against its first rising edge.
+    """
+    t = data["time"]
+    start, stop = last_cycle(rows)
+    phase = stop - rows["rise"][0] if moment is None else moment + rows["period"][-2]
+    if phase < start:
+        raise SimulationError("the first whole cycle starts more than a period in")
+    offsets = []
+    for node in ("clk_out", "xdcc.clkb"):
+        times, response = duty.filter_response(t, data[f"v({node})"], start, stop, tau)
+        mean = np.trapezoid(response, times) / (stop - start)
+        offsets.append(float(np.interp(phase, times, response)) - mean)
+    offsets.append(float(np.interp(phase, t, data["v(trim)"])) - rows["trim"][-1])
+    return tuple(offsets)
 
 
 class Runner:
@@ -278,36 +301,39 @@ class Runner:
         self.folder = inputs["folder"]
         self.retries = 0
 
-    def loop(self, name, netlist, point, stop, step, trim=None, ic=None):
+    def loop(self, name, netlist, point, stop, trim=None, ic=None, nodeset=None, everything=False):
         # a run that stops with "timestep too small" at a ring tail is run once more on a finer grid
-        for grid in (step, step * RETRY_STEP):
-            deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic)
+        dump = f"{name}_all.dat" if everything else None
+        for grid in (STEP, RETRY_STEP):
+            deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, nodeset, dump)
             try:
                 ngspice.run(deck, name, self.folder)
             except SimulationError:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
-                if grid != step or "timestep too small" not in log.lower():
+                if grid != STEP or "timestep too small" not in log.lower():
                     raise
                 self.retries += 1
                 continue
-            return read_cycles(self.folder / f"{name}.dat", self.vdd, stop)
+            data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop)
+            return data, rows, read_wrdata(self.folder / dump) if everything else None
 
 
-def ring_frequency(runner, netlist, levels, band, vctrl, name):
+def ring_frequency(runner, netlist, levels, band, vctrl, name, nodeset=None, everything=False):
     point = {"band": band, "vctrl": vctrl, "vbp": level(levels, "vbp", vctrl), "vbn": level(levels, "vbn", vctrl)}
-    _, rows = runner.loop(name, netlist, point, SEARCH_STOP, STEPS[5.0e9], trim=[(0, runner.vdd / 2)])
+    _, rows, dump = runner.loop(name, netlist, point, SEARCH_STOP, trim=[(0, runner.vdd / 2)],
+                                nodeset=nodeset, everything=everything)
     if rows["period"].size < SEARCH_READ + KICK:
         raise SimulationError(f"{name}: {rows['period'].size} whole cycles, the ring hardly runs")
-    return point, 1 / rows["period"][-SEARCH_READ:].mean()
+    return point, 1 / rows["period"][-SEARCH_READ:].mean(), dump
 
 
-def search(runner, netlist, levels, preset, target, fastest, slowest):
+def search(runner, netlist, levels, preset, target, fastest, slowest, nodeset):
     """Band and vctrl for the target: band from the two end bands at preset, vctrl by secant steps."""
     # capacitance falls linearly with the band code, so the period does
     periods = 1 / slowest + (1 / fastest - 1 / slowest) * np.arange(8) / 7
     band = int(np.argmin(np.abs(1 / periods - target)))
     label = f"search_{target / 1e9:.1f}g"
-    point, frequency = ring_frequency(runner, netlist, levels, band, preset, f"{label}_0")
+    point, frequency, _ = ring_frequency(runner, netlist, levels, band, preset, f"{label}_0", nodeset)
     previous = None
     for attempt in range(1, SEARCH_TRIES + 1):
         if abs(frequency / target - 1) <= FREQUENCY_TOLERANCE / 2:
@@ -321,125 +347,186 @@ def search(runner, netlist, levels, preset, target, fastest, slowest):
         if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
             raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.1f} GHz")
         previous = (point, frequency)
-        point, frequency = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}")
+        point, frequency, _ = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}", nodeset)
     if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
         raise SimulationError(f"band {band} runs at {frequency / 1e9:.3f} GHz after the search for {target / 1e9:.1f} GHz")
     return point, frequency
 
 
-def clock_lines(rows_a, rows_b, trim_a, trim_b):
-    """Means of clk_out, its complement and the duty against trim, from runs at two held trims."""
-    lines = {}
-    for key in ("clock", "complement", "duty"):
-        a, b = rows_a[key].mean(), rows_b[key].mean()
-        lines[key] = (trim_a, a, (b - a) / (trim_b - trim_a))
-    return lines
+class Balance:
+    """The nominal loop's slopes against trim, the corrector's gain and its in-loop need."""
+
+    def __init__(self, lines, gain=None, offset=0.0):
+        self.lines = lines
+        self.gain = gain
+        self.offset = offset
+
+    def slope(self, key):
+        return self.lines[key][2]
+
+    def difference_slope(self):
+        return self.slope("clock") - self.slope("complement")
+
+    def held_next(self, window, curve):
+        """Predicted balance from a held-trim window, with the nominal loop's offset of need."""
+        return self._next(window, curve, self.offset)
+
+    def loop_next(self, window, curve):
+        """Predicted balance from a closed-loop window; the need is read from the trim's own motion."""
+        need_here = window["average"] - window["trim_rate"] / self.gain
+        return self._next(window, curve, need_here - need(curve, window["trim"]))
+
+    def _next(self, window, curve, offset):
+        trim = duty.balance(window["trim"], window["clock"] - window["complement"], self.difference_slope(),
+                            offset, curve)
+        shift = trim - window["trim"]
+        means = (window["clock"] + self.slope("clock") * shift,
+                 window["complement"] + self.slope("complement") * shift)
+        return trim, means, self.slope("duty") * shift
 
 
-def at(lines, key, trim):
-    origin, value, slope = lines[key]
-    return value + slope * (trim - origin)
+def distance(window, balance, curve, tau):
+    """Largest distance in duty from the loop's balance that the motion left in a window allows.
+
+    The averages' rate gives their lag behind the clock means, and trim's rate the corrector's
+    input error; either moves the balance through the slopes of the clock means and the need.
+    """
+    trims, needed = curve
+    need_slope = float(np.interp(window["trim"], trims, np.gradient(needed, trims)))
+    error = tau * abs(window["average_rate"]) + abs(window["trim_rate"]) / (GAIN_MARGIN * balance.gain)
+    return abs(balance.slope("duty")) * error / (abs(balance.difference_slope()) + need_slope)
 
 
-def nominal_state(runner, netlist, point, target, curve):
-    """The nominal loop's settled state: trim, averages, slopes against trim, and a ring snapshot."""
-    vdd, step = runner.vdd, STEPS[target]
+def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, cycles, everything=False):
+    nodes, nodeset = start
+    ic = dict(nodes, trim=trim + ripple[2], **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
+    data, rows, dump = runner.loop(name, netlist, point, (cycles + 0.6) / target, ic=ic, nodeset=nodeset,
+                                   everything=everything)
+    return {"name": name, "data": data, "rows": rows, "all": dump, "start": trim,
+            "window": measured(rows, READ_CYCLES)}
+
+
+def settle(runner, label, netlist, point, target, balance, curve, first, start, tau, everything=False):
+    """Closed-loop runs from a predicted balance until one is at rest, the last of them longer.
+
+    first is (trim, clock means, source run) for the first loop run; the source run's own
+    edges give the averages' ripple at time zero.
+    """
+    trim, means, source = first
+    runs = []
+    for attempt in range(1, TRIES + 2):
+        cycles = LOOP_CYCLES if attempt <= TRIES else LONG_CYCLES
+        ripple = start_ripple(source["data"], source["rows"], tau)
+        run = loop_run(runner, f"{label}_loop{attempt}", netlist, point, target, trim, means, ripple, start,
+                       cycles, everything)
+        runs.append(run)
+        trim, means, residual = balance.loop_next(run["window"], curve)
+        run["residual"] = residual
+        run["distance"] = distance(run["window"], balance, curve, tau)
+        if run["distance"] <= SETTLED_DUTY:
+            return run, runs
+        source = run
+    window = runs[-1]["window"]
+    raise SimulationError(f"{label}: trim moved {window['trim_rate'] * 1e-6:.3f} mV/ns and the averages' difference "
+                          f"{window['average_rate'] * 1e-6:.3f} mV/ns after {len(runs)} loop runs, up to "
+                          f"{runs[-1]['distance']:.3f} % from balance")
+
+
+def held_run(runner, name, netlist, point, target, trim, means, ripple, start, cycles=PROBE_CYCLES):
+    """trim held by a source; the averages still start near their means, since they load the complement."""
+    nodes, nodeset = start
+    ic = dict(nodes, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
+    data, rows, _ = runner.loop(name, netlist, point, (cycles + 0.6) / target, trim=[(0, trim)], ic=ic,
+                                nodeset=nodeset)
+    if rows["rise"].size < cycles:
+        raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
+    rows = {key: value[:cycles] for key, value in rows.items()}
+    return {"name": name, "data": data, "rows": rows, "start": trim, "window": measured(rows, cycles)}
+
+
+def nominal_state(runner, netlist, point, target, curve, guesses):
+    """The nominal loop at rest, its slopes against trim, the corrector's gain and a ring snapshot."""
+    vdd = runner.vdd
     period = 1 / target
     label = f"nominal_{target / 1e9:.1f}g"
     trim_a, trim_b = vdd / 2 - TRIM_SPLIT, vdd / 2
 
-    # kicked start for the snapshot, then a run at each trim from it
+    # kicked start for the first snapshot and the filter's time constant
     stop = (KICK + PROBE_CYCLES + 2.5) * period
-    data, rows = runner.loop(f"{label}_kick", netlist, point, stop, step, trim=[(0, trim_a)],
-                             ic={"ringp": vdd, "ringn": vdd / 2, "xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2})
-    nodes, ripple = snapshot(data, rows, vdd)
-    tau = filter_time(data, rows)
+    data, rows, dump = runner.loop(f"{label}_kick", netlist, point, stop, trim=[(0, trim_a)],
+                                   ic={"ringp": vdd, "ringn": vdd / 2, "xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2},
+                                   nodeset=guesses, everything=True)
+    moment, nodes = snapshot(data, rows, vdd)
+    start = (nodes, state_at(dump, moment, skip=tuple(nodes)))
+    first, last = last_cycle(rows)
+    tau = duty.filter_time(data["time"], data["v(clk_out)"], data["v(xdcc.avgp)"], first, last, FILTER_GUESS)
+
+    # clock means and duty against trim; about half a volt of each mean per volt of trim, in
+    # opposite directions, starts the averages of the second run
+    ripple = start_ripple(data, rows, tau, moment)
+    means = (rows["clock"][-1], rows["complement"][-1])
     probes = []
-    plus, minus = rows["clock"][-1], rows["complement"][-1]
     for name, trim in (("a", trim_a), ("b", trim_b)):
-        if probes:
-            # about half a volt of each mean per volt of trim, in opposite directions
-            plus, minus = plus - (trim_b - trim_a) / 2, minus + (trim_b - trim_a) / 2
-        ic = dict(nodes, **{"xdcc.avgp": plus, "xdcc.avgn": minus})
-        data, probe = runner.loop(f"{label}_{name}", netlist, point, (PROBE_CYCLES + 0.6) * period, step,
-                                  trim=[(0, trim)], ic=ic)
-        probes.append({key: value[:PROBE_CYCLES] for key, value in probe.items()})
-    lines = clock_lines(probes[0], probes[1], trim_a, trim_b)
+        shift = (trim - trim_a) / 2
+        probes.append(held_run(runner, f"{label}_{name}", netlist, point, target, trim,
+                               (means[0] - shift, means[1] + shift), ripple, start))
+    a, b = probes[0]["window"], probes[1]["window"]
+    lines = {key: (trim_b, b[key], (b[key] - a[key]) / (trim_b - trim_a)) for key in ("clock", "complement", "duty")}
+    balance = Balance(lines)
 
-    # closed loop from the balance; its last cycle gives the seeds' snapshot
-    measured = {key: (trim_b, probes[1][key].mean(), lines[key][2]) for key in lines}
-    result = settle(runner, label, netlist, point, target, measured, curve, nodes,
-                    start_ripple(data, probe, tau), tau)
-    nodes, ripple = snapshot(result["data"], result["rows"], vdd)
-    tau = filter_time(result["data"], result["rows"])
-    return {"lines": lines, "nodes": nodes, "ripple": ripple, "tau": tau, "loop": result}
+    # loop at the predicted balance, then off it by GAIN_STEP for the corrector's gain
+    trim, means, _ = balance.held_next(b, curve)
+    centre = loop_run(runner, f"{label}_centre", netlist, point, target, trim, means,
+                      start_ripple(probes[1]["data"], probes[1]["rows"], tau), start, LOOP_CYCLES, everything=True)
+    window = centre["window"]
+    shift = GAIN_STEP
+    means = (window["clock"] + balance.slope("clock") * shift, window["complement"] + balance.slope("complement") * shift)
+    off = loop_run(runner, f"{label}_off", netlist, point, target, window["trim"] + shift, means,
+                   start_ripple(centre["data"], centre["rows"], tau), start, LOOP_CYCLES)
+    away = off["window"]
+    error = (away["average"] - need(curve, away["trim"])) - (window["average"] - need(curve, window["trim"]))
+    gain = (away["trim_rate"] - window["trim_rate"]) / error
+    if not gain > 0:
+        raise SimulationError(f"{label}: the corrector's trim moves against its input ({gain * 1e-9:.3g}/ns)")
+    balance.gain = gain
+    balance.offset = window["average"] - window["trim_rate"] / gain - need(curve, window["trim"])
 
-
-def judge(rows):
-    """Duty over the last READ_CYCLES, and how fast trim and the averages' difference still move there.
-
-    The averages are read through their own cycle means, not against the clocks' means, since
-    a 4 ps grid puts a slow beat of about 0.5 mV on the clocks' means from cycle to cycle.
-    """
-    if rows["duty"].size < READ_CYCLES:
-        raise SimulationError(f"{rows['duty'].size} whole cycles, {READ_CYCLES} needed")
-    last = slice(-READ_CYCLES, None)
-    high = (rows["duty"][last] * rows["period"][last]).sum()
-    span = rows["rise"][-1] - rows["rise"][-READ_CYCLES]
-    difference = rows["plus"] - rows["minus"]
-    return {"duty": float(high / rows["period"][last].sum()),
-            "frequency": float(1 / rows["period"][last].mean()),
-            "rate": float((rows["trim"][-1] - rows["trim"][-READ_CYCLES]) / span),
-            "average_rate": float((difference[-1] - difference[-READ_CYCLES]) / span),
-            "trim": float(rows["trim"][last].mean())}
-
-
-def settled(result):
-    return abs(result["rate"]) <= TRIM_RATE and abs(result["average_rate"]) <= AVERAGE_RATE
+    # at rest from the centre run, or from its prediction
+    trim, means, residual = balance.loop_next(window, curve)
+    centre["residual"] = residual
+    centre["distance"] = distance(window, balance, curve, tau)
+    runs = [centre]
+    result = centre
+    if centre["distance"] > SETTLED_DUTY:
+        result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, centre),
+                              start, tau, everything=True)
+    moment, nodes = snapshot(result["data"], result["rows"], vdd)
+    start = (nodes, state_at(result["all"], moment, skip=tuple(nodes) + AVERAGES))
+    ripple = start_ripple(result["data"], result["rows"], tau, moment)
+    return {"balance": balance, "start": start, "tau": tau, "ripple": ripple, "result": result, "loop_runs": len(runs)}
 
 
-def seed_duty(runner, netlist, point, target, base, curve, mapped, label):
-    """Closed-loop duty of one seed, from a held-trim run at the dc guess and a loop run from there."""
-    step, period = STEPS[target], 1 / target
-    lines, nodes, ripple = base["lines"], base["nodes"], base["ripple"]
+def equivalent_shift(seed, nominal):
+    """Trim shift that gives the nominal converter the seed's converter offset at mid trim."""
+    slope = (nominal[1] - nominal[0]) / TRIM_LOW
+    if abs(slope) < 1e-3:
+        raise SimulationError(f"the converter's offset moves {slope:.3g} V per volt of trim")
+    return (seed - nominal[1]) / slope
 
-    # first guess: the nominal clocks at the trim that gives the nominal converter this offset
-    guess = equilibrium(lambda value: at(lines, "clock", mapped(value)) - at(lines, "complement", mapped(value)), curve)
-    ic = dict(nodes, **{"xdcc.avgp": at(lines, "clock", mapped(guess)) + ripple[0],
-                        "xdcc.avgn": at(lines, "complement", mapped(guess)) + ripple[1]})
-    data, probe = runner.loop(f"{label}_held", netlist, point, (PROBE_CYCLES + 0.6) * period, step,
-                              trim=[(0, guess)], ic=ic)
-    measured = {key: (guess, probe[key][:PROBE_CYCLES].mean(), lines[key][2])
-                for key in ("clock", "complement", "duty")}
 
-    # the seed's own edges set the averages' ripple at the start
-    tau = base["tau"]
-    result = settle(runner, label, netlist, point, target, measured, curve, nodes, start_ripple(data, probe, tau), tau)
-    result["guess"] = guess
+def seed_duty(runner, netlist, point, target, base, curve, shift, label):
+    """Closed-loop duty of one seed: a held-trim run at the dc guess, then loop runs from its prediction."""
+    balance, start, tau = base["balance"], base["start"], base["tau"]
+    trim_b, _, _ = balance.lines["clock"]
+
+    # first guess: the nominal clock means at the trim that gives the nominal converter this offset
+    guess = {"trim": trim_b - shift, "clock": balance.lines["clock"][1], "complement": balance.lines["complement"][1]}
+    trim, means, _ = balance.held_next(guess, curve)
+    probe = held_run(runner, f"{label}_held", netlist, point, target, trim, means, base["ripple"], start)
+    trim, means, _ = balance.held_next(probe["window"], curve)
+    result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, probe), start, tau)
+    result["tries"] = len(runs)
     return result
-
-
-def settle(runner, label, netlist, point, target, measured, curve, nodes, ripple, tau):
-    """Loop runs from the predicted balance until one shows the loop at rest.
-
-    measured holds the clocks' means at one held trim with the nominal slopes; each run that
-    is not at rest serves as the next held-trim run, since trim hardly moves in its first cycles.
-    """
-    step, period = STEPS[target], 1 / target
-    for attempt in range(1, TRIES + 1):
-        trim = equilibrium(lambda value: at(measured, "clock", value) - at(measured, "complement", value), curve)
-        ic = dict(nodes, trim=trim, **{"xdcc.avgp": at(measured, "clock", trim) + ripple[0],
-                                       "xdcc.avgn": at(measured, "complement", trim) + ripple[1]})
-        data, rows = runner.loop(f"{label}_loop{attempt}", netlist, point, (LOOP_CYCLES + 0.6) * period, step, ic=ic)
-        result = judge(rows)
-        result.update(start=trim, tries=attempt, data=data, rows=rows)
-        if settled(result):
-            return result
-        measured = {key: (rows["trim"][:PROBE_CYCLES].mean(), rows[key][:PROBE_CYCLES].mean(), measured[key][2])
-                    for key in ("clock", "complement", "duty")}
-        ripple = start_ripple(data, rows, tau)
-    raise SimulationError(f"{label}: trim moved {result['rate'] * 1e-6:.3f} mV/ns and the averages' difference "
-                          f"{result['average_rate'] * 1e-6:.3f} mV/ns after {TRIES} loop runs")
 
 
 def tag(target):
@@ -458,12 +545,14 @@ def main():
     tables = {seed: flatten.draw_offsets(devices, seed) for seed in SEEDS}
     nominal = blocks(subcircuits, None)
 
-    # band and bias for each frequency
+    # band and bias for each frequency; the first run's operating point seeds the others
     levels = bias_levels(inputs)
     preset = preset_level(inputs)
-    slowest = ring_frequency(runner, nominal, levels, 0, preset, "search_band0")[1]
-    fastest = ring_frequency(runner, nominal, levels, 7, preset, "search_band7")[1]
-    points = {target: search(runner, nominal, levels, preset, target, fastest, slowest)[0] for target in TARGETS}
+    _, slowest, dump = ring_frequency(runner, nominal, levels, 0, preset, "search_band0", everything=True)
+    guesses = state_at(dump, 0.0, skip=("ringp", "ringn"))
+    fastest = ring_frequency(runner, nominal, levels, 7, preset, "search_band7", guesses)[1]
+    points = {target: search(runner, nominal, levels, preset, target, fastest, slowest, guesses)[0]
+              for target in TARGETS}
 
     # converters and correctors at dc, at the ring's common mode at the highest frequency
     data = read_wrdata(runner.folder / f"search_{TARGETS[-1] / 1e9:.1f}g_0.dat")
@@ -472,65 +561,89 @@ def main():
     ngspice.run(dc_deck(inputs, subcircuits, labels, common, "dc.dat"), "dc", runner.folder)
     data = read_wrdata(runner.folder / "dc.dat")
     curves = {label: dcc_curve(data, label) for label, _ in labels}
-    offsets = {label: converter_offsets(data, label, vdd) for label, _ in labels}
+    offsets = {label: duty.switching_point(data["v-sweep"], data[f"v(out_{label})"], vdd / 2) for label, _ in labels}
+    nominal_offsets = (duty.switching_point(data["v-sweep"], data["v(low_nominal)"], vdd / 2), offsets["nominal"])
+    dcc_offsets = {label: need(curves[label], vdd / 2) for label, _ in labels}
 
     # nominal loop at each frequency
-    bases = {target: nominal_state(runner, nominal, points[target], target, curves["nominal"]) for target in TARGETS}
+    bases = {target: nominal_state(runner, nominal, points[target], target, curves["nominal"], guesses)
+             for target in TARGETS}
 
-    # every seed, ring mismatch on, and off where it is run
+    # every seed with ring mismatch on, and the first few with it off
     jobs = [(seed, target, True) for target in TARGETS for seed in SEEDS]
-    jobs += [(seed, target, False) for target in RING_OFF_TARGETS for seed in SEEDS]
+    jobs += [(seed, target, False) for target in RING_OFF_TARGETS for seed in RING_OFF_SEEDS]
 
     def run(job):
         seed, target, ring = job
         lookup = flatten.offset_lookup(tables[seed], zero_under=() if ring else RING)
         netlist = blocks(subcircuits, lookup)
-        mapped = equivalent_trim(offsets[f"s{seed}"], offsets["nominal"], vdd)
+        shift = equivalent_shift(offsets[f"s{seed}"], nominal_offsets)
         label = f"s{seed}_{tag(target)}{'' if ring else '_ringoff'}"
-        return seed_duty(runner, netlist, points[target], target, bases[target], curves[f"s{seed}"], mapped, label)
+        return seed_duty(runner, netlist, points[target], target, bases[target], curves[f"s{seed}"], shift, label)
 
+    # the first failure stops the cases not yet started
+    results = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(jobs, pool.map(run, jobs)))
+        futures = {job: pool.submit(run, job) for job in jobs}
+        try:
+            for job, future in futures.items():
+                results[job] = future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
     # per-seed record
     with open(runner.folder / "duty_seeds.csv", "w") as out:
-        out.write("seed,frequency_ghz,ring_mismatch,duty_pct,trim_mv,trim_rate_mv_per_ns,average_rate_mv_per_ns,loop_runs,d2s_offset_mv\n")
+        out.write("seed,frequency_ghz,ring_mismatch,duty_pct,trim_mv,trim_rate_mv_per_ns,average_rate_mv_per_ns,"
+                  "residual_pct,distance_pct,loop_runs,d2s_offset_mv,dcc_offset_mv\n")
         for (seed, target, ring), result in results.items():
-            out.write(f"{seed},{result['frequency'] / 1e9:.4f},{'on' if ring else 'off'},{result['duty']:.3f},"
-                      f"{result['trim'] * 1e3:.2f},{result['rate'] * 1e-6:.4f},{result['average_rate'] * 1e-6:.4f},"
-                      f"{result['tries']},{offsets[f's{seed}'][1] * 1e3:.2f}\n")
+            window = result["window"]
+            out.write(f"{seed},{window['frequency'] / 1e9:.4f},{'on' if ring else 'off'},{window['duty']:.3f},"
+                      f"{window['trim'] * 1e3:.2f},{window['trim_rate'] * 1e-6:.4f},"
+                      f"{window['average_rate'] * 1e-6:.4f},{result['residual']:.4f},{result['distance']:.4f},{result['tries']},"
+                      f"{offsets[f's{seed}'] * 1e3:.2f},{dcc_offsets[f's{seed}'] * 1e3:.2f}\n")
 
     # figures
     print("duty: schematic, ring, both d2s, dcc and outbuf into INVx8 and 20 fF, "
           f"delvtrand sigma {flatten.SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin) on every device of those blocks")
     print("duty: ring mismatch off is run at " + ", ".join(f"{t / 1e9:.1f} GHz" for t in RING_OFF_TARGETS)
-          + " only, printed as duty_ring_off_pct")
+          + f" on seeds {RING_OFF_SEEDS[0]} to {RING_OFF_SEEDS[-1]} only, printed as duty_ring_off_pct")
     for target in TARGETS:
         point, base = points[target], bases[target]
+        window = base["result"]["window"]
         print(f"band_{tag(target)} = {point['band']}")
         print(f"vctrl_{tag(target)}_v = {point['vctrl']:.4f}")
-        print(f"frequency_{tag(target)}_ghz = {base['loop']['frequency'] / 1e9:.4f}")
-        print(f"duty_nominal_{tag(target)}_pct = {base['loop']['duty']:.3f}")
-        print(f"trim_nominal_{tag(target)}_mv = {base['loop']['trim'] * 1e3:.2f}")
+        print(f"frequency_{tag(target)}_ghz = {window['frequency'] / 1e9:.4f}")
+        print(f"duty_nominal_{tag(target)}_pct = {window['duty']:.3f}")
+        print(f"trim_nominal_{tag(target)}_mv = {window['trim'] * 1e3:.2f}")
+        print(f"dcc_gain_{tag(target)}_per_ns = {base['balance'].gain * 1e-9:.4f}")
+        print(f"dcc_loop_offset_{tag(target)}_mv = {base['balance'].offset * 1e3:.3f}")
+        print(f"filter_time_{tag(target)}_ns = {base['tau'] * 1e9:.4f}")
     for target in TARGETS:
         for seed in SEEDS:
-            print(f"duty_pct = {results[(seed, target, True)]['duty']:.3f}")
+            print(f"duty_pct = {results[(seed, target, True)]['window']['duty']:.3f}")
     for target in RING_OFF_TARGETS:
-        for seed in SEEDS:
-            print(f"duty_ring_off_pct = {results[(seed, target, False)]['duty']:.3f}")
-    print(f"d2s_offset_nominal_mv = {offsets['nominal'][1] * 1e3:.2f}")
+        for seed in RING_OFF_SEEDS:
+            print(f"duty_ring_off_pct = {results[(seed, target, False)]['window']['duty']:.3f}")
+    print(f"d2s_offset_nominal_mv = {offsets['nominal'] * 1e3:.2f}")
     for seed in SEEDS:
-        print(f"d2s_offset_mv = {offsets[f's{seed}'][1] * 1e3:.2f}")
-    for (target, ring) in [(t, True) for t in TARGETS] + [(t, False) for t in RING_OFF_TARGETS]:
-        values = np.array([results[(seed, target, ring)]["duty"] for seed in SEEDS])
+        print(f"d2s_offset_mv = {offsets[f's{seed}'] * 1e3:.2f}")
+    print(f"dcc_offset_nominal_mv = {dcc_offsets['nominal'] * 1e3:.2f}")
+    for seed in SEEDS:
+        print(f"dcc_offset_mv = {dcc_offsets[f's{seed}'] * 1e3:.2f}")
+    cases = [(t, True, SEEDS) for t in TARGETS] + [(t, False, RING_OFF_SEEDS) for t in RING_OFF_TARGETS]
+    for target, ring, seeds in cases:
+        values = np.array([results[(seed, target, ring)]["window"]["duty"] for seed in seeds])
         name = f"{tag(target)}{'' if ring else '_ring_off'}"
         print(f"duty_min_{name}_pct = {values.min():.3f}")
         print(f"duty_max_{name}_pct = {values.max():.3f}")
-    rates = np.array([abs(result["rate"]) for result in results.values()])
-    averages = np.array([abs(result["average_rate"]) for result in results.values()])
-    print(f"trim_rate_max_mv_per_ns = {rates.max() * 1e-6:.4f}")
-    print(f"average_rate_max_mv_per_ns = {averages.max() * 1e-6:.4f}")
+    judged = list(results.values()) + [base["result"] for base in bases.values()]
+    print(f"trim_rate_max_mv_per_ns = {max(abs(r['window']['trim_rate']) for r in judged) * 1e-6:.4f}")
+    print(f"average_rate_max_mv_per_ns = {max(abs(r['window']['average_rate']) for r in judged) * 1e-6:.4f}")
+    print(f"duty_residual_max_pct = {max(abs(r['residual']) for r in judged):.4f}")
+    print(f"duty_distance_max_pct = {max(r['distance'] for r in judged):.4f}")
     print(f"loop_reruns = {sum(result['tries'] - 1 for result in results.values())}")
+    print(f"long_runs = {sum(result['tries'] > TRIES for result in results.values())}")
     print(f"finer_grid_reruns = {runner.retries}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")

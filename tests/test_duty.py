@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from bunsync.duty import cycle_duties, cycle_means, cycles, duty_cycle, ripple, switching_point
+from bunsync.duty import (balance, cycle_duties, cycle_means, cycles, duty_cycle, filter_response, filter_time,
+                          ripple, switching_point, window)
 from bunsync.flatten import device_paths, draw_offsets, flatten, offset_lookup, read_subcircuits
 
 PS = 1e-12
@@ -196,3 +197,111 @@ def test_flatten_rejects_garbled_netlists(text, match):
 def test_flatten_rejects_wrong_port_count():
     with pytest.raises(ValueError, match="ports"):
         flatten(read_subcircuits(CELLS), "xtop in1 in2 out vdd top")
+
+
+# periodic filter output
+
+NS = 1e-9
+
+
+def square_filter_low(duty, tau):
+    """Output of an ideal filter at the rising edge of a 0-to-1 clock, in periodic steady state."""
+    high, low = np.exp(-duty * PERIOD / tau), np.exp(-(1 - duty) * PERIOD / tau)
+    return low * (1 - high) / (1 - low * high)
+
+
+@pytest.mark.parametrize("duty, tau", [(0.5, 3 * NS), (0.3, 3 * NS), (0.3, 0.15 * NS), (0.7, 0.6 * NS)])
+def test_filter_response_of_square_wave(duty, tau):
+    t, v = square(duty, edge=0.5 * PS, step=0.1 * PS)
+    rises, falls = cycles(t, v, 0.5)
+    times, y = filter_response(t, v, rises[3], rises[4], tau)
+    expected = square_filter_low(duty, tau)
+    assert y[0] == pytest.approx(expected, abs=1e-3)
+    assert y[-1] == pytest.approx(y[0], abs=1e-9)
+    # highest at the falling edge, and the mean is the clock's
+    assert times[np.argmax(y)] == pytest.approx(falls[3], abs=1 * PS)
+    assert np.trapezoid(y, times) / PERIOD == pytest.approx(duty, abs=1e-3)
+
+
+def test_filter_response_tells_duty_and_time_constant_apart():
+    t, v = square(0.3, edge=0.5 * PS, step=0.1 * PS)
+    rises, _ = cycles(t, v, 0.5)
+    slow = filter_response(t, v, rises[2], rises[3], 3 * NS)[1]
+    fast = filter_response(t, v, rises[2], rises[3], 1.5 * NS)[1]
+    assert np.ptp(fast) / np.ptp(slow) == pytest.approx(2, rel=0.02)
+    flipped = filter_response(t, 1 - v, rises[2], rises[3], 3 * NS)[1]
+    assert flipped[0] == pytest.approx(1 - slow[0], abs=1e-9)
+
+
+def test_filter_response_rejects_a_cycle_outside():
+    t, v = square(0.5)
+    with pytest.raises(ValueError, match="inside the trace"):
+        filter_response(t, v, t[-1] - PERIOD / 2, t[-1] + PERIOD / 2, 3 * NS)
+
+
+@pytest.mark.parametrize("tau", [1.2 * NS, 3 * NS])
+def test_filter_time_recovers_time_constant_with_drift(tau):
+    t, v = square(0.45, edge=2 * PS, step=0.5 * PS)
+    rises, _ = cycles(t, v, 0.5)
+    times, y = filter_response(t, v, rises[3], rises[4], tau)
+    # a filter still settling adds a slow drift
+    trace = np.interp(t, times, y, period=PERIOD) + 0.004 * (t - t[0]) / PERIOD
+    assert filter_time(t, v, trace, rises[3], rises[4], 3 * NS) == pytest.approx(tau, rel=0.01)
+
+
+def test_filter_time_rejects_an_unrelated_output():
+    t, v = square(0.45, edge=2 * PS, step=0.5 * PS)
+    rises, _ = cycles(t, v, 0.5)
+    noise = np.random.default_rng(3).standard_normal(t.size) * 0.01
+    with pytest.raises(ValueError):
+        filter_time(t, v, noise, rises[3], rises[4], 3 * NS)
+
+
+# window of cycles
+
+def test_window_of_known_cycles():
+    rises = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    periods = np.full(5, 1.0 * NS)
+    periods[-1] = 3.0 * NS
+    duties = np.array([90.0, 50.0, 50.0, 40.0, 60.0])
+    trim = 0.3 + 0.001 * np.arange(5)
+    result = window(rises, periods, duties, {"trim": trim}, 3)
+    assert result["duty"] == pytest.approx((50 + 40 + 180) / 5)
+    assert result["frequency"] == pytest.approx(1 / (5 / 3 * NS))
+    assert result["trim"] == pytest.approx(0.303)
+    assert result["trim_rate"] == pytest.approx(1e6)
+    falling = window(rises, periods, duties, {"trim": trim[::-1]}, 3)
+    assert falling["trim_rate"] == pytest.approx(-1e6)
+
+
+@pytest.mark.parametrize("count, means, match", [
+    (6, {}, "whole cycles"),
+    (1, {}, "at least 2"),
+    (3, {"trim": [0.1, 0.2]}, "cycle means"),
+    (3, {"trim": [0.1, 0.2, np.nan, 0.1, 0.1]}, "NaN"),
+])
+def test_window_rejects_bad_input(count, means, match):
+    rises = np.arange(5) * NS
+    with pytest.raises(ValueError, match=match):
+        window(rises, np.full(5, NS), np.full(5, 50.0), means, count)
+
+
+# balance of the corrector
+
+def test_balance_of_straight_lines():
+    trims = np.linspace(0.1, 0.6, 101)
+    curve = (trims, 0.05 * (trims - 0.35))
+    # difference falls 0.9 V per volt of trim and is 10 mV at 0.3 V
+    found = balance(0.3, 0.010, -0.9, 0.0, curve)
+    expected = 0.3 + (0.010 + 0.05 * 0.05) / 0.95
+    assert found == pytest.approx(expected, abs=1e-6)
+    # an offset in the need moves the balance the other way from a higher difference
+    assert balance(0.3, 0.010, -0.9, 0.002, curve) < found < balance(0.3, 0.012, -0.9, 0.0, curve)
+
+
+def test_balance_wants_one_crossing():
+    trims = np.linspace(0.1, 0.6, 101)
+    with pytest.raises(ValueError, match="0 balance points"):
+        balance(0.3, 1.0, -0.9, 0.0, (trims, 0.05 * (trims - 0.35)))
+    with pytest.raises(ValueError, match="increasing"):
+        balance(0.3, 0.01, -0.9, 0.0, (trims[::-1], trims))

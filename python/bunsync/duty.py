@@ -1,6 +1,7 @@
 """Duty cycle, cycle averages and switching points from simulated waveforms."""
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from .measure import _increasing, _scalar, _trace, _vector, crossings
 
@@ -101,3 +102,112 @@ def ripple(t, v, start, stop):
     mean = np.trapezoid(values, times) / (stop - start)
     running = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1] - 2 * mean) / 2)))
     return times, running - np.trapezoid(running, times) / (stop - start)
+
+
+def filter_response(t, v, start, stop, tau):
+    """Periodic output of a first-order low-pass of time constant tau, driven by one cycle of v.
+
+    The cycle from start to stop is taken as repeating and v as linear between samples, so the
+    result is exact for the sampled input at any ripple size. Returns the times (start, the
+    samples inside, stop) and the output there.
+    """
+    t, v = _trace(t, v)
+    tau = _scalar("tau", tau, positive=True)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"cycle {start:.6g} to {stop:.6g} s does not lie inside the trace")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+
+    # each linear piece gives y[k+1] = decay[k]*y[k] + drive[k]
+    step = np.diff(times)
+    decay = np.exp(-step / tau)
+    slope = np.diff(values) / step
+    drive = (1 - decay) * (values[:-1] - slope * tau) + slope * step
+    forced = np.zeros(times.size)
+    for k in range(step.size):
+        forced[k + 1] = decay[k] * forced[k] + drive[k]
+    carried = np.concatenate(([1.0], np.cumprod(decay)))
+    return times, forced + carried * forced[-1] / (1 - carried[-1])
+
+
+def _detrend(times, values):
+    return values - np.polyval(np.polyfit(times - times[0], values, 1), times - times[0])
+
+
+def filter_time(t, v, y, start, stop, guess):
+    """Time constant of the first-order low-pass that turns v into y, from y's ripple over one cycle.
+
+    A straight line is removed from both the measured and the modelled ripple, so that a filter
+    still drifting towards its mean is read correctly. The fit must land well inside a factor
+    of four of the guess and leave under a tenth of the ripple unexplained.
+    """
+    t, v = _trace(t, v)
+    _, y = _trace(t, y)
+    guess = _scalar("guess", guess, positive=True)
+    times, _ = filter_response(t, v, start, stop, guess)
+    measured = _detrend(times, np.interp(times, t, y))
+
+    def error(log_tau):
+        model = _detrend(times, filter_response(t, v, start, stop, np.exp(log_tau))[1])
+        return float(np.sum((model - measured) ** 2))
+
+    low, high = np.log(guess / 4), np.log(guess * 4)
+    fit = minimize_scalar(error, bounds=(low, high), method="bounded", options={"xatol": 1e-5})
+    if not low + 0.01 < fit.x < high - 0.01:
+        raise ValueError(f"the filter's time constant fits at the edge of {guess / 4:.3g} to {guess * 4:.3g} s")
+    if np.sqrt(fit.fun / np.sum(measured ** 2)) > 0.1:
+        raise ValueError("the filter's output does not follow a first-order low-pass of its input")
+    return float(np.exp(fit.x))
+
+
+def window(rises, periods, duties, means, count):
+    """Duty, frequency and each per-cycle mean's average and rate over the last `count` cycles.
+
+    rises, periods and duties describe whole cycles in order; means maps a name to one value per
+    cycle. The duty is high time over total time. A rate is the change of a cycle mean from the
+    first to the last cycle of the window over the time between their starts.
+    """
+    rises = _vector("rises", rises, minimum=1)
+    periods = _vector("periods", periods, minimum=1)
+    duties = _vector("duties", duties, minimum=1)
+    count = int(count)
+    if count < 2:
+        raise ValueError(f"count must be at least 2 for a rate, got {count}")
+    if not rises.size == periods.size == duties.size:
+        raise ValueError(f"rises, periods and duties differ in length: {rises.size}, {periods.size}, {duties.size}")
+    if rises.size < count:
+        raise ValueError(f"{rises.size} whole cycles, {count} needed")
+    last = slice(-count, None)
+    span = rises[-1] - rises[-count]
+    result = {"duty": float((duties[last] * periods[last]).sum() / periods[last].sum()),
+              "frequency": float(1 / periods[last].mean())}
+    for name, values in means.items():
+        values = _vector(name, values, minimum=1)
+        if values.size != rises.size:
+            raise ValueError(f"{name} holds {values.size} cycle means for {rises.size} cycles")
+        result[name] = float(values[last].mean())
+        result[f"{name}_rate"] = float((values[-1] - values[-count]) / span)
+    return result
+
+
+def balance(trim, difference, slope, offset, curve, points=2001):
+    """Trim at which the clocks' mean difference meets what the corrector needs to hold it.
+
+    The difference is extended from its value at one trim with the given slope; curve is the
+    corrector's (trim, needed input) from a dc sweep, and offset is added to the need. Exactly
+    one crossing must lie on the curve.
+    """
+    trims = _vector("curve trims", curve[0])
+    needed = _vector("curve inputs", curve[1])
+    if trims.size != needed.size:
+        raise ValueError(f"curve trims and inputs differ in length: {trims.size} and {needed.size}")
+    _increasing("curve trims", trims)
+    grid = np.linspace(trims[0], trims[-1], points)
+    gap = difference + slope * (grid - trim) - np.interp(grid, trims, needed) - offset
+    change = np.flatnonzero(np.sign(gap[1:]) != np.sign(gap[:-1]))
+    if change.size != 1:
+        raise ValueError(f"{change.size} balance points over trim {trims[0]:.4g} to {trims[-1]:.4g} V, not one")
+    i = int(change[0])
+    return float(grid[i] - gap[i] * (grid[i + 1] - grid[i]) / (gap[i + 1] - gap[i]))

@@ -27,7 +27,7 @@ Four inverters of 2, 5, 14 and 35/37 fins (nmos/pmos), non-inverting. The pmos o
 
 ## dcc
 
-An inverter forms the complement of clk. Two 30 kΩ, 100 fF filters average clk and its complement (3 ns). A one-stage transconductor (pmos lvt pair of stacked 2-fin devices on a triode tail, nmos lvt mirror of stacked 1-fin devices) compares the two averages and integrates the difference on a 300 fF capacitor at trim. A duty cycle above 50 % raises the clk average, which raises trim, which lowers the duty cycle. With trim discharged at power-up the loop settles in 30 to 120 ns. The DC gain of the single stage limits the correction (see output-dcc-residual.md).
+An inverter forms the complement of clk. Two 30 kΩ, 100 fF filters average clk and its complement (3 ns). A one-stage transconductor (pmos lvt pair of stacked 16-fin devices on a triode tail, nmos lvt mirror of stacked 8-fin devices) compares the two averages and integrates the difference on a 300 fF capacitor at trim. The pair and mirror are sized for matching, because the transconductor's input offset passes straight to the duty cycle (see output-dcc-offset.md). A duty cycle above 50 % raises the clk average, which raises trim, which lowers the duty cycle. With trim discharged at power-up the loop settles in 20 to 55 ns. The DC gain of the single stage limits the correction (see output-dcc-residual.md).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -76,13 +76,13 @@ The trim shifts at 2.5 GHz are within 0.5 % of those at 5 GHz. Power at 2.5 GHz 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | open-loop duty, 2.5/5 GHz (%) | 46.1/46.7 | 46.1/46.4 | 46.0/46.7 |
-| corrected duty, 2.5/5 GHz (%) | 49.4/49.5 | 49.1/49.4 | 49.5/49.6 |
-| settling, 2.5/5 GHz (ns) | 73/61 | 118/110 | 36/29 |
-| final trim, 2.5/5 GHz (mV) | 266/283 | 248/261 | 287/303 |
-| trim ripple, 2.5/5 GHz (mV peak to peak) | 0.27/0.12 | 0.70/0.36 | 0.76/0.22 |
-| dcc power (µW) | 8 | 6 | 11 |
+| corrected duty, 2.5/5 GHz (%) | 49.5/49.6 | 49.4/49.6 | 49.6/49.7 |
+| settling, 2.5/5 GHz (ns) | 31/36 | 51/49 | 24/22 |
+| final trim, 2.5/5 GHz (mV) | 261/279 | 239/253 | 284/301 |
+| trim ripple, 2.5/5 GHz (mV peak to peak) | 1.28/0.36 | 0.49/0.16 | 3.61/0.90 |
+| dcc power (µW) | 17 | 13 | 22 |
 
-The open-loop duty holds trim at vdd/2 through 1 Ω. Settling is the last time trim is more than 3 mV (about 0.15 % of duty) from its mean over the last 10 ns of a 150 ns run. The ripple figure is the peak-to-peak trim over that window, so it holds any slow residual motion as well as the clock ripple. At 5 GHz and tt the d2s pair and dcc draw 2 × 53 + 8 = 114 µW against 700 µW, and the outbuf 85 µW against 300 µW.
+The figures come from `signoff sim signoff/bunsync.toml dcc` on the schematic with the present pair and mirror, one run per corner (runs /work/runs/duty2/dcc_tt, dcc_ss and dcc_ff). The open-loop duty holds trim at vdd/2 through 1 Ω. Settling is the last time trim is more than 3 mV (about 0.15 % of duty) from its mean over the last 10 ns of a 150 ns run. The ripple figure is the peak-to-peak trim over that window, so it holds any slow residual motion as well as the clock ripple. At 5 GHz and tt the d2s pair and dcc draw 2 × 53 + 17 = 123 µW against 700 µW, and the outbuf 85 µW against 300 µW.
 
 ## Not yet covered
 
