@@ -14,11 +14,13 @@ SEEDS = range(1, 31)
 TARGETS = (2.5e9, 5.0e9)
 FREQUENCY_TOLERANCE = 0.02
 
-# ring mismatch off on the first ten seeds at 5.0 GHz only, to stay within the CPU budget
+# ring mismatch off on the first five seeds at 5.0 GHz only, to stay within the CPU budget
 RING_OFF_TARGETS = (5.0e9,)
-RING_OFF_SEEDS = range(1, 11)
+RING_OFF_SEEDS = range(1, 6)
 
-# trap; at 2.5 GHz both 8 ps and 6 ps stopped with "timestep too small" at a tail node of band 0
+# trap; at 2.5 GHz both 8 ps and 6 ps stopped with "timestep too small" at a tail node of band 0.
+# Runs on a known ring period take the largest step below these that divides the period, because
+# a grid that slips against the edges puts a beat of up to 1.3 mV on the clock means at 5.0 GHz.
 STEP = 4e-12
 RETRY_STEP = 3e-12
 
@@ -63,9 +65,12 @@ GAIN_MARGIN = 0.8
 # the nominal loop is also started this far from its balance, to measure the corrector's gain
 GAIN_STEP = 0.01
 
+# two runs of one case this far apart in trim give its own slopes
+SECANT_SPAN = 2e-3
+
 # dc sweeps of every seed's converter and corrector
 SWEEP = 0.15
-SWEEP_POINTS = 601
+SWEEP_POINTS = 301
 TRIM_LOW = 0.05
 
 
@@ -271,12 +276,12 @@ def last_cycle(rows):
 
 
 def start_ripple(data, rows, tau, moment=None):
-    """Offsets of the averages and trim from their cycle means at time zero of a run from a snapshot.
+    """Offsets of both averages from their cycle means at time zero of a run from a snapshot.
 
     The averages are taken in periodic steady state on the run's last whole cycle of clk_out and
-    its complement, and trim as the run had it. The phase is that of the snapshot's moment in
-    this run's second last cycle, or, for a run that itself started from the snapshot, that of
-    its own time zero against its first rising edge.
+    its complement. The phase is that of the snapshot's moment in this run's second last cycle,
+    or, for a run that itself started from the snapshot, that of its own time zero against its
+    first rising edge.
     """
     t = data["time"]
     start, stop = last_cycle(rows)
@@ -288,7 +293,6 @@ def start_ripple(data, rows, tau, moment=None):
         times, response = duty.filter_response(t, data[f"v({node})"], start, stop, tau)
         mean = np.trapezoid(response, times) / (stop - start)
         offsets.append(float(np.interp(phase, times, response)) - mean)
-    offsets.append(float(np.interp(phase, t, data["v(trim)"])) - rows["trim"][-1])
     return tuple(offsets)
 
 
@@ -301,16 +305,17 @@ class Runner:
         self.folder = inputs["folder"]
         self.retries = 0
 
-    def loop(self, name, netlist, point, stop, trim=None, ic=None, nodeset=None, everything=False):
+    def loop(self, name, netlist, point, stop, trim=None, ic=None, nodeset=None, everything=False, period=None):
         # a run that stops with "timestep too small" at a ring tail is run once more on a finer grid
         dump = f"{name}_all.dat" if everything else None
-        for grid in (STEP, RETRY_STEP):
+        for bound in (STEP, RETRY_STEP):
+            grid = bound if period is None else period / np.ceil(period / bound)
             deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, nodeset, dump)
             try:
                 ngspice.run(deck, name, self.folder)
             except SimulationError:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
-                if grid != STEP or "timestep too small" not in log.lower():
+                if bound != STEP or "timestep too small" not in log.lower():
                     raise
                 self.retries += 1
                 continue
@@ -367,22 +372,37 @@ class Balance:
     def difference_slope(self):
         return self.slope("clock") - self.slope("complement")
 
-    def held_next(self, window, curve):
+    def held_next(self, window, curve, slopes=None):
         """Predicted balance from a held-trim window, with the nominal loop's offset of need."""
-        return self._next(window, curve, self.offset)
+        return self._next(window, curve, self.offset, slopes)
 
-    def loop_next(self, window, curve):
+    def loop_next(self, window, curve, slopes=None):
         """Predicted balance from a closed-loop window; the need is read from the trim's own motion."""
         need_here = window["average"] - window["trim_rate"] / self.gain
-        return self._next(window, curve, need_here - need(curve, window["trim"]))
+        return self._next(window, curve, need_here - need(curve, window["trim"]), slopes)
 
-    def _next(self, window, curve, offset):
-        trim = duty.balance(window["trim"], window["clock"] - window["complement"], self.difference_slope(),
-                            offset, curve)
+    def local(self, earlier, later):
+        """Slopes of the clock means and duty between two windows of one case, where they can be trusted.
+
+        Far from mid supply the trim acts on the converter at about half the nominal slope, so a
+        case away from it converges in fewer runs on its own slopes.
+        """
+        step = later["trim"] - earlier["trim"]
+        if abs(step) < SECANT_SPAN:
+            return None
+        slopes = {key: (later[key] - earlier[key]) / step for key in ("clock", "complement", "duty")}
+        difference = slopes["clock"] - slopes["complement"]
+        if not 0.25 < difference / self.difference_slope() < 4:
+            return None
+        return slopes
+
+    def _next(self, window, curve, offset, slopes):
+        slopes = slopes or {key: self.slope(key) for key in ("clock", "complement", "duty")}
+        trim = duty.balance(window["trim"], window["clock"] - window["complement"],
+                            slopes["clock"] - slopes["complement"], offset, curve)
         shift = trim - window["trim"]
-        means = (window["clock"] + self.slope("clock") * shift,
-                 window["complement"] + self.slope("complement") * shift)
-        return trim, means, self.slope("duty") * shift
+        means = (window["clock"] + slopes["clock"] * shift, window["complement"] + slopes["complement"] * shift)
+        return trim, means, slopes["duty"] * shift
 
 
 def distance(window, balance, curve, tau):
@@ -397,30 +417,42 @@ def distance(window, balance, curve, tau):
     return abs(balance.slope("duty")) * error / (abs(balance.difference_slope()) + need_slope)
 
 
-def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, cycles, everything=False):
+def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, cycles, everything=False,
+             period=None, shift=0.0):
+    """A closed-loop run whose trim should average `trim` at time zero.
+
+    trim starts `shift` lower than that, the amount by which an earlier run's cycle means came
+    out above its initial value (about 0.6 mV at 2.5 GHz, from trim's own clock ripple).
+    """
     nodes, nodeset = start
-    ic = dict(nodes, trim=trim + ripple[2], **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
+    ic = dict(nodes, trim=trim - shift, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
     data, rows, dump = runner.loop(name, netlist, point, (cycles + 0.6) / target, ic=ic, nodeset=nodeset,
-                                   everything=everything)
-    return {"name": name, "data": data, "rows": rows, "all": dump, "start": trim,
-            "window": measured(rows, READ_CYCLES)}
+                                   everything=everything, period=period)
+    window = measured(rows, READ_CYCLES)
+    middle = np.mean(rows["rise"][-READ_CYCLES:] + rows["period"][-READ_CYCLES:] / 2)
+    return {"name": name, "data": data, "rows": rows, "all": dump, "start": trim, "window": window,
+            "shift": window["trim"] - window["trim_rate"] * middle - (trim - shift)}
 
 
-def settle(runner, label, netlist, point, target, balance, curve, first, start, tau, everything=False):
+def settle(runner, label, netlist, point, target, balance, curve, first, start, tau, shift, everything=False):
     """Closed-loop runs from a predicted balance until one is at rest, the last of them longer.
 
     first is (trim, clock means, source run) for the first loop run; the source run's own
-    edges give the averages' ripple at time zero.
+    edges give the averages' ripple at time zero, and its ring period the time step. shift
+    starts trim in the first run; later runs take their own from the run before.
     """
     trim, means, source = first
     runs = []
+    slopes = None
     for attempt in range(1, TRIES + 2):
         cycles = LOOP_CYCLES if attempt <= TRIES else LONG_CYCLES
         ripple = start_ripple(source["data"], source["rows"], tau)
         run = loop_run(runner, f"{label}_loop{attempt}", netlist, point, target, trim, means, ripple, start,
-                       cycles, everything)
+                       cycles, everything, source["rows"]["period"][-1], shift)
+        shift = run["shift"]
         runs.append(run)
-        trim, means, residual = balance.loop_next(run["window"], curve)
+        slopes = balance.local(source["window"], run["window"]) or slopes
+        trim, means, residual = balance.loop_next(run["window"], curve, slopes)
         run["residual"] = residual
         run["distance"] = distance(run["window"], balance, curve, tau)
         if run["distance"] <= SETTLED_DUTY:
@@ -432,12 +464,12 @@ def settle(runner, label, netlist, point, target, balance, curve, first, start, 
                           f"{runs[-1]['distance']:.3f} % from balance")
 
 
-def held_run(runner, name, netlist, point, target, trim, means, ripple, start, cycles=PROBE_CYCLES):
+def held_run(runner, name, netlist, point, target, trim, means, ripple, start, period, cycles=PROBE_CYCLES):
     """trim held by a source; the averages still start near their means, since they load the complement."""
     nodes, nodeset = start
     ic = dict(nodes, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
     data, rows, _ = runner.loop(name, netlist, point, (cycles + 0.6) / target, trim=[(0, trim)], ic=ic,
-                                nodeset=nodeset)
+                                nodeset=nodeset, period=period)
     if rows["rise"].size < cycles:
         raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
     rows = {key: value[:cycles] for key, value in rows.items()}
@@ -469,20 +501,22 @@ def nominal_state(runner, netlist, point, target, curve, guesses):
     for name, trim in (("a", trim_a), ("b", trim_b)):
         shift = (trim - trim_a) / 2
         probes.append(held_run(runner, f"{label}_{name}", netlist, point, target, trim,
-                               (means[0] - shift, means[1] + shift), ripple, start))
+                               (means[0] - shift, means[1] + shift), ripple, start, rows["period"][-1]))
     a, b = probes[0]["window"], probes[1]["window"]
     lines = {key: (trim_b, b[key], (b[key] - a[key]) / (trim_b - trim_a)) for key in ("clock", "complement", "duty")}
     balance = Balance(lines)
 
     # loop at the predicted balance, then off it by GAIN_STEP for the corrector's gain
     trim, means, _ = balance.held_next(b, curve)
+    period = 1 / b["frequency"]
     centre = loop_run(runner, f"{label}_centre", netlist, point, target, trim, means,
-                      start_ripple(probes[1]["data"], probes[1]["rows"], tau), start, LOOP_CYCLES, everything=True)
+                      start_ripple(probes[1]["data"], probes[1]["rows"], tau), start, LOOP_CYCLES, True, period)
     window = centre["window"]
     shift = GAIN_STEP
     means = (window["clock"] + balance.slope("clock") * shift, window["complement"] + balance.slope("complement") * shift)
     off = loop_run(runner, f"{label}_off", netlist, point, target, window["trim"] + shift, means,
-                   start_ripple(centre["data"], centre["rows"], tau), start, LOOP_CYCLES)
+                   start_ripple(centre["data"], centre["rows"], tau), start, LOOP_CYCLES, period=period,
+                   shift=centre["shift"])
     away = off["window"]
     error = (away["average"] - need(curve, away["trim"])) - (window["average"] - need(curve, window["trim"]))
     gain = (away["trim_rate"] - window["trim_rate"]) / error
@@ -499,11 +533,12 @@ def nominal_state(runner, netlist, point, target, curve, guesses):
     result = centre
     if centre["distance"] > SETTLED_DUTY:
         result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, centre),
-                              start, tau, everything=True)
+                              start, tau, centre["shift"], everything=True)
     moment, nodes = snapshot(result["data"], result["rows"], vdd)
     start = (nodes, state_at(result["all"], moment, skip=tuple(nodes) + AVERAGES))
     ripple = start_ripple(result["data"], result["rows"], tau, moment)
-    return {"balance": balance, "start": start, "tau": tau, "ripple": ripple, "result": result, "loop_runs": len(runs)}
+    return {"balance": balance, "start": start, "tau": tau, "ripple": ripple, "shift": centre["shift"],
+            "result": result, "loop_runs": len(runs)}
 
 
 def equivalent_shift(seed, nominal):
@@ -522,9 +557,11 @@ def seed_duty(runner, netlist, point, target, base, curve, shift, label):
     # first guess: the nominal clock means at the trim that gives the nominal converter this offset
     guess = {"trim": trim_b - shift, "clock": balance.lines["clock"][1], "complement": balance.lines["complement"][1]}
     trim, means, _ = balance.held_next(guess, curve)
-    probe = held_run(runner, f"{label}_held", netlist, point, target, trim, means, base["ripple"], start)
+    period = 1 / base["result"]["window"]["frequency"]
+    probe = held_run(runner, f"{label}_held", netlist, point, target, trim, means, base["ripple"], start, period)
     trim, means, _ = balance.held_next(probe["window"], curve)
-    result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, probe), start, tau)
+    result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, probe), start, tau,
+                          base["shift"])
     result["tries"] = len(runs)
     return result
 
@@ -557,9 +594,14 @@ def main():
     # converters and correctors at dc, at the ring's common mode at the highest frequency
     data = read_wrdata(runner.folder / f"search_{TARGETS[-1] / 1e9:.1f}g_0.dat")
     common = {"ring": float(np.mean((data["v(ringp)"] + data["v(ringn)"]) / 2)), "average": vdd / 2}
+    # one deck a table: a copy that needs gmin stepping at some point of the sweep would
+    # otherwise drag every other copy through it
     labels = [("nominal", None)] + [(f"s{seed}", tables[seed]) for seed in SEEDS]
-    ngspice.run(dc_deck(inputs, subcircuits, labels, common, "dc.dat"), "dc", runner.folder)
-    data = read_wrdata(runner.folder / "dc.dat")
+    ngspice.run_all([(f"dc_{label}", dc_deck(inputs, subcircuits, [(label, table)], common, f"dc_{label}.dat"))
+                     for label, table in labels], runner.folder)
+    data = {}
+    for label, _ in labels:
+        data.update(read_wrdata(runner.folder / f"dc_{label}.dat"))
     curves = {label: dcc_curve(data, label) for label, _ in labels}
     offsets = {label: duty.switching_point(data["v-sweep"], data[f"v(out_{label})"], vdd / 2) for label, _ in labels}
     nominal_offsets = (duty.switching_point(data["v-sweep"], data["v(low_nominal)"], vdd / 2), offsets["nominal"])
