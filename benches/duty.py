@@ -38,8 +38,10 @@ AVERAGES = ("xdcc.avgp", "xdcc.avgn")
 DRIVEN = ("vdd", "vbp", "vbn", "vctrl", "band0", "band1", "band2", "trim")
 LOAD = "INVx8_ASAP7_75t_R"
 
-# band and bias search with trim held at mid supply
-SEARCH_STOP = 1.75e-9
+# band and bias search with trim held at mid supply, from a kicked start without an operating
+# point, since at ff the operating point with the ring nodes forced does not converge
+SEARCH_STOP = 2e-9
+SEARCH_SETTLE = 0.3e-9
 SEARCH_READ = 2
 SEARCH_STEP = 0.02
 SEARCH_TRIES = 3
@@ -123,7 +125,7 @@ def node_lines(keyword, values, width=6):
     return "".join(f"{keyword} {' '.join(items[i:i + width])}\n" for i in range(0, len(items), width))
 
 
-def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None, nodeset=None, everything=None):
+def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None, everything=None, kicked=False):
     """The output path on its ring at a held bias; trim held by a source when given."""
     vdd = inputs["vdd"]
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if point['band'] >> bit & 1 else 0}" for bit in range(3))
@@ -131,7 +133,6 @@ def loop_deck(inputs, netlist, point, stop, step, data, trim=None, ic=None, node
     if trim is not None:
         held = "vtrim trim 0 pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in trim) + ")\n"
     ic = ic or {"ringp": vdd, "ringn": vdd / 2}
-    guesses = {node: value for node, value in (nodeset or {}).items() if node not in ic}
     body = f"""duty bench, output path on its ring
 {header(inputs)}
 vsupply vdd 0 {{vdd}}
@@ -151,10 +152,10 @@ cw_clk_d2s clk_d2s 0 {{0.5f*cap_scale}}
 cw_clk_out clk_out 0 {{0.5f*cap_scale}}
 cw_trim_mid trim_mid 0 {{0.5f*cap_scale}}
 cw_clk_div clk_div 0 {{0.5f*cap_scale}}
-{held}{node_lines('.ic', ic)}{node_lines('.nodeset', guesses)}"""
+{held}{node_lines('.ic', ic)}"""
     saves = [f"v({node})" for node in RING_NODES + AVERAGES + ("clk_out", "xdcc.clkb", "trim")]
     dump = (everything, nodes_of(netlist)) if everything else None
-    return body + control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", saves, data, dump)
+    return body + control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}{' uic' if kicked else ''}", saves, data, dump)
 
 
 def dc_deck(inputs, subcircuits, tables, common, data):
@@ -234,41 +235,30 @@ def need(curve, trim):
     return float(np.interp(trim, trims, inputs))
 
 
-def state_at(everything, moment, skip=()):
-    """Every plain node voltage at one moment of a run, as guesses for the next run's operating point."""
+def state_at(everything, moment):
+    """Every node voltage of the netlist at one moment of a run, as the next run's initial conditions.
+
+    With every node held, the operating point at time zero converges at once at every corner.
+    """
     t = everything["time"]
     found = {}
     for name, values in everything.items():
         node = name[2:-1]
-        if name == "time" or node in skip:
+        if name == "time":
             continue
         found[node] = float(np.interp(moment, t, values))
     return found
 
 
 def snapshot(data, rows, vdd):
-    """The moment, and the ring nodes there, where clk_out has settled low and the ring still holds it.
-
-    The moment lies halfway between a falling edge of clk_out and the ring's next rising
-    crossing, so that the operating point solved with the ring nodes held gives clk_out low,
-    as the running loop has it, and the first whole cycle starts soon after.
-    """
+    """A quiet moment of the second last whole cycle: halfway through the low phase of clk_out."""
     t = data["time"]
-    ring = data["v(ringp)"] - data["v(ringn)"]
     k = len(rows["rise"]) - 2
     falls = measure.crossings(t, data["v(clk_out)"], vdd / 2, "fall")
     edge = falls[(falls > rows["rise"][k]) & (falls < rows["rise"][k] + rows["period"][k])]
-    rises = measure.crossings(t, ring, 0.0, "rise")
     if edge.size != 1:
-        raise SimulationError("no single falling edge of clk_out in the last whole cycle")
-    later = rises[rises > edge[0]]
-    if later.size == 0:
-        raise SimulationError("no rising ring crossing after the last falling edge of clk_out")
-    moment = (edge[0] + later[0]) / 2
-    held = float(np.interp(moment, t, ring))
-    if held > -0.1:
-        raise SimulationError(f"the ring holds only {-held * 1e3:.0f} mV at the snapshot")
-    return moment, {node: float(np.interp(moment, t, data[f"v({node})"])) for node in RING_NODES}
+        raise SimulationError("no single falling edge of clk_out in the second last whole cycle")
+    return (edge[0] + rows["rise"][k] + rows["period"][k]) / 2
 
 
 def last_cycle(rows):
@@ -305,44 +295,53 @@ class Runner:
         self.folder = inputs["folder"]
         self.retries = 0
 
-    def loop(self, name, netlist, point, stop, trim=None, ic=None, nodeset=None, everything=False, period=None):
-        # a run that stops with "timestep too small" at a ring tail is run once more on a finer grid
+    def loop(self, name, netlist, point, stop, trim=None, ic=None, everything=False, period=None, kicked=False):
+        # "timestep too small" at a ring tail node comes and goes with the exact step at ff (3.99 ps
+        # failed where 4.0 and 3.93 ps ran), so a run that stops that way is run again on the next
+        # two finer grids that divide the period, and last at 3 ps
         dump = f"{name}_all.dat" if everything else None
-        for bound in (STEP, RETRY_STEP):
-            grid = bound if period is None else period / np.ceil(period / bound)
-            deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, nodeset, dump)
+        if period is None:
+            grids = (STEP, RETRY_STEP)
+        else:
+            steps = np.ceil(period / STEP)
+            grids = tuple(period / count for count in (steps, steps + 1, steps + 2, np.ceil(period / RETRY_STEP)))
+        for grid in grids:
+            deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, dump, kicked)
             try:
                 ngspice.run(deck, name, self.folder)
             except SimulationError:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
-                if bound != STEP or "timestep too small" not in log.lower():
+                if grid == grids[-1] or "timestep too small" not in log.lower():
                     raise
                 self.retries += 1
                 continue
-            data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop)
+            data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop, SEARCH_SETTLE if kicked else 0.0)
             return data, rows, read_wrdata(self.folder / dump) if everything else None
 
 
-def ring_frequency(runner, netlist, levels, band, vctrl, name, nodeset=None, everything=False):
+def ring_frequency(runner, netlist, levels, band, vctrl, name, everything=False):
     point = {"band": band, "vctrl": vctrl, "vbp": level(levels, "vbp", vctrl), "vbn": level(levels, "vbn", vctrl)}
-    _, rows, dump = runner.loop(name, netlist, point, SEARCH_STOP, trim=[(0, runner.vdd / 2)],
-                                nodeset=nodeset, everything=everything)
+    vdd = runner.vdd
+    ic = {"ringp": vdd, "ringn": vdd / 2, "xd2s_out.ref": vdd / 2, "xd2s_div.ref": vdd / 2,
+          "xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2}
+    _, rows, dump = runner.loop(name, netlist, point, SEARCH_STOP, trim=[(0, vdd / 2)], ic=ic,
+                                everything=everything, kicked=True)
     if rows["period"].size < SEARCH_READ + KICK:
         raise SimulationError(f"{name}: {rows['period'].size} whole cycles, the ring hardly runs")
     return point, 1 / rows["period"][-SEARCH_READ:].mean(), dump
 
 
-def search(runner, netlist, levels, preset, target, fastest, slowest, nodeset):
+def search(runner, netlist, levels, preset, target, fastest, slowest):
     """Band and vctrl for the target: band from the two end bands at preset, vctrl by secant steps."""
     # capacitance falls linearly with the band code, so the period does
     periods = 1 / slowest + (1 / fastest - 1 / slowest) * np.arange(8) / 7
     band = int(np.argmin(np.abs(1 / periods - target)))
     label = f"search_{target / 1e9:.1f}g"
-    point, frequency, _ = ring_frequency(runner, netlist, levels, band, preset, f"{label}_0", nodeset)
+    point, frequency, dump = ring_frequency(runner, netlist, levels, band, preset, f"{label}_0", True)
     previous = None
     for attempt in range(1, SEARCH_TRIES + 1):
         if abs(frequency / target - 1) <= FREQUENCY_TOLERANCE / 2:
-            return point, frequency
+            return point, frequency, dump
         if previous is None:
             # the ring slows as vctrl rises
             vctrl = point["vctrl"] + SEARCH_STEP * np.sign(frequency - target)
@@ -352,10 +351,10 @@ def search(runner, netlist, levels, preset, target, fastest, slowest, nodeset):
         if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
             raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.1f} GHz")
         previous = (point, frequency)
-        point, frequency, _ = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}", nodeset)
+        point, frequency, dump = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}", True)
     if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
         raise SimulationError(f"band {band} runs at {frequency / 1e9:.3f} GHz after the search for {target / 1e9:.1f} GHz")
-    return point, frequency
+    return point, frequency, dump
 
 
 class Balance:
@@ -424,10 +423,9 @@ def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, c
     trim starts `shift` lower than that, the amount by which an earlier run's cycle means came
     out above its initial value (about 0.6 mV at 2.5 GHz, from trim's own clock ripple).
     """
-    nodes, nodeset = start
-    ic = dict(nodes, trim=trim - shift, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
-    data, rows, dump = runner.loop(name, netlist, point, (cycles + 0.6) / target, ic=ic, nodeset=nodeset,
-                                   everything=everything, period=period)
+    ic = dict(start, trim=trim - shift, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
+    data, rows, dump = runner.loop(name, netlist, point, (cycles + 0.6) / target, ic=ic, everything=everything,
+                                   period=period)
     window = measured(rows, READ_CYCLES)
     middle = np.mean(rows["rise"][-READ_CYCLES:] + rows["period"][-READ_CYCLES:] / 2)
     return {"name": name, "data": data, "rows": rows, "all": dump, "start": trim, "window": window,
@@ -466,30 +464,28 @@ def settle(runner, label, netlist, point, target, balance, curve, first, start, 
 
 def held_run(runner, name, netlist, point, target, trim, means, ripple, start, period, cycles=PROBE_CYCLES):
     """trim held by a source; the averages still start near their means, since they load the complement."""
-    nodes, nodeset = start
-    ic = dict(nodes, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
+    ic = dict(start, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
     data, rows, _ = runner.loop(name, netlist, point, (cycles + 0.6) / target, trim=[(0, trim)], ic=ic,
-                                nodeset=nodeset, period=period)
+                                period=period)
     if rows["rise"].size < cycles:
         raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
     rows = {key: value[:cycles] for key, value in rows.items()}
     return {"name": name, "data": data, "rows": rows, "start": trim, "window": measured(rows, cycles)}
 
 
-def nominal_state(runner, netlist, point, target, curve, guesses):
+def nominal_state(runner, netlist, point, target, curve, running):
     """The nominal loop at rest, its slopes against trim, the corrector's gain and a ring snapshot."""
     vdd = runner.vdd
     period = 1 / target
     label = f"nominal_{target / 1e9:.1f}g"
     trim_a, trim_b = vdd / 2 - TRIM_SPLIT, vdd / 2
 
-    # kicked start for the first snapshot and the filter's time constant
+    # from the search's running ring, for the first snapshot and the filter's time constant
     stop = (KICK + PROBE_CYCLES + 2.5) * period
     data, rows, dump = runner.loop(f"{label}_kick", netlist, point, stop, trim=[(0, trim_a)],
-                                   ic={"ringp": vdd, "ringn": vdd / 2, "xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2},
-                                   nodeset=guesses, everything=True)
-    moment, nodes = snapshot(data, rows, vdd)
-    start = (nodes, state_at(dump, moment, skip=tuple(nodes)))
+                                   ic=dict(running, **{"xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2}), everything=True)
+    moment = snapshot(data, rows, vdd)
+    start = state_at(dump, moment)
     first, last = last_cycle(rows)
     tau = duty.filter_time(data["time"], data["v(clk_out)"], data["v(xdcc.avgp)"], first, last, FILTER_GUESS)
 
@@ -534,8 +530,8 @@ def nominal_state(runner, netlist, point, target, curve, guesses):
     if centre["distance"] > SETTLED_DUTY:
         result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, centre),
                               start, tau, centre["shift"], everything=True)
-    moment, nodes = snapshot(result["data"], result["rows"], vdd)
-    start = (nodes, state_at(result["all"], moment, skip=tuple(nodes) + AVERAGES))
+    moment = snapshot(result["data"], result["rows"], vdd)
+    start = state_at(result["all"], moment)
     ripple = start_ripple(result["data"], result["rows"], tau, moment)
     return {"balance": balance, "start": start, "tau": tau, "ripple": ripple, "shift": centre["shift"],
             "result": result, "loop_runs": len(runs)}
@@ -582,14 +578,13 @@ def main():
     tables = {seed: flatten.draw_offsets(devices, seed) for seed in SEEDS}
     nominal = blocks(subcircuits, None)
 
-    # band and bias for each frequency; the first run's operating point seeds the others
+    # band and bias for each frequency
     levels = bias_levels(inputs)
     preset = preset_level(inputs)
-    _, slowest, dump = ring_frequency(runner, nominal, levels, 0, preset, "search_band0", everything=True)
-    guesses = state_at(dump, 0.0, skip=("ringp", "ringn"))
-    fastest = ring_frequency(runner, nominal, levels, 7, preset, "search_band7", guesses)[1]
-    points = {target: search(runner, nominal, levels, preset, target, fastest, slowest, guesses)[0]
-              for target in TARGETS}
+    slowest = ring_frequency(runner, nominal, levels, 0, preset, "search_band0")[1]
+    fastest = ring_frequency(runner, nominal, levels, 7, preset, "search_band7")[1]
+    searched = {target: search(runner, nominal, levels, preset, target, fastest, slowest) for target in TARGETS}
+    points = {target: found[0] for target, found in searched.items()}
 
     # converters and correctors at dc, at the ring's common mode at the highest frequency
     data = read_wrdata(runner.folder / f"search_{TARGETS[-1] / 1e9:.1f}g_0.dat")
@@ -608,7 +603,8 @@ def main():
     dcc_offsets = {label: need(curves[label], vdd / 2) for label, _ in labels}
 
     # nominal loop at each frequency
-    bases = {target: nominal_state(runner, nominal, points[target], target, curves["nominal"], guesses)
+    bases = {target: nominal_state(runner, nominal, points[target], target, curves["nominal"],
+                                   state_at(searched[target][2], searched[target][2]["time"][-1]))
              for target in TARGETS}
 
     # every seed with ring mismatch on, and the first few with it off

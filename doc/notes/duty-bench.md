@@ -6,53 +6,43 @@ The duty bench (benches/duty.py) judges the duty cycle of clk_out under mismatch
 
 The bench reads the corner's cell netlists and the vco level and writes them out flat into its own decks, one copy of every device per instance, so that each FinFET can carry its own delvtrand. The product netlists are not changed. Each seed (1 to 30) draws one normal value per device from numpy's generator seeded with the seed number, scaled to σ = 20 mV/√nfin. Every device of the ring, both d2s, the dcc and the outbuf is drawn. The kit's INVx8 load carries none. With ring mismatch off, the same seed's values are used for every block except the ring, whose devices are set to zero.
 
-Ring mismatch is run on at both frequencies and off at 5.0 GHz only, to hold the CPU time. The off runs are printed as duty_ring_off_pct, which no row judges.
+Ring mismatch is on for all 30 seeds at both frequencies, which is what the duty row judges. It is off only for seeds 1 to 5 at 5.0 GHz, to hold the CPU time, and those runs are printed as duty_ring_off_pct, which no row judges.
 
 ## Method
 
-A full closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 ps step, and the dcc loop needs 20 to 120 ns to settle, so each seed is started at its own predicted balance instead and only a few cycles are run.
+A closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 ps step, and the dcc loop needs 20 to 50 ns to settle, so each case is started at its own predicted balance and only a few cycles are run.
 
 1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at the preset vctrl give the band whose preset frequency lies nearest the target, and secant steps on vctrl bring the nominal ring within 1 % of it.
-2. A dc sweep holds the inputs of a copy of each seed's output d2s (trim at vdd/2 and vdd/2 − 50 mV) and the two averaging nodes of a copy of each seed's dcc. It gives each d2s input offset (printed as d2s_offset_mv, at trim = vdd/2 and the ring's common mode) and each dcc's trim against its differential input.
-3. The nominal loop is found from two held-trim runs at vdd/2 − 30 mV and vdd/2, which give the means of clk_out and its complement against trim, and a closed-loop run from the predicted balance. That run's state supplies a snapshot of the six ring nodes for every later run, taken halfway between a falling edge of clk_out and the ring's next rising crossing, so that the operating point solved with those nodes held already has clk_out low.
-4. For each seed, a first guess of the balance comes from the dc sweep (the nominal clock means at the trim that gives the nominal d2s the seed's offset, against the seed's own dcc). A held-trim run at that guess measures the seed's clock means over two cycles. The balance is then where the difference of the clock means, extended with the nominal slopes, equals what the seed's dcc needs to hold that trim.
-5. A closed-loop run of five cycles starts there, with trim and both averaging nodes set by initial conditions. Each averaging node starts at the predicted mean plus its ripple at time zero, which is computed from the seed's own clk_out and complement edges in the held-trim run and the filter's time constant fitted on the nominal run.
+2. A dc sweep, one deck per seed, holds the inputs of a copy of each seed's output d2s (trim at vdd/2) and the two averaging nodes of a copy of each seed's dcc. It gives each d2s input offset (printed as d2s_offset_mv, at the ring's common mode), each dcc's trim against its differential input, and the dcc's input offset at trim = vdd/2 (dcc_offset_mv).
+3. The nominal loop is measured first. Two held-trim runs at vdd/2 − 30 mV and vdd/2 give the slopes of the clock means and the duty against trim. A closed-loop run at the predicted balance and one started 10 mV of trim away give the corrector's gain (rate of trim per volt of error at its input, printed as dcc_gain_*_per_ns) and the small difference between its need in the running loop and at dc. The run at rest gives the snapshot (the six ring nodes at a moment where clk_out is low, and every other node voltage as a .nodeset) from which every seed starts.
+4. For each case, a held-trim run of two cycles at the dc guess measures the seed's clock means. Then closed-loop runs of five cycles follow, each started at the balance predicted from the run before: the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two runs of a case lie 2 mV of trim or more apart, the case's own slopes replace the nominal ones, which matters far from mid supply, where the trim acts at about half the nominal slope.
+5. Each averaging node starts at its predicted mean plus its ripple at time zero. The ripple comes from the exact periodic response of a first-order filter to the previous run's last whole cycle of clk_out or its complement, with the filter time constant fitted on the nominal run (3.04 ns at tt). Trim starts at its predicted mean less the shift by which the earlier run's cycle means came out above their start (about 0.6 mV at 2.5 GHz).
 
-The duty is read over the last four cycles of that run. The run counts as at rest when, across those cycles, trim moves by no more than 0.1 mV/ns and the difference of the two averages by no more than 0.4 mV/ns. With a filter time constant of 3 ns (tt) the second bound leaves at most about 1.2 mV of filter error, which moves the balance by about 1.4 mV of trim and the duty by about 0.1 %. A run that is not at rest serves as the next held-trim run, and at most three loop runs are made before the bench fails. The averages are judged by their own motion, not against the clock means, because the 4 ps grid puts a beat of about ±0.5 mV on the cycle means of clk_out from cycle to cycle.
+The duty is read over the last four cycles of a closed-loop run. The run is at rest when the motion left in those cycles can put the duty at most 0.1 % from the loop's balance. The averages' rate times the filter time constant is their lag behind the clock means, and the trim rate over the corrector's gain is its input error. Their sum, divided by the slope of the clocks' mean difference against trim plus that of the need, is the distance in trim from the balance, and the duty slope turns it into duty. The gain is taken 20 % below the nominal loop's to cover its spread under mismatch. At tt (0.066 % of duty per mV of trim, a difference slope of 0.94 and a need slope of 0.03) this allows at most 1.5 mV of the averages' lag (0.48 mV/ns of their difference), or 0.73 mV/ns of trim motion, or a share of each. The former fixed bounds (0.1 mV/ns of trim, 0.4 mV/ns of the averages' difference) come to 0.094 % by the same sum with the present corrector's gain, whose larger pair made the trim bound far tighter than its share. A case gets at most three five-cycle runs and one of twelve cycles, and a case not at rest after those fails the bench. The distance is printed (duty_distance_max_pct) with the size of the last predicted step (duty_residual_max_pct).
 
-Both frequencies use a 4 ps maximum step with trap. At 2.5 GHz in band 0, 8 ps and 6 ps stopped with "timestep too small" at the inner node of a ring tail stack, so the bench keeps 4 ps there as well. A run that stops that way is run once more at 3 ps, and the bench prints how many were.
+Each run that knows its ring period uses the largest time step up to 4 ps that divides the period, so that every cycle is sampled at the same phases. On a 4 ps grid that slipped against the edges, the cycle means of the clocks beat by up to ±1.3 mV at 5.0 GHz (±0.3 mV at 2.5 GHz), about ±0.05 % of duty, with a period of about nine cycles, which made the rates over four cycles unreliable. At 2.5 GHz in band 0, steps of 8 ps and 6 ps stopped with "timestep too small" at the inner node of a ring tail stack. A run that stops that way is run once more at 3 ps or less, and the bench prints how many were.
+
+The first form of the dc sweep put all 31 copies into one deck. A copy that needed gmin stepping at any point dragged all the others through it, and the sweep took about 160 CPU seconds. One deck per seed takes about 0.3 s each.
 
 ## Printed figures
 
 | Figure | Meaning |
 |---|---|
 | duty_pct | one per seed and frequency, ring mismatch on, judged by the duty row |
-| duty_ring_off_pct | one per seed at 5.0 GHz, ring mismatch off, not judged |
-| d2s_offset_mv | one per seed, input offset of the output d2s at trim = vdd/2 (dc, ring held) |
-| d2s_offset_nominal_mv | the same without mismatch |
+| duty_ring_off_pct | seeds 1 to 5 at 5.0 GHz, ring mismatch off, not judged |
+| d2s_offset_mv, d2s_offset_nominal_mv | input offset of the output d2s at trim = vdd/2 (dc, ring held), per seed and without mismatch |
+| dcc_offset_mv, dcc_offset_nominal_mv | input offset of the dcc at trim = vdd/2 (dc), per seed and without mismatch |
 | duty_min_*_pct, duty_max_*_pct | spread per frequency and ring setting |
 | band_*, vctrl_*_v, frequency_*_ghz | operating point at each frequency |
 | duty_nominal_*_pct, trim_nominal_*_mv | the nominal loop at rest |
+| dcc_gain_*_per_ns, dcc_loop_offset_*_mv, filter_time_*_ns | the corrector's gain, its need in the loop less that at dc, and the averaging filters' time constant |
 | trim_rate_max_mv_per_ns, average_rate_max_mv_per_ns | the largest motion left in any judged run |
-| loop_reruns, finer_grid_reruns | runs repeated |
+| duty_distance_max_pct, duty_residual_max_pct | the largest distance from balance that the motion allows, and the largest predicted step, in any judged run |
+| loop_reruns, long_runs, finer_grid_reruns | runs repeated |
 | cpu_s | CPU time of the bench and its simulations |
 
-Every seed's figures, with its trim and the motion left, are written to duty_seeds.csv in the run folder.
+Every case's figures, with its trim, the motion left, its distance and its offsets, are written to duty_seeds.csv in the run folder.
 
 ## Results
 
-Schematic, ASAP7 models, signoff sim at tt only (run /work/runs/duty/tt2, `signoff sim signoff/bunsync.toml duty --corner tt`). The run stopped with a bench failure before it printed any figure: seed 12 at 2.5 GHz settled near trim = 167 mV, and after three loop runs the difference of its averages still moved by 0.65 mV/ns. The table lists the loop runs that had come to rest by then, read from that run's folder with the bench's own judge. They are not a bench result and were not printed by it.
-
-| Case (tt, ring mismatch on) | Loop runs at rest | Duty (%) | Trim (mV) |
-|---|---|---|---|
-| nominal, 2.5 GHz (band 0, 2.510 GHz) | 1 | 49.63 | 335.2 |
-| nominal, 5.0 GHz (band 6, 4.998 GHz) | 1 | 49.63 | 346.6 |
-| seeds 1 to 11 and 13 to 15, 2.5 GHz | 14 | 48.24 to 52.96 | 284 to 435 |
-
-Seed 9 reached 52.96 % at 2.5 GHz, 0.04 % inside the limit. The dc sweep of the same run gives the dcc input offsets of all 30 seeds at trim = vdd/2 as −33.9 to +44.1 mV (σ 22.2 mV) and the output d2s input offsets as −59.4 to +68.9 mV (σ 32.4 mV, nominal 19.2 mV at the ring's common mode). Seed 9 has the largest dcc offset. The dcc offset, not the d2s or ring offsets, sets the spread (see the note on the dcc input offset).
-
-## Not run
-
-- ss and ff, and the 30 seeds at 5.0 GHz and with ring mismatch off at tt. No cpu_s figure has been printed, so the CPU time per corner is not known. In the partial tt run, 5 of the 15 seed cases at 2.5 GHz needed a second or third loop run (6 reruns), each costing one more five-cycle run, so the bench as it stands may exceed 8 CPU minutes a corner.
-- The check of the method against full closed-loop settling runs. One earlier nominal run at tt (ring at 4.82 GHz, band 6, from trim = 280 mV) settled to 49.45 % at trim = 337.4 mV within about 40 ns, with the averages 0.2 mV apart against 0.7 mV from the dcc's dc sweep at that trim.
-- The check of the 4 ps step against 1 ps.
+RESULTS
