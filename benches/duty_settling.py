@@ -3,7 +3,7 @@
 
 Run by hand on a finished duty bench folder, not by signoff:
 
-    python3 benches/duty_settling.py BENCH_FOLDER OUT_FOLDER s9_2p5g [--stop 100e-9] [--step 4e-12] [--start nominal]
+    python3 benches/duty_settling.py BENCH_FOLDER OUT_FOLDER s9_2p5g [--stop 100e-9] [--step 1e-12] [--start nominal]
 
 Each case reuses the deck of the bench's last loop run for that case. With --start nominal
 the trim and both averages start where the nominal loop's first run at that frequency
@@ -62,7 +62,7 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("label")
     parser.add_argument("--stop", type=float)
-    parser.add_argument("--step", type=float, default=bench.STEP)
+    parser.add_argument("--step", type=float)
     parser.add_argument("--start", choices=("nominal", "bench"), default="nominal")
     args = parser.parse_args()
 
@@ -71,6 +71,8 @@ def main():
     source = last_loop(args.folder, args.label)
     text = source.read_text()
     vdd = float(re.search(r"^\.param vdd=([0-9.]+)", (args.folder / "header.spice").read_text(), re.M)[1])
+    # the bench's own step divides the ring period; keep it unless another is asked for
+    step = args.step or float(re.search(r"^tran (\S+)", text, re.M)[1])
     stop = args.stop or float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
 
     # trim and averages from the nominal loop's first run, or the bench's own
@@ -79,8 +81,8 @@ def main():
         frequency = re.match(r"s\d+_(\d)p(\d)g", args.label)
         nominal = (args.folder / f"nominal_{frequency[1]}.{frequency[2]}g_centre.sp").read_text()
         starts = {node: initial(nominal, node) for node in STARTS}
-    name = f"{args.label}_{args.start}_{args.step * 1e12:.0f}ps"
-    ngspice.run(rewrite(text, name, stop, args.step, starts), name, args.out)
+    name = f"{args.label}_{args.start}_{step * 1e12:.0f}ps"
+    ngspice.run(rewrite(text, name, stop, step, starts), name, args.out)
     data, rows = bench.read_cycles(args.out / f"{name}.dat", vdd, stop)
 
     # the last cycles, and when trim last left its final value
@@ -90,9 +92,9 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"case = {args.label}")
     print(f"source = {source.name}")
-    print(f"start_trim_mv = {initial(rewrite(text, name, stop, args.step, starts), 'trim') * 1e3:.2f}")
+    print(f"start_trim_mv = {initial(rewrite(text, name, stop, step, starts), 'trim') * 1e3:.2f}")
     print(f"stop_ns = {stop * 1e9:.2f}")
-    print(f"step_ps = {args.step * 1e12:.2f}")
+    print(f"step_ps = {step * 1e12:.3f}")
     print(f"duty_pct = {window['duty']:.3f}")
     print(f"trim_mv = {window['trim'] * 1e3:.2f}")
     print(f"trim_rate_mv_per_ns = {window['trim_rate'] * 1e-6:.4f}")

@@ -45,4 +45,44 @@ Every case's figures, with its trim, the motion left, its distance and its offse
 
 ## Results
 
-RESULTS
+Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X --out /work/runs/duty2/X` run per corner, run one at a time. The row judged every duty_pct as met at all three corners.
+
+| Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ | Run |
+|---|---|---|---|---|---|---|
+| tt, 2.5 GHz (band 0) | on | 30 | 48.90 % (20) | 50.89 % (9) | 0.62 % | /work/runs/duty2/tt |
+| tt, 5.0 GHz (band 6) | on | 30 | 48.82 % (20) | 50.97 % (7) | 0.62 % | /work/runs/duty2/tt |
+| tt, 5.0 GHz | off | 5 | 49.54 % (4) | 50.49 % (5) | | /work/runs/duty2/tt |
+| ss, 2.5 GHz (band 0) | on | 30 | 48.61 % (20) | 51.10 % (9) | 0.74 % | /work/runs/duty2/ss |
+| ss, 5.0 GHz (band 7, 5.05 GHz) | on | 30 | 48.71 % (20) | 51.32 % (9) | 0.76 % | /work/runs/duty2/ss |
+| ss, 5.0 GHz | off | 5 | 49.60 % (3) | 50.72 % (5) | | /work/runs/duty2/ss |
+FFROWS
+
+The nominal loop settles at 49.72 % (2.5 GHz) and 49.77 % (5.0 GHz) at tt, 49.63 % and 49.68 % at ss. Over the 30 seeds the output d2s input offset is −59.5 to +69.5 mV (σ 31.9 mV, nominal 19.5 mV) at tt and −53.2 to +65.5 mV (σ 30.0 mV) at ss, and the dcc input offset −10.6 to +16.0 mV (σ 8.0 mV) at tt and −10.3 to +17.0 mV (σ 8.5 mV) at ss. The seeds with the widest duty are those with the largest dcc offsets (seed 9 at +16.0 mV and seed 7 at +15.7 mV high, seed 20 at −10.6 mV low), so the dcc's own offset still sets most of the spread. Seeds with ring mismatch off sit within about 0.5 % of 50 %.
+
+| Corner | cpu_s | Loop runs repeated | Twelve-cycle runs | Finer-grid runs | Largest distance from balance |
+|---|---|---|---|---|---|
+| tt | 501 s | 28 | 0 | 0 | 0.099 % |
+| ss | 457 s | 45 | 0 | 0 | 0.097 % |
+FFCPU
+
+The CPU limit of 8 minutes a corner is met at ss and missed at tt by 21 s. The CPU time moves with the machine's load (469 s for an earlier tt run of the same method with ten ring-off seeds). About half of the cases need a second loop run, because the two-cycle held run at the dc guess predicts the balance to only 2 to 5 mV of trim, and a second run costs 2.2 s at 5.0 GHz and 4.5 s at 2.5 GHz.
+
+## Check against full settling
+
+Three tt cases were run closed-loop for 80 ns from the nominal loop's trim and averages, with the step of the bench's own run (benches/duty_settling.py on the tt run's decks, out folder /work/runs/duty2/check_tt, schematic). Seed 9 at 2.5 GHz was also run from the bench's own start with a 1 ps step.
+
+| Case | Bench duty | Long run, mean over 40 to 80 ns | Long run, four-cycle windows over 40 to 80 ns | Trim swing over 40 to 80 ns | CPU |
+|---|---|---|---|---|---|
+| seed 20, 5.0 GHz (lowest at tt) | 48.816 % | 48.761 % | 48.648 to 48.848 % | 393.5 to 397.7 mV | 150 s |
+| seed 7, 5.0 GHz (highest at tt) | 50.968 % | 50.888 % | 50.858 to 50.922 % | 421.6 to 422.4 mV | 165 s |
+| seed 9, 2.5 GHz | 50.889 % | 50.935 % | 50.917 to 50.952 % | 443.9 to 444.6 mV | 127 s |
+
+Seeds 7 and 9 come within about 1 mV of their final trim by 25 ns, and the bench reads them 0.08 % high and 0.05 % low. Seed 20 does not settle: its trim swings by 4.2 mV with a period of about 20 ns (see the note on the dcc loop after the offset mend), and the bench's figure lies inside the swing, 0.06 % above its mean. With the step at 1 ps instead of 3.99 ps, seed 9 at 2.5 GHz read 50.886 % against the bench's 50.889 % (9 CPU seconds for 2.24 ns).
+
+The distance criterion holds the short runs within 0.1 % of the balance that the linear loop predicts, and the long runs agree with that to within 0.08 % where the loop settles. A loop that keeps moving, as seed 20 does, has no balance, and the bench does not detect it.
+
+## Not run
+
+- Ring mismatch off at 2.5 GHz, and on seeds 6 to 30 at 5.0 GHz (CPU budget).
+- The long-run check at ss and ff, and on more than three cases.
+- A bench case that detects a dcc loop that does not settle.
