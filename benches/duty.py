@@ -68,7 +68,7 @@ GAIN_MARGIN = 0.8
 GAIN_STEP = 0.01
 
 # two runs of one case this far apart in trim give its own slopes
-SECANT_SPAN = 2e-3
+SECANT_SPAN = 3e-3
 
 # dc sweeps of every seed's converter and corrector
 SWEEP = 0.15
@@ -391,7 +391,8 @@ class Balance:
             return None
         slopes = {key: (later[key] - earlier[key]) / step for key in ("clock", "complement", "duty")}
         difference = slopes["clock"] - slopes["complement"]
-        if not 0.25 < difference / self.difference_slope() < 4:
+        # a noisy pair of runs at ff once gave a quarter of the nominal slope and a step of 7 mV
+        if not 0.4 < difference / self.difference_slope() < 2.5:
             return None
         return slopes
 
