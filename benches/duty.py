@@ -450,7 +450,10 @@ def settle(runner, label, netlist, point, target, balance, curve, first, start, 
                        cycles, everything, source["rows"]["period"][-1], shift)
         shift = run["shift"]
         runs.append(run)
-        slopes = balance.local(source["window"], run["window"]) or slopes
+        # a held run has no trim ripple, so its clock means sit apart from a running loop's; only
+        # two loop runs give a case its own slopes
+        if attempt > 1:
+            slopes = balance.local(source["window"], run["window"]) or slopes
         trim, means, residual = balance.loop_next(run["window"], curve, slopes)
         run["residual"] = residual
         run["distance"] = distance(run["window"], balance, curve, tau)

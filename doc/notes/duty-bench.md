@@ -15,7 +15,7 @@ A closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 
 1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at the preset vctrl give the band whose preset frequency lies nearest the target, and secant steps on vctrl bring the nominal ring within 1 % of it. These runs start without an operating point (uic, ring output pair forced apart), because at ff the operating point with the ring nodes held does not converge.
 2. A dc sweep, one deck per seed, holds the inputs of a copy of each seed's output d2s (trim at vdd/2) and the two averaging nodes of a copy of each seed's dcc. It gives each d2s input offset (printed as d2s_offset_mv, at the ring's common mode), each dcc's trim against its differential input, and the dcc's input offset at trim = vdd/2 (dcc_offset_mv).
 3. The nominal loop is measured first. Two held-trim runs at vdd/2 − 30 mV and vdd/2 give the slopes of the clock means and the duty against trim. A closed-loop run at the predicted balance and one started 10 mV of trim away give the corrector's gain (rate of trim per volt of error at its input, printed as dcc_gain_*_per_ns) and the small difference between its need in the running loop and at dc. The run at rest gives the snapshot from which every seed starts: every node voltage of the flat netlist halfway through a low phase of clk_out, all given as initial conditions, so that the operating point at time zero converges at once. A seed's fast nodes move to their own values within a few picoseconds.
-4. For each case, a held-trim run of two cycles at the dc guess measures the seed's clock means. Then closed-loop runs of five cycles follow, each started at the balance predicted from the run before: the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two runs of a case lie 3 mV of trim or more apart, the case's own slopes replace the nominal ones if they lie within 0.4 to 2.5 times them, which matters far from mid supply, where the trim acts at about half the nominal slope.
+4. For each case, a held-trim run of two cycles at the dc guess measures the seed's clock means. Then closed-loop runs of five cycles follow, each started at the balance predicted from the run before: the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two loop runs of a case lie 3 mV of trim or more apart, the case's own slopes replace the nominal ones if they lie within 0.4 to 2.5 times them, which matters far from mid supply, where the trim acts at about half the nominal slope.
 5. Each averaging node starts at its predicted mean plus its ripple at time zero. The ripple comes from the exact periodic response of a first-order filter to the previous run's last whole cycle of clk_out or its complement, with the filter time constant fitted on the nominal run (3.04 ns at tt). Trim starts at its predicted mean less the shift by which the earlier run's cycle means came out above their start (about 0.6 mV at 2.5 GHz).
 
 The duty is read over the last four cycles of a closed-loop run. The run is at rest when the motion left in those cycles can put the duty at most 0.1 % from the loop's balance. The averages' rate times the filter time constant is their lag behind the clock means, and the trim rate over the corrector's gain is its input error. Their sum, divided by the slope of the clocks' mean difference against trim plus that of the need, is the distance in trim from the balance, and the duty slope turns it into duty. The gain is taken 20 % below the nominal loop's to cover its spread under mismatch. At tt (0.066 % of duty per mV of trim, a difference slope of 0.94 and a need slope of 0.03) this allows at most 1.5 mV of the averages' lag (0.48 mV/ns of their difference), or 0.73 mV/ns of trim motion, or a share of each. The former fixed bounds (0.1 mV/ns of trim, 0.4 mV/ns of the averages' difference) come to 0.094 % by the same sum with the present corrector's gain, whose larger pair made the trim bound far tighter than its share. A case gets at most three five-cycle runs and one of twelve cycles, and a case not at rest after those fails the bench. The distance is printed (duty_distance_max_pct) with the size of the last predicted step (duty_residual_max_pct).
