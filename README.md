@@ -2,7 +2,7 @@
 
 bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic, the relock and duty benches, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic, the relock bench, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-l
 | power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 2.95 mW | (2.38 mW) | (4.68 mW) | loop bench, transistor run, schematic | met (tt row) |
 | model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
-| duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
+| duty | 47 to 53 % | 48.82 to 50.97 % | 48.61 to 51.32 % | 48.86 to 50.99 % | duty bench, 30 seeds at 2.5 and 5.0 GHz, schematic | met |
 | relock_in_band, relock_search | ≤ 100, ≤ 300 cycles | | | | relock bench | not built |
 | logic_bench, logic_reset | 0 | | | | logic bench | not built |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |

@@ -45,7 +45,7 @@ Every case's figures, with its trim, the motion left, its distance and its offse
 
 ## Results
 
-Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X --out /work/runs/duty2/X` run per corner, run one at a time. The row judged every duty_pct as met at all three corners.
+Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X --out /work/runs/duty2/X` run per corner, run one at a time. The row judged every duty_pct as met at all three corners. The tt and ss runs were made with the bench at commit 44dedb4, the ff run with the present bench, which differs only in when a case's own slopes replace the nominal ones (see below).
 
 | Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ | Run |
 |---|---|---|---|---|---|---|
@@ -55,17 +55,21 @@ Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X -
 | ss, 2.5 GHz (band 0) | on | 30 | 48.61 % (20) | 51.10 % (9) | 0.74 % | /work/runs/duty2/ss |
 | ss, 5.0 GHz (band 7, 5.05 GHz) | on | 30 | 48.71 % (20) | 51.32 % (9) | 0.76 % | /work/runs/duty2/ss |
 | ss, 5.0 GHz | off | 5 | 49.60 % (3) | 50.72 % (5) | | /work/runs/duty2/ss |
-FFROWS
+| ff, 2.5 GHz (band 0) | on | 30 | 48.99 % (20) | 50.97 % (9) | 0.56 % | /work/runs/duty2/ff |
+| ff, 5.0 GHz (band 5) | on | 30 | 48.86 % (20) | 50.99 % (9) | 0.57 % | /work/runs/duty2/ff |
+| ff, 5.0 GHz | off | 5 | 49.51 % (3) | 50.53 % (5) | | /work/runs/duty2/ff |
 
-The nominal loop settles at 49.72 % (2.5 GHz) and 49.77 % (5.0 GHz) at tt, 49.63 % and 49.68 % at ss. Over the 30 seeds the output d2s input offset is −59.5 to +69.5 mV (σ 31.9 mV, nominal 19.5 mV) at tt and −53.2 to +65.5 mV (σ 30.0 mV) at ss, and the dcc input offset −10.6 to +16.0 mV (σ 8.0 mV) at tt and −10.3 to +17.0 mV (σ 8.5 mV) at ss. The seeds with the widest duty are those with the largest dcc offsets (seed 9 at +16.0 mV and seed 7 at +15.7 mV high, seed 20 at −10.6 mV low), so the dcc's own offset still sets most of the spread. Seeds with ring mismatch off sit within about 0.5 % of 50 %.
+The nominal loop settles at 49.72 % (2.5 GHz) and 49.77 % (5.0 GHz) at tt, 49.63 % and 49.68 % at ss, and 49.74 % and 49.65 % at ff. Over the 30 seeds the output d2s input offset is −59.5 to +69.5 mV (σ 31.9 mV, nominal 19.5 mV) at tt and −53.2 to +65.5 mV (σ 30.0 mV) at ss, −66.5 to +72.5 mV (σ 34.0 mV) at ff, and the dcc input offset −10.6 to +16.0 mV (σ 8.0 mV) at tt, −10.3 to +17.0 mV (σ 8.5 mV) at ss and −10.2 to +15.9 mV (σ 7.7 mV) at ff. The seeds with the widest duty are those with the largest dcc offsets (seed 9 at +16.0 mV and seed 7 at +15.7 mV high, seed 20 at −10.6 mV low), so the dcc's own offset still sets most of the spread. Seeds with ring mismatch off lie between 49.5 and 50.7 %.
 
 | Corner | cpu_s | Loop runs repeated | Twelve-cycle runs | Finer-grid runs | Largest distance from balance |
 |---|---|---|---|---|---|
 | tt | 501 s | 28 | 0 | 0 | 0.099 % |
 | ss | 457 s | 45 | 0 | 0 | 0.097 % |
-FFCPU
+| ff | 987 s | 40 | 2 | 112 | 0.098 % |
 
-The CPU limit of 8 minutes a corner is met at ss and missed at tt by 21 s. The CPU time moves with the machine's load (469 s for an earlier tt run of the same method with ten ring-off seeds). About half of the cases need a second loop run, because the two-cycle held run at the dc guess predicts the balance to only 2 to 5 mV of trim, and a second run costs 2.2 s at 5.0 GHz and 4.5 s at 2.5 GHz.
+The CPU limit of 8 minutes a corner is met at ss, missed at tt by 21 s and missed at ff by a factor of two. The CPU time moves with the machine's load and the form of the bench: an earlier tt run, with operating points solved from .nodeset guesses, took 469 s, and its folder was overwritten by the present one. About half of the cases need a second loop run, because the two-cycle held run at the dc guess predicts the balance to only 2 to 5 mV of trim, and a second run costs 2.2 s at 5.0 GHz and 4.5 s at 2.5 GHz. At ff most runs stop at least once with "timestep too small" at a ring tail node and are run again on a finer grid (112 times), which the neighbouring grids did not avoid.
+
+Two earlier ff runs failed the bench and are kept (/work/runs/duty2/ff_failed and ff_failed2). In the first, seed 2 at 5.0 GHz took its own slopes from two runs whose clock means were noisy (a quarter of the nominal slope) and was stepped 7 mV away from its balance. In the second, seed 4 at 5.0 GHz with ring mismatch off took them from its held run, whose clock means sit apart from a running loop's, and swung about its balance until the twelve-cycle run. The bench now takes a case's own slopes only from two loop runs 3 mV apart, and only within 0.4 to 2.5 times the nominal ones.
 
 ## Check against full settling
 
@@ -84,5 +88,6 @@ The distance criterion holds the short runs within 0.1 % of the balance that the
 ## Not run
 
 - Ring mismatch off at 2.5 GHz, and on seeds 6 to 30 at 5.0 GHz (CPU budget).
+- tt and ss with the present rule for a case's own slopes.
 - The long-run check at ss and ff, and on more than three cases.
 - A bench case that detects a dcc loop that does not settle.
