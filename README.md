@@ -57,7 +57,7 @@ Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-l
 | power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 2.95 mW | (2.38 mW) | (4.68 mW) | loop bench, transistor run, schematic | met (tt row) |
 | model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
-| duty | 47 to 53 % | | | | duty bench, 30 seeds | not built |
+| duty | 47 to 53 % | 48.82 to 50.97 % | 48.61 to 51.32 % | 48.86 to 50.99 % | duty bench, 30 seeds at 2.5 and 5.0 GHz, schematic | met |
 | relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 74 | 103 | 45 | relock bench, model on schematic block simulations | missed at ss |
 | relock_search: new N and a drifted remembered band | ≤ 300 cycles | 214 | 242 | 191 | relock bench, model on schematic block simulations | met |
 | logic_bench: failing cases | 0 | 0 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | met |
