@@ -42,6 +42,7 @@ SETTLING_MAX_STEP = 3e-12
 LOCK_HOLD = 16
 SETTLING_MARGIN = 0.25
 SETTLING_MIN_MARGIN = 10
+SETTLING_MIN_CYCLES = 80
 SETTLING_MAX_CYCLES = 140
 SETTLED_ERROR = 8e-12
 
@@ -592,7 +593,9 @@ def settling_length(predicted, settled):
 
     The static phase error is the mean over the run's last 16 cycles, so at a corner whose
     loop is damped well above 1 (ss) a run that ends soon after lock measures the tail of the
-    step instead.
+    step instead. With the doubled wire loads at ss the model put lock at cycle 14 from a
+    preset within 0.5 % of the target, the transistor detector's run of 40 cycles did not hold
+    lock to its end and ran again for 140, so no run is shorter than 80 cycles.
     """
     if predicted is None:
         return SETTLING_MAX_CYCLES
@@ -600,7 +603,7 @@ def settling_length(predicted, settled):
     length = predicted + LOCK_HOLD + margin
     if settled is not None:
         length = max(length, settled + LOCK_HOLD)
-    return min(SETTLING_MAX_CYCLES, length)
+    return min(SETTLING_MAX_CYCLES, max(SETTLING_MIN_CYCLES, length))
 
 
 def main():

@@ -30,19 +30,19 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Relock counts to the Locked definition at the PFD. lockdet uses three windows of 16 and its latency is reported. A new search starts only on a count error of two or more that persists after release.
      - relock bench
-     - planned
+     - covered: relock bench, no in-band change of N makes a search, and the lock flag's latency is printed for every run
    * - DR4
      - A stopped reference froze the ref_clk logic with cp_en high, so the pumps ran and clk_out fell by about 1 GHz. A stopped fb_clk left fcount waiting for ever.
      - serious
      - bunsync_refmon in the fb_clk domain drops cp_en and clears locked. fcount reads 0 after W + 8 cycles.
      - cocotb stopped-reference case; PFD and pump bench with the reference held
-     - logic bench case fails: cp_en falls on the seventh fb_clk edge after the reference stops, not by the fourth (listed); holdover, ref_lost and relock at the held band pass; PFD and pump bench planned
+     - covered in the logic bench: cp_en low by the fourth fb_clk edge, ref_lost, vctrl held, relock at the held band; refmon samples the reference through one flop, not two (listed); the PFD and pump bench with the reference held is planned
    * - DR5
      - At a 7 MHz bandwidth at ss an in-band relock takes about 162 cycles.
      - serious
      - Bandwidth 15 MHz at tt and 12 to 20 MHz over corners and modes. vctrl is preset before every release.
      - relock bench at ss for every pair of N
-     - planned
+     - covered: relock bench at ss for every pair of N, within 100 cycles after the loop resistor went to 0.85 times its value (note on relock damping at ss)
    * - DR6
      - mode and band override crossed to ref_clk bit by bit, so a write could show a wrong divide ratio for one cycle.
      - serious
@@ -72,7 +72,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - A slow duty-cycle corrector trims the output converter's threshold from the averaged clk_out.
      - duty bench, 30 seeds at every corner and both frequencies
-     - planned
+     - covered: duty bench, 30 seeds at both frequencies and every corner, ring mismatch off on 5 seeds at 5.0 GHz only; the dcc that does not settle for one seed at tt is listed
    * - DR11
      - Peaking at ζ = 0.7 is 2.3 dB in the sampled model, and N·C_B is constant across modes at one corner only.
      - minor
@@ -90,7 +90,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Trip after four fb_clk edges with no reference edge, armed only after release.
      - logic bench case with jitter of both signs
-     - jitter case passes in the logic bench; the trip comes on the seventh fb_clk edge, not the fourth (listed)
+     - covered: logic bench jitter case, and the trip on the fourth fb_clk edge in the stopped-reference case and the refmon testbench
    * - R3
      - A count error of one never cleared locked, so lock was reported several percent off frequency.
      - serious
@@ -102,7 +102,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - After a mode change a search starts once the error has persisted 64 cycles after release.
      - relock bench with an out-of-date band
-     - planned
+     - partly: the relock bench's drifted remembered band relocks without a search, since a drift that puts the target out of a band also puts it past every preset frequency; the case that forces the search after 64 cycles stays a listed miss
    * - R5
      - With the reference stopped, enable = 0 never reached pd because the ctrl word waits for a ref_clk handshake.
      - serious
@@ -120,7 +120,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - major
      - The reach is band 7's frequency at the lowest vctrl that the pumps can drive. The chain from the ring to fb_clk and the detector must work to 1.1 times the reach at every corner.
      - vco bench reach_ghz; chain bench count_max_ghz, pfd_max_ghz and runaway_margin (row runaway_margin ≥ 1.1, every corner)
-     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach; the logic bench case from the vctrl floor in band 7 fails, since a runaway there sets cal_fail (listed)
+     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach; logic bench case from the vctrl floor in band 7 with a runaway in lock passes
    * - DR14
      - Count windows on rising reference edges, where the fb_clk edges sit in lock, read a wrong count while the loop settles and restarted the search.
      - serious

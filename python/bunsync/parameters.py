@@ -1,6 +1,7 @@
 """Block simulations at one corner that give the loop model its parameters."""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -352,6 +353,9 @@ def vbp_impedance(inputs, vctrl, name="impedance"):
     try:
         return _vbp_impedance(inputs, vctrl, name)
     except (SimulationError, ValueError):
+        log = inputs["folder"] / f"{name}.log"
+        if not log.is_file() or not re.search(r"singular matrix|stepping failed|\bnan\b", log.read_text()):
+            raise
         print(f"{name}: no operating point at vctrl {vctrl:.5f} V, run again at {vctrl + IMPEDANCE_NUDGE:.5f} V")
         return _vbp_impedance(inputs, vctrl + IMPEDANCE_NUDGE, name)
 

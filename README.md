@@ -126,6 +126,38 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 
 The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 44 s of wall time and 148 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
+### Control logic
+
+The controller (rtl/, top bunsync_ctrl) runs in three clock domains: cfg_clk for the APB3 registers and the clock monitors, ref_clk for the sequencer and the lock detector, and fb_clk for the counters and the reference monitor. Its design, the crossings and the counts are in the design notes on the control logic and on its clock-domain crossings.
+
+| Address | Register | Bits | Field | Access |
+|---|---|---|---|---|
+| 0x0 | ctrl | 0 | enable | read/write |
+| | | 2:1 | mode, N = 10, 12, 16, 20 | read/write |
+| | | 3 | band override enable | read/write |
+| | | 6:4 | override band | read/write |
+| | | 7 | restart | write 1, self-clearing |
+| 0x1 | status | 0 | locked | read only |
+| | | 1 | searching | read only |
+| | | 2 | cal_fail | read only |
+| | | 3 | ref_lost | read only |
+| | | 4 | lock_lost | sticky, write 1 to clear |
+| | | 7:5 | band | read only |
+
+A write to ctrl reaches the sequencer as a whole word, 19 to 25 ns after its access phase.
+
+| Sequence | Steps | Cycles of ref_clk |
+|---|---|---|
+| cold start | enable, bias up (pd low), preset, band search from band 4, release | 16 + 10 + 3 or 4 windows of 36 to 39 + the loop's lock |
+| mode change, band known for the new N | new div_sel and band at a reference edge, preset, release | 10 + the loop's lock |
+| mode change, no band known | as above with a search | 10 + 3 or 4 windows + the loop's lock |
+| error that persists after release | 64 error cycles (inwin low, or a lock window with a count error), then preset and a new search | 66 + search + lock |
+| reference too fast or too slow for every band | search ends at band 0 or 7, release, cal_fail after 64 error cycles before the first lock, lock never reported | |
+| lost reference | refmon drops cp_en and locked by the fourth fb_clk edge with no reference edge (holdover on C1), ref_lost set; when the reference returns, preset and release at the held band | 10 + the loop's lock |
+| power-down | ctrl.enable = 0 raises pd from cfg_clk at once, with or without ref_clk; pd falls only through the sequencer | |
+
+The lock flag rises after three windows of 16 cycles in a row with a count of exactly 16 and inwin high at every reference edge. inwin comes from the lock window at the detector (lockwin), which goes low after an up or dn pulse wider than its window (363 to 488 ps over the corners, lockwin bench).
+
 ### Other benches
 
 | Figure (schematic) | tt | ss | ff | Bench |

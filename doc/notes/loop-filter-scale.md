@@ -26,3 +26,5 @@ A first step to y = 1/2 with C1 at 160 pF put the bandwidth at ff at 24.4 MHz, w
 | rj_ps at 5.0 GHz | 3.16 | 3.78 | 2.39 |
 
 The ring's thermal noise is now the largest source at ss (2.6 ps). The bias generator draws about 1.1 mW at tt against its 0.6 mW allocation (bias bench), which the whole-IP limit of 12 mW leaves room for.
+
+The output half-buffer later went to y = 47/72 (R at 0.85 times these values), so that in-band relock at ss stays within 100 cycles. The note on relock damping at ss gives the figures after that change.
