@@ -430,7 +430,7 @@ bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TA
     return re.sub(r"\.ends bunsync_settling\s*$", behaviour, text.rstrip())
 
 
-def settling_deck(inputs, oscillator, band, preset, cycles, name):
+def settling_deck(inputs, oscillator, band, preset, cycles, name, step=SETTLING_MAX_STEP):
     # first fb_clk edge that leaves room for the settling time, the step and the release lead
     fb_edge = math.ceil((SETTLE_TIME + SETTLING_STEP + RELEASE_LEAD) / REF_PERIOD) * REF_PERIOD
     edge = fb_edge - SETTLING_STEP
@@ -443,12 +443,20 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
-    return head + body + control(f"tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.1e}", saves, f"{name}.dat"), release, stop
+    return head + body + control(f"tran 1p {stop:.6e} 0 {step:.1e}", saves, f"{name}.dat"), release, stop
 
 
 def settling_once(inputs, oscillator, band, preset, cycles, name):
     deck, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, name)
-    cpu = simulate(deck, name, inputs["folder"])
+    try:
+        cpu = simulate(deck, name, inputs["folder"])
+    except SimulationError:
+        # at ff on the doubled wire loads the 3 ps bound stopped at 157 ns with too small a time step
+        if "Timestep too small" not in (Path(inputs["folder"]) / f"{name}.log").read_text():
+            raise
+        print(f"{name}: time step too small at {SETTLING_MAX_STEP * 1e12:g} ps, run again at 2 ps")
+        deck, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, name, 2e-12)
+        cpu = simulate(deck, name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
     vdd = inputs["vdd"]

@@ -126,6 +126,18 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 
 The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 44 s of wall time and 148 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
+### The relock bench
+
+The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, and the detector's reset overlap. The plant's lock window is 400 ps, a tenth of the reference period. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
+
+RELOCK_TABLE
+
+### The duty bench
+
+The duty bench runs the ring with both converters, the duty-cycle corrector and the output buffer into an INVx8 and 20 fF, at 2.5 and 5.0 GHz, with delvtrand on every device of those blocks (σ = 20 mV/√nfin, seeds 1 to 30, numpy's seeded generator on a flattened copy of the netlists). The corrector settles in 22 to 51 ns, so each case is not run to rest from the nominal state. A DC sweep gives each seed's output converter offset and the corrector's transfer, a short run with trim held gives the clock's means, and closed-loop runs of five to twelve cycles start from the predicted balance with every node at its periodic state, until the motion left in trim and in the averages allows at most 0.1 % of duty. The method agreed within 0.08 % with 80 ns closed-loop runs of two seeds at tt. Ring mismatch off was run on seeds 1 to 5 at 5.0 GHz only, because of the bench's CPU time. The duty-cycle corrector's input pair and mirror are eight times their first size, which brought its own offset from σ 22 mV to 8 mV (design note on the dcc's input offset). One seed at tt does not come to rest in an 80 ns run, and its trim keeps swinging by 4.2 mV (listed in signoff/pending).
+
+DUTY_TABLE
+
 ### Control logic
 
 The controller (rtl/, top bunsync_ctrl) runs in three clock domains: cfg_clk for the APB3 registers and the clock monitors, ref_clk for the sequencer and the lock detector, and fb_clk for the counters and the reference monitor. Its design, the crossings and the counts are in the design notes on the control logic and on its clock-domain crossings.
