@@ -42,7 +42,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Bandwidth 15 MHz at tt and 12 to 20 MHz over corners and modes. vctrl is preset before every release.
      - relock bench at ss for every pair of N
-     - covered: relock bench at ss for every pair of N, within 100 cycles after the loop resistor went to 0.85 times its value (note on relock damping at ss)
+     - relock bench at ss for every pair of N: 95 cycles on the estimated wire loads after the loop resistor went to 0.85 times its value, 103 on the doubled loads (listed, note on relock damping at ss)
    * - DR6
      - mode and band override crossed to ref_clk bit by bit, so a write could show a wrong divide ratio for one cycle.
      - serious

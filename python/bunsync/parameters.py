@@ -234,7 +234,7 @@ def ring_loads():
                    for index in range(3))
 
 
-def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP):
+def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP, uic=False):
     """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
     body, pumps = core_body()
     ref_start = CORE_SETTLE + PERIOD / 4
@@ -263,7 +263,7 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
     saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
-    tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
+    tran = f"tran 1p {stop:.6e} 0 {step:.1e}" + (" uic" if uic else "")
     # a 1 Tohm shunt on every node, since the transient's operating point found the lock window's
     # timing node singular at ff
     options = ".options method=trap rshunt=1e12"
@@ -307,11 +307,16 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
         try:
             ngspice.run(deck, name, inputs["folder"])
         except SimulationError:
-            if "Timestep too small" not in (inputs["folder"] / f"{name}.log").read_text():
+            log = (inputs["folder"] / f"{name}.log").read_text()
+            if "timestep too small" not in log.lower():
                 raise
+            # at ff the operating point found the lock window's capacitor singular, so that run
+            # starts from its initial conditions instead, settling for CORE_SETTLE before the
+            # comparisons as every run does
+            uic = "Transient op failed" in log
             print(f"{name}: time step too small at {COMPARE_STEP * 1e12:g} ps, run again at "
-                  f"{RING_FINE_STEP * 1e12:g} ps")
-            deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name, RING_FINE_STEP)
+                  f"{RING_FINE_STEP * 1e12:g} ps" + (" from initial conditions" if uic else ""))
+            deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name, RING_FINE_STEP, uic)
             ngspice.run(deck, name, inputs["folder"])
         return pumps, stop
 

@@ -2,7 +2,7 @@
 
 bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner. The duty bench, the layout stand-in and the datasheet are not built yet; signoff/pending lists them.
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner, and the duty bench runs the output path under mismatch. Nothing analog is drawn on ASAP7, so the layout is stood in for by doubling every wire load of the ring and the bias generator, and every figure below is on those doubled loads. The OpenROAD flow, the mode switch and lost reference on transistors, the exported model and the datasheet are not built yet; signoff/pending lists them.
 
 ## Block diagram
 
@@ -40,31 +40,51 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from `signoff run signoff/bunsync.toml` on the schematic netlists (pre-layout, no extraction) at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). CI repeats this run, and its report is the record. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. The commit after it mends the first three and was run again on those benches alone (below); it was not run again as a whole. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.85 GHz | 0.95 GHz | 0.92 GHz | vco bench, schematic | met |
-| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.43 GHz | 7.04 GHz | 17.61 GHz | vco bench, schematic | met |
-| band_overlap: smallest of the seven pairs | ≥ 5 % | 340 % | 195 % | 377 % | vco bench, schematic | met |
+| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.84 GHz | 0.94 GHz | 0.91 GHz | vco bench, schematic | met |
+| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.27 GHz | 6.94 GHz | 17.37 GHz | vco bench, schematic | met |
+| band_overlap: smallest of the seven pairs | ≥ 5 % | 341 % | 195 % | 380 % | vco bench, schematic | met |
 | runaway_margin: counted and detected frequency over the reach | ≥ 1.1 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
-| bandwidth, N = 10 to 20 | 5 to 25 MHz | 18.9 to 19.2 MHz | 14.9 to 15.5 MHz | 21.0 to 21.4 MHz | model bench, model on block simulations | met |
-| peaking, N = 10 to 20 | ≤ 3 dB | 1.31 to 1.38 dB | 1.23 to 1.29 dB | 1.76 to 1.90 dB | model bench, model | met |
-| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.16 ps | 3.78 ps | 2.39 ps | model bench, model fed by device-noise estimates | met |
-| jitter_stretch (estimate) | ≤ 4 ps | 3.16 ps | 3.78 ps | 2.39 ps | model bench | met (stretch, gates nothing) |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 54 | 68 | 27 | loop bench, settling run, schematic | met |
-| phase_error: static phase error | ≤ 25 ps | 4.94 ps | 5.38 ps | 1.88 ps | loop bench, settling run, schematic | met |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 2.95 mW | (2.38 mW) | (4.68 mW) | loop bench, transistor run, schematic | met (tt row) |
-| model_agreement: model against the transistor run | ≤ 20 % | 3.8 % | 3.1 % | 3.8 % | loop bench, model against transistor run | met |
-| spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.9 dBc | | spur bench, schematic, with its measured Kvco | met |
-| duty | 47 to 53 % | 48.82 to 50.97 % | 48.61 to 51.32 % | 48.86 to 50.99 % | duty bench, 30 seeds at 2.5 and 5.0 GHz, schematic | met |
-| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 74 | 103 | 45 | relock bench, model on schematic block simulations | missed at ss |
-| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 214 | 242 | 191 | relock bench, model on schematic block simulations | met |
+| bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.3 to 16.6 MHz | 13.1 to 13.7 MHz | FF_BW | model bench, model on block simulations | MODEL_STATUS |
+| peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.27 to 1.34 dB | FF_PK | model bench, model | MODEL_STATUS |
+| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.26 ps | 3.87 ps | FF_RJ | model bench, model fed by device-noise estimates | MODEL_STATUS |
+| jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.87 ps | FF_RJ | model bench | stretch, gates nothing |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | FF_LOCK | loop bench, settling run, schematic | LOOP_STATUS |
+| phase_error: static phase error | ≤ 25 ps | 5.30 ps | 6.04 ps | FF_PE | loop bench, settling run, schematic | LOOP_STATUS |
+| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | FF_PW | loop bench, transistor run, schematic | met (tt row) |
+| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | FF_ME | loop bench, model against transistor run | LOOP_STATUS |
+| spur at 5.0 GHz | ≤ −35 dBc at ss | | SPUR | | spur bench, schematic, with its measured Kvco | SPUR_STATUS |
+| duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.81 to 50.98 % | no figure, the bench stopped | 49.01 to 51.00 % | duty bench, schematic | missed at ss (no figure) |
+| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 66 | 103 | 38 | relock bench, model on schematic block simulations, RTL | missed at ss |
+| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 182 | 234 | 186 | relock bench | met |
+| cold_start (stretch) | ≤ 400 cycles | 134 | 214 | 166 | relock bench | stretch, gates nothing |
 | logic_bench: failing cases | 0 | 0 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
+| lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 413 ps | 488 ps | 363 ps | lockwin bench, schematic | met (project rows) |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
-The cold-start stretch row (at most 400 cycles, printed and gating nothing) reads 176, 209 and 172 cycles at tt, ss and ff on the relock bench. Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. A planted fault (tests/faults/pump2_swapped.patch, pump 2 with up and dn swapped) must make the model bench find the loop unstable, which fails the bandwidth row.
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run the logic fault was caught (34 cases failed), and the pump fault could not be judged because the bandwidth row already failed at ff without it.
+
+### The layout stand-in at ss
+
+Every wire load on the nets of the ring (vco, delay_cell, band_cap) and of the bias generator is doubled in the netlists: 0.15 fF to 0.3 fF inside the blocks and 0.5 fF to 1.0 fF between them, with the benches' copies of the top level's ring nets. The band tables of the logic bench were generated again on them.
+
+| Figure at ss (schematic unless marked) | Estimated loads | Doubled loads |
+|---|---|---|
+| range_low, range_high (vco bench) | 0.95, 7.04 GHz | 0.94, 6.94 GHz |
+| band 6 preset frequency (vco bench) | 4.41 GHz | 4.35 GHz |
+| smallest band overlap (vco bench) | 195 % | 195 % |
+| rj_ps at 5.0 GHz (model bench, estimate) | 3.93 ps | 3.87 ps |
+| power at 5.0 GHz (loop bench, transistor run) | 2.41 mW | 2.47 mW |
+| static phase error (loop bench, settling run) | 6.86 ps | 6.04 ps |
+| lock from release (loop bench, settling run) | 63 cycles | 28 cycles |
+| duty, 30 seeds at 2.5 and 5.0 GHz (duty bench) | 48.61 to 51.32 % | no figure: the bench stopped on seed 8's corrector sweep |
+| worst in-band relock (relock bench, model) | 95 cycles | 103 cycles |
+
+The estimated-load figures come from single-bench runs at ss (`signoff sim signoff/bunsync.toml BENCH --corner ss`) on the tree just before the loads were doubled: the model and relock benches and the loop bench with the loop resistor at its present 0.85 times, and the duty bench with the mended corrector. The vco bench's are from the CI run of commit 3b3f4c7, before the loop resistor change, since the vco bench and the ring's netlists were otherwise unchanged until the loads. The doubled-load figures are from the CI run above. The ring slows by about 1.5 % at ss. The 5.0 GHz band at ss now presets within 0.5 % of its target, so the settling run locks sooner, while the relock bench's worst in-band pair moved past 100 cycles.
 
 ### The model bench
 
@@ -130,13 +150,21 @@ The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no
 
 The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, and the detector's reset overlap. The plant's lock window is 400 ps, a tenth of the reference period. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
 
-RELOCK_TABLE
+| Figure (relock bench, CI run) | tt | ss | ff |
+|---|---|---|---|
+| worst in-band relock, 12 ordered pairs | 66 cycles | 103 cycles | 38 cycles |
+| worst relock with a search | 182 cycles | 234 cycles | 186 cycles |
+| cold start at N = 20 | 134 cycles | 214 cycles | 166 cycles |
+| CPU time | 202 s | 200 s | 337 s |
 
 ### The duty bench
 
 The duty bench runs the ring with both converters, the duty-cycle corrector and the output buffer into an INVx8 and 20 fF, at 2.5 and 5.0 GHz, with delvtrand on every device of those blocks (σ = 20 mV/√nfin, seeds 1 to 30, numpy's seeded generator on a flattened copy of the netlists). The corrector settles in 22 to 51 ns, so each case is not run to rest from the nominal state. A DC sweep gives each seed's output converter offset and the corrector's transfer, a short run with trim held gives the clock's means, and closed-loop runs of five to twelve cycles start from the predicted balance with every node at its periodic state, until the motion left in trim and in the averages allows at most 0.1 % of duty. The method agreed within 0.08 % with 80 ns closed-loop runs of two seeds at tt. Ring mismatch off was run on seeds 1 to 5 at 5.0 GHz only, because of the bench's CPU time. The duty-cycle corrector's input pair and mirror are eight times their first size, which brought its own offset from σ 22 mV to 8 mV (design note on the dcc's input offset). One seed at tt does not come to rest in an 80 ns run, and its trim keeps swinging by 4.2 mV (listed in signoff/pending).
 
-DUTY_TABLE
+| Figure (duty bench, CI run) | tt | ss | ff |
+|---|---|---|---|
+| duty, 60 cases | 48.81 to 50.98 % | stopped on seed 8's corrector sweep | 49.01 to 51.00 % |
+| CPU time | 576 s | | 1072 s |
 
 ### Control logic
 
@@ -185,7 +213,7 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 
 ### CI time
 
-The CI run of this tree (a fresh clone, empty HOME, 8 cores) took 31.7 minutes of wall time: 27 minutes for the benches, 4 minutes for the planted fault, and the rest for the environment and pytest. The CPU time that the benches printed adds to 201.6 minutes (vco 36, model 39, loop 89, chain 11, spur 8, and the fault's three model runs 19), over the 180 minutes that keep a 2-core machine within CI's limit. The benches ran side by side with up to 14 processes on the 8 cores, which inflates each one's CPU time against a quiet machine by about a tenth. The overrun stands in signoff/pending (ci-cpu-time).
+The last CI run (a fresh clone at fc8da3e, empty HOME, 8 cores) ended SIGNOFF FAIL after about 43 minutes of wall time, most of it in the benches with up to 14 processes on the 8 cores. The CPU time that the finished benches printed adds to 193 minutes (vco 43, loop at tt and ss 57, duty at tt and ff 28, model at tt and ss 22, lockwin 15, chain 13, relock 12, logic 3), and the planted faults' runs add about 12 more, before the model and loop benches at ff, the duty bench at ss and the spur bench, which did not finish. This is over the 180 minutes that keep a 2-core machine within CI's limit, and it stands in signoff/pending (ci-cpu-time), with the wall time.
 
 ### Notes on the figures
 

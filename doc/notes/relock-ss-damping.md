@@ -21,3 +21,5 @@ The output half-buffer of the bias generator went from 5/9 to 47/72 of one side 
 | worst in-band relock | 103 cycles | 95 cycles | 45 cycles | |
 
 The before figures are from `signoff sim signoff/bunsync.toml model` and `relock` at each corner on the previous netlist, the after figures from the same commands on this one (model on schematic block simulations, and the controller's RTL in Icarus around the model for relock). The lower bandwidth lets more of the ring's noise through at ss, which the smaller loop resistor's noise does not offset. ζ at ff now lies below the 0.8 that the loop design aimed for, and its peaking stays under the specification's 3 dB.
+
+On the doubled wire loads of the layout stand-in the CI run put the worst in-band pair at ss at 103 cycles (20 to 16 and 12 to 16), so the row stays open after two attempts (the preset count, then the loop resistor). The next step is a third attempt: the loop resistor at 0.8 times with the peaking at ff checked, or the divider restarted on the reference edge at release so that the phase error at release is small.
