@@ -72,7 +72,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - A slow duty-cycle corrector trims the output converter's threshold from the averaged clk_out.
      - duty bench, 30 seeds at every corner and both frequencies
-     - covered: duty bench, 30 seeds at both frequencies and every corner, ring mismatch off on 5 seeds at 5.0 GHz only; the dcc that does not settle for one seed at tt is listed
+     - duty bench, 30 seeds at both frequencies, met at tt and ff; at ss on the doubled wire loads the bench stops on seed 8's corrector sweep (listed); ring mismatch off on 5 seeds at 5.0 GHz only; the dcc that does not settle for one seed at tt is listed
    * - DR11
      - Peaking at ζ = 0.7 is 2.3 dB in the sampled model, and N·C_B is constant across modes at one corner only.
      - minor
