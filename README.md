@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. Later commits run the loop bench's settling run again at 2 ps where 3 ps stops, start the detector comparisons from initial conditions where their operating point fails, and give the spur bench 25 minutes. Those benches were run again alone at the failing corner, the loop bench at ff had not finished its 2 ps settling run when the tree was committed, and the spur bench finished at ss. The model bench at ff still stops, now on the ac run at vbp, whose operating point fails at the lock window's MOS capacitor, and the duty bench at ss was not mended. The tree was not run again as a whole, and every row that gave no figure stands in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. Later commits run the loop bench's settling run again at 2 ps where 3 ps stops, start the detector comparisons from initial conditions where their operating point fails, and give the spur bench 25 minutes. Those benches were run again alone at the failing corner, the loop bench at ff met its rows after its settling run went again at 2 ps, and the spur bench finished at ss. The model bench at ff still stops, now on the ac run at vbp, whose operating point fails at the lock window's MOS capacitor, and the duty bench at ss was not mended. The tree was not run again as a whole, and every row that gave no figure stands in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -52,10 +52,10 @@ Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clon
 | peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.27 to 1.34 dB | no figure | model bench, model | met at tt and ss, no figure at ff |
 | jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.26 ps | 3.87 ps | no figure | model bench, model fed by device-noise estimates | met at tt and ss, no figure at ff |
 | jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.87 ps | no figure | model bench | stretch, gates nothing |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | no figure | loop bench, settling run, schematic | met at tt and ss, no figure at ff |
-| phase_error: static phase error | ≤ 25 ps | 5.30 ps | 6.04 ps | no figure | loop bench, settling run, schematic | met at tt and ss, no figure at ff |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | no figure | loop bench, transistor run, schematic | met (tt row) |
-| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | no figure | loop bench, model against transistor run | met at tt and ss, no figure at ff |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | 26 (single-bench run after CI) | loop bench, settling run, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 5.30 ps | 6.04 ps | 2.11 ps (single-bench run after CI) | loop bench, settling run, schematic | met |
+| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW, single-bench run) | loop bench, transistor run, schematic | met (tt row) |
+| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % (single-bench run after CI) | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc (single-bench run after CI) | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
 | duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.81 to 50.98 % | no figure, the bench stopped | 49.01 to 51.00 % | duty bench, schematic | missed at ss (no figure) |
 | relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 66 | 103 | 38 | relock bench, model on schematic block simulations, RTL | missed at ss |
