@@ -264,10 +264,7 @@ rclk_out clk_out 0 1meg
     saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
     saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
     tran = f"tran 1p {stop:.6e} 0 {step:.1e}" + (" uic" if uic else "")
-    # a 1 Tohm shunt on every node, since the transient's operating point found the lock window's
-    # timing node singular at ff
-    options = ".options method=trap rshunt=1e12"
-    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat", options), pumps, stop
+    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat"), pumps, stop
 
 
 def _comparisons(data, vdd, pumps):
