@@ -705,3 +705,129 @@ async def restart(dut):
     if relocked:
         await hold_lock(harness, harness.lock_rises(requested)[0])
     harness.finish()
+
+
+# phase acquisition before release
+
+def edges_after(log, since, value):
+    return [time for time, level in log if level == value and time >= since]
+
+
+async def second_mode(harness, first, second):
+    """Cold start at `first`, then a search and lock at `second`; returns the lock time or None."""
+    if await locked_case(harness, first) is None:
+        return None
+    await harness.write(CTRL, ctrl_word(second))
+    changed = harness.now()
+    relocked = await harness.wait_for(lambda: harness.lock_rises(changed) and harness.locked(), COLD_START_LIMIT)
+    harness.check(relocked, f"no lock at N = {second}")
+    return harness.lock_rises(changed)[0] if relocked else None
+
+
+@register("align_in_band_tt", timeout_us=80)
+async def align_in_band(dut):
+    harness = Harness(dut, "tt")
+    preset_log = []
+    cocotb.start_soon(harness._watch(dut.preset, preset_log))
+    if await second_mode(harness, 20, 12) is None:
+        harness.finish()
+    band = harness.band()
+    searches = harness.searches()
+
+    # back to N = 20 in its remembered band
+    before = len(harness.div_sel_log)
+    await harness.write(CTRL, ctrl_word(20))
+    harness.check(await harness.wait_for(lambda: len(harness.div_sel_log) > before, 40, step=1), "div_sel did not change")
+    changed = harness.div_sel_log[before][0]
+    relocked = await harness.wait_for(lambda: harness.lock_rises(changed) and harness.locked(), 300)
+    harness.check(relocked, "no lock after the in-band change")
+
+    # pumps off for two cycles, on with vctrl held for eight, then released
+    falls = edges_after(harness.cp_en_log, changed, 0)
+    rises = edges_after(harness.cp_en_log, changed, 1)
+    held = edges_after(preset_log, changed, 1)
+    released = edges_after(preset_log, changed, 0)
+    harness.check(bool(falls) and harness.cycles(falls[0] - changed) == 0, "cp_en did not fall with div_sel")
+    harness.check(bool(held) and harness.cycles(held[0] - changed) == 0, "preset did not rise with div_sel")
+    harness.check(bool(rises) and harness.cycles(rises[0] - changed) == 2,
+                  f"cp_en rose {harness.cycles(rises[0] - changed) if rises else None} cycles after div_sel, not 2")
+    harness.check(bool(released) and harness.cycles(released[0] - changed) == 10,
+                  f"preset fell {harness.cycles(released[0] - changed) if released else None} cycles after div_sel, "
+                  "not 10")
+    if rises and released:
+        harness.check(len(edges_after(harness.cp_en_log, rises[0], 0)) == 0 or
+                      edges_after(harness.cp_en_log, rises[0], 0)[0] > released[0], "cp_en fell before the release")
+        flags = harness.lock_rises(changed)
+        harness.check(not flags or flags[0] > released[0], "lock flag before the release")
+    harness.check(harness.searches() == searches, "a search in band")
+    harness.check(harness.band() in expected_bands(harness, 20), f"band {harness.band()}")
+    harness.check(band in expected_bands(harness, 12), f"band {band} at N = 12")
+    if relocked:
+        await hold_lock(harness, harness.lock_rises(changed)[0])
+    harness.finish()
+
+
+@register("align_reference_stop_tt", timeout_us=80)
+async def align_reference_stop(dut):
+    harness = Harness(dut, "tt")
+    preset_log = []
+    cocotb.start_soon(harness._watch(dut.preset, preset_log))
+    if await second_mode(harness, 20, 12) is None:
+        harness.finish()
+    band = harness.band()
+    searches = harness.searches()
+
+    # in-band change, and the reference stops three cycles into the acquisition
+    await harness.write(CTRL, ctrl_word(20))
+    written = harness.now()
+    aligning = await harness.wait_for(lambda: edges_after(harness.cp_en_log, written, 1), 60, step=1)
+    harness.check(aligning, "cp_en never rose after the change")
+    start = harness.references[harness.references > harness.now()][2] + 1e-12
+    restart = start + 60 * harness.period
+    harness.stop_reference(start, restart)
+    await harness.wait_for(lambda: harness.now() > start + 20 * harness.period, 40)
+    drops = edges_after(harness.cp_en_log, start, 0)
+    harness.check(bool(drops), "cp_en did not fall with the reference stopped")
+    harness.check(harness.seen(REF_LOST, start), "ref_lost never set")
+    harness.check(not edges_after(preset_log, written + harness.period, 0) or
+                  edges_after(preset_log, written + harness.period, 0)[0] > restart,
+                  "preset fell while the reference was stopped")
+
+    # the reference returns: preset, acquisition and release at the held band
+    await harness.wait_for(lambda: harness.now() > restart, 100)
+    await harness.write(STATUS, LOCK_LOST)
+    relocked = await harness.wait_for(lambda: harness.lock_rises(restart) and harness.locked(), 300)
+    harness.check(relocked, "no lock after the reference returned")
+    released = edges_after(preset_log, restart, 0)
+    rises = edges_after(harness.cp_en_log, restart, 1)
+    harness.check(bool(released) and bool(rises) and released[0] - rises[0] > 7.5 * harness.period,
+                  "no acquisition of eight cycles before the release")
+    harness.check(harness.searches() == searches, "a search after the reference returned")
+    harness.check(harness.band() in expected_bands(harness, 20), f"band {harness.band()} at N = 20")
+    harness.check(band in expected_bands(harness, 12), f"band {band} at N = 12")
+    if relocked:
+        await hold_lock(harness, harness.lock_rises(restart)[0])
+    harness.finish()
+
+
+@register("align_after_search_tt", timeout_us=60)
+async def align_after_search(dut):
+    harness = Harness(dut, "tt")
+    preset_log = []
+    cocotb.start_soon(harness._watch(dut.preset, preset_log))
+    locked = await locked_case(harness, 16)
+    if locked is None:
+        harness.finish()
+
+    # the search ends with eight cycles of acquisition before the release
+    rises = edges_after(harness.cp_en_log, 0.0, 1)
+    released = edges_after(preset_log, 0.0, 0)
+    released = [time for time in released if rises and time > rises[0]]
+    harness.check(bool(rises) and bool(released), "no release after the search")
+    if rises and released:
+        harness.check(harness.cycles(released[0] - rises[0]) == 8,
+                      f"preset fell {harness.cycles(released[0] - rises[0])} cycles after cp_en rose, not 8")
+        harness.check(locked > released[0], "lock flag before the release")
+        status = [value for time, value in harness.status_log if time <= released[0]]
+        harness.check(bool(status) and not status[-1] & SEARCHING, "searching still set at the release")
+    harness.finish()

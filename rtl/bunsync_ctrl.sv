@@ -108,7 +108,7 @@ module bunsync_ctrl (
 
   bunsync_lockdet #(.COUNT_WIDTH(COUNT_WIDTH)) lockdet (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .active(seq_cp_en), .inhibit(cal_fail), .fault(ref_lost), .inwin,
+    .active(seq_cp_en && !seq_preset), .inhibit(cal_fail), .fault(ref_lost), .inwin,
     .edge_request(lock_edge), .close_request(lock_close),
     .count_valid(lock_valid), .count(lock_count),
     .locked(lock_flag), .lost(lock_lost), .persist

@@ -1,6 +1,8 @@
 module bunsync_seq #(
   parameter int BIAS_CYCLES   = 16,
   parameter int PRESET_CYCLES = 10,
+  parameter int QUIET_CYCLES  = 2,
+  parameter int ALIGN_CYCLES  = 8,
   parameter int WINDOW        = 32,
   parameter int COUNT_WIDTH   = 9
 ) (
@@ -28,7 +30,7 @@ module bunsync_seq #(
 );
 
   typedef enum logic [2:0] {
-    OFF, BIAS, PRESET, COUNT, WAIT, RUN
+    OFF, BIAS, PRESET, COUNT, WAIT, ALIGN, RUN
   } state_t;
 
   localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(WINDOW);
@@ -181,8 +183,10 @@ module bunsync_seq #(
             end
           end
 
+          // A known band needs the pumps off only until the divider's first period at the new
+          // N has passed, since that period can be short and would trip refmon.
           PRESET: begin
-            if (timer != 6'(PRESET_CYCLES - 1)) begin
+            if (timer != (search ? 6'(PRESET_CYCLES - 1) : 6'(QUIET_CYCLES - 1))) begin
               timer <= timer + 1'b1;
             end else if (!ref_lost) begin
               timer <= '0;
@@ -192,9 +196,8 @@ module bunsync_seq #(
                 upper        <= 4'd8;
                 edge_request <= 1'b1;
               end else begin
-                state  <= RUN;
-                preset <= 1'b0;
-                cp_en  <= 1'b1;
+                state <= ALIGN;
+                cp_en <= 1'b1;
               end
             end
           end
@@ -217,19 +220,34 @@ module bunsync_seq #(
               above <= next_above;
               timer <= '0;
               if (found) begin
-                state           <= RUN;
+                state           <= ALIGN;
                 band            <= chosen;
                 memory[div_sel] <= chosen;
                 known[div_sel]  <= 1'b1;
                 from_search     <= 1'b1;
                 search          <= 1'b0;
-                preset          <= 1'b0;
                 cp_en           <= 1'b1;
               end else begin
                 state        <= COUNT;
                 band         <= midpoint;
                 edge_request <= 1'b1;
               end
+            end
+          end
+
+          // phase acquisition
+          // The pumps run with vctrl still held, so that only the proportional path acts and
+          // the loop is released with its phase error already taken out.
+          ALIGN: begin
+            timer <= timer + 1'b1;
+            if (ref_lost) begin
+              state <= PRESET;
+              timer <= '0;
+              cp_en <= 1'b0;
+            end else if (timer == 6'(ALIGN_CYCLES - 1)) begin
+              state  <= RUN;
+              timer  <= '0;
+              preset <= 1'b0;
             end
           end
 

@@ -73,7 +73,7 @@ module smoke_tb;
     target = 0.25 * divide(div_sel);
     case (loop)
       FREE:
-        if (cp_en) begin
+        if (cp_en && !preset) begin
           if (target > ring_ghz(band) / 1.35 && target < ring_ghz(band) * 1.35) begin
             loop      = PULL;
             pull      = PULL_CYCLES;
@@ -168,7 +168,9 @@ module smoke_tb;
 
   integer releases = 0;
   integer release_cycle = 0;
-  always @(posedge dut.seq_cp_en) begin
+  wire released = dut.seq_cp_en && !dut.seq_preset;
+
+  always @(posedge released) begin
     releases++;
     release_cycle = cycle;
     $display("release %0d at cycle %0d, band %0d, N %0d", releases, cycle, band, divide(div_sel));

@@ -55,18 +55,19 @@ A write to ctrl is handed to ref_clk as a whole word by a toggle request and ack
 
 ## Sequencer
 
-bunsync_seq has six states. Every transition happens at a rising edge of ref_clk.
+bunsync_seq has seven states. Every transition happens at a rising edge of ref_clk.
 
 | State | pd | preset | cp_en | Leaves when |
 |---|---|---|---|---|
 | OFF | 1 | 0 | 0 | enable is 1, to BIAS |
 | BIAS | 0 | 0 | 0 | 16 cycles have passed, to PRESET |
-| PRESET | 0 | 1 | 0 | 10 cycles have passed and refmon is clear, to COUNT for a search, else to RUN |
+| PRESET | 0 | 1 | 0 | refmon is clear and 10 cycles have passed before a search, to COUNT, or 2 cycles otherwise, to ALIGN |
 | COUNT | 0 | 1 | 0 | a window of 32 cycles has closed, to WAIT |
-| WAIT | 0 | 1 | 0 | the count has returned, to COUNT at the next band or to RUN |
+| WAIT | 0 | 1 | 0 | the count has returned, to COUNT at the next band or to ALIGN |
+| ALIGN | 0 | 1 | 1 | 8 cycles have passed, to RUN, or refmon trips, to PRESET |
 | RUN | 0 | 0 | 1 | refmon trips or an error persists, to PRESET |
 
-enable = 0 sends every state to OFF at the first edge after the word arrives, and clears the band memory and cal_fail. A mode change, a change of the override, or restart sends every state except OFF and BIAS to PRESET. The new div_sel, the band and preset all change at that same edge. The band is then the override band if the override is enabled, else the band found last for that N if there is one, else 4 with a search to follow. restart clears the band memory first, so it always searches unless the override is enabled.
+enable = 0 sends every state to OFF at the first edge after the word arrives, and clears the band memory and cal_fail. A mode change, a change of the override, or restart sends every state except OFF and BIAS to PRESET. The new div_sel, the band, preset and cp_en low all take effect at that same edge. The band is then the override band if the override is enabled, else the band found last for that N if there is one, else 4 with a search to follow. restart clears the band memory first, so it always searches unless the override is enabled.
 
 ### Band search
 
@@ -76,11 +77,15 @@ Three windows settle every outcome except one. When bands 4, 2 and 1 all count a
 
 In the smoke testbench (below) a sweep of 51 targets across all eight bands at N = 20 ended in the band whose preset count is nearest 32 in 49 cases, and in the other two in a band within one count of it, which is the quantisation of a single window.
 
-The next window opens half a cycle after the band changes. A window takes 36 to 39 cycles from one opening to the next when fb_clk runs near the target, and 41 cycles when the count times out. The band found is stored for the current N, and the loop is released at once, because vctrl has been preset throughout the search.
+The next window opens half a cycle after the band changes. A window takes 36 to 39 cycles from one opening to the next when fb_clk runs near the target, and 41 cycles when the count times out. The band found is stored for the current N, and the acquisition follows at once, because vctrl has been preset throughout the search.
 
-### Release and errors
+### Acquisition and release
 
-The loop is released by preset low and cp_en high at the same reference edge. From then on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search that ended at band 0 or band 7 and the lock flag has not been set since that release, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release. The first lock flag after the release ends this rule, so a later error that persists in an end band (a runaway, for example) starts a new search like any other.
+Every release is preceded by 8 cycles in ALIGN, with cp_en high and preset still high. The detector and both pumps then run while the preset switch holds vctrl, so only the proportional path through the bias generator acts, and the fb_clk phase is pulled toward the reference before the integrating path is let go. The loop is released by preset low at the end of ALIGN. A change to a known band spends 2 cycles in PRESET with cp_en low first, because the divider's first period at the new N can be short enough to trip refmon (design note on refmon tripped by an in-band mode change). bunsync_lockdet is held inactive while preset is high, so the lock flag falls at the change and the lock windows start at the release.
+
+### Errors after release
+
+From the release on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search that ended at band 0 or band 7 and the lock flag has not been set since that release, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release. The first lock flag after the release ends this rule, so a later error that persists in an end band (a runaway, for example) starts a new search like any other.
 
 ### Lost reference
 
@@ -98,7 +103,7 @@ In lock fb_clk sits on the rising reference edges, so the rising count may be sa
 
 The samples pass one flop, not a two-flop synchroniser, because a second stage would move the trip past the fourth fb_clk edge. Every flop that reads a sample takes it one fb_clk period after it was captured, the settling time that a second stage would have, less the delay of the compare. cp_en and locked fell on the fourth fb_clk edge, 12 ns after the last reference edge, in the smoke testbench. The refmon testbench (tests/rtl/refmon_tb.sv) stops the reference with fb_clk 1 ps and 250 ps on either side of the last rising edge and runs fb_clk at 0.3 to 3.9 times the reference with no trip and at 4.5 times with a trip. The logic bench's model of late resolution covers bunsync_sync only, so the refmon testbench stands in for the two resolutions of a rising edge at the sample by placing fb_clk on either side of it.
 
-refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and releases again after 10 cycles. A reference that stops during the search or a preset is not caught by refmon, which is disarmed then. The sequencer simply waits for it, a window in progress counts too many edges, and if the band found is wrong the persistence rule searches again after release.
+refmon is armed only while the sequencer holds cp_en high. When the reference returns, the sequencer sees the trip, goes to PRESET at the held band, which disarms and clears refmon, and goes through ALIGN to a release once refmon is clear, at least 10 cycles later. A reference that stops in ALIGN trips refmon as in RUN. A reference that stops during the search or a preset with cp_en low is not caught by refmon, which is disarmed then. The sequencer simply waits for it, a window in progress counts too many edges, and if the band found is wrong the persistence rule searches again after release.
 
 ## Counters
 
@@ -111,7 +116,9 @@ bunsync_lockdet runs windows of 16 cycles back to back from the first edge after
 | Parameter | Value | Where |
 |---|---|---|
 | bias up | 16 reference cycles (64 ns against 50 ns at ss) | bunsync_seq BIAS_CYCLES |
-| preset before each release or search | 10 cycles | bunsync_seq PRESET_CYCLES |
+| preset before a search | 10 cycles | bunsync_seq PRESET_CYCLES |
+| preset with cp_en low before the acquisition, without a search | 2 cycles | bunsync_seq QUIET_CYCLES |
+| acquisition (cp_en and preset high) before each release | 8 cycles | bunsync_seq ALIGN_CYCLES |
 | search window, target | 32 cycles, 32 | bunsync_seq WINDOW |
 | count time-out after window close | 8 cycles | bunsync_fcount GRACE |
 | lock window, windows for lock | 16 cycles, 3 | bunsync_lockdet WINDOW, WINDOWS |
