@@ -16,28 +16,34 @@ ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
-from bunsync import ngspice, parameters  # noqa: E402
+from bunsync import measure, ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
 from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
-from bunsync.relock import (band_table, curve_guesses, cycles_to_lock, edge_index, pump_currents,  # noqa: E402
-                            pump_polarity, reset_overlap, ring_window, save_corner, settling_time_constant,
-                            table_grid)
+from bunsync.relock import (band_table, curve_guesses, cycles_to_lock, edge_index, extend_curve,  # noqa: E402
+                            lock_window, preset_guesses, pump_currents, pumped_span, pump_polarity, ratio_guesses, reset_overlap, ring_window, save_corner,
+                            settling_time_constant, table_grid)
 from bunsync.waveform import SimulationError, read_wrdata  # noqa: E402
 
 F_REF = parameters.F_REF
 PERIOD = 1 / F_REF
 TARGET = 20 * F_REF
-FULL_BANDS = (0, 4, 7)
+# band 7 first, since its curve is the shortest to run and sets the other two bands' guesses
+FULL_BANDS = (7, 4, 0)
 
-# the lock window's bench is not part of this tree yet, so the plant's inwin uses a tenth
-# of the reference period
-WINDOW = 400e-12
+# lock window: one up pulse wider than any window, at the 1 ps step that the cell needs
+WINDOW_EDGE = 0.2e-9
+WINDOW_PULSE = 0.85e-9
+WINDOW_STOP = 1.1e-9
 
-# Ring runs at the preset level and at the 5.0 GHz point, where every band runs above 2.4 GHz
-# at every corner: two cycles or more of start-up and three or more measured.
-SHORT_SETTLE = 1.0e-9
-SHORT_STOP = 2.5e-9
+# Band 0 at the preset level runs at 2.4 GHz or more at every corner, so its run holds two
+# cycles or more of start-up and two or more measured. Band 7 runs at over twice band 0.
+FIRST_SETTLE = 0.9e-9
+FIRST_STOP = 2.0e-9
+FASTEST_RATIO = 2.0
+
+# a ring at 4 GHz or more ran within 0.02 % of its final frequency from 0.3 ns after its start
+SHORTEST_SETTLE = 0.3e-9
 
 # the pumps' dc sweep is judged from here up, as the vco bench judges its own sweep
 SPAN_START = 0.15
@@ -73,9 +79,79 @@ def usable_span(levels, preset):
     return low, high
 
 
-def short_ring_runs(inputs, points, prefix):
-    return parameters.ring_frequencies(inputs, points, prefix, stops=[SHORT_STOP] * len(points),
-                                       settles=[SHORT_SETTLE] * len(points))
+def ring_deck(inputs, band, vbp, vbn, name, step, stop):
+    """The ring with its bias held and both converters, as parameters.ring_deck has it, but with
+    the output converter loaded by the buffer's first stage alone.
+
+    The rest of the buffer and its INVx8 load take a third of the run's CPU time, and without them
+    the ring's frequency was the same to six digits at ff (slow end of band 0, band 3 at the
+    preset level, band 7 near its fast end).
+    """
+    vdd = inputs["vdd"]
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+    return f"""ring with held bias
+.include {inputs['header']}
+.include {inputs['netlist']}
+.include {project_file('spice', 'vco.sp')}
+vsupply vdd 0 {{vdd}}
+vbpset vbp 0 {vbp:.6f}
+vbnset vbn 0 {vbn:.6f}
+vctl vctrl 0 0
+{bits}
+vmid trim 0 {{vdd/2}}
+xvco band0 band1 band2 vctrl vbp vbn ringp ringn vdd 0 vco
+xd2s_out ringp ringn trim clk_d2s vdd 0 d2s
+nfirst_n first clk_d2s 0 0 nmos_rvt l=20n nfin=2
+nfirst_p first clk_d2s vdd vdd pmos_rvt l=20n nfin=2
+cw_first first 0 {{0.15f*cap_scale}}
+xd2s_div ringp ringn trim clk_div vdd 0 d2s
+cw_ringp ringp 0 {{1.0f*cap_scale}}
+cw_ringn ringn 0 {{1.0f*cap_scale}}
+.ic v(ringp)={vdd} v(ringn)={vdd / 2}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {step:.1e} uic
+wrdata {name}.dat v(ringp) v(ringn)
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
+def ring_run(inputs, point, name, settle, stop):
+    """Frequency of one (band, vbp, vbn) point measured from `settle` to `stop`, run again at
+    the fine step when ngspice stops with too small a time step, as the other benches do."""
+    folder = inputs["folder"]
+    try:
+        ngspice.run(ring_deck(inputs, *point, name, parameters.RING_STEP, stop), name, folder)
+    except SimulationError:
+        if "Timestep too small" not in (folder / f"{name}.log").read_text():
+            raise
+        print(f"{name}: time step too small at {parameters.RING_STEP * 1e12:g} ps, "
+              f"run again at {parameters.RING_FINE_STEP * 1e12:g} ps")
+        ngspice.run(ring_deck(inputs, *point, name, parameters.RING_FINE_STEP, stop), name, folder)
+    data = read_wrdata(folder / f"{name}.dat", stop=stop)
+    return measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0, start=settle)
+
+
+def ring_runs(inputs, points, windows, names):
+    """Frequency of each (band, vbp, vbn) point, run one at a time, each with its own
+    (settle, stop) window."""
+    return np.array([ring_run(inputs, point, name, settle, stop)
+                     for point, (settle, stop), name in zip(points, windows, names)])
+
+
+def guessed_runs(inputs, points, guesses, names, cycles):
+    """ring_runs with each window `cycles` guessed cycles of start-up and as many measured, or
+    (start-up, measured) cycles for each point."""
+    counts = cycles if isinstance(cycles, list) else [cycles] * len(points)
+    counts = [count if isinstance(count, tuple) else (count, count) for count in counts]
+    windows = [ring_window(guess, settle_cycles=settle, cycles=measured, shortest=SHORTEST_SETTLE)
+               for guess, (settle, measured) in zip(guesses, counts)]
+    return ring_runs(inputs, points, windows, names)
 
 
 def overlap_deck(inputs, levels, vctrl):
@@ -84,7 +160,7 @@ def overlap_deck(inputs, levels, vctrl):
 vsupply vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 ven en 0 {{vdd}}
-vclock clock_src 0 pulse(0 {{vdd}} 1n 20p 20p 1n 2n)
+vclock clock_src 0 pulse(0 {{vdd}} 0.3n 20p 20p 0.5n 1n)
 xref_drv clock_src ref vbench 0 bench_driver
 xfb_drv clock_src fb vbench 0 bench_driver
 xpfd ref fb en up upb dn dnb vdd 0 pfd
@@ -105,7 +181,7 @@ cw_dnb dnb 0 {{0.5f*cap_scale}}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 3.5n 0 1p
+tran 1p 1.8n 0 2p
 wrdata overlap.dat v(up) v(dn)
 echo bunsync: analysis done
 .endc
@@ -113,6 +189,90 @@ echo bunsync: analysis done
 """
     return (f"detector overlap\n.include {inputs['header']}\n.include {inputs['netlist']}\n" + BENCH_DRIVER
             + body + control)
+
+
+def window_deck(inputs):
+    edge, pulse = WINDOW_EDGE, WINDOW_PULSE
+    return f"""lock window, one wide up pulse
+.include {inputs['header']}
+.include {inputs['netlist']}
+{BENCH_DRIVER}
+vsupply vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {edge - 10e-12:.4e} 20p 20p {2e-9 - 20e-12:.4e} 4n)
+xref_drv ref_src ref vbench 0 bench_driver
+vup up_src 0 pulse(0 {{vdd}} {edge + 10e-12:.4e} 20p 20p {pulse:.4e} 4n)
+xup_drv up_src up vbench 0 bench_driver
+vdn dn 0 0
+xdut ref up dn inwin vdd 0 lockwin
+cw_ref ref 0 {{0.5f*cap_scale}}
+cw_up up 0 {{0.5f*cap_scale}}
+cw_dn dn 0 {{0.5f*cap_scale}}
+cw_inwin inwin 0 {{0.5f*cap_scale}}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {WINDOW_STOP:.4e} 0 1p
+wrdata window.dat v(up) v(xdut.ramp) v(xdut.wide)
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
+def impedance_deck(inputs, vctrl):
+    """parameters.vbp_impedance's ac run at vbp, without the lock window.
+
+    The window hangs on the detector's outputs alone, which the ac run holds still, so it cannot
+    load vbp. With it the operating point failed at ff at the 5.0 GHz point (0.34623 V) after 69
+    CPU seconds. At 0.34723 V, where both converge, R, C2 and vbn's share came out the same to
+    six digits with and without it.
+    """
+    body, _ = parameters.core_body(probe=False)
+    lines = body.splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xlockwin ")]
+    if len(kept) != len(lines) - 1:
+        raise SimulationError("the top level's core does not hold exactly one xlockwin")
+    body = "\n".join(kept) + "\n"
+    return f"""impedance at vbp
+.include {inputs['header']}
+.include {inputs['netlist']}
+{BENCH_DRIVER}
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vctl vctrl 0 {vctrl:.5f}
+iinject 0 vbp dc 0 ac 1
+rpd pd 0 1k
+rpreset preset 0 1k
+rcp_en cp_en 0 1k
+rref ref_clk 0 1k
+rfb fb_clk 0 1k
+rband0 band0 0 1k
+rband1 band1 0 1k
+rband2 band2 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rclk_out clk_out 0 1meg
+rinwin inwin 0 1meg
+{body}{parameters.ring_loads()}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1e4 1e11
+wrdata impedance.dat v(vbp) v(vbn)
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
+def vbp_impedance(inputs, vctrl):
+    ngspice.run(impedance_deck(inputs, vctrl), "impedance", inputs["folder"])
+    data = parameters.read_wrdata_complex(inputs["folder"] / "impedance.dat")
+    return parameters.fit_impedance(data["frequency"], data["v(vbp)"], data["v(vbn)"])
 
 
 def block_simulations(inputs):
@@ -133,38 +293,53 @@ def block_simulations(inputs):
     def point(band, vctrl):
         return band, parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)
 
-    presets = short_ring_runs(inputs, [point(band, level) for band in range(parameters.BANDS)], "preset")
+    # preset frequencies: band 0, then band 7, then the bands between from their guesses
+    last = parameters.BANDS - 1
+    slowest = ring_runs(inputs, [point(0, level)], [(FIRST_SETTLE, FIRST_STOP)], ["preset_0"])[0]
+    fastest = guessed_runs(inputs, [point(last, level)], [FASTEST_RATIO * slowest], [f"preset_{last}"], [2])[0]
+    guesses = preset_guesses(slowest, fastest, parameters.BANDS)
+    bands = range(1, last)
+    between = guessed_runs(inputs, [point(band, level) for band in bands], guesses[1:last],
+                           [f"preset_{band}" for band in bands], [2] * len(bands))
+    presets = np.concatenate(([slowest], between, [fastest]))
 
-    # The curves run from 0.85 GHz to 18 GHz, so each run lasts a few cycles of its own, guessed
-    # from the tail current. A fixed 2 ns window sees one edge at the slow end, and fixed 3.5 ns
-    # runs put the bench over its CPU budget at ff.
+    # three whole bands near the preset level
+    # Each run lasts a few cycles of its own. Band 7's guesses come from the tail current, which
+    # overstates the spread by up to a third, and the other bands' from band 7's measured points.
+    # The ends of the usable range are not run, since the loop never takes vctrl there once the
+    # pumps are on (checked on every run below), and the curve is carried on linearly to them.
     currents = np.interp(grid, levels["vctrl"], levels["id"])
-    names, points, settles, stops = [], [], [], []
+    inner = [index for index in range(1, grid.size - 1) if index != preset_index]
+    curves = {}
     for band in FULL_BANDS:
-        guesses = curve_guesses(presets[band], currents, currents[preset_index])
-        for index, vctrl in enumerate(grid):
-            if index != preset_index:
-                settle, stop = ring_window(guesses[index], settle_cycles=3, cycles=3)
-                names.append((band, index))
-                points.append(point(band, vctrl))
-                settles.append(settle)
-                stops.append(stop)
-    measured = dict(zip(names, parameters.ring_frequencies(inputs, points, "curve", stops=stops, settles=settles)))
-    for band in FULL_BANDS:
-        measured[(band, preset_index)] = presets[band]
-    curves = {band: np.array([measured[(band, index)] for index in range(grid.size)]) for band in FULL_BANDS}
+        if not curves:
+            guesses = curve_guesses(presets[band], currents, currents[preset_index])
+        else:
+            first = FULL_BANDS[0]
+            guesses = ratio_guesses(curves[first], presets[first], presets[band])
+        curve = np.full(grid.size, np.nan)
+        curve[preset_index] = presets[band]
+        curve[inner] = guessed_runs(inputs, [point(band, grid[index]) for index in inner], guesses[inner],
+                                    [f"curve_{band}_{index}" for index in inner], [(2, 3)] * len(inner))
+        curves[band] = extend_curve(grid, curve)
     table = band_table(grid, curves, presets, preset_index)
 
     # 5.0 ghz point
     band = int(np.argmin(np.abs(presets - TARGET)))
     vctrl = table.vctrl_at(band, TARGET)
-    gains = parameters.gains(levels, band, vctrl,
-                             short_ring_runs(inputs, parameters.gain_points(levels, band, vctrl), "gains"))
-    impedance = parameters.vbp_impedance(inputs, vctrl)
+    gain_points = parameters.gain_points(levels, band, vctrl)
+    gains = parameters.gains(levels, band, vctrl, guessed_runs(
+        inputs, gain_points, [TARGET] * len(gain_points), [f"gains_{index}" for index in range(len(gain_points))],
+        [(2, 4)] * len(gain_points)))
+    impedance = vbp_impedance(inputs, vctrl)
     ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
     data = read_wrdata(folder / "overlap.dat")
     overlaps = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], inputs["vdd"] / 2)
     nominal, mismatch = pump_currents(levels, vctrl, polarity[0])
+    ngspice.run(window_deck(inputs), "window", folder)
+    data = read_wrdata(folder / "window.dat")
+    window = lock_window(data["time"], data["v(up)"], data["v(xdut.ramp)"], data["v(xdut.wide)"],
+                         inputs["vdd"] / 2)
 
     kp = gains["kp"] + gains["kn"] * impedance["vbn_share"]
     params = LoopParameters(f_ref=F_REF, n=20, icp1=polarity[0] * nominal, icp2=polarity[1] * nominal,
@@ -172,7 +347,7 @@ def block_simulations(inputs):
                             kp=kp, reset_overlap=float(overlaps[-1]), mismatch=mismatch)
     return {"table": table, "params": params, "preset_level": level, "preset_resistance": preset_resistance,
             "limits": (low, high), "band": band, "vctrl": vctrl, "gains": gains, "impedance": impedance,
-            "presets": presets, "kp_ratio": kp / gains["frequency"]}
+            "presets": presets, "kp_ratio": kp / gains["frequency"], "window": window}
 
 
 # cocotb run
@@ -240,6 +415,15 @@ def run_figures(record):
     return results
 
 
+def pumped_outside(record, span):
+    """Why the pumps ran with vctrl outside the measured part of the band table, or None."""
+    low, high = pumped_span(record["vctrl"], record["pumps"])
+    print(f"vctrl_pumped_v = {low:.4f} to {high:.4f}")
+    if low < span[0] or high > span[1]:
+        return f"vctrl reached {low:.4f} to {high:.4f} V with the pumps on, outside {span[0]:.4f} to {span[1]:.4f} V"
+    return None
+
+
 def describe(run):
     if run["kind"] == "cold_start":
         return f"cold start at N = {run['to']} from pd released"
@@ -261,7 +445,7 @@ def main():
     params, table = blocks["params"], blocks["table"]
     save_corner(folder / "corner.json", table, params, preset_level=blocks["preset_level"],
                 preset_resistance=blocks["preset_resistance"], kp_ratio=blocks["kp_ratio"],
-                limits=list(blocks["limits"]), window=WINDOW)
+                limits=list(blocks["limits"]), window=blocks["window"])
 
     print("relock: controller RTL (Icarus, cocotb) around the large-signal loop model, "
           "with this corner's block simulations (schematic)")
@@ -269,9 +453,12 @@ def main():
     print(f"preset_ohm = {blocks['preset_resistance']:.2f}")
     print(f"vctrl_lo_v = {blocks['limits'][0]:.4f}")
     print(f"vctrl_hi_v = {blocks['limits'][1]:.4f}")
+    measured = (float(table.vctrl[1]), float(table.vctrl[-2]))
+    print(f"table_measured_v = {measured[0]:.4f} to {measured[1]:.4f}")
     for band, value in enumerate(blocks["presets"]):
-        lowest, highest = table.frequency(band, blocks["limits"][1]), table.frequency(band, blocks["limits"][0])
-        print(f"band {band}: {lowest / 1e9:.3f} to {highest / 1e9:.3f} GHz, preset {value / 1e9:.4f} GHz")
+        lowest, highest = table.frequency(band, measured[1]), table.frequency(band, measured[0])
+        print(f"band {band}: {lowest / 1e9:.3f} to {highest / 1e9:.3f} GHz over the measured points, "
+              f"preset {value / 1e9:.4f} GHz")
     print(f"band_5g = {blocks['band']}")
     print(f"vctrl_5g_v = {blocks['vctrl']:.4f}")
     print(f"ring_5g_ghz = {blocks['gains']['frequency'] / 1e9:.4f}")
@@ -286,7 +473,7 @@ def main():
     print(f"r_kohm = {params.r / 1e3:.4f}")
     print(f"vbn_share = {blocks['impedance']['vbn_share']:.4f}")
     print(f"reset_overlap_ps = {params.reset_overlap * 1e12:.1f}")
-    print(f"lock_window_ps = {WINDOW * 1e12:.0f}")
+    print(f"lock_window_ps = {blocks['window'] * 1e12:.1f}")
 
     outcome = run_cocotb(folder, cases())
     broken = [f"{name}: {message}" for name, message in outcome.items() if message is not None]
@@ -300,6 +487,9 @@ def main():
             broken.append(f"{case}: no record")
             continue
         record = json.loads(path.read_text())
+        outside = pumped_outside(record, measured)
+        if outside:
+            broken.append(f"{case}: {outside}")
         results = run_figures(record)
         for index, run in enumerate(results):
             # the stale cases repeat the mode case's cold start and first search

@@ -85,6 +85,8 @@ class Record:
             "errors": [None if np.isnan(value) else float(value) for value in plant.edge_errors()],
             "frequencies": [float(value) for value in plant.cycle_frequency()],
             "n": list(plant.ref_n),
+            "vctrl": [float(value) for value in plant.ref_vctrl],
+            "pumps": [bool(value) for value in plant.ref_pumps],
             "runs": self.runs,
             "problems": self.problems,
         }

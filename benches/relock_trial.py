@@ -10,22 +10,27 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
+from bunsync.logic import search_bands  # noqa: E402
+from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LinearLoop, LoopParameters  # noqa: E402
+from bunsync.relock import in_band_relock, load_corner  # noqa: E402
 
 MODES = (10, 12, 16, 20)
 
 
-def sequencer_sources(folder, preset_cycles, rtl=ROOT / "rtl"):
-    """The RTL copied into `folder` with the sequencer's preset count set to `preset_cycles`."""
+def sequencer_sources(folder, counts, rtl=ROOT / "rtl"):
+    """The RTL copied into `folder` with the sequencer's parameters in `counts` (name to value)
+    set as their defaults."""
     copy = folder / "rtl"
     copy.mkdir(parents=True, exist_ok=True)
     sources = []
     for source in sorted(Path(rtl).glob("*.sv")):
         text = source.read_text()
         if source.name == "bunsync_seq.sv":
-            text, count = re.subn(r"(parameter int PRESET_CYCLES\s*=\s*)\d+", rf"\g<1>{preset_cycles}", text)
-            if count != 1:
-                raise ValueError("no PRESET_CYCLES default in bunsync_seq.sv")
+            for name, value in counts.items():
+                text, count = re.subn(rf"(parameter int {name}\s*=\s*)\d+", rf"\g<1>{int(value)}", text)
+                if count != 1:
+                    raise ValueError(f"no {name} default in bunsync_seq.sv")
         (copy / source.name).write_text(text)
         sources.append(copy / source.name)
     if "bunsync_seq.sv" not in [source.name for source in sources]:
@@ -93,16 +98,26 @@ def linear(arguments):
               f"worst peaking {max(row[3] for row in rows):.2f} dB")
 
 
+def counts_of(arguments):
+    counts = {name: value for name, value in (("PRESET_CYCLES", arguments.preset_cycles),
+                                              ("QUIET_CYCLES", arguments.quiet_cycles),
+                                              ("ALIGN_CYCLES", arguments.align_cycles)) if value is not None}
+    if any(value < 0 for value in counts.values()) or counts.get("PRESET_CYCLES", 1) < 1:
+        raise ValueError("cycle counts must not be negative and the preset count must be positive")
+    return counts
+
+
 def in_band(arguments):
-    if arguments.preset_cycles < 1 or arguments.resistor_scale <= 0:
-        raise ValueError("the preset count and the resistor scale must be positive")
+    counts = counts_of(arguments)
+    if arguments.resistor_scale <= 0:
+        raise ValueError("the resistor scale must be positive")
     folder = arguments.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     document = json.loads(arguments.corner.read_text())
     document["params"]["r"] *= arguments.resistor_scale
     (folder / "corner.json").write_text(json.dumps(document, indent=1))
 
-    outcome = relock.run_cocotb(folder, ["mode_changes"], sequencer_sources(folder, arguments.preset_cycles))
+    outcome = relock.run_cocotb(folder, ["mode_changes"], sequencer_sources(folder, counts))
     broken = [f"{name}: {message}" for name, message in outcome.items() if message is not None]
     record = json.loads((folder / "mode_changes.json").read_text())
     counts = []
@@ -123,6 +138,28 @@ def in_band(arguments):
         sys.exit(1)
 
 
+def sequence(arguments):
+    """Every in-band pair of the plant alone, for each (quiet, align) pair of counts."""
+    table, params, values = load_corner(arguments.corner)
+    params = replace(params, r=params.r * arguments.resistor_scale)
+    presets = [table.frequency(band, values["preset_level"]) for band in range(table.bands)]
+    bands = {n: search_bands(presets, n * params.f_ref, slack=0)[0] for n in MODES}
+    print("bands: " + ", ".join(f"N = {n} band {band} ({100 * (presets[band] / (n * params.f_ref) - 1):+.2f} %)"
+                                for n, band in bands.items()))
+    for pair in arguments.counts:
+        quiet, align = (int(value) for value in pair.split(","))
+        rows = []
+        for old in MODES:
+            for new in MODES:
+                if old != new:
+                    lock, pull = in_band_relock(table, params, values, old, new, bands, quiet, align,
+                                                inwin_after=arguments.inwin_after)
+                    rows.append((old, new, lock, pull))
+        wait = "" if arguments.inwin_after is None else f" (release on inwin after {arguments.inwin_after})"
+        print(f"quiet {quiet}, align {align}{wait}: worst {max(row[2] for row in rows)} cycles; "
+              + ", ".join(f"{old} to {new} {lock} (pull-in {pull})" for old, new, lock, pull in rows))
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -130,16 +167,25 @@ def main():
                                "file that the bench wrote, with the preset count and the loop resistor changed")
     band.add_argument("corner", type=Path, help="corner.json of a relock bench run")
     band.add_argument("out", type=Path)
-    band.add_argument("--preset-cycles", type=int, required=True)
+    band.add_argument("--preset-cycles", type=int)
+    band.add_argument("--quiet-cycles", type=int)
+    band.add_argument("--align-cycles", type=int)
     band.add_argument("--resistor-scale", type=float, default=1.0)
+    plant = commands.add_parser("sequence", help="in-band relock of the plant alone from a corner file, for quiet "
+                                "and acquisition counts given as QUIET,ALIGN")
+    plant.add_argument("corner", type=Path, help="corner.json of a relock bench run")
+    plant.add_argument("counts", nargs="+")
+    plant.add_argument("--resistor-scale", type=float, default=1.0)
+    plant.add_argument("--inwin-after", type=int, help="release at the first inwin high after this many cycles "
+                       "of acquisition, the acquisition count being the longest wait")
     model = commands.add_parser("linear", help="zeta, bandwidth and peaking of the model bench's loops with the "
                                 "loop resistor scaled")
     model.add_argument("log", type=Path, help="output of a model bench run")
     model.add_argument("scales", type=float, nargs="+")
     arguments = parser.parse_args()
     try:
-        (in_band if arguments.command == "in-band" else linear)(arguments)
-    except (ValueError, OSError) as error:
+        {"in-band": in_band, "linear": linear, "sequence": sequence}[arguments.command](arguments)
+    except (ValueError, OSError, NotLocked) as error:
         print(f"trial failed: {error}", file=sys.stderr)
         sys.exit(1)
 

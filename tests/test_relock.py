@@ -6,8 +6,9 @@ import pytest
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LoopParameters
 from bunsync.relock import (band_span, band_table, curve_guesses, cycles_to_lock, drift_scale, edge_index,
-                            load_corner, pump_currents, pump_polarity, reset_overlap, ring_window, save_corner,
-                            scaled_table, settling_time_constant, stale_scale, table_grid)
+                            extend_curve, in_band_relock, load_corner, lock_window, pumped_span, preset_guesses, pump_currents, pump_polarity, ratio_guesses,
+                            reset_overlap, ring_window, save_corner, scaled_table, settling_time_constant,
+                            stale_scale, table_grid)
 
 PERIOD = 4e-9
 N = 20
@@ -255,15 +256,20 @@ def trial_module():
     return module
 
 
-def test_trial_sets_the_preset_count(tmp_path):
+def test_trial_sets_the_sequencer_counts(tmp_path):
     from pathlib import Path
 
     rtl = Path(__file__).resolve().parents[1] / "rtl"
-    sources = trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+    counts = {"PRESET_CYCLES": 4, "QUIET_CYCLES": 3, "ALIGN_CYCLES": 6}
+    sources = trial_module().sequencer_sources(tmp_path / "trial", counts, rtl)
     assert sorted(source.name for source in sources) == sorted(source.name for source in rtl.glob("*.sv"))
     text = (tmp_path / "trial" / "rtl" / "bunsync_seq.sv").read_text()
     assert "parameter int PRESET_CYCLES = 4," in text
-    assert text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,") == (rtl / "bunsync_seq.sv").read_text()
+    assert "parameter int QUIET_CYCLES  = 3," in text
+    assert "parameter int ALIGN_CYCLES  = 6," in text
+    restored = (text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,").replace("QUIET_CYCLES  = 3,", "QUIET_CYCLES  = 2,")
+                .replace("ALIGN_CYCLES  = 6,", "ALIGN_CYCLES  = 8,"))
+    assert restored == (rtl / "bunsync_seq.sv").read_text()
     assert (tmp_path / "trial" / "rtl" / "bunsync_ctrl.sv").read_text() == (rtl / "bunsync_ctrl.sv").read_text()
 
 
@@ -272,11 +278,11 @@ def test_trial_without_the_count_fails(tmp_path):
     rtl.mkdir()
     (rtl / "bunsync_seq.sv").write_text("module bunsync_seq #(parameter int WINDOW = 32) ();\nendmodule\n")
     with pytest.raises(ValueError, match="PRESET_CYCLES"):
-        trial_module().sequencer_sources(tmp_path / "trial", 4, rtl)
+        trial_module().sequencer_sources(tmp_path / "trial", {"PRESET_CYCLES": 4}, rtl)
     (rtl / "bunsync_seq.sv").unlink()
     (rtl / "other.sv").write_text("module other;\nendmodule\n")
     with pytest.raises(ValueError, match="no bunsync_seq.sv"):
-        trial_module().sequencer_sources(tmp_path / "trial2", 4, rtl)
+        trial_module().sequencer_sources(tmp_path / "trial2", {"PRESET_CYCLES": 4}, rtl)
 
 
 def model_output(ratio=1.0):
@@ -347,3 +353,143 @@ def test_curve_guesses_follow_the_current():
         curve_guesses(4e9, [2e-3, 0.0], 1e-3)
     with pytest.raises(ValueError):
         curve_guesses(4e9, [2e-3], -1e-3)
+
+
+def test_preset_guesses_take_the_period_linear_in_the_code():
+    guesses = preset_guesses(2e9, 8e9, 8)
+    assert guesses[0] == pytest.approx(2e9)
+    assert guesses[-1] == pytest.approx(8e9)
+    # periods 500 ps to 125 ps in seven equal steps
+    assert 1 / guesses[3] == pytest.approx(500e-12 - 3 * 375e-12 / 7)
+    assert (np.diff(guesses) > 0).all()
+    for slowest, fastest in ((8e9, 2e9), (0.0, 2e9), (2e9, 2e9)):
+        with pytest.raises(ValueError):
+            preset_guesses(slowest, fastest, 8)
+    with pytest.raises(ValueError):
+        preset_guesses(2e9, 8e9, 1)
+
+
+def test_ratio_guesses_scale_the_other_band():
+    guesses = ratio_guesses([10e9, 5e9, 2e9], 5e9, 3e9, margin=0.5)
+    assert guesses == pytest.approx([3e9, 1.5e9, 0.6e9])
+    assert ratio_guesses([10e9, 5e9], 5e9, 3e9)[0] == pytest.approx(0.85 * 6e9)
+    for curve, preset, margin in (([10e9, 0.0], 3e9, 0.85), ([10e9], -3e9, 0.85), ([10e9], 3e9, 1.5)):
+        with pytest.raises(ValueError):
+            ratio_guesses(curve, 5e9, preset, margin=margin)
+
+
+def window_waveforms(start=1e-9, fall=1.40e-9, rise=1.44e-9, end=1.9e-9):
+    time = np.arange(0, 2.5e-9, 1e-12)
+    up = np.where((time >= start) & (time < end), 0.7, 0.0)
+    ramp = np.where(time < start, 0.7, np.clip(0.7 - (time - start) * 0.35 / (fall - start), 0, 0.7))
+    wide = np.where(time >= rise, 0.7, 0.0)
+    return time, up, ramp, wide
+
+
+def test_lock_window_between_ramp_and_wide():
+    time, up, ramp, wide = window_waveforms()
+    assert lock_window(time, up, ramp, wide, 0.35) == pytest.approx(420e-12, abs=1.5e-12)
+    time, up, ramp, wide = window_waveforms(fall=1.2e-9, rise=1.26e-9)
+    assert lock_window(time, up, ramp, wide, 0.35) == pytest.approx(230e-12, abs=1.5e-12)
+
+
+def test_lock_window_needs_a_pulse_wider_than_it():
+    time, up, ramp, wide = window_waveforms(end=1.42e-9)
+    with pytest.raises(ValueError):
+        lock_window(time, up, ramp, wide, 0.35)
+    time, up, ramp, wide = window_waveforms()
+    with pytest.raises(ValueError):
+        lock_window(time, up, ramp, np.zeros(time.size), 0.35)
+    with pytest.raises(ValueError):
+        lock_window(time, np.zeros(time.size), ramp, wide, 0.35)
+    with pytest.raises(ValueError):
+        lock_window(time[:-1], up, ramp, wide, 0.35)
+
+
+# in-band relock of the plant alone
+
+RELOCK_GRID = np.array([0.22, 0.28, 0.3127, 0.345, 0.455])
+RELOCK_BANDS = {10: 0, 12: 1, 16: 2, 20: 3}
+RELOCK_VALUES = {"preset_level": 0.3127, "preset_resistance": 37.4, "kp_ratio": -3.49, "limits": [0.22, 0.455],
+                 "window": 4e-10}
+
+
+def relock_plant(error=0.0, icp=-93.5e-6):
+    """A table whose band for each N runs `error` off N·250 MHz at the preset level, and ss-like
+    loop parameters (the ring slows as vctrl rises, so up drives the sink)."""
+    targets = np.array([2.5e9, 3e9, 4e9, 5e9]) * (1 + error)
+    table = BandTable(RELOCK_GRID, targets[:, None] * (1 - 3.5 * (RELOCK_GRID - 0.3127))[None, :])
+    params = LoopParameters(f_ref=250e6, n=20, icp1=icp, icp2=icp, c1=230e-12, c2=13.1e-12, r=611.6, kv=-17.5e9,
+                            kp=-17.45e9, reset_overlap=59e-12)
+    return table, params
+
+
+def test_acquisition_takes_out_the_phase_error():
+    table, params = relock_plant()
+    aligned, pull = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8)
+    # no frequency error at the preset level: only the phase at release is left
+    assert 10 <= aligned <= 40
+    assert pull <= aligned
+    released, _ = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 10, 0)
+    assert released >= 2 * aligned
+
+
+def test_frequency_error_at_the_preset_sets_the_pull_in():
+    for error in (-0.045, 0.045):
+        table, params = relock_plant(error)
+        lock, pull = in_band_relock(table, params, RELOCK_VALUES, 10, 20, RELOCK_BANDS, 2, 8)
+        assert lock >= 80
+        assert 60 <= pull <= lock
+
+
+def test_relock_with_reversed_pumps_never_locks():
+    table, params = relock_plant(-0.045, icp=93.5e-6)
+    with pytest.raises(NotLocked):
+        in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8)
+
+
+def test_release_on_inwin_comes_within_the_wait():
+    table, params = relock_plant(-0.03)
+    fixed, _ = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8)
+    early, _ = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8, inwin_after=8)
+    assert early == fixed
+    waited, _ = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 16, inwin_after=2)
+    assert 20 <= waited <= 2 * fixed
+
+
+def test_relock_sequence_garbled():
+    table, params = relock_plant()
+    for after in (-1, 9, 1.5):
+        with pytest.raises(ValueError):
+            in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8, inwin_after=after)
+    for quiet, align in ((-1, 8), (2.5, 8), (0, 0)):
+        with pytest.raises(ValueError):
+            in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, quiet, align)
+    with pytest.raises(KeyError):
+        in_band_relock(table, params, RELOCK_VALUES, 20, 14, RELOCK_BANDS, 2, 8)
+
+
+def test_extend_curve_carries_the_inner_slopes():
+    grid = np.array([0.2, 0.3, 0.35, 0.4, 0.5])
+    curve = extend_curve(grid, [np.nan, 4e9, 3.5e9, 3e9, np.nan])
+    assert curve[0] == pytest.approx(5e9)
+    assert curve[-1] == pytest.approx(2e9)
+    assert curve[1:-1] == pytest.approx([4e9, 3.5e9, 3e9])
+    # a steep slow side stops at the floor
+    steep = extend_curve(grid, [np.nan, 4e9, 3.5e9, 1e9, np.nan])
+    assert steep[-1] == pytest.approx(0.2e9)
+
+
+def test_extend_curve_garbled():
+    grid = np.array([0.2, 0.3, 0.35, 0.4, 0.5])
+    for curve in ([np.nan, 4e9, np.nan, 3e9, np.nan], [0, 3e9, 3.5e9, 4e9, 0], [0, 4e9, 3.5e9, 3e9]):
+        with pytest.raises(ValueError):
+            extend_curve(grid, curve)
+
+
+def test_pumped_span_both_orders():
+    assert pumped_span([0.30, 0.25, 0.31, 0.40], [False, True, True, False]) == (0.25, 0.31)
+    assert pumped_span([0.31, 0.25, 0.30, 0.20], [True, True, False, False]) == (0.25, 0.31)
+    for vctrl, pumps in (([0.3, 0.31], [False, False]), ([0.3], [True, True]), ([0.3, 0.31], [1, 0])):
+        with pytest.raises(ValueError):
+            pumped_span(vctrl, pumps)

@@ -87,6 +87,7 @@ class LoopPlant:
         self.ref_phase = []
         self.ref_n = []
         self.ref_band = []
+        self.ref_pumps = []
 
     @property
     def time(self):
@@ -152,7 +153,7 @@ class LoopPlant:
 
     def _records(self):
         return (self.fb_edges, self.ref_times, self.ref_inwin, self.ref_vctrl, self.ref_phase, self.ref_n,
-                self.ref_band)
+                self.ref_band, self.ref_pumps)
 
     # stepping
 
@@ -284,6 +285,7 @@ class LoopPlant:
         self.ref_phase.append(state.phase)
         self.ref_n.append(self.n)
         self.ref_band.append(self.band)
+        self.ref_pumps.append(self.cp_en and not self.pd)
 
         if self.cp_en and not self.pd and not state.up:
             state.up = True

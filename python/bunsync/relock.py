@@ -7,8 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from dataclasses import replace
+
 from . import measure
 from .model import BandTable, LoopParameters, _number
+from .plant import LoopPlant
 
 HOLD = 16
 PHASE_TOLERANCE = 0.01
@@ -76,6 +79,24 @@ def band_table(grid, curves, presets, preset_index):
     return BandTable(grid, freq)
 
 
+def extend_curve(grid, curve, floor=0.2):
+    """A curve measured at the inner points of the grid, carried linearly to both ends from its
+    outermost two points on each side. At the slow end it is held above `floor` times the last
+    measured frequency, so that the curve stays positive and falling."""
+    grid = measure._vector("grid", grid)
+    measure._increasing("grid", grid)
+    curve = np.array(curve, dtype=float)
+    if curve.shape != grid.shape or grid.size < 4:
+        raise ValueError(f"a curve of {curve.size} points for a grid of {grid.size}, at least 4 needed")
+    inner = curve[1:-1]
+    if not np.isfinite(inner).all() or (inner <= 0).any() or (np.diff(inner) >= 0).any():
+        raise ValueError("the measured points must be positive and fall as vctrl rises")
+    low = curve[1] + (curve[2] - curve[1]) / (grid[2] - grid[1]) * (grid[0] - grid[1])
+    high = curve[-2] + (curve[-2] - curve[-3]) / (grid[-2] - grid[-3]) * (grid[-1] - grid[-2])
+    curve[0], curve[-1] = low, max(high, floor * curve[-2])
+    return curve
+
+
 def ring_window(guess, settle_cycles=5, cycles=4, shortest=0.5e-9):
     """Start of the measurement and stop time of a held-bias ring run whose frequency is
     about `guess`, in cycles of that guess. The start is never earlier than `shortest`."""
@@ -100,6 +121,30 @@ def curve_guesses(preset_frequency, currents, preset_current):
     if preset_frequency <= 0 or preset_current <= 0 or (currents <= 0).any():
         raise ValueError("frequencies and currents must be positive")
     return preset_frequency * currents / preset_current
+
+
+def preset_guesses(slowest, fastest, bands):
+    """Preset frequency of each band from those of the two end bands, with the period linear in
+    the band code, since the band capacitors load the ring nodes in binary steps."""
+    slowest, fastest = _number("slowest", slowest), _number("fastest", fastest)
+    if not 0 < slowest < fastest:
+        raise ValueError(f"end bands at {slowest:.6g} and {fastest:.6g} Hz are not in order")
+    if int(bands) != bands or bands < 2:
+        raise ValueError(f"bands must be a whole number of at least 2, got {bands!r}")
+    codes = np.arange(int(bands)) / (int(bands) - 1)
+    return 1 / (1 / slowest + codes * (1 / fastest - 1 / slowest))
+
+
+def ratio_guesses(curve, curve_preset, preset, margin=0.85):
+    """A band's frequency on the grid, guessed as its preset frequency times another band's
+    measured curve over that band's preset frequency, lowered by `margin` so that a run of a few
+    guessed cycles never holds fewer real ones. Across bands these ratios differ by under 10 %."""
+    curve = measure._vector("curve", curve)
+    curve_preset, preset = _number("curve_preset", curve_preset), _number("preset", preset)
+    margin = _number("margin", margin)
+    if curve_preset <= 0 or preset <= 0 or (curve <= 0).any() or not 0 < margin <= 1:
+        raise ValueError("frequencies must be positive and the margin within (0, 1]")
+    return margin * preset * curve / curve_preset
 
 
 def scaled_table(table, scale):
@@ -219,6 +264,27 @@ def reset_overlap(time, up, down, threshold):
     return (time[stops[:count]] - time[starts[:count]])
 
 
+def lock_window(time, up, ramp, wide, threshold):
+    """Lock window from one up pulse wider than it: the time from up rising to the switching of
+    the inverter on the ramp node, taken halfway between the ramp falling and its output (wide)
+    rising through `threshold`."""
+    time = measure._vector("time", time)
+    up, ramp, wide = (measure._vector(name, value) for name, value in (("up", up), ("ramp", ramp), ("wide", wide)))
+    measure._same_length(time=time, up=up, ramp=ramp, wide=wide)
+    starts = measure.crossings(time, up, threshold, "rise")
+    if starts.size != 1:
+        raise ValueError(f"{starts.size} rising edges of up, one needed")
+    falls = measure.crossings(time, ramp, threshold, "fall")
+    rises = measure.crossings(time, wide, threshold, "rise")
+    falls, rises = falls[falls > starts[0]], rises[rises > starts[0]]
+    if falls.size == 0 or rises.size == 0:
+        raise ValueError("the ramp does not cross the threshold during the pulse")
+    ends = measure.crossings(time, up, threshold, "fall")
+    if ends.size and ends[0] < rises[0]:
+        raise ValueError("up ends before wide rises, so the pulse lies inside the window")
+    return float((falls[0] + rises[0]) / 2 - starts[0])
+
+
 # corner data handed to the cocotb run
 
 def save_corner(path, table, params, **values):
@@ -265,6 +331,71 @@ def cycles_to_lock(errors, frequencies, n, start, period, hold=HOLD):
         periods = np.where(frequencies[start:] > 0, 1 / frequencies[start:], np.inf)
     return measure.lock_cycle(errors[start:-1], periods, period, n, hold=hold,
                               phase_tol=PHASE_TOLERANCE, freq_tol=FREQUENCY_TOLERANCE)
+
+
+def in_band_relock(table, params, values, old, new, bands, quiet, align, settle=80, cycles=300, inwin_after=None):
+    """The plant alone through an in-band mode change: locked at N = old, then preset with the
+    pumps off for `quiet` cycles and on for `align` more, then released at N = new. With
+    inwin_after, the release comes instead at the first reference edge with inwin high once
+    that many cycles of `align` have passed, and at the end of `align` at the latest.
+
+    values holds preset_level, preset_resistance, kp_ratio, limits and window as in a corner file,
+    and bands maps each N to its band. Returns the cycles from the change to Locked and to the
+    first of the cycles whose mean period stays within 0.1 % of its target (the pull-in).
+    """
+    for name, count in (("quiet", quiet), ("align", align)):
+        if int(count) != count or count < 0:
+            raise ValueError(f"{name} must be a whole number of cycles, got {count!r}")
+    if quiet + align < 1:
+        raise ValueError("the preset must last at least one cycle")
+    if inwin_after is not None and (int(inwin_after) != inwin_after or not 0 <= inwin_after <= align):
+        raise ValueError(f"inwin_after must be a whole number of cycles within align, got {inwin_after!r}")
+    period = params.period
+    references = period * np.arange(1, settle + cycles + quiet + align + 2)
+    locked_level = table.vctrl_at(bands[old], old * params.f_ref)
+    plant = LoopPlant(replace(params, n=old), table, references, preset_level=values["preset_level"],
+                      preset_resistance=values["preset_resistance"], window=values["window"], vctrl=locked_level,
+                      band=bands[old], kp_ratio=values["kp_ratio"], vctrl_limits=tuple(values["limits"]))
+    plant.apply(pd=False, preset=False, cp_en=True, band=bands[old], n=old)
+
+    # the first fb_clk edge just before the first reference edge
+    plant.state.phase = plant.state.next_fb - plant.frequency() * period * (1 - 1e-3)
+    # each step of the sequence at a reference edge, as the sequencer's flops change there
+    def to_edge(count):
+        plant.advance(count * period + 1e-15)
+
+    to_edge(settle)
+    start = len(plant.ref_times) - 1
+    plant.apply(n=new, band=bands[new], preset=True, cp_en=False)
+    to_edge(settle + quiet)
+    plant.apply(cp_en=True)
+    waited = 0
+    while waited < align:
+        waited += 1
+        to_edge(settle + quiet + waited)
+        if inwin_after is not None and waited >= inwin_after and plant.ref_inwin[-1]:
+            break
+    plant.apply(preset=False)
+    to_edge(settle + quiet + waited + cycles)
+
+    errors = plant.edge_errors()
+    periods = 1 / plant.cycle_frequency()[start:]
+    lock = measure.lock_cycle(errors[start:-1], periods, period, new, phase_tol=PHASE_TOLERANCE,
+                              freq_tol=FREQUENCY_TOLERANCE)
+    target = period / new
+    outside = np.flatnonzero(np.abs(periods - target) > FREQUENCY_TOLERANCE * target)
+    return lock, (0 if outside.size == 0 else int(outside[-1]) + 1)
+
+
+def pumped_span(vctrl, pumps):
+    """Lowest and highest vctrl at the reference edges where the pumps ran."""
+    vctrl = measure._vector("vctrl", vctrl, minimum=1)
+    pumps = np.asarray(pumps)
+    if pumps.shape != vctrl.shape or pumps.dtype != bool:
+        raise ValueError(f"{pumps.size} pump states of type {pumps.dtype} for {vctrl.size} vctrl values")
+    if not pumps.any():
+        raise ValueError("the pumps never ran")
+    return float(vctrl[pumps].min()), float(vctrl[pumps].max())
 
 
 def edge_index(times, moment):
