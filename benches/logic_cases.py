@@ -559,8 +559,10 @@ async def reference_stop(dut):
     harness.check(harness.seen(REF_LOST, last), "ref_lost never set")
 
     # the reference returns: preset and release at the held band
+    # lock_lost is cleared once the lock detector has seen the returning reference and reported
+    # the loss, which takes a few cycles to reach the status register.
     restart = last + 150 * harness.period
-    await harness.wait_for(lambda: harness.now() > restart, 200)
+    await harness.wait_for(lambda: harness.now() > restart + 20 * harness.period, 220)
     await harness.write(STATUS, LOCK_LOST)
     relocked = await harness.wait_for(lambda: harness.lock_rises(restart) and harness.locked(), 300)
     harness.check(relocked, "no lock after the reference returned")
@@ -813,8 +815,9 @@ async def align_reference_stop(dut):
 @register("align_after_search_tt", timeout_us=60)
 async def align_after_search(dut):
     harness = Harness(dut, "tt")
-    preset_log = []
+    preset_log, searching_log = [], []
     cocotb.start_soon(harness._watch(dut.preset, preset_log))
+    cocotb.start_soon(harness._watch(dut.searching, searching_log))
     locked = await locked_case(harness, 16)
     if locked is None:
         harness.finish()
@@ -828,6 +831,6 @@ async def align_after_search(dut):
         harness.check(harness.cycles(released[0] - rises[0]) == 8,
                       f"preset fell {harness.cycles(released[0] - rises[0])} cycles after cp_en rose, not 8")
         harness.check(locked > released[0], "lock flag before the release")
-        status = [value for time, value in harness.status_log if time <= released[0]]
-        harness.check(bool(status) and not status[-1] & SEARCHING, "searching still set at the release")
+        ends = edges_after(searching_log, 0.0, 0)
+        harness.check(bool(ends) and ends[-1] <= rises[0], "searching still set in the acquisition")
     harness.finish()
