@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. Later commits run the loop bench's settling run again at 2 ps where 3 ps stops, start the detector comparisons from initial conditions where their operating point fails, and give the spur bench 25 minutes. Those benches were run again alone at the failing corner, the loop bench at ff met its rows after its settling run went again at 2 ps, and the spur bench finished at ss. The model bench at ff still stops, now on the ac run at vbp, whose operating point fails at the lock window's MOS capacitor, and the duty bench at ss was not mended. The tree was not run again as a whole, and every row that gave no figure stands in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. Later commits run the loop bench's settling run again at 2 ps where 3 ps stops, start the detector comparisons from initial conditions where their operating point fails, and give the spur bench 25 minutes. Those benches were run again alone at the failing corner, the loop bench at ff met its rows after its settling run went again at 2 ps, and the spur bench finished at ss. The controller now acquires phase before each release, and the relock bench, run alone at each corner after that change, met relock_in_band at ss with 86 cycles. The model bench at ff still stops, now on the ac run at vbp, whose operating point fails at the lock window's MOS capacitor, and the duty bench at ss was not mended. The tree was not run again as a whole, and every row that gave no figure stands in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -58,10 +58,10 @@ Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clon
 | model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % (single-bench run after CI) | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc (single-bench run after CI) | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
 | duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.81 to 50.98 % | no figure, the bench stopped | 49.01 to 51.00 % | duty bench, schematic | missed at ss (no figure) |
-| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 66 | 103 | 38 | relock bench, model on schematic block simulations, RTL | missed at ss |
-| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 182 | 234 | 186 | relock bench | met |
-| cold_start (stretch) | ≤ 400 cycles | 134 | 214 | 166 | relock bench | stretch, gates nothing |
-| logic_bench: failing cases | 0 | 0 of 97 | | | logic bench, RTL around the model with the band tables of all three corners | met |
+| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 53 | 86 | 33 | relock bench, model on schematic block simulations, RTL (single-bench runs after CI) | met |
+| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 178 | 229 | 187 | relock bench (single-bench runs after CI) | met |
+| cold_start (stretch) | ≤ 400 cycles | 138 | 189 | 168 | relock bench (single-bench runs after CI) | stretch, gates nothing |
+| logic_bench: failing cases | 0 | 0 of 100 (single-bench run after CI) | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
 | lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 413 ps | 488 ps | 363 ps | lockwin bench, schematic | met (project rows) |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
@@ -126,7 +126,7 @@ The plots are generated by doc/plots.py from a whole `signoff run` (or by `make 
 
 ### The logic bench
 
-The logic bench (benches/logic.py, no corners) compiles the controller (rtl/) with Icarus and runs 97 cocotb cases on it, four simulator processes side by side, and then the Icarus reset test. In every case the large-signal face of the model closes the loop as a plant (python/bunsync/plant.py). The plant takes band, div_sel, cp_en, preset and pd at the moment the controller changes them, gives a fb_clk edge wherever the ring's phase passes a multiple of N, and carries that phase across every change, so fb_clk edges keep their phase error. At each reference edge it drives inwin low if the last up or dn pulse (edge error plus reset overlap) was wider than 400 ps. cp_en low holds the detector reset and leaves vctrl on C1, preset pulls vctrl to the preset level through the switch's resistance, and pd stops the ring. Reference edges are a list, so a stopped reference is a gap. cfg_clk runs at 10.3 ns, unrelated to the reference. The plant's tuning curves are the vco bench's at tt, ss and ff, and its pumps, C1, C2, R, kp and reset overlap are typed in from the figures that the model and loop benches printed (tests/cases/band_tables). The synchroniser is compiled from a bench model that lets a bit captured within 200 ps of its change resolve old or new at random, because a zero-delay simulation never shows the mixed words that a bit-wise crossing can deliver.
+The logic bench (benches/logic.py, no corners) compiles the controller (rtl/) with Icarus and runs 100 cocotb cases on it, four simulator processes side by side, and then the Icarus reset test. In every case the large-signal face of the model closes the loop as a plant (python/bunsync/plant.py). The plant takes band, div_sel, cp_en, preset and pd at the moment the controller changes them, gives a fb_clk edge wherever the ring's phase passes a multiple of N, and carries that phase across every change, so fb_clk edges keep their phase error. At each reference edge it drives inwin low if the last up or dn pulse (edge error plus reset overlap) was wider than 400 ps. cp_en low holds the detector reset and leaves vctrl on C1, preset pulls vctrl to the preset level through the switch's resistance, and pd stops the ring. Reference edges are a list, so a stopped reference is a gap. cfg_clk runs at 10.3 ns, unrelated to the reference. The plant's tuning curves are the vco bench's at tt, ss and ff, and its pumps, C1, C2, R, kp and reset overlap are typed in from the figures that the model and loop benches printed (tests/cases/band_tables). The synchroniser is compiled from a bench model that lets a bit captured within 200 ps of its change resolve old or new at random, because a zero-delay simulation never shows the mixed words that a bit-wise crossing can deliver.
 
 A case passes when the lock flag is reported and the plant itself meets the Locked definition over the last 16 cycles, unless the case expects no lock. Cold starts must end in a band whose preset count lies within one count of the nearest to 32, search exactly once, and keep the lock flag with lock_lost clear for 100 cycles after lock.
 
@@ -143,19 +143,23 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | power-down with the reference stopped, enable again before it returns, tt | 1 | pd from cfg_clk alone, no fb_clk edges, pd held until ref_clk runs, lock | pass |
 | ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, lock | pass |
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
+| acquisition: after a search at N = 16, after an in-band change from N = 12 to 20, and with the reference stopped three cycles into it and restarted, tt | 3 | cp_en high with preset high for 8 cycles before the release, cp_en low for the first 2 cycles after an in-band change, no lock flag before the release, searching clear in the acquisition, refmon trip in the acquisition, then relock at the held band with no search | pass |
 
 The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 44 s of wall time and 148 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
 ### The relock bench
 
-The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, and the detector's reset overlap. The plant's lock window is 400 ps, a tenth of the reference period. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
+The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias near the preset level, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, the detector's reset overlap, and the lock window from one wide pulse on its cell. The bench fails if vctrl leaves the measured part of the band table while the pumps run. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
 
-| Figure (relock bench, CI run) | tt | ss | ff |
+| Figure (relock bench, single-bench runs after CI) | tt | ss | ff |
 |---|---|---|---|
-| worst in-band relock, 12 ordered pairs | 66 cycles | 103 cycles | 38 cycles |
-| worst relock with a search | 182 cycles | 234 cycles | 186 cycles |
-| cold start at N = 20 | 134 cycles | 214 cycles | 166 cycles |
-| CPU time | 202 s | 200 s | 337 s |
+| worst in-band relock, 12 ordered pairs | 53 cycles | 86 cycles | 33 cycles |
+| worst relock with a search | 178 cycles | 229 cycles | 187 cycles |
+| cold start at N = 20 | 138 cycles | 189 cycles | 168 cycles |
+| lock window | 410 ps | 495 ps | 363 ps |
+| CPU time | 71 s | 71 s | 81 s |
+
+In the CI run the worst in-band relock was 66, 103 and 38 cycles and the CPU time 202, 200 and 337 s, before the acquisition and the shorter block simulations.
 
 ### The duty bench
 
@@ -188,13 +192,15 @@ A write to ctrl reaches the sequencer as a whole word, 19 to 25 ns after its acc
 
 | Sequence | Steps | Cycles of ref_clk |
 |---|---|---|
-| cold start | enable, bias up (pd low), preset, band search from band 4, release | 16 + 10 + 3 or 4 windows of 36 to 39 + the loop's lock |
-| mode change, band known for the new N | new div_sel and band at a reference edge, preset, release | 10 + the loop's lock |
-| mode change, no band known | as above with a search | 10 + 3 or 4 windows + the loop's lock |
-| error that persists after release | 64 error cycles (inwin low, or a lock window with a count error), then preset and a new search | 66 + search + lock |
+| cold start | enable, bias up (pd low), preset, band search from band 4, acquisition, release | 16 + 10 + 3 or 4 windows of 36 to 39 + 8 + the loop's lock |
+| mode change, band known for the new N | new div_sel and band at a reference edge, preset with cp_en low, acquisition, release | 2 + 8 + the loop's lock |
+| mode change, no band known | new div_sel at a reference edge, preset, search, acquisition, release | 10 + 3 or 4 windows + 8 + the loop's lock |
+| error that persists after release | 64 error cycles (inwin low, or a lock window with a count error), then preset and a new search | 66 + search + 8 + lock |
 | reference too fast or too slow for every band | search ends at band 0 or 7, release, cal_fail after 64 error cycles before the first lock, lock never reported | |
-| lost reference | refmon drops cp_en and locked by the fourth fb_clk edge with no reference edge (holdover on C1), ref_lost set; when the reference returns, preset and release at the held band | 10 + the loop's lock |
+| lost reference | refmon drops cp_en and locked by the fourth fb_clk edge with no reference edge (holdover on C1), ref_lost set; when the reference returns, preset, acquisition and release at the held band | at least 10 + the loop's lock |
 | power-down | ctrl.enable = 0 raises pd from cfg_clk at once, with or without ref_clk; pd falls only through the sequencer | |
+
+In the acquisition cp_en is high while preset still holds vctrl, so the detector and both pumps run with only the proportional path free, and the loop is released by preset low with its phase error already taken out. The 2 cycles with cp_en low after an in-band mode change keep the reference monitor clear of the divider's first period at the new N.
 
 The lock flag rises after three windows of 16 cycles in a row with a count of exactly 16 and inwin high at every reference edge. inwin comes from the lock window at the detector (lockwin), which goes low after an up or dn pulse wider than its window (363 to 488 ps over the corners, lockwin bench).
 

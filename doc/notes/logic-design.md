@@ -129,13 +129,13 @@ The cycle counts below come from the Icarus smoke testbench (tests/rtl/smoke_tb.
 
 | Sequence | Controller cycles |
 |---|---|
-| cold start, pd low to release, three windows | 141 |
-| cold start, ctrl write to release | 156 |
-| new N with no band stored, div_sel to release, four windows | 158 |
+| cold start, pd low to release, three windows | 149 |
+| cold start, ctrl write to release | 164 |
+| new N with no band stored, div_sel to release, four windows | 166 |
 | new N with a band stored, div_sel to release | 10 |
-| stored band out of date, div_sel to release in the new band | 200 |
+| stored band out of date, div_sel to release in the new band | 208 |
 | lock flag after the loop has locked | 57 |
 | ctrl write to the word in ref_clk | 5 to 6 |
 | ctrl write that enables the PLL to pd low | 8 |
 
-With three windows a new N takes about 10 + 3 × 38 = 124 cycles before release, and a stored band out of date about 10 + 66 + 10 + 3 × 38 = 200. The 300-cycle limit then leaves the loop about 175 and 100 cycles to lock. A fourth window takes about 38 of those.
+Release here means preset falling at the end of ALIGN. With three windows a new N takes about 10 + 3 × 38 + 8 = 132 cycles before release, and a stored band out of date about 10 + 66 + 10 + 3 × 38 + 8 = 208. The 300-cycle limit then leaves the loop about 168 and 92 cycles to lock. A fourth window takes about 38 of those.

@@ -16,6 +16,8 @@ The bench first runs every band at the preset level with a 2.5 ns run measured f
 
 In the runs `signoff sim signoff/bunsync.toml relock --corner ff` (schematic blocks) the block simulations took 317 CPU seconds with the fixed windows and a three-edge overlap run, and 176 s with the windows above, for 193 s of the whole bench.
 
+The bench has since stopped running the ends of the range and runs shorter windows in cycles of each point's own guess (design note on the relock bench, Block simulations).
+
 ## Time step at ff
 
 At ff most ring runs at the shared 3 ps step still stop with "Timestep too small" at a first-stage tail node (xvco.xstage1.tailmid) and run again at 2 ps. A start from the operating point in place of uic, gear integration, trap with xmu 0.4, reltol 1e-4, a lower abstol, vntol, gmin or chgtol, and trtol 1 all stopped at 3 ps as well, and so did 6 ps and 10 ps steps on the slowest point. The rerun at 2 ps is kept.
