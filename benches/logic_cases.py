@@ -739,7 +739,8 @@ async def align_in_band(dut):
     # back to N = 20 in its remembered band
     before = len(harness.div_sel_log)
     await harness.write(CTRL, ctrl_word(20))
-    harness.check(await harness.wait_for(lambda: len(harness.div_sel_log) > before, 40, step=1), "div_sel did not change")
+    changed = await harness.wait_for(lambda: len(harness.div_sel_log) > before, 40, step=1)
+    harness.check(changed, "div_sel did not change")
     changed = harness.div_sel_log[before][0]
     relocked = await harness.wait_for(lambda: harness.lock_rises(changed) and harness.locked(), 300)
     harness.check(relocked, "no lock after the in-band change")

@@ -21,8 +21,8 @@ from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_
 from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
 from bunsync.relock import (band_table, curve_guesses, cycles_to_lock, edge_index, extend_curve,  # noqa: E402
-                            lock_window, preset_guesses, pump_currents, pumped_span, pump_polarity, ratio_guesses, reset_overlap, ring_window, save_corner,
-                            settling_time_constant, table_grid)
+                            lock_window, preset_guesses, pump_currents, pump_polarity, pumped_span, ratio_guesses,
+                            reset_overlap, ring_window, save_corner, settling_time_constant, table_grid)
 from bunsync.waveform import SimulationError, read_wrdata  # noqa: E402
 
 F_REF = parameters.F_REF

@@ -6,9 +6,9 @@ import pytest
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LoopParameters
 from bunsync.relock import (band_span, band_table, curve_guesses, cycles_to_lock, drift_scale, edge_index,
-                            extend_curve, in_band_relock, load_corner, lock_window, pumped_span, preset_guesses, pump_currents, pump_polarity, ratio_guesses,
-                            reset_overlap, ring_window, save_corner, scaled_table, settling_time_constant,
-                            stale_scale, table_grid)
+                            extend_curve, in_band_relock, load_corner, lock_window, preset_guesses, pump_currents,
+                            pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window, save_corner,
+                            scaled_table, settling_time_constant, stale_scale, table_grid)
 
 PERIOD = 4e-9
 N = 20
@@ -267,8 +267,8 @@ def test_trial_sets_the_sequencer_counts(tmp_path):
     assert "parameter int PRESET_CYCLES = 4," in text
     assert "parameter int QUIET_CYCLES  = 3," in text
     assert "parameter int ALIGN_CYCLES  = 6," in text
-    restored = (text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,").replace("QUIET_CYCLES  = 3,", "QUIET_CYCLES  = 2,")
-                .replace("ALIGN_CYCLES  = 6,", "ALIGN_CYCLES  = 8,"))
+    restored = (text.replace("PRESET_CYCLES = 4,", "PRESET_CYCLES = 10,")
+                .replace("QUIET_CYCLES  = 3,", "QUIET_CYCLES  = 2,").replace("ALIGN_CYCLES  = 6,", "ALIGN_CYCLES  = 8,"))
     assert restored == (rtl / "bunsync_seq.sv").read_text()
     assert (tmp_path / "trial" / "rtl" / "bunsync_ctrl.sv").read_text() == (rtl / "bunsync_ctrl.sv").read_text()
 

@@ -51,7 +51,7 @@ With the detector on during ALIGN inwin does carry the phase, so a release at th
 | 2 cycles with cp_en low, 8 of ALIGN (built) | 53 | 86 | 34 |
 | 2 cycles with cp_en low, 10 of ALIGN | 54 | 86 | 35 |
 | 3 cycles with cp_en low, 8 of ALIGN | 54 | 87 | 35 |
-| ALIGN until inwin is high, from 4 cycles and at most 16 | 58 | 85 | 39 |
+| ALIGN at once, until inwin is high after 4 cycles or for 16 | 58 | 85 | 39 |
 
 ALIGN of 8 to 10 cycles gives the same count within a cycle, and a release on inwin is no better than a fixed count, because at ss the type-1 loop holds a lag that grows toward 900 ps for N = 12, wider than the window, and inwin rises only while the phase passes through it. The fixed count was built, so there is no wait to bound. The bench's RTL and plant (benches/relock_trial.py in-band on the same files) gave 53, 86 and 34 cycles with the built sequence, the same as the plant alone within a cycle.
 
