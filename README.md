@@ -157,7 +157,7 @@ The relock bench closes the controller's RTL (Icarus under cocotb) around the la
 | worst relock with a search | 178 cycles | 229 cycles | 187 cycles |
 | cold start at N = 20 | 138 cycles | 189 cycles | 168 cycles |
 | lock window | 410 ps | 495 ps | 363 ps |
-| CPU time | 71 s | 71 s | 81 s |
+| CPU time | 75 s | 72 s | 80 s |
 
 In the CI run the worst in-band relock was 66, 103 and 38 cycles and the CPU time 202, 200 and 337 s, before the acquisition and the shorter block simulations.
 

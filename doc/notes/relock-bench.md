@@ -29,7 +29,7 @@ The impedance run leaves the lock window out of the core, because the window han
 | Run | tt | ss | ff |
 |---|---|---|---|
 | CI run, blocks and whole bench | 175 s, 202 s | 183 s, 200 s | 316 s, 337 s |
-| final_tt, final_ss and ff5, blocks and whole bench | 52 s, 71 s | 51 s, 71 s | 57 s, 81 s |
+| commit_tt, commit_ss and commit_ff, blocks and whole bench | 55 s, 75 s | 53 s, 72 s | 60 s, 80 s |
 
 The CPU figures are the bench's own (its children's CPU), from runs with nothing else of this work beside them on a machine that other simulations kept loaded. At ff, with the ring runs cut as above but the impedance run as before, the blocks took 147 s (run ff4), and a profile of the same block simulations put 69 s of CPU in the impedance run whose operating point failed. The ring run of band 0 at the slow end at ff (4.8 ns) took 12.1 CPU seconds with the output buffer and 7.5 s without it.
 
@@ -39,7 +39,7 @@ One cocotb case starts cold at N = 20, makes a search at each new N (10, 12, 16)
 
 ## Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff (final_tt, final_ss and ff5), one after the other, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff (commit_tt, commit_ss and commit_ff), one after the other, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
 
 | Run | tt cycles (latency) | ss cycles (latency) | ff cycles (latency) |
 |---|---|---|---|

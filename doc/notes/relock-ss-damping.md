@@ -59,7 +59,7 @@ The acquisition does not remove the pull-in. The 10 mV that vctrl must still mov
 
 ### Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff (final_tt, final_ss and ff5), one after the other, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff (commit_tt, commit_ss and commit_ff), one after the other, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
 
 | In-band change | tt cycles (latency) | ss cycles (latency) | ff cycles (latency) |
 |---|---|---|---|
