@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
+import os
 import resource
+import subprocess
 import sys
+import threading
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -8,7 +12,7 @@ import numpy as np
 from bunsync import duty, flatten, kit, measure, ngspice
 from bunsync.blocks import preset_level, project_file
 from bunsync.parameters import bias_levels, level
-from bunsync.waveform import SimulationError, read_wrdata
+from bunsync.waveform import SimulationError, check_log, read_wrdata
 
 SEEDS = range(1, 31)
 TARGETS = (2.5e9, 5.0e9)
@@ -52,12 +56,15 @@ PROBE_CYCLES = 2
 TRIM_SPLIT = 0.03
 FILTER_GUESS = 3e-9
 
-# closed-loop runs from the predicted state, read over their last cycles; a run that is not at
-# rest sets the next one's start, and one longer run is left for a seed that needs it
-LOOP_CYCLES = 5
+# closed-loop runs from the predicted state, read over their last cycles after the first; a run
+# that is not at rest sets the next one's start, and one longer run is left for a seed that needs it
+LOOP_CYCLES = 3
 LONG_CYCLES = 12
-READ_CYCLES = 4
+READ_CYCLES = 2
 TRIES = 3
+
+# a run from the snapshot has its first rising edge about a quarter period in
+STOP_MARGIN = 0.4
 
 # at rest when the motion left in the last cycles can hold the duty at most this far from the
 # loop's balance, with the corrector's gain taken GAIN_MARGIN below the nominal loop's
@@ -70,10 +77,18 @@ GAIN_STEP = 0.01
 # two runs of one case this far apart in trim give its own slopes
 SECANT_SPAN = 3e-3
 
+# nominal held runs at these trims from mid supply give the clocks' curve against trim, since
+# far from mid supply the trim acts at about half the slope it has there
+TRIM_TABLE = (-0.15, -0.09, 0.05, 0.12)
+SECANT_ROUNDS = 4
+
 # dc sweeps of every seed's converter and corrector
 SWEEP = 0.15
 SWEEP_POINTS = 301
 TRIM_LOW = 0.05
+RAIL_MARGIN = 0.05
+
+PARALLEL = 2
 
 
 def header(inputs):
@@ -158,12 +173,13 @@ cw_clk_div clk_div 0 {{0.5f*cap_scale}}
     return body + control(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}{' uic' if kicked else ''}", saves, data, dump)
 
 
-def dc_deck(inputs, subcircuits, tables, common, data):
+def dc_deck(inputs, subcircuits, tables, common, data, downward=False):
     """Every table's output converter with its inputs forced and its corrector with its averages forced.
 
     One sweep source moves the converters' differential input and the correctors' differential
     average together; the converters' trim sits at mid supply, and the nominal converter is
-    swept once more with trim TRIM_LOW lower for the slope of its offset against trim.
+    swept once more with trim TRIM_LOW lower for the slope of its offset against trim. A
+    downward deck drives x through an inverting source, so its scale still rises.
     """
     lines = []
     saves = []
@@ -177,13 +193,14 @@ def dc_deck(inputs, subcircuits, tables, common, data):
         if table is None:
             lines += flatten.flatten(subcircuits, f"{low} inp inn trim_low low_{label} vdd 0 d2s")
             saves.append(f"v(low_{label})")
+    source = "vx sweep 0 0\nex x 0 sweep 0 -1" if downward else "vx x 0 0"
     deck = f"""duty bench, converters and correctors at dc
 {header(inputs)}
 vsupply vdd 0 {{vdd}}
 vclk clk_dc 0 0
 vmid trim_mid 0 {{vdd/2}}
 vlow trim_low 0 {{vdd/2-{TRIM_LOW}}}
-vx x 0 0
+{source}
 vcommon common 0 {common['ring']:.6f}
 vaverage average 0 {common['average']:.6f}
 ep inp common x 0 0.5
@@ -209,6 +226,47 @@ def measured(rows, count):
     """Window figures of a run: duty, frequency, clock means, trim and the averages' difference."""
     names = ("clock", "complement", "trim", "average")
     return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count)
+
+
+def dc_sweeps(runner, subcircuits, labels, common):
+    """Every table's dc sweep, read with its scale rising.
+
+    One deck a table, because a copy that needs gmin stepping at some point of the sweep would
+    otherwise drag every other copy through it.
+    """
+    vdd = runner.vdd
+
+    def deck(label, table, name, downward=False):
+        return dc_deck(runner.inputs, subcircuits, [(label, table)], common, f"{name}.dat", downward)
+
+    def fault(label, data):
+        for name in data:
+            if name.startswith("v("):
+                found = duty.sweep_fault(data["v-sweep"], data[name], -RAIL_MARGIN, vdd + RAIL_MARGIN,
+                                         rising=name == f"v(trim_{label})")
+                if found:
+                    return f"{name} {found}"
+        return None
+
+    runner.simulate_all([(f"dc_{label}", deck(label, table, f"dc_{label}")) for label, table in labels], "dc")
+    sweeps = {label: read_wrdata(runner.folder / f"dc_{label}.dat") for label, _ in labels}
+
+    # the solver once held seed 8's trim at a false point from the first step of its sweep at ss
+    # (-1.9e38 V throughout); the same deck swept downward starts from the other end and runs true
+    again = [(label, table) for label, table in labels if fault(label, sweeps[label])]
+    runner.simulate_all([(f"dc_{label}_down", deck(label, table, f"dc_{label}_down", True))
+                         for label, table in again], "dc")
+    for label, _ in again:
+        data = read_wrdata(runner.folder / f"dc_{label}_down.dat")
+        data = {name: values[::-1] for name, values in data.items()}
+        data["v-sweep"] = -data["v-sweep"]
+        data["time"] = data["v-sweep"]
+        found = fault(label, data)
+        if found:
+            raise SimulationError(f"dc sweep of {label}: {found}, swept either way")
+        sweeps[label] = data
+    runner.downward = [label for label, _ in again]
+    return sweeps
 
 
 def dcc_curve(data, label):
@@ -286,34 +344,82 @@ def start_ripple(data, rows, tau, moment=None):
     return tuple(offsets)
 
 
+def kind_of(name):
+    """The share of the bench's CPU time that a run's name books it under."""
+    if name.startswith(("search", "nominal")):
+        return name.split("_")[0]
+    if name.endswith("_held"):
+        return "held"
+    return "loop_first" if name.endswith("_loop1") else "loop_again"
+
+
 class Runner:
-    """Runs the bench's decks in its folder, one name each."""
+    """Runs the bench's decks in its folder, one name each, and keeps each kind's CPU time."""
 
     def __init__(self, inputs):
         self.inputs = inputs
         self.vdd = inputs["vdd"]
         self.folder = inputs["folder"]
         self.retries = 0
+        self.fine = False
+        self.settled_grid = False
+        self.cpu = Counter()
+        self.lock = threading.Lock()
+
+    def simulate(self, deck, name, kind):
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[kind] += seconds
+        try:
+            if process.returncode != 0:
+                raise SimulationError(f"ngspice exited {process.returncode} on {path}, see {log}")
+            check_log(log)
+        except SimulationError as error:
+            error.seconds = seconds
+            raise
+
+    def simulate_all(self, jobs, kind):
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            futures = [pool.submit(self.simulate, deck, name, kind) for name, deck in jobs]
+            for future in futures:
+                future.result()
 
     def loop(self, name, netlist, point, stop, trim=None, ic=None, everything=False, period=None, kicked=False):
         # "timestep too small" at a ring tail node comes and goes with the exact step at ff (3.99 ps
         # failed where 4.0 and 3.93 ps ran), so a run that stops that way is run again on the next
-        # two finer grids that divide the period, and last at 3 ps
+        # two finer grids that divide the period, and last at 3 ps. Once a run has stopped before
+        # the cases start, every later run begins on the 3 ps grid, because at ff a failed run
+        # costs about as much as a whole one and four in ten of the coarse runs failed.
         dump = f"{name}_all.dat" if everything else None
+        kind = kind_of(name)
         if period is None:
-            grids = (STEP, RETRY_STEP)
+            grids = (RETRY_STEP,) if self.fine else (STEP, RETRY_STEP)
         else:
-            steps = np.ceil(period / STEP)
-            grids = tuple(period / count for count in (steps, steps + 1, steps + 2, np.ceil(period / RETRY_STEP)))
+            steps = np.ceil(period / (RETRY_STEP if self.fine else STEP))
+            counts = (steps, steps + 1, steps + 2) + (() if self.fine else (np.ceil(period / RETRY_STEP),))
+            grids = tuple(period / count for count in counts)
         for grid in grids:
             deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, dump, kicked)
             try:
-                ngspice.run(deck, name, self.folder)
-            except SimulationError:
+                self.simulate(deck, name, kind)
+            except SimulationError as error:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
                 if grid == grids[-1] or "timestep too small" not in log.lower():
                     raise
-                self.retries += 1
+                with self.lock:
+                    self.retries += 1
+                    self.cpu[kind] -= error.seconds
+                    self.cpu["stopped"] += error.seconds
+                    if not self.settled_grid:
+                        self.fine = True
                 continue
             data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop, SEARCH_SETTLE if kicked else 0.0)
             return data, rows, read_wrdata(self.folder / dump) if everything else None
@@ -357,16 +463,30 @@ def search(runner, netlist, levels, preset, target, fastest, slowest):
     return point, frequency, dump
 
 
-class Balance:
-    """The nominal loop's slopes against trim, the corrector's gain and its in-loop need."""
+KEYS = ("clock", "complement", "duty")
 
-    def __init__(self, lines, gain=None, offset=0.0):
+
+class Balance:
+    """The nominal loop's slopes against trim, the corrector's gain and its in-loop need.
+
+    table holds the nominal held runs' clock means and duty at every trim of TRIM_TABLE, from
+    which a prediction takes secant slopes between a window's trim and the balance.
+    """
+
+    def __init__(self, lines, table=None, gain=None, offset=0.0):
         self.lines = lines
+        self.table = table
         self.gain = gain
         self.offset = offset
 
     def slope(self, key):
         return self.lines[key][2]
+
+    def secant(self, key, start, stop):
+        trims, values = self.table["trim"], self.table[key]
+        if abs(stop - start) < 1e-4:
+            return float(np.interp(start, trims, np.gradient(values, trims)))
+        return (duty.extended(trims, values, stop) - duty.extended(trims, values, start)) / (stop - start)
 
     def difference_slope(self):
         return self.slope("clock") - self.slope("complement")
@@ -397,9 +517,13 @@ class Balance:
         return slopes
 
     def _next(self, window, curve, offset, slopes):
-        slopes = slopes or {key: self.slope(key) for key in ("clock", "complement", "duty")}
-        trim = duty.balance(window["trim"], window["clock"] - window["complement"],
-                            slopes["clock"] - slopes["complement"], offset, curve)
+        rounds = 1 if slopes or not self.table else SECANT_ROUNDS
+        slopes = slopes or {key: self.slope(key) for key in KEYS}
+        for _ in range(rounds):
+            trim = duty.balance(window["trim"], window["clock"] - window["complement"],
+                                slopes["clock"] - slopes["complement"], offset, curve)
+            if self.table:
+                slopes = {key: self.secant(key, window["trim"], trim) for key in KEYS}
         shift = trim - window["trim"]
         means = (window["clock"] + slopes["clock"] * shift, window["complement"] + slopes["complement"] * shift)
         return trim, means, slopes["duty"] * shift
@@ -425,7 +549,7 @@ def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, c
     out above its initial value (about 0.6 mV at 2.5 GHz, from trim's own clock ripple).
     """
     ic = dict(start, trim=trim - shift, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
-    data, rows, dump = runner.loop(name, netlist, point, (cycles + 0.6) / target, ic=ic, everything=everything,
+    data, rows, dump = runner.loop(name, netlist, point, (cycles + STOP_MARGIN) / target, ic=ic, everything=everything,
                                    period=period)
     window = measured(rows, READ_CYCLES)
     middle = np.mean(rows["rise"][-READ_CYCLES:] + rows["period"][-READ_CYCLES:] / 2)
@@ -469,7 +593,7 @@ def settle(runner, label, netlist, point, target, balance, curve, first, start, 
 def held_run(runner, name, netlist, point, target, trim, means, ripple, start, period, cycles=PROBE_CYCLES):
     """trim held by a source; the averages still start near their means, since they load the complement."""
     ic = dict(start, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
-    data, rows, _ = runner.loop(name, netlist, point, (cycles + 0.6) / target, trim=[(0, trim)], ic=ic,
+    data, rows, _ = runner.loop(name, netlist, point, (cycles + STOP_MARGIN) / target, trim=[(0, trim)], ic=ic,
                                 period=period)
     if rows["rise"].size < cycles:
         raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
@@ -497,20 +621,25 @@ def nominal_state(runner, netlist, point, target, curve, running):
     # opposite directions, starts the averages of the second run
     ripple = start_ripple(data, rows, tau, moment)
     means = (rows["clock"][-1], rows["complement"][-1])
-    probes = []
-    for name, trim in (("a", trim_a), ("b", trim_b)):
+    probes = {}
+    names = {trim_a: "a", trim_b: "b"}
+    names.update({vdd / 2 + step: f"{step * 1e3:+.0f}mv" for step in TRIM_TABLE})
+    for trim in sorted(names):
         shift = (trim - trim_a) / 2
-        probes.append(held_run(runner, f"{label}_{name}", netlist, point, target, trim,
-                               (means[0] - shift, means[1] + shift), ripple, start, rows["period"][-1]))
-    a, b = probes[0]["window"], probes[1]["window"]
-    lines = {key: (trim_b, b[key], (b[key] - a[key]) / (trim_b - trim_a)) for key in ("clock", "complement", "duty")}
-    balance = Balance(lines)
+        probes[trim] = held_run(runner, f"{label}_{names[trim]}", netlist, point, target, trim,
+                                (means[0] - shift, means[1] + shift), ripple, start, rows["period"][-1])
+    a, b = probes[trim_a]["window"], probes[trim_b]["window"]
+    lines = {key: (trim_b, b[key], (b[key] - a[key]) / (trim_b - trim_a)) for key in KEYS}
+    table = {key: np.array([probe["window"][key] for probe in probes.values()]) for key in KEYS}
+    table["trim"] = np.array(list(probes))
+    balance = Balance(lines, table)
 
     # loop at the predicted balance, then off it by GAIN_STEP for the corrector's gain
     trim, means, _ = balance.held_next(b, curve)
     period = 1 / b["frequency"]
+    source = probes[trim_b]
     centre = loop_run(runner, f"{label}_centre", netlist, point, target, trim, means,
-                      start_ripple(probes[1]["data"], probes[1]["rows"], tau), start, LOOP_CYCLES, True, period)
+                      start_ripple(source["data"], source["rows"], tau), start, LOOP_CYCLES, True, period)
     window = centre["window"]
     shift = GAIN_STEP
     means = (window["clock"] + balance.slope("clock") * shift, window["complement"] + balance.slope("complement") * shift)
@@ -593,17 +722,13 @@ def main():
     # converters and correctors at dc, at the ring's common mode at the highest frequency
     data = read_wrdata(runner.folder / f"search_{TARGETS[-1] / 1e9:.1f}g_0.dat")
     common = {"ring": float(np.mean((data["v(ringp)"] + data["v(ringn)"]) / 2)), "average": vdd / 2}
-    # one deck a table: a copy that needs gmin stepping at some point of the sweep would
-    # otherwise drag every other copy through it
     labels = [("nominal", None)] + [(f"s{seed}", tables[seed]) for seed in SEEDS]
-    ngspice.run_all([(f"dc_{label}", dc_deck(inputs, subcircuits, [(label, table)], common, f"dc_{label}.dat"))
-                     for label, table in labels], runner.folder)
-    data = {}
-    for label, _ in labels:
-        data.update(read_wrdata(runner.folder / f"dc_{label}.dat"))
-    curves = {label: dcc_curve(data, label) for label, _ in labels}
-    offsets = {label: duty.switching_point(data["v-sweep"], data[f"v(out_{label})"], vdd / 2) for label, _ in labels}
-    nominal_offsets = (duty.switching_point(data["v-sweep"], data["v(low_nominal)"], vdd / 2), offsets["nominal"])
+    sweeps = dc_sweeps(runner, subcircuits, labels, common)
+    curves = {label: dcc_curve(sweeps[label], label) for label, _ in labels}
+    offsets = {label: duty.switching_point(sweeps[label]["v-sweep"], sweeps[label][f"v(out_{label})"], vdd / 2)
+               for label, _ in labels}
+    sweep = sweeps["nominal"]
+    nominal_offsets = (duty.switching_point(sweep["v-sweep"], sweep["v(low_nominal)"], vdd / 2), offsets["nominal"])
     dcc_offsets = {label: need(curves[label], vdd / 2) for label, _ in labels}
 
     # nominal loop at each frequency
@@ -611,7 +736,8 @@ def main():
                                    state_at(searched[target][2], searched[target][2]["time"][-1]))
              for target in TARGETS}
 
-    # every seed with ring mismatch on, and the first few with it off
+    # every seed with ring mismatch on, and the first few with it off, on the grid chosen so far
+    runner.settled_grid = True
     jobs = [(seed, target, True) for target in TARGETS for seed in SEEDS]
     jobs += [(seed, target, False) for target in RING_OFF_TARGETS for seed in RING_OFF_SEEDS]
 
@@ -625,7 +751,7 @@ def main():
 
     # the first failure stops the cases not yet started
     results = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {job: pool.submit(run, job) for job in jobs}
         try:
             for job, future in futures.items():
@@ -687,8 +813,17 @@ def main():
     print(f"loop_reruns = {sum(result['tries'] - 1 for result in results.values())}")
     print(f"long_runs = {sum(result['tries'] > TRIES for result in results.values())}")
     print(f"finer_grid_reruns = {runner.retries}")
+    print(f"fine_grid = {int(runner.fine)}")
+    print(f"dc_downward_sweeps = {len(runner.downward)}")
+    for label in runner.downward:
+        print(f"duty: the dc sweep of {label} was run again downward")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_bench_s = {own.ru_utime + own.ru_stime:.1f}")
+    for kind in ("search", "dc", "nominal", "held", "loop_first", "loop_again", "stopped"):
+        print(f"cpu_{kind}_s = {runner.cpu[kind]:.1f}")
+    print(f"cpu_rest_s = {total - sum(runner.cpu.values()):.1f}")
+    print(f"cpu_s = {total:.0f}")
 
 
 if __name__ == "__main__":

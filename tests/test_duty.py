@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bunsync.duty import (balance, cycle_duties, cycle_means, cycles, duty_cycle, filter_response, filter_time,
-                          ripple, switching_point, window)
+                          extended, ripple, sweep_fault, switching_point, window)
 from bunsync.flatten import device_paths, draw_offsets, flatten, offset_lookup, read_subcircuits
 
 PS = 1e-12
@@ -305,3 +305,76 @@ def test_balance_wants_one_crossing():
         balance(0.3, 1.0, -0.9, 0.0, (trims, 0.05 * (trims - 0.35)))
     with pytest.raises(ValueError, match="increasing"):
         balance(0.3, 0.01, -0.9, 0.0, (trims[::-1], trims))
+
+
+# dc sweep of the corrector
+
+SWEEP_X = np.linspace(-0.15, 0.15, 301)
+TRUE_TRIM = 0.005 + 0.58 / (1 + np.exp(-SWEEP_X / 0.01))
+
+
+def test_sweep_fault_passes_a_true_curve():
+    assert sweep_fault(SWEEP_X, TRUE_TRIM, -0.05, 0.715) is None
+    assert sweep_fault(SWEEP_X, np.full(301, 0.665), -0.05, 0.715, rising=False) is None
+
+
+@pytest.mark.parametrize("trace, match", [
+    (np.full(301, -1.9429574844e38), "outside"),
+    (TRUE_TRIM + 0.2, "outside"),
+    # a false branch that falls 0.5 V per volt and then jumps onto the true curve
+    (np.where(SWEEP_X < 0, 0.39 - 0.5 * SWEEP_X, TRUE_TRIM), "does not rise from -0.15"),
+    (np.where(SWEEP_X > 0.1, TRUE_TRIM[200], TRUE_TRIM), "does not rise from 0.1 to 0.101"),
+])
+def test_sweep_fault_names_a_false_curve(trace, match):
+    assert match in sweep_fault(SWEEP_X, trace, -0.05, 0.715)
+
+
+def test_sweep_fault_reads_the_rails_both_ways():
+    low = TRUE_TRIM - 0.01
+    assert "outside" in sweep_fault(SWEEP_X, low, 0.0, 0.715)
+    assert sweep_fault(SWEEP_X, low, -0.01, 0.715) is None
+    assert "outside" in sweep_fault(SWEEP_X, TRUE_TRIM, -0.05, 0.5)
+
+
+@pytest.mark.parametrize("x, y, match", [
+    (SWEEP_X, TRUE_TRIM[:-1], "differ in length"),
+    (SWEEP_X[::-1], TRUE_TRIM, "increasing"),
+    (SWEEP_X, np.where(SWEEP_X > 0, np.nan, TRUE_TRIM), "NaN"),
+])
+def test_sweep_fault_rejects_garbled_input(x, y, match):
+    with pytest.raises(ValueError, match=match):
+        sweep_fault(x, y, -0.05, 0.715)
+
+
+# clock means along the nominal table
+
+TABLE_TRIMS = np.array([0.19, 0.24, 0.28, 0.32, 0.35, 0.39])
+TABLE_VALUES = np.array([0.40, 0.37, 0.345, 0.32, 0.30, 0.27])
+
+
+@pytest.mark.parametrize("at, expected", [
+    (0.28, 0.345),
+    (0.30, 0.3325),
+    (0.15, 0.40 + 0.6 * 0.04),
+    (0.43, 0.27 - 0.75 * 0.04),
+])
+def test_extended_inside_and_beyond_the_table(at, expected):
+    assert extended(TABLE_TRIMS, TABLE_VALUES, at) == pytest.approx(expected, abs=1e-9)
+
+
+def test_extended_follows_each_end_segment_not_the_other():
+    # the two ends fall at unequal slopes, so a swapped end moves the value by 6 mV
+    low = extended(TABLE_TRIMS, TABLE_VALUES, 0.09)
+    high = extended(TABLE_TRIMS, TABLE_VALUES, 0.49)
+    assert low == pytest.approx(0.46, abs=1e-9)
+    assert high == pytest.approx(0.195, abs=1e-9)
+
+
+@pytest.mark.parametrize("x, y, match", [
+    (TABLE_TRIMS, TABLE_VALUES[:-1], "differ in length"),
+    (TABLE_TRIMS[::-1], TABLE_VALUES, "increasing"),
+    (TABLE_TRIMS[:1], TABLE_VALUES[:1], "at least 2"),
+])
+def test_extended_rejects_garbled_tables(x, y, match):
+    with pytest.raises(ValueError, match=match):
+        extended(x, y, 0.3)

@@ -211,3 +211,41 @@ def balance(trim, difference, slope, offset, curve, points=2001):
         raise ValueError(f"{change.size} balance points over trim {trims[0]:.4g} to {trims[-1]:.4g} V, not one")
     i = int(change[0])
     return float(grid[i] - gap[i] * (grid[i + 1] - grid[i]) / (gap[i + 1] - gap[i]))
+
+
+def sweep_fault(x, y, low, high, rising=True):
+    """Why a dc sweep's output is no solution of the circuit, or None when it looks sound.
+
+    The solver can settle on a false point at the sweep's first step and carry it along, so
+    an output must stay between low and high and, when rising is asked, rise at every step.
+    """
+    x = _vector("x", x)
+    y = _vector("y", y)
+    if x.size != y.size:
+        raise ValueError(f"x and y differ in length: {x.size} and {y.size}")
+    _increasing("x", x)
+    outside = (y < low) | (y > high)
+    if outside.any():
+        i = int(np.argmax(outside))
+        return f"is {y[i]:.4g} V at {x[i]:.4g} V, outside {low:.4g} to {high:.4g} V"
+    if rising:
+        flat = np.diff(y) <= 0
+        if flat.any():
+            i = int(np.argmax(flat))
+            return f"does not rise from {x[i]:.4g} to {x[i + 1]:.4g} V"
+    return None
+
+
+def extended(x, y, at):
+    """y at `at`, linear between the points of a rising x and along the end segments beyond them."""
+    x = _vector("x", x)
+    y = _vector("y", y)
+    if x.size != y.size:
+        raise ValueError(f"x and y differ in length: {x.size} and {y.size}")
+    _increasing("x", x)
+    at = _scalar("at", at)
+    if at < x[0]:
+        return float(y[0] + (y[1] - y[0]) * (at - x[0]) / (x[1] - x[0]))
+    if at > x[-1]:
+        return float(y[-1] + (y[-1] - y[-2]) * (at - x[-1]) / (x[-1] - x[-2]))
+    return float(np.interp(at, x, y))
