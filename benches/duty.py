@@ -26,6 +26,7 @@ RING_OFF_SEEDS = range(1, 6)
 # Runs on a known ring period take the largest step below these that divides the period, because
 # a grid that slips against the edges puts a beat of up to 1.3 mV on the clock means at 5.0 GHz.
 STEP = 4e-12
+FINE_STEP = 3.3e-12
 RETRY_STEP = 3e-12
 
 # the ring, both converters, the buffer and the corrector, wired as the top level wires them
@@ -92,9 +93,7 @@ PARALLEL = 2
 
 
 def header(inputs):
-    return (f".include {inputs['header']}\n"
-            f".include {inputs['netlist']}\n"
-            + kit.cell_netlist(LOAD))
+    return f".include {inputs['header']}\n.include {inputs['netlist']}\n{inputs['load']}"
 
 
 def control(tran, saves, data, everything=None):
@@ -396,16 +395,16 @@ class Runner:
         # "timestep too small" at a ring tail node comes and goes with the exact step at ff (3.99 ps
         # failed where 4.0 and 3.93 ps ran), so a run that stops that way is run again on the next
         # two finer grids that divide the period, and last at 3 ps. Once a run has stopped before
-        # the cases start, every later run begins on the 3 ps grid, because at ff a failed run
-        # costs about as much as a whole one and four in ten of the coarse runs failed.
+        # the cases start, every later run begins at 3.3 ps, because at ff three to five in ten
+        # runs near 4 ps stopped, most of them late in the run, and none of twenty at 3.3 ps.
         dump = f"{name}_all.dat" if everything else None
         kind = kind_of(name)
+        first = FINE_STEP if self.fine else STEP
         if period is None:
-            grids = (RETRY_STEP,) if self.fine else (STEP, RETRY_STEP)
+            grids = (first, RETRY_STEP)
         else:
-            steps = np.ceil(period / (RETRY_STEP if self.fine else STEP))
-            counts = (steps, steps + 1, steps + 2) + (() if self.fine else (np.ceil(period / RETRY_STEP),))
-            grids = tuple(period / count for count in counts)
+            steps = np.ceil(period / first)
+            grids = tuple(period / count for count in (steps, steps + 1, steps + 2, np.ceil(period / RETRY_STEP)))
         for grid in grids:
             deck = loop_deck(self.inputs, netlist, point, stop, grid, f"{name}.dat", trim, ic, dump, kicked)
             try:
@@ -700,7 +699,8 @@ def tag(target):
 
 
 def main():
-    inputs = ngspice.signoff_inputs()
+    # the kit cell is read once, because finding it in the kit netlist takes 0.1 s
+    inputs = dict(ngspice.signoff_inputs(), load=kit.cell_netlist(LOAD))
     vdd = inputs["vdd"]
     runner = Runner(inputs)
 
