@@ -247,12 +247,23 @@ def dc_sweeps(runner, subcircuits, labels, common):
                     return f"{name} {found}"
         return None
 
-    runner.simulate_all([(f"dc_{label}", deck(label, table, f"dc_{label}")) for label, table in labels], "dc")
-    sweeps = {label: read_wrdata(runner.folder / f"dc_{label}.dat") for label, _ in labels}
+    def upward(item):
+        label, table = item
+        try:
+            runner.simulate(deck(label, table, f"dc_{label}"), f"dc_{label}", "dc")
+            data = read_wrdata(runner.folder / f"dc_{label}.dat")
+        except SimulationError as error:
+            return None, str(error)
+        found = fault(label, data)
+        return (None, found) if found else (data, None)
 
     # the solver once held seed 8's trim at a false point from the first step of its sweep at ss
-    # (-1.9e38 V throughout); the same deck swept downward starts from the other end and runs true
-    again = [(label, table) for label, table in labels if fault(label, sweeps[label])]
+    # (-1.9e38 V throughout), and found no operating point at the first step for seed 7 at ff; the
+    # same decks swept downward start from the other end and run true
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = dict(zip((label for label, _ in labels), pool.map(upward, labels)))
+    sweeps = {label: data for label, (data, _) in results.items()}
+    again = [(label, table) for label, table in labels if sweeps[label] is None]
     runner.simulate_all([(f"dc_{label}_down", deck(label, table, f"dc_{label}_down", True))
                          for label, table in again], "dc")
     for label, _ in again:
@@ -264,7 +275,7 @@ def dc_sweeps(runner, subcircuits, labels, common):
         if found:
             raise SimulationError(f"dc sweep of {label}: {found}, swept either way")
         sweeps[label] = data
-    runner.downward = [label for label, _ in again]
+    runner.downward = {label: results[label][1] for label, _ in again}
     return sweeps
 
 
@@ -815,8 +826,8 @@ def main():
     print(f"finer_grid_reruns = {runner.retries}")
     print(f"fine_grid = {int(runner.fine)}")
     print(f"dc_downward_sweeps = {len(runner.downward)}")
-    for label in runner.downward:
-        print(f"duty: the dc sweep of {label} was run again downward")
+    for label, reason in runner.downward.items():
+        print(f"duty: the dc sweep of {label} was run again downward, since upward {reason}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print(f"cpu_bench_s = {own.ru_utime + own.ru_stime:.1f}")

@@ -60,3 +60,71 @@ def test_own_slopes_replace_the_table():
 ])
 def test_kind_of_books_each_run(name, kind):
     assert bench.kind_of(name) == kind
+
+
+# dc sweeps, upward and again downward
+
+SWEEP = np.linspace(-0.15, 0.15, 31)
+
+
+def trim_curve(x):
+    return 0.005 + 0.58 / (1 + np.exp(-x / 0.01))
+
+
+def out_curve(x):
+    return np.where(x > 0.02, 0.665, 0.0)
+
+
+class FakeRunner:
+    """Writes what each named dc deck would give, and fails those listed as failing."""
+
+    def __init__(self, folder, upward, downward):
+        self.folder = folder
+        self.vdd = 0.665
+        self.inputs = {}
+        self.decks = {"up": upward, "down": downward}
+        self.names = []
+
+    def write(self, name, x, out, trim, label):
+        rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(x, out, trim))
+        (self.folder / f"{name}.dat").write_text(f"v-sweep v(out_{label}) v(trim_{label})\n{rows}\n")
+
+    def simulate(self, deck, name, kind):
+        self.names.append(name)
+        label = name.split("_")[1]
+        way = "down" if name.endswith("_down") else "up"
+        form = self.decks[way].get(label, "true")
+        if form == "fails":
+            raise bench.SimulationError(f"ngspice exited 1 on {name}.sp")
+        x = SWEEP if way == "up" else -SWEEP
+        trim = np.full(x.size, -1.9429574844e38) if form == "false" else trim_curve(x)
+        self.write(name, SWEEP, out_curve(x), trim, label)
+
+    def simulate_all(self, jobs, kind):
+        for name, deck in jobs:
+            self.simulate(deck, name, kind)
+
+
+@pytest.fixture
+def no_decks(monkeypatch):
+    monkeypatch.setattr(bench, "dc_deck", lambda *args, **kwargs: "")
+
+
+@pytest.mark.parametrize("form", ["false", "fails"])
+def test_dc_sweep_runs_a_false_or_failed_deck_downward(tmp_path, no_decks, form):
+    runner = FakeRunner(tmp_path, {"s8": form}, {})
+    sweeps = bench.dc_sweeps(runner, {}, [("s1", None), ("s8", None)], {})
+    assert "dc_s8_down" in runner.names and "dc_s1_down" not in runner.names
+    assert list(runner.downward) == ["s8"]
+    # read back with x rising and each value at its own x
+    for label in ("s1", "s8"):
+        assert np.allclose(sweeps[label]["v-sweep"], SWEEP)
+        assert np.allclose(sweeps[label][f"v(trim_{label})"], trim_curve(SWEEP))
+        assert bench.duty.switching_point(sweeps[label]["v-sweep"], sweeps[label][f"v(out_{label})"], 0.3325) > 0
+
+
+@pytest.mark.parametrize("downward", ["false", "fails"])
+def test_dc_sweep_false_either_way_stops_the_bench(tmp_path, no_decks, downward):
+    runner = FakeRunner(tmp_path, {"s8": "false"}, {"s8": downward})
+    with pytest.raises(bench.SimulationError, match="s8"):
+        bench.dc_sweeps(runner, {}, [("s1", None), ("s8", None)], {})
