@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -54,22 +53,19 @@ SEARCH_TRIES = 3
 
 # held-trim runs read their whole cycles; a kicked start needs two cycles more
 KICK = 1
-KICK_CYCLES = 5.5
-PROBE_CYCLES = 1
+PROBE_CYCLES = 2
 TRIM_SPLIT = 0.03
 FILTER_GUESS = 3e-9
 
-# closed-loop runs from the predicted state, read over their last cycles; a run that is not at
-# rest sets the next one's start, and one longer run is left for a seed that needs it
-LOOP_CYCLES = 2
+# closed-loop runs from the predicted state, read over their last cycles after the first; a run
+# that is not at rest sets the next one's start, and one longer run is left for a seed that needs it
+LOOP_CYCLES = 3
 LONG_CYCLES = 12
 READ_CYCLES = 2
 TRIES = 3
 
-# a run from the snapshot has its first rising edge three quarters of a period in, by which time
-# a seed's ring and converter have left the nominal state (its first falling edge, half a period
-# in, already lies within 0.1 ps of the later ones at ss)
-STOP_MARGIN = 0.9
+# a run from the snapshot has its first rising edge about a quarter period in
+STOP_MARGIN = 0.4
 
 # at rest when the motion left in the last cycles can hold the duty at most this far from the
 # loop's balance, with the corrector's gain taken GAIN_MARGIN below the nominal loop's
@@ -110,8 +106,7 @@ set wr_singlescale
 set wr_vecnames
 {tran}
 wrdata {data} {' '.join(saves)}
-{dump}rusage totiter
-{ngspice.DONE}
+{dump}{ngspice.DONE}
 .endc
 .end
 """
@@ -226,11 +221,10 @@ def read_cycles(path, vdd, stop, start=0.0):
     return data, rows
 
 
-def measured(rows, count, rates=True):
+def measured(rows, count):
     """Window figures of a run: duty, frequency, clock means, trim and the averages' difference."""
     names = ("clock", "complement", "trim", "average")
-    return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count,
-                       rates)
+    return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count)
 
 
 def dc_sweeps(runner, subcircuits, labels, common):
@@ -325,14 +319,14 @@ def state_at(everything, moment):
 
 
 def snapshot(data, rows, vdd):
-    """A quiet moment of the second last whole cycle: halfway through the high phase of clk_out."""
+    """A quiet moment of the second last whole cycle: halfway through the low phase of clk_out."""
     t = data["time"]
     k = len(rows["rise"]) - 2
     falls = measure.crossings(t, data["v(clk_out)"], vdd / 2, "fall")
     edge = falls[(falls > rows["rise"][k]) & (falls < rows["rise"][k] + rows["period"][k])]
     if edge.size != 1:
         raise SimulationError("no single falling edge of clk_out in the second last whole cycle")
-    return (rows["rise"][k] + edge[0]) / 2
+    return (edge[0] + rows["rise"][k] + rows["period"][k]) / 2
 
 
 def last_cycle(rows):
@@ -380,7 +374,6 @@ class Runner:
         self.fine = False
         self.settled_grid = False
         self.cpu = Counter()
-        self.iterations = 0
         self.lock = threading.Lock()
 
     def simulate(self, deck, name, kind):
@@ -402,11 +395,6 @@ class Runner:
         except SimulationError as error:
             error.seconds = seconds
             raise
-        found = re.search(r"^Total iterations = (\d+)", log.read_text(errors="replace"), re.M)
-        if not found:
-            raise SimulationError(f"{log}: no count of Newton iterations")
-        with self.lock:
-            self.iterations += int(found[1])
 
     def simulate_all(self, jobs, kind):
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -620,7 +608,7 @@ def held_run(runner, name, netlist, point, target, trim, means, ripple, start, p
     if rows["rise"].size < cycles:
         raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
     rows = {key: value[:cycles] for key, value in rows.items()}
-    return {"name": name, "data": data, "rows": rows, "start": trim, "window": measured(rows, cycles, rates=False)}
+    return {"name": name, "data": data, "rows": rows, "start": trim, "window": measured(rows, cycles)}
 
 
 def nominal_state(runner, netlist, point, target, curve, running):
@@ -631,7 +619,7 @@ def nominal_state(runner, netlist, point, target, curve, running):
     trim_a, trim_b = vdd / 2 - TRIM_SPLIT, vdd / 2
 
     # from the search's running ring, for the first snapshot and the filter's time constant
-    stop = KICK_CYCLES * period
+    stop = (KICK + PROBE_CYCLES + 2.5) * period
     data, rows, dump = runner.loop(f"{label}_kick", netlist, point, stop, trim=[(0, trim_a)],
                                    ic=dict(running, **{"xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2}), everything=True)
     moment = snapshot(data, rows, vdd)
@@ -842,7 +830,6 @@ def main():
         print(f"duty: the dc sweep of {label} was run again downward, since upward {reason}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"newton_iterations = {runner.iterations}")
     print(f"cpu_bench_s = {own.ru_utime + own.ru_stime:.1f}")
     for kind in ("search", "dc", "nominal", "held", "loop_first", "loop_again", "stopped"):
         print(f"cpu_{kind}_s = {runner.cpu[kind]:.1f}")

@@ -274,22 +274,6 @@ def test_window_of_known_cycles():
     assert falling["trim_rate"] == pytest.approx(-1e6)
 
 
-def test_window_of_one_cycle_without_rates():
-    rises = np.array([0.0, 1.0, 2.0]) * NS
-    periods = np.array([1.0, 1.0, 2.0]) * NS
-    duties = np.array([60.0, 45.0, 52.0])
-    trim = np.array([0.30, 0.31, 0.33])
-    result = window(rises, periods, duties, {"trim": trim}, 1, rates=False)
-    assert result["duty"] == pytest.approx(52.0)
-    assert result["frequency"] == pytest.approx(0.5e9)
-    assert result["trim"] == pytest.approx(0.33)
-    assert "trim_rate" not in result
-    with pytest.raises(ValueError, match="at least 2 for a rate"):
-        window(rises, periods, duties, {"trim": trim}, 1)
-    with pytest.raises(ValueError, match="at least 1"):
-        window(rises, periods, duties, {"trim": trim}, 0, rates=False)
-
-
 @pytest.mark.parametrize("count, means, match", [
     (6, {}, "whole cycles"),
     (1, {}, "at least 2"),
