@@ -20,7 +20,7 @@ A closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 
 
 The duty is read over the last two cycles of a closed-loop run, and the rates over the period between them. The first cycle is not read, because it starts before the seed has left the nominal state (its duty lay up to 0.3 % from the later cycles' at tt). The later cycle means lie on a smooth curve to well under 0.01 mV, so one period is enough for a rate. The run is at rest when the motion left in those cycles can put the duty at most 0.1 % from the loop's balance. The averages' rate times the filter time constant is their lag behind the clock means, and the trim rate over the corrector's gain is its input error. Their sum, divided by the slope of the clocks' mean difference against trim plus that of the need, is the distance in trim from the balance, and the duty slope turns it into duty. The gain is taken 20 % below the nominal loop's to cover its spread under mismatch. At tt (0.066 % of duty per mV of trim, a difference slope of 0.94 and a need slope of 0.03) this allows at most 1.5 mV of the averages' lag (0.48 mV/ns of their difference), or 0.73 mV/ns of trim motion, or a share of each. The former fixed bounds (0.1 mV/ns of trim, 0.4 mV/ns of the averages' difference) come to 0.094 % by the same sum with the present corrector's gain, whose larger pair made the trim bound far tighter than its share. A case gets at most three three-cycle runs and one of twelve cycles, and a case not at rest after those fails the bench. The distance is printed (duty_distance_max_pct) with the size of the last predicted step (duty_residual_max_pct).
 
-Each run that knows its ring period uses the largest time step up to 4 ps that divides the period, so that every cycle is sampled at the same phases. On a 4 ps grid that slipped against the edges, the cycle means of the clocks beat by up to ±1.3 mV at 5.0 GHz (±0.3 mV at 2.5 GHz), about ±0.05 % of duty, with a period of about nine cycles, which made the rates over four cycles unreliable. At 2.5 GHz in band 0, steps of 8 ps and 6 ps stopped with "timestep too small" at the inner node of a ring tail stack. A run that stops that way is run again on the next two finer grids and last at 3 ps, and the bench prints how many were (finer_grid_reruns). Once any run has stopped during the search or the nominal loop, every later run begins on the grid at or below 3.3 ps, and the bench prints fine_grid = 1. This happens at ff, where three to five in ten runs near 4 ps stopped (see the note on the bench's CPU time). The choice is made before the cases start, so every run of the bench gives the cases the same grid.
+Each run that knows its ring period uses the largest time step up to 4 ps that divides the period, so that every cycle is sampled at the same phases. On a 4 ps grid that slipped against the edges, the cycle means of the clocks beat by up to ±1.3 mV at 5.0 GHz (±0.3 mV at 2.5 GHz), about ±0.05 % of duty, with a period of about nine cycles, which made the rates over four cycles unreliable. At 2.5 GHz in band 0, steps of 8 ps and 6 ps stopped with "timestep too small" at the inner node of a ring tail stack. A run that stops that way is run again on the next two finer grids and last at 3 ps, and the bench prints how many were (finer_grid_reruns). Once any run has stopped during the search or the nominal loop, every later run begins on the grid at or below 3.3 ps, and the bench prints fine_grid = 1. This happens at ff, where two to five in ten runs near 4 ps stopped (see the note on the bench's CPU time). The choice is made before the cases start, so every run of the bench gives the cases the same grid.
 
 The first form of the dc sweep put all 31 copies into one deck. A copy that needed gmin stepping at any point dragged all the others through it, and the sweep took about 160 CPU seconds. One deck per seed takes about 0.3 s each.
 
