@@ -72,7 +72,7 @@ The nominal loop settles at 49.75 % (2.5 GHz) and 49.77 % (5.0 GHz) at tt, 49.63
 | ss | 401 s | 44 | 0 | 0 | 0 | 1 (seed 8) | 0.099 % |
 | ff | 484 s | 20 | 0 | 3 | 1 | 2 (seeds 7 and 12) | 0.099 % |
 
-The bench's share of the CI budget is 360 CPU seconds a corner. It is met at tt and missed at ss by 41 s and at ff by 124 s, on a machine shared with other work. Before these changes the bench took 576 s at tt and 1072 s at ff in the last CI run, and 869 s at ff in a single run on the same tree. The note on the bench's CPU time has the cost of each kind of run and what was changed.
+The bench's share of the CI budget is 360 CPU seconds a corner. It is met at tt and missed at ss by 41 s and at ff by 124 s, on a machine shared with other work. A second ss run gave the same figures in 393 s (/work/runs/duty3/ss_final2). Before these changes the bench took 576 s at tt and 1072 s at ff in the last CI run, and 869 s at ff in a single run on the same tree. The note on the bench's CPU time has the cost of each kind of run and what was changed.
 
 Two earlier ff runs failed the bench and are kept (/work/runs/duty2/ff_failed and ff_failed2). In the first, seed 2 at 5.0 GHz took its own slopes from two runs whose clock means were noisy (a quarter of the nominal slope) and was stepped 7 mV away from its balance. In the second, seed 4 at 5.0 GHz with ring mismatch off took them from its held run, whose clock means sit apart from a running loop's, and swung about its balance until the twelve-cycle run. The bench now takes a case's own slopes only from two loop runs 3 mV apart, and only within 0.4 to 2.5 times the nominal ones.
 

@@ -41,7 +41,7 @@ Schematic, ASAP7 models, `signoff sim signoff/bunsync.toml duty` at one corner, 
 | runs stopped | 101 | 0 | 0 | 3 |
 | Run (/work/runs/duty3/) | ff_base | tt_final | ss_final | ff_e |
 
-The last CI run gave 576 s at tt and 1072 s at ff for the bench before the change. The share of 360 s is met at tt and missed at ss (401 s) and ff (484 s). At ss the corrector is slower (gain 0.35 /ns, filter 4.19 ns), so the rest criterion allows less motion and 44 of 65 cases need a second loop run. At ff every run is on the finer grid, and two dc decks that ngspice could not solve upward were swept again.
+A second ss run of the present bench gave the same figures in 393 s (/work/runs/duty3/ss_final2). The last CI run gave 576 s at tt and 1072 s at ff for the bench before the change. The share of 360 s is met at tt and missed at ss (401 s) and ff (484 s). At ss the corrector is slower (gain 0.35 /ns, filter 4.19 ns), so the rest criterion allows less motion and 44 of 65 cases need a second loop run. At ff every run is on the finer grid, and two dc decks that ngspice could not solve upward were swept again.
 
 ## Tried and not taken
 
