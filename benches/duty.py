@@ -406,8 +406,8 @@ class Runner:
         # "timestep too small" at a ring tail node comes and goes with the exact step at ff (3.99 ps
         # failed where 4.0 and 3.93 ps ran), so a run that stops that way is run again on the next
         # two finer grids that divide the period, and last at 3 ps. Once a run has stopped before
-        # the cases start, every later run begins at 3.3 ps, because at ff three to five in ten
-        # runs near 4 ps stopped, most of them late in the run, and none of twenty at 3.3 ps.
+        # the cases start, every later run begins at 3.3 ps, because at ff two to five in ten
+        # runs near 4 ps stopped, many of them late in the run, and none of twenty at 3.3 ps.
         dump = f"{name}_all.dat" if everything else None
         kind = kind_of(name)
         first = FINE_STEP if self.fine else STEP
