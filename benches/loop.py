@@ -52,9 +52,14 @@ TRANSISTOR_STEP = 0.3e-9
 TRANSISTOR_MAX_STEP = 2e-12
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 8
+ARM_TIME = SETTLE_TIME - 0.1e-9
+RAMP = 20e-12
+TRANSISTOR_SAVES = ["v(ref_src)", "v(release_src)", "v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)",
+                    "i(vsupply)"]
+PAUSE = "doAnalyses: pause requested"
 
 # ring runs
-FIRST_BANDS = (5, 6)
+FIRST_BAND = 5
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 FIT_EXTENSIONS = 3
 KP_OFFSET = 0.01
@@ -76,8 +81,11 @@ PROBE_FREQUENCY = 1e6
 
 # ngspice runs
 
-def simulate(deck, name, folder):
-    """One ngspice run, checked, returning its own CPU time in seconds."""
+def simulate(deck, name, folder, pauses=0):
+    """One ngspice run, checked, returning its own CPU time in seconds.
+
+    A run that pauses on purpose must print ngspice's pause line exactly that many times.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -89,8 +97,19 @@ def simulate(deck, name, folder):
     process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited {process.returncode} on {path}, see {log}")
-    check_log(log)
+    check_log(without_pauses(log, pauses, folder / f"{name}_unpaused.log") if pauses else log)
     return usage.ru_utime + usage.ru_stime
+
+
+def without_pauses(log, pauses, checked):
+    """A copy of the log without its pause lines, for the failure search, which would take
+    ngspice's name for the pause as an abort."""
+    lines = Path(log).read_text(errors="replace").splitlines()
+    count = sum(line.strip() == PAUSE for line in lines)
+    if count != pauses:
+        raise SimulationError(f"{log}: {count} pauses, {pauses} expected")
+    Path(checked).write_text("\n".join(line for line in lines if line.strip() != PAUSE) + "\n")
+    return checked
 
 
 def simulate_all(jobs, folder):
@@ -106,13 +125,16 @@ def deck_head(inputs, title, levels=(), extra=""):
     return "\n".join(lines) + "\n" + extra + BENCH_DRIVER
 
 
-def control(analysis, saves, data):
+def control(analysis, saves, data, kept=True):
+    # keeping only the written vectors took 12 % off the whole transistor deck
+    keep = f"save {' '.join(saves)}" if kept else ""
     return f"""
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{keep}
 {analysis}
 wrdata {data} {' '.join(saves)}
 {DONE}
@@ -240,15 +262,15 @@ def ring_points(inputs, levels, points, prefix, indices=None):
 def preset_band(inputs, levels, preset):
     """The band whose preset frequency is nearest the target, and its ring point.
 
-    The preset frequency rises with the band, so the bands are run two at a time from
-    FIRST_BANDS towards the target until two neighbours bracket it or an end band is reached.
+    The preset frequency rises with the band, so the bands are run one at a time from
+    FIRST_BAND towards the target until two neighbours bracket it or an end band is reached.
     """
     points = {}
-    bands = FIRST_BANDS
+    bands = (FIRST_BAND,)
     while bands:
         results, _ = ring_points(inputs, levels, [(band, preset, None, 0.0) for band in bands], "band", bands)
         points.update(zip(bands, results))
-        bands = bands_to_run({band: point[0] for band, point in points.items()}, TARGET, 8)
+        bands = bands_to_run({band: point[0] for band, point in points.items()}, TARGET, 8, count=1)
     band = nearest_band({band: point[0] for band, point in points.items()}, TARGET)
     return band, points[band]
 
@@ -362,7 +384,8 @@ def resistance_deck(inputs, core, vctrl):
     """Small-signal impedance at vbp, detector disabled, vctrl held."""
     body = core_drivers(vctrl, 1.0, 1.0, 2.0, False) + "iprobe 0 vbp dc 0 ac 1\n"
     return deck_head(inputs, "loop resistor", extra=core) + body + control(
-        f"ac lin 1 {PROBE_FREQUENCY:.3e} {PROBE_FREQUENCY:.3e}", ["vr(vbp)", "vi(vbp)"], "resistance.dat")
+        f"ac lin 1 {PROBE_FREQUENCY:.3e} {PROBE_FREQUENCY:.3e}", ["vr(vbp)", "vi(vbp)"], "resistance.dat",
+        kept=False)
 
 
 def loop_resistance(inputs):
@@ -490,12 +513,13 @@ def settling_run(inputs, oscillator, band, preset, cycles):
     return second, first["cpu"] + second["cpu"]
 
 
-def transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data):
+def transistor_deck(inputs, oscillator, band, vctrl):
     # powered up from zero with vctrl on C1 at its locked value and the bias outputs near
     # theirs, so that the bias generator settles within a few nanoseconds before release
     vbp = np.interp(vctrl, oscillator["vctrl"], oscillator["vbp"])
     vbn = np.interp(vctrl, oscillator["vctrl"], oscillator["vbn"])
-    body = drivers(*timing, preset=False) + codes(band) + f"""
+    end = SETTLE_TIME + (TRANSISTOR_CYCLES + 2.5) * REF_PERIOD
+    body = drivers(ARM_TIME - 0.75 * REF_PERIOD, end, preset=False) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 {{20f*cap_scale}}
@@ -503,51 +527,77 @@ cload clk_out 0 {{20f*cap_scale}}
 """
     head = deck_head(inputs, "bunsync transistor run", ["vco", "bunsync"],
                      kit.cell_netlist("INVx8_ASAP7_75t_R"))
-    return head + body + control(f"tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.1e} uic", saves, data)
+    return head + body + transistor_control(inputs["vdd"], end)
 
 
-def first_reference(inputs, make_deck, name, lead):
-    """Reference start and release for a reference edge that leads fb_clk by lead.
+def transistor_control(vdd, end):
+    """The run, paused before release to place the reference and the release on its own fb_clk.
 
-    The probe runs unreleased until the first fb_clk edge past the settling time, with the
-    reference running, and gives that edge and the reference driver's delay. The release
-    comes just before the chosen reference edge at the detector, so that no fb_clk edge
-    falls between them.
+    The next fb_clk edge past SETTLE_TIME + TRANSISTOR_STEP + RELEASE_LEAD is taken whole
+    reference periods on from the last one, and the reference edge is placed TRANSISTOR_STEP
+    ahead of it at the detector's pins, less the reference driver's delay on its one edge so
+    far. The reference is low at the pause before and after the change.
     """
-    stop = SETTLE_TIME + lead + RELEASE_LEAD + REF_PERIOD + 0.2e-9
-    deck = make_deck((REF_PERIOD / 4, stop + REF_PERIOD), stop, ["v(ref_src)", "v(ref_clk)", "v(fb_clk)"],
-                     f"{name}.dat")
-    cpu = simulate(deck, name, inputs["folder"])
-    probe = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
+    half = f"{vdd / 2:.6g}"
+    period = f"{REF_PERIOD:.6e}"
+    saves = " ".join(TRANSISTOR_SAVES)
+    return f"""
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+stop when time > {ARM_TIME:.6e}
+tran 1p {end:.6e} 0 {TRANSISTOR_MAX_STEP:.1e} uic
+meas tran fb_last when v(fb_clk)={half} rise=last
+meas tran source_last when v(ref_src)={half} rise=last
+meas tran pin_last when v(ref_clk)={half} rise=last
+let edge = fb_last + {period}
+while edge < {SETTLE_TIME + TRANSISTOR_STEP + RELEASE_LEAD:.6e}
+let edge = edge + {period}
+end
+let ref_start = edge - {TRANSISTOR_STEP:.6e} - (pin_last - source_last)
+let release = edge - {TRANSISTOR_STEP + RELEASE_LEAD:.6e}
+let release_end = release + {RAMP:.6e}
+let final = release + {(TRANSISTOR_CYCLES + 0.5) * REF_PERIOD:.6e}
+alter @vref[pulse] = [ 0 {vdd} $&ref_start {RAMP:.6e} {RAMP:.6e} {REF_PERIOD / 2:.6e} {period} ]
+alter @vrelease[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
+delete all
+stop when time > $&final
+resume
+wrdata transistor.dat {saves}
+{DONE}
+.endc
+.end
+"""
 
-    vdd = inputs["vdd"]
-    source = rising(probe, "v(ref_src)", vdd, REF_PERIOD / 2)
-    pin = rising(probe, "v(ref_clk)", vdd, REF_PERIOD / 2)
-    count = min(len(source), len(pin))
-    if count < 2:
-        raise SimulationError(f"reference driver gave {len(pin)} edges in {name}")
-    delay = float(np.mean(pin[:count] - source[:count]))
-    edges = rising(probe, "v(fb_clk)", vdd, SETTLE_TIME + lead + RELEASE_LEAD)
-    if len(edges) == 0:
-        raise SimulationError(f"no fb_clk edge after {SETTLE_TIME * 1e9:.0f} ns in {name}")
 
-    edge = edges[0] - lead
-    ref_start = (edge - delay) % REF_PERIOD
-    return (ref_start, edge - RELEASE_LEAD), cpu
+def release_time(data, vdd):
+    """Release, from its source's one ramp, and a check that the first fb_clk edge after it
+    follows the first reference edge."""
+    rises = measure.crossings(data["time"], data["v(release_src)"], vdd / 2, "rise")
+    if len(rises) != 1:
+        raise SimulationError(f"transistor run: {len(rises)} release edges, one expected")
+    release = float(rises[0]) - RAMP / 2
+    ref = rising(data, "v(ref_clk)", vdd, release)
+    fb = rising(data, "v(fb_clk)", vdd, release)
+    if len(ref) == 0 or len(fb) == 0:
+        raise SimulationError("transistor run: no reference or fb_clk edge after release")
+    if fb[0] <= ref[0]:
+        raise SimulationError(f"transistor run: fb_clk at {fb[0] * 1e9:.3f} ns comes before the first reference "
+                              f"edge at {ref[0] * 1e9:.3f} ns after release")
+    return release
 
 
 def transistor_run(inputs, oscillator, band, vctrl):
-    def make(timing, stop, saves, data):
-        return transistor_deck(inputs, oscillator, band, vctrl, timing, stop, saves, data)
-
-    timing, cpu = first_reference(inputs, make, "transistor_probe", TRANSISTOR_STEP)
-    release = timing[1]
+    deck = transistor_deck(inputs, oscillator, band, vctrl)
+    cpu = simulate(deck, "transistor", inputs["folder"], pauses=2)
+    vdd = inputs["vdd"]
+    release = release_time(read_wrdata(inputs["folder"] / "transistor.dat"), vdd)
     stop = release + TRANSISTOR_CYCLES * REF_PERIOD + REF_PERIOD / 2
-    saves = ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)"]
-    cpu += simulate(make(timing, stop, saves, "transistor.dat"), "transistor", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "transistor.dat", stop=stop)
 
-    vdd = inputs["vdd"]
     ref = rising(data, "v(ref_clk)", vdd, release)
     fb = rising(data, "v(fb_clk)", vdd, release)
     out = rising(data, "v(clk_out)", vdd, release)
@@ -565,7 +615,7 @@ def transistor_run(inputs, oscillator, band, vctrl):
                               + ", ".join(f"{error * 1e12:.1f}" for error in errors) + " ps)")
 
     power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[-POWER_CYCLES - 1], ref[-1])
-    return {"power": power, "errors": errors, "edges": counts.size, "cpu": cpu,
+    return {"power": power, "errors": errors, "edges": counts.size, "cpu": cpu, "release": release,
             "vctrl_release": float(np.interp(release, data["time"], data["v(xdut.vctrl)"]))}
 
 
@@ -700,6 +750,7 @@ def main():
 
     print("transistor run: every block on transistors, schematic")
     print(f"transistor_cycles = {errors.size - 1}")
+    print(f"transistor_release_ns = {locked['release'] * 1e9:.3f}")
     print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
     print(f"transistor run: exactly {N_DIV} clk_out edges in each of {locked['edges']} fb_clk periods, "
           f"and the lag shrinks from {errors[0] * 1e12:.1f} ps")

@@ -1,0 +1,100 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop  # noqa: E402
+from bunsync.waveform import SimulationError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+
+
+def clock(t, first_rise, period=4 * NS, edge=20 * PS):
+    """A clock from 0 to VDD with linear edges, high for half its period, its first rise at first_rise."""
+    phase = (t - first_rise) % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return np.where(t < first_rise, 0.0, VDD * (rise - fall))
+
+
+def run(release, ref_rise, fb_rise, stop=60 * NS, step=1 * PS):
+    t = np.arange(0, stop, step)
+    return {"time": t,
+            "v(release_src)": VDD * np.clip((t - release) / loop.RAMP, 0, 1),
+            "v(ref_clk)": clock(t, ref_rise),
+            "v(fb_clk)": clock(t, fb_rise)}
+
+
+# release and the first comparison
+
+def test_release_time_known():
+    data = run(release=9.4 * NS, ref_rise=1.7 * NS, fb_rise=2.0 * NS)
+    assert loop.release_time(data, VDD) == pytest.approx(9.4 * NS, abs=0.05 * PS)
+
+
+def test_release_time_shifts_with_the_ramp():
+    early = loop.release_time(run(6.1 * NS, 2.7 * NS, 3.0 * NS), VDD)
+    late = loop.release_time(run(8.3 * NS, 2.7 * NS, 3.0 * NS), VDD)
+    assert late - early == pytest.approx(2.2 * NS, abs=0.05 * PS)
+
+
+def test_release_time_fb_clk_before_reference_fails():
+    # fb_clk now leads, so its edge falls between release and the reference edge
+    with pytest.raises(SimulationError, match="before the first reference"):
+        loop.release_time(run(release=9.4 * NS, ref_rise=2.0 * NS, fb_rise=1.7 * NS), VDD)
+
+
+def test_release_time_without_release_fails():
+    data = run(release=9.4 * NS, ref_rise=1.7 * NS, fb_rise=2.0 * NS)
+    data["v(release_src)"] = np.zeros_like(data["time"])
+    with pytest.raises(SimulationError, match="0 release edges"):
+        loop.release_time(data, VDD)
+
+
+def test_release_time_with_two_releases_fails():
+    data = run(release=9.4 * NS, ref_rise=1.7 * NS, fb_rise=2.0 * NS)
+    t = data["time"]
+    data["v(release_src)"] = np.where((t > 20 * NS) & (t < 21 * NS), 0.0, data["v(release_src)"])
+    with pytest.raises(SimulationError, match="2 release edges"):
+        loop.release_time(data, VDD)
+
+
+def test_release_time_missing_vector_fails():
+    data = run(release=9.4 * NS, ref_rise=1.7 * NS, fb_rise=2.0 * NS)
+    del data["v(fb_clk)"]
+    with pytest.raises(KeyError):
+        loop.release_time(data, VDD)
+
+
+# pause lines in the log
+
+def write_log(tmp_path, lines):
+    path = tmp_path / "transistor.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pauses_removed(tmp_path):
+    log = write_log(tmp_path, ["8 : condition met: stop  when time > 5.9e-09", loop.PAUSE, "fb_last = 2.1e-09",
+                               loop.PAUSE, "bunsync: analysis done"])
+    checked = loop.without_pauses(log, 2, tmp_path / "checked.log")
+    text = Path(checked).read_text()
+    assert loop.PAUSE not in text
+    assert "fb_last = 2.1e-09" in text and "bunsync: analysis done" in text
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_pauses_wrong_count_fails(tmp_path, count):
+    log = write_log(tmp_path, [loop.PAUSE] * count + ["bunsync: analysis done"])
+    with pytest.raises(SimulationError, match=f"{count} pauses, 2 expected"):
+        loop.without_pauses(log, 2, tmp_path / "checked.log")
+
+
+def test_pauses_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        loop.without_pauses(tmp_path / "absent.log", 2, tmp_path / "checked.log")
