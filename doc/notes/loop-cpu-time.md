@@ -7,51 +7,53 @@ The loop bench therefore uses the two-run form. The settling run keeps the detec
 ## How the bench runs
 
 - The block runs come first, at most two ngspice processes at a time: the preset level, a DC sweep of the bias generator, the bands at the preset level, four more points in the chosen band, two pairs of runs for kp, one transient of the detector and pumps, and one AC point at vbp.
-- The preset frequency rises with the band, so the bands are run two at a time, 5 and 6 first, then onwards towards 5.0 GHz until two neighbours bracket it or band 0 or 7 is reached. The bench fails if the frequency does not rise with the band.
+- The preset frequency rises with the band, so the bands are run one at a time, band 5 first, then onwards towards 5.0 GHz until two neighbours bracket it or band 0 or 7 is reached. The bench fails if the frequency does not rise with the band.
 - Each ring run lasts 3 ns from rest and reads the frequency and the bias levels from 1.5 ns on, with a 2 ps step bound.
-- The settling run lasts as long as the model's predicted lock cycle plus the 16 cycles of hold plus a margin (a quarter of the prediction, at least 10 cycles), and at least 16 cycles past the cycle from which the model's error stays within 8 ps, at most 140 cycles. If it does not hold lock to its end, it runs once more at 140 cycles. Its step bound is 3 ps.
-- The settling run and the transistor run are simulated side by side, each released after 6 ns. The behavioural oscillator's phase is held until release, so its fb_clk edges fall on whole reference periods and the settling run needs no probe run. The transistor run keeps its probe, which stops at the first fb_clk edge past the settling time. Both transistor runs use a 2 ps step bound.
+- The settling run lasts as long as the model's predicted lock cycle plus the 16 cycles of hold plus a margin (a quarter of the prediction, at least 10 cycles), and at least 16 cycles past the cycle from which the model's error stays within 8 ps, at least 80 and at most 140 cycles. If it does not hold lock to its end, it runs once more at 140 cycles. Its step bound is 3 ps, and a run that stops with "Timestep too small" is run again at 2 ps.
+- The settling run and the transistor run are simulated side by side. The behavioural oscillator's phase is held until release, so its fb_clk edges fall on whole reference periods and the settling run needs no probe.
+- The transistor run pauses at 5.9 ns (ngspice `stop`). Its last fb_clk edge, stepped on by whole reference periods, gives the first fb_clk edge past 6.6 ns. The reference source is moved (`alter`) so that its next edge leads that fb_clk edge by 300 ps at the detector's pins, less the reference driver's delay measured on the one reference pulse before the pause, the release is set 0.3 ns before that reference edge, and the run resumes for ten and a half cycles. Its step bound is 2 ps.
+- Every transient keeps only the vectors that it writes (ngspice `save`).
 
 Each run's CPU time is its own ngspice process's, from the operating system's accounting of that child.
+
+The reference is low at the pause both before and after it is moved, so the move makes no edge. Because the fb_clk edge is stepped on from an earlier one, a ring that runs slightly fast before release puts the step a few picoseconds short of 300 ps (285 ps at tt). The bench measures the step at the pins and starts the model from it, and it fails if an fb_clk edge falls between release and the first reference edge.
 
 ## Results
 
 | Corner | Run (schematic) | fitting_cpu_s | settling_cpu_s | transistor_cpu_s | Total | Settling run | lock_cycles | phase_error_ps | power_mw | model_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | CI run, before | 442 | 851 | 603 | 31.6 min | 106 cycles | 54 | 4.94 | 2.95 | 3.8 |
-| tt | `signoff sim ... loop --corner tt`, before | 441 | 816 | 617 | 31.2 min | 106 cycles | 54 | 4.94 | 2.954 | 3.8 |
-| tt | `signoff sim ... loop --corner tt`, after | 194 | 560 | 603 | 22.6 min | 97 cycles | 54 | 6.77 | 2.954 | 3.7 |
-| ss | CI run, before | 415 | 998 | 580 | 33.2 min | 140 cycles | 68 | 5.38 | 2.38 | 3.1 |
-| ss | `signoff sim ... loop --corner ss`, after | 209 | 675 | 499 | 23.1 min | 126 cycles | 68 | 8.08 | 2.374 | 4.0 |
-| ff | CI run, before | 457 | 413 | 567 | 24.0 min | 56 cycles | 27 | 1.88 | 4.68 | 3.8 |
-| ff | `signoff sim ... loop --corner ff`, after | 222 | 331 | 576 | 18.8 min | 56 cycles | 27 | 2.04 | 4.682 | 3.6 |
+| tt | CI run, before | 271 | 751 | 723 | 1745 s | | 42 | 5.30 | 3.06 | 2.8 |
+| tt | `signoff sim ... loop --corner tt`, after | 208 | 561 | 487 | 1256 s | 80 cycles | 42 | 5.30 | 3.058 | 2.8 |
+| ss | CI run, before | | | | about 1680 s | | 28 | 6.04 | 2.47 | 3.8 |
+| ss | `signoff sim ... loop --corner ss`, after | SSFIT | SSSET | SSTR | SSTOT s | SSCYC cycles | SSLOCK | SSPE | SSPOW | SSME |
+| ff | `signoff sim ... loop --corner ff`, before | 306 | 1092 | 800 | 2198 s | 80 cycles | 26 | 2.11 | 4.821 | 3.2 |
+| ff | `signoff sim ... loop --corner ff`, after | FFFIT | FFSET | FFTR | FFTOT s | FFCYC cycles | FFLOCK | FFPE | FFPOW | FFME |
 
-The runs after the change are `signoff sim signoff/bunsync.toml loop --corner tt` (and ss, ff) on the schematic netlists of this tree. They were made one corner at a time on a machine shared with other work, with a load of 9 to 11 processes on 8 cores. CPU time moves with that load. The tt run before the change took 1874 s here against 1896 s in CI, and an earlier version of this bench gave 220 to 282 s of fitting in three runs at tt with the same figures. The wall time is about the fitting time plus the longer of the two runs.
+The CI run is the last whole `signoff run signoff/bunsync.toml` on the doubled wire loads, with up to 14 processes on 8 cores, and its ff loop bench did not finish. The ff run before the change is a single-bench run of the same tree, with the settling run stopped at 3 ps and run again at 2 ps. The runs after the change are `signoff sim signoff/bunsync.toml loop --corner tt` (and ss, ff) on the schematic netlists of this tree, one corner at a time on a machine shared with other work, with a load of 5 to 10 processes on 8 cores. CPU time moves with that load. The settling deck is the same before and after the change, and at tt it took 561 s here against 751 s in CI, so part of every difference between the rows is load. Comparisons of one deck at one load are in the next section.
 
-The changes take the loop bench from 31.2 to 22.6 CPU minutes at tt, from 33.2 to 23.1 at ss and from 24.0 to 18.8 at ff, measured on that loaded machine. That is still above the 14 CPU minutes a corner that keep CI within its budget. The transistor run, about 500 to 600 s with its 2 ps bound, is now the largest part at tt and ff, and the settling run at ss. A 4 ps bound would bring the transistor run near 370 s at tt, but fails at ff (below).
+The loop bench stays above 900 CPU seconds a corner. At tt the settling run (80 cycles at 3 ps, 110826 time points) is the largest part, then the transistor run (25873 time points). The settling run cannot be shorter at tt, because its error still falls slowly at the end. From the tt run's trajectory (a shorter run repeats the first cycles of a longer one), the mean over the last 16 cycles is 5.3 ps after 80 cycles, 9.5 ps after 70 and 14.4 ps after 64.
 
 ## What each change was checked against
 
-The ring runs start from rest, and the bias generator now holds vbp and vbn so firmly that the frequency read from 1.5 to 3 ns differed from the one read from 3 to 6 ns by at most 0.003 % in all 16 ring runs of the tt run before the change, and kv, kp, the vbn-held gain and the target vctrl came out the same to four digits. At ss the ring runs of the chosen band (band 7) were repeated by hand at both lengths. The 3 ns runs gave kv 0.43 % higher, kp 0.13 % lower, the same vbn-held gain and a target vctrl 0.05 mV higher than the 6 ns runs. At ff the chosen band (band 4) read 0.001 % lower over the shorter window. The band search visits 2 bands at tt, 3 at ss and 4 at ff instead of 8, and picks the band of the full table whenever the frequency rises with the band, which the bench checks.
+Each comparison below ran both decks side by side at one load.
 
-The settling run's step bound is treated in the note "Time step in the settling run". On the tt deck a 3 ps bound gave the same lock cycle and a static phase error within 0.01 ps of the 2 ps bound. On the ff deck (56 cycles) the 3 ps bound of the bench gave the same lock cycle (27) and 2.04 ps against 1.88 ps for a 2 ps bound run by hand, with every cycle's error within 0.42 ps of the 2 ps run's, in 331 s of CPU against 471 s.
+| Change | Deck (schematic) | Before | After |
+|---|---|---|---|
+| Only the written vectors kept | whole transistor deck at ff, first 12 ns | 90.4 s | 78.9 s, same data file |
+| Only the written vectors kept | ring deck at ff (band 4), 3 ns | 12.6 s | 12.0 s, same data file |
+| Only the written vectors kept | settling deck at ff, first 40 ns | 66.8 s | 73.2 s, same data file |
+| Reference placed in the run | whole transistor deck at ff | probe and run, 5445 and 25917 time points | run alone, 25917 time points |
 
-The settling run's length rule moves from 5 ps to 8 ps of predicted error. Its last 16 cycles still lie in the slow tail of the step response (about 25 cycles of time constant), so the figure is the mean of that tail and an upper bound for the settled error. The rule was applied by hand to the model and to the trajectory of a run made with the 5 ps rule, since a shorter run repeats the first cycles of a longer one. At tt that run was the tt run before the change, and at ss an intermediate ss run of the bench with the 3 ps settling bound (and a 4 ps bound on the ring and transistor runs, since dropped):
+The settling deck showed no saving from the kept vectors within the spread of the load.
 
-| Corner | Rule | Model settled cycle | Run length | phase_error_ps |
-|---|---|---|---|---|
-| tt | 5 ps | 90 | 106 | 4.94 |
-| tt | 8 ps | 81 | 97 | 6.82 |
-| ss | 5 ps | 122 | 138 | 5.39 |
-| ss | 8 ps | 107 | 123 | 8.36 |
+For the placement in the run, the transistor deck of the ff run before the change was run by hand with the pause in place of the probe. It released on the same fb_clk edge, at 9.501 ns instead of 9.491 ns, with vctrl at 0.34602 V in both. Both runs counted exactly 20 clk_out edges in each fb_clk period, and power over the last 8 cycles was 4.8204 mW against 4.8215 mW. The error went from 279.6 ps to −69.1 ps against 288.7 ps to −71.4 ps, the same trajectory scaled to the smaller step. At tt the bench after the change gave the CI run's figures: 3.058 mW, 2.8 % of model error, and the same settling run figures.
 
-The lock cycle falls well before either length at both corners. A 10 ps rule would give 93 and 116 cycles and 8.1 and 10.4 ps. At ff the predicted lock sets the length (56 cycles) under either rule. The tt run after the change gave 97 cycles and 6.77 ps with the 3 ps bound. The ss run after the change, with its own fit, gave 126 cycles and 8.08 ps.
-
-The transistor run is released after 6 ns instead of 10 ns, which takes 4 ns off both the probe and the run itself. In the tt run before the change, the clk_out frequency was within 0.02 % of its value at release by 3 ns and within 0.01 % by 4 ns, with vctrl unchanged on C1. At ff vctrl, vbp and vbn held within 10 µV from 1 ns on, while the ring's frequency fell by 0.1 % until about 9 ns and then stayed within 0.01 % to 15 ns (the probe deck of the ff run after the change, continued by hand to 16 ns). The ff run was released at 9.5 ns, on that plateau, and gave the same vctrl at release (0.3473 V) and power as the CI run. The release follows the first fb_clk edge past 6.6 ns, so with another start-up phase it can come up to 3 ns earlier, where the ff ring ran up to 0.04 % fast. The ss run after the change was released at 6.5 ns, and its clk_out frequency was within 0.01 % of its value at release from 2 ns on. The tt run after the change was released at 9.4 ns, with the same frequencies before release as the run before.
+The band search one at a time ends at the same pair of bands as the search two at a time, since both stop at the first pair that brackets 5.0 GHz. It visits bands 5 and 6 at tt, 5, 6 and 7 at ss, and 5 and 4 at ff instead of 5, 6, 3 and 4, which saves two ring runs of about 12 s each at ff.
 
 ## Tried and not taken
 
-- Settling run bounds of 4 ps and more, for the reasons in "Time step in the settling run".
-- KLU. On 60 ns of the tt settling deck it took 9 % less CPU with the same time points, and a whole run gave the same figures, but at ff the settling deck's transient operating point fails with it.
-- A 4 ps bound on the ring runs and the transistor run together. At tt it moved the ring's frequency by −0.12 % and kv, kp and the vbn-held gain by 0.3 %, and the transistor run gave 3.8 % of model error and 2.958 mW against 2.954 mW, in 373 s instead of 617 s. At ff a ring run then stopped with "Timestep too small" on the bias generator's power-down node (pdb) during power-up, at 4 ps and at 3 ps, and also with the supply ramp slowed from 100 ps to 500 ps.
-- A 3 ps bound on the detector and pump run. On the tt deck the pump currents moved by 0.01 % and the reset overlap by 1.6 %, and the run took 36 s at 3 ps, a small share of the fitting.
+- KLU. On the first 12 ns of the ff transistor deck it took 125.5 s against 78.9 s without it, and on the first 40 ns of the ff settling deck 79.0 s against 73.2 s, each pair at a similar load. Earlier, at ff the settling deck's transient operating point failed with it.
+- A 3 ps bound on the transistor run. On the first 12 ns of the ff transistor deck it took 4061 time points instead of 6057 but 76.7 s against 78.9 s, since each point needed more Newton iterations. A 4 ps bound stopped at 0.86 ns with "Timestep too small", naming pd.
+- A 4 ps bound on the ring runs and the transistor run together. At tt it moved the ring's frequency by −0.12 % and kv, kp and the vbn-held gain by 0.3 %, and the transistor run gave 3.8 % of model error and 2.958 mW against 2.954 mW. At ff a ring run then stopped with "Timestep too small" on the bias generator's power-down node (pdb) during power-up, at 4 ps and at 3 ps.
+- Settling run bounds above 3 ps, and steps bounded only near the edges, for the reasons in "Time step in the settling run".
+- A 3 ps bound on the detector and pump run. On the tt deck the pump currents moved by 0.01 % and the reset overlap by 1.6 %, a small share of the fitting.

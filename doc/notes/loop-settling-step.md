@@ -17,3 +17,9 @@ The bounds that completed, on the same deck:
 | 4 ps | 110657 | 447 s | 53 | 4.21 | 1.22 ps |
 
 At 4 ps every cycle's error from the fifth on sits 0.6 to 1.2 ps above the 2 ps run's, so the step bound moves the detector's balance point. The behavioural fb_clk edge (a tanh of a sine) is about 23 ps from 10 % to 90 %, so a 3 ps bound puts at least seven points on it. On the ff deck of `signoff sim signoff/bunsync.toml loop --corner ff` (schematic, 56 cycles) a 3 ps bound gave the same lock cycle (27) and 2.04 ps against 1.88 ps, with every cycle's error within 0.42 ps of a 2 ps run. The settling run uses a 3 ps bound. The transistor run keeps 2 ps, since at ff the ring runs stop with "Timestep too small" during power-up at 3 and 4 ps, on the bias generator's power-down node (pdb), and the transistor run powers up the same way.
+
+## The stop at ff
+
+On the doubled wire loads the ff settling run stops at 3 ps, and the bench runs it again at 2 ps, which cost 1092 s of CPU for both runs in the single-bench ff run. Its deck (schematic, 80 cycles) was run again by hand at 3 ps. It stopped at 157.6 ns with "Timestep too small", on the falling edge of the reference source, naming the inner node of the reference driver (xref_drv.inner). That node is named in every stop met on this deck, also at a falling fb_clk edge while the reference source is still low, so the name does not point at the cause. On the first 40 ns of the same deck, bounds of 6 and 12 ps stopped at the first falling fb_clk edge (2.0 ns), and so did gear integration (maxord 2) at 12 ps and ten times the wire load on that node.
+
+A bound that holds only near the edges was also tried. A capacitor on a node of its own, driven by a behavioural source that swings with a 40 ps period inside a window of about ±150 ps around every reference and fb_clk edge and around release, makes the step control take steps of 0.1 to 3.6 ps in the windows and the 20 ps bound between them. The 40 ns slice then passed the fb_clk and reference edges but stopped 4.7 ps after the release ramp, on a step of 2.5 ps, naming the same node. The windows were not taken, and the settling run keeps the 3 ps bound with its run again at 2 ps.
