@@ -25,13 +25,22 @@ The reference is low at the pause both before and after it is moved, so the move
 | tt | CI run, before | 271 | 751 | 723 | 1745 s | | 42 | 5.30 | 3.06 | 2.8 |
 | tt | `signoff sim ... loop --corner tt`, after | 208 | 561 | 487 | 1256 s | 80 cycles | 42 | 5.30 | 3.058 | 2.8 |
 | ss | CI run, before | | | | about 1680 s | | 28 | 6.04 | 2.47 | 3.8 |
-| ss | `signoff sim ... loop --corner ss`, after | SSFIT | SSSET | SSTR | SSTOT s | SSCYC cycles | SSLOCK | SSPE | SSPOW | SSME |
+| ss | `signoff sim ... loop --corner ss`, after | 193 | 641 | 487 | 1321 s | 80 cycles | 28 | 6.04 | 2.468 | 3.8 |
 | ff | `signoff sim ... loop --corner ff`, before | 306 | 1092 | 800 | 2198 s | 80 cycles | 26 | 2.11 | 4.821 | 3.2 |
 | ff | `signoff sim ... loop --corner ff`, after | FFFIT | FFSET | FFTR | FFTOT s | FFCYC cycles | FFLOCK | FFPE | FFPOW | FFME |
 
 The CI run is the last whole `signoff run signoff/bunsync.toml` on the doubled wire loads, with up to 14 processes on 8 cores, and its ff loop bench did not finish. The ff run before the change is a single-bench run of the same tree, with the settling run stopped at 3 ps and run again at 2 ps. The runs after the change are `signoff sim signoff/bunsync.toml loop --corner tt` (and ss, ff) on the schematic netlists of this tree, one corner at a time on a machine shared with other work, with a load of 5 to 10 processes on 8 cores. CPU time moves with that load. The settling deck is the same before and after the change, and at tt it took 561 s here against 751 s in CI, so part of every difference between the rows is load. Comparisons of one deck at one load are in the next section.
 
-The loop bench stays above 900 CPU seconds a corner. At tt the settling run (80 cycles at 3 ps, 110826 time points) is the largest part, then the transistor run (25873 time points). The settling run cannot be shorter at tt, because its error still falls slowly at the end. From the tt run's trajectory (a shorter run repeats the first cycles of a longer one), the mean over the last 16 cycles is 5.3 ps after 80 cycles, 9.5 ps after 70 and 14.4 ps after 64.
+The loop bench stays above 900 CPU seconds a corner. The settling run (80 cycles at 3 ps, about 110800 time points) is the largest part, then the transistor run (about 25000 time points). The settling run cannot be shorter at tt or ss, because its error still falls slowly at the end. A shorter run repeats the first cycles of a longer one, so the static phase error of a shorter run can be read from the trajectories of these runs:
+
+| Settling run length | tt | ss |
+|---|---|---|
+| 80 cycles (bench) | 5.30 ps | 6.04 ps |
+| 70 cycles | 9.5 ps | 9.1 ps |
+| 64 cycles | 14.4 ps | 11.8 ps |
+| 48 cycles | | 23.5 ps |
+
+The lock window block (lockwin) is in the settling deck because it is part of the core, and nothing there reads its output. On the first 40 ns of the ff settling deck it accounts for about 29 % of the CPU time: 88.2 s with it and 62.7 s with its instance replaced by a 1 MΩ resistor on inwin, side by side, with the same number of time points. The bench keeps it, since the settling run keeps every block but the oscillator and the dividers on transistors, and the lock window loads ref_clk, up and dn.
 
 ## What each change was checked against
 
