@@ -27,11 +27,11 @@ The reference is low at the pause both before and after it is moved, so the move
 | ss | CI run, before | | | | about 1680 s | | 28 | 6.04 | 2.47 | 3.8 |
 | ss | `signoff sim ... loop --corner ss`, after | 193 | 641 | 487 | 1321 s | 80 cycles | 28 | 6.04 | 2.468 | 3.8 |
 | ff | `signoff sim ... loop --corner ff`, before | 306 | 1092 | 800 | 2198 s | 80 cycles | 26 | 2.11 | 4.821 | 3.2 |
-| ff | `signoff sim ... loop --corner ff`, after | FFFIT | FFSET | FFTR | FFTOT s | FFCYC cycles | FFLOCK | FFPE | FFPOW | FFME |
+| ff | `signoff sim ... loop --corner ff`, after | 268 | 978 | 589 | 1835 s | 80 cycles | 26 | 2.11 | 4.820 | 3.2 |
 
 The CI run is the last whole `signoff run signoff/bunsync.toml` on the doubled wire loads, with up to 14 processes on 8 cores, and its ff loop bench did not finish. The ff run before the change is a single-bench run of the same tree, with the settling run stopped at 3 ps and run again at 2 ps. The runs after the change are `signoff sim signoff/bunsync.toml loop --corner tt` (and ss, ff) on the schematic netlists of this tree, one corner at a time on a machine shared with other work, with a load of 5 to 10 processes on 8 cores. CPU time moves with that load. The settling deck is the same before and after the change, and at tt it took 561 s here against 751 s in CI, so part of every difference between the rows is load. Comparisons of one deck at one load are in the next section.
 
-The loop bench stays above 900 CPU seconds a corner. The settling run (80 cycles at 3 ps, about 110800 time points) is the largest part, then the transistor run (about 25000 time points). The settling run cannot be shorter at tt or ss, because its error still falls slowly at the end. A shorter run repeats the first cycles of a longer one, so the static phase error of a shorter run can be read from the trajectories of these runs:
+The loop bench stays above 900 CPU seconds a corner, at 1256 s at tt, 1321 s at ss and 1835 s at ff. At ff the settling run again stopped at 3 ps and ran again at 2 ps, and the two runs took 978 s together. The settling run is the largest part (80 cycles, about 110800 time points at 3 ps at tt and ss, 165678 at 2 ps at ff), then the transistor run (about 25000 time points). The settling run cannot be shorter at tt or ss, because its error still falls slowly at the end. A shorter run repeats the first cycles of a longer one, so the static phase error of a shorter run can be read from the trajectories of these runs:
 
 | Settling run length | tt | ss |
 |---|---|---|

@@ -22,4 +22,6 @@ At 4 ps every cycle's error from the fifth on sits 0.6 to 1.2 ps above the 2 ps 
 
 On the doubled wire loads the ff settling run stops at 3 ps, and the bench runs it again at 2 ps, which cost 1092 s of CPU for both runs in the single-bench ff run. Its deck (schematic, 80 cycles) was run again by hand at 3 ps. It stopped at 157.6 ns with "Timestep too small", on the falling edge of the reference source, naming the inner node of the reference driver (xref_drv.inner). That node is named in every stop met on this deck, also at a falling fb_clk edge while the reference source is still low, so the name does not point at the cause. On the first 40 ns of the same deck, bounds of 6 and 12 ps stopped at the first falling fb_clk edge (2.0 ns), and so did gear integration (maxord 2) at 12 ps and ten times the wire load on that node.
 
-A bound that holds only near the edges was also tried. A capacitor on a node of its own, driven by a behavioural source that swings with a 40 ps period inside a window of about ±150 ps around every reference and fb_clk edge and around release, makes the step control take steps of 0.1 to 3.6 ps in the windows and the 20 ps bound between them. The 40 ns slice then passed the fb_clk and reference edges but stopped 4.7 ps after the release ramp, on a step of 2.5 ps, naming the same node. The windows were not taken, and the settling run keeps the 3 ps bound with its run again at 2 ps.
+A bound that holds only near the edges was also tried. A capacitor on a node of its own, driven by a behavioural source that swings with a 40 ps period inside a window of about ±150 ps around every reference and fb_clk edge and around release, makes the step control take steps of 0.1 to 3.6 ps in the windows and the 20 ps bound between them. The 40 ns slice then passed the fb_clk and reference edges but stopped 4.7 ps after the release ramp, on a step of 2.5 ps, naming the same node. The windows were not taken.
+
+The whole ff deck also completed with a 2.9 ps bound, with the same lock cycle (26), a static phase error of 1.54 ps against 2.11 ps at 2 ps, and every cycle's error within 0.61 ps of the 2 ps run. It took 114650 time points against 165678, but 698 s of CPU beside the loop bench, not clearly less than the 2 ps run. The settling run keeps the 3 ps bound with its run again at 2 ps.
