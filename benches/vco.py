@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from bunsync import measure, ngspice
 from bunsync.blocks import preset_level
@@ -19,12 +20,18 @@ SWEEP_STOP = 0.6
 SWEEP_STEP = 0.005
 
 # the ramp runs a little past the usable range, so both ends are measured, not extrapolated;
-# the top margin also covers the bias generator's lag
-RAMP_MARGIN = 0.04
-RAMP_MARGIN_TOP = 0.12
-SETTLE = 2.5e-9
-RAMP = 24e-9
+# at the top it then holds, because the slow bands run below 1 GHz there and vbn still lags
+RAMP_MARGIN = 0.03
+RAMP_MARGIN_TOP = 0.03
+RAMP_RATE = 33e6
+SETTLE = 1e-9
+HOLD = 2e-9
 STEP = 2e-12
+
+# power is read from a run held at the 5 ghz point, since the bias generator's supply current
+# follows the ramp rate
+POWER_SETTLE = 1.5e-9
+POWER_STOP = 3e-9
 
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
@@ -42,6 +49,11 @@ GAIN_GRID = 0.005
 REACH_FLOOR = 0.05
 REACH_BAND = 7
 
+# the reach run holds vctrl at the floor and starts with vbp and vbn at their dc levels there,
+# because from rest vbn takes over 20 ns to slew to them
+REACH_SETTLE = 1.5e-9
+REACH_STOP = 3.5e-9
+
 
 def header(inputs):
     return (
@@ -51,9 +63,9 @@ def header(inputs):
     )
 
 
-def dc_deck(inputs, probe):
+def dc_deck(inputs, probe, name=None, start=SWEEP_START, stop=SWEEP_STOP):
     vdd = inputs["vdd"]
-    data = inputs["folder"] / f"dc_{'probe' if probe else 'bias'}.txt"
+    data = inputs["folder"] / f"{name or ('dc_probe' if probe else 'dc_bias')}.txt"
     return f"""vco bench, bias and pump sweep
 {header(inputs)}
 vsup vdd 0 {vdd}
@@ -77,7 +89,7 @@ xdn 0 vdd vdd 0 dnout vbn vbp vdd 0 cp
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-dc vctrl {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
+dc vctrl {start:.3f} {stop:.3f} {SWEEP_STEP}
 wrdata {data} v(vbp) v(vbn) i(vtail) i(vupout) i(vdnout) i(vbiassup)
 echo bunsync: analysis done
 .endc
@@ -85,18 +97,25 @@ echo bunsync: analysis done
 """
 
 
-def ramp_deck(inputs, band, start, stop, name=None, uic=False):
+def ramp_time(start, stop):
+    # whole picoseconds, so that the deck and the reader agree on the end of the run
+    return round((SETTLE + (stop - start) / RAMP_RATE) * 1e12) * 1e-12
+
+
+def ramp_deck(inputs, band, start, stop, name=None):
     vdd = inputs["vdd"]
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
-    end = SETTLE + RAMP
+    ramp = ramp_time(start, stop)
+    end = POWER_STOP if start == stop else ramp + HOLD
+    source = f"pwl(0 {start:.4f} {SETTLE * 1e9:g}n {start:.4f} {ramp * 1e9:.3f}n {stop:.4f})" if start != stop else f"{start:.4f}"
     return f"""vco bench, band {band} ramp
 {header(inputs)}
 vring vddr 0 {vdd}
 vbiassup vddb 0 {vdd}
 vload vddl 0 {vdd}
 vpd pd 0 0
-vctrl vctrl 0 pwl(0 {start} {SETTLE} {start} {end} {stop})
+vctrl vctrl 0 {source}
 vb0 b0 0 {bits[0]}
 vb1 b1 0 {bits[1]}
 vb2 b2 0 {bits[2]}
@@ -115,8 +134,46 @@ cw_outn outn 0 {{1.0f*cap_scale}}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {STEP * 1e12:g}p {end * 1e9:g}n 0 {STEP * 1e12:g}p{" uic" if uic else ""}
+tran {STEP * 1e12:g}p {end * 1e9:.3f}n 0 {STEP * 1e12:g}p
 wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
+echo bunsync: analysis done
+.endc
+.end
+"""
+
+
+def reach_deck(inputs, levels):
+    vdd = inputs["vdd"]
+    bits = [vdd if REACH_BAND >> bit & 1 else 0 for bit in range(3)]
+    vbp = np.interp(REACH_FLOOR, levels["vctrl"], levels["vbp"])
+    vbn = np.interp(REACH_FLOOR, levels["vctrl"], levels["vbn"])
+    return f"""vco bench, band {REACH_BAND} at the floor
+{header(inputs)}
+vring vddr 0 {vdd}
+vbiassup vddb 0 {vdd}
+vload vddl 0 {vdd}
+vpd pd 0 0
+vctrl vctrl 0 {REACH_FLOOR}
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
+xbias vctrl vbp vbn pd vddb 0 bias
+xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
+
+* both d2s as load, trim at mid-rail
+vtrim trim 0 {vdd / 2}
+xd2sout outp outn trim clkout vddl 0 d2s
+xd2sdiv outp outn trim clkdiv vddl 0 d2s
+cw_outp outp 0 {{1.0f*cap_scale}}
+cw_outn outn 0 {{1.0f*cap_scale}}
+
+.ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {STEP * 1e12:g}p {REACH_STOP * 1e9:g}n 0 {STEP * 1e12:g}p uic
+wrdata {inputs["folder"] / "reach.txt"} v(outp) v(outn) v(vctrl) v(vbp) v(vbn)
 echo bunsync: analysis done
 .endc
 .end
@@ -155,12 +212,12 @@ def usable_span(dc, preset):
     return low, high, float(x)
 
 
-def periods(path, stop_time, dc):
+def periods(path, stop_time, dc, settle=SETTLE):
     data = read_wrdata(path, stop=stop_time)
     t = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
     edges = measure.crossings(t, diff, 0.0, "rise")
-    edges = edges[edges > SETTLE]
+    edges = edges[edges > settle]
     if edges.size < 20:
         raise SimulationError(f"{path}: {edges.size} rising edges, the ring did not oscillate")
     mid = (edges[1:] + edges[:-1]) / 2
@@ -179,10 +236,13 @@ def periods(path, stop_time, dc):
     return data, edges, vctrl, 1 / np.diff(edges)
 
 
-def gain_floor(path, stop_time, dc, low, high, preset):
+def gain_floor(path, stop_time, dc, low, preset):
     """Lowest vctrl from which the band's gain stays above GAIN_FLOOR of its gain at preset."""
     _, _, vctrl, freq = periods(path, stop_time, dc)
-    grid = np.arange(low, high + GAIN_GRID / 2, GAIN_GRID)
+
+    # only the gain below the preset point counts, so the grid ends one step above it
+    grid = np.arange(low, preset + 1.5 * GAIN_GRID, GAIN_GRID)
+    high = grid[-1]
     if vctrl.min() > grid[0] or vctrl.max() < grid[-1]:
         raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
 
@@ -205,10 +265,9 @@ def gain_floor(path, stop_time, dc, low, high, preset):
     return float(grid[weak[-1] + 1]) if weak.size else float(grid[0])
 
 
-def reach(path, stop_time):
-    # the ring has saturated with the bias generator, so the ramp's own vctrl serves here, and
-    # the highest frequency held over three periods is taken so that one short period never sets it
-    _, _, vctrl, freq = periods(path, stop_time, None)
+def reach(path):
+    # the highest frequency held over three periods, so that one short period never sets it
+    _, _, vctrl, freq = periods(path, REACH_STOP, None, settle=REACH_SETTLE)
     smooth = np.convolve(freq, np.ones(3) / 3, "valid")
     best = int(np.argmax(smooth))
     return float(smooth[best]), float(vctrl[best + 1])
@@ -237,22 +296,25 @@ def band_curve(path, stop_time, dc, low, high):
 
 
 def frequency(curve, vctrl):
-    return np.interp(vctrl, curve["vctrl"], curve["freq"])
+    # a monotone cubic, because near the top of the range the periods lie tens of millivolts apart
+    # and the curve bends between them
+    return PchipInterpolator(curve["vctrl"], curve["freq"])(vctrl)
 
 
 def slope(curve, vctrl, step=0.005):
     return abs(frequency(curve, vctrl + step) - frequency(curve, vctrl - step)) / (2 * step)
 
 
-def power_at(curve, target, vdd):
-    edges = curve["edges"]
-    freq = 1 / np.diff(edges)
-    index = int(np.argmin(np.abs(freq - target)))
-    start = edges[max(index - 2, 0)]
-    stop = edges[min(index + 3, edges.size - 1)]
-    ring = measure.mean_power(curve["t"], -curve["iring"], vdd, start, stop)
-    bias = measure.mean_power(curve["t"], -curve["ibias"], vdd, start, stop)
-    return ring, bias, float(freq[index])
+def power_at(path, vdd):
+    data = read_wrdata(path, stop=POWER_STOP)
+    t = data["time"]
+    edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+    edges = edges[edges > POWER_SETTLE]
+    if edges.size < 5:
+        raise SimulationError(f"{path}: {edges.size} rising edges after {POWER_SETTLE * 1e9:g} ns")
+    ring = measure.mean_power(t, data["i(vring)"], vdd, edges[0], edges[-1])
+    bias = measure.mean_power(t, data["i(vbiassup)"], vdd, edges[0], edges[-1])
+    return ring, bias, float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
 def main():
@@ -261,29 +323,29 @@ def main():
     vdd = inputs["vdd"]
 
     # bias, pumps and the usable range
-    ngspice.run_all([("dc_bias", dc_deck(inputs, False)), ("dc_probe", dc_deck(inputs, True))], folder)
+    ngspice.run_all([("dc_bias", dc_deck(inputs, False)), ("dc_probe", dc_deck(inputs, True)),
+                     ("dc_floor", dc_deck(inputs, False, "dc_floor", REACH_FLOOR, SWEEP_START))], folder)
     dc = read_dc(folder / "dc_bias.txt")
     probe = read_dc(folder / "dc_probe.txt")
+    floor = read_dc(folder / "dc_floor.txt")
     preset = preset_level(inputs)
     low, high, ratio = usable_span(dc, preset)
 
-    # one ramp a band, and band 7 from the low end down to the floor for the reach
+    # one ramp a band, and band 7 held at the floor for the reach
     start = low - RAMP_MARGIN
     stop = high + RAMP_MARGIN_TOP
+    end = ramp_time(start, stop) + HOLD
     jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop)) for band in BANDS]
-    # the reach ramp starts with uic: its operating point at the low end failed at ff, and
-    # the frequency it reads has long saturated by the end of the ramp
-    jobs.append(("reach", ramp_deck(inputs, REACH_BAND, low, REACH_FLOOR, name="reach", uic=True)))
+    jobs.append(("reach", reach_deck(inputs, floor)))
     ngspice.run_all(jobs, folder)
-    reach_freq, reach_vctrl = reach(folder / "reach.txt", SETTLE + RAMP)
+    reach_freq, reach_vctrl = reach(folder / "reach.txt")
 
     pump_low = low
-    low = max(gain_floor(folder / f"ramp_b{band}.txt", SETTLE + RAMP, dc, pump_low, high, preset)
-              for band in BANDS)
+    low = max(gain_floor(folder / f"ramp_b{band}.txt", end, dc, pump_low, preset) for band in BANDS)
     if not low <= preset <= high:
         raise SimulationError(f"preset {preset:.3f} V lies outside the usable range {low:.3f} to {high:.3f} V")
     grid = np.linspace(low, high, CSV_POINTS)
-    curves = [band_curve(folder / f"ramp_b{band}.txt", SETTLE + RAMP, dc, low, high) for band in BANDS]
+    curves = [band_curve(folder / f"ramp_b{band}.txt", end, dc, low, high) for band in BANDS]
 
     fmin = np.array([frequency(c, grid).min() for c in curves])
     fmax = np.array([frequency(c, grid).max() for c in curves])
@@ -295,14 +357,15 @@ def main():
     # 5 ghz operating point: the band whose preset frequency lies nearest
     target = 5e9
     near = int(np.argmin(np.abs(fpre - target)))
-    ring_power, bias_power, f_power = power_at(curves[near], target, vdd)
-    if abs(f_power / target - 1) > 0.05:
-        raise SimulationError(f"band {near} never runs within 5 % of 5 GHz")
     fine = np.linspace(low, high, 2001)
     v5 = fine[int(np.argmin(np.abs(frequency(curves[near], fine) - target)))]
     if abs(frequency(curves[near], v5) / target - 1) > 0.01:
         raise SimulationError(f"band {near} does not reach 5 GHz inside the usable range")
     kvco5 = slope(curves[near], v5)
+    ngspice.run(ramp_deck(inputs, near, v5, v5, name="power"), "power", folder)
+    ring_power, bias_power, f_power = power_at(folder / "power.txt", vdd)
+    if abs(f_power / target - 1) > 0.02:
+        raise SimulationError(f"band {near} held at {v5:.4f} V runs at {f_power / 1e9:.3f} GHz, not near 5 GHz")
 
     r_vbp = (np.interp(preset, probe["vctrl"], probe["vbp"]) - np.interp(preset, dc["vctrl"], dc["vbp"])) / -PROBE_CURRENT
 
