@@ -23,10 +23,16 @@ SWEEP_STEP = 0.005
 # at the top it then holds, because the slow bands run below 1 GHz there and vbn still lags
 RAMP_MARGIN = 0.03
 RAMP_MARGIN_TOP = 0.03
-RAMP_RATE = 33e6
 SETTLE = 1e-9
-HOLD = 2e-9
+HOLD = 1e-9
 STEP = 2e-12
+
+# The ramp runs at twice its former rate up to KNEE below the top of the range and at that rate
+# from there on. Near the top the bias generator settles slowly, and at ss the faster rate read
+# the slow bands up to 2 % low there.
+FAST_RATE = 33e6
+SLOW_RATE = 16.5e6
+KNEE = 0.07
 
 # power is read from a run held at the 5 ghz point, since the bias generator's supply current
 # follows the ramp rate
@@ -51,8 +57,8 @@ REACH_BAND = 7
 
 # the reach run holds vctrl at the floor and starts with vbp and vbn at their dc levels there,
 # because from rest vbn takes over 20 ns to slew to them
-REACH_SETTLE = 1.5e-9
-REACH_STOP = 3.5e-9
+REACH_SETTLE = 1e-9
+REACH_STOP = 4.5e-9
 
 
 def header(inputs):
@@ -97,18 +103,22 @@ echo bunsync: analysis done
 """
 
 
-def ramp_time(start, stop):
+def ramp_times(start, knee, stop):
     # whole picoseconds, so that the deck and the reader agree on the end of the run
-    return round((SETTLE + (stop - start) / RAMP_RATE) * 1e12) * 1e-12
+    fast = round((SETTLE + (knee - start) / FAST_RATE) * 1e12) * 1e-12
+    return fast, round((fast + (stop - knee) / SLOW_RATE) * 1e12) * 1e-12
 
 
-def ramp_deck(inputs, band, start, stop, name=None):
+def ramp_deck(inputs, band, start, stop, knee=None, name=None):
     vdd = inputs["vdd"]
     bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
-    ramp = ramp_time(start, stop)
-    end = POWER_STOP if start == stop else ramp + HOLD
-    source = f"pwl(0 {start:.4f} {SETTLE * 1e9:g}n {start:.4f} {ramp * 1e9:.3f}n {stop:.4f})" if start != stop else f"{start:.4f}"
+    if knee is None:
+        source, end = f"{start:.4f}", POWER_STOP
+    else:
+        fast, ramp = ramp_times(start, knee, stop)
+        source = f"pwl(0 {start:.4f} {SETTLE * 1e9:g}n {start:.4f} {fast * 1e9:.3f}n {knee:.4f} {ramp * 1e9:.3f}n {stop:.4f})"
+        end = ramp + HOLD
     return f"""vco bench, band {band} ramp
 {header(inputs)}
 vring vddr 0 {vdd}
@@ -334,8 +344,9 @@ def main():
     # one ramp a band, and band 7 held at the floor for the reach
     start = low - RAMP_MARGIN
     stop = high + RAMP_MARGIN_TOP
-    end = ramp_time(start, stop) + HOLD
-    jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop)) for band in BANDS]
+    knee = high - KNEE
+    end = ramp_times(start, knee, stop)[1] + HOLD
+    jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop, knee)) for band in BANDS]
     jobs.append(("reach", reach_deck(inputs, floor)))
     ngspice.run_all(jobs, folder)
     reach_freq, reach_vctrl = reach(folder / "reach.txt")

@@ -31,16 +31,18 @@ def write_run(path, t, phase, **columns):
 
 # ramp timing
 
-def test_ramp_time(vco):
-    assert vco.ramp_time(0.2, 0.2 + 10 * NS * vco.RAMP_RATE) == pytest.approx(vco.SETTLE + 10 * NS, abs=0.5 * PS)
+def test_ramp_times(vco):
+    fast, end = vco.ramp_times(0.2, 0.2 + 6 * NS * vco.FAST_RATE, 0.2 + 6 * NS * vco.FAST_RATE + 4 * NS * vco.SLOW_RATE)
+    assert fast == pytest.approx(vco.SETTLE + 6 * NS, abs=0.5 * PS)
+    assert end == pytest.approx(vco.SETTLE + 10 * NS, abs=0.5 * PS)
 
 
 def test_ramp_deck_ends_after_the_hold(vco, tmp_path):
     inputs = {"vdd": VDD, "folder": tmp_path, "header": "h", "netlist": "n"}
-    end = vco.ramp_time(0.175, 0.48) + vco.HOLD
-    deck = vco.ramp_deck(inputs, 3, 0.175, 0.48)
-    assert f"tran 2p {end * 1e9:.3f}n 0 2p" in deck
-    assert "0.4800)" in deck
+    fast, ramp = vco.ramp_times(0.175, 0.39, 0.48)
+    deck = vco.ramp_deck(inputs, 3, 0.175, 0.48, 0.39)
+    assert f"{fast * 1e9:.3f}n 0.3900 {ramp * 1e9:.3f}n 0.4800)" in deck
+    assert f"tran 2p {(ramp + vco.HOLD) * 1e9:.3f}n 0 2p" in deck
     held = vco.ramp_deck(inputs, 6, 0.3391, 0.3391, name="power")
     assert "vctrl vctrl 0 0.3391\n" in held
     assert f"{vco.POWER_STOP * 1e9:.3f}n" in held

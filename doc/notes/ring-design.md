@@ -52,9 +52,9 @@ The preset fraction is 0.48·vdd, near the middle of the usable range at every c
 
 The usable control range is found by the vco bench from the charge pumps themselves (spice/cp.sp, x = 1/6): a DC sweep of vctrl with one pump sourcing and one sinking into it, against I_D taken from a switched delay cell on the same vbn and vbp. Each direction must stay within 10 % of x·I_D, with x the pumps' own ratio at the preset point, and up must match down within 2 %. The bench also ends the range where I_D falls below a quarter of its preset value (the slow bands hardly run there) and where any band's gain falls below a quarter of its gain at the preset point.
 
-The frequency of each band is read from one transient in which vctrl ramps across the range in 24 ns, with the bias generator, the ring and both d2s as load. Each period gives one point of the curve, placed at the vctrl whose DC bias gives the period's mean vbn, because vbn lags the ramp (ring-bias-lag.md). The bench writes the curves to vco_curve.csv (band, vctrl, vbp, f_ghz) for the loop design.
+The frequency of each band is read from one transient with the bias generator, the ring and both d2s as load, in which vctrl ramps at 33 mV/ns from 30 mV below the range to 30 mV above it and then holds for 2 ns. Each period gives one point of the curve, placed at the vctrl whose DC bias gives the period's mean vbn, because vbn lags the ramp (ring-bias-lag.md). The curve between the points is a monotone cubic. The bench writes the curves to vco_curve.csv (band, vctrl, vbp, f_ghz) for the loop design. Ring and bias power at 5 GHz come from one more run in the band nearest 5 GHz, held at the vctrl where that band's curve gives 5 GHz.
 
-The ring's reach is read from one more transient in band 7 with vctrl ramped from the low end of the range down to 0.05 V: it is the highest frequency held over three periods. The ring saturates once vbp bottoms out, about 0.1 V below the pumps' low end, so the reach does not depend on the floor below that.
+The ring's reach is read from a transient in band 7 with vctrl held at 0.05 V, started with vbp and vbn at their DC levels there: it is the highest frequency held over three periods after 1 ns. The ring saturates once vbp bottoms out, about 0.1 V below the pumps' low end, so the reach does not depend on the floor below that.
 
 ## Results (vco bench)
 
@@ -91,4 +91,3 @@ Ring power is the vco level's own supply (three stages and the band capacitors).
 
 - Every band spans 3.4:1 to 7.0:1 over the usable range, far more than the 1.3:1 required, because the pumps track I_D down to a few tens of microamperes. The ring reaches 0.85 GHz (band 0, tt) and 17.6 GHz (band 7, ff, reach) at the ends.
 - At ss the preset frequency of band 7 is 5.10 GHz, so a 5.0 GHz target sits 2 % below it.
-- The vco bench takes about 10 minutes of CPU a corner (5.5 minutes of wall time with two runs side by side), over the 4 minutes that CI allows a bench. A shorter ramp needs a faster bias generator, since the curve is read through vbn.
