@@ -21,10 +21,11 @@ REF_PERIOD = 4e-9
 
 REACH_POINTS = 3
 
-# ring runs start from rest with the bias outputs at their dc levels
+# ring runs start from rest with the bias outputs at their dc levels; the 2 ps bound is the vco
+# bench's, and a 1 ps bound read the ring 0.13 % (tt) to 0.31 % (ff) faster
 RING_SETTLE = 0.8e-9
 RING_STOP = 2.5e-9
-RING_STEP = 1e-12
+RING_STEP = 2e-12
 
 # fb_clk periods on the real ring: one skipped while the dividers start, then counted
 SKIP_PERIODS = 1
@@ -33,7 +34,7 @@ COUNT_PERIODS = 4
 # bench source: input cycles at the reach, then a linear chirp to twice the reach, then the top
 LEAD_CYCLES = 15
 CHIRP_TOP = 2.0
-CHIRP_CYCLES = 200
+CHIRP_CYCLES = 130
 TOP_CYCLES = 25
 POINTS_PER_CYCLE = 40
 SOURCE_RESISTANCE = "1k"

@@ -31,9 +31,10 @@ RING_STOP = 6e-9
 RING_SETTLE = 3e-9
 FIT_STEP = 0.025
 
-# lock runs: cycles before the window, cycles in it
-SETTLE_CYCLES = 5
-WINDOW_CYCLES = 6
+# lock runs: cycles before the window, cycles in it; the ripple and the charge per cycle are
+# steady from the second cycle on, since each run starts at the locked levels
+SETTLE_CYCLES = 2
+WINDOW_CYCLES = 3
 FIRST_OFFSETS = (0.0, 10e-12)
 OFFSET_LIMIT = 200e-12
 OFFSET_TOLERANCE = 0.1e-12

@@ -24,12 +24,12 @@ SWEEP_STEP = 0.005
 RAMP_MARGIN = 0.03
 RAMP_MARGIN_TOP = 0.03
 SETTLE = 1e-9
-HOLD = 1e-9
+HOLD = 0.5e-9
 STEP = 2e-12
 
-# The ramp runs at twice its former rate up to KNEE below the top of the range and at that rate
-# from there on. Near the top the bias generator settles slowly, and at ss the faster rate read
-# the slow bands up to 2 % low there.
+# The ramp is fast up to KNEE below the top of the range and half as fast from there on. Near the
+# top the bias generator settles slowly, and at ss a ramp at FAST_RATE throughout read the slow
+# bands up to 2 % low there.
 FAST_RATE = 33e6
 SLOW_RATE = 16.5e6
 KNEE = 0.07
