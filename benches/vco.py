@@ -21,10 +21,10 @@ SWEEP_STEP = 0.005
 
 # the ramp runs a little past the usable range, so both ends are measured, not extrapolated;
 # at the top it then holds, because the slow bands run below 1 GHz there and vbn still lags
-RAMP_MARGIN = 0.03
+RAMP_MARGIN = 0.02
 RAMP_MARGIN_TOP = 0.03
-SETTLE = 1e-9
-HOLD = 0.5e-9
+SETTLE = 0.6e-9
+HOLD = 0.3e-9
 STEP = 2e-12
 
 # The ramp is fast up to KNEE below the top of the range and half as fast from there on. Near the
@@ -36,8 +36,8 @@ KNEE = 0.07
 
 # power is read from a run held at the 5 ghz point, since the bias generator's supply current
 # follows the ramp rate
-POWER_SETTLE = 1.5e-9
-POWER_STOP = 3e-9
+POWER_SETTLE = 1e-9
+POWER_STOP = 2.5e-9
 
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
@@ -57,8 +57,8 @@ REACH_BAND = 7
 
 # the reach run holds vctrl at the floor and starts with vbp and vbn at their dc levels there,
 # because from rest vbn takes over 20 ns to slew to them
-REACH_SETTLE = 1e-9
-REACH_STOP = 4.5e-9
+REACH_SETTLE = 0.7e-9
+REACH_STOP = 4e-9
 
 
 def header(inputs):
@@ -119,7 +119,7 @@ def ramp_deck(inputs, band, start, stop, knee=None, name=None):
         fast, ramp = ramp_times(start, knee, stop)
         source = f"pwl(0 {start:.4f} {SETTLE * 1e9:g}n {start:.4f} {fast * 1e9:.3f}n {knee:.4f} {ramp * 1e9:.3f}n {stop:.4f})"
         end = ramp + HOLD
-    return f"""vco bench, band {band} ramp
+    return f"""vco bench, band {band} {'held' if knee is None else 'ramp'}
 {header(inputs)}
 vring vddr 0 {vdd}
 vbiassup vddb 0 {vdd}
@@ -284,8 +284,7 @@ def reach(path):
 
 
 def band_curve(path, stop_time, dc, low, high):
-    data, edges, vctrl, freq = periods(path, stop_time, dc)
-    t = data["time"]
+    _, _, vctrl, freq = periods(path, stop_time, dc)
 
     # periods from the last one below the usable range to the first one above it
     if vctrl.min() > low or vctrl.max() < high:
@@ -301,8 +300,7 @@ def band_curve(path, stop_time, dc, low, high):
     if (np.diff(vctrl) <= 0).any() or (np.diff(freq) >= 0).any():
         raise SimulationError(f"{path}: the frequency does not fall steadily along the ramp")
 
-    return {"vctrl": vctrl, "freq": freq, "t": t, "edges": edges,
-            "iring": -data["i(vring)"], "ibias": -data["i(vbiassup)"]}
+    return {"vctrl": vctrl, "freq": freq}
 
 
 def frequency(curve, vctrl):
