@@ -4,13 +4,13 @@ A ring that runs faster than the dividers can count gives a slow fb_clk. The det
 
 ## Reach
 
-The reach is the frequency of band 7 at the lowest vctrl that the pumps can drive, where the ring saturates. A runaway loop leaves the sink pump on, so vctrl can fall well below the usable range, and the bench holds it at three points from the low end of the usable range down to 0.05 V. The low end comes from the vco bench's own DC sweep of the pumps, so that both benches use the same range. Each point is a transient of the bias generator and the ring in band 7, with both d2s on the ring nodes as in the vco bench. The run starts from rest with vbp and vbn at their DC levels for that vctrl, and the frequency is the mean over 0.8 to 2.5 ns (the ring settles within 0.5 ns). The highest of the three is the reach.
+The reach is the frequency of band 7 at the lowest vctrl that the pumps can drive, where the ring saturates. A runaway loop leaves the sink pump on, so vctrl can fall well below the usable range, and the bench holds it at three points from the low end of the usable range down to 0.05 V. The low end comes from the vco bench's own DC sweep of the pumps, so that both benches use the same range. Each point is a transient of the bias generator and the ring in band 7, with both d2s on the ring nodes as in the vco bench. The run starts from rest with vbp and vbn at their DC levels for that vctrl, with a 2 ps step bound, and the frequency is the mean over 0.8 to 2.5 ns (the ring settles within 0.5 ns). The highest of the three is the reach.
 
 ## Counting
 
 The chain is first run on the real ring at its reach. One fb_clk period is skipped while the dividers start from rest, and the next four must each take exactly 10 ring cycles. The same run gives the mean upper and lower levels of both ring nodes, from which the bench takes the common mode and the differential amplitude.
 
-Above the reach the ring itself cannot be used, so a bench source stands in for it. Each ring node is driven by a sine at the measured common mode and amplitude through {1k*res_scale}. The sine runs for 15 cycles at the reach, then rises linearly to twice the reach over 200 cycles, and holds there for 25 cycles. One fb_clk period spans about 5 % of the sweep. The count of each period is the input phase from one fb_clk rising edge to the next, interpolated between the input edges and rounded to whole cycles (chain-chirp-count.md). count_max_ghz is the input frequency at the start of the first period that does not take exactly 10 cycles, or at the last fb_clk edge when every period counts. An fb_clk edge that never comes also counts as a failure.
+Above the reach the ring itself cannot be used, so a bench source stands in for it. Each ring node is driven by a sine at the measured common mode and amplitude through {1k*res_scale}. The sine runs for 15 cycles at the reach, then rises linearly to twice the reach over 130 cycles, and holds there for 25 cycles. One fb_clk period spans about 8 % of the sweep. The count of each period is the input phase from one fb_clk rising edge to the next, interpolated between the input edges and rounded to whole cycles (chain-chirp-count.md). count_max_ghz is the input frequency at the start of the first period that does not take exactly 10 cycles, or at the last fb_clk edge when every period counts. An fb_clk edge that never comes also counts as a failure.
 
 ## Detector
 
@@ -71,7 +71,7 @@ The redesigned ring (commit 09e0037: five times the current, stacked tails and l
 ## Limitations
 
 - Both limits stop at twice the reach, the top of the chirp.
-- A reference edge comes only every 4 ns, so the detector is checked at three to five frequencies in the chirp (two at ff). A failure between two checks is caught at the next one, and pfd_max_ghz then falls back to the last check that passed.
+- A reference edge comes only every 4 ns, so the detector is checked at two frequencies in the chirp at tt and ff and three at ss. A failure between two checks is caught at the next one, and pfd_max_ghz then falls back to the last check that passed.
 - Above the reach the source keeps the ring's swing at the reach, while a faster ring would swing less.
 - No mismatch.
 - The dividers' lower limit is not part of this bench. A hand run of the same chain on the real ring in band 0 at the top of the usable range (0.455 V) at ss, 125 °C, ran at 0.956 GHz with the ring nodes between 0.50 and 0.63 V, and every one of five fb_clk periods took exactly 10 cycles (schematic). That run needed a 2 ps step bound, since with 10 ps it stopped at 2.6 ns on a time step too small at the bias generator's power-down node.
