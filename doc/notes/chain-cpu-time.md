@@ -16,4 +16,15 @@ The chirped run of a chain run at ff with the 130-cycle chirp and 40 steps a cyc
 
 ## Results
 
-RESULTS
+Before is the CI run (a fresh clone at fc8da3e). After is `signoff sim signoff/bunsync.toml chain --corner tt` (and ss, ff) on the schematic netlists of this tree, one corner at a time with no other simulation of this work beside it, on a machine shared with other work (load about 4 on 8 cores). CPU time moves with that load. With 40 steps a cycle and the machine at a load near 7, the same bench took 190, 181 and 206 s.
+
+| Corner | Run | cpu_s | reach_ghz | reach_vctrl_v | chirp_top_ghz | count_max_ghz | pfd_max_ghz | runaway_margin | Detector checks in the chirp (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 253.9 | 11.6648 | 0.050 | 23.3297 | 23.3297 | 23.3286 | 1.9999 | 15.33, 19.39, 23.33 |
+| tt | after | 167.9 | 11.6493 | 0.050 | 23.2986 | 23.2986 | 23.2977 | 1.9999 | 17.23, 23.30 |
+| ss | before | 243.6 | 7.7338 | 0.050 | 15.4676 | 15.4676 | 15.4670 | 1.9999 | 10.17, 11.99, 13.76, 15.47 |
+| ss | after | 145.1 | 7.7293 | 0.050 | 15.4585 | 15.4585 | 15.4578 | 1.9999 | 10.09, 12.85, 15.46 |
+| ff | before | 275.9 | 17.5881 | 0.050 | 35.1762 | 35.1763 | 35.1755 | 2.0000 | 26.13, 35.18 |
+| ff | after | 146.1 | 17.5344 | 0.135 | 35.0688 | 35.0688 | 35.0659 | 1.9998 | 21.28, 35.07 |
+
+usable_low_v, ring_counts, ring_sign, counted_to_top, ring_common_v and ring_amplitude_v are unchanged, and the ring frequencies at the three points move by −0.05 % to −0.31 %. Every detector check gave the right sign. At ff the ring runs at 0.135 V and 0.05 V now differ by 0.1 MHz, and the higher of the two sets reach_vctrl_v, so it reads 0.135 V where the CI run read 0.05 V.
