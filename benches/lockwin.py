@@ -64,6 +64,8 @@ cw_dn dn 0 {{0.5f*cap_scale}}
 cw_inwin inwin 0 {{0.5f*cap_scale}}
 
 .options method=trap
+* 1 gohm on every node, as in the decks of the top level, so that the operating point is found
+.options rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale

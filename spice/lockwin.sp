@@ -17,7 +17,10 @@ Nrs2 rs1 vdd rs2 vss nmos_lvt l=20n nfin=1
 Nrs3 rs2 vdd rs3 vss nmos_lvt l=20n nfin=1
 Nrs4 rs3 vdd rsw vss nmos_lvt l=20n nfin=1
 Nsw rsw anyp vss vss nmos_lvt l=20n nfin=1 $ same as the stack
-Ncap vss ramp vss vss nmos_rvt l=20n nfin=184 $ about 11 ff, large against the wire loads that spread with cap_scale
+* The capacitor's source is a node of its own, reached through the channel. With the source
+* tied to the drain the kit's model gave a singular matrix at the device's internal node, and
+* decks of the top level found no operating point at ff.
+Ncap vss ramp capsource vss nmos_rvt l=20n nfin=184 $ about 11 ff, large against the wire loads that spread with cap_scale
 
 * wide pulse: ramp below the inverter's threshold
 Nwidep wide ramp vdd vdd pmos_rvt l=20n nfin=1 $ minimum
@@ -88,6 +91,7 @@ Cw_rs1 rs1 vss {0.15f*cap_scale}
 Cw_rs2 rs2 vss {0.15f*cap_scale}
 Cw_rs3 rs3 vss {0.15f*cap_scale}
 Cw_rsw rsw vss {0.15f*cap_scale}
+Cw_capsource capsource vss {0.15f*cap_scale}
 Cw_wide wide vss {0.15f*cap_scale}
 Cw_setn setn vss {0.15f*cap_scale}
 Cw_q q vss {0.15f*cap_scale}

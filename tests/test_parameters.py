@@ -199,7 +199,7 @@ def fake_ring(frequency, stopped=(), faster=(), start_up=0.0):
         stop, step = float(words[2]), float(words[4])
         decks[name] = (stop, step)
         if name in stopped and step > parameters.RING_FINE_STEP:
-            (folder / f"{name}.log").write_text("doAnalyses: Timestep too small\n")
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-24\n")
             raise SimulationError(f"{name}: analysis stopped")
         time = np.arange(0, stop + step / 2, step / 4)
         rate = frequency * (4 if name in faster else 1)

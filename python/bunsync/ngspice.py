@@ -1,6 +1,7 @@
 """Batch ngspice runs for the command benches."""
 
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 from .waveform import SimulationError, check_log
 
 DONE = "echo bunsync: analysis done"
+
+# a transient that stopped part way, as against one whose operating point failed
+_STOPPED_ON_STEP = re.compile(r"timestep too small; time\s*=", re.IGNORECASE)
 
 
 def run(deck, name, folder):
@@ -22,6 +26,26 @@ def run(deck, name, folder):
         raise SimulationError(f"ngspice exited {result.returncode} on {path}, see {log}")
     check_log(log)
     return log
+
+
+def stopped_on_step(log):
+    """Whether the log shows a transient stopped part way by too small a time step."""
+    return bool(_STOPPED_ON_STEP.search(Path(log).read_text(errors="replace")))
+
+
+def run_refined(deck_at, name, folder, step, fine_step):
+    """Runs deck_at(step), and once more at fine_step if that transient stops on its time step.
+
+    Other failures, the operating point's among them, are raised as they are.
+    """
+    try:
+        return run(deck_at(step), name, folder)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if step <= fine_step or not log.is_file() or not stopped_on_step(log):
+            raise
+    print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {fine_step * 1e12:g} ps")
+    return run(deck_at(fine_step), name, folder)
 
 
 def run_all(jobs, folder, parallel=2):

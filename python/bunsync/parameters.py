@@ -15,9 +15,10 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 BANDS = 8
 
-# ring runs with vbn and vbp held, measured after the start-up
-RING_STOP = 3.5e-9
-RING_SETTLE = 1.5e-9
+# ring runs with vbn and vbp held, measured after the start-up, which is over within 1 ns
+# (band 0 and band 7 at tt read the same to 0.001 % from 1.0 to 2.5 ns as from 1.5 to 3.5 ns)
+RING_STOP = 2.5e-9
+RING_SETTLE = 1.0e-9
 # 67 steps a cycle at 5 GHz, for about a quarter less CPU time than a 2 ps bound. At 4 ps
 # every run at ff stopped with too small a time step in a tail stack's middle node; 3 ps ran
 # band 0 at ff within 0.02 % of the 2 ps frequency. A run that stops that way all the same
@@ -28,14 +29,20 @@ IMPEDANCE_NUDGE = 1e-3
 GAIN_STEP = 5e-3
 SLOPE_STEP = 0.02
 
-# detector and pump runs: the pumps are released after the bias generator settles, then
-# compare with fb_clk behind and ahead of the reference by COMPARE_OFFSET
+# detector and pump runs start from the operating point, release the pumps, then compare
+# with fb_clk behind and ahead of the reference by COMPARE_OFFSET; vctrl and vbp hold still
+# to 0.01 mV until the release, so the settle only leaves room for it
 COMPARE_OFFSET = 300e-12
-CORE_SETTLE = 8e-9
+CORE_SETTLE = 2e-9
 CORE_CYCLES = 4
 # the charges at 4 ps agree with a 2 ps bound within 0.01 % at ss for half the CPU time;
 # 6 ps moved the static charge by 7 %
 COMPARE_STEP = 4e-12
+
+# Decks of the top level's core shunt every node with 1 Gohm. Without it the first Newton
+# iteration from zero can leave NaN in the kit's model, and every later method to find the
+# operating point then fails too; which deck failed changed with small edits anywhere.
+CORE_OPTIONS = ".options rshunt=1e9"
 
 
 
@@ -117,13 +124,8 @@ cw_ringn ringn 0 {{1.0f*cap_scale}}
 
 
 def _ring_run(inputs, point, name, step, stop):
-    try:
-        ngspice.run(ring_deck(inputs, *point, name, step, stop), name, inputs["folder"])
-    except SimulationError:
-        if step <= RING_FINE_STEP or "Timestep too small" not in (inputs["folder"] / f"{name}.log").read_text():
-            raise
-        print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {RING_FINE_STEP * 1e12:g} ps")
-        ngspice.run(ring_deck(inputs, *point, name, RING_FINE_STEP, stop), name, inputs["folder"])
+    ngspice.run_refined(lambda each: ring_deck(inputs, *point, name, each, stop), name, inputs["folder"],
+                        step, RING_FINE_STEP)
 
 
 def ring_frequencies(inputs, points, prefix, steps=None, stops=None, settles=None):
@@ -234,7 +236,7 @@ def ring_loads():
                    for index in range(3))
 
 
-def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP, uic=False):
+def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP):
     """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
     body, pumps = core_body()
     ref_start = CORE_SETTLE + PERIOD / 4
@@ -263,8 +265,9 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
     saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
-    tran = f"tran 1p {stop:.6e} 0 {step:.1e}" + (" uic" if uic else "")
-    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat"), pumps, stop
+    tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
+    options = f".options method=trap\n{CORE_OPTIONS}"
+    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat", options), pumps, stop
 
 
 def _comparisons(data, vdd, pumps):
@@ -300,21 +303,9 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
     the zero-volt source from the pump towards the net).
     """
     def compare(offset, name):
-        deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name)
-        try:
-            ngspice.run(deck, name, inputs["folder"])
-        except SimulationError:
-            log = (inputs["folder"] / f"{name}.log").read_text()
-            if "timestep too small" not in log.lower():
-                raise
-            # at ff the operating point found the lock window's capacitor singular, so that run
-            # starts from its initial conditions instead, settling for CORE_SETTLE before the
-            # comparisons as every run does
-            uic = "Transient op failed" in log
-            print(f"{name}: time step too small at {COMPARE_STEP * 1e12:g} ps, run again at "
-                  f"{RING_FINE_STEP * 1e12:g} ps" + (" from initial conditions" if uic else ""))
-            deck, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name, RING_FINE_STEP, uic)
-            ngspice.run(deck, name, inputs["folder"])
+        _, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name)
+        ngspice.run_refined(lambda step: compare_deck(inputs, levels, vctrl, offset, name, step)[0],
+                            name, inputs["folder"], COMPARE_STEP, RING_FINE_STEP)
         return pumps, stop
 
     runs = {}
@@ -388,7 +379,7 @@ rclk_out clk_out 0 1meg
     # c1 sits on the held vctrl, so it is shorted and only c2 and the devices remain at vbp
     saves = ["v(vbp)", "v(vbn)"]
     analysis = "ac dec 20 1e4 1e11"
-    ngspice.run(_head(inputs, "impedance at vbp") + deck + _control(analysis, saves, f"{name}.dat", ""),
+    ngspice.run(_head(inputs, "impedance at vbp") + deck + _control(analysis, saves, f"{name}.dat", CORE_OPTIONS),
                 name, inputs["folder"])
     data = read_wrdata_complex(inputs["folder"] / f"{name}.dat")
     return fit_impedance(data["frequency"], data["v(vbp)"], data["v(vbn)"])

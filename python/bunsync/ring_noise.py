@@ -26,7 +26,8 @@ KICK_SPACING = 3.6
 GUARD = 1.5
 STEPS_PER_CYCLE = 200
 HARMONICS = 4
-SETTLE = 4e-9
+# the ring's period settles to 0.001 ps within 1.5 ns of its start
+SETTLE = 2e-9
 
 # period estimate, about 100 steps a cycle at 5 ghz; 4 ps stopped on a time step at ff
 FREE_STEP = 2e-12
