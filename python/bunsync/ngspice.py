@@ -33,19 +33,22 @@ def stopped_on_step(log):
     return bool(_STOPPED_ON_STEP.search(Path(log).read_text(errors="replace")))
 
 
-def run_refined(deck_at, name, folder, step, fine_step):
-    """Runs deck_at(step), and once more at fine_step if that transient stops on its time step.
+def run_refined(deck_at, name, folder, steps):
+    """Runs deck_at(step) at each step bound in turn until a run does not stop on its time step.
 
     Other failures, the operating point's among them, are raised as they are.
     """
-    try:
-        return run(deck_at(step), name, folder)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if step <= fine_step or not log.is_file() or not stopped_on_step(log):
-            raise
-    print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {fine_step * 1e12:g} ps")
-    return run(deck_at(fine_step), name, folder)
+    steps = list(steps)
+    if not steps or sorted(steps, reverse=True) != steps or len(set(steps)) != len(steps):
+        raise ValueError(f"step bounds must fall from one run to the next, got {steps}")
+    for step, finer in zip(steps, steps[1:] + [None]):
+        try:
+            return run(deck_at(step), name, folder)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if finer is None or not log.is_file() or not stopped_on_step(log):
+                raise
+        print(f"{name}: time step too small at {step * 1e12:g} ps, run again at {finer * 1e12:g} ps")
 
 
 def run_all(jobs, folder, parallel=2):

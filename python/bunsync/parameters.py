@@ -34,10 +34,13 @@ SLOPE_STEP = 0.02
 # to 0.01 mV until the release, so the settle only leaves room for it
 COMPARE_OFFSET = 300e-12
 CORE_SETTLE = 2e-9
-CORE_CYCLES = 4
+# the first comparison after the release is left out; the second alone gives the pump
+# currents within 0.13 % of the mean of three at tt
+CORE_CYCLES = 2
 # the charges at 4 ps agree with a 2 ps bound within 0.01 % at ss for half the CPU time;
-# 6 ps moved the static charge by 7 %
-COMPARE_STEP = 4e-12
+# 6 ps moved the static charge by 7 %. At ff 4 ps stops at the first detector edge, and 3 ps
+# gives charges within 0.05 % of 2 ps.
+COMPARE_STEPS = (4e-12, 3e-12, 2e-12)
 
 # Decks of the top level's core shunt every node with 1 Gohm. Without it the first Newton
 # iteration from zero can leave NaN in the kit's model, and every later method to find the
@@ -124,8 +127,8 @@ cw_ringn ringn 0 {{1.0f*cap_scale}}
 
 
 def _ring_run(inputs, point, name, step, stop):
-    ngspice.run_refined(lambda each: ring_deck(inputs, *point, name, each, stop), name, inputs["folder"],
-                        step, RING_FINE_STEP)
+    steps = [step] + [RING_FINE_STEP] * (step > RING_FINE_STEP)
+    ngspice.run_refined(lambda each: ring_deck(inputs, *point, name, each, stop), name, inputs["folder"], steps)
 
 
 def ring_frequencies(inputs, points, prefix, steps=None, stops=None, settles=None):
@@ -236,7 +239,7 @@ def ring_loads():
                    for index in range(3))
 
 
-def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEP):
+def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEPS[0]):
     """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
     body, pumps = core_body()
     ref_start = CORE_SETTLE + PERIOD / 4
@@ -305,7 +308,7 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
     def compare(offset, name):
         _, pumps, stop = compare_deck(inputs, levels, vctrl, offset, name)
         ngspice.run_refined(lambda step: compare_deck(inputs, levels, vctrl, offset, name, step)[0],
-                            name, inputs["folder"], COMPARE_STEP, RING_FINE_STEP)
+                            name, inputs["folder"], COMPARE_STEPS)
         return pumps, stop
 
     runs = {}

@@ -1,6 +1,6 @@
 # Lock window
 
-The lock window (spice/lockwin.sp) tells the controller whether the detector's last up or dn pulse was wider than a fixed delay of about a tenth of the reference period. A NOR of up and dn and an inverter give anyp, high while either output is high. While anyp is low a pmos holds the timing node ramp at vdd. While it is high, four nmos_lvt devices in series with their gates tied high and a switch at the bottom discharge ramp, which carries an nmos_rvt capacitor of 184 fins (about 11 fF). Two inverters turn ramp falling below the first inverter's threshold into setn, which sets a NAND latch. The latch is cleared for the whole low phase of the reference, and a static transmission-gate flop samples it on the falling reference edge. inwin is the flop's output, inverted and buffered by a two-fin inverter.
+The lock window (spice/lockwin.sp) tells the controller whether the detector's last up or dn pulse was wider than a fixed delay of about a tenth of the reference period. A NOR of up and dn and an inverter give anyp, high while either output is high. While anyp is low a pmos holds the timing node ramp at vdd. While it is high, four nmos_lvt devices in series with their gates tied high and a switch at the bottom discharge ramp, which carries an nmos_rvt capacitor of 184 fins (about 11 fF). The capacitor's drain is on vss and its source is a node of its own, reached through the channel, because a device with its drain on its own source left the top level without an operating point (note "Lock window in the top level without an operating point"). Two inverters turn ramp falling below the first inverter's threshold into setn, which sets a NAND latch. The latch is cleared for the whole low phase of the reference, and a static transmission-gate flop samples it on the falling reference edge. inwin is the flop's output, inverted and buffered by a two-fin inverter.
 
 Every device has one gate length and is sized by fin count. The stack is lvt because it spreads least over the corners (see below). The rest is rvt at one or two fins, since nothing but the ramp is timed.
 
