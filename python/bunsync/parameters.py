@@ -16,8 +16,9 @@ PERIOD = 1 / F_REF
 BANDS = 8
 
 # ring runs with vbn and vbp held, measured after the start-up, which is over within 1 ns
-# (band 0 and band 7 at tt read the same to 0.001 % from 1.0 to 2.5 ns as from 1.5 to 3.5 ns)
-RING_STOP = 2.5e-9
+# (the 24 ring runs of the model bench at tt read the same to 0.001 % from 1.0 to 2.2 ns as
+# from 1.5 to 3.5 ns)
+RING_STOP = 2.2e-9
 RING_SETTLE = 1.0e-9
 # 67 steps a cycle at 5 GHz, for about a quarter less CPU time than a 2 ps bound. At 4 ps
 # every run at ff stopped with too small a time step in a tail stack's middle node; 3 ps ran

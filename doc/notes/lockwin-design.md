@@ -32,13 +32,13 @@ From benches/lockwin.py under `signoff sim` (schematic). Up and dn come through 
 | window_up_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
 | window_dn_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
 | check_failures | 0 | 0 | 0 | 0 |
-| power_lock_uw | 0.56 | 0.49 | 0.68 | |
-| power_wide_uw | 1.68 | 1.38 | 2.10 | |
-| CPU seconds | 250 | 246 | 264 | |
+| power_lock_uw | 0.61 | 0.53 | 0.73 | |
+| power_wide_uw | 1.69 | 1.42 | 2.09 | |
+| CPU seconds | 267 | 279 | 268 | |
 
 The checks are: inwin high after two cycles of overlap alone (60 ps), every pulse below the window read high and every pulse above it read low, inwin high again after two cycles of overlap alone (30 ps) that follow the widest pulses, and inwin within 10 % of a rail from 0.3 ns after each falling edge to the next.
 
-The runs were lockwin_tt, lockwin5_ss and lockwin5_ff, one corner each. Up and dn give the same window at every corner to the sweep's resolution, and the spread from ff to ss is 1.35. The bench needs a maximum time step of 1 ps (lockwin-operating-point.md), so a corner takes about four CPU minutes.
+The runs were `signoff sim signoff/bunsync.toml lockwin --corner tt` (and ss, ff), one corner at a time, with the capacitor's source on its own node and the bench's 1 Gohm shunt on every node. Up and dn give the same window at every corner to the sweep's resolution, and the spread from ff to ss is 1.35. The windows are those of the first netlist to the digit. The power in lock rose by 0.04 to 0.05 µW, which is the shunt's current, and the power with wide pulses moved by −0.01 to +0.04 µW. The bench needs a maximum time step of 1 ps (note "Lock window without an operating point"), so a corner takes about four and a half CPU minutes.
 
 The pfd bench now loads up and dn with the window as well as both pumps. Against the same bench without it, the reset pulse moved by −0.10 ps at ss and −0.13 ps at ff, the overlap by −0.12 ps and −0.23 ps, and the up-to-upb skew by at most 0.4 ps (runs pfd_ss, pfd_ff, pfd_base_ss, pfd_base_ff, schematic). At the top level the spur bench gives −74.97 dBc at ss with the window on the detector (run spur_ss, schematic), against −74.9 dBc without it in the last CI run.
 
