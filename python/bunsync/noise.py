@@ -37,10 +37,10 @@ EDGE_NODES = {
     "xpfd.refn": "fall",
 }
 F_CLOCK = 5e9
-# every edge node repeats its slew from its first edges on, and from 2 to 10 ns each one has
-# at least two of the edges it is judged on
-EDGE_STOP = 10e-9
-EDGE_SETTLE = 2e-9
+# every edge node repeats its slew from its first edges on (the reference input's first edge
+# within 2 %), and from 0.5 to 8 ns each one has at least two of the edges it is judged on
+EDGE_STOP = 8e-9
+EDGE_SETTLE = 0.5e-9
 KTC_FREQS = np.logspace(7, 13, 121)
 
 # The bias generator's devices are grouped by the letter after the element letter: r for the

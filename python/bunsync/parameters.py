@@ -38,10 +38,9 @@ CORE_SETTLE = 2e-9
 # the first comparison after the release is left out; the second alone gives the pump
 # currents within 0.13 % of the mean of three at tt
 CORE_CYCLES = 2
-# the charges at 4 ps agree with a 2 ps bound within 0.01 % at ss for half the CPU time;
-# 6 ps moved the static charge by 7 %. At ff 4 ps stops at the first detector edge, and 3 ps
-# gives charges within 0.05 % of 2 ps.
-COMPARE_STEPS = (4e-12, 3e-12, 2e-12)
+# at ff 3 ps gives charges within 0.05 % of a 2 ps bound, while 4 ps stops at the first
+# detector edge; 6 ps moved the static charge by 7 %
+COMPARE_STEPS = (3e-12, 2e-12)
 
 # Decks of the top level's core shunt every node with 1 Gohm. Without it the first Newton
 # iteration from zero can leave NaN in the kit's model, and every later method to find the

@@ -349,7 +349,7 @@ def ring_phase_noise(inputs, band, vctrl, freqs, folder=None):
     nodes = [_node_vector(node) for node in NODES]
 
     # period and phase
-    stop = SETTLE + 2e-9
+    stop = SETTLE + 1.2e-9
     save = folder / f"{tag}_free.txt"
     deck = _ring_deck(inputs, "ring noise, free run", band, vctrl, FREE_STEP, stop,
                       save=f"{save} " + " ".join(nodes))
