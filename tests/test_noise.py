@@ -168,6 +168,21 @@ def test_rc_filter_gives_kt_over_c(tmp_path):
     assert total == pytest.approx(BOLTZMANN * KELVIN / 1e-12, rel=0.02)
 
 
+TWO_RC = RC + """r2 in out2 1k
+c2 out2 0 4p
+"""
+
+
+@needs_ngspice
+def test_noise_of_two_outputs_in_one_run(tmp_path):
+    freqs = np.logspace(3, 13, 201)
+    first, second = noise.run_noises(TWO_RC, ["v(out2)", "v(out)"], "vin", freqs, tmp_path, "rc2")
+    assert trapezoid(first["onoise_spectrum"], freqs) == pytest.approx(BOLTZMANN * KELVIN / 4e-12, rel=0.02)
+    assert trapezoid(second["onoise_spectrum"], freqs) == pytest.approx(BOLTZMANN * KELVIN / 1e-12, rel=0.02)
+    with pytest.raises(ValueError):
+        noise.run_noises(TWO_RC, [], "vin", freqs, tmp_path, "rc2")
+
+
 @needs_ngspice
 def test_aborted_noise_run_fails(tmp_path):
     # an input source with no ac value makes ngspice abort the noise analysis

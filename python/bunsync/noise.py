@@ -109,12 +109,27 @@ def run_noise(body, output, source, freqs, folder, name, vectors=()):
     body is the deck between the title and the control block. "onoise_spectrum" is always
     returned; vectors adds ngspice's per-device ones (onoise_n.x1.n2 and so on).
     """
+    return run_noises(body, [output], source, freqs, folder, name, vectors)[0]
+
+
+def run_noises(body, outputs, source, freqs, folder, name, vectors=()):
+    """.noise of each output in turn against source in one ngspice run, as run_noise gives it."""
     freqs = _grid(freqs)
+    if not outputs:
+        raise ValueError("no output to run .noise on")
     start = freqs[0] / SWEEP_MARGIN
     # ngspice ends a decade sweep on the last point below stop, so stop is a step further out
     stop = freqs[-1] * SWEEP_MARGIN * 10 ** (1 / POINTS_PER_DECADE)
     names = ["onoise_spectrum", *vectors]
-    data = f"{name}.noise"
+    files = [f"{name}.noise"] if len(outputs) == 1 else [f"{name}_{index}.noise" for index in range(len(outputs))]
+
+    # each .noise makes a plot of spectra and one of totals, so the spectra are every other plot
+    analyses = []
+    for index, (output, data) in enumerate(zip(outputs, files)):
+        analyses += [f"noise {output} {source} dec {POINTS_PER_DECADE} {start:.6e} {stop:.6e} 1",
+                     f"setplot noise{2 * index + 1}",
+                     f"wrdata {data} {' '.join(names)}"]
+    analyses = "\n".join(analyses)
 
     # sqrnoise makes the spectra power densities, so devices add; the summary interval of
     # one point is what makes ngspice keep the per-device spectra
@@ -125,15 +140,13 @@ set num_threads=1
 set sqrnoise
 set wr_vecnames
 set wr_singlescale
-noise {output} {source} dec {POINTS_PER_DECADE} {start:.6e} {stop:.6e} 1
-setplot noise1
-wrdata {data} {' '.join(names)}
+{analyses}
 {ngspice.DONE}
 .endc
 .end
 """
     ngspice.run(deck, name, folder)
-    return read_noise(Path(folder) / data, names, freqs)
+    return [read_noise(Path(folder) / data, names, freqs) for data in files]
 
 
 def subckt_devices(netlist, subckt):
@@ -289,12 +302,12 @@ def edge_slews(path, vdd, stop=EDGE_STOP, settle=EDGE_SETTLE):
     return slews
 
 
-def node_variance(inputs, node, name):
-    """Integrated thermal noise of one node with the clocks stopped, about kT/C of the node."""
+def node_variances(inputs, nodes, name):
+    """Integrated thermal noise of each node with the clocks stopped, about kT/C of the node."""
     deck = _edge_deck(inputs).split(".options method=trap")[0]
     deck = deck.split("\n", 1)[1].replace("pulse(0 {vdd}", "dc 0 ac 0 pulse(0 {vdd}")
-    spectra = run_noise(deck, f"v({node})", "vclock", KTC_FREQS, inputs["folder"], name)
-    return float(trapezoid(spectra["onoise_spectrum"], KTC_FREQS))
+    spectra = run_noises(deck, [f"v({node})" for node in nodes], "vclock", KTC_FREQS, inputs["folder"], name)
+    return [float(trapezoid(each["onoise_spectrum"], KTC_FREQS)) for each in spectra]
 
 
 def detector_and_dividers(inputs, freqs):
@@ -308,9 +321,8 @@ def detector_and_dividers(inputs, freqs):
     freqs = _grid(freqs)
     ngspice.run(_edge_deck(inputs), "edges", inputs["folder"])
     slews = edge_slews(Path(inputs["folder"]) / "edges.dat", inputs["vdd"])
-    variance = 0.0
-    for index, node in enumerate(EDGE_NODES):
-        variance += node_variance(inputs, node, f"noise_edge{index}") / slews[node] ** 2
+    variances = node_variances(inputs, list(EDGE_NODES), "noise_edges")
+    variance = sum(each / slews[node] ** 2 for node, each in zip(EDGE_NODES, variances))
     return edge_phase_noise(np.sqrt(variance), F_REF, freqs)
 
 

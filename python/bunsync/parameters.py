@@ -34,7 +34,7 @@ SLOPE_STEP = 0.02
 # with fb_clk behind and ahead of the reference by COMPARE_OFFSET; vctrl and vbp hold still
 # to 0.01 mV until the release, so the settle only leaves room for it
 COMPARE_OFFSET = 300e-12
-CORE_SETTLE = 2e-9
+CORE_SETTLE = 1.2e-9
 # the first comparison after the release is left out; the second alone gives the pump
 # currents within 0.13 % of the mean of three at tt
 CORE_CYCLES = 2
