@@ -37,8 +37,8 @@ EDGE_NODES = {
     "xpfd.refn": "fall",
 }
 F_CLOCK = 5e9
-# every edge node repeats its slew from its first edges on (the reference input's first edge
-# within 2 %), and from 0.5 to 8 ns each one has at least two of the edges it is judged on
+# Every edge node repeats its slew from its first edges on, the reference input's first edge
+# to within 2 %. From 0.5 to 8 ns each node has at least two of the edges it is judged on.
 EDGE_STOP = 8e-9
 EDGE_SETTLE = 0.5e-9
 KTC_FREQS = np.logspace(7, 13, 121)

@@ -30,21 +30,21 @@ IMPEDANCE_NUDGE = 1e-3
 GAIN_STEP = 5e-3
 SLOPE_STEP = 0.02
 
-# detector and pump runs start from the operating point, release the pumps, then compare
-# with fb_clk behind and ahead of the reference by COMPARE_OFFSET; vctrl and vbp hold still
-# to 0.01 mV until the release, so the settle only leaves room for it
+# detector and pump runs, released at 0.2 ns, then fb_clk behind and ahead of the reference
+# They start from the operating point, where vctrl and vbp hold still to 0.01 mV until the
+# release, so no settling time is given.
 COMPARE_OFFSET = 300e-12
 CORE_SETTLE = 1.2e-9
 # the first comparison after the release is left out; the second alone gives the pump
 # currents within 0.13 % of the mean of three at tt
 CORE_CYCLES = 2
-# at ff 3 ps gives charges within 0.05 % of a 2 ps bound, while 4 ps stops at the first
-# detector edge; 6 ps moved the static charge by 7 %
+# 3 ps gives charges within 0.05 % of a 2 ps bound at ff, where 4 ps stops at the first
+# detector edge. 6 ps moved the static charge by 7 %.
 COMPARE_STEPS = (3e-12, 2e-12)
 
-# Decks of the top level's core shunt every node with 1 Gohm. Without it the first Newton
-# iteration from zero can leave NaN in the kit's model, and every later method to find the
-# operating point then fails too; which deck failed changed with small edits anywhere.
+# Every node of the core decks is shunted with 1 Gohm. Without it the first Newton step from
+# zero could leave NaN in the kit's model, and which deck then lost its operating point
+# changed with small edits anywhere.
 CORE_OPTIONS = ".options rshunt=1e9"
 
 

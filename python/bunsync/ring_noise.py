@@ -18,8 +18,9 @@ STAGES = 3
 NODES = ("n1p", "n2p", "outp", "n1n", "n2n", "outn")
 COMPLEMENT = {"n1p": "n1n", "n2p": "n2n", "outp": "outn", "n1n": "n1p", "n2n": "n2p", "outn": "outp"}
 
-# kick run; at tt's 5.0 GHz point 20 kicks 3.0 periods apart gave the ring's integrated
-# phase noise within 0.1 % of 24 kicks 3.6 periods apart
+# kick run
+# At tt's 5.0 GHz point 20 kicks 3.0 periods apart gave the ring's integrated phase noise
+# within 0.1 % of 24 kicks 3.6 periods apart.
 KICKS = 20
 KICK_CHARGE = 0.4e-15
 KICK_WIDTH = 2e-12

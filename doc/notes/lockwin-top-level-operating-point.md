@@ -16,7 +16,7 @@ The second fault depends on the whole deck. With the new capacitor the compariso
 
 - The capacitor's source is a node of its own (`capsource`), with its wire load. The device keeps its 184 fins, and the window did not move (363.1 ps at ff, as before).
 - Every deck of the top level's core in the model bench (the detector comparisons and the AC runs at vbp) and the lock window's bench sets `.options rshunt=1e9`, 1 Gohm from every node to ground. It is far above every impedance that these decks measure (vbp is near 0.5 kohm) and draws under a nanoampere from a node at vdd.
-- The comparisons no longer fall back to initial conditions. A run that stops on its time step still runs once more at 2 ps.
+- The comparisons no longer fall back to initial conditions. They run at 3 ps, and once more at 2 ps if that run stops on its time step (note "CPU time of the model bench").
 
 The operating point was checked in the decks of the last CI run with the new netlist put in, each deck cut to its operating point and 20 ps of transient:
 
