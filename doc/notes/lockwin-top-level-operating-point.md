@@ -8,9 +8,9 @@ After the lock window joined the top level, the model bench gave no figure at ff
 
 Two faults were found, and only the first has a single device behind it.
 
-The capacitor was one nmos_rvt device of 184 fins with its drain, source and bulk on vss. A device whose drain is tied to its own source gives the kit's model a singular matrix at the first iteration. The warning came back with 4 fins, with the 184 fins split into four devices, with lvt and slvt devices, and with two devices of 92 fins in series along the channel. With the source on a node of its own, reached only through the channel, it was gone, and the AC run at ff converged at both vctrl.
+The capacitor was one nmos_rvt device of 184 fins with its drain, source and bulk on vss. A device whose drain is tied to its own source gave the kit's model a singular matrix at the first iteration. The AC run at ff still failed with 4 fins, with the 184 fins split into four devices, with lvt or slvt devices, and with two devices of 92 fins in series along the channel, most of them with the same warning. With the source on a node of its own, reached only through the channel, the warning was gone and the AC run at ff converged at both vctrl.
 
-The second fault depends on the whole deck. With the new capacitor the comparisons at ff still failed, and the window's own bench lost its operating point at ff. The comparison converged with the window taken out (inwin held by a resistor). Cut-down windows converged or failed with no pattern: the window without its flop converged, and so did the flop with the reference buffers alone, while the whole window without its capacitor, or without the flop's master keeper, failed. In a failing deck the node voltages were already NaN after the second Newton iteration from zero (itl1 = 2, with gmin and source stepping off), and every method that ngspice tries after that failed as well. The model as compiled from the kit's bsimcmg.va has no voltage limiting, so nothing holds back the first Newton step from a zero start.
+The second fault depends on the whole deck. With the new capacitor the comparisons at ff still failed, and the window's own bench lost its operating point at ff. The comparison converged with the window taken out (inwin held by a resistor). Cut-down windows converged or failed with no pattern. In the comparison at ff the window without its flop converged, and so did the window without the flop's master keeper, while the whole window failed even with a .nodeset on each of its nodes. In the window's own bench at ff the window without its capacitor and its master keeper failed. In a failing deck the node voltages were already NaN after the second Newton iteration from zero (itl1 = 2, with gmin and source stepping off), and every method that ngspice tries after that failed as well. The kit's model source (bsimcmg.va) uses no voltage limiting, so nothing holds back the first Newton step from a zero start.
 
 ## Fix
 
