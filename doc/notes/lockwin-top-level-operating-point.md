@@ -30,6 +30,8 @@ The operating point was checked in the decks of the last CI run with the new net
 
 Every deck in the table found its operating point with the shunt, some of them only by source stepping. Without the shunt the new capacitor fixed the AC runs at ff but not the comparisons at ff, and the window's bench at ff failed. With the shunt and the old capacitor the nine decks at ff converged, after the singular matrix warning.
 
+In the model bench's runs at tt, ss and ff after the change (note "CPU time of the model bench"), no comparison ran again and no AC run needed the 1 mV step in vctrl that the AC run still takes when its operating point fails.
+
 The shunt moved no figure at tt. The model bench at tt with the new capacitor and the shunt (run base_model_tt, `signoff sim signoff/bunsync.toml model --corner tt`, schematic) gave the same bandwidth, peaking, ζ and rj_ps as the last CI run to the digits printed, apart from one peaking of 1.614 dB against 1.613 dB. The window's bench gave the same windows, with 0.05 µW more power from the shunt's currents.
 
 ## Not done
