@@ -10,7 +10,7 @@ from cocotb.triggers import First, Lock, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
 from bunsync import measure
-from bunsync.logic import MODES, load_corner, search_bands
+from bunsync.logic import MODES, load_corner, search_outcomes
 
 ROOT = Path(os.environ.get("BUNSYNC_ROOT", Path.cwd()))
 TABLES = ROOT / "tests" / "cases" / "band_tables"
@@ -351,7 +351,7 @@ async def cold_start(harness, mode, limit=COLD_START_LIMIT, word=None):
 
 def expected_bands(harness, mode):
     presets = [harness.corner.preset_frequency(band) for band in range(8)]
-    return search_bands(presets, mode * harness.f_ref)
+    return search_outcomes(presets, mode * harness.f_ref)
 
 
 def holds(harness, band, target):

@@ -222,59 +222,6 @@ wrdata window.dat v(up) v(xdut.ramp) v(xdut.wide)
 """
 
 
-def impedance_deck(inputs, vctrl):
-    """parameters.vbp_impedance's ac run at vbp, without the lock window.
-
-    The window hangs on the detector's outputs alone, which the ac run holds still, so it cannot
-    load vbp. With it the operating point failed at ff at the 5.0 GHz point (0.34623 V) after 69
-    CPU seconds. At 0.34723 V, where both converge, R, C2 and vbn's share came out the same to
-    six digits with and without it.
-    """
-    body, _ = parameters.core_body(probe=False)
-    lines = body.splitlines()
-    kept = [line for line in lines if not line.lower().startswith("xlockwin ")]
-    if len(kept) != len(lines) - 1:
-        raise SimulationError("the top level's core does not hold exactly one xlockwin")
-    body = "\n".join(kept) + "\n"
-    return f"""impedance at vbp
-.include {inputs['header']}
-.include {inputs['netlist']}
-{BENCH_DRIVER}
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vctl vctrl 0 {vctrl:.5f}
-iinject 0 vbp dc 0 ac 1
-rpd pd 0 1k
-rpreset preset 0 1k
-rcp_en cp_en 0 1k
-rref ref_clk 0 1k
-rfb fb_clk 0 1k
-rband0 band0 0 1k
-rband1 band1 0 1k
-rband2 band2 0 1k
-rsel0 sel0 0 1k
-rsel1 sel1 0 1k
-rclk_out clk_out 0 1meg
-rinwin inwin 0 1meg
-{body}{parameters.ring_loads()}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 20 1e4 1e11
-wrdata impedance.dat v(vbp) v(vbn)
-{ngspice.DONE}
-.endc
-.end
-"""
-
-
-def vbp_impedance(inputs, vctrl):
-    ngspice.run(impedance_deck(inputs, vctrl), "impedance", inputs["folder"])
-    data = parameters.read_wrdata_complex(inputs["folder"] / "impedance.dat")
-    return parameters.fit_impedance(data["frequency"], data["v(vbp)"], data["v(vbn)"])
-
-
 def block_simulations(inputs):
     cap_scale = float(os.environ["SIGNOFF_CAP_SCALE"])
     top_text = project_file("spice", "bunsync.sp").read_text()
@@ -331,7 +278,7 @@ def block_simulations(inputs):
     gains = parameters.gains(levels, band, vctrl, guessed_runs(
         inputs, gain_points, [TARGET] * len(gain_points), [f"gains_{index}" for index in range(len(gain_points))],
         [(2, 4)] * len(gain_points)))
-    impedance = vbp_impedance(inputs, vctrl)
+    impedance = parameters.vbp_impedance(inputs, vctrl)
     ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
     data = read_wrdata(folder / "overlap.dat")
     overlaps = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], inputs["vdd"] / 2)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from bunsync.logic import (CORNER_NAMES, load_corner, read_figures, read_loop_parameters, read_results,
-                           search_bands)
+                           search_bands, search_outcomes)
 
 TABLES = Path(__file__).parent / "cases" / "band_tables"
 
@@ -45,6 +45,33 @@ def test_search_rejects_garbled_inputs():
     for presets, target in (([], 5e9), ([1e9, -2e9], 5e9), ([1e9, float("nan")], 5e9), ([1e9], 0.0)):
         with pytest.raises(ValueError):
             search_bands(presets, target)
+
+
+def test_outcomes_take_each_count_both_ways():
+    # counts 30.25 and 34.81: 30 against 34 is a tie, which goes to the upper band
+    presets = [2.48e9, 2.71e9, 3.00e9, 3.35e9, 3.7809e9, 4.3507e9, 5.09e9, 6.11e9]
+    assert search_outcomes(presets, 4.0e9) == [4, 5]
+    # counts 30.6 and 35.2: the upper band is never nearer
+    presets[5] = 4.40e9
+    presets[4] = 3.825e9
+    assert search_outcomes(presets, 4.0e9) == [4]
+
+
+def test_outcomes_of_a_clear_choice_in_both_orders():
+    assert search_outcomes([4.0e9, 5.3e9], 5.0e9, start=0) == [1]
+    assert search_outcomes([4.7e9, 6.0e9], 5.0e9, start=1) == [0]
+
+
+def test_outcomes_end_on_an_exact_count_or_an_end_band():
+    assert search_outcomes([4.0e9, 5.0e9, 6.5e9], 5.0e9, start=1) == [1]
+    assert search_outcomes([2.5e9, 3.0e9, 3.6e9], 9e9, start=1) == [2]
+    assert search_outcomes([2.5e9, 3.0e9, 3.6e9], 1e9, start=1) == [0]
+
+
+def test_outcomes_reject_garbled_inputs():
+    for presets, target in (([], 5e9), ([1e9, -2e9], 5e9), ([1e9, float("nan")], 5e9), ([1e9], 0.0)):
+        with pytest.raises(ValueError):
+            search_outcomes(presets, target)
 
 
 # figures and parameters

@@ -126,6 +126,52 @@ def search_bands(preset_frequencies, target, window=SEARCH_WINDOW, slack=1.0):
     return [int(band) for band in np.flatnonzero(distance <= distance.min() + slack)]
 
 
+def search_outcomes(preset_frequencies, target, window=SEARCH_WINDOW, start=4):
+    """Every band that the sequencer's binary search can end on.
+
+    A window counts floor or ceil of the fb_clk cycles it spans, depending on where the edges
+    fall, so each count is taken both ways and every path of the search is followed. The rules
+    are those of bunsync_seq: an exact count ends the search, the bracketing band with the
+    nearer count wins, and a tie goes to the upper band.
+    """
+    freq = np.asarray(preset_frequencies, dtype=float)
+    if freq.ndim != 1 or freq.size == 0 or not np.isfinite(freq).all() or (freq <= 0).any():
+        raise ValueError("preset frequencies must be a list of positive numbers")
+    if not target > 0:
+        raise ValueError(f"target must be positive, got {target!r}")
+    bands = freq.size
+    ends = set()
+
+    def readings(band):
+        cycles = window * freq[band] / target
+        return sorted({int(np.floor(cycles)), int(np.ceil(cycles))})
+
+    def follow(band, lower, upper, below, above):
+        for count in readings(band):
+            if count == window:
+                ends.add(band)
+                continue
+            low, high, under, over = lower, upper, below, above
+            if count < window:
+                low, under = band + 1, count
+            else:
+                high, over = band, count
+            if low == high:
+                if low == 0:
+                    ends.add(0)
+                elif high == bands:
+                    ends.add(bands - 1)
+                elif window - under < over - window:
+                    ends.add(low - 1)
+                else:
+                    ends.add(high)
+            else:
+                follow((low + high) // 2, low, high, under, over)
+
+    follow(min(start, bands - 1), 0, bands, None, None)
+    return sorted(ends)
+
+
 def read_results(path):
     """Cases of a cocotb results file: name to None for a pass, else the failure's message."""
     path = Path(path)
