@@ -11,7 +11,7 @@ The relock bench (benches/relock.py) closes the controller's RTL around the larg
 | band table | ring at held bias, every band at the preset level, bands 7, 4 and 0 also at one point either side of it |
 | icp1, icp2, mismatch | pump dc currents at the 5.0 GHz point, signs from the top level's wiring |
 | C1 | top level, times cap_scale |
-| R, C2, vbn's share | ac impedance at vbp with vctrl held, the top level's core without the lock window |
+| R, C2, vbn's share | ac impedance at vbp with vctrl held, the model bench's own run on the top level's core |
 | kp | ring gains at the 5.0 GHz point (df/dvbp plus df/dvbn times vbn's share), scaled with frequency in other bands |
 | reset overlap | detector with both inputs on one edge, both pumps as load |
 | lock window | lock window cell with one up pulse wider than the window |
@@ -22,7 +22,7 @@ Ring runs hold vbp and vbn with sources and carry both converters, the output co
 
 The lock window is the time from up rising to the switching of the inverter on the cell's ramp node, taken halfway between the ramp falling and the inverter's output rising through half the supply. On the CI run's netlists it gave 410.4, 495.2 and 363.0 ps at tt, ss and ff, against 413.2, 488.4 and 363.1 ps from the lockwin bench's sweep, whose resolution is 12.5 ps. The window sets only when the lock flag rises and when an error counts towards persistence, and no cycle count depends on it. On the CI run's corner files a window of 413 ps in place of 400 ps at tt moved three latencies by 16 to 17 cycles, which is one lock window of the lock detector.
 
-The impedance run leaves the lock window out of the core, because the window hangs on the detector's outputs alone, which the ac run holds still. With it the operating point failed at ff at the 5.0 GHz point after 69 CPU seconds. At 0.34723 V at ff, where both converge, R, C2 and vbn's share came out the same to six digits with and without the window.
+The impedance run is the model bench's own (vbp_impedance). For a while this bench left the lock window out of the core, because that run's operating point failed at ff at the 5.0 GHz point after 69 CPU seconds. With the window's capacitor on its own source node and the 1 Gohm shunt on every node of the core's decks, the model bench's run converges there, and the relock bench at ff gave the same figures with it (`signoff sim signoff/bunsync.toml relock --corner ff`, 68 CPU s in all).
 
 ## CPU time
 
