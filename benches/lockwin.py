@@ -21,23 +21,31 @@ OVERLAP = 45e-12
 OVERLAP_BEFORE = 60e-12
 OVERLAP_AFTER = 30e-12
 
-# cycles of overlap alone before and after the sweep
+# cycles of overlap alone before and after the widest pulse
 STEADY = 2
 
-WIDTHS = np.arange(250e-12, 651e-12, 25e-12)
+# The first run's widest dn pulse gives the ramp's fall and setn's fall after anyp rises. The
+# window lies between the two, so the first bracket is centred on their mean and its widths are
+# SPACING apart. A bracket that inwin does not split moves by SPACING, from NARROWEST to WIDEST.
+# The estimate only picks the widths to run, and inwin alone places the window.
+NARROWEST = 250e-12
+WIDEST = 650e-12
+SPACING = 25e-12
+RUNS = 6
 
 # each cycle's pulse is read within this span of its reference edge, and inwin from a little
 # after the falling edge that samples it to the next falling edge
-PULSE_SPAN = 1.5e-9
+PULSE_SPAN = 0.9e-9
 READ_AFTER = 0.3e-9
+TAIL = 10e-12
 
 STEP = 1e-12
 
 
-def deck(inputs, cycles, stop):
+def deck(inputs, cycles, stop, name):
     vdd = inputs["vdd"]
     up, dn = zip(*(lockwin.pulse_times(cycle, DELAY, OVERLAP) for cycle in cycles))
-    return f"""lockwin bench, up and dn pulses of growing width
+    return f"""lockwin bench, {name}, up and dn pulses of set widths
 .include {inputs['header']}
 .include {inputs['netlist']}
 {BENCH_DRIVER}
@@ -71,49 +79,91 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 {STEP * 1e12:g}p
-wrdata lockwin.dat v(ref) v(up) v(dn) v(inwin) i(vsupply)
+wrdata {name}.dat v(ref) v(up) v(dn) v(inwin) v(xdut.anyp) v(xdut.ramp) v(xdut.setn) i(vsupply)
 {ngspice.DONE}
 .endc
 .end
 """
 
 
-def main():
-    inputs = ngspice.signoff_inputs()
+def simulate(inputs, pulses, name):
     vdd = inputs["vdd"]
-    cycles = lockwin.plan(FIRST_EDGE, PERIOD, OVERLAP_BEFORE, WIDTHS, OVERLAP, OVERLAP_AFTER, steady=STEADY)
-    stop = cycles[-1].edge + PERIOD + PERIOD / 2 + READ_AFTER
-    ngspice.run(deck(inputs, cycles, stop), "lockwin", inputs["folder"])
-    data = read_wrdata(inputs["folder"] / "lockwin.dat", stop=stop)
-    t = data["time"]
+    cycles = lockwin.schedule(FIRST_EDGE, PERIOD, pulses)
+    stop = cycles[-1].edge + 1.5 * PERIOD + TAIL
+    ngspice.run(deck(inputs, cycles, stop, name), name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
     # each cycle's pulse at the pins, and inwin until the next sample
     edges = np.array([cycle.edge for cycle in cycles])
-    widths = lockwin.widths_at_pins(t, data["v(up)"], data["v(dn)"], edges, PULSE_SPAN, vdd)
+    widths = lockwin.widths_at_pins(data["time"], data["v(up)"], data["v(dn)"], edges, PULSE_SPAN, vdd)
     spans = [(edge + PERIOD / 2 + READ_AFTER, edge + 1.5 * PERIOD) for edge in edges]
-    inside = lockwin.readings(t, data["v(inwin)"], spans, vdd)
+    inside = lockwin.readings(data["time"], data["v(inwin)"], spans, vdd)
+    return cycles, widths, inside, data
 
+
+def main():
+    inputs = ngspice.signoff_inputs()
+    vdd = inputs["vdd"]
     failures = []
-    kinds = [cycle.kind for cycle in cycles]
-    first_pulse, last_pulse = kinds.index("up"), len(kinds) - 1 - kinds[::-1].index("dn")
-    before, after = range(first_pulse), range(last_pulse + 1, len(cycles))
-    for name, group in (("overlap alone", before), ("overlap alone after the widest pulse", after)):
-        for index in group:
-            if inside[index] is not True:
-                failures.append(f"{name}, cycle {index}: inwin read {inside[index]}")
+
+    # overlap alone around the widest dn pulse
+    pulses = [("overlap", OVERLAP_BEFORE)] * STEADY + [("dn", WIDEST)] + [("overlap", OVERLAP_AFTER)] * STEADY
+    cycles, widths, inside, data = simulate(inputs, pulses, "lockwin_steady")
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "overlap" and inside[index] is not True:
+            name = "overlap alone" if index < STEADY else "overlap alone after the widest pulse"
+            failures.append(f"{name}, cycle {index}: inwin read {inside[index]}")
+    wide = cycles[STEADY]
+    t, anyp = data["time"], data["v(xdut.anyp)"]
+    ramp = lockwin.delay(t, anyp, data["v(xdut.ramp)"], wide.edge, PULSE_SPAN, vdd)
+    setn = lockwin.delay(t, anyp, data["v(xdut.setn)"], wide.edge, PULSE_SPAN, vdd)
+    centre = (ramp + setn) / 2
+
+    # power in lock (overlap alone) and with a pulse far out of the window
+    # Each cycle is taken from half a period before its rising edge, where a dn pulse may start.
+    supply = data["i(vsupply)"]
+    lock = cycles[STEADY - 1]
+    power_lock = measure.mean_power(t, supply, vdd, lock.edge - PERIOD / 2, lock.edge + PERIOD / 2)
+    power_wide = measure.mean_power(t, supply, vdd, wide.edge - PERIOD / 2, wide.edge + PERIOD / 2)
+
+    # bracket each kind's window
+    source = {kind: [] for kind in ("up", "dn")}
+    pins = {kind: [] for kind in ("up", "dn")}
+    found_inside = {kind: [] for kind in ("up", "dn")}
+    source["dn"].append(WIDEST)
+    pins["dn"].append(widths[STEADY])
+    found_inside["dn"].append(inside[STEADY])
+    first = [centre - SPACING / 2, centre + SPACING / 2]
+    if first[0] < NARROWEST or first[1] > WIDEST:
+        raise ValueError(f"the window lies outside {NARROWEST * 1e12:.0f} to {WIDEST * 1e12:.0f} ps")
+    pending = {kind: list(first) for kind in ("up", "dn")}
+    runs = 1
+    while any(pending.values()):
+        if runs >= RUNS:
+            raise ValueError(f"the window was not bracketed in {RUNS} runs")
+        pulses = []
+        for index in range(max(len(each) for each in pending.values())):
+            for kind in ("up", "dn"):
+                if index < len(pending[kind]):
+                    pulses.append((kind, pending[kind][index]))
+        cycles, widths, inside, _ = simulate(inputs, pulses, f"lockwin_bracket{runs}")
+        runs += 1
+        for cycle, width, reading in zip(cycles, widths, inside):
+            source[cycle.kind].append(cycle.width)
+            pins[cycle.kind].append(width)
+            found_inside[cycle.kind].append(reading)
+        for kind in pending:
+            width = lockwin.next_width(source[kind], found_inside[kind], SPACING, NARROWEST, WIDEST)
+            pending[kind] = [] if width is None else [width]
 
     found = {}
     for kind in ("up", "dn"):
-        chosen = [index for index, each in enumerate(kinds) if each == kind]
-        found[kind], misses = lockwin.window(widths[chosen], [inside[index] for index in chosen])
-        for index in (chosen[miss] for miss in misses):
-            failures.append(f"{kind} pulse of {widths[index] * 1e12:.1f} ps: inwin read {inside[index]}")
-
-    # power in lock (overlap alone) and with every pulse out of the window
-    lock_start, lock_stop = cycles[before[1]].edge, cycles[before[-1]].edge + PERIOD
-    wide_start, wide_stop = cycles[last_pulse - 5].edge, cycles[last_pulse].edge + PERIOD
-    power_lock = measure.mean_power(t, data["i(vsupply)"], vdd, lock_start, lock_stop)
-    power_wide = measure.mean_power(t, data["i(vsupply)"], vdd, wide_start, wide_stop)
+        order = np.argsort(pins[kind])
+        widths = np.array(pins[kind])[order]
+        readings = [found_inside[kind][index] for index in order]
+        found[kind], misses = lockwin.window(widths, readings)
+        for index in misses:
+            failures.append(f"{kind} pulse of {widths[index] * 1e12:.1f} ps: inwin read {readings[index]}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for line in failures:
@@ -124,6 +174,9 @@ def main():
     print(f"check_failures = {len(failures)}")
     print(f"power_lock_uw = {power_lock * 1e6:.2f}")
     print(f"power_wide_uw = {power_wide * 1e6:.2f}")
+    print(f"ramp_ps = {ramp * 1e12:.1f}")
+    print(f"setn_ps = {setn * 1e12:.1f}")
+    print(f"bracket_runs = {runs - 1}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

@@ -30,19 +30,20 @@ def detector_traces(widths, kinds):
 
 # pulse plan
 
-def test_plan_orders_the_cycles():
-    cycles = lockwin.plan(1 * NS, PERIOD, 60 * PS, [200 * PS, 225 * PS], 45 * PS, 30 * PS, steady=2)
-    assert [cycle.kind for cycle in cycles] == ["overlap", "overlap", "up", "dn", "up", "dn", "overlap", "overlap"]
-    assert cycles[0].edge == pytest.approx(5 * NS)
-    assert cycles[2].width == pytest.approx(200 * PS)
-    assert cycles[-1].width == pytest.approx(30 * PS)
+def test_schedule_puts_one_pulse_in_each_cycle():
+    cycles = lockwin.schedule(1 * NS, PERIOD, [("overlap", 60 * PS), ("dn", 650 * PS), ("up", 400 * PS)])
+    assert [cycle.kind for cycle in cycles] == ["overlap", "dn", "up"]
+    assert [cycle.edge for cycle in cycles] == pytest.approx([1 * NS, 5 * NS, 9 * NS])
+    assert cycles[1].width == pytest.approx(650 * PS)
 
 
-def test_plan_rejects_shrinking_widths():
+def test_schedule_rejects_bad_cycles():
     with pytest.raises(ValueError):
-        lockwin.plan(1 * NS, PERIOD, 60 * PS, [225 * PS, 200 * PS], 45 * PS, 30 * PS)
+        lockwin.schedule(1 * NS, PERIOD, [])
     with pytest.raises(ValueError):
-        lockwin.plan(1 * NS, PERIOD, 60 * PS, [40 * PS, 200 * PS], 45 * PS, 30 * PS)
+        lockwin.schedule(1 * NS, PERIOD, [("both", 300 * PS)])
+    with pytest.raises(ValueError):
+        lockwin.schedule(1 * NS, PERIOD, [("up", 0.0)])
 
 
 def test_pulse_shapes_follow_the_detector():
@@ -139,3 +140,66 @@ def test_window_outside_the_sweep_fails():
         lockwin.window(widths[:-1], [True] * widths.size)
     with pytest.raises(ValueError):
         lockwin.window(widths[::-1], [True] * widths.size)
+
+
+# delays
+
+def ramp_traces(start, fall, t):
+    anyp = square(t, [(start, start + 600 * PS)])
+    ramp = VDD - square(t, [(fall, start + 700 * PS)], edge=40 * PS)
+    return anyp, ramp
+
+
+def test_delay_from_a_rise_to_the_next_fall():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    anyp, ramp = ramp_traces(1.0 * NS, 1.4 * NS, t)
+    assert lockwin.delay(t, anyp, ramp, 1 * NS, 0.9 * NS, VDD) == pytest.approx(400 * PS, abs=1 * PS)
+
+    # anyp falls 600 ps after it rises, and the ramp rises only after it falls
+    assert lockwin.delay(t, anyp, anyp, 1 * NS, 0.9 * NS, VDD) == pytest.approx(600 * PS, abs=1 * PS)
+    with pytest.raises(ValueError):
+        lockwin.delay(t, ramp, anyp, 1 * NS, 0.9 * NS, VDD)
+
+
+def test_delay_fails_without_a_fall_or_outside_the_data():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    anyp, _ = ramp_traces(1.0 * NS, 1.4 * NS, t)
+    with pytest.raises(ValueError):
+        lockwin.delay(t, anyp, np.full(t.size, VDD), 1 * NS, 0.9 * NS, VDD)
+    with pytest.raises(ValueError):
+        lockwin.delay(t, anyp, np.full(t.size, VDD), 3.5 * NS, 0.9 * NS, VDD)
+    with pytest.raises(ValueError):
+        lockwin.delay(t, anyp[:-1], np.full(t.size, VDD), 1 * NS, 0.9 * NS, VDD)
+
+
+# bracket search
+
+def test_next_width_moves_towards_the_window():
+    # both read high: one spacing above the widest
+    assert lockwin.next_width([400 * PS, 425 * PS], [True, True], 25 * PS, 250 * PS, 650 * PS) == pytest.approx(450 * PS)
+
+    # both read low: one spacing below the narrowest
+    assert lockwin.next_width([425 * PS, 400 * PS], [False, False], 25 * PS, 250 * PS, 650 * PS) == pytest.approx(375 * PS)
+
+    # high then a low far above it: one spacing above the high
+    assert lockwin.next_width([650 * PS, 400 * PS], [False, True], 25 * PS, 250 * PS, 650 * PS) == pytest.approx(425 * PS)
+
+
+def test_next_width_stops_once_bracketed():
+    assert lockwin.next_width([650 * PS, 400 * PS, 425 * PS], [False, True, False], 25 * PS, 250 * PS, 650 * PS) is None
+    assert lockwin.next_width([400 * PS, 425 * PS], [None, False], 25 * PS, 250 * PS, 650 * PS) is None
+
+    # the order of the widths does not matter, and a narrow width read low sends the search lower
+    assert lockwin.next_width([425 * PS, 400 * PS], [False, True], 25 * PS, 250 * PS, 650 * PS) is None
+    assert lockwin.next_width([425 * PS, 400 * PS], [True, False], 25 * PS, 250 * PS, 650 * PS) == pytest.approx(375 * PS)
+
+
+def test_next_width_fails_outside_the_range_or_on_bad_input():
+    with pytest.raises(ValueError):
+        lockwin.next_width([260 * PS], [False], 25 * PS, 250 * PS, 650 * PS)
+    with pytest.raises(ValueError):
+        lockwin.next_width([640 * PS], [True], 25 * PS, 250 * PS, 650 * PS)
+    with pytest.raises(ValueError):
+        lockwin.next_width([400 * PS, 425 * PS], [True], 25 * PS, 250 * PS, 650 * PS)
+    with pytest.raises(ValueError):
+        lockwin.next_width([], [], 25 * PS, 250 * PS, 650 * PS)

@@ -17,27 +17,18 @@ class Cycle:
     edge: float  # rising reference edge at the source
 
 
-def plan(first_edge, period, overlap_before, widths, overlap, overlap_after, settle=1, steady=4):
-    """Reference cycles: overlap alone, up and dn pulses of each width in turn, overlap alone.
-
-    `settle` cycles carry no pulse, so that the block sees a falling reference edge before the
-    first cycle that is judged.
-    """
-    widths = _vector("widths", widths, minimum=2)
-    if (np.diff(widths) <= 0).any():
-        raise ValueError("widths must grow")
-    if widths[0] <= overlap:
-        raise ValueError("every width must exceed the overlap that ends it")
+def schedule(first_edge, period, pulses):
+    """One reference cycle for each (kind, width) in turn, the first at first_edge."""
     cycles = []
-    for _ in range(steady):
-        cycles.append(("overlap", overlap_before))
-    for width in widths:
-        cycles.append(("up", float(width)))
-        cycles.append(("dn", float(width)))
-    for _ in range(steady):
-        cycles.append(("overlap", overlap_after))
-    return [Cycle(kind, width, first_edge + (settle + index) * period)
-            for index, (kind, width) in enumerate(cycles)]
+    for index, (kind, width) in enumerate(pulses):
+        if kind not in ("overlap", "up", "dn"):
+            raise ValueError(f"unknown cycle kind {kind!r}")
+        if not width > 0:
+            raise ValueError(f"cycle {index} has no width")
+        cycles.append(Cycle(kind, float(width), first_edge + index * period))
+    if not cycles:
+        raise ValueError("no cycles")
+    return cycles
 
 
 def pulse_times(cycle, delay, overlap):
@@ -137,3 +128,50 @@ def window(widths, inside):
         raise ValueError(f"inwin was already low at {widths[0] * 1e12:.0f} ps")
     edge = float((widths[low[0] - 1] + widths[low[0]]) / 2)
     return edge, disagreements(widths, inside, edge)
+
+
+def delay(t, start, stop, centre, span, vdd):
+    """Time from the rise of `start` to the next fall of `stop`, both at vdd/2, in one cycle's span."""
+    t, start = _trace(t, start, "start")
+    _, stop = _trace(t, stop, "stop")
+    level = _scalar("vdd", vdd, positive=True) / 2
+    if centre - span < t[0] or centre + span > t[-1]:
+        raise ValueError("the cycle's span lies outside the data")
+    rise = crossings(t, start, level, "rise")
+    rise = rise[(rise > centre - span) & (rise < centre + span)]
+    if rise.size != 1:
+        raise ValueError(f"no single rise near {centre:.4e} s")
+    fall = crossings(t, stop, level, "fall")
+    fall = fall[(fall > rise[0]) & (fall < centre + span)]
+    if fall.size == 0:
+        raise ValueError(f"no fall after the rise near {centre:.4e} s")
+    return float(fall[0] - rise[0])
+
+
+def next_width(widths, inside, spacing, lowest, highest):
+    """The next width to try for one kind, or None once the window is bracketed.
+
+    The window is bracketed when the first width read low has a width read high no more than
+    `spacing` below it. A reading off the rails ends the search, and the window's own checks
+    then count it.
+    """
+    widths = _vector("widths", widths, minimum=1)
+    if len(inside) != widths.size:
+        raise ValueError(f"{len(inside)} readings for {widths.size} widths")
+    if any(reading is None for reading in inside):
+        return None
+    order = np.argsort(widths)
+    widths = widths[order]
+    inside = [inside[index] for index in order]
+    low = [index for index, reading in enumerate(inside) if reading is False]
+    if not low:
+        width = widths[-1] + spacing
+    elif low[0] == 0:
+        width = widths[0] - spacing
+    elif widths[low[0]] - widths[low[0] - 1] > spacing * (1 + 1e-6):
+        width = widths[low[0] - 1] + spacing
+    else:
+        return None
+    if width < lowest * (1 - 1e-6) or width > highest * (1 + 1e-6):
+        raise ValueError(f"the window lies outside {lowest * 1e12:.0f} to {highest * 1e12:.0f} ps")
+    return float(width)
