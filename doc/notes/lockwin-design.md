@@ -25,20 +25,20 @@ The window is the ramp's fall from vdd to the first inverter's threshold plus a 
 
 ## Results
 
-From benches/lockwin.py under `signoff sim` (schematic). Up and dn come through the bench's two-inverter drivers in the detector's shape: the leading output for the whole width, the other for the last 45 ps, both rising 20 ps after the reference edge. The sweep runs from 250 to 650 ps in steps of 25 ps, up and dn on alternate cycles, so each window is the midpoint between the widest pulse read inside and the narrowest read outside, to ±12.5 ps. inwin drives an INVx1 input and 0.5 fF. Power is the block's mean supply power over a cycle of overlap alone (lock) and over the six widest sweep cycles (wide).
+From benches/lockwin.py under `signoff sim` (schematic). Up and dn come through the bench's two-inverter drivers in the detector's shape: the leading output for the whole width, the other for the last 45 ps, both rising 20 ps after the reference edge. A first run holds two cycles of overlap alone, a dn pulse of 650 ps and two more cycles of overlap alone. Short runs then bracket each kind's window with pulses 25 ps apart, starting around the mean of the times at which the ramp and setn fall during the wide pulse, so each window is the midpoint between the widest pulse read inside and the narrowest read outside, to ±12.5 ps. inwin drives an INVx1 input and 0.5 fF. Power is the block's mean supply power over a cycle of overlap alone (lock) and over the cycle of the 650 ps pulse (wide).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| window_up_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
-| window_dn_ps | 413.2 | 488.4 | 363.1 | 300 to 550 |
+| window_up_ps | 400.3 | 482.4 | 355.5 | 300 to 550 |
+| window_dn_ps | 400.3 | 482.4 | 355.5 | 300 to 550 |
 | check_failures | 0 | 0 | 0 | 0 |
 | power_lock_uw | 0.61 | 0.53 | 0.73 | |
-| power_wide_uw | 1.69 | 1.42 | 2.09 | |
-| CPU seconds | 267 | 279 | 268 | |
+| power_wide_uw | 1.66 | 1.39 | 2.04 | |
+| CPU seconds | 55.8 | 69.9 | 54.2 | |
 
-The checks are: inwin high after two cycles of overlap alone (60 ps), every pulse below the window read high and every pulse above it read low, inwin high again after two cycles of overlap alone (30 ps) that follow the widest pulses, and inwin within 10 % of a rail from 0.3 ns after each falling edge to the next.
+The checks are: inwin high after two cycles of overlap alone (60 ps), every pulse that was run below the window read high and every one above it read low, inwin high again after two cycles of overlap alone (30 ps) that follow the 650 ps pulse, and inwin within 10 % of a rail from 0.3 ns after each falling edge to the next.
 
-The runs were `signoff sim signoff/bunsync.toml lockwin --corner tt` (and ss, ff), one corner at a time, with the capacitor's source on its own node and the bench's 1 Gohm shunt on every node. Up and dn give the same window at every corner to the sweep's resolution, and the spread from ff to ss is 1.35. The windows are those of the first netlist to the digit. The power in lock rose by 0.04 to 0.05 µW, which is the shunt's current, and the power with wide pulses moved by −0.01 to +0.04 µW. The bench needs a maximum time step of 1 ps (note "Lock window without an operating point"), so a corner takes about four and a half CPU minutes.
+The runs were `signoff sim signoff/bunsync.toml lockwin --corner tt` (and ss, ff), runs lockwin_tt, lockwin_ss and lockwin_ff, one corner at a time, with the capacitor's source on its own node and the bench's 1 Gohm shunt on every node. Up and dn give the same window at every corner to the bracket's resolution, and the spread from ff to ss is 1.36. The full sweep from 250 to 650 ps that the bench ran before gave 413.2, 488.4 and 363.1 ps at 267 to 279 CPU seconds a corner (note "CPU time of the lock window bench"). The power in lock rose by 0.04 to 0.05 µW with the shunt, which is the shunt's current. The bench needs a maximum time step of 1 ps (note "Lock window without an operating point").
 
 The pfd bench now loads up and dn with the window as well as both pumps. Against the same bench without it, the reset pulse moved by −0.10 ps at ss and −0.13 ps at ff, the overlap by −0.12 ps and −0.23 ps, and the up-to-upb skew by at most 0.4 ps (runs pfd_ss, pfd_ff, pfd_base_ss, pfd_base_ff, schematic). At the top level the spur bench gives −74.97 dBc at ss with the window on the detector (run spur_ss, schematic), against −74.9 dBc without it in the last CI run.
 

@@ -18,4 +18,4 @@ The synchroniser's flop (the kit's DFFHQNx1) also has no operating point in ngsp
 
 With a maximum step of 2 ps or more, the transient stopped with "timestep too small" about 45 ps after a rising reference edge, near the end of the latch's clear. The bench runs with a maximum step of 1 ps, which passes at every corner. The cause was not isolated.
 
-Larger steps were tried again at ff with the capacitor's source on its own node and the 1 Gohm shunt (bench deck run by hand). Every run stopped with "timestep too small", ngspice naming the reference driver's inner node: 10 ps at the first rising reference edge (1.025 ns), 5 ps at 16.8 ns, 2 ps at 19.0 ns, and 5 ps with Gear integration at 53 ns. At 10 ps, 100 iterations a time point stopped at 1.025 ns, trtol = 1 or reltol = 1e-4 at 3.03 ns, and both together at 13.0 ns. With the window reduced to its two reference buffers the 10 ps run passed, and with the buffers and the clear chain alone it stopped at the first edge. With the same netlist reduced to the reference buffers and the two inverters of the clear delay, 10 ps stopped at the first falling edge. Gear integration with a 3 ps bound ran the whole ff deck in 68 s of CPU and gave windows of 363.0 ps against 363.1 ps, but Gear at 2 ps and at 4 ps stopped at 16.8 ns and 47 ns, so the run that passed is not taken as a rule. The bench therefore keeps trap and the 1 ps bound, and its CPU time stays near 270 s a corner.
+Larger steps were tried again at ff with the capacitor's source on its own node and the 1 Gohm shunt (bench deck run by hand). Every run stopped with "timestep too small", ngspice naming the reference driver's inner node: 10 ps at the first rising reference edge (1.025 ns), 5 ps at 16.8 ns, 2 ps at 19.0 ns, and 5 ps with Gear integration at 53 ns. At 10 ps, 100 iterations a time point stopped at 1.025 ns, trtol = 1 or reltol = 1e-4 at 3.03 ns, and both together at 13.0 ns. With the window reduced to its two reference buffers the 10 ps run passed, and with the buffers and the clear chain alone it stopped at the first edge. With the same netlist reduced to the reference buffers and the two inverters of the clear delay, 10 ps stopped at the first falling edge. Gear integration with a 3 ps bound ran the whole ff deck in 68 s of CPU and gave windows of 363.0 ps against 363.1 ps, but Gear at 2 ps and at 4 ps stopped at 16.8 ns and 47 ns, so the run that passed is not taken as a rule. The bench therefore keeps trap and the 1 ps bound, and it cuts its CPU time by running fewer cycles (note "CPU time of the lock window bench").
