@@ -431,7 +431,49 @@ def polynomial(coefficients, variable):
     return f"({a0:.6e}+{a1:.6e}*{variable}+{a2:.6e}*{variable}*{variable})"
 
 
-def settling_netlist(oscillator):
+def cell_lines(netlist_text, cell):
+    """The element lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, lines = True, [raw]
+        elif inside and words[0].lower() == ".ends":
+            return lines[0].split()[2:], lines[1:]
+        elif inside and words[0].startswith("+"):
+            lines[-1] += " " + raw.strip()[1:]
+        elif inside:
+            lines.append(raw.strip())
+    raise ValueError(f"no complete .subckt {cell} in the cell netlist")
+
+
+def lockwin_input_stage(netlist_text):
+    """The lock window cut down to the devices whose gates are on its inputs, with the wire
+    loads of the nets they drive, as subcircuit lockwin_input.
+
+    In the settling run nothing reads inwin, so the block acts on the loop only through the
+    load on ref, up and dn. The devices come from the cell netlist, so a change to the cell
+    reaches the stand-in. inwin is tied to vss through 1 Mohm to keep it defined.
+    """
+    ports, lines = cell_lines(netlist_text, "lockwin")
+    inputs, supplies = {"ref", "up", "dn"}, {"vdd", "vss"}
+    if {port.lower() for port in ports} != inputs | supplies | {"inwin"}:
+        raise ValueError(f"lockwin has ports {' '.join(ports)}, not ref up dn inwin vdd vss")
+    devices = [line for line in lines if line[0] in "nN" and line.split()[2].lower() in inputs]
+    gated = {line.split()[2].lower() for line in devices}
+    if gated != inputs:
+        raise ValueError(f"lockwin: no device gate on {', '.join(sorted(inputs - gated))}")
+    driven = {node.lower() for line in devices for node in line.split()[1:5:2]} - inputs - supplies
+    loads = [line for line in lines if line[0] in "cC" and line.split()[1].lower() in driven]
+    if {line.split()[1].lower() for line in loads} != driven:
+        raise ValueError(f"lockwin: no wire load on every net of its input stage ({', '.join(sorted(driven))})")
+    return "\n".join([f".subckt lockwin_input {' '.join(ports)}", *devices, *loads,
+                      "rinwin inwin vss 1meg", ".ends lockwin_input"]) + "\n"
+
+
+def settling_netlist(oscillator, cells_text):
     """bunsync with its ring, converters and dividers replaced by the fitted behaviour.
 
     The ring's frequency follows vbn along the fitted curve, and vbp's departure from its
@@ -441,6 +483,10 @@ def settling_netlist(oscillator):
     periods and the reference can be placed without a probe run.
     """
     text = core_netlist(TOP, "bunsync_settling")
+    text, count = re.subn(r"^(xlockwin\s.*\s)lockwin\s*$", r"\1lockwin_input", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise ValueError(f"the top level holds {count} lockwin instances, one expected")
     dn = f"(v(vbn)-{oscillator['centre']:.6f})"
     frequency = (f"{polynomial(oscillator['along_vbn'], dn)}+{oscillator['kp_held']:.6e}"
                  f"*(v(vbp)-{polynomial(oscillator['vbp_along_vbn'], dn)})")
@@ -450,7 +496,7 @@ bphase vss phase i=({frequency}-{TARGET:.6e})*v(cp_en,vss)/v(vdd,vss)
 cphase phase vss 1
 bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TARGET:.6e}*time)/{N_DIV})))
 .ends bunsync_settling"""
-    return re.sub(r"\.ends bunsync_settling\s*$", behaviour, text.rstrip())
+    return lockwin_input_stage(cells_text) + re.sub(r"\.ends bunsync_settling\s*$", behaviour, text.rstrip())
 
 
 def settling_deck(inputs, oscillator, band, preset, cycles, name, step=SETTLING_MAX_STEP):
@@ -465,7 +511,7 @@ rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
-    head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator))
+    head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator, Path(inputs["netlist"]).read_text()))
     return head + body + control(f"tran 1p {stop:.6e} 0 {step:.1e}", saves, f"{name}.dat"), release, stop
 
 
