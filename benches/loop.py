@@ -443,7 +443,7 @@ def cell_lines(netlist_text, cell):
         elif inside and words[0].lower() == ".ends":
             return lines[0].split()[2:], lines[1:]
         elif inside and words[0].startswith("+"):
-            lines[-1] += " " + raw.strip()[1:]
+            lines[-1] += " " + raw.strip()[1:].strip()
         elif inside:
             lines.append(raw.strip())
     raise ValueError(f"no complete .subckt {cell} in the cell netlist")

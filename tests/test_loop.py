@@ -98,3 +98,84 @@ def test_pauses_wrong_count_fails(tmp_path, count):
 def test_pauses_missing_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         loop.without_pauses(tmp_path / "absent.log", 2, tmp_path / "checked.log")
+
+
+# lock window input stage for the settling run
+
+LOCKWIN = """* Design: lockwin
+.subckt lockwin ref up dn inwin vdd vss
+Nor1p ors up vdd vdd pmos_rvt l=20n nfin=1
+Nor2p anyn dn ors vdd pmos_rvt l=20n nfin=1
+Nor1n anyn up vss vss nmos_rvt l=20n nfin=1
+Nor2n anyn dn vss vss nmos_rvt l=20n
++ nfin=3
+Nanyp anyp anyn vdd vdd pmos_rvt l=20n nfin=2
+Nrefbp refb ref vdd vdd pmos_rvt l=20n nfin=1
+Nrefbn refb ref vss vss nmos_rvt l=20n nfin=1
+Nrefdp refd refb vdd vdd pmos_rvt l=20n nfin=2
+Noutp inwin sb vdd vdd pmos_rvt l=20n nfin=2
+Cw_ors ors vss {0.15f*cap_scale}
+Cw_anyn anyn vss {0.15f*cap_scale}
+Cw_anyp anyp vss {0.15f*cap_scale}
+Cw_refb refb vss {0.15f*cap_scale}
+Cw_refd refd vss {0.15f*cap_scale}
+.ends lockwin
+.subckt other a b
+Nx a up b b nmos_rvt l=20n nfin=9
+.ends other
+"""
+
+
+def stage_lines(text):
+    return [line for line in text.splitlines()[1:-1]]
+
+
+def test_input_stage_keeps_the_gates_on_the_inputs():
+    lines = stage_lines(loop.lockwin_input_stage(LOCKWIN))
+    names = [line.split()[0] for line in lines]
+    assert names == ["Nor1p", "Nor2p", "Nor1n", "Nor2n", "Nrefbp", "Nrefbn", "Cw_ors", "Cw_anyn", "Cw_refb",
+                     "rinwin"]
+    assert "Nor2n anyn dn vss vss nmos_rvt l=20n nfin=3" in lines
+
+
+def test_input_stage_follows_the_cell():
+    text = loop.lockwin_input_stage(LOCKWIN.replace("Nor1n anyn up vss vss nmos_rvt l=20n nfin=1",
+                                                    "Nor1n anyn up vss vss nmos_lvt l=20n nfin=2"))
+    assert "Nor1n anyn up vss vss nmos_lvt l=20n nfin=2" in text
+    assert text.startswith(".subckt lockwin_input ref up dn inwin vdd vss\n")
+    assert text.rstrip().endswith(".ends lockwin_input")
+
+
+def test_input_stage_without_the_cell_fails():
+    with pytest.raises(ValueError, match="no complete .subckt lockwin"):
+        loop.lockwin_input_stage(LOCKWIN.replace(".subckt lockwin ", ".subckt lockwin2 "))
+
+
+def test_input_stage_unterminated_cell_fails():
+    with pytest.raises(ValueError, match="no complete .subckt lockwin"):
+        loop.lockwin_input_stage(LOCKWIN.split(".ends lockwin")[0])
+
+
+def test_input_stage_without_a_gate_on_dn_fails():
+    text = LOCKWIN.replace("Nor2p anyn dn ors", "Nor2p anyn up ors").replace("Nor2n anyn dn vss", "Nor2n anyn up vss")
+    with pytest.raises(ValueError, match="no device gate on dn"):
+        loop.lockwin_input_stage(text)
+
+
+def test_input_stage_without_a_wire_load_fails():
+    with pytest.raises(ValueError, match="no wire load"):
+        loop.lockwin_input_stage(LOCKWIN.replace("Cw_refb refb vss {0.15f*cap_scale}\n", ""))
+
+
+def test_input_stage_with_other_ports_fails():
+    with pytest.raises(ValueError, match="not ref up dn inwin vdd vss"):
+        loop.lockwin_input_stage(LOCKWIN.replace("lockwin ref up dn inwin", "lockwin ref up dn win"))
+
+
+def test_settling_netlist_swaps_the_lock_window():
+    oscillator = {"centre": 0.3, "along_vbn": (0.0, -3e10, 5e9), "vbp_along_vbn": (0.0, 1.0, 0.4),
+                  "kp_held": -1.8e10}
+    text = loop.settling_netlist(oscillator, LOCKWIN)
+    assert "xlockwin ref_clk up dn inwin vdd vss lockwin_input" in text
+    assert not any(line.split()[-1] == "lockwin" for line in text.splitlines() if line.startswith("xlockwin"))
+    assert text.count(".subckt lockwin_input") == 1 and ".ends bunsync_settling" in text
