@@ -474,7 +474,8 @@ def lockwin_input_stage(netlist_text):
 
 
 def settling_netlist(oscillator, cells_text):
-    """bunsync with its ring, converters and dividers replaced by the fitted behaviour.
+    """bunsync with its ring, converters and dividers replaced by the fitted behaviour, and
+    the lock window by its input stage.
 
     The ring's frequency follows vbn along the fitted curve, and vbp's departure from its
     level on that curve through kp_held, so that the bias amplifier's own response of vbn
@@ -784,8 +785,8 @@ def main():
     model_errors = simulate_model(errors.size, locked["vctrl_release"], errors[0])
     model_error = measure.model_error_pct(errors, simulate_model, locked["vctrl_release"])
 
-    print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, ring and dividers "
-          "behavioural, schematic")
+    print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, lock window by its input "
+          "stage, ring and dividers behavioural, schematic")
     print(f"settling_cycles = {settling['cycles']}")
     print(f"settling_step_ps = {settling['step'] * 1e12:.1f}")
     if "first_failure" in settling:
