@@ -25,3 +25,5 @@ On the doubled wire loads the ff settling run stops at 3 ps, and the bench runs 
 A bound that holds only near the edges was also tried. A capacitor on a node of its own, driven by a behavioural source that swings with a 40 ps period inside a window of about ±150 ps around every reference and fb_clk edge and around release, makes the step control take steps of 0.1 to 3.6 ps in the windows and the 20 ps bound between them. The 40 ns slice then passed the fb_clk and reference edges but stopped 4.7 ps after the release ramp, on a step of 2.5 ps, naming the same node. The windows were not taken.
 
 The whole ff deck also completed with a 2.9 ps bound, with the same lock cycle (26), a static phase error of 1.54 ps against 2.11 ps at 2 ps, and every cycle's error within 0.61 ps of the 2 ps run. It took 114650 time points against 165678, but 698 s of CPU beside the loop bench, not clearly less than the 2 ps run. The settling run keeps the 3 ps bound with its run again at 2 ps.
+
+With the lock window stood in by its input stage, the ff settling run at 3 ps stopped at the same time (157.62 ns, the last point in its data file), and its run again at 2 ps completed with the figures of the run before. The stop therefore does not come from the lock window. A retry that does not repeat the first part of the run was not found in this pass. ngspice cannot continue a transient once it has stopped, and a second run started from the first run's end state would need every node of the core restored, the reference source and the oscillator's time term shifted, and a check against an unbroken run at each corner. None of this was built or run.
