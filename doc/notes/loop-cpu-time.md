@@ -30,14 +30,14 @@ The reference is low at the pause both before and after it is moved, so the move
 | ff | `signoff sim ... loop --corner ff`, before | 306 | 1092 | 800 | 2198 s | 80 cycles | 26 | 2.11 | 4.821 | 3.2 |
 | ff | `signoff sim ... loop --corner ff`, after | 268 | 978 | 589 | 1835 s | 80 cycles | 26 | 2.11 | 4.820 | 3.2 |
 | tt | `signoff sim ... loop --corner tt`, lock window stand-in | 172 | 398 | 463 | 1033 s | 80 cycles | 42 | 5.29 | 3.058 | 2.8 |
-| ss | `signoff sim ... loop --corner ss`, lock window stand-in | SSFIT | SSSET | SSTRA | SSTOT s | 80 cycles | SSLOCK | SSPE | SSPOW | SSME |
+| ss | `signoff sim ... loop --corner ss`, lock window stand-in | 188 | 331 | 344 | 863 s | 80 cycles | 28 | 6.04 | 2.468 | 3.8 |
 | ff | `signoff sim ... loop --corner ff`, lock window stand-in | 240 | 640 | 512 | 1392 s | 80 cycles | 26 | 2.11 | 4.82 | 3.2 |
 
 The CI run is the last whole `signoff run signoff/bunsync.toml` on the doubled wire loads, with up to 14 processes on 8 cores, and its ff loop bench did not finish. The ff run before the change is a single-bench run of the same tree, with the settling run stopped at 3 ps and run again at 2 ps. The runs after the change are `signoff sim signoff/bunsync.toml loop --corner tt` (and ss, ff) on the schematic netlists of this tree, one corner at a time on a machine shared with other work, with a load of 5 to 10 processes on 8 cores. CPU time moves with that load. The settling deck is the same before and after the change, and at tt it took 561 s here against 751 s in CI, so part of every difference between the rows is load. Comparisons of one deck at one load are in the next section.
 
-The rows with the lock window stand-in are `signoff sim signoff/bunsync.toml loop --corner ff` (then tt, then ss) on the schematic netlists of branch loopcpu3, one corner at a time, at a load average of 4 to 7 on 8 cores. At ff the settling run again stopped at 3 ps and ran again at 2 ps, and the two runs took 640 s together, against 978 s before. The settling run took 398 s at tt against 561 s, and SSSET s at ss against 641 s. Every figure is the one before to its printed digits, except the phase error at tt (5.29 ps against 5.30 ps).
+The rows with the lock window stand-in are `signoff sim signoff/bunsync.toml loop --corner ff` (then tt, then ss) on the schematic netlists of branch loopcpu3, one corner at a time, at a load average of 4 to 7 on 8 cores. At ff the settling run again stopped at 3 ps and ran again at 2 ps, and the two runs took 640 s together, against 978 s before. The settling run took 398 s at tt against 561 s, and 331 s at ss against 641 s. The transistor deck is the same as before, and it took 463 s against 487 s at tt, 344 s against 487 s at ss and 512 s against 589 s at ff, so load accounts for part of these differences too. Every figure is the one before to its printed digits, except the phase error at tt (5.29 ps against 5.30 ps).
 
-With the stand-in the loop bench takes 1033 s at tt, SSTOT s at ss and 1392 s at ff, so it is still above 1000 s at every corner. At ff the transistor run (512 s) and the fitting (240 s) alone take 752 s, and the settling run pays a run and a half. The settling run is the largest part (80 cycles, about 110800 time points at 3 ps at tt and ss, 165678 at 2 ps at ff), then the transistor run (about 25000 time points). The settling run cannot be shorter at tt or ss, because its error still falls slowly at the end. A shorter run repeats the first cycles of a longer one, so the static phase error of a shorter run can be read from the trajectories of these runs:
+With the stand-in the loop bench takes 1033 s at tt, 863 s at ss and 1392 s at ff, so it is still above 1000 s at tt and ff. At ff the transistor run (512 s) and the fitting (240 s) alone take 752 s, and the settling run pays a run and a half. The settling run is the largest part (80 cycles, about 110800 time points at 3 ps at tt and ss, 165678 at 2 ps at ff), then the transistor run (about 25000 time points). The settling run cannot be shorter at tt or ss, because its error still falls slowly at the end. A shorter run repeats the first cycles of a longer one, so the static phase error of a shorter run can be read from the trajectories of these runs:
 
 | Settling run length | tt | ss |
 |---|---|---|
@@ -61,7 +61,7 @@ Each comparison below ran both decks side by side at one load.
 
 The settling deck showed no saving from the kept vectors within the spread of the load.
 
-The stand-in was compared on the first 40 ns of the ff settling deck of the stand-in run at ff, at a 3 ps bound, against the same deck with the whole lock window. The two were run one after the other, each beside one other process of the loop bench, and not side by side. The stand-in took 58.3 s and the whole block 68.1 s, with the same 13519 time points. vctrl agreed within 0.23 µV and the oscillator's phase within 2.9e-5 cycles over the slice.
+The stand-in was compared on the first 40 ns of the ff settling deck of the stand-in run at ff, at a 3 ps bound, against the same deck with the whole lock window. The two were run one after the other, each beside one ngspice process of the loop bench on a machine shared with other work, and not side by side. The stand-in took 58.3 s and the whole block 68.1 s, with the same 13519 time points. vctrl agreed within 0.23 µV and the oscillator's phase within 2.9e-5 cycles over the slice.
 
 For the placement in the run, the transistor deck of the ff run before the change was run by hand with the pause in place of the probe. It released on the same fb_clk edge, at 9.501 ns instead of 9.491 ns, with vctrl at 0.34602 V in both. Both runs counted exactly 20 clk_out edges in each fb_clk period, and power over the last 8 cycles was 4.8204 mW against 4.8215 mW. The error went from 279.6 ps to −69.1 ps against 288.7 ps to −71.4 ps, the same trajectory scaled to the smaller step. At tt the bench after the change gave the CI run's figures: 3.058 mW, 2.8 % of model error, and the same settling run figures.
 
