@@ -26,4 +26,4 @@ A bound that holds only near the edges was also tried. A capacitor on a node of 
 
 The whole ff deck also completed with a 2.9 ps bound, with the same lock cycle (26), a static phase error of 1.54 ps against 2.11 ps at 2 ps, and every cycle's error within 0.61 ps of the 2 ps run. It took 114650 time points against 165678, but 698 s of CPU beside the loop bench, not clearly less than the 2 ps run. The settling run keeps the 3 ps bound with its run again at 2 ps.
 
-With the lock window stood in by its input stage, the ff settling run at 3 ps stopped at the same time (157.62 ns, the last point in its data file), and its run again at 2 ps completed with the figures of the run before. The stop therefore does not come from the lock window. A retry that does not repeat the first part of the run was not found in this pass. No way was found to continue an ngspice transient after it stops, and a second run started from the first run's end state would need every node of the core restored, the reference source and the oscillator's time term shifted, and a check against an unbroken run at each corner. None of this was built or run.
+With the lock window stood in by its input stage, the ff settling run at 3 ps stopped at the same time (157.62 ns, the last point in its data file), and its run again at 2 ps completed with the figures of the run before. The stop therefore does not come from the lock window. By hand, the same deck at 3 ps took 210 s of CPU to reach the stop, so the run at 3 ps costs about a third of the 640 s that the two runs took in the bench. In that deck an ngspice `resume` after the stop added no time point. A retry that does not repeat the first part of the run was not found in this pass. A second run started from the first run's end state would need every node of the core restored, the reference source and the oscillator's time term shifted, and a check against an unbroken run at each corner. None of this was built or run.
