@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 import cocotb
-from cocotb.triggers import Timer
 
 import logic_cases
 from logic_cases import CTRL, Harness, ctrl_word

@@ -1,7 +1,6 @@
 """Flat copies of the project's subcircuits, with a threshold offset on every FinFET."""
 
 import math
-import re
 
 import numpy as np
 
