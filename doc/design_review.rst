@@ -72,7 +72,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - A slow duty-cycle corrector trims the output converter's threshold from the averaged clk_out.
      - duty bench, 30 seeds at every corner and both frequencies
-     - duty bench, 30 seeds at both frequencies, met at tt and ff; at ss on the doubled wire loads the bench stops on seed 8's corrector sweep (listed); ring mismatch off on 5 seeds at 5.0 GHz only; the dcc that does not settle for one seed at tt is listed
+     - covered: duty bench, 30 seeds at both frequencies, met at tt, ss and ff on the doubled wire loads (48.68 to 51.36 % worst, CI run of commit aa6e5e9); ring mismatch off on 5 seeds at 5.0 GHz only; the dcc that does not settle for one seed at tt is listed
    * - DR11
      - Peaking at ζ = 0.7 is 2.3 dB in the sampled model, and N·C_B is constant across modes at one corner only.
      - minor
@@ -114,7 +114,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Ring current raised towards its budget with stacked devices, a quiet bias amplifier, and a bandwidth towards 15 to 20 MHz. The jitter budget carries a bias-amplifier term.
      - model bench: rj_ps at every corner from the project's own device-noise estimates, each source's share printed
-     - covered: rj_ps 2.4 to 3.8 ps (estimate) at the three corners
+     - covered: rj_ps 2.50 to 3.86 ps (estimate) at the three corners in the CI run of commit aa6e5e9
    * - DR13
      - The ring reached 17.6 GHz at ff at the bottom of the usable range while the dividers were shown to 6.5 GHz only, and no bench showed the chain to fb_clk counting at the ring's reach.
      - major

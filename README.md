@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit fc8da3e, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF FAIL: the model and loop benches stopped at ff, the spur bench ran past its 15-minute time-out, the duty bench stopped at ss, relock_in_band missed at ss, and so the planted pump fault could not be shown caught. Later commits run the loop bench's settling run again at 2 ps where 3 ps stops, start the detector comparisons from initial conditions where their operating point fails, and give the spur bench 25 minutes. Those benches were run again alone at the failing corner, the loop bench at ff met its rows after its settling run went again at 2 ps, and the spur bench finished at ss. The controller now acquires phase before each release, and the relock bench, run alone at each corner after that change, met relock_in_band at ss with 86 cycles. The model bench at ff still stops, now on the ac run at vbp, whose operating point fails at the lock window's MOS capacitor, and the duty bench at ss was not mended. The tree was not run again as a whole, and every row that gave no figure stands in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit aa6e5e9 with an empty HOME, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -48,25 +48,25 @@ Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clon
 | range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.27 GHz | 6.94 GHz | 17.37 GHz | vco bench, schematic | met |
 | band_overlap: smallest of the seven pairs | ≥ 5 % | 341 % | 195 % | 380 % | vco bench, schematic | met |
 | runaway_margin: counted and detected frequency over the reach | ≥ 1.1 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
-| bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.3 to 16.6 MHz | 13.1 to 13.7 MHz | no figure | model bench, model on block simulations | met at tt and ss, no figure at ff |
-| peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.27 to 1.34 dB | no figure | model bench, model | met at tt and ss, no figure at ff |
-| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.26 ps | 3.87 ps | no figure | model bench, model fed by device-noise estimates | met at tt and ss, no figure at ff |
-| jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.87 ps | no figure | model bench | stretch, gates nothing |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | 26 (single-bench run after CI) | loop bench, settling run, schematic | met |
-| phase_error: static phase error | ≤ 25 ps | 5.30 ps | 6.04 ps | 2.11 ps (single-bench run after CI) | loop bench, settling run, schematic | met |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW, single-bench run) | loop bench, transistor run, schematic | met (tt row) |
-| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % (single-bench run after CI) | loop bench, model against transistor run | met |
-| spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc (single-bench run after CI) | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
-| duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.81 to 50.98 % | no figure, the bench stopped | 49.01 to 51.00 % | duty bench, schematic | missed at ss (no figure) |
-| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 53 | 86 | 33 | relock bench, model on schematic block simulations, RTL (single-bench runs after CI) | met |
-| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 178 | 229 | 187 | relock bench (single-bench runs after CI) | met |
-| cold_start (stretch) | ≤ 400 cycles | 138 | 189 | 168 | relock bench (single-bench runs after CI) | stretch, gates nothing |
-| logic_bench: failing cases | 0 | 0 of 100 (single-bench run after CI) | | | logic bench, RTL around the model with the band tables of all three corners | met |
+| bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.3 to 16.7 MHz | 13.1 to 13.8 MHz | 18.4 to 18.5 MHz | model bench, model on block simulations | met |
+| peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.26 to 1.33 dB | 2.14 to 2.32 dB | model bench, model | met |
+| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.26 ps | 3.86 ps | 2.50 ps | model bench, model fed by device-noise estimates | met |
+| jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.86 ps | 2.50 ps | model bench | stretch, met |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | 26 | loop bench, settling run, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 5.29 ps | 6.04 ps | 2.11 ps | loop bench, settling run, schematic | met |
+| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW) | loop bench, transistor run, schematic | met (tt row) |
+| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % | loop bench, model against transistor run | met |
+| spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
+| duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % | duty bench, schematic | met |
+| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 53 | 86 | 33 | relock bench, model on schematic block simulations, RTL | met |
+| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 178 | 229 | 187 | relock bench | met |
+| cold_start (stretch) | ≤ 400 cycles | 138 | 189 | 168 | relock bench | stretch, met |
+| logic_bench: failing cases | 0 | 0 of 100 | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
-| lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 413 ps | 488 ps | 363 ps | lockwin bench, schematic | met (project rows) |
+| lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 400 ps | 482 ps | 356 ps | lockwin bench, schematic | met (project rows) |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
-Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run the logic fault was caught (34 cases failed), and the pump fault could not be judged because the bandwidth row already failed at ff without it.
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run both were caught: the model bench found the loop unstable under the pump fault at tt, ss and ff (bandwidth_mhz = 0, 117 to 139 CPU s a corner), and 25 logic cases failed under the logic fault.
 
 ### The layout stand-in at ss
 
@@ -77,14 +77,14 @@ Every wire load on the nets of the ring (vco, delay_cell, band_cap) and of the b
 | range_low, range_high (vco bench) | 0.95, 7.04 GHz | 0.94, 6.94 GHz |
 | band 6 preset frequency (vco bench) | 4.41 GHz | 4.35 GHz |
 | smallest band overlap (vco bench) | 195 % | 195 % |
-| rj_ps at 5.0 GHz (model bench, estimate) | 3.93 ps | 3.87 ps |
+| rj_ps at 5.0 GHz (model bench, estimate) | 3.93 ps | 3.86 ps |
 | power at 5.0 GHz (loop bench, transistor run) | 2.41 mW | 2.47 mW |
 | static phase error (loop bench, settling run) | 6.86 ps | 6.04 ps |
 | lock from release (loop bench, settling run) | 63 cycles | 28 cycles |
-| duty, 30 seeds at 2.5 and 5.0 GHz (duty bench) | 48.61 to 51.32 % | no figure: the bench stopped on seed 8's corrector sweep |
-| worst in-band relock (relock bench, model) | 95 cycles | 103 cycles |
+| duty, 30 seeds at 2.5 and 5.0 GHz (duty bench) | 48.61 to 51.32 % | 48.68 to 51.36 % |
+| worst in-band relock (relock bench, model) | 95 cycles | 103 cycles, 86 with the acquisition before release |
 
-The estimated-load figures come from single-bench runs at ss (`signoff sim signoff/bunsync.toml BENCH --corner ss`) on the tree just before the loads were doubled: the model and relock benches and the loop bench with the loop resistor at its present 0.85 times, and the duty bench with the mended corrector. The vco bench's are from the CI run of commit 3b3f4c7, before the loop resistor change, since the vco bench and the ring's netlists were otherwise unchanged until the loads. The doubled-load figures are from the CI run above. The ring slows by about 1.5 % at ss. The 5.0 GHz band at ss now presets within 0.5 % of its target, so the settling run locks sooner, while the relock bench's worst in-band pair moved past 100 cycles.
+The estimated-load figures come from single-bench runs at ss (`signoff sim signoff/bunsync.toml BENCH --corner ss`) on the tree just before the loads were doubled: the model and relock benches and the loop bench with the loop resistor at its present 0.85 times, and the duty bench with the mended corrector. The vco bench's are from the CI run of commit 3b3f4c7, before the loop resistor change, since the vco bench and the ring's netlists were otherwise unchanged until the loads. The doubled-load figures are from the CI run above, except the 103 cycles of the in-band relock, which come from the CI run of commit fc8da3e, before the controller gained its phase acquisition. The ring slows by about 1.5 % at ss. The 5.0 GHz band at ss now presets within 0.5 % of its target, so the settling run locks sooner, while the relock bench's worst in-band pair moved past 100 cycles until the controller took out the phase error before release (design note on the in-band relock at ss).
 
 ### The model bench
 
@@ -92,32 +92,32 @@ The model bench measures the loop's parameters at each corner from block simulat
 
 | Figure (model bench, schematic blocks) | tt | ss | ff |
 |---|---|---|---|
-| ζ, N = 10 to 20 | 1.11 to 1.16 | 1.34 to 1.39 | 0.84 to 0.90 |
-| pump current, C1 (with cap_scale) | 105 µA, 200 pF | 90 µA, 230 pF | 162 µA, 170 pF |
-| rj_ps, estimate | 3.16 | 3.78 | 2.39 |
-| ring, thermal / flicker | 1.71 / 0.08 ps | 2.63 / 0.11 ps | 1.15 / 0.05 ps |
-| bias amplifier | 1.19 ps | 1.41 ps | 0.92 ps |
-| bias replica | 1.71 ps | 1.61 ps | 1.39 ps |
-| loop resistor (output half-buffer) | 1.63 ps | 1.66 ps | 1.26 ps |
-| pump 1 / pump 2 | 0.06 / 0.10 ps | 0.06 / 0.13 ps | 0.05 / 0.07 ps |
-| reference floor (−150 dBc/Hz) | 0.14 ps | 0.13 ps | 0.16 ps |
-| dividers and detector (kT/C over slew) | 0.04 ps | 0.07 ps | 0.03 ps |
-| L(f) at 1 MHz, total | −102.0 dBc/Hz | −97.0 dBc/Hz | −109.3 dBc/Hz |
-| CPU time | 759 s | 775 s | 800 s |
+| ζ, N = 10 to 20 | 0.94 to 0.98 | 1.13 to 1.17 | 0.71 to 0.76 |
+| pump current, C1 (with cap_scale) | 107 µA, 200 pF | 93 µA, 230 pF | 165 µA, 170 pF |
+| rj_ps, estimate | 3.26 | 3.86 | 2.50 |
+| ring, thermal / flicker | 1.75 / 0.08 ps | 2.65 / 0.12 ps | 1.20 / 0.06 ps |
+| bias amplifier | 1.28 ps | 1.51 ps | 1.00 ps |
+| bias replica | 1.81 ps | 1.71 ps | 1.49 ps |
+| loop resistor (output half-buffer) | 1.61 ps | 1.62 ps | 1.25 ps |
+| pump 1 / pump 2 | 0.06 / 0.09 ps | 0.06 / 0.11 ps | 0.05 / 0.07 ps |
+| reference floor (−150 dBc/Hz) | 0.13 ps | 0.12 ps | 0.15 ps |
+| dividers and detector (kT/C over slew) | 0.04 ps | 0.06 ps | 0.03 ps |
+| L(f) at 1 MHz, total | −102.1 dBc/Hz | −96.7 dBc/Hz | −109.5 dBc/Hz |
+| CPU time | 318 s | 326 s | 345 s |
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
 ### The loop bench
 
-80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 8 ps, at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
+80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, stands in for the lock window by its input stage (the gates on ref, up and dn with their wire loads, read from the cell's own netlist), which is all of it that the loop sees, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 8 ps, at least 80 and at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
 
 | Figure (loop bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| band chosen, preset frequency | band 6, 5.17 GHz | band 7, 5.05 GHz | band 4, 4.62 GHz |
-| Kvco in that band (df/dvctrl), kp | −33.7, −25.4 GHz/V | −22.2, −17.9 GHz/V | −38.6, −27.5 GHz/V |
-| settling run length | 106 cycles | 140 cycles | 56 cycles |
-| vctrl at release, transistor run | 0.3415 V | 0.3149 V | 0.3473 V |
-| CPU time: fitting, settling run, transistor run | 442, 851, 603 s | 415, 998, 580 s | 457, 413, 567 s |
+| band chosen, preset frequency | band 6, 5.10 GHz | band 7, 4.98 GHz | band 4, 4.58 GHz |
+| Kvco in that band (df/dvctrl), kp | −33.4, −25.1 GHz/V | −22.0, −17.6 GHz/V | −38.4, −27.3 GHz/V |
+| settling run length | 80 cycles | 80 cycles | 80 cycles |
+| vctrl at release, transistor run | 0.3394 V | 0.3116 V | 0.3460 V |
+| CPU time: fitting, settling run, transistor run | 197, 424, 467 s | 207, 437, 423 s | 200, 476, 446 s |
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
@@ -128,7 +128,7 @@ The plots are generated by doc/plots.py from a whole `signoff run` (or by `make 
 
 The logic bench (benches/logic.py, no corners) compiles the controller (rtl/) with Icarus and runs 100 cocotb cases on it, four simulator processes side by side, and then the Icarus reset test. In every case the large-signal face of the model closes the loop as a plant (python/bunsync/plant.py). The plant takes band, div_sel, cp_en, preset and pd at the moment the controller changes them, gives a fb_clk edge wherever the ring's phase passes a multiple of N, and carries that phase across every change, so fb_clk edges keep their phase error. At each reference edge it drives inwin low if the last up or dn pulse (edge error plus reset overlap) was wider than 400 ps. cp_en low holds the detector reset and leaves vctrl on C1, preset pulls vctrl to the preset level through the switch's resistance, and pd stops the ring. Reference edges are a list, so a stopped reference is a gap. cfg_clk runs at 10.3 ns, unrelated to the reference. The plant's tuning curves are the vco bench's at tt, ss and ff, and its pumps, C1, C2, R, kp and reset overlap are typed in from the figures that the model and loop benches printed (tests/cases/band_tables). The synchroniser is compiled from a bench model that lets a bit captured within 200 ps of its change resolve old or new at random, because a zero-delay simulation never shows the mixed words that a bit-wise crossing can deliver.
 
-A case passes when the lock flag is reported and the plant itself meets the Locked definition over the last 16 cycles, unless the case expects no lock. Cold starts must end in a band whose preset count lies within one count of the nearest to 32, search exactly once, and keep the lock flag with lock_lost clear for 100 cycles after lock.
+A case passes when the lock flag is reported and the plant itself meets the Locked definition over the last 16 cycles, unless the case expects no lock. Cold starts must end in a band that the search can reach with each window's count read as the floor or the ceiling of the cycles it spans (design note on the band search cases and the count's quantization), search exactly once, and keep the lock flag with lock_lost clear for 100 cycles after lock.
 
 | Cases | Count | Checks | Result |
 |---|---|---|---|
@@ -145,30 +145,31 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
 | acquisition: after a search at N = 16, after an in-band change from N = 12 to 20, and with the reference stopped three cycles into it and restarted, tt | 3 | cp_en high with preset high for 8 cycles before the release, cp_en low for the first 2 cycles after an in-band change, no lock flag before the release, searching clear in the acquisition, refmon trip in the acquisition, then relock at the held band with no search | pass |
 
-The run under `signoff sim signoff/bunsync.toml logic` (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 44 s of wall time and 148 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
+The CI run (model around the RTL, no corners) printed failures = 0 and unknown_outputs = 0, in 176 s of CPU time, children included. Its band tables come from the vco bench of this tree at each corner.
 
 ### The relock bench
 
 The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias near the preset level, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, the detector's reset overlap, and the lock window from one wide pulse on its cell. The bench fails if vctrl leaves the measured part of the band table while the pumps run. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
 
-| Figure (relock bench, single-bench runs after CI) | tt | ss | ff |
+| Figure (relock bench, CI run) | tt | ss | ff |
 |---|---|---|---|
 | worst in-band relock, 12 ordered pairs | 53 cycles | 86 cycles | 33 cycles |
 | worst relock with a search | 178 cycles | 229 cycles | 187 cycles |
 | cold start at N = 20 | 138 cycles | 189 cycles | 168 cycles |
 | lock window | 410 ps | 495 ps | 363 ps |
-| CPU time | 75 s | 72 s | 80 s |
+| CPU time | 67 s | 69 s | 65 s |
 
-In the CI run the worst in-band relock was 66, 103 and 38 cycles and the CPU time 202, 200 and 337 s, before the acquisition and the shorter block simulations.
+In the CI run of commit fc8da3e, before the acquisition and the shorter block simulations, the worst in-band relock was 66, 103 and 38 cycles and the CPU time 202, 200 and 337 s.
 
 ### The duty bench
 
-The duty bench runs the ring with both converters, the duty-cycle corrector and the output buffer into an INVx8 and 20 fF, at 2.5 and 5.0 GHz, with delvtrand on every device of those blocks (σ = 20 mV/√nfin, seeds 1 to 30, numpy's seeded generator on a flattened copy of the netlists). The corrector settles in 22 to 51 ns, so each case is not run to rest from the nominal state. A DC sweep gives each seed's output converter offset and the corrector's transfer, a short run with trim held gives the clock's means, and closed-loop runs of five to twelve cycles start from the predicted balance with every node at its periodic state, until the motion left in trim and in the averages allows at most 0.1 % of duty. The method agreed within 0.08 % with 80 ns closed-loop runs of two seeds at tt. Ring mismatch off was run on seeds 1 to 5 at 5.0 GHz only, because of the bench's CPU time. The duty-cycle corrector's input pair and mirror are eight times their first size, which brought its own offset from σ 22 mV to 8 mV (design note on the dcc's input offset). One seed at tt does not come to rest in an 80 ns run, and its trim keeps swinging by 4.2 mV (listed in signoff/pending).
+The duty bench runs the ring with both converters, the duty-cycle corrector and the output buffer into an INVx8 and 20 fF, at 2.5 and 5.0 GHz, with delvtrand on every device of those blocks (σ = 20 mV/√nfin, seeds 1 to 30, numpy's seeded generator on a flattened copy of the netlists). The corrector settles in 22 to 51 ns, so each case is not run to rest from the nominal state. A DC sweep gives each seed's output converter offset and the corrector's transfer, a short run with trim held gives the clock's means, and closed-loop runs of three cycles start from the predicted balance with every node at its periodic state, until the motion left in trim and in the averages allows at most 0.1 % of duty. A DC sweep that ngspice cannot solve upward, or whose outputs leave the rails or stop rising, is swept again downward, because at ss and ff ngspice can settle the first point of a sweep on a false solution and carry it through (design note on the corrector's DC sweeps). Ring mismatch off was run on seeds 1 to 5 at 5.0 GHz only, because of the bench's CPU time. The duty-cycle corrector's input pair and mirror are eight times their first size, which brought its own offset from σ 22 mV to 8 mV (design note on the dcc's input offset). The seed that once kept swinging at tt comes to rest on the present netlists (trim within 0.4 mV over 40 to 80 ns, design note on the dcc's limit cycle).
 
 | Figure (duty bench, CI run) | tt | ss | ff |
 |---|---|---|---|
-| duty, 60 cases | 48.81 to 50.98 % | stopped on seed 8's corrector sweep | 49.01 to 51.00 % |
-| CPU time | 576 s | | 1072 s |
+| duty, 60 cases | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % |
+| ring mismatch off, seeds 1 to 5 at 5.0 GHz | 49.52 to 50.49 % | 49.65 to 50.70 % | 49.49 to 50.48 % |
+| CPU time | 312 s | 340 s | 437 s |
 
 ### Control logic
 
@@ -202,24 +203,40 @@ A write to ctrl reaches the sequencer as a whole word, 19 to 25 ns after its acc
 
 In the acquisition cp_en is high while preset still holds vctrl, so the detector and both pumps run with only the proportional path free, and the loop is released by preset low with its phase error already taken out. The 2 cycles with cp_en low after an in-band mode change keep the reference monitor clear of the divider's first period at the new N.
 
-The lock flag rises after three windows of 16 cycles in a row with a count of exactly 16 and inwin high at every reference edge. inwin comes from the lock window at the detector (lockwin), which goes low after an up or dn pulse wider than its window (363 to 488 ps over the corners, lockwin bench).
+The lock flag rises after three windows of 16 cycles in a row with a count of exactly 16 and inwin high at every reference edge. inwin comes from the lock window at the detector (lockwin), which goes low after an up or dn pulse wider than its window (356 to 482 ps over the corners, lockwin bench).
 
 ### Other benches
 
 | Figure (schematic) | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | usable control range | 0.205 to 0.450 V | 0.220 to 0.455 V | 0.220 to 0.455 V | vco |
-| band span over it | 5.1 to 6.0 | 3.3 to 3.7 | 5.7 to 7.1 | vco |
-| smallest count margin | 49.7 % | 16.3 % | 51.6 % | vco |
-| ring power, bias power at 5.0 GHz | 1.39, 1.09 mW | 1.10, 0.81 mW | 2.20, 1.72 mW | vco |
-| reach (band 7 down to vctrl 0.05 V) | 11.84 GHz | 7.85 GHz | 17.83 GHz | chain |
-| highest frequency counted to fb_clk and judged by the detector | 23.7 GHz | 15.7 GHz | 35.7 GHz | chain (every check passed to the top of its sweep) |
-| ripple on vctrl and vbp at 250 MHz | | 0.25, 3.7 µV | | spur |
-| CPU time | vco 716 s, chain 214 s | vco 686 s, chain 211 s, spur 496 s | vco 783 s, chain 220 s | |
+| band span over it | 5.1 to 6.0 | 3.3 to 3.7 | 5.7 to 7.2 | vco |
+| smallest count margin | 50.0 % | 16.4 % | 51.8 % | vco |
+| ring power, bias power at 5.0 GHz | 1.37, 1.14 mW | 1.13, 0.90 mW | 2.21, 1.80 mW | vco |
+| reach (band 7 down to vctrl 0.05 V) | 11.65 GHz | 7.73 GHz | 17.53 GHz | vco and chain |
+| highest frequency counted to fb_clk and judged by the detector | 23.3 GHz | 15.5 GHz | 35.1 GHz | chain (every check passed to the top of its sweep) |
+| ripple on vctrl and vbp at 250 MHz | | 0.26, 3.9 µV | | spur |
+| CPU time | vco 294 s, chain 148 s | vco 301 s, chain 146 s, spur 296 s | vco 323 s, chain 162 s | |
 
 ### CI time
 
-The last CI run (a fresh clone at fc8da3e, empty HOME, 8 cores) ended SIGNOFF FAIL after about 43 minutes of wall time, most of it in the benches with up to 14 processes on the 8 cores. The CPU time that the finished benches printed adds to 193 minutes (vco 43, loop at tt and ss 57, duty at tt and ff 28, model at tt and ss 22, lockwin 15, chain 13, relock 12, logic 3), and the planted faults' runs add about 12 more, before the model and loop benches at ff, the duty bench at ss and the spur bench, which did not finish. This is over the 180 minutes that keep a 2-core machine within CI's limit, and it stands in signoff/pending (ci-cpu-time), with the wall time.
+The last CI run (a fresh clone at aa6e5e9, empty HOME, 8 cores) took 1475 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 126 minutes, and the planted faults' runs to 10 more, 136 minutes in all against the 180 that keep a 2-core machine within CI's limit.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 294 s | 301 s | 323 s |
+| chain | 148 s | 146 s | 162 s |
+| model | 318 s | 326 s | 345 s |
+| loop (fitting, settling run, transistor run) | 1088 s | 1067 s | 1122 s |
+| duty | 312 s | 340 s | 437 s |
+| relock | 67 s | 69 s | 65 s |
+| lockwin | 65 s | 60 s | 60 s |
+| spur | | 296 s | |
+| logic (no corners) | 176 s | | |
+| pump fault (model bench) | 117 s | 126 s | 139 s |
+| logic fault (logic bench) | 202 s | | |
+
+In the CI run before (commit fc8da3e) the finished benches alone printed 193 minutes, with four runs unfinished. The cuts that brought the sum down are in the design notes on the CPU time of each bench: shorter ramps and runs in the ring benches, fewer and shorter block runs in the model and relock benches, the loop bench's reference placed in its transistor run and the lock window's input stage alone in its settling run, the duty bench's finer grid chosen once and shorter closed-loop runs, and the lockwin bench's bracket runs in place of a sweep.
 
 ### Notes on the figures
 
@@ -234,7 +251,7 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 13 CPU minutes each) and rewrites the logic bench's band tables from it.
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it.
 
 ## Tools
 
