@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from bunsync import measure, ngspice
-from bunsync.blocks import preset_level
+from bunsync.blocks import loaded_ring, preset_level
 from bunsync.waveform import SimulationError, read_wrdata
 
 BANDS = range(8)
@@ -111,7 +111,6 @@ def ramp_times(start, knee, stop):
 
 def ramp_deck(inputs, band, start, stop, knee=None, name=None):
     vdd = inputs["vdd"]
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
     if knee is None:
         source, end = f"{start:.4f}", POWER_STOP
@@ -121,24 +120,7 @@ def ramp_deck(inputs, band, start, stop, knee=None, name=None):
         end = ramp + HOLD
     return f"""vco bench, band {band} {'held' if knee is None else 'ramp'}
 {header(inputs)}
-vring vddr 0 {vdd}
-vbiassup vddb 0 {vdd}
-vload vddl 0 {vdd}
-vpd pd 0 0
-vctrl vctrl 0 {source}
-vb0 b0 0 {bits[0]}
-vb1 b1 0 {bits[1]}
-vb2 b2 0 {bits[2]}
-xbias vctrl vbp vbn pd vddb 0 bias
-xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
-
-* both d2s as load, trim at mid-rail
-vtrim trim 0 {vdd / 2}
-xd2sout outp outn trim clkout vddl 0 d2s
-xd2sdiv outp outn trim clkdiv vddl 0 d2s
-cw_outp outp 0 {{1.0f*cap_scale}}
-cw_outn outn 0 {{1.0f*cap_scale}}
-
+{loaded_ring(vdd, band, source)}
 .ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
 .control
 set num_threads=1
@@ -154,29 +136,11 @@ echo bunsync: analysis done
 
 def reach_deck(inputs, levels):
     vdd = inputs["vdd"]
-    bits = [vdd if REACH_BAND >> bit & 1 else 0 for bit in range(3)]
     vbp = np.interp(REACH_FLOOR, levels["vctrl"], levels["vbp"])
     vbn = np.interp(REACH_FLOOR, levels["vctrl"], levels["vbn"])
     return f"""vco bench, band {REACH_BAND} at the floor
 {header(inputs)}
-vring vddr 0 {vdd}
-vbiassup vddb 0 {vdd}
-vload vddl 0 {vdd}
-vpd pd 0 0
-vctrl vctrl 0 {REACH_FLOOR}
-vb0 b0 0 {bits[0]}
-vb1 b1 0 {bits[1]}
-vb2 b2 0 {bits[2]}
-xbias vctrl vbp vbn pd vddb 0 bias
-xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
-
-* both d2s as load, trim at mid-rail
-vtrim trim 0 {vdd / 2}
-xd2sout outp outn trim clkout vddl 0 d2s
-xd2sdiv outp outn trim clkdiv vddl 0 d2s
-cw_outp outp 0 {{1.0f*cap_scale}}
-cw_outn outn 0 {{1.0f*cap_scale}}
-
+{loaded_ring(vdd, REACH_BAND, REACH_FLOOR)}
 .ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
 .control
 set num_threads=1

@@ -61,6 +61,29 @@ wrdata {name}.dat v(vctrl)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
+def loaded_ring(vdd, band, vctrl):
+    """Bias generator and ring in one band, both d2s as its load, vctrl given as a source value."""
+    bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
+    return f"""vring vddr 0 {vdd}
+vbiassup vddb 0 {vdd}
+vload vddl 0 {vdd}
+vpd pd 0 0
+vctrl vctrl 0 {vctrl}
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
+xbias vctrl vbp vbn pd vddb 0 bias
+xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
+
+* both d2s as load, trim at mid-rail
+vtrim trim 0 {vdd / 2}
+xd2sout outp outn trim clkout vddl 0 d2s
+xd2sdiv outp outn trim clkdiv vddl 0 d2s
+cw_outp outp 0 {{1.0f*cap_scale}}
+cw_outn outn 0 {{1.0f*cap_scale}}
+"""
+
+
 def spice_number(text):
     found = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
     if not found:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
-from .blocks import project_file
+from .blocks import loaded_ring, project_file
 from .waveform import SimulationError, read_wrdata
 
 STAGES = 3
@@ -43,29 +43,11 @@ NOISE_HIGH = 1e5
 
 def _ring_deck(inputs, title, band, vctrl, step, stop, extra="", save=""):
     vdd = inputs["vdd"]
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(3)]
     return f"""{title}
 .include {inputs['header']}
 .include {inputs['netlist']}
 .include {project_file('spice', 'vco.sp')}
-vring vddr 0 {vdd}
-vbiassup vddb 0 {vdd}
-vload vddl 0 {vdd}
-vpd pd 0 0
-vctrl vctrl 0 {vctrl}
-vb0 b0 0 {bits[0]}
-vb1 b1 0 {bits[1]}
-vb2 b2 0 {bits[2]}
-xbias vctrl vbp vbn pd vddb 0 bias
-xvco b0 b1 b2 vctrl vbp vbn outp outn vddr 0 vco
-
-* both d2s as load
-vtrim trim 0 {vdd / 2}
-xd2sout outp outn trim clkout vddl 0 d2s
-xd2sdiv outp outn trim clkdiv vddl 0 d2s
-cw_outp outp 0 {{1.0f*cap_scale}}
-cw_outn outn 0 {{1.0f*cap_scale}}
-{extra}
+{loaded_ring(vdd, band, vctrl)}{extra}
 .options method=trap
 .ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
 .control
