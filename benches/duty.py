@@ -99,11 +99,7 @@ def header(inputs):
 def control(tran, saves, data, everything=None):
     dump = f"wrdata {everything[0]} {' '.join(f'v({node})' for node in everything[1])}\n" if everything else ""
     return f"""
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{ngspice.CONTROL}
 {tran}
 wrdata {data} {' '.join(saves)}
 {dump}{ngspice.DONE}

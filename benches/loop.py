@@ -22,7 +22,7 @@ from bunsync import kit, measure
 from bunsync.blocks import BENCH_DRIVER, core_netlist, loop_capacitors, preset_level
 from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
-from bunsync.ngspice import DONE, signoff_inputs
+from bunsync.ngspice import CONTROL, DONE, signoff_inputs
 from bunsync.waveform import SimulationError, check_log, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,11 +129,7 @@ def control(analysis, saves, data, kept=True):
     # keeping only the written vectors took 12 % off the whole transistor deck
     keep = f"save {' '.join(saves)}" if kept else ""
     return f"""
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{CONTROL}
 {keep}
 {analysis}
 wrdata {data} {' '.join(saves)}
@@ -589,11 +585,7 @@ def transistor_control(vdd, end):
     period = f"{REF_PERIOD:.6e}"
     saves = " ".join(TRANSISTOR_SAVES)
     return f"""
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{CONTROL}
 save {saves}
 stop when time > {ARM_TIME:.6e}
 tran 1p {end:.6e} 0 {TRANSISTOR_MAX_STEP:.1e} uic

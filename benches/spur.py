@@ -62,11 +62,7 @@ def deck_head(inputs, title, extra=""):
 
 def control(tran, saves, data, ic=""):
     return f"""{ic}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{ngspice.CONTROL}
 {tran}
 wrdata {data} {' '.join(saves)}
 {ngspice.DONE}

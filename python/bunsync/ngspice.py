@@ -10,6 +10,13 @@ from .waveform import SimulationError, check_log
 
 DONE = "echo bunsync: analysis done"
 
+# start of every batch control block: one thread a run, plain wrdata columns
+CONTROL = """.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"""
+
 # a transient that stopped part way, as against one whose operating point failed
 _STOPPED_ON_STEP = re.compile(r"timestep too small; time\s*=", re.IGNORECASE)
 
