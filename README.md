@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit aa6e5e9 with an empty HOME, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 62667ce with an empty HOME, 8 cores; the run at aa6e5e9 before it printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -220,21 +220,21 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 
 ### CI time
 
-The last CI run (a fresh clone at aa6e5e9, empty HOME, 8 cores) took 1475 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 126 minutes, and the planted faults' runs to 10 more, 136 minutes in all against the 180 that keep a 2-core machine within CI's limit.
+The last CI run (a fresh clone at 62667ce, empty HOME, 8 cores) took 1665 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 142 minutes, and the planted faults' runs to 11 more, 153 minutes in all against the 180 that keep a 2-core machine within CI's limit. The same benches in the run at aa6e5e9 took 1475 s and 136 minutes, so the CPU time moves by about a tenth with the machine's load.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 294 s | 301 s | 323 s |
-| chain | 148 s | 146 s | 162 s |
-| model | 318 s | 326 s | 345 s |
-| loop (fitting, settling run, transistor run) | 1088 s | 1067 s | 1122 s |
-| duty | 312 s | 340 s | 437 s |
-| relock | 67 s | 69 s | 65 s |
-| lockwin | 65 s | 60 s | 60 s |
-| spur | | 296 s | |
-| logic (no corners) | 176 s | | |
-| pump fault (model bench) | 117 s | 126 s | 139 s |
-| logic fault (logic bench) | 202 s | | |
+| vco | 349 s | 342 s | 367 s |
+| chain | 180 s | 171 s | 189 s |
+| model | 350 s | 372 s | 387 s |
+| loop (fitting, settling run, transistor run) | 1231 s | 1193 s | 1246 s |
+| duty | 336 s | 378 s | 495 s |
+| relock | 73 s | 72 s | 72 s |
+| lockwin | 79 s | 70 s | 70 s |
+| spur | | 309 s | |
+| logic (no corners) | 172 s | | |
+| pump fault (model bench) | 140 s | 137 s | 165 s |
+| logic fault (logic bench) | 206 s | | |
 
 In the CI run before (commit fc8da3e) the finished benches alone printed 193 minutes, with four runs unfinished. The cuts that brought the sum down are in the design notes on the CPU time of each bench: shorter ramps and runs in the ring benches, fewer and shorter block runs in the model and relock benches, the loop bench's reference placed in its transistor run and the lock window's input stage alone in its settling run, the duty bench's finer grid chosen once and shorter closed-loop runs, and the lockwin bench's bracket runs in place of a sweep.
 
