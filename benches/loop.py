@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bunsync import kit, measure
+from bunsync import flatten, kit, measure
 from bunsync.blocks import BENCH_DRIVER, core_netlist, loop_capacitors, preset_level
 from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
@@ -427,24 +427,6 @@ def polynomial(coefficients, variable):
     return f"({a0:.6e}+{a1:.6e}*{variable}+{a2:.6e}*{variable}*{variable})"
 
 
-def cell_lines(netlist_text, cell):
-    """The element lines of one subcircuit, continuation lines joined."""
-    lines, inside = [], False
-    for raw in netlist_text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside, lines = True, [raw]
-        elif inside and words[0].lower() == ".ends":
-            return lines[0].split()[2:], lines[1:]
-        elif inside and words[0].startswith("+"):
-            lines[-1] += " " + raw.strip()[1:].strip()
-        elif inside:
-            lines.append(raw.strip())
-    raise ValueError(f"no complete .subckt {cell} in the cell netlist")
-
-
 def lockwin_input_stage(netlist_text):
     """The lock window cut down to the devices whose gates are on its inputs, with the wire
     loads of the nets they drive, as subcircuit lockwin_input.
@@ -453,7 +435,10 @@ def lockwin_input_stage(netlist_text):
     load on ref, up and dn. The devices come from the cell netlist, so a change to the cell
     reaches the stand-in. inwin is tied to vss through 1 Mohm to keep it defined.
     """
-    ports, lines = cell_lines(netlist_text, "lockwin")
+    cell = flatten.read_subcircuits(netlist_text).get("lockwin")
+    if cell is None:
+        raise ValueError("no complete .subckt lockwin in the cell netlist")
+    ports, lines = cell.ports, cell.lines
     inputs, supplies = {"ref", "up", "dn"}, {"vdd", "vss"}
     if {port.lower() for port in ports} != inputs | supplies | {"inwin"}:
         raise ValueError(f"lockwin has ports {' '.join(ports)}, not ref up dn inwin vdd vss")

@@ -152,7 +152,7 @@ def test_input_stage_without_the_cell_fails():
 
 
 def test_input_stage_unterminated_cell_fails():
-    with pytest.raises(ValueError, match="no complete .subckt lockwin"):
+    with pytest.raises(ValueError, match="lockwin has no .ends"):
         loop.lockwin_input_stage(LOCKWIN.split(".ends lockwin")[0])
 
 
