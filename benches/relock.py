@@ -209,11 +209,7 @@ cw_ref ref 0 {{0.5f*cap_scale}}
 cw_up up 0 {{0.5f*cap_scale}}
 cw_dn dn 0 {{0.5f*cap_scale}}
 cw_inwin inwin 0 {{0.5f*cap_scale}}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{ngspice.CONTROL}
 tran 1p {WINDOW_STOP:.4e} 0 1p
 wrdata window.dat v(up) v(xdut.ramp) v(xdut.wide)
 {ngspice.DONE}
