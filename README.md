@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 62667ce with an empty HOME, 8 cores; the run at aa6e5e9 before it printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 4dacf6d with an empty HOME, 8 cores; the runs at aa6e5e9 and 62667ce before it printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 
 ### CI time
 
-The last CI run (a fresh clone at 62667ce, empty HOME, 8 cores) took 1665 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 142 minutes, and the planted faults' runs to 11 more, 153 minutes in all against the 180 that keep a 2-core machine within CI's limit. The same benches in the run at aa6e5e9 took 1475 s and 136 minutes, so the CPU time moves by about a tenth with the machine's load.
+The CI run of 62667ce (a fresh clone, empty HOME, 8 cores) took 1665 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 142 minutes, and the planted faults' runs to 11 more, 153 minutes in all against the 180 that keep a 2-core machine within CI's limit. The last CI run, of 4dacf6d, printed the same figures in 1671 s and 155 CPU minutes. The same benches in the run at aa6e5e9 took 1475 s and 136 minutes, so the CPU time moves by about a tenth with the machine's load.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
