@@ -5,7 +5,6 @@ import sys
 import numpy as np
 
 from bunsync import ngspice, noise, parameters, ring_noise
-from bunsync.blocks import preset_level
 from bunsync.model import LinearLoop, UnstableLoop, dbc_per_hz, rms_jitter
 from bunsync.waveform import SimulationError
 
@@ -58,7 +57,7 @@ def main():
     folder = inputs["folder"]
 
     # blocks at this corner
-    preset = preset_level(inputs)
+    preset, preset_tau = parameters.preset_switch(inputs)
     levels = parameters.bias_levels(inputs)
     f_preset = parameters.preset_frequencies(inputs, levels, preset)
     points = operating_points(inputs, levels, preset, f_preset, [JITTER_N])
@@ -83,6 +82,8 @@ def main():
     print(f"icp2_ua = {pumps['icp2'] * 1e6:.3f}")
     print(f"c1_pf = {pumps['c1'] * 1e12:.3f}")
     print(f"reset_overlap_ps = {pumps['overlap'] * 1e12:.1f}")
+    print(f"pump_mismatch_pct = {loops[JITTER_N].params.mismatch * 100:.2f}")
+    print(f"preset_ohm = {preset_tau / pumps['c1']:.2f}")
     unstable = []
     for n, loop in loops.items():
         p, point = loop.params, points[n]

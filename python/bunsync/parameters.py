@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure, ngspice
-from .blocks import BENCH_DRIVER, core_netlist, project_file
+from .blocks import BENCH_DRIVER, core_netlist, preset_level, project_file
 from .waveform import SimulationError, read_wrdata
 
 F_REF = 250e6
@@ -458,3 +458,13 @@ def pump_ratio(levels, vctrl, reference):
         raise SimulationError(f"pump current {current:.3g} A at {vctrl:.3f} V against {base:.3g} A")
     return current / base
 
+
+
+
+def preset_switch(inputs, name="preset"):
+    """The preset level and the time constant with which the switch charges C1 to it."""
+    from .relock import settling_time_constant
+
+    level = preset_level(inputs, name)
+    data = read_wrdata(inputs["folder"] / f"{name}.dat")
+    return level, settling_time_constant(data["time"], data["v(vctrl)"])
