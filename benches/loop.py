@@ -18,10 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bunsync import flatten, kit, measure
-from bunsync.blocks import BENCH_DRIVER, core_netlist, loop_capacitors, preset_level
+from bunsync import flatten, kit, measure, parameters
+from bunsync.blocks import BENCH_DRIVER, core_netlist
 from bunsync.measure import NotLocked, bands_to_run, nearest_band
-from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, LoopParameters, UnstableLoop
+from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, UnstableLoop
+from bunsync.plant import LoopPlant
 from bunsync.ngspice import CONTROL, DONE, signoff_inputs
 from bunsync.waveform import SimulationError, check_log, read_wrdata
 
@@ -46,6 +47,13 @@ SETTLING_MIN_CYCLES = 80
 SETTLING_MAX_CYCLES = 140
 SETTLED_ERROR = 8e-12
 
+# The sequencer raises cp_en and later drops preset just after rising reference edges, so the
+# detector misses the edge at which the acquisition starts and reads the fb_clk edge that
+# follows as a lead of nearly a whole period.
+SEQUENCER_DELAY = 50e-12
+SEQUENCER = ROOT / "rtl" / "bunsync_seq.sv"
+LOCK_WINDOW = 400e-12
+
 # transistor run; ring runs use the same step bound, since the model reads vctrl through
 # their table, and at ff the ring runs stop with "Timestep too small" at 3 ps
 TRANSISTOR_STEP = 0.3e-9
@@ -63,20 +71,9 @@ FIRST_BAND = 5
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 FIT_EXTENSIONS = 3
 KP_OFFSET = 0.01
-KP_CURRENT = 5e-6
 RING_SETTLE = 1.5e-9
 RING_STOP = 3e-9
 RING_MAX_STEP = 2e-12
-
-# pump runs: fb_clk slides against the reference by LAG_STEP a cycle, so each comparison
-# has its own lag; slopes are fitted on lags of at least LAG_FIT
-LAG_START = -0.24e-9
-LAG_STEP = 0.06e-9
-LAG_COUNT = 9
-LAG_FIT = 0.1e-9
-PUMP_ENABLE = 1e-9
-PUMP_SETTLE = 2e-9
-PROBE_FREQUENCY = 1e6
 
 
 # ngspice runs
@@ -144,59 +141,11 @@ def rising(data, name, vdd, start):
     return times[times >= start]
 
 
-# values from the netlists
-
-def port_index(netlist_text, cell, port):
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            ports = [word.lower() for word in words[2:]]
-            if port in ports:
-                return ports.index(port) + 1
-    raise ValueError(f"no .subckt {cell} with a port {port} in the cell netlist")
-
-
-def metered_core(inputs):
-    """The top level without ring, converters and dividers, its pump outputs brought out.
-
-    vctrl and vbp become ports, and each pump drives them through its own port, so that a
-    zero-volt source outside measures its current.
-    """
-    text = core_netlist(TOP)
-    output = port_index(Path(inputs["netlist"]).read_text(), "cp", "out")
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line += " vctrl vbp cp1_out cp2_out"
-        elif words and words[0].lower() in ("xcp1", "xcp2"):
-            words[output] = f"{words[0].lower()[1:]}_out"
-            line = " ".join(words)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 # bias and ring
 
-def bias_levels(inputs):
-    """vbp and vbn against vctrl, from a DC sweep of the bias generator with one stage as load."""
-    body = """
-vsupply vdd 0 {vdd}
-vctl vctrl 0 0.3
-vpd pd 0 0
-xbias vctrl vbp vbn pd vdd 0 bias
-xstage vdd 0 loadp loadn vbp vbn vdd 0 delay_cell
-"""
-    saves = ["v(vbp)", "v(vbn)"]
-    deck = deck_head(inputs, "bias levels") + body + control("dc vctl 0.15 0.55 0.005", saves, "bias.dat")
-    cpu = simulate(deck, "bias", inputs["folder"])
-    data = read_wrdata(inputs["folder"] / "bias.dat")
-    return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"]}, cpu
-
-
-def ring_deck(inputs, levels, band, vctrl, name, held=None, current=0.0):
+def ring_deck(inputs, levels, band, vctrl, name, held=None):
     """Ring and both converters at a held vctrl, biased by the bias generator or, with
-    held = (vbp, vbn), by sources. current is pushed into vbp.
+    held = (vbp, vbn), by sources.
 
     The operating point of the whole ring does not converge at every corner, so the run
     starts from rest with the bias outputs at their DC levels and the ring out of balance.
@@ -208,7 +157,7 @@ def ring_deck(inputs, levels, band, vctrl, name, held=None, current=0.0):
     else:
         vbp = np.interp(vctrl, levels["vctrl"], levels["vbp"])
         vbn = np.interp(vctrl, levels["vctrl"], levels["vbn"])
-        bias = f"xbias vctrl vbp vbn pd vdd 0 bias\nipush 0 vbp {current:.4e}"
+        bias = "xbias vctrl vbp vbn pd vdd 0 bias"
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
     body = f"""
 vsupply vdd 0 pwl(0 0 100p {{vdd}})
@@ -242,10 +191,10 @@ def ring_point(folder, name):
 
 
 def ring_jobs(inputs, levels, points, prefix, indices=None):
-    """(band, vctrl, held, current) points as (name, deck) pairs."""
+    """(band, vctrl, held) points as (name, deck) pairs."""
     indices = range(len(points)) if indices is None else indices
-    return [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}", held, current))
-            for index, (band, vctrl, held, current) in zip(indices, points)]
+    return [(f"{prefix}_{index}", ring_deck(inputs, levels, band, vctrl, f"{prefix}_{index}", held))
+            for index, (band, vctrl, held) in zip(indices, points)]
 
 
 def ring_points(inputs, levels, points, prefix, indices=None):
@@ -264,7 +213,7 @@ def preset_band(inputs, levels, preset):
     points = {}
     bands = (FIRST_BAND,)
     while bands:
-        results, _ = ring_points(inputs, levels, [(band, preset, None, 0.0) for band in bands], "band", bands)
+        results, _ = ring_points(inputs, levels, [(band, preset, None) for band in bands], "band", bands)
         points.update(zip(bands, results))
         bands = bands_to_run({band: point[0] for band, point in points.items()}, TARGET, 8, count=1)
     band = nearest_band({band: point[0] for band, point in points.items()}, TARGET)
@@ -279,7 +228,7 @@ def fit_oscillator(inputs, levels, band, preset, centre_point):
     """
     offsets = [offset for offset in FIT_OFFSETS if offset != 0.0]
     points = {preset + offset: result for offset, result in
-              zip(offsets, ring_points(inputs, levels, [(band, preset + offset, None, 0.0) for offset in offsets],
+              zip(offsets, ring_points(inputs, levels, [(band, preset + offset, None) for offset in offsets],
                                        "fit")[0])}
     points[preset] = centre_point
     spacing = FIT_OFFSETS[-1] - FIT_OFFSETS[-2]
@@ -294,7 +243,7 @@ def fit_oscillator(inputs, levels, band, preset, centre_point):
         end, inner = (-1, -2) if abs(frequency[-1] - TARGET) < abs(frequency[0] - TARGET) else (0, 1)
         direction = np.sign(vctrl[end] - vctrl[inner])
         wider = [vctrl[end] + direction * spacing * step for step in (1, 2)]
-        results, _ = ring_points(inputs, levels, [(band, value, None, 0.0) for value in wider],
+        results, _ = ring_points(inputs, levels, [(band, value, None) for value in wider],
                                  f"fit_wider{extension}")
         points.update(zip(wider, results))
 
@@ -311,96 +260,15 @@ def fit_oscillator(inputs, levels, band, preset, centre_point):
             "vctrl": vctrl, "vbp": vbp, "vbn": vbn}
 
 
-# detector, pumps and bias as the top level wires them
-
-def core_drivers(vctrl, ref_start, fb_start, fb_period, enable):
-    # the detector is enabled after the operating point, since at ff the first time step
-    # failed with cp_en high from the start
-    if enable:
-        enable_line = (f"venable enable_src 0 pwl(0 0 {PUMP_ENABLE:.3e} 0 {PUMP_ENABLE + 20e-12:.3e} {{vdd}})\n"
-                       "xcp_en_drv enable_src cp_en vbench 0 bench_driver")
-    else:
-        enable_line = "rcp_en cp_en 0 1k"
-    return f"""
-vsupply vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
-xref_drv ref_src ref_clk vbench 0 bench_driver
-vfb fb_src 0 pulse(0 {{vdd}} {fb_start:.6e} 20p 20p {fb_period / 2:.6e} {fb_period:.6e})
-xfb_drv fb_src fb_clk vbench 0 bench_driver
-{enable_line}
-rpreset preset 0 1k
-rpd pd 0 1k
-rband0 band0 0 1k
-rband1 band1 0 1k
-rband2 band2 0 1k
-rsel0 sel0 0 1k
-rsel1 sel1 0 1k
-rclk_out clk_out 0 1meg
-xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 vctrl vbp cp1_out cp2_out bunsync_core
-vhold vctrl 0 {vctrl:.5f}
-vmeter1 cp1_out vctrl 0
-vmeter2 cp2_out vbp 0
-"""
-
-
-def pump_deck(inputs, core, vctrl):
-    """Both pumps driven by the detector at a lag that grows by LAG_STEP every cycle."""
-    fb_period = REF_PERIOD + LAG_STEP
-    ref_start = PUMP_SETTLE
-    stop = ref_start + LAG_COUNT * REF_PERIOD + REF_PERIOD / 2
-    body = core_drivers(vctrl, ref_start, ref_start + LAG_START, fb_period, True)
-    saves = ["v(ref_clk)", "v(fb_clk)", "i(vmeter1)", "i(vmeter2)", "v(xdut.up)", "v(xdut.dn)"]
-    return deck_head(inputs, "pump charge", extra=core) + body + control(
-        f"tran 1p {stop:.6e} 0 2p", saves, "pump.dat"), stop
-
-
-def pump_charges(inputs, stop):
-    data = read_wrdata(inputs["folder"] / "pump.dat", stop=stop)
-    vdd = inputs["vdd"]
-    time = data["time"]
-    ref = rising(data, "v(ref_clk)", vdd, PUMP_SETTLE - REF_PERIOD / 4)
-    fb = rising(data, "v(fb_clk)", vdd, 0.0)
-    _, lags = measure.edge_errors(ref, fb, REF_PERIOD)
-    usable = np.isfinite(lags) & (ref + REF_PERIOD / 2 <= time[-1])
-    ref, lags = ref[usable], lags[usable]
-    if ref.size < LAG_COUNT - 1:
-        raise SimulationError(f"pump run: {ref.size} comparisons, {LAG_COUNT - 1} needed")
-
-    # charge of each pump over one reference period centred on each comparison
-    charges = [measure.window_charges(time, data[meter], ref, REF_PERIOD) for meter in ("i(vmeter1)", "i(vmeter2)")]
-
-    # both detector outputs high after each comparison
-    both = (data["v(xdut.up)"] > vdd / 2) & (data["v(xdut.dn)"] > vdd / 2)
-    overlap = np.sum(np.diff(time)[both[:-1]]) / ref.size
-    return lags, charges[0], charges[1], overlap
-
-
-def resistance_deck(inputs, core, vctrl):
-    """Small-signal impedance at vbp, detector disabled, vctrl held."""
-    body = core_drivers(vctrl, 1.0, 1.0, 2.0, False) + "iprobe 0 vbp dc 0 ac 1\n"
-    return deck_head(inputs, "loop resistor", extra=core) + body + control(
-        f"ac lin 1 {PROBE_FREQUENCY:.3e} {PROBE_FREQUENCY:.3e}", ["vr(vbp)", "vi(vbp)"], "resistance.dat",
-        kept=False)
-
-
-def loop_resistance(inputs):
-    """R at vbp, the real part of its admittance taken apart from C2."""
-    data = read_wrdata(inputs["folder"] / "resistance.dat")
-    impedance = complex(data["vr(vbp)"][0], data["vi(vbp)"][0])
-    conductance = (1 / impedance).real
-    if not conductance > 0:
-        raise SimulationError(f"vbp shows an impedance of {impedance:.4g} ohm, with no positive resistance")
-    return 1 / conductance
-
-
 # the two runs
 
-def drivers(ref_start, release, preset=True):
-    """Supplies, the reference from ref_start, and the release.
+def drivers(ref_start, release, preset=True, enable=None):
+    """Supplies, the reference from ref_start, cp_en rising at enable (by default at release),
+    and preset falling at release.
 
-    The detector is held reset until release. Without preset, vctrl holds on C1 until then.
+    The detector is held reset until cp_en rises. Without preset, vctrl holds on C1 until then.
     """
+    enable = release if enable is None else enable
     hold = "{vdd}" if preset else "0"
     supply = "{vdd}" if preset else "pwl(0 0 100p {vdd})"
     return f"""
@@ -408,7 +276,7 @@ vsupply vdd 0 {supply}
 vbench vbench 0 {supply}
 vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {REF_PERIOD / 2:.6e} {REF_PERIOD:.6e})
 xref_drv ref_src ref_clk vbench 0 bench_driver
-vrelease release_src 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
+vrelease release_src 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {{vdd}})
 xcp_en_drv release_src cp_en vbench 0 bench_driver
 vhold hold_src 0 pwl(0 {hold} {release:.6e} {hold} {release + 20e-12:.6e} 0)
 xpreset_drv hold_src preset vbench 0 bench_driver
@@ -481,24 +349,61 @@ bfb fb_clk vss v=v(vdd,vss)*0.5*(1+tanh(60*sin(2*3.141592653589793*(v(phase)+{TA
     return lockwin_input_stage(cells_text) + re.sub(r"\.ends bunsync_settling\s*$", behaviour, text.rstrip())
 
 
-def settling_deck(inputs, oscillator, band, preset, cycles, name, step=SETTLING_MAX_STEP):
-    # first fb_clk edge that leaves room for the settling time, the step and the release lead
-    fb_edge = math.ceil((SETTLE_TIME + SETTLING_STEP + RELEASE_LEAD) / REF_PERIOD) * REF_PERIOD
+def acquisition_cycles(path=SEQUENCER):
+    """ALIGN_CYCLES of the sequencer: the cycles with cp_en high while preset still holds vctrl."""
+    found = re.findall(r"parameter\s+int\s+ALIGN_CYCLES\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} ALIGN_CYCLES parameters, one expected")
+    return int(found[0])
+
+
+def settling_times(cycles, acquisition):
+    """Reference start, cp_en rise, release and stop of the settling run.
+
+    The first reference edge after the settling time, the step and the sequencer's delay
+    starts the acquisition. fb_clk edges fall on whole reference periods until cp_en rises,
+    SETTLING_STEP after the reference edges.
+    """
+    fb_edge = math.ceil((SETTLE_TIME + SETTLING_STEP + SEQUENCER_DELAY) / REF_PERIOD) * REF_PERIOD
     edge = fb_edge - SETTLING_STEP
-    release = edge - RELEASE_LEAD
+    enable = edge + SEQUENCER_DELAY
+    release = enable + acquisition * REF_PERIOD
     stop = release + cycles * REF_PERIOD + REF_PERIOD / 2
-    body = drivers(edge % REF_PERIOD, release) + codes(band) + f"""
+    return edge % REF_PERIOD, enable, release, stop
+
+
+def settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name, step=SETTLING_MAX_STEP):
+    ref_start, enable, release, stop = settling_times(cycles, acquisition)
+    body = drivers(ref_start, release, enable=enable) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
 rclk_out clk_out 0 1meg
 .ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator, Path(inputs["netlist"]).read_text()))
-    return head + body + control(f"tran 1p {stop:.6e} 0 {step:.1e}", saves, f"{name}.dat"), release, stop
+    return head + body + control(f"tran 1p {stop:.6e} 0 {step:.1e}", saves, f"{name}.dat"), enable, release, stop
 
 
-def settling_once(inputs, oscillator, band, preset, cycles, name):
-    deck, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, name)
+def release_state(data, release, ref_times, errors):
+    """vctrl and the ring's frequency at the reference edge with which preset falls.
+
+    The frequency is the slope of the oscillator's phase over a few time steps about the
+    edge, so that it carries vbp's proportional kick as it stands there.
+    """
+    time = data["time"]
+    edge = float(ref_times[0])
+    if abs(release - edge) > REF_PERIOD / 4:
+        raise SimulationError(f"settling run: the first reference edge at {edge * 1e9:.3f} ns is not the "
+                              f"release edge ({release * 1e9:.3f} ns)")
+    span = 20e-12
+    phase = data["v(xdut.phase)"] + TARGET * time
+    frequency = (np.interp(edge + span, time, phase) - np.interp(edge - span, time, phase)) / (2 * span)
+    return {"error": float(errors[0]), "vctrl": float(np.interp(edge, time, data["v(xdut.vctrl)"])),
+            "frequency": float(frequency)}
+
+
+def settling_once(inputs, oscillator, band, preset, cycles, acquisition, name):
+    deck, enable, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name)
     try:
         cpu = simulate(deck, name, inputs["folder"])
     except SimulationError:
@@ -506,21 +411,28 @@ def settling_once(inputs, oscillator, band, preset, cycles, name):
         if "Timestep too small" not in (Path(inputs["folder"]) / f"{name}.log").read_text():
             raise
         print(f"{name}: time step too small at {SETTLING_MAX_STEP * 1e12:g} ps, run again at 2 ps")
-        deck, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, name, 2e-12)
+        deck, enable, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name,
+                                                    2e-12)
         cpu = simulate(deck, name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
+    # lock counts from the reference edge with which the sequencer drops preset
     vdd = inputs["vdd"]
-    ref = rising(data, "v(ref_clk)", vdd, release)
-    fb = rising(data, "v(fb_clk)", vdd, release)
-    ref_times, errors = measure.edge_errors(ref, fb, REF_PERIOD)
+    ref = rising(data, "v(ref_clk)", vdd, enable - REF_PERIOD / 2)
+    fb = rising(data, "v(fb_clk)", vdd, enable - REF_PERIOD / 2)
+    all_times, all_errors = measure.edge_errors(ref, fb, REF_PERIOD)
+    first = int(np.searchsorted(all_times, release - REF_PERIOD / 2))
+    if first != acquisition:
+        raise SimulationError(f"settling run: {first} reference edges in the acquisition, {acquisition} expected")
+    ref_times, errors = all_times[first:], all_errors[first:]
 
     # output edges where the oscillator's phase passes a whole cycle
     phase = data["v(xdut.phase)"] + TARGET * data["time"]
     whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
     out = np.interp(whole, phase, data["time"])
-    periods = measure.cycle_periods(out, ref)
-    result = {"cycles": cycles, "cpu": cpu, "step": errors[0],
+    periods = measure.cycle_periods(out, ref[first:])
+    result = {"cycles": cycles, "cpu": cpu, "acquisition": all_errors[:first],
+              "state": release_state(data, release, ref_times, errors), "errors": errors,
               "trajectory": np.column_stack([ref_times - ref_times[0], errors])}
     try:
         result["lock"] = measure.lock_cycle(errors[:-1], periods, REF_PERIOD, N_DIV, hold=LOCK_HOLD)
@@ -531,12 +443,12 @@ def settling_once(inputs, oscillator, band, preset, cycles, name):
     return result
 
 
-def settling_run(inputs, oscillator, band, preset, cycles):
+def settling_run(inputs, oscillator, band, preset, cycles, acquisition):
     """The settling run, once more at the longest length if it does not hold lock to its end."""
-    first = settling_once(inputs, oscillator, band, preset, cycles, "settling")
+    first = settling_once(inputs, oscillator, band, preset, cycles, acquisition, "settling")
     if "lock" in first or cycles >= SETTLING_MAX_CYCLES:
         return first, first["cpu"]
-    second = settling_once(inputs, oscillator, band, preset, SETTLING_MAX_CYCLES, "settling_long")
+    second = settling_once(inputs, oscillator, band, preset, SETTLING_MAX_CYCLES, acquisition, "settling_long")
     second["first_failure"] = first["failure"]
     return second, first["cpu"] + second["cpu"]
 
@@ -645,25 +557,29 @@ def transistor_run(inputs, oscillator, band, vctrl):
 
 # model
 
-def model_parameters(inputs, oscillator, kp, pumps, resistance, top_text):
-    cap_scale = float(os.environ["SIGNOFF_CAP_SCALE"])
-    c1, c2 = loop_capacitors(top_text, cap_scale)
-    (up1, down1), (up2, down2), overlap = pumps
-    icp1 = (up1 + down1) / 2
-    icp2 = (up2 + down2) / 2
-    return LoopParameters(f_ref=1 / REF_PERIOD, n=N_DIV, icp1=icp1, icp2=icp2, c1=c1, c2=c2, r=resistance,
-                          kv=oscillator["kv"], kp=kp, reset_overlap=overlap,
-                          mismatch=(abs(up1) - abs(down1)) / abs(icp1))
+def predicted_lock(params, table, preset, preset_resistance, acquisition):
+    """Lock cycle of the model's settling run from the release, with the acquisition before it,
+    and the cycle from which its error stays within SETTLED_ERROR, or None for either that it
+    does not reach.
 
-
-def predicted_lock(loop, preset, step):
-    """Lock cycle of the model's settling run and the cycle from which its error stays within
-    SETTLED_ERROR, or None for either that it does not reach."""
-    result = loop.run(SETTLING_MAX_CYCLES, preset, step)
+    The plant carries the acquisition as the transistors have it: the detector misses the
+    reference edge at which cp_en rises, and pump 1 drives the preset switch's source.
+    """
+    period = REF_PERIOD
+    edges = np.arange(1, acquisition + SETTLING_MAX_CYCLES + 2) * period - SEQUENCER_DELAY
+    plant = LoopPlant(params, table, edges, preset_level=preset, preset_resistance=preset_resistance,
+                      window=LOCK_WINDOW, vctrl=preset, band=0)
+    plant.apply(pd=False, preset=True, cp_en=True)
+    plant.state.phase = N_DIV - float(table.frequency(0, preset)) * (SETTLING_STEP - SEQUENCER_DELAY)
+    plant.advance(acquisition * period)
+    plant.apply(preset=False)
+    plant.advance(edges[-1])
+    errors = plant.edge_errors()[acquisition - 1:-1]
+    periods = 1 / plant.cycle_frequency()[acquisition - 1:]
     cycles = []
     for tolerance in (0.01, SETTLED_ERROR / REF_PERIOD):
         try:
-            cycles.append(measure.lock_cycle(result["error"], 1 / result["frequency"], REF_PERIOD, N_DIV,
+            cycles.append(measure.lock_cycle(errors, periods[:errors.size], REF_PERIOD, N_DIV,
                                              hold=LOCK_HOLD, phase_tol=tolerance))
         except NotLocked:
             cycles.append(None)
@@ -688,40 +604,58 @@ def settling_length(predicted, settled):
     return min(SETTLING_MAX_CYCLES, max(SETTLING_MIN_CYCLES, length))
 
 
+def extraction(inputs, levels, band, preset):
+    """The loop's parameters at the 5.0 GHz point, measured as the model and relock benches
+    measure them (parameters.py)."""
+    vbp, vbn = parameters.level(levels, "vbp", preset), parameters.level(levels, "vbn", preset)
+    f_preset = np.full(parameters.BANDS, np.nan)
+    f_preset[band] = parameters.ring_frequencies(inputs, [(band, vbp, vbn)], "held_preset")[0]
+    gains = parameters.operating_points(inputs, levels, preset, f_preset, {N_DIV: (band, TARGET)}, "held")[N_DIV]
+    pumps = parameters.pump_charges(inputs, levels, gains["vctrl"])
+    impedance = parameters.vbp_impedance(inputs, gains["vctrl"])
+    return parameters.loop_parameters(N_DIV, gains, pumps, impedance), gains, impedance
+
+
+def model_from(model, state, table):
+    """simulate(cycles, vctrl0, error0) of the model from a run's state at release: its first
+    error, vctrl, and the ring's frequency, of which the part that the band table does not
+    give at that vctrl is vbp's excess."""
+    vp0 = (state["frequency"] - float(table.frequency(0, state["vctrl"]))) / model.params.kp
+    return lambda cycles, vctrl0, error0: model.run(cycles, vctrl0, error0, vp0)["error"]
+
+
+def trajectories(label, run, modelled):
+    print(f"{label} phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in run))
+    print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in modelled))
+
+
 def main():
     inputs = signoff_inputs()
-    top_text = TOP.read_text()
 
     # blocks at this corner
-    preset = preset_level(inputs)
-    levels, _ = bias_levels(inputs)
+    preset, preset_tau = parameters.preset_switch(inputs)
+    levels = parameters.bias_levels(inputs)
     band, centre_point = preset_band(inputs, levels, preset)
     oscillator = fit_oscillator(inputs, levels, band, preset, centre_point)
     target = oscillator["target_vctrl"]
     vbp0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbp"]))
     vbn0 = float(np.interp(target, oscillator["vctrl"], oscillator["vbn"]))
-
-    core = metered_core(inputs)
-    pump, pump_stop = pump_deck(inputs, core, target)
-    held = ring_jobs(inputs, levels, [(band, target, (vbp0 + sign * KP_OFFSET, vbn0), 0.0) for sign in (-1, 1)],
+    held = ring_jobs(inputs, levels, [(band, target, (vbp0 + sign * KP_OFFSET, vbn0)) for sign in (-1, 1)],
                      "kp_held")
-    pushed = ring_jobs(inputs, levels, [(band, target, None, sign * KP_CURRENT) for sign in (-1, 1)], "kp")
-    simulate_all(held + pushed + [("pump", pump), ("resistance", resistance_deck(inputs, core, target))],
-                 inputs["folder"])
+    simulate_all(held, inputs["folder"])
     (f_low, _, _), (f_high, _, _) = (ring_point(inputs["folder"], name) for name, _ in held)
     oscillator["kp_held"] = (f_high - f_low) / (2 * KP_OFFSET)
-    (f_low, vbp_low, _), (f_high, vbp_high, _) = (ring_point(inputs["folder"], name) for name, _ in pushed)
-    kp = (f_high - f_low) / (vbp_high - vbp_low)
-    lags, charge1, charge2, overlap = pump_charges(inputs, pump_stop)
-    pumps = (measure.pump_slopes(lags, charge1, LAG_FIT), measure.pump_slopes(lags, charge2, LAG_FIT), overlap)
-    resistance = loop_resistance(inputs)
 
-    params = model_parameters(inputs, oscillator, kp, pumps, resistance, top_text)
+    # the model: the one extraction, and this run's band table
+    params, gains, impedance = extraction(inputs, levels, band, preset)
+    preset_resistance = preset_tau / params.c1
     linear = LinearLoop(params)
     if not linear.stable:
         raise UnstableLoop("the model's loop is unstable with this corner's parameters")
-    model = LargeSignalLoop(params, oscillator["table"], 0)
-    predicted, settled = predicted_lock(model, preset, SETTLING_STEP)
+    table = oscillator["table"]
+    model = LargeSignalLoop(params, table, 0)
+    acquisition = acquisition_cycles()
+    predicted, settled = predicted_lock(params, table, preset, preset_resistance, acquisition)
     cycles = settling_length(predicted, settled)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitting_cpu = fitting_cpu.ru_utime + fitting_cpu.ru_stime
@@ -729,10 +663,14 @@ def main():
     print("blocks at this corner and the model from them, schematic")
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
+    print(f"preset_ohm = {preset_resistance:.2f}")
     print(f"f_preset_ghz = {oscillator['f_preset'] / 1e9:.4f}")
     print(f"target_vctrl_v = {target:.4f}")
+    print(f"held_vctrl_v = {gains['vctrl']:.4f}")
     print(f"kv_ghz_per_v = {params.kv / 1e9:.2f}")
+    print(f"kv_table_ghz_per_v = {oscillator['kv'] / 1e9:.2f}")
     print(f"kp_ghz_per_v = {params.kp / 1e9:.2f}")
+    print(f"vbn_share = {impedance['vbn_share']:.4f}")
     print(f"kp_vbn_held_ghz_per_v = {oscillator['kp_held'] / 1e9:.2f}")
     print(f"icp1_ua = {params.icp1 * 1e6:.2f}")
     print(f"icp2_ua = {params.icp2 * 1e6:.2f}")
@@ -743,34 +681,45 @@ def main():
     print(f"c2_pf = {params.c2 * 1e12:.3f}")
     print(f"model_bandwidth_mhz = {linear.bandwidth() / 1e6:.2f}")
     print(f"model_zeta = {linear.zeta():.2f}")
+    print(f"acquisition_cycles = {acquisition}")
     print(f"model_lock_cycles = {predicted if predicted is not None else -1}")
     print(f"model_settled_cycles = {settled if settled is not None else -1}")
     sys.stdout.flush()
 
     # the two runs side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling_future = pool.submit(settling_run, inputs, oscillator, band, preset, cycles)
+        settling_future = pool.submit(settling_run, inputs, oscillator, band, preset, cycles, acquisition)
         transistor_future = pool.submit(transistor_run, inputs, oscillator, band, target)
         settling, settling_cpu = settling_future.result()
         locked = transistor_future.result()
 
-    # model from the transistor run's own state at release
-    def simulate_model(count, vctrl0, error0):
-        return model.run(count, vctrl0, error0)["error"]
-
+    # the model from each run's own state at release
     errors = locked["errors"]
-    model_errors = simulate_model(errors.size, locked["vctrl_release"], errors[0])
-    model_error = measure.model_error_pct(errors, simulate_model, locked["vctrl_release"])
+    transistor_state = {"error": float(errors[0]), "vctrl": locked["vctrl_release"],
+                        "frequency": float(table.frequency(0, locked["vctrl_release"]))}
+    simulate = model_from(model, transistor_state, table)
+    transistor_model = simulate(errors.size, transistor_state["vctrl"], transistor_state["error"])
+    transistor_error = measure.model_error_pct(errors, simulate, transistor_state["vctrl"])
+    state, run = settling["state"], settling["errors"][:-1]
+    simulate = model_from(model, state, table)
+    settling_model = simulate(run.size, state["vctrl"], state["error"])
+    settling_error = measure.model_error_pct(run, simulate, state["vctrl"])
 
     print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, lock window by its input "
           "stage, ring and dividers behavioural, schematic")
     print(f"settling_cycles = {settling['cycles']}")
-    print(f"settling_step_ps = {settling['step'] * 1e12:.1f}")
+    print("acquisition phase error by cycle, ps: "
+          + ", ".join(f"{error * 1e12:.1f}" for error in settling["acquisition"]))
+    print(f"settling_release_error_ps = {state['error'] * 1e12:.1f}")
+    print(f"settling_release_vctrl_v = {state['vctrl']:.4f}")
+    print(f"settling_release_ghz = {state['frequency'] / 1e9:.4f}")
     if "first_failure" in settling:
         print(f"settling run of {cycles} cycles did not hold lock to its end ({settling['first_failure']})")
     if "lock" in settling:
         print(f"lock_cycles = {settling['lock']}")
         print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
+    trajectories("settling run", run, settling_model)
+    print(f"model_error_settling_pct = {settling_error:.1f}")
 
     print("transistor run: every block on transistors, schematic")
     print(f"transistor_cycles = {errors.size - 1}")
@@ -778,10 +727,10 @@ def main():
     print(f"transistor_vctrl_release_v = {locked['vctrl_release']:.4f}")
     print(f"transistor run: exactly {N_DIV} clk_out edges in each of {locked['edges']} fb_clk periods, "
           f"and the lag shrinks from {errors[0] * 1e12:.1f} ps")
-    print("transistor run phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in errors))
-    print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in model_errors))
+    trajectories("transistor run", errors, transistor_model)
     print(f"power_mw = {locked['power'] * 1e3:.3f}")
-    print(f"model_error_pct = {model_error:.1f}")
+    print(f"model_error_transistor_pct = {transistor_error:.1f}")
+    print(f"model_error_pct = {max(transistor_error, settling_error):.1f}")
 
     print(f"fitting_cpu_s = {fitting_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")

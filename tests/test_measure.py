@@ -231,6 +231,28 @@ def test_model_error_ignores_a_hand_over_error_in_vctrl():
     assert model_error_pct(run, simulate, 0.35) > figures[0] + 30
 
 
+def released_off_frequency(cycles=80):
+    # released 0.3 % fast with fb_clk 100 ps behind, as a settling run leaves the acquisition:
+    # the error crosses zero within two cycles and its excursion beyond passes the step
+    params = LoopParameters(f_ref=250e6, n=20, icp1=-107e-6, icp2=-107e-6, c1=200e-12, c2=11.2e-12, r=447,
+                            kv=-33e9, kp=-25e9)
+    model = LargeSignalLoop(params, band_table(), 0)
+    return model.run(cycles, 0.347, 100 * PS)["error"]
+
+
+@pytest.mark.parametrize("scale, above", [(1.3, True), (0.7, True), (1.05, False), (0.95, False)])
+def test_settling_comparison_sees_the_overshoot(scale, above):
+    modelled = released_off_frequency()
+    run = modelled.copy()
+    run[11:] *= scale
+    assert abs(run[11:]).max() > abs(run[0])
+    assert (trajectory_error_pct(run, modelled) > 20) == above
+    assert (trajectory_error_pct(modelled, run, step=run[0]) > 20) == above
+
+    # ten cycles after release see none of it
+    assert trajectory_error_pct(run[:11], modelled[:11]) == pytest.approx(0.0)
+
+
 @pytest.mark.parametrize(
     "call",
     [
