@@ -226,7 +226,10 @@ class Harness:
             return None if data is not None else value.to_unsigned()
 
     async def write(self, address, data, edge=None):
+        """Writes one register and returns the time of the cfg_clk edge that ends the access
+        phase, where the register takes the word."""
         await self._transfer(address, data, edge)
+        return self.now()
 
     async def read(self, address):
         return await self._transfer(address)

@@ -18,11 +18,10 @@ sys.path.insert(0, str(BENCHES))
 
 from bunsync import measure, ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
-from bunsync.measure import NotLocked  # noqa: E402
 from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
-from bunsync.relock import (band_table, curve_guesses, cycles_to_lock, edge_index, extend_curve,  # noqa: E402
-                            lock_window, preset_guesses, pump_currents, pump_polarity, pumped_span, ratio_guesses,
-                            reset_overlap, ring_window, save_corner, settling_time_constant, table_grid)
+from bunsync.relock import (band_table, curve_guesses, extend_curve, lock_window, preset_guesses,  # noqa: E402
+                            pump_currents, pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window,
+                            run_figures, save_corner, settling_time_constant, table_grid, worst_figures)
 from bunsync.waveform import SimulationError, read_wrdata  # noqa: E402
 
 F_REF = parameters.F_REF
@@ -336,28 +335,6 @@ def run_cocotb(folder, names, sources=None):
 
 # figures
 
-def run_figures(record):
-    """Cycle counts of each run in a record, or the reason that a run has none."""
-    times = np.asarray(record["ref_times"])
-    errors = np.array([np.nan if value is None else value for value in record["errors"]])
-    frequencies = np.asarray(record["frequencies"])
-    runs = record["runs"]
-    results = []
-    for index, run in enumerate(runs):
-        start = edge_index(times, run["start"])
-        stop = edge_index(times, runs[index + 1]["start"]) if index + 1 < len(runs) else times.size - 1
-        result = dict(run)
-        try:
-            result["cycles"] = cycles_to_lock(errors[:stop + 1], frequencies[:stop], run["to"], start, PERIOD)
-        except NotLocked as error:
-            result["failure"] = str(error)
-        else:
-            if run["flag"] is not None:
-                result["latency"] = edge_index(times, run["flag"]) - start - result["cycles"]
-        results.append(result)
-    return results
-
-
 def pumped_outside(record, span):
     """Why the pumps ran with vctrl outside the measured part of the band table, or None."""
     low, high = pumped_span(record["vctrl"], record["pumps"])
@@ -420,10 +397,7 @@ def main():
 
     outcome = run_cocotb(folder, cases())
     broken = [f"{name}: {message}" for name, message in outcome.items() if message is not None]
-    figures = {"relock_in_band_cycles": [], "relock_search_cycles": [], "cold_start_cycles": []}
-    names = {"in_band": "relock_in_band_cycles", "new_mode": "relock_search_cycles",
-             "drifted_band": "relock_search_cycles", "stale_band": "relock_search_cycles",
-             "cold_start": "cold_start_cycles"}
+    counted = []
     for case in cases():
         path = folder / f"{case}.json"
         if not path.is_file():
@@ -433,7 +407,7 @@ def main():
         outside = pumped_outside(record, measured)
         if outside:
             broken.append(f"{case}: {outside}")
-        results = run_figures(record)
+        results = run_figures(record, PERIOD)
         for index, run in enumerate(results):
             # the stale cases repeat the mode case's cold start and first search
             if case != "mode_changes" and index < len(results) - 1:
@@ -444,19 +418,21 @@ def main():
                 print(f"  no figure: {run['failure']}")
                 broken.append(f"{case}: {describe(run)}: {run['failure']}")
                 continue
-            name = names[run["kind"]]
-            print(f"{name} = {run['cycles']}")
-            figures[name].append(run["cycles"])
+            counted.append(run)
+            print(f"{run['name']} = {run['cycles']}")
+            if run["crossing"] is not None:
+                print(f"relock_crossing_cycles = {run['crossing']}")
             if "latency" in run:
                 print(f"relock_flag_latency_cycles = {run['latency']}")
             else:
                 broken.append(f"{case}: {describe(run)}: no lock flag")
             if run["kind"] == "in_band" and run["searches"]:
                 broken.append(f"{case}: {describe(run)}: {run['searches']} searches in band")
+            if run["kind"] == "new_mode" and run["searches"] != 1:
+                broken.append(f"{case}: {describe(run)}: {run['searches']} searches for a new N, one expected")
 
-    for name, values in figures.items():
-        if values:
-            print(f"worst {name.replace('_cycles', '')}: {max(values)} cycles over {len(values)} runs")
+    for name, (worst, count) in worst_figures(counted).items():
+        print(f"worst {name.replace('_cycles', '')}: {worst} cycles over {count} runs")
     print(f"blocks_cpu_s = {blocks_cpu:.0f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

@@ -49,21 +49,21 @@ class Record:
         if not released:
             raise AssertionError("pd was never released")
         start = next(time for time, value in self.pd_log if value == 0)
-        await self._settle("cold_start", None, mode, start, COLD_LIMIT)
+        await self._settle("cold_start", None, mode, start, COLD_LIMIT, None)
 
     async def change(self, kind, mode, table=None):
         harness = self.harness
         previous = harness.plant.n
         before = len(harness.div_sel_log)
-        await harness.write(CTRL, ctrl_word(mode))
+        written = await harness.write(CTRL, ctrl_word(mode))
         changed = await harness.wait_for(lambda: len(harness.div_sel_log) > before, 40, step=1)
         if not changed:
             raise AssertionError(f"div_sel did not follow the write of N = {mode}")
         if table is not None:
             harness.plant.table = table
-        await self._settle(kind, previous, mode, harness.div_sel_log[before][0], RELOCK_LIMIT)
+        await self._settle(kind, previous, mode, harness.div_sel_log[before][0], RELOCK_LIMIT, written)
 
-    async def _settle(self, kind, old, mode, start, limit):
+    async def _settle(self, kind, old, mode, start, limit, written):
         harness = self.harness
         flagged = await harness.wait_for(
             lambda: harness.locked() and harness.lock_rises(start), limit, step=2)
@@ -71,7 +71,7 @@ class Record:
             await harness.wait(HOLD_AFTER_FLAG)
         else:
             self.problems.append(f"{kind} {old} to {mode}: no lock flag within {limit} cycles")
-        self.runs.append({"kind": kind, "from": old, "to": mode, "start": start,
+        self.runs.append({"kind": kind, "from": old, "to": mode, "written": written, "start": start,
                           "flag": harness.lock_rises(start)[0] if harness.lock_rises(start) else None,
                           "end": harness.now(), "searches": harness.searches(start),
                           "band": harness.band(),

@@ -5,10 +5,11 @@ import pytest
 
 from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LoopParameters
-from bunsync.relock import (band_span, band_table, curve_guesses, cycles_to_lock, drift_scale, edge_index,
-                            extend_curve, in_band_relock, load_corner, lock_window, preset_guesses, pump_currents,
-                            pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window, save_corner,
-                            scaled_table, settling_time_constant, stale_scale, table_grid)
+from bunsync.relock import (band_span, band_table, crossing_cycles, curve_guesses, cycles_to_lock, drift_scale,
+                            edge_index, extend_curve, in_band_relock, load_corner, lock_window, preset_guesses,
+                            pump_currents, pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window,
+                            run_figures, save_corner, scaled_table, settling_time_constant, stale_scale, table_grid,
+                            worst_figures)
 
 PERIOD = 4e-9
 N = 20
@@ -91,6 +92,107 @@ def test_edge_index():
     assert edge_index(times, 3.5 * PERIOD) == 2
     with pytest.raises(ValueError):
         edge_index(times, 0.5 * PERIOD)
+
+
+# figures of a record
+
+def relock_record(edges=200, change=66, written=60 * PERIOD + 1.3e-9):
+    """A cold start at N = 20 released at edge 2, then a write to N = 10 whose change reaches
+    div_sel at edge `change`. Each run meets Locked 30 cycles after its own start."""
+    times = PERIOD * np.arange(1, edges + 1)
+    errors = np.full(edges, np.nan)
+    frequencies = np.full(edges - 1, F_OUT)
+    first_errors, first_frequencies = trajectory(cycles=change - 2)
+    errors[2:change + 1], frequencies[2:change] = first_errors, first_frequencies
+    second_errors, second_frequencies = trajectory(cycles=edges - 1 - change)
+    errors[change:], frequencies[change:] = second_errors, second_frequencies / 2
+    runs = [{"kind": "cold_start", "from": None, "to": 20, "written": None, "start": times[2],
+             "flag": times[2 + 30 + 41] + 1e-9},
+            {"kind": "in_band", "from": 20, "to": 10, "written": times[0] + written, "start": times[change],
+             "flag": times[change + 30 + 9] + 0.5e-9}]
+    return {"ref_times": times.tolist(), "errors": [None if np.isnan(value) else value for value in errors],
+            "frequencies": frequencies.tolist(), "runs": runs}
+
+
+def test_crossing_cycles():
+    times = np.arange(1, 41) * PERIOD
+    assert crossing_cycles(times, 10.3 * PERIOD, 16 * PERIOD) == 6
+    assert crossing_cycles(times, 10 * PERIOD, 16 * PERIOD) == 6
+    assert crossing_cycles(times, 10.99 * PERIOD, 16 * PERIOD) == 6
+    assert crossing_cycles(times, 11 * PERIOD, 16 * PERIOD) == 5
+    assert crossing_cycles(times, 16 * PERIOD, 16 * PERIOD) == 0
+
+
+def test_crossing_cycles_garbled():
+    times = np.arange(1, 41) * PERIOD
+    with pytest.raises(ValueError):
+        crossing_cycles(times, 16 * PERIOD, 10.3 * PERIOD)
+    with pytest.raises(ValueError):
+        crossing_cycles(times, None, 16 * PERIOD)
+    with pytest.raises(ValueError):
+        crossing_cycles(times, 0.5 * PERIOD, 16 * PERIOD)
+    with pytest.raises(ValueError):
+        crossing_cycles(times, float("nan"), 16 * PERIOD)
+
+
+def test_relock_counts_from_the_write():
+    cold, change = run_figures(relock_record(), PERIOD)
+    assert cold["name"] == "cold_start_cycles" and cold["crossing"] is None
+    assert cold["cycles"] == 30 and cold["latency"] == 41
+    assert change["name"] == "relock_in_band_cycles"
+    assert change["crossing"] == 6
+    assert change["cycles"] == 36
+    assert change["latency"] == 9
+
+
+def test_relock_crossing_follows_the_write():
+    _, change = run_figures(relock_record(written=63 * PERIOD), PERIOD)
+    assert change["crossing"] == 3 and change["cycles"] == 33
+    _, change = run_figures(relock_record(change=80, written=60 * PERIOD), PERIOD)
+    assert change["crossing"] == 20 and change["cycles"] == 50
+
+
+def test_relock_that_never_locks_has_no_figure():
+    record = relock_record()
+    record["errors"][150:] = [1e-9] * (len(record["errors"]) - 150)
+    cold, change = run_figures(record, PERIOD)
+    assert cold["cycles"] == 30
+    assert "cycles" not in change and "latency" not in change
+    assert "failure" in change
+
+
+def test_relock_record_garbled():
+    record = relock_record()
+    del record["runs"][1]["written"]
+    with pytest.raises(ValueError):
+        run_figures(record, PERIOD)
+    record = relock_record()
+    record["runs"][1]["written"] = record["runs"][1]["start"] + PERIOD
+    with pytest.raises(ValueError):
+        run_figures(record, PERIOD)
+    record = relock_record()
+    record["runs"][1]["kind"] = "relock"
+    with pytest.raises(ValueError):
+        run_figures(record, PERIOD)
+    record = relock_record()
+    record["errors"][5] = "late"
+    with pytest.raises(ValueError):
+        run_figures(record, PERIOD)
+    record = relock_record()
+    record["runs"] = []
+    with pytest.raises(ValueError):
+        run_figures(record, PERIOD)
+    with pytest.raises(KeyError):
+        run_figures({"ref_times": relock_record()["ref_times"]}, PERIOD)
+
+
+def test_worst_figures_both_orders():
+    results = [{"name": "relock_in_band_cycles", "cycles": 36}, {"name": "relock_in_band_cycles", "cycles": 92},
+               {"name": "relock_search_cycles", "cycles": 210}, {"name": "relock_in_band_cycles", "failure": "none"}]
+    expected = {"relock_in_band_cycles": (92, 2), "relock_search_cycles": (210, 1)}
+    assert worst_figures(results) == expected
+    assert worst_figures(results[::-1]) == expected
+    assert worst_figures([]) == {}
 
 
 # band table

@@ -406,3 +406,61 @@ def edge_index(times, moment):
         raise ValueError(f"no reference edge at or before {moment:.6g} s")
     return index
 
+
+# figures of a relock record
+
+FIGURE_NAMES = {"in_band": "relock_in_band_cycles", "new_mode": "relock_search_cycles",
+                "drifted_band": "relock_search_cycles", "stale_band": "relock_search_cycles",
+                "cold_start": "cold_start_cycles"}
+
+
+def crossing_cycles(times, written, changed):
+    """Reference cycles from a register write to the sequencer's change that it caused, each
+    moment taken at the last reference edge at or before it."""
+    written, changed = _number("written", written), _number("changed", changed)
+    if changed < written:
+        raise ValueError(f"the change at {changed:.6g} s comes before the write at {written:.6g} s")
+    return edge_index(times, changed) - edge_index(times, written)
+
+
+def run_figures(record, period):
+    """Cycle counts of each run in a relock record, or the reason that a run has none.
+
+    A mode change counts from its register write, crossing included, and a cold start from
+    the release of pd. Each run's good cycles must hold until the next run's change.
+    """
+    times = measure._vector("ref_times", record["ref_times"], minimum=2)
+    errors = measure._vector("errors", [np.nan if value is None else value for value in record["errors"]],
+                             allow_nan=True)
+    frequencies = measure._vector("frequencies", record["frequencies"], allow_nan=True)
+    runs = record["runs"]
+    if not runs:
+        raise ValueError("the record holds no runs")
+    results = []
+    for index, run in enumerate(runs):
+        if run["kind"] not in FIGURE_NAMES:
+            raise ValueError(f"run {index} is of unknown kind {run['kind']!r}")
+        start = edge_index(times, run["start"])
+        stop = edge_index(times, runs[index + 1]["start"]) if index + 1 < len(runs) else times.size - 1
+        crossing = None if run["kind"] == "cold_start" else crossing_cycles(times, run.get("written"), run["start"])
+        result = dict(run, name=FIGURE_NAMES[run["kind"]], crossing=crossing)
+        try:
+            settled = cycles_to_lock(errors[:stop + 1], frequencies[:stop], run["to"], start, period)
+        except measure.NotLocked as error:
+            result["failure"] = str(error)
+        else:
+            result["cycles"] = settled + (crossing or 0)
+            if run["flag"] is not None:
+                result["latency"] = edge_index(times, run["flag"]) - start - settled
+        results.append(result)
+    return results
+
+
+def worst_figures(results):
+    """Worst count and number of runs of each figure, over the runs that have a count."""
+    worst = {}
+    for result in results:
+        if "cycles" in result:
+            value, count = worst.get(result["name"], (result["cycles"], 0))
+            worst[result["name"]] = (max(value, result["cycles"]), count + 1)
+    return worst
