@@ -30,29 +30,49 @@ The impedance run is the model bench's own (vbp_impedance). For a while this ben
 |---|---|---|---|
 | CI run, blocks and whole bench | 175 s, 202 s | 183 s, 200 s | 316 s, 337 s |
 | commit_tt, commit_ss and commit_ff, blocks and whole bench | 55 s, 75 s | 53 s, 72 s | 60 s, 80 s |
+| relock_tt, relock_ss and relock_ff, blocks and whole bench | 40 s, 52 s | 37 s, 47 s | 34 s, 46 s |
 
 The CPU figures are the bench's own (its children's CPU), from runs with nothing else of this work beside them on a machine that other simulations kept loaded. At ff, with the ring runs cut as above but the impedance run as before, the blocks took 147 s (run ff4), and a profile of the same block simulations put 69 s of CPU in the impedance run whose operating point failed. The ring run of band 0 at the slow end at ff (4.8 ns) took 12.1 CPU seconds with the output buffer and 7.5 s without it.
 
 ## Runs
 
-One cocotb case starts cold at N = 20, makes a search at each new N (10, 12, 16), and then walks every ordered pair of modes once with the band remembered. A second case repeats the cold start and the search at N = 10, then returns to N = 20 with the band table scaled by the ratio of the remembered band's preset frequency to the band below's. The table changes at the mode change, so that the band below now runs where the remembered band ran and a new search would end one band lower. Each count starts at the reference edge where div_sel changes (pd released, for the cold start) and ends at the first of 16 cycles that meet the Locked definition at the detector (edge error within 40 ps, each cycle's mean output period within 0.1 % of the target) and hold until the next mode change. Every run is held 24 cycles past the lock flag. A run with no lock, or one whose good cycles break before its end, fails the bench and prints no figure, and so does a search in band.
+One cocotb case starts cold at N = 20, makes a search at each new N (10, 12, 16), and then walks every ordered pair of modes once with the band remembered. A second case repeats the cold start and the search at N = 10, then returns to N = 20 with the band table scaled by the ratio of the remembered band's preset frequency to the band below's. The table changes at the mode change, so that the band below now runs where the remembered band ran and a new search would end one band lower.
+
+A mode change is counted from the cfg_clk edge that ends the ctrl write's access phase, which is the time a user sees, and the cold start from the release of pd. The write is taken at the last reference edge at or before it, so the count is the time from the write rounded up to whole reference cycles. The crossing, from the write to the reference edge where the sequencer changes div_sel, is printed after each relock figure as relock_crossing_cycles, and the figure less the crossing is the count from div_sel. Each count ends at the first of 16 cycles that meet the Locked definition at the detector (edge error within 40 ps, each cycle's mean output period within 0.1 % of the target) and hold until the next mode change. Every run is held 24 cycles past the lock flag. A run with no lock, or one whose good cycles break before its end, fails the bench and prints no figure. A search in band fails the bench, and so does a new N with other than one search.
 
 ## Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff (commit_tt, commit_ss and commit_ff), one after the other, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C --out /work/runs/B/relock_C` at tt, ss and ff (relock_tt, relock_ss and relock_ff), one after the other on commit 908cd8c, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Relock figures count from the write, crossing included. Latency is the lock flag's, counted from the first Locked cycle.
 
 | Run | tt cycles (latency) | ss cycles (latency) | ff cycles (latency) |
 |---|---|---|---|
 | cold start, N = 20 | 138 (41) | 189 (30) | 168 (49) |
-| new N 20 to 10 | 178 (43) | 229 (9) | 187 (49) |
-| new N 10 to 12 | 99 (64) | 204 (13) | 186 (52) |
-| new N 12 to 16 | 173 (44) | 201 (17) | 153 (33) |
-| remembered band, table drifted by one band, 10 to 20 | 66 (30) | 106 (6) | 46 (51) |
-| worst in band, of 12 | 53 | 86 | 33 |
-| lock window | 410.4 ps | 495.2 ps | 363.0 ps |
+| new N 20 to 10 | 185 (43) | 235 (9) | 193 (49) |
+| new N 10 to 12 | 105 (64) | 210 (13) | 192 (52) |
+| new N 12 to 16 | 180 (44) | 208 (17) | 159 (33) |
+| remembered band, table drifted by one band, 10 to 20 | 72 (30) | 112 (6) | 52 (51) |
+| worst in band, of 12 | 60 | 92 | 39 |
+| lock window | 410.1 ps | 494.8 ps | 362.7 ps |
 
-Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The bands found were 6, 0, 2 and 4 for N = 20, 10, 12 and 16 at tt, 7, 0, 2 and 5 at ss, and 5, 0, 1 and 3 at ff. At ff the target of N = 20 lies almost halfway between the preset counts of bands 4 and 5, and the search has ended in either from one run to the next as the preset frequencies moved by 0.1 %, which moves the drifted band's figure between 31 and 46 cycles. The in-band pairs and the sequence that brought ss within the limit are in the design note on the in-band relock at ss and the loop resistor.
+The crossing took 6 or 7 reference cycles in every mode change at every corner, and 5.65 to 6.55 reference periods of time from the write's edge to the change of div_sel. Less its crossing, every count in the table above is the one that the runs before the count moved to the write (commit_tt, commit_ss and commit_ff) gave from div_sel, with the same latency. The worst in-band relock at ss, 10 to 12, is 92 cycles from the write against the limit of 100, and 86 from div_sel.
+
+| In-band pair, N | tt cycles (crossing) | ss cycles (crossing) | ff cycles (crossing) |
+|---|---|---|---|
+| 16 to 10 | 36 (6) | 80 (7) | 38 (6) |
+| 10 to 12 | 24 (7) | 92 (6) | 33 (7) |
+| 12 to 10 | 30 (6) | 77 (6) | 39 (7) |
+| 10 to 16 | 59 (6) | 89 (7) | 36 (6) |
+| 16 to 12 | 23 (6) | 91 (7) | 34 (6) |
+| 12 to 16 | 60 (7) | 89 (7) | 38 (7) |
+| 16 to 20 | 43 (7) | 61 (7) | 39 (7) |
+| 20 to 10 | 39 (6) | 82 (7) | 39 (6) |
+| 10 to 20 | 45 (7) | 56 (7) | 39 (7) |
+| 20 to 12 | 23 (6) | 91 (6) | 33 (6) |
+| 12 to 20 | 45 (7) | 57 (6) | 39 (7) |
+| 20 to 16 | 59 (7) | 87 (7) | 34 (7) |
+
+The crossings of the search cases were 7, 6 and 7 cycles at tt, 6, 6 and 7 at ss and 6 each at ff for the new N of 10, 12 and 16, and 6 for the drifted band at every corner. Every search case made exactly one search and every in-band change none. The drifted band relocked in band at every corner, with no search. The bands found were 6, 0, 2 and 4 for N = 20, 10, 12 and 16 at tt, 7, 0, 2 and 5 at ss, and 5, 0, 1 and 3 at ff. At ff the target of N = 20 lies almost halfway between the preset counts of bands 4 and 5, and the search has ended in either from one run to the next as the preset frequencies moved by 0.1 %, which moved the drifted band's count from div_sel between 31 and 46 cycles. The in-band pairs and the sequence that brought ss within the limit are in the design note on the in-band relock at ss and the loop resistor, whose counts are from div_sel.
 
 ## Band out of date
 
-The persistent-error path (release in a remembered band that cannot reach the target, 64 cycles of error, then a search) is not reached by this bench. Each band spans 3.3:1 (ss) to 6:1 (tt) of the usable range while the preset frequencies of bands 0 and 7 are only 2.1 to 2.5 apart, so a uniform scale that moves the target out of the remembered band also moves it past every preset frequency, and the search ends on an end band. The case stale_band in benches/relock_cases.py does this (scale 0.493 at tt, run only with RELOCK_STALE_BAND=1): the search ended on band 7, the loop met the Locked definition 380 cycles after the mode change, and the lock flag never rose because cal_fail was set once the pull-in at an end band had lasted 64 cycles. It stays out of the bench's runs because no change of temperature halves the ring's speed, and it is listed as a miss. It was last run before the bench stopped running the ends of the usable range, and it would now also fail the bench's check that vctrl stays within the measured points.
+The persistent-error path (release in a remembered band that cannot reach the target, 64 cycles of error, then a search) is not reached by this bench. Each band spans 3.3:1 (ss) to 6:1 (tt) of the usable range while the preset frequencies of bands 0 and 7 are only 2.1 to 2.5 apart, so a uniform scale that moves the target out of the remembered band also moves it past every preset frequency, and the search ends on an end band. The case stale_band in benches/relock_cases.py does this (scale 0.493 at tt, run only with RELOCK_STALE_BAND=1): the search ended on band 7, the loop met the Locked definition 380 cycles after the change of div_sel, and the lock flag never rose because cal_fail was set once the pull-in at an end band had lasted 64 cycles. It stays out of the bench's runs because no change of temperature halves the ring's speed, and it is listed as a miss. It was last run before the bench stopped running the ends of the usable range, and it would now also fail the bench's check that vctrl stays within the measured points.
