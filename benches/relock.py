@@ -17,11 +17,11 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
 from bunsync import measure, ngspice, parameters  # noqa: E402
-from bunsync.blocks import BENCH_DRIVER, loop_capacitors, preset_level, project_file  # noqa: E402
-from bunsync.model import LoopParameters, UnstableLoop  # noqa: E402
+from bunsync.blocks import BENCH_DRIVER, project_file  # noqa: E402
+from bunsync.model import UnstableLoop  # noqa: E402
 from bunsync.relock import (band_table, curve_guesses, extend_curve, lock_window, preset_guesses,  # noqa: E402
-                            pump_currents, pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window,
-                            run_figures, save_corner, settling_time_constant, table_grid, worst_figures)
+                            pumped_span, ratio_guesses, ring_window, run_figures, save_corner, table_grid,
+                            worst_figures)
 from bunsync.waveform import SimulationError, read_wrdata  # noqa: E402
 
 F_REF = parameters.F_REF
@@ -60,13 +60,6 @@ def cpu_seconds():
 
 
 # block simulations
-
-def preset_switch(inputs, c1):
-    level = preset_level(inputs)
-    data = read_wrdata(inputs["folder"] / "preset.dat")
-    tau = settling_time_constant(data["time"], data["v(vctrl)"])
-    return level, tau / c1
-
 
 def usable_span(levels, preset):
     from vco import usable_span as pump_span
@@ -153,43 +146,6 @@ def guessed_runs(inputs, points, guesses, names, cycles):
     return ring_runs(inputs, points, windows, names)
 
 
-def overlap_deck(inputs, levels, vctrl):
-    vbp, vbn = parameters.level(levels, "vbp", vctrl), parameters.level(levels, "vbn", vctrl)
-    body = f"""
-vsupply vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-ven en 0 {{vdd}}
-vclock clock_src 0 pulse(0 {{vdd}} 0.3n 20p 20p 0.5n 1n)
-xref_drv clock_src ref vbench 0 bench_driver
-xfb_drv clock_src fb vbench 0 bench_driver
-xpfd ref fb en up upb dn dnb vdd 0 pfd
-vctl vctrl 0 {vctrl:.5f}
-vbpset vbp 0 {vbp:.5f}
-vbnset vbn 0 {vbn:.5f}
-xcp1 dn dnb up upb vctrl vbn vbp vdd 0 cp
-xcp2 dn dnb up upb vbp vbn vbp vdd 0 cp
-cw_up up 0 {{0.5f*cap_scale}}
-cw_upb upb 0 {{0.5f*cap_scale}}
-cw_dn dn 0 {{0.5f*cap_scale}}
-cw_dnb dnb 0 {{0.5f*cap_scale}}
-"""
-    # at ff the operating point fails (nan on every node) without a shunt on each node
-    control = """
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p 1.8n 0 2p
-wrdata overlap.dat v(up) v(dn)
-echo bunsync: analysis done
-.endc
-.end
-"""
-    return (f"detector overlap\n.include {inputs['header']}\n.include {inputs['netlist']}\n" + BENCH_DRIVER
-            + body + control)
-
-
 def window_deck(inputs):
     edge, pulse = WINDOW_EDGE, WINDOW_PULSE
     return f"""lock window, one wide up pulse
@@ -218,13 +174,8 @@ wrdata window.dat v(up) v(xdut.ramp) v(xdut.wide)
 
 
 def block_simulations(inputs):
-    cap_scale = float(os.environ["SIGNOFF_CAP_SCALE"])
-    top_text = project_file("spice", "bunsync.sp").read_text()
-    c1, _ = loop_capacitors(top_text, cap_scale)
-    polarity = pump_polarity(top_text)
     folder = inputs["folder"]
-
-    level, preset_resistance = preset_switch(inputs, c1)
+    level, preset_tau = parameters.preset_switch(inputs)
     levels = parameters.bias_levels(inputs)
     low, high = usable_span(levels, level)
 
@@ -266,30 +217,23 @@ def block_simulations(inputs):
         curves[band] = extend_curve(grid, curve)
     table = band_table(grid, curves, presets, preset_index)
 
-    # 5.0 ghz point
+    # 5.0 ghz point, measured as the model bench measures it
     band = int(np.argmin(np.abs(presets - TARGET)))
     vctrl = table.vctrl_at(band, TARGET)
     gain_points = parameters.gain_points(levels, band, vctrl)
-    gains = parameters.gains(levels, band, vctrl, guessed_runs(
-        inputs, gain_points, [TARGET] * len(gain_points), [f"gains_{index}" for index in range(len(gain_points))],
-        [(2, 4)] * len(gain_points)))
+    gains = parameters.gains(levels, band, vctrl, parameters.ring_frequencies(inputs, gain_points, "gains"))
     impedance = parameters.vbp_impedance(inputs, vctrl)
-    ngspice.run(overlap_deck(inputs, levels, vctrl), "overlap", folder)
-    data = read_wrdata(folder / "overlap.dat")
-    overlaps = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], inputs["vdd"] / 2)
-    nominal, mismatch = pump_currents(levels, vctrl, polarity[0])
+    pumps = parameters.pump_charges(inputs, levels, vctrl)
+    params = parameters.loop_parameters(20, gains, pumps, impedance)
+    preset_resistance = preset_tau / params.c1
     ngspice.run(window_deck(inputs), "window", folder)
     data = read_wrdata(folder / "window.dat")
     window = lock_window(data["time"], data["v(up)"], data["v(xdut.ramp)"], data["v(xdut.wide)"],
                          inputs["vdd"] / 2)
 
-    kp = gains["kp"] + gains["kn"] * impedance["vbn_share"]
-    params = LoopParameters(f_ref=F_REF, n=20, icp1=polarity[0] * nominal, icp2=polarity[1] * nominal,
-                            c1=c1, c2=impedance["c2"], r=impedance["r"], kv=float(table.slope(band, vctrl)),
-                            kp=kp, reset_overlap=float(overlaps[-1]), mismatch=mismatch)
     return {"table": table, "params": params, "preset_level": level, "preset_resistance": preset_resistance,
             "limits": (low, high), "band": band, "vctrl": vctrl, "gains": gains, "impedance": impedance,
-            "presets": presets, "kp_ratio": kp / gains["frequency"], "window": window}
+            "presets": presets, "kp_ratio": params.kp / gains["frequency"], "window": window}
 
 
 # cocotb run

@@ -14,11 +14,9 @@ from bunsync.measure import (
     mean_power,
     model_error_pct,
     nearest_band,
-    pump_slopes,
     static_phase_error,
     trajectory_error_pct,
     usable_range,
-    window_charges,
 )
 from bunsync.model import BandTable, LargeSignalLoop, LoopParameters
 
@@ -289,46 +287,7 @@ def test_mean_power_interpolates_window_ends():
         mean_power(t, i, 0.7, -1 * NS, 5 * NS)
 
 
-# pumps at the top level
-
-def test_window_charges_of_pulses():
-    # a -30 uA pulse of 100 ps after each of three edges, with 1 nA of leakage
-    edges = np.array([2.0, 6.0, 10.0]) * NS
-    t = uneven_grid(13 * NS, 20000)
-    i = np.full(t.size, 1e-9)
-    for edge, width in zip(edges, (100 * PS, 50 * PS, 200 * PS)):
-        i[(t >= edge) & (t < edge + width)] = -30e-6
-    charges = window_charges(t, i, edges, REF_PERIOD)
-    np.testing.assert_allclose(charges, [-3e-15, -1.5e-15, -6e-15], rtol=0.02)
-
-
-def test_window_charges_past_the_data():
-    t = np.linspace(0, 10 * NS, 101)
-    with pytest.raises(ValueError):
-        window_charges(t, np.zeros(101), [9 * NS], REF_PERIOD)
-
-
-def test_pump_slopes_both_sides():
-    lags = np.arange(-240, 241, 60) * PS
-    # sinks 32 uA while fb lags and 30 uA while it leads, plus an offset from the overlap
-    charges = np.where(lags > 0, -32e-6 * lags, -30e-6 * lags) + 0.1e-15
-    lagging, leading = pump_slopes(lags, charges, 100 * PS)
-    assert lagging == pytest.approx(-32e-6)
-    assert leading == pytest.approx(-30e-6)
-    swapped = np.where(lags > 0, -30e-6 * lags, -32e-6 * lags)
-    assert pump_slopes(lags, swapped, 100 * PS) == pytest.approx((-30e-6, -32e-6))
-    assert pump_slopes(lags, -swapped, 100 * PS) == pytest.approx((30e-6, 32e-6))
-
-
-def test_pump_slopes_need_both_sides():
-    lags = np.array([-60, 0, 60, 120, 180]) * PS
-    with pytest.raises(ValueError, match="2 needed"):
-        pump_slopes(lags, -30e-6 * lags, 100 * PS)
-    with pytest.raises(ValueError):
-        pump_slopes(lags, np.zeros(4), 100 * PS)
-
-
-# bands and charge pump
+# vco bands
 
 def test_band_overlaps_both_orders():
     np.testing.assert_allclose(

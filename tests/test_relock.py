@@ -7,9 +7,8 @@ from bunsync.measure import NotLocked
 from bunsync.model import BandTable, LoopParameters
 from bunsync.relock import (band_span, band_table, crossing_cycles, curve_guesses, cycles_to_lock, drift_scale,
                             edge_index, extend_curve, in_band_relock, load_corner, lock_window, preset_guesses,
-                            pump_currents, pump_polarity, pumped_span, ratio_guesses, reset_overlap, ring_window,
-                            run_figures, save_corner, scaled_table, settling_time_constant, stale_scale, table_grid,
-                            worst_figures)
+                            pumped_span, ratio_guesses, ring_window, run_figures, save_corner, scaled_table,
+                            settling_time_constant, stale_scale, table_grid, worst_figures)
 
 PERIOD = 4e-9
 N = 20
@@ -274,36 +273,7 @@ def test_stale_scale_leaves_the_band():
         stale_scale(table, 6, target, limits, margin=100)
 
 
-# plant parameters
-
-TOP = """
-xpfd ref_clk fb_clk cp_en up upb dn dnb vdd vss pfd
-xcp1 dn dnb up upb vctrl vbn vbp vdd vss cp
-xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
-"""
-
-
-def test_pump_polarity():
-    assert pump_polarity(TOP) == (-1, -1)
-    swapped = TOP.replace("xcp2 dn dnb up upb", "xcp2 up upb dn dnb")
-    assert pump_polarity(swapped) == (-1, 1)
-    with pytest.raises(ValueError):
-        pump_polarity(TOP.replace("xcp2 dn dnb up upb", "xcp2 dn upb up dnb"))
-    with pytest.raises(ValueError):
-        pump_polarity(TOP.replace("xcp2", "* xcp2"))
-
-
-def test_pump_currents_both_orders():
-    levels = {"vctrl": np.array([0.3, 0.4]), "up": np.array([110e-6, 110e-6]), "down": np.array([100e-6, 100e-6])}
-    nominal, mismatch = pump_currents(levels, 0.35, -1)
-    assert nominal == pytest.approx(105e-6)
-    assert mismatch == pytest.approx(-10 / 105)
-    nominal, mismatch = pump_currents(levels, 0.35, 1)
-    assert mismatch == pytest.approx(10 / 105)
-    levels["down"] = np.array([0.0, 0.0])
-    with pytest.raises(ValueError):
-        pump_currents(levels, 0.35, 1)
-
+# preset switch
 
 def test_settling_time_constant():
     time = np.linspace(0, 100e-9, 10001)
@@ -315,16 +285,6 @@ def test_settling_time_constant():
         settling_time_constant(time[:2000], voltage[:2000])
     with pytest.raises(ValueError):
         settling_time_constant(time, np.full(time.size, 0.3))
-
-
-def test_reset_overlap():
-    time = np.arange(0, 10e-9, 1e-12)
-    up = ((time >= 1e-9) & (time < 1.08e-9)) | ((time >= 5e-9) & (time < 5.3e-9))
-    down = ((time >= 1.02e-9) & (time < 1.08e-9)) | ((time >= 5.25e-9) & (time < 5.3e-9))
-    overlaps = reset_overlap(time, up * 0.7, down * 0.7, 0.35)
-    assert overlaps == pytest.approx([60e-12, 50e-12], abs=1.5e-12)
-    with pytest.raises(ValueError):
-        reset_overlap(time, up * 0.7, np.zeros(time.size), 0.35)
 
 
 def test_corner_file(tmp_path):

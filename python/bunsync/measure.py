@@ -234,44 +234,6 @@ def mean_power(t, i, vdd, start, stop):
     return energy / (stop - start)
 
 
-# pumps at the top level
-
-def window_charges(t, i, centres, width):
-    """Charge of a current over a window of the given width centred on each of `centres`."""
-    t, i = _trace(t, i, "i")
-    centres = _vector("centres", centres, minimum=1)
-    width = _scalar("width", width, positive=True)
-    charges = []
-    for centre in centres:
-        start, stop = _window(t, centre - width / 2, centre + width / 2)
-        if stop - start < width * (1 - 1e-6):
-            raise ValueError(f"the window about {centre:.6g} runs past the data")
-        inner = (t > start) & (t < stop)
-        grid = np.concatenate(([start], t[inner], [stop]))
-        current = np.interp(grid, t, i)
-        charges.append(float(np.sum((current[1:] + current[:-1]) * np.diff(grid)) / 2))
-    return np.array(charges)
-
-
-def pump_slopes(lags, charges, least):
-    """Pump current while fb lags and while it leads, as the slope of charge against lag.
-
-    Only comparisons with |lag| >= least count, so the reset overlap and the detector's
-    shortest pulses stay out of the fit. Returns (lagging, leading), signed as the charge.
-    """
-    lags = _vector("lags", lags)
-    charges = _vector("charges", charges)
-    _same_length(lags=lags, charges=charges)
-    least = _scalar("least", least, positive=True)
-    slopes = []
-    for side in (lags >= least, lags <= -least):
-        if np.count_nonzero(side) < 2:
-            raise ValueError(f"{np.count_nonzero(side)} comparisons with a lag of {least:.3g} s or more on "
-                             f"one side, 2 needed")
-        slopes.append(float(np.polyfit(lags[side], charges[side], 1)[0]))
-    return tuple(slopes)
-
-
 # vco bands and charge pump
 
 def band_overlaps(fmin, fmax):

@@ -188,39 +188,6 @@ def stale_scale(table, band, target, limits, margin=1.03):
 
 # plant parameters
 
-def pump_polarity(top_text):
-    """+1 or -1 for each pump output: the sign of its current while the detector's up is high."""
-    signs = {}
-    for line in top_text.splitlines():
-        words = line.split()
-        if len(words) == 11 and words[0].lower().startswith("x") and words[-1].lower() == "cp":
-            inputs = [word.lower() for word in words[1:5]]
-            if inputs == ["up", "upb", "dn", "dnb"]:
-                signs[words[5].lower()] = 1
-            elif inputs == ["dn", "dnb", "up", "upb"]:
-                signs[words[5].lower()] = -1
-            else:
-                raise ValueError(f"pump {words[0]} is driven by {' '.join(words[1:5])}")
-    if set(signs) != {"vctrl", "vbp"}:
-        raise ValueError(f"pump outputs are {sorted(signs)}, not vctrl and vbp")
-    return signs["vctrl"], signs["vbp"]
-
-
-def pump_currents(levels, vctrl, polarity):
-    """Mean magnitude and up-against-down mismatch of the pumps at vctrl.
-
-    levels["up"] is the current that a pump sources with its own up input high and
-    levels["down"] the one it sinks; polarity -1 means the detector's up drives the sink.
-    """
-    source = float(np.interp(vctrl, levels["vctrl"], levels["up"]))
-    sink = float(np.interp(vctrl, levels["vctrl"], levels["down"]))
-    if source <= 0 or sink <= 0:
-        raise ValueError(f"pump currents {source:.3g} and {sink:.3g} A at {vctrl:.3f} V")
-    with_up, with_down = (source, sink) if polarity > 0 else (sink, source)
-    nominal = (with_up + with_down) / 2
-    return nominal, (with_up - with_down) / nominal
-
-
 def settling_time_constant(time, voltage, low=0.03, high=0.3):
     """Time constant of an exponential approach, fitted where the remaining error lies between
     `low` and `high` of the whole step."""
@@ -245,23 +212,6 @@ def settling_time_constant(time, voltage, low=0.03, high=0.3):
     if time[-1] - time[inside][0] < 6 * tau:
         raise ValueError("the voltage has not settled at the end of the run")
     return tau
-
-
-def reset_overlap(time, up, down, threshold):
-    """Time that up and dn are both high, for each reference edge where both rise."""
-    time = measure._vector("time", time)
-    up, down = measure._vector("up", up), measure._vector("down", down)
-    measure._same_length(time=time, up=up, down=down)
-    both = (up > threshold) & (down > threshold)
-    starts = np.flatnonzero(both[1:] & ~both[:-1]) + 1
-    stops = np.flatnonzero(~both[1:] & both[:-1]) + 1
-    if starts.size == 0 or stops.size == 0:
-        raise ValueError("up and dn are never high together")
-    stops = stops[stops > starts[0]]
-    count = min(starts.size, stops.size)
-    if count == 0:
-        raise ValueError("the overlap does not end inside the run")
-    return (time[stops[:count]] - time[starts[:count]])
 
 
 def lock_window(time, up, ramp, wide, threshold):
