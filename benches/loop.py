@@ -557,7 +557,7 @@ def transistor_run(inputs, oscillator, band, vctrl):
 
 # model
 
-def predicted_lock(params, table, preset, preset_resistance, acquisition):
+def predicted_lock(params, table, preset, preset_resistance, release_step, acquisition):
     """Lock cycle of the model's settling run from the release, with the acquisition before it,
     and the cycle from which its error stays within SETTLED_ERROR, or None for either that it
     does not reach.
@@ -568,7 +568,7 @@ def predicted_lock(params, table, preset, preset_resistance, acquisition):
     period = REF_PERIOD
     edges = np.arange(1, acquisition + SETTLING_MAX_CYCLES + 2) * period - SEQUENCER_DELAY
     plant = LoopPlant(params, table, edges, preset_level=preset, preset_resistance=preset_resistance,
-                      window=LOCK_WINDOW, vctrl=preset, band=0)
+                      window=LOCK_WINDOW, vctrl=preset, band=0, release_step=release_step)
     plant.apply(pd=False, preset=True, cp_en=True)
     plant.state.phase = N_DIV - float(table.frequency(0, preset)) * (SETTLING_STEP - SEQUENCER_DELAY)
     plant.advance(acquisition * period)
@@ -649,13 +649,14 @@ def main():
     # the model: the one extraction, and this run's band table
     params, gains, impedance = extraction(inputs, levels, band, preset)
     preset_resistance = preset_tau / params.c1
+    release_step = parameters.preset_release(inputs, preset)
     linear = LinearLoop(params)
     if not linear.stable:
         raise UnstableLoop("the model's loop is unstable with this corner's parameters")
     table = oscillator["table"]
     model = LargeSignalLoop(params, table, 0)
     acquisition = acquisition_cycles()
-    predicted, settled = predicted_lock(params, table, preset, preset_resistance, acquisition)
+    predicted, settled = predicted_lock(params, table, preset, preset_resistance, release_step, acquisition)
     cycles = settling_length(predicted, settled)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitting_cpu = fitting_cpu.ru_utime + fitting_cpu.ru_stime
@@ -664,6 +665,7 @@ def main():
     print(f"band = {band}")
     print(f"preset_v = {preset:.4f}")
     print(f"preset_ohm = {preset_resistance:.2f}")
+    print(f"preset_release_mv = {release_step * 1e3:.3f}")
     print(f"f_preset_ghz = {oscillator['f_preset'] / 1e9:.4f}")
     print(f"target_vctrl_v = {target:.4f}")
     print(f"held_vctrl_v = {gains['vctrl']:.4f}")
@@ -700,10 +702,11 @@ def main():
     simulate = model_from(model, transistor_state, table)
     transistor_model = simulate(errors.size, transistor_state["vctrl"], transistor_state["error"])
     transistor_error = measure.model_error_pct(errors, simulate, transistor_state["vctrl"])
+    # the switch opens just after the release edge, so the model starts past its step
     state, run = settling["state"], settling["errors"][:-1]
     simulate = model_from(model, state, table)
-    settling_model = simulate(run.size, state["vctrl"], state["error"])
-    settling_error = measure.model_error_pct(run, simulate, state["vctrl"])
+    settling_model = simulate(run.size, state["vctrl"] + release_step, state["error"])
+    settling_error = measure.model_error_pct(run, simulate, state["vctrl"] + release_step)
 
     print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, lock window by its input "
           "stage, ring and dividers behavioural, schematic")

@@ -226,6 +226,7 @@ def block_simulations(inputs):
     pumps = parameters.pump_charges(inputs, levels, vctrl)
     params = parameters.loop_parameters(20, gains, pumps, impedance)
     preset_resistance = preset_tau / params.c1
+    release_step = parameters.preset_release(inputs, level)
     ngspice.run(window_deck(inputs), "window", folder)
     data = read_wrdata(folder / "window.dat")
     window = lock_window(data["time"], data["v(up)"], data["v(xdut.ramp)"], data["v(xdut.wide)"],
@@ -233,7 +234,8 @@ def block_simulations(inputs):
 
     return {"table": table, "params": params, "preset_level": level, "preset_resistance": preset_resistance,
             "limits": (low, high), "band": band, "vctrl": vctrl, "gains": gains, "impedance": impedance,
-            "presets": presets, "kp_ratio": params.kp / gains["frequency"], "window": window}
+            "presets": presets, "kp_ratio": params.kp / gains["frequency"], "window": window,
+            "release_step": release_step}
 
 
 # cocotb run
@@ -309,12 +311,13 @@ def main():
     params, table = blocks["params"], blocks["table"]
     save_corner(folder / "corner.json", table, params, preset_level=blocks["preset_level"],
                 preset_resistance=blocks["preset_resistance"], kp_ratio=blocks["kp_ratio"],
-                limits=list(blocks["limits"]), window=blocks["window"])
+                limits=list(blocks["limits"]), window=blocks["window"], release_step=blocks["release_step"])
 
     print("relock: controller RTL (Icarus, cocotb) around the large-signal loop model, "
           "with this corner's block simulations (schematic)")
     print(f"preset_v = {blocks['preset_level']:.4f}")
     print(f"preset_ohm = {blocks['preset_resistance']:.2f}")
+    print(f"preset_release_mv = {blocks['release_step'] * 1e3:.3f}")
     print(f"vctrl_lo_v = {blocks['limits'][0]:.4f}")
     print(f"vctrl_hi_v = {blocks['limits'][1]:.4f}")
     measured = (float(table.vctrl[1]), float(table.vctrl[-2]))

@@ -36,6 +36,7 @@ class Record:
         logic_cases._corners[CORNER] = self.corner
         self.harness = Harness(dut, CORNER)
         self.harness.plant.window = values["window"]
+        self.harness.plant.release_step = values["release_step"]
         self.name = name
         self.runs = []
         self.pd_log = []

@@ -154,14 +154,25 @@ def test_comparisons_without_fb_edges_fail():
 
 def test_loop_parameters_follow_the_measured_signs():
     gains = {"kv": -32e9, "kp": -12e9, "kn": 20e9}
-    pumps = {"icp1": -31e-6, "icp2": -31e-6, "c1": 40e-12, "overlap": 50e-12, "static_icp1": 0.0}
+    pumps = {"icp1": -31e-6, "icp2": -31e-6, "c1": 40e-12, "overlap": 50e-12, "mismatch": 0.02}
     impedance = {"r": 1500.0, "c2": 2.5e-12, "tau": 3.75e-9, "vbn_share": -0.4}
     params = parameters.loop_parameters(20, gains, pumps, impedance)
     assert params.kp == pytest.approx(-12e9 - 0.4 * 20e9)
     assert params.icp2 == pytest.approx(-31e-6)
+    assert params.mismatch == pytest.approx(0.02)
     swapped = parameters.loop_parameters(20, gains, dict(pumps, icp2=31e-6), impedance, ratio=0.5)
     assert swapped.icp2 == pytest.approx(15.5e-6)
     assert math.copysign(1, swapped.kp * swapped.icp2) < 0
+
+
+def test_pump_mismatch_follows_the_detector_output():
+    levels = {"vctrl": np.array([0.3, 0.4]), "up": np.array([110e-6, 110e-6]), "down": np.array([100e-6, 100e-6])}
+    # pump 1 sinks while the detector's up is high when icp1 is negative
+    assert parameters.pump_mismatch(levels, 0.35, -1e-4) == pytest.approx(-10 / 105)
+    assert parameters.pump_mismatch(levels, 0.35, 1e-4) == pytest.approx(10 / 105)
+    levels["down"] = np.array([0.0, 0.0])
+    with pytest.raises(SimulationError):
+        parameters.pump_mismatch(levels, 0.35, 1e-4)
 
 
 def test_loop_capacitors_of_the_top_level():

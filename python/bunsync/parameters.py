@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, measure, ngspice
-from .blocks import BENCH_DRIVER, core_netlist, preset_level, project_file
+from .blocks import BENCH_DRIVER, core_netlist, preset_level, project_file, top_capacitors
 from .waveform import SimulationError, read_wrdata
 
 F_REF = 250e6
@@ -339,7 +339,22 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
         result[f"static_{name}"] = (lag + lead) / 2 - result[name] * (mean("lag", "error") + mean("lead", "error")) / 2
     result["c1"] = (mean("lag", "charge", "vctrl") - mean("lead", "charge", "vctrl")) / (
         mean("lag", "step") - mean("lead", "step"))
+    result["mismatch"] = pump_mismatch(levels, vctrl, result["icp1"])
     return result
+
+
+def pump_mismatch(levels, vctrl, icp1):
+    """Up against down current of pump 1 at vctrl, as a fraction of their mean, signed as the
+    detector's up output drives it.
+
+    The static charge of the comparisons also holds the switches' injected charge, which
+    is no current mismatch, so the pumps' own dc currents give it.
+    """
+    source, sink = level(levels, "up", vctrl), level(levels, "down", vctrl)
+    if source <= 0 or sink <= 0:
+        raise SimulationError(f"pump currents {source:.3g} and {sink:.3g} A at {vctrl:.3f} V")
+    with_up, with_down = (source, sink) if icp1 > 0 else (sink, source)
+    return (with_up - with_down) / ((with_up + with_down) / 2)
 
 
 def vbp_impedance(inputs, vctrl, name="impedance"):
@@ -443,9 +458,7 @@ def loop_parameters(n, gains, pumps, impedance, ratio=1.0):
     c2 = impedance["c2"]
     kp = gains["kp"] + gains["kn"] * impedance["vbn_share"]
     overlap = pumps["overlap"]
-    mismatch = 0.0
-    if overlap > 0:
-        mismatch = float(np.clip(pumps["static_icp1"] / (pumps["icp1"] * overlap), -0.5, 0.5))
+    mismatch = pumps["mismatch"]
     return LoopParameters(f_ref=F_REF, n=n, icp1=pumps["icp1"] * ratio, icp2=pumps["icp2"] * ratio,
                           c1=pumps["c1"], c2=c2, r=impedance["r"], kv=gains["kv"], kp=kp,
                           reset_overlap=overlap, mismatch=mismatch)
@@ -468,3 +481,35 @@ def preset_switch(inputs, name="preset"):
     level = preset_level(inputs, name)
     data = read_wrdata(inputs["folder"] / f"{name}.dat")
     return level, settling_time_constant(data["time"], data["v(vctrl)"])
+
+
+# the switch opens 2 ns into the run; its charge has spread over C1 well within 1 ns
+RELEASE_AT = 2e-9
+RELEASE_READ = 1e-9
+
+
+def preset_release(inputs, level, name="preset_release"):
+    """The step of vctrl on C1 as the preset switch opens, driven as the sequencer drives it.
+
+    The switch's channel and overlap charge lands on C1 when preset falls, so the loop is
+    released from a little off the preset level.
+    """
+    deck = f"""preset switch release
+.include {inputs['header']}
+.include {inputs['netlist']}
+{BENCH_DRIVER}
+vsupply vdd 0 {{vdd}}
+vhold hold_src 0 pwl(0 {{vdd}} {RELEASE_AT:.4e} {{vdd}} {RELEASE_AT + 20e-12:.4e} 0)
+xpreset_drv hold_src preset vdd 0 bench_driver
+xpreset vctrl preset vdd 0 preset
+cw_preset preset 0 {{0.5f*cap_scale}}
+c1 vctrl 0 {{{top_capacitors()[0]:.6e}*cap_scale}}
+.ic v(vctrl)={level:.6f}
+""" + _control(f"tran 2p {RELEASE_AT + RELEASE_READ:.4e} 0 5p", ["v(vctrl)"], f"{name}.dat")
+    ngspice.run(deck, name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat")
+    time, vctrl = data["time"], data["v(vctrl)"]
+    before = float(np.interp(RELEASE_AT, time, vctrl))
+    if abs(before - level) > 2e-4:
+        raise SimulationError(f"vctrl sits at {before:.5f} V before the release, not at the preset level {level:.5f} V")
+    return float(vctrl[-1]) - before

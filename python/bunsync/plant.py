@@ -43,7 +43,7 @@ class LoopPlant:
     SUBSTEPS = 64
 
     def __init__(self, params, table, reference_edges, *, preset_level, preset_resistance, window,
-                 vctrl, band=0, kp_ratio=None, vctrl_limits=None, start=0.0):
+                 vctrl, band=0, kp_ratio=None, vctrl_limits=None, start=0.0, release_step=0.0):
         if not isinstance(params, LoopParameters):
             raise TypeError("LoopPlant takes LoopParameters")
         if not isinstance(table, BandTable):
@@ -53,6 +53,7 @@ class LoopPlant:
         self.preset_level = _number("preset_level", preset_level)
         self.preset_resistance = _number("preset_resistance", preset_resistance)
         self.window = _number("window", window)
+        self.release_step = _number("release_step", release_step)
         if self.preset_resistance <= 0 or self.window <= 0:
             raise ValueError("preset_resistance and window must be positive")
         self.kp_ratio = None if kp_ratio is None else _number("kp_ratio", kp_ratio)
@@ -123,6 +124,9 @@ class LoopPlant:
         if pd is not None:
             self.pd = bool(pd)
         if preset is not None:
+            # the switch leaves its channel charge on C1 as it opens
+            if self.preset and not preset:
+                state.vctrl += self.release_step
             self.preset = bool(preset)
         if cp_en is not None and bool(cp_en) != self.cp_en:
             self.cp_en = bool(cp_en)
