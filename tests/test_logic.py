@@ -2,12 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from bunsync.logic import (CORNER_NAMES, load_corner, read_figures, read_loop_parameters, read_results,
-                           search_bands, search_outcomes)
+from bunsync.logic import (CORNER_NAMES, LOOP_COLUMNS, load_corner, model_loop_row, read_figures,
+                           read_loop_parameters, read_results, search_bands, search_outcomes,
+                           write_loop_parameters)
 
 TABLES = Path(__file__).parent / "cases" / "band_tables"
 
-LOOP_HEADER = "corner,icp_ua,c1_pf,c2_pf,r_ohm,kp_per_v,overlap_ps,preset_ohm\n"
+LOOP_HEADER = "corner,icp1_ua,icp2_ua,c1_pf,c2_pf,r_ohm,kp_per_v,overlap_ps,mismatch_pct,preset_ohm\n"
+TT_ROW = "tt,-107.3,-96.5,200,11.2,447,-4.94,54,1.5,30.7\n"
+SS_ROW = "ss,-93,-84,230,12.9,520,-3.54,77,-0.8,37.9\n"
 
 
 def write(path, text):
@@ -92,22 +95,114 @@ def test_garbled_figures_fail(tmp_path):
 
 
 def test_loop_parameters_by_corner(tmp_path):
-    path = write(tmp_path / "p.csv", "# typed in\n" + LOOP_HEADER + "tt,-105,200,11.2,530,-4.9,54,30\n"
-                                                                     "ss,-90,230,12.9,706,-3.5,77,38\n")
-    assert read_loop_parameters(path, "ss")["r_ohm"] == 706
-    assert read_loop_parameters(path, "tt")["icp_ua"] == -105
+    path = write(tmp_path / "p.csv", "# generated\n" + LOOP_HEADER + TT_ROW + SS_ROW)
+    ss = read_loop_parameters(path, "ss")
+    assert ss["r_ohm"] == 520 and ss["icp1_ua"] == -93 and ss["icp2_ua"] == -84 and ss["mismatch_pct"] == -0.8
+    assert read_loop_parameters(path, "tt")["kp_per_v"] == -4.94
 
 
 @pytest.mark.parametrize("text", [
-    LOOP_HEADER + "tt,-105,200,11.2,530,-4.9,54,30\n",
-    LOOP_HEADER + "ss,-90,230,12.9,x,-3.5,77,38\n",
-    LOOP_HEADER + "ss,-90,230,12.9,706,-3.5,77,38\nss,-90,230,12.9,706,-3.5,77,38\n",
-    LOOP_HEADER.replace("r_ohm", "r_kohm") + "ss,-90,230,12.9,0.7,-3.5,77,38\n",
+    LOOP_HEADER + TT_ROW,
+    LOOP_HEADER + SS_ROW.replace(",520,", ",x,"),
+    LOOP_HEADER + SS_ROW.replace(",520,", ",nan,"),
+    LOOP_HEADER + SS_ROW.replace(",520,", ",,"),
+    LOOP_HEADER + SS_ROW + SS_ROW,
+    LOOP_HEADER.replace("r_ohm", "r_kohm") + SS_ROW,
+    LOOP_HEADER.replace(",mismatch_pct", "") + SS_ROW.replace(",-0.8", ""),
+    LOOP_HEADER.replace("icp1_ua,icp2_ua", "icp2_ua,icp1_ua") + SS_ROW,
     "",
-])
+], ids=["missing corner", "garbled value", "nan", "empty value", "corner twice", "renamed column",
+        "missing column", "swapped columns", "empty file"])
 def test_garbled_loop_parameters_fail(tmp_path, text):
     with pytest.raises(ValueError):
         read_loop_parameters(write(tmp_path / "p.csv", text), "ss")
+
+
+def test_loop_parameters_reach_the_plant(tmp_path):
+    for name in ("vco_tt.csv", "vco_tt_figures.txt"):
+        (tmp_path / name).write_text((TABLES / name).read_text())
+    write(tmp_path / "loop_parameters.csv", LOOP_HEADER + TT_ROW)
+    corner = load_corner(tmp_path, "tt")
+    loop = corner.loop
+    assert (loop.icp1, loop.icp2) == (pytest.approx(-107.3e-6), pytest.approx(-96.5e-6))
+    assert (loop.c1, loop.c2, loop.r) == (pytest.approx(200e-12), pytest.approx(11.2e-12), 447)
+    assert loop.reset_overlap == pytest.approx(54e-12)
+    assert loop.mismatch == pytest.approx(0.015)
+    assert corner.kp_ratio == -4.94 and corner.preset_resistance == 30.7
+
+
+# the model bench's figures
+
+MODEL_FIGURES = {
+    "preset_v": "0.3365", "icp1_ua": "-107.338", "icp2_ua": "-96.214", "c1_pf": "200.051",
+    "reset_overlap_ps": "54.0", "pump_mismatch_pct": "1.25", "preset_ohm": "30.70",
+    **{f"f_preset_b{band}_ghz": f"{2.0 + 0.5 * band:.4f}" for band in range(8)},
+}
+for _n, _band, _kp in ((10, 0, -10.0), (12, 2, -15.0), (16, 4, -20.0), (20, 6, -25.0)):
+    MODEL_FIGURES.update({f"band_n{_n}": str(_band), f"kp_loop_n{_n}_ghz_per_v": str(_kp),
+                          f"r_n{_n}_kohm": f"{0.4 + _n / 1000:.4f}", f"c2_n{_n}_pf": f"{11 + _n / 100:.3f}",
+                          f"zeta_n{_n}": "0.950"})
+MODEL_FIGURES["cpu_s"] = "318"
+
+
+def model_log(tmp_path, figures=MODEL_FIGURES, extra=""):
+    lines = ["model: linear sampled loop on this corner's block simulations (schematic)"]
+    for name, value in figures.items():
+        lines.append(f"{name} = {value}")
+        if name.startswith("zeta_n"):
+            lines += ["bandwidth_mhz = 16.3", "peaking_db = 1.5"]
+    return write(tmp_path / "command.log", "\n".join(lines) + "\n" + extra)
+
+
+def test_model_row_from_known_figures(tmp_path):
+    row = model_loop_row(model_log(tmp_path))
+    assert list(row) == list(LOOP_COLUMNS[1:])
+    # kp_loop over the preset frequency of bands 0, 2, 4 and 6, each -5
+    assert row["kp_per_v"] == pytest.approx(-5.0)
+    assert row["r_ohm"] == pytest.approx(420.0)
+    assert row["c2_pf"] == pytest.approx(11.2)
+    assert (row["icp1_ua"], row["icp2_ua"]) == (-107.338, -96.214)
+    assert (row["c1_pf"], row["overlap_ps"], row["mismatch_pct"], row["preset_ohm"]) == (200.051, 54.0, 1.25, 30.7)
+
+
+def test_model_row_averages_over_the_modes(tmp_path):
+    figures = dict(MODEL_FIGURES, kp_loop_n20_ghz_per_v="-30.0")
+    assert model_loop_row(model_log(tmp_path, figures))["kp_per_v"] == pytest.approx((-5 * 3 - 6) / 4)
+
+
+@pytest.mark.parametrize("name", ["icp2_ua", "r_n20_kohm", "c2_n20_pf", "kp_loop_n12_ghz_per_v", "band_n16",
+                                  "f_preset_b7_ghz", "pump_mismatch_pct", "preset_ohm", "cpu_s"])
+def test_model_row_with_a_missing_line_fails(tmp_path, name):
+    figures = {key: value for key, value in MODEL_FIGURES.items() if key != name}
+    with pytest.raises(ValueError, match=name):
+        model_loop_row(model_log(tmp_path, figures))
+
+
+@pytest.mark.parametrize("name, value", [("r_n20_kohm", "0.42 kohm"), ("icp1_ua", "-107.3uA"), ("c1_pf", "inf"),
+                                         ("kp_loop_n10_ghz_per_v", ""), ("band_n20", "6.5"), ("band_n10", "8")])
+def test_model_row_with_a_garbled_value_fails(tmp_path, name, value):
+    with pytest.raises(ValueError, match=name):
+        model_loop_row(model_log(tmp_path, dict(MODEL_FIGURES, **{name: value})))
+
+
+def test_model_row_of_a_failed_or_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="r_n20_kohm"):
+        model_loop_row(model_log(tmp_path, extra="r_n20_kohm = 0.5\n"))
+    with pytest.raises(ValueError, match="failed"):
+        model_loop_row(model_log(tmp_path, extra="model bench failed: no operating point\n"))
+    with pytest.raises(FileNotFoundError):
+        model_loop_row(tmp_path / "none" / "command.log")
+
+
+def test_written_rows_read_back(tmp_path):
+    row = model_loop_row(model_log(tmp_path))
+    path = tmp_path / "loop_parameters.csv"
+    write_loop_parameters(path, {"tt": row, "ss": dict(row, r_ohm=512.5)}, "# generated by a test")
+    assert path.read_text().splitlines()[0] == "# generated by a test"
+    assert read_loop_parameters(path, "tt") == pytest.approx(row)
+    assert read_loop_parameters(path, "ss")["r_ohm"] == 512.5
+    with pytest.raises(ValueError):
+        write_loop_parameters(path, {"tt": row}, "generated by a test")
 
 
 # the committed tables
@@ -139,6 +234,15 @@ def test_corner_with_a_missing_figure_fails(tmp_path):
         load_corner(tmp_path, "tt")
     with pytest.raises(FileNotFoundError):
         load_corner(tmp_path, "ss")
+
+
+def test_committed_loop_parameters_follow_the_model_figures():
+    lines = (TABLES / "loop_parameters.csv").read_text().splitlines()
+    assert lines[0] == ("# generated by tests/cases/band_tables/generate_loop.py from the model bench "
+                        "at tt, ss and ff (schematic)")
+    for name in CORNER_NAMES:
+        expected = model_loop_row(TABLES / f"model_{name}_figures.txt")
+        assert read_loop_parameters(TABLES / "loop_parameters.csv", name) == pytest.approx(expected, rel=1e-5)
 
 
 # cocotb results

@@ -14,8 +14,14 @@ MODES = (10, 12, 16, 20)
 CORNER_NAMES = ("tt", "ss", "ff")
 SEARCH_WINDOW = 32
 
-LOOP_COLUMNS = ("corner", "icp_ua", "c1_pf", "c2_pf", "r_ohm", "kp_per_v", "overlap_ps", "preset_ohm")
+LOOP_COLUMNS = ("corner", "icp1_ua", "icp2_ua", "c1_pf", "c2_pf", "r_ohm", "kp_per_v", "overlap_ps",
+                "mismatch_pct", "preset_ohm")
+
+# the 5.0 GHz point, where the model bench also estimates jitter
+FILTER_MODE = 20
+BANDS = 8
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NAMED_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 
 def _lines(path, what):
@@ -58,6 +64,69 @@ def read_loop_parameters(path, corner):
         if not math.isfinite(values[name]):
             raise ValueError(f"{path}: {name} of {corner} is not finite")
     return values
+
+
+def _model_figure(lines, path, name):
+    found = [match.group(2).strip() for match in map(NAMED_LINE.match, lines) if match and match.group(1) == name]
+    if not found:
+        raise ValueError(f"{path}: no {name} line")
+    if len(found) > 1:
+        raise ValueError(f"{path}: {len(found)} {name} lines")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: {name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path}: {name} is not finite")
+    return value
+
+
+def model_loop_row(path, modes=MODES):
+    """A row of loop parameters from the figures of one model bench run (its command.log).
+
+    R and C2 are taken at N = 20. kp_per_v is kp_loop over the preset frequency of the band
+    that each N runs in, averaged over the modes, because the plant scales kp with the band.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"model bench log {path} not found")
+    lines = path.read_text().splitlines()
+    if any(line.startswith("model bench failed") for line in lines):
+        raise ValueError(f"{path}: the model bench failed")
+
+    def figure(name):
+        return _model_figure(lines, path, name)
+
+    figure("cpu_s")
+
+    presets = [figure(f"f_preset_b{band}_ghz") for band in range(BANDS)]
+    ratios = []
+    for n in modes:
+        band = figure(f"band_n{n}")
+        if band != int(band) or not 0 <= band < BANDS:
+            raise ValueError(f"{path}: band_n{n} = {band} is not a band")
+        ratios.append(figure(f"kp_loop_n{n}_ghz_per_v") / presets[int(band)])
+    return {
+        "icp1_ua": figure("icp1_ua"),
+        "icp2_ua": figure("icp2_ua"),
+        "c1_pf": figure("c1_pf"),
+        "c2_pf": figure(f"c2_n{FILTER_MODE}_pf"),
+        "r_ohm": figure(f"r_n{FILTER_MODE}_kohm") * 1e3,
+        "kp_per_v": sum(ratios) / len(ratios),
+        "overlap_ps": figure("reset_overlap_ps"),
+        "mismatch_pct": figure("pump_mismatch_pct"),
+        "preset_ohm": figure("preset_ohm"),
+    }
+
+
+def write_loop_parameters(path, rows, stamp):
+    """Writes rows (corner name to model_loop_row's values) under a first line of `stamp`."""
+    if not stamp.startswith("# ") or "\n" in stamp:
+        raise ValueError("the stamp must be one comment line")
+    lines = [stamp, ",".join(LOOP_COLUMNS)]
+    for corner, values in rows.items():
+        lines.append(",".join([corner] + [f"{values[name]:.6g}" for name in LOOP_COLUMNS[1:]]))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 @dataclass(frozen=True)
@@ -103,12 +172,11 @@ def load_corner(folder, name):
         raise ValueError(f"preset level {figures['preset_v']} V of {name} lies outside its curve")
 
     values = read_loop_parameters(folder / "loop_parameters.csv", name)
-    icp = values["icp_ua"] * 1e-6
-    loop = LoopParameters(f_ref=250e6, n=20, icp1=icp, icp2=icp, c1=values["c1_pf"] * 1e-12,
-                          c2=values["c2_pf"] * 1e-12, r=values["r_ohm"],
+    loop = LoopParameters(f_ref=250e6, n=20, icp1=values["icp1_ua"] * 1e-6, icp2=values["icp2_ua"] * 1e-6,
+                          c1=values["c1_pf"] * 1e-12, c2=values["c2_pf"] * 1e-12, r=values["r_ohm"],
                           kv=float(curve.slope(7, figures["preset_v"])),
                           kp=values["kp_per_v"] * curve.frequency(7, figures["preset_v"]),
-                          reset_overlap=values["overlap_ps"] * 1e-12)
+                          reset_overlap=values["overlap_ps"] * 1e-12, mismatch=values["mismatch_pct"] / 100)
     return Corner(name=name, table=table, loop=loop, preset_level=figures["preset_v"],
                   preset_resistance=values["preset_ohm"], kp_ratio=values["kp_per_v"], limits=limits,
                   floor=floor, reach=reach)
