@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test rtl signoff lock pending plots band-tables bench-logic $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -67,6 +67,10 @@ $(addprefix bench-,$(BLOCKS)): bench-%: venv
 # the logic bench's band tables, from the vco bench at each corner in turn (about 12 CPU minutes each)
 band-tables: venv
 	@for corner in tt ss ff; do tests/cases/band_tables/generate.sh $$corner build/band_tables/$$corner || exit 1; done
+
+# the logic bench's loop parameters, from the model bench at each corner in turn (about 5 CPU minutes each)
+loop-parameters: venv
+	python3 tests/cases/band_tables/generate_loop.py --out build/loop_parameters
 
 bench-logic: venv
 	signoff sim signoff/bunsync.toml logic
