@@ -559,8 +559,8 @@ def transistor_run(inputs, oscillator, band, vctrl):
 
 def predicted_lock(params, table, preset, preset_resistance, release_step, acquisition):
     """Lock cycle of the model's settling run from the release, with the acquisition before it,
-    and the cycle from which its error stays within SETTLED_ERROR, or None for either that it
-    does not reach.
+    the cycle from which its error stays within SETTLED_ERROR, or None for either that it does
+    not reach, and its errors at the reference edges of the acquisition after the first.
 
     The plant carries the acquisition as the transistors have it: the detector misses the
     reference edge at which cp_en rises, and pump 1 drives the preset switch's source.
@@ -574,6 +574,7 @@ def predicted_lock(params, table, preset, preset_resistance, release_step, acqui
     plant.advance(acquisition * period)
     plant.apply(preset=False)
     plant.advance(edges[-1])
+    acquired = plant.edge_errors()[:acquisition - 1]
     errors = plant.edge_errors()[acquisition - 1:-1]
     periods = 1 / plant.cycle_frequency()[acquisition - 1:]
     cycles = []
@@ -583,7 +584,7 @@ def predicted_lock(params, table, preset, preset_resistance, release_step, acqui
                                              hold=LOCK_HOLD, phase_tol=tolerance))
         except NotLocked:
             cycles.append(None)
-    return tuple(cycles)
+    return cycles[0], cycles[1], acquired
 
 
 def settling_length(predicted, settled):
@@ -656,7 +657,8 @@ def main():
     table = oscillator["table"]
     model = LargeSignalLoop(params, table, 0)
     acquisition = acquisition_cycles()
-    predicted, settled = predicted_lock(params, table, preset, preset_resistance, release_step, acquisition)
+    predicted, settled, acquired = predicted_lock(params, table, preset, preset_resistance, release_step,
+                                                  acquisition)
     cycles = settling_length(predicted, settled)
     fitting_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     fitting_cpu = fitting_cpu.ru_utime + fitting_cpu.ru_stime
@@ -713,6 +715,8 @@ def main():
     print(f"settling_cycles = {settling['cycles']}")
     print("acquisition phase error by cycle, ps: "
           + ", ".join(f"{error * 1e12:.1f}" for error in settling["acquisition"]))
+    print("model from the start of the acquisition, ps: "
+          + ", ".join(["missed"] + [f"{error * 1e12:.1f}" for error in acquired]))
     print(f"settling_release_error_ps = {state['error'] * 1e12:.1f}")
     print(f"settling_release_vctrl_v = {state['vctrl']:.4f}")
     print(f"settling_release_ghz = {state['frequency'] / 1e9:.4f}")
