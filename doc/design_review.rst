@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, and DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures. A status of planned means that the part is not built yet and the case is on the pending list.
+Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures, and DR19 to DR25 from a reading of the landed model, logic and layout stand-in with CI run again. A status of planned means that the part is not built yet and the case is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,45 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - Power over the last 8 cycles of the transistor run, static phase error from the settling run, and every figure names its run.
      - loop bench, each figure printed with its run
      - covered
+   * - DR19
+     - The model's agreement was judged on the loop bench's own parameter set while bandwidth, peaking, jitter and relock came from other sets, and over 10 cycles that start at the target frequency. Against the whole settling run from its state at release the model missed by 19 to 38 % of the step.
+     - serious
+     - One extraction (python/bunsync/parameters.py) serves the model, loop and relock benches, each measuring at its own corner in its own run. model_error_pct is the larger of two comparisons from each run's own state at release, over the whole transistor run and over the whole settling run. The model carries the preset switch's release step, which was the cause of the miss.
+     - loop bench printing both comparisons and the parameters at every corner; pytest in which an overshoot 30 % off after cycle 10 gives a figure above 20 %; design notes on the extraction and on the settling comparison
+     - covered: model_error_pct 3.2, 4.8 and 7.0 % (settling run) against 1.1, 2.7 and 1.5 % (transistor run) at tt, ss and ff in the loop bench runs of this tree
+   * - DR20
+     - The logic bench's plant parameters were typed in before the loop resistor and the wire loads changed, so its plant was damped more than the loop, most at ff.
+     - moderate
+     - tests/cases/band_tables/loop_parameters.csv is generated from model-bench runs at tt, ss and ff by generate_loop.py (make loop-parameters), like the band tables.
+     - logic bench on the generated file
+     - covered: logic bench, 100 cases pass on the generated file
+   * - DR21
+     - The jitter estimate left out the output path (converter, buffer and the duty corrector's trim, outside the loop) and the divider path's converter.
+     - moderate
+     - The output path as an unshaped source and the divider path as an in-loop source beside the reference, each from .noise over its edges' slews at their operating points, flicker included.
+     - model bench printing both sources at every corner
+     - covered: rj_output_path_ps and rj_divider_path_ps at every corner (model bench)
+   * - DR22
+     - Relock was counted from the change of div_sel at the sequencer, so the 5 to 6 cycles of the crossing from cfg_clk were left out.
+     - minor
+     - Relock counts from the ctrl write's access phase on cfg_clk, and the crossing's cycles are printed beside each figure.
+     - relock bench
+     - covered: worst in-band relock 57, 90 and 41 cycles from the write at tt, ss and ff, crossings of 6 to 7 cycles
+   * - DR23
+     - The settling run released from the preset without the acquisition that the sequencer runs, so the detector and pumps never ran the product's release.
+     - minor
+     - The settling run follows the sequencer: cp_en just after a reference edge, eight cycles with preset holding vctrl, then preset low. Lock counts from release and the acquisition's errors are printed with the model's.
+     - loop bench at every corner
+     - covered: lock 31, 29 and 23 cycles from release at tt, ss and ff, each acquisition slipping one cycle from a 3.6 ns lead
+   * - DR24
+     - The power row was called the whole IP's, but the controller is not in it.
+     - minor
+     - The docs call the figure the analog blocks' until the flow's power report at the typical corner adds the controller.
+     - README wording; the flow's power figure
+     - covered in the wording; the flow's figure is planned
+   * - DR25
+     - Flicker rests on the BSIM-CMG defaults, and the estimate had no sensitivity to it. At ten times the default the stretch row is missed at ss, at a hundred times the 5 ps row at every corner.
+     - moderate
+     - The model bench prints rj_ps with every device's flicker scaled by 10 and by 100, as information. The docs state the flicker assumption and the reference level assumed. The bias generator's noisiest devices move to longer stacks where that is cheap.
+     - model bench printing the scaled figures at every corner; README jitter section
+     - covered: rj_flicker_x10_ps and rj_flicker_x100_ps at every corner (model bench)

@@ -109,15 +109,29 @@ The model bench measures the loop's parameters at each corner from block simulat
 
 ### The loop bench
 
-80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, stands in for the lock window by its input stage (the gates on ref, up and dn with their wire loads, read from the cell's own netlist), which is all of it that the loop sees, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and releases the loop with fb_clk about 350 ps behind. Its length comes from the large-signal model at that corner: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 8 ps, at least 80 and at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps. The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, gives power_mw over its last 8 cycles, and gives model_error_pct: the large-signal model started from that run's own state at release (its first phase error, and its vctrl through the corner's band table) against the run's phase-error trajectory. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
+80 reference cycles of the whole transistor deck would take about 41 minutes of CPU at ss, so the loop bench uses the specification's two-run form, and the two runs go side by side as two simulations of the one bench that the locked rows name. The model's parameters come from the one extraction that the model and relock benches also use (python/bunsync/parameters.py, design note on the extraction), measured in this bench's own run, and its band table from this run's ring runs with the bias generator.
+
+The settling run keeps the phase detector, both pumps, the bias generator, the preset switch, C1 and C2 on transistors, stands in for the lock window by its input stage (the gates on ref, up and dn with their wire loads, read from the cell's own netlist), which is all of it that the loop sees, and replaces the ring, converters, buffer, duty-cycle corrector and dividers with a behavioural oscillator fitted at that corner and an exact divide by 20. It starts with vctrl held by the preset switch in the band whose preset frequency is nearest 5.0 GHz and follows the sequencer's release: cp_en rises 50 ps after a reference edge, with fb_clk's next edge 0.4 ns behind that edge, so that the detector, which missed the edge, reads fb_clk 3.6 ns ahead. After the eight cycles of the acquisition (the sequencer's ALIGN_CYCLES, read from the RTL) preset falls 50 ps after a reference edge, and lock counts from that edge. The run's length comes from the plant (the large-signal face with the preset switch) run through the same acquisition: 16 cycles past the predicted lock with a margin, and 16 cycles past the point where the predicted error stays within 8 ps, at least 80 and at most 140 cycles, so that the static phase error is read after settling. It gives lock_cycles and phase_error_ps, and prints the acquisition's errors beside the plant's.
+
+The transistor run has every block on transistors, starts at the vctrl where the fitted ring runs at 5.0 GHz, and is released with fb_clk 300 ps behind for 10 reference cycles. It must show exactly 20 clk_out edges between fb_clk edges and a lag that shrinks, and gives power_mw over its last 8 cycles.
+
+model_error_pct is the larger of two comparisons, each with the large-signal model started from that run's own state at release and run over the whole run: the transistor run from its first phase error and vctrl, and the settling run from its phase error, vctrl and ring frequency at the release edge (the frequency's part beyond the band table taken as vbp's excess), with the preset switch's release step (parameters.preset_release) added to vctrl as the model carries it. The bench prints both trajectories beside the model's. Locked follows the architecture's definition, with the rule that the good cycles must hold to the end of the run. A run that never locks fails the bench and prints no figure.
 
 | Figure (loop bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | band chosen, preset frequency | band 6, 5.10 GHz | band 7, 4.98 GHz | band 4, 4.58 GHz |
-| Kvco in that band (df/dvctrl), kp | −33.4, −25.1 GHz/V | −22.0, −17.6 GHz/V | −38.4, −27.3 GHz/V |
+| kv (extraction), slope of this run's band table | −33.86, −33.35 GHz/V | −22.22, −22.04 GHz/V | −39.19, −38.37 GHz/V |
+| kp with vbn's share | −24.73 GHz/V | −17.45 GHz/V | −26.99 GHz/V |
+| icp1, C1, R, C2 | −107.3 µA, 200.1 pF, 447 Ω, 11.21 pF | −92.7 µA, 230.1 pF, 612 Ω, 13.09 pF | −164.7 µA, 170.1 pF, 280 Ω, 9.56 pF |
+| reset overlap, pump mismatch | 54.0 ps, −0.55 % | 78.0 ps, −0.38 % | 42.0 ps, −0.42 % |
+| preset switch: resistance, release step | 30.2 Ω, −1.343 mV | 37.4 Ω, −1.144 mV | 23.8 Ω, −1.736 mV |
+| settling run: error and ring at release | −783.5 ps, 4.706 GHz | −733.7 ps, 4.625 GHz | 854.4 ps, 4.671 GHz |
+| model against the settling run, against the transistor run | 3.2 %, 1.1 % | 4.8 %, 2.7 % | 7.0 %, 1.5 % |
 | settling run length | 80 cycles | 80 cycles | 80 cycles |
 | vctrl at release, transistor run | 0.3394 V | 0.3116 V | 0.3460 V |
-| CPU time: fitting, settling run, transistor run | 197, 424, 467 s | 207, 437, 423 s | 200, 476, 446 s |
+| CPU time: fitting, settling run, transistor run | 122, 358, 412 s | 126, 359, 356 s | 143, 357, 412 s |
+
+The figures are from `signoff sim signoff/bunsync.toml loop --corner CORNER` on this tree at each corner (schematic). Each acquisition slipped one cycle and ended with fb_clk several hundred picoseconds off and the ring 6 to 8 % below its target, since only the proportional path acts while preset holds vctrl (design note on the settling comparison).
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
@@ -126,7 +140,7 @@ The plots are generated by doc/plots.py from a whole `signoff run`, here the CI 
 
 ### The logic bench
 
-The logic bench (benches/logic.py, no corners) compiles the controller (rtl/) with Icarus and runs 100 cocotb cases on it, four simulator processes side by side, and then the Icarus reset test. In every case the large-signal face of the model closes the loop as a plant (python/bunsync/plant.py). The plant takes band, div_sel, cp_en, preset and pd at the moment the controller changes them, gives a fb_clk edge wherever the ring's phase passes a multiple of N, and carries that phase across every change, so fb_clk edges keep their phase error. At each reference edge it drives inwin low if the last up or dn pulse (edge error plus reset overlap) was wider than 400 ps. cp_en low holds the detector reset and leaves vctrl on C1, preset pulls vctrl to the preset level through the switch's resistance, and pd stops the ring. Reference edges are a list, so a stopped reference is a gap. cfg_clk runs at 10.3 ns, unrelated to the reference. The plant's tuning curves are the vco bench's at tt, ss and ff, and its pumps, C1, C2, R, kp and reset overlap are typed in from the figures that the model and loop benches printed (tests/cases/band_tables). The synchroniser is compiled from a bench model that lets a bit captured within 200 ps of its change resolve old or new at random, because a zero-delay simulation never shows the mixed words that a bit-wise crossing can deliver.
+The logic bench (benches/logic.py, no corners) compiles the controller (rtl/) with Icarus and runs 100 cocotb cases on it, four simulator processes side by side, and then the Icarus reset test. In every case the large-signal face of the model closes the loop as a plant (python/bunsync/plant.py). The plant takes band, div_sel, cp_en, preset and pd at the moment the controller changes them, gives a fb_clk edge wherever the ring's phase passes a multiple of N, and carries that phase across every change, so fb_clk edges keep their phase error. At each reference edge it drives inwin low if the last up or dn pulse (edge error plus reset overlap) was wider than 400 ps. cp_en low holds the detector reset and leaves vctrl on C1, preset pulls vctrl to the preset level through the switch's resistance, and pd stops the ring. Reference edges are a list, so a stopped reference is a gap. cfg_clk runs at 10.3 ns, unrelated to the reference. The plant's tuning curves are the vco bench's at tt, ss and ff, and its pumps, C1, C2, R, kp, reset overlap, pump mismatch and preset switch resistance come from model-bench runs at tt, ss and ff, written by tests/cases/band_tables/generate_loop.py (`make loop-parameters`) into tests/cases/band_tables/loop_parameters.csv. The synchroniser is compiled from a bench model that lets a bit captured within 200 ps of its change resolve old or new at random, because a zero-delay simulation never shows the mixed words that a bit-wise crossing can deliver.
 
 A case passes when the lock flag is reported and the plant itself meets the Locked definition over the last 16 cycles, unless the case expects no lock. Cold starts must end in a band that the search can reach with each window's count read as the floor or the ceiling of the cycles it spans (design note on the band search cases and the count's quantization), search exactly once, and keep the lock flag with lock_lost clear for 100 cycles after lock.
 
@@ -149,17 +163,17 @@ The CI run (model around the RTL, no corners) printed failures = 0 and unknown_o
 
 ### The relock bench
 
-The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level and the preset switch's resistance, a band table from ring runs at a held bias near the preset level, the pumps' currents from a DC sweep, R, C2 and vbn's share from an ac run at vbp, kp from ring gains at the 5.0 GHz point, the detector's reset overlap, and the lock window from one wide pulse on its cell. The bench fails if vctrl leaves the measured part of the band table while the pumps run. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's arrival at the sequencer. A run that never locks fails the bench. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
+The relock bench closes the controller's RTL (Icarus under cocotb) around the large-signal face of the model, with parameters from its own block simulations at the corner: the preset level, the preset switch's resistance and its release step, a band table from ring runs at a held bias near the preset level, and the one extraction's pumps, C1, reset overlap and mismatch, R, C2 and vbn's share, and kp and kv at the 5.0 GHz point, and the lock window from one wide pulse on its cell. The bench fails if vctrl leaves the measured part of the band table while the pumps run. One case starts cold at N = 20, searches at each new N, and then walks all 12 ordered pairs of N with the band remembered. A second repeats the cold start and returns to N = 20 after the band table has been scaled by the ratio of neighbouring bands' preset frequencies, which stands in for a remembered band that temperature has moved. Lock counts to the Locked definition at the detector, from the ctrl write's access phase on cfg_clk, so the 6 to 7 cycles of the crossing to ref_clk count (printed as relock_crossing_cycles beside each figure). Cold start counts from the release of pd. A run that never locks fails the bench, and so does a new N that makes other than one search. The lock flag's latency is printed beside each figure. Every change of N within a band made no search, and every new N made exactly one. The design note on the relock bench gives each pair.
 
-| Figure (relock bench, CI run) | tt | ss | ff |
+| Figure (relock bench, from the write) | tt | ss | ff |
 |---|---|---|---|
-| worst in-band relock, 12 ordered pairs | 53 cycles | 86 cycles | 33 cycles |
-| worst relock with a search | 178 cycles | 229 cycles | 187 cycles |
-| cold start at N = 20 | 138 cycles | 189 cycles | 168 cycles |
+| worst in-band relock, 12 ordered pairs | 57 cycles | 90 cycles | 41 cycles |
+| worst relock with a search | 192 cycles | 230 cycles | 195 cycles |
+| cold start at N = 20 | 146 cycles | 168 cycles | 170 cycles |
 | lock window | 410 ps | 495 ps | 363 ps |
-| CPU time | 67 s | 69 s | 65 s |
+| CPU time | 109 s | 107 s | 116 s |
 
-In the CI run of commit fc8da3e, before the acquisition and the shorter block simulations, the worst in-band relock was 66, 103 and 38 cycles and the CPU time 202, 200 and 337 s.
+The figures are from `signoff sim signoff/bunsync.toml relock --corner CORNER` on this tree (model on schematic block simulations, RTL in Icarus). The CI run of 4dacf6d, counting from the sequencer's change of div_sel with the pumps from a DC sweep and no release step, gave 53, 86 and 33 cycles in band.
 
 ### The duty bench
 

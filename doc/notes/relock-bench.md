@@ -9,11 +9,12 @@ The relock bench (benches/relock.py) closes the controller's RTL around the larg
 | preset level, preset switch resistance | preset switch charging C1 from 0 V, the time constant fitted where 30 % to 3 % of the step remains |
 | usable vctrl range | pump dc sweep, each direction within 10 % of x·I_D and up within 2 % of down (the vco bench's rule without its gain floor) |
 | band table | ring at held bias, every band at the preset level, bands 7, 4 and 0 also at one point either side of it |
-| icp1, icp2, mismatch | pump dc currents at the 5.0 GHz point, signs from the top level's wiring |
-| C1 | top level, times cap_scale |
+| icp1, icp2, C1 | detector, pumps, bias generator, C1 and C2 as the top level wires them, fb_clk 300 ps behind and ahead (parameters.pump_charges, the model bench's own runs) |
+| mismatch | pump dc currents at the 5.0 GHz point, signed as the detector's up drives pump 1 |
+| preset release step | vctrl's step on C1 as the preset switch opens through the bench driver (parameters.preset_release) |
 | R, C2, vbn's share | ac impedance at vbp with vctrl held, the model bench's own run on the top level's core |
-| kp | ring gains at the 5.0 GHz point (df/dvbp plus df/dvbn times vbn's share), scaled with frequency in other bands |
-| reset overlap | detector with both inputs on one edge, both pumps as load |
+| kp, kv | ring gains at the 5.0 GHz point from the model bench's held-bias ring runs (df/dvbp plus df/dvbn times vbn's share), kp scaled with frequency in other bands |
+| reset overlap | the lead comparison of the pump runs above |
 | lock window | lock window cell with one up pulse wider than the window |
 
 The points either side of the preset level lie 35 % of the way to the nearer end of the usable range. At each of those points the period is fitted as a quadratic in the band code over bands 0, 4 and 7, since the band capacitors load the ring nodes in binary steps, and each band is then scaled through its own measured preset frequency. Beyond them every curve is carried on linearly to both ends of the usable range. The ends are not run, because once the pumps are on the loop keeps vctrl within a few tens of millivolts of the preset level. The bench checks this on every run and fails if vctrl leaves the measured points at any reference edge where the pumps run. In the runs below vctrl stayed within 0.3031 to 0.3400 V at ss, against measured points at 0.2802 and 0.3451 V. The carried-on ends lie up to 6.5 % off the ring runs of the CI run at the fast end and up to 30 % below them at the slow end. With the ends carried on in the same way, the CI run's corner files gave the same in-band counts at tt and ss as with the ends run, changes of up to 2 cycles at ff, and at ff the search at N = 20 ended in band 5 instead of band 4 (see Figures).
@@ -76,3 +77,19 @@ The crossings of the search cases were 7, 6 and 7 cycles at tt, 6, 6 and 7 at ss
 ## Band out of date
 
 The persistent-error path (release in a remembered band that cannot reach the target, 64 cycles of error, then a search) is not reached by this bench. Each band spans 3.3:1 (ss) to 6:1 (tt) of the usable range while the preset frequencies of bands 0 and 7 are only 2.1 to 2.5 apart, so a uniform scale that moves the target out of the remembered band also moves it past every preset frequency, and the search ends on an end band. The case stale_band in benches/relock_cases.py does this (scale 0.493 at tt, run only with RELOCK_STALE_BAND=1): the search ended on band 7, the loop met the Locked definition 380 cycles after the change of div_sel, and the lock flag never rose because cal_fail was set once the pull-in at an end band had lasted 64 cycles. It stays out of the bench's runs because no change of temperature halves the ring's speed, and it is listed as a miss. It was last run before the bench stopped running the ends of the usable range, and it would now also fail the bench's check that vctrl stays within the measured points.
+
+## After the one extraction
+
+The bench now measures the pumps, C1, the reset overlap, the mismatch and kp as the model and loop benches do (design note on the extraction), and its plant adds the preset switch's release step to vctrl whenever preset falls. Runs `signoff sim signoff/bunsync.toml relock --corner C` on that tree gave, from the write:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| icp1, mismatch | −107.28 µA, −0.55 % | −92.65 µA, −0.38 % | −164.40 µA, −0.42 % |
+| preset release step | −1.343 mV | −1.144 mV | −1.736 mV |
+| worst in band, of 12 | 57 | 90 | 41 |
+| worst with a search | 192 | 230 | 195 |
+| cold start, N = 20 | 146 | 168 | 170 |
+| CPU, blocks and whole bench | 96 s, 109 s | 93 s, 107 s | 102 s, 116 s |
+
+The two comparison runs and the model bench's 2.2 ns ring runs at the 5.0 GHz point add about 55 s of CPU at each corner.
+
