@@ -54,7 +54,7 @@ Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clon
 | jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.86 ps | 2.50 ps | model bench | stretch, met |
 | lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | 26 | loop bench, settling run, schematic | met |
 | phase_error: static phase error | ≤ 25 ps | 5.29 ps | 6.04 ps | 2.11 ps | loop bench, settling run, schematic | met |
-| power: whole IP at 5.0 GHz in lock | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW) | loop bench, transistor run, schematic | met (tt row) |
+| power: analog blocks at 5.0 GHz in lock (the controller waits for the flow's power report) | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW) | loop bench, transistor run, schematic | met (tt row) |
 | model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % | loop bench, model against transistor run | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
 | duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % | duty bench, schematic | met |
@@ -254,7 +254,20 @@ In the CI run before (commit fc8da3e) the finished benches alone printed 193 min
 
 ### Notes on the figures
 
-The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (doc/notes/loop-filter-scale.md, bias-noise.md). The whole IP stays far under the 12 mW limit.
+The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (doc/notes/loop-filter-scale.md, bias-noise.md). The analog blocks stay far under the 12 mW limit. The power row's figure is the analog blocks' alone (the whole transistor deck with clk_out loaded), because the controller's share, 0.2 mW in the budget, comes from the OpenROAD flow's power report at the typical corner, which is not built yet.
+
+### Loop capacitors as MOS capacitors
+
+C1 (200 pF) and C2 (11 pF) are ideal capacitors in the netlists, because the kit has no capacitor device. Built as the kit's FinFET MOS capacitors (an slvt nmos with its gate on the node and channel and body on vss), they take the area below, at the fin density of the kit's DECAPx10_ASAP7_75t_R cell (60 fins of gate in 1.188 µm by 0.27 µm, 5.35e-3 µm² a fin). The gate capacitance per fin comes from a .op of one device with its gate at the preset level, 0.48·vdd (moscap bench, `signoff sim signoff/bunsync.toml moscap --corner tt,ss,ff`, schematic). A floorplan should hold the ss figure, where a fin gives least.
+
+| Figure (moscap bench) | tt | ss | ff |
+|---|---|---|---|
+| gate capacitance a fin, rvt, lvt, slvt | 40.1, 50.5, 56.1 aF | 35.4, 42.6, 46.7 aF | 48.4, 63.0, 70.8 aF |
+| slvt a fin at 0.20 V and 0.46 V | 37.9, 62.5 aF | 36.2, 52.0 aF | 39.5, 78.5 aF |
+| C1: slvt fins, area | 3.56 M, 19 043 µm² | 4.28 M, 22 874 µm² | 2.82 M, 15 092 µm² |
+| C2: slvt fins, area | 196 k, 1 047 µm² | 235 k, 1 258 µm² | 155 k, 830 µm² |
+
+The capacitance moves by 1.4 to 2 times over the usable control range, so a MOS C1 would change the loop's gain with vctrl, which the model does not carry yet.
 
 ## Set-up
 
@@ -265,7 +278,7 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it.
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the three corners and rewrites the logic bench's loop parameters from it.
 
 ## Tools
 
