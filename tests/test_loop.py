@@ -179,3 +179,81 @@ def test_settling_netlist_swaps_the_lock_window():
     assert "xlockwin ref_clk up dn inwin vdd vss lockwin_input" in text
     assert not any(line.split()[-1] == "lockwin" for line in text.splitlines() if line.startswith("xlockwin"))
     assert text.count(".subckt lockwin_input") == 1 and ".ends bunsync_settling" in text
+
+
+# the sequencer's acquisition in the settling run
+
+def test_acquisition_cycles_from_the_sequencer(tmp_path):
+    assert loop.acquisition_cycles() == 8
+    source = tmp_path / "seq.sv"
+    source.write_text("module s #(parameter int ALIGN_CYCLES  = 11, parameter int WINDOW = 32) ();\nendmodule\n")
+    assert loop.acquisition_cycles(source) == 11
+    source.write_text("module s #(parameter int WINDOW = 32) ();\nendmodule\n")
+    with pytest.raises(ValueError, match="0 ALIGN_CYCLES"):
+        loop.acquisition_cycles(source)
+
+
+def test_settling_times_follow_the_sequencer():
+    ref_start, enable, release, stop = loop.settling_times(80, 8)
+    period = loop.REF_PERIOD
+    edge = enable - loop.SEQUENCER_DELAY
+    assert (edge - ref_start) / period == pytest.approx(round((edge - ref_start) / period), abs=1e-9)
+    assert release - enable == pytest.approx(8 * period)
+    assert stop - release == pytest.approx(80.5 * period)
+    # fb_clk edges sit on whole periods, SETTLING_STEP behind the reference
+    assert ((edge + loop.SETTLING_STEP) / period) % 1 == pytest.approx(0, abs=1e-9)
+    assert edge > loop.SETTLE_TIME
+
+
+def settled_run(frequency=5.1e9, release=40 * NS):
+    t = np.arange(0, 60 * NS, 1 * PS)
+    phase = np.where(t < release - 32 * NS, 0.0, (frequency - loop.TARGET) * (t - release + 32 * NS))
+    return {"time": t, "v(xdut.phase)": phase, "v(xdut.vctrl)": 0.33 + 1e-3 * t / (60 * NS)}
+
+
+def test_release_state_reads_the_ring_at_the_release_edge():
+    data = settled_run()
+    edge = 40 * NS - 0.05 * NS
+    state = loop.release_state(data, 40 * NS, np.array([edge, edge + 4 * NS]), np.array([-120 * PS, -80 * PS]))
+    assert state["frequency"] == pytest.approx(5.1e9, rel=1e-6)
+    assert state["error"] == pytest.approx(-120 * PS)
+    assert state["vctrl"] == pytest.approx(0.33 + 1e-3 * edge / (60 * NS), abs=1e-7)
+    slow = loop.release_state(settled_run(4.9e9), 40 * NS, np.array([edge]), np.array([0.0]))
+    assert slow["frequency"] == pytest.approx(4.9e9, rel=1e-6)
+
+
+def test_release_state_off_the_release_edge_fails():
+    with pytest.raises(SimulationError, match="not the release edge"):
+        loop.release_state(settled_run(), 40 * NS, np.array([38 * NS]), np.array([0.0]))
+
+
+def tiny_loop():
+    from bunsync.model import BandTable, LargeSignalLoop, LoopParameters
+
+    vctrl = np.linspace(0.30, 0.38, 9)
+    table = BandTable(vctrl, [5e9 - 33e9 * (vctrl - 0.34)])
+    params = LoopParameters(f_ref=250e6, n=20, icp1=-107e-6, icp2=-107e-6, c1=200e-12, c2=11.2e-12, r=447,
+                            kv=-33e9, kp=-25e9)
+    return params, table, LargeSignalLoop(params, table, 0)
+
+
+def test_model_from_starts_at_the_run_frequency():
+    params, table, model = tiny_loop()
+    # a ring 50 MHz above its table at that vctrl starts the model with vbp's excess
+    state = {"error": 200 * PS, "vctrl": 0.34, "frequency": 5.05e9}
+    fast = loop.model_from(model, state, table)(12, 0.34, 200 * PS)
+    plain = model.run(12, 0.34, 200 * PS)["error"]
+    assert fast[1] < plain[1]
+    vp0 = (5.05e9 - 5e9) / params.kp
+    assert fast == pytest.approx(model.run(12, 0.34, 200 * PS, vp0)["error"])
+
+
+def test_predicted_lock_carries_the_acquisition():
+    params, table, _ = tiny_loop()
+    lock, settled, acquired = loop.predicted_lock(params, table, 0.337, 30.0, -1.3e-3, 8)
+    assert acquired.size == 7
+    assert lock is not None and 0 < lock < 100
+    assert settled is None or settled >= lock
+    # the detector misses the edge at which cp_en rises and reads fb_clk far ahead, so
+    # the first pulses slow the ring and the lag grows
+    assert acquired[1] > acquired[0] > loop.SETTLING_STEP

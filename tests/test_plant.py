@@ -158,6 +158,24 @@ def test_preset_time_constant():
     assert loop.vctrl == vctrl
 
 
+def test_preset_release_step():
+    loop = LoopPlant(params(), table(), references(0), preset_level=0.3365, preset_resistance=30, window=400e-12,
+                     vctrl=0.3365, release_step=-1.3e-3)
+    loop.apply(preset=True)
+    loop.advance(1e-9)
+    held = loop.vctrl
+    loop.apply(preset=False)
+    assert loop.vctrl - held == pytest.approx(-1.3e-3)
+
+    # only an opening switch leaves its charge
+    loop.apply(preset=False)
+    loop.apply(cp_en=True)
+    assert loop.vctrl - held == pytest.approx(-1.3e-3)
+    with pytest.raises(ValueError):
+        LoopPlant(params(), table(), references(0), preset_level=0.3365, preset_resistance=30, window=400e-12,
+                  vctrl=0.3365, release_step=float("nan"))
+
+
 # lock window
 
 def window_samples(lag, window=400e-12, cycles=3):
