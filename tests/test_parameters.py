@@ -175,6 +175,19 @@ def test_pump_mismatch_follows_the_detector_output():
         parameters.pump_mismatch(levels, 0.35, 1e-4)
 
 
+def test_release_step_of_the_preset_switch():
+    time = np.linspace(0, 3e-9, 3001)
+    vctrl = np.where(time < 2e-9, 0.3365, 0.3365 - 1.3e-3 * (1 - np.exp(-(time - 2e-9) / 20e-12)))
+    assert parameters.release_step(time, vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(-1.3e-3, rel=1e-6)
+    assert parameters.release_step(time, 0.673 - vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(1.3e-3, rel=1e-6)
+    with pytest.raises(SimulationError, match="not at the preset level"):
+        parameters.release_step(time, vctrl, 2e-9, 3e-9, 0.34)
+    with pytest.raises(SimulationError, match="does not hold"):
+        parameters.release_step(time[:2500], vctrl[:2500], 2e-9, 3e-9, 0.3365)
+    with pytest.raises(ValueError):
+        parameters.release_step(time, vctrl[:-1], 2e-9, 3e-9, 0.3365)
+
+
 def test_loop_capacitors_of_the_top_level():
     from bunsync.blocks import loop_capacitors
 

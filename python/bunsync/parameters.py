@@ -508,8 +508,19 @@ c1 vctrl 0 {{{top_capacitors()[0]:.6e}*cap_scale}}
 """ + _control(f"tran 2p {RELEASE_AT + RELEASE_READ:.4e} 0 5p", ["v(vctrl)"], f"{name}.dat")
     ngspice.run(deck, name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat")
-    time, vctrl = data["time"], data["v(vctrl)"]
-    before = float(np.interp(RELEASE_AT, time, vctrl))
+    return release_step(data["time"], data["v(vctrl)"], RELEASE_AT, RELEASE_AT + RELEASE_READ, level)
+
+
+def release_step(time, vctrl, release, read, level):
+    """vctrl at `read` less vctrl at `release`, which must sit within 0.2 mV of `level`."""
+    time = measure._vector("time", time)
+    vctrl = measure._vector("vctrl", vctrl)
+    measure._same_length(time=time, vctrl=vctrl)
+    measure._increasing("time", time)
+    if not time[0] <= release < read <= time[-1] * (1 + 1e-9):
+        raise SimulationError(f"the run from {time[0]:.4g} to {time[-1]:.4g} s does not hold {release:.4g} "
+                              f"and {read:.4g} s")
+    before = float(np.interp(release, time, vctrl))
     if abs(before - level) > 2e-4:
         raise SimulationError(f"vctrl sits at {before:.5f} V before the release, not at the preset level {level:.5f} V")
-    return float(vctrl[-1]) - before
+    return float(np.interp(read, time, vctrl)) - before
