@@ -11,6 +11,7 @@ from bunsync.waveform import SimulationError
 MODES = (10, 12, 16, 20)
 JITTER_N = 20
 NOISE_FREQS = np.logspace(4, 8, 161)
+FLICKER_SCALES = (10, 100)
 
 
 def cpu():
@@ -33,23 +34,34 @@ def linear_loop(inputs, levels, point, pumps, reference, n):
 
 
 def noise_sources(inputs, loop, point, pumps):
-    """Every device-noise estimate at the 5.0 GHz operating point, as the model's sources."""
+    """Every device-noise estimate at the 5.0 GHz operating point, as (kind, Spectrum) by source."""
     freqs = NOISE_FREQS
+    zero = np.zeros_like(freqs)
     duty = loop.params.reset_overlap * loop.params.f_ref
     ring = ring_noise.ring_phase_noise(inputs, point["band"], point["vctrl"], freqs)
     bias = noise.bias_generator(inputs, point["vctrl"], point["kn"], point["kp"], freqs)
     pump = noise.pump(inputs, point["vctrl"], freqs)
+    paths = noise.paths(inputs, point["band"], point["vctrl"], freqs)
+    second = duty * (pumps["icp2"] / pumps["icp1"]) ** 2
     sources = {
-        "reference": ("reference", noise.reference(freqs)),
-        "dividers and detector": ("divider", noise.detector_and_dividers(inputs, freqs)),
-        "ring thermal": ("vco", ring["thermal"]),
-        "ring flicker": ("vco", ring["flicker"]),
-        "pump 1": ("current_vctrl", pump * duty),
-        "pump 2": ("current_vbp", pump * duty * (pumps["icp2"] / pumps["icp1"]) ** 2),
+        "reference": ("reference", noise.Spectrum(noise.reference(freqs), zero)),
+        "detector": ("divider", paths["detector"]),
+        "divider path": ("divider", paths["divider path"]),
+        "output path": ("unshaped", paths["output path"]),
+        "ring thermal": ("vco", noise.Spectrum(ring["thermal"], zero)),
+        "ring flicker": ("vco", noise.Spectrum(ring["flicker"], ring["flicker"])),
+        "pump 1": ("current_vctrl", noise.Spectrum(pump.total * duty, pump.flicker * duty)),
+        "pump 2": ("current_vbp", noise.Spectrum(pump.total * second, pump.flicker * second)),
     }
-    for group, psd in bias.items():
-        sources[group] = ("frequency", psd)
-    return freqs, loop.output_noise(freqs, sources)
+    for group, spectrum in bias.items():
+        sources[group] = ("frequency", spectrum)
+    return freqs, sources
+
+
+def closed_loop_noise(loop, freqs, sources, flicker_scale=1):
+    """Output phase noise of each source with every device's 1/f part times flicker_scale."""
+    return loop.output_noise(freqs, {name: (kind, spectrum.scaled(flicker_scale))
+                                     for name, (kind, spectrum) in sources.items()})
 
 
 def main():
@@ -113,12 +125,18 @@ def main():
         print(f"no jitter estimate: the loop is unstable at N = {', '.join(map(str, unstable))}")
     else:
         loop = loops[JITTER_N]
-        freqs, output = noise_sources(inputs, loop, reference, pumps)
+        freqs, sources = noise_sources(inputs, loop, reference, pumps)
+        output = closed_loop_noise(loop, freqs, sources)
         f_out = loop.params.f_out
         total = sum(output.values())
         print("rj_ps is an estimate from device noise; ASAP7 sets no noise parameters, so flicker "
               "rests on the BSIM-CMG defaults")
         print(f"rj_ps = {rms_jitter(freqs, total, f_out) * 1e12:.3f}")
+
+        # sensitivity to the unknown flicker level, for information
+        for scale in FLICKER_SCALES:
+            scaled = sum(closed_loop_noise(loop, freqs, sources, scale).values())
+            print(f"rj_flicker_x{scale}_ps = {rms_jitter(freqs, scaled, f_out) * 1e12:.3f}")
         for name, s_phi in output.items():
             print(f"rj_{name.replace(' ', '_')}_ps = {rms_jitter(freqs, s_phi, f_out) * 1e12:.3f}")
         for offset in (1e5, 1e6, 1e7):

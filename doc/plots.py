@@ -67,8 +67,13 @@ def phase_noise(corner="ss"):
         sources = text.readline().strip().split(",")[2:]
     figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
     offset = data["offset_hz"]
-    for column, label in zip(data.dtype.names[2:], sources):
-        axes.semilogx(offset, 10 * np.log10(np.maximum(data[column], 1e-30) / 2), linewidth=1, label=label)
+    # more sources than the default colour cycle holds
+    colours = plt.get_cmap("tab20").colors
+    if len(sources) > len(colours):
+        raise ValueError(f"{path} holds {len(sources)} sources, more than the {len(colours)} colours")
+    for column, label, colour in zip(data.dtype.names[2:], sources, colours):
+        axes.semilogx(offset, 10 * np.log10(np.maximum(data[column], 1e-30) / 2), linewidth=1, label=label,
+                      color=colour)
     axes.semilogx(offset, 10 * np.log10(data["total"] / 2), color="k", linewidth=2, label="total")
     axes.set_ylim(-170, -70)
     axes.set_xlabel("offset from 5.0 GHz (Hz)")

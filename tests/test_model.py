@@ -135,6 +135,18 @@ def test_noise_shaping_by_kind():
     assert out["bias"][-1] == pytest.approx(out["ring"][-1] / freqs[-1] ** 2, rel=1e-9)
 
 
+def test_unshaped_noise_passes_the_loop_unchanged():
+    # outside the loop: neither tracked nor rejected, at every offset
+    loop = LinearLoop(nominal())
+    freqs = np.logspace(3, 8, 50)
+    psd = 1e-14 * (1 + freqs / 1e6)
+    out = loop.output_noise(freqs, {"out": ("unshaped", psd), "ref": ("reference", psd)})
+    np.testing.assert_array_equal(out["out"], psd)
+    assert out["ref"][0] == pytest.approx(400 * psd[0], rel=1e-3)
+    with pytest.raises(ValueError):
+        loop.output_noise(freqs, {"out": ("unshaped", -psd)})
+
+
 def test_loop_resistor_noise_against_its_closed_form():
     # white current noise into vbp, far above the loop: phase = 2π·kp·R·i/(jω), C2 negligible
     p = nominal(c2=0.001e-12)

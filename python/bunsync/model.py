@@ -196,6 +196,7 @@ class LinearLoop:
             "frequency": rejection / freqs**2,
             "current_vctrl": rejection * vctrl_gain,
             "current_vbp": rejection * vbp_gain,
+            "unshaped": np.ones_like(freqs),
         }
 
         output = {}
