@@ -21,7 +21,7 @@ def test_sinusoidal_sensitivity_into_one_output():
     result = ring_noise.phase_noise(THETA, gain * np.sin(THETA), gain * np.sin(THETA - np.pi),
                                     one_source(current, 0.0), {}, {}, FREQS, 1e3)
     expected = 3 * gain ** 2 * current ** 2 / 2 / (2 * np.pi * FREQS) ** 2
-    assert result["thermal"] == pytest.approx(expected, rel=1e-9)
+    assert result["thermal"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert (result["flicker"] == 0).all()
 
 
@@ -33,7 +33,8 @@ def test_correlated_outputs_add_before_squaring():
 
     # the outputs' sensitivities are opposite, so equal injections cancel and opposite ones double
     assert same["thermal"] == pytest.approx(np.zeros(FREQS.size), abs=1e-30)
-    assert opposite["thermal"] == pytest.approx(4 * 3 * gain ** 2 * current ** 2 / 2 / (2 * np.pi * FREQS) ** 2)
+    expected = 4 * 3 * gain ** 2 * current ** 2 / 2 / (2 * np.pi * FREQS) ** 2
+    assert opposite["thermal"] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_white_formula_against_a_sampled_oscillator():
@@ -54,7 +55,7 @@ def test_white_formula_against_a_sampled_oscillator():
                                    gain * (np.cos(np.linspace(0, 2 * np.pi, 64, endpoint=False)) + 0.3),
                                    np.zeros(64), {"m": (np.full(64, np.sqrt(psd)), np.zeros(64))},
                                    {}, {}, np.array([1e6]), 1e3, stages=1)
-    assert measured == pytest.approx(model["thermal"][0] * (2 * np.pi * 1e6) ** 2, rel=0.05)
+    assert measured == pytest.approx(model["thermal"][0] * (2 * np.pi * 1e6) ** 2, rel=0.05, abs=0)
 
 
 # flicker
@@ -65,8 +66,8 @@ def test_flicker_sees_the_cycle_average():
     result = ring_noise.phase_noise(THETA, isf, np.zeros(POINTS), {}, one_source(current, 0.0), {"m1": 1.0},
                                     FREQS, 1e3)
     expected = 3 * (0.2 * gain * current) ** 2 * (1e3 / FREQS) / (2 * np.pi * FREQS) ** 2
-    assert result["flicker"] == pytest.approx(expected, rel=1e-9)
-    assert (np.diff(np.log10(result["flicker"])) == pytest.approx(-3 * np.diff(np.log10(FREQS))))
+    assert result["flicker"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert (np.diff(np.log10(result["flicker"])) == pytest.approx(-3 * np.diff(np.log10(FREQS)), rel=1e-9, abs=0))
 
 
 def test_flicker_sign_of_the_sensitivity_does_not_matter_but_its_offset_does():
@@ -77,8 +78,8 @@ def test_flicker_sign_of_the_sensitivity_does_not_matter_but_its_offset_does():
                                   one_source(current, 0.0), {"m1": 1.0}, FREQS, 1e3)
     double = ring_noise.phase_noise(THETA, 1e13 * (np.sin(THETA) + 0.2), np.zeros(POINTS), {},
                                     one_source(current, 0.0), {"m1": 1.0}, FREQS, 1e3)
-    assert up["flicker"] == pytest.approx(down["flicker"])
-    assert double["flicker"] == pytest.approx(4 * up["flicker"])
+    assert up["flicker"] == pytest.approx(down["flicker"], rel=1e-9, abs=0)
+    assert double["flicker"] == pytest.approx(4 * up["flicker"], rel=1e-9, abs=0)
 
 
 # impulse sensitivity from edges
@@ -93,7 +94,7 @@ def test_kick_response_recovers_known_shifts():
     found, residual, fitted = ring_noise.kick_response(edges, kicks, period * 1.001)
     assert found == pytest.approx(shifts, abs=1e-16)
     assert residual < 1e-16
-    assert fitted == pytest.approx(period)
+    assert fitted == pytest.approx(period, rel=1e-9, abs=0)
 
 
 def test_kick_response_fails_on_a_missing_edge():
@@ -124,7 +125,7 @@ def test_schedule_covers_the_cycle_at_every_node():
     references = {node: index * 1e-10 / 6 for index, node in enumerate(ring_noise.NODES)}
     times, nodes, signs = ring_noise.kick_schedule(references, 1e-10, 5e-10)
     phases = np.array([(time - references[node]) / 1e-10 % 1 for time, node in zip(times, nodes)])
-    assert np.sort(phases) == pytest.approx((np.arange(ring_noise.KICKS) + 0.5) / ring_noise.KICKS)
+    assert np.sort(phases) == pytest.approx((np.arange(ring_noise.KICKS) + 0.5) / ring_noise.KICKS, rel=1e-9, abs=0)
     assert (np.diff(times) >= ring_noise.KICK_SPACING * 1e-10 - 1e-22).all()
     assert signs.sum() == 0
 
@@ -135,13 +136,13 @@ def test_signed_amplitudes_from_magnitudes():
     a_p = np.array([1.0, 2.0, 3.0])
     a_n = np.array([-0.5, -1.0, 0.5])
     p, n = ring_noise.signed_amplitudes(np.abs(a_p), np.abs(a_n), np.abs(a_p + a_n))
-    assert p == pytest.approx(a_p)
-    assert n == pytest.approx(a_n)
+    assert p == pytest.approx(a_p, rel=1e-9, abs=0)
+    assert n == pytest.approx(a_n, rel=1e-9, abs=0)
 
     # the larger output is taken positive, in either order
     n, p = ring_noise.signed_amplitudes(np.abs(a_n), np.abs(a_p), np.abs(a_p + a_n))
-    assert p == pytest.approx(a_p)
-    assert n == pytest.approx(a_n)
+    assert p == pytest.approx(a_p, rel=1e-9, abs=0)
+    assert n == pytest.approx(a_n, rel=1e-9, abs=0)
 
 
 def test_signed_amplitudes_reject_garbled_input():
@@ -173,8 +174,8 @@ def test_noise_table_reads_device_totals_and_flicker(tmp_path):
                                             [1e5, 1, 5e-11, 2e-11, 1e-11, 0, 6e-11]])
     table = ring_noise.read_noise_table(tmp_path / "t.txt")
     assert list(table) == ["n.xdut.nin1"]
-    assert table["n.xdut.nin1"][0] == pytest.approx([3e-10, 5e-11])
-    assert table["n.xdut.nin1"][1] == pytest.approx([2e-10, 2e-11])
+    assert table["n.xdut.nin1"][0] == pytest.approx([3e-10, 5e-11], rel=1e-9, abs=0)
+    assert table["n.xdut.nin1"][1] == pytest.approx([2e-10, 2e-11], rel=1e-9, abs=0)
 
 
 def test_noise_table_fails_when_missing_or_garbled(tmp_path):
