@@ -198,35 +198,37 @@ def test_edge_slews_fail_without_edges():
 
 # held currents of the frozen run
 
-def held_log(tmp_path, lines):
-    return write(tmp_path / "frozen.log", "Doing analysis at TEMP = 25\n" + "\n".join(lines) + "\n")
+def held_files(tmp_path, held, stepped):
+    for kind, values in (("held", held), ("stepped", stepped)):
+        for index, value in enumerate(values):
+            write(tmp_path / f"frozen_{index}.{kind}", f" vdd i(vedge{index})\n 7.0e-01 {value}\n")
 
 
 def test_held_currents_and_conductances(tmp_path):
     # 2 mV more on the node: 1 ua less into it is 0.5 ms of conductance, a regenerating node the other way
-    log = held_log(tmp_path, ["held_current 0 1.0E-05", "held_stepped 0 9.0E-06",
-                              "held_current 1 -2.0E-05", "held_stepped 1 -1.9E-05"])
-    current, conductance = noise.read_held_currents(log, 2)
+    held_files(tmp_path, ["1.0e-05", "-2.0e-05"], ["9.0e-06", "-1.9e-05"])
+    current, conductance = noise.read_held_currents(tmp_path, "frozen", 2)
     np.testing.assert_allclose(current, [1e-5, -2e-5])
     np.testing.assert_allclose(conductance, [0.5e-3, -0.5e-3])
 
 
-@pytest.mark.parametrize("lines", [
-    ["held_current 0 1.0E-05"],
-    ["held_current 0 1.0E-05", "held_stepped 0 9.0E-06", "held_current 0 1.0E-05"],
-    ["held_current 0 x", "held_stepped 0 9.0E-06"],
-    ["held_current 0", "held_stepped 0 9.0E-06"],
-    ["held_current 0 0", "held_stepped 0 9.0E-06"],
-    ["held_current 3 1.0E-05", "held_stepped 0 9.0E-06"],
+@pytest.mark.parametrize("held, stepped", [
+    (["1.0e-05"], []),
+    (["x"], ["9.0e-06"]),
+    (["0"], ["9.0e-06"]),
+    (["nan"], ["9.0e-06"]),
 ])
-def test_garbled_held_currents_fail(tmp_path, lines):
+def test_garbled_held_currents_fail(tmp_path, held, stepped):
+    held_files(tmp_path, held, stepped)
     with pytest.raises(SimulationError):
-        noise.read_held_currents(held_log(tmp_path, lines), 1)
+        noise.read_held_currents(tmp_path, "frozen", 1)
 
 
-def test_missing_frozen_log_fails(tmp_path):
-    with pytest.raises(SimulationError, match="missing"):
-        noise.read_held_currents(tmp_path / "none.log", 1)
+def test_held_current_of_another_source_fails(tmp_path):
+    write(tmp_path / "frozen_0.held", " vdd i(vedge1)\n 7.0e-01 1e-5\n")
+    write(tmp_path / "frozen_0.stepped", " vdd i(vedge1)\n 7.0e-01 1e-5\n")
+    with pytest.raises(SimulationError, match="vedge0"):
+        noise.read_held_currents(tmp_path, "frozen", 1)
 
 
 # edge time noise

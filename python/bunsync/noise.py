@@ -457,12 +457,10 @@ def _frozen_deck(inputs, edges, values, vectors, freqs, name):
             analyses.append(f"alter vedge{number} dc = {point[node]:.6f}")
         value = point[chain[index]]
         analyses += ["op",
-                     f"let held = i(vedge{index})",
-                     f"echo held_current {index} $&held",
+                     f"wrdata {name}_{index}.held i(vedge{index})",
                      f"alter vedge{index} dc = {value + CONDUCTANCE_STEP:.6f}",
                      "op",
-                     f"let held = i(vedge{index})",
-                     f"echo held_stepped {index} $&held",
+                     f"wrdata {name}_{index}.stepped i(vedge{index})",
                      f"alter vedge{index} dc = {value:.6f}",
                      f"noise v(hedge{index}) vheld0 dec {EDGE_POINTS_PER_DECADE} {start:.6e} {stop:.6e} 1",
                      "setplot previous",
@@ -486,34 +484,28 @@ set wr_singlescale
 """
 
 
-def read_held_currents(log, count):
-    """Current into each edge's held node and the node's conductance, from the frozen run's log.
+def read_held_currents(folder, name, count):
+    """Current into each edge's held node and the node's conductance, from the frozen run.
 
-    Each edge leaves two echo lines, the held source's current at the instant's voltage and with
-    the node CONDUCTANCE_STEP higher. The current is signed as it flows into the node from the
-    circuit, and the conductance is positive where the circuit pulls the node back.
+    Each edge leaves two files, the held source's current at the instant's voltage (.held) and
+    with the node CONDUCTANCE_STEP higher (.stepped). The current is signed as it flows into
+    the node from the circuit, and the conductance is positive where the circuit pulls the node
+    back.
     """
-    if not Path(log).is_file():
-        raise SimulationError(f"log {log} is missing")
-    found = {"held_current": {}, "held_stepped": {}}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        words = line.split()
-        if not words or words[0] not in found:
-            continue
-        try:
-            index, value = int(words[1]), float(words[2])
-        except (IndexError, ValueError):
-            raise SimulationError(f"{log}: unreadable line {line.strip()!r}") from None
-        if len(words) != 3 or index in found[words[0]] or not 0 <= index < count:
-            raise SimulationError(f"{log}: unexpected line {line.strip()!r}")
-        found[words[0]][index] = value
-    for kind, values in found.items():
-        if len(values) != count:
-            raise SimulationError(f"{log}: {len(values)} {kind} lines for {count} edges")
-    current = np.array([found["held_current"][index] for index in range(count)])
-    stepped = np.array([found["held_stepped"][index] for index in range(count)])
-    if not (np.isfinite(current).all() and np.isfinite(stepped).all()) or (current == 0).any():
-        raise SimulationError(f"{log}: a held current is zero or not finite")
+    values = {}
+    for kind in ("held", "stepped"):
+        found = []
+        for index in range(count):
+            path = Path(folder) / f"{name}_{index}.{kind}"
+            data = read_wrdata(path)
+            vector = f"i(vedge{index})"
+            if vector not in data or data[vector].size != 1:
+                raise SimulationError(f"{path}: no single value of {vector}")
+            found.append(float(data[vector][0]))
+        values[kind] = np.array(found)
+    current, stepped = values["held"], values["stepped"]
+    if (current == 0).any():
+        raise SimulationError(f"a held current of {name} is zero")
     return current, (current - stepped) / CONDUCTANCE_STEP
 
 
@@ -667,8 +659,8 @@ def paths(inputs, band, vctrl, freqs):
 
     # each edge frozen at its instant
     vectors = _flicker_vectors(inputs["netlist"], {**OUTPUT_CELLS, **DIVIDER_CELLS})
-    log = ngspice.run(_frozen_deck(inputs, edges, values, vectors, freqs, "noise_edges"), "noise_edges", folder)
-    currents, conductances = read_held_currents(log, len(edges))
+    ngspice.run(_frozen_deck(inputs, edges, values, vectors, freqs, "noise_edges"), "noise_edges", folder)
+    currents, conductances = read_held_currents(folder, "noise_edges", len(edges))
     times = []
     for index, (edge, current, conductance) in enumerate(zip(edges, currents, conductances)):
         spectra = read_noise(folder / f"noise_edges_{index}.noise", ["onoise_spectrum", *vectors], freqs)
