@@ -198,8 +198,8 @@ def test_settling_times_follow_the_sequencer():
     period = loop.REF_PERIOD
     edge = enable - loop.SEQUENCER_DELAY
     assert (edge - ref_start) / period == pytest.approx(round((edge - ref_start) / period), abs=1e-9)
-    assert release - enable == pytest.approx(8 * period)
-    assert stop - release == pytest.approx(80.5 * period)
+    assert release - enable == pytest.approx(8 * period, rel=1e-6, abs=0)
+    assert stop - release == pytest.approx(80.5 * period, rel=1e-6, abs=0)
     # fb_clk edges sit on whole periods, SETTLING_STEP behind the reference
     assert ((edge + loop.SETTLING_STEP) / period) % 1 == pytest.approx(0, abs=1e-9)
     assert edge > loop.SETTLE_TIME
@@ -215,11 +215,11 @@ def test_release_state_reads_the_ring_at_the_release_edge():
     data = settled_run()
     edge = 40 * NS - 0.05 * NS
     state = loop.release_state(data, 40 * NS, np.array([edge, edge + 4 * NS]), np.array([-120 * PS, -80 * PS]))
-    assert state["frequency"] == pytest.approx(5.1e9, rel=1e-6)
-    assert state["error"] == pytest.approx(-120 * PS)
+    assert state["frequency"] == pytest.approx(5.1e9, rel=1e-6, abs=0)
+    assert state["error"] == pytest.approx(-120 * PS, rel=1e-6, abs=0)
     assert state["vctrl"] == pytest.approx(0.33 + 1e-3 * edge / (60 * NS), abs=1e-7)
     slow = loop.release_state(settled_run(4.9e9), 40 * NS, np.array([edge]), np.array([0.0]))
-    assert slow["frequency"] == pytest.approx(4.9e9, rel=1e-6)
+    assert slow["frequency"] == pytest.approx(4.9e9, rel=1e-6, abs=0)
 
 
 def test_release_state_off_the_release_edge_fails():
@@ -245,7 +245,7 @@ def test_model_from_starts_at_the_run_frequency():
     plain = model.run(12, 0.34, 200 * PS)["error"]
     assert fast[1] < plain[1]
     vp0 = (5.05e9 - 5e9) / params.kp
-    assert fast == pytest.approx(model.run(12, 0.34, 200 * PS, vp0)["error"])
+    assert fast == pytest.approx(model.run(12, 0.34, 200 * PS, vp0)["error"], rel=1e-6, abs=0)
 
 
 def test_predicted_lock_carries_the_acquisition():

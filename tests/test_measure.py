@@ -67,8 +67,8 @@ def test_crossings_edge_name():
 
 def test_mean_frequency(sine):
     t, v, frequency, _ = sine
-    assert mean_frequency(t, v, 0.0) == pytest.approx(frequency, rel=1e-6)
-    assert mean_frequency(t, v, 0.0, start=2 * NS, stop=3 * NS) == pytest.approx(frequency, rel=1e-5)
+    assert mean_frequency(t, v, 0.0) == pytest.approx(frequency, rel=1e-6, abs=0)
+    assert mean_frequency(t, v, 0.0, start=2 * NS, stop=3 * NS) == pytest.approx(frequency, rel=1e-5, abs=0)
 
 
 def test_mean_frequency_needs_two_edges(sine):
@@ -152,7 +152,7 @@ def test_drift_after_good_run_never_locks():
 
 def test_static_phase_error():
     errors = np.concatenate((np.full(20, 300 * PS), np.tile([-4.0, -6.0], 8) * PS))
-    assert static_phase_error(errors) == pytest.approx(5 * PS)
+    assert static_phase_error(errors) == pytest.approx(5 * PS, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         static_phase_error(errors[-15:])
     errors[-3] = np.nan
@@ -171,15 +171,15 @@ def test_trajectory_error_of_known_difference():
     modelled = measured.copy()
     modelled[4] += 15 * PS
     modelled[7] -= 6 * PS
-    assert trajectory_error_pct(measured, modelled) == pytest.approx(5.0)
-    assert trajectory_error_pct(modelled, measured, step=300 * PS) == pytest.approx(5.0)
+    assert trajectory_error_pct(measured, modelled) == pytest.approx(5.0, rel=1e-6, abs=0)
+    assert trajectory_error_pct(modelled, measured, step=300 * PS) == pytest.approx(5.0, rel=1e-6, abs=0)
 
 
 def test_trajectory_error_catches_factor_of_two_and_sign():
     measured = decaying_step()
-    assert trajectory_error_pct(measured, 2 * measured) == pytest.approx(100.0)
-    assert trajectory_error_pct(measured, measured / 2) == pytest.approx(50.0)
-    assert trajectory_error_pct(measured, -measured) == pytest.approx(200.0)
+    assert trajectory_error_pct(measured, 2 * measured) == pytest.approx(100.0, rel=1e-6, abs=0)
+    assert trajectory_error_pct(measured, measured / 2) == pytest.approx(50.0, rel=1e-6, abs=0)
+    assert trajectory_error_pct(measured, -measured) == pytest.approx(200.0, rel=1e-6, abs=0)
 
 
 def test_model_error_starts_from_the_run_state():
@@ -191,9 +191,9 @@ def test_model_error_starts_from_the_run_state():
         return decaying_step(error0, cycles, 3.3)
 
     figure = model_error_pct(measured, simulate, 0.3312)
-    assert calls == [(11, 0.3312, pytest.approx(300 * PS))]
+    assert calls == [(11, 0.3312, pytest.approx(300 * PS, rel=1e-6, abs=0))]
     expected = np.max(np.abs(decaying_step(constant=3.3) - measured)) / (300 * PS) * 100
-    assert figure == pytest.approx(expected)
+    assert figure == pytest.approx(expected, rel=1e-6, abs=0)
     assert 2 < figure < 5
 
 
@@ -248,7 +248,7 @@ def test_settling_comparison_sees_the_overshoot(scale, above):
     assert (trajectory_error_pct(modelled, run, step=run[0]) > 20) == above
 
     # ten cycles after release see none of it
-    assert trajectory_error_pct(run[:11], modelled[:11]) == pytest.approx(0.0)
+    assert trajectory_error_pct(run[:11], modelled[:11]) == pytest.approx(0.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -275,14 +275,14 @@ def test_mean_power_of_step_on_uneven_grid():
     # dense before the step, sparse after, so a plain sample mean lands near 1 mA
     t = np.concatenate((np.linspace(0, 5, 501), [5.000001], np.linspace(5.5, 10, 10))) * NS
     i = np.where(t <= 5 * NS, -1e-3, -3e-3)
-    assert mean_power(t, i, 0.7, 0.0, 10 * NS) == pytest.approx(1.4e-3, rel=1e-5)
-    assert mean_power(t, i, 0.7, 6 * NS, 10 * NS) == pytest.approx(2.1e-3)
+    assert mean_power(t, i, 0.7, 0.0, 10 * NS) == pytest.approx(1.4e-3, rel=1e-5, abs=0)
+    assert mean_power(t, i, 0.7, 6 * NS, 10 * NS) == pytest.approx(2.1e-3, rel=1e-6, abs=0)
 
 
 def test_mean_power_interpolates_window_ends():
     t = uneven_grid(10 * NS, 37)
     i = -2e-3 * t / NS
-    assert mean_power(t, i, 0.7, 1.3 * NS, 7.7 * NS) == pytest.approx(0.7 * 2e-3 * 4.5)
+    assert mean_power(t, i, 0.7, 1.3 * NS, 7.7 * NS) == pytest.approx(0.7 * 2e-3 * 4.5, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="outside"):
         mean_power(t, i, 0.7, -1 * NS, 5 * NS)
 
@@ -312,8 +312,8 @@ def test_usable_range_widest_span():
     i_up[[0, 4, 10]] = 25e-6
     i_dn[7] = -20.8e-6
     # usable points 1-3 and 5-6 and 8-9, the first span being widest
-    assert usable_range(vctrl, i_up, i_dn, i_ref) == pytest.approx((0.15, 0.25))
-    assert usable_range(vctrl, i_up[::-1], i_dn[::-1], i_ref) == pytest.approx((0.45, 0.55))
+    assert usable_range(vctrl, i_up, i_dn, i_ref) == pytest.approx((0.15, 0.25), rel=1e-6, abs=0)
+    assert usable_range(vctrl, i_up[::-1], i_dn[::-1], i_ref) == pytest.approx((0.45, 0.55), rel=1e-6, abs=0)
 
 
 def test_usable_range_none():

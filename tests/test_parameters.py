@@ -75,14 +75,14 @@ def test_impedance_fit_of_an_rc():
     freq = np.logspace(4, 11, 141)
     z = rc_impedance(1500, 2.5e-12, freq)
     fit = parameters.fit_impedance(freq, z, -0.4 * z)
-    assert fit["r"] == pytest.approx(1500, rel=1e-4)
-    assert fit["c2"] == pytest.approx(2.5e-12, rel=0.01)
-    assert fit["tau"] == pytest.approx(1500 * 2.5e-12, rel=0.01)
-    assert fit["vbn_share"] == pytest.approx(-0.4)
+    assert fit["r"] == pytest.approx(1500, rel=1e-4, abs=0)
+    assert fit["c2"] == pytest.approx(2.5e-12, rel=0.01, abs=0)
+    assert fit["tau"] == pytest.approx(1500 * 2.5e-12, rel=0.01, abs=0)
+    assert fit["vbn_share"] == pytest.approx(-0.4, rel=1e-6, abs=0)
 
     halved = parameters.fit_impedance(freq, rc_impedance(750, 2.5e-12, freq), np.zeros(freq.size))
-    assert halved["r"] == pytest.approx(750, rel=1e-4)
-    assert halved["c2"] == pytest.approx(2.5e-12, rel=0.01)
+    assert halved["r"] == pytest.approx(750, rel=1e-4, abs=0)
+    assert halved["c2"] == pytest.approx(2.5e-12, rel=0.01, abs=0)
 
 
 def test_impedance_fit_rejects_bad_input():
@@ -100,8 +100,8 @@ def test_complex_wrdata(tmp_path):
     path.write_text(" frequency v(vbp) v(vbp) v(vbn) v(vbn)\n"
                     " 1e4 1500 -0.5 -500 0.1\n 1e5 1499 -5 -499 1\n")
     data = parameters.read_wrdata_complex(path)
-    assert data["v(vbp)"][1] == pytest.approx(1499 - 5j)
-    assert data["v(vbn)"][0] == pytest.approx(-500 + 0.1j)
+    assert data["v(vbp)"][1] == pytest.approx(1499 - 5j, rel=1e-6, abs=0)
+    assert data["v(vbn)"][0] == pytest.approx(-500 + 0.1j, rel=1e-6, abs=0)
 
     path.write_text(" frequency v(vbp) v(vbn)\n 1e4 1500 -500\n 1e5 1499 -499\n")
     with pytest.raises(SimulationError):
@@ -136,9 +136,9 @@ def test_comparisons_give_charge_and_step():
     assert len(rows) == parameters.CORE_CYCLES
     for row in rows:
         assert row["error"] == pytest.approx(300e-12, abs=2e-12)
-        assert row["charge"]["vctrl"] == pytest.approx(-30e-6 * 300e-12, rel=0.01)
-        assert row["charge"]["vbp"] == pytest.approx(30e-6 * 300e-12, rel=0.01)
-        assert row["step"] == pytest.approx(-30e-6 * 300e-12 / 40e-12, rel=0.01)
+        assert row["charge"]["vctrl"] == pytest.approx(-30e-6 * 300e-12, rel=0.01, abs=0)
+        assert row["charge"]["vbp"] == pytest.approx(30e-6 * 300e-12, rel=0.01, abs=0)
+        assert row["step"] == pytest.approx(-30e-6 * 300e-12 / 40e-12, rel=0.01, abs=0)
 
     leading = parameters._comparisons(comparison_waveforms(-300e-12, -30e-6, 0.0), 0.7, pumps)
     assert leading[0]["error"] == pytest.approx(-300e-12, abs=2e-12)
@@ -157,19 +157,19 @@ def test_loop_parameters_follow_the_measured_signs():
     pumps = {"icp1": -31e-6, "icp2": -31e-6, "c1": 40e-12, "overlap": 50e-12, "mismatch": 0.02}
     impedance = {"r": 1500.0, "c2": 2.5e-12, "tau": 3.75e-9, "vbn_share": -0.4}
     params = parameters.loop_parameters(20, gains, pumps, impedance)
-    assert params.kp == pytest.approx(-12e9 - 0.4 * 20e9)
-    assert params.icp2 == pytest.approx(-31e-6)
-    assert params.mismatch == pytest.approx(0.02)
+    assert params.kp == pytest.approx(-12e9 - 0.4 * 20e9, rel=1e-6, abs=0)
+    assert params.icp2 == pytest.approx(-31e-6, rel=1e-6, abs=0)
+    assert params.mismatch == pytest.approx(0.02, rel=1e-6, abs=0)
     swapped = parameters.loop_parameters(20, gains, dict(pumps, icp2=31e-6), impedance, ratio=0.5)
-    assert swapped.icp2 == pytest.approx(15.5e-6)
+    assert swapped.icp2 == pytest.approx(15.5e-6, rel=1e-6, abs=0)
     assert math.copysign(1, swapped.kp * swapped.icp2) < 0
 
 
 def test_pump_mismatch_follows_the_detector_output():
     levels = {"vctrl": np.array([0.3, 0.4]), "up": np.array([110e-6, 110e-6]), "down": np.array([100e-6, 100e-6])}
     # pump 1 sinks while the detector's up is high when icp1 is negative
-    assert parameters.pump_mismatch(levels, 0.35, -1e-4) == pytest.approx(-10 / 105)
-    assert parameters.pump_mismatch(levels, 0.35, 1e-4) == pytest.approx(10 / 105)
+    assert parameters.pump_mismatch(levels, 0.35, -1e-4) == pytest.approx(-10 / 105, rel=1e-6, abs=0)
+    assert parameters.pump_mismatch(levels, 0.35, 1e-4) == pytest.approx(10 / 105, rel=1e-6, abs=0)
     levels["down"] = np.array([0.0, 0.0])
     with pytest.raises(SimulationError):
         parameters.pump_mismatch(levels, 0.35, 1e-4)
@@ -178,8 +178,8 @@ def test_pump_mismatch_follows_the_detector_output():
 def test_release_step_of_the_preset_switch():
     time = np.linspace(0, 3e-9, 3001)
     vctrl = np.where(time < 2e-9, 0.3365, 0.3365 - 1.3e-3 * (1 - np.exp(-(time - 2e-9) / 20e-12)))
-    assert parameters.release_step(time, vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(-1.3e-3, rel=1e-6)
-    assert parameters.release_step(time, 0.673 - vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(1.3e-3, rel=1e-6)
+    assert parameters.release_step(time, vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(-1.3e-3, rel=1e-6, abs=0)
+    assert parameters.release_step(time, 0.673 - vctrl, 2e-9, 3e-9, 0.3365) == pytest.approx(1.3e-3, rel=1e-6, abs=0)
     with pytest.raises(SimulationError, match="not at the preset level"):
         parameters.release_step(time, vctrl, 2e-9, 3e-9, 0.34)
     with pytest.raises(SimulationError, match="does not hold"):
@@ -192,8 +192,8 @@ def test_loop_capacitors_of_the_top_level():
     from bunsync.blocks import loop_capacitors
 
     c1, c2 = loop_capacitors("c1 vctrl vss {160p*cap_scale}\nc2 vbp vss {10p*cap_scale}\n", 1.15)
-    assert c1 == pytest.approx(184e-12)
-    assert c2 == pytest.approx(11.5e-12)
+    assert c1 == pytest.approx(184e-12, rel=1e-6, abs=0)
+    assert c2 == pytest.approx(11.5e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         loop_capacitors("c1 vctrl vss {160p*cap_scale}\n", 1.0)
     with pytest.raises(ValueError):
@@ -249,7 +249,7 @@ def test_ring_run_to_its_own_stop(ring_inputs, monkeypatch):
     frequencies = parameters.ring_frequencies(ring_inputs, points, "slow", stops=[6.5e-9, parameters.RING_STOP])
     assert decks["slow_0"] == (6.5e-9, parameters.RING_STEP)
     assert decks["slow_1"] == (parameters.RING_STOP, parameters.RING_STEP)
-    assert frequencies == pytest.approx([0.7e9, 2.8e9], rel=1e-3)
+    assert frequencies == pytest.approx([0.7e9, 2.8e9], rel=1e-3, abs=0)
 
     # 0.7 ghz gives one rising edge in the usual window after the start-up
     with pytest.raises(ValueError, match="rising crossing"):
@@ -262,7 +262,7 @@ def test_ring_run_again_at_the_fine_step(ring_inputs, monkeypatch):
     frequencies = parameters.ring_frequencies(ring_inputs, [(6, 0.35, 0.3)] * 2, "fine")
     assert decks["fine_0"][1] == parameters.RING_STEP
     assert decks["fine_1"][1] == parameters.RING_FINE_STEP
-    assert frequencies == pytest.approx([5e9, 5e9], rel=1e-3)
+    assert frequencies == pytest.approx([5e9, 5e9], rel=1e-3, abs=0)
 
 
 def test_ring_run_measured_from_its_own_start(ring_inputs, monkeypatch):
@@ -271,5 +271,5 @@ def test_ring_run_measured_from_its_own_start(ring_inputs, monkeypatch):
     points = [(3, 0.35, 0.3)] * 2
     frequencies = parameters.ring_frequencies(ring_inputs, points, "start", stops=[2.5e-9] * 2,
                                               settles=[1.0e-9, 0.2e-9])
-    assert frequencies[0] == pytest.approx(4e9, rel=1e-3)
+    assert frequencies[0] == pytest.approx(4e9, rel=1e-3, abs=0)
     assert frequencies[1] < 3.8e9

@@ -72,7 +72,7 @@ def test_free_running_fb_period_is_n_over_f():
     loop.apply(n=10, band=1)
     loop.advance(400e-9)
     f1 = 4e9 - 30e9 * (0.3 - 0.35)
-    assert loop.fb_edges[len(periods) + 1] - last == pytest.approx(10 / f1, rel=1e-9)
+    assert loop.fb_edges[len(periods) + 1] - last == pytest.approx(10 / f1, rel=1e-9, abs=0)
     np.testing.assert_allclose(np.diff(loop.fb_edges[len(periods) + 1:]), 10 / f1, rtol=1e-9)
 
 
@@ -127,7 +127,7 @@ def test_holdover_keeps_the_frequency():
     assert periods.size > 250
     assert loop.vctrl == held
     np.testing.assert_allclose(periods[-100:], 20 / table().frequency(1, held), rtol=1e-9)
-    assert periods[-1] == pytest.approx(PERIOD, rel=1e-4)
+    assert periods[-1] == pytest.approx(PERIOD, rel=1e-4, abs=0)
 
 
 def test_stopped_reference_with_the_detector_on_holds_dn():
@@ -139,7 +139,7 @@ def test_stopped_reference_with_the_detector_on_holds_dn():
 
     # fb_clk keeps coming, and dn drives vctrl up at the pump current
     assert len(loop.fb_edges) > 110
-    assert loop.vctrl == pytest.approx(vctrl + 105e-6 * 40 * PERIOD / 200e-12, rel=0.05)
+    assert loop.vctrl == pytest.approx(vctrl + 105e-6 * 40 * PERIOD / 200e-12, rel=0.05, abs=0)
 
 
 def test_preset_time_constant():
@@ -147,9 +147,9 @@ def test_preset_time_constant():
     loop.apply(preset=True)
     tau = 30 * 200e-12
     loop.advance(tau)
-    assert loop.vctrl - 0.3365 == pytest.approx((0.2 - 0.3365) * math.exp(-1), rel=1e-4)
+    assert loop.vctrl - 0.3365 == pytest.approx((0.2 - 0.3365) * math.exp(-1), rel=1e-4, abs=0)
     loop.advance(3 * tau)
-    assert loop.vctrl - 0.3365 == pytest.approx((0.2 - 0.3365) * math.exp(-3), rel=1e-4)
+    assert loop.vctrl - 0.3365 == pytest.approx((0.2 - 0.3365) * math.exp(-3), rel=1e-4, abs=0)
 
     # released, vctrl stays where the switch left it
     loop.apply(preset=False)
@@ -165,12 +165,12 @@ def test_preset_release_step():
     loop.advance(1e-9)
     held = loop.vctrl
     loop.apply(preset=False)
-    assert loop.vctrl - held == pytest.approx(-1.3e-3)
+    assert loop.vctrl - held == pytest.approx(-1.3e-3, rel=1e-6, abs=0)
 
     # only an opening switch leaves its charge
     loop.apply(preset=False)
     loop.apply(cp_en=True)
-    assert loop.vctrl - held == pytest.approx(-1.3e-3)
+    assert loop.vctrl - held == pytest.approx(-1.3e-3, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         LoopPlant(params(), table(), references(0), preset_level=0.3365, preset_resistance=30, window=400e-12,
                   vctrl=0.3365, release_step=float("nan"))
@@ -250,11 +250,11 @@ def test_band_table_from_a_curve(tmp_path):
         f"{band},{v:.3f},0.3,{(2 + band) * (1.5 - v):.4f}\n" for band in range(3) for v in (0.2, 0.3, 0.4))
     loaded = load_band_table(write(tmp_path / "good.csv", "# generated\n" + text))
     assert loaded.bands == 3
-    assert loaded.frequency(2, 0.3) == pytest.approx(4 * 1.2e9)
+    assert loaded.frequency(2, 0.3) == pytest.approx(4 * 1.2e9, rel=1e-6, abs=0)
     extended = load_band_table(tmp_path / "good.csv", reach=(0.05, 7e9))
-    assert extended.frequency(2, 0.05) == pytest.approx(7e9)
-    assert extended.frequency(0, 0.05) == pytest.approx(2 * 1.3e9 * 7e9 / (4 * 1.3e9))
-    assert extended.frequency(0, 0.3) == pytest.approx(2 * 1.2e9)
+    assert extended.frequency(2, 0.05) == pytest.approx(7e9, rel=1e-6, abs=0)
+    assert extended.frequency(0, 0.05) == pytest.approx(2 * 1.3e9 * 7e9 / (4 * 1.3e9), rel=1e-6, abs=0)
+    assert extended.frequency(0, 0.3) == pytest.approx(2 * 1.2e9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [

@@ -205,7 +205,7 @@ def test_table_grid():
     grid = table_grid(0.2, 0.34, 0.45)
     assert grid[0] == 0.2 and grid[2] == 0.34 and grid[-1] == 0.45
     assert np.all(np.diff(grid) > 0)
-    assert grid[3] - grid[2] == pytest.approx(0.35 * 0.11)
+    assert grid[3] - grid[2] == pytest.approx(0.35 * 0.11, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         table_grid(0.2, 0.5, 0.45)
 
@@ -225,7 +225,7 @@ def test_band_table_follows_each_measured_preset():
     presets[5] *= 1.03
     curves = {band: ring(band, grid) for band in (0, 4, 7)}
     table = band_table(grid, curves, presets, 2)
-    assert table.frequency(5, grid[2]) == pytest.approx(presets[5], rel=1e-12)
+    assert table.frequency(5, grid[2]) == pytest.approx(presets[5], rel=1e-12, abs=0)
     assert np.allclose(table.freq[5], 1.03 * ring(5, grid), rtol=1e-9)
     assert np.allclose(table.freq[6], ring(6, grid), rtol=1e-9)
 
@@ -255,10 +255,10 @@ def test_drift_moves_one_band():
     table = synthetic_table()
     scale = drift_scale(table, 0.34, 4)
     # band 3 now runs where band 4 did, so a search would end on band 3
-    assert scale == pytest.approx(1.48 / 1.36)
-    assert scaled_table(table, scale).frequency(4, 0.34) == pytest.approx(table.frequency(4, 0.34) * 1.48 / 1.36)
-    assert scaled_table(table, 1 / scale).frequency(4, 0.34) == pytest.approx(table.frequency(3, 0.34))
-    assert drift_scale(table, 0.34, 0) == pytest.approx(1.72 / 1.84)
+    assert scale == pytest.approx(1.48 / 1.36, rel=1e-6, abs=0)
+    assert scaled_table(table, scale).frequency(4, 0.34) == pytest.approx(table.frequency(4, 0.34) * 1.48 / 1.36, rel=1e-6, abs=0)
+    assert scaled_table(table, 1 / scale).frequency(4, 0.34) == pytest.approx(table.frequency(3, 0.34), rel=1e-6, abs=0)
+    assert drift_scale(table, 0.34, 0) == pytest.approx(1.72 / 1.84, rel=1e-6, abs=0)
 
 
 def test_stale_scale_leaves_the_band():
@@ -268,7 +268,7 @@ def test_stale_scale_leaves_the_band():
     scale = stale_scale(table, 6, target, limits)
     low, high = band_span(scaled_table(table, scale), 6, limits)
     assert not low <= target <= high
-    assert max(low / target, target / high) == pytest.approx(1.03, rel=1e-9)
+    assert max(low / target, target / high) == pytest.approx(1.03, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         stale_scale(table, 6, target, limits, margin=100)
 
@@ -279,8 +279,8 @@ def test_settling_time_constant():
     time = np.linspace(0, 100e-9, 10001)
     tau = 6e-9
     voltage = np.where(time < 1e-9, 0.0, 0.336 * (1 - np.exp(-(time - 1e-9) / tau)))
-    assert settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3)
-    assert settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3)
+    assert settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3, abs=0)
+    assert settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3, abs=0)
     with pytest.raises(ValueError):
         settling_time_constant(time[:2000], voltage[:2000])
     with pytest.raises(ValueError):
@@ -366,9 +366,9 @@ def test_model_loops_take_the_pump_scale_from_zeta():
     # pumps 1.2 times the printed 5.0 ghz currents give zeta sqrt(1.2) times higher
     loops = module.model_loops(model_output(ratio=1.2))
     assert sorted(loops) == [10, 12, 16, 20]
-    assert loops[20].params.icp1 == pytest.approx(-105e-6 * 1.2, rel=1e-3)
+    assert loops[20].params.icp1 == pytest.approx(-105e-6 * 1.2, rel=1e-3, abs=0)
     plain = module.model_loops(model_output())
-    assert loops[10].zeta() / plain[10].zeta() == pytest.approx(math.sqrt(1.2), rel=1e-3)
+    assert loops[10].zeta() / plain[10].zeta() == pytest.approx(math.sqrt(1.2), rel=1e-3, abs=0)
 
 
 def test_model_loops_garbled():
@@ -390,11 +390,11 @@ def test_model_loops_garbled():
 
 def test_ring_window_in_cycles_of_the_guess():
     settle, stop = ring_window(2e9, settle_cycles=3, cycles=3)
-    assert settle == pytest.approx(1.5e-9)
+    assert settle == pytest.approx(1.5e-9, rel=1e-6, abs=0)
     assert stop == pytest.approx(3.0e-9, abs=1e-12)
     # a fast ring still gets the shortest start-up
     settle, stop = ring_window(20e9, settle_cycles=3, cycles=3)
-    assert settle == pytest.approx(0.5e-9)
+    assert settle == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     assert stop == pytest.approx(0.65e-9, abs=1e-12)
     # the stop time is a whole number of picoseconds
     assert ring_window(3.3e9)[1] * 1e12 == pytest.approx(round(ring_window(3.3e9)[1] * 1e12), abs=1e-6)
@@ -410,7 +410,7 @@ def test_ring_window_garbled():
 
 def test_curve_guesses_follow_the_current():
     guesses = curve_guesses(4e9, [2e-3, 1e-3, 0.5e-3], 1e-3)
-    assert guesses == pytest.approx([8e9, 4e9, 2e9])
+    assert guesses == pytest.approx([8e9, 4e9, 2e9], rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         curve_guesses(4e9, [2e-3, 0.0], 1e-3)
     with pytest.raises(ValueError):
@@ -419,10 +419,10 @@ def test_curve_guesses_follow_the_current():
 
 def test_preset_guesses_take_the_period_linear_in_the_code():
     guesses = preset_guesses(2e9, 8e9, 8)
-    assert guesses[0] == pytest.approx(2e9)
-    assert guesses[-1] == pytest.approx(8e9)
+    assert guesses[0] == pytest.approx(2e9, rel=1e-6, abs=0)
+    assert guesses[-1] == pytest.approx(8e9, rel=1e-6, abs=0)
     # periods 500 ps to 125 ps in seven equal steps
-    assert 1 / guesses[3] == pytest.approx(500e-12 - 3 * 375e-12 / 7)
+    assert 1 / guesses[3] == pytest.approx(500e-12 - 3 * 375e-12 / 7, rel=1e-6, abs=0)
     assert (np.diff(guesses) > 0).all()
     for slowest, fastest in ((8e9, 2e9), (0.0, 2e9), (2e9, 2e9)):
         with pytest.raises(ValueError):
@@ -433,8 +433,8 @@ def test_preset_guesses_take_the_period_linear_in_the_code():
 
 def test_ratio_guesses_scale_the_other_band():
     guesses = ratio_guesses([10e9, 5e9, 2e9], 5e9, 3e9, margin=0.5)
-    assert guesses == pytest.approx([3e9, 1.5e9, 0.6e9])
-    assert ratio_guesses([10e9, 5e9], 5e9, 3e9)[0] == pytest.approx(0.85 * 6e9)
+    assert guesses == pytest.approx([3e9, 1.5e9, 0.6e9], rel=1e-6, abs=0)
+    assert ratio_guesses([10e9, 5e9], 5e9, 3e9)[0] == pytest.approx(0.85 * 6e9, rel=1e-6, abs=0)
     for curve, preset, margin in (([10e9, 0.0], 3e9, 0.85), ([10e9], -3e9, 0.85), ([10e9], 3e9, 1.5)):
         with pytest.raises(ValueError):
             ratio_guesses(curve, 5e9, preset, margin=margin)
@@ -534,12 +534,12 @@ def test_relock_sequence_garbled():
 def test_extend_curve_carries_the_inner_slopes():
     grid = np.array([0.2, 0.3, 0.35, 0.4, 0.5])
     curve = extend_curve(grid, [np.nan, 4e9, 3.5e9, 3e9, np.nan])
-    assert curve[0] == pytest.approx(5e9)
-    assert curve[-1] == pytest.approx(2e9)
-    assert curve[1:-1] == pytest.approx([4e9, 3.5e9, 3e9])
+    assert curve[0] == pytest.approx(5e9, rel=1e-6, abs=0)
+    assert curve[-1] == pytest.approx(2e9, rel=1e-6, abs=0)
+    assert curve[1:-1] == pytest.approx([4e9, 3.5e9, 3e9], rel=1e-6, abs=0)
     # a steep slow side stops at the floor
     steep = extend_curve(grid, [np.nan, 4e9, 3.5e9, 1e9, np.nan])
-    assert steep[-1] == pytest.approx(0.2e9)
+    assert steep[-1] == pytest.approx(0.2e9, rel=1e-6, abs=0)
 
 
 def test_extend_curve_garbled():
