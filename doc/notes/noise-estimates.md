@@ -1,6 +1,6 @@
 # Device-noise estimates of the control path
 
-The model bench feeds the loop model with device-noise estimates of the bias generator, one pump, the divider and detector edges and the reference, all made at the corner of the run by python/bunsync/noise.py. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure below is an estimate from .noise at an operating point, or from kT/C over a slew. The ASAP7 model cards set no noise parameters, so every flicker figure rests on the BSIM-CMG defaults.
+The model bench feeds the loop model with device-noise estimates of the bias generator, one pump, the detector's input edges, the divider and output paths and the reference, all made at the corner of the run by python/bunsync/noise.py. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure below is an estimate from .noise at an operating point, or from kT/C over a slew. The ASAP7 model cards set no noise parameters, so every flicker figure rests on the BSIM-CMG defaults.
 
 ## Functions
 
@@ -8,7 +8,7 @@ The model bench feeds the loop model with device-noise estimates of the bias gen
 |---|---|---|
 | `bias_generator(inputs, vctrl, kn, kp, freqs)` | {group: S_f} in Hz²/Hz for "bias amplifier", "bias replica" and "loop resistor" | frequency |
 | `pump(inputs, vctrl, freqs)` | noise current into the output of one pump with both switches on, A²/Hz | current_vctrl, current_vbp (weighted by the model bench) |
-| `detector_and_dividers(inputs, freqs)` | phase noise of the fb edge at 250 MHz, referred to the detector input, rad²/Hz | divider |
+| `paths(inputs, band, vctrl, freqs)` | {"divider path", "output path", "detector"}: Spectrum (total and 1/f part) of the divider path at 250 MHz, the output path at 5 GHz and the detector's input edges at 250 MHz, rad²/Hz | divider, unshaped, divider |
 | `reference(freqs)` | the reference floor of −150 dBc/Hz as rad²/Hz (2·10^(L/10), single-sided) | reference |
 
 `inputs` is the dictionary of `bunsync.ngspice.signoff_inputs()`, and `freqs` a strictly increasing grid in Hz. Every spectrum is single-sided. A missing or aborted run, a missing vector, a negative or unreadable density, or a sweep that does not cover `freqs` raises SimulationError.
@@ -23,13 +23,13 @@ Each group sums ngspice's per-device spectra of the bias subcircuit's transistor
 
 One pump with both switches on, as during the detector's reset overlap, drives vctrl held at the given level through a zero-volt source, and a current-controlled source turns the current into a voltage of 1 V/A for .noise. Only the pump's own devices are summed. The bias generator and the second pump set its bias, with C2 on vbp.
 
-## Divider and detector edges
+## Detector edges
 
-This is an estimate of its own. Each edge node on the fb path and at the detector's inputs (div_half, the divider's output select node t2, fb_clk, and the detector's inverted inputs fbn and refn) is taken to carry its kT/C noise at the moment of the edge that the detector acts on, independent from edge to edge. The variance of each node is the integral of its .noise spectrum from 10 MHz to 10 THz with the clocks stopped, when the node sits at a rail with its driver on. A transient of div2, divn (N = 20) and the detector, driven at 5 GHz and 250 MHz through inverters with real edges, gives each node's slew at vdd/2. The time errors add as σ_t² = Σ v²/slew², and a white edge error of σ_t at f_ref becomes S_φ = 2·(2π·f_ref·σ_t)²/f_ref.
+The divider and output paths are the subject of the design note on the noise of the divider and output paths, which replaced this section's divider nodes. The detector's inverted inputs (fbn and refn) keep the estimate below, which at first also covered div_half, the divider's output select node t2 and fb_clk, each clocked from ideal inverters. Each edge node is taken to carry its kT/C noise at the moment of the edge that the detector acts on, independent from edge to edge. The variance of each node is the integral of its .noise spectrum from 10 MHz to 10 THz with the clocks stopped, when the node sits at a rail with its driver on. A transient of div2, divn (N = 20) and the detector, driven at 5 GHz and 250 MHz through inverters with real edges, gives each node's slew at vdd/2. The time errors add as σ_t² = Σ v²/slew², and a white edge error of σ_t at f_ref becomes S_φ = 2·(2π·f_ref·σ_t)²/f_ref.
 
 The dividers' dynamic nodes leave no operating point at ff, so both decks carry a 1 GΩ shunt on every node (rshunt). Against drivers of a few kΩ its noise does not count, and the variances at tt moved by less than 30 % with it.
 
-| Figure (schematic, short runs of the function) | tt | ff |
+| Figure (schematic, short runs of the first function, divider nodes included) | tt | ff |
 |---|---|---|
 | Equivalent capacitance of the nodes, kT over the variance (fF) | 0.32 to 1.56 | |
 | Slews at vdd/2 (V/ns) | 31 (div_half) to 121 (refn) | |
