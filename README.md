@@ -88,22 +88,31 @@ The estimated-load figures come from single-bench runs at ss (`signoff sim signo
 
 ### The model bench
 
-The model bench measures the loop's parameters at each corner from block simulations in the same run: the band's preset frequency and, for each N, the band nearest the target, the control voltage where it runs there, and the ring's gains df/dvbn and df/dvbp with the other bias held (ring, both converters and the output buffer with its load, bias held by sources). Two transients of the detector, both pumps, the bias generator, C1 and C2, wired as the top level wires them, with fb_clk 300 ps behind and ahead of the reference, give each pump's signed current, C1 and the reset overlap. An ac run of the same circuit with vctrl held gives the loop resistor and C2 at vbp, and how far vbn follows vbp through the replica loop, which the proportional gain kp includes. The linear face then gives bandwidth, peaking and ζ for each N. At 5.0 GHz the noise sources are shaped by the closed loop and integrated from 10 kHz to 100 MHz.
+The model bench measures the loop's parameters at each corner from block simulations in the same run, with the functions of python/bunsync/parameters.py that the loop and relock benches also use: the band's preset frequency and, for each N, the band nearest the target, the control voltage where it runs there, and the ring's gains df/dvbn and df/dvbp with the other bias held (ring, both converters and the output buffer with its load, bias held by sources). Two transients of the detector, both pumps, the bias generator, C1 and C2, wired as the top level wires them, with fb_clk 300 ps behind and ahead of the reference, give each pump's signed current, C1 and the reset overlap, and the pumps' DC currents give their mismatch. An ac run of the same circuit with vctrl held gives the loop resistor and C2 at vbp, and how far vbn follows vbp through the replica loop, which the proportional gain kp includes. The linear face then gives bandwidth, peaking and ζ for each N. At 5.0 GHz the noise sources are shaped by the closed loop and integrated from 10 kHz to 100 MHz.
 
-| Figure (model bench, schematic blocks) | tt | ss | ff |
+The sources are the ring (impulse sensitivity and .noise of one stage frozen over the cycle), the bias generator's amplifier, replica and output half-buffer, both pumps, the reference, the detector's input edges (kT/C over slew), and the two paths that leave the ring. The divider path (the divider converter, div2 and divn) sits inside the loop and is shaped like the reference. The output path (the output converter, outbuf and the duty corrector through trim) sits outside it and reaches clk_out unshaped. Both come from .noise of each edge frozen at its instant over that edge's slew, flicker included (design note on the noise of the divider and output paths). Every source carries its 1/f part apart, so the bench also prints rj_ps with every device's flicker times 10 and times 100, for information and not as a row.
+
+The ASAP7 model cards set no noise parameters, so every flicker part rests on the BSIM-CMG defaults. The reference floor of −150 dBc/Hz at 250 MHz is the project's assumption, not a figure of the specification, and gives 0.12 to 0.15 ps of the total. Jitter and phase noise are estimates from device noise, because ngspice has no periodic noise analysis.
+
+| Figure (model bench, model on schematic block simulations) | tt | ss | ff |
 |---|---|---|---|
 | ζ, N = 10 to 20 | 0.94 to 0.98 | 1.13 to 1.17 | 0.71 to 0.76 |
-| pump current, C1 (with cap_scale) | 107 µA, 200 pF | 93 µA, 230 pF | 165 µA, 170 pF |
-| rj_ps, estimate | 3.26 | 3.86 | 2.50 |
+| pump current, C1 (with cap_scale), mismatch | 107 µA, 200 pF, −0.55 % | 93 µA, 230 pF, −0.38 % | 165 µA, 170 pF, −0.42 % |
+| rj_ps, estimate | 3.30 | 3.91 | 2.54 |
+| with every flicker part times 10, times 100 | 3.82, 7.22 | 4.52, 8.49 | 2.95, 5.59 |
 | ring, thermal / flicker | 1.75 / 0.08 ps | 2.65 / 0.12 ps | 1.20 / 0.06 ps |
 | bias amplifier | 1.28 ps | 1.51 ps | 1.00 ps |
 | bias replica | 1.81 ps | 1.71 ps | 1.49 ps |
 | loop resistor (output half-buffer) | 1.61 ps | 1.62 ps | 1.25 ps |
 | pump 1 / pump 2 | 0.06 / 0.09 ps | 0.06 / 0.11 ps | 0.05 / 0.07 ps |
-| reference floor (−150 dBc/Hz) | 0.13 ps | 0.12 ps | 0.15 ps |
-| dividers and detector (kT/C over slew) | 0.04 ps | 0.06 ps | 0.03 ps |
-| L(f) at 1 MHz, total | −102.1 dBc/Hz | −96.7 dBc/Hz | −109.5 dBc/Hz |
-| CPU time | 318 s | 326 s | 345 s |
+| divider path (in the loop) | 0.49 ps | 0.57 ps | 0.45 ps |
+| output path (outside the loop) | 0.18 ps | 0.24 ps | 0.15 ps |
+| detector input edges (kT/C over slew) | 0.02 ps | 0.03 ps | 0.02 ps |
+| reference floor (−150 dBc/Hz, assumed) | 0.13 ps | 0.12 ps | 0.15 ps |
+| L(f) at 1 MHz, total | −101.7 dBc/Hz | −96.5 dBc/Hz | −108.3 dBc/Hz |
+| CPU time | 277 s | 268 s | 291 s |
+
+The figures are from the model bench runs that generated the logic bench's loop parameters on this tree (`make loop-parameters`, model on schematic block simulations). With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at tt and ss. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
