@@ -112,7 +112,7 @@ The ASAP7 model cards set no noise parameters, so every flicker part rests on th
 | L(f) at 1 MHz, total | −101.7 dBc/Hz | −96.5 dBc/Hz | −108.3 dBc/Hz |
 | CPU time | 277 s | 268 s | 291 s |
 
-The figures are from the model bench runs that generated the logic bench's loop parameters on this tree (`make loop-parameters`, model on schematic block simulations). With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at tt and ss. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
+The figures are from the model bench runs that generated the logic bench's loop parameters on this tree (`make loop-parameters`, model on schematic block simulations). With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at every corner. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
