@@ -168,7 +168,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - moderate
      - The output path as an unshaped source and the divider path as an in-loop source beside the reference, each from .noise over its edges' slews at their operating points, flicker included.
      - model bench printing both sources at every corner
-     - covered: rj_output_path_ps and rj_divider_path_ps at every corner (model bench)
+     - covered: divider path 0.49, 0.57 and 0.45 ps and output path 0.18, 0.24 and 0.15 ps of rj_ps 3.30, 3.91 and 2.54 ps (estimate) at tt, ss and ff (model bench runs of this tree)
    * - DR22
      - Relock was counted from the change of div_sel at the sequencer, so the 5 to 6 cycles of the crossing from cfg_clk were left out.
      - minor
@@ -192,4 +192,4 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - moderate
      - The model bench prints rj_ps with every device's flicker scaled by 10 and by 100, as information. The docs state the flicker assumption and the reference level assumed. The bias generator's noisiest devices move to longer stacks where that is cheap.
      - model bench printing the scaled figures at every corner; README jitter section
-     - covered: rj_flicker_x10_ps and rj_flicker_x100_ps at every corner (model bench)
+     - covered: rj_ps 3.82, 4.52 and 2.95 ps with flicker times 10 and 7.22, 8.49 and 5.59 ps times 100 at tt, ss and ff; longer bias stacks gave 1 % on rj_ps and cut the usable control range by 60 to 85 mV, so they were not adopted (design note on the flicker sensitivity)
