@@ -99,6 +99,19 @@ def read_noise(path, vectors, freqs):
     return spectra
 
 
+def _noise_control(analyses):
+    return f""".control
+set num_threads=1
+set sqrnoise
+set wr_vecnames
+set wr_singlescale
+{analyses}
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
 def run_noise(body, output, source, freqs, folder, name, vectors=()):
     """Runs .noise of output against source and returns {vector: PSD on freqs}.
 
@@ -129,18 +142,7 @@ def run_noises(body, outputs, source, freqs, folder, name, vectors=()):
 
     # sqrnoise makes the spectra power densities, so devices add; the summary interval of
     # one point is what makes ngspice keep the per-device spectra
-    deck = f"""{name} noise
-{body}
-.control
-set num_threads=1
-set sqrnoise
-set wr_vecnames
-set wr_singlescale
-{analyses}
-{ngspice.DONE}
-.endc
-.end
-"""
+    deck = f"{name} noise\n{body}\n" + _noise_control(analyses)
     ngspice.run(deck, name, folder)
     return [read_noise(Path(folder) / data, names, freqs) for data in files]
 
@@ -472,16 +474,7 @@ vsupply vdd 0 {vdd}
 {_path_cells(vdd, corrector=False)}
 * held nodes, and each edge node's current as a voltage over 1 ohm
 {chr(10).join(sources)}
-.control
-set num_threads=1
-set sqrnoise
-set wr_vecnames
-set wr_singlescale
-{analyses}
-{ngspice.DONE}
-.endc
-.end
-"""
+""" + _noise_control(analyses)
 
 
 def read_held_currents(folder, name, count):
