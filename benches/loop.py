@@ -4,7 +4,8 @@
 The whole transistor loop would need about 41 CPU minutes a corner to settle, so the
 settling run uses a behavioural ring and dividers fitted at this corner, and a short run
 with every block on transistors starts in lock after a phase step. Both runs are
-simulated side by side. The model takes its parameters from block simulations made here.
+simulated side by side. The model takes its parameters from the block simulations of
+parameters.py made here, and is compared with both runs from each one's state at release.
 """
 
 import math
@@ -122,12 +123,11 @@ def deck_head(inputs, title, levels=(), extra=""):
     return "\n".join(lines) + "\n" + extra + BENCH_DRIVER
 
 
-def control(analysis, saves, data, kept=True):
+def control(analysis, saves, data):
     # keeping only the written vectors took 12 % off the whole transistor deck
-    keep = f"save {' '.join(saves)}" if kept else ""
     return f"""
 {CONTROL}
-{keep}
+save {' '.join(saves)}
 {analysis}
 wrdata {data} {' '.join(saves)}
 {DONE}
