@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 4dacf6d with an empty HOME, 8 cores; the runs at aa6e5e9 and 62667ce before it printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 599407c with an empty HOME, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -50,23 +50,23 @@ Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clon
 | runaway_margin: counted and detected frequency over the reach | ≥ 1.1 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
 | bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.3 to 16.7 MHz | 13.1 to 13.8 MHz | 18.4 to 18.5 MHz | model bench, model on block simulations | met |
 | peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.26 to 1.33 dB | 2.14 to 2.32 dB | model bench, model | met |
-| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.26 ps | 3.86 ps | 2.50 ps | model bench, model fed by device-noise estimates | met |
-| jitter_stretch (estimate) | ≤ 4 ps | 3.26 ps | 3.86 ps | 2.50 ps | model bench | stretch, met |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 42 | 28 | 26 | loop bench, settling run, schematic | met |
-| phase_error: static phase error | ≤ 25 ps | 5.29 ps | 6.04 ps | 2.11 ps | loop bench, settling run, schematic | met |
+| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.30 ps | 3.91 ps | 2.54 ps | model bench, model fed by device-noise estimates | met |
+| jitter_stretch (estimate) | ≤ 4 ps | 3.30 ps | 3.91 ps | 2.54 ps | model bench | stretch, met |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 31 | 29 | 23 | loop bench, settling run after the acquisition, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 3.57 ps | 6.09 ps | 2.01 ps | loop bench, settling run, schematic | met |
 | power: analog blocks at 5.0 GHz in lock (the controller waits for the flow's power report) | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW) | loop bench, transistor run, schematic | met (tt row) |
-| model_agreement: model against the transistor run | ≤ 20 % | 2.8 % | 3.8 % | 3.2 % | loop bench, model against transistor run | met |
+| model_agreement: the larger of the model against the settling run and against the transistor run | ≤ 20 % | 3.2 % (1.1 %) | 4.8 % (2.7 %) | 7.0 % (1.5 %) | loop bench, model from each run's state at release; transistor run in parentheses | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
 | duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % | duty bench, schematic | met |
-| relock_in_band: worst of the 12 ordered pairs of N | ≤ 100 cycles | 53 | 86 | 33 | relock bench, model on schematic block simulations, RTL | met |
-| relock_search: new N and a drifted remembered band | ≤ 300 cycles | 178 | 229 | 187 | relock bench | met |
-| cold_start (stretch) | ≤ 400 cycles | 138 | 189 | 168 | relock bench | stretch, met |
+| relock_in_band: worst of the 12 ordered pairs of N, from the write | ≤ 100 cycles | 57 | 90 | 41 | relock bench, model on schematic block simulations, RTL | met |
+| relock_search: new N and a drifted remembered band, from the write | ≤ 300 cycles | 192 | 230 | 195 | relock bench | met |
+| cold_start (stretch) | ≤ 400 cycles | 146 | 168 | 170 | relock bench | stretch, met |
 | logic_bench: failing cases | 0 | 0 of 100 | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
 | lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 400 ps | 482 ps | 356 ps | lockwin bench, schematic | met (project rows) |
 | route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
 
-Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run both were caught: the model bench found the loop unstable under the pump fault at tt, ss and ff (bandwidth_mhz = 0, 117 to 139 CPU s a corner), and 25 logic cases failed under the logic fault.
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run both were caught: the model bench found the loop unstable under the pump fault at tt, ss and ff (bandwidth_mhz = 0, 81 to 102 CPU s a corner), and 59 logic cases failed under the logic fault.
 
 ### The layout stand-in at ss
 
@@ -77,14 +77,14 @@ Every wire load on the nets of the ring (vco, delay_cell, band_cap) and of the b
 | range_low, range_high (vco bench) | 0.95, 7.04 GHz | 0.94, 6.94 GHz |
 | band 6 preset frequency (vco bench) | 4.41 GHz | 4.35 GHz |
 | smallest band overlap (vco bench) | 195 % | 195 % |
-| rj_ps at 5.0 GHz (model bench, estimate) | 3.93 ps | 3.86 ps |
+| rj_ps at 5.0 GHz (model bench, estimate) | 3.93 ps | 3.86 ps, 3.91 ps with the path sources |
 | power at 5.0 GHz (loop bench, transistor run) | 2.41 mW | 2.47 mW |
-| static phase error (loop bench, settling run) | 6.86 ps | 6.04 ps |
-| lock from release (loop bench, settling run) | 63 cycles | 28 cycles |
+| static phase error (loop bench, settling run) | 6.86 ps | 6.04 ps, 6.09 ps after the acquisition |
+| lock from release (loop bench, settling run) | 63 cycles | 28 cycles, 29 after the acquisition |
 | duty, 30 seeds at 2.5 and 5.0 GHz (duty bench) | 48.61 to 51.32 % | 48.68 to 51.36 % |
-| worst in-band relock (relock bench, model) | 95 cycles | 103 cycles, 86 with the acquisition before release |
+| worst in-band relock (relock bench, model) | 95 cycles | 103 cycles, 86 with the acquisition before release, 90 from the write |
 
-The estimated-load figures come from single-bench runs at ss (`signoff sim signoff/bunsync.toml BENCH --corner ss`) on the tree just before the loads were doubled: the model and relock benches and the loop bench with the loop resistor at its present 0.85 times, and the duty bench with the mended corrector. The vco bench's are from the CI run of commit 3b3f4c7, before the loop resistor change, since the vco bench and the ring's netlists were otherwise unchanged until the loads. The doubled-load figures are from the CI run above, except the 103 cycles of the in-band relock, which come from the CI run of commit fc8da3e, before the controller gained its phase acquisition. The ring slows by about 1.5 % at ss. The 5.0 GHz band at ss now presets within 0.5 % of its target, so the settling run locks sooner, while the relock bench's worst in-band pair moved past 100 cycles until the controller took out the phase error before release (design note on the in-band relock at ss).
+The estimated-load figures come from single-bench runs at ss (`signoff sim signoff/bunsync.toml BENCH --corner ss`) on the tree just before the loads were doubled: the model and relock benches and the loop bench with the loop resistor at its present 0.85 times, and the duty bench with the mended corrector. The vco bench's are from the CI run of commit 3b3f4c7, before the loop resistor change, since the vco bench and the ring's netlists were otherwise unchanged until the loads. The doubled-load figures are from the CI run of commit 4dacf6d, except the 103 cycles of the in-band relock, which come from the CI run of commit fc8da3e, before the controller gained its phase acquisition, and the figures after the comma, which are from the CI run above (path noise sources, the settling run's acquisition, relock from the write). The ring slows by about 1.5 % at ss. The 5.0 GHz band at ss now presets within 0.5 % of its target, so the settling run locks sooner, while the relock bench's worst in-band pair moved past 100 cycles until the controller took out the phase error before release (design note on the in-band relock at ss).
 
 ### The model bench
 
@@ -145,7 +145,7 @@ The figures are from `signoff sim signoff/bunsync.toml loop --corner CORNER` on 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
 
-The plots are generated by doc/plots.py from a whole `signoff run`, here the CI run of aa6e5e9 (or by `make plots` from single benches): tuning curves and the lock transient at tt, and phase noise by source at ss, the worst corner.
+The plots are generated by doc/plots.py from a whole `signoff run`, here the CI run of 599407c (or by `make plots` from single benches): tuning curves and the lock transient at tt, and phase noise by source at ss, the worst corner.
 
 ### The logic bench
 
@@ -192,7 +192,7 @@ The duty bench runs the ring with both converters, the duty-cycle corrector and 
 |---|---|---|---|
 | duty, 60 cases | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % |
 | ring mismatch off, seeds 1 to 5 at 5.0 GHz | 49.52 to 50.49 % | 49.65 to 50.70 % | 49.49 to 50.48 % |
-| CPU time | 312 s | 340 s | 437 s |
+| CPU time | 196 s | 218 s | 307 s |
 
 ### Control logic
 
@@ -239,27 +239,27 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 | reach (band 7 down to vctrl 0.05 V) | 11.65 GHz | 7.73 GHz | 17.53 GHz | vco and chain |
 | highest frequency counted to fb_clk and judged by the detector | 23.3 GHz | 15.5 GHz | 35.1 GHz | chain (every check passed to the top of its sweep) |
 | ripple on vctrl and vbp at 250 MHz | | 0.26, 3.9 µV | | spur |
-| CPU time | vco 294 s, chain 148 s | vco 301 s, chain 146 s, spur 296 s | vco 323 s, chain 162 s | |
+| CPU time | vco 215 s, chain 111 s | vco 209 s, chain 111 s, spur 180 s | vco 223 s, chain 114 s | |
 
 ### CI time
 
-The CI run of 62667ce (a fresh clone, empty HOME, 8 cores) took 1665 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 142 minutes, and the planted faults' runs to 11 more, 153 minutes in all against the 180 that keep a 2-core machine within CI's limit. The last CI run, of 4dacf6d, printed the same figures in 1671 s and 155 CPU minutes. The same benches in the run at aa6e5e9 took 1475 s and 136 minutes, so the CPU time moves by about a tenth with the machine's load.
+The CI run of 599407c (a fresh clone, empty HOME, CI=true, 8 cores) took 845 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 89.5 minutes, and the planted faults' runs to 6.2 more, 95.7 minutes in all against the 180 that keep a 2-core machine within CI's limit. The vco and chain benches, whose code did not change, took 0.60 to 0.65 times their CPU of the CI run of 4dacf6d (1671 s and 155 minutes), so this machine ran about 1.6 times faster than that run's. At that run's speed the sum would be about 155 minutes, the same as then.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 349 s | 342 s | 367 s |
-| chain | 180 s | 171 s | 189 s |
-| model | 350 s | 372 s | 387 s |
-| loop (fitting, settling run, transistor run) | 1231 s | 1193 s | 1246 s |
-| duty | 336 s | 378 s | 495 s |
-| relock | 73 s | 72 s | 72 s |
-| lockwin | 79 s | 70 s | 70 s |
-| spur | | 309 s | |
-| logic (no corners) | 172 s | | |
-| pump fault (model bench) | 140 s | 137 s | 165 s |
-| logic fault (logic bench) | 206 s | | |
+| vco | 215 s | 209 s | 223 s |
+| chain | 111 s | 111 s | 114 s |
+| model | 246 s | 251 s | 268 s |
+| loop (fitting, settling run, transistor run) | 774 s (128, 311, 335) | 733 s (127, 304, 302) | 718 s (107, 300, 311) |
+| duty | 196 s | 218 s | 307 s |
+| relock | 76 s | 92 s | 109 s |
+| lockwin | 47 s | 45 s | 35 s |
+| spur | | 180 s | |
+| logic (no corners) | 92 s | | |
+| pump fault (model bench) | 83 s | 81 s | 102 s |
+| logic fault (logic bench) | 105 s | | |
 
-In the CI run before (commit fc8da3e) the finished benches alone printed 193 minutes, with four runs unfinished. The cuts that brought the sum down are in the design notes on the CPU time of each bench: shorter ramps and runs in the ring benches, fewer and shorter block runs in the model and relock benches, the loop bench's reference placed in its transistor run and the lock window's input stage alone in its settling run, the duty bench's finer grid chosen once and shorter closed-loop runs, and the lockwin bench's bracket runs in place of a sweep.
+The loop bench's settling run now holds the eight cycles of the acquisition, the model bench its frozen path runs, and the relock bench two comparison runs and the held-bias ring runs at the 5.0 GHz point, while the loop bench's lag sweep, admittance and push runs are gone. The cuts that brought the sum under 180 minutes before are in the design notes on the CPU time of each bench.
 
 ### Notes on the figures
 
