@@ -110,9 +110,9 @@ The ASAP7 model cards set no noise parameters, so every flicker part rests on th
 | detector input edges (kT/C over slew) | 0.02 ps | 0.03 ps | 0.02 ps |
 | reference floor (−150 dBc/Hz, assumed) | 0.13 ps | 0.12 ps | 0.15 ps |
 | L(f) at 1 MHz, total | −101.7 dBc/Hz | −96.5 dBc/Hz | −108.3 dBc/Hz |
-| CPU time | 277 s | 268 s | 291 s |
+| CPU time | 246 s | 251 s | 268 s |
 
-The figures are from the model bench runs that generated the logic bench's loop parameters on this tree (`make loop-parameters`, model on schematic block simulations). With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at every corner. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
+The figures are from the CI run of 599407c (model on schematic block simulations). The model bench runs that generated the logic bench's loop parameters (`make loop-parameters`) printed the same figures. With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at every corner. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
@@ -138,9 +138,9 @@ model_error_pct is the larger of two comparisons, each with the large-signal mod
 | model against the settling run, against the transistor run | 3.2 %, 1.1 % | 4.8 %, 2.7 % | 7.0 %, 1.5 % |
 | settling run length | 80 cycles | 80 cycles | 80 cycles |
 | vctrl at release, transistor run | 0.3394 V | 0.3116 V | 0.3460 V |
-| CPU time: fitting, settling run, transistor run | 122, 358, 412 s | 126, 359, 356 s | 143, 357, 412 s |
+| CPU time: fitting, settling run, transistor run | 128, 311, 335 s | 127, 304, 302 s | 107, 300, 311 s |
 
-The figures are from `signoff sim signoff/bunsync.toml loop --corner CORNER` on this tree at each corner (schematic). Each acquisition slipped one cycle and ended with fb_clk several hundred picoseconds off and the ring 6 to 8 % below its target, since only the proportional path acts while preset holds vctrl (design note on the settling comparison).
+The figures are from the CI run of 599407c (schematic). Single-bench runs (`signoff sim signoff/bunsync.toml loop --corner CORNER`) on this tree printed the same figures. Each acquisition slipped one cycle and ended with fb_clk several hundred picoseconds off and the ring 6 to 8 % below its target, since only the proportional path acts while preset holds vctrl (design note on the settling comparison).
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
@@ -180,9 +180,9 @@ The relock bench closes the controller's RTL (Icarus under cocotb) around the la
 | worst relock with a search | 192 cycles | 230 cycles | 195 cycles |
 | cold start at N = 20 | 146 cycles | 168 cycles | 170 cycles |
 | lock window | 410 ps | 495 ps | 363 ps |
-| CPU time | 109 s | 107 s | 116 s |
+| CPU time | 76 s | 92 s | 109 s |
 
-The figures are from `signoff sim signoff/bunsync.toml relock --corner CORNER` on this tree (model on schematic block simulations, RTL in Icarus). The CI run of 4dacf6d, counting from the sequencer's change of div_sel with the pumps from a DC sweep and no release step, gave 53, 86 and 33 cycles in band.
+The figures are from the CI run of 599407c (model on schematic block simulations, RTL in Icarus). The CI run of 4dacf6d, counting from the sequencer's change of div_sel with the pumps from a DC sweep and no release step, gave 53, 86 and 33 cycles in band.
 
 ### The duty bench
 
