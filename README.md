@@ -40,7 +40,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the last CI run (`signoff run signoff/bunsync.toml` in a fresh clone at commit 599407c with an empty HOME, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the CI run of commit 599407c (`signoff run signoff/bunsync.toml` in a fresh clone with an empty HOME, 8 cores; the run at b5e1837 after it, which changed only the Makefile's bench targets and this file, printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -243,7 +243,7 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 
 ### CI time
 
-The CI run of 599407c (a fresh clone, empty HOME, CI=true, 8 cores) took 845 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 89.5 minutes, and the planted faults' runs to 6.2 more, 95.7 minutes in all against the 180 that keep a 2-core machine within CI's limit. The vco and chain benches, whose code did not change, took 0.60 to 0.65 times their CPU of the CI run of 4dacf6d (1671 s and 155 minutes), so this machine ran about 1.6 times faster than that run's. At that run's speed the sum would be about 155 minutes, the same as then.
+The CI run of 599407c (a fresh clone, empty HOME, CI=true, 8 cores) took 845 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 89.5 minutes, and the planted faults' runs to 6.2 more, 95.7 minutes in all against the 180 that keep a 2-core machine within CI's limit. The vco and chain benches, whose code did not change, took 0.60 to 0.65 times their CPU of the CI run of 4dacf6d (1671 s and 155 minutes), so this machine ran about 1.6 times faster than that run's. At that run's speed the sum would be about 155 minutes, the same as then. The run at b5e1837 took 863 s and 96.8 CPU minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
