@@ -574,8 +574,8 @@ def predicted_lock(params, table, preset, preset_resistance, release_step, acqui
     plant.advance(acquisition * period)
     plant.apply(preset=False)
     plant.advance(edges[-1])
-    acquired = plant.edge_errors()[:acquisition - 1]
-    errors = plant.edge_errors()[acquisition - 1:-1]
+    every = plant.edge_errors()
+    acquired, errors = every[:acquisition - 1], every[acquisition - 1:-1]
     periods = 1 / plant.cycle_frequency()[acquisition - 1:]
     cycles = []
     for tolerance in (0.01, SETTLED_ERROR / REF_PERIOD):

@@ -175,6 +175,18 @@ def test_pump_mismatch_follows_the_detector_output():
         parameters.pump_mismatch(levels, 0.35, 1e-4)
 
 
+def test_settling_time_constant():
+    time = np.linspace(0, 100e-9, 10001)
+    tau = 6e-9
+    voltage = np.where(time < 1e-9, 0.0, 0.336 * (1 - np.exp(-(time - 1e-9) / tau)))
+    assert parameters.settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3, abs=0)
+    assert parameters.settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3, abs=0)
+    with pytest.raises(ValueError):
+        parameters.settling_time_constant(time[:2000], voltage[:2000])
+    with pytest.raises(ValueError):
+        parameters.settling_time_constant(time, np.full(time.size, 0.3))
+
+
 def test_release_step_of_the_preset_switch():
     time = np.linspace(0, 3e-9, 3001)
     vctrl = np.where(time < 2e-9, 0.3365, 0.3365 - 1.3e-3 * (1 - np.exp(-(time - 2e-9) / 20e-12)))

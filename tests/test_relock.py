@@ -8,7 +8,7 @@ from bunsync.model import BandTable, LoopParameters
 from bunsync.relock import (band_span, band_table, crossing_cycles, curve_guesses, cycles_to_lock, drift_scale,
                             edge_index, extend_curve, in_band_relock, load_corner, lock_window, preset_guesses,
                             pumped_span, ratio_guesses, ring_window, run_figures, save_corner, scaled_table,
-                            settling_time_constant, stale_scale, table_grid, worst_figures)
+                            stale_scale, table_grid, worst_figures)
 
 PERIOD = 4e-9
 N = 20
@@ -271,20 +271,6 @@ def test_stale_scale_leaves_the_band():
     assert max(low / target, target / high) == pytest.approx(1.03, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         stale_scale(table, 6, target, limits, margin=100)
-
-
-# preset switch
-
-def test_settling_time_constant():
-    time = np.linspace(0, 100e-9, 10001)
-    tau = 6e-9
-    voltage = np.where(time < 1e-9, 0.0, 0.336 * (1 - np.exp(-(time - 1e-9) / tau)))
-    assert settling_time_constant(time, voltage) == pytest.approx(tau, rel=1e-3, abs=0)
-    assert settling_time_constant(time, 0.7 - voltage) == pytest.approx(tau, rel=1e-3, abs=0)
-    with pytest.raises(ValueError):
-        settling_time_constant(time[:2000], voltage[:2000])
-    with pytest.raises(ValueError):
-        settling_time_constant(time, np.full(time.size, 0.3))
 
 
 def test_corner_file(tmp_path):

@@ -300,7 +300,7 @@ def _comparisons(data, vdd, pumps):
 
 
 def pump_charges(inputs, levels, vctrl, prefix="compare"):
-    """icp1, icp2, C1, reset overlap and the static charge, from comparisons behind and ahead.
+    """icp1, icp2, C1 and the reset overlap from comparisons behind and ahead, and the mismatch.
 
     A probe's current is taken as flowing into the pump's output net (the current through
     the zero-volt source from the pump towards the net).
@@ -336,7 +336,6 @@ def pump_charges(inputs, levels, vctrl, prefix="compare"):
     for output, name in (("vctrl", "icp1"), ("vbp", "icp2")):
         lag, lead = mean("lag", "charge", output), mean("lead", "charge", output)
         result[name] = (lag - lead) / spread
-        result[f"static_{name}"] = (lag + lead) / 2 - result[name] * (mean("lag", "error") + mean("lead", "error")) / 2
     result["c1"] = (mean("lag", "charge", "vctrl") - mean("lead", "charge", "vctrl")) / (
         mean("lag", "step") - mean("lead", "step"))
     result["mismatch"] = pump_mismatch(levels, vctrl, result["icp1"])
@@ -472,15 +471,39 @@ def pump_ratio(levels, vctrl, reference):
     return current / base
 
 
-
+# preset switch
 
 def preset_switch(inputs, name="preset"):
     """The preset level and the time constant with which the switch charges C1 to it."""
-    from .relock import settling_time_constant
-
     level = preset_level(inputs, name)
     data = read_wrdata(inputs["folder"] / f"{name}.dat")
     return level, settling_time_constant(data["time"], data["v(vctrl)"])
+
+
+def settling_time_constant(time, voltage, low=0.03, high=0.3):
+    """Time constant of an exponential approach, fitted where the remaining error lies between
+    `low` and `high` of the whole step."""
+    time = measure._vector("time", time)
+    voltage = measure._vector("voltage", voltage)
+    measure._same_length(time=time, voltage=voltage)
+    measure._increasing("time", time)
+    final, start = voltage[-1], voltage[0]
+    step = final - start
+    if step == 0:
+        raise ValueError("the voltage does not move")
+    remaining = (final - voltage) / step
+    inside = (remaining <= high) & (remaining >= low)
+    if inside.sum() < 5:
+        raise ValueError("too few points between the fit limits; the run may not have settled")
+    slope = np.polyfit(time[inside], np.log(remaining[inside]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the voltage does not approach its final value")
+    tau = -1 / slope
+
+    # the final value is the last sample, so the run must last well past the fitted part
+    if time[-1] - time[inside][0] < 6 * tau:
+        raise ValueError("the voltage has not settled at the end of the run")
+    return tau
 
 
 # the switch opens 2 ns into the run; its charge has spread over C1 well within 1 ns

@@ -188,32 +188,6 @@ def stale_scale(table, band, target, limits, margin=1.03):
 
 # plant parameters
 
-def settling_time_constant(time, voltage, low=0.03, high=0.3):
-    """Time constant of an exponential approach, fitted where the remaining error lies between
-    `low` and `high` of the whole step."""
-    time = measure._vector("time", time)
-    voltage = measure._vector("voltage", voltage)
-    measure._same_length(time=time, voltage=voltage)
-    measure._increasing("time", time)
-    final, start = voltage[-1], voltage[0]
-    step = final - start
-    if step == 0:
-        raise ValueError("the voltage does not move")
-    remaining = (final - voltage) / step
-    inside = (remaining <= high) & (remaining >= low)
-    if inside.sum() < 5:
-        raise ValueError("too few points between the fit limits; the run may not have settled")
-    slope = np.polyfit(time[inside], np.log(remaining[inside]), 1)[0]
-    if not slope < 0:
-        raise ValueError("the voltage does not approach its final value")
-    tau = -1 / slope
-
-    # the final value is the last sample, so the run must last well past the fitted part
-    if time[-1] - time[inside][0] < 6 * tau:
-        raise ValueError("the voltage has not settled at the end of the run")
-    return tau
-
-
 def lock_window(time, up, ramp, wide, threshold):
     """Lock window from one up pulse wider than it: the time from up rising to the switching of
     the inverter on the ramp node, taken halfway between the ramp falling and its output (wide)

@@ -14,7 +14,7 @@ The relock bench (benches/relock.py) closes the controller's RTL around the larg
 | preset release step | vctrl's step on C1 as the preset switch opens through the bench driver (parameters.preset_release) |
 | R, C2, vbn's share | ac impedance at vbp with vctrl held, the model bench's own run on the top level's core |
 | kp, kv | ring gains at the 5.0 GHz point from the model bench's held-bias ring runs (df/dvbp plus df/dvbn times vbn's share), kp scaled with frequency in other bands |
-| reset overlap | the lead comparison of the pump runs above |
+| reset overlap | both detector outputs high in the comparison with fb_clk ahead, from the same runs as icp1 |
 | lock window | lock window cell with one up pulse wider than the window |
 
 The points either side of the preset level lie 35 % of the way to the nearer end of the usable range. At each of those points the period is fitted as a quadratic in the band code over bands 0, 4 and 7, since the band capacitors load the ring nodes in binary steps, and each band is then scaled through its own measured preset frequency. Beyond them every curve is carried on linearly to both ends of the usable range. The ends are not run, because once the pumps are on the loop keeps vctrl within a few tens of millivolts of the preset level. The bench checks this on every run and fails if vctrl leaves the measured points at any reference edge where the pumps run. In the runs below vctrl stayed within 0.3031 to 0.3400 V at ss, against measured points at 0.2802 and 0.3451 V. The carried-on ends lie up to 6.5 % off the ring runs of the CI run at the fast end and up to 30 % below them at the slow end. With the ends carried on in the same way, the CI run's corner files gave the same in-band counts at tt and ss as with the ends run, changes of up to 2 cycles at ff, and at ff the search at N = 20 ended in band 5 instead of band 4 (see Figures).
