@@ -235,7 +235,7 @@ def block_simulations(inputs):
     return {"table": table, "params": params, "preset_level": level, "preset_resistance": preset_resistance,
             "limits": (low, high), "band": band, "vctrl": vctrl, "gains": gains, "impedance": impedance,
             "presets": presets, "kp_ratio": params.kp / gains["frequency"], "window": window,
-            "release_step": release_step}
+            "release_step": release_step, "levels": levels}
 
 
 # cocotb run
@@ -244,17 +244,17 @@ def cases():
     return CASES + (("stale_band",) if os.environ.get("RELOCK_STALE_BAND") == "1" else ())
 
 
-def cocotb_group(folder, names):
+def cocotb_group(folder, names, module=MODULE):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+    runner.test(test_module=module, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
                 build_dir=folder / "sim_build", test_dir=folder, test_filter=r"\.(" + "|".join(names) + r")$",
                 results_xml=str(folder / "results.xml"), extra_env={"RELOCK_DIR": str(folder)},
                 log_file=folder / "sim.log")
 
 
-def run_cocotb(folder, names, sources=None):
+def run_cocotb(folder, names, sources=None, module=MODULE):
     from cocotb_tools.runner import get_runner
     from bunsync.logic import read_results
 
@@ -267,7 +267,8 @@ def run_cocotb(folder, names, sources=None):
     get_runner("icarus").build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                                always=True, timescale=("1ps", "1fs"), log_file=folder / "build.log")
 
-    command = [sys.executable, str(BENCHES / "relock.py"), "--cocotb", str(folder), "--cases", *names]
+    command = [sys.executable, str(BENCHES / "relock.py"), "--cocotb", str(folder), "--module", module,
+               "--cases", *names]
     with open(folder / "cocotb.log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
         try:
@@ -391,10 +392,11 @@ def main():
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--cocotb", type=Path)
+    parser.add_argument("--module", default=MODULE)
     parser.add_argument("--cases", nargs="+", default=list(CASES))
     arguments = parser.parse_args()
     if arguments.cocotb is not None:
-        cocotb_group(arguments.cocotb, arguments.cases)
+        cocotb_group(arguments.cocotb, arguments.cases, arguments.module)
         sys.exit(0)
     try:
         main()

@@ -36,7 +36,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - bunsync_refmon in the fb_clk domain drops cp_en and clears locked. fcount reads 0 after W + 8 cycles.
      - cocotb stopped-reference case; PFD and pump bench with the reference held
-     - covered in the logic bench: cp_en low by the fourth fb_clk edge, ref_lost, vctrl held, relock at the held band; refmon samples the reference through one flop, not two (listed); the PFD and pump bench with the reference held is planned
+     - covered in the logic bench: cp_en low by the fourth fb_clk edge, ref_lost, vctrl held, relock at the held band; refmon samples the reference through one flop, not two (listed). The lostref bench runs the detector, pumps, bias generator and loop capacitors on transistors through the stop, drops cp_en on the fb_clk edge where the RTL trips, measures the holdover drift, and relocks in the model around the RTL (ref_return row)
    * - DR5
      - At a 7 MHz bandwidth at ss an in-band relock takes about 162 cycles.
      - serious
