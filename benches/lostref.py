@@ -240,7 +240,6 @@ def main():
 
     # the locked phase from the extraction's two comparisons
     offset = locked_offset(inputs)
-    lock_cpu = relock.cpu_seconds()
 
     # the drop edge from the RTL, checked again on the drop run's own edges
     ideal = lostref.locked_edges(LOCK_EDGES, PERIOD, offset, PERIOD)
@@ -285,8 +284,7 @@ def main():
     print(f"holdover_vbp_uv_per_us = {holdover['vbp']:.4f}")
     print(f"holdover_ppm_per_us = {lostref.frequency_change(holdover['vctrl'] * 1e-6, kvco, TARGET) * 1e6:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.0f}")
-    print(f"lock_cpu_s = {lock_cpu - blocks_cpu:.0f}")
-    print(f"drop_cpu_s = {drop_cpu - lock_cpu:.0f}")
+    print(f"drop_cpu_s = {drop_cpu - blocks_cpu:.0f}")
     print(f"holdover_cpu_s = {holdover_cpu - drop_cpu:.0f}")
 
     # the model around the RTL
