@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters model-export bench-logic $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -71,6 +71,11 @@ band-tables: venv
 # the logic bench's loop parameters, from the model bench at each corner in turn (about 5 CPU minutes each)
 loop-parameters: venv
 	python3 tests/cases/band_tables/generate_loop.py --out build/loop_parameters
+
+# the exported model's parameter sets, from the model and vco benches at each corner in turn
+# (about 8 CPU minutes a corner)
+model-export: venv
+	python3 python/bunsync/corners/generate.py --out build/model_export
 
 bench-logic: venv
 	signoff sim signoff/bunsync.toml logic

@@ -187,6 +187,25 @@ def test_missing_or_garbled_parameters_fail():
         LoopParameters.from_mapping(dict(good, extra=1.0))
 
 
+def test_step_response_is_the_sum_of_the_closed_loop_impulse_response():
+    loop = LinearLoop(nominal())
+    response = loop.step_response(400)
+    assert response[0] == 0
+    assert response[-1] == pytest.approx(1, abs=1e-6)
+    # the increments are the impulse response, whose transform is the closed loop
+    impulse = np.diff(response, prepend=0.0)
+    freqs = np.array([1e6, 5e6, 20e6])
+    z = np.exp(2j * np.pi * freqs / 250e6)
+    transform = np.array([np.sum(impulse * value ** -np.arange(impulse.size)) for value in z])
+    np.testing.assert_allclose(transform, loop.closed_loop(freqs), rtol=1e-6)
+    # a pump of the wrong sign never settles
+    swapped = LinearLoop(nominal(icp1=40e-6, icp2=40e-6)).step_response(400)
+    assert abs(swapped[-1] - 1) > 1
+    for cycles in (0, -3, 2.5):
+        with pytest.raises(ValueError):
+            loop.step_response(cycles)
+
+
 # large-signal face
 
 def table(kv=-35e9):

@@ -505,6 +505,18 @@ def test_release_on_inwin_comes_within_the_wait():
     assert 20 <= waited <= 2 * fixed
 
 
+def test_release_step_moves_the_relock():
+    table, params = relock_plant()
+    still, _ = in_band_relock(table, params, RELOCK_VALUES, 20, 12, RELOCK_BANDS, 2, 8)
+    assert in_band_relock(table, params, dict(RELOCK_VALUES, release_step=0.0), 20, 12, RELOCK_BANDS, 2,
+                          8)[0] == still
+    # 20 mV on C1 is 2.1 % of the frequency at ss-like gain, a pull-in of its own
+    stepped, pull = in_band_relock(table, params, dict(RELOCK_VALUES, release_step=0.02), 20, 12, RELOCK_BANDS,
+                                   2, 8)
+    assert stepped > still + 10
+    assert pull > 10
+
+
 def test_relock_sequence_garbled():
     table, params = relock_plant()
     for after in (-1, 9, 1.5):

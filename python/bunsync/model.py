@@ -132,6 +132,18 @@ class LinearLoop:
             response[index] = self.c @ np.linalg.solve(value * identity - self.a, self.b)
         return response
 
+    def step_response(self, cycles):
+        """The fb edge's time deviation at each of `cycles` reference edges after every reference
+        edge from edge 0 on moves by one unit."""
+        if int(cycles) != cycles or cycles < 1:
+            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+        state = np.zeros(3)
+        response = np.empty(int(cycles))
+        for index in range(int(cycles)):
+            response[index] = self.c @ state
+            state = self.a @ state + self.b
+        return response
+
     def _magnitude(self, freq):
         return float(np.abs(self.closed_loop([freq])[0]))
 

@@ -329,9 +329,8 @@ class LoopPlant:
 def load_band_table(path, reach=None):
     """BandTable from a vco bench curve (band, vctrl, vbp, f_ghz).
 
-    reach = (vctrl, f_hz) adds a point below the curve for band 7, the ring's reach at the
-    floor of vctrl; the other bands are scaled there by band 7's ratio, since the bench
-    measures only band 7 so far down.
+    reach = (vctrl, f_hz) adds a point below the curve for band 7 (with_reach), since the
+    bench measures only band 7 so far down.
     """
     path = Path(path)
     if not path.is_file():
@@ -360,16 +359,26 @@ def load_band_table(path, reach=None):
         if [vctrl for vctrl, _ in points] != grid:
             raise ValueError(f"{path}: band {band} is not on band 0's vctrl grid")
         freq[band] = [f for _, f in points]
-    if (np.diff(freq, axis=1) >= 0).any():
-        raise ValueError(f"{path}: a band's frequency does not fall as vctrl rises")
-    if (np.diff(freq, axis=0) <= 0).any():
-        raise ValueError(f"{path}: a band is not faster than the one below it")
+    table = BandTable(grid, freq)
+    check_band_order(table, path)
+    return table if reach is None else with_reach(table, reach)
 
-    grid = np.array(grid)
-    if reach is not None:
-        floor, f_reach = (_number("reach", value) for value in reach)
-        if floor >= grid[0] or f_reach <= freq[-1, 0]:
-            raise ValueError(f"reach {f_reach:.4g} Hz at {floor:.3f} V lies inside the curve")
-        grid = np.concatenate(([floor], grid))
-        freq = np.concatenate((freq[:, :1] * f_reach / freq[-1, 0], freq), axis=1)
+
+def check_band_order(table, where):
+    """Fails unless every band slows as vctrl rises and each band is faster than the one below."""
+    if (np.diff(table.freq, axis=1) >= 0).any():
+        raise ValueError(f"{where}: a band's frequency does not fall as vctrl rises")
+    if (np.diff(table.freq, axis=0) <= 0).any():
+        raise ValueError(f"{where}: a band is not faster than the one below it")
+
+
+def with_reach(table, reach):
+    """The table with a point below its curve for the fastest band, the ring's reach (vctrl, f_hz)
+    at the floor of vctrl. The other bands are scaled there by the fastest band's ratio."""
+    floor, f_reach = (_number("reach", value) for value in reach)
+    grid, freq = table.vctrl, table.freq
+    if floor >= grid[0] or f_reach <= freq[-1, 0]:
+        raise ValueError(f"reach {f_reach:.4g} Hz at {floor:.3f} V lies inside the curve")
+    grid = np.concatenate(([floor], grid))
+    freq = np.concatenate((freq[:, :1] * f_reach / freq[-1, 0], freq), axis=1)
     return BandTable(grid, freq)

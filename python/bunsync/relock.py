@@ -263,9 +263,10 @@ def in_band_relock(table, params, values, old, new, bands, quiet, align, settle=
     inwin_after, the release comes instead at the first reference edge with inwin high once
     that many cycles of `align` have passed, and at the end of `align` at the latest.
 
-    values holds preset_level, preset_resistance, kp_ratio, limits and window as in a corner file,
-    and bands maps each N to its band. Returns the cycles from the change to Locked and to the
-    first of the cycles whose mean period stays within 0.1 % of its target (the pull-in).
+    values holds preset_level, preset_resistance, kp_ratio, limits, window and, if given,
+    release_step as in a corner file, and bands maps each N to its band. Returns the cycles from
+    the change to Locked and to the first of the cycles whose mean period stays within 0.1 % of
+    its target (the pull-in).
     """
     for name, count in (("quiet", quiet), ("align", align)):
         if int(count) != count or count < 0:
@@ -279,7 +280,8 @@ def in_band_relock(table, params, values, old, new, bands, quiet, align, settle=
     locked_level = table.vctrl_at(bands[old], old * params.f_ref)
     plant = LoopPlant(replace(params, n=old), table, references, preset_level=values["preset_level"],
                       preset_resistance=values["preset_resistance"], window=values["window"], vctrl=locked_level,
-                      band=bands[old], kp_ratio=values["kp_ratio"], vctrl_limits=tuple(values["limits"]))
+                      band=bands[old], kp_ratio=values["kp_ratio"], vctrl_limits=tuple(values["limits"]),
+                      release_step=values.get("release_step", 0.0))
     plant.apply(pd=False, preset=False, cp_en=True, band=bands[old], n=old)
 
     # the first fb_clk edge just before the first reference edge
