@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic bench-flow flow controller-power $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -74,3 +74,17 @@ loop-parameters: venv
 
 bench-logic: venv
 	signoff sim signoff/bunsync.toml logic
+
+bench-flow: venv
+	signoff sim signoff/bunsync.toml flow
+
+# the controller through the stock OpenROAD flow (about 11 CPU minutes), outputs in build/flow
+FLOW_OUT := build/flow
+
+flow:
+	flow/run.sh $(FLOW_OUT)
+
+# the controller's power at the typical corner from the last flow run, for the power row
+controller-power: venv
+	@test -f $(FLOW_OUT)/sta/power.rpt || { echo "no flow run in $(FLOW_OUT): make flow first" >&2; exit 1; }
+	python3 flow/controller_power.py $(FLOW_OUT)

@@ -1,0 +1,28 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = bunsync_ctrl
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/bunsync_ctrl.sdc
+
+# the SDC again after the tree, for repair with propagated clocks (SDC_FILE is unset by then)
+export BUNSYNC_SDC            = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# synthesis at the slow corner, repair at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 10
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export CORE_MARGIN      = 2
+
+export OR_SEED = 1
