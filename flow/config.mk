@@ -18,6 +18,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# margins in ps
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
