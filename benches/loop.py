@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import flatten, kit, measure, parameters
+from bunsync.flow import parse_committed_power
 from bunsync.blocks import BENCH_DRIVER, core_netlist
 from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, UnstableLoop
@@ -29,6 +30,7 @@ from bunsync.waveform import SimulationError, check_log, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "bunsync.sp"
+CONTROLLER_POWER = ROOT / "flow" / "controller_power.txt"
 
 REF_PERIOD = 4e-9
 N_DIV = 20
@@ -735,7 +737,11 @@ def main():
     print(f"transistor run: exactly {N_DIV} clk_out edges in each of {locked['edges']} fb_clk periods, "
           f"and the lag shrinks from {errors[0] * 1e12:.1f} ps")
     trajectories("transistor run", errors, transistor_model)
-    print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    # the controller's share is the routed design's at the typical corner, whatever this corner is
+    controller_mw = parse_committed_power(CONTROLLER_POWER.read_text())
+    print(f"analog_power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"controller_power_mw = {controller_mw:.4f}")
+    print(f"power_mw = {locked['power'] * 1e3 + controller_mw:.3f}")
     print(f"model_error_transistor_pct = {transistor_error:.1f}")
     print(f"model_error_pct = {max(transistor_error, settling_error):.1f}")
 
