@@ -7,7 +7,7 @@ Npdp2 pdbuf pdb vdd vdd pmos_rvt l=20n nfin=1 $ minimum, logic only
 Npdn2 pdbuf pdb vss vss nmos_rvt l=20n nfin=1 $ minimum, logic only
 
 * the tail turns on through a slow edge on pdbuf, because ngspice stalls at pd's edge when the
-* wide tail switches within a few picoseconds (bias-powerdown-edge.md)
+* wide tail switches within a few picoseconds (note "Transient stall at the power-down edge")
 Cpdbuf pdbuf vss {5f*cap_scale}
 
 * amplifier, first stage: slvt pmos pair into an nmos mirror. its input noise reaches the ring as
@@ -21,15 +21,15 @@ Naml2 ampout ampdio vss vss nmos_lvt l=20n nfin=50 $ matched to naml1
 * amplifier, second stage: lets vbn swing to 0.55 v, which the pair's drain cannot reach at low vctrl
 Nams vbn ampout vss vss nmos_lvt l=20n nfin=6 $ balances the pull-up with ampout near ampdio, and can still sink it at vctrl = 0.22 v
 Nampu1 ampsw pdbuf vdd vdd pmos_lvt l=20n nfin=2 $ pull-up, about 40 ua, the current that nams balances
-Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ second of the stack, on pd itself and on the vbn side (bias-powerdown-edge.md)
+Nampu2 vbn pd ampsw vdd pmos_rvt l=20n nfin=4 $ second of the stack, on pd itself and on the vbn side (note "Transient stall at the power-down edge")
 Npdvbn vbn pd vss vss nmos_rvt l=20n nfin=2 $ holds vbn low in power-down
 
 * the pull-up must not take its gate from vbp: that closes a positive loop through the output
-* half-buffer, which latches the amplifier near the preset point (bias-replica-loop.md)
+* half-buffer, which latches the amplifier near the preset point (note "Replica loop of the low-noise bias amplifier")
 Cvbn vbn vss {1.5p*cap_scale} $ dominant pole of the replica loop, crossover 0.55 to 3.9 ghz at the 5 ghz point
 
 * replica half-buffer, one side of the delay cell at full size, because the amplifier turns the
-* replica's current noise into noise on vbn (bias-noise.md)
+* replica's current noise into noise on vbn (note "Noise of the bias generator")
 Nrtail1 rtailmid vbn vss vss nmos_slvt l=20n nfin=288 $ same as the cell tail, so i_d is copied one to one
 Nrtail2 rtail vbn rtailmid vss nmos_slvt l=20n nfin=288 $ upper half of the stack
 Nrin rep vdd rtail vss nmos_slvt l=20n nfin=72 $ same as the cell pair, gate at vdd like the conducting side

@@ -10,7 +10,7 @@ xcp2 dn dnb up upb vbp vbn vbp vdd vss cp
 * loop capacitor, and the third pole on vbp
 * Both are five and four times the first loop's, with the pumps four times stronger and the loop
 * resistor near a quarter, because that halves the loop resistor's share of the jitter at the same
-* damping (loop-filter-scale.md).
+* damping (note "Loop filter at four times the impedance scale").
 c1 vctrl vss {200p*cap_scale}
 c2 vbp vss {11p*cap_scale}
 

@@ -263,7 +263,7 @@ The loop bench's settling run now holds the eight cycles of the acquisition, the
 
 ### Notes on the figures
 
-The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (doc/notes/loop-filter-scale.md, bias-noise.md). The analog blocks stay far under the 12 mW limit. The power row's figure is the analog blocks' alone (the whole transistor deck with clk_out loaded), because the controller's share, 0.2 mW in the budget, comes from the OpenROAD flow's power report at the typical corner, which is not built yet.
+The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (note "Loop filter at four times the impedance scale", the note "Noise of the bias generator"). The analog blocks stay far under the 12 mW limit. The power row's figure is the analog blocks' alone (the whole transistor deck with clk_out loaded), because the controller's share, 0.2 mW in the budget, comes from the OpenROAD flow's power report at the typical corner, which is not built yet.
 
 ### Loop capacitors as MOS capacitors
 
@@ -287,7 +287,7 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in doc/notes/logic-design.md. `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the three corners and rewrites the logic bench's loop parameters from it.
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in the note "Control logic". `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the three corners and rewrites the logic bench's loop parameters from it.
 
 ## Tools
 

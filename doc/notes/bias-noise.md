@@ -1,6 +1,6 @@
 # Noise of the bias generator
 
-The bias generator's noise reaches the ring through vbn and vbp, and it is counted in three groups: the amplifier (with its tail, start-up and power-down devices), the replica half-buffer, and the output half-buffer, which is the loop resistor. Each group's open-loop frequency noise S_f comes from `noise.bias_generator` (noise-estimates.md) with the ring's own gains kn = df/dvbn and kp = df/dvbp. Jitter is integrated from 10 kHz to 100 MHz at 5.0 GHz. Every figure here is an estimate from .noise on the schematic, and the flicker parts rest on the BSIM-CMG defaults, since the ASAP7 cards set no noise parameters.
+The bias generator's noise reaches the ring through vbn and vbp, and it is counted in three groups: the amplifier (with its tail, start-up and power-down devices), the replica half-buffer, and the output half-buffer, which is the loop resistor. Each group's open-loop frequency noise S_f comes from `noise.bias_generator` (note "Device-noise estimates of the control path") with the ring's own gains kn = df/dvbn and kp = df/dvbp. Jitter is integrated from 10 kHz to 100 MHz at 5.0 GHz. Every figure here is an estimate from .noise on the schematic, and the flicker parts rest on the BSIM-CMG defaults, since the ASAP7 cards set no noise parameters.
 
 ## Ring gains
 
@@ -27,8 +27,8 @@ Attempts 1 to 6 were judged on the first loop's ring at tt, with S_φ = S_f/f² 
 | 0, first loop | pmos_rvt pair 4 fins, nmos_rvt mirror 2 fins, pd-gated tail | 4 µA, 168 µW | 8.58 / 3.03 / 1.92 | The amplifier dominates. The pair and the mirror add equal thermal noise. |
 | 1 | Stacks of two: pmos_rvt pair 32 fins, nmos_rvt mirror 4 fins, pmos_slvt tail at vbp, 8 to 32 fins | 28 µA, 188 to 204 µW | 3.1 to 3.6 / 3.1 / 2.0 | The stacked rvt pair needs 0.35 V, leaving 20 mV across the tail. With a pmos_lvt pair the replica was lost (70 mV off at 0.30 V). |
 | 2 | Symmetrical amplifier: pmos_slvt pair 64, nmos_lvt diodes 16, output mirrors of a quarter | 127 µA, 257 µW | 3.98 / 3.0 / 1.9 | The output mirrors' noise, referred back through the quarter ratio, dominates. |
-| 3 | Two stages: pmos_slvt pair, nmos_lvt mirror, nmos second stage with a pull-up at vbp; pair 96 to 192 fins, tail 36 to 72 fins at vbp | 0.27 to 0.53 mA, 374 to 552 µW | 1.40 to 1.01 / 3.2 / 2.0 | Quiet, but the replica loop latches and has no phase margin (bias-replica-loop.md). |
-| 4 | As 3 (pair 160, mirror 40, tail 60 at vbp), pull-up at vctrl, 1 pF on vbn | 0.44 mA, 491 µW | 1.06 / 3.1 / 1.9 | Stable (68 to 122° at tt). Fails the model bench's comparison deck at ff (bias-tail-convergence.md). |
+| 3 | Two stages: pmos_slvt pair, nmos_lvt mirror, nmos second stage with a pull-up at vbp; pair 96 to 192 fins, tail 36 to 72 fins at vbp | 0.27 to 0.53 mA, 374 to 552 µW | 1.40 to 1.01 / 3.2 / 2.0 | Quiet, but the replica loop latches and has no phase margin (note "Replica loop of the low-noise bias amplifier"). |
+| 4 | As 3 (pair 160, mirror 40, tail 60 at vbp), pull-up at vctrl, 1 pF on vbn | 0.44 mA, 491 µW | 1.06 / 3.1 / 1.9 | Stable (68 to 122° at tt). Fails the model bench's comparison deck at ff (note "Operating point of the model bench's comparison deck"). |
 | 5 | As 4 on the ring at five times the current | 0.44 mA, 477 µW | 1.07 / 3.28 / 2.33 | The replica and the loop resistor now dominate, at the half-buffers' fifth scale. |
 | 6 | Tail pmos_lvt 30 fins on pd, pair 200, mirror 50, second stage 6 fins | 0.5 mA, 544 µW | 0.95 / 3.36 / 2.41 | The comparison deck still fails at ff with the pull-up at vctrl. |
 | 7, final | As 6, pull-up on pdbuf, 1.5 pF on vbn | 0.5 mA, 552 µW | see below, with the other sources | Stable at every corner, every deck converges. |

@@ -12,4 +12,4 @@ Two limits met at the same point. The amplifier's output (vbn) can rise no highe
 
 The tail and the input pair of the delay cell and of both half-buffers moved to nmos_slvt (tail 16 fins, pair 12 fins), so a lower vbn gives the current, and the amplifier pair moved to pmos_rvt, whose larger threshold lifts its common source and with it the top of vbn to about 0.55 V. The replica now follows vctrl within 7 mV from 0.24 V upwards at tt (bias bench). Below about 0.23 V the tail runs out of drain voltage, which no sizing inside the amplifier fixes, and the usable range found from the pumps starts at 0.22 to 0.24 V.
 
-The low-noise amplifier (bias-design.md) has a slvt pair, so its common source sits lower, and a second stage drives vbn in place of the pair's drain. The top of vbn is then set by the second stage's pull-up, about 0.6 V at vctrl = 0.22 V (ff), and the replica follows vctrl within 8 mV from 0.22 V upwards at every corner.
+The low-noise amplifier (note "Bias generator") has a slvt pair, so its common source sits lower, and a second stage drives vbn in place of the pair's drain. The top of vbn is then set by the second stage's pull-up, about 0.6 V at vctrl = 0.22 V (ff), and the replica follows vctrl within 8 mV from 0.22 V upwards at every corner.

@@ -15,7 +15,7 @@ The crossover was set by the second stage's transconductance into vbn, whose cap
 
 ## Fix
 
-The pull-up no longer depends on the loop. It first took its gate from vctrl, and in the final design it is a pmos_lvt on pdbuf with a pmos_rvt on pd in series, since the pull-up at vctrl broke the model bench's comparison deck at ff (bias-tail-convergence.md). A 1.5 pF capacitor on vbn (Cvbn, {1.5p*cap_scale}) makes vbn the dominant pole. The loop gain at vctrl = 0.24 V, the 5.0 GHz point and 0.45 V is negative at DC at every corner, with these crossovers and margins (hand decks, schematic, ring at five times the current):
+The pull-up no longer depends on the loop. It first took its gate from vctrl, and in the final design it is a pmos_lvt on pdbuf with a pmos_rvt on pd in series, since the pull-up at vctrl broke the model bench's comparison deck at ff (note "Operating point of the model bench's comparison deck"). A 1.5 pF capacitor on vbn (Cvbn, {1.5p*cap_scale}) makes vbn the dominant pole. The loop gain at vctrl = 0.24 V, the 5.0 GHz point and 0.45 V is negative at DC at every corner, with these crossovers and margins (hand decks, schematic, ring at five times the current):
 
 | Corner | 0.24 V | 5.0 GHz point | 0.45 V |
 |---|---|---|---|

@@ -14,4 +14,4 @@ The amplifier's tail is two pmos_rvt devices in series with their gates on pd, s
 
 The power-down operating point now converges at every corner for the bias generator alone. It still fails at ff once the charge pumps are attached, because of leakage-only nodes inside the pumps, so the bias bench starts its transient with uic and vbp at vdd.
 
-The low-noise amplifier that replaced the first one keeps the principle: its tail and the second stage's pull-up both run whenever pd is low, through the inverter pdbuf, so the loop starts from the replica sitting near vdd as above (bias-design.md). Its start-up at ss takes 50.7 ns with the ring at six times the current, set mostly by vbp settling through C2.
+The low-noise amplifier that replaced the first one keeps the principle: its tail and the second stage's pull-up both run whenever pd is low, through the inverter pdbuf, so the loop starts from the replica sitting near vdd as above (note "Bias generator"). Its start-up at ss takes 50.7 ns with the ring at six times the current, set mostly by vbp settling through C2.

@@ -10,7 +10,7 @@ The reach is the frequency of band 7 at the lowest vctrl that the pumps can driv
 
 The chain is first run on the real ring at its reach. One fb_clk period is skipped while the dividers start from rest, and the next four must each take exactly 10 ring cycles. The same run gives the mean upper and lower levels of both ring nodes, from which the bench takes the common mode and the differential amplitude.
 
-Above the reach the ring itself cannot be used, so a bench source stands in for it. Each ring node is driven by a sine at the measured common mode and amplitude through {1k*res_scale}. The sine runs for 15 cycles at the reach, then rises linearly to twice the reach over 130 cycles, and holds there for 25 cycles. One fb_clk period spans about 8 % of the sweep. The count of each period is the input phase from one fb_clk rising edge to the next, interpolated between the input edges and rounded to whole cycles (chain-chirp-count.md). count_max_ghz is the input frequency at the start of the first period that does not take exactly 10 cycles, or at the last fb_clk edge when every period counts. An fb_clk edge that never comes also counts as a failure.
+Above the reach the ring itself cannot be used, so a bench source stands in for it. Each ring node is driven by a sine at the measured common mode and amplitude through {1k*res_scale}. The sine runs for 15 cycles at the reach, then rises linearly to twice the reach over 130 cycles, and holds there for 25 cycles. One fb_clk period spans about 8 % of the sweep. The count of each period is the input phase from one fb_clk rising edge to the next, interpolated between the input edges and rounded to whole cycles (note "Miscount read from a chirp"). count_max_ghz is the input frequency at the start of the first period that does not take exactly 10 cycles, or at the last fb_clk edge when every period counts. An fb_clk edge that never comes also counts as a failure.
 
 ## Detector
 

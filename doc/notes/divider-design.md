@@ -75,7 +75,7 @@ Both dividers draw about 8 µW together at 5.0 GHz, tt, against an allocation of
 
 ## Range at the ring's reach
 
-The ring can run far above the band plan's frequencies when the loop runs away, up to its reach in band 7 with vctrl near ground. The chain bench (chain-design.md) runs div2 and divn at N = 10 behind the divider-path d2s, on the real ring at its reach and then from a source chirped to twice the reach. Every fb_clk period took exactly 10 input cycles up to the top of the chirp at every corner (`signoff sim` of the chain bench, schematic):
+The ring can run far above the band plan's frequencies when the loop runs away, up to its reach in band 7 with vctrl near ground. The chain bench (note "Runaway margin of the chain to fb_clk") runs div2 and divn at N = 10 behind the divider-path d2s, on the real ring at its reach and then from a source chirped to twice the reach. Every fb_clk period took exactly 10 input cycles up to the top of the chirp at every corner (`signoff sim` of the chain bench, schematic):
 
 | Corner | Reach (GHz) | Counted right up to (GHz) |
 |---|---|---|

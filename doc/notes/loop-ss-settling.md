@@ -2,7 +2,7 @@
 
 At ss the band search lands in band 7, whose preset frequency is 5.24 GHz, 4.8 % above the target. After release with a 400 ps step the phase error swung to −877 ps and then decayed with a time constant of about 22 reference cycles, and the first settling run, 80 cycles long, ended with the error still at −36 ps, so no lock was reported. At tt (band 5, preset 4.76 GHz) the same step settled within about 32 cycles, and at ff within about 22. The settling run was then lengthened to a fixed 120 cycles, and locked after 78.
 
-The slow tail came from the behavioural ring of that settling run, which followed vbp alone along its fitted curve. Its proportional path had the curve's full df/dvbp (about −24 GHz/V), so ζ came out near 1.3 and the slower closed-loop pole sat near 1/(R·C1). The ring in the circuit sees the bias amplifier move vbn by about −0.37 times a kick on vbp, and its proportional gain with vctrl held is −16.2 GHz/V at ss (see loop-proportional-gain.md).
+The slow tail came from the behavioural ring of that settling run, which followed vbp alone along its fitted curve. Its proportional path had the curve's full df/dvbp (about −24 GHz/V), so ζ came out near 1.3 and the slower closed-loop pole sat near 1/(R·C1). The ring in the circuit sees the bias amplifier move vbn by about −0.37 times a kick on vbp, and its proportional gain with vctrl held is −16.2 GHz/V at ss (see the note "Gain of the proportional path").
 
 With the behavioural ring now following vbn along the curve and vbp through its own gain with vbn held (−11.6 GHz/V), the ss settling run (schematic, 85 cycles) gave:
 

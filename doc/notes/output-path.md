@@ -6,7 +6,7 @@ The output path turns one ring node pair into clk_out. The output d2s converts t
 
 The input is an nmos slvt pair (3 fins each) on a triode tail whose gate is at vdd, loaded by a pmos slvt current mirror. The block has no bias port. Input common modes from 0.45 V (0.5 V swing) to 0.58 V (0.25 V swing) were checked. The mirror output (amp) drives two rvt inverters (2 and 3 fins), so out is in phase with inp.
 
-The threshold is trimmed by two small pairs that compare trim with ref, a 200 kΩ divider at vdd/2. An nmos lvt pair pulls amp low as trim rises above ref, and a pmos slvt pair pulls amp high as trim falls below it (see output-trim-range.md). Raising trim therefore lowers the duty cycle. At trim = ref both pairs are balanced and add no offset.
+The threshold is trimmed by two small pairs that compare trim with ref, a 200 kΩ divider at vdd/2. An nmos lvt pair pulls amp low as trim rises above ref, and a pmos slvt pair pulls amp high as trim falls below it (see the note "d2s trim range one-sided"). Raising trim therefore lowers the duty cycle. At trim = ref both pairs are balanced and add no offset.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -17,7 +17,7 @@ The threshold is trimmed by two small pairs that compare trim with ref, a 200 k�
 
 ## outbuf
 
-Four inverters of 2, 5, 14 and 35/37 fins (nmos/pmos), non-inverting. The pmos of the last stage is two fins wider to keep the rising and falling delays equal at ss (see output-buffer-duty.md).
+Four inverters of 2, 5, 14 and 35/37 fins (nmos/pmos), non-inverting. The pmos of the last stage is two fins wider to keep the rising and falling delays equal at ss (see the note "Output buffer duty distortion at ss").
 
 | Port | Direction | Function |
 |---|---|---|
@@ -27,7 +27,7 @@ Four inverters of 2, 5, 14 and 35/37 fins (nmos/pmos), non-inverting. The pmos o
 
 ## dcc
 
-An inverter forms the complement of clk. Two 30 kΩ, 100 fF filters average clk and its complement (3 ns). A one-stage transconductor (pmos lvt pair of stacked 16-fin devices on a triode tail, nmos lvt mirror of stacked 8-fin devices) compares the two averages and integrates the difference on a 300 fF capacitor at trim. The pair and mirror are sized for matching, because the transconductor's input offset passes straight to the duty cycle (see output-dcc-offset.md). A duty cycle above 50 % raises the clk average, which raises trim, which lowers the duty cycle. With trim discharged at power-up the loop settles in 20 to 55 ns. The DC gain of the single stage limits the correction (see output-dcc-residual.md).
+An inverter forms the complement of clk. Two 30 kΩ, 100 fF filters average clk and its complement (3 ns). A one-stage transconductor (pmos lvt pair of stacked 16-fin devices on a triode tail, nmos lvt mirror of stacked 8-fin devices) compares the two averages and integrates the difference on a 300 fF capacitor at trim. The pair and mirror are sized for matching, because the transconductor's input offset passes straight to the duty cycle (see the note "dcc input offset under mismatch"). A duty cycle above 50 % raises the clk average, which raises trim, which lowers the duty cycle. With trim discharged at power-up the loop settles in 20 to 55 ns. The DC gain of the single stage limits the correction (see the note "dcc residual limited by transconductor gain").
 
 | Port | Direction | Function |
 |---|---|---|

@@ -10,4 +10,4 @@ The tail of that pair is a resistor, not a current source. Its current follows t
 
 ## Fix
 
-A complementary pmos pair (Ntrim3, Ntrim4) with its own triode tail was added on the same two nodes. It conducts harder as trim falls and pulls amp up, so the lower half of the range is covered by the pmos pair and the upper half by the nmos pair. The shift for trim = vdd/2 ± 0.25 V is now +6.2 to +8.1 % and −10.2 to −10.9 % over the corners and both frequencies (see output-path.md).
+A complementary pmos pair (Ntrim3, Ntrim4) with its own triode tail was added on the same two nodes. It conducts harder as trim falls and pulls amp up, so the lower half of the range is covered by the pmos pair and the upper half by the nmos pair. The shift for trim = vdd/2 ± 0.25 V is now +6.2 to +8.1 % and −10.2 to −10.9 % over the corners and both frequencies (see the note "Output path: d2s, dcc and outbuf").

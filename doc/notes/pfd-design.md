@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The PFD (spice/pfd.sp) is the nine-gate NAND tristate detector. An inverter on each input makes it act on rising edges. On each side a NAND latch arms while its input is low, and a three-input NAND sets the output state on the rising edge. A four-input NAND detects that both states are set and, through a chain of eight slvt inverters, drives the reset of both latches and both output NANDs. The enable is ANDed into that reset, so en low holds both outputs low whatever the clocks do. Every device is slvt (see pfd-reset-spread.md).
+The PFD (spice/pfd.sp) is the nine-gate NAND tristate detector. An inverter on each input makes it act on rising edges. On each side a NAND latch arms while its input is low, and a three-input NAND sets the output state on the rising edge. A four-input NAND detects that both states are set and, through a chain of eight slvt inverters, drives the reset of both latches and both output NANDs. The enable is ANDed into that reset, so en low holds both outputs low whatever the clocks do. Every device is slvt (see the note "PFD reset pulse too long at ss").
 
 Each output state drives a complementary pair for the pump switches. The true output goes through an inverter and an output inverter, and the complement goes through an always-on transmission gate and an output inverter, so both polarities pass two stages and cross within 4 ps of each other. The output inverters (4 fins) drive the switch and dummy gates of both pumps.
 
@@ -37,4 +37,4 @@ Both window limits are met with little margin (1.5 ps at ff, 2.7 ps at ss), beca
 
 ## Fast fb_clk
 
-The chain bench (chain-design.md) drives fb from divn at a tenth of the ring's frequency and ref from a 250 MHz reference through two inverters, and checks around each reference edge that dn dominates and is set again after the reset. The sign was right at every check up to a ring at twice its reach, that is fb at 2.30 GHz (tt), 1.48 GHz (ss) and 3.59 GHz (ff), with dn high for 73 to 95 % and up for 2 to 4 % of the two fb periods either side of the reference edge (chain bench at each corner, schematic).
+The chain bench (note "Runaway margin of the chain to fb_clk") drives fb from divn at a tenth of the ring's frequency and ref from a 250 MHz reference through two inverters, and checks around each reference edge that dn dominates and is set again after the reset. The sign was right at every check up to a ring at twice its reach, that is fb at 2.30 GHz (tt), 1.48 GHz (ss) and 3.59 GHz (ff), with dn high for 73 to 95 % and up for 2 to 4 % of the two fb periods either side of the reference edge (chain bench at each corner, schematic).

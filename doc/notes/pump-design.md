@@ -2,14 +2,14 @@
 
 The pump (spice/cp.sp) follows the Maneatis zero-offset idea: each half is a scaled copy of a part of the delay cell that the bias generator already holds at the right current, so the pump needs no bias of its own and its current tracks the ring (Maneatis, "Low-jitter process-independent DLL and PLL based on self-biased techniques", IEEE JSSC 1996; Ghosh, "Design and Study of Phase Locked Loop for Space Applications in Sub-Micron CMOS Technology", section 5.6). The same cell is placed twice, as CP1 into vctrl and as CP2 into vbp.
 
-The current ratio is x = 1/6 of the delay cell's tail current I_D, fixed by fin counts, which sets I_CP near 105 µA at tt. It was x = 1/24 (about 28 µA, within the pumps' 0.1 mW) until the loop filter was scaled by four to halve the loop resistor's noise (loop-filter-scale.md); the pumps now draw about 0.3 mW.
+The current ratio is x = 1/6 of the delay cell's tail current I_D, fixed by fin counts, which sets I_CP near 105 µA at tt. It was x = 1/24 (about 28 µA, within the pumps' 0.1 mW) until the loop filter was scaled by four to halve the loop resistor's noise (note "Loop filter at four times the impedance scale"); the pumps now draw about 0.3 mW.
 
 | Half | Devices | Copy of |
 |---|---|---|
 | sink | nmos_slvt tail at vbn, stack of 12 + 12 fins; switch at dn, 3 fins | tail (288 + 288) and the conducting input device (72) of one delay cell |
 | source | pmos_slvt at vbp, stack of 6 + 6 fins; pmos_rvt at vbp, stack of 2 over 1 fin; switch at upb, pmos_slvt 16 fins | symmetric load (two stacks of 72 + 72 slvt) and clamp (24 + 24 rvt) |
 
-The sink is an exact 24th of the cell's conducting half. With dn at vdd and the output at vctrl it sits at the bias of the bias generator's replica, so I_dn = x·I_D wherever the replica holds its low level at vctrl. The source relies on vbp being close to vctrl, so that the diode and the vbp-biased half of the symmetric load act as one device with its gate at vbp. The rvt stack of 2 fins over 1 stands in for the cell's clamp, which would need a stack of 1 and 1, and its extra fin makes up the drop across the up switch (pump-stacked-source.md). The switch is wide (16 fins) because that drop lowers I_up at low vctrl.
+The sink is an exact 24th of the cell's conducting half. With dn at vdd and the output at vctrl it sits at the bias of the bias generator's replica, so I_dn = x·I_D wherever the replica holds its low level at vctrl. The source relies on vbp being close to vctrl, so that the diode and the vbp-biased half of the symmetric load act as one device with its gate at vbp. The rvt stack of 2 fins over 1 stands in for the cell's clamp, which would need a stack of 1 and 1, and its extra fin makes up the drop across the up switch (note "Pump source short after the stacked load"). The switch is wide (16 fins) because that drop lowers I_up at low vctrl.
 
 Both switches have dummies driven by the complementary PFD outputs, so the tail and the source keep flowing when the pump is idle. The sink dummy drains into a small symmetric load (a diode stack and a vbp stack of 3 + 3 slvt fins each), which rests near vctrl like the output. The source dummy drains into a 2-fin nmos diode, which rests near mid-rail at I_CP. Each pump therefore draws I_up + I_dn from the supply at all times.
 

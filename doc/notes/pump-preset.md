@@ -2,7 +2,7 @@
 
 The preset (spice/preset.sp) is a resistor divider from vdd to vss with a switch at each rail end, connected to vctrl at its tap. The level is set by `.param fraction=0.48` at the top of the subcircuit, and the leg resistors are derived from it. The divider totals 120 Ω, so the Thevenin resistance seen by the 200 pF loop capacitor is about 30 Ω. The switches' on resistance at tt (8.5 Ω for the pmos, 1.5 Ω for the nmos) is subtracted from the legs, so that the level is exactly 0.48·vdd at tt.
 
-The switches are rvt, to keep the off-state leakage into vctrl small at ss and 125 °C. An rvt pmos leaks about 3.2 times as much per fin as an rvt nmos there, so the nmos switch has 3104 fins against the pmos switch's 960, the ratio at which the two leakages cancel at the level where the loop locks at 5.0 GHz at ss (preset-leakage.md). Two inverters drive the switch gates from the preset input. The divider and its switches were scaled by four with the loop filter (loop-filter-scale.md), so that the preset still settles C1 within the start-up time and its leakage stays the same fraction of the pump current.
+The switches are rvt, to keep the off-state leakage into vctrl small at ss and 125 °C. An rvt pmos leaks about 3.2 times as much per fin as an rvt nmos there, so the nmos switch has 3104 fins against the pmos switch's 960, the ratio at which the two leakages cancel at the level where the loop locks at 5.0 GHz at ss (note "Preset leakage into vctrl"). Two inverters drive the switch gates from the preset input. The divider and its switches were scaled by four with the loop filter (note "Loop filter at four times the impedance scale"), so that the preset still settles C1 within the start-up time and its leakage stays the same fraction of the pump current.
 
 ## Ports
 

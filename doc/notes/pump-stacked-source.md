@@ -6,7 +6,7 @@ With the delay cell's symmetric load and clamp made stacks of two, the pump's so
 
 ## Cause
 
-The same two effects as in the first pump (pump-source-shortfall.md): the up switch's drop, largest at low vctrl, and the clamp's share of I_D. A 4-fin switch also left less drain voltage to the source stack than the cell's load has.
+The same two effects as in the first pump (note "Pump up current short at low vctrl"): the up switch's drop, largest at low vctrl, and the clamp's share of I_D. A 4-fin switch also left less drain voltage to the source stack than the cell's load has.
 
 ## Fix
 

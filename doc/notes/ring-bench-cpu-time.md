@@ -1,6 +1,6 @@
 # CPU time of the vco bench
 
-The vco bench spends nearly all its CPU time in ring transients at a 2 ps step bound (about 3.5 s of CPU per ns of simulated time at tt), and that bound cannot be raised (ring-step-bound.md). Its time is therefore cut by simulating less.
+The vco bench spends nearly all its CPU time in ring transients at a 2 ps step bound (about 3.5 s of CPU per ns of simulated time at tt), and that bound cannot be raised (note "Step bound of the vco bench's ramps"). Its time is therefore cut by simulating less.
 
 ## How the bench runs
 
@@ -36,7 +36,7 @@ The usable range, the preset point, the pump ratio, the bias levels and the band
 | margin_up_bN_pct, margin_down_bN_pct | 0.68 % | 0.39 % | 0.64 % |
 | vco_curve.csv, largest / mean move of f_ghz | 0.70 / 0.14 % | 0.78 / 0.17 % | 0.51 / 0.08 % |
 
-The band tables copy vco_curve.csv and the reach, so they move by as much when they are generated again. The reach moves by +1.1 %, +6.5 % and +0.1 %, because the old ramp had not saturated (ring-reach-start.md). The power figures now come from a held run at exactly 5 GHz instead of a ramp period at 5.11 GHz (tt), so they move by −4.1 % to +3.4 %.
+The band tables copy vco_curve.csv and the reach, so they move by as much when they are generated again. The reach moves by +1.1 %, +6.5 % and +0.1 %, because the old ramp had not saturated (note "Reach of the vco bench at ss"). The power figures now come from a held run at exactly 5 GHz instead of a ramp period at 5.11 GHz (tt), so they move by −4.1 % to +3.4 %.
 
 ## What each change was checked against
 

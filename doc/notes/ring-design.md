@@ -1,8 +1,8 @@
 # Ring oscillator
 
-The oscillator is a three-stage differential ring of Maneatis delay cells with the load of "Design and Study of Phase Locked Loop for Space Applications in Sub-Micron CMOS Technology", section 5.1.1: a symmetric load, a cross-coupled pmos pair and a clamp on each side. Each ring node carries one band capacitor block, so the ring holds three delay_cell and six band_cap instances. The bias generator (bias-design.md) sets vbn so that the low level of each stage equals vctrl, and vbp follows vctrl.
+The oscillator is a three-stage differential ring of Maneatis delay cells with the load of "Design and Study of Phase Locked Loop for Space Applications in Sub-Micron CMOS Technology", section 5.1.1: a symmetric load, a cross-coupled pmos pair and a clamp on each side. Each ring node carries one band capacitor block, so the ring holds three delay_cell and six band_cap instances. The bias generator (note "Bias generator") sets vbn so that the low level of each stage equals vctrl, and vbp follows vctrl.
 
-The ring runs at six times the current of the first cut, near 1.3 mW at 5.0 GHz (tt) against its 1.5 mW allocation, because its phase noise falls with its power (ring-noise.md). The tail and every pmos of the load are stacks of two devices, twice the drawn length, to lower their flicker noise. The input pair stays a single device for speed.
+The ring runs at six times the current of the first cut, near 1.3 mW at 5.0 GHz (tt) against its 1.5 mW allocation, because its phase noise falls with its power (note "Ring phase noise"). The tail and every pmos of the load are stacks of two devices, twice the drawn length, to lower their flicker noise. The input pair stays a single device for speed.
 
 ## Ports
 
@@ -18,14 +18,14 @@ vctrl is a port of the vco level for the top level's wiring only. Inside, it car
 
 | Device | Flavour | nfin | Function |
 |---|---|---|---|
-| Ntail1, Ntail2 | nmos_slvt | 288 + 288, stacked | Tail at vbn. The pumps copy it at 1/6, the replica at full size (loop-filter-scale.md). |
+| Ntail1, Ntail2 | nmos_slvt | 288 + 288, stacked | Tail at vbn. The pumps copy it at 1/6, the replica at full size (note "Loop filter at four times the impedance scale"). |
 | Nin1, Nin2 | nmos_slvt | 72 | Input pair |
 | Ndia1a/b, Ndia2a/b | pmos_slvt | 72 + 72, stacked | Diode half of the symmetric load |
 | Nbia1a/b, Nbia2a/b | pmos_slvt | 72 + 72, stacked | Half of the symmetric load at vbp |
 | Ncro1a/b, Ncro2a/b | pmos_slvt | 36 + 36, stacked | Cross-coupled pair |
 | Ncla1a/b, Ncla2a/b | pmos_rvt | 24 + 24, stacked | Clamp, a higher-threshold diode |
 
-The cross-coupled pair has half the fins of the diode, of the same flavour and stack, plus the clamp beside the diode. At the balance point both see the same gate voltage, so the pair's conductance stays below the diode's by the fin ratio at every corner and bias, and the stage cannot latch. The tail stack is wide so that it keeps its drain voltage down to the pumps' low end (ring-tail-headroom.md).
+The cross-coupled pair has half the fins of the diode, of the same flavour and stack, plus the clamp beside the diode. At the balance point both see the same gate voltage, so the pair's conductance stays below the diode's by the fin ratio at every corner and bias, and the stage cannot latch. The tail stack is wide so that it keeps its drain voltage down to the pumps' low end (note "Tail headroom of the stacked tail").
 
 | Delay-cell bench, band 4 load, vctrl = 0.48·vdd | tt | ss | ff |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The offset on the triangle is the same on both sides. A DC sweep of the differen
 
 ## Band capacitors
 
-Each band_cap holds a fixed 49 fF capacitor ({49f*cap_scale}, a finger capacitor) and three switched MOS capacitors of 192, 384 and 768 nmos_slvt fins in series with pmos_slvt switches of 36, 72 and 144 fins, six times the first cut's with the fixed part raised for the ring's own smaller share. A bit high opens its switch, so band 7 has the least capacitance and runs fastest. An nmos_rvt of one fin holds an open capacitor at vss (ring-open-capacitor.md).
+Each band_cap holds a fixed 49 fF capacitor ({49f*cap_scale}, a finger capacitor) and three switched MOS capacitors of 192, 384 and 768 nmos_slvt fins in series with pmos_slvt switches of 36, 72 and 144 fins, six times the first cut's with the fixed part raised for the ring's own smaller share. A bit high opens its switch, so band 7 has the least capacitance and runs fastest. An nmos_rvt of one fin holds an open capacitor at vss (note "Open band capacitors and the operating point at ff").
 
 ## Band plan
 
@@ -52,7 +52,7 @@ The preset fraction is 0.48·vdd, near the middle of the usable range at every c
 
 The usable control range is found by the vco bench from the charge pumps themselves (spice/cp.sp, x = 1/6): a DC sweep of vctrl with one pump sourcing and one sinking into it, against I_D taken from a switched delay cell on the same vbn and vbp. Each direction must stay within 10 % of x·I_D, with x the pumps' own ratio at the preset point, and up must match down within 2 %. The bench also ends the range where I_D falls below a quarter of its preset value (the slow bands hardly run there) and where any band's gain falls below a quarter of its gain at the preset point.
 
-The frequency of each band is read from one transient with the bias generator, the ring and both d2s as load, in which vctrl ramps at 33 mV/ns from 30 mV below the range to 30 mV above it and then holds for 2 ns. Each period gives one point of the curve, placed at the vctrl whose DC bias gives the period's mean vbn, because vbn lags the ramp (ring-bias-lag.md). The curve between the points is a monotone cubic. The bench writes the curves to vco_curve.csv (band, vctrl, vbp, f_ghz) for the loop design. Ring and bias power at 5 GHz come from one more run in the band nearest 5 GHz, held at the vctrl where that band's curve gives 5 GHz.
+The frequency of each band is read from one transient with the bias generator, the ring and both d2s as load, in which vctrl ramps at 33 mV/ns from 30 mV below the range to 30 mV above it and then holds for 2 ns. Each period gives one point of the curve, placed at the vctrl whose DC bias gives the period's mean vbn, because vbn lags the ramp (note "Bias generator lag in the vco bench's ramp"). The curve between the points is a monotone cubic. The bench writes the curves to vco_curve.csv (band, vctrl, vbp, f_ghz) for the loop design. Ring and bias power at 5 GHz come from one more run in the band nearest 5 GHz, held at the vctrl where that band's curve gives 5 GHz.
 
 The ring's reach is read from a transient in band 7 with vctrl held at 0.05 V, started with vbp and vbn at their DC levels there: it is the highest frequency held over three periods after 1 ns. The ring saturates once vbp bottoms out, about 0.1 V below the pumps' low end, so the reach does not depend on the floor below that.
 

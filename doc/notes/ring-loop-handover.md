@@ -10,4 +10,4 @@ The bench fits its behavioural oscillator from ring runs that start with uic and
 
 ## Fix
 
-The redesigned bias amplifier (bias-design.md) settles vbn far faster. With it, the same first bench at tt locked in 57 cycles from release with a static phase error of 3.49 ps in the settling run, and in the transistor run the error went from 17.45 ps to −2.27 ps, which the bench accepts as a correction, with 2.15 mW for the whole deck (schematic, 1697 s of CPU). That bench printed no model comparison. The present loop bench (loop-cpu-time.md) fits its oscillator on the final blocks and met every loop row at every corner.
+The redesigned bias amplifier (note "Bias generator") settles vbn far faster. With it, the same first bench at tt locked in 57 cycles from release with a static phase error of 3.49 ps in the settling run, and in the transistor run the error went from 17.45 ps to −2.27 ps, which the bench accepts as a correction, with 2.15 mW for the whole deck (schematic, 1697 s of CPU). That bench printed no model comparison. The present loop bench (note "CPU time of the transistor loop") fits its oscillator on the final blocks and met every loop row at every corner.

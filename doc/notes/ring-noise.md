@@ -34,7 +34,7 @@ Each attempt lists the ring's share of the integrated jitter (10 kHz to 100 MHz,
 | 1 | five times the current, tail and every load pmos a stack of two | 1.13 mW | x = 1/20, y = 1/5 | ss | −78.5 / −97.1 dBc/Hz | 1.86 ps | not run |
 | 2 | six times the current, same stacks | 1.32 mW | x = 1/24, y = 1/6 | tt | −82.0 / −99.2 dBc/Hz | 1.24 ps | 1.69 ps (BW 16.5 MHz, ζ 0.85) |
 | | | | | ss | −79.3 / −98.3 dBc/Hz | 1.68 ps | 2.58 ps (BW 13.1 MHz, ζ 1.01) |
-| | | | | ff | | | run stopped (ring-noise-time-step.md); ζ 0.61 to 0.65 and peaking up to 2.9 dB |
+| | | | | ff | | | run stopped (note "Time step failure in the ring noise run at ff"); ζ 0.61 to 0.65 and peaking up to 2.9 dB |
 | 3 | as attempt 2 | 1.32 mW | x = 1/24, y = 1/8 | tt | −82.1 / −99.4 dBc/Hz | 1.23 ps | 1.57 ps (BW 20.6 MHz, ζ 1.13) |
 | | | | | ss | −79.5 / −98.5 dBc/Hz | 1.66 ps | 2.42 ps (BW 16.1 MHz, ζ 1.35) |
 | | | | | ff | −84.5 / −100.3 dBc/Hz | 0.93 ps | 1.08 ps (BW 23.7 MHz, ζ 0.81) |

@@ -12,4 +12,4 @@ The band 0 deck at ff with a 4 ps bound still stopped within 6 ns with each of t
 
 ## Fix
 
-The ramps keep the 2 ps bound. The bench's CPU time is cut by a shorter run instead (ring-bench-cpu-time.md). The same MOS capacitor, in the lock window, stops the model bench's operating point at ff.
+The ramps keep the 2 ps bound. The bench's CPU time is cut by a shorter run instead (note "CPU time of the vco bench"). The same MOS capacitor, in the lock window, stops the model bench's operating point at ff.

@@ -10,4 +10,4 @@ Two devices in series need more drain voltage than one. Below about 0.24 V the t
 
 ## Fix
 
-The tail stack went to 2 × 240 fins, and later 2 × 288 with the rest of the cell, so the same current needs a lower vbn and less drain voltage. The pumps' and replica's tails were scaled with it. The vco bench also ends the usable range where any band's gain falls below a quarter of its gain at the preset point, so a flat stretch never enters the range. With the bias generator's lag taken out of the curve (ring-bias-lag.md) that floor lies at or below the pumps' own low end at every corner.
+The tail stack went to 2 × 240 fins, and later 2 × 288 with the rest of the cell, so the same current needs a lower vbn and less drain voltage. The pumps' and replica's tails were scaled with it. The vco bench also ends the usable range where any band's gain falls below a quarter of its gain at the preset point, so a flat stretch never enters the range. With the bias generator's lag taken out of the curve (note "Bias generator lag in the vco bench's ramp") that floor lies at or below the pumps' own low end at every corner.

@@ -1,6 +1,6 @@
 # CPU time of the spur bench
 
-The spur bench's CPU time is nearly all in its lock runs: at least three in turn, each with the whole core at a 2 ps step bound (spur-step-bound.md). In the run that took 697 s at ss (`signoff sim signoff/bunsync.toml spur --corner ss`, schematic) each lock run of 48 ns took about 210 s and the ring runs 61 s.
+The spur bench's CPU time is nearly all in its lock runs: at least three in turn, each with the whole core at a 2 ps step bound (note "Step bound of the spur bench's lock runs"). In the run that took 697 s at ss (`signoff sim signoff/bunsync.toml spur --corner ss`, schematic) each lock run of 48 ns took about 210 s and the ring runs 61 s.
 
 Each lock run starts at the locked levels of vctrl, vbp and vbn, so it needs no time to settle to them. The three lock runs of that run were read again with shorter windows placed earlier in the same records. From the second reference cycle on, the drift of vctrl and the ripple repeat from cycle to cycle:
 
