@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwi
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic $(addprefix bench-,$(BLOCKS))
+.PHONY: venv check test rtl signoff lock pending plots band-tables loop-parameters bench-logic crossings $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -74,3 +74,21 @@ loop-parameters: venv
 
 bench-logic: venv
 	signoff sim signoff/bunsync.toml logic
+
+# every block bench and the short row benches at the crossings of the specification's ranges,
+# outside CI, then the table of what each printed. The command benches run two simulations of
+# their own at a time, so they go one after another, and the deck benches two at a time.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_OUT ?= build/crossings
+CROSSING_CORNERS ?= slow_cold fast_hot_low ss_fast_passives ff_slow_passives
+CROSSING_DECKS ?= pfd lockwin cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn moscap
+CROSSING_COMMANDS ?= vco chain spur duty
+
+crossings: venv
+	@mkdir -p $(CROSSINGS_OUT)
+	@for bench in $(CROSSING_DECKS); do for corner in $(CROSSING_CORNERS); do echo $$corner $$bench; done; done \
+		| xargs -r -P 2 -L 1 crossings/run.sh $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)
+	@for bench in $(CROSSING_COMMANDS); do for corner in $(CROSSING_CORNERS); do echo $$corner $$bench; done; done \
+		| xargs -r -P 1 -L 1 crossings/run.sh $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)
+	python3 -m bunsync.crossings $(CROSSINGS_OUT) --corners $(CROSSING_CORNERS) \
+		--benches $(CROSSING_DECKS) $(CROSSING_COMMANDS) --table $(CROSSINGS_OUT)/results.md

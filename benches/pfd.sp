@@ -5,7 +5,9 @@ pfd testbench: reset pulse, phase gain, enable and frequency detection
 * supplies, the pfd on its own source for power
 Vdd vdd 0 {vdd}
 Vdpfd vddpfd 0 {vdd}
-Ven en 0 {ven}
+* en rises before the first edge, so that the operating point is found with the detector held
+* reset. With en high from the start ngspice finds no operating point at -40 C.
+Ven en 0 pwl(0 0 0.5n 0 0.52n {ven})
 
 * clocks, 20 ps edges through a source resistance
 Vref refs 0 pulse(0 {vdd} {tref} 20p 20p {pref/2-20p} {pref})
@@ -26,6 +28,10 @@ Cw_up up 0 {0.5f*cap_scale}
 Cw_upb upb 0 {0.5f*cap_scale}
 Cw_dn dn 0 {0.5f*cap_scale}
 Cw_dnb dnb 0 {0.5f*cap_scale}
+
+* 1 Gohm from every node to ground, as in the lock window's own bench, since the window's
+* operating point is not found without it at ss and -40 C
+.options rshunt=1e9
 
 .control
 set num_threads=1
