@@ -113,13 +113,13 @@ The band capacitance is the bench's small-signal figure near the top of the swin
 
 ## Slow and cold
 
-The ring and its bias work at slow_cold, but slower against vctrl than at ss. Held at its DC bias, band 7 runs 4.91 GHz at vctrl 0.270 V, 4.07 GHz at 0.295 V, 3.26 GHz at the preset level (0.320 V) and 2.51 GHz at 0.345 V (spur bench's ring runs), against 4.98 GHz at the preset level at ss. A hand run of the vco bench's band 7 deck held at 0.25 V read 5.61 GHz with vbp at 0.249 V. Every band's preset frequency therefore lies below 4.0 GHz, and neither the 4.0 nor the 5.0 GHz mode lies near a preset frequency. The band search would end at band 7 with a count error of about 35 % and leave the loop to pull vctrl about 50 mV below the preset level. Whether the sequencer locks from there before its 64 error cycles was not run (the relock and loop benches were not run at the crossings).
+The ring and its bias work at slow_cold, but at a given vctrl the ring runs slower than at ss. Held at its DC bias, band 7 runs 4.91 GHz at vctrl 0.270 V, 4.07 GHz at 0.295 V, 3.26 GHz at the preset level (0.320 V) and 2.51 GHz at 0.345 V (spur bench's ring runs), against 4.98 GHz at the preset level at ss. A hand run of the vco bench's band 7 deck held at 0.25 V read 5.61 GHz with vbp at 0.249 V. Every band's preset frequency therefore lies below 4.0 GHz, and neither the 4.0 nor the 5.0 GHz mode lies near a preset frequency. The band search would end at band 7 with a count error of about 35 % and leave the loop to pull vctrl about 50 mV below the preset level. Whether the sequencer locks from there before its 64 error cycles was not run (the relock and loop benches were not run at the crossings).
 
 The benches stop on this in three ways:
 
 - The spur bench looks for 5.0 GHz within ±25 mV of the preset level and stops when the band it picks does not reach it.
 - The duty bench picks its bands from band 0 and band 7 at the preset level in a 2 ns run, and band 0 at slow_cold gave only two whole cycles there.
-- The delay-cell bench drives the stage at 5 GHz, which it cannot follow at slow_cold with its bias at the preset level. Its 446 ps is the delay between tenth crossings of a stage that misses edges, not a stage delay.
+- The delay-cell bench drives the stage at 5 GHz, faster than band 7 runs at the preset level there. Its 446 ps is more than two periods of the drive, so it is most likely the delay between tenth crossings of a stage that misses edges rather than a stage delay. The waveform was not inspected.
 
 The vco bench failed on its own account. Its band 4 ramp found no operating point (the output converter's mirror node went NaN, as in the d2s bench below). Its other ramps ran, but they start at vctrl 0.155 V, where the bias generator rails (vbn 0.65 V, vbp 0.18 V), and at slow_cold it needs about 10 ns to leave that state (hand run stepped from 0.155 to 0.25 V: vbn 0.64 V at 1 ns, 0.38 V at 8 ns, 0.316 V from 12 ns on). The 33 mV/ns ramp outruns it, so those ramps read 4.1 to 8.4 GHz with the ring at 4.2 mA, nearly flat in vctrl, and would not give the band table even with band 4 mended. The chain bench, whose ring runs are held, was met.
 
@@ -128,14 +128,14 @@ This needs a design decision, since the preset level, the band plan or the ring'
 ## Operating points at −40 °C
 
 - The detector's bench found no operating point at slow_cold and ff_slow_passives, and on the tree before the fix not at ff either. The bench now holds en low at its operating point and sets the lock window's shunt (design note on the detector bench's operating point). With the fix the bench reads a reset pulse of 38.5 ps at ff, under the block table's 40 ps.
-- The d2s bench found no operating point at slow_cold (mirror node NaN in both converters). Each converter alone converged, and so did the deck without its 1 Tohm shunt (set for the low-trim operating point at ff) or without the output buffers. The vco bench's band 4 ramp failed the same way. No fix was made, since dropping the shunt would move the ff case that it was set for.
-- The spur bench's lock run found no operating point at ff_slow_passives, at the input driver of ref_clk. Its core deck sets no shunt (noted in the lock window's top-level note), and a shunt on C1 would move the microvolt ripple that gives the spur, so no fix was made.
+- The d2s bench found no operating point at slow_cold (mirror node NaN in both converters). One converter alone converged (hand deck, inputs balanced and at the bench's starting levels), and so did the bench deck without its 1 Tohm shunt (set for the low-trim operating point at ff) or without the output buffers and their load. The vco bench's band 4 ramp failed the same way. No fix was made, since dropping the shunt would move the ff case that it was set for.
+- The spur bench's lock run found no operating point at ff_slow_passives, at the input driver of ref_clk. Its core deck sets no shunt (note "Lock window in the top level without an operating point"). A 1 Gohm shunt would leak about 0.3 nA from vctrl, against ripples of a few microvolts that give the spur, so it was not tried and no fix was made.
 
 These stand in signoff/pending as crossing-cold-operating-point.
 
 ## Leakage at fast and hot
 
-At fast_hot_low the preset switch leaks 556 nA into vctrl when off (ff at −40 °C 2.9 nA, ss at 125 °C −5.5 nA), and 1.61 µA from its supply. The spur bench locks with fb_clk 14.0 ps ahead to make up for it, against a leakage share of 3 ps in the static phase error budget, and its spur of −48.8 dBc is 26 dB above the ss figure though 13.8 dB inside the limit. The bias generator draws 4.35 µA in power-down there. The phase_error row was not run at the crossings.
+At fast_hot_low the preset switch leaks 556 nA into vctrl when off (ff at −40 °C 2.9 nA, ss at 125 °C −5.5 nA), and 1.61 µA from its supply. The spur bench locks with fb_clk 14.0 ps ahead, which the leakage accounts for (556 nA against 155.6 µA of pump current is 14.3 ps of the 4 ns period), against a leakage share of 3 ps in the static phase error budget, and its spur of −48.8 dBc is 26 dB above the ss figure though 13.8 dB inside the limit. The bias generator draws 4.35 µA in power-down there. The phase_error row was not run at the crossings.
 
 ## Not run
 

@@ -6,7 +6,7 @@ The pfd bench found no operating point at ss, 0.665 V, −40 °C and at ff, 0.73
 
 ## Cause
 
-The bench holds en high from the start, so at the operating point the detector's two set-reset latches and its reset loop (rsta, eight inverters, rst and rstn back into the latches) are closed. With both inputs low the reset state is a solution, but so is a point with up and dn both near 0.55 V and rst near mid-supply, where the reset loop balances. From a zero start Newton's method fell between them. A nodeset of the reset state on every latch and output node did not help at ss and −40 °C, and at ff and −40 °C it converged to the balanced point (up and dn at 0.596 V). The detector alone, without the pumps and the lock window, converged at ss and −40 °C.
+The bench holds en high from the start, so at the operating point the detector's two set-reset latches and its reset loop (rsta, eight inverters, rst and rstn back into the latches) are closed. With both inputs low the reset state is a solution, but so is a point with up and dn both near 0.55 to 0.6 V and rst near mid-supply, where the reset loop balances. From a zero start Newton's method fell between them. A nodeset of the reset state on every latch and output node did not help at ss and −40 °C, and at ff and −40 °C it converged to the balanced point (up and dn at 0.596 V). The detector alone, without the pumps and the lock window, converged at ss and −40 °C.
 
 With en held low the deck converged at ff and −40 °C. At ss and −40 °C it also needed either the lock window taken out or the window's shunt of 1 Gohm to ground on every node. The window's operating point is fragile on its own (note "Lock window in the top level without an operating point"), and its own bench sets the same shunt. A shunt alone, with en high, did not converge. These trials were hand decks cut from the failing bench to its operating point.
 
