@@ -259,7 +259,7 @@ DIVIDER_CHAIN = (("xd2s_div.amp", "rise"), ("xd2s_div.mid", "fall"), ("clk_div",
 # Stack midpoints and the d2s's analog nodes are left to the DC solution.
 HELD = ("ringp", "ringn", "div_halfb", "xdiv2.a", "xdiv2.b", "xdivn.da", "xdivn.aa", "xdivn.ab", "xdivn.qna",
         "xdivn.qa", "xdivn.ba", "xdivn.bb", "xdivn.qnb", "xdivn.qb", "xdivn.ca", "xdivn.cb", "xdivn.ha",
-        "xdivn.hb", "xdivn.t1")
+        "xdivn.hb", "xdivn.t1", "xdivn.s0r", "xdivn.s1r")
 OUTPUT_CELLS = {"xd2s_out": "d2s", "xbuf": "outbuf"}
 DIVIDER_CELLS = {"xd2s_div": "d2s", "xdiv2": "div2", "xdivn": "divn"}
 

@@ -18,7 +18,7 @@ The flip-flop is the usual three-stage TSPC (a p-latch, a precharged n-stage and
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | div2 output |
-| sel0, sel1 | in | static divide select |
+| sel0, sel1 | in | divide select, taken at the end of a count |
 | out | out | feedback clock fb_clk, one rising edge per output cycle |
 | vdd, vss | supply | |
 
@@ -43,7 +43,9 @@ Every state of the counter reaches the main cycle within two clocks in every mod
 | 4 | ab: 00, 10, 11, 01 (c follows b) | none |
 | 3 | ab: 00, 10, 01 | 11 → 01 |
 
-The toggle stage has no illegal state. The output edge follows c by one multiplexer in mode 5 and by the toggle flip-flop and the multiplexer in the other modes, so the delay to fb_clk differs between sel = 0 and the rest by about 22 ps at tt. This is a fixed skew for each N and never changes the count. divn has 88 devices.
+The toggle stage has no illegal state. The output edge follows c by one multiplexer in mode 5 and by the toggle flip-flop and the multiplexer in the other modes, so the delay to fb_clk differs between sel = 0 and the rest by about 22 ps at tt. This is a fixed skew for each N and never changes the count.
+
+The decode reads the select through two latch ranks that take a new select only at the end of a count, and the toggle stage is held low for sel = 0, so that a change of N gives fb_clk no runt and no lost or extra edge (design note on the dividers' mode switch). divn has 160 devices, 72 of them for the select ranks and the toggle stage's hold.
 
 ## Testbenches
 
@@ -63,7 +65,7 @@ A division ratio is printed as a count. Each output period between two rising ed
 
 ## Results
 
-Results are from `signoff sim signoff/bunsync.toml div2|divn --corner tt|ss|ff` on the schematics. Every ratio came out exact (2 for div2, and 5, 6, 8 and 10 for divn) at every tested frequency and corner.
+Results are from `signoff sim signoff/bunsync.toml div2|divn --corner tt|ss|ff` on the schematics, before divn gained its select ranks. Every ratio came out exact (2 for div2, and 5, 6, 8 and 10 for divn) at every tested frequency and corner.
 
 | Corner | div2 delay (ps) | div2 power at 5.0 GHz (µW) | divn delay, sel 0 (ps) | divn delay, sel 1 to 3 (ps) | divn power at 2.5 GHz (µW) |
 |---|---|---|---|---|---|
