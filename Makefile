@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco chain spur model relock duty
+BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco chain modeswitch spur model relock duty
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

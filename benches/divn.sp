@@ -25,6 +25,9 @@ Cw_fb fb 0 {0.5f*cap_scale}
 * power-up state: all low, or counter at a=0 b=1 c=0 with the toggle flop set
 .ic v(xdut.qa)={0} v(xdut.qb)={icb*vdd} v(xdut.qc)={0} v(xdut.qna)={icb*vdd} v(xdut.qnb)={0} v(xdut.qnc)={icb*vdd} v(xdut.qnh)={icb*vdd}
 
+* select ranks already holding the select, since from zero they take it only at the end of a count
+.ic v(xdut.s0a)={s0*vdd} v(xdut.s1a)={s1*vdd} v(xdut.s0r)={s0*vdd} v(xdut.s1r)={s1*vdd}
+
 .control
 set num_threads=1
 option method=trap
