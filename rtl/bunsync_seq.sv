@@ -183,8 +183,9 @@ module bunsync_seq #(
             end
           end
 
-          // A known band needs the pumps off only until the divider's first period at the new
-          // N has passed, since that period can be short and would trip refmon.
+          // A known band needs the pumps off only until the divider's count in progress has
+          // ended. divn finishes it at the old N with the ring already in the new band, so that
+          // period can be short and would trip refmon.
           PRESET: begin
             if (timer != (search ? 6'(PRESET_CYCLES - 1) : 6'(QUIET_CYCLES - 1))) begin
               timer <= timer + 1'b1;

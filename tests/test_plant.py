@@ -67,13 +67,29 @@ def test_free_running_fb_period_is_n_over_f():
     assert periods.size > 40
     np.testing.assert_allclose(periods, 20 / f, rtol=1e-9)
 
-    # a new N takes the next edge N cycles after the last one
-    last = loop.fb_edges[-1]
-    loop.apply(n=10, band=1)
-    loop.advance(400e-9)
+
+
+@pytest.mark.parametrize("cycles, late", [(2, False), (17, True)])
+def test_new_n_taken_at_the_end_of_the_count(cycles, late):
+    loop = plant(references(0), vctrl=0.3)
+    loop.apply(pd=False)
+    loop.advance(100e-9)
+    f = 5e9 - 34e9 * (0.3 - 0.35)
     f1 = 4e9 - 30e9 * (0.3 - 0.35)
-    assert loop.fb_edges[len(periods) + 1] - last == pytest.approx(10 / f1, rel=1e-9, abs=0)
-    np.testing.assert_allclose(np.diff(loop.fb_edges[len(periods) + 1:]), 10 / f1, rtol=1e-9)
+    last = loop.fb_edges[-1] + 20 / f
+    change = last + cycles / f
+    loop.advance(change)
+    edges = len(loop.fb_edges)
+
+    # the count in progress ends at N = 20, a late change runs one more at 20, then N = 10
+    loop.apply(n=10, band=1)
+    loop.advance(change + 200e-9)
+    assert loop.fb_edges[edges] - change == pytest.approx((20 - cycles) / f1, rel=1e-9, abs=0)
+    periods = np.diff(loop.fb_edges[edges:])
+    if late:
+        assert periods[0] == pytest.approx(20 / f1, rel=1e-9)
+        periods = periods[1:]
+    np.testing.assert_allclose(periods, 10 / f1, rtol=1e-9)
 
 
 def test_powered_down_ring_gives_no_edges():

@@ -41,6 +41,7 @@ class LoopPlant:
     """
 
     SUBSTEPS = 64
+    LATE_SELECT_CYCLES = 6
 
     def __init__(self, params, table, reference_edges, *, preset_level, preset_resistance, window,
                  vctrl, band=0, kp_ratio=None, vctrl_limits=None, start=0.0, release_step=0.0):
@@ -74,6 +75,8 @@ class LoopPlant:
         # controller outputs as after reset: powered down, detector held
         self.band = table._band(band)
         self.n = int(params.n)
+        self.count_n = self.n
+        self.switch_edges = 0
         self.cp_en = False
         self.preset = False
         self.pd = True
@@ -118,9 +121,16 @@ class LoopPlant:
         if n is not None:
             if int(n) != n or n < 1:
                 raise ValueError(f"n must be a positive whole number, got {n!r}")
-            # the divider keeps its count, so the next edge comes n cycles after the last one
-            state.next_fb = state.next_fb - self.n + int(n)
             self.n = int(n)
+            if self.pd:
+                # a stopped ring gives no count to finish
+                state.next_fb = state.next_fb - self.count_n + self.n
+                self.count_n, self.switch_edges = self.n, 0
+            else:
+                # divn finishes the count in progress at the old N, or one count later when the
+                # change lands in the last three of its clocks (six ring cycles)
+                late = state.next_fb - state.phase <= self.LATE_SELECT_CYCLES
+                self.switch_edges = 2 if late else 1
         if pd is not None:
             self.pd = bool(pd)
         if preset is not None:
@@ -146,14 +156,14 @@ class LoopPlant:
 
     def snapshot(self):
         lengths = tuple(len(record) for record in self._records())
-        return (_State(**vars(self.state)), lengths, (self.band, self.n, self.cp_en, self.preset, self.pd))
+        return (_State(**vars(self.state)), lengths, (self.band, self.n, self.count_n, self.switch_edges, self.cp_en, self.preset, self.pd))
 
     def restore(self, snapshot):
         state, lengths, inputs = snapshot
         self.state = _State(**vars(state))
         for record, length in zip(self._records(), lengths):
             del record[length:]
-        self.band, self.n, self.cp_en, self.preset, self.pd = inputs
+        self.band, self.n, self.count_n, self.switch_edges, self.cp_en, self.preset, self.pd = inputs
 
     def _records(self):
         return (self.fb_edges, self.ref_times, self.ref_inwin, self.ref_vctrl, self.ref_phase, self.ref_n,
@@ -264,7 +274,11 @@ class LoopPlant:
     def _fb_edge(self):
         state = self.state
         self.fb_edges.append(state.time)
-        state.next_fb += self.n
+        if self.switch_edges:
+            self.switch_edges -= 1
+            if not self.switch_edges:
+                self.count_n = self.n
+        state.next_fb += self.count_n
         if self.cp_en and not self.pd and not state.down:
             state.down = True
             if state.up:

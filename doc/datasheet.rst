@@ -1,0 +1,778 @@
+bunsync datasheet
+=================
+
+bunsync is a 2.5 to 5.0 GHz self-biased ring PLL for the forwarded transmit clock of a DDR die-to-die lane (5 to 10 Gb/s per lane). It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and delivers 2.5, 3.0, 4.0 or 5.0 GHz on clk_out. The loop follows Maneatis: a three-stage differential ring whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps, one into the loop capacitor and one into the bias generator's output, whose diode-connected load forms the loop resistor. Damping and the ratio of bandwidth to reference therefore track over process, voltage and temperature. A SystemVerilog controller brings the loop up, chooses one of eight bands by counting, detects lock and holds the loop when the reference is lost.
+
+The analog blocks are transistor-level SPICE on the ASAP7 predictive 0.7 V FinFET models, pre-layout. Nothing analog is drawn on this kit, so every wire load of the ring and the bias generator is doubled as a stand-in for layout, and every schematic figure below is on those doubled loads. The controller is placed and routed with the kit's standard cells by the stock OpenROAD flow. A Python model of the loop, with one parameter set for each corner, is delivered with the IP.
+
+Every figure names the run that made it and is marked as one of:
+
+- schematic: ngspice on the transistor netlists with estimated and doubled wire loads, nothing extracted;
+- model: the sampled loop model with parameters from schematic block simulations of the same run;
+- routed: the controller after the OpenROAD flow, with the flow's parasitics.
+
+Jitter and phase noise are estimates from .noise and the ring's impulse sensitivity function, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply vdd
+     - 0.7 V ±5 %
+   * - Junction temperature
+     - −40 to 125 °C
+   * - Reference ref_clk
+     - 250 MHz, CMOS levels
+   * - Register clock cfg_clk
+     - up to 100 MHz, unrelated to ref_clk
+   * - Output clk_out
+     - 2.5, 3.0, 4.0 or 5.0 GHz into an INVx8 of the kit and 20 fF
+   * - Resistors and capacitors
+     - ±20 % and ±15 % over the corners
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 0.7 V
+     - 25 °C
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 125 °C
+     - +20 %, +15 %
+   * - ff
+     - fast
+     - 0.735 V
+     - −40 °C
+     - −20 %, −15 %
+
+Block diagram
+-------------
+
+::
+
+   ref_clk ──► PFD ──up/dn──► CP1 ──► vctrl ──┬── C1 (200 pF)
+                ▲            CP2 ──► vbp ──┐  │
+                │                          ▼  ▼
+                │            bias generator (replica) ──► vbp, vbn       preset ──► vctrl
+                │                                   │
+                │      band[2:0] ──► ring: 3 delay cells + 6 band capacitors
+                │                                   │ ringp/ringn
+                │                    ┌──────────────┴──────────────┐
+                │                   D2S (divider path)          D2S (output path) ──► outbuf ──► clk_out
+                │                    │                             ▲ trim                    │
+                │                    ▼                            DCC ◄────────────────────────┘
+                └── fb_clk ◄── ÷5/6/8/10 (TSPC) ◄── ÷2 (TSPC)
+
+   controller (bunsync_ctrl): registers, sequencer, band search, lock and reference monitors
+       ──► pd, preset, cp_en, band[2:0], div_sel[1:0]       ◄── ref_clk, fb_clk, inwin
+
+The lock window (lockwin) on the detector's outputs drives inwin low after an up or dn pulse wider than its window. The duty-cycle corrector (DCC) averages clk_out and trims the output converter's threshold. C1 and C2 are ideal capacitors in the netlists, because the kit has no capacitor device. As the kit's MOS capacitors they would take about 22 900 µm² and 1 260 µm² at the slow corner (moscap bench).
+
+Ports
+-----
+
+The IP has two parts: the analog macro (subcircuit bunsync) and the controller (module bunsync_ctrl). The controller's band and div_sel drive band0 to band2 and sel0, sel1 of the macro.
+
+.. list-table:: Analog macro
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - 250 MHz reference
+   * - clk_out
+     - out
+     - output clock
+   * - fb_clk
+     - out
+     - divider output, to the controller
+   * - inwin
+     - out
+     - lock window, high while the detector's pulses are narrower than the window
+   * - pd
+     - in
+     - power-down of the bias generator, active high
+   * - preset
+     - in
+     - holds vctrl at 0.48·vdd
+   * - cp_en
+     - in
+     - detector and pump enable
+   * - band0, band1, band2
+     - in
+     - band code, 0 is the slowest band
+   * - sel0, sel1
+     - in
+     - divider select, 0 to 3 for N = 10, 12, 16, 20
+   * - vdd, vss
+     - supply
+     - 0.7 V
+
+.. list-table:: Controller
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - rst_n
+     - in
+     - asynchronous
+     - reset, active low, released through a synchroniser in each clock domain
+   * - cfg_clk
+     - in
+     -
+     - register clock
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - cfg_clk
+     - APB3 request, paddr is the word address
+   * - prdata[7:0], pready, pslverr
+     - out
+     - cfg_clk
+     - APB3 response, pready is always high, pslverr on an unknown address
+   * - ref_clk
+     - in
+     -
+     - reference
+   * - fb_clk
+     - in
+     -
+     - divider output
+   * - inwin
+     - in
+     - asynchronous
+     - lock window, synchronised in ref_clk
+   * - pd, preset, cp_en, band[2:0], div_sel[1:0]
+     - out
+     - ref_clk
+     - to the analog macro; pd also rises from cfg_clk, cp_en also falls from fb_clk
+   * - locked
+     - out
+     - ref_clk
+     - lock flag
+
+Registers
+---------
+
+Word addresses on paddr. Any other address reads 0 with pslverr high and ignores a write. Transfers need no wait state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0x0
+     - ctrl
+     - 0
+     - enable
+     - 0
+     - read/write
+   * -
+     -
+     - 2:1
+     - mode: 0 to 3 for N = 10, 12, 16, 20
+     - 0
+     - read/write
+   * -
+     -
+     - 3
+     - band override enable
+     - 0
+     - read/write
+   * -
+     -
+     - 6:4
+     - override band
+     - 0
+     - read/write
+   * -
+     -
+     - 7
+     - restart: forget every stored band and search again
+     - 0
+     - write 1, reads 1 until taken by the sequencer
+   * - 0x1
+     - status
+     - 0
+     - locked
+     - 0
+     - read only
+   * -
+     -
+     - 1
+     - searching
+     - 0
+     - read only
+   * -
+     -
+     - 2
+     - cal_fail: no band reaches the target
+     - 0
+     - read only
+   * -
+     -
+     - 3
+     - ref_lost
+     - 1 until ref_clk is seen
+     - read only
+   * -
+     -
+     - 4
+     - lock_lost
+     - 0
+     - sticky, write 1 to clear
+   * -
+     -
+     - 7:5
+     - band in use
+     - 4
+     - read only
+
+A write to ctrl reaches the sequencer as a whole word 19 to 25 ns after its access phase, so mode and the override never arrive half old and half new. status.locked reads 0 while either clock monitor reports its clock stopped, while the reference monitor has tripped and while the PLL is powered down.
+
+Operation
+---------
+
+Cold start
+~~~~~~~~~~
+
+With ref_clk running and rst_n released, one write starts the PLL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - status
+     - Duration (ref_clk cycles)
+   * - 1
+     - write ctrl = enable, mode (and the override if wanted)
+     - ref_lost clears once ref_clk is seen
+     - 5 to 6 until the word reaches the sequencer
+   * - 2
+     - bias up: pd falls, the bias generator starts
+     - band 4
+     - 16
+   * - 3
+     - preset: vctrl held at 0.48·vdd
+     - searching
+     - 10
+   * - 4
+     - band search: windows of 32 cycles, binary from band 4
+     - searching, band moves
+     - 3 or 4 windows of 36 to 39
+   * - 5
+     - acquisition: detector and pumps on, vctrl still preset
+     - band found
+     - 8
+   * - 6
+     - release: preset falls, the loop settles
+     -
+     - until lock
+   * - 7
+     - lock flag after three windows of 16 with an exact count and inwin high
+     - locked
+     - 3 to 66 after the Locked definition is met
+
+From the release of pd to lock the model around the controller's RTL gives 146, 168 and 170 cycles at tt, ss and ff (relock bench, cold start at N = 20), against the specification's stretch limit of 400.
+
+Mode change
+~~~~~~~~~~~
+
+A new N is written to ctrl.mode while the PLL runs. The sequencer applies it at a rising edge of ref_clk: div_sel, the band, preset high and cp_en low all change at that edge, and the lock flag falls. The divider takes the new select in the middle of its count with no runt pulse and no lost or extra edge on fb_clk (mode-switch bench, below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Band known for the new N
+     - No band known, or restart
+   * - ctrl write to the sequencer
+     - 5 to 6 cycles
+     - 5 to 6 cycles
+   * - preset with cp_en low
+     - 2 cycles
+     - 10 cycles
+   * - band search
+     - none
+     - 3 or 4 windows of 36 to 39 cycles, status.searching set
+   * - acquisition
+     - 8 cycles
+     - 8 cycles
+   * - release to lock
+     - the loop's lock
+     - the loop's lock
+   * - status.locked
+     - three windows of 16 after lock
+     - three windows of 16 after lock
+
+The sequencer keeps the band last found for each N, so a change to an N used before needs no search. An error that persists for 64 cycles after release (inwin low, or a lock window with a count error) starts a new search, which covers a stored band that temperature has moved. Counted from the register write's access phase to the Locked definition, the model around the RTL gives the following (relock bench, model on schematic block simulations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock, from the write
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - worst of the 12 ordered pairs of N, band known
+     - 100 cycles
+     - 57
+     - 90
+     - 41
+   * - new N, or a stored band out of date
+     - 300 cycles
+     - 192
+     - 230
+     - 195
+
+A band can be forced with ctrl.band_override_enable and ctrl.override_band. The loop is then preset and released in that band with no search, and no new search follows a persistent error.
+
+Lost reference
+~~~~~~~~~~~~~~
+
+When ref_clk stops, the reference monitor in the fb_clk domain drops cp_en and clears locked on the fourth fb_clk edge, counted from the one at the last reference edge, without waiting for ref_clk. status then shows locked = 0, ref_lost = 1 and lock_lost = 1. Until the drop the detector holds dn, so the output settles a little below its target and then holds on C1. When the reference returns, the sequencer presets vctrl, runs the 8-cycle acquisition and releases at the held band with no search.
+
+.. list-table:: Lost reference at 5.0 GHz (lostref bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Kind
+   * - cp_en low after the last reference edge
+     - LR_DROP_TT
+     - LR_DROP_SS
+     - LR_DROP_FF
+     - schematic, trip edge from the RTL
+   * - vctrl step until then, output frequency change
+     - LR_STEP_TT
+     - LR_STEP_SS
+     - LR_STEP_FF
+     - schematic
+   * - holdover drift of the output frequency
+     - LR_DRIFT_TT
+     - LR_DRIFT_SS
+     - LR_DRIFT_FF
+     - schematic, 2 µs run
+   * - relock from the first returning reference edge, after 2 µs of holdover
+     - LR_RELOCK_TT
+     - LR_RELOCK_SS
+     - LR_RELOCK_FF
+     - model around the RTL (limit 100 cycles, a row of the project's)
+
+The holdover drift is set by the preset switch's leakage into C1, which is balanced near 125 °C at the slow corner and pulls vctrl down elsewhere. Over a holdover of 100 µs at tt the output would move by about 5 %. A holdover of a few microseconds moves vctrl by a fraction of a millivolt, and the return presets vctrl in any case.
+
+Reference too fast or too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When no band reaches the target, the search ends at band 0 or band 7 and the loop is released there. status.cal_fail is set about 66 cycles after that release and the lock flag is never set. cal_fail clears at the next mode change, override change, restart or power-down.
+
+Power-down
+~~~~~~~~~~
+
+Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down with ref_clk stopped, and clears the stored bands. pd falls again only through the sequencer's bias-up count on ref_clk.
+
+Performance
+-----------
+
+Every row of the specification at each corner it names. The figures are from the CI run of RUNREF (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Corners are those of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 34
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run, kind
+   * - Lowest frequency of band 0
+     - ≤ 2.5 GHz
+     - 0.84 GHz
+     - 0.94 GHz
+     - 0.91 GHz
+     - vco bench, schematic
+   * - Highest frequency of band 7
+     - ≥ 5.0 GHz
+     - 11.27 GHz
+     - 6.94 GHz
+     - 17.37 GHz
+     - vco bench, schematic
+   * - Overlap of adjacent bands, smallest of seven pairs
+     - ≥ 5 %
+     - 341 %
+     - 195 %
+     - 380 %
+     - vco bench, schematic
+   * - Closed-loop bandwidth, N = 10 to 20
+     - 5 to 25 MHz
+     - 16.3 to 16.7 MHz
+     - 13.1 to 13.8 MHz
+     - 18.4 to 18.5 MHz
+     - model bench, model
+   * - Jitter peaking, N = 10 to 20
+     - ≤ 3 dB
+     - 1.55 to 1.64 dB
+     - 1.26 to 1.33 dB
+     - 2.14 to 2.32 dB
+     - model bench, model
+   * - Random jitter, 10 kHz to 100 MHz, 5.0 GHz (estimate)
+     - ≤ 5 ps, stretch ≤ 4 ps
+     - 3.30 ps
+     - 3.91 ps
+     - 2.54 ps
+     - model bench, model fed by .noise and the impulse sensitivity function
+   * - Whole-IP power at 5.0 GHz in lock
+     - ≤ 12 mW at tt
+     - POWERTT
+     - (POWERSS)
+     - (POWERFF)
+     - loop bench transistor run, schematic, plus the controller's power at tt from the routed design
+   * - Static phase error, no trim
+     - ≤ 25 ps
+     - 3.57 ps
+     - 6.09 ps
+     - 2.01 ps
+     - loop bench settling run, schematic
+   * - Reference spur at 5.0 GHz
+     - ≤ −35 dBc at ss
+     -
+     - −74.7 dBc
+     -
+     - spur bench, schematic, with its measured Kvco of −21.9 GHz/V
+   * - Output duty cycle, 30 mismatch seeds at 2.5 and 5.0 GHz
+     - 47 to 53 %
+     - 48.78 to 50.96 %
+     - 48.68 to 51.36 %
+     - 48.89 to 50.94 %
+     - duty bench, schematic
+   * - Relock after a mode change inside a band, from the write
+     - ≤ 100 cycles
+     - 57
+     - 90
+     - 41
+     - relock bench, model around the RTL
+   * - Relock with a band search, from the write
+     - ≤ 300 cycles
+     - 192
+     - 230
+     - 195
+     - relock bench, model around the RTL
+   * - Cold start with band search (stretch)
+     - ≤ 400 cycles
+     - 146
+     - 168
+     - 170
+     - relock bench, model around the RTL
+   * - Lock on transistors at 5.0 GHz, from release
+     - ≤ 100 cycles
+     - 31
+     - 29
+     - 23
+     - loop bench settling run, schematic
+   * - Model against transistors, phase-step response
+     - ≤ 20 %
+     - 3.2 %
+     - 4.8 %
+     - 7.0 %
+     - loop bench, model against the settling and the transistor runs
+   * - Logic bench cases that fail
+     - 0
+     - 0 of 100
+     -
+     -
+     - logic bench, RTL around the model, no corners
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - logic bench, Icarus reset test
+   * - Routing violations
+     - 0
+     - ROUTE
+     -
+     -
+     - flow bench, routed
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - SETUP
+     -
+     -
+     - flow bench, routed
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - HOLD
+     -
+     -
+     - flow bench, routed
+
+The project holds these rows of its own as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 34
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run, kind
+   * - Highest ring frequency counted to fb_clk and judged by the detector, over the ring's reach
+     - ≥ 1.1
+     - 2.00
+     - 2.00
+     - 2.00
+     - chain bench, schematic (the sweep stops at twice the reach)
+   * - Lock window, up and dn pulses
+     - 300 to 550 ps
+     - 400 ps
+     - 482 ps
+     - 356 ps
+     - lockwin bench, schematic
+
+Jitter and phase noise
+----------------------
+
+These are estimates. ngspice has no periodic noise analysis, so each source's noise comes from .noise at its operating points and the ring's from its impulse sensitivity function (20 to 50 charge kicks in one transient) with .noise of one stage frozen over the cycle. The loop model shapes each source and integrates the output phase noise from 10 kHz to 100 MHz at 5.0 GHz. The ASAP7 model cards set no noise parameters, so the flicker part of every source rests on the BSIM-CMG defaults. The reference floor of −150 dBc/Hz at 250 MHz is an assumption of this datasheet, not a requirement, and the reference's own jitter adds to these figures as its floor allows.
+
+.. list-table:: Random jitter at 5.0 GHz by source (model bench, model, estimate)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - ring, thermal / flicker
+     - 1.75 / 0.08 ps
+     - 2.65 / 0.12 ps
+     - 1.20 / 0.06 ps
+   * - bias generator amplifier
+     - 1.28 ps
+     - 1.51 ps
+     - 1.00 ps
+   * - bias generator replica
+     - 1.81 ps
+     - 1.71 ps
+     - 1.49 ps
+   * - loop resistor (output half-buffer)
+     - 1.61 ps
+     - 1.62 ps
+     - 1.25 ps
+   * - pump 1 / pump 2
+     - 0.06 / 0.09 ps
+     - 0.06 / 0.11 ps
+     - 0.05 / 0.07 ps
+   * - divider path (in the loop)
+     - 0.49 ps
+     - 0.57 ps
+     - 0.45 ps
+   * - output path (outside the loop)
+     - 0.18 ps
+     - 0.24 ps
+     - 0.15 ps
+   * - detector input edges
+     - 0.02 ps
+     - 0.03 ps
+     - 0.02 ps
+   * - reference floor, −150 dBc/Hz assumed
+     - 0.13 ps
+     - 0.12 ps
+     - 0.15 ps
+   * - total
+     - 3.30 ps
+     - 3.91 ps
+     - 2.54 ps
+   * - total with every flicker part times 10, times 100
+     - 3.82, 7.22 ps
+     - 4.52, 8.49 ps
+     - 2.95, 5.59 ps
+   * - L(f) at 1 MHz offset
+     - −101.7 dBc/Hz
+     - −96.5 dBc/Hz
+     - −108.3 dBc/Hz
+
+If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch limit would be missed at ss, and at a hundred times the 5 ps limit at every corner.
+
+.. image:: img/phase_noise_ss.png
+   :alt: output phase noise by source at ss
+
+Loop dynamics
+-------------
+
+.. list-table:: Loop parameters (loop bench extraction at 5.0 GHz, schematic)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - band, preset frequency
+     - 6, 5.10 GHz
+     - 7, 4.98 GHz
+     - 4, 4.58 GHz
+   * - Kvco (integrating path)
+     - −33.9 GHz/V
+     - −22.2 GHz/V
+     - −39.2 GHz/V
+   * - kp, proportional path through vbp and vbn
+     - −24.7 GHz/V
+     - −17.5 GHz/V
+     - −27.0 GHz/V
+   * - pump current, C1, R, C2
+     - 107 µA, 200 pF, 447 Ω, 11.2 pF
+     - 93 µA, 230 pF, 612 Ω, 13.1 pF
+     - 165 µA, 170 pF, 280 Ω, 9.6 pF
+   * - damping factor ζ, N = 10 to 20 (model bench)
+     - 0.94 to 0.98
+     - 1.13 to 1.17
+     - 0.71 to 0.76
+   * - detector reset overlap, pump mismatch
+     - 54 ps, −0.55 %
+     - 78 ps, −0.38 %
+     - 42 ps, −0.42 %
+
+.. image:: img/tuning_tt.png
+   :alt: ring tuning curves at tt
+
+.. image:: img/lock_tt.png
+   :alt: lock transient at tt
+
+Slow-corner report of the layout stand-in
+-----------------------------------------
+
+Every wire load on the nets of the ring (vco, delay_cell, band_cap) and the bias generator is doubled in the netlists, from 0.15 fF to 0.3 fF inside the blocks and from 0.5 fF to 1.0 fF between them. The table gives the slow corner's figures before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss
+     - Estimated loads
+     - Doubled loads
+   * - range_low, range_high (vco bench, schematic)
+     - 0.95, 7.04 GHz
+     - 0.94, 6.94 GHz
+   * - band 6 preset frequency (vco bench, schematic)
+     - 4.41 GHz
+     - 4.35 GHz
+   * - smallest band overlap (vco bench, schematic)
+     - 195 %
+     - 195 %
+   * - random jitter at 5.0 GHz (model bench, model, estimate)
+     - 3.93 ps
+     - 3.86 ps, 3.91 ps with the path sources
+   * - power of the analog blocks at 5.0 GHz (loop bench transistor run, schematic)
+     - 2.41 mW
+     - 2.47 mW
+   * - static phase error (loop bench settling run, schematic)
+     - 6.86 ps
+     - 6.04 ps, 6.09 ps after the acquisition
+   * - duty cycle, 30 seeds at 2.5 and 5.0 GHz (duty bench, schematic)
+     - 48.61 to 51.32 %
+     - 48.68 to 51.36 %
+
+The estimated-load figures come from single-bench runs at ss on the tree just before the loads were doubled (the vco bench's from the CI run of 3b3f4c7). The doubled-load figures come from the CI run of 4dacf6d, and those after a comma from the CI run of 599407c, which added the path noise sources and the acquisition before release. The ring slows by about 1.5 % at ss. Range, jitter, power, duty cycle and static phase error all stay within their limits with the doubled loads.
+
+Controller implementation
+-------------------------
+
+The controller is taken from its SystemVerilog through the stock OpenROAD flow of the kit (flow/run.sh, `make flow`), synthesised at the slow corner and repaired at the slow and fast corners together. The constraints put ref_clk at 250 MHz, cfg_clk at 100 MHz and fb_clk at 570 ps, a tenth of the ring's reach at ff (17.53 GHz, vco bench) rounded down, since fb_clk runs there during the band search and after a runaway. Every cell and net carries a 5 % derate early and late. The three clocks are unrelated, so each crossing is bounded by the capturing clock's period and has no hold check. The routed design is timed with its extracted parasitics at each corner alone.
+
+.. list-table:: Routed controller (flow bench, routed)
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - setup slack, ref_clk / cfg_clk / fb_clk
+     - FL_SETUP_SLOW
+     - FL_SETUP_FAST
+   * - hold slack, ref_clk / cfg_clk / fb_clk
+     - FL_HOLD_SLOW
+     - FL_HOLD_FAST
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - routing violations
+     - FL_ROUTE
+   * - cells (flops), excluding fill
+     - FL_CELLS
+   * - cell area, core area
+     - FL_AREA
+   * - power at tt, 0.7 V, 25 °C
+     - FL_POWER
+
+The power assumes fb_clk at the reference rate, as in lock, cfg_clk running at 100 MHz for the clock monitors, and 0.1 transitions per reference cycle on every other net. It is committed in flow/controller_power.txt and added to the whole-IP power row.
+
+Loop model
+----------
+
+bunsync ships with a sampled z-domain model of its loop in Python (numpy, scipy, control), the package bunsync in python/. `bunsync.exported.load(corner)` reads the parameter set of tt, ss or ff and returns the model's two faces. The linear face gives the closed-loop transfer, bandwidth, jitter peaking, the phase-step response and the output phase noise by source. The large-signal face steps once per reference cycle with the detector's state, pump compliance, the vctrl limits and each band's tuning curve, and gives acquisition and relock.
+
+Each parameter set holds the loop's parameters from the model bench at that corner (the one extraction that also serves the model rows, the loop bench and the relock bench), the vco bench's band table from the same corner, and the device-noise sources of the jitter estimate at 5.0 GHz, every value with its unit. The sets are generated by python/bunsync/corners/generate.py (`make model-export`), which keeps the figures printed by the runs that wrote them beside each set. examples/loop_model.py shows the use.
+
+::
+
+   python examples/loop_model.py --corner ss --n 20 --png loop.png
+
+.. list-table:: Exported model at N = 20 (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth (−3 dB)
+     - 16.3 MHz
+     - 13.1 MHz
+     - 18.4 MHz
+   * - jitter peaking
+     - 1.55 dB
+     - 1.26 dB
+     - 2.32 dB
+   * - ζ
+     - 0.98
+     - 1.17
+     - 0.71
+   * - overshoot after a 100 ps phase step
+     - 18.0 %
+     - 16.8 %
+     - 23.5 %
+   * - random jitter, 10 kHz to 100 MHz (estimate)
+     - 3.30 ps
+     - 3.91 ps
+     - 2.54 ps
+   * - in-band relock into N = 20 from N = 10, 12, 16, from the change of div_sel
+     - 44, 44, 43 cycles
+     - 31, 34, 40 cycles
+     - 32, 32, 33 cycles
+
+These come from the example on the committed sets, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in CI. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
