@@ -118,7 +118,7 @@ class LoopPlant:
         state = self.state
         if band is not None:
             self.band = self.table._band(band)
-        if n is not None:
+        if n is not None and n != self.n:
             if int(n) != n or n < 1:
                 raise ValueError(f"n must be a positive whole number, got {n!r}")
             self.n = int(n)
