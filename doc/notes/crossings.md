@@ -113,7 +113,7 @@ The band capacitance is the bench's small-signal figure near the top of the swin
 
 ## Slow and cold
 
-The ring and its bias work at slow_cold, but at a given vctrl the ring runs slower than at ss. Held at its DC bias, band 7 runs 4.91 GHz at vctrl 0.270 V, 4.07 GHz at 0.295 V, 3.26 GHz at the preset level (0.320 V) and 2.51 GHz at 0.345 V (spur bench's ring runs), against 4.98 GHz at the preset level at ss. A hand run of the vco bench's band 7 deck held at 0.25 V read 5.61 GHz with vbp at 0.249 V. Every band's preset frequency therefore lies below 4.0 GHz, and neither the 4.0 nor the 5.0 GHz mode lies near a preset frequency. The band search would end at band 7 with a count error of about 35 % and leave the loop to pull vctrl about 50 mV below the preset level. Whether the sequencer locks from there before its 64 error cycles was not run (the relock and loop benches were not run at the crossings).
+The ring and its bias work at slow_cold, but at a given vctrl the ring runs slower than at ss. Held at its DC bias, band 7 runs 4.91 GHz at vctrl 0.270 V, 4.07 GHz at 0.295 V, 3.26 GHz at the preset level (0.320 V) and 2.51 GHz at 0.345 V (spur bench's ring runs), against 4.98 GHz at the preset level at ss. A hand run of the vco bench's band 7 deck held at 0.25 V read 5.61 GHz with vbp at 0.249 V. Every band's preset frequency therefore lies below 4.0 GHz, and neither the 4.0 nor the 5.0 GHz mode lies near a preset frequency. The band search would end at band 7 with a count error of about 35 % and leave the loop to pull vctrl about 50 mV below the preset level. Whether the sequencer locks from there before its 64 error cycles was not shown on the circuit. The loop bench was started once at slow_cold (`signoff sim crossings/crossings.toml loop --corner slow_cold`, on the tree with the mended divider). Its extraction chose band 7 with a preset frequency of 3.263 GHz, put the 5.0 GHz point at vctrl 0.2676 V, and gave Kvco −34.3 GHz/V, I_CP 111 µA and a model bandwidth of 16.0 MHz with ζ 1.01. The large-signal model, released from the preset level after the acquisition, predicted lock 85 cycles after release (model). A release at an end band whose error lasts 64 cycles before the first lock flag sets cal_fail, so the 5.0 GHz mode at slow_cold would most likely end in cal_fail with the loop locked and the flag held low. The settling run then stopped at its operating point (the bench driver's inner node at −40 °C), and so did the relock bench's lock-window deck. With ngspice's rshunt at 1 TΩ those operating points were found, but the bias generator's DC sweep then failed in both benches and the vco bench's ramps as well, so the shunt was not kept.
 
 The benches stop on this in three ways:
 
