@@ -347,6 +347,28 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
      - 230
      - 195
 
+.. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - changes with a runt pulse or a lost or extra fb_clk edge
+     - MS_ERR_TT
+     - MS_ERR_SS
+     - MS_ERR_FF
+   * - shortest fb_clk pulse (steady low pulse at N = 10 is 800 ps)
+     - MS_PULSE_TT
+     - MS_PULSE_SS
+     - MS_PULSE_FF
+   * - changes taken one count later
+     - MS_LATE_TT
+     - MS_LATE_SS
+     - MS_LATE_FF
+
+divn takes a new select only at the end of a count, through two latch ranks, so the period in progress ends at the old N and the next one counts the new N. A change that lands in the last three divn clocks of a count (six ring cycles) is taken one count later. The bench changes the select between every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge, a flop's clock-to-output after the reference edge) and at every input cycle of each old count, 79 changes in all. Because the ring changes band at the same reference edge, the period in progress can be short, so the pumps stay off for 2 cycles after the change.
+
 A band can be forced with ctrl.band_override_enable and ctrl.override_band. The loop is then preset and released in that band with no search, and no new search follows a persistent error.
 
 Lost reference
@@ -363,24 +385,24 @@ When ref_clk stops, the reference monitor in the fb_clk domain drops cp_en and c
      - ff
      - Kind
    * - cp_en low after the last reference edge
-     - LR_DROP_TT
-     - LR_DROP_SS
-     - LR_DROP_FF
+     - 13.06 ns, 4th fb_clk edge
+     - 12.61 ns, 4th fb_clk edge
+     - 13.59 ns, 4th fb_clk edge
      - schematic, trip edge from the RTL
    * - vctrl step until then, output frequency change
-     - LR_STEP_TT
-     - LR_STEP_SS
-     - LR_STEP_FF
+     - +3.96 mV, −2.68 %
+     - +3.03 mV, −1.35 %
+     - +6.98 mV, −5.47 %
      - schematic
    * - holdover drift of the output frequency
-     - LR_DRIFT_TT
-     - LR_DRIFT_SS
-     - LR_DRIFT_FF
+     - +476 ppm/µs
+     - −230 ppm/µs
+     - +135 ppm/µs
      - schematic, 2 µs run
    * - relock from the first returning reference edge, after 2 µs of holdover
-     - LR_RELOCK_TT
-     - LR_RELOCK_SS
-     - LR_RELOCK_FF
+     - 51 cycles
+     - 36 cycles
+     - 37 cycles
      - model around the RTL (limit 100 cycles, a row of the project's)
 
 The holdover drift is set by the preset switch's leakage into C1, which is balanced near 125 °C at the slow corner and pulls vctrl down elsewhere. Over a holdover of 100 µs at tt the output would move by about 5 %. A holdover of a few microseconds moves vctrl by a fraction of a millivolt, and the return presets vctrl in any case.
@@ -448,9 +470,9 @@ Every row of the specification at each corner it names. The figures are from the
      - model bench, model fed by .noise and the impulse sensitivity function
    * - Whole-IP power at 5.0 GHz in lock
      - ≤ 12 mW at tt
-     - POWERTT
-     - (POWERSS)
-     - (POWERFF)
+     - 3.24 mW (3.06 + 0.18)
+     - (2.65 mW)
+     - (5.00 mW)
      - loop bench transistor run, schematic, plus the controller's power at tt from the routed design
    * - Static phase error, no trim
      - ≤ 25 ps
@@ -514,19 +536,19 @@ Every row of the specification at each corner it names. The figures are from the
      - logic bench, Icarus reset test
    * - Routing violations
      - 0
-     - ROUTE
+     - 0
      -
      -
      - flow bench, routed
    * - Worst setup slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - SETUP
+     - 0.037 ns
      -
      -
      - flow bench, routed
    * - Worst hold slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - HOLD
+     - 0.022 ns
      -
      -
      - flow bench, routed
@@ -710,11 +732,11 @@ The controller is taken from its SystemVerilog through the stock OpenROAD flow o
      - slow
      - fast
    * - setup slack, ref_clk / cfg_clk / fb_clk
-     - FL_SETUP_SLOW
-     - FL_SETUP_FAST
+     - 0.551 / 0.552 / 0.037 ns
+     - 0.560 / 0.561 / 0.308 ns
    * - hold slack, ref_clk / cfg_clk / fb_clk
-     - FL_HOLD_SLOW
-     - FL_HOLD_FAST
+     - 0.054 / 0.026 / 0.059 ns
+     - 0.022 / 0.025 / 0.027 ns
 
 .. list-table::
    :header-rows: 1
@@ -722,13 +744,13 @@ The controller is taken from its SystemVerilog through the stock OpenROAD flow o
    * - Figure
      - Value
    * - routing violations
-     - FL_ROUTE
+     - 0
    * - cells (flops), excluding fill
-     - FL_CELLS
+     - 2108 (303), of which 307 tie and 176 tap cells
    * - cell area, core area
-     - FL_AREA
+     - 262.1 µm², 569.7 µm²
    * - power at tt, 0.7 V, 25 °C
-     - FL_POWER
+     - 0.178 mW
 
 The power assumes fb_clk at the reference rate, as in lock, cfg_clk running at 100 MHz for the clock monitors, and 0.1 transitions per reference cycle on every other net. It is committed in flow/controller_power.txt and added to the whole-IP power row.
 
@@ -776,3 +798,50 @@ Each parameter set holds the loop's parameters from the model bench at that corn
      - 32, 32, 33 cycles
 
 These come from the example on the committed sets, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in CI. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
+
+Crossings
+---------
+
+Each block's bench and the vco, chain, spur and duty benches were run once, outside CI, at the four crossings that the specification's ranges allow beside the locked corners (`make crossings`, run on the tree before the divider's mend and the plant's change, schematic). The design note "Crossings of the corners" gives every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Crossing
+     - Result
+     - Findings
+   * - ff, 0.665 V, 125 °C, fast passives
+     - met
+     - range 1.34 to 13.05 GHz, overlap from 167 %, runaway margin 2.00, spur −48.8 dBc, duty 48.75 to 51.34 %, lock window 416 ps. The preset switch leaks 556 nA into vctrl, which moves the spur bench's locked phase by 14 ps.
+   * - ss, 0.665 V, 125 °C, fast passives
+     - met
+     - range 1.14 to 8.70 GHz, spur −70.3 dBc, duty 48.28 to 51.05 %, lock window 471 ps.
+   * - ff, 0.735 V, −40 °C, slow passives
+     - met but the spur
+     - range 0.77 to 14.04 GHz, duty 49.02 to 51.10 %. The spur bench's lock run found no operating point, so no spur figure.
+   * - ss, 0.665 V, −40 °C, slow passives
+     - not met
+     - Band 7 runs 3.26 GHz at the preset level and 4.91 GHz at vctrl 0.270 V, so every preset frequency lies below 4.0 GHz. The runaway margin (2.00) and the lock window (456 ps) are met. The vco, spur and duty benches gave no figure, and the loop and relock benches stopped at their operating points. The model puts the pull-in from band 7 to 5.0 GHz at 85 cycles after release, longer than the 64 error cycles after which a release at an end band sets cal_fail, so at this crossing the 5.0 GHz mode would most likely lock with the lock flag held low and cal_fail set.
+
+The detector's bench failed to find an operating point at −40 °C until its enable was held low at the start. At ff its reset pulse is 38.5 ps, under the block's 40 ps target, while up and dn still overlap by 33.5 ps.
+
+Open items
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - Slow and cold crossing
+     - The band plan leaves the 4.0 and 5.0 GHz modes above every preset frequency at ss, 0.665 V, −40 °C (above). A fix needs a change of the preset level, the band plan or the ring's current.
+   * - Operating points at −40 °C
+     - ngspice finds no operating point for some benches at ss, 0.665 V, −40 °C and at ff with slow passives.
+   * - Reference monitor
+     - refmon samples the reference's edge counts through one flop, not two, so that cp_en drops by the fourth fb_clk edge after the reference stops (design note "Clock-domain crossings of the control logic").
+   * - Relock after a stored band is out of date
+     - The relock bench cannot reach the persistent-error search with a uniform scale of the band table, because such a scale also moves the target past every preset frequency. The relock_search figure is the new-N search and the scaled table that ends one band lower.
+   * - Flicker noise
+     - Every flicker figure rests on the BSIM-CMG defaults.
