@@ -668,6 +668,12 @@ async def ctrl_write_sweep(dut):
     harness.check(seen <= allowed, f"div_sel took {sorted(seen - allowed)}")
     harness.check(len([1 for time, _ in harness.div_sel_log if time >= start]) == 20,
                   f"{len([1 for time, _ in harness.div_sel_log if time >= start])} div_sel changes for 20 writes")
+
+    # a new N reaches the divider only at a rising reference edge
+    rises = np.asarray(harness.ref_pins)
+    off_edge = [time for time, _ in harness.div_sel_log
+                if time >= start and np.min(np.abs(rises - time)) > 1e-12]
+    harness.check(not off_edge, f"div_sel changed away from a rising reference edge at {off_edge[:3]}")
     relocked = await harness.wait_for(harness.locked, COLD_START_LIMIT)
     harness.check(relocked, "no lock after the writes")
     harness.check(number(harness.dut.div_sel.value) == MODES.index(old), "div_sel not the last mode written")

@@ -299,7 +299,7 @@ From the release of pd to lock the model around the controller's RTL gives 146, 
 Mode change
 ~~~~~~~~~~~
 
-A new N is written to ctrl.mode while the PLL runs. The sequencer applies it at a rising edge of ref_clk: div_sel, the band, preset high and cp_en low all change at that edge, and the lock flag falls. The divider takes the new select in the middle of its count with no runt pulse and no lost or extra edge on fb_clk (mode-switch bench, below).
+A new N is written to ctrl.mode while the PLL runs, with enable kept at 1, the override bits unchanged and restart at 0. The sequencer applies it at a rising edge of ref_clk: div_sel, the band, preset high and cp_en low all change at that edge, and the lock flag falls. status.locked then reads 0, and a requested change does not set lock_lost, so lock_lost can be cleared (write 1 to status bit 4) before the write and read afterwards to see whether lock was lost for any other reason. status.band shows the band in use, and status.searching is set only while a search runs. The user polls status.locked, which is set within the limits below. The divider takes the new select in the middle of its count with no runt pulse and no lost or extra edge on fb_clk (mode-switch bench, below).
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +338,8 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
      - ff
    * - worst of the 12 ordered pairs of N, band known
      - 100 cycles
-     - 57
-     - 90
+     - 56
+     - 91
      - 41
    * - new N, or a stored band out of date
      - 300 cycles
@@ -355,17 +355,17 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
      - ss
      - ff
    * - changes with a runt pulse or a lost or extra fb_clk edge
-     - MS_ERR_TT
-     - MS_ERR_SS
-     - MS_ERR_FF
+     - 0 of 79
+     - 0 of 79
+     - 0 of 79
    * - shortest fb_clk pulse (steady low pulse at N = 10 is 800 ps)
-     - MS_PULSE_TT
-     - MS_PULSE_SS
-     - MS_PULSE_FF
+     - 797.8 ps
+     - 797.6 ps
+     - 798.0 ps
    * - changes taken one count later
-     - MS_LATE_TT
-     - MS_LATE_SS
-     - MS_LATE_FF
+     - 25
+     - 25
+     - 25
 
 divn takes a new select only at the end of a count, through two latch ranks, so the period in progress ends at the old N and the next one counts the new N. A change that lands in the last three divn clocks of a count (six ring cycles) is taken one count later. The bench changes the select between every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge, a flop's clock-to-output after the reference edge) and at every input cycle of each old count, 79 changes in all. Because the ring changes band at the same reference edge, the period in progress can be short, so the pumps stay off for 2 cycles after the change.
 
@@ -420,7 +420,7 @@ Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down 
 Performance
 -----------
 
-Every row of the specification at each corner it names. The figures are from the CI run of RUNREF (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Corners are those of the table above.
+Every row of the specification at each corner it names. The figures are from the CI run of 322d05d (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Corners are those of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -494,8 +494,8 @@ Every row of the specification at each corner it names. The figures are from the
      - duty bench, schematic
    * - Relock after a mode change inside a band, from the write
      - ≤ 100 cycles
-     - 57
-     - 90
+     - 56
+     - 91
      - 41
      - relock bench, model around the RTL
    * - Relock with a band search, from the write

@@ -60,7 +60,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Ripple of 0.12 mV or less at 50 GHz/V, up and dn overlap of 80 ps or less at ss, dummy switches in the pumps.
      - spur bench at ss printing its Kvco; pfd bench overlap at ss
-     - covered: spur bench −84 dBc at ss; pfd bench overlap at ss
+     - covered: spur bench −74.7 dBc at ss (CI run of 322d05d); pfd bench overlap at ss. At the slow-and-cold crossing the spur bench gave no figure, because band 7 does not reach 5.0 GHz near the preset level there (listed, design note "Crossings of the corners")
    * - DR9
      - The CPU time of the transistor loop was unproven.
      - serious
@@ -120,7 +120,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - major
      - The reach is band 7's frequency at the lowest vctrl that the pumps can drive. The chain from the ring to fb_clk and the detector must work to 1.1 times the reach at every corner.
      - vco bench reach_ghz; chain bench count_max_ghz, pfd_max_ghz and runaway_margin (row runaway_margin ≥ 1.1, every corner)
-     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach; logic bench case from the vctrl floor in band 7 with a runaway in lock passes
+     - covered: runaway_margin 2.0 at every corner, the chain checked to twice the reach; logic bench case from the vctrl floor in band 7 with a runaway in lock passes; the flow times fb_clk at 570 ps, a tenth of the 17.53 GHz reach at ff, with 36.5 ps of setup slack left
    * - DR14
      - Count windows on rising reference edges, where the fb_clk edges sit in lock, read a wrong count while the loop settles and restarted the search.
      - serious
@@ -174,7 +174,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - minor
      - Relock counts from the ctrl write's access phase on cfg_clk, and the crossing's cycles are printed beside each figure.
      - relock bench
-     - covered: worst in-band relock 57, 90 and 41 cycles from the write at tt, ss and ff, crossings of 6 to 7 cycles
+     - covered: worst in-band relock 56, 91 and 41 cycles from the write at tt, ss and ff (CI run of 322d05d), crossings of 6 to 7 cycles
    * - DR23
      - The settling run released from the preset without the acquisition that the sequencer runs, so the detector and pumps never ran the product's release.
      - minor
@@ -186,7 +186,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - minor
      - The docs call the figure the analog blocks' until the flow's power report at the typical corner adds the controller.
      - README wording; the flow's power figure
-     - covered in the wording; the flow's figure is planned
+     - covered: the loop bench adds the routed controller's 0.178 mW at tt (flow bench) to the analog blocks' power, 3.24 mW in all at tt
    * - DR25
      - Flicker rests on the BSIM-CMG defaults, and the estimate had no sensitivity to it. At ten times the default the stretch row is missed at ss, at a hundred times the 5 ps row at every corner.
      - moderate

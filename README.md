@@ -2,24 +2,13 @@
 
 bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner, and the duty bench runs the output path under mismatch. Nothing analog is drawn on ASAP7, so the layout is stood in for by doubling every wire load of the ring and the bias generator, and every figure below is on those doubled loads. The OpenROAD flow, the mode switch and lost reference on transistors, the exported model and the datasheet are not built yet; signoff/pending lists them.
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner, and the duty bench runs the output path under mismatch. Nothing analog is drawn on ASAP7, so the layout is stood in for by doubling every wire load of the ring and the bias generator, and every figure below is on those doubled loads. The controller goes through the kit's stock OpenROAD flow (flow/). The mode switch of the divider and the response to a lost reference are shown on transistors, and the loop model is exported with one parameter set for each corner (python/bunsync/corners, examples/loop_model.py).
 
-## Block diagram
+The datasheet (doc/datasheet.rst) is the reference manual: ports, registers, sequences and every figure per corner. This file describes how the project is built and verified.
 
-```
- ref_clk ──► PFD ──up/dn──► CP1 ──► vctrl ──┬── C1 (200 pF)
-              ▲            CP2 ──► vbp ──┐  │
-              │                          ▼  ▼
-              │            bias generator (replica) ──► vbp, vbn       preset ──► vctrl
-              │                                   │
-              │      band[2:0] ──► ring: 3 delay cells + 6 band capacitors
-              │                                   │ ringp/ringn
-              │                    ┌──────────────┴──────────────┐
-              │                   D2S (divider path)          D2S (output path) ──► outbuf ──► clk_out
-              │                    │                             ▲ trim                    │
-              │                    ▼                            DCC ◄────────────────────────┘
-              └── fb_clk ◄── ÷5/6/8/10 (TSPC) ◄── ÷2 (TSPC)
-```
+## Blocks
+
+The block diagram is in the datasheet.
 
 | Block | Ports | Netlist |
 |---|---|---|
@@ -40,7 +29,7 @@ The analog blocks are hand-written SPICE subcircuits on transistors (spice/), ea
 
 ## Results
 
-Figures from the CI run of commit 599407c (`signoff run signoff/bunsync.toml` in a fresh clone with an empty HOME, 8 cores; the run at b5e1837 after it, which changed only the Makefile's bench targets and this file, printed the same figures) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification built so far was met at every corner it names, both planted faults were caught, and the rows of the logic's OpenROAD flow (route, setup_slack, hold_slack), which is not built yet, stand in signoff/pending. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the CI run of 322d05d (`bash .ci/run` in a fresh clone with an empty HOME, CI=true, 8 cores) on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). That run ended SIGNOFF OPEN: every row of the specification was met at every corner it names, all four planted faults were caught, and signoff/pending holds only the project's own open items (below). Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
@@ -48,25 +37,40 @@ Figures from the CI run of commit 599407c (`signoff run signoff/bunsync.toml` in
 | range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.27 GHz | 6.94 GHz | 17.37 GHz | vco bench, schematic | met |
 | band_overlap: smallest of the seven pairs | ≥ 5 % | 341 % | 195 % | 380 % | vco bench, schematic | met |
 | runaway_margin: counted and detected frequency over the reach | ≥ 1.1 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
+| mode_switch: select changes with a runt or a lost or extra fb_clk edge | 0 of 79 | 0 | 0 | 0 | modeswitch bench, schematic | met (project row) |
+| ref_return: relock after the reference returns, from the held band | ≤ 100 cycles | 51 | 36 | 37 | lostref bench, model around the RTL | met (project row) |
 | bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.3 to 16.7 MHz | 13.1 to 13.8 MHz | 18.4 to 18.5 MHz | model bench, model on block simulations | met |
 | peaking, N = 10 to 20 | ≤ 3 dB | 1.55 to 1.64 dB | 1.26 to 1.33 dB | 2.14 to 2.32 dB | model bench, model | met |
 | jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 3.30 ps | 3.91 ps | 2.54 ps | model bench, model fed by device-noise estimates | met |
 | jitter_stretch (estimate) | ≤ 4 ps | 3.30 ps | 3.91 ps | 2.54 ps | model bench | stretch, met |
 | lock_typical, lock: cycles from release to lock | ≤ 100 | 31 | 29 | 23 | loop bench, settling run after the acquisition, schematic | met |
 | phase_error: static phase error | ≤ 25 ps | 3.57 ps | 6.09 ps | 2.01 ps | loop bench, settling run, schematic | met |
-| power: analog blocks at 5.0 GHz in lock (the controller waits for the flow's power report) | ≤ 12 mW | 3.06 mW | (2.47 mW) | (4.82 mW) | loop bench, transistor run, schematic | met (tt row) |
-| model_agreement: the larger of the model against the settling run and against the transistor run | ≤ 20 % | 3.2 % (1.1 %) | 4.8 % (2.7 %) | 7.0 % (1.5 %) | loop bench, model from each run's state at release; transistor run in parentheses | met |
+| power: whole IP at 5.0 GHz in lock, analog blocks plus the routed controller at tt (0.18 mW) | ≤ 12 mW | 3.24 mW | (2.65 mW) | (5.00 mW) | loop bench, transistor run, schematic; flow bench, routed | met (tt row) |
+| model_agreement: the larger of the model against the settling run and against the transistor run | ≤ 20 % | 3.2 % (1.1 %) | 4.8 % (2.9 %) | 7.0 % (1.5 %) | loop bench, model from each run's state at release; transistor run in parentheses | met |
 | spur at 5.0 GHz | ≤ −35 dBc at ss | | −74.7 dBc | | spur bench, schematic, with its measured Kvco (−21.9 GHz/V) | met |
 | duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % | duty bench, schematic | met |
-| relock_in_band: worst of the 12 ordered pairs of N, from the write | ≤ 100 cycles | 57 | 90 | 41 | relock bench, model on schematic block simulations, RTL | met |
+| relock_in_band: worst of the 12 ordered pairs of N, from the write | ≤ 100 cycles | 56 | 91 | 41 | relock bench, model on schematic block simulations, RTL | met |
 | relock_search: new N and a drifted remembered band, from the write | ≤ 300 cycles | 192 | 230 | 195 | relock bench | met |
 | cold_start (stretch) | ≤ 400 cycles | 146 | 168 | 170 | relock bench | stretch, met |
 | logic_bench: failing cases | 0 | 0 of 100 | | | logic bench, RTL around the model with the band tables of all three corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | met |
 | lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 400 ps | 482 ps | 356 ps | lockwin bench, schematic | met (project rows) |
-| route, setup_slack, hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | | | flow script | not built |
+| route: routing violations | 0 | 0 | | | flow bench, routed | met |
+| setup_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.037 ns | | | flow bench, routed | met |
+| hold_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.022 ns | | | flow bench, routed | met |
 
-Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Two faults are planted: pump 2 with up and dn swapped (tests/faults/pump2_swapped.patch) must make the model bench find the loop unstable, which fails the bandwidth row, and count windows on rising reference edges (tests/faults/fcount_rising_window.patch) must fail logic bench cases. In the CI run both were caught: the model bench found the loop unstable under the pump fault at tt, ss and ff (bandwidth_mhz = 0, 81 to 102 CPU s a corner), and 59 logic cases failed under the logic fault.
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. It now holds only the project's own items, which no locked row names: the slow and cold crossing, where the band plan leaves 5.0 GHz above every preset frequency, the operating points that ngspice does not find at −40 °C in some benches, the detector's reset pulse of 38.5 ps at ff against the block's 40 ps target, refmon's one-flop sampling, and the relock bench's case of a stored band out of date. The CI run's list also held the datasheet, which was finished after it.
+
+Four faults are planted, each a patch applied by signoff to a copy of the tree:
+
+| Fault | Patch | Must fail | Caught in the CI run |
+|---|---|---|---|
+| pump 2 with up and dn swapped | tests/faults/pump2_swapped.patch | bandwidth (model bench) | bandwidth_mhz = 0 at tt, ss and ff, the loop unstable (78, 71 and 82 CPU s) |
+| pump 2 with the detector's up and upb swapped, so its sink draws all cycle but the up pulse | tests/faults/pump2_sink_inverted.patch | spur (spur bench at ss) | spur_dbc = −33.08 dBc with 0.494 mV of ripple on vbp (237 CPU s) |
+| count windows on rising reference edges | tests/faults/fcount_rising_window.patch | logic_bench | 59 cases failed (110 CPU s) |
+| the SDC's crossing constraints left out | tests/faults/flow_crossings_unconstrained.patch | setup_slack (flow bench) | setup_slack_ns = −2.293, from refmon's trip to locked (757 CPU s) |
+
+The spur fault is caught by about 2 dB. The other slips tried for it stayed within the spur row: the pump's source dummy switch left out (−42.5 dBc, with 83 ps of static phase error), an lvt preset switch (−35.2 dBc), and a long reset delay (−72.0 dBc), and C2 left off made the bench refuse the netlist.
 
 ### The layout stand-in at ss
 
@@ -112,7 +116,7 @@ The ASAP7 model cards set no noise parameters, so every flicker part rests on th
 | L(f) at 1 MHz, total | −101.7 dBc/Hz | −96.5 dBc/Hz | −108.3 dBc/Hz |
 | CPU time | 246 s | 251 s | 268 s |
 
-The figures are from the CI run of 599407c (model on schematic block simulations). The model bench runs that generated the logic bench's loop parameters (`make loop-parameters`) printed the same figures. With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at every corner. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
+The figures are from the CI run of 322d05d (model on schematic block simulations), which printed the same as the CI run of 599407c before the divider's mend. The model bench runs that generated the logic bench's loop parameters (`make loop-parameters`) printed the same figures. With every flicker part ten times the default the 4 ps stretch row would be missed at ss, and at a hundred times the 5 ps row at every corner. Moving the bias generator's replica and output half-buffer tails to stacks of four and its amplifier's mirror to stacks of two, with twice the fins, took rj_ps to 3.26 ps at tt and 3.86 ps at ss and the hundredfold-flicker figure from 8.49 to 7.08 ps at ss for no power, but cut the usable control range to 0.205 to 0.365 V at tt and 0.235 to 0.395 V at ss, so it was not adopted (design note on the flicker sensitivity).
 
 ![phase noise by source](doc/img/phase_noise_ss.png)
 
@@ -135,12 +139,12 @@ model_error_pct is the larger of two comparisons, each with the large-signal mod
 | reset overlap, pump mismatch | 54.0 ps, −0.55 % | 78.0 ps, −0.38 % | 42.0 ps, −0.42 % |
 | preset switch: resistance, release step | 30.2 Ω, −1.343 mV | 37.4 Ω, −1.144 mV | 23.8 Ω, −1.736 mV |
 | settling run: error and ring at release | −783.5 ps, 4.706 GHz | −733.7 ps, 4.625 GHz | 854.4 ps, 4.671 GHz |
-| model against the settling run, against the transistor run | 3.2 %, 1.1 % | 4.8 %, 2.7 % | 7.0 %, 1.5 % |
+| model against the settling run, against the transistor run | 3.2 %, 1.1 % | 4.8 %, 2.9 % | 7.0 %, 1.5 % |
 | settling run length | 80 cycles | 80 cycles | 80 cycles |
 | vctrl at release, transistor run | 0.3394 V | 0.3116 V | 0.3460 V |
-| CPU time: fitting, settling run, transistor run | 128, 311, 335 s | 127, 304, 302 s | 107, 300, 311 s |
+| CPU time: fitting, settling run, transistor run | 134, 266, 351 s | 137, 249, 307 s | 88, 291, 385 s |
 
-The figures are from the CI run of 599407c (schematic). Single-bench runs (`signoff sim signoff/bunsync.toml loop --corner CORNER`) on this tree printed the same figures. Each acquisition slipped one cycle and ended with fb_clk several hundred picoseconds off and the ring 6 to 8 % below its target, since only the proportional path acts while preset holds vctrl (design note on the settling comparison).
+The figures are from the CI run of 322d05d (schematic). The transistor run holds the mended divider, which moved its comparison at ss from 2.7 % to 2.9 %, and the power from it is the analog blocks' (3.059, 2.469 and 4.821 mW), to which the bench adds the routed controller's 0.178 mW at tt. Each acquisition slipped one cycle and ended with fb_clk several hundred picoseconds off and the ring 6 to 8 % below its target, since only the proportional path acts while preset holds vctrl (design note on the settling comparison).
 
 ![tuning curves](doc/img/tuning_tt.png)
 ![lock transient](doc/img/lock_tt.png)
@@ -164,7 +168,7 @@ A case passes when the lock flag is reported and the plant itself meets the Lock
 | reference stopped for 150 cycles in lock and restarted, tt | 1 | cp_en low by the fourth fb_clk edge, lock flag low, ref_lost, vctrl held, relock at the held band with no search | pass |
 | fb_clk jitter of both signs about the reference edge (±150 ps alternating and ±100 ps random), tt | 1 | cp_en, ref_lost and the lock flag unchanged over 600 cycles | pass |
 | power-down with the reference stopped, enable again before it returns, tt | 1 | pd from cfg_clk alone, no fb_clk edges, pd held until ref_clk runs, lock | pass |
-| ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, lock | pass |
+| ctrl write from N = 12 to 16 and back, access edge swept over one reference period in 20 steps, tt | 1 | div_sel only old or new, one change a write, each change at a rising reference edge, lock | pass |
 | mode change from N = 10 to 20 during the search, restart, tt | 2 | lock at the new N in the expected band, one new search after restart, restart reads back 0 | pass |
 | acquisition: after a search at N = 16, after an in-band change from N = 12 to 20, and with the reference stopped three cycles into it and restarted, tt | 3 | cp_en high with preset high for 8 cycles before the release, cp_en low for the first 2 cycles after an in-band change, no lock flag before the release, searching clear in the acquisition, refmon trip in the acquisition, then relock at the held band with no search | pass |
 
@@ -176,23 +180,23 @@ The relock bench closes the controller's RTL (Icarus under cocotb) around the la
 
 | Figure (relock bench, from the write) | tt | ss | ff |
 |---|---|---|---|
-| worst in-band relock, 12 ordered pairs | 57 cycles | 90 cycles | 41 cycles |
+| worst in-band relock, 12 ordered pairs | 56 cycles | 91 cycles | 41 cycles |
 | worst relock with a search | 192 cycles | 230 cycles | 195 cycles |
 | cold start at N = 20 | 146 cycles | 168 cycles | 170 cycles |
 | lock window | 410 ps | 495 ps | 363 ps |
-| CPU time | 76 s | 92 s | 109 s |
+| CPU time | 69 s | 71 s | 94 s |
 
-The figures are from the CI run of 599407c (model on schematic block simulations, RTL in Icarus). The CI run of 4dacf6d, counting from the sequencer's change of div_sel with the pumps from a DC sweep and no release step, gave 53, 86 and 33 cycles in band.
+The figures are from the CI run of 322d05d (model on schematic block simulations, RTL in Icarus), with the plant finishing the divider's count in progress at the old N as the mended divider does, which moved the worst in-band pair by one cycle at tt and ss. The CI run of 4dacf6d, counting from the sequencer's change of div_sel with the pumps from a DC sweep and no release step, gave 53, 86 and 33 cycles in band.
 
 ### The duty bench
 
 The duty bench runs the ring with both converters, the duty-cycle corrector and the output buffer into an INVx8 and 20 fF, at 2.5 and 5.0 GHz, with delvtrand on every device of those blocks (σ = 20 mV/√nfin, seeds 1 to 30, numpy's seeded generator on a flattened copy of the netlists). The corrector settles in 22 to 51 ns, so each case is not run to rest from the nominal state. A DC sweep gives each seed's output converter offset and the corrector's transfer, a short run with trim held gives the clock's means, and closed-loop runs of three cycles start from the predicted balance with every node at its periodic state, until the motion left in trim and in the averages allows at most 0.1 % of duty. A DC sweep that ngspice cannot solve upward, or whose outputs leave the rails or stop rising, is swept again downward, because at ss and ff ngspice can settle the first point of a sweep on a false solution and carry it through (design note on the corrector's DC sweeps). Ring mismatch off was run on seeds 1 to 5 at 5.0 GHz only, because of the bench's CPU time. The duty-cycle corrector's input pair and mirror are eight times their first size, which brought its own offset from σ 22 mV to 8 mV (design note on the dcc's input offset). The seed that once kept swinging at tt comes to rest on the present netlists (trim within 0.4 mV over 40 to 80 ns, design note on the dcc's limit cycle).
 
-| Figure (duty bench, CI run) | tt | ss | ff |
+| Figure (duty bench, CI run of 322d05d) | tt | ss | ff |
 |---|---|---|---|
 | duty, 60 cases | 48.78 to 50.96 % | 48.68 to 51.36 % | 48.89 to 50.94 % |
 | ring mismatch off, seeds 1 to 5 at 5.0 GHz | 49.52 to 50.49 % | 49.65 to 50.70 % | 49.49 to 50.48 % |
-| CPU time | 196 s | 218 s | 307 s |
+| CPU time | 166 s | 199 s | 255 s |
 
 ### Control logic
 
@@ -239,31 +243,83 @@ The lock flag rises after three windows of 16 cycles in a row with a count of ex
 | reach (band 7 down to vctrl 0.05 V) | 11.65 GHz | 7.73 GHz | 17.53 GHz | vco and chain |
 | highest frequency counted to fb_clk and judged by the detector | 23.3 GHz | 15.5 GHz | 35.1 GHz | chain (every check passed to the top of its sweep) |
 | ripple on vctrl and vbp at 250 MHz | | 0.26, 3.9 µV | | spur |
-| CPU time | vco 215 s, chain 111 s | vco 209 s, chain 111 s, spur 180 s | vco 223 s, chain 114 s | |
+| CPU time | vco 219 s, chain 121 s | vco 217 s, chain 119 s, spur 148 s | vco 236 s, chain 137 s | |
+
+### The controller's flow
+
+flow/run.sh (`make flow`, outputs in build/flow) takes the controller from rtl/ through the stock OpenROAD-flow-scripts asap7 flow with Yosys's slang front end. Synthesis uses the slow Liberty, and placement, clock tree and routing are repaired at the slow and fast corners together, with 10 ps of setup and 20 ps of hold margin. Timing is repaired again after the clock tree, with the SDC read anew and the clocks propagated. The SDC (flow/bunsync_ctrl.sdc, in ps and fF) puts ref_clk at 250 MHz, cfg_clk at 100 MHz and fb_clk at 570 ps, a tenth of the ring's 17.53 GHz reach at ff rounded down, with a 5 % derate early and late. The three clocks are unrelated, so each crossing is bounded by its capturing clock's period and has no hold check. The flow bench (benches/flow.py) runs the script and times the routed design with its extracted parasitics in OpenSTA, one corner loaded at a time. It also takes the controller's power at tt, with fb_clk at the reference rate, cfg_clk running and 0.1 transitions per reference cycle on every other net. That figure is committed in flow/controller_power.txt (`make controller-power`), which the loop bench adds to the power row, and the flow bench fails if the committed figure lies more than 10 % from its own.
+
+| Figure (flow bench, routed, CI run of 322d05d) | slow | fast |
+|---|---|---|
+| setup slack, ref_clk / cfg_clk / fb_clk | 0.551 / 0.552 / 0.037 ns | 0.560 / 0.561 / 0.308 ns |
+| hold slack, ref_clk / cfg_clk / fb_clk | 0.054 / 0.026 / 0.059 ns | 0.022 / 0.025 / 0.027 ns |
+
+The router left no violation. The worst setup path is the lock counter's 9-bit increment in the fb_clk domain at the slow corner, and the ref_clk and cfg_clk figures are set by the bound on rst_n. The design has 2108 cells (303 flops, 307 tie cells, since every flop maps to a set and reset flop with its set tied off, and 176 taps) with 262 µm² of cells in a 570 µm² core, and draws 0.178 mW at tt. The bench took 615 CPU seconds.
+
+### The lostref bench
+
+The lostref bench (benches/lostref.py) follows the loop through a lost reference. The detector, both pumps, the bias generator, the preset switch (off), C1 and C2 are on transistors in lock at 5.0 GHz with a still ring as load, as in the spur bench, and fb_clk follows the ring's measured gains once the reference stops. The reference is stopped low after its last rising edge. cp_en falls on the fb_clk edge where the controller's reference monitor trips, which Icarus finds from bunsync_refmon on ideal edges and again on the run's own edges (the fourth, counting the one paired with the last reference edge). A 2 µs holdover run gives the drift. The controller's RTL then runs around the large-signal model with this corner's extraction: it locks at N = 20, the reference stops for 2 µs with the measured drift applied, and the loop relocks at the held band with no search. The design note on the lost-reference bench gives the method.
+
+| Figure (CI run of 322d05d) | tt | ss | ff |
+|---|---|---|---|
+| cp_en low after the last reference edge (schematic) | 13.06 ns | 12.61 ns | 13.59 ns |
+| vctrl step until then, output frequency change (schematic) | +3.96 mV, −2.68 % | +3.03 mV, −1.35 % | +6.98 mV, −5.47 % |
+| holdover drift of vctrl, of the output frequency (schematic) | −70.3 µV/µs, +476 ppm/µs | +51.7 µV/µs, −230 ppm/µs | −17.2 µV/µs, +135 ppm/µs |
+| ref_return: relock from the first returning edge (model around the RTL) | 51 cycles | 36 cycles | 37 cycles |
+| lock flag latency (model) | 32 cycles | 48 cycles | 47 cycles |
+| CPU time | 148 s | 150 s | 161 s |
+
+The drift is the preset switch's leakage into C1, balanced near 125 °C at ss. At ff the model's cold start ends in band 5 while the transistor runs use band 4, whose preset frequency lies nearest 5.0 GHz, so the drift added in the model there is band 4's.
+
+### The modeswitch bench
+
+The modeswitch bench (benches/modeswitch.py) runs the divider-path converter, div2 and divn on transistors at 5.0 GHz, with fb_clk loaded by the detector's input stage, a kit INVx1 for the controller and its wire, and each select pin driven by a kit INVx1. It changes the select 79 times: every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge), and every input cycle of each old count shared among its three new N. A case misses on a pulse under half the shortest steady pulse of the two N, an excursion that does not reach the other rail, a period off whole input cycles, a period holding the change outside the two counts, or a following period other than the new N. The first divn decoded its select pins directly, and an earlier form of the bench found runts down to 153 ps and a period of 10.42 input cycles on it. divn now takes a new select only at the end of a count, through two latch ranks, so a change in the last three divn clocks of a count takes effect one count later (design note on the dividers' mode switch). The plant of the logic, relock and lostref benches finishes the count in progress the same way.
+
+| Figure (modeswitch bench, schematic, CI run of 322d05d) | tt | ss | ff |
+|---|---|---|---|
+| edge_errors, of 79 changes | 0 | 0 | 0 |
+| shortest fb_clk pulse | 797.8 ps | 797.6 ps | 798.0 ps |
+| changes taken one count later | 25 | 25 | 25 |
+| CPU time | 420 s | 425 s | 424 s |
+
+The changes land half an input cycle clear of the divider's internal edges, so the instant at which a latch rank closes is covered by the design's argument, not by a case. Only 5.0 GHz is run, and mismatch is not simulated.
+
+### The crossings
+
+`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the four crossings of the specification's ranges that the locked corners leave out: ss at 0.665 V and −40 °C, ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes build/crossings/results.md. Its run on commit 6a0548c, before the divider's mend, took 70.5 CPU minutes (crossings/results.md holds what it printed). Every row measured at ff, 0.665 V, 125 °C and at ss with fast passives was met, and at ff with slow passives every row but the spur, whose lock run found no operating point. At ss, 0.665 V, −40 °C band 7 runs 3.26 GHz at the preset level, so the 4.0 and 5.0 GHz modes lie above every preset frequency, and the vco, spur and duty benches gave no figure. A loop bench run there stopped at the settling run's operating point after its model had put the pull-in from band 7 at 85 cycles, longer than the 64 error cycles after which a release at an end band sets cal_fail. These cases stand in signoff/pending, and the design note on the crossings gives every figure. The detector's bench found no operating point at −40 °C until its enable was held low at the start, and then read a reset pulse of 38.5 ps at ff against the block's 40 ps target.
+
+### The exported model
+
+The exported loop model for the chip team is the bunsync package itself. `bunsync.exported.load("tt")` (or "ss", "ff") reads python/bunsync/corners/CORNER.json and returns the model's linear face (bandwidth, peaking, step response, phase noise by source and rj) and large-signal face (band table, preset switch and sequencer counts for relock). Each set holds the one extraction of the loop's parameters from the model bench at that corner, the vco bench's band table from the same corner, and the device-noise sources of the jitter estimate at 5.0 GHz, every value with its unit. The sets are generated by python/bunsync/corners/generate.py (`make model-export`), which runs the model and vco benches at tt, ss and ff in turn (about 8 CPU minutes a corner) and keeps the figures that each run printed beside its set. The committed sets come from runs on commit 6a0548c, whose bandwidth, peaking and rj_ps are those of the CI run of 322d05d at every corner. `python examples/loop_model.py --corner ss --n 20 --png loop.png` prints the step response, the phase noise by source with rj from 10 kHz to 100 MHz, and the in-band relock into N, and tests/test_exported_model.py checks the example against the kept figures at every corner.
 
 ### CI time
 
-The CI run of 599407c (a fresh clone, empty HOME, CI=true, 8 cores) took 845 s of wall time in all, `make venv`, `make rtl` and pytest included. The CPU time that the benches printed adds to 89.5 minutes, and the planted faults' runs to 6.2 more, 95.7 minutes in all against the 180 that keep a 2-core machine within CI's limit. The vco and chain benches, whose code did not change, took 0.60 to 0.65 times their CPU of the CI run of 4dacf6d (1671 s and 155 minutes), so this machine ran about 1.6 times faster than that run's. At that run's speed the sum would be about 155 minutes, the same as then. The run at b5e1837 took 863 s and 96.8 CPU minutes.
+The CI run of 322d05d (a fresh clone, empty HOME, CI=true, 8 cores) took 1947 s of wall time in all, `make venv`, `make rtl` and pytest included, and ended SIGNOFF PASS. The CPU time that the benches printed adds to 126.2 minutes, and the planted faults' runs to 22.3 more, 148.5 minutes in all against the 180 that keep a 2-core machine within CI's limit. The flow bench runs OpenROAD on every core, and its 615 s are the CPU of all its threads.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 215 s | 209 s | 223 s |
-| chain | 111 s | 111 s | 114 s |
-| model | 246 s | 251 s | 268 s |
-| loop (fitting, settling run, transistor run) | 774 s (128, 311, 335) | 733 s (127, 304, 302) | 718 s (107, 300, 311) |
-| duty | 196 s | 218 s | 307 s |
-| relock | 76 s | 92 s | 109 s |
-| lockwin | 47 s | 45 s | 35 s |
-| spur | | 180 s | |
-| logic (no corners) | 92 s | | |
-| pump fault (model bench) | 83 s | 81 s | 102 s |
-| logic fault (logic bench) | 105 s | | |
+| vco | 219 s | 217 s | 236 s |
+| chain | 121 s | 119 s | 137 s |
+| model | 262 s | 253 s | 278 s |
+| loop (fitting, settling run, transistor run) | 751 s (134, 266, 351) | 693 s (137, 249, 307) | 764 s (88, 291, 385) |
+| duty | 166 s | 199 s | 255 s |
+| relock | 69 s | 71 s | 94 s |
+| lostref | 148 s | 150 s | 161 s |
+| modeswitch | 420 s | 425 s | 424 s |
+| lockwin | 34 s | 38 s | 35 s |
+| spur | | 148 s | |
+| logic (no corners) | 72 s | | |
+| flow (no corners) | 615 s | | |
+| pump fault (model bench) | 78 s | 71 s | 82 s |
+| pump sink fault (spur bench) | | 237 s | |
+| logic fault (logic bench) | 110 s | | |
+| layout fault (flow bench) | 757 s | | |
 
-The loop bench's settling run now holds the eight cycles of the acquisition, the model bench its frozen path runs, and the relock bench two comparison runs and the held-bias ring runs at the 5.0 GHz point, while the loop bench's lag sweep, admittance and push runs are gone. The cuts that brought the sum under 180 minutes before are in the design notes on the CPU time of each bench.
+The modeswitch bench is the largest newcomer. It was cut from 111 cases to 79 for its CPU time (design note on the dividers' mode switch). The cuts that brought the sum under 180 minutes before are in the design notes on the CPU time of each bench.
 
 ### Notes on the figures
 
-The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (note "Loop filter at four times the impedance scale", the note "Noise of the bias generator"). The analog blocks stay far under the 12 mW limit. The power row's figure is the analog blocks' alone (the whole transistor deck with clk_out loaded), because the controller's share, 0.2 mW in the budget, comes from the OpenROAD flow's power report at the typical corner, which is not built yet.
+The chain bench counts up to twice the reach, where its sweep stops, so runaway_margin reads 2.00 as a lower bound. The bias generator draws more than its 0.6 mW allocation, because its replica half-buffer is at full size and its amplifier runs at about 0.5 mA for low noise (design notes "Loop filter at four times the impedance scale" and "Noise of the bias generator"). The whole IP stays far under the 12 mW limit. The power row's figure is the whole transistor deck with clk_out loaded plus the routed controller's 0.178 mW at tt, against 0.2 mW in the budget. At ss and ff the same controller figure is added, because the flow reports power at the typical corner only.
 
 ### Loop capacitors as MOS capacitors
 
@@ -280,15 +336,15 @@ The capacitance moves by 1.4 to 2 times over the usable control range, so a MOS 
 
 ## Set-up
 
-On a fresh machine with ngspice, the ASAP7 kit under PDK_ROOT and `signoff` installed:
+On a fresh machine with ngspice, the ASAP7 kit under PDK_ROOT, OpenROAD-flow-scripts and `signoff` installed:
 
 ```
 make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in the note "Control logic". `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the three corners and rewrites the logic bench's loop parameters from it.
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in the note "Control logic". `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make flow` runs the controller's OpenROAD flow into build/flow and `make controller-power` writes its power at tt into flow/controller_power.txt for the power row. `make crossings` runs the benches at the crossings, and `make model-export` writes the exported model's parameter sets. `make band-tables` runs the vco bench at tt, ss and ff in turn (about 5 to 6 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the three corners and rewrites the logic bench's loop parameters from it.
 
 ## Tools
 
-The project needs ngspice (45, with the OSDI BSIM-CMG model), the ASAP7 kit under PDK_ROOT, Yosys with its built-in read_slang, Verilator and Icarus Verilog for the control logic, Python 3 with numpy, scipy, control and matplotlib (installed into .venv by `make venv`), and `signoff`, the sign-off command of this machine. signoff runs the benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice (45, with the OSDI BSIM-CMG model), the ASAP7 kit under PDK_ROOT, Yosys with its built-in read_slang, Verilator and Icarus Verilog for the control logic, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, asap7 platform) and KLayout for the controller's flow, Python 3 with numpy, scipy, control and matplotlib (installed into .venv by `make venv`), and `signoff`, the sign-off command of this machine. signoff runs the benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.

@@ -53,6 +53,8 @@ The chain bench on the same netlists (`signoff sim signoff/bunsync.toml chain --
 
 ## Limitations
 
-The changes land half an input cycle clear of the divider's internal edges, so the bench does not sweep a change through the instant at which a rank closes, and the two-rank design's safety against a mix of bits there rests on the argument above. Only 5.0 GHz is run. Mismatch is not simulated. A change that lands in the last three divn clocks of a count takes effect one count later. The large-signal plant of the logic and relock benches still gives the period in progress the new N at a change, while divn now finishes it at the old N, so their relock counts can differ from the circuit's by about one reference cycle until the plant follows.
+The changes land half an input cycle clear of the divider's internal edges, so the bench does not sweep a change through the instant at which a rank closes, and the two-rank design's safety against a mix of bits there rests on the argument above. Only 5.0 GHz is run. Mismatch is not simulated. A change that lands in the last three divn clocks of a count takes effect one count later. The large-signal plant of the logic, relock and lostref benches now finishes the count in progress at the old N in the same way, and takes a change in the last six ring cycles of a count one count later. In the CI run of 322d05d that moved the worst in-band relock from 57 to 56 cycles at tt and from 90 to 91 at ss.
+
+The earlier form of the bench, with 111 changes in which every ordered pair met every divider state, took 658 s of CPU at tt. It was cut to the 79 changes above, in which each ordered pair meets every third input cycle, for CI's CPU time. In the CI run of 322d05d the bench took 420, 425 and 424 s at tt, ss and ff.
 
 The divn bench now starts its select ranks holding the select, because from zero they take it only at the end of a count. At tt (`signoff sim signoff/bunsync.toml divn --corner tt`, schematic) it gave every ratio exact, delays of 37.1 to 37.8 ps for sel 0 and 63.8 to 67.0 ps for the others (35.1 to 58.0 ps in the divider design note), and 3.5 µW at 2.5 GHz (2.8 µW). It was not run at ss and ff, and the div2 bench was not run again.

@@ -20,7 +20,7 @@ The relock bench's corner file feeds the plant, and the cocotb case (benches/los
 
 ## Results
 
-From `signoff sim signoff/bunsync.toml lostref --corner CORNER` on the schematic netlists, runs /work/runs/h/lostref/final_tt, final_ss and final_ff.
+From `signoff sim signoff/bunsync.toml lostref --corner CORNER` on the schematic netlists, one corner at a time on commit 6ae8106. The CI run of 322d05d, with the mended divider and the plant that follows it, printed the same figures but for the CPU time (148, 150 and 161 s).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
