@@ -45,3 +45,7 @@ At ff the reset pulse is 38.5 ps, under the 40 ps that the block table asks for 
 | CPU time after | 125 s | 112 s | 106 s | 88 s |
 
 Before is the first crossing run (run1, note on the crossings), after is `make crossings CROSSING_DECKS=pfd CROSSING_COMMANDS=` with the fix (run pfd_mended2), which met both rows at every crossing. The crossings configuration holds the block table's two targets as rows at the four crossings (crossing_pfd_reset, at least 40 ps, and crossing_pfd_overlap, at most 80 ps), so that `make crossings` keeps judging them.
+
+## Reset pulse at ff
+
+With the bench mended, the reset pulse at ff read 38.5 ps, under the 40 ps that the block needs to keep a dead zone out, while the design note on the detector gives 41.5 ps from an earlier netlist. The wire loads and the later blocks around the detector had taken the margin. Upsizing the third inverter of the reset chain made the pulse shorter (38.4 ps at ff), because the stronger stage drives its own load faster than its larger input slows the stage before. Two more slvt inverters, ten in all, brought the pulse to 44.4 ps at ff, with 59.4 ps at tt and 82.7 ps at ss, where up and dn overlap by 71.1 ps against the 80 ps limit (pfd bench at each corner, schematic). signoff/bunsync.toml now holds both targets as rows, pfd_reset at ff and pfd_overlap at ss, so CI runs the pfd bench at those two corners.
