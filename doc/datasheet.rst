@@ -577,6 +577,24 @@ The project holds these rows of its own as well.
      - 482 ps
      - 356 ps
      - lockwin bench, schematic
+   * - Detector reset pulse at ff, overlap of up and dn at ss (block targets, not rows)
+     - ≥ 40 ps, ≤ 80 ps
+     -
+     - 59.5 ps overlap
+     - 38.5 ps reset
+     - pfd bench, schematic, outside CI; the reset target is missed
+   * - Select changes with a runt or a lost or extra fb_clk edge
+     - 0 of 79
+     - 0
+     - 0
+     - 0
+     - modeswitch bench, schematic
+   * - Relock after the reference returns, from the held band
+     - ≤ 100 cycles
+     - 51
+     - 36
+     - 37
+     - lostref bench, model around the RTL
 
 Jitter and phase noise
 ----------------------
@@ -824,7 +842,7 @@ Each block's bench and the vco, chain, spur and duty benches were run once, outs
      - not met
      - Band 7 runs 3.26 GHz at the preset level and 4.91 GHz at vctrl 0.270 V, so every preset frequency lies below 4.0 GHz. The runaway margin (2.00) and the lock window (456 ps) are met. The vco, spur and duty benches gave no figure, and the loop and relock benches stopped at their operating points. The model puts the pull-in from band 7 to 5.0 GHz at 85 cycles after release, longer than the 64 error cycles after which a release at an end band sets cal_fail, so at this crossing the 5.0 GHz mode would most likely lock with the lock flag held low and cal_fail set.
 
-The detector's bench failed to find an operating point at −40 °C until its enable was held low at the start. At ff its reset pulse is 38.5 ps, under the block's 40 ps target, while up and dn still overlap by 33.5 ps.
+The detector's bench failed to find an operating point at −40 °C until its enable was held low at the start. It then read a reset pulse of 38.5 ps at ff, under the block's 40 ps, with 33.5 ps of overlap of up and dn. The crossings were not run again after the divider's mend.
 
 Open items
 ----------
@@ -839,6 +857,8 @@ Open items
      - The band plan leaves the 4.0 and 5.0 GHz modes above every preset frequency at ss, 0.665 V, −40 °C (above). A fix needs a change of the preset level, the band plan or the ring's current.
    * - Operating points at −40 °C
      - ngspice finds no operating point for some benches at ss, 0.665 V, −40 °C and at ff with slow passives.
+   * - Detector reset pulse at ff
+     - 38.5 ps against the block's 40 ps. A longer reset chain met it but left ngspice without an operating point at ff in two benches.
    * - Reference monitor
      - refmon samples the reference's edge counts through one flop, not two, so that cp_en drops by the fourth fb_clk edge after the reference stops (design note "Clock-domain crossings of the control logic").
    * - Relock after a stored band is out of date

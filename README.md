@@ -286,7 +286,7 @@ The changes land half an input cycle clear of the divider's internal edges, so t
 
 ### The crossings
 
-`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the four crossings of the specification's ranges that the locked corners leave out: ss at 0.665 V and −40 °C, ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes build/crossings/results.md. Its run on commit 6a0548c, before the divider's mend, took 70.5 CPU minutes (crossings/results.md holds what it printed). Every row measured at ff, 0.665 V, 125 °C and at ss with fast passives was met, and at ff with slow passives every row but the spur, whose lock run found no operating point. At ss, 0.665 V, −40 °C band 7 runs 3.26 GHz at the preset level, so the 4.0 and 5.0 GHz modes lie above every preset frequency, and the vco, spur and duty benches gave no figure. A loop bench run there stopped at the settling run's operating point after its model had put the pull-in from band 7 at 85 cycles, longer than the 64 error cycles after which a release at an end band sets cal_fail. These cases stand in signoff/pending, and the design note on the crossings gives every figure. The detector's bench found no operating point at −40 °C until its enable was held low at the start, and then read a reset pulse of 38.5 ps at ff against the block's 40 ps target.
+`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the four crossings of the specification's ranges that the locked corners leave out: ss at 0.665 V and −40 °C, ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes build/crossings/results.md. Its run on commit 6a0548c, before the divider's mend, took 70.5 CPU minutes (crossings/results.md holds what it printed). Every row measured at ff, 0.665 V, 125 °C and at ss with fast passives was met, and at ff with slow passives every row but the spur, whose lock run found no operating point. At ss, 0.665 V, −40 °C band 7 runs 3.26 GHz at the preset level, so the 4.0 and 5.0 GHz modes lie above every preset frequency, and the vco, spur and duty benches gave no figure. A loop bench run there stopped at the settling run's operating point after its model had put the pull-in from band 7 at 85 cycles, longer than the 64 error cycles after which a release at an end band sets cal_fail. These cases stand in signoff/pending, and the design note on the crossings gives every figure. The detector's bench found no operating point at −40 °C until its enable was held low at the start, and then read a reset pulse of 38.5 ps at ff against the block's 40 ps target. Two more inverters in the reset chain brought it to 44.4 ps at ff with 71.1 ps of overlap at ss, but left ngspice without an operating point at ff in two decks of other benches, so they were taken back and the miss stands in signoff/pending (design note on the detector bench's operating point).
 
 ### The exported model
 

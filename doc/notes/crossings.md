@@ -127,7 +127,7 @@ This needs a design decision, since the preset level, the band plan or the ring'
 
 ## Operating points at −40 °C
 
-- The detector's bench found no operating point at slow_cold and ff_slow_passives, and on the tree before the fix not at ff either. The bench now holds en low at its operating point and sets the lock window's shunt (design note on the detector bench's operating point). With the fix the bench reads a reset pulse of 38.5 ps at ff, under the block table's 40 ps.
+- The detector's bench found no operating point at slow_cold and ff_slow_passives, and on the tree before the fix not at ff either. The bench now holds en low at its operating point and sets the lock window's shunt (design note on the detector bench's operating point). With the fix the bench read a reset pulse of 38.5 ps at ff, under the block table's 40 ps, A longer reset chain met the target but was taken back (design note on the detector bench's operating point).
 - The d2s bench found no operating point at slow_cold (mirror node NaN in both converters). One converter alone converged (hand deck, inputs balanced and at the bench's starting levels), and so did the bench deck without its 1 Tohm shunt (set for the low-trim operating point at ff) or without the output buffers and their load. The vco bench's band 4 ramp failed the same way. No fix was made, since dropping the shunt would move the ff case that it was set for.
 - The spur bench's lock run found no operating point at ff_slow_passives, at the input driver of ref_clk. Its core deck sets no shunt (note "Lock window in the top level without an operating point"). A 1 Gohm shunt would leak about 0.3 nA from vctrl, against ripples of a few microvolts that give the spur, so it was not tried and no fix was made.
 

@@ -48,4 +48,13 @@ Before is the first crossing run (run1, note on the crossings), after is `make c
 
 ## Reset pulse at ff
 
-With the bench mended, the reset pulse at ff read 38.5 ps, under the 40 ps that the block needs to keep a dead zone out, while the design note on the detector gives 41.5 ps from an earlier netlist. The wire loads and the later blocks around the detector had taken the margin. Upsizing the third inverter of the reset chain made the pulse shorter (38.4 ps at ff), because the stronger stage drives its own load faster than its larger input slows the stage before. Two more slvt inverters, ten in all, brought the pulse to 44.4 ps at ff, with 59.4 ps at tt and 82.7 ps at ss, where up and dn overlap by 71.1 ps against the 80 ps limit (pfd bench at each corner, schematic). signoff/bunsync.toml now holds both targets as rows, pfd_reset at ff and pfd_overlap at ss, so CI runs the pfd bench at those two corners.
+With the bench mended, the reset pulse at ff read 38.5 ps, under the 40 ps that the block needs to keep a dead zone out, while the design note on the detector gives 41.5 ps from an earlier netlist. The wire loads and the later blocks around the detector had taken the margin.
+
+Two attempts were made, and neither is kept.
+
+| Attempt | reset at ff | reset, overlap at ss | Outcome |
+|---|---|---|---|
+| third inverter of the chain at 2 fins | 38.4 ps | 69.8, 58.3 ps | shorter, because the stronger stage drives its own load faster than its larger input slows the stage before |
+| ten inverters in the chain | 44.4 ps (59.4 ps at tt) | 82.7, 71.1 ps | both targets met on the pfd bench, but in a CI run ngspice found no operating point at ff for the model bench's detector noise deck and the lostref bench's holdover deck, so the rows bandwidth, peaking and jitter at ff and ref_return at ff had no figure |
+
+Both from `signoff sim signoff/bunsync.toml pfd --corner CORNER` on the schematic, the second also from the CI run of 6e79300. By hand, the noise deck converged with the detector's enable low at its operating point, and the holdover deck with a .nodeset on the two new chain nodes. Both are workarounds in the benches, which every deck that holds the detector would need at −40 °C, so the eight-inverter chain stays and the miss stands in signoff/pending.

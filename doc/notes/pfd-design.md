@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The PFD (spice/pfd.sp) is the nine-gate NAND tristate detector. An inverter on each input makes it act on rising edges. On each side a NAND latch arms while its input is low, and a three-input NAND sets the output state on the rising edge. A four-input NAND detects that both states are set and, through a chain of ten slvt inverters (eight until the reset pulse at ff fell under 40 ps, note "Detector bench without an operating point at −40 °C"), drives the reset of both latches and both output NANDs. The enable is ANDed into that reset, so en low holds both outputs low whatever the clocks do. Every device is slvt (see the note "PFD reset pulse too long at ss").
+The PFD (spice/pfd.sp) is the nine-gate NAND tristate detector. An inverter on each input makes it act on rising edges. On each side a NAND latch arms while its input is low, and a three-input NAND sets the output state on the rising edge. A four-input NAND detects that both states are set and, through a chain of eight slvt inverters, drives the reset of both latches and both output NANDs. The enable is ANDed into that reset, so en low holds both outputs low whatever the clocks do. Every device is slvt (see the note "PFD reset pulse too long at ss").
 
 Each output state drives a complementary pair for the pump switches. The true output goes through an inverter and an output inverter, and the complement goes through an always-on transmission gate and an output inverter, so both polarities pass two stages and cross within 4 ps of each other. The output inverters (4 fins) drive the switch and dummy gates of both pumps.
 
