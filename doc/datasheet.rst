@@ -420,7 +420,7 @@ Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down 
 Performance
 -----------
 
-Every row of the specification at each corner it names. The figures are from the CI run of 322d05d (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Corners are those of the table above.
+Every row of the specification at each corner it names. The figures are from the CI run of 16bdf20 (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise, and so are the other tables of this datasheet that name no run. Corners are those of the table above.
 
 .. list-table::
    :header-rows: 1
