@@ -268,7 +268,7 @@ With ref_clk running and rst_n released, one write starts the PLL.
    * - 1
      - write ctrl = enable, mode (and the override if wanted)
      - ref_lost clears once ref_clk is seen
-     - 5 to 6 until the word reaches the sequencer
+     - 19 to 25 ns until the word reaches the sequencer
    * - 2
      - bias up: pd falls, the bias generator starts
      - band 4
@@ -299,7 +299,7 @@ From the release of pd to lock the model around the controller's RTL gives 146, 
 Mode change
 ~~~~~~~~~~~
 
-A new N is written to ctrl.mode while the PLL runs, with enable kept at 1, the override bits unchanged and restart at 0. The sequencer applies it at a rising edge of ref_clk: div_sel, the band, preset high and cp_en low all change at that edge, and the lock flag falls. status.locked then reads 0, and a requested change does not set lock_lost, so lock_lost can be cleared (write 1 to status bit 4) before the write and read afterwards to see whether lock was lost for any other reason. status.band shows the band in use, and status.searching is set only while a search runs. The user polls status.locked, which is set within the limits below. The divider takes the new select in the middle of its count with no runt pulse and no lost or extra edge on fb_clk (mode-switch bench, below).
+A new N is written to ctrl.mode while the PLL runs, with enable kept at 1, the override bits unchanged and restart at 0. The sequencer applies it at a rising edge of ref_clk: div_sel, the band, preset high and cp_en low all change at that edge, and the lock flag falls. status.locked then reads 0, and a requested change does not set lock_lost, so lock_lost can be cleared (write 1 to status bit 4) before the write and read afterwards to see whether lock was lost for any other reason. status.band shows the band in use, and status.searching is set only while a search runs. The user polls status.locked, which is set within the limits below. A select that changes in the middle of a count gives no runt pulse and no lost or extra edge on fb_clk, because divn finishes the count in progress and takes the new N at its end (mode-switch bench, below).
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +308,8 @@ A new N is written to ctrl.mode while the PLL runs, with enable kept at 1, the o
      - Band known for the new N
      - No band known, or restart
    * - ctrl write to the sequencer
-     - 5 to 6 cycles
-     - 5 to 6 cycles
+     - 19 to 25 ns, 6 to 7 cycles counted from the write
+     - 19 to 25 ns, 6 to 7 cycles counted from the write
    * - preset with cp_en low
      - 2 cycles
      - 10 cycles
@@ -420,7 +420,7 @@ Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down 
 Performance
 -----------
 
-Every row of the specification at each corner it names. The figures are from the CI run of 16bdf20 (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise, and so are the other tables of this datasheet that name no run. Corners are those of the table above.
+Every row of the specification at each corner it names. The figures are from the CI run of 16bdf20 (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise, and so are the other tables of this datasheet that name no run. Corners are those of the table above. The loop is locked when the edge time error at the detector stays within 1 % of the reference period and the mean output period within 0.1 % of 1/(N·250 MHz) for 16 consecutive reference cycles (the Locked definition). Lock counts from release, and relock from the register write's access phase on cfg_clk, to the first of those cycles.
 
 .. list-table::
    :header-rows: 1
