@@ -29,7 +29,7 @@ The block diagram is in the datasheet.
 
 ## Results
 
-Figures from the CI runs of 322d05d and 16bdf20 (`bash .ci/run` in a fresh clone with an empty HOME, CI=true, 8 cores), which differ only in one added check of the logic bench and printed the same figures, with the CPU times below from the first, on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). Both ended SIGNOFF PASS: every row of the specification was met at every corner it names, all four planted faults were caught, and signoff/pending holds only the project's own open items (below). Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the CI runs of 322d05d and 16bdf20 (`bash .ci/run` in a fresh clone with an empty HOME, CI=true, 8 cores), which differ only in one added check of the logic bench and printed the same figures, with the CPU times below from the first, on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the corners of the locked limits: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C). Both ended SIGNOFF PASS: every row of the specification was met at every corner it names, all four planted faults were caught, and signoff/pending holds only the project's own open items (below). The release check, `signoff run signoff/bunsync.toml --release` on the same clone of 16bdf20, also ended SIGNOFF PASS with nothing open, with the same figures. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|
