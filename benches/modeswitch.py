@@ -26,7 +26,7 @@ NODE_CAPACITANCE = "5f"
 
 # every run starts at N = 20, and its first change lands in the second period
 START_RATIO = 20
-LEAD_PERIODS = 1
+OPENING_PERIODS = 1
 
 # the sequencer's flop changes div_sel about a clock-to-output after the reference edge, which
 # in lock sits on the fb_clk edge
@@ -106,7 +106,7 @@ def schedule(cases, first_edge):
     divider takes the later change only at that period's end, so the period still shows the
     earlier change's new count.
     """
-    edge = first_edge + LEAD_PERIODS * START_RATIO * PERIOD
+    edge = first_edge + OPENING_PERIODS * START_RATIO * PERIOD
     for case in cases:
         case.time = edge + (LOCK_DELAY if case.lock else case.position * PERIOD)
         edge += case.old * PERIOD * (2 if late(case.old, case.position) else 1)
@@ -223,15 +223,15 @@ def simulate(inputs, name, title, swing_low, cases, stop):
 
 
 def calibrate(inputs, swing_low):
-    """The common lead of every run at N = 20, with the delay from input to fb_clk."""
-    stop = (LEAD_PERIODS + 2.5) * START_RATIO * PERIOD
-    run = simulate(inputs, "lead", "modeswitch bench, lead at N = 20", swing_low, [], stop)
+    """The opening run at N = 20 that every run starts with, and the delay from input to fb_clk."""
+    stop = (OPENING_PERIODS + 2.5) * START_RATIO * PERIOD
+    run = simulate(inputs, "opening", "modeswitch bench, opening run at N = 20", swing_low, [], stop)
     rise = run["fb"].rise
-    if rise.size < LEAD_PERIODS + 2:
-        raise SimulationError(f"{rise.size} fb_clk edges in the lead at N = {START_RATIO}")
-    gaps = np.diff(rise[:LEAD_PERIODS + 2])
+    if rise.size < OPENING_PERIODS + 2:
+        raise SimulationError(f"{rise.size} fb_clk edges in the opening run at N = {START_RATIO}")
+    gaps = np.diff(rise[:OPENING_PERIODS + 2])
     if np.any(np.abs(gaps * F_IN - START_RATIO) > 0.25):
-        raise SimulationError(f"the lead at N = {START_RATIO} counts {gaps * F_IN}")
+        raise SimulationError(f"the opening run at N = {START_RATIO} counts {gaps * F_IN}")
     edge = run["input"][run["input"] < rise[0]][-1]
     run["delay"] = rise[0] - edge
     return run
@@ -250,8 +250,8 @@ def main():
 
     # ring swing at the preset point, where the controller leaves vctrl for a mode change
     swing_low = preset_level(inputs)
-    lead = calibrate(inputs, swing_low)
-    first_edge, delay = lead["fb"].rise[0], lead["delay"]
+    opening = calibrate(inputs, swing_low)
+    first_edge, delay = opening["fb"].rise[0], opening["delay"]
 
     runs = []
     for first, second in combinations(RATIOS, 2):
@@ -265,7 +265,8 @@ def main():
 
     # steady pulses, from the divider's own patterns
     steady = {ratio: SHORTER_PHASE[ratio] * PERIOD for ratio in RATIOS}
-    lead_pulse = steady_pulse(lead["fb"], [(lead["fb"].rise[0], lead["fb"].rise[1])], START_RATIO, lead["input"])
+    opening_pulse = steady_pulse(opening["fb"], [(opening["fb"].rise[0], opening["fb"].rise[1])], START_RATIO,
+                                 opening["input"])
 
     verdicts, lock_offsets, states = [], [], {}
     for cases, run in runs:
@@ -316,7 +317,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
-    print(f"steady_pulse_ps_{START_RATIO} = {lead_pulse * 1e12:.1f}")
+    print(f"steady_pulse_ps_{START_RATIO} = {opening_pulse * 1e12:.1f}")
     print(f"input_to_fb_ps = {delay * 1e12:.1f}")
     if lock_offsets:
         print(f"lock_offset_ps_min = {min(lock_offsets) * 1e12:.1f}")

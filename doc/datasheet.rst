@@ -811,9 +811,9 @@ Each parameter set holds the loop's parameters from the model bench at that corn
      - 3.91 ps
      - 2.54 ps
    * - in-band relock into N = 20 from N = 10, 12, 16, from the change of div_sel
-     - 44, 44, 43 cycles
-     - 31, 34, 40 cycles
-     - 32, 32, 33 cycles
+     - 44, 45, 45 cycles
+     - 31, 29, 24 cycles
+     - 32, 32, 31 cycles
 
 These come from the example on the committed sets, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in CI. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
 

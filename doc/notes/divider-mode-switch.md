@@ -29,7 +29,7 @@ A first mend with a single latch rank, open in the window, removed the runts (sh
 
 The modeswitch bench (benches/modeswitch.py) runs the divider-path d2s, div2 and divn, with fb_clk loaded by the detector's fb input stage (read from the pfd cell), an INVx1 for the controller's input and 0.5 fF of wire. The ring nodes are driven from pulse sources with 30 % edges from vctrl at its preset level up to vdd, through 1 kΩ and 5 fF on each node, at 5.0 GHz, the highest frequency at which a mode change can happen. Each select pin is driven by a kit INVx1 with 0.5 fF of wire, as the controller's output would drive it.
 
-Six runs, one for each pair of N, change the select back and forth, 79 changes in all. Every ordered pair has a change at the lock instant (17 to 63 ps after fb_clk's rising edge over the corners, a flop's clock-to-output after the reference edge), and the other input cycles of each old count are shared in turn among its three new N, so that every input cycle of every old count is met and each ordered pair meets every third one. These changes land half an input cycle after fb_clk's edge grid. A short lead at N = 20, common to every run, gives the first fb_clk edge, and the changes are placed from it as a divider that takes a change at its count's end would run. The bench fails if an input cycle of an old count is not met.
+Six runs, one for each pair of N, change the select back and forth, 79 changes in all. Every ordered pair has a change at the lock instant (17 to 63 ps after fb_clk's rising edge over the corners, a flop's clock-to-output after the reference edge), and the other input cycles of each old count are shared in turn among its three new N, so that every input cycle of every old count is met and each ordered pair meets every third one. These changes land half an input cycle after fb_clk's edge grid. A short opening run at N = 20, common to every run, gives the first fb_clk edge, and the changes are placed from it as a divider that takes a change at its count's end would run. The bench fails if an input cycle of an old count is not met.
 
 A case is judged on fb_clk's waveform over the period that holds the change and the two after it. An edge is taken only once the trace passes 0.3 and 0.7 of vdd, and a trace that leaves a rail and returns without reaching the other is a miss. Every period must be within 0.25 of a whole number of input cycles. The period that holds the change, and the next one if the change came after the first rank closed, must count the old N or at most once a count between the two, and the period after that exactly the new N. Every high and low pulse must be at least half the shortest steady pulse of the two N (4 input cycles at N = 10, 6, 8 and 10 at the others). Every edge of a clean count comes from a div2 edge, so no pulse is shorter than one divn clock (2 input cycles), while a glitch of the output select lasts a few gate delays. A case that cannot be judged (too few edges in its span) is a miss.
 
