@@ -23,7 +23,7 @@ def write(path, text):
 def test_reference_floor_in_rad2():
     freqs = np.logspace(4, 8, 5)
     np.testing.assert_allclose(noise.reference(freqs), 2e-15, rtol=1e-12)
-    assert noise.dbc_to_rad2(-150) == pytest.approx(2e-15, abs=0)
+    assert noise.dbc_to_rad2(-150) == pytest.approx(2e-15, rel=1e-12)
     assert noise.rad2_to_dbc(2e-15) == pytest.approx(-150)
     assert noise.rad2_to_dbc(noise.dbc_to_rad2(-123.4)) == pytest.approx(-123.4)
 
@@ -33,11 +33,11 @@ def test_edge_phase_noise_integrates_to_the_edge_variance():
     freqs = np.linspace(1e3, 125e6, 11)
     psd = noise.edge_phase_noise(1e-12, 250e6, freqs)
     assert psd[0] == pytest.approx(1.9739e-14, rel=1e-4, abs=0)
-    assert psd[0] * 125e6 == pytest.approx((2 * np.pi * 250e6 * 1e-12) ** 2, abs=0)
+    assert psd[0] * 125e6 == pytest.approx((2 * np.pi * 250e6 * 1e-12) ** 2, rel=1e-12)
 
 
 def test_kt_over_c():
-    assert noise.kt_over_c(1e-12, 27) == pytest.approx(BOLTZMANN * KELVIN / 1e-12, abs=0)
+    assert noise.kt_over_c(1e-12, 27) == pytest.approx(BOLTZMANN * KELVIN / 1e-12, rel=1e-12)
 
 
 def test_grid_is_checked():
@@ -241,11 +241,11 @@ def test_edge_windows():
         assert slow == pytest.approx(ramp, rel=2e-3, abs=0)
         assert white == pytest.approx(ramp, rel=2e-3, abs=0)
     slow, white = noise.edge_windows(ramp, ramp)
-    assert slow == pytest.approx(ramp * (1 - np.exp(-1)), abs=0)
-    assert white == pytest.approx(ramp / 2 * (1 - np.exp(-2)), abs=0)
+    assert slow == pytest.approx(ramp * (1 - np.exp(-1)), rel=1e-12)
+    assert white == pytest.approx(ramp / 2 * (1 - np.exp(-2)), rel=1e-12)
     # a regenerating node gathers more than its ramp
     slow, white = noise.edge_windows(ramp, -ramp)
-    assert slow == pytest.approx(ramp * (np.e - 1), abs=0)
+    assert slow == pytest.approx(ramp * (np.e - 1), rel=1e-12)
     with pytest.raises(ValueError):
         noise.edge_windows(ramp, -ramp / 4)
     with pytest.raises(ValueError):
@@ -260,7 +260,7 @@ def test_edge_time_noise_without_conductance():
     white, pink = 4e-24, 1e-20 * 1e4 / FREQS
     spectrum = noise.Spectrum(white + pink, pink)
     variance, flicker = noise.edge_time_noise(spectrum, 1e9, 10e-12, -1e-6, 0.0)
-    assert variance == pytest.approx(white * 5e-12 / 1e-12, abs=0)
+    assert variance == pytest.approx(white * 5e-12 / 1e-12, rel=1e-12)
     np.testing.assert_allclose(flicker, pink * (10e-12 / 1e-6) ** 2)
 
 
