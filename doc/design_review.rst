@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures, and DR19 to DR25 from a reading of the landed model, logic and layout stand-in with CI run again. A status of planned means that the part is not built yet and the case is on the pending list.
+Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures, DR19 to DR25 from a reading of the landed model, logic and layout stand-in with CI run again, and DR26 to DR34 from a reading of the whole built design, backed by short runs of the ring at the 5.0 GHz point with a supply step, of band 7 at the preset level over temperature, and of a MOS capacitor's gate current. A status of planned means that the part is not built yet and the case is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,57 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - The model bench prints rj_ps with every device's flicker scaled by 10 and by 100, as information. The docs state the flicker assumption and the reference level assumed. The bias generator's noisiest devices move to longer stacks where that is cheap.
      - model bench printing the scaled figures at every corner; README jitter section
      - covered: rj_ps 3.82, 4.52 and 2.95 ps with flicker times 10 and 7.22, 8.49 and 5.59 ps times 100 at tt, ss and ff; longer bias stacks gave 1 % on rj_ps and cut the usable control range by 60 to 85 mV, so they were not adopted (design note on the flicker sensitivity)
+   * - DR26
+     - C1 and C2 hang from vss, while the symmetric loads see vdd − vctrl and vdd − vbp, so above the loop bandwidth a supply move reaches the ring in full. At tt, band 6 held at the 5.0 GHz point moved from 4.975 to 5.229 GHz for a 7 mV supply step (+36 GHz/V against a Kvco of −33.9 GHz/V). No bench gives the supply's share of jitter or spur.
+     - serious
+     - C1 and C2 referenced to vdd. A supply bench prints the ring's supply sensitivity in lock, the transfer from supply to output phase through the loop, a 5 % step in lock and the reference-rate ripple at the spur limit. The datasheet gives the supply noise that costs 1 ps and the ripple that gives −40 dBc.
+     - supply bench at every corner, with project rows on the sensitivity and on lock kept through the step
+     - planned (pending: supply-sensitivity)
+   * - DR27
+     - The band plan held only at the hot end of slow silicon. At ss and 0.665 V band 7 at the fixed 0.48·vdd preset ran 4.94 GHz at 125 °C but 3.97 GHz at 25 °C and 3.26 GHz at −40 °C, so 5.0 GHz lay above every preset frequency, the loop had to pull in from band 7, and the sequencer set cal_fail after 64 error cycles at an end band whether or not the error was shrinking.
+     - serious
+     - A preset that follows the ring, so that every N's target lies inside the bands' preset reach with the 2/W count margin at every corner's process and supply from −40 to 125 °C. cal_fail at an end band only when the count error stops shrinking. Slow and cold (ss, 0.665 V, −40 °C, slow passives) is a fourth locked corner, and the spur row holds at both slow corners.
+     - STATUS_DR27_COVER
+     - STATUS_DR27
+   * - DR28
+     - C1 built as about 4 M slvt fins of the kit's MOS capacitor leaks 0.23, 0.51 and 0.10 µA at the lock level at tt, ss and ff through gate tunnelling, 8.4, 22 and 2.3 ps of static phase error against pump 1, and the preset switch leaks another 0.56 µA at ff, 0.665 V and 125 °C. Every loop bench uses an ideal, leak-free C1.
+     - moderate
+     - Choose C1's and C2's device for leakage at the lock level, keep the netlists' capacitors ideal as the specification's passives, and carry each one's measured gate current into the settling, spur, lostref and relock decks. The preset switch's hot leakage is recorded with the crossings and in the datasheet.
+     - moscap bench printing each device's gate current at the lock level; settling run and lostref bench with the leakage
+     - STATUS_DR28
+   * - DR29
+     - CI failed on a fresh machine. pytest.approx with abs=0 and no rel compares bit for bit, and the unpinned dependencies let a new virtual environment take numpy and scipy builds that round one unit in the last place differently.
+     - serious
+     - Every Python dependency pinned to an exact version in a committed file that make venv installs from. Every float comparison of a computed value in tests/ has a tolerance relative to its arithmetic.
+     - make check on a fresh clone with an empty HOME
+     - STATUS_DR29
+   * - DR30
+     - The static phase error row was measured with no mismatch, while the specification asks for it with no trim, so the offsets of the pumps and the detector belong in it.
+     - moderate
+     - A short bench of the detector, both pumps, the preset switch, the lock window's input and C1 with its leakage finds the locked offset for 30 fixed seeds at every corner. A project row holds every seed to 25 ps, and the spur at ss under the same seeds is printed.
+     - that bench at every corner
+     - planned (pending: phase-error-mismatch)
+   * - DR31
+     - The pfd bench loaded the pumps' pmos gates on up and upb, while the top level crosses the pumps and puts them on dn and dnb, so the 38.5 ps reset pulse at ff was measured on a load that the IP never has.
+     - minor
+     - The bench loads each output as the top level does, and the reset pulse and overlap targets are judged again.
+     - pfd bench
+     - planned (pending: pfd-reset-ff)
+   * - DR32
+     - The SDC times fb_clk at a tenth of the reach (570 ps), while the count logic must work to 1.1 times the reach (518 ps). runaway_margin reads 2.00 because the chirp stops at twice the reach, so it is a lower bound.
+     - minor
+     - fb_clk timed at 1.1 times a tenth of the reach, and runaway_margin named a lower bound wherever it is printed.
+     - flow bench
+     - planned (pending: flow-fb-clk-period)
+   * - DR33
+     - The README no longer opened with the block diagram.
+     - minor
+     - The README opens with what the IP is, its block diagram and its table of results.
+     - reading
+     - STATUS_DR33
+   * - DR34
+     - The delay-cell bench drove the stage at a fixed 5 GHz, so at slow and cold its stage delay was that of a stage missing edges, and its hysteresis figure was not a latch margin.
+     - minor
+     - The bench drives the stage at the ring's own frequency at its corner and prints a latch margin from a DC loop-gain check of the cross-coupled pair against the symmetric load.
+     - delay_cell bench
+     - planned (pending: delay-cell-latch-margin)

@@ -18,7 +18,7 @@ ngspice gives the 1/f vectors in the first plot of each .noise when the analysis
 
 ## Results
 
-`signoff sim signoff/bunsync.toml model --corner X` on the schematic, runs model_tt2, model_ss3 and model_ff2 under /work/runs/A. The limits are 5 ps for the jitter row and 4 ps for the stretch row.
+`signoff sim signoff/bunsync.toml model --corner X` on the schematic, one run at each corner. The limits are 5 ps for the jitter row and 4 ps for the stretch row.
 
 | Figure (ps) | tt | ss | ff |
 |---|---|---|---|
@@ -30,7 +30,7 @@ With ten times the default flicker the stretch row would be missed at ss, and wi
 
 ## Longer bias devices (trial, not adopted)
 
-The design review asks for the bias generator's noisiest devices on stacks of twice the length where that is cheap. The replica's and the output half-buffer's tails are already stacks of two, as the ring's tails are, so the trial put them on stacks of four and the amplifier's mirror (Naml1, Naml2) on stacks of two. It was run on copies of the tree under /work/runs/A, with the model and vco benches (`signoff sim`, schematic), and the netlist is unchanged.
+The design review asks for the bias generator's noisiest devices on stacks of twice the length where that is cheap. The replica's and the output half-buffer's tails are already stacks of two, as the ring's tails are, so the trial put them on stacks of four and the amplifier's mirror (Naml1, Naml2) on stacks of two. It was run on copies of the tree, with the model and vco benches (`signoff sim`, schematic), and the netlist is unchanged.
 
 With the fin counts kept, the replica's tail no longer copies the ring's tail one to one, since vbn has to rise to pass the replica's current. The ring then presets 29 to 39 % faster at tt (band 0 at 3.47 GHz against 2.49 GHz), the pumps deliver 150 µA against 107 µA, their static mismatch stands at the model's 50 % clip, ζ at N = 20 falls to 0.78, and the vco bench finds a usable range of 0.165 to 0.170 V and fails (runs trial_model_tt, trial_model_ss, trial_vco_tt).
 

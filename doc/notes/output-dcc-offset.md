@@ -14,12 +14,12 @@ The pair now has 16 fins a device and the mirror 8, eight times the fins of both
 
 | Figure (schematic) | Before | After | Run |
 |---|---|---|---|
-| dcc input offset at trim = vdd/2, 30 seeds, tt (mV) | −33.9 to +44.1, σ 22.2 | −10.6 to +16.0, σ 8.0 | duty bench at tt, /work/runs/duty/tt2 and /work/runs/duty2/try_tt2 |
+| dcc input offset at trim = vdd/2, 30 seeds, tt (mV) | −33.9 to +44.1, σ 22.2 | −10.6 to +16.0, σ 8.0 | duty bench at tt, before and after |
 | filter time constant, tt (ns) | 3.010 | 3.042 | fitted on the nominal loop runs of the same two runs |
-| corrector gain, tt (trim rate per volt of input error) | not measured | 0.62 /ns | /work/runs/duty2/try_tt2 |
-| dcc loop settling, 2.5/5 GHz, tt (ns) | 73/61 | 31/36 | dcc bench, /work/runs/duty2/dcc_tt |
-| dcc loop settling, 2.5/5 GHz, ss (ns) | 118/110 | 51/49 | /work/runs/duty2/dcc_ss |
-| dcc loop settling, 2.5/5 GHz, ff (ns) | 36/29 | 24/22 | /work/runs/duty2/dcc_ff |
+| corrector gain, tt (trim rate per volt of input error) | not measured | 0.62 /ns | duty bench at tt, after |
+| dcc loop settling, 2.5/5 GHz, tt (ns) | 73/61 | 31/36 | dcc bench at tt |
+| dcc loop settling, 2.5/5 GHz, ss (ns) | 118/110 | 51/49 | dcc bench at ss |
+| dcc loop settling, 2.5/5 GHz, ff (ns) | 36/29 | 24/22 | dcc bench at ff |
 | corrected duty, 2.5/5 GHz, tt/ss/ff (%) | 49.4/49.5, 49.1/49.4, 49.5/49.6 | 49.5/49.6, 49.4/49.6, 49.6/49.7 | the same dcc bench runs |
 | trim ripple, 2.5/5 GHz, tt/ss/ff (mV peak to peak) | 0.27/0.12, 0.70/0.36, 0.76/0.22 | 1.28/0.36, 0.49/0.16, 3.61/0.90 | the same dcc bench runs |
 | dcc power, tt/ss/ff (µW) | 8/6/11 | 17/13/22 | the same dcc bench runs |

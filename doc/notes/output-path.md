@@ -82,7 +82,7 @@ The trim shifts at 2.5 GHz are within 0.5 % of those at 5 GHz. Power at 2.5 GHz 
 | trim ripple, 2.5/5 GHz (mV peak to peak) | 1.28/0.36 | 0.49/0.16 | 3.61/0.90 |
 | dcc power (µW) | 17 | 13 | 22 |
 
-The figures come from `signoff sim signoff/bunsync.toml dcc` on the schematic with the present pair and mirror, one run per corner (runs /work/runs/duty2/dcc_tt, dcc_ss and dcc_ff). The open-loop duty holds trim at vdd/2 through 1 Ω. Settling is the last time trim is more than 3 mV (about 0.15 % of duty) from its mean over the last 10 ns of a 150 ns run. The ripple figure is the peak-to-peak trim over that window, so it holds any slow residual motion as well as the clock ripple. At 5 GHz and tt the d2s pair and dcc draw 2 × 53 + 17 = 123 µW against 700 µW, and the outbuf 85 µW against 300 µW.
+The figures come from `signoff sim signoff/bunsync.toml dcc` on the schematic with the present pair and mirror, one run per corner. The open-loop duty holds trim at vdd/2 through 1 Ω. Settling is the last time trim is more than 3 mV (about 0.15 % of duty) from its mean over the last 10 ns of a 150 ns run. The ripple figure is the peak-to-peak trim over that window, so it holds any slow residual motion as well as the clock ripple. At 5 GHz and tt the d2s pair and dcc draw 2 × 53 + 17 = 123 µW against 700 µW, and the outbuf 85 µW against 300 µW.
 
 ## Not yet covered
 

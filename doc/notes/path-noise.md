@@ -31,11 +31,11 @@ The duty corrector is closed around a linear stand-in of the d2s (duty falling b
 
 ## Check against a transient-noise run
 
-The d2s's amplifier node carries most of both paths' noise, so the conversion was checked on it (hand decks under /work/runs/A/check, tt). The output d2s, outbuf and its load were driven by sines like the ring pair (0.52 ± 0.137 V at 5 GHz), and a seeded trrandom current of 4.3e-23 A²/Hz, white to 500 GHz, was put into the amplifier node. Over 145 edges clk_d2s moved by 0.74 ps rms against the same run without the current. The frozen estimate of the same node and current gives 1.16 ps, so at this node it is pessimistic by about 1.5 in rms. The first version of the check found the white window twice too large, which was fixed before the runs below.
+The d2s's amplifier node carries most of both paths' noise, so the conversion was checked on it (hand decks, tt). The output d2s, outbuf and its load were driven by sines like the ring pair (0.52 ± 0.137 V at 5 GHz), and a seeded trrandom current of 4.3e-23 A²/Hz, white to 500 GHz, was put into the amplifier node. Over 145 edges clk_d2s moved by 0.74 ps rms against the same run without the current. The frozen estimate of the same node and current gives 1.16 ps, so at this node it is pessimistic by about 1.5 in rms. The first version of the check found the white window twice too large, which was fixed before the runs below.
 
 ## Results
 
-`signoff sim signoff/bunsync.toml model --corner X` on the schematic, runs model_tt2, model_ss3 and model_ff2 under /work/runs/A. The figures before are the last CI run's, with the old "dividers and detector" source (kT/C over slew of five divider and detector nodes on ideal clocks).
+`signoff sim signoff/bunsync.toml model --corner X` on the schematic, one run at each corner. The figures before are the last CI run's, with the old "dividers and detector" source (kT/C over slew of five divider and detector nodes on ideal clocks).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

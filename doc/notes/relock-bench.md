@@ -43,7 +43,7 @@ A mode change is counted from the cfg_clk edge that ends the ctrl write's access
 
 ## Figures
 
-Runs `signoff sim signoff/bunsync.toml relock --corner C --out /work/runs/B/relock_C` at tt, ss and ff (relock_tt, relock_ss and relock_ff), one after the other on commit 908cd8c, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Relock figures count from the write, crossing included. Latency is the lock flag's, counted from the first Locked cycle.
+Runs `signoff sim signoff/bunsync.toml relock --corner C` at tt, ss and ff, one after the other on commit 908cd8c, with the controller's RTL in Icarus around the loop model on that run's schematic block simulations. Relock figures count from the write, crossing included. Latency is the lock flag's, counted from the first Locked cycle.
 
 | Run | tt cycles (latency) | ss cycles (latency) | ff cycles (latency) |
 |---|---|---|---|
