@@ -80,7 +80,7 @@ $(addprefix bench-,$(BLOCKS)): bench-%: venv
 
 # the logic bench's band tables, from the vco bench at each corner in turn (about 12 CPU minutes each)
 band-tables: venv
-	@for corner in tt ss ff; do tests/cases/band_tables/generate.sh $$corner build/band_tables/$$corner || exit 1; done
+	@for corner in tt ss ff ss_cold; do tests/cases/band_tables/generate.sh $$corner build/band_tables/$$corner || exit 1; done
 
 # the logic bench's loop parameters, from the model bench at each corner in turn (about 5 CPU minutes each)
 loop-parameters: venv

@@ -11,7 +11,7 @@ from .model import BandTable, LoopParameters
 from .plant import LoopPlant, load_band_table
 
 MODES = (10, 12, 16, 20)
-CORNER_NAMES = ("tt", "ss", "ff")
+CORNER_NAMES = ("tt", "ss", "ff", "ss_cold")
 SEARCH_WINDOW = 32
 
 LOOP_COLUMNS = ("corner", "icp1_ua", "icp2_ua", "c1_pf", "c2_pf", "r_ohm", "kp_per_v", "overlap_ps",
