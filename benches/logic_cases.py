@@ -10,11 +10,11 @@ from cocotb.triggers import First, Lock, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
 from bunsync import measure
-from bunsync.logic import MODES, load_corner, search_outcomes
+from bunsync.logic import CORNER_NAMES, MODES, load_corner, search_outcomes
 
 ROOT = Path(os.environ.get("BUNSYNC_ROOT", Path.cwd()))
 TABLES = ROOT / "tests" / "cases" / "band_tables"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = CORNER_NAMES
 
 FEMTO = 1e-15
 REF_PERIOD = 4e-9
@@ -492,6 +492,28 @@ async def reference_beyond_band7(dut):
     limit = harness.plant.limits[0]
     harness.check(harness.plant.vctrl - limit < 0.01, f"vctrl {harness.plant.vctrl:.4f} V, {limit:.4f} V at its limit")
     harness.check(not harness.lock_rises(), "lock flag set")
+    harness.finish()
+
+
+@register("pull_in_band7_ss_cold", timeout_us=80)
+async def pull_in_band7(dut):
+    # slow and cold: the target lies 35 % above band 7's preset frequency, inside its range
+    mode = 20
+    loaded = corner("ss_cold")
+    target = 1.35 * loaded.preset_frequency(7)
+    harness = Harness(dut, "ss_cold", f_ref=target / mode)
+    harness.check(holds(harness, 7, target), f"band 7 does not hold {target / 1e9:.3f} GHz")
+    harness.check(expected_bands(harness, mode) == [7], f"the search may end in {expected_bands(harness, mode)}")
+
+    locked = await cold_start(harness, mode)
+    released = [time for time, value in harness.cp_en_log if value == 1]
+    harness.check(not harness.seen(CAL_FAIL), "cal_fail set")
+    harness.check(harness.band() == 7, f"band {harness.band()}")
+    harness.check(harness.searches() == 1, f"{harness.searches()} searches")
+    if locked is not None and released:
+        harness.dut._log.info(f"the model locked {harness.plant_lock_cycle(released[0])} cycles after cp_en rose")
+        await hold_lock(harness, locked)
+        harness.check(not harness.seen(CAL_FAIL), "cal_fail set after lock")
     harness.finish()
 
 

@@ -76,6 +76,8 @@ module bunsync_ctrl (
 
   // sequencer and its counter
   logic                   seq_preset;
+  logic                   lock_valid;
+  logic [COUNT_WIDTH-1:0] lock_count;
   logic                   search_edge;
   logic                   search_close;
   logic                   search_valid;
@@ -89,6 +91,7 @@ module bunsync_ctrl (
     .ref_lost, .persist, .locked(lock_flag),
     .edge_request(search_edge), .close_request(search_close),
     .count_valid(search_valid), .count(search_count),
+    .window_valid(lock_valid), .window_count(lock_count),
     .pd(seq_pd), .preset(seq_preset), .cp_en(seq_cp_en), .band, .div_sel,
     .searching, .cal_fail
   );
@@ -103,8 +106,6 @@ module bunsync_ctrl (
   // lock detector and its counter
   logic                   lock_edge;
   logic                   lock_close;
-  logic                   lock_valid;
-  logic [COUNT_WIDTH-1:0] lock_count;
 
   bunsync_lockdet #(.COUNT_WIDTH(COUNT_WIDTH)) lockdet (
     .clk(ref_clk), .rst_n(ref_rst_n),

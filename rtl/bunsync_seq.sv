@@ -4,6 +4,9 @@ module bunsync_seq #(
   parameter int QUIET_CYCLES  = 2,
   parameter int ALIGN_CYCLES  = 8,
   parameter int WINDOW        = 32,
+  parameter int LOCK_WINDOW   = 16,
+  parameter int STALL_WINDOWS = 5,
+  parameter int LIMIT_WINDOWS = 12,
   parameter int COUNT_WIDTH   = 9
 ) (
   input  logic                   clk,
@@ -20,6 +23,8 @@ module bunsync_seq #(
   output logic                   close_request,
   input  logic                   count_valid,
   input  logic [COUNT_WIDTH-1:0] count,
+  input  logic                   window_valid,
+  input  logic [COUNT_WIDTH-1:0] window_count,
   output logic                   pd,
   output logic                   preset,
   output logic                   cp_en,
@@ -33,7 +38,10 @@ module bunsync_seq #(
     OFF, BIAS, PRESET, COUNT, WAIT, ALIGN, RUN
   } state_t;
 
-  localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(WINDOW);
+  localparam logic [COUNT_WIDTH-1:0] TARGET      = COUNT_WIDTH'(WINDOW);
+  localparam logic [COUNT_WIDTH-1:0] LOCK_TARGET = COUNT_WIDTH'(LOCK_WINDOW);
+  localparam int STALL_WIDTH = $clog2(STALL_WINDOWS + 1);
+  localparam int LIMIT_WIDTH = $clog2(LIMIT_WINDOWS + 1);
 
   state_t     state;
   logic [5:0] timer;
@@ -102,10 +110,24 @@ module bunsync_seq #(
   wire [2:0] midpoint = 3'((next_lower + next_upper) >> 1);
 
   // calibration failure
-  // Only an error that persists before the first lock after a search at an end band is a
+  // Only an error that persists before the first lock after a search at an end band can be a
   // reference outside every band. Once the loop has locked, from_search is cleared and a
   // later runaway searches again like any other persistent error.
-  wire end_band_failed = from_search && (band == 3'd0 || band == 3'd7);
+  wire end_band = from_search && (band == 3'd0 || band == 3'd7);
+
+  // pull-in progress at an end band
+  // best is the smallest count error of the lock windows since release. A window with an error
+  // that is not below it adds to stall, and a new smallest error clears stall. Exact windows
+  // add nothing, so phase acquisition after the pull-in does not count against it.
+  logic [COUNT_WIDTH-1:0] best;
+  logic [STALL_WIDTH-1:0] stall;
+  logic [LIMIT_WIDTH-1:0] windows;
+
+  wire [COUNT_WIDTH-1:0] window_error = window_count > LOCK_TARGET ? window_count - LOCK_TARGET
+                                                                    : LOCK_TARGET - window_count;
+  wire stall_full  = stall == STALL_WIDTH'(STALL_WINDOWS);
+  wire limit_full  = windows == LIMIT_WIDTH'(LIMIT_WINDOWS);
+  wire end_band_failed = end_band && (stall_full || limit_full);
 
   // sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -123,6 +145,9 @@ module bunsync_seq #(
       upper            <= 4'd8;
       below            <= '0;
       above            <= '0;
+      best             <= '1;
+      stall            <= '0;
+      windows          <= '0;
       edge_request     <= 1'b0;
       close_request    <= 1'b0;
       pd               <= 1'b1;
@@ -246,15 +271,29 @@ module bunsync_seq #(
               timer <= '0;
               cp_en <= 1'b0;
             end else if (timer == 6'(ALIGN_CYCLES - 1)) begin
-              state  <= RUN;
-              timer  <= '0;
-              preset <= 1'b0;
+              state   <= RUN;
+              timer   <= '0;
+              preset  <= 1'b0;
+              best    <= '1;
+              stall   <= '0;
+              windows <= '0;
             end
           end
 
           RUN: begin
             if (locked)
               from_search <= 1'b0;
+
+            if (window_valid) begin
+              if (window_error < best) begin
+                best  <= window_error;
+                stall <= '0;
+              end else if (window_error != '0 && !stall_full) begin
+                stall <= stall + 1'b1;
+              end
+              if (!limit_full)
+                windows <= windows + 1'b1;
+            end
 
             if (ref_lost) begin
               // holdover at the held band
@@ -264,8 +303,10 @@ module bunsync_seq #(
               preset <= 1'b1;
               cp_en  <= 1'b0;
             end else if (persist && !cal_fail && !applied_override) begin
-              if (end_band_failed) begin
-                cal_fail <= 1'b1;
+              // an end band keeps pulling in while its count error still shrinks
+              if (end_band) begin
+                if (end_band_failed)
+                  cal_fail <= 1'b1;
               end else begin
                 state       <= PRESET;
                 timer       <= '0;

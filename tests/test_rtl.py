@@ -110,3 +110,33 @@ def test_refmon_without_the_steady_rule_is_late(tmp_path):
     printed = run_testbench(REFMON_TB, rtl.rtl_sources(copy), tmp_path / "run")
     assert "FAIL stop low, fb_clk 1 ps after: lost by the fourth fb_clk edge" in printed
     assert "failures = 0" not in printed.splitlines()
+
+
+CALFAIL_TB = ROOT / "tests" / "rtl" / "calfail_tb.sv"
+
+
+@needs_icarus
+def test_calfail_waits_while_the_count_error_shrinks(tmp_path):
+    text = run_testbench(CALFAIL_TB, rtl.rtl_sources(RTL), tmp_path)
+    assert "failures = 0" in text.splitlines()
+    assert "FAIL" not in text
+    assert text.count("pass ") == 15
+
+
+@needs_icarus
+@pytest.mark.parametrize("old, new, message", [
+    ("window_error < best", "window_error <= best", "stuck error: cal_fail after window 6 (0)"),
+    ("stall <= stall + 1'b1;", "stall <= stall;", "stuck error: cal_fail after window 6 (0)"),
+    ("end else if (window_error != '0 && !stall_full) begin", "end else if (!stall_full) begin",
+     "exact windows: no cal_fail before the limit (7)"),
+], ids=["equal-error-counts-as-progress", "stall-never-counts", "exact-windows-stall"])
+def test_planted_calfail_faults_are_caught(tmp_path, old, new, message):
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy)
+    sequencer = copy / "bunsync_seq.sv"
+    text = sequencer.read_text()
+    assert text.count(old) == 1
+    sequencer.write_text(text.replace(old, new))
+    printed = run_testbench(CALFAIL_TB, rtl.rtl_sources(copy), tmp_path / "run")
+    assert f"FAIL {message}" in printed
+    assert "failures = 0" not in printed.splitlines()

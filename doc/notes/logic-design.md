@@ -85,7 +85,14 @@ Every release is preceded by 8 cycles in ALIGN, with cp_en high and preset still
 
 ### Errors after release
 
-From the release on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override. If the band came from a search that ended at band 0 or band 7 and the lock flag has not been set since that release, cal_fail is set instead, the loop stays released there and the lock flag is held low until the next mode change, override change, restart or power-down. A loop that cannot reach its target therefore leaves RUN 66 cycles after release. The first lock flag after the release ends this rule, so a later error that persists in an end band (a runaway, for example) starts a new search like any other.
+From the release on bunsync_lockdet counts error cycles. An error cycle is a reference edge with inwin low, or every cycle of a 16-cycle window whose count is not exactly 16. A window with the exact count and inwin high at every edge clears the total. When the total reaches 64, the sequencer presets and searches again, unless the band came from the override.
+
+An end band is judged differently until the loop has locked there, because a search that ends at band 0 or band 7 can mean either a target that the band reaches only by pulling vctrl far from the preset level or a reference outside every band. The sequencer reads the count of every lock window and keeps the smallest count error since the release. If the band came from a search that ended at band 0 or band 7 and the lock flag has not been set since that release, a persistent error sets cal_fail only when one of these holds:
+
+- 5 lock windows with a count error have passed without a new smallest error.
+- 12 lock windows have passed since the release.
+
+Until then the loop keeps pulling in. A window with an exact count adds nothing to the first rule, so the phase acquisition that follows a pull-in does not count against it. With cal_fail set the loop stays released at the end band and the lock flag is held low until the next mode change, override change, restart or power-down. A reference outside every band sets cal_fail 12 windows (about 195 cycles) after release, or sooner when its count error stops shrinking. The first lock flag after the release ends this rule, so a later error that persists in an end band (a runaway, for example) starts a new search like any other. The design note on cal_fail during a pull-in at an end band gives the choice of the two limits.
 
 ### Lost reference
 
@@ -123,6 +130,8 @@ bunsync_lockdet runs windows of 16 cycles back to back from the first edge after
 | count time-out after window close | 8 cycles | bunsync_fcount GRACE |
 | lock window, windows for lock | 16 cycles, 3 | bunsync_lockdet WINDOW, WINDOWS |
 | error persistence | 64 error cycles | bunsync_lockdet PERSIST |
+| end band, windows without a new smallest count error before cal_fail | 5 lock windows | bunsync_seq STALL_WINDOWS |
+| end band, windows from release before cal_fail | 12 lock windows | bunsync_seq LIMIT_WINDOWS |
 | clock monitor time-out | 32 cfg_clk cycles without a round trip | bunsync_clkmon LIMIT |
 
 The cycle counts below come from the Icarus smoke testbench (tests/rtl/smoke_tb.sv), in which a behavioural loop stands in for the analog blocks. It has bands 1.25 apart from 2.2 GHz at the preset point, each reaching 1.35 times either way, and it locks 30 cycles after release. They are the controller's own overheads, and the relock bench judges the loop.
