@@ -410,7 +410,7 @@ The holdover drift is set by the preset switch's leakage into C1, which is balan
 Reference too fast or too slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When no band reaches the target, the search ends at band 0 or band 7 and the loop is released there. status.cal_fail is set about 66 cycles after that release and the lock flag is never set. cal_fail clears at the next mode change, override change, restart or power-down.
+When no band reaches the target, the search ends at band 0 or band 7 and the loop is released there. status.cal_fail is set once the count error of the lock windows stops shrinking (five windows of 16 cycles with no new smallest error) or at the latest 12 windows after that release, and the lock flag is never set. A target that the end band reaches by pull-in, as 5.0 GHz on slow silicon when cold can be, locks in that band without cal_fail. cal_fail clears at the next mode change, override change, restart or power-down.
 
 Power-down
 ~~~~~~~~~~
