@@ -27,3 +27,11 @@ export PLACE_DENSITY    = 0.60
 export CORE_MARGIN      = 2
 
 export OR_SEED = 1
+
+# routing
+# The detailed router takes the access points that global routing stored in the database
+# (-no_pin_access) instead of finding them again. The repair after global routing found
+# nothing to repair here and is skipped, which also keeps those access points valid, since
+# no cell is added or moved after they are found.
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -or_seed $(OR_SEED) -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1 -no_pin_access
