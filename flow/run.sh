@@ -4,8 +4,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:-$root/build/flow}")
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-# Two threads, whatever the machine. The router's CPU time at one and two threads was
-# the same, and more threads only add CPU on a machine that runs other benches beside it.
+# Two threads on any machine, because the router took the same CPU time at one thread and
+# at two, and other benches share the machine.
 export NUM_CORES=${NUM_CORES:-2}
 config=$root/flow/config.mk
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config")
