@@ -97,7 +97,7 @@ bench-logic: venv
 bench-flow: venv
 	signoff sim signoff/bunsync.toml flow
 
-# the controller through the stock OpenROAD flow (about 11 CPU minutes), outputs in build/flow
+# the controller through the stock OpenROAD flow (about 8.5 CPU minutes on two threads), outputs in build/flow
 FLOW_OUT := build/flow
 
 flow:
