@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 """div2 and divn on transistors with the divide select changed part way through a count."""
 
+import re
 import resource
 import sys
-from dataclasses import dataclass
-from itertools import combinations
 from pathlib import Path
 
 import numpy as np
 
 from bunsync import flatten, kit, measure, ngspice
 from bunsync.blocks import preset_level
-from bunsync.modeswitch import Verdict, edges, judge, landing_state, steady_pulse
+from bunsync.modeswitch import Verdict, chain, edges, judge, landing_state, plan, schedule, steady_pulse
 from bunsync.waveform import SimulationError, read_wrdata
 
-RATIOS = (10, 12, 16, 20)
 SELECT = {10: 0, 12: 1, 16: 2, 20: 3}
 
 # the ring at 5.0 GHz, the fastest that a mode change meets, so that each count is shortest
@@ -24,9 +22,11 @@ EDGE = 0.3 * PERIOD
 NODE_RESISTANCE = "1k"
 NODE_CAPACITANCE = "5f"
 
-# every run starts at N = 20, and its first change lands in the second period
+# The run opens with one whole count at N = 20 after its first fb_clk edge, which comes about a
+# nanosecond after the start from zero. The changes are placed from that edge, whose delay is
+# that of the toggle modes, 20 to 30 ps longer than at N = 10.
 START_RATIO = 20
-OPENING_PERIODS = 1
+FIRST_EDGE_STOP = 2.5e-9
 
 # the sequencer's flop changes div_sel about a clock-to-output after the reference edge, which
 # in lock sits on the fb_clk edge
@@ -45,72 +45,10 @@ RUNT_SHARE = 0.5
 # cycles at N = 10, and the toggle stage gives equal halves at the others
 SHORTER_PHASE = {10: 4, 12: 6, 16: 8, 20: 10}
 
-# 8 ps stops on its time step at the first fb_clk edge at tt, and 6 ps saves a tenth at most
-STEPS = (4e-12, 2e-12)
-TAIL_CYCLES = 4
+# at tt 6, 8 and 10 ps stopped on their time step with trouble at a ring node, whose RC is 5 ps
+STEPS = (5e-12, 4e-12, 2e-12)
+TAIL_CYCLES = 2
 FB_LOAD = "INVx1_ASAP7_75t_R"
-
-
-@dataclass
-class Case:
-    old: int
-    new: int
-    position: float
-    lock: bool
-    time: float = 0.0
-
-
-def instants(old, new):
-    """Positions in input cycles after fb_clk's rising edge: the lock instant, and every later
-    input cycle of the old count shared out in turn among the three new ratios, so that each
-    old count is met in every input cycle.
-
-    Each lies half an input cycle after the divider's edge, clear of the instants at which
-    its counter and select ranks change.
-    """
-    others = [ratio for ratio in RATIOS if ratio != old]
-    turn = others.index(new)
-    found = [(None, True)]
-    for cycle in range(1, old):
-        if cycle % len(others) == turn:
-            found.append((cycle + 0.5, False))
-    return found
-
-
-def late(old, position):
-    """Whether a change at this position misses the divider's first select rank, which closes
-    three divn cycles before the count's end."""
-    return position is not None and position >= old - 6
-
-
-def sequence(first, second):
-    """Cases of one run, alternating direction, from START_RATIO."""
-    forward = [Case(first, second, position, lock) for position, lock in instants(first, second)]
-    backward = [Case(second, first, position, lock) for position, lock in instants(second, first)]
-    count = max(len(forward), len(backward))
-    cases = []
-    if first != START_RATIO:
-        cases.append(Case(START_RATIO, first, None, True))
-    for index in range(count):
-        for group in (forward, backward):
-            source = group[index % len(group)]
-            cases.append(Case(source.old, source.new, source.position, source.lock))
-    return cases
-
-
-def schedule(cases, first_edge):
-    """Times of the changes, as a divider that takes a change at its count's end would give
-    them, and the stop time of the run.
-
-    Each change lands in the first period at the new ratio of the change before it. Such a
-    divider takes the later change only at that period's end, so the period still shows the
-    earlier change's new count.
-    """
-    edge = first_edge + OPENING_PERIODS * START_RATIO * PERIOD
-    for case in cases:
-        case.time = edge + (LOCK_DELAY if case.lock else case.position * PERIOD)
-        edge += case.old * PERIOD * (2 if late(case.old, case.position) else 1)
-    return edge + (cases[-1].new + TAIL_CYCLES) * PERIOD
 
 
 def pwl(cases, bit, vdd, stop):
@@ -197,7 +135,6 @@ cw_fb_clk fb_clk 0 {{0.5f*cap_scale}}
 
 * the converter's trim reference settles over nanoseconds from zero, so it starts at mid supply
 .ic v(xd2s_div.ref)={{vdd/2}} v(trim_mid)={{vdd/2}}
-.options rshunt=1e9
 {ngspice.CONTROL}
 tran {step:.3e} {stop:.6e} 0 {step:.3e} uic
 wrdata {data} v(ringp) v(ringn) v(fb_clk) v(sel0) v(sel1)
@@ -207,13 +144,15 @@ wrdata {data} v(ringp) v(ringn) v(fb_clk) v(sel0) v(sel1)
 """
 
 
-def simulate(inputs, name, title, swing_low, cases, stop):
+def simulate(inputs, name, title, swing_low, cases, stop, steps=STEPS):
     ngspice.run_refined(lambda step: deck(inputs, title, swing_low, cases, stop, step, f"{name}.dat"),
-                        name, inputs["folder"], STEPS)
+                        name, inputs["folder"], steps)
+    used = re.search(r"^tran (\S+)", (inputs["folder"] / f"{name}.sp").read_text(), re.M)
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
     t = data["time"]
     vdd = inputs["vdd"]
     return {
+        "step": float(used[1]),
         "t": t,
         "input": measure.crossings(t, data["v(ringp)"] - data["v(ringn)"], 0.0, "rise"),
         "fb": edges(t, data["v(fb_clk)"], vdd),
@@ -222,19 +161,12 @@ def simulate(inputs, name, title, swing_low, cases, stop):
     }
 
 
-def calibrate(inputs, swing_low):
-    """The opening run at N = 20 that every run starts with, and the delay from input to fb_clk."""
-    stop = (OPENING_PERIODS + 2.5) * START_RATIO * PERIOD
-    run = simulate(inputs, "opening", "modeswitch bench, opening run at N = 20", swing_low, [], stop)
-    rise = run["fb"].rise
-    if rise.size < OPENING_PERIODS + 2:
-        raise SimulationError(f"{rise.size} fb_clk edges in the opening run at N = {START_RATIO}")
-    gaps = np.diff(rise[:OPENING_PERIODS + 2])
-    if np.any(np.abs(gaps * F_IN - START_RATIO) > 0.25):
-        raise SimulationError(f"the opening run at N = {START_RATIO} counts {gaps * F_IN}")
-    edge = run["input"][run["input"] < rise[0]][-1]
-    run["delay"] = rise[0] - edge
-    return run
+def first_edge(inputs, swing_low):
+    """The first fb_clk edge after the start at N = 20, which the run with the changes shares."""
+    run = simulate(inputs, "opening", f"modeswitch bench, start at N = {START_RATIO}", swing_low, [], FIRST_EDGE_STOP)
+    if not run["fb"].rise.size:
+        raise SimulationError(f"no fb_clk edge in the first {FIRST_EDGE_STOP * 1e9:g} ns at N = {START_RATIO}")
+    return run["fb"].rise[0], run["step"]
 
 
 def landing(run, case):
@@ -250,68 +182,62 @@ def main():
 
     # ring swing at the preset point, where the controller leaves vctrl for a mode change
     swing_low = preset_level(inputs)
-    opening = calibrate(inputs, swing_low)
-    first_edge, delay = opening["fb"].rise[0], opening["delay"]
+    first, step = first_edge(inputs, swing_low)
 
-    runs = []
-    for first, second in combinations(RATIOS, 2):
-        if START_RATIO in (first, second):
-            first, second = START_RATIO, first if second == START_RATIO else second
-        cases = sequence(first, second)
-        stop = schedule(cases, first_edge)
-        name = f"switch_{first}_{second}"
-        runs.append((cases, simulate(inputs, name, f"modeswitch bench, {first} and {second}", swing_low,
-                                     cases, stop)))
+    # the run shares its start with the opening run, so it begins on the step that that one needed
+    cases = chain(plan(), START_RATIO)
+    stop = schedule(cases, first, PERIOD, START_RATIO, LOCK_DELAY, TAIL_CYCLES)
+    run = simulate(inputs, "switch", "modeswitch bench, every select change in one run", swing_low, cases, stop,
+                   [bound for bound in STEPS if bound <= step])
+    rise = run["fb"].rise
+    if rise.size < 2 or rise[1] > cases[0].time:
+        raise SimulationError(f"no whole count at N = {START_RATIO} before the first change")
+    if abs(rise[0] - first) > 0.1 * PERIOD:
+        raise SimulationError(f"the first fb_clk edge moved {(rise[0] - first) * 1e12:.1f} ps from the opening run")
 
-    # steady pulses, from the divider's own patterns
-    steady = {ratio: SHORTER_PHASE[ratio] * PERIOD for ratio in RATIOS}
-    opening_pulse = steady_pulse(opening["fb"], [(opening["fb"].rise[0], opening["fb"].rise[1])], START_RATIO,
-                                 opening["input"])
+    # steady pulse and delay from the opening count
+    opening_pulse = steady_pulse(run["fb"], [(rise[0], rise[1])], START_RATIO, run["input"])
+    delay = rise[0] - run["input"][run["input"] < rise[0]][-1]
+    steady = {ratio: SHORTER_PHASE[ratio] * PERIOD for ratio in SELECT}
 
-    verdicts, lock_offsets, states = [], [], {}
-    for cases, run in runs:
-        rise = run["fb"].rise
-        changes = [landing(run, case) for case in cases]
-        for index, (case, change) in enumerate(zip(cases, changes)):
-            minimum = RUNT_SHARE * min(steady[case.old], steady[case.new])
+    verdicts, lock_offsets, astray = [], [], []
+    changes = [landing(run, case) for case in cases]
+    for index, (case, change) in enumerate(zip(cases, changes)):
+        minimum = RUNT_SHARE * min(steady[case.old], steady[case.new])
 
-            # the span runs from the edge before the change over three periods, and its pulses
-            # are judged up to the next change
-            before = np.flatnonzero(rise < change)
-            after = rise[before[-1] + 3] if before.size and before[-1] + 3 < rise.size else run["t"][-1]
-            start = rise[before[-1]] - 0.5 * PERIOD if before.size else run["t"][0]
-            stop = min(after + 0.5 * PERIOD, run["t"][-1])
-            pulse_stop = changes[index + 1] - SELECT_EDGE if index + 1 < len(changes) else stop
+        # the span runs from the edge before the change over three periods, and its pulses
+        # are judged up to the next change
+        before = np.flatnonzero(rise < change)
+        after = rise[before[-1] + 3] if before.size and before[-1] + 3 < rise.size else run["t"][-1]
+        start = rise[before[-1]] - 0.5 * PERIOD if before.size else run["t"][0]
+        end = min(after + 0.5 * PERIOD, run["t"][-1])
+        pulse_stop = changes[index + 1] - SELECT_EDGE if index + 1 < len(changes) else end
 
-            # a case that the waveform can't be judged on is a miss, not a pass
-            try:
-                verdict = judge(run["fb"], run["input"], change, case.old, case.new, minimum,
-                                start, stop, settled=1, pulse_stop=pulse_stop)
-                state, offset = landing_state(run["input"], rise, change)
-            except ValueError as error:
-                verdict = Verdict(case.old, case.new, change, [], 0, False, np.inf, [str(error)])
-                verdicts.append((case, verdict, None))
-                continue
-            states.setdefault((case.old, case.new), set()).add(state)
-            if case.lock:
-                lock_offsets.append(offset)
-                if not 0 < offset < LOCK_WINDOW:
-                    verdict.errors.append(f"lock instant landed {offset * 1e12:.0f} ps after fb_clk")
-            verdicts.append((case, verdict, state))
-
-    # every input cycle of each old count must have been met
-    unmet = []
-    for old in RATIOS:
-        met = set().union(*(states.get((old, new), set()) for new in RATIOS if new != old))
-        if met != set(range(old)):
-            unmet.append(f"N = {old}: input cycles {sorted(set(range(old)) - met)}")
+        # a case that the waveform can't be judged on is a miss, not a pass
+        try:
+            verdict = judge(run["fb"], run["input"], change, case.old, case.new, minimum,
+                            start, end, settled=1, pulse_stop=pulse_stop)
+            state, offset = landing_state(run["input"], rise, change)
+        except ValueError as error:
+            verdicts.append((case, Verdict(case.old, case.new, change, [], 0, False, np.inf, [str(error)]), None))
+            continue
+        if case.lock:
+            lock_offsets.append(offset)
+            if not 0 < offset < LOCK_WINDOW:
+                verdict.errors.append(f"lock instant landed {offset * 1e12:.0f} ps after fb_clk")
+        planned = 0 if case.lock else case.cycle
+        if state != planned or verdict.late != case.late:
+            astray.append(f"{case.old} to {case.new} planned in input cycle {planned}"
+                          f"{', taken a count later' if case.late else ''}, landed in {state}"
+                          f"{', taken a count later' if verdict.late else ''}")
+        verdicts.append((case, verdict, state))
 
     failed = [(case, verdict, state) for case, verdict, state in verdicts if not verdict.ok]
     for case, verdict, state in failed:
         print(f"# miss: {case.old} to {case.new} at input cycle {state}: {'; '.join(verdict.errors)}")
-    for old, new in sorted(states):
-        print(f"# {old} to {new}: input cycles met {sorted(states[(old, new)])}")
-    late_count = sum(verdict.late for _, verdict, _ in verdicts)
+    for old in sorted(SELECT):
+        met = sorted((case.new, state) for case, _, state in verdicts if case.old == old and state is not None)
+        print(f"# from {old}: " + ", ".join(f"to {new} in input cycle {state}" for new, state in met))
     transitions = [verdict.transition for _, verdict, _ in verdicts]
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -324,13 +250,16 @@ def main():
         print(f"lock_offset_ps_max = {max(lock_offsets) * 1e12:.1f}")
     print(f"shortest_pulse_ps = {min(verdict.shortest for _, verdict, _ in verdicts) * 1e12:.1f}")
     print(f"longest_transition_cycles = {max(transitions)}")
-    print(f"late_switches = {late_count}")
+    print(f"late_switches = {sum(verdict.late for _, verdict, _ in verdicts)}")
     print(f"cases = {len(verdicts)}")
+    print(f"step_ps = {run['step'] * 1e12:g}")
     print(f"cpu_s = {cpu:.0f}")
-    if unmet and not failed:
-        raise SimulationError("states not met: " + "; ".join(unmet))
-    for line in unmet:
-        print(f"# not met, since misses moved the later changes: {line}")
+
+    # a change that landed off its planned class leaves that class untested
+    if astray and not failed:
+        raise SimulationError("changes off their planned input cycles: " + "; ".join(astray))
+    for line in astray:
+        print(f"# off its class, since misses moved the later changes: {line}")
     print(f"edge_errors = {len(failed)}")
 
 

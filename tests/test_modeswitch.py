@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from bunsync.modeswitch import Edges, counts, edges, judge, landing_state, pulses, steady_pulse
+from bunsync.modeswitch import (RATIOS, Case, Edges, chain, classes, counts, edges, judge, landing_state, plan,
+                                pulses, schedule, steady_pulse)
 
 PS = 1e-12
 VDD = 0.7
@@ -190,3 +191,59 @@ def test_two_edges_of_one_kind_in_a_row_fail():
     found = Edges(np.array([1e-9, 2e-9]), np.array([3e-9]), np.array([]))
     with pytest.raises(ValueError):
         pulses(found, 0, 4e-9)
+
+
+# planning the changes
+
+def test_classes_of_each_count():
+    assert classes(10) == (2, 3, 4, 6, 9)
+    assert classes(12) == (2, 5, 6, 8, 11)
+    assert classes(16) == (4, 9, 10, 12, 15)
+    assert classes(20) == (6, 13, 14, 16, 19)
+    for ratio in RATIOS:
+        late = [cycle for cycle in classes(ratio) if Case(ratio, 10 if ratio != 10 else 20, cycle).late]
+        assert late == [ratio - 6, ratio - 4, ratio - 1]
+    with pytest.raises(ValueError):
+        classes(14)
+
+
+def test_plan_holds_every_ordered_pair_at_the_lock_instant_and_every_class():
+    cases = plan()
+    assert sorted((case.old, case.new) for case in cases if case.lock) == sorted(
+        (old, new) for old in RATIOS for new in RATIOS if new != old)
+    for old in RATIOS:
+        found = sorted(case.cycle for case in cases if case.old == old and not case.lock)
+        assert found == sorted(classes(old))
+        assert len([case for case in cases if case.new == old]) == len([case for case in cases if case.old == old])
+    assert sum(case.late for case in cases) == 3 * len(RATIOS)
+
+
+def test_chain_is_one_run_in_both_orders():
+    for cases in (plan(), list(reversed(plan()))):
+        trail = chain(cases, 20)
+        assert len(trail) == len(cases) and trail[0].old == 20 and trail[-1].new == 20
+        assert all(earlier.new == later.old for earlier, later in zip(trail, trail[1:]))
+        assert sorted(map(id, trail)) == sorted(map(id, cases))
+
+
+def test_chain_refuses_cases_that_do_not_close():
+    with pytest.raises(ValueError):
+        chain([Case(20, 10), Case(10, 12)], 20)
+    with pytest.raises(ValueError):
+        chain([Case(10, 12), Case(12, 10)], 20)
+    with pytest.raises(ValueError):
+        chain([Case(20, 10), Case(10, 20), Case(12, 16), Case(16, 12)], 20)
+    with pytest.raises(ValueError):
+        chain([Case(10, 10)], 10)
+
+
+def test_schedule_places_each_change_in_the_count_after_the_last():
+    period = 200 * PS
+    cases = [Case(20, 10), Case(10, 12, 4), Case(12, 20, 2)]
+    stop = schedule(cases, 1e-9, period, 20, 30 * PS, 2)
+    assert cases[0].time == pytest.approx(1e-9 + 20 * period + 30 * PS, rel=1e-12)
+    # the lock change is taken at once, so the next count is at 10
+    assert cases[1].time == pytest.approx(1e-9 + 40 * period + 4.5 * period, rel=1e-12)
+    # 4 is in the last three divn clocks of 10, so it waits a count
+    assert cases[2].time == pytest.approx(1e-9 + 60 * period + 2.5 * period, rel=1e-12)
+    assert stop == pytest.approx(1e-9 + 72 * period + 22 * period, rel=1e-12)

@@ -208,3 +208,107 @@ def landing_state(in_edges, rise, change, lead=0.0):
         raise ValueError("no rising edge of fb_clk before the change")
     cycles = np.diff(input_cycles(in_edges, [before[-1], change]))[0] + lead
     return int(np.floor(cycles)), float(change - before[-1])
+
+
+# planning of the select changes
+
+RATIOS = (10, 12, 16, 20)
+
+# a change in the last three divn clocks of a count misses the first select rank
+LATE_CYCLES = 6
+
+
+@dataclass
+class Case:
+    old: int
+    new: int
+    cycle: int = None
+    time: float = 0.0
+
+    @property
+    def lock(self):
+        return self.cycle is None
+
+    @property
+    def late(self):
+        return not self.lock and self.cycle >= self.old - LATE_CYCLES
+
+
+def classes(ratio):
+    """Input cycles of a count, after its fb_clk edge, that stand for every distinct state of
+    the select ranks at a change, the lock instant in cycle 0 aside.
+
+    divn clocks every second input cycle, so an even cycle lands early in a divn clock and an
+    odd one shortly before the next divn edge. The ranks' enables move only at the edges into
+    the count's last three divn clocks: the first rank closes, the second opens for one clock,
+    and the first opens again. The classes are a middle cycle, where no enable moves (at 12,
+    16 and 20 the counter is at 100 with only the toggle stage high keeping the window shut),
+    the cycle just before the first rank closes, and one cycle in each of the last three divn
+    clocks: just after the first rank closed, inside the window, and just before the count's end.
+    """
+    if ratio not in RATIOS:
+        raise ValueError(f"no divide ratio {ratio!r}, only {RATIOS}")
+    middle = 2 if ratio == 10 else ratio // 2 - 4
+    return (middle, ratio - 7, ratio - 6, ratio - 4, ratio - 1)
+
+
+def plan(ratios=RATIOS):
+    """Every ordered pair at the lock instant, and each ratio's classes shared out among the
+    other ratios in turn, the k-th ratio after it taking every third class from the k-th, so
+    that every ratio is reached as often as it is left."""
+    cases = [Case(old, new) for old in ratios for new in ratios if new != old]
+    for turn, old in enumerate(ratios):
+        others = [ratios[(turn + step) % len(ratios)] for step in range(1, len(ratios))]
+        for index, cycle in enumerate(classes(old)):
+            cases.append(Case(old, others[index % len(others)], cycle))
+    return cases
+
+
+def chain(cases, start):
+    """The cases in one run from `start`, each starting at the ratio that the one before left.
+
+    Every ratio must be left as often as it is reached, so that the run is one closed trail.
+    """
+    leaving, reaching = {}, {}
+    for case in cases:
+        if case.old == case.new:
+            raise ValueError(f"a case from {case.old} to itself")
+        leaving.setdefault(case.old, []).append(case)
+        reaching[case.new] = reaching.get(case.new, 0) + 1
+    for ratio in set(leaving) | set(reaching):
+        if len(leaving.get(ratio, [])) != reaching.get(ratio, 0):
+            raise ValueError(f"N = {ratio} is left {len(leaving.get(ratio, []))} times and reached "
+                             f"{reaching.get(ratio, 0)} times")
+    if start not in leaving:
+        raise ValueError(f"no case leaves N = {start}")
+
+    # Hierholzer, taking each ratio's cases in the given order
+    pending = {ratio: list(reversed(found)) for ratio, found in leaving.items()}
+    stack, trail = [(start, None)], []
+    while stack:
+        ratio, case = stack[-1]
+        if pending[ratio]:
+            taken = pending[ratio].pop()
+            stack.append((taken.new, taken))
+        else:
+            stack.pop()
+            if case is not None:
+                trail.append(case)
+    trail.reverse()
+    if len(trail) != len(cases):
+        raise ValueError(f"the cases fall apart: one run holds {len(trail)} of {len(cases)}")
+    return trail
+
+
+def schedule(cases, first_edge, period, opening, lock_delay, tail):
+    """Times of the changes in a run whose first fb_clk edge is at first_edge, as a divider
+    that takes a change at its count's end would give them, and the run's stop time.
+
+    The run opens with `opening` input cycles at the first case's old ratio. Each change lands
+    in the first count at the new ratio of the one before, and a late change waits a count.
+    """
+    edge = first_edge + opening * period
+    for case in cases:
+        case.time = edge + (lock_delay if case.lock else (case.cycle + 0.5) * period)
+        edge += case.old * period * (2 if case.late else 1)
+    return edge + (cases[-1].new + tail) * period
