@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bunsync import duty, flatten, kit, measure, ngspice
-from bunsync.blocks import preset_level, project_file
+from bunsync.blocks import project_file
 from bunsync.parameters import bias_levels, level
 from bunsync.waveform import SimulationError, check_log, read_wrdata
 
@@ -44,22 +44,40 @@ DRIVEN = ("vdd", "vbp", "vbn", "vctrl", "band0", "band1", "band2", "trim")
 LOAD = "INVx8_ASAP7_75t_R"
 
 # band and bias search with trim held at mid supply, from a kicked start without an operating
-# point, since at ff the operating point with the ring nodes forced does not converge
+# point, since at ff the operating point with the ring nodes forced does not converge; a band
+# too slow for its run is run again for SEARCH_LONGER times as long
 SEARCH_STOP = 2e-9
+SEARCH_LONGER = 3
 SEARCH_SETTLE = 0.3e-9
 SEARCH_READ = 2
 SEARCH_STEP = 0.02
-SEARCH_TRIES = 3
+SEARCH_TRIES = 4
+
+# The bands are compared at this share of vdd, the preset switch's fixed level before it was
+# made to follow the ring, so that the ring's bias does not hang on the preset switch.
+BAND_VCTRL = 0.48
 
 # held-trim runs read their whole cycles; a kicked start needs two cycles more
 KICK = 1
 PROBE_CYCLES = 2
+
+# A seed's held run starts halfway through a high phase of the nominal loop, so that the seed's
+# ring and converters have three quarters of a period to leave the nominal state before its
+# one whole cycle is read. From the low phase the first cycle's clock means lay up to 3.5 mV
+# (1.4 mV rms) from the second's at tt, which the prediction of the balance took in half.
+SEED_PROBE_CYCLES = 1
+HIGH_START_MARGIN = 0.9
 TRIM_SPLIT = 0.03
 FILTER_GUESS = 3e-9
 
-# closed-loop runs from the predicted state, read over their last cycles after the first; a run
-# that is not at rest sets the next one's start, and one longer run is left for a seed that needs it
-LOOP_CYCLES = 3
+# Closed-loop runs from the predicted balance, each started from every node of the case's run
+# before it and read over their last two cycles. A run that follows a loop run starts within a
+# few mV of trim of it and reads both its cycles, while the first one jumps from the held trim
+# (13 mV rms at tt) and lies up to 0.17 % of duty off in its first cycle, which is not read. A
+# run that is not at rest sets the next one's start, and one longer run is left for a seed
+# that needs it.
+FIRST_LOOP_CYCLES = 3
+LOOP_CYCLES = 2
 LONG_CYCLES = 12
 READ_CYCLES = 2
 TRIES = 3
@@ -217,10 +235,11 @@ def read_cycles(path, vdd, stop, start=0.0):
     return data, rows
 
 
-def measured(rows, count):
+def measured(rows, count, rates=True):
     """Window figures of a run: duty, frequency, clock means, trim and the averages' difference."""
     names = ("clock", "complement", "trim", "average")
-    return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count)
+    return duty.window(rows["rise"], rows["period"], rows["duty"], {name: rows[name] for name in names}, count,
+                       rates)
 
 
 def dc_sweeps(runner, subcircuits, labels, common):
@@ -314,14 +333,17 @@ def state_at(everything, moment):
     return found
 
 
-def snapshot(data, rows, vdd):
-    """A quiet moment of the second last whole cycle: halfway through the low phase of clk_out."""
+def snapshot(data, rows, vdd, high=False):
+    """A quiet moment of the second last whole cycle, or of the only one: halfway through the low
+    phase of clk_out, or through the high phase when asked."""
     t = data["time"]
-    k = len(rows["rise"]) - 2
+    k = max(len(rows["rise"]) - 2, 0)
     falls = measure.crossings(t, data["v(clk_out)"], vdd / 2, "fall")
     edge = falls[(falls > rows["rise"][k]) & (falls < rows["rise"][k] + rows["period"][k])]
     if edge.size != 1:
         raise SimulationError("no single falling edge of clk_out in the second last whole cycle")
+    if high:
+        return (rows["rise"][k] + edge[0]) / 2
     return (edge[0] + rows["rise"][k] + rows["period"][k]) / 2
 
 
@@ -333,13 +355,16 @@ def start_ripple(data, rows, tau, moment=None):
     """Offsets of both averages from their cycle means at time zero of a run from a snapshot.
 
     The averages are taken in periodic steady state on the run's last whole cycle of clk_out and
-    its complement. The phase is that of the snapshot's moment in this run's second last cycle,
-    or, for a run that itself started from the snapshot, that of its own time zero against its
-    first rising edge.
+    its complement. The phase is that of the snapshot's moment, carried into the last cycle when
+    it lies in the one before, or, for a run that itself started from the snapshot, that of its
+    own time zero against its first rising edge.
     """
     t = data["time"]
     start, stop = last_cycle(rows)
-    phase = stop - rows["rise"][0] if moment is None else moment + rows["period"][-2]
+    if moment is None:
+        phase = stop - rows["rise"][0]
+    else:
+        phase = moment if moment >= start else moment + rows["period"][-2]
     if phase < start:
         raise SimulationError("the first whole cycle starts more than a period in")
     offsets = []
@@ -370,6 +395,7 @@ class Runner:
         self.fine = False
         self.settled_grid = False
         self.cpu = Counter()
+        self.rings = {}
         self.lock = threading.Lock()
 
     def simulate(self, deck, name, kind):
@@ -431,29 +457,43 @@ class Runner:
             return data, rows, read_wrdata(self.folder / dump) if everything else None
 
 
-def ring_frequency(runner, netlist, levels, band, vctrl, name, everything=False):
+def ring_frequency(runner, netlist, levels, band, vctrl, name):
+    """The ring's frequency in a band at a held bias, and every node at the run's end.
+
+    A run already made at the same band and vctrl is taken again, under its own name.
+    """
+    key = (band, round(vctrl, 6))
+    if key in runner.rings:
+        return runner.rings[key]
     point = {"band": band, "vctrl": vctrl, "vbp": level(levels, "vbp", vctrl), "vbn": level(levels, "vbn", vctrl)}
     vdd = runner.vdd
     ic = {"ringp": vdd, "ringn": vdd / 2, "xd2s_out.ref": vdd / 2, "xd2s_div.ref": vdd / 2,
           "xdcc.avgp": vdd / 2, "xdcc.avgn": vdd / 2}
-    _, rows, dump = runner.loop(name, netlist, point, SEARCH_STOP, trim=[(0, vdd / 2)], ic=ic,
-                                everything=everything, kicked=True)
-    if rows["period"].size < SEARCH_READ + KICK:
-        raise SimulationError(f"{name}: {rows['period'].size} whole cycles, the ring hardly runs")
-    return point, 1 / rows["period"][-SEARCH_READ:].mean(), dump
+    for stop in (SEARCH_STOP, SEARCH_LONGER * SEARCH_STOP):
+        _, rows, dump = runner.loop(name, netlist, point, stop, trim=[(0, vdd / 2)], ic=ic, everything=True,
+                                    kicked=True)
+        if rows["period"].size >= SEARCH_READ + KICK:
+            break
+    else:
+        raise SimulationError(f"{name}: {rows['period'].size} whole cycles in {stop * 1e9:g} ns, the ring hardly runs")
+    runner.rings[key] = point, 1 / rows["period"][-SEARCH_READ:].mean(), dump, name
+    return runner.rings[key]
 
 
-def search(runner, netlist, levels, preset, target, fastest, slowest):
-    """Band and vctrl for the target: band from the two end bands at preset, vctrl by secant steps."""
+def search(runner, netlist, levels, start, target, fastest, slowest):
+    """Band and vctrl for the target: band from the two end bands at vctrl `start`, vctrl by secant steps.
+
+    Returns the point, the frequency, every node at the last run's end and the first run's name.
+    """
     # capacitance falls linearly with the band code, so the period does
     periods = 1 / slowest + (1 / fastest - 1 / slowest) * np.arange(8) / 7
     band = int(np.argmin(np.abs(1 / periods - target)))
     label = f"search_{target / 1e9:.1f}g"
-    point, frequency, dump = ring_frequency(runner, netlist, levels, band, preset, f"{label}_0", True)
+    point, frequency, dump, first = ring_frequency(runner, netlist, levels, band, start, f"{label}_0")
     previous = None
     for attempt in range(1, SEARCH_TRIES + 1):
         if abs(frequency / target - 1) <= FREQUENCY_TOLERANCE / 2:
-            return point, frequency, dump
+            return point, frequency, dump, first
         if previous is None:
             # the ring slows as vctrl rises
             vctrl = point["vctrl"] + SEARCH_STEP * np.sign(frequency - target)
@@ -463,10 +503,10 @@ def search(runner, netlist, levels, preset, target, fastest, slowest):
         if not levels["vctrl"][0] < vctrl < levels["vctrl"][-1]:
             raise SimulationError(f"band {band} would need vctrl {vctrl:.3f} V for {target / 1e9:.1f} GHz")
         previous = (point, frequency)
-        point, frequency, dump = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}", True)
+        point, frequency, dump, _ = ring_frequency(runner, netlist, levels, band, vctrl, f"{label}_{attempt}")
     if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
         raise SimulationError(f"band {band} runs at {frequency / 1e9:.3f} GHz after the search for {target / 1e9:.1f} GHz")
-    return point, frequency, dump
+    return point, frequency, dump, first
 
 
 KEYS = ("clock", "complement", "duty")
@@ -559,25 +599,32 @@ def loop_run(runner, name, netlist, point, target, trim, means, ripple, start, c
                                    period=period)
     window = measured(rows, READ_CYCLES)
     middle = np.mean(rows["rise"][-READ_CYCLES:] + rows["period"][-READ_CYCLES:] / 2)
-    return {"name": name, "data": data, "rows": rows, "all": dump, "start": trim, "window": window,
+    return {"name": name, "closed": True, "data": data, "rows": rows, "all": dump, "start": trim, "window": window,
             "shift": window["trim"] - window["trim_rate"] * middle - (trim - shift)}
 
 
-def settle(runner, label, netlist, point, target, balance, curve, first, start, tau, shift, everything=False):
+def following(run, tau, vdd):
+    """Every node at the run's snapshot, and both averages' ripple there, to start the next run from."""
+    moment = snapshot(run["data"], run["rows"], vdd)
+    return state_at(run["all"], moment), start_ripple(run["data"], run["rows"], tau, moment)
+
+
+def settle(runner, label, netlist, point, target, balance, curve, first, tau, shift):
     """Closed-loop runs from a predicted balance until one is at rest, the last of them longer.
 
-    first is (trim, clock means, source run) for the first loop run; the source run's own
-    edges give the averages' ripple at time zero, and its ring period the time step. shift
-    starts trim in the first run; later runs take their own from the run before.
+    first is (trim, clock means, source run) for the first loop run. Each run starts from every
+    node of the run before it at that run's snapshot, with the averages' ripple there, and takes
+    its time step from that run's ring period. shift starts trim in the first run; later runs
+    take their own from the run before.
     """
     trim, means, source = first
     runs = []
     slopes = None
     for attempt in range(1, TRIES + 2):
-        cycles = LOOP_CYCLES if attempt <= TRIES else LONG_CYCLES
-        ripple = start_ripple(source["data"], source["rows"], tau)
+        cycles = LONG_CYCLES if attempt > TRIES else LOOP_CYCLES if source["closed"] else FIRST_LOOP_CYCLES
+        start, ripple = following(source, tau, runner.vdd)
         run = loop_run(runner, f"{label}_loop{attempt}", netlist, point, target, trim, means, ripple, start,
-                       cycles, everything, source["rows"]["period"][-1], shift)
+                       cycles, True, source["rows"]["period"][-1], shift)
         shift = run["shift"]
         runs.append(run)
         # a held run has no trim ripple, so its clock means sit apart from a running loop's; only
@@ -596,15 +643,17 @@ def settle(runner, label, netlist, point, target, balance, curve, first, start, 
                           f"{runs[-1]['distance']:.3f} % from balance")
 
 
-def held_run(runner, name, netlist, point, target, trim, means, ripple, start, period, cycles=PROBE_CYCLES):
+def held_run(runner, name, netlist, point, target, trim, means, ripple, start, period, cycles=PROBE_CYCLES,
+             everything=False, margin=STOP_MARGIN):
     """trim held by a source; the averages still start near their means, since they load the complement."""
     ic = dict(start, **{"xdcc.avgp": means[0] + ripple[0], "xdcc.avgn": means[1] + ripple[1]})
-    data, rows, _ = runner.loop(name, netlist, point, (cycles + STOP_MARGIN) / target, trim=[(0, trim)], ic=ic,
-                                period=period)
+    data, rows, dump = runner.loop(name, netlist, point, (cycles + margin) / target, trim=[(0, trim)], ic=ic,
+                                   everything=everything, period=period)
     if rows["rise"].size < cycles:
         raise SimulationError(f"{name}: {rows['rise'].size} whole cycles, {cycles} needed")
     rows = {key: value[:cycles] for key, value in rows.items()}
-    return {"name": name, "data": data, "rows": rows, "start": trim, "window": measured(rows, cycles)}
+    return {"name": name, "closed": False, "data": data, "rows": rows, "all": dump, "start": trim,
+            "window": measured(rows, cycles, rates=cycles > 1)}
 
 
 def nominal_state(runner, netlist, point, target, curve, running):
@@ -645,12 +694,12 @@ def nominal_state(runner, netlist, point, target, curve, running):
     period = 1 / b["frequency"]
     source = probes[trim_b]
     centre = loop_run(runner, f"{label}_centre", netlist, point, target, trim, means,
-                      start_ripple(source["data"], source["rows"], tau), start, LOOP_CYCLES, True, period)
+                      start_ripple(source["data"], source["rows"], tau), start, FIRST_LOOP_CYCLES, True, period)
     window = centre["window"]
     shift = GAIN_STEP
     means = (window["clock"] + balance.slope("clock") * shift, window["complement"] + balance.slope("complement") * shift)
     off = loop_run(runner, f"{label}_off", netlist, point, target, window["trim"] + shift, means,
-                   start_ripple(centre["data"], centre["rows"], tau), start, LOOP_CYCLES, period=period,
+                   start_ripple(centre["data"], centre["rows"], tau), start, FIRST_LOOP_CYCLES, period=period,
                    shift=centre["shift"])
     away = off["window"]
     error = (away["average"] - need(curve, away["trim"])) - (window["average"] - need(curve, window["trim"]))
@@ -668,8 +717,8 @@ def nominal_state(runner, netlist, point, target, curve, running):
     result = centre
     if centre["distance"] > SETTLED_DUTY:
         result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, centre),
-                              start, tau, centre["shift"], everything=True)
-    moment = snapshot(result["data"], result["rows"], vdd)
+                              tau, centre["shift"])
+    moment = snapshot(result["data"], result["rows"], vdd, high=True)
     start = state_at(result["all"], moment)
     ripple = start_ripple(result["data"], result["rows"], tau, moment)
     return {"balance": balance, "start": start, "tau": tau, "ripple": ripple, "shift": centre["shift"],
@@ -693,9 +742,10 @@ def seed_duty(runner, netlist, point, target, base, curve, shift, label):
     guess = {"trim": trim_b - shift, "clock": balance.lines["clock"][1], "complement": balance.lines["complement"][1]}
     trim, means, _ = balance.held_next(guess, curve)
     period = 1 / base["result"]["window"]["frequency"]
-    probe = held_run(runner, f"{label}_held", netlist, point, target, trim, means, base["ripple"], start, period)
+    probe = held_run(runner, f"{label}_held", netlist, point, target, trim, means, base["ripple"], start, period,
+                     SEED_PROBE_CYCLES, everything=True, margin=HIGH_START_MARGIN)
     trim, means, _ = balance.held_next(probe["window"], curve)
-    result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, probe), start, tau,
+    result, runs = settle(runner, label, netlist, point, target, balance, curve, (trim, means, probe), tau,
                           base["shift"])
     result["tries"] = len(runs)
     return result
@@ -720,14 +770,14 @@ def main():
 
     # band and bias for each frequency
     levels = bias_levels(inputs)
-    preset = preset_level(inputs)
-    slowest = ring_frequency(runner, nominal, levels, 0, preset, "search_band0")[1]
-    fastest = ring_frequency(runner, nominal, levels, 7, preset, "search_band7")[1]
-    searched = {target: search(runner, nominal, levels, preset, target, fastest, slowest) for target in TARGETS}
+    start = BAND_VCTRL * vdd
+    slowest = ring_frequency(runner, nominal, levels, 0, start, "search_band0")[1]
+    fastest = ring_frequency(runner, nominal, levels, 7, start, "search_band7")[1]
+    searched = {target: search(runner, nominal, levels, start, target, fastest, slowest) for target in TARGETS}
     points = {target: found[0] for target, found in searched.items()}
 
     # converters and correctors at dc, at the ring's common mode at the highest frequency
-    data = read_wrdata(runner.folder / f"search_{TARGETS[-1] / 1e9:.1f}g_0.dat")
+    data = read_wrdata(runner.folder / f"{searched[TARGETS[-1]][3]}.dat")
     common = {"ring": float(np.mean((data["v(ringp)"] + data["v(ringn)"]) / 2)), "average": vdd / 2}
     labels = [("nominal", None)] + [(f"s{seed}", tables[seed]) for seed in SEEDS]
     sweeps = dc_sweeps(runner, subcircuits, labels, common)

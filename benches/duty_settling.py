@@ -50,6 +50,8 @@ def rewrite(text, name, stop, step, starts):
     text, count = re.subn(r"^tran .*$", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", text, flags=re.M)
     if count != 1:
         raise SimulationError("the deck holds no single tran line")
+    # the bench's dump of every node, for the next run's start, is not wanted here
+    text = re.sub(r"^wrdata \S+_all\.dat .*\n", "", text, flags=re.M)
     text, count = re.subn(r"^wrdata \S+", f"wrdata {name}.dat", text, flags=re.M)
     if count != 1:
         raise SimulationError("the deck holds no single wrdata line")

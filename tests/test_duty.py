@@ -274,6 +274,23 @@ def test_window_of_known_cycles():
     assert falling["trim_rate"] == pytest.approx(-1e6)
 
 
+def test_window_of_one_cycle_without_rates():
+    rises = np.array([0.0, 1.0, 3.0]) * NS
+    periods = np.array([1.0, 2.0, 2.5]) * NS
+    duties = np.array([50.0, 45.0, 48.0])
+    result = window(rises, periods, duties, {"trim": np.array([0.30, 0.31, 0.33])}, 1, rates=False)
+    assert result["duty"] == pytest.approx(48.0, rel=1e-12)
+    assert result["frequency"] == pytest.approx(1 / (2.5 * NS), rel=1e-12)
+    assert result["trim"] == pytest.approx(0.33, rel=1e-12)
+    assert "trim_rate" not in result
+    two = window(rises, periods, duties, {"trim": np.array([0.30, 0.31, 0.33])}, 2, rates=False)
+    assert two["duty"] == pytest.approx((45 * 2 + 48 * 2.5) / 4.5, rel=1e-12)
+    with pytest.raises(ValueError, match="at least 2 for a rate"):
+        window(rises, periods, duties, {}, 1)
+    with pytest.raises(ValueError, match="at least 1"):
+        window(rises, periods, duties, {}, 0, rates=False)
+
+
 @pytest.mark.parametrize("count, means, match", [
     (6, {}, "whole cycles"),
     (1, {}, "at least 2"),

@@ -128,3 +128,108 @@ def test_dc_sweep_false_either_way_stops_the_bench(tmp_path, no_decks, downward)
     runner = FakeRunner(tmp_path, {"s8": "false"}, {"s8": downward})
     with pytest.raises(bench.SimulationError, match="s8"):
         bench.dc_sweeps(runner, {}, [("s1", None), ("s8", None)], {})
+
+
+# ring frequency in the search
+
+class RingRunner:
+    """Gives each search run the periods listed for its stop time, and counts the runs."""
+
+    def __init__(self, periods):
+        self.vdd = 0.7
+        self.rings = {}
+        self.periods = periods
+        self.stops = []
+
+    def loop(self, name, netlist, point, stop, **kwargs):
+        self.stops.append(stop)
+        periods = np.array(self.periods[len(self.stops) - 1])
+        return None, {"period": periods}, {"time": np.array([0.0, stop])}
+
+
+LEVELS = {"vctrl": np.array([0.05, 0.6]), "vbp": np.array([0.1, 0.5]), "vbn": np.array([0.6, 0.2])}
+
+
+def test_ring_frequency_reads_the_last_periods_and_keeps_the_run():
+    runner = RingRunner([[230e-12, 210e-12, 200e-12, 300e-12]])
+    point, frequency, _, name = bench.ring_frequency(runner, "", LEVELS, 6, 0.336, "search_5.0g_0")
+    assert frequency == pytest.approx(1 / 250e-12, rel=1e-12)
+    assert point["vbp"] == pytest.approx(0.1 + 0.4 * (0.336 - 0.05) / 0.55, rel=1e-12)
+    again = bench.ring_frequency(runner, "", LEVELS, 6, 0.336, "search_band6")
+    assert again[3] == name == "search_5.0g_0" and len(runner.stops) == 1
+
+
+def test_a_slow_ring_is_run_again_for_longer():
+    runner = RingRunner([[900e-12, 800e-12], [900e-12, 800e-12, 810e-12, 790e-12]])
+    _, frequency, _, _ = bench.ring_frequency(runner, "", LEVELS, 0, 0.32, "search_band0")
+    assert runner.stops == [bench.SEARCH_STOP, bench.SEARCH_LONGER * bench.SEARCH_STOP]
+    assert frequency == pytest.approx(1 / 800e-12, rel=1e-12)
+
+
+def test_a_ring_that_hardly_runs_stops_the_bench():
+    runner = RingRunner([[900e-12], [900e-12, 800e-12]])
+    with pytest.raises(bench.SimulationError, match="hardly runs"):
+        bench.ring_frequency(runner, "", LEVELS, 0, 0.32, "search_band0")
+
+
+class TunedRunner(RingRunner):
+    """A ring whose frequency rises with the band and falls as vctrl rises."""
+
+    def __init__(self):
+        super().__init__([])
+        self.points = []
+
+    def loop(self, name, netlist, point, stop, **kwargs):
+        self.points.append((point["band"], point["vctrl"]))
+        frequency = (1 + 0.1 * point["band"]) * (5e9 - 20e9 * (point["vctrl"] - 0.3))
+        return None, {"period": np.full(4, 1 / frequency)}, {"time": np.array([0.0, stop])}
+
+
+def test_search_starts_from_the_given_vctrl_and_steps_it_both_ways():
+    runner = TunedRunner()
+    slowest = bench.ring_frequency(runner, "", LEVELS, 0, 0.3, "search_band0")[1]
+    fastest = bench.ring_frequency(runner, "", LEVELS, 7, 0.3, "search_band7")[1]
+    point, frequency, _, first = bench.search(runner, "", LEVELS, 0.3, 4.0e9, fastest, slowest)
+    assert first == "search_band0" and point["band"] == 0
+    assert frequency == pytest.approx(4.0e9, rel=0.01) and point["vctrl"] > 0.3
+    point, frequency, _, first = bench.search(runner, "", LEVELS, 0.3, 8.8e9, fastest, slowest)
+    assert point["band"] == 7 and first == "search_band7"
+    assert frequency == pytest.approx(8.8e9, rel=0.01) and point["vctrl"] < 0.3
+    point, frequency, _, first = bench.search(runner, "", LEVELS, 0.3, 7.8e9, fastest, slowest)
+    assert point["band"] == 6 and first == "search_7.8g_0"
+    assert runner.points[:3] == [(0, 0.3), (7, 0.3), (0, 0.32)]
+
+
+# snapshots and the averages' ripple at a start
+
+def clock_run(cycles, period=200e-12, high=0.45, step=1e-12):
+    """clk_out and its complement as square waves with edges every `period`, rising at 0.25 period."""
+    t = np.arange(0, (cycles + 0.4) * period, step)
+    phase = ((t - 0.25 * period) / period) % 1
+    clock = np.where((phase < high) & (t >= 0.25 * period), 0.7, 0.0)
+    data = {"time": t, "v(clk_out)": clock, "v(xdcc.clkb)": 0.7 - clock}
+    rises = 0.25 * period + np.arange(cycles) * period
+    rows = {"rise": rises, "period": np.full(cycles, period)}
+    return data, rows
+
+
+def test_snapshot_halfway_through_either_phase():
+    for cycles in (1, 2, 3):
+        data, rows = clock_run(cycles)
+        k = max(cycles - 2, 0)
+        low = bench.snapshot(data, rows, 0.7)
+        high = bench.snapshot(data, rows, 0.7, high=True)
+        assert low == pytest.approx(rows["rise"][k] + (0.45 + 0.275) * 200e-12, abs=2e-12)
+        assert high == pytest.approx(rows["rise"][k] + 0.225 * 200e-12, abs=2e-12)
+
+
+def test_start_ripple_is_the_same_phase_in_the_last_cycle_or_the_one_before():
+    data, rows = clock_run(2)
+    moment = bench.snapshot(data, rows, 0.7)
+    before = bench.start_ripple(data, rows, 3e-9, moment)
+    within = bench.start_ripple(data, rows, 3e-9, moment + rows["period"][0])
+    assert before == pytest.approx(within, rel=1e-9)
+    # the filter output is lowest near the end of the low phase, highest near the end of the high one
+    late_low = bench.start_ripple(data, rows, 3e-9, rows["rise"][1] - 5e-12)
+    late_high = bench.start_ripple(data, rows, 3e-9, rows["rise"][1] + 0.44 * 200e-12)
+    assert late_low[0] < 0 < late_high[0] and late_low[1] > 0 > late_high[1]

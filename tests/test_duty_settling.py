@@ -28,6 +28,13 @@ def test_rewrite_moves_the_start_and_the_run():
     assert "wrdata s12_check.dat v(clk_out) v(trim)" in text
 
 
+def test_rewrite_drops_the_dump_of_every_node():
+    deck = DECK.replace("v(clk_out) v(trim)\n", "v(clk_out) v(trim)\nwrdata s12_2p5g_loop3_all.dat v(ringp) v(ringn)\n")
+    text = rewrite(deck, "s12_check", 100e-9, 1e-12, {})
+    assert "_all.dat" not in text
+    assert "wrdata s12_check.dat v(clk_out) v(trim)" in text
+
+
 def test_rewrite_keeps_the_start_when_none_is_given():
     text = rewrite(DECK, "s12_check", 2.24e-9, 4e-12, {})
     assert initial(text, "trim") == pytest.approx(0.166906)

@@ -162,19 +162,20 @@ def filter_time(t, v, y, start, stop, guess):
     return float(np.exp(fit.x))
 
 
-def window(rises, periods, duties, means, count):
+def window(rises, periods, duties, means, count, rates=True):
     """Duty, frequency and each per-cycle mean's average and rate over the last `count` cycles.
 
     rises, periods and duties describe whole cycles in order; means maps a name to one value per
     cycle. The duty is high time over total time. A rate is the change of a cycle mean from the
-    first to the last cycle of the window over the time between their starts.
+    first to the last cycle of the window over the time between their starts; without rates a
+    window may be a single cycle.
     """
     rises = _vector("rises", rises, minimum=1)
     periods = _vector("periods", periods, minimum=1)
     duties = _vector("duties", duties, minimum=1)
     count = int(count)
-    if count < 2:
-        raise ValueError(f"count must be at least 2 for a rate, got {count}")
+    if count < (2 if rates else 1):
+        raise ValueError(f"count must be at least {2 if rates else 1}{' for a rate' if rates else ''}, got {count}")
     if not rises.size == periods.size == duties.size:
         raise ValueError(f"rises, periods and duties differ in length: {rises.size}, {periods.size}, {duties.size}")
     if rises.size < count:
@@ -188,7 +189,8 @@ def window(rises, periods, duties, means, count):
         if values.size != rises.size:
             raise ValueError(f"{name} holds {values.size} cycle means for {rises.size} cycles")
         result[name] = float(values[last].mean())
-        result[f"{name}_rate"] = float((values[-1] - values[-count]) / span)
+        if rates:
+            result[f"{name}_rate"] = float((values[-1] - values[-count]) / span)
     return result
 
 

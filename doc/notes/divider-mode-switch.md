@@ -29,7 +29,20 @@ A first mend with a single latch rank, open in the window, removed the runts (sh
 
 The modeswitch bench (benches/modeswitch.py) runs the divider-path d2s, div2 and divn, with fb_clk loaded by the detector's fb input stage (read from the pfd cell), an INVx1 for the controller's input and 0.5 fF of wire. The ring nodes are driven from pulse sources with 30 % edges from vctrl at its preset level up to vdd, through 1 kΩ and 5 fF on each node, at 5.0 GHz, the highest frequency at which a mode change can happen. Each select pin is driven by a kit INVx1 with 0.5 fF of wire, as the controller's output would drive it.
 
-Six runs, one for each pair of N, change the select back and forth, 79 changes in all. Every ordered pair has a change at the lock instant (17 to 63 ps after fb_clk's rising edge over the corners, a flop's clock-to-output after the reference edge), and the other input cycles of each old count are shared in turn among its three new N, so that every input cycle of every old count is met and each ordered pair meets every third one. These changes land half an input cycle after fb_clk's edge grid. A short opening run at N = 20, common to every run, gives the first fb_clk edge, and the changes are placed from it as a divider that takes a change at its count's end would run. The bench fails if an input cycle of an old count is not met.
+One run changes the select 32 times in a chain, each change starting from the N that the one before left. Every ordered pair of N has a change at the lock instant (17 to 63 ps after fb_clk's rising edge over the corners, a flop's clock-to-output after the reference edge). Each old N also meets a change in five more input cycles of its count, one for each class of state of the select ranks below, and these are shared out among its three new N in turn so that every N is reached as often as it is left. A short run from the start at N = 20 gives the first fb_clk edge, and the changes are placed from it as a divider that takes a change at its count's end would run. The run opens with one whole count at N = 20, which gives the steady pulse and the delay from input to fb_clk. A change that lands outside its planned input cycle, or is taken a count earlier or later than planned, fails the bench, since its class would then go untested.
+
+The classes follow from the two ranks. Changes land half an input cycle after fb_clk's edge grid, and divn clocks on every second input cycle, so a change in an even input cycle of the count lands early in a divn clock and one in an odd cycle lands late in it, about 20 to 60 ps before the next divn edge over the corners (from divn's delays in the divider design note). The ranks' enables move only at the edges into the count's last three divn clocks: the first rank closes at the edge into 001, the second opens for the clock in 100 with the toggle stage low, and the first opens again for the last clock. Everywhere else both ranks keep their state, and a change only passes into the open first rank. Every other input cycle of a count therefore falls in one of these classes.
+
+| Class | Input cycle (N = 10, 12, 16, 20) | Taken |
+|---|---|---|
+| lock instant | 0, about 30 ps after fb_clk's edge | at this count's end |
+| middle, no enable moves at either edge | 2, 2, 4, 6 | at this count's end |
+| just before the first rank closes | N − 7 | at this count's end |
+| just after the first rank closed | N − 6 | one count later |
+| window, second rank open | N − 4 | one count later |
+| just before the count's end, first rank open again | N − 1 | one count later |
+
+At 12, 16 and 20 the middle cycle falls where the counter passes 100 in the first half of the count with the toggle stage high, so that only the toggle stage keeps the window shut. At 10 it falls in 011, the clock before the first rank closes.
 
 A case is judged on fb_clk's waveform over the period that holds the change and the two after it. An edge is taken only once the trace passes 0.3 and 0.7 of vdd, and a trace that leaves a rail and returns without reaching the other is a miss. Every period must be within 0.25 of a whole number of input cycles. The period that holds the change, and the next one if the change came after the first rank closed, must count the old N or at most once a count between the two, and the period after that exactly the new N. Every high and low pulse must be at least half the shortest steady pulse of the two N (4 input cycles at N = 10, 6, 8 and 10 at the others). Every edge of a clean count comes from a div2 edge, so no pulse is shorter than one divn clock (2 input cycles), while a glitch of the output select lasts a few gate delays. A case that cannot be judged (too few edges in its span) is a miss.
 
@@ -37,17 +50,20 @@ The bench prints edge_errors (cases missed) and cases, and for information the s
 
 ## Results
 
-Figures from `signoff sim signoff/bunsync.toml modeswitch --corner tt|ss|ff` on the schematics with the two select ranks, one corner at a time on a machine shared with other work. Every case met at every corner, with no pulse under the steady low pulse of N = 10.
+Figures from `signoff sim signoff/bunsync.toml modeswitch --corner tt|ss|ff|ss_cold` on the schematics with the two select ranks and the present bench, one corner at a time on a machine shared with other work. Every case met at every corner, with no pulse under the steady low pulse of N = 10.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| edge_errors, of cases | 0 of 79 | 0 of 79 | 0 of 79 |
-| shortest pulse | 797.8 ps | 797.6 ps | 798.0 ps |
-| longest period holding a change | 20 input cycles | 20 | 20 |
-| changes taken one count later | 25 | 25 | 25 |
-| lock instant after fb_clk's edge | 17.5 to 49.2 ps | 17.3 to 62.7 ps | 17.0 to 40.0 ps |
-| delay from input to fb_clk at N = 20 | 104.5 ps | 147.3 ps | 76.1 ps |
-| CPU time | 557 s | 520 s | 510 s |
+| Figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| edge_errors, of cases | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 |
+| shortest pulse | 797.8 ps | 797.4 ps | 798.1 ps | 797.6 ps |
+| longest period holding a change | 20 input cycles | 20 | 20 | 20 |
+| changes taken one count later | 12 | 12 | 12 | 12 |
+| lock instant after fb_clk's edge | 17.7 to 49.4 ps | 17.5 to 63.0 ps | 17.0 to 40.0 ps | 18.4 to 58.2 ps |
+| delay from input to fb_clk at N = 20 | 105.3 ps | 147.9 ps | 76.2 ps | 129.5 ps |
+| time step bound | 5 ps | 5 ps | 4 ps | 5 ps |
+| CPU time | 127 s | 112 s | 120 s | 129 s |
+
+The earlier form of the bench (79 changes, below) gave the shortest pulse within 0.2 ps, the same longest period and the lock instants within 0.3 ps at tt, ss and ff (its tt run before the change, and this note's earlier table at ss and ff), with 25 changes taken one count later.
 
 The chain bench on the same netlists (`signoff sim signoff/bunsync.toml chain --corner tt|ss|ff`) still counted every fb_clk period of the chirp right up to twice the ring's reach, with runaway_margin 1.9999, 1.9999 and 1.9998 (tt, ss, ff), the same as before the select ranks (chain CPU time note), in 112, 99 and 102 s of CPU.
 
@@ -55,6 +71,15 @@ The chain bench on the same netlists (`signoff sim signoff/bunsync.toml chain --
 
 The changes land half an input cycle clear of the divider's internal edges, so the bench does not sweep a change through the instant at which a rank closes, and the two-rank design's safety against a mix of bits there rests on the argument above. Only 5.0 GHz is run. Mismatch is not simulated. A change that lands in the last three divn clocks of a count takes effect one count later. The large-signal plant of the logic, relock and lostref benches now finishes the count in progress at the old N in the same way, and takes a change in the last six ring cycles of a count one count later. In the CI run of 322d05d that moved the worst in-band relock from 57 to 56 cycles at tt and from 90 to 91 at ss.
 
-The earlier form of the bench, with 111 changes in which every ordered pair met every divider state, took 658 s of CPU at tt. It was cut to the 79 changes above, in which each ordered pair meets every third input cycle, for CI's CPU time. In the CI run of 322d05d the bench took 420, 425 and 424 s at tt, ss and ff.
+## CPU time
+
+The first form of the bench, with 111 changes in which every ordered pair met every divider state, took 658 s of CPU at tt. A second form had 79 changes in six runs, one for each pair of N, in which every input cycle of each old count was met once and each ordered pair met every third one. In the CI run of 322d05d it took 420, 425 and 424 s at tt, ss and ff, against a budget of about 135 s a corner for every bench but the loop, and CI now runs a fourth corner. The present form cuts it in four ways.
+
+- Five classes of input cycle of each count, argued above, instead of every input cycle. This halves the changes taken one count later (25 to 12), which cost two counts each.
+- One run for all changes. The six runs each opened with a count at N = 20, and the three without N = 20 had a change from 20 to lead in.
+- A run of 2.5 ns for the first fb_clk edge instead of 14 ns, since the opening count of the run with the changes gives the steady pulse and the delay.
+- A step bound of 5 ps instead of 4 ps. At tt it moved fb_clk's edges by about 1 ps (delay 105.3 against 104.5 ps) and left the pulses as they were. Bounds of 6, 8 and 10 ps stopped on their time step with trouble at a ring node at tt, and at ff 5 ps stopped as well, so that corner runs on 4 ps. The run with the changes begins on the bound that the first-edge run needed.
+
+At tt the earlier form took 365 s and the present one 127 s on this machine (the tt runs of the modeswitch bench before and after, 34.8 % of the time), with 139.4 ns of transient against 384 ns. The deck also loses its `.options rshunt=1e9`. Every run starts with uic and needs no operating point, and the first-edge run at tt gave the same fb_clk edges within 0.1 ps without it.
 
 The divn bench now starts its select ranks holding the select, because from zero they take it only at the end of a count. At tt (`signoff sim signoff/bunsync.toml divn --corner tt`, schematic) it gave every ratio exact, delays of 37.1 to 37.8 ps for sel 0 and 63.8 to 67.0 ps for the others (35.1 to 58.0 ps in the divider design note), and 3.5 µW at 2.5 GHz (2.8 µW). It was not run at ss and ff, and the div2 bench was not run again.

@@ -12,13 +12,13 @@ Ring mismatch is on for all 30 seeds at both frequencies, which is what the duty
 
 A closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 ps step, and the dcc loop needs 20 to 50 ns to settle, so each case is started at its own predicted balance and only a few cycles are run.
 
-1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at the preset vctrl give the band whose preset frequency lies nearest the target, and secant steps on vctrl bring the nominal ring within 1 % of it. These runs start without an operating point (uic, ring output pair forced apart), because at ff the operating point with the ring nodes held does not converge.
+1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at vctrl = 0.48·vdd give the band whose frequency there lies nearest the target, and up to four secant steps on vctrl bring the nominal ring within 1 % of it. 0.48·vdd is the level at which the preset switch held vctrl before it was made to follow the ring, and the bench no longer reads the preset switch, so that its bias does not hang on that block. These runs start without an operating point (uic, ring output pair forced apart), because at ff the operating point with the ring nodes held does not converge. A band that gives too few cycles in the 2 ns run (band 0 at ss_cold) is run again for 6 ns, and a band and vctrl already run are not run again.
 2. A dc sweep, one deck per seed, holds the inputs of a copy of each seed's output d2s (trim at vdd/2) and the two averaging nodes of a copy of each seed's dcc. It gives each d2s input offset (printed as d2s_offset_mv, at the ring's common mode), each dcc's trim against its differential input, and the dcc's input offset at trim = vdd/2 (dcc_offset_mv). A deck that ngspice cannot solve, or whose outputs leave the rails or whose trim does not rise at every step, is swept again downward (see the note on the corrector's dc sweeps).
-3. The nominal loop is measured first. Held-trim runs at vdd/2 − 150, −90, −30, 0, +50 and +120 mV give the clock means and the duty against trim. The two at −30 mV and mid supply give the slopes there, and a prediction takes secant slopes of the whole table between its start and the balance, because far from mid supply the trim acts at about half the slope it has there. A closed-loop run at the predicted balance and one started 10 mV of trim away give the corrector's gain (rate of trim per volt of error at its input, printed as dcc_gain_*_per_ns) and the small difference between its need in the running loop and at dc. The run at rest gives the snapshot from which every seed starts: every node voltage of the flat netlist halfway through a low phase of clk_out, all given as initial conditions, so that the operating point at time zero converges at once. A seed's ring and converter then move to their own state within about half a period. At ss the first rising edge of a seed's run (a quarter period in) lay up to 3.7 ps off the later ones, and the first falling edge (three quarters in) within 0.1 ps of them.
-4. For each case, a held-trim run of two cycles at the dc guess measures the seed's clock means. Then closed-loop runs of three cycles follow, each started at the balance predicted from the run before: the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two loop runs of a case lie 3 mV of trim or more apart, the case's own slopes replace the nominal ones if they lie within 0.4 to 2.5 times them, which matters far from mid supply, where the trim acts at about half the nominal slope.
-5. Each averaging node starts at its predicted mean plus its ripple at time zero. The ripple comes from the exact periodic response of a first-order filter to the previous run's last whole cycle of clk_out or its complement, with the filter time constant fitted on the nominal run (3.04 ns at tt). Trim starts at its predicted mean less the shift by which the earlier run's cycle means came out above their start (about 0.6 mV at 2.5 GHz).
+3. The nominal loop is measured first. Held-trim runs at vdd/2 − 150, −90, −30, 0, +50 and +120 mV give the clock means and the duty against trim. The two at −30 mV and mid supply give the slopes there, and a prediction takes secant slopes of the whole table between its start and the balance, because far from mid supply the trim acts at about half the slope it has there. A closed-loop run at the predicted balance and one started 10 mV of trim away give the corrector's gain (rate of trim per volt of error at its input, printed as dcc_gain_*_per_ns) and the small difference between its need in the running loop and at dc. The run at rest gives the snapshot from which every seed's held run starts: every node voltage of the flat netlist halfway through a high phase of clk_out, all given as initial conditions, so that the operating point at time zero converges at once. A seed's ring and converter then move to their own state within about half a period, before the held run's first rising edge three quarters of a period in.
+4. For each case, a held-trim run at the dc guess measures the seed's clock means over its one whole cycle. Then closed-loop runs follow, each started at the balance predicted from the run before and from every node of that run halfway through the low phase of its second last whole cycle (or its only one): the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two loop runs of a case lie 3 mV of trim or more apart, the case's own slopes replace the nominal ones if they lie within 0.4 to 2.5 times them, which matters far from mid supply, where the trim acts at about half the nominal slope.
+5. Each averaging node starts at its predicted mean plus its ripple at time zero. The ripple comes from the exact periodic response of a first-order filter to the previous run's last whole cycle of clk_out or its complement at the snapshot's phase, with the filter time constant fitted on the nominal run (3.04 ns at tt). Trim starts at its predicted mean less the shift by which the earlier run's cycle means came out above their start (about 0.6 mV at 2.5 GHz).
 
-The duty is read over the last two cycles of a closed-loop run, and the rates over the period between them. The first cycle is not read, because it starts before the seed has left the nominal state (its duty lay up to 0.3 % from the later cycles' at tt). The later cycle means lie on a smooth curve to well under 0.01 mV, so one period is enough for a rate. The run is at rest when the motion left in those cycles can put the duty at most 0.1 % from the loop's balance. The averages' rate times the filter time constant is their lag behind the clock means, and the trim rate over the corrector's gain is its input error. Their sum, divided by the slope of the clocks' mean difference against trim plus that of the need, is the distance in trim from the balance, and the duty slope turns it into duty. The gain is taken 20 % below the nominal loop's to cover its spread under mismatch. At tt (0.066 % of duty per mV of trim, a difference slope of 0.94 and a need slope of 0.03) this allows at most 1.5 mV of the averages' lag (0.48 mV/ns of their difference), or 0.73 mV/ns of trim motion, or a share of each. The former fixed bounds (0.1 mV/ns of trim, 0.4 mV/ns of the averages' difference) come to 0.094 % by the same sum with the present corrector's gain, whose larger pair made the trim bound far tighter than its share. A case gets at most three three-cycle runs and one of twelve cycles, and a case not at rest after those fails the bench. The distance is printed (duty_distance_max_pct) with the size of the last predicted step (duty_residual_max_pct).
+The duty is read over the last two whole cycles of a closed-loop run, and the rates over the period between them. The first loop run of a case lasts three cycles, because it jumps from the held trim and its first cycle lies off the later ones. A later one starts within a few mV of trim of the run before, in the seed's own state, and lasts two cycles, both read (note on the bench's CPU time). The cycle means lie on a smooth curve to well under 0.01 mV, so one period is enough for a rate. The run is at rest when the motion left in those cycles can put the duty at most 0.1 % from the loop's balance. The averages' rate times the filter time constant is their lag behind the clock means, and the trim rate over the corrector's gain is its input error. Their sum, divided by the slope of the clocks' mean difference against trim plus that of the need, is the distance in trim from the balance, and the duty slope turns it into duty. The gain is taken 20 % below the nominal loop's to cover its spread under mismatch. At tt (0.066 % of duty per mV of trim, a difference slope of 0.94 and a need slope of 0.03) this allows at most 1.5 mV of the averages' lag (0.48 mV/ns of their difference), or 0.73 mV/ns of trim motion, or a share of each. The former fixed bounds (0.1 mV/ns of trim, 0.4 mV/ns of the averages' difference) come to 0.094 % by the same sum with the present corrector's gain, whose larger pair made the trim bound far tighter than its share. A case gets at most three loop runs and one of twelve cycles, and a case not at rest after those fails the bench. The distance is printed (duty_distance_max_pct) with the size of the last predicted step (duty_residual_max_pct).
 
 Each run that knows its ring period uses the largest time step up to 4 ps that divides the period, so that every cycle is sampled at the same phases. On a 4 ps grid that slipped against the edges, the cycle means of the clocks beat by up to ±1.3 mV at 5.0 GHz (±0.3 mV at 2.5 GHz), about ±0.05 % of duty, with a period of about nine cycles, which made the rates over four cycles unreliable. At 2.5 GHz in band 0, steps of 8 ps and 6 ps stopped with "timestep too small" at the inner node of a ring tail stack. A run that stops that way is run again on the next two finer grids and last at 3 ps, and the bench prints how many were (finer_grid_reruns). Once any run has stopped during the search or the nominal loop, every later run begins on the grid at or below 3.3 ps, and the bench prints fine_grid = 1. This happens at ff, where two to five in ten runs near 4 ps stopped (see the note on the bench's CPU time). The choice is made before the cases start, so every run of the bench gives the cases the same grid.
 
@@ -49,6 +49,32 @@ The first form of the dc sweep put all 31 copies into one deck. A copy that need
 Every case's figures, with its trim, the motion left, its distance and its offsets, are written to duty_seeds.csv in the run folder.
 
 ## Results
+
+Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench (runs started from the case's own state, bands compared at 0.48·vdd), one at a time on a machine shared with other work. The row judged every duty_pct as met at tt, ss and ss_cold. ff was not run with the present bench.
+
+| Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ |
+|---|---|---|---|---|---|
+| tt, 2.5 GHz (band 0) | on | 30 | 48.77 % (20) | 50.92 % (9) | 0.62 % |
+| tt, 5.0 GHz (band 6) | on | 30 | 48.80 % (20) | 50.92 % (19) | 0.63 % |
+| tt, 5.0 GHz | off | 5 | 49.45 % (3) | 50.53 % (5) | |
+| ss, 2.5 GHz (band 1) | on | 30 | 48.64 % (20) | 51.03 % (9) | 0.71 % |
+| ss, 5.0 GHz (band 7) | on | 30 | 48.78 % (20) | 51.37 % (9) | 0.77 % |
+| ss, 5.0 GHz | off | 5 | 49.60 % (3) | 50.76 % (5) | |
+| ss_cold, 2.5 GHz (band 5) | on | 30 | 48.65 % (20) | 50.98 % (9) | 0.64 % |
+| ss_cold, 5.0 GHz (band 7, 5.03 GHz) | on | 30 | 48.71 % (20) | 51.00 % (9) | 0.66 % |
+| ss_cold, 5.0 GHz | off | 5 | 49.54 % (3) | 50.64 % (5) | |
+
+| Corner | vctrl at 2.5 / 5.0 GHz | Nominal duty at 2.5 / 5.0 GHz | cpu_s | Loop runs repeated | Twelve-cycle runs | dc decks swept downward | Largest distance from balance |
+|---|---|---|---|---|---|---|---|
+| tt | 0.3360 / 0.3396 V | 49.72 / 49.76 % | 123 s | 21 | 0 | 0 | 0.092 % |
+| ss | 0.3236 / 0.3119 V | 49.59 / 49.68 % | 180 s | 32 | 0 | 1 | 0.092 % |
+| ss_cold | 0.3178 / 0.2668 V | 49.77 / 49.64 % | 181 s | 55 | 3 | 0 | 0.098 % |
+
+At ss_cold the search ran band 0 at 0.48·vdd (0.319 V) again for 6 ns, since it gave too few cycles in 2 ns, and reached 5.0 GHz in band 7 at vctrl 0.267 V, 53 mV under the bands' common level, and 2.5 GHz in band 5. Every operating point was found with the decks as they are. The corrector is as slow as at ss (gain 0.385 /ns, filter 4.19 ns), so 55 loop runs were repeated and three cases needed the twelve-cycle run. Over the 30 seeds the output d2s offset is −59.5 to +62.5 mV (σ 31.4 mV, nominal 16.5 mV) and the dcc offset −11.5 to +14.8 mV (σ 8.0 mV).
+
+Against the bench before these changes, run just before at the same corner (the tt and ss runs of the duty bench before), the seeds' duty moved by 0.050 % rms at tt (at most 0.17 %, seed 27 at 5.0 GHz, 49.27 to 49.10 %) and by 0.061 % rms at ss (at most 0.18 %, seed 4 at 5.0 GHz). Each run holds its case within the 0.1 % that the rest criterion allows, so two of them can lie up to 0.2 % apart. At ss the 2.5 GHz point moved from band 0 to band 1, because band 0 at 0.48·vdd (0.319 V) runs slower than at the former preset level (0.313 V), and the 2.5 GHz duties moved by −0.04 % on average. The d2s and dcc offsets are those of the runs below within 0.5 mV at tt, and at ss the nominal d2s offset reads 23.4 mV against 21.6 mV at the other ring common mode.
+
+The figures below are from the bench before these changes, with every loop run started from the nominal snapshot and the bands compared at the preset level.
 
 Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench, run one at a time (/work/runs/duty3/tt_final, ss_final and ff_e). The row judged every duty_pct as met at all three corners.
 
@@ -94,6 +120,7 @@ The distance criterion holds the short runs within 0.1 % of the balance that the
 
 ## Not run
 
+- ff with the present bench, and a long-run check of the cases that moved most with it (seed 27 at 5.0 GHz at tt, seed 4 at 5.0 GHz at ss).
 - Ring mismatch off at 2.5 GHz, and on seeds 6 to 30 at 5.0 GHz (CPU budget).
 - The long-run check at ss and ff, on more than three cases, and on seeds 7 and 9 with the present tree and bench.
 - A bench case that detects a dcc loop that does not settle.

@@ -50,3 +50,30 @@ A second ss run of the present bench gave the same figures in 393 s (/work/runs/
 - A looser reltol (2·10⁻³ and 3·10⁻³), which took 1 to 5 % fewer Newton iterations on three ff decks.
 - A step of 5 ps at 2.5 GHz (80 points a cycle). It took 9 to 14 % fewer Newton iterations on four tt decks but moved the duty by up to 0.08 %, and at 5.7 ps one of the four stopped with "timestep too small".
 - Shorter runs for the search, since the dc sweeps take the ring's common mode from the first search run at 5.0 GHz, and the dc solver's path hangs on that value (see the note on the corrector's dc sweeps).
+
+## Runs from the case's own state
+
+In the CI run of 322d05d the bench took 166, 199 and 255 s at tt, ss and ff, and CI now runs a fourth corner (ss_cold) within about three quarters of the former three-corner sum. Three changes were made.
+
+- Every loop run starts from every node of the case's run before it, at that run's snapshot, instead of from the nominal loop's snapshot. A run that follows a loop run starts within a few mV of trim of it (3.1 mV rms at tt), its two cycles agree within 0.04 % of duty, and it lasts two cycles, both read, instead of three. The first loop run of a case jumps from the held trim to the predicted balance (13 mV rms at tt), and its first cycle lay up to 0.17 % of duty (0.06 % rms) and up to 0.2 % of period off its second, so it keeps three cycles read over the last two.
+- A seed's held run starts halfway through a high phase of the nominal loop instead of a low phase, and reads its one whole cycle, which begins three quarters of a period in. It lasts 1.9 periods instead of 2.4. From the low phase, the first cycle's clock means lay up to 3.5 mV (1.4 mV rms) from the second's at tt.
+- The band search no longer runs the preset switch's 100 ns deck (it compares the bands at 0.48·vdd, duty bench note), and a band and vctrl already run are not run again, which at tt saves the 2.5 GHz search's first run.
+
+| tt | before | after |
+|---|---|---|
+| search | 8.5 s | 7.2 s |
+| dc sweeps | 5.2 s | 4.7 s |
+| nominal loop | 12.8 s | 11.9 s |
+| held runs | 36.0 s | 32.4 s |
+| first loop runs | 49.8 s | 52.6 s |
+| further loop runs | 18.9 s | 12.2 s |
+| bench and bias generator | 4.1 s | 4.3 s |
+| cpu_s | 134 s | 123 s |
+| loop runs repeated | 28 | 21 |
+| time points of the transient runs | 52 796 | 37 046 |
+
+The before and after columns are the tt runs of the duty bench before and after the change, one after the other (the preset deck's 10 008 time points among the before column's). CPU time on this machine moved by up to a third between runs of the same deck with the load of other work, so the count of time points is the steadier measure. It fell by 30 %, or by 13 % without the preset deck, whose small circuit costs little. A first try that also read the first loop run's first cycle took 108 s, but put seed 20 at 5.0 GHz at 48.894 %, 0.11 % above the mean of its 80 ns run (48.784 %, duty bench note), and was not kept.
+
+At ss (the ss runs of the duty bench before and after, one after the other) the time points of the transient runs fell from 46 956 (56 964 with the preset deck) to 40 437 and the loop runs repeated from 44 to 32, while cpu_s read 156 s before and 180 s after. Every kind of run took 20 to 70 % more CPU a time point in the second run, the nominal loop's held runs among them, which are the same kind of deck as before, so the rise is mostly the machine's load.
+
+The aim of 110 s at tt in CI, two thirds of its 166 s, is not reached. The held runs and the first loop runs, which hold two thirds of the time points, are what is left. A held run is needed because the dc guess misses the balance by 9 mV of trim at the median (36 mV at most) at tt, against 0.75 mV after the held run. A seed's miss at one frequency predicts that at the other only to 2.5 mV at the median, too little to replace the held run at 2.5 GHz.
