@@ -76,7 +76,7 @@ Against the bench before these changes, run just before at the same corner (the 
 
 The figures below are from the bench before these changes, with every loop run started from the nominal snapshot and the bands compared at the preset level.
 
-Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench, run one at a time (/work/runs/duty3/tt_final, ss_final and ff_e). The row judged every duty_pct as met at all three corners.
+Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench, run one at a time. The row judged every duty_pct as met at all three corners.
 
 | Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ |
 |---|---|---|---|---|---|
@@ -98,13 +98,13 @@ The nominal loop settles at 49.75 % (2.5 GHz) and 49.77 % (5.0 GHz) at tt, 49.63
 | ss | 401 s | 44 | 0 | 0 | 0 | 1 (seed 8) | 0.099 % |
 | ff | 484 s | 20 | 0 | 3 | 1 | 2 (seeds 7 and 12) | 0.099 % |
 
-The bench's share of the CI budget is 360 CPU seconds a corner. It is met at tt and missed at ss by 41 s and at ff by 124 s, on a machine shared with other work. A second ss run gave the same figures in 393 s (/work/runs/duty3/ss_final2). Before these changes the bench took 576 s at tt and 1072 s at ff in the last CI run, and 869 s at ff in a single run on the same tree. The note on the bench's CPU time has the cost of each kind of run and what was changed.
+The bench's share of the CI budget is 360 CPU seconds a corner. It is met at tt and missed at ss by 41 s and at ff by 124 s, on a machine shared with other work. A second ss run gave the same figures in 393 s. Before these changes the bench took 576 s at tt and 1072 s at ff in the last CI run, and 869 s at ff in a single run on the same tree. The note on the bench's CPU time has the cost of each kind of run and what was changed.
 
-Two earlier ff runs failed the bench and are kept (/work/runs/duty2/ff_failed and ff_failed2). In the first, seed 2 at 5.0 GHz took its own slopes from two runs whose clock means were noisy (a quarter of the nominal slope) and was stepped 7 mV away from its balance. In the second, seed 4 at 5.0 GHz with ring mismatch off took them from its held run, whose clock means sit apart from a running loop's, and swung about its balance until the twelve-cycle run. The bench now takes a case's own slopes only from two loop runs 3 mV apart, and only within 0.4 to 2.5 times the nominal ones.
+Two earlier ff runs failed the bench and are kept. In the first, seed 2 at 5.0 GHz took its own slopes from two runs whose clock means were noisy (a quarter of the nominal slope) and was stepped 7 mV away from its balance. In the second, seed 4 at 5.0 GHz with ring mismatch off took them from its held run, whose clock means sit apart from a running loop's, and swung about its balance until the twelve-cycle run. The bench now takes a case's own slopes only from two loop runs 3 mV apart, and only within 0.4 to 2.5 times the nominal ones.
 
 ## Check against full settling
 
-Three tt cases were run closed-loop for 80 ns from the nominal loop's trim and averages, with the step of the bench's own run (benches/duty_settling.py on the tt run's decks, out folder /work/runs/duty2/check_tt, schematic). These runs were made before the ring's wire loads were doubled, with the earlier form of the bench (five-cycle loop runs read over their last four cycles). Seed 9 at 2.5 GHz was also run from the bench's own start with a 1 ps step.
+Three tt cases were run closed-loop for 80 ns from the nominal loop's trim and averages, with the step of the bench's own run (benches/duty_settling.py on the tt run's decks, schematic). These runs were made before the ring's wire loads were doubled, with the earlier form of the bench (five-cycle loop runs read over their last four cycles). Seed 9 at 2.5 GHz was also run from the bench's own start with a 1 ps step.
 
 | Case | Bench duty | Long run, mean over 40 to 80 ns | Long run, four-cycle windows over 40 to 80 ns | Trim swing over 40 to 80 ns | CPU |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Three tt cases were run closed-loop for 80 ns from the nominal loop's trim and a
 
 Seeds 7 and 9 come within about 1 mV of their final trim by 25 ns, and the bench reads them 0.08 % high and 0.05 % low. Seed 20 did not settle: its trim swung by 4.2 mV with a period of about 20 ns (see the note on the dcc loop after the offset mend), and the bench's figure lay inside the swing, 0.06 % above its mean. With the step at 1 ps instead of 3.99 ps, seed 9 at 2.5 GHz read 50.886 % against the bench's 50.889 % (9 CPU seconds for 2.24 ns).
 
-On the present tree, seed 20 at 5.0 GHz and tt was run again for 80 ns in the same way from the deck of /work/runs/duty3/tt_final (/work/runs/duty3/lc/base, schematic, 3.927 ps). It settles, and its mean duty over 40 to 80 ns is 48.784 % against the present bench's 48.782 %.
+On the present tree, seed 20 at 5.0 GHz and tt was run again for 80 ns in the same way from the deck of the duty bench's run at tt (rewritten by hand, schematic, 3.927 ps). It settles, and its mean duty over 40 to 80 ns is 48.784 % against the present bench's 48.782 %.
 
 The distance criterion holds the short runs within 0.1 % of the balance that the linear loop predicts, and the long runs agree with that to within 0.08 % where the loop settles. A loop that keeps moving has no balance, and the bench does not detect it.
 

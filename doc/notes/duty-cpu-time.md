@@ -6,7 +6,7 @@ In the last whole CI run the duty bench took 576 CPU seconds at tt and 1072 s at
 
 ## Cause
 
-The breakdown of a run of the bench as it stood (ff, /work/runs/duty3/ff_base, 869 s) is in the first column of the results table. Four things cost most.
+The breakdown of a run of the bench as it stood (ff, 869 s) is in the first column of the results table. Four things cost most.
 
 - Runs that stopped with "timestep too small" at ff (300 s). The 101 stops cost about 3 s each, and many came late in the run, so a stop cost about as much as a whole run. On held runs of that bench run by hand, steps near 4 ps stopped in 2 to 5 runs of 10 (with reltol, vntol or trtol changed as well), 3.5 ps in 2 of 19, and 3.3 ps and 3.0 ps in none of 20. Most stops named the inner node of the tail stack of the first ring stage (tailmid), with the step cut to 5·10⁻²⁴ s, so they are Newton failures and not a truncation limit.
 - Closed-loop runs of five cycles read over the last four. The cycle means on a grid that divides the period are smooth to well under 0.01 mV from one cycle to the next, so one period is enough for a rate. Only the first cycle after a start from the nominal snapshot is off, by up to 0.3 % of duty at tt, while a seed's ring and converter move to their own state.
@@ -24,7 +24,7 @@ The seed-specific misses of the held run are not mended, so about 40 % of the ca
 
 ## Results
 
-Schematic, ASAP7 models, `signoff sim signoff/bunsync.toml duty` at one corner, on a machine shared with other work (a load of 4 to 7 processes on 8 cores). CPU time moves with that load: single decks run by hand took 1.5 to 3.3 ms a Newton iteration at different times, and a tt run of the present bench with 19 s more of its own CPU (the kit cell read for every deck) took 328 s (/work/runs/duty3/tt_c) against 340 s for the present one.
+Schematic, ASAP7 models, `signoff sim signoff/bunsync.toml duty` at one corner, on a machine shared with other work (a load of 4 to 7 processes on 8 cores). CPU time moves with that load: single decks run by hand took 1.5 to 3.3 ms a Newton iteration at different times, and a tt run of the present bench with 19 s more of its own CPU (the kit cell read for every deck) took 328 s against 340 s for the present one.
 
 | CPU (s) | ff before | tt after | ss after | ff after |
 |---|---|---|---|---|
@@ -39,13 +39,13 @@ Schematic, ASAP7 models, `signoff sim signoff/bunsync.toml duty` at one corner, 
 | cpu_s | 869 | 340 | 401 | 484 |
 | loop runs repeated | 42 | 28 | 44 | 20 |
 | runs stopped | 101 | 0 | 0 | 3 |
-| Run (/work/runs/duty3/) | ff_base | tt_final | ss_final | ff_e |
+| Run | ff_base | tt_final | ss_final | ff_e |
 
-A second ss run of the present bench gave the same figures in 393 s (/work/runs/duty3/ss_final2). The last CI run gave 576 s at tt and 1072 s at ff for the bench before the change. The share of 360 s is met at tt and missed at ss (401 s) and ff (484 s). At ss the corrector is slower (gain 0.35 /ns, filter 4.19 ns), so the rest criterion allows less motion and 44 of 65 cases need a second loop run. At ff every run is on the finer grid, and two dc decks that ngspice could not solve upward were swept again.
+A second ss run of the present bench gave the same figures in 393 s. The last CI run gave 576 s at tt and 1072 s at ff for the bench before the change. The share of 360 s is met at tt and missed at ss (401 s) and ff (484 s). At ss the corrector is slower (gain 0.35 /ns, filter 4.19 ns), so the rest criterion allows less motion and 44 of 65 cases need a second loop run. At ff every run is on the finer grid, and two dc decks that ngspice could not solve upward were swept again.
 
 ## Tried and not taken
 
-- A snapshot halfway through the high phase, so that a run's first rising edge falls three quarters of a period in and every whole cycle can be read, with held runs of one cycle. It took 13 to 18 % fewer Newton iterations a run at tt (/work/runs/duty3/tt_g, 353 s on the loaded machine), but at ss seed 7 at 5.0 GHz did not come to rest in four loop runs (/work/runs/duty3/ss_h). Its averages started 1.2 mV apart from the clocks' mean difference and relaxed towards it for the whole twelve-cycle run, which points at the averages' start ripple at that phase. This was not traced further.
+- A snapshot halfway through the high phase, so that a run's first rising edge falls three quarters of a period in and every whole cycle can be read, with held runs of one cycle. It took 13 to 18 % fewer Newton iterations a run at tt, but at ss seed 7 at 5.0 GHz did not come to rest in four loop runs. Its averages started 1.2 mV apart from the clocks' mean difference and relaxed towards it for the whole twelve-cycle run, which points at the averages' start ripple at that phase. This was not traced further.
 - KLU. On single loop decks of the tt run it took 2.82 s against 3.19 s at 2.5 GHz and 2.14 s against 1.87 s at 5.0 GHz.
 - A looser reltol (2·10⁻³ and 3·10⁻³), which took 1 to 5 % fewer Newton iterations on three ff decks.
 - A step of 5 ps at 2.5 GHz (80 points a cycle). It took 9 to 14 % fewer Newton iterations on four tt decks but moved the duty by up to 0.08 %, and at 5.7 ps one of the four stopped with "timestep too small".
