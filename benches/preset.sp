@@ -13,8 +13,8 @@ Clow vlow 0 {200p*cap_scale} ic=0
 Xhigh vhigh preset vdd 0 preset
 Chigh vhigh 0 {200p*cap_scale} ic={vdd}
 
-* preset low, vctrl held at the preset level
-Voff voff 0 {0.48*vdd}
+* preset low, vctrl held near the preset level
+Voff voff 0 {0.40*vdd}
 Xoff voff 0 vddoff 0 preset
 
 .control
@@ -28,11 +28,10 @@ let vctrl_off = -1e9*i(voff)
 echo "off_supply_na = $&supply_off"
 echo "off_vctrl_na = $&vctrl_off"
 
-* leakage into vctrl with preset low, at 0.486 of vdd, where the loop locks at
-* 5.0 GHz at ss; at tt and ff the lock sits up to 15 mV lower, where the
-* leakage differs by less than 0.2 nA
+* leakage into vctrl with preset low, at 0.40 of vdd, near where the loop locks at
+* 5.0 GHz in band 6 at ss and 125 C (a little below the 0.272 V preset level there)
 let vsup_op = v(vdd)
-let lock_level = 0.486*vsup_op
+let lock_level = 0.40*vsup_op
 alter voff = $&lock_level
 op
 let leak = 1e9*i(voff)
@@ -48,12 +47,18 @@ let lim_high = level_high + 1m
 meas tran t_low when v(vlow)=$&lim_low rise=1 > /dev/null
 meas tran t_high when v(vhigh)=$&lim_high fall=1 > /dev/null
 let settle = 1e9*(max(t_low, t_high) - 1n)
+
+* error left after the sequencer's ten reference cycles of preset (40 ns from the edge)
+meas tran low_40 find v(vlow) at=41n > /dev/null
+meas tran high_40 find v(vhigh) at=41n > /dev/null
+let error_40 = 1e3*max(abs(low_40 - level_low), abs(high_40 - level_high))
 let level = (level_low + level_high)/2
 let fraction = level/vsup
 let gap = 1e3*abs(level_low - level_high)
 meas tran i_on avg i(vdd) from=60n to=80n > /dev/null
 let power_on = -1e3*i_on*vsup
 echo "settle_ns = $&settle"
+echo "error_40ns_mv = $&error_40"
 echo "preset_level_v = $&level"
 echo "preset_fraction = $&fraction"
 echo "end_gap_mv = $&gap"

@@ -1,32 +1,60 @@
 .subckt preset vctrl preset vdd vss
 
-* preset level
-.param fraction=0.48
-
-* divider legs, 120 ohm in all, a quarter of the first loop's with c1 four times larger, so
-* the preset settles as fast. The switches' on resistance at tt (8.5 and 1.5 ohm) is taken out
-* of each leg, so the level is exact at tt. The thevenin resistance is about 30 ohm.
-.param rtop={(1-fraction)*120-8.5} rbot={fraction*120-1.5}
+* The preset holds vctrl where eight half-loads of the delay cell carry a current proportional to
+* their own swing, i_load/(vdd - vctrl) = 1/rload. A symmetric-load stage's delay is C*swing/I,
+* so the ring's preset frequency then follows the ring's capacitance and rload alone, not its
+* devices' process, supply or temperature (note "Preset level that follows the ring").
+.param rload=530
 
 * switch drive
-Ngbp presetb preset vdd vdd pmos_rvt l=20n nfin=64 $ drives the 960-fin pmos switch
+Ngbp presetb preset vdd vdd pmos_rvt l=20n nfin=64 $ drives the 1440-fin header
 Ngbn presetb preset vss vss nmos_rvt l=20n nfin=64
-Ngnp gaten presetb vdd vdd pmos_rvt l=20n nfin=128 $ drives the 3104-fin nmos switch
-Ngnn gaten presetb vss vss nmos_rvt l=20n nfin=64
 
-* divider
-* Each switch leaks about 0.8 ua at ss and 125 c, and only their difference
-* reaches vctrl. An rvt pmos leaks about 3.2 times as much per fin as an rvt
-* nmos there, so the ratio below makes them cancel at the level where the loop
-* locks at 5.0 ghz at ss (0.486 of vdd).
-Nswp top presetb vdd vdd pmos_rvt l=20n nfin=960 $ 8.5 ohm at tt, 13 % of the top leg
-Rtop top vctrl {rtop*res_scale}
-Rbot vctrl bottom {rbot*res_scale}
-Nswn bottom gaten vss vss nmos_rvt l=20n nfin=3104 $ leakage matched to nswp at ss
+* header, carries the replica's 6 to 13 ma
+Nhdr rail presetb vdd vdd pmos_rvt l=20n nfin=1440 $ leaks as much as the sinks at ss and 125 c
+
+* replica: eight half-loads at the low output, the bias half on vctrl as vbp sits there
+Ndiaa diamid vctrl rail vdd pmos_slvt l=20n nfin=576
+Ndiab vctrl vctrl diamid vdd pmos_slvt l=20n nfin=576
+Nbiaa biamid vctrl rail vdd pmos_slvt l=20n nfin=576
+Nbiab vctrl vctrl biamid vdd pmos_slvt l=20n nfin=576
+Ncroa cromid rail rail vdd pmos_slvt l=20n nfin=288 $ off, as the high side's gate is at the rail
+Ncrob vctrl rail cromid vdd pmos_slvt l=20n nfin=288
+Nclaa clamid vctrl rail vdd pmos_rvt l=20n nfin=192
+Nclab vctrl vctrl clamid vdd pmos_rvt l=20n nfin=192
+
+* sense resistor and the two sinks, 1:16, with the sense node held at vctrl so that the ratio
+* is exact in either region; the replica then carries 16/(8*rsense) per volt of swing
+Rsense rail sense {2*rload*res_scale}
+Nsink1 sense gate vss vss nmos_lvt l=20n nfin=32
+Nsink2 vctrl gate vss vss nmos_lvt l=20n nfin=512
+Noff gate presetb vss vss nmos_rvt l=20n nfin=4 $ holds both sinks off with preset low
+
+* amplifier, the sense node on the side that raises the gate
+* The loop through the sense node is the fast, negative one. The one through vctrl is positive
+* but at most half as strong, since the replica's incremental conductance is at least twice
+* its current over its swing.
+Natail atail presetb vdd vdd pmos_lvt l=20n nfin=16
+Nain1 adio sense atail vdd pmos_slvt l=20n nfin=16
+Nain2 gate vctrl atail vdd pmos_slvt l=20n nfin=16
+Nal1 adio adio vss vss nmos_lvt l=20n nfin=8
+Nal2 gate adio vss vss nmos_lvt l=20n nfin=8
+
+* start-up: from vctrl near vdd the replica is off and the amplifier holds the gate low, so a
+* follower from the amplifier's tail lifts the gate until vctrl falls within a threshold of it.
+* It is off in operation. Fed from the rail instead, it would drain the rail with preset low,
+* and the replica's slvt devices would then leak some 50 ua out of vctrl.
+Nstart atail vctrl gate vss nmos_slvt l=20n nfin=16
 
 * wire loads
 Cw_presetb presetb vss {0.15f*cap_scale}
-Cw_gaten gaten vss {0.15f*cap_scale}
-Cw_top top vss {0.15f*cap_scale}
-Cw_bottom bottom vss {0.15f*cap_scale}
+Cw_rail rail vss {0.15f*cap_scale}
+Cw_sense sense vss {0.15f*cap_scale}
+Cw_gate gate vss {0.15f*cap_scale}
+Cw_atail atail vss {0.15f*cap_scale}
+Cw_adio adio vss {0.15f*cap_scale}
+Cw_diamid diamid vss {0.15f*cap_scale}
+Cw_biamid biamid vss {0.15f*cap_scale}
+Cw_cromid cromid vss {0.15f*cap_scale}
+Cw_clamid clamid vss {0.15f*cap_scale}
 .ends preset
