@@ -10,7 +10,7 @@
 Ngbp presetb preset vdd vdd pmos_rvt l=20n nfin=64 $ drives the 1440-fin header
 Ngbn presetb preset vss vss nmos_rvt l=20n nfin=64
 
-* header, carries the replica's 6 to 13 ma
+* header, carries the replica's 5 to 8 ma
 Nhdr rail presetb vdd vdd pmos_rvt l=20n nfin=1440 $ leaks as much as the sinks at ss and 125 c
 
 * replica: eight half-loads at the low output, the bias half on vctrl as vbp sits there

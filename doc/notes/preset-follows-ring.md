@@ -13,7 +13,7 @@ The preset holds vctrl at the level where eight half-loads of the delay cell car
 | amplifier | slvt pmos pair of 16 fins, lvt mirror, lvt tail of 16 fins | drives the sinks' gate so that sense equals vctrl |
 | start-up | slvt nmos follower of 16 fins from the amplifier's tail to the gate | lifts the gate while vctrl is near vdd |
 
-With sense at vctrl both sinks see the same drain voltage, so their ratio is exact in either region, and each half-load of the replica carries 16/(8·2·rload) = 1/rload per volt of swing. The loop through the sense node is the fast, negative one. The loop through vctrl is positive, but at most half as strong, because the replica's incremental conductance is at least twice its current over its swing. From vctrl near vdd that positive loop wins at large signal and holds the gate low, which the start-up follower prevents. The follower draws from the amplifier's tail: fed from the rail, it drained the rail with preset low, and the replica's slvt devices then leaked 50 µA out of vctrl (preset bench, tt, schematic). The sinks are lvt, since with rvt sinks the gate must rise to about 0.5 V and the amplifier's output stage ran out of headroom, which left a false level of 0.125 V at tt.
+With sense at vctrl both sinks see the same drain voltage, so their ratio is exact in either region, and each half-load of the replica carries 16/(8·2·rload) = 1/rload per volt of swing. The loop through the sense node is the fast, negative one. The loop through vctrl is positive, but at most half as strong, because the replica's incremental conductance is at least twice its current over its swing. From vctrl near vdd that positive loop wins at large signal and holds the gate low, which the start-up follower prevents. The follower draws from the amplifier's tail: fed from the rail, it drained the rail with preset low, and the replica's slvt devices then leaked 50 µA out of vctrl (preset bench, tt, schematic). The sinks are lvt, since with rvt sinks the gate must rise to about 0.5 V and the amplifier's output stage ran out of headroom, which left a false level of 0.12 to 0.17 V at tt (preset bench and a hand deck of the preset on C1, schematic).
 
 The header's drop, some tens of millivolts, lies outside the sense loop, so the ring sees a swing a little larger than the replica's. The drop grows with the rvt pmos's resistance, which moves the level the way that slow silicon needs.
 
