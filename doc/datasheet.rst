@@ -109,7 +109,7 @@ The IP has two parts: the analog macro (subcircuit bunsync) and the controller (
      - power-down of the bias generator, active high
    * - preset
      - in
-     - holds vctrl at 0.48·vdd
+     - holds vctrl at the level where a replica of the ring's load runs at a fixed conductance
    * - cp_en
      - in
      - detector and pump enable
@@ -274,7 +274,7 @@ With ref_clk running and rst_n released, one write starts the PLL.
      - band 4
      - 16
    * - 3
-     - preset: vctrl held at 0.48·vdd
+     - preset: vctrl held at the preset level
      - searching
      - 10
    * - 4

@@ -19,7 +19,7 @@ The block diagram is in the datasheet.
 | delay_cell | inp inn outp outn vbp vbn vdd vss | modified Maneatis delay cell |
 | band_cap | node b0 b1 b2 vdd vss | switched MOS capacitors 1:2:4 |
 | vco | band0 band1 band2 vctrl vbp vbn outp outn vdd vss | ring level |
-| preset | vctrl preset vdd vss | switched divider at 0.48·vdd |
+| preset | vctrl preset vdd vss | switched replica of the symmetric load held at a fixed conductance |
 | d2s | inp inn trim out vdd vss | differential to CMOS converter |
 | dcc | clk trim vdd vss | duty-cycle corrector |
 | outbuf | in out vdd vss | tapered output buffer |

@@ -1,5 +1,7 @@
 # Preset leakage into vctrl
 
+This note describes the switched resistor divider at 0.48·vdd that the preset was until the band plan over temperature was mended. The present preset is described in the note "Preset level that follows the ring".
+
 With preset low both rail switches of the preset divider are off, and their subthreshold currents meet at vctrl through the divider legs. The pmos switch (240 fins) pushes current into vctrl from vdd and the nmos switch pulls it to vss. Each side carries about 0.2 µA at ss and 125 °C, and only their difference reaches C1. At lock the pumps must supply that difference every cycle, which costs a static phase error of I_leak·T_ref/I_CP.
 
 ## Per-fin leakage

@@ -1,5 +1,7 @@
 # Preset level and settling at ss
 
+This note describes the switched resistor divider at 0.48·vdd that the preset was until the band plan over temperature was mended. The present preset is described in the note "Preset level that follows the ring".
+
 ## Symptom
 
 The first preset had a 96-fin pmos switch and a 288-fin nmos switch in a 600 Ω divider. The level was 0.450·vdd at tt but 0.428·vdd at ss, 15 mV low, and it took 53 ns to settle to 1 mV there.
