@@ -1,6 +1,7 @@
 d2s testbench, ring-like input at 2.5 and 5 GHz, trim sweep
-* the low-trim operating point at ff needs a shunt to converge
-.option rshunt=1e12
+* straight to gmin stepping: at ff with the low trim and at ss_cold the first newton pass
+* leaves every node nan, and the stepping then starts from there
+.options noopiter
 .param per=200p tshift=0 swing=0.35 offset=0
 
 * supplies, dut separate for its power
