@@ -3,10 +3,11 @@ pfd testbench: reset pulse, phase gain, enable and frequency detection
 .param tref=1n tfb=1n pref=4n pfb=4n ven={vdd}
 
 * supplies, the pfd on its own source for power
-Vdd vdd 0 {vdd}
-Vdpfd vddpfd 0 {vdd}
-* en rises before the first edge, so that the operating point is found with the detector held
-* reset. With en high from the start ngspice finds no operating point at -40 C.
+* Every run starts from zero with uic and the supplies ramped up, since at ss_cold the lock
+* window's flop leaves ngspice with no operating point. en rises after the ramp and before
+* the first edge, so the detector leaves reset as it does when the controller releases it.
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
+Vdpfd vddpfd 0 pwl(0 0 0.2n {vdd})
 Ven en 0 pwl(0 0 0.5n 0 0.52n {ven})
 
 * clocks, 20 ps edges through a source resistance
@@ -18,9 +19,9 @@ Rfb fbs fb {500*res_scale}
 Xpfd ref fb en up upb dn dnb vddpfd 0 pfd
 
 * load: both pumps, biased near the preset point, and the lock window
-Vctrl vctrl 0 {0.48*vdd}
-Vbp vbp 0 {0.48*vdd}
-Vbn vbn 0 {0.5*vdd}
+Vctrl vctrl 0 pwl(0 0 0.2n {0.48*vdd})
+Vbp vbp 0 pwl(0 0 0.2n {0.48*vdd})
+Vbn vbn 0 pwl(0 0 0.2n {0.5*vdd})
 Xcp1 up upb dn dnb vctrl vbn vbp vdd 0 cp
 Xcp2 up upb dn dnb vctrl vbn vbp vdd 0 cp
 Xlockwin ref up dn inwin vdd 0 lockwin
@@ -29,17 +30,13 @@ Cw_upb upb 0 {0.5f*cap_scale}
 Cw_dn dn 0 {0.5f*cap_scale}
 Cw_dnb dnb 0 {0.5f*cap_scale}
 
-* 1 Gohm from every node to ground, as in the lock window's own bench, since the window's
-* operating point is not found without it at ss and -40 C
-.options rshunt=1e9
-
 .control
 set num_threads=1
 option method=trap
 
 * edges together: reset pulse and overlap, measured on the second edge
-tran 1p 7n 0 1p
-let vh = v(vdd)[0]/2
+tran 1p 7n 0 1p uic
+let vh = vecmax(v(vdd))/2
 meas tran t_upr when v(up)=$&vh rise=1 from=4.5n > /dev/null
 meas tran t_upf when v(up)=$&vh fall=1 from=4.5n > /dev/null
 meas tran t_dnr when v(dn)=$&vh rise=1 from=4.5n > /dev/null
@@ -56,8 +53,8 @@ echo "pair_skew_ps = $&skew"
 * ref leads by 100 ps
 alterparam tfb=1.1n
 reset
-tran 1p 7n 0 1p
-let vh = v(vdd)[0]/2
+tran 1p 7n 0 1p uic
+let vh = vecmax(v(vdd))/2
 meas tran t_upr when v(up)=$&vh rise=1 from=4.5n > /dev/null
 meas tran t_upf when v(up)=$&vh fall=1 from=4.5n > /dev/null
 meas tran i_pfd avg i(vdpfd) from=3n to=7n > /dev/null
@@ -70,8 +67,8 @@ echo "pfd_power_uw = $&power"
 alterparam tfb=1n
 alterparam tref=1.1n
 reset
-tran 1p 7n 0 1p
-let vh = v(vdd)[0]/2
+tran 1p 7n 0 1p uic
+let vh = vecmax(v(vdd))/2
 meas tran t_dnr when v(dn)=$&vh rise=1 from=4.5n > /dev/null
 meas tran t_dnf when v(dn)=$&vh fall=1 from=4.5n > /dev/null
 let dnw = 1e12*(t_dnf - t_dnr)
@@ -82,7 +79,7 @@ alterparam tref=1n
 alterparam tfb=1.1n
 alterparam ven=0
 reset
-tran 1p 7n 0 1p
+tran 1p 7n 0 1p uic
 meas tran up_max max v(up) from=2n to=7n > /dev/null
 meas tran dn_max max v(dn) from=2n to=7n > /dev/null
 let hold = 1e3*max(up_max, dn_max)
@@ -92,8 +89,8 @@ echo "en_low_max_mv = $&hold"
 alterparam ven={vdd}
 alterparam pfb=1.25n
 reset
-tran 2p 21n 0 2p
-let vsup = v(vdd)[0]
+tran 2p 21n 0 2p uic
+let vsup = vecmax(v(vdd))
 meas tran up_avg avg v(up) from=5n to=21n > /dev/null
 meas tran dn_avg avg v(dn) from=5n to=21n > /dev/null
 let fast_up = 100*up_avg/vsup
@@ -104,8 +101,8 @@ echo "fast_fb_dn_pct = $&fast_dn"
 * fb at 200 mhz: up must dominate
 alterparam pfb=5n
 reset
-tran 2p 21n 0 2p
-let vsup = v(vdd)[0]
+tran 2p 21n 0 2p uic
+let vsup = vecmax(v(vdd))
 meas tran up_avg avg v(up) from=5n to=21n > /dev/null
 meas tran dn_avg avg v(dn) from=5n to=21n > /dev/null
 let slow_up = 100*up_avg/vsup
