@@ -62,6 +62,7 @@ vdn dn_src 0 pwl({lockwin.pwl(dn, vdd, EDGE, stop)})
 xdn_drv dn_src dn vbench 0 bench_driver
 
 xdut ref up dn inwin vdd 0 lockwin
+.ic {lockwin.latch_hold("xdut")}
 
 * load: the controller's synchroniser input
 * The kit's flop has no operating point in ngspice, so an INVx1 input stands in for its D pin.
@@ -72,8 +73,6 @@ cw_dn dn 0 {{0.5f*cap_scale}}
 cw_inwin inwin 0 {{0.5f*cap_scale}}
 
 .options method=trap
-* 1 gohm on every node, as in the decks of the top level, so that the operating point is found
-.options rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale

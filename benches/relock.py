@@ -16,7 +16,7 @@ ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
-from bunsync import measure, ngspice, parameters  # noqa: E402
+from bunsync import lockwin, measure, ngspice, parameters  # noqa: E402
 from bunsync.blocks import BENCH_DRIVER, project_file  # noqa: E402
 from bunsync.model import UnstableLoop  # noqa: E402
 from bunsync.relock import (band_table, curve_guesses, extend_curve, lock_window, preset_guesses,  # noqa: E402
@@ -160,6 +160,7 @@ vup up_src 0 pulse(0 {{vdd}} {edge + 10e-12:.4e} 20p 20p {pulse:.4e} 4n)
 xup_drv up_src up vbench 0 bench_driver
 vdn dn 0 0
 xdut ref up dn inwin vdd 0 lockwin
+.ic {lockwin.latch_hold("xdut")}
 cw_ref ref 0 {{0.5f*cap_scale}}
 cw_up up 0 {{0.5f*cap_scale}}
 cw_dn dn 0 {{0.5f*cap_scale}}

@@ -203,3 +203,28 @@ def test_next_width_fails_outside_the_range_or_on_bad_input():
         lockwin.next_width([400 * PS, 425 * PS], [True], 25 * PS, 250 * PS, 650 * PS)
     with pytest.raises(ValueError):
         lockwin.next_width([], [], 25 * PS, 250 * PS, 650 * PS)
+
+
+# latch node held for the operating point
+
+@pytest.mark.parametrize("instance, term", [("xdut", "v(xdut.qbs)=0"),
+                                            ("xdut.xlockwin", "v(xdut.xlockwin.qbs)=0")])
+def test_latch_hold_names_the_node_under_the_instance(instance, term):
+    assert lockwin.latch_hold(instance) == term
+
+
+@pytest.mark.parametrize("instance", ["", "xdut.", ".xdut", "x dut", "v(xdut)", None])
+def test_latch_hold_garbled_instance_fails(instance):
+    with pytest.raises(ValueError):
+        lockwin.latch_hold(instance)
+
+
+def test_held_node_lies_between_the_clear_and_q_nmos():
+    from pathlib import Path
+
+    netlist = Path(__file__).resolve().parent.parent / "spice" / "lockwin.sp"
+    devices = [line.split() for line in netlist.read_text().splitlines()
+               if line[:1] in "Nn" and "qbs" in line.split()[1:5]]
+    gates = sorted(words[2] for words in devices)
+    assert gates == ["clrn", "q"]
+    assert all(words[5].startswith("nmos") for words in devices)

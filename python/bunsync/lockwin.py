@@ -1,5 +1,6 @@
 """Pulse plan and readings of the lock-window bench."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -8,6 +9,18 @@ from .measure import _scalar, _trace, _vector, crossings
 
 # inwin counts as a logic level within this share of the supply from a rail
 RAIL_SHARE = 0.1
+
+
+def latch_hold(instance):
+    """The .ic term that holds the window's latch node qbs at 0 V for the operating point.
+
+    With the reference low the clear holds q low and qb high, so qbs lies between two nmos
+    that are both off. At ss_cold their leakage is too small for ngspice to find an operating
+    point with the node free. The transient lets it go from its first step.
+    """
+    if not isinstance(instance, str) or not re.fullmatch(r"[a-z][a-z0-9_]*(\.[a-z][a-z0-9_]*)*", instance):
+        raise ValueError(f"not an instance path: {instance!r}")
+    return f"v({instance}.qbs)=0"
 
 
 @dataclass
