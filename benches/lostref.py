@@ -13,7 +13,7 @@ sys.path.insert(0, str(BENCHES))
 
 import relock  # noqa: E402
 import spur  # noqa: E402
-from bunsync import lostref, measure, ngspice, parameters  # noqa: E402
+from bunsync import lockwin, lostref, measure, ngspice, parameters  # noqa: E402
 from bunsync.blocks import core_netlist  # noqa: E402
 from bunsync.model import UnstableLoop  # noqa: E402
 from bunsync.relock import edge_index, save_corner  # noqa: E402
@@ -113,7 +113,7 @@ bdrop en_src 0 v=v(en_rise)*0.5*(1-tanh({2 * math.pi * EDGE_SLOPE:.4f}*({cycles}
 xen_drv en_src cp_en vbench 0 bench_driver
 {ports()}"""
     ic = (f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} "
-          f"v(xdut.vbn)={locked['vbn']:.6f} v(phase)=0")
+          f"v(xdut.vbn)={locked['vbn']:.6f} v(phase)=0 {lockwin.latch_hold(spur.WINDOW)}")
     tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
     deck = spur.deck_head(inputs, "lost reference drop", held_core()) + body + spur.control(
         tran, DROP_SAVES, "drop.dat", ic)
@@ -175,7 +175,8 @@ xen_drv 0 cp_en vbench 0 bench_driver
 xfb_drv 0 fb_clk vbench 0 bench_driver
 {ports()}"""
     # the bias lines are given too, since at ff the operating point from vctrl alone ends in NaN
-    ic = ".ic " + " ".join(f"v(xdut.{name})={value:.7f}" for name, value in state.items())
+    ic = ".ic " + " ".join([f"v(xdut.{name})={value:.7f}" for name, value in state.items()]
+                           + [lockwin.latch_hold(spur.WINDOW)])
     saves = ["v(xdut.vctrl)", "v(xdut.vbp)"]
     tran = f"tran 1n {HOLDOVER_STOP:.6e} 0 {HOLDOVER_STEP:.3e}"
     return spur.deck_head(inputs, "lost reference holdover", held_core()) + body + spur.control(

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bunsync import measure, ngspice
+from bunsync import lockwin, measure, ngspice
 from bunsync.blocks import BENCH_DRIVER, core_netlist, preset_level
 from bunsync.ripple import deviation_bound, fm_spur_dbc, tone
 from bunsync.waveform import SimulationError, read_wrdata
@@ -30,6 +30,7 @@ TARGET = 5.0e9
 RING_STOP = 6e-9
 RING_SETTLE = 3e-9
 FIT_STEP = 0.025
+FIT_REACH = 4
 
 # lock runs: cycles before the window, cycles in it; the ripple and the charge per cycle are
 # steady from the second cycle on, since each run starts at the locked levels
@@ -42,6 +43,9 @@ OFFSET_RESOLUTION = 0.3e-12
 SEARCH_RUNS = 6
 LOCK_STEP = 2e-12
 
+
+# the lock window inside the core
+WINDOW = "xdut.xlockwin"
 
 # the ring's load on the bias lines, added inside the top level's core
 HELD_RING = """
@@ -167,15 +171,18 @@ def gains(inputs, levels, band, preset, first):
     points = [first] + ring_points(inputs, levels, [(band, preset - FIT_STEP), (band, preset + FIT_STEP)])
     points.sort(key=lambda point: point["vctrl"])
     frequency = np.array([point["frequency"] for point in points])
-    if not frequency.min() <= TARGET <= frequency.max():
-        # one more point towards the target; the frequency falls as vctrl rises
-        side = 2 if frequency.min() > TARGET else -2
+    # further points towards the target while it lies outside; the frequency falls as vctrl rises
+    # At ss_cold band 7 reaches 5.0 GHz about 50 mV below the preset level.
+    reach = 1
+    while not frequency.min() <= TARGET <= frequency.max() and reach < FIT_REACH:
+        reach += 1
+        side = reach if frequency.min() > TARGET else -reach
         points += ring_points(inputs, levels, [(band, preset + side * FIT_STEP)])
         points.sort(key=lambda point: point["vctrl"])
         frequency = np.array([point["frequency"] for point in points])
     if not frequency.min() <= TARGET <= frequency.max():
         raise SimulationError(f"band {band} spans {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz "
-                              f"about the preset level, short of the target")
+                              f"within {FIT_REACH * FIT_STEP * 1e3:.0f} mV of the preset level, short of the target")
     if (np.diff(frequency) >= 0).any():
         raise SimulationError(f"band {band}: the frequency does not fall as vctrl rises")
 
@@ -235,7 +242,8 @@ rsel1 sel1 0 1k
 rclk_out clk_out 0 1meg
 xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_core
 """
-    ic = f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} v(xdut.vbn)={locked['vbn']:.6f}"
+    ic = (f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} v(xdut.vbn)={locked['vbn']:.6f} "
+          f"{lockwin.latch_hold(WINDOW)}")
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.vctrl)", "v(xdut.vbp)", "v(xdut.vbn)"]
     tran = f"tran 1p {stop:.6e} 0 {LOCK_STEP * 1e12:g}p"
     deck = deck_head(inputs, "spur detector and pumps in lock", core) + body + control(tran, saves, f"{name}.dat", ic)
