@@ -228,3 +228,97 @@ def test_held_node_lies_between_the_clear_and_q_nmos():
     gates = sorted(words[2] for words in devices)
     assert gates == ["clrn", "q"]
     assert all(words[5].startswith("nmos") for words in devices)
+
+
+# operating point of decks that hold the window
+
+def test_core_holds_add_the_stack_and_option_only_when_asked():
+    assert lockwin.core_holds("xdut", ()) == ("v(xdut.qbs)=0", "")
+    holds, options = lockwin.core_holds("xdut", ("stack", "noopiter"))
+    assert holds.split() == ["v(xdut.qbs)=0"] + [f"v(xdut.{node})=0.5" for node in ("rs1", "rs2", "rs3", "rsw")]
+    assert options == ".options noopiter\n"
+    assert lockwin.core_holds("xdut", ("noopiter",))[0] == "v(xdut.qbs)=0"
+
+
+def test_core_holds_unknown_means_fails():
+    with pytest.raises(ValueError):
+        lockwin.core_holds("xdut", ("rshunt",))
+
+
+def test_stack_nodes_are_the_window_stack():
+    from pathlib import Path
+
+    netlist = Path(__file__).resolve().parent.parent / "spice" / "lockwin.sp"
+    stack = [line.split() for line in netlist.read_text().splitlines() if line.startswith(("Nrs", "Nsw"))]
+    inner = sorted({node for words in stack for node in words[1:4:2]} - {"ramp", "vss"})
+    assert inner == sorted(lockwin.STACK)
+
+
+OP_FAILED = """Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xref_drv.inner"
+"""
+STOPPED = """Initial Transient Solution
+doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20: trouble with node "xdut.up"
+"""
+
+
+def test_operating_point_failure_told_from_a_stopped_run():
+    assert lockwin.operating_point_failed(OP_FAILED)
+    assert not lockwin.operating_point_failed(STOPPED)
+    assert not lockwin.operating_point_failed("")
+
+
+def test_operating_point_failed_needs_text():
+    with pytest.raises(TypeError):
+        lockwin.operating_point_failed(None)
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """ngspice.run replaced: each call takes the next log text, and a text fails the run."""
+    from bunsync import ngspice
+    from bunsync.waveform import SimulationError
+
+    decks = []
+
+    def run(deck, name, folder):
+        decks.append(deck)
+        text = outcomes[len(decks) - 1]
+        (tmp_path / f"{name}.log").write_text(text or "bunsync: analysis done\n")
+        if text:
+            raise SimulationError(f"ngspice failed on {name}")
+        return tmp_path / f"{name}.log"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return decks
+
+
+def test_run_core_tries_the_next_means_after_an_operating_point_failure(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, None])
+    lockwin.run_core(lambda means: repr(means), "lock", tmp_path)
+    assert decks == [repr(lockwin.CORE_MEANS[0]), repr(lockwin.CORE_MEANS[1])]
+
+
+def test_run_core_raises_other_failures_at_once(monkeypatch, tmp_path):
+    from bunsync.waveform import SimulationError
+
+    decks = fake_runs(monkeypatch, tmp_path, [STOPPED, None])
+    with pytest.raises(SimulationError):
+        lockwin.run_core(lambda means: repr(means), "lock", tmp_path)
+    assert len(decks) == 1
+
+
+def test_run_core_fails_when_every_means_fails(monkeypatch, tmp_path):
+    from bunsync.waveform import SimulationError
+
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED] * len(lockwin.CORE_MEANS))
+    with pytest.raises(SimulationError):
+        lockwin.run_core(lambda means: repr(means), "lock", tmp_path)
+    assert len(decks) == len(lockwin.CORE_MEANS)
+
+
+def test_run_core_passes_each_step_bound(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, None])
+    lockwin.run_core(lambda means, step: f"{means} {step}", "drop", tmp_path, steps=(3e-12, 2e-12))
+    assert decks == [f"{lockwin.CORE_MEANS[0]} 3e-12", f"{lockwin.CORE_MEANS[1]} 3e-12"]

@@ -2,10 +2,13 @@
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .measure import _scalar, _trace, _vector, crossings
+from .waveform import SimulationError
 
 # inwin counts as a logic level within this share of the supply from a rail
 RAIL_SHARE = 0.1
@@ -21,6 +24,60 @@ def latch_hold(instance):
     if not isinstance(instance, str) or not re.fullmatch(r"[a-z][a-z0-9_]*(\.[a-z][a-z0-9_]*)*", instance):
         raise ValueError(f"not an instance path: {instance!r}")
     return f"v({instance}.qbs)=0"
+
+
+# Decks of the whole core find their operating point at ss_cold with some of these means and
+# at ff with others, and no one of them served every level tried at both corners (18 sets of
+# vctrl and vbn each), so they are tried in turn. The stack's inner nodes float too, on the
+# subthreshold current of the stack itself.
+STACK = ("rs1", "rs2", "rs3", "rsw")
+STACK_LEVEL = 0.5
+CORE_MEANS = ((), ("stack", "noopiter"), ("stack",), ("noopiter",))
+
+_NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed|"
+                                 r"initial timepoint: trouble with node", re.IGNORECASE)
+
+
+def core_holds(instance, means):
+    """.ic terms and option lines for a deck that holds the window as `instance`."""
+    unknown = set(means) - {"stack", "noopiter"}
+    if unknown:
+        raise ValueError(f"unknown means {sorted(unknown)}")
+    terms = [latch_hold(instance)]
+    if "stack" in means:
+        terms += [f"v({instance}.{node})={STACK_LEVEL:g}" for node in STACK]
+    options = ".options noopiter\n" if "noopiter" in means else ""
+    return " ".join(terms), options
+
+
+def describe(means):
+    words = ["latch node held"] + [{"stack": "stack held", "noopiter": "straight to gmin stepping"}[name]
+                                   for name in means]
+    return ", ".join(words)
+
+
+def operating_point_failed(text):
+    """Whether an ngspice log shows that the operating point was not found."""
+    if not isinstance(text, str):
+        raise TypeError("the log must be text")
+    return bool(_NO_OPERATING_POINT.search(text))
+
+
+def run_core(deck_at, name, folder, steps=None):
+    """Runs deck_at(means), or deck_at(means, step) through the step bounds, with each of
+    CORE_MEANS in turn while the operating point is what fails."""
+    for index, means in enumerate(CORE_MEANS):
+        try:
+            if steps:
+                return ngspice.run_refined(lambda step: deck_at(means, step), name, folder, steps)
+            return ngspice.run(deck_at(means), name, folder)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if index + 1 == len(CORE_MEANS) or not log.is_file() or \
+                    not operating_point_failed(log.read_text(errors="replace")):
+                raise
+        print(f"{name}: no operating point with {describe(means)}, run again with "
+              f"{describe(CORE_MEANS[index + 1])}")
 
 
 @dataclass
