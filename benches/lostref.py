@@ -25,8 +25,12 @@ TARGET = N_DIV / PERIOD
 
 # drop run: reference edges in lock, the last of them included, then the run stops a little
 # after the drop, since the holdover run starts from its vctrl
+# The first reference edge comes 1 ns into the run, with cp_en raised 0.5 ns before it, since
+# the quiet start costs as much CPU time as the edges.
+FIRST_EDGE = 1e-9
+ENABLE_LEAD = 0.5e-9
 LOCK_EDGES = 3
-DROP_TAIL = 5e-9
+DROP_TAIL = 1e-9
 DROP_STEPS = (3e-12, 2e-12)
 DROP_SAVES = ["v(ref_clk)", "v(fb_clk)", "v(cp_en)", "v(xdut.vctrl)", "v(xdut.vbp)", "v(xdut.vbn)", "v(xdut.up)",
               "v(xdut.dn)", "v(phase)"]
@@ -76,7 +80,7 @@ def reference_pwl(first, edges, vdd):
     return " ".join(points)
 
 
-def drop_deck(inputs, locked, offset, gains, trip, step=DROP_STEPS[0]):
+def drop_deck(inputs, locked, offset, gains, trip, step=DROP_STEPS[0], means=lockwin.CORE_MEANS[0]):
     """Detector, pumps and bias generator in lock, then the reference stopped low after its last
     rising edge, and cp_en dropped with the fb_clk edge `trip` (1 is the one paired with the
     last reference edge).
@@ -86,12 +90,11 @@ def drop_deck(inputs, locked, offset, gains, trip, step=DROP_STEPS[0]):
     through vbp and so delays the edge on which refmon trips by about a nanosecond.
     """
     vdd = inputs["vdd"]
-    first = PERIOD
+    first = FIRST_EDGE
     last = first + (LOCK_EDGES - 1) * PERIOD
     fb_start = first + offset
     drop = LOCK_EDGES - 1 + trip - 1
     stop = first + (drop + 1) * PERIOD + DROP_TAIL
-    half = PERIOD / 2
     cycles = f"(({TARGET:.6e}*(time-{fb_start:.6e})+v(phase))/{N_DIV})"
     deviation = (f"{gains['kn']:.6e}*(v(xdut.vbn)-{locked['vbn']:.6f})"
                  f"+{gains['kp']:.6e}*(v(xdut.vbp)-{locked['vbp']:.6f})")
@@ -107,13 +110,14 @@ cphase phase 0 1
 bfb fb_src 0 v={vdd}*0.5*(1+tanh({EDGE_SLOPE}*sin(2*3.141592653589793*{cycles})))
 xfb_drv fb_src fb_clk vbench 0 bench_driver
 
-* cp_en: up half a period before the first reference edge, down with fb_clk's edge {trip}
-ven en_rise 0 pwl(0 0 {first - half:.6e} 0 {first - half + 20e-12:.6e} {vdd})
+* cp_en: up before the first reference edge, down with fb_clk's edge {trip}
+ven en_rise 0 pwl(0 0 {first - ENABLE_LEAD:.6e} 0 {first - ENABLE_LEAD + 20e-12:.6e} {vdd})
 bdrop en_src 0 v=v(en_rise)*0.5*(1-tanh({2 * math.pi * EDGE_SLOPE:.4f}*({cycles}-{drop})))
 xen_drv en_src cp_en vbench 0 bench_driver
 {ports()}"""
-    ic = (f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} "
-          f"v(xdut.vbn)={locked['vbn']:.6f} v(phase)=0 {lockwin.latch_hold(spur.WINDOW)}")
+    holds, options = lockwin.core_holds(spur.WINDOW, means)
+    ic = (f"{options}.ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} "
+          f"v(xdut.vbn)={locked['vbn']:.6f} v(phase)=0 {holds}")
     tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
     deck = spur.deck_head(inputs, "lost reference drop", held_core()) + body + spur.control(
         tran, DROP_SAVES, "drop.dat", ic)
@@ -122,8 +126,8 @@ xen_drv en_src cp_en vbench 0 bench_driver
 
 def drop_run(inputs, locked, offset, gains, trip):
     _, stop = drop_deck(inputs, locked, offset, gains, trip)
-    ngspice.run_refined(lambda step: drop_deck(inputs, locked, offset, gains, trip, step)[0], "drop",
-                        inputs["folder"], DROP_STEPS)
+    lockwin.run_core(lambda means, step: drop_deck(inputs, locked, offset, gains, trip, step, means)[0], "drop",
+                     inputs["folder"], DROP_STEPS)
     data = read_wrdata(inputs["folder"] / "drop.dat", stop=stop)
     time, vdd = data["time"], inputs["vdd"]
     ref_rises = measure.crossings(time, data["v(ref_clk)"], vdd / 2, "rise")
@@ -164,7 +168,7 @@ def drop_run(inputs, locked, offset, gains, trip):
 
 # holdover run
 
-def holdover_deck(inputs, state):
+def holdover_deck(inputs, state, means=lockwin.CORE_MEANS[0]):
     # fb_clk is held low, so that ngspice can take long steps. With cp_en low the detector
     # holds up and dn low whatever fb_clk does, which the drop run shows on its last edge.
     body = f"""
@@ -175,8 +179,8 @@ xen_drv 0 cp_en vbench 0 bench_driver
 xfb_drv 0 fb_clk vbench 0 bench_driver
 {ports()}"""
     # the bias lines are given too, since at ff the operating point from vctrl alone ends in NaN
-    ic = ".ic " + " ".join([f"v(xdut.{name})={value:.7f}" for name, value in state.items()]
-                           + [lockwin.latch_hold(spur.WINDOW)])
+    holds, options = lockwin.core_holds(spur.WINDOW, means)
+    ic = options + ".ic " + " ".join([f"v(xdut.{name})={value:.7f}" for name, value in state.items()] + [holds])
     saves = ["v(xdut.vctrl)", "v(xdut.vbp)"]
     tran = f"tran 1n {HOLDOVER_STOP:.6e} 0 {HOLDOVER_STEP:.3e}"
     return spur.deck_head(inputs, "lost reference holdover", held_core()) + body + spur.control(
@@ -184,7 +188,7 @@ xfb_drv 0 fb_clk vbench 0 bench_driver
 
 
 def holdover_run(inputs, state):
-    ngspice.run(holdover_deck(inputs, state), "holdover", inputs["folder"])
+    lockwin.run_core(lambda means: holdover_deck(inputs, state, means), "holdover", inputs["folder"])
     data = read_wrdata(inputs["folder"] / "holdover.dat", stop=HOLDOVER_STOP)
     time = data["time"]
     vctrl_slope, vctrl_rms = lostref.drift(time, data["v(xdut.vctrl)"], DRIFT_START, HOLDOVER_STOP)
@@ -243,7 +247,7 @@ def main():
     offset = locked_offset(inputs)
 
     # the drop edge from the RTL, checked again on the drop run's own edges
-    ideal = lostref.locked_edges(LOCK_EDGES, PERIOD, offset, PERIOD)
+    ideal = lostref.locked_edges(LOCK_EDGES, PERIOD, offset, FIRST_EDGE)
     fb_ideal = np.concatenate((ideal[2], ideal[2][-1] + PERIOD * np.arange(1, 8)))
     trip = trip_from_rtl(folder / "rtl_ideal", ideal[0], ideal[1], fb_ideal)
     drop = drop_run(inputs, locked, offset, gains, trip)

@@ -12,6 +12,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,14 +29,20 @@ TARGET = 5.0e9
 
 # ring runs
 RING_STOP = 6e-9
+# a 3 ps bound, and 2 ps for a run that stops on its time step, as the model bench's ring runs
+RING_STEPS = (3e-12, 2e-12)
 RING_SETTLE = 3e-9
 FIT_STEP = 0.025
 FIT_REACH = 4
 
 # lock runs: cycles before the window, cycles in it; the ripple and the charge per cycle are
 # steady from the second cycle on, since each run starts at the locked levels
-SETTLE_CYCLES = 2
-WINDOW_CYCLES = 3
+# The first reference edge comes 1 ns into the run with cp_en raised 0.5 ns before it, since
+# nothing moves before cp_en rises and every nanosecond costs as much as one with edges.
+FIRST_EDGE = 1e-9
+ENABLE_LEAD = 0.5e-9
+SETTLE_CYCLES = 1
+WINDOW_CYCLES = 2
 FIRST_OFFSETS = (0.0, 10e-12)
 OFFSET_LIMIT = 200e-12
 OFFSET_TOLERANCE = 0.1e-12
@@ -92,7 +99,7 @@ xstage vdd 0 loadp loadn vbp vbn vdd 0 delay_cell
     return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"]}
 
 
-def ring_deck(inputs, levels, band, vctrl, name):
+def ring_deck(inputs, levels, band, vctrl, name, step=RING_STEPS[0]):
     # started from rest with the bias lines at their dc levels, since the whole ring's
     # operating point does not converge at every corner
     vdd = inputs["vdd"]
@@ -117,15 +124,19 @@ cw_clk_d2s clk_d2s 0 {{0.5f*cap_scale}}
 cw_clk_div clk_div 0 {{0.5f*cap_scale}}
 """
     ic = f".ic v(vbp)={vbp:.5f} v(vbn)={vbn:.5f} v(ringp)={vdd} v(ringn)={vctrl:.5f}"
-    tran = f"tran 1p {RING_STOP:.3e} 0 2p uic"
+    tran = f"tran 1p {RING_STOP:.3e} 0 {step:.1e} uic"
     return deck_head(inputs, "spur ring frequency") + body + control(
         tran, ["v(ringp)", "v(ringn)", "v(vbp)", "v(vbn)"], f"{name}.dat", ic)
 
 
 def ring_points(inputs, levels, points):
     jobs = [(f"ring_b{band}_{vctrl * 1e3:.1f}mv", band, vctrl) for band, vctrl in points]
-    ngspice.run_all([(name, ring_deck(inputs, levels, band, vctrl, name)) for name, band, vctrl in jobs],
-                    inputs["folder"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(ngspice.run_refined,
+                               lambda step, job=job: ring_deck(inputs, levels, job[1], job[2], job[0], step),
+                               job[0], inputs["folder"], RING_STEPS) for job in jobs]
+        for future in futures:
+            future.result()
     results = []
     for name, band, vctrl in jobs:
         data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=RING_STOP)
@@ -213,13 +224,13 @@ def gains(inputs, levels, band, preset, first):
 
 # detector, pumps and bias in lock
 
-def lock_deck(inputs, locked, offset, name):
+def lock_deck(inputs, locked, offset, name, means=lockwin.CORE_MEANS[0]):
     """ref_clk and fb_clk at 250 MHz, fb_clk later by `offset` at the sources.
 
-    cp_en is raised half a period before the first reference edge, so the detector starts
-    from reset whatever the operating point left in its latches.
+    cp_en is raised before the first reference edge, so the detector starts from reset
+    whatever the operating point left in its latches.
     """
-    first = REF_PERIOD
+    first = FIRST_EDGE
     stop = first + (SETTLE_CYCLES + WINDOW_CYCLES) * REF_PERIOD
     core = core_netlist(ROOT / "spice" / "bunsync.sp").replace(".ends bunsync_core", HELD_RING + ".ends bunsync_core")
     half = REF_PERIOD / 2
@@ -230,7 +241,7 @@ vref ref_src 0 pulse(0 {{vdd}} {first - 10e-12:.6e} 20p 20p {half - 20e-12:.6e} 
 xref_drv ref_src ref_clk vbench 0 bench_driver
 vfb fb_src 0 pulse(0 {{vdd}} {first - 10e-12 + offset:.6e} 20p 20p {half - 20e-12:.6e} {REF_PERIOD:.6e})
 xfb_drv fb_src fb_clk vbench 0 bench_driver
-ven en_src 0 pwl(0 0 {first - half:.6e} 0 {first - half + 20e-12:.6e} {{vdd}})
+ven en_src 0 pwl(0 0 {first - ENABLE_LEAD:.6e} 0 {first - ENABLE_LEAD + 20e-12:.6e} {{vdd}})
 xen_drv en_src cp_en vbench 0 bench_driver
 xpreset_drv 0 preset vbench 0 bench_driver
 rpd pd 0 1k
@@ -242,8 +253,9 @@ rsel1 sel1 0 1k
 rclk_out clk_out 0 1meg
 xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_core
 """
-    ic = (f".ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} v(xdut.vbn)={locked['vbn']:.6f} "
-          f"{lockwin.latch_hold(WINDOW)}")
+    holds, options = lockwin.core_holds(WINDOW, means)
+    ic = (f"{options}.ic v(xdut.vctrl)={locked['vctrl']:.6f} v(xdut.vbp)={locked['vbp']:.6f} "
+          f"v(xdut.vbn)={locked['vbn']:.6f} {holds}")
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.vctrl)", "v(xdut.vbp)", "v(xdut.vbn)"]
     tran = f"tran 1p {stop:.6e} 0 {LOCK_STEP * 1e12:g}p"
     deck = deck_head(inputs, "spur detector and pumps in lock", core) + body + control(tran, saves, f"{name}.dat", ic)
@@ -251,8 +263,8 @@ xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vd
 
 
 def lock_run(inputs, locked, offset, name):
-    deck, stop = lock_deck(inputs, locked, offset, name)
-    ngspice.run(deck, name, inputs["folder"])
+    _, stop = lock_deck(inputs, locked, offset, name)
+    lockwin.run_core(lambda means: lock_deck(inputs, locked, offset, name, means)[0], name, inputs["folder"])
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
     time = data["time"]
     vdd = inputs["vdd"]
