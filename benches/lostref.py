@@ -126,8 +126,9 @@ xen_drv en_src cp_en vbench 0 bench_driver
 
 def drop_run(inputs, locked, offset, gains, trip):
     _, stop = drop_deck(inputs, locked, offset, gains, trip)
-    lockwin.run_core(lambda means, step: drop_deck(inputs, locked, offset, gains, trip, step, means)[0], "drop",
-                     inputs["folder"], DROP_STEPS)
+    inputs["means"] = lockwin.run_core(
+        lambda means, step: drop_deck(inputs, locked, offset, gains, trip, step, means)[0], "drop", inputs["folder"],
+        DROP_STEPS)
     data = read_wrdata(inputs["folder"] / "drop.dat", stop=stop)
     time, vdd = data["time"], inputs["vdd"]
     ref_rises = measure.crossings(time, data["v(ref_clk)"], vdd / 2, "rise")
@@ -188,7 +189,8 @@ xfb_drv 0 fb_clk vbench 0 bench_driver
 
 
 def holdover_run(inputs, state):
-    lockwin.run_core(lambda means: holdover_deck(inputs, state, means), "holdover", inputs["folder"])
+    lockwin.run_core(lambda means: holdover_deck(inputs, state, means), "holdover", inputs["folder"],
+                     first=inputs.get("means", 0))
     data = read_wrdata(inputs["folder"] / "holdover.dat", stop=HOLDOVER_STOP)
     time = data["time"]
     vctrl_slope, vctrl_rms = lostref.drift(time, data["v(xdut.vctrl)"], DRIFT_START, HOLDOVER_STOP)

@@ -264,7 +264,8 @@ xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vd
 
 def lock_run(inputs, locked, offset, name):
     _, stop = lock_deck(inputs, locked, offset, name)
-    lockwin.run_core(lambda means: lock_deck(inputs, locked, offset, name, means)[0], name, inputs["folder"])
+    inputs["means"] = lockwin.run_core(lambda means: lock_deck(inputs, locked, offset, name, means)[0], name,
+                                       inputs["folder"], first=inputs.get("means", 0))
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
     time = data["time"]
     vdd = inputs["vdd"]

@@ -322,3 +322,16 @@ def test_run_core_passes_each_step_bound(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, None])
     lockwin.run_core(lambda means, step: f"{means} {step}", "drop", tmp_path, steps=(3e-12, 2e-12))
     assert decks == [f"{lockwin.CORE_MEANS[0]} 3e-12", f"{lockwin.CORE_MEANS[1]} 3e-12"]
+
+
+def test_run_core_starts_from_the_means_given_and_returns_the_one_that_served(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, None])
+    served = lockwin.run_core(lambda means: repr(means), "lock", tmp_path, first=2)
+    assert decks == [repr(lockwin.CORE_MEANS[2]), repr(lockwin.CORE_MEANS[0])]
+    assert served == 0
+
+
+def test_run_core_unknown_first_means_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, [None])
+    with pytest.raises(ValueError):
+        lockwin.run_core(lambda means: repr(means), "lock", tmp_path, first=len(lockwin.CORE_MEANS))

@@ -63,21 +63,28 @@ def operating_point_failed(text):
     return bool(_NO_OPERATING_POINT.search(text))
 
 
-def run_core(deck_at, name, folder, steps=None):
+def run_core(deck_at, name, folder, steps=None, first=0):
     """Runs deck_at(means), or deck_at(means, step) through the step bounds, with each of
-    CORE_MEANS in turn while the operating point is what fails."""
-    for index, means in enumerate(CORE_MEANS):
+    CORE_MEANS in turn from index `first` while the operating point is what fails, and
+    returns the index of the means that served."""
+    if first not in range(len(CORE_MEANS)):
+        raise ValueError(f"no means {first!r}")
+    order = [first] + [index for index in range(len(CORE_MEANS)) if index != first]
+    for position, index in enumerate(order):
+        means = CORE_MEANS[index]
         try:
             if steps:
-                return ngspice.run_refined(lambda step: deck_at(means, step), name, folder, steps)
-            return ngspice.run(deck_at(means), name, folder)
+                ngspice.run_refined(lambda step: deck_at(means, step), name, folder, steps)
+            else:
+                ngspice.run(deck_at(means), name, folder)
+            return index
         except SimulationError:
             log = Path(folder) / f"{name}.log"
-            if index + 1 == len(CORE_MEANS) or not log.is_file() or \
+            if position + 1 == len(order) or not log.is_file() or \
                     not operating_point_failed(log.read_text(errors="replace")):
                 raise
         print(f"{name}: no operating point with {describe(means)}, run again with "
-              f"{describe(CORE_MEANS[index + 1])}")
+              f"{describe(CORE_MEANS[order[position + 1]])}")
 
 
 @dataclass
