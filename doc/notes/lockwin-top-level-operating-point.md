@@ -34,6 +34,8 @@ In the model bench's runs at tt, ss and ff after the change (note "CPU time of t
 
 The shunt moved no figure at tt. The model bench at tt with the new capacitor and the shunt (run base_model_tt, `signoff sim signoff/bunsync.toml model --corner tt`, schematic) gave the same bandwidth, peaking, ζ and rj_ps as the last CI run to the digits printed, apart from one peaking of 1.614 dB against 1.613 dB. The window's bench gave the same windows, with 0.05 µW more power from the shunt's currents.
 
+The lock window's bench has since dropped the shunt and holds the window's latch node for the operating point instead (note "Operating points at slow and cold").
+
 ## Not done
 
 The loop, relock and spur benches include the top level's core in decks of their own, and they set no shunt yet. The table shows that their decks find the operating point with it, not without it.

@@ -6,13 +6,13 @@ The lostref bench (benches/lostref.py) follows the loop through a lost reference
 
 The blocks come from the top level by `core_netlist`, with three still delay cells on vbp and vbn in place of the ring, as in the spur bench. The band, the vctrl where the ring runs at 5.0 GHz, the ring's gains to vbn and vbp there and Kvco come from the extraction of parameters.py, run through the relock bench's block simulations at the corner. The locked phase is the fb_clk offset with no net charge into C1, taken on the straight line through the extraction's two comparisons 300 ps behind and ahead of the reference. The spur bench's search runs are not repeated, because the drop needs the phase to a few picoseconds only (vctrl moves by at most 6.8 µV a cycle in lock against a step of 3 to 7 mV).
 
-The run starts at the locked levels with cp_en raised half a period before the first reference edge. After three reference edges ref_clk falls as usual and is then held low. fb_clk keeps running. Up to the last reference edge its period is exactly the reference's, and from there on a behavioural source integrates the ring's phase from vbn and vbp through the measured gains. This is needed because the detector holds dn from the first fb_clk edge after the paired one until the drop, pump 2 lifts vbp by about I_CP·R, and the ring slows by up to a fifth, so the edge on which refmon trips comes 0.6 to 1.6 ns late. fb_clk and cp_en both reach the core through the two-inverter bench driver.
+The run starts at the locked levels with the first reference edge 1 ns into the run and cp_en raised 0.5 ns before it. The lock window's floating nodes are held for the operating point (note "Operating points at slow and cold"). The run stops 1 ns after the fb_clk edge of the drop would come at the locked rate. After three reference edges ref_clk falls as usual and is then held low. fb_clk keeps running. Up to the last reference edge its period is exactly the reference's, and from there on a behavioural source integrates the ring's phase from vbn and vbp through the measured gains. This is needed because the detector holds dn from the first fb_clk edge after the paired one until the drop, pump 2 lifts vbp by about I_CP·R, and the ring slows by up to a fifth, so the edge on which refmon trips comes 0.6 to 1.6 ns late. fb_clk and cp_en both reach the core through the two-inverter bench driver.
 
 The trip edge is taken from the RTL. bunsync_refmon runs in Icarus on ideal edges at the locked phase (twelve locked cycles ahead, to arm it), and again on the drop run's own ref_clk and fb_clk edges at the detector's pins. Both must give the same edge. At every corner refmon trips on the fourth fb_clk edge, counted from the one paired with the last reference edge with both included. cp_en falls at its source with that fb_clk edge, with no flop delay added, and the bench fails unless it reaches the detector within 30 ps of the edge. The drop step is vctrl 2 ns after cp_en falls less vctrl at the last reference edge, both at the detector's pins.
 
 ## Holdover
 
-The holdover run starts from the drop run's last vctrl, vbp and vbn (the bias lines are needed at ff, where an operating point from vctrl alone ends in NaN) and lasts 2 µs with a 5 ns step bound. ref_clk, fb_clk and cp_en are held low. fb_clk is held because with cp_en low the detector keeps up and dn low whatever fb_clk does. In the drop run neither rose above 0.5 mV over the fb_clk edge after the drop. The drift is the slope of a straight line fitted to vctrl and to vbp over 0.1 to 2.0 µs of the run (0.11 to 2.01 µs after the drop), sampled evenly. The frequency drift is that slope times Kvco.
+The holdover run starts from the drop run's last vctrl, vbp and vbn (the bias lines are needed at ff, where an operating point from vctrl alone ends in NaN) and lasts 2 µs with a 5 ns step bound. ref_clk, fb_clk and cp_en are held low. fb_clk is held because with cp_en low the detector keeps up and dn low whatever fb_clk does. In the drop run neither rose above 0.5 mV over the fb_clk edge after the drop. The drift is the slope of a straight line fitted to vctrl and to vbp over 0.1 to 2.0 µs of the run (0.103 to 2.004 µs after the drop), sampled evenly. The frequency drift is that slope times Kvco.
 
 ## Return
 

@@ -19,6 +19,8 @@ The bench deck only:
 
 The detector's netlist is unchanged.
 
+The shunt has since been taken out. Every run now starts from zero with the supplies ramped up and uic, and en still rises at 0.5 ns (note "Operating points at slow and cold").
+
 | Figure (pfd bench, schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | reset_ps | 51.371 | 51.289 | 71.047 | 70.953 | no operating point | 38.520 |

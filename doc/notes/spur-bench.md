@@ -4,11 +4,11 @@ The spur bench (benches/spur.py) holds the detector, both pumps, the bias genera
 
 ## Method
 
-The blocks come from the top level by `core_netlist`, which drops the ring, the converters and the dividers and keeps every other instance and wire load as the top level wires them. Three delay cells, each with its inputs tied to the rails, are added on vbp and vbn in place of the ring. They load the bias lines with the same gates as the running ring, and a ring at 5 GHz puts nothing at 250 MHz on those lines, so a still ring serves at a fraction of the CPU time. ref_clk and fb_clk come from 250 MHz pulses through the loop bench's two-inverter driver. cp_en rises half a period before the first reference edge.
+The blocks come from the top level by `core_netlist`, which drops the ring, the converters and the dividers and keeps every other instance and wire load as the top level wires them. Three delay cells, each with its inputs tied to the rails, are added on vbp and vbn in place of the ring. They load the bias lines with the same gates as the running ring, and a ring at 5 GHz puts nothing at 250 MHz on those lines, so a still ring serves at a fraction of the CPU time. ref_clk and fb_clk come from 250 MHz pulses through the loop bench's two-inverter driver. The first reference edge comes 1 ns into the run, and cp_en rises 0.5 ns before it. The lock window's floating nodes are held for the operating point (note "Operating points at slow and cold").
 
-The ring runs first, with the bias generator and both converters as load at a held vctrl (6 ns each, measured after 3 ns). A bisection over the band code picks the band whose frequency at the preset level is nearest 5.0 GHz, as the sequencer does. Two more runs at the preset level ±25 mV give a quadratic in that band, from which come the vctrl for 5.0 GHz and the slopes df/dvctrl and df/dvbp there.
+The ring runs first, with the bias generator and both converters as load at a held vctrl (6 ns each, measured after 3 ns). A bisection over the band code picks the band whose frequency at the preset level is nearest 5.0 GHz, as the sequencer does. Two more runs at the preset level ±25 mV, and further runs 25 mV apart towards 5.0 GHz while it lies outside them (up to 100 mV from the preset level), give a quadratic in that band, from which come the vctrl for 5.0 GHz and the slopes df/dvctrl and df/dvbp there.
 
-Each lock run starts from the operating point with vctrl, vbp and vbn at the ring's 5.0 GHz levels and lasts five reference cycles after the first reference edge. The net charge into C1 per cycle is read from the drift of vctrl over the last three whole cycles, mid-cycle to mid-cycle (note "CPU time of the spur bench"). The locked phase is the fb_clk offset at which that charge is zero, found from runs at 0 and 10 ps and chord steps (see the note "Step bound of the spur bench's lock runs"). At the locked phase the 250 MHz phasor of vctrl, vbp and vbn is the exact integral of the piecewise-linear record against exp(−jωt) over the same three cycles, after the straight line through the window's end values is taken out.
+Each lock run starts from the operating point with vctrl, vbp and vbn at the ring's 5.0 GHz levels and lasts three reference cycles after the first reference edge. The net charge into C1 per cycle is read from the drift of vctrl over the last two whole cycles, mid-cycle to mid-cycle (note "CPU time of the spur bench"). The locked phase is the fb_clk offset at which that charge is zero, found from runs at 0 and 10 ps and chord steps (see the note "Step bound of the spur bench's lock runs"). At the locked phase the 250 MHz phasor of vctrl, vbp and vbn is the exact integral of the piecewise-linear record against exp(−jωt) over the same two cycles, after the straight line through the window's end values is taken out.
 
 vctrl reaches the ring only through the bias generator, which also drives vbp, so the two ripples are not independent. The deviation is taken as the sum of |df/dvctrl|·|V_vctrl| and |df/dvbp|·|V_vbp|, which counts the vctrl path twice and adds both in phase. It is an upper bound.
 
