@@ -1,12 +1,12 @@
 # Operating points at slow and cold
 
-With ss_cold (ss, 0.665 V, −40 °C, slow passives) a locked corner, the d2s, pfd, lockwin, spur, relock and lostref benches must find every operating point there and at ff. Before this change the d2s and pfd benches found none at ss_cold, the lock-window deck of the relock bench found none, and the spur and lostref decks of the top level's core failed at ss_cold in the same way. The pfd, lockwin and d2s benches reached ff and ss only through a shunt from every node to ground (rshunt), which is no longer allowed on a signal node. Every bench now runs without a shunt. No device was changed.
+With ss_cold (ss, 0.665 V, −40 °C, slow passives) a locked corner, the d2s, pfd, lockwin, spur, relock and lostref benches must find every operating point there and at ff. Before this change the d2s and pfd benches found none at ss_cold, the lock-window deck of the relock bench found none, and the spur and lostref decks of the top level's core failed at ss_cold in the same way. The pfd, lockwin and d2s benches carried a shunt from every node to ground (rshunt), set for earlier failures at ff and at −40 °C, which is no longer allowed on a signal node. Every bench now runs without a shunt. No device was changed.
 
 ## Cause
 
 Two faults were found.
 
-The lock window holds nodes that float at the operating point. With the reference low, the clear holds q low and qb high, so the latch node qbs lies between two nmos that are both off (gates on clrn and q). The inner nodes of the discharge stack (rs1 to rsw) sit between on devices and the open switch and are charged only by the stack's subthreshold current. At −40 °C on slow silicon their leakage conductance is too small for Newton's method, every node of the deck came out NaN after the first iterations, and gmin stepping, source stepping and the transient's own operating point then started from NaN and failed. ngspice named whatever node it reached first (the reference, or the bench driver's inner node). A .nodeset of every window node at the values of a converged transient did not help, since the nodes are released again before the final solution. A lock window alone with its inputs low reproduced the failure.
+The lock window holds nodes that float at the operating point. With the reference low, the clear holds q low and qb high, so the latch node qbs lies between two nmos that are both off (gates on clrn and q). The inner nodes of the discharge stack (rs1 to rsw) sit between on devices and the open switch and are charged only by the stack's subthreshold current. At −40 °C on slow silicon their leakage conductance is most likely too small for Newton's method. Every node of the deck came out NaN, gmin stepping, source stepping and the transient's own operating point failed in turn, and ngspice named the reference or the bench driver's inner node. A lock window alone with its inputs low failed the same way, and holding qbs alone, or the stack alone, by .ic let it converge. A .nodeset of every window node at the values of a converged transient did not help, since ngspice lets nodeset nodes go again for the final solution.
 
 The d2s converter failed in its first Newton pass from zero at ss_cold, and at ff for the low-trim case (trim 0.25 V below mid-supply), with the same NaN on every node. Gmin stepping from zero, started without that first pass, converged in both.
 
@@ -23,7 +23,7 @@ The d2s converter failed in its first Newton pass from zero at ss_cold, and at f
 
 An .ic without uic holds its node only while the operating point is found, and the transient lets it go from the first step.
 
-The decks of the whole core are less predictable. On the spur bench's lock deck with 18 pairs of vctrl (0.25 to 0.35 V) and vbn (0.27 to 0.33 V), holding qbs alone found the operating point in 11 at ss_cold and in 18 at ff. qbs and the stack held at 0.5 V with gmin stepping from the start found 18 at ss_cold and 15 at ff. The bench's own lock deck at ss_cold (vctrl 0.2676 V) failed with qbs alone. The core decks therefore try four means in turn and move on only when the log shows that the operating point failed: qbs held, then qbs and stack held with noopiter, then qbs and stack held, then qbs held with noopiter (python/bunsync/lockwin.py, run_core). A deck that fails all four fails the bench. The stack's level matters only to the window's timing, which no figure of these benches reads.
+The decks of the whole core are less predictable. On the spur bench's lock deck with 18 pairs of vctrl (0.25 to 0.35 V) and vbn (0.27 to 0.33 V), holding qbs alone found the operating point in 11 at ss_cold and in 18 at ff. qbs and the stack held at 0.5 V with gmin stepping from the start found 18 at ss_cold and 15 at ff. The bench's own lock deck at ss_cold (vctrl 0.2676 V) failed with qbs alone. The core decks therefore try four means in turn and move on only when the log shows that the operating point failed: qbs held, then qbs and stack held with noopiter, then qbs and stack held, then qbs held with noopiter (python/bunsync/lockwin.py, run_core). A failed attempt costs about 6 s of CPU time at ss_cold, so each later core deck of the bench starts from the means that served the last one. A deck that fails all four fails the bench. The stack's level matters only to the window's timing, which no figure of these benches reads.
 
 The lock-window deck of the relock bench reads the window, so the stack is left free there. A supply ramp with uic was tried first. It started the stack from zero and gave a window of 403.8 ps at tt with the pulse 0.3 ns after the ramp and 407.3 ps 3.8 ns after it, against 410.1 ps from the operating point, so the .ic on qbs was kept instead.
 
@@ -48,7 +48,7 @@ The spur, relock and lostref benches ran at ss_cold and ff with these means (the
 
 | Bench | ff | ss_cold |
 |---|---|---|
-| spur | −75.23 dBc, band 4, Kvco −38.39 GHz/V, four lock runs | −77.69 dBc, band 7 at vctrl 0.2675 V, Kvco −34.15 GHz/V, every lock run on the second means |
+| spur | −75.23 dBc, band 4, Kvco −38.39 GHz/V, four lock runs | −77.69 dBc, band 7 at vctrl 0.2675 V, Kvco −34.15 GHz/V, the first lock run on the second means |
 | relock | every row met (cold start 170, search 53 to 195, in band 18 to 41 cycles), lock window 362.7 ps | every operating point found, then the bench failed on the loop: vctrl reached 0.2665 V with the pumps on, below the table's measured 0.2906 to 0.3499 V |
 | lostref | ref_return 37 cycles, drop step +6.98 mV, holdover +135 ppm/µs | ref_return 99 cycles, drop step +3.57 mV, holdover +15.5 ppm/µs |
 

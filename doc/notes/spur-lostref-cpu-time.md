@@ -10,9 +10,9 @@ The ring runs keep their 6 ns and 3 ns of settling but take a 3 ps step bound, a
 
 ## Lostref
 
-The drop run also starts its first reference edge 1 ns into the run with cp_en 0.5 ns before it, and stops 1 ns after the fb_clk edge of the drop at the locked rate instead of 5 ns (26 ns a run, against 33 ns). The holdover run starts from the drop run's last levels, 4 ns earlier after the drop than before. A 4 ps bound was tried for the drop run. At tt it moved the drop step by 0.01 % and the locked offset by 0.15 ps, but at ff it stopped on its time step and ran again at 2 ps, so the bound stays at 3 ps.
+The drop run also starts its first reference edge 1 ns into the run with cp_en 0.5 ns before it, and stops 1 ns after the fb_clk edge of the drop at the locked rate instead of 5 ns (26 ns a run, against 33 ns). The holdover run starts from the drop run's last levels, 4 ns earlier after the drop than before. A 4 ps bound was tried for the drop run. At tt (the bench's drop deck run by hand) it moved the drop step by 0.01 % and the locked offset by 0.15 ps, but at ff it stopped on its time step and ran again at 2 ps, so the bound stays at 3 ps.
 
-The rest of the bench is the relock bench's block extraction (45 to 63 s at tt over these runs), in which the two detector comparisons of parameters.py take 23 to 31 s and the ring runs about 25 s, and the model around the RTL (about 6 s). The comparisons and the gain runs are the model bench's own code and were not changed. The 90 s target is not met.
+The rest of the bench is the relock bench's block extraction (45 to 63 s at tt over these runs), in which the two detector comparisons of parameters.py take 23 to 31 s and the ring runs 18 to 26 s, and the model around the RTL (about 6 s). The comparisons and the gain runs are the model bench's own code and were not changed. The 90 s target is not met. The pair below gives a ratio of 0.97, most of it lost in the spread of the extraction's CPU time, and the drop run alone fell to 0.78 of its time.
 
 ## Results
 
@@ -31,7 +31,7 @@ Each pair ran one after the other on this machine, shared with other work (load 
 | deviation_mhz | 0.0923 | 0.0931 | 0.0931 |
 | spur_dbc | −74.68 | −74.60 | −74.60 |
 
-The first two columns ran one after the other (runs spur_before3_ss and spur_after3_ss), and the third four runs later (spur_after4_ss). An earlier pair of the first two gave 141 and 78 s.
+The first two columns ran one after the other (runs spur_before3_ss and spur_after3_ss), and the third four runs later (spur_after4_ss). Two more pairs ran one after the other: before and lock runs cut gave 141 and 78 s, and before and both cuts 107 and 62 s (runs spur_before5_ss and spur_after5_ss, with the same figures as the third column). The ratio of the last pair, 0.58, would put the CI run's 148 s at about 86 s.
 
 | Lostref at tt | before | after |
 |---|---|---|
@@ -48,6 +48,6 @@ The first two columns ran one after the other (runs spur_before3_ss and spur_aft
 
 detector_after_drop_mv is the highest level of up or dn from 0.2 ns after the drop to the end of the run, which now ends 4 ns sooner.
 
-At ss_cold the spur bench with both cuts gave −77.69 dBc (band 7, vctrl 0.2675 V, Kvco −34.15 GHz/V, icp 112.6 µA) in 95 s, with five ring runs in band 7 and every lock run on its second means for the operating point (note "Operating points at slow and cold"). The lostref bench gave ref_return 99 cycles at ss_cold and 37 at ff in 92 s each, with drop runs of 25 and 26 s, against 42 s at ff with the 4 ps bound that fell back to 2 ps.
+At ss_cold the spur bench with both cuts gave −77.69 dBc (band 7, vctrl 0.2675 V, Kvco −34.15 GHz/V, icp 112.6 µA) in 95 s, with five ring runs in band 7 and every lock run on its second means for the operating point, and in 98 s with the same figures once the later lock runs started from the means that served the first (note "Operating points at slow and cold"). The lostref bench gave ref_return 99 cycles at ss_cold and 37 at ff in 92 s each, with drop runs of 25 and 26 s, against 42 s at ff with the 4 ps bound that fell back to 2 ps.
 
 Neither bench was cut in its classes of case or its figures. The relock and lockwin benches were not cut.
