@@ -42,15 +42,15 @@ Every figure is from `signoff sim signoff/bunsync.toml BENCH --corner CORNER` on
 | lockwin | power_lock_uw | 0.61 | 0.56 | | 0.68 | 0.48 |
 | relock | lock window of its deck alone | 410.118 ps | 410.117 ps | 362.721 ps | 362.712 ps | 447.1 ps |
 
-The relock row is the bench's lock-window deck run by hand through its own Python with the corner's header and cells, outside signoff. The relock bench at ff printed 362.7 ps. The lockwin bench was not run before the change at ff. The d2s bench at ss also gave the same figures before and after. The pfd figures after at tt are those of the bench before it took the shunt (design note on the detector bench's operating point), and the power falls by the shunts' current. At ff the reset pulse is still under the block table's 40 ps, which the shunt did not cause.
+The relock row is the bench's lock-window deck run by hand through its own Python with the corner's header and cells, outside signoff. The relock bench at ff printed 362.7 ps, and at tt it printed every figure as before the change (lock window 410.1 ps, cold start 146, search 73 to 192, in band 20 to 56 cycles), in 58 s against 57 s. The lockwin bench was not run before the change at ff. The d2s bench at ss also gave the same figures before and after. The pfd figures after at tt are those of the bench before it took the shunt (design note on the detector bench's operating point), and the power falls by the shunts' current. At ff the reset pulse is still under the block table's 40 ps, which the shunt did not cause.
 
-The spur, relock and lostref benches ran at ss_cold and ff with these means (the spur bench at ff and the relock bench with the latch node held alone, before the core decks took the four means):
+The spur, relock and lostref benches ran at ss_cold and ff with these means (the relock bench with the latch node held alone, before the core decks took the four means):
 
 | Bench | ff | ss_cold |
 |---|---|---|
-| spur | −75.23 dBc, band 4, Kvco −38.39 GHz/V, four lock runs | −77.69 dBc, band 7 at vctrl 0.2675 V, Kvco −34.15 GHz/V, the first lock run on the second means |
+| spur | −75.19 dBc, band 4, Kvco −38.34 GHz/V, four lock runs, 117 s | −77.69 dBc, band 7 at vctrl 0.2675 V, Kvco −34.15 GHz/V, the first lock run on the second means |
 | relock | every row met (cold start 170, search 53 to 195, in band 18 to 41 cycles), lock window 362.7 ps | every operating point found, then the bench failed on the loop: vctrl reached 0.2665 V with the pumps on, below the table's measured 0.2906 to 0.3499 V |
-| lostref | ref_return 37 cycles, drop step +6.98 mV, holdover +135 ppm/µs | ref_return 99 cycles, drop step +3.57 mV, holdover +15.5 ppm/µs |
+| lostref | ref_return 37 cycles, drop step +6.98 mV, holdover +135 ppm/µs | ref_return 99 cycles (limit 100), drop step +3.57 mV, holdover +15.5 ppm/µs |
 
 The relock failure at ss_cold is the band plan's. Band 7 reaches 5.0 GHz only at vctrl 0.2665 V, 53 mV below the preset level, so the loop works outside the points that the band table was measured on (note on the crossings). The bench stops there by its own check, with a message about the loop. The spur bench now looks for 5.0 GHz up to four 25 mV steps from the preset level, since band 7 needs two at ss_cold.
 

@@ -50,4 +50,6 @@ detector_after_drop_mv is the highest level of up or dn from 0.2 ns after the dr
 
 At ss_cold the spur bench with both cuts gave −77.69 dBc (band 7, vctrl 0.2675 V, Kvco −34.15 GHz/V, icp 112.6 µA) in 95 s, with five ring runs in band 7 and every lock run on its second means for the operating point, and in 98 s with the same figures once the later lock runs started from the means that served the first (note "Operating points at slow and cold"). The lostref bench gave ref_return 99 cycles at ss_cold and 37 at ff in 92 s each, with drop runs of 25 and 26 s, against 42 s at ff with the 4 ps bound that fell back to 2 ps.
 
+At ff, where the spur bench has no row, it gave −75.19 dBc in 117 s with both cuts, four lock runs and six ring runs.
+
 Neither bench was cut in its classes of case or its figures. The relock and lockwin benches were not cut.
