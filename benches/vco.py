@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -19,25 +22,44 @@ SWEEP_START = 0.15
 SWEEP_STOP = 0.6
 SWEEP_STEP = 0.005
 
-# the ramp runs a little past the usable range, so both ends are measured, not extrapolated;
-# at the top it then holds, because the slow bands run below 1 GHz there and vbn still lags
+# Each band runs twice, each run from its own operating point. vbn falls by slewing on the bias
+# amplifier's output whatever the ramp (about 55 mV/ns at ss and 85 mV/ns at tt with vctrl stepped to
+# the top), and most steeply just above the low end. The lower run therefore steps vctrl from under
+# the low end to the top and lets vbn slew until it should have passed the preset point. Every period
+# is placed by its own vbn, so the lag costs nothing. The upper run starts under the preset point, or
+# under where the lower run ended if that lies lower, and ramps to the top at a rate and time step
+# set by the band's frequency, since the slow bands run below 1 GHz at the top and need few steps.
+VBN_MARGIN = 0.04
 RAMP_MARGIN = 0.02
-RAMP_MARGIN_TOP = 0.03
-SETTLE = 0.6e-9
-HOLD = 0.3e-9
+MIN_MARGIN = 0.002
+EDGE_START = 0.3e-9
+SETTLE = 0.5e-9
+JUMP = 50e-12
+VBN_SLEW = 65e6
 STEP = 2e-12
 
-# The ramp is fast up to KNEE below the top of the range and half as fast from there on. Near the
-# top the bias generator settles slowly, and at ss a ramp at FAST_RATE throughout read the slow
-# bands up to 2 % low there.
-FAST_RATE = 33e6
-SLOW_RATE = 16.5e6
-KNEE = 0.07
+OVERLAP = 0.04
+JOIN_GAP = 0.002
+RAMP_MARGIN_TOP = 0.03
+TOP_GRID = 0.01
+TOP_LAG = 0.8e-9
+TOP_CYCLES = 2.5
+TOP_SPACING = 15e-3
+TOP_RATE = 50e6
+TOP_MIN_RATE = 20e6
+TOP_SETTLE_CYCLES = 3
+STEPS_PER_CYCLE = 50
+MIN_STEPS_PER_CYCLE = 45
+
+# Longer bounds stop on too small a step at the bias generator's pdb at tt, and at ff from
+# 2.8 ps (note "Step bound of the vco bench's ramps"). Every ring run therefore falls back to
+# finer bounds down to STEP when it stops that way.
+MAX_STEP = 5e-12
 
 # power is read from a run held at the 5 ghz point, since the bias generator's supply current
 # follows the ramp rate
-POWER_SETTLE = 1e-9
-POWER_STOP = 2.5e-9
+POWER_SETTLE = 0.6e-9
+POWER_STOP = 1.6e-9
 
 PROBE_CURRENT = 1e-6
 CSV_POINTS = 21
@@ -58,7 +80,7 @@ REACH_BAND = 7
 # the reach run holds vctrl at the floor and starts with vbp and vbn at their dc levels there,
 # because from rest vbn takes over 20 ns to slew to them
 REACH_SETTLE = 0.7e-9
-REACH_STOP = 4e-9
+REACH_STOP = 2.2e-9
 
 
 def header(inputs):
@@ -103,22 +125,118 @@ echo bunsync: analysis done
 """
 
 
-def ramp_times(start, knee, stop):
+@dataclass
+class Ramp:
+    """Corners of a pwl vctrl in (time, level) pairs, the run's time step, and where its periods start."""
+    points: list
+    step: float
+    edges_from: float
+
+    @property
+    def end(self):
+        return self.points[-1][0]
+
+    def source(self):
+        return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in self.points) + ")"
+
+
+def picoseconds(time):
     # whole picoseconds, so that the deck and the reader agree on the end of the run
-    fast = round((SETTLE + (knee - start) / FAST_RATE) * 1e12) * 1e-12
-    return fast, round((fast + (stop - knee) / SLOW_RATE) * 1e12) * 1e-12
+    return round(time * 1e12) * 1e-12
 
 
-def ramp_deck(inputs, band, start, stop, knee=None, name=None):
+def on_grid(time, step):
+    # ngspice can stop on too small a step when the run ends just past a step of its own
+    return round(np.ceil(time / step - 1e-6) * step * 1e13) * 1e-13
+
+
+def ramp_start(dc, low):
+    """Lowest vctrl under the low end at which vbn lies no more than VBN_MARGIN above its level there."""
+    fine = np.arange(low, low - RAMP_MARGIN - 1e-9, -0.0005)
+    vbn = np.interp(fine, dc["vctrl"], dc["vbn"])
+    inside = np.flatnonzero(vbn <= np.interp(low, dc["vctrl"], dc["vbn"]) + VBN_MARGIN)
+    inside = inside[: np.argmax(np.diff(np.append(inside, -2)) != 1) + 1]
+    return float(min(fine[inside[-1]], low - MIN_MARGIN))
+
+
+def lower_ramp(dc, start, preset, top, step=STEP):
+    fall = np.interp(start, dc["vctrl"], dc["vbn"]) - np.interp(preset, dc["vctrl"], dc["vbn"])
+    end = on_grid(SETTLE + JUMP + fall / VBN_SLEW, step)
+    return Ramp([(0.0, start), (SETTLE, start), (picoseconds(SETTLE + JUMP), top), (end, top)], step, EDGE_START)
+
+
+def upper_ramp(begin, high, frequency, share):
+    """Ramp from begin past high for a band that runs at `frequency` at begin and share(v) of that at v.
+
+    The rate keeps about TOP_SPACING of vctrl between periods as the band slows, within TOP_MIN_RATE
+    and TOP_RATE. vbn
+    lags the ramp by up to TOP_LAG near the top, and the run goes on for TOP_CYCLES periods after
+    that, so that whole periods lie above the usable range.
+    """
+    settle = picoseconds(max(SETTLE, TOP_SETTLE_CYCLES / frequency))
+    step = round(min(MAX_STEP, max(STEP, 1 / (STEPS_PER_CYCLE * frequency))) * 1e13) * 1e-13
+    levels = np.append(np.arange(begin, high + RAMP_MARGIN_TOP, TOP_GRID), high + RAMP_MARGIN_TOP)
+    middle = (levels[1:] + levels[:-1]) / 2
+    rate = np.clip(TOP_SPACING * frequency * share(middle), TOP_MIN_RATE, TOP_RATE)
+    times = settle + np.concatenate(([0.0], np.cumsum(np.diff(levels) / rate)))
+    at_high = np.interp(high, levels, times)
+    end = on_grid(at_high + TOP_LAG + TOP_CYCLES / (frequency * float(share(high))), step)
+    if times[-1] > end:
+        levels = np.append(levels[times < end], np.interp(end, times, levels))
+        times = np.append(times[times < end], end)
+    points = [(0.0, begin)] + [(picoseconds(time), level) for time, level in zip(times, levels)]
+    if points[-1][0] < end:
+        points.append((end, levels[-1]))
+    return Ramp(points, step, settle)
+
+
+def speed(dc, vctrl, vdd):
+    """The ring's frequency at vctrl up to a factor that each band sets: tail current over swing.
+
+    It reads the top of the range 15 to 20 % fast against a band's own periods at tt and at slow and cold.
+    """
+    return np.interp(vctrl, dc["vctrl"], dc["id"]) / (vdd - vctrl)
+
+
+def speed_share(dc, vdd, begin):
+    return lambda vctrl: speed(dc, vctrl, vdd) / speed(dc, begin, vdd)
+
+
+def lower_step(band, fastest):
+    """Time step of a band's lower run from the fastest periods of the two slowest bands run so far.
+
+    The band capacitors add to the ring's load in equal steps, so a band's shortest period lies on
+    the line through those of the bands above it. The step keeps STEPS_PER_CYCLE steps to that
+    period, and the two fastest bands run at STEP.
+    """
+    measured = sorted(fastest)
+    if len(measured) < 2:
+        return STEP
+    slow, next_slow = measured[0], measured[1]
+    period = 1 / fastest[slow] + (slow - band) * (1 / fastest[slow] - 1 / fastest[next_slow])
+    return round(min(MAX_STEP, max(STEP, period / STEPS_PER_CYCLE)) * 1e13) * 1e-13
+
+
+def refinements(step):
+    """Step bounds for an upper run: its own, then finer ones down to STEP."""
+    return sorted({step, *(bound for bound in (0.7 * step, 0.5 * step) if bound > STEP), STEP}, reverse=True)
+
+
+def ramp_deck(inputs, band, ramp, name, step):
+    return ring_deck(inputs, band, ramp.source(), ramp.end, step, name)
+
+
+def run_refined_all(jobs, folder):
+    """Runs (deck_at, name, steps) jobs two at a time, each refined on a failed time step."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(ngspice.run_refined, deck_at, name, folder, steps) for deck_at, name, steps in jobs]
+        for run in runs:
+            run.result()
+
+
+def ring_deck(inputs, band, source, end, step, name):
     vdd = inputs["vdd"]
-    data = inputs["folder"] / f"{name or f'ramp_b{band}'}.txt"
-    if knee is None:
-        source, end = f"{start:.4f}", POWER_STOP
-    else:
-        fast, ramp = ramp_times(start, knee, stop)
-        source = f"pwl(0 {start:.4f} {SETTLE * 1e9:g}n {start:.4f} {fast * 1e9:.3f}n {knee:.4f} {ramp * 1e9:.3f}n {stop:.4f})"
-        end = ramp + HOLD
-    return f"""vco bench, band {band} {'held' if knee is None else 'ramp'}
+    return f"""vco bench, band {band}, {name}
 {header(inputs)}
 {loaded_ring(vdd, band, source)}
 .ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
@@ -126,8 +244,8 @@ def ramp_deck(inputs, band, start, stop, knee=None, name=None):
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {STEP * 1e12:g}p {end * 1e9:.3f}n 0 {STEP * 1e12:g}p
-wrdata {data} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
+tran {step * 1e12:.1f}p {end * 1e9:.4f}n 0 {step * 1e12:.1f}p
+wrdata {inputs["folder"] / f"{name}.txt"} v(outp) v(outn) v(vctrl) v(vbp) v(vbn) i(vring) i(vbiassup)
 echo bunsync: analysis done
 .endc
 .end
@@ -186,13 +304,13 @@ def usable_span(dc, preset):
     return low, high, float(x)
 
 
-def periods(path, stop_time, dc, settle=SETTLE):
+def periods(path, stop_time, dc, settle, minimum=20):
     data = read_wrdata(path, stop=stop_time)
     t = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
     edges = measure.crossings(t, diff, 0.0, "rise")
     edges = edges[edges > settle]
-    if edges.size < 20:
+    if edges.size < minimum:
         raise SimulationError(f"{path}: {edges.size} rising edges, the ring did not oscillate")
     mid = (edges[1:] + edges[:-1]) / 2
     if dc is None:
@@ -210,15 +328,21 @@ def periods(path, stop_time, dc, settle=SETTLE):
     return data, edges, vctrl, 1 / np.diff(edges)
 
 
-def gain_floor(path, stop_time, dc, low, preset):
+def run_periods(path, ramp, dc, minimum=20):
+    """Each period of a ramp run at the vctrl that gives its vbn at DC, with its frequency."""
+    _, _, vctrl, freq = periods(path, ramp.end, dc, ramp.edges_from, minimum)
+    return vctrl, freq
+
+
+def gain_floor(periods, low, preset, name):
     """Lowest vctrl from which the band's gain stays above GAIN_FLOOR of its gain at preset."""
-    _, _, vctrl, freq = periods(path, stop_time, dc)
+    vctrl, freq = periods
 
     # only the gain below the preset point counts, so the grid ends one step above it
     grid = np.arange(low, preset + 1.5 * GAIN_GRID, GAIN_GRID)
     high = grid[-1]
     if vctrl.min() > grid[0] or vctrl.max() < grid[-1]:
-        raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
+        raise SimulationError(f"{name}: the periods do not cover {low:.3f} to {high:.3f} V")
 
     # three-period average against noise in single periods, from the last period below the
     # range to the first above it, since vbn still settles in the ramp's first periods
@@ -227,42 +351,51 @@ def gain_floor(path, stop_time, dc, low, preset):
     freq = np.convolve(freq, kernel, "valid")
     below, above = np.flatnonzero(vctrl <= grid[0]), np.flatnonzero(vctrl >= grid[-1])
     if below.size == 0 or above.size == 0 or above[0] <= below[-1]:
-        raise SimulationError(f"{path}: the averaged periods do not cover {low:.3f} to {high:.3f} V")
+        raise SimulationError(f"{name}: the averaged periods do not cover {low:.3f} to {high:.3f} V")
     vctrl, freq = vctrl[below[-1]:above[0] + 1], freq[below[-1]:above[0] + 1]
     if (np.diff(vctrl) <= 0).any():
-        raise SimulationError(f"{path}: vctrl does not rise steadily along the ramp")
+        raise SimulationError(f"{name}: vctrl does not rise steadily along the ramp")
     gain = -np.gradient(np.interp(grid, vctrl, freq), grid)
     floor = GAIN_FLOOR * np.interp(preset, grid, gain)
     if floor <= 0:
-        raise SimulationError(f"{path}: the band does not slow as vctrl rises at the preset point")
+        raise SimulationError(f"{name}: the band does not slow as vctrl rises at the preset point")
     weak = np.flatnonzero((gain < floor) & (grid < preset))
     return float(grid[weak[-1] + 1]) if weak.size else float(grid[0])
 
 
 def reach(path):
     # the highest frequency held over three periods, so that one short period never sets it
-    _, _, vctrl, freq = periods(path, REACH_STOP, None, settle=REACH_SETTLE)
+    _, _, vctrl, freq = periods(path, REACH_STOP, None, REACH_SETTLE, minimum=10)
     smooth = np.convolve(freq, np.ones(3) / 3, "valid")
     best = int(np.argmax(smooth))
     return float(smooth[best]), float(vctrl[best + 1])
 
 
-def band_curve(path, stop_time, dc, low, high):
-    _, _, vctrl, freq = periods(path, stop_time, dc)
+def joined(lower, upper):
+    """Both runs of a band as one set of periods: the lower run's up to JOIN_GAP under the upper run's first, then
+    the upper run's. The runs differ by a few parts in 10^4, so periods closer than the gap could cross."""
+    if lower[0].size == 0 or upper[0].size == 0:
+        raise SimulationError("a run of the band gave no periods")
+    under = lower[0] < upper[0][0] - JOIN_GAP
+    return np.concatenate((lower[0][under], upper[0])), np.concatenate((lower[1][under], upper[1]))
+
+
+def band_curve(periods, low, high, name):
+    vctrl, freq = periods
 
     # periods from the last one below the usable range to the first one above it
     if vctrl.min() > low or vctrl.max() < high:
-        raise SimulationError(f"{path}: the periods do not cover {low:.3f} to {high:.3f} V")
+        raise SimulationError(f"{name}: the periods do not cover {low:.3f} to {high:.3f} V")
     first = np.flatnonzero(vctrl <= low)[-1]
     last = np.flatnonzero(vctrl >= high)[0]
     inside = np.arange(first, last + 1)
     if inside.size < 10:
-        raise SimulationError(f"{path}: {inside.size} periods inside the usable range")
+        raise SimulationError(f"{name}: {inside.size} periods inside the usable range")
 
-    # the ramp is slow, so the periods lie on one smooth curve; it must fall steadily with vctrl
+    # both runs are slow, so the periods lie on one smooth curve; it must fall steadily with vctrl
     vctrl, freq = vctrl[inside], freq[inside]
     if (np.diff(vctrl) <= 0).any() or (np.diff(freq) >= 0).any():
-        raise SimulationError(f"{path}: the frequency does not fall steadily along the ramp")
+        raise SimulationError(f"{name}: the frequency does not fall steadily along the ramps")
 
     return {"vctrl": vctrl, "freq": freq}
 
@@ -303,22 +436,43 @@ def main():
     preset = preset_level(inputs)
     low, high, ratio = usable_span(dc, preset)
 
-    # one ramp a band, and band 7 held at the floor for the reach
-    start = low - RAMP_MARGIN
-    stop = high + RAMP_MARGIN_TOP
-    knee = high - KNEE
-    end = ramp_times(start, knee, stop)[1] + HOLD
-    jobs = [(f"ramp_b{band}", ramp_deck(inputs, band, start, stop, knee)) for band in BANDS]
-    jobs.append(("reach", reach_deck(inputs, floor)))
-    ngspice.run_all(jobs, folder)
+    # lower runs from the fastest band down, two at a time, and band 7 held at the floor for the reach
+    start = ramp_start(dc, low)
+    lowers, fastest = {}, {}
+    for pair in zip(BANDS[::-2], BANDS[-2::-2]):
+        ramps = {band: lower_ramp(dc, start, preset, high + RAMP_MARGIN_TOP, lower_step(band, fastest))
+                 for band in pair}
+        jobs = [(partial(ramp_deck, inputs, band, ramp, f"lower_b{band}"), f"lower_b{band}", refinements(ramp.step))
+                for band, ramp in ramps.items()]
+        if REACH_BAND in pair:
+            jobs.append((lambda step: reach_deck(inputs, floor), "reach", [STEP]))
+        run_refined_all(jobs, folder)
+        for band, ramp in ramps.items():
+            lowers[band] = run_periods(folder / f"lower_b{band}.txt", ramp, dc, minimum=5)
+            fastest[band] = float(lowers[band][1].max())
+            if ramp.step > STEP and ramp.step * fastest[band] > 1 / MIN_STEPS_PER_CYCLE:
+                raise SimulationError(f"band {band}: {1 / (ramp.step * fastest[band]):.0f} steps a period "
+                                      f"at {fastest[band] / 1e9:.2f} GHz in its lower run")
+    lowers = [lowers[band] for band in BANDS]
     reach_freq, reach_vctrl = reach(folder / "reach.txt")
 
+    # upper runs from under the preset point, or under where the lower run ended if that lies lower, each
+    # paced by its band's frequency there
+    uppers = []
+    for vctrl, freq in lowers:
+        begin = min(vctrl.max(), preset) - OVERLAP
+        uppers.append(upper_ramp(begin, high, freq[np.flatnonzero(vctrl <= begin)[-1]], speed_share(dc, vdd, begin)))
+    run_refined_all([(partial(ramp_deck, inputs, band, ramp, f"upper_b{band}"), f"upper_b{band}", refinements(ramp.step))
+                     for band, ramp in zip(BANDS, uppers)], folder)
+    bands = [joined(lower, run_periods(folder / f"upper_b{band}.txt", ramp, dc, minimum=5))
+             for band, lower, ramp in zip(BANDS, lowers, uppers)]
+
     pump_low = low
-    low = max(gain_floor(folder / f"ramp_b{band}.txt", end, dc, pump_low, preset) for band in BANDS)
+    low = max(gain_floor(bands[band], pump_low, preset, f"band {band}") for band in BANDS)
     if not low <= preset <= high:
         raise SimulationError(f"preset {preset:.3f} V lies outside the usable range {low:.3f} to {high:.3f} V")
     grid = np.linspace(low, high, CSV_POINTS)
-    curves = [band_curve(folder / f"ramp_b{band}.txt", end, dc, low, high) for band in BANDS]
+    curves = [band_curve(bands[band], low, high, f"band {band}") for band in BANDS]
 
     fmin = np.array([frequency(c, grid).min() for c in curves])
     fmax = np.array([frequency(c, grid).max() for c in curves])
@@ -335,7 +489,7 @@ def main():
     if abs(frequency(curves[near], v5) / target - 1) > 0.01:
         raise SimulationError(f"band {near} does not reach 5 GHz inside the usable range")
     kvco5 = slope(curves[near], v5)
-    ngspice.run(ramp_deck(inputs, near, v5, v5, name="power"), "power", folder)
+    ngspice.run(ring_deck(inputs, near, f"{v5:.4f}", POWER_STOP, STEP, "power"), "power", folder)
     ring_power, bias_power, f_power = power_at(folder / "power.txt", vdd)
     if abs(f_power / target - 1) > 0.02:
         raise SimulationError(f"band {near} held at {v5:.4f} V runs at {f_power / 1e9:.3f} GHz, not near 5 GHz")

@@ -29,23 +29,102 @@ def write_run(path, t, phase, **columns):
     return path
 
 
-# ramp timing
+# ramp levels and timing
 
-def test_ramp_times(vco):
-    fast, end = vco.ramp_times(0.2, 0.2 + 6 * NS * vco.FAST_RATE, 0.2 + 6 * NS * vco.FAST_RATE + 4 * NS * vco.SLOW_RATE)
-    assert fast == pytest.approx(vco.SETTLE + 6 * NS, abs=0.5 * PS)
-    assert end == pytest.approx(vco.SETTLE + 10 * NS, abs=0.5 * PS)
+def sweep(slope_below, slope_above, knee=0.2):
+    vctrl = np.arange(0.15, 0.6001, 0.005)
+    vbn = np.where(vctrl < knee, 0.35 + slope_below * (knee - vctrl), 0.35 - slope_above * (vctrl - knee))
+    return {"vctrl": vctrl, "vbn": vbn}
 
 
-def test_ramp_deck_ends_after_the_hold(vco, tmp_path):
+def test_ramp_start_keeps_vbn_near_its_level_at_the_low_end(vco):
+    # vbn 0.345 V at the low end, 0.385 V at 0.193 V on the steep side
+    assert vco.ramp_start(sweep(5.0, 0.5), 0.21) == pytest.approx(0.193, abs=0.6e-3)
+    # a shallow sweep is held to RAMP_MARGIN, a very steep one to MIN_MARGIN
+    assert vco.ramp_start(sweep(0.5, 0.5), 0.21) == pytest.approx(0.21 - vco.RAMP_MARGIN, abs=0.6e-3)
+    assert vco.ramp_start(sweep(200.0, 0.5, knee=0.21), 0.21) == pytest.approx(0.21 - vco.MIN_MARGIN, rel=1e-9)
+
+
+def test_lower_ramp_steps_to_the_top_and_waits_for_vbn_to_pass_the_preset_point(vco):
+    dc = sweep(5.0, 0.5)
+    ramp = vco.lower_ramp(dc, 0.193, 0.33, 0.48, 3e-12)
+    fall = (0.35 + 5.0 * 0.007) - (0.35 - 0.5 * 0.13)
+    assert ramp.points[:2] == [(0.0, 0.193), (vco.SETTLE, 0.193)]
+    assert ramp.points[2][1] == 0.48 and ramp.points[-1][1] == 0.48
+    # the run ends on its own step grid, within one step after the time vbn needs at VBN_SLEW
+    assert 0 <= ramp.end - (vco.SETTLE + vco.JUMP + fall / vco.VBN_SLEW) < ramp.step
+    assert ramp.end / ramp.step == pytest.approx(round(ramp.end / ramp.step), abs=1e-6)
+    assert ramp.step == 3e-12 and ramp.edges_from == vco.EDGE_START
+    source = ramp.source()
+    assert source.startswith("pwl(0.0000n 0.1930 ") and source.endswith(f"{ramp.end * 1e9:.4f}n 0.4800)")
+
+
+def test_upper_ramp_of_a_band_at_one_frequency(vco):
+    ramp = vco.upper_ramp(0.33, 0.45, 2e9, lambda level: np.ones_like(np.asarray(level, dtype=float)))
+    rate = min(vco.TOP_RATE, vco.TOP_SPACING * 2e9)
+    settle = max(vco.SETTLE, vco.TOP_SETTLE_CYCLES / 2e9)
+    assert ramp.edges_from == pytest.approx(settle, abs=0.5 * PS)
+    assert ramp.step == pytest.approx(min(vco.MAX_STEP, 1 / (vco.STEPS_PER_CYCLE * 2e9)), rel=1e-9)
+    end = settle + 0.12 / rate + vco.TOP_LAG + vco.TOP_CYCLES / 2e9
+    assert ramp.end == pytest.approx(end, abs=ramp.step)
+    times, levels = np.array(ramp.points).T
+    assert np.interp(settle + 0.12 / rate, times, levels) == pytest.approx(0.45, abs=1e-4)
+    assert (np.diff(times) > 0).all() and (np.diff(levels) >= 0).all()
+
+
+def test_upper_ramp_slows_with_the_band(vco):
+    # the band runs a quarter as fast at the top, so the ramp is four times slower there, down to TOP_MIN_RATE
+    def share(level):
+        return np.interp(level, [0.33, 0.45], [1.0, 0.25])
+
+    frequency = 3e9
+    ramp = vco.upper_ramp(0.33, 0.45, frequency, share)
+    times, levels = np.array(ramp.points).T
+    rates = np.diff(levels) / np.diff(times)
+    first = min(vco.TOP_RATE, vco.TOP_SPACING * frequency * share(0.335))
+    assert rates[1] == pytest.approx(first, rel=5e-3)
+    assert rates[-2] == pytest.approx(max(vco.TOP_MIN_RATE, vco.TOP_SPACING * frequency * share(0.445)), rel=0.02)
+    assert rates[1] > 2 * rates[-2]
+    assert ramp.end == pytest.approx(np.interp(0.45, levels, times) + vco.TOP_LAG + vco.TOP_CYCLES / (0.25 * frequency),
+                                     abs=ramp.step)
+
+
+def test_lower_step_follows_the_bands_already_run(vco):
+    assert vco.lower_step(7, {}) == vco.STEP
+    assert vco.lower_step(6, {7: 10e9}) == vco.STEP
+    # periods of 100 and 125 ps: band 5 is expected at 150 ps, band 4 at 175 ps
+    for fastest in ({7: 10e9, 6: 8e9}, {6: 8e9, 7: 10e9}):
+        assert vco.lower_step(5, fastest) == pytest.approx(150 * PS / vco.STEPS_PER_CYCLE, rel=1e-9)
+        assert vco.lower_step(4, fastest) == pytest.approx(175 * PS / vco.STEPS_PER_CYCLE, rel=1e-9)
+    # never finer than STEP nor coarser than MAX_STEP
+    assert vco.lower_step(5, {7: 30e9, 6: 29e9}) == vco.STEP
+    assert vco.lower_step(0, {2: 1e9, 1: 0.5e9}) == pytest.approx(vco.MAX_STEP, rel=1e-9)
+
+
+def test_refinements_fall_to_the_bench_step(vco):
+    assert vco.refinements(vco.STEP) == [vco.STEP]
+    steps = vco.refinements(5e-12)
+    assert steps[0] == 5e-12 and steps[-1] == vco.STEP
+    assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
+
+
+def test_joined_runs_keep_the_upper_run_from_its_first_period(vco):
+    lower = (np.array([0.20, 0.25, 0.30, 0.3185, 0.34]), np.array([5.0, 4.5, 4.0, 3.81, 3.6]))
+    upper = (np.array([0.32, 0.36, 0.40]), np.array([3.82, 3.4, 3.0]))
+    # the lower run's period 1.5 mV under the upper run's first is dropped, since it reads slower
+    vctrl, freq = vco.joined(lower, upper)
+    np.testing.assert_array_equal(vctrl, [0.20, 0.25, 0.30, 0.32, 0.36, 0.40])
+    np.testing.assert_array_equal(freq, [5.0, 4.5, 4.0, 3.82, 3.4, 3.0])
+    with pytest.raises(SimulationError):
+        vco.joined(lower, (np.array([]), np.array([])))
+
+
+def test_ring_deck_runs_at_its_step(vco, tmp_path):
     inputs = {"vdd": VDD, "folder": tmp_path, "header": "h", "netlist": "n"}
-    fast, ramp = vco.ramp_times(0.175, 0.39, 0.48)
-    deck = vco.ramp_deck(inputs, 3, 0.175, 0.48, 0.39)
-    assert f"{fast * 1e9:.3f}n 0.3900 {ramp * 1e9:.3f}n 0.4800)" in deck
-    assert f"tran 2p {(ramp + vco.HOLD) * 1e9:.3f}n 0 2p" in deck
-    held = vco.ramp_deck(inputs, 6, 0.3391, 0.3391, name="power")
-    assert "vctrl vctrl 0 0.3391\n" in held
-    assert f"{vco.POWER_STOP * 1e9:.3f}n" in held
+    deck = vco.ring_deck(inputs, 3, "pwl(0.000n 0.2000 1.000n 0.3000)", 1e-9, 3.5e-12, "upper_b3")
+    assert "tran 3.5p 1.0000n 0 3.5p\n" in deck
+    assert "vctrl vctrl 0 pwl(0.000n 0.2000 1.000n 0.3000)\n" in deck
+    assert str(tmp_path / "upper_b3.txt") in deck
 
 
 # reach
@@ -63,7 +142,7 @@ def test_reach_of_a_steady_ring(vco, tmp_path):
 
 def test_reach_takes_the_fastest_three_periods(vco, tmp_path):
     t = np.arange(0, vco.REACH_STOP + PS / 2, 2 * PS)
-    frequency = np.where(t < 2.5 * NS, 10e9, 12e9)
+    frequency = np.where(t < 1.5 * NS, 10e9, 12e9)
     phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(t))))
     path = write_run(tmp_path / "reach.txt", t, phase, **{"v(vctrl)": vco.REACH_FLOOR})
     assert vco.reach(path)[0] == pytest.approx(12e9, rel=2e-3)
@@ -126,7 +205,8 @@ def test_gain_floor_finds_the_flat_stretch(vco, tmp_path):
     vctrl = np.interp(t, [0, 1 * NS, 12 * NS], [0.17, 0.17, 0.45])
     phase = np.concatenate(([0.0], np.cumsum(f_of(vctrl)[:-1] * np.diff(t))))
     path = write_run(tmp_path / "ramp.txt", t, phase, **{"v(vctrl)": vctrl, "v(vbn)": 0.6 - 0.5 * vctrl})
-    floor = vco.gain_floor(path, 12 * NS, dc, 0.2, preset)
+    ramp = vco.Ramp([(0.0, 0.17), (12 * NS, 0.45)], 2 * PS, 0.5 * NS)
+    floor = vco.gain_floor(vco.run_periods(path, ramp, dc), 0.2, preset, "band 0")
     # the gain below `flat` is a twentieth of the gain at preset, under the quarter asked for
     assert floor == pytest.approx(flat, abs=0.011)
 
@@ -134,5 +214,19 @@ def test_gain_floor_finds_the_flat_stretch(vco, tmp_path):
     keep = t <= 7 * NS
     short = write_run(tmp_path / "short.txt", t[keep], phase[keep],
                       **{"v(vctrl)": vctrl[keep], "v(vbn)": 0.6 - 0.5 * vctrl[keep]})
+    ramp = vco.Ramp([(0.0, 0.17), (7 * NS, 0.3)], 2 * PS, 0.5 * NS)
     with pytest.raises(SimulationError):
-        vco.gain_floor(short, 7 * NS, dc, 0.2, preset)
+        vco.gain_floor(vco.run_periods(short, ramp, dc), 0.2, preset, "band 0")
+
+    # a run that ended before its stop time is refused
+    with pytest.raises(SimulationError):
+        vco.run_periods(short, vco.Ramp([(0.0, 0.17), (12 * NS, 0.45)], 2 * PS, 0.5 * NS), dc)
+
+
+def test_speed_is_tail_current_over_swing(vco):
+    dc = {"vctrl": np.array([0.2, 0.3, 0.4]), "id": np.array([1.2e-3, 0.6e-3, 0.2e-3])}
+    assert vco.speed(dc, 0.3, VDD) == pytest.approx(0.6e-3 / 0.4, rel=1e-12)
+    share = vco.speed_share(dc, VDD, 0.3)
+    assert share(0.3) == pytest.approx(1.0, rel=1e-12)
+    assert share(0.4) == pytest.approx((0.2e-3 / 0.3) / (0.6e-3 / 0.4), rel=1e-12)
+    assert share(0.2) > 1 > share(0.35)
