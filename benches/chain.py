@@ -24,7 +24,7 @@ REACH_POINTS = 3
 # ring runs start from rest with the bias outputs at their dc levels; the 2 ps bound is the vco
 # bench's, and a 1 ps bound read the ring 0.13 % (tt) to 0.31 % (ff) faster
 RING_SETTLE = 0.8e-9
-RING_STOP = 2.5e-9
+RING_STOP = 1.8e-9
 RING_STEP = 2e-12
 
 # fb_clk periods on the real ring: one skipped while the dividers start, then counted
@@ -35,6 +35,7 @@ COUNT_PERIODS = 4
 LEAD_CYCLES = 15
 CHIRP_TOP = 2.0
 CHIRP_CYCLES = 130
+EDGE_SLACK = 1e-12
 TOP_CYCLES = 25
 POINTS_PER_CYCLE = 32
 SOURCE_RESISTANCE = "1k"
@@ -49,10 +50,31 @@ class Chirp:
     stop: float
 
 
+def reference_window(reach, stop):
+    """The first and last times at which a reference edge may fall on a chirp from the reach that ends at stop."""
+    return (SKIP_PERIODS + 2) * N_DIV / reach, stop - 2.2 * N_DIV / (CHIRP_TOP * reach)
+
+
+def reference_edges(reach, stop):
+    """Reference edges on the chirp, every reference period back from the last time, once the dividers run."""
+    first, last = reference_window(reach, stop)
+    return int(np.floor((last - first) / REF_PERIOD)) + 1 if last >= first else 0
+
+
 def chirp_from(reach):
+    """The chirp, cut to the shortest one that still holds as many reference edges as CHIRP_CYCLES gives.
+
+    The edges are what the detector is judged at, and they fall a reference period apart, so cycles
+    beyond the last whole reference period add no check.
+    """
     top = CHIRP_TOP * reach
     t0 = LEAD_CYCLES / reach
-    t1 = t0 + CHIRP_CYCLES / ((reach + top) / 2)
+    mean = (reach + top) / 2
+    edges = reference_edges(reach, t0 + CHIRP_CYCLES / mean + TOP_CYCLES / top)
+    first, _ = reference_window(reach, 0.0)
+    needed = first + (edges - 1) * REF_PERIOD + 2.2 * N_DIV / top + EDGE_SLACK
+    cycles = min(CHIRP_CYCLES, int(np.ceil((needed - t0 - TOP_CYCLES / top) * mean)))
+    t1 = t0 + cycles / mean
     return Chirp(reach, t0, t1, (top - reach) / (t1 - t0), t1 + TOP_CYCLES / top)
 
 
@@ -261,8 +283,7 @@ def chirp_check(inputs, levels, preset, reach, common, amplitude):
     step = 1 / (top * POINTS_PER_CYCLE)
 
     # reference edges every reference period back from the top, once the dividers run
-    last = sweep.stop - 2.2 * N_DIV / top
-    first_allowed = (SKIP_PERIODS + 2) * N_DIV / reach
+    first_allowed, last = reference_window(reach, sweep.stop)
     ref_start = last - np.floor((last - first_allowed) / REF_PERIOD) * REF_PERIOD
     run = chain_run(inputs, levels, preset, source(sweep, common, amplitude), ref_start, step, sweep.stop,
                     "count_chirp", "chain bench, chirped source")

@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -198,3 +201,40 @@ def test_levels_need_cycles():
         levels(t, np.full_like(t, 0.4), 0, 2 * NS)
     with pytest.raises(ValueError):
         levels(t, np.where(t > NS, np.nan, 0.4), 0, 2 * NS)
+
+
+# the bench's chirp
+
+@pytest.fixture(scope="module")
+def bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "chain.py"
+    spec = importlib.util.spec_from_file_location("chain_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_reference_edges_on_a_chirp(bench):
+    # reach 10 GHz: edges from 3 ns (three fb_clk periods) to 1.1 ns before the end, 4 ns apart
+    assert bench.reference_window(10e9, 12.1 * NS) == pytest.approx((3 * NS, 11 * NS), rel=1e-12)
+    assert bench.reference_edges(10e9, 12.1 * NS) == 3
+    assert bench.reference_edges(10e9, 12.0 * NS) == 2
+    assert bench.reference_edges(10e9, 4.0 * NS) == 0
+
+
+def test_chirp_is_cut_to_its_last_reference_edge(bench):
+    for reach in (7.7e9, 8.5e9, 11.65e9, 17.5e9):
+        top = bench.CHIRP_TOP * reach
+        full = bench.LEAD_CYCLES / reach + bench.CHIRP_CYCLES / ((reach + top) / 2) + bench.TOP_CYCLES / top
+        chirp = bench.chirp_from(reach)
+        assert chirp.stop <= full
+        assert bench.reference_edges(reach, chirp.stop) == bench.reference_edges(reach, full)
+        # one cycle less would lose an edge, unless the chirp is already whole
+        shorter = chirp.stop - 1 / ((reach + top) / 2)
+        assert chirp.stop == pytest.approx(full, rel=1e-12) or \
+            bench.reference_edges(reach, shorter) < bench.reference_edges(reach, full)
+        # the chirp still runs from the reach to twice it
+        assert chirp.f0 == reach
+        assert chirp.f0 + chirp.rate * (chirp.t1 - chirp.t0) == pytest.approx(top, rel=1e-12)
+    # at 11.65 GHz the 130-cycle chirp ended 9.80 ns in, and two edges need only 7.57 ns
+    assert bench.chirp_from(11.65e9).stop == pytest.approx(7.57 * NS, abs=0.01 * NS)
