@@ -147,3 +147,11 @@ def test_absent_run_fails(tmp_path):
     code = main([str(tmp_path), "--corners", "slow_cold", "--benches", "pfd", "cp", "--table", str(table)])
     assert code == 1
     assert "| cp | " in table.read_text() and "unreadable" in table.read_text()
+
+
+def test_table_names_no_path_of_the_machine(tmp_path):
+    failed = DUTY_FAILED.replace("see command.log", f"see {tmp_path}/slow_cold/duty/sim/command.log")
+    code, text = collect(tmp_path, {("slow_cold", "pfd"): (0, PFD), ("slow_cold", "duty"): (1, failed)})
+    assert code == 1
+    assert str(tmp_path) not in text
+    assert "see slow_cold/duty/sim/command.log" in text
