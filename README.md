@@ -2,30 +2,27 @@
 
 bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V FinFET kit. It multiplies a 250 MHz reference by N = 10, 12, 16 or 20 and provides the forwarded transmit clock of a DDR die-to-die lane. The loop follows Maneatis: a three-stage differential ring with symmetric loads, cross-coupled pairs and clamps, whose bias is regenerated from the control voltage by a replica bias generator, and two matched charge pumps. One pump charges the 200 pF loop capacitor. The other drives the bias generator's output, whose diode-connected load forms the loop resistor, so damping and the ratio of bandwidth to reference track over process, voltage and temperature.
 
-The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner, and the duty bench runs the output path under mismatch. Nothing analog is drawn on ASAP7, so the layout is stood in for by doubling every wire load of the ring and the bias generator, and every figure below is on those doubled loads. The controller goes through the kit's stock OpenROAD flow (flow/). The mode switch of the divider and the response to a lost reference are shown on transistors, and the loop model is exported with one parameter set for each corner (python/bunsync/corners, examples/loop_model.py).
+## Block diagram
 
-The datasheet (doc/datasheet.rst) is the reference manual: ports, registers, sequences and every figure per corner. This file describes how the project is built and verified.
+```
+ ref_clk ──► PFD ──up/dn──► CP1 ──► vctrl ──┬── C1 (200 pF)
+              ▲            CP2 ──► vbp ──┐  │
+              │                          ▼  ▼
+              │            bias generator (replica) ──► vbp, vbn       preset (replica load) ──► vctrl
+              │                                   │
+              │      band[2:0] ──► ring: 3 delay cells + 6 band capacitors
+              │                                   │ ringp/ringn
+              │                    ┌──────────────┴──────────────┐
+              │                   D2S (divider path)          D2S (output path) ──► outbuf ──► clk_out
+              │                    │                             ▲ trim                    │
+              │                    ▼                            DCC ◄────────────────────────┘
+              └── fb_clk ◄── ÷5/6/8/10 (TSPC) ◄── ÷2 (TSPC)
 
-## Blocks
+ controller (bunsync_ctrl): registers, sequencer, band search, lock and reference monitors
+     ──► pd, preset, cp_en, band[2:0], div_sel[1:0]       ◄── ref_clk, fb_clk, inwin
+```
 
-The block diagram is in the datasheet.
-
-| Block | Ports | Netlist |
-|---|---|---|
-| pfd | ref fb en up upb dn dnb vdd vss | NAND-based tristate detector |
-| lockwin | ref up dn inwin vdd vss | lock window on the detector's outputs |
-| cp | up upb dn dnb out vbn vbp vdd vss | zero-offset pump with dummy switches, x = 1/6 of the delay cell |
-| bias | vctrl vbp vbn pd vdd vss | replica bias generator |
-| delay_cell | inp inn outp outn vbp vbn vdd vss | modified Maneatis delay cell |
-| band_cap | node b0 b1 b2 vdd vss | switched MOS capacitors 1:2:4 |
-| vco | band0 band1 band2 vctrl vbp vbn outp outn vdd vss | ring level |
-| preset | vctrl preset vdd vss | switched replica of the symmetric load held at a fixed conductance |
-| d2s | inp inn trim out vdd vss | differential to CMOS converter |
-| dcc | clk trim vdd vss | duty-cycle corrector |
-| outbuf | in out vdd vss | tapered output buffer |
-| div2 | clk out outb vdd vss | TSPC divide-by-2 |
-| divn | clk sel0 sel1 out vdd vss | TSPC divide-by-5/6/8/10 |
-| bunsync | ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss | top level |
+C1 and C2 are returned to vss in this tree.
 
 ## Results
 
@@ -71,6 +68,31 @@ Four faults are planted, each a patch applied by signoff to a copy of the tree:
 | the SDC's crossing constraints left out | tests/faults/flow_crossings_unconstrained.patch | setup_slack (flow bench) | setup_slack_ns = −2.293, from refmon's trip to locked (757 CPU s) |
 
 The spur fault is caught by about 2 dB. The other slips tried for it stayed within the spur row: the pump's source dummy switch left out (−42.5 dBc, with 83 ps of static phase error), an lvt preset switch (−35.2 dBc), and a long reset delay (−72.0 dBc), and C2 left off made the bench refuse the netlist.
+
+## Design and verification
+
+The analog blocks are hand-written SPICE subcircuits on transistors (spice/), each with its own ngspice testbench (benches/). The Python package (python/bunsync) holds the measurement code and the loop model, a sampled z-domain loop with a linear face (bandwidth, peaking, phase noise by source) and a large-signal face that steps once per reference cycle with the detector's state. The control logic is SystemVerilog (rtl/), and the logic bench runs it in Icarus under cocotb with the large-signal face closing the loop. The relock bench closes the same RTL around the large-signal face with parameters from its own block simulations at each corner, and the duty bench runs the output path under mismatch. Nothing analog is drawn on ASAP7, so the layout is stood in for by doubling every wire load of the ring and the bias generator, and every figure below is on those doubled loads. The controller goes through the kit's stock OpenROAD flow (flow/). The mode switch of the divider and the response to a lost reference are shown on transistors, and the loop model is exported with one parameter set for each corner (python/bunsync/corners, examples/loop_model.py).
+
+The datasheet (doc/datasheet.rst) is the reference manual: ports, registers, sequences and every figure per corner. This file describes how the project is built and verified.
+
+### Blocks
+
+| Block | Ports | Netlist |
+|---|---|---|
+| pfd | ref fb en up upb dn dnb vdd vss | NAND-based tristate detector |
+| lockwin | ref up dn inwin vdd vss | lock window on the detector's outputs |
+| cp | up upb dn dnb out vbn vbp vdd vss | zero-offset pump with dummy switches, x = 1/6 of the delay cell |
+| bias | vctrl vbp vbn pd vdd vss | replica bias generator |
+| delay_cell | inp inn outp outn vbp vbn vdd vss | modified Maneatis delay cell |
+| band_cap | node b0 b1 b2 vdd vss | switched MOS capacitors 1:2:4 |
+| vco | band0 band1 band2 vctrl vbp vbn outp outn vdd vss | ring level |
+| preset | vctrl preset vdd vss | switched replica of the symmetric load held at a fixed conductance |
+| d2s | inp inn trim out vdd vss | differential to CMOS converter |
+| dcc | clk trim vdd vss | duty-cycle corrector |
+| outbuf | in out vdd vss | tapered output buffer |
+| div2 | clk out outb vdd vss | TSPC divide-by-2 |
+| divn | clk sel0 sel1 out vdd vss | TSPC divide-by-5/6/8/10 |
+| bunsync | ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss | top level |
 
 ### The layout stand-in at ss
 
