@@ -19,11 +19,12 @@ from pathlib import Path
 
 import numpy as np
 
-from bunsync import flatten, kit, measure, parameters
+from bunsync import kit, measure, parameters
 from bunsync.flow import parse_committed_power
 from bunsync.blocks import BENCH_DRIVER, core_netlist
 from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, UnstableLoop
+from bunsync.parameters import lockwin_input_stage, with_lockwin_input
 from bunsync.plant import LoopPlant
 from bunsync.ngspice import CONTROL, DONE, signoff_inputs
 from bunsync.waveform import SimulationError, check_log, read_wrdata
@@ -68,14 +69,16 @@ RAMP = 20e-12
 TRANSISTOR_SAVES = ["v(ref_src)", "v(release_src)", "v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)",
                     "i(vsupply)"]
 PAUSE = "doAnalyses: pause requested"
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|initial timepoint", re.IGNORECASE)
 
 # ring runs
 FIRST_BAND = 5
 FIT_OFFSETS = (-0.03, -0.015, 0.0, 0.015, 0.03)
 FIT_EXTENSIONS = 3
 KP_OFFSET = 0.01
-RING_SETTLE = 1.5e-9
-RING_STOP = 3e-9
+# the bands' and the fit's runs at tt read within 0.001 % from 1.0 to 2.2 ns as from 1.5 to 3 ns
+RING_SETTLE = 1.0e-9
+RING_STOP = 2.2e-9
 RING_MAX_STEP = 2e-12
 
 
@@ -95,10 +98,15 @@ def simulate(deck, name, folder, pauses=0):
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited {process.returncode} on {path}, see {log}")
-    check_log(without_pauses(log, pauses, folder / f"{name}_unpaused.log") if pauses else log)
-    return usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited {process.returncode} on {path}, see {log}")
+        check_log(without_pauses(log, pauses, folder / f"{name}_unpaused.log") if pauses else log)
+    except SimulationError as error:
+        error.cpu = cpu
+        raise
+    return cpu
 
 
 def without_pauses(log, pauses, checked):
@@ -264,15 +272,17 @@ def fit_oscillator(inputs, levels, band, preset, centre_point):
 
 # the two runs
 
-def drivers(ref_start, release, preset=True, enable=None):
+def drivers(ref_start, release, preset=True, enable=None, ramp=None):
     """Supplies, the reference from ref_start, cp_en rising at enable (by default at release),
     and preset falling at release.
 
     The detector is held reset until cp_en rises. Without preset, vctrl holds on C1 until then.
+    The supplies ramp up from zero where ramp is set, by default only without preset.
     """
     enable = release if enable is None else enable
+    ramp = not preset if ramp is None else ramp
     hold = "{vdd}" if preset else "0"
-    supply = "{vdd}" if preset else "pwl(0 0 100p {vdd})"
+    supply = "pwl(0 0 100p {vdd})" if ramp else "{vdd}"
     return f"""
 vsupply vdd 0 {supply}
 vbench vbench 0 {supply}
@@ -297,33 +307,6 @@ def polynomial(coefficients, variable):
     return f"({a0:.6e}+{a1:.6e}*{variable}+{a2:.6e}*{variable}*{variable})"
 
 
-def lockwin_input_stage(netlist_text):
-    """The lock window cut down to the devices whose gates are on its inputs, with the wire
-    loads of the nets they drive, as subcircuit lockwin_input.
-
-    In the settling run nothing reads inwin, so the block acts on the loop only through the
-    load on ref, up and dn. The devices come from the cell netlist, so a change to the cell
-    reaches the stand-in. inwin is tied to vss through 1 Mohm to keep it defined.
-    """
-    cell = flatten.read_subcircuits(netlist_text).get("lockwin")
-    if cell is None:
-        raise ValueError("no complete .subckt lockwin in the cell netlist")
-    ports, lines = cell.ports, cell.lines
-    inputs, supplies = {"ref", "up", "dn"}, {"vdd", "vss"}
-    if {port.lower() for port in ports} != inputs | supplies | {"inwin"}:
-        raise ValueError(f"lockwin has ports {' '.join(ports)}, not ref up dn inwin vdd vss")
-    devices = [line for line in lines if line[0] in "nN" and line.split()[2].lower() in inputs]
-    gated = {line.split()[2].lower() for line in devices}
-    if gated != inputs:
-        raise ValueError(f"lockwin: no device gate on {', '.join(sorted(inputs - gated))}")
-    driven = {node.lower() for line in devices for node in line.split()[1:5:2]} - inputs - supplies
-    loads = [line for line in lines if line[0] in "cC" and line.split()[1].lower() in driven]
-    if {line.split()[1].lower() for line in loads} != driven:
-        raise ValueError(f"lockwin: no wire load on every net of its input stage ({', '.join(sorted(driven))})")
-    return "\n".join([f".subckt lockwin_input {' '.join(ports)}", *devices, *loads,
-                      "rinwin inwin vss 1meg", ".ends lockwin_input"]) + "\n"
-
-
 def settling_netlist(oscillator, cells_text):
     """bunsync with its ring, converters and dividers replaced by the fitted behaviour, and
     the lock window by its input stage.
@@ -334,11 +317,7 @@ def settling_netlist(oscillator, cells_text):
     until cp_en rises, so that fb_clk's edges before release fall on whole reference
     periods and the reference can be placed without a probe run.
     """
-    text = core_netlist(TOP, "bunsync_settling")
-    text, count = re.subn(r"^(xlockwin\s.*\s)lockwin\s*$", r"\1lockwin_input", text,
-                          flags=re.MULTILINE | re.IGNORECASE)
-    if count != 1:
-        raise ValueError(f"the top level holds {count} lockwin instances, one expected")
+    text = with_lockwin_input(core_netlist(TOP, "bunsync_settling"))
     dn = f"(v(vbn)-{oscillator['centre']:.6f})"
     frequency = (f"{polynomial(oscillator['along_vbn'], dn)}+{oscillator['kp_held']:.6e}"
                  f"*(v(vbp)-{polynomial(oscillator['vbp_along_vbn'], dn)})")
@@ -374,16 +353,25 @@ def settling_times(cycles, acquisition):
     return edge % REF_PERIOD, enable, release, stop
 
 
-def settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name, step=SETTLING_MAX_STEP):
+def settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name, step=SETTLING_MAX_STEP,
+                  ramp=False):
+    """The settling run from its operating point, or with ramp powered up from zero with vctrl,
+    vbp and vbn on their capacitors at the preset point."""
     ref_start, enable, release, stop = settling_times(cycles, acquisition)
-    body = drivers(ref_start, release, enable=enable) + codes(band) + f"""
+    start = f".ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0"
+    if ramp:
+        vbp = np.interp(preset, oscillator["vctrl"], oscillator["vbp"])
+        vbn = np.interp(preset, oscillator["vctrl"], oscillator["vbn"])
+        start += f" v(xdut.vbp)={vbp:.5f} v(xdut.vbn)={vbn:.5f}"
+    body = drivers(ref_start, release, enable=enable, ramp=ramp) + codes(band) + f"""
 xdut ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd 0 bunsync_settling
 rclk_out clk_out 0 1meg
-.ic v(xdut.vctrl)={preset:.5f} v(xdut.phase)=0
+{start}
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(xdut.phase)", "v(xdut.vctrl)"]
     head = deck_head(inputs, "bunsync settling run", extra=settling_netlist(oscillator, Path(inputs["netlist"]).read_text()))
-    return head + body + control(f"tran 1p {stop:.6e} 0 {step:.1e}", saves, f"{name}.dat"), enable, release, stop
+    tran = f"tran 1p {stop:.6e} 0 {step:.1e}" + (" uic" if ramp else "")
+    return head + body + control(tran, saves, f"{name}.dat"), enable, release, stop
 
 
 def release_state(data, release, ref_times, errors):
@@ -404,18 +392,34 @@ def release_state(data, release, ref_times, errors):
             "frequency": float(frequency)}
 
 
-def settling_once(inputs, oscillator, band, preset, cycles, acquisition, name):
-    deck, enable, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name)
-    try:
-        cpu = simulate(deck, name, inputs["folder"])
-    except SimulationError:
-        # at ff on the doubled wire loads the 3 ps bound stopped at 157 ns with too small a time step
-        if "Timestep too small" not in (Path(inputs["folder"]) / f"{name}.log").read_text():
-            raise
-        print(f"{name}: time step too small at {SETTLING_MAX_STEP * 1e12:g} ps, run again at 2 ps")
+def settling_simulation(inputs, oscillator, band, preset, cycles, acquisition, name):
+    """The settling deck run, again powered up from zero if its operating point fails, and again
+    at 2 ps if it stops on its time step. Returns the CPU time of every run and the deck's times."""
+    step, ramp, cpu = SETTLING_MAX_STEP, False, 0.0
+    while True:
         deck, enable, release, stop = settling_deck(inputs, oscillator, band, preset, cycles, acquisition, name,
-                                                    2e-12)
-        cpu = simulate(deck, name, inputs["folder"])
+                                                    step, ramp)
+        try:
+            cpu += simulate(deck, name, inputs["folder"])
+            return cpu, enable, release, stop
+        except SimulationError as error:
+            cpu += getattr(error, "cpu", 0.0)
+            log = (Path(inputs["folder"]) / f"{name}.log").read_text(errors="replace")
+            # at slow and cold the operating point went NaN from zero in every stepping method
+            if not ramp and NO_OPERATING_POINT.search(log):
+                print(f"{name}: no operating point, run again powered up from zero")
+                ramp = True
+                continue
+            # at ff on the doubled wire loads the 3 ps bound stopped at 157 ns with too small a time step
+            if step > 2e-12 and "Timestep too small" in log:
+                print(f"{name}: time step too small at {step * 1e12:g} ps, run again at 2 ps")
+                step = 2e-12
+                continue
+            raise
+
+
+def settling_once(inputs, oscillator, band, preset, cycles, acquisition, name):
+    cpu, enable, release, stop = settling_simulation(inputs, oscillator, band, preset, cycles, acquisition, name)
     data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
 
     # lock counts from the reference edge with which the sequencer drops preset
@@ -627,9 +631,15 @@ def model_from(model, state, table):
     return lambda cycles, vctrl0, error0: model.run(cycles, vctrl0, error0, vp0)["error"]
 
 
+def slipped_cycles(errors):
+    """Cycles whose reference edge has no fb_clk edge within half a period, where the loop slips."""
+    return [int(index) for index in np.flatnonzero(np.isnan(np.asarray(errors, dtype=float)))]
+
+
 def trajectories(label, run, modelled):
     print(f"{label} phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in run))
-    print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in modelled))
+    if modelled is not None:
+        print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in modelled))
 
 
 def main():
@@ -708,9 +718,12 @@ def main():
     transistor_error = measure.model_error_pct(errors, simulate, transistor_state["vctrl"])
     # the switch opens just after the release edge, so the model starts past its step
     state, run = settling["state"], settling["errors"][:-1]
-    simulate = model_from(model, state, table)
-    settling_model = simulate(run.size, state["vctrl"] + release_step, state["error"])
-    settling_error = measure.model_error_pct(run, simulate, state["vctrl"] + release_step)
+    slips = slipped_cycles(run)
+    settling_model, settling_error = None, None
+    if not slips:
+        simulate = model_from(model, state, table)
+        settling_model = simulate(run.size, state["vctrl"] + release_step, state["error"])
+        settling_error = measure.model_error_pct(run, simulate, state["vctrl"] + release_step)
 
     print("settling run: detector, pumps, bias, preset, C1 and C2 on transistors, lock window by its input "
           "stage, ring and dividers behavioural, schematic")
@@ -728,7 +741,11 @@ def main():
         print(f"lock_cycles = {settling['lock']}")
         print(f"phase_error_ps = {settling['phase_error'] * 1e12:.2f}")
     trajectories("settling run", run, settling_model)
-    print(f"model_error_settling_pct = {settling_error:.1f}")
+    if slips:
+        print(f"settling run: no fb_clk edge within half a reference period of cycles {', '.join(map(str, slips))} "
+              "after release, so the loop slipped cycles there and the model is not compared over this run")
+    else:
+        print(f"model_error_settling_pct = {settling_error:.1f}")
 
     print("transistor run: every block on transistors, schematic")
     print(f"transistor_cycles = {errors.size - 1}")
@@ -743,7 +760,8 @@ def main():
     print(f"controller_power_mw = {controller_mw:.4f}")
     print(f"power_mw = {locked['power'] * 1e3 + controller_mw:.3f}")
     print(f"model_error_transistor_pct = {transistor_error:.1f}")
-    print(f"model_error_pct = {max(transistor_error, settling_error):.1f}")
+    if settling_error is not None:
+        print(f"model_error_pct = {max(transistor_error, settling_error):.1f}")
 
     print(f"fitting_cpu_s = {fitting_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
@@ -752,6 +770,9 @@ def main():
                header="time_s,error_s", comments="")
     if "lock" not in settling:
         raise NotLocked(f"settling run of {settling['cycles']} cycles: {settling['failure']}")
+    if slips:
+        raise SimulationError(f"settling run: the loop slipped cycles after release ({len(slips)} reference edges "
+                              "without an fb_clk edge within half a period), so model_error_pct is not given")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
+from bunsync import parameters  # noqa: E402
 from bunsync.waveform import SimulationError  # noqa: E402
 
 PS = 1e-12
@@ -131,7 +132,7 @@ def stage_lines(text):
 
 
 def test_input_stage_keeps_the_gates_on_the_inputs():
-    lines = stage_lines(loop.lockwin_input_stage(LOCKWIN))
+    lines = stage_lines(parameters.lockwin_input_stage(LOCKWIN))
     names = [line.split()[0] for line in lines]
     assert names == ["Nor1p", "Nor2p", "Nor1n", "Nor2n", "Nrefbp", "Nrefbn", "Cw_ors", "Cw_anyn", "Cw_refb",
                      "rinwin"]
@@ -139,7 +140,7 @@ def test_input_stage_keeps_the_gates_on_the_inputs():
 
 
 def test_input_stage_follows_the_cell():
-    text = loop.lockwin_input_stage(LOCKWIN.replace("Nor1n anyn up vss vss nmos_rvt l=20n nfin=1",
+    text = parameters.lockwin_input_stage(LOCKWIN.replace("Nor1n anyn up vss vss nmos_rvt l=20n nfin=1",
                                                     "Nor1n anyn up vss vss nmos_lvt l=20n nfin=2"))
     assert "Nor1n anyn up vss vss nmos_lvt l=20n nfin=2" in text
     assert text.startswith(".subckt lockwin_input ref up dn inwin vdd vss\n")
@@ -148,28 +149,28 @@ def test_input_stage_follows_the_cell():
 
 def test_input_stage_without_the_cell_fails():
     with pytest.raises(ValueError, match="no complete .subckt lockwin"):
-        loop.lockwin_input_stage(LOCKWIN.replace(".subckt lockwin ", ".subckt lockwin2 "))
+        parameters.lockwin_input_stage(LOCKWIN.replace(".subckt lockwin ", ".subckt lockwin2 "))
 
 
 def test_input_stage_unterminated_cell_fails():
     with pytest.raises(ValueError, match="lockwin has no .ends"):
-        loop.lockwin_input_stage(LOCKWIN.split(".ends lockwin")[0])
+        parameters.lockwin_input_stage(LOCKWIN.split(".ends lockwin")[0])
 
 
 def test_input_stage_without_a_gate_on_dn_fails():
     text = LOCKWIN.replace("Nor2p anyn dn ors", "Nor2p anyn up ors").replace("Nor2n anyn dn vss", "Nor2n anyn up vss")
     with pytest.raises(ValueError, match="no device gate on dn"):
-        loop.lockwin_input_stage(text)
+        parameters.lockwin_input_stage(text)
 
 
 def test_input_stage_without_a_wire_load_fails():
     with pytest.raises(ValueError, match="no wire load"):
-        loop.lockwin_input_stage(LOCKWIN.replace("Cw_refb refb vss {0.15f*cap_scale}\n", ""))
+        parameters.lockwin_input_stage(LOCKWIN.replace("Cw_refb refb vss {0.15f*cap_scale}\n", ""))
 
 
 def test_input_stage_with_other_ports_fails():
     with pytest.raises(ValueError, match="not ref up dn inwin vdd vss"):
-        loop.lockwin_input_stage(LOCKWIN.replace("lockwin ref up dn inwin", "lockwin ref up dn win"))
+        parameters.lockwin_input_stage(LOCKWIN.replace("lockwin ref up dn inwin", "lockwin ref up dn win"))
 
 
 def test_settling_netlist_swaps_the_lock_window():
@@ -257,3 +258,72 @@ def test_predicted_lock_carries_the_acquisition():
     # the detector misses the edge at which cp_en rises and reads fb_clk far ahead, so
     # the first pulses slow the ring and the lag grows
     assert acquired[1] > acquired[0] > loop.SETTLING_STEP
+
+
+# the settling run's start
+
+def settling_attempts(tmp_path, monkeypatch, logs):
+    """Runs settling_simulation against a stand-in for ngspice that fails with each log in turn."""
+    monkeypatch.setattr(loop, "deck_head", lambda *args, **kwargs: "")
+    monkeypatch.setattr(loop, "settling_netlist", lambda *args: "")
+    decks = []
+
+    def simulate(deck, name, folder, pauses=0):
+        decks.append(deck)
+        if len(decks) <= len(logs):
+            (tmp_path / f"{name}.log").write_text(logs[len(decks) - 1])
+            error = SimulationError("stopped")
+            error.cpu = 2.0
+            raise error
+        return 5.0
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    oscillator = {"vctrl": np.array([0.3, 0.4]), "vbp": np.array([0.30, 0.36]), "vbn": np.array([0.26, 0.30])}
+    (tmp_path / "cells.spice").write_text("")
+    inputs = {"folder": tmp_path, "netlist": tmp_path / "cells.spice", "vdd": 0.7}
+    cpu, *_ = loop.settling_simulation(inputs, oscillator, 6, 0.35, 80, 8, "settling")
+    return cpu, decks
+
+
+def tran_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith("tran "))
+
+
+def test_settling_run_from_its_operating_point(tmp_path, monkeypatch):
+    cpu, decks = settling_attempts(tmp_path, monkeypatch, [])
+    assert cpu == 5.0 and len(decks) == 1
+    assert not tran_line(decks[0]).endswith("uic")
+    assert "vsupply vdd 0 {vdd}" in decks[0]
+
+
+def test_settling_run_powered_up_without_an_operating_point(tmp_path, monkeypatch):
+    log = "Error: The operating point could not be simulated successfully.\n"
+    cpu, decks = settling_attempts(tmp_path, monkeypatch, [log])
+    assert cpu == 7.0 and len(decks) == 2
+    assert tran_line(decks[1]).endswith(" 3.0e-12 uic")
+    assert "vsupply vdd 0 pwl(0 0 100p {vdd})" in decks[1]
+    assert ".ic v(xdut.vctrl)=0.35000 v(xdut.phase)=0 v(xdut.vbp)=0.33000 v(xdut.vbn)=0.28000" in decks[1]
+
+
+def test_settling_run_powered_up_then_at_the_finer_step(tmp_path, monkeypatch):
+    logs = ["doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"x\"\n",
+            "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07, timestep = 1e-20\n"]
+    cpu, decks = settling_attempts(tmp_path, monkeypatch, logs)
+    assert cpu == 9.0 and len(decks) == 3
+    assert tran_line(decks[2]).endswith(" 2.0e-12 uic")
+
+
+def test_settling_run_other_failure_stops(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        settling_attempts(tmp_path, monkeypatch, ["Error: unknown subckt\n"])
+
+
+def test_settling_run_that_fails_at_every_start_stops(tmp_path, monkeypatch):
+    log = "Error: The operating point could not be simulated successfully.\nTimestep too small\n"
+    with pytest.raises(SimulationError):
+        settling_attempts(tmp_path, monkeypatch, [log] * 3)
+
+
+def test_slipped_cycles_are_the_missing_errors():
+    assert loop.slipped_cycles([3e-10, np.nan, -2e-10, np.nan, 1e-12]) == [1, 3]
+    assert loop.slipped_cycles([3e-10, -2e-10]) == []

@@ -67,6 +67,22 @@ def test_core_body_without_pumps_fails(tmp_path):
         parameters.core_body(top=write_top(tmp_path, text))
 
 
+def test_lock_window_instance_becomes_its_input_stage(tmp_path):
+    body, _ = parameters.core_body(top=write_top(tmp_path))
+    text = parameters.with_lockwin_input(body)
+    assert "xlockwin ref_clk up dn inwin vdd vss lockwin_input" in text
+    assert text.replace("lockwin_input", "lockwin") == body
+
+
+def test_lock_window_swap_needs_exactly_one_instance(tmp_path):
+    body, _ = parameters.core_body(top=write_top(tmp_path))
+    with pytest.raises(ValueError, match="0 lockwin instances"):
+        parameters.with_lockwin_input(body.replace("xlockwin ref_clk up dn inwin vdd vss lockwin\n", ""))
+    doubled = body + "xlockwin2 ref_clk up dn inwin2 vdd vss lockwin\n"
+    with pytest.raises(ValueError, match="2 lockwin instances"):
+        parameters.with_lockwin_input(doubled)
+
+
 def rc_impedance(r, c, freq):
     return r / (1 + 2j * np.pi * freq * r * c)
 
@@ -263,9 +279,26 @@ def test_ring_run_to_its_own_stop(ring_inputs, monkeypatch):
     assert decks["slow_1"] == (parameters.RING_STOP, parameters.RING_STEP)
     assert frequencies == pytest.approx([0.7e9, 2.8e9], rel=1e-3, abs=0)
 
-    # 0.7 ghz gives one rising edge in the usual window after the start-up
+    # 0.7 ghz gives one rising edge in a given window after the start-up
     with pytest.raises(ValueError, match="rising crossing"):
-        parameters.ring_frequencies(ring_inputs, points[:1], "short")
+        parameters.ring_frequencies(ring_inputs, points[:1], "short", stops=[1.2e-9])
+
+
+def test_slow_ring_runs_again_for_longer(ring_inputs, monkeypatch):
+    run, decks = fake_ring(0.8e9, faster={"slow_1"})
+    monkeypatch.setattr(parameters.ngspice, "run", run)
+    frequencies = parameters.ring_frequencies(ring_inputs, [(0, 0.45, 0.22), (7, 0.45, 0.22)], "slow")
+    longer = parameters.RING_SETTLE + parameters.RING_SLOW_SPAN * (parameters.RING_STOP - parameters.RING_SETTLE)
+    assert decks["slow_0"] == (pytest.approx(longer, rel=1e-12), parameters.RING_STEP)
+    assert decks["slow_1"] == (parameters.RING_STOP, parameters.RING_STEP)
+    assert frequencies == pytest.approx([0.8e9, 3.2e9], rel=1e-3, abs=0)
+
+
+def test_ring_too_slow_for_the_longer_run_fails(ring_inputs, monkeypatch):
+    run, _ = fake_ring(0.2e9)
+    monkeypatch.setattr(parameters.ngspice, "run", run)
+    with pytest.raises(ValueError, match="rising crossing"):
+        parameters.ring_frequencies(ring_inputs, [(0, 0.45, 0.22)], "slowest")
 
 
 def test_ring_run_again_at_the_fine_step(ring_inputs, monkeypatch):

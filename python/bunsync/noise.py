@@ -269,11 +269,12 @@ DETECTOR_NODES = {"xpfd.fbn": "fall", "xpfd.refn": "fall"}
 LOAD = "INVx8_ASAP7_75t_R"
 F_CLOCK = 5e9
 
-# The ring's period settles within 1.5 ns of its start. 8 ns always holds an fb_clk rise after
-# the settle, and the chains take under 150 ps.
-PATH_STOP = 8e-9
+# The ring's period settles within 1.5 ns of its start. fb_clk rises once a reference period,
+# so a run one period and 0.2 ns past the settle holds a rise after it, and the chains take
+# under 150 ps.
 PATH_STEP = 2e-12
 PATH_SETTLE = 2e-9
+PATH_STOP = PATH_SETTLE + 1 / F_REF + 0.2e-9
 DETECTOR_SETTLE = 0.5e-9
 STAGE_DELAY = 150e-12
 START_WINDOW = 0.5 / F_CLOCK

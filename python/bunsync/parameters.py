@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, ngspice
+from . import flatten, kit, measure, ngspice
 from .blocks import BENCH_DRIVER, core_netlist, preset_level, project_file, top_capacitors
 from .waveform import SimulationError, read_wrdata
 
@@ -15,11 +15,12 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 BANDS = 8
 
-# ring runs with vbn and vbp held, measured after the start-up, which is over within 1 ns
-# (the 24 ring runs of the model bench at tt read the same to 0.001 % from 1.0 to 2.2 ns as
-# from 1.5 to 3.5 ns)
-RING_STOP = 2.2e-9
-RING_SETTLE = 1.0e-9
+# ring runs with vbn and vbp held, measured after the start-up (the 24 ring runs of the model
+# bench at tt read the same to 0.001 % from 0.6 to 1.6 ns as from 1.0 to 2.2 ns). A ring too
+# slow for two rising edges in that window runs again RING_SLOW_SPAN times as long.
+RING_STOP = 1.6e-9
+RING_SETTLE = 0.6e-9
+RING_SLOW_SPAN = 4
 # 67 steps a cycle at 5 GHz, for about a quarter less CPU time than a 2 ps bound. At 4 ps
 # every run at ff stopped with too small a time step in a tail stack's middle node; 3 ps ran
 # band 0 at ff within 0.02 % of the 2 ps frequency. A run that stops that way all the same
@@ -31,8 +32,6 @@ GAIN_STEP = 5e-3
 SLOPE_STEP = 0.02
 
 # detector and pump runs, released at 0.2 ns, then fb_clk behind and ahead of the reference
-# They start from the operating point, where vctrl and vbp hold still to 0.01 mV until the
-# release, so no settling time is given.
 COMPARE_OFFSET = 300e-12
 CORE_SETTLE = 1.2e-9
 # the first comparison after the release is left out; the second alone gives the pump
@@ -41,12 +40,6 @@ CORE_CYCLES = 2
 # 3 ps gives charges within 0.05 % of a 2 ps bound at ff, where 4 ps stops at the first
 # detector edge. 6 ps moved the static charge by 7 %.
 COMPARE_STEPS = (3e-12, 2e-12)
-
-# Every node of the core decks is shunted with 1 Gohm. Without it the first Newton step from
-# zero could leave NaN in the kit's model, and which deck then lost its operating point
-# changed with small edits anywhere.
-CORE_OPTIONS = ".options rshunt=1e9"
-
 
 
 def _head(inputs, title, levels=(), extra=""):
@@ -133,7 +126,12 @@ def _ring_run(inputs, point, name, step, stop):
 
 def ring_frequencies(inputs, points, prefix, steps=None, stops=None, settles=None):
     """Frequency of each (band, vbp, vbn) point, at each one's own maximum step, stop time and
-    start of the measurement if given."""
+    start of the measurement if given.
+
+    A point on the usual stop time whose window holds fewer than two rising edges runs again
+    RING_SLOW_SPAN times as long after its start-up.
+    """
+    usual = stops is None
     steps = steps or [RING_STEP] * len(points)
     stops = stops or [RING_STOP] * len(points)
     settles = settles or [RING_SETTLE] * len(points)
@@ -143,11 +141,22 @@ def ring_frequencies(inputs, points, prefix, steps=None, stops=None, settles=Non
                        for point, name, step, stop in zip(points, names, steps, stops)]:
             future.result()
     result = []
-    for name, stop, settle in zip(names, stops, settles):
-        data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
-        result.append(measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0,
-                                             start=settle))
+    for point, name, step, stop, settle in zip(points, names, steps, stops, settles):
+        try:
+            result.append(_ring_frequency(inputs, name, stop, settle))
+        except ValueError:
+            if not usual:
+                raise
+            longer = settle + RING_SLOW_SPAN * (stop - settle)
+            print(f"{name}: under two cycles from {settle * 1e9:g} to {stop * 1e9:g} ns, run again to {longer * 1e9:g} ns")
+            _ring_run(inputs, point, name, step, longer)
+            result.append(_ring_frequency(inputs, name, longer, settle))
     return np.array(result)
+
+
+def _ring_frequency(inputs, name, stop, settle):
+    data = read_wrdata(inputs["folder"] / f"{name}.dat", stop=stop)
+    return measure.mean_frequency(data["time"], data["v(ringp)"] - data["v(ringn)"], 0.0, start=settle)
 
 
 def preset_frequencies(inputs, levels, preset):
@@ -233,6 +242,49 @@ def core_body(probe=True, top=None):
     return "\n".join(body) + "\n", pumps
 
 
+def lockwin_input_stage(netlist_text):
+    """The lock window cut down to the devices whose gates are on its inputs, with the wire
+    loads of the nets they drive, as subcircuit lockwin_input.
+
+    Where nothing reads inwin, the block acts on the loop only through the load on ref, up
+    and dn. The devices come from the cell netlist, so a change to the cell reaches the
+    stand-in. inwin is left undriven, so 1 Mohm to vss keeps it defined.
+    """
+    cell = flatten.read_subcircuits(netlist_text).get("lockwin")
+    if cell is None:
+        raise ValueError("no complete .subckt lockwin in the cell netlist")
+    ports, lines = cell.ports, cell.lines
+    inputs, supplies = {"ref", "up", "dn"}, {"vdd", "vss"}
+    if {port.lower() for port in ports} != inputs | supplies | {"inwin"}:
+        raise ValueError(f"lockwin has ports {' '.join(ports)}, not ref up dn inwin vdd vss")
+    devices = [line for line in lines if line[0] in "nN" and line.split()[2].lower() in inputs]
+    gated = {line.split()[2].lower() for line in devices}
+    if gated != inputs:
+        raise ValueError(f"lockwin: no device gate on {', '.join(sorted(inputs - gated))}")
+    driven = {node.lower() for line in devices for node in line.split()[1:5:2]} - inputs - supplies
+    loads = [line for line in lines if line[0] in "cC" and line.split()[1].lower() in driven]
+    if {line.split()[1].lower() for line in loads} != driven:
+        raise ValueError(f"lockwin: no wire load on every net of its input stage ({', '.join(sorted(driven))})")
+    return "\n".join([f".subckt lockwin_input {' '.join(ports)}", *devices, *loads,
+                      "rinwin inwin vss 1meg", ".ends lockwin_input"]) + "\n"
+
+
+def with_lockwin_input(text):
+    """text with its one lock window instance turned into the input stage."""
+    text, count = re.subn(r"^(x\S*\s.*\s)lockwin\s*$", r"\1lockwin_input", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise ValueError(f"the top level holds {count} lockwin instances, one expected")
+    return text
+
+
+def core_deck_body(inputs, probe=True):
+    """core_body with the lock window by its input stage, for decks in which nothing reads inwin."""
+    body, pumps = core_body(probe)
+    stage = lockwin_input_stage(Path(inputs["netlist"]).read_text())
+    return stage + with_lockwin_input(body), pumps
+
+
 def ring_loads():
     # the ring's tails on vbn and symmetric loads on vbp, the cells held still
     return "".join(f"xringload{index} vdd vss ringload{index}p ringload{index}n vbp vbn vdd vss delay_cell\n"
@@ -240,15 +292,21 @@ def ring_loads():
 
 
 def compare_deck(inputs, levels, vctrl, offset, name, step=COMPARE_STEPS[0]):
-    """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle."""
-    body, pumps = core_body()
+    """Reference and fb_clk at 250 MHz, fb_clk `offset` behind, pumps released after the settle.
+
+    The supplies ramp up from zero with vctrl, vbp and vbn on their capacitors at the bias
+    levels, and no operating point is taken. The operating point of this deck went NaN in the
+    kit's model at ss and -40 C and at ff, and which initial conditions let it converge changed
+    with vctrl. At tt the pump currents came out within 0.01 % of those from the operating point.
+    """
+    body, pumps = core_deck_body(inputs)
     ref_start = CORE_SETTLE + PERIOD / 4
     stop = ref_start + (CORE_CYCLES + 0.5) * PERIOD
     release = ref_start - PERIOD / 2
     deck = f"""
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 100p {{vdd}})
 vground vss 0 0
-vbench vbench 0 {{vdd}}
+vbench vbench 0 pwl(0 0 100p {{vdd}})
 vref ref_src 0 pulse(0 {{vdd}} {ref_start:.6e} 20p 20p {PERIOD / 2:.6e} {PERIOD:.6e})
 xref_drv ref_src ref_clk vbench 0 bench_driver
 vfb fb_src 0 pulse(0 {{vdd}} {ref_start + offset:.6e} 20p 20p {PERIOD / 2:.6e} {PERIOD:.6e})
@@ -268,9 +326,8 @@ rclk_out clk_out 0 1meg
 """
     saves = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vbp)", "v(up)", "v(dn)"]
     saves += [f"i(vprobe_{instance})" for instance, _ in pumps]
-    tran = f"tran 1p {stop:.6e} 0 {step:.1e}"
-    options = f".options method=trap\n{CORE_OPTIONS}"
-    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat", options), pumps, stop
+    tran = f"tran 1p {stop:.6e} 0 {step:.1e} uic"
+    return _head(inputs, "detector and pumps") + deck + _control(tran, saves, f"{name}.dat"), pumps, stop
 
 
 def _comparisons(data, vdd, pumps):
@@ -374,7 +431,7 @@ def vbp_impedance(inputs, vctrl, name="impedance"):
 
 
 def _vbp_impedance(inputs, vctrl, name):
-    body, _ = core_body(probe=False)
+    body, _ = core_deck_body(inputs, probe=False)
     deck = f"""
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -396,7 +453,7 @@ rclk_out clk_out 0 1meg
     # c1 sits on the held vctrl, so it is shorted and only c2 and the devices remain at vbp
     saves = ["v(vbp)", "v(vbn)"]
     analysis = "ac dec 20 1e4 1e11"
-    ngspice.run(_head(inputs, "impedance at vbp") + deck + _control(analysis, saves, f"{name}.dat", CORE_OPTIONS),
+    ngspice.run(_head(inputs, "impedance at vbp") + deck + _control(analysis, saves, f"{name}.dat", ""),
                 name, inputs["folder"])
     data = read_wrdata_complex(inputs["folder"] / f"{name}.dat")
     return fit_impedance(data["frequency"], data["v(vbp)"], data["v(vbn)"])

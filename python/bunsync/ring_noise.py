@@ -20,16 +20,17 @@ COMPLEMENT = {"n1p": "n1n", "n2p": "n2n", "outp": "outn", "n1n": "n1p", "n2n": "
 
 # kick run
 # At tt's 5.0 GHz point 20 kicks 3.0 periods apart gave the ring's integrated phase noise
-# within 0.1 % of 24 kicks 3.6 periods apart.
+# within 0.1 % of 24 kicks 3.6 periods apart. 2.5 periods still leave a clean edge between
+# kicks after the guard.
 KICKS = 20
 KICK_CHARGE = 0.4e-15
 KICK_WIDTH = 2e-12
-KICK_SPACING = 3.0
+KICK_SPACING = 2.5
 GUARD = 1.5
 STEPS_PER_CYCLE = 200
 HARMONICS = 4
 # the ring's period settles to 0.001 ps within 1.5 ns of its start
-SETTLE = 2e-9
+SETTLE = 1.5e-9
 
 # period estimate, about 100 steps a cycle at 5 ghz; 4 ps stopped on a time step at ff
 FREE_STEP = 2e-12
