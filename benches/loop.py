@@ -636,10 +636,15 @@ def slipped_cycles(errors):
     return [int(index) for index in np.flatnonzero(np.isnan(np.asarray(errors, dtype=float)))]
 
 
+def picoseconds(errors):
+    """Edge errors in ps, with "slip" where a reference edge has no fb_clk edge within half a period."""
+    return ", ".join("slip" if math.isnan(error) else f"{error * 1e12:.1f}" for error in errors)
+
+
 def trajectories(label, run, modelled):
-    print(f"{label} phase error by cycle, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in run))
+    print(f"{label} phase error by cycle, ps: " + picoseconds(run))
     if modelled is not None:
-        print("model from the same state, ps: " + ", ".join(f"{error * 1e12:.1f}" for error in modelled))
+        print("model from the same state, ps: " + picoseconds(modelled))
 
 
 def main():
@@ -729,9 +734,9 @@ def main():
           "stage, ring and dividers behavioural, schematic")
     print(f"settling_cycles = {settling['cycles']}")
     print("acquisition phase error by cycle, ps: "
-          + ", ".join(f"{error * 1e12:.1f}" for error in settling["acquisition"]))
+          + picoseconds(settling["acquisition"]))
     print("model from the start of the acquisition, ps: "
-          + ", ".join(["missed"] + [f"{error * 1e12:.1f}" for error in acquired]))
+          + ", ".join(["missed", picoseconds(acquired)]))
     print(f"settling_release_error_ps = {state['error'] * 1e12:.1f}")
     print(f"settling_release_vctrl_v = {state['vctrl']:.4f}")
     print(f"settling_release_ghz = {state['frequency'] / 1e9:.4f}")

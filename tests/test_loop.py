@@ -327,3 +327,7 @@ def test_settling_run_that_fails_at_every_start_stops(tmp_path, monkeypatch):
 def test_slipped_cycles_are_the_missing_errors():
     assert loop.slipped_cycles([3e-10, np.nan, -2e-10, np.nan, 1e-12]) == [1, 3]
     assert loop.slipped_cycles([3e-10, -2e-10]) == []
+
+
+def test_errors_print_in_picoseconds_with_slips_named():
+    assert loop.picoseconds([2.5e-10, np.nan, -1.04e-11]) == "250.0, slip, -10.4"

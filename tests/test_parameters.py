@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -318,3 +319,28 @@ def test_ring_run_measured_from_its_own_start(ring_inputs, monkeypatch):
                                               settles=[1.0e-9, 0.2e-9])
     assert frequencies[0] == pytest.approx(4e9, rel=1e-3, abs=0)
     assert frequencies[1] < 3.8e9
+
+
+# core decks
+
+def core_inputs(tmp_path):
+    return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": Path("spice/lockwin.sp").resolve(),
+            "vdd": 0.7}
+
+
+def test_comparison_deck_starts_powered_up_from_zero(tmp_path):
+    levels = {"vctrl": np.array([0.2, 0.4]), "vbp": np.array([0.3, 0.4]), "vbn": np.array([0.25, 0.35])}
+    deck, pumps, _ = parameters.compare_deck(core_inputs(tmp_path), levels, 0.3, 300e-12, "lag")
+    assert pumps == [("xcp1", "vctrl"), ("xcp2", "vbp")]
+    assert "vsupply vdd 0 pwl(0 0 100p {vdd})" in deck and "vbench vbench 0 pwl(0 0 100p {vdd})" in deck
+    assert ".ic v(vctrl)=0.30000 v(vbp)=0.35000 v(vbn)=0.30000" in deck
+    assert next(line for line in deck.splitlines() if line.startswith("tran ")).endswith(" uic")
+    assert "rshunt" not in deck
+
+
+def test_core_decks_stand_the_lock_window_in(tmp_path):
+    levels = {"vctrl": np.array([0.2, 0.4]), "vbp": np.array([0.3, 0.4]), "vbn": np.array([0.25, 0.35])}
+    deck, _, _ = parameters.compare_deck(core_inputs(tmp_path), levels, 0.3, -300e-12, "lead")
+    instances = [line for line in deck.splitlines() if line.lower().startswith("xlockwin")]
+    assert instances == ["xlockwin ref_clk up dn inwin vdd vss lockwin_input"]
+    assert deck.count(".subckt lockwin_input") == 1

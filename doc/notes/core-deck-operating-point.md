@@ -29,9 +29,9 @@ The 0.266 V deck is the one that the loop bench wrote at ss_cold, where the 5.0 
 
 ## At slow and cold
 
-`signoff sim signoff/bunsync.toml loop --corner ss_cold` (schematic, run loop_sscold_3) found every operating point. Its extraction chose band 7 with a preset frequency of 3.263 GHz, put the 5.0 GHz point at vctrl 0.2676 V, and gave Kvco −34.29 GHz/V, icp1 −111.41 µA, R 423 Ω, C2 12.92 pF, a model bandwidth of 16.02 MHz with ζ 1.01, and a predicted lock 85 cycles after release. The settling run (124 cycles, powered up from zero after its operating point failed) slipped cycles during the acquisition and at cycles 4, 9, 16 and 24 after release, then locked at cycle 90 with a static phase error of 3.05 ps. The ring ran 3.72 GHz at release. The transistor run counted exactly 20 clk_out edges in each of its 10 fb_clk periods and corrected a 289.6 ps lag, with a model error of 1.3 % over it and 3.030 mW of power. The bench then failed with "settling run: the loop slipped cycles after release (4 reference edges without an fb_clk edge within half a period), so model_error_pct is not given". The run was made before the bench learnt to print the slips; its figures above are those that the bench as committed printed when its last step was rerun on the same data.
+`signoff sim signoff/bunsync.toml loop --corner ss_cold` (schematic, run loop_sscold_4) found every operating point. Its extraction chose band 7 with a preset frequency of 3.263 GHz, put the 5.0 GHz point at vctrl 0.2676 V, and gave Kvco −34.29 GHz/V, icp1 −111.41 µA, R 423 Ω, C2 12.92 pF, a model bandwidth of 16.02 MHz with ζ 1.01, and a predicted lock 85 cycles after release. The settling run (124 cycles, powered up from zero after its operating point failed) slipped cycles during the acquisition and at cycles 4, 9, 16 and 24 after release, then locked at cycle 90 with a static phase error of 3.05 ps. The ring ran 3.72 GHz at release. The transistor run counted exactly 20 clk_out edges in each of its 10 fb_clk periods and corrected a 289.6 ps lag, with a model error of 1.3 % over it and 3.030 mW of power. The bench printed these figures and failed with "settling run: the loop slipped cycles after release (4 reference edges without an fb_clk edge within half a period), so model_error_pct is not given". It took 622 s of CPU (fitting 66 s, settling run 297 s, transistor run 259 s). The trajectories now print a slipped cycle as "slip" instead of nan, which was checked on the same run's data with ngspice left out.
 
-The slips come from the preset, not from the bench: the 5.0 GHz point lies 35 % above band 7's preset frequency at this corner (design review DR27).
+The slips come from the preset, since band 7's preset frequency lies 35 % below the 5.0 GHz point at this corner (design review DR27).
 
 ## Not fixed
 
