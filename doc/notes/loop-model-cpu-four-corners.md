@@ -1,6 +1,6 @@
 # CPU time of the loop and model benches at four corners
 
-CI runs every bench at four corners, and the loop and model benches are the largest costs. The model bench now runs within its share at tt. The loop bench does not: its settling run and transistor run were left as they were, and together they take about 420 to 480 s at tt on this machine, above the 340 s that the architecture's budget allows. Every figure that both benches print stayed within its last printed digit or two at tt, and all the cuts below are the same at every corner.
+CI runs every bench at four corners, and the loop and model benches are the largest costs. The model bench now runs within its share at tt. The loop bench does not, since its settling run and transistor run were left as they were and together take about 420 to 480 s at tt on this machine, above the 340 s that the architecture's budget allows. Every figure that both benches print stayed within its last printed digit or two at tt, and all the cuts below are the same at every corner.
 
 ## What was cut
 
@@ -59,9 +59,9 @@ The settling and transistor decks are the same before and after at tt (their coe
 
 At tt every figure that the model bench prints is the one before within its last digit or two. The largest changes are bandwidth_mhz at N = 20 (16.318 to 16.312 MHz, −0.04 %), icp1 (−107.338 to −107.326 µA) and rj_bias_replica_ps (1.814 to 1.813 ps). rj_ps (3.297 ps) and every other noise share, every f_preset but band 6 (5.0928 to 5.0929 GHz), every peaking and ζ within 0.001 did not move.
 
-At tt the loop bench printed the same lock_cycles (31), phase_error_ps (3.57), power_mw (3.237) and model_error_pct (3.2, 1.1 for the transistor run). Over every cycle of the settling and transistor runs and of the model's trajectories the largest change was 0.2 ps, and 0.7 ps in the model's acquisition. kv, icp and the model bandwidth moved in their last digit.
+At tt the loop bench printed the same lock_cycles (31), phase_error_ps (3.57), power_mw (3.237) and model_error_pct (3.2, 1.1 for the transistor run). Over every cycle of the settling and transistor runs and of the model's trajectories the largest change was 0.2 ps, and 0.7 ps in the model's acquisition. kv, icp and the model bandwidth moved in their last digit. The relock bench, which shares the extraction, printed 56, 192 and 146 cycles at tt after the change (run relock_tt), as in the README.
 
-At ff the model bench (model_ff_before against model_ff_after) took 178 s against 157 s (0.88), with three ring runs made again at 2 ps in both. icp1 moved by 0.06 % (−164.665 to −164.771 µA), more than at tt, which is within the 0.13 % by which the comparisons' cycles differ (design note "CPU time of the model bench"), and the bandwidths rose by 0.08 % at most (18.368 to 18.383 MHz at N = 20). Peaking moved by 0.002 dB at most, ζ by 0.001, and rj_ps (2.543 ps) and every noise share but the flicker-scaled ones (2.952 to 2.951 ps and 5.585 to 5.583 ps) did not move. The loop bench was not run at a second corner before the change. LOOP_FF
+At ff the model bench (model_ff_before against model_ff_after) took 178 s against 157 s (0.88), with three ring runs made again at 2 ps in both. icp1 moved by 0.06 % (−164.665 to −164.771 µA), more than at tt, which is within the 0.13 % by which the comparisons' cycles differ (design note "CPU time of the model bench"), and the bandwidths rose by 0.08 % at most (18.368 to 18.383 MHz at N = 20). Peaking moved by 0.002 dB at most, ζ by 0.001, and rj_ps (2.543 ps) and every noise share but the flicker-scaled ones (2.952 to 2.951 ps and 5.585 to 5.583 ps) did not move. The loop bench was not run at a second corner before the change on this machine. At ff after the change (run loop_ff_after) it printed lock_cycles 23, phase_error_ps 2.01, power_mw 4.999 and model_error_pct 7.1 (1.5 for the transistor run), against 23, 2.01, 5.00 and 7.0 (1.5) in the README's CI run of 16bdf20, whose loop bench and circuits are those of the tree before the change. The settling run completed at 3 ps, and the bench took 449 s (fitting 55 s, settling run 178 s, transistor run 216 s).
 
 ## At slow and cold
 
