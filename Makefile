@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco chain modeswitch spur model relock lostref duty
+BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco margin chain modeswitch spur model relock lostref duty
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
@@ -78,16 +78,16 @@ plots: venv
 $(addprefix bench-,$(BLOCKS)): bench-%: venv
 	signoff sim signoff/bunsync.toml $* --corner tt
 
-# the logic bench's band tables, from the vco bench at each corner in turn (about 12 CPU minutes each)
+# the logic bench's band tables, from the vco bench at each corner in turn (about 2 CPU minutes each)
 band-tables: venv
 	@for corner in tt ss ff ss_cold; do tests/cases/band_tables/generate.sh $$corner build/band_tables/$$corner || exit 1; done
 
-# the logic bench's loop parameters, from the model bench at each corner in turn (about 5 CPU minutes each)
+# the logic bench's loop parameters, from the model bench at each corner in turn (about 2.5 CPU minutes each)
 loop-parameters: venv
 	python3 tests/cases/band_tables/generate_loop.py --out build/loop_parameters
 
 # the exported model's parameter sets, from the model and vco benches at each corner in turn
-# (about 8 CPU minutes a corner)
+# (about 5 CPU minutes a corner)
 model-export: venv
 	python3 python/bunsync/corners/generate.py --out build/model_export
 
