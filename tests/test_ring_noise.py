@@ -212,3 +212,118 @@ def test_ring_phase_noise_fails_when_the_run_leaves_no_data(tmp_path, monkeypatc
               "corner": "tt"}
     with pytest.raises(SimulationError):
         ring_noise.ring_phase_noise(inputs, 7, 0.33, FREQS)
+
+
+# frozen stage operating points
+
+def write_op(path, values):
+    names = ["vdd", "hp", "hp#branch", "a$poly$hs#branch_1_0", *values]
+    numbers = [0.7, 3e-4, 1e-3, 0.0, *values.values()]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.8e}" for v in numbers) + "\n")
+
+
+def test_operating_point_reads_node_voltages_only(tmp_path):
+    write_op(tmp_path / "op.txt", {"outn": 0.29, "n.xdut.ncla1a#di": -5900.6})
+    voltages = ring_noise.read_operating_point(tmp_path / "op.txt")
+    assert voltages == {"vdd": 0.7, "outn": pytest.approx(0.29, rel=1e-12), "n.xdut.ncla1a#di": -5900.6}
+
+
+def test_operating_point_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        ring_noise.read_operating_point(tmp_path / "absent.txt")
+    (tmp_path / "text.txt").write_text("vdd outn\n0.7 abc\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_operating_point(tmp_path / "text.txt")
+    (tmp_path / "short.txt").write_text("vdd outn\n0.7\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_operating_point(tmp_path / "short.txt")
+    (tmp_path / "header.txt").write_text("vdd outn\n")
+    with pytest.raises(SimulationError):
+        ring_noise.read_operating_point(tmp_path / "header.txt")
+
+
+def test_stray_nodes_worst_first_in_either_order():
+    assert ring_noise.stray_nodes({"a": 0.0, "b": 0.7, "c": 0.35}, 0.7) == []
+    assert ring_noise.stray_nodes({"a": -0.09, "b": 0.79}, 0.7) == []
+    low, high = {"low": -5900.0}, {"high": 0.95}
+    assert ring_noise.stray_nodes({**low, **high, "ok": 0.3}, 0.7) == ["low", "high"]
+    assert ring_noise.stray_nodes({**high, **low, "ok": 0.3}, 0.7) == ["low", "high"]
+    assert ring_noise.stray_nodes({"a": -0.11}, 0.7) == ["a"]
+    assert ring_noise.stray_nodes({"a": 0.81}, 0.7) == ["a"]
+    assert ring_noise.stray_nodes({"a": 0.3, "b": float("nan")}, 0.7) == ["b"]
+    with pytest.raises(ValueError):
+        ring_noise.stray_nodes({}, 0.7)
+
+
+def frozen_run(tmp_path, monkeypatch, stray_until):
+    """Stands in for ngspice: each run writes every pending point's op, with point 1 off the rails
+    under the first stray_until means."""
+    runs = []
+
+    def run(deck, name, folder):
+        indices = [int(line.split("_")[-2]) for line in deck.splitlines() if line.endswith("_op.txt all")]
+        runs.append((name, indices))
+        for index in indices:
+            bad = index == 1 and len(runs) <= stray_until
+            write_op(folder / f"t_{index}_op.txt", {"outn": 0.3, "xdut.clamid1": -5900.0 if bad else 0.63})
+        return folder / f"{name}.log"
+
+    monkeypatch.setattr(ring_noise.ngspice, "run", run)
+    inputs = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "vdd": 0.7}
+    points = np.full((3, 6), 0.3)
+    return runs, lambda: ring_noise._solve_frozen(inputs, points, tmp_path, "t")
+
+
+def test_frozen_point_off_the_rails_is_solved_again(tmp_path, monkeypatch):
+    runs, solve = frozen_run(tmp_path, monkeypatch, 1)
+    solve()
+    assert runs == [("t_frozen", [0, 1, 2]), ("t_frozen_1", [1])]
+
+
+def test_frozen_point_off_the_rails_under_every_means_fails(tmp_path, monkeypatch):
+    runs, solve = frozen_run(tmp_path, monkeypatch, len(ring_noise.FROZEN_MEANS))
+    with pytest.raises(SimulationError, match="bias point 1"):
+        solve()
+    assert len(runs) == len(ring_noise.FROZEN_MEANS)
+
+
+def test_frozen_rerun_holds_only_the_stray_points(tmp_path):
+    inputs = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp", "vdd": 0.7}
+    points = np.arange(18, dtype=float).reshape(3, 6) / 100
+    deck = ring_noise._frozen_deck(inputs, points, tmp_path, "t", [1], ring_noise.FROZEN_MEANS[1])
+    assert ".options noopiter gminsteps=20" in deck
+    assert "alter vinp dc = 0.060000" in deck
+    assert "alter vinp dc = 0.000000" not in deck
+    assert deck.count("noise v(") == 3
+    assert "setplot noise1" in deck and "setplot noise5" in deck
+
+
+def write_stage(folder, tag, devices, count=1):
+    names = ["frequency", "inoise_spectrum"]
+    for device in devices:
+        names += [f"onoise_{device}", f"onoise_{device}_1overf"]
+    for index in range(count):
+        for output in ("hp", "hn", "hs"):
+            rows = [[1e3, 1.0], [1e5, 1.0]]
+            for device, (total, flicker) in devices.items():
+                rows[0] += [total, flicker]
+                rows[1] += [total / 10, flicker / 10]
+            write_table(folder / f"{tag}_{index}_{output}.txt", names, rows)
+
+
+def test_stage_sources_accept_ordinary_noise(tmp_path):
+    devices = {f"n.xdut.m{k}": (3e-10, 2.9e-10) for k in range(10)}
+    write_stage(tmp_path, "t", devices)
+    thermal, flicker, slope = ring_noise._stage_sources(tmp_path, "t", 1)
+    white = np.sqrt(3e-10 ** 2 - 2.9e-10 ** 2)
+    assert thermal["n.xdut.m0"][0] == pytest.approx([white], rel=1e-6)
+    assert flicker["n.xdut.m0"][0] == pytest.approx([2.9e-10], rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [(0.2, 4.9e-8), (2e-8, 1.9e-8), (3e-9, 1e-10)])
+def test_stage_sources_fail_on_noise_past_the_sane_range(tmp_path, bad):
+    devices = {f"n.xdut.m{k}": (3e-10, 2.9e-10) for k in range(10)}
+    devices["n.xdut.ncla1a"] = bad
+    write_stage(tmp_path, "t", devices)
+    with pytest.raises(SimulationError, match="ncla1a"):
+        ring_noise._stage_sources(tmp_path, "t", 1)

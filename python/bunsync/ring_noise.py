@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
+from .lockwin import operating_point_failed
 from .blocks import loaded_ring, project_file
 from .waveform import SimulationError, read_wrdata
 
@@ -40,6 +41,18 @@ FREE_CYCLES = 8
 BIAS_POINTS = 24
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e5
+
+# At ss_cold a plain Newton start left one bias point on a false solution, the clamp's stack
+# midpoint at the low level and an internal node of its upper device near -5.9 kV, whose gate
+# current put 0.2 A/sqrt(Hz) into outn. Points whose nodes leave the rails are solved again,
+# first straight through gmin stepping, then through source stepping.
+FROZEN_MEANS = ("", ".options noopiter gminsteps=20", ".options noopiter srcsteps=20")
+RAIL_MARGIN = 0.1
+
+# Largest sane noise current of one device into an output at NOISE_LOW. The stage's devices
+# stay near 3e-10 A/sqrt(Hz) there, and their white part near 1e-11.
+MAX_TOTAL = 1e-8
+MAX_WHITE = 1e-9
 
 
 def _ring_deck(inputs, title, band, vctrl, step, stop, extra="", save=""):
@@ -256,7 +269,7 @@ def read_noise_table(path):
     return table
 
 
-def _frozen_deck(inputs, points, folder, tag):
+def _frozen_deck(inputs, points, folder, tag, indices, options=""):
     lines = [
         "ring noise, one stage frozen at the bias points of the cycle",
         f".include {inputs['header']}",
@@ -274,15 +287,17 @@ def _frozen_deck(inputs, points, folder, tag):
         "hp hp 0 vhp 1",
         "hn hn 0 vhn 1",
         "hs hs 0 poly(2) vhp vhn 0 1 1",
+        options,
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
     ]
     plot = 1
-    for index, point in enumerate(points):
-        for source, value in zip(("vinp", "vinn", "vhp", "vhn", "vbp", "vbn"), point):
+    for index in indices:
+        for source, value in zip(("vinp", "vinn", "vhp", "vhn", "vbp", "vbn"), points[index]):
             lines.append(f"alter {source} dc = {value:.6f}")
+        lines += ["op", f"wrdata {folder / f'{tag}_{index}_op.txt'} all"]
         for output in ("hp", "hn", "hs"):
             lines.append(f"noise v({output}) vinp lin 2 {NOISE_LOW:g} {NOISE_HIGH:g} 1")
             lines.append(f"setplot noise{plot}")
@@ -290,6 +305,74 @@ def _frozen_deck(inputs, points, folder, tag):
             plot += 2
     lines += [ngspice.DONE, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_operating_point(path):
+    """{node: voltage} of every node, internal ones included, from the wrdata of one op."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise SimulationError(f"operating point {path} is missing") from None
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise SimulationError(f"operating point {path} is not one row under its names")
+    try:
+        values = [float(value) for value in lines[1]]
+    except ValueError:
+        raise SimulationError(f"operating point {path} holds a value that is not a number") from None
+
+    # branch currents and the current-sensing outputs are not node voltages
+    voltages = {name: value for name, value in zip(lines[0], values)
+                if "#branch" not in name and "$" not in name and name not in ("hp", "hn", "hs")}
+    if not voltages:
+        raise SimulationError(f"operating point {path} names no node")
+    return voltages
+
+
+def stray_nodes(voltages, vdd, margin=RAIL_MARGIN):
+    """Nodes of an operating point that lie outside the rails by more than margin (V), worst first."""
+    if not voltages:
+        raise ValueError("an operating point needs at least one node")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd!r}")
+    excess = {name: max(-margin - value, value - vdd - margin) for name, value in voltages.items()}
+    for name, value in voltages.items():
+        if not np.isfinite(value):
+            excess[name] = np.inf
+    return [name for name in sorted(excess, key=excess.get, reverse=True) if excess[name] > 0]
+
+
+def _solve_frozen(inputs, points, folder, tag):
+    """Runs the frozen stage at every bias point, each under the first of FROZEN_MEANS that keeps its nodes on the rails."""
+    vdd = inputs["vdd"]
+    pending = list(range(len(points)))
+    for level, options in enumerate(FROZEN_MEANS):
+        name = f"{tag}_frozen" if level == 0 else f"{tag}_frozen_{level}"
+        for index in pending:
+            for suffix in ("op", "hp", "hn", "hs"):
+                (folder / f"{tag}_{index}_{suffix}.txt").unlink(missing_ok=True)
+        try:
+            ngspice.run(_frozen_deck(inputs, points, folder, tag, pending, options), name, folder)
+        except SimulationError:
+            log = folder / f"{name}.log"
+            if level + 1 == len(FROZEN_MEANS) or not log.is_file() or \
+                    not operating_point_failed(log.read_text(errors="replace")):
+                raise
+        stray = {}
+        for index in pending:
+            path = folder / f"{tag}_{index}_op.txt"
+            nodes = stray_nodes(read_operating_point(path), vdd) if path.is_file() else ["(no operating point)"]
+            if nodes:
+                stray[index] = nodes
+        if not stray:
+            return
+        pending = sorted(stray)
+        if level + 1 < len(FROZEN_MEANS):
+            print(f"{tag}: bias points {', '.join(map(str, pending))} left the rails "
+                  f"({stray[pending[0]][0]} first), solved again with {FROZEN_MEANS[level + 1]}")
+    index = pending[0]
+    raise SimulationError(f"{tag}: bias point {index} has no operating point within the rails "
+                          f"under any means; {', '.join(stray[index][:3])} lie outside")
 
 
 def _stage_sources(folder, tag, count):
@@ -310,6 +393,19 @@ def _stage_sources(folder, tag, count):
         pink = {output: np.array([table[device][1] for table in tables[output]]) for output in tables}
         white = {output: np.sqrt(np.clip(total[output][:, 0] ** 2 - pink[output][:, 0] ** 2, 0, None))
                  for output in tables}
+
+        # a false operating point shows as noise far past any the stage makes
+        for output in tables:
+            worst = int(np.argmax(total[output][:, 0]))
+            if total[output][worst, 0] > MAX_TOTAL:
+                raise SimulationError(
+                    f"noise tables of {tag}: {device} puts {total[output][worst, 0]:.3g} A/sqrt(Hz) into "
+                    f"{output} at bias point {worst}, past the sane {MAX_TOTAL:g}")
+            worst = int(np.argmax(white[output]))
+            if white[output][worst] > MAX_WHITE:
+                raise SimulationError(
+                    f"noise tables of {tag}: {device} puts {white[output][worst]:.3g} A/sqrt(Hz) of white noise "
+                    f"into {output} at bias point {worst}, past the sane {MAX_WHITE:g}")
         thermal[device] = signed_amplitudes(white["hp"], white["hn"], white["hs"])
         flicker[device] = signed_amplitudes(pink["hp"][:, 0], pink["hn"][:, 0], pink["hs"][:, 0])
 
@@ -404,7 +500,7 @@ def ring_phase_noise(inputs, band, vctrl, freqs, folder=None):
     points = np.column_stack([np.interp(sample, t, data[name]) for name in names])
 
     # stage 2 frozen at each point
-    ngspice.run(_frozen_deck(inputs, points, folder, tag), f"{tag}_frozen", folder)
+    _solve_frozen(inputs, points, folder, tag)
     thermal, flicker, slope = _stage_sources(folder, tag, BIAS_POINTS)
     isf_p = isf_value(coefficients, phase)
     isf_n = isf_value(coefficients, phase - np.pi)
