@@ -343,7 +343,7 @@ def stray_nodes(voltages, vdd, margin=RAIL_MARGIN):
 
 
 def _solve_frozen(inputs, points, folder, tag):
-    """Runs the frozen stage at every bias point, each under the first of FROZEN_MEANS that keeps its nodes on the rails."""
+    """Runs the frozen stage at every bias point, each under the first means that keeps it on the rails."""
     vdd = inputs["vdd"]
     pending = list(range(len(points)))
     for level, options in enumerate(FROZEN_MEANS):

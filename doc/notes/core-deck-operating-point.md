@@ -36,3 +36,25 @@ The slips come from the preset, since band 7's preset frequency lies 35 % below 
 ## Not fixed
 
 The model bench's path deck (the ring driving both converters, the buffer and the dividers) and its frozen-edge deck in python/bunsync/noise.py still set the 1 GΩ shunt. Without it the tt path deck lost its operating point with the ff and ss_cold models, also without the dividers, the buffer or the detector, and the frozen-edge deck failed 93 analyses with the ff models. The path deck would need a start powered up from zero with the bias generator settled, and the frozen deck a start for each frozen instant, and neither was built or checked.
+
+## Frozen stage of the ring noise estimate
+
+The model bench at ss_cold printed rj_ps = 2015085068 ps, all of it from the ring's thermal noise. The estimate freezes one delay cell at 24 bias points of the cycle and runs .noise at each. At bias point 5 of band 6 (vctrl 0.2302 V, outn held at 0.287 V) the plain Newton start converged on a false solution. The clamp's stack midpoint (clamid1) sat at 0.337 V instead of 0.634 V, an internal node of its upper device (ncla1a) lay near −5.9 kV, and that device's gate tunnelling current put 0.2 A/√Hz into outn. The same point solved straight through gmin stepping (`.options noopiter gminsteps=20`) or through source stepping lands on the true solution. The other 23 points were correct, but the false one also set the ring's flicker figure, which fell from 1.148 ps to 0.113 ps once it was solved again.
+
+The frozen deck now writes every node of each point's operating point, internal nodes included. A point with a node more than 0.1 V outside the rails is run again, first through gmin stepping with noopiter, then through source stepping, and a point that no means brings within the rails fails the bench. A device whose noise current into an output passes 1e-8 A/√Hz at 1 kHz, or whose white part passes 1e-9 A/√Hz, also fails the bench, since the stage's devices stay near 3e-10 and 1e-11 A/√Hz there.
+
+The model bench (`signoff sim signoff/bunsync.toml model`, schematic) gave after the change:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| band and vctrl at 5.0 GHz | 5, 0.2799 V | 6, 0.2302 V |
+| bias points solved again | none | point 5, by gmin stepping |
+| rj_ps | 2.803 | 2.457 |
+| rj_ring_thermal_ps | 1.704 | 1.294 |
+| rj_ring_flicker_ps | 0.089 | 0.113 |
+| rj_flicker_x10_ps, rj_flicker_x100_ps | 3.366, 6.785 | 3.369, 8.033 |
+| bandwidth at N = 10, 12, 16, 20 (MHz) | 17.008, 17.082, 16.431, 16.467 | 16.682, 16.601, 15.212, 14.581 |
+| peaking at N = 10, 12, 16, 20 (dB) | 1.863, 1.884, 2.098, 2.096 | 1.702, 1.725, 2.023, 2.059 |
+| cpu_s | 145 | 211 |
+
+The ASAP7 cards set no noise parameters, so every flicker figure here rests on the BSIM-CMG defaults.
