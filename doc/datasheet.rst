@@ -57,6 +57,13 @@ Operating conditions
      - 0.735 V
      - −40 °C
      - −20 %, −15 %
+   * - ss_cold
+     - slow
+     - 0.665 V
+     - −40 °C
+     - +20 %, +15 %
+
+At 0.665 V the ring's overdrive is small and slow silicon runs slowest when cold, so the slow process is held at both ends of the temperature range.
 
 Block diagram
 -------------

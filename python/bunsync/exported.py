@@ -20,7 +20,7 @@ from .noise import Spectrum
 from .plant import LoopPlant, check_band_order, with_reach
 
 FOLDER = Path(__file__).resolve().parent / "corners"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "ss_cold")
 FORMAT = 1
 
 LOOP_UNITS = {"icp1": "A", "icp2": "A", "c1": "F", "c2": "F", "r": "Ohm", "kv": "Hz/V", "kp": "Hz/V",
@@ -241,7 +241,7 @@ def path(corner):
 
 
 def load(corner):
-    """The parameter set of a corner (tt, ss, ff) shipped with the package."""
+    """The parameter set of a corner (tt, ss, ff, ss_cold) shipped with the package."""
     return read(path(corner))
 
 

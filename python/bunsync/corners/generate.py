@@ -104,7 +104,7 @@ def corner_document(out, corner, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description="the exported model's parameter sets from the model and vco "
-                                                 "benches at tt, ss and ff")
+                                                 "benches at tt, ss, ff and ss_cold")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_export",
                         help="run folders, CORNER/model and CORNER/vco (default build/model_export)")
     parser.add_argument("--run", action="append", choices=exported.CORNERS,

@@ -1,14 +1,14 @@
 # Parameter sets of the exported loop model
 
-tt.json, ss.json and ff.json each hold the loop model's parameters at one corner, and `bunsync.exported.load(corner)` builds the model's linear and large-signal faces from them (python/bunsync/model.py and plant.py). Every file here is generated, and each names the script that wrote it. Do not edit them by hand.
+tt.json, ss.json, ff.json and ss_cold.json each hold the loop model's parameters at one corner, and `bunsync.exported.load(corner)` builds the model's linear and large-signal faces from them (python/bunsync/model.py and plant.py). Every file here is generated, and each names the script that wrote it. Do not edit them by hand.
 
 ## Generation
 
-`make model-export` runs generate.py, which runs `signoff sim signoff/bunsync.toml model --corner CORNER` and then the vco bench at the same corner, for tt, ss and ff in turn, on the schematic blocks (about 8 CPU minutes a corner). The runs go to build/model_export/CORNER/model and build/model_export/CORNER/vco.
+`make model-export` runs generate.py, which runs `signoff sim signoff/bunsync.toml model --corner CORNER` and then the vco bench at the same corner, for tt, ss, ff and ss_cold in turn, on the schematic blocks (about 5 CPU minutes a corner). The runs go to build/model_export/CORNER/model and build/model_export/CORNER/vco.
 
 The model bench writes model_parameters.json into its run folder. It holds the one extraction of the loop's parameters (python/bunsync/parameters.py) at each N, the preset switch and its release step, and the device-noise sources of the bench's jitter estimate at N = 20. The script adds the vco bench's tuning curves, usable control range and reach, and the sequencer's QUIET_CYCLES and ALIGN_CYCLES read from rtl/bunsync_seq.sv. It then writes CORNER.json, and model_CORNER_figures.txt and vco_CORNER_figures.txt with the `name = value` lines that the two runs printed. The script copies and combines, and recomputes no figure. A run that failed or did not finish, a preset level on which the two benches disagree, or a set that does not load stops it before any file is written.
 
-`--run CORNER` (repeatable) runs the benches at that corner only and reads the other corners' earlier runs in the same folder, and `--no-run` reads all three.
+`--run CORNER` (repeatable) runs the benches at that corner only and reads the other corners' earlier runs in the same folder, and `--no-run` reads all four.
 
 ## Format
 
