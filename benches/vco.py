@@ -11,6 +11,7 @@ from scipy.interpolate import PchipInterpolator
 
 from bunsync import measure, ngspice
 from bunsync.blocks import loaded_ring, preset_level
+from bunsync.lockwin import operating_point_failed
 from bunsync.waveform import SimulationError, read_wrdata
 
 BANDS = range(8)
@@ -23,10 +24,11 @@ SWEEP_STOP = 0.6
 SWEEP_STEP = 0.005
 
 # Each band runs twice, each run from its own operating point. vbn falls by slewing on the bias
-# amplifier's output whatever the ramp (about 55 mV/ns at ss and 85 mV/ns at tt with vctrl stepped to
-# the top), and most steeply just above the low end. The lower run therefore steps vctrl from under
-# the low end to the top and lets vbn slew until it should have passed the preset point. Every period
-# is placed by its own vbn, so the lag costs nothing. The upper run starts under the preset point, or
+# amplifier's output whatever the ramp (about 50 mV/ns at ss, 70 at ss_cold, 100 at tt and 180 at ff
+# with vctrl stepped to the top), and most steeply just above the low end. The lower run therefore
+# steps vctrl from under the low end to the top and lets vbn slew until it should have passed the
+# preset point. VBN_SLEW sets the first pair's lower runs, and the later ones take the slew that
+# those runs gave. Every period is placed by its own vbn, so the lag costs nothing. The upper run starts under the preset point, or
 # under where the lower run ended if that lies lower, and ramps to the top at a rate and time step
 # set by the band's frequency, since the slow bands run below 1 GHz at the top and need few steps.
 VBN_MARGIN = 0.04
@@ -35,14 +37,26 @@ MIN_MARGIN = 0.002
 EDGE_START = 0.3e-9
 SETTLE = 0.5e-9
 JUMP = 50e-12
-VBN_SLEW = 65e6
+VBN_SLEW = 45e6
 STEP = 2e-12
+
+# The lower run holds its start until this many periods of the band have passed EDGE_START, so
+# that three-period averages reach under the low end, and runs on for LAG_PERIODS of the band at
+# the preset point after vbn should have passed it, since a period is placed at its middle. A
+# slow band runs only one or two periods in SETTLE at tt, and at ss_cold band 0's last period
+# lay 34 mV under the preset point without the lag.
+HOLD_PERIODS = 4
+LAG_PERIODS = 2
 
 OVERLAP = 0.04
 JOIN_GAP = 0.002
+JOIN_SKIP = 3
 RAMP_MARGIN_TOP = 0.03
 TOP_GRID = 0.01
 TOP_LAG = 0.8e-9
+# vbn's lag near the top grows as the bias amplifier slows, to about 1.2 ns at ss, where the lower
+# runs' vbn slewed at half its rate at tt, so TOP_LAG grows by TOP_LAG_SLEW over that slew
+TOP_LAG_SLEW = 100e6
 TOP_CYCLES = 2.5
 TOP_SPACING = 15e-3
 TOP_RATE = 50e6
@@ -55,6 +69,10 @@ MIN_STEPS_PER_CYCLE = 45
 # 2.8 ps (note "Step bound of the vco bench's ramps"). Every ring run therefore falls back to
 # finer bounds down to STEP when it stops that way.
 MAX_STEP = 5e-12
+
+# at ff runs at the 2 ps bound stopped on too small a step at their very last time point, so the
+# last retry runs at a finer bound
+LAST_STEP = 1.5e-12
 
 # power is read from a run held at the 5 ghz point, since the bias generator's supply current
 # follows the ramp rate
@@ -145,9 +163,15 @@ def picoseconds(time):
     return round(time * 1e12) * 1e-12
 
 
-def on_grid(time, step):
-    # ngspice can stop on too small a step when the run ends just past a step of its own
-    return round(np.ceil(time / step - 1e-6) * step * 1e13) * 1e-13
+def run_end(time, step):
+    """The first time at or after `time` that lies half a step past a whole number of steps, to 0.1 ps.
+
+    ngspice stopped on too small a step at the very end of band 6's upper run at ff with its end on
+    the 2 ps grid (5.196, 5.198 and 5.200 ns) and ran through with the end between steps (5.1985
+    and 5.199 ns). Band 4's lower run there still stopped that way with its end between steps, which
+    the retry at LAST_STEP covers.
+    """
+    return round((np.ceil(time / step - 0.5 - 1e-6) + 0.5) * step * 1e13) * 1e-13
 
 
 def ramp_start(dc, low):
@@ -159,18 +183,27 @@ def ramp_start(dc, low):
     return float(min(fine[inside[-1]], low - MIN_MARGIN))
 
 
-def lower_ramp(dc, start, preset, top, step=STEP):
+def lower_ramp(dc, start, preset, top, step=STEP, period=None, vdd=None, slew=VBN_SLEW):
+    """Hold at start, then a step to top, for as long as vbn needs at `slew` to pass the preset point.
+
+    Given the band's expected period at start, the hold lasts HOLD_PERIODS of them after EDGE_START,
+    and the run goes on for LAG_PERIODS of the band at the preset point, scaled from that period by speed.
+    """
+    hold, lag = SETTLE, 0.0
+    if period is not None:
+        hold = picoseconds(max(SETTLE, EDGE_START + HOLD_PERIODS * period))
+        lag = LAG_PERIODS * period * speed(dc, start, vdd) / speed(dc, preset, vdd)
     fall = np.interp(start, dc["vctrl"], dc["vbn"]) - np.interp(preset, dc["vctrl"], dc["vbn"])
-    end = on_grid(SETTLE + JUMP + fall / VBN_SLEW, step)
-    return Ramp([(0.0, start), (SETTLE, start), (picoseconds(SETTLE + JUMP), top), (end, top)], step, EDGE_START)
+    end = run_end(hold + JUMP + fall / slew + lag, step)
+    return Ramp([(0.0, start), (hold, start), (picoseconds(hold + JUMP), top), (end, top)], step, EDGE_START)
 
 
-def upper_ramp(begin, high, frequency, share):
+def upper_ramp(begin, high, frequency, share, lag=TOP_LAG):
     """Ramp from begin past high for a band that runs at `frequency` at begin and share(v) of that at v.
 
     The rate keeps about TOP_SPACING of vctrl between periods as the band slows, within TOP_MIN_RATE
     and TOP_RATE. vbn
-    lags the ramp by up to TOP_LAG near the top, and the run goes on for TOP_CYCLES periods after
+    lags the ramp by up to `lag` near the top, and the run goes on for TOP_CYCLES periods after
     that, so that whole periods lie above the usable range.
     """
     settle = picoseconds(max(SETTLE, TOP_SETTLE_CYCLES / frequency))
@@ -180,7 +213,7 @@ def upper_ramp(begin, high, frequency, share):
     rate = np.clip(TOP_SPACING * frequency * share(middle), TOP_MIN_RATE, TOP_RATE)
     times = settle + np.concatenate(([0.0], np.cumsum(np.diff(levels) / rate)))
     at_high = np.interp(high, levels, times)
-    end = on_grid(at_high + TOP_LAG + TOP_CYCLES / (frequency * float(share(high))), step)
+    end = run_end(at_high + lag + TOP_CYCLES / (frequency * float(share(high))), step)
     if times[-1] > end:
         levels = np.append(levels[times < end], np.interp(end, times, levels))
         times = np.append(times[times < end], end)
@@ -202,44 +235,92 @@ def speed_share(dc, vdd, begin):
     return lambda vctrl: speed(dc, vctrl, vdd) / speed(dc, begin, vdd)
 
 
-def lower_step(band, fastest):
-    """Time step of a band's lower run from the fastest periods of the two slowest bands run so far.
+def shortest_period(band, fastest):
+    """A band's shortest period in its lower run, from the fastest periods of the two slowest bands run so far.
 
     The band capacitors add to the ring's load in equal steps, so a band's shortest period lies on
-    the line through those of the bands above it. The step keeps STEPS_PER_CYCLE steps to that
-    period, and the two fastest bands run at STEP.
+    the line through those of the bands above it. None until two bands have run.
     """
     measured = sorted(fastest)
     if len(measured) < 2:
-        return STEP
+        return None
     slow, next_slow = measured[0], measured[1]
-    period = 1 / fastest[slow] + (slow - band) * (1 / fastest[slow] - 1 / fastest[next_slow])
+    return 1 / fastest[slow] + (slow - band) * (1 / fastest[slow] - 1 / fastest[next_slow])
+
+
+def lower_step(band, fastest):
+    """Time step of a band's lower run: STEPS_PER_CYCLE steps to its shortest period, and STEP in the two fastest bands."""
+    period = shortest_period(band, fastest)
+    if period is None:
+        return STEP
     return round(min(MAX_STEP, max(STEP, period / STEPS_PER_CYCLE)) * 1e13) * 1e-13
 
 
 def refinements(step):
-    """Step bounds for an upper run: its own, then finer ones down to STEP."""
-    return sorted({step, *(bound for bound in (0.7 * step, 0.5 * step) if bound > STEP), STEP}, reverse=True)
+    """Step bounds for a ring run: its own, then finer ones down to STEP, then LAST_STEP."""
+    return sorted({step, *(bound for bound in (0.7 * step, 0.5 * step) if bound > STEP), STEP, LAST_STEP},
+                  reverse=True)
 
 
-def ramp_deck(inputs, band, ramp, name, step):
-    return ring_deck(inputs, band, ramp.source(), ramp.end, step, name)
+def dc_levels(dc, vctrl):
+    return float(np.interp(vctrl, dc["vctrl"], dc["vbp"])), float(np.interp(vctrl, dc["vctrl"], dc["vbn"]))
 
 
-def run_refined_all(jobs, folder):
-    """Runs (deck_at, name, steps) jobs two at a time, each refined on a failed time step."""
+def ramp_deck(inputs, band, ramp, name, dc, means, step):
+    return ring_deck(inputs, band, ramp.source(), ramp.end, step, name, means, dc_levels(dc, ramp.points[0][1]))
+
+
+# At ss_cold ngspice finds no operating point for some bands at some levels of vctrl (band 1 at
+# the lower run's start), with "singular matrix" at the band capacitors' inner nodes. Gmin
+# stepping from the start found it there, so a ring run whose operating point fails is run again
+# that way, and then with vbp and vbn also set near their DC levels.
+OP_MEANS = ((), ("noopiter",), ("noopiter", "nodeset"))
+
+
+def operating_point_lines(means, levels):
+    """Option and .nodeset lines of a ring deck for means, with levels the DC (vbp, vbn) at its start."""
+    unknown = set(means) - {"noopiter", "nodeset"}
+    if unknown:
+        raise ValueError(f"unknown operating-point means {sorted(unknown)}")
+    lines = []
+    if "noopiter" in means:
+        lines.append(".options noopiter")
+    if "nodeset" in means:
+        if levels is None:
+            raise ValueError("a .nodeset needs the DC levels of vbp and vbn")
+        lines.append(f".nodeset v(vbp)={levels[0]:.5f} v(vbn)={levels[1]:.5f}")
+    return "".join(line + "\n" for line in lines)
+
+
+def run_ring(deck_at, name, folder, steps):
+    """Runs deck_at(means, step) with each of OP_MEANS in turn while the operating point fails,
+    each refined on a failed time step."""
+    for position, means in enumerate(OP_MEANS):
+        try:
+            return ngspice.run_refined(partial(deck_at, means), name, folder, steps)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if position + 1 == len(OP_MEANS) or not log.is_file() or \
+                    not operating_point_failed(log.read_text(errors="replace")):
+                raise
+        print(f"{name}: no operating point with {' and '.join(means) or 'the default means'}, "
+              f"run again with {' and '.join(OP_MEANS[position + 1])}")
+
+
+def run_rings(jobs, folder):
+    """Runs (deck_at, name, steps) jobs two at a time through run_ring."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(ngspice.run_refined, deck_at, name, folder, steps) for deck_at, name, steps in jobs]
+        runs = [pool.submit(run_ring, deck_at, name, folder, steps) for deck_at, name, steps in jobs]
         for run in runs:
             run.result()
 
 
-def ring_deck(inputs, band, source, end, step, name):
+def ring_deck(inputs, band, source, end, step, name, means=(), levels=None):
     vdd = inputs["vdd"]
     return f"""vco bench, band {band}, {name}
 {header(inputs)}
 {loaded_ring(vdd, band, source)}
-.ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
+{operating_point_lines(means, levels)}.ic v(xvco.n1p)={vdd} v(xvco.n1n)={vdd / 2}
 .control
 set num_threads=1
 set wr_vecnames
@@ -328,6 +409,20 @@ def periods(path, stop_time, dc, settle, minimum=20):
     return data, edges, vctrl, 1 / np.diff(edges)
 
 
+def vbn_slew(path, ramp, level):
+    """Mean rate at which vbn fell in a lower run from the step to `level`, or to the run's end if it stayed above."""
+    data = read_wrdata(path, stop=ramp.end)
+    t, vbn = data["time"], data["v(vbn)"]
+    jump = ramp.points[1][0]
+    top = np.interp(jump, t, vbn)
+    under = np.flatnonzero((t > jump) & (vbn <= level))
+    end = t[under[0]] if under.size else ramp.end
+    fall = top - np.interp(end, t, vbn)
+    if not fall > 0 or not end > jump:
+        raise SimulationError(f"{path}: vbn did not fall after the step")
+    return float(fall / (end - jump))
+
+
 def run_periods(path, ramp, dc, minimum=20):
     """Each period of a ramp run at the vctrl that gives its vbn at DC, with its frequency."""
     _, _, vctrl, freq = periods(path, ramp.end, dc, ramp.edges_from, minimum)
@@ -372,12 +467,20 @@ def reach(path):
 
 
 def joined(lower, upper):
-    """Both runs of a band as one set of periods: the lower run's up to JOIN_GAP under the upper run's first, then
-    the upper run's. The runs differ by a few parts in 10^4, so periods closer than the gap could cross."""
+    """Both runs of a band as one set of periods: the lower run's up to JOIN_GAP under the upper run's period
+    JOIN_SKIP, then the upper run's from there.
+
+    The upper run's first periods still settle from its operating point (band 2 at ss rose 0.14 % in frequency
+    from its first period to its second as vctrl rose 1 mV), so they are taken only where the lower run does not
+    reach. The runs differ by up to 1 % in the slow bands, so periods closer than the gap could cross.
+    """
     if lower[0].size == 0 or upper[0].size == 0:
         raise SimulationError("a run of the band gave no periods")
-    under = lower[0] < upper[0][0] - JOIN_GAP
-    return np.concatenate((lower[0][under], upper[0])), np.concatenate((lower[1][under], upper[1]))
+    first = min(JOIN_SKIP, upper[0].size - 1)
+    while first > 0 and lower[0].max() < upper[0][first] - JOIN_GAP:
+        first -= 1
+    under = lower[0] < upper[0][first] - JOIN_GAP
+    return np.concatenate((lower[0][under], upper[0][first:])), np.concatenate((lower[1][under], upper[1][first:]))
 
 
 def band_curve(periods, low, high, name):
@@ -438,15 +541,19 @@ def main():
 
     # lower runs from the fastest band down, two at a time, and band 7 held at the floor for the reach
     start = ramp_start(dc, low)
-    lowers, fastest = {}, {}
+    lowers, fastest, slew = {}, {}, VBN_SLEW
     for pair in zip(BANDS[::-2], BANDS[-2::-2]):
-        ramps = {band: lower_ramp(dc, start, preset, high + RAMP_MARGIN_TOP, lower_step(band, fastest))
+        ramps = {band: lower_ramp(dc, start, preset, high + RAMP_MARGIN_TOP, lower_step(band, fastest),
+                                  shortest_period(band, fastest), vdd, slew)
                  for band in pair}
-        jobs = [(partial(ramp_deck, inputs, band, ramp, f"lower_b{band}"), f"lower_b{band}", refinements(ramp.step))
+        jobs = [(partial(ramp_deck, inputs, band, ramp, f"lower_b{band}", dc), f"lower_b{band}", refinements(ramp.step))
                 for band, ramp in ramps.items()]
         if REACH_BAND in pair:
-            jobs.append((lambda step: reach_deck(inputs, floor), "reach", [STEP]))
-        run_refined_all(jobs, folder)
+            jobs.append((lambda means, step: reach_deck(inputs, floor), "reach", [STEP]))
+        run_rings(jobs, folder)
+        if not fastest:
+            level = np.interp(preset, dc["vctrl"], dc["vbn"])
+            slew = min(vbn_slew(folder / f"lower_b{band}.txt", ramp, level) for band, ramp in ramps.items())
         for band, ramp in ramps.items():
             lowers[band] = run_periods(folder / f"lower_b{band}.txt", ramp, dc, minimum=5)
             fastest[band] = float(lowers[band][1].max())
@@ -458,12 +565,14 @@ def main():
 
     # upper runs from under the preset point, or under where the lower run ended if that lies lower, each
     # paced by its band's frequency there
-    uppers = []
+    uppers, lag = [], TOP_LAG * max(1.0, TOP_LAG_SLEW / slew)
     for vctrl, freq in lowers:
         begin = min(vctrl.max(), preset) - OVERLAP
-        uppers.append(upper_ramp(begin, high, freq[np.flatnonzero(vctrl <= begin)[-1]], speed_share(dc, vdd, begin)))
-    run_refined_all([(partial(ramp_deck, inputs, band, ramp, f"upper_b{band}"), f"upper_b{band}", refinements(ramp.step))
-                     for band, ramp in zip(BANDS, uppers)], folder)
+        if begin < vctrl.min():
+            raise SimulationError(f"the lower run's periods end at {vctrl.max():.3f} V, too close to its start")
+        uppers.append(upper_ramp(begin, high, freq[np.flatnonzero(vctrl <= begin)[-1]], speed_share(dc, vdd, begin), lag))
+    run_rings([(partial(ramp_deck, inputs, band, ramp, f"upper_b{band}", dc), f"upper_b{band}", refinements(ramp.step))
+               for band, ramp in zip(BANDS, uppers)], folder)
     bands = [joined(lower, run_periods(folder / f"upper_b{band}.txt", ramp, dc, minimum=5))
              for band, lower, ramp in zip(BANDS, lowers, uppers)]
 
@@ -489,7 +598,8 @@ def main():
     if abs(frequency(curves[near], v5) / target - 1) > 0.01:
         raise SimulationError(f"band {near} does not reach 5 GHz inside the usable range")
     kvco5 = slope(curves[near], v5)
-    ngspice.run(ring_deck(inputs, near, f"{v5:.4f}", POWER_STOP, STEP, "power"), "power", folder)
+    run_ring(lambda means, step: ring_deck(inputs, near, f"{v5:.4f}", POWER_STOP, step, "power", means,
+                                           dc_levels(dc, v5)), "power", folder, [STEP])
     ring_power, bias_power, f_power = power_at(folder / "power.txt", vdd)
     if abs(f_power / target - 1) > 0.02:
         raise SimulationError(f"band {near} held at {v5:.4f} V runs at {f_power / 1e9:.3f} GHz, not near 5 GHz")

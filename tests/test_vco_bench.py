@@ -51,12 +51,51 @@ def test_lower_ramp_steps_to_the_top_and_waits_for_vbn_to_pass_the_preset_point(
     fall = (0.35 + 5.0 * 0.007) - (0.35 - 0.5 * 0.13)
     assert ramp.points[:2] == [(0.0, 0.193), (vco.SETTLE, 0.193)]
     assert ramp.points[2][1] == 0.48 and ramp.points[-1][1] == 0.48
-    # the run ends on its own step grid, within one step after the time vbn needs at VBN_SLEW
+    # the run ends half a step off its own step grid, within one step after the time vbn needs at VBN_SLEW
     assert 0 <= ramp.end - (vco.SETTLE + vco.JUMP + fall / vco.VBN_SLEW) < ramp.step
-    assert ramp.end / ramp.step == pytest.approx(round(ramp.end / ramp.step), abs=1e-6)
+    assert ramp.end / ramp.step % 1 == pytest.approx(0.5, abs=1e-6)
     assert ramp.step == 3e-12 and ramp.edges_from == vco.EDGE_START
     source = ramp.source()
     assert source.startswith("pwl(0.0000n 0.1930 ") and source.endswith(f"{ramp.end * 1e9:.4f}n 0.4800)")
+
+
+def test_lower_ramp_holds_for_a_slow_band_and_waits_for_its_periods(vco):
+    dc = sweep(5.0, 0.5)
+    dc["id"] = 3e-3 * (0.5 - dc["vctrl"])
+    fall = (0.35 + 5.0 * 0.007) - (0.35 - 0.5 * 0.13)
+    ramp = vco.lower_ramp(dc, 0.193, 0.33, 0.48, 5e-12, 0.5 * NS, VDD, 50e6)
+    hold = vco.EDGE_START + vco.HOLD_PERIODS * 0.5 * NS
+    assert ramp.points[1] == (pytest.approx(hold, abs=0.5 * PS), 0.193)
+    # the band runs 1.32 times slower at the preset point, by tail current over swing
+    lag = vco.LAG_PERIODS * 0.5 * NS * (0.307 / (VDD - 0.193)) / (0.17 / (VDD - 0.33))
+    assert 0 <= ramp.end - (hold + vco.JUMP + fall / 50e6 + lag) < ramp.step
+
+    # a fast band keeps SETTLE, and a slower slew gives a longer run
+    fast = vco.lower_ramp(dc, 0.193, 0.33, 0.48, 2e-12, 0.05 * NS, VDD, 50e6)
+    assert fast.points[1][0] == vco.SETTLE
+    assert vco.lower_ramp(dc, 0.193, 0.33, 0.48, 2e-12, 0.05 * NS, VDD, 25e6).end > fast.end + 2 * NS
+
+
+def test_run_end_lies_half_a_step_off_the_grid(vco):
+    assert vco.run_end(5.197e-9, 2e-12) == pytest.approx(5.197e-9, rel=1e-12)
+    assert vco.run_end(5.198e-9, 2e-12) == pytest.approx(5.199e-9, rel=1e-12)
+    assert vco.run_end(5.1e-9, 3.3e-12) == pytest.approx(5.1002e-9, rel=1e-12)
+
+
+def test_vbn_slew_to_the_preset_level(vco, tmp_path):
+    # vbn at 0.5 V falls at 100 mV/ns from the step at 0.5 ns and stops at 0.25 V
+    t = np.arange(0, 4 * NS + PS / 2, 2 * PS)
+    vbn = np.clip(0.5 - 100e6 * np.clip(t - 0.5 * NS, 0, None), 0.25, None)
+    path = write_run(tmp_path / "lower.txt", t, 5e9 * t, **{"v(vbn)": vbn})
+    ramp = vco.Ramp([(0.0, 0.2), (0.5 * NS, 0.2), (0.55 * NS, 0.45), (4 * NS, 0.45)], 2 * PS, vco.EDGE_START)
+    assert vco.vbn_slew(path, ramp, 0.3) == pytest.approx(100e6, rel=0.01)
+    # a level that vbn never reaches gives the mean over the run, which is slower
+    assert vco.vbn_slew(path, ramp, 0.2) == pytest.approx(0.25 / 3.5e-9, rel=0.01)
+    flat = write_run(tmp_path / "flat.txt", t, 5e9 * t, **{"v(vbn)": 0.5})
+    with pytest.raises(SimulationError):
+        vco.vbn_slew(flat, ramp, 0.3)
+    with pytest.raises((SimulationError, OSError)):
+        vco.vbn_slew(tmp_path / "missing.txt", ramp, 0.3)
 
 
 def test_upper_ramp_of_a_band_at_one_frequency(vco):
@@ -89,6 +128,15 @@ def test_upper_ramp_slows_with_the_band(vco):
                                      abs=ramp.step)
 
 
+def test_upper_ramp_waits_longer_for_a_slow_amplifier(vco):
+    def flat(level):
+        return np.ones_like(np.asarray(level, dtype=float))
+
+    base = vco.upper_ramp(0.33, 0.45, 2e9, flat)
+    slow = vco.upper_ramp(0.33, 0.45, 2e9, flat, 2 * vco.TOP_LAG)
+    assert slow.end - base.end == pytest.approx(vco.TOP_LAG, abs=base.step)
+
+
 def test_lower_step_follows_the_bands_already_run(vco):
     assert vco.lower_step(7, {}) == vco.STEP
     assert vco.lower_step(6, {7: 10e9}) == vco.STEP
@@ -101,10 +149,17 @@ def test_lower_step_follows_the_bands_already_run(vco):
     assert vco.lower_step(0, {2: 1e9, 1: 0.5e9}) == pytest.approx(vco.MAX_STEP, rel=1e-9)
 
 
+def test_shortest_period_on_the_line_of_the_bands_above(vco):
+    assert vco.shortest_period(7, {}) is None
+    assert vco.shortest_period(6, {7: 10e9}) is None
+    for fastest in ({7: 10e9, 6: 8e9}, {6: 8e9, 7: 10e9}):
+        assert vco.shortest_period(5, fastest) == pytest.approx(150 * PS, rel=1e-9)
+
+
 def test_refinements_fall_to_the_bench_step(vco):
-    assert vco.refinements(vco.STEP) == [vco.STEP]
+    assert vco.refinements(vco.STEP) == [vco.STEP, vco.LAST_STEP]
     steps = vco.refinements(5e-12)
-    assert steps[0] == 5e-12 and steps[-1] == vco.STEP
+    assert steps[0] == 5e-12 and steps[-2] == vco.STEP and steps[-1] == vco.LAST_STEP
     assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
 
 
@@ -119,10 +174,60 @@ def test_joined_runs_keep_the_upper_run_from_its_first_period(vco):
         vco.joined(lower, (np.array([]), np.array([])))
 
 
+def test_joined_runs_leave_out_the_upper_runs_first_periods_where_the_lower_run_reaches(vco):
+    lower = (np.array([0.20, 0.22, 0.24, 0.26, 0.28, 0.30]), np.array([6.0, 5.8, 5.6, 5.4, 5.2, 5.0]))
+    # the upper run's first three periods still settle and read slow
+    upper = (np.array([0.221, 0.222, 0.224, 0.227, 0.24, 0.32]), np.array([5.70, 5.72, 5.73, 5.70, 5.59, 4.8]))
+    vctrl, freq = vco.joined(lower, upper)
+    assert vco.JOIN_SKIP == 3
+    np.testing.assert_array_equal(vctrl, [0.20, 0.22, 0.227, 0.24, 0.32])
+    np.testing.assert_array_equal(freq, [6.0, 5.8, 5.70, 5.59, 4.8])
+    assert (np.diff(freq) < 0).all()
+
+
+def test_operating_point_means(vco):
+    assert vco.operating_point_lines((), None) == ""
+    assert vco.operating_point_lines(("noopiter",), None) == ".options noopiter\n"
+    lines = vco.operating_point_lines(("noopiter", "nodeset"), (0.24, 0.32))
+    assert lines == ".options noopiter\n.nodeset v(vbp)=0.24000 v(vbn)=0.32000\n"
+    with pytest.raises(ValueError):
+        vco.operating_point_lines(("nodeset",), None)
+    with pytest.raises(ValueError):
+        vco.operating_point_lines(("rshunt",), None)
+
+
+def test_run_ring_tries_the_next_means_only_when_the_operating_point_fails(vco, tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(deck, name, folder):
+        tried.append(deck)
+        if deck != "noopiter":
+            (tmp_path / f"{name}.log").write_text(log)
+            raise SimulationError("ngspice exited 1")
+        return tmp_path / f"{name}.log"
+
+    monkeypatch.setattr(vco.ngspice, "run", fake_run)
+    deck_at = lambda means, step: " ".join(means)  # noqa: E731
+
+    log = "Error: The operating point could not be simulated successfully.\n"
+    vco.run_ring(deck_at, "upper_b1", tmp_path, [vco.STEP])
+    assert tried == ["", "noopiter"]
+
+    # any other failure is raised at once
+    tried.clear()
+    log = "Error: no such vector v(outp)\n"
+    with pytest.raises(SimulationError):
+        vco.run_ring(deck_at, "upper_b1", tmp_path, [vco.STEP])
+    assert tried == [""]
+
+
 def test_ring_deck_runs_at_its_step(vco, tmp_path):
     inputs = {"vdd": VDD, "folder": tmp_path, "header": "h", "netlist": "n"}
     deck = vco.ring_deck(inputs, 3, "pwl(0.000n 0.2000 1.000n 0.3000)", 1e-9, 3.5e-12, "upper_b3")
     assert "tran 3.5p 1.0000n 0 3.5p\n" in deck
+    assert "noopiter" not in deck and ".nodeset" not in deck
+    held = vco.ring_deck(inputs, 3, "0.2", 1e-9, 2e-12, "power", ("noopiter", "nodeset"), (0.2, 0.4))
+    assert ".options noopiter\n.nodeset v(vbp)=0.20000 v(vbn)=0.40000\n.ic " in held
     assert "vctrl vctrl 0 pwl(0.000n 0.2000 1.000n 0.3000)\n" in deck
     assert str(tmp_path / "upper_b3.txt") in deck
 
