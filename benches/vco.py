@@ -28,9 +28,10 @@ SWEEP_STEP = 0.005
 # with vctrl stepped to the top), and most steeply just above the low end. The lower run therefore
 # steps vctrl from under the low end to the top and lets vbn slew until it should have passed the
 # preset point. VBN_SLEW sets the first pair's lower runs, and the later ones take the slew that
-# those runs gave. Every period is placed by its own vbn, so the lag costs nothing. The upper run starts under the preset point, or
-# under where the lower run ended if that lies lower, and ramps to the top at a rate and time step
-# set by the band's frequency, since the slow bands run below 1 GHz at the top and need few steps.
+# those runs gave. Every period is placed by its own vbn, so the lag costs nothing. The upper run
+# starts under the preset point, or under where the lower run ended if that lies lower, and ramps to
+# the top at a rate and time step set by the band's frequency, since the slow bands run below 1 GHz
+# at the top and need few steps.
 VBN_MARGIN = 0.04
 RAMP_MARGIN = 0.02
 MIN_MARGIN = 0.002
