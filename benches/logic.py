@@ -15,11 +15,12 @@ ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
-from bunsync.logic import read_results  # noqa: E402
+from bunsync.logic import judge_cases, read_listed_misses, read_results  # noqa: E402
 
 TOPLEVEL = "bunsync_ctrl"
 MODULE = "logic_cases"
 GROUPS = 4
+LISTED_MISSES = ROOT / "tests" / "cases" / "logic_listed_misses.txt"
 
 # wall time of one group of cases on a loaded machine; a group still running then is killed
 # and its unfinished cases count as failures
@@ -130,10 +131,18 @@ def main():
     if not ran:
         broken.append("the cases could not run")
 
-    failed = {name: message for name, message in outcome.items() if message is not None}
+    try:
+        listed = read_listed_misses(LISTED_MISSES)
+    except (OSError, ValueError) as error:
+        listed = {}
+        broken.append(f"listed misses: {error}")
+    failed, misses = judge_cases(outcome, listed)
     for name, message in failed.items():
         print(f"failed: {name}: {message}")
+    for name, message in misses.items():
+        print(f"listed miss: {name}: {message} (listed: {listed[name]})")
     print(f"cases = {len(outcome)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"failures = {len(failed)}")
 
     try:

@@ -519,14 +519,15 @@ async def pull_in_band7(dut):
 
 @register("vctrl_floor_band7_ss", timeout_us=80)
 async def vctrl_floor(dut):
-    # power-up with C1 empty: band 7 with vctrl at its floor, the ring at its reach
+    # power-up with C1 empty: band 7 with vctrl at its floor, the ring at its reach. The target is
+    # band 7's preset frequency, so that the search ends in band 7 whichever band holds 5.0 GHz.
     mode = 20
     loaded = corner("ss")
-    harness = Harness(dut, "ss", vctrl=loaded.floor)
+    harness = Harness(dut, "ss", f_ref=loaded.preset_frequency(7) / mode, vctrl=loaded.floor)
     harness.plant.apply(band=7)
     locked = await locked_case(harness, mode)
     if locked is None or harness.band() != 7:
-        harness.check(False, f"the ss loop at N = 20 is not in band 7 (band {harness.band()})")
+        harness.check(False, f"the ss loop at band 7's preset frequency is not in band 7 (band {harness.band()})")
         harness.finish()
 
     # runaway: vctrl to the floor in lock, fb_clk at the reach over N

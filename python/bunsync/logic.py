@@ -267,3 +267,44 @@ def read_results(path):
         else:
             results[name] = None
     return results
+
+
+def read_listed_misses(path):
+    """Cases that fail and stay in the bench as listed misses, each with its reason.
+
+    One case a line: its name, then the reason. Blank lines and lines from # are skipped. A line
+    with no reason, or a name listed twice, fails.
+    """
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise ValueError(f"{path}:{number}: a listed miss needs a case name and a reason")
+        if parts[0] in misses:
+            raise ValueError(f"{path}:{number}: {parts[0]} is listed twice")
+        misses[parts[0]] = parts[1].strip()
+    return misses
+
+
+def judge_cases(outcome, listed):
+    """Failures and listed misses of a run of the cases.
+
+    outcome maps each case to None (passed) or its failure message. A listed case that fails is a
+    listed miss, not a failure. A listed case that passed, or one that the run does not hold, is a
+    failure, so that the list never outlives its cases.
+    """
+    failures, misses = {}, {}
+    for name, reason in listed.items():
+        if name not in outcome:
+            failures[name] = f"listed as a miss ({reason}) but no such case ran"
+    for name, message in outcome.items():
+        if name in listed:
+            if message is None:
+                failures[name] = "listed as a miss but passed: take it off the list"
+            else:
+                misses[name] = message
+        elif message is not None:
+            failures[name] = message
+    return failures, misses

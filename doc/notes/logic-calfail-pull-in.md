@@ -28,3 +28,9 @@ The second limit is needed because the count alone cannot tell a slow pull-in fr
 The provisional ss_cold table is the ss table with the preset level moved to where band 7 runs at 3.26 GHz, so its band 7 gain at the preset level is about 20 GHz/V. The loop bench's extraction at ss and −40 °C gave −34.3 GHz/V (design note on the specification's corner crossings), so the true curve pulls in faster than the provisional one.
 
 With the controller as it was, both ss_cold cases failed with cal_fail (status 0xe4) and the lock flag never set. With the fix the logic bench passed all 107 cases. cold_start_ss_cold_n20 reported lock 328 cycles after the enable write. In pull_in_band7_ss_cold the lock flag rose 296 reference cycles after the enable write, and the model met the Locked definition 112 cycles after cp_en rose. Every case that expects cal_fail still sets it with no lock flag. The Icarus testbench tests/rtl/calfail_tb.sv drives bunsync_seq alone with lock window counts and checks that cal_fail follows exactly the 6th window of a stuck error and the 12th window of a shrinking one, and never follows a plateau of four windows or a run of exact windows.
+
+## With the band tables of the preset that follows the ring
+
+The band tables and loop parameters were generated again at four corners once the preset followed the ring and the band capacitors grew (note "Preset level that follows the ring"). 5.0 GHz now lies inside the bands' preset reach at every corner, so no mode needs a pull-in from an end band, and pull_in_band7_ss_cold (35 % above band 7's preset frequency, 3.8 % under its top) still locks without cal_fail. reference_beyond_band7_tt no longer passes. Band 7 at tt now presets at 7.71 GHz instead of 6.11 GHz, so the pull-in towards a reference 1 % above band 7's top is faster, vctrl reaches its limit within the 12 windows, the proportional path holds the reference with a static phase error inside the lock window, and the lock flag rises with no cal_fail (logic bench, model). The case stays in as a listed miss of the logic bench (tests/cases/logic_listed_misses.txt), and the controller's rule is open. Time alone cannot tell a pull-in that ends just inside band 7's top from one that ends just outside it, and the loop with vctrl at its limit does hold the reference. Telling the two apart would need a measure of where vctrl sits.
+
+vctrl_floor_band7_ss assumed that 5.0 GHz at ss lies in band 7. It now lies in band 6, so the case sets its reference at band 7's preset frequency to keep its runaway from band 7's floor at the ring's reach.

@@ -1,6 +1,6 @@
 # Band tables and loop parameters for the logic bench
 
-The logic bench closes the controller around the large-signal loop model at four corners (tt, ss, ff and ss_cold). Its inputs here are test inputs, not sign-off figures. Every file here is generated, and its first line names the script that wrote it, except the provisional ss_cold inputs below.
+The logic bench closes the controller around the large-signal loop model at four corners (tt, ss, ff and ss_cold). Its inputs here are test inputs, not sign-off figures. Every file here is generated, and its first line names the script that wrote it.
 
 ## Band tables
 
@@ -23,19 +23,6 @@ loop_parameters.csv holds the plant's pumps, loop filter, gains and preset switc
 | mismatch_pct | pump_mismatch_pct |
 | preset_ohm | preset_ohm |
 
-The plant has one R and one C2 for every mode, so both are taken at N = 20, the 5.0 GHz point. In the model bench runs whose figures are kept here (schematic), R over the four modes spans 422 to 447 Ω at tt, 583 to 612 Ω at ss and 280 to 320 Ω at ff, and C2 varies by less than 1 %. R is highest at N = 20 at tt and ss and lowest there at ff, so at ff the plant runs N = 10 about 12 % less damped than the model bench's ζ for that mode (0.76). kp_per_v is df/dvbp over the band's frequency, so that the proportional gain follows the band. The plant takes Kv from the slope of the band table at the preset level.
+The plant has one R and one C2 for every mode, so both are taken at N = 20, the 5.0 GHz point. In the model bench runs whose figures are kept here (schematic), R over the four modes spans 316 to 362 Ω at tt, 415 to 474 Ω at ss, 240 to 265 Ω at ff and 310 to 376 Ω at ss_cold, and C2 varies by at most 4 %. R at N = 20 is the lowest of the four modes at tt and ss_cold and near the lowest at ss, and near the highest at ff, so the plant runs the lower modes a little less damped than the model bench's ζ for them at tt, ss and ss_cold (ζ 0.85, 0.96 and 0.92 at N = 10) and a little more damped at ff (0.64). kp_per_v is df/dvbp over the band's frequency, so that the proportional gain follows the band. The plant takes Kv from the slope of the band table at the preset level.
 
 To regenerate only some corners, `--run CORNER` (repeatable) runs the bench there and reads each other corner's earlier run in the same folder, or failing that its committed model_CORNER_figures.txt if that file is a generated copy, and `--no-run` reads them all. `--jobs 2` runs two corners side by side.
-
-## Provisional ss_cold inputs
-
-Neither bench has run at ss_cold yet. `generate.sh ss_cold` stopped when the vco bench's band 4 ramp found no operating point (transient operating point, gmin and source stepping all failed), and `generate_loop.py --run ss_cold` stopped when the model bench found fewer than two rising crossings in a 1.2 ns span of one of its ring runs. Until they run, the ss_cold files are made by hand and say so in their first line:
-
-| File | Contents |
-|---|---|
-| vco_ss_cold.csv | the rows of vco_ss.csv |
-| vco_ss_cold_figures.txt | reach_ghz and reach_vctrl_v of vco_ss_figures.txt, and preset_v = 0.3921 V, where band 7 of vco_ss.csv runs at 3.26 GHz, band 7's preset frequency at ss and −40 °C (design review DR27) |
-| model_ss_cold_figures.txt | the figures of model_ss_figures.txt |
-| loop_parameters.csv, row ss_cold | a copy of row ss, named in the file's first line |
-
-Moving the preset level stands for the cold threshold rise as a shift of vctrl. The table keeps the ss curve's gain, about 20 GHz/V in band 7 at the new preset level, against −34.3 GHz/V from the loop bench at ss and −40 °C, so it pulls in more slowly than the circuit would. Running generate.sh ss_cold and generate_loop.py --run ss_cold replaces every one of these files.
