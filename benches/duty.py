@@ -57,7 +57,9 @@ SEARCH_TRIES = 4
 # made to follow the ring, so that the ring's bias does not hang on the preset switch.
 BAND_VCTRL = 0.48
 
-# held-trim runs read their whole cycles; a kicked start needs two cycles more
+# Held-trim runs read their whole cycles. A kicked run leaves out its first cycle after
+# SEARCH_SETTLE, since on the larger band capacitors the ring is still growing there (at ff band 0
+# took 0.43 ns for it against 0.60 ns for the next ones).
 KICK = 1
 PROBE_CYCLES = 2
 
@@ -222,10 +224,12 @@ en inn common x 0 -0.5
     return deck + control(f"dc vx {-SWEEP:.4f} {SWEEP:.4f} {2 * SWEEP / (SWEEP_POINTS - 1):.6f}", saves, data)
 
 
-def read_cycles(path, vdd, stop, start=0.0):
+def read_cycles(path, vdd, stop, start=0.0, kicked=False):
     """Per whole cycle of clk_out: rising edge, period, duty and the means of trim, averages and clocks."""
     data = read_wrdata(path, stop=stop)
     t = data["time"]
+    if kicked:
+        start = duty.steady_start(t, data["v(clk_out)"], vdd / 2, start, KICK)
     rises, falls = duty.cycles(t, data["v(clk_out)"], vdd / 2, start)
     rows = {"rise": rises[:-1], "period": np.diff(rises), "duty": 100 * (falls - rises[:-1]) / np.diff(rises)}
     for name, node in (("clock", "clk_out"), ("complement", "xdcc.clkb"), ("trim", "trim"),
@@ -453,7 +457,8 @@ class Runner:
                     if not self.settled_grid:
                         self.fine = True
                 continue
-            data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop, SEARCH_SETTLE if kicked else 0.0)
+            data, rows = read_cycles(self.folder / f"{name}.dat", self.vdd, stop, SEARCH_SETTLE if kicked else 0.0,
+                                     kicked)
             return data, rows, read_wrdata(self.folder / dump) if everything else None
 
 
@@ -472,7 +477,7 @@ def ring_frequency(runner, netlist, levels, band, vctrl, name):
     for stop in (SEARCH_STOP, SEARCH_LONGER * SEARCH_STOP):
         _, rows, dump = runner.loop(name, netlist, point, stop, trim=[(0, vdd / 2)], ic=ic, everything=True,
                                     kicked=True)
-        if rows["period"].size >= SEARCH_READ + KICK:
+        if rows["period"].size >= SEARCH_READ:
             break
     else:
         raise SimulationError(f"{name}: {rows['period'].size} whole cycles in {stop * 1e9:g} ns, the ring hardly runs")

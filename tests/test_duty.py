@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bunsync.duty import (balance, cycle_duties, cycle_means, cycles, duty_cycle, filter_response, filter_time,
-                          extended, ripple, sweep_fault, switching_point, window)
+                          extended, ripple, steady_start, sweep_fault, switching_point, window)
 from bunsync.flatten import device_paths, draw_offsets, flatten, offset_lookup, read_subcircuits
 
 PS = 1e-12
@@ -83,6 +83,45 @@ def test_duty_wants_enough_cycles():
 
 
 # cycle means
+
+@pytest.mark.parametrize("skip, settle", [(0, 100 * PS), (1, 100 * PS), (2, 100 * PS), (1, 500 * PS)])
+def test_steady_start_leaves_out_the_first_rises_after_settle(skip, settle):
+    t, v = square(0.5)
+    rises = 37 * PS + PERIOD * np.arange(12)
+    after = rises[rises >= settle]
+    assert steady_start(t, v, 0.5, settle, skip) == pytest.approx(after[skip], abs=0.1 * PS)
+
+
+def test_steady_start_reads_a_short_run_from_settle():
+    t, v = square(0.5, cycles_count=4)
+    assert steady_start(t, v, 0.5, 300 * PS, 1) == 300 * PS
+    assert steady_start(t, v, 0.5, 300 * PS, 0) == pytest.approx(437 * PS, abs=0.1 * PS)
+    assert steady_start(t, v, 0.5, 100 * PS, 1) == pytest.approx(437 * PS, abs=0.1 * PS)
+
+
+def test_a_flat_run_is_read_from_settle_and_then_fails():
+    t, v = square(0.5)
+    v = np.zeros_like(v)
+    start = steady_start(t, v, 0.5, 100 * PS, 1)
+    assert start == 100 * PS
+    with pytest.raises(ValueError, match="at least 2"):
+        cycles(t, v, 0.5, start)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "negative"])
+def test_steady_start_rejects_garbled_input(bad):
+    t, v = square(0.5)
+    skip = 1
+    if bad == "short":
+        v = v[:-3]
+    elif bad == "nan":
+        v = v.copy()
+        v[500] = np.nan
+    else:
+        skip = -1
+    with pytest.raises(ValueError):
+        steady_start(t, v, 0.5, 100 * PS, skip)
+
 
 def test_cycle_means_of_known_clock():
     t, v = square(0.3, edge=20 * PS)

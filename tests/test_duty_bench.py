@@ -160,14 +160,14 @@ def test_ring_frequency_reads_the_last_periods_and_keeps_the_run():
 
 
 def test_a_slow_ring_is_run_again_for_longer():
-    runner = RingRunner([[900e-12, 800e-12], [900e-12, 800e-12, 810e-12, 790e-12]])
+    runner = RingRunner([[900e-12], [900e-12, 800e-12, 810e-12, 790e-12]])
     _, frequency, _, _ = bench.ring_frequency(runner, "", LEVELS, 0, 0.32, "search_band0")
     assert runner.stops == [bench.SEARCH_STOP, bench.SEARCH_LONGER * bench.SEARCH_STOP]
     assert frequency == pytest.approx(1 / 800e-12, rel=1e-12)
 
 
 def test_a_ring_that_hardly_runs_stops_the_bench():
-    runner = RingRunner([[900e-12], [900e-12, 800e-12]])
+    runner = RingRunner([[], [900e-12]])
     with pytest.raises(bench.SimulationError, match="hardly runs"):
         bench.ring_frequency(runner, "", LEVELS, 0, 0.32, "search_band0")
 
@@ -198,6 +198,54 @@ def test_search_starts_from_the_given_vctrl_and_steps_it_both_ways():
     point, frequency, _, first = bench.search(runner, "", LEVELS, 0.3, 7.8e9, fastest, slowest)
     assert point["band"] == 6 and first == "search_7.8g_0"
     assert runner.points[:3] == [(0, 0.3), (7, 0.3), (0, 0.32)]
+
+
+def kicked_ring(tmp_path, periods, settle=0.3e-9, step=1e-12):
+    """A search run's wrdata file: clk_out rising at the end of each period listed, from settle on."""
+    rises = settle + 20e-12 + np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.arange(0, rises[-1] + 0.3e-9, step)
+    clock = np.zeros_like(t)
+    for rise, period in zip(rises, list(periods) + [periods[-1]]):
+        clock[(t >= rise) & (t < rise + period / 2)] = 0.7
+    names = ["v(clk_out)", "v(xdcc.clkb)", "v(trim)", "v(xdcc.avgp)", "v(xdcc.avgn)"]
+    values = [clock, 0.7 - clock, np.full_like(t, 0.35), np.full_like(t, 0.36), np.full_like(t, 0.34)]
+    path = tmp_path / "search.dat"
+    columns = []
+    for value in values:
+        columns += [t, value]
+    np.savetxt(path, np.column_stack(columns))
+    return path, names, t[-1]
+
+
+def test_a_kicked_run_leaves_out_its_start_up_cycle(tmp_path, monkeypatch):
+    path, names, stop = kicked_ring(tmp_path, [430e-12, 603e-12, 608e-12])
+    monkeypatch.setattr(bench, "read_wrdata", lambda path, stop: fake_wrdata(path, names))
+    _, rows = bench.read_cycles(path, 0.7, stop, bench.SEARCH_SETTLE, kicked=True)
+    assert rows["period"] == pytest.approx([603e-12, 608e-12], abs=2e-12)
+    with pytest.raises(ValueError, match="median"):
+        bench.read_cycles(path, 0.7, stop, bench.SEARCH_SETTLE)
+
+
+def test_a_kicked_run_still_judges_every_cycle_it_reads(tmp_path, monkeypatch):
+    path, names, stop = kicked_ring(tmp_path, [430e-12, 603e-12, 300e-12, 608e-12])
+    monkeypatch.setattr(bench, "read_wrdata", lambda path, stop: fake_wrdata(path, names))
+    with pytest.raises(ValueError, match="median"):
+        bench.read_cycles(path, 0.7, stop, bench.SEARCH_SETTLE, kicked=True)
+
+
+def test_a_short_kicked_run_is_read_whole_and_run_again(tmp_path, monkeypatch):
+    path, names, stop = kicked_ring(tmp_path, [600e-12])
+    monkeypatch.setattr(bench, "read_wrdata", lambda path, stop: fake_wrdata(path, names))
+    _, rows = bench.read_cycles(path, 0.7, stop, bench.SEARCH_SETTLE, kicked=True)
+    assert rows["period"].size == 1 < bench.SEARCH_READ
+
+
+def fake_wrdata(path, names):
+    table = np.loadtxt(path)
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
 
 
 # snapshots and the averages' ripple at a start

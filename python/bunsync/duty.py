@@ -39,6 +39,25 @@ def cycles(t, v, level, start=None):
     return rises, fall
 
 
+def steady_start(t, v, level, settle, skip):
+    """Time from which a run started by a kick is read: its rising crossing number `skip` after settle.
+
+    The cycles before it are left out as start-up, unjudged. A run with too few crossings to leave
+    any out and still hold a whole cycle is read from settle, so that the caller sees it as short.
+    """
+    t, v = _trace(t, v)
+    level = _scalar("level", level)
+    settle = _scalar("settle", settle)
+    skip = int(skip)
+    if skip < 0:
+        raise ValueError(f"skip must not be negative, got {skip}")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= settle]
+    if rises.size < skip + 2:
+        return settle
+    return float(rises[skip])
+
+
 def duty_cycle(t, v, level, count, start=None):
     """High time over period, in percent, of the last `count` whole cycles together."""
     count = int(count)
