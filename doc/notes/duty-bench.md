@@ -12,7 +12,7 @@ Ring mismatch is on for all 30 seeds at both frequencies, which is what the duty
 
 A closed-loop run to settling costs about 2 CPU seconds per simulated ns at a 4 ps step, and the dcc loop needs 20 to 50 ns to settle, so each case is started at its own predicted balance and only a few cycles are run.
 
-1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at vctrl = 0.48·vdd give the band whose frequency there lies nearest the target, and up to four secant steps on vctrl bring the nominal ring within 1 % of it. 0.48·vdd is the level at which the preset switch held vctrl before it was made to follow the ring, and the bench no longer reads the preset switch, so that its bias does not hang on that block. These runs start without an operating point (uic, ring output pair forced apart), because at ff the operating point with the ring nodes held does not converge. A band that gives too few cycles in the 2 ns run (band 0 at ss_cold) is run again for 6 ns, and a band and vctrl already run are not run again.
+1. Band and vctrl for each frequency are found at the corner: band 0 and band 7 at vctrl = 0.48·vdd give the band whose frequency there lies nearest the target, and up to four secant steps on vctrl bring the nominal ring within 1 % of it. 0.48·vdd is the level at which the preset switch held vctrl before it was made to follow the ring, and the bench no longer reads the preset switch, so that its bias does not hang on that block. These runs start without an operating point (uic, ring output pair forced apart), because at ff the operating point with the ring nodes held does not converge. The first cycle of clk_out after 0.3 ns is left out as start-up and the later ones are read (see the section on the search runs' start-up below). A band that gives fewer than two cycles after that one in the 2 ns run (band 0 at tt, ss and ss_cold) is run again for 6 ns, and a band and vctrl already run are not run again.
 2. A dc sweep, one deck per seed, holds the inputs of a copy of each seed's output d2s (trim at vdd/2) and the two averaging nodes of a copy of each seed's dcc. It gives each d2s input offset (printed as d2s_offset_mv, at the ring's common mode), each dcc's trim against its differential input, and the dcc's input offset at trim = vdd/2 (dcc_offset_mv). A deck that ngspice cannot solve, or whose outputs leave the rails or whose trim does not rise at every step, is swept again downward (see the note on the corrector's dc sweeps).
 3. The nominal loop is measured first. Held-trim runs at vdd/2 − 150, −90, −30, 0, +50 and +120 mV give the clock means and the duty against trim. The two at −30 mV and mid supply give the slopes there, and a prediction takes secant slopes of the whole table between its start and the balance, because far from mid supply the trim acts at about half the slope it has there. A closed-loop run at the predicted balance and one started 10 mV of trim away give the corrector's gain (rate of trim per volt of error at its input, printed as dcc_gain_*_per_ns) and the small difference between its need in the running loop and at dc. The run at rest gives the snapshot from which every seed's held run starts: every node voltage of the flat netlist halfway through a high phase of clk_out, all given as initial conditions, so that the operating point at time zero converges at once. A seed's ring and converter then move to their own state within about half a period, before the held run's first rising edge three quarters of a period in.
 4. For each case, a held-trim run at the dc guess measures the seed's clock means over its one whole cycle. Then closed-loop runs follow, each started at the balance predicted from the run before and from every node of that run halfway through the low phase of its second last whole cycle (or its only one): the clock means are extended to the trim where their difference meets the corrector's need, and the need is read from the run's own averages and trim rate through the corrector's gain. Once two loop runs of a case lie 3 mV of trim or more apart, the case's own slopes replace the nominal ones if they lie within 0.4 to 2.5 times them, which matters far from mid supply, where the trim acts at about half the nominal slope.
@@ -48,9 +48,43 @@ The first form of the dc sweep put all 31 copies into one deck. A copy that need
 
 Every case's figures, with its trim, the motion left, its distance and its offsets, are written to duty_seeds.csv in the run folder.
 
+## Start-up of the search runs
+
+With the band capacitors 2.33 times larger and the preset following the ring (note "Preset level that follows the ring"), the bench stopped at ff in its first run, band 0 at 0.48·vdd (ff run of the duty bench before this change, schematic). The ring starts from a kick without an operating point and was still growing after 0.3 ns, where the reading began. Its first cycle there lasted 0.428 ns against 0.603 and 0.608 ns for the two after it, so the check that every cycle lies within 25 % of the median failed. On the smaller capacitors the ring was steady by 0.3 ns.
+
+The search was already meant to leave out one cycle after the kick and read the two after it. It now leaves that cycle out of the check as well. Every cycle that is read is still checked, and a run still needs the same four rising edges after 0.3 ns to be read at all. At tt and ss_cold every deck of the bench came out the same as before this change, with the same figures.
+
 ## Results
 
-Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench (runs started from the case's own state, bands compared at 0.48·vdd), one at a time on a machine shared with other work. The row judged every duty_pct as met at tt, ss and ss_cold. ff was not run with the present bench.
+Schematic, ASAP7 models, band capacitors 2.33 times larger, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the present bench, one at a time on a machine shared with other work. The row judged every duty_pct as met at every corner.
+
+| Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ |
+|---|---|---|---|---|---|
+| tt, 2.5 GHz (band 4) | on | 30 | 48.76 % (20) | 50.91 % (9) | 0.61 % |
+| tt, 5.0 GHz (band 6) | on | 30 | 48.83 % (20) | 50.92 % (19) | 0.62 % |
+| tt, 5.0 GHz | off | 5 | 49.49 % (3) | 50.56 % (5) | |
+| ss, 2.5 GHz (band 4) | on | 30 | 48.63 % (20) | 50.99 % (9) | 0.71 % |
+| ss, 5.0 GHz (band 7) | on | 30 | 48.78 % (20) | 51.37 % (9) | 0.76 % |
+| ss, 5.0 GHz | off | 5 | 49.60 % (3) | 50.76 % (5) | |
+| ff, 2.5 GHz (band 3) | on | 30 | 49.08 % (20) | 50.99 % (9) | 0.55 % |
+| ff, 5.0 GHz (band 6) | on | 30 | 48.91 % (20) | 50.95 % (7) | 0.56 % |
+| ff, 5.0 GHz | off | 5 | 49.54 % (4) | 50.56 % (5) | |
+| ss_cold, 2.5 GHz (band 6) | on | 30 | 48.66 % (20) | 50.90 % (19) | 0.62 % |
+| ss_cold, 5.0 GHz (band 7) | on | 30 | 48.71 % (20) | 51.00 % (9) | 0.65 % |
+| ss_cold, 5.0 GHz | off | 5 | 49.54 % (3) | 50.64 % (5) | |
+
+| Corner | vctrl at 2.5 / 5.0 GHz | Nominal duty at 2.5 / 5.0 GHz | cpu_s | Loop runs repeated | Twelve-cycle runs | Finer-grid runs | dc decks swept downward | Largest distance from balance |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3486 / 0.3200 V | 49.76 / 49.77 % | 187 s | 25 | 0 | 0 | 1 | 0.084 % |
+| ss | 0.3275 / 0.3119 V | 49.62 / 49.68 % | 171 s | 34 | 1 | 0 | 2 | 0.090 % |
+| ff | 0.3571 / 0.3703 V | 49.74 / 49.91 % | 175 s | 22 | 0 | 5 | 1 | 0.099 % |
+| ss_cold | 0.3175 / 0.2668 V | 49.76 / 49.64 % | 243 s | 57 | 3 | 0 | 0 | 0.098 % |
+
+At ff the first search run stopped on too small a step at 4 ps and ran at 3 ps, so every later run began at 3.3 ps or less (fine_grid = 1). The bench before this change ran at tt on the same tree just before, with every deck the same, in 172 s against 187 s, so the difference is the shared machine's load and not the bench. At ss_cold the decks and figures were those of the bench before this change (ss_cold run of the duty bench before, 187 s), so the CPU time again moved with the load alone. At ff the bench before this change gave no figure to compare.
+
+## Results before the larger band capacitors
+
+Schematic, ASAP7 models, one `signoff sim signoff/bunsync.toml duty --corner X` run per corner with the bench of that time (runs started from the case's own state, bands compared at 0.48·vdd), one at a time on a machine shared with other work. The row judged every duty_pct as met at tt, ss and ss_cold. ff was not run with that bench.
 
 | Corner, frequency | Ring mismatch | Cases | Duty min (seed) | Duty max (seed) | σ |
 |---|---|---|---|---|---|
@@ -120,7 +154,7 @@ The distance criterion holds the short runs within 0.1 % of the balance that the
 
 ## Not run
 
-- ff with the present bench, and a long-run check of the cases that moved most with it (seed 27 at 5.0 GHz at tt, seed 4 at 5.0 GHz at ss).
+- A long-run check of the cases that moved most with the runs started from the case's own state (seed 27 at 5.0 GHz at tt, seed 4 at 5.0 GHz at ss).
 - Ring mismatch off at 2.5 GHz, and on seeds 6 to 30 at 5.0 GHz (CPU budget).
 - The long-run check at ss and ff, on more than three cases, and on seeds 7 and 9 with the present tree and bench.
 - A bench case that detects a dcc loop that does not settle.
