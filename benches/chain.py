@@ -288,7 +288,10 @@ def chirp_check(inputs, levels, preset, reach, common, amplitude):
     run = chain_run(inputs, levels, preset, source(sweep, common, amplitude), ref_start, step, sweep.stop,
                     "count_chirp", "chain bench, chirped source")
 
+    # an fb_clk edge that lands after the run's last input edge has an unfinished count, since the
+    # chirp is cut at the reference edges it needs, so it is left out
     fb = run["fb"][SKIP_PERIODS:]
+    fb = fb[fb <= run["input"][-1]]
     if fb.size < 2:
         raise SimulationError(f"{run['fb'].size} fb_clk edges from the chirped source")
     failed = chain.first_miscount(run["input"], fb, N_DIV, run["input"][-1])

@@ -210,7 +210,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - moderate
      - Choose C1's and C2's device for leakage at the lock level, keep the netlists' capacitors ideal as the specification's passives, and carry each one's measured gate current into the settling, spur, lostref and relock decks. The preset switch's hot leakage is recorded with the crossings and in the datasheet.
      - moscap bench printing each device's gate current at the lock level; settling run and lostref bench with the leakage
-     - STATUS_DR28
+     - planned (pending: loop-capacitor-leakage). The preset's leakage when off is recorded with the crossings: 119 nA at ff, 0.665 V and 125 °C, and 301 nA at ss (preset bench, design note on the crossings)
    * - DR29
      - CI failed on a fresh machine. pytest.approx with abs=0 and no rel compares bit for bit, and the unpinned dependencies let a new virtual environment take numpy and scipy builds that round one unit in the last place differently.
      - serious
@@ -240,7 +240,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - minor
      - The README opens with what the IP is, its block diagram and its table of results.
      - reading
-     - STATUS_DR33
+     - covered: README
    * - DR34
      - The delay-cell bench drove the stage at a fixed 5 GHz, so at slow and cold its stage delay was that of a stage missing edges, and its hysteresis figure was not a latch margin.
      - minor

@@ -205,7 +205,12 @@ def test_table_grid():
     grid = table_grid(0.2, 0.34, 0.45)
     assert grid[0] == 0.2 and grid[2] == 0.34 and grid[-1] == 0.45
     assert np.all(np.diff(grid) > 0)
-    assert grid[3] - grid[2] == pytest.approx(0.35 * 0.11, rel=1e-6, abs=0)
+    # each inner point a share of the way to its own end, unequal sides in both orders
+    assert grid[2] - grid[1] == pytest.approx(0.4 * 0.14, rel=1e-9)
+    assert grid[3] - grid[2] == pytest.approx(0.4 * 0.11, rel=1e-9)
+    other = table_grid(0.2, 0.25, 0.45)
+    assert other[2] - other[1] == pytest.approx(0.4 * 0.05, rel=1e-9)
+    assert other[3] - other[2] == pytest.approx(0.4 * 0.2, rel=1e-9)
     with pytest.raises(ValueError):
         table_grid(0.2, 0.5, 0.45)
 

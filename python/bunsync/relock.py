@@ -20,17 +20,18 @@ FREQUENCY_TOLERANCE = 1e-3
 
 # band table
 
-def table_grid(low, preset, high, inner=0.35):
+def table_grid(low, preset, high, inner=0.4):
     """Five control voltages: both ends of the usable range, the preset level and one either side.
 
-    The loop locks near the preset level in every mode, so two points lie close to it.
+    The loop locks near the preset level in every mode, so two points lie close to it, each a
+    share of the way to its own end of the range. The preset that follows the ring can sit near
+    one end, and a step set by the nearer end left the other side too short for a drifted band.
     """
     low, preset, high = (_number(name, value) for name, value in
                          (("low", low), ("preset", preset), ("high", high)))
     if not low < preset < high:
         raise ValueError(f"preset {preset:.4f} V lies outside {low:.4f} to {high:.4f} V")
-    step = inner * min(preset - low, high - preset)
-    return np.array([low, preset - step, preset, preset + step, high])
+    return np.array([low, preset - inner * (preset - low), preset, preset + inner * (high - preset), high])
 
 
 def band_table(grid, curves, presets, preset_index):
