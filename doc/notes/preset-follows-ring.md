@@ -112,3 +112,9 @@ The preset is off in lock, so its own noise does not reach the ring. The larger 
 At tt the vco bench (schematic) reads range_low 0.671 GHz, range_high 11.27 GHz and overlaps of 211.75 to 323.19 % (before 0.841 GHz, 11.27 GHz and 341.33 to 444.24 %), with the preset at 0.2958 V inside the usable range of 0.205 to 0.425 V. The preset frequencies run 1.98, 2.25, 2.58, 3.03, 3.64, 4.54, 5.84 and 7.71 GHz from band 0 to band 7. The neighbour margins are 12.21 % (margin_up of band 6) and more upwards and 46.21 % and more downwards, against 49.97 % and 53.76 % before, since the binary capacitors now give larger steps between the fast bands.
 
 At ss_cold the vco bench stopped on band 0's ramp, whose periods covered 0.155 to 0.328 V of the usable 0.175 to 0.360 V. Band 0 now runs near 0.5 GHz at the top of the range (0.576 GHz held at 0.36 V and 0.433 GHz at 0.38 V, margin bench's held-ring deck at ss and −40 °C, schematic), so the ramp's last periods lie tens of millivolts apart in vbn, and the ring's swing collapses at the end of the ramp while vbn still lags. Held at DC the band oscillates through the range. The ramp's rate or its hold at the top must suit the slower band 0 before the vco bench reads ss_cold.
+
+## Model agreement at ss
+
+With the larger band capacitors the 5.0 GHz band at ss is band 6, whose preset frequency is 4.77 GHz, so the loop is released 7.7 % low in frequency where it was released within 0.5 % before. In the loop bench at ss (schematic) the acquisition slips a cycle, the settling run's phase error swings to 1.03 ns after release, and the model from the same state reaches 0.91 ns and comes back sooner. model_error_pct, taken against the 112.9 ps error at release, reads 120.5 % against the settling run and 34.2 % against the transistor run, over the 20 % of the row, while lock (50 cycles), static phase error (8.96 ps) and power (3.44 mW) are met. tt, ss_cold and ff agree within 7.4 %. The model's large-signal face does not follow a pull-in of this size at ss, and the row stands in signoff/pending with this as its first recorded attempt. A mend is either in the model (the proportional path and the bias generator's response during long detector pulses) or in the band plan, so that the 5.0 GHz band presets nearer its target at ss.
+
+The preset's effect on jitter: with the larger band capacitors the ring carries more current at 5.0 GHz (2.21 mW against 1.37 mW at tt, vco bench), and rj_ps fell from 3.30 to 2.80 ps at tt (model bench, estimate). The preset is off in lock and adds no noise source.
