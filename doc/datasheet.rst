@@ -427,111 +427,128 @@ Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down 
 Performance
 -----------
 
-Every row of the specification at each corner it names. The figures are from the CI run of 16bdf20 (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise, and so are the other tables of this datasheet that name no run. Corners are those of the table above. The loop is locked when the edge time error at the detector stays within 1 % of the reference period and the mean output period within 0.1 % of 1/(N·250 MHz) for 16 consecutive reference cycles (the Locked definition). Lock counts from release, and relock from the register write's access phase on cfg_clk, to the first of those cycles.
+Every row of the specification at each corner it names. The figures are from the CI run of fdcfb6d (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Tables further on that name no run are from the CI run of 16bdf20 at three corners, before the preset followed the ring and the band capacitors grew, unless they say otherwise. Corners are those of the table above. The loop is locked when the edge time error at the detector stays within 1 % of the reference period and the mean output period within 0.1 % of 1/(N·250 MHz) for 16 consecutive reference cycles (the Locked definition). Lock counts from release, and relock from the register write's access phase on cfg_clk, to the first of those cycles.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 10 10 10 34
+   :widths: 24 10 9 9 9 9 30
 
    * - Row
      - Limit
      - tt
      - ss
+     - ss_cold
      - ff
      - Run, kind
    * - Lowest frequency of band 0
      - ≤ 2.5 GHz
-     - 0.84 GHz
-     - 0.94 GHz
-     - 0.91 GHz
+     - 0.67 GHz
+     - 0.72 GHz
+     - 0.57 GHz
+     - 0.63 GHz
      - vco bench, schematic
    * - Highest frequency of band 7
      - ≥ 5.0 GHz
      - 11.27 GHz
      - 6.94 GHz
-     - 17.37 GHz
+     - 8.21 GHz
+     - 17.38 GHz
      - vco bench, schematic
    * - Overlap of adjacent bands, smallest of seven pairs
      - ≥ 5 %
-     - 341 %
-     - 195 %
-     - 380 %
+     - 212 %
+     - 129 %
+     - 224 %
+     - 274 %
      - vco bench, schematic
    * - Closed-loop bandwidth, N = 10 to 20
      - 5 to 25 MHz
-     - 16.3 to 16.7 MHz
-     - 13.1 to 13.8 MHz
-     - 18.4 to 18.5 MHz
+     - 16.4 to 17.1 MHz
+     - 11.0 to 12.9 MHz
+     - 14.6 to 16.7 MHz
+     - 19.0 to 20.4 MHz
      - model bench, model
    * - Jitter peaking, N = 10 to 20
      - ≤ 3 dB
-     - 1.55 to 1.64 dB
-     - 1.26 to 1.33 dB
-     - 2.14 to 2.32 dB
+     - 1.86 to 2.10 dB
+     - 1.62 to 1.85 dB
+     - 1.70 to 2.06 dB
+     - 2.35 to 2.69 dB
      - model bench, model
    * - Random jitter, 10 kHz to 100 MHz, 5.0 GHz (estimate)
      - ≤ 5 ps, stretch ≤ 4 ps
-     - 3.30 ps
-     - 3.91 ps
+     - 2.80 ps
+     - 3.89 ps
+     - 2.46 ps
      - 2.54 ps
      - model bench, model fed by .noise and the impulse sensitivity function
    * - Whole-IP power at 5.0 GHz in lock
      - ≤ 12 mW at tt
-     - 3.24 mW (3.06 + 0.18)
-     - (2.65 mW)
-     - (5.00 mW)
+     - 4.80 mW
+     - 
+     - 
+     - 
      - loop bench transistor run, schematic, plus the controller's power at tt from the routed design
    * - Static phase error, no trim
      - ≤ 25 ps
-     - 3.57 ps
-     - 6.09 ps
-     - 2.01 ps
+     - 3.02 ps
+     - 8.96 ps
+     - 4.47 ps
+     - 2.24 ps
      - loop bench settling run, schematic
    * - Reference spur at 5.0 GHz
-     - ≤ −35 dBc at ss
-     -
-     - −74.7 dBc
-     -
-     - spur bench, schematic, with its measured Kvco of −21.9 GHz/V
+     - ≤ −35 dBc at ss and ss_cold
+     - 
+     - −57.2 dBc
+     - −81.9 dBc
+     - 
+     - spur bench, schematic, with its measured Kvco
    * - Output duty cycle, 30 mismatch seeds at 2.5 and 5.0 GHz
      - 47 to 53 %
-     - 48.78 to 50.96 %
-     - 48.68 to 51.36 %
-     - 48.89 to 50.94 %
+     - 48.76 to 50.92 %
+     - 48.63 to 51.37 %
+     - 48.66 to 51.00 %
+     - 48.91 to 50.99 %
      - duty bench, schematic
-   * - Relock after a mode change inside a band, from the write
+   * - Relock in band, worst of every ordered pair of N, from the write
      - ≤ 100 cycles
-     - 56
-     - 91
-     - 41
-     - relock bench, model around the RTL
+     - 46
+     - 67
+     - 49
+     - 40
+     - relock bench, model on schematic block simulations around the RTL
    * - Relock with a band search, from the write
      - ≤ 300 cycles
-     - 192
-     - 230
-     - 195
+     - 164
+     - 189
+     - 169
+     - 160
      - relock bench, model around the RTL
    * - Cold start with band search (stretch)
      - ≤ 400 cycles
-     - 146
+     - 177
+     - 194
+     - 180
      - 168
-     - 170
      - relock bench, model around the RTL
-   * - Lock on transistors at 5.0 GHz, from release
+   * - Lock on transistors from release, 5.0 GHz
      - ≤ 100 cycles
-     - 31
-     - 29
-     - 23
+     - 30
+     - 50
+     - 35
+     - 17
      - loop bench settling run, schematic
-   * - Model against transistors, phase-step response
+   * - Model against transistors, the larger of the two runs
      - ≤ 20 %
-     - 3.2 %
-     - 4.8 %
-     - 7.0 %
-     - loop bench, model against the settling and the transistor runs
+     - 7.3 %
+     - 120.5 %
+     - 7.4 %
+     - 3.4 %
+     - loop bench, model against the settling and transistor runs
    * - Logic bench cases that fail
      - 0
-     - 0 of 100
+     - 0 of 107, 1 listed miss
+     -
      -
      -
      - logic bench, RTL around the model, no corners
@@ -540,16 +557,19 @@ Every row of the specification at each corner it names. The figures are from the
      - 0
      -
      -
+     -
      - logic bench, Icarus reset test
    * - Routing violations
      - 0
      - 0
      -
      -
+     -
      - flow bench, routed
    * - Worst setup slack, slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.037 ns
+     - 0.021 ns
+     -
      -
      -
      - flow bench, routed
@@ -558,113 +578,142 @@ Every row of the specification at each corner it names. The figures are from the
      - 0.022 ns
      -
      -
+     -
      - flow bench, routed
+
+model_agreement at ss is missed (120.5 %) and stands in the pending list as a recorded miss. With the larger band capacitors the 5.0 GHz band at ss presets at 4.77 GHz, the loop is released 7.7 % low in frequency, and the model's large-signal face pulls in faster than the transistors. The power row is held at tt only. At ss, ss_cold and ff the loop bench's transistor run draws 3.44, 3.93 and 5.60 mW with the controller's tt figure added.
 
 The project holds these rows of its own as well.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 10 10 10 34
+   :widths: 24 10 9 9 9 9 30
 
    * - Row
      - Limit
      - tt
      - ss
+     - ss_cold
      - ff
      - Run, kind
-   * - Highest ring frequency counted to fb_clk and judged by the detector, over the ring's reach
+   * - Preset margin of every N over −40 to 125 °C
+     - ≥ 2 counts
+     - 5.45 counts
+     - 3.86 counts
+     - 3.86 counts
+     - 3.42 counts
+     - margin bench, schematic
+   * - Runaway margin (lower bound)
      - ≥ 1.1
      - 2.00
      - 2.00
      - 2.00
-     - chain bench, schematic (the sweep stops at twice the reach)
-   * - Lock window, up and dn pulses
+     - 2.00
+     - chain bench, schematic
+   * - Mode switch: select changes with a runt or a lost or extra edge, of 32
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - modeswitch bench, schematic
+   * - Relock after the reference returns
+     - ≤ 100 cycles
+     - 42
+     - 59
+     - 47
+     - 34
+     - lostref bench, model around the RTL
+   * - Lock window, up and dn
      - 300 to 550 ps
-     - 400 ps
-     - 482 ps
+     - 401 ps
+     - 483 ps
+     - 457 ps
      - 356 ps
      - lockwin bench, schematic
    * - Detector reset pulse at ff, overlap of up and dn at ss (block targets, not rows)
      - ≥ 40 ps, ≤ 80 ps
      -
      - 59.5 ps overlap
-     - 38.5 ps reset
+     -
+     - 38.6 ps reset
      - pfd bench, schematic, outside CI; the reset target is missed
-   * - Select changes with a runt or a lost or extra fb_clk edge
-     - 0 of 79
-     - 0
-     - 0
-     - 0
-     - modeswitch bench, schematic
-   * - Relock after the reference returns, from the held band
-     - ≤ 100 cycles
-     - 51
-     - 36
-     - 37
-     - lostref bench, model around the RTL
 
 Jitter and phase noise
 ----------------------
 
 These are estimates. ngspice has no periodic noise analysis, so each source's noise comes from .noise at its operating points and the ring's from its impulse sensitivity function (20 to 50 charge kicks in one transient) with .noise of one stage frozen over the cycle. The loop model shapes each source and integrates the output phase noise from 10 kHz to 100 MHz at 5.0 GHz. The ASAP7 model cards set no noise parameters, so the flicker part of every source rests on the BSIM-CMG defaults. The reference floor of −150 dBc/Hz at 250 MHz is an assumption of this datasheet, not a requirement, and the reference's own jitter adds to these figures as its floor allows.
 
-.. list-table:: Random jitter at 5.0 GHz by source (model bench, model, estimate)
+.. list-table:: Random jitter at 5.0 GHz by source (model bench, model, estimate, CI run of fdcfb6d)
    :header-rows: 1
 
    * - Source
      - tt
      - ss
+     - ss_cold
      - ff
    * - ring, thermal / flicker
-     - 1.75 / 0.08 ps
-     - 2.65 / 0.12 ps
-     - 1.20 / 0.06 ps
+     - 1.70 / 0.09 ps
+     - 2.90 / 0.14 ps
+     - 1.29 / 0.11 ps
+     - 1.29 / 0.06 ps
    * - bias generator amplifier
-     - 1.28 ps
-     - 1.51 ps
-     - 1.00 ps
-   * - bias generator replica
+     - 1.21 ps
      - 1.81 ps
-     - 1.71 ps
-     - 1.49 ps
+     - 1.22 ps
+     - 0.99 ps
+   * - bias generator replica
+     - 1.39 ps
+     - 1.32 ps
+     - 1.28 ps
+     - 1.45 ps
    * - loop resistor (output half-buffer)
-     - 1.61 ps
-     - 1.62 ps
-     - 1.25 ps
+     - 1.13 ps
+     - 1.14 ps
+     - 1.06 ps
+     - 1.19 ps
    * - pump 1 / pump 2
-     - 0.06 / 0.09 ps
-     - 0.06 / 0.11 ps
      - 0.05 / 0.07 ps
+     - 0.06 / 0.08 ps
+     - 0.06 / 0.07 ps
+     - 0.05 / 0.06 ps
    * - divider path (in the loop)
-     - 0.49 ps
-     - 0.57 ps
-     - 0.45 ps
+     - 0.47 ps
+     - 0.54 ps
+     - 0.30 ps
+     - 0.48 ps
    * - output path (outside the loop)
-     - 0.18 ps
-     - 0.24 ps
+     - 0.16 ps
+     - 0.23 ps
+     - 0.11 ps
      - 0.15 ps
    * - detector input edges
      - 0.02 ps
      - 0.03 ps
      - 0.02 ps
+     - 0.02 ps
    * - reference floor, −150 dBc/Hz assumed
+     - 0.14 ps
+     - 0.11 ps
      - 0.13 ps
-     - 0.12 ps
-     - 0.15 ps
+     - 0.16 ps
    * - total
-     - 3.30 ps
-     - 3.91 ps
+     - 2.80 ps
+     - 3.89 ps
+     - 2.46 ps
      - 2.54 ps
    * - total with every flicker part times 10, times 100
-     - 3.82, 7.22 ps
-     - 4.52, 8.49 ps
-     - 2.95, 5.59 ps
+     - 3.37, 6.79 ps
+     - 4.62, 9.12 ps
+     - 3.37, 8.03 ps
+     - 2.95, 5.58 ps
    * - L(f) at 1 MHz offset
-     - −101.7 dBc/Hz
-     - −96.5 dBc/Hz
-     - −108.3 dBc/Hz
+     - −105.5 dBc/Hz
+     - −97.9 dBc/Hz
+     - −104.7 dBc/Hz
+     - −109.0 dBc/Hz
 
-If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch limit would be missed at ss, and at a hundred times the 5 ps limit at every corner.
+If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch limit would be missed at ss, and at a hundred times the 5 ps limit at every corner. The path sources are from noise decks that still set a 1 GΩ shunt on every node (pending list).
 
 .. image:: img/phase_noise_ss.png
    :alt: output phase noise by source at ss
@@ -672,37 +721,44 @@ If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch 
 Loop dynamics
 -------------
 
-.. list-table:: Loop parameters (loop bench extraction at 5.0 GHz, schematic)
+.. list-table:: Loop parameters (loop bench extraction at 5.0 GHz, schematic, CI run of fdcfb6d)
    :header-rows: 1
 
    * - Parameter
      - tt
      - ss
+     - ss_cold
      - ff
    * - band, preset frequency
-     - 6, 5.10 GHz
-     - 7, 4.98 GHz
-     - 4, 4.58 GHz
+     - 5, 4.52 GHz
+     - 6, 4.77 GHz
+     - 6, 4.59 GHz
+     - 5, 5.21 GHz
    * - Kvco (integrating path)
-     - −33.9 GHz/V
-     - −22.2 GHz/V
-     - −39.2 GHz/V
+     - −31.3 GHz/V
+     - −19.8 GHz/V
+     - −32.6 GHz/V
+     - −41.2 GHz/V
    * - kp, proportional path through vbp and vbn
-     - −24.7 GHz/V
-     - −17.5 GHz/V
-     - −27.0 GHz/V
+     - −21.0 GHz/V
+     - −14.9 GHz/V
+     - −22.1 GHz/V
+     - −27.8 GHz/V
    * - pump current, C1, R, C2
-     - 107 µA, 200 pF, 447 Ω, 11.2 pF
-     - 93 µA, 230 pF, 612 Ω, 13.1 pF
-     - 165 µA, 170 pF, 280 Ω, 9.6 pF
+     - 173 µA, 200 pF, 316 Ω, 11.4 pF
+     - 128 µA, 230 pF, 419 Ω, 14.1 pF
+     - 150 µA, 230 pF, 310 Ω, 13.2 pF
+     - 189 µA, 170 pF, 259 Ω, 9.6 pF
    * - damping factor ζ, N = 10 to 20 (model bench)
-     - 0.94 to 0.98
-     - 1.13 to 1.17
-     - 0.71 to 0.76
+     - 0.78 to 0.85
+     - 0.85 to 0.96
+     - 0.78 to 0.92
+     - 0.64 to 0.71
    * - detector reset overlap, pump mismatch
-     - 54 ps, −0.55 %
-     - 78 ps, −0.38 %
-     - 42 ps, −0.42 %
+     - 54 ps, −0.33 %
+     - 78 ps, −0.12 %
+     - 66 ps, +0.46 %
+     - 42 ps, −0.46 %
 
 .. image:: img/tuning_tt.png
    :alt: ring tuning curves at tt

@@ -203,8 +203,8 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - The band plan held only at the hot end of slow silicon. At ss and 0.665 V band 7 at the fixed 0.48·vdd preset ran 4.94 GHz at 125 °C but 3.97 GHz at 25 °C and 3.26 GHz at −40 °C, so 5.0 GHz lay above every preset frequency, the loop had to pull in from band 7, and the sequencer set cal_fail after 64 error cycles at an end band whether or not the error was shrinking.
      - serious
      - A preset that follows the ring, so that every N's target lies inside the bands' preset reach with the 2/W count margin at every corner's process and supply from −40 to 125 °C. cal_fail at an end band only when the count error stops shrinking. Slow and cold (ss, 0.665 V, −40 °C, slow passives) is a fourth locked corner, and the spur row holds at both slow corners.
-     - STATUS_DR27_COVER
-     - STATUS_DR27
+     - ss_cold as a locked corner; margin bench at every corner with the project row preset_margin (at least 2 counts); cocotb case of a pull-in in band 7 at ss_cold 35 % above its preset frequency
+     - covered in part: the preset follows the ring and the band capacitors are 2.33 times larger, so the worst count margin over −40 to 125 °C is 5.45, 3.86, 3.86 and 3.42 counts at tt, ss, ss_cold and ff (against −8.6, −11.1, −11.1 and −18.7 before, margin bench, schematic); every row is met at ss_cold and the spur at both slow corners, and cal_fail waits for the count error to stop shrinking (CI run of fdcfb6d). model_agreement at ss is missed on the new band plan, and the preset falls under the usable range at ss with fast passives (pending)
    * - DR28
      - C1 built as about 4 M slvt fins of the kit's MOS capacitor leaks 0.23, 0.51 and 0.10 µA at the lock level at tt, ss and ff through gate tunnelling, 8.4, 22 and 2.3 ps of static phase error against pump 1, and the preset switch leaks another 0.56 µA at ff, 0.665 V and 125 °C. Every loop bench uses an ideal, leak-free C1.
      - moderate
@@ -216,7 +216,7 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - serious
      - Every Python dependency pinned to an exact version in a committed file that make venv installs from. Every float comparison of a computed value in tests/ has a tolerance relative to its arithmetic.
      - make check on a fresh clone with an empty HOME
-     - STATUS_DR29
+     - covered: requirements.txt pins every package of the venv (written by make pins) and make venv installs from it; the seven exact pytest.approx calls take rel=1e-12, and the other exact comparisons in tests/ compare values copied or parsed, not computed; make check passed on a fresh clone with an empty HOME and a new virtual environment (CI run of fdcfb6d)
    * - DR30
      - The static phase error row was measured with no mismatch, while the specification asks for it with no trim, so the offsets of the pumps and the detector belong in it.
      - moderate
