@@ -852,33 +852,40 @@ Each parameter set holds the loop's parameters from the model bench at that corn
    * - Figure
      - tt
      - ss
+     - ss_cold
      - ff
    * - bandwidth (−3 dB)
-     - 16.3 MHz
-     - 13.1 MHz
-     - 18.4 MHz
+     - 16.5 MHz
+     - 11.0 MHz
+     - 14.6 MHz
+     - 20.4 MHz
    * - jitter peaking
-     - 1.55 dB
-     - 1.26 dB
-     - 2.32 dB
+     - 2.10 dB
+     - 1.85 dB
+     - 2.06 dB
+     - 2.35 dB
    * - ζ
-     - 0.98
-     - 1.17
+     - 0.78
+     - 0.85
+     - 0.78
      - 0.71
    * - overshoot after a 100 ps phase step
-     - 18.0 %
-     - 16.8 %
-     - 23.5 %
+     - 22.0 %
+     - 20.0 %
+     - 21.6 %
+     - 23.7 %
    * - random jitter, 10 kHz to 100 MHz (estimate)
-     - 3.30 ps
-     - 3.91 ps
+     - 2.80 ps
+     - 3.89 ps
+     - 2.46 ps
      - 2.54 ps
    * - in-band relock into N = 20 from N = 10, 12, 16, from the change of div_sel
-     - 44, 45, 45 cycles
-     - 31, 29, 24 cycles
-     - 32, 32, 31 cycles
+     - 39, 39, 39 cycles
+     - 58, 58, 55 cycles
+     - 43, 43, 43 cycles
+     - 29, 30, 30 cycles
 
-These come from the example on the committed sets, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in CI. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
+These come from examples/loop_model.py on the committed sets, generated on the tree of 7674b30, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in the CI run of fdcfb6d. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
 
 Crossings
 ---------
