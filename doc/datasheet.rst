@@ -354,27 +354,31 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
      - 230
      - 195
 
-.. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic)
+.. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic, CI run of fdcfb6d)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
+     - ss_cold
      - ff
    * - changes with a runt pulse or a lost or extra fb_clk edge
-     - 0 of 79
-     - 0 of 79
-     - 0 of 79
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
    * - shortest fb_clk pulse (steady low pulse at N = 10 is 800 ps)
-     - 797.8 ps
-     - 797.6 ps
+     - 797.7 ps
+     - 797.5 ps
+     - 798.4 ps
      - 798.0 ps
    * - changes taken one count later
-     - 25
-     - 25
-     - 25
+     - 12
+     - 12
+     - 12
+     - 12
 
-divn takes a new select only at the end of a count, through two latch ranks, so the period in progress ends at the old N and the next one counts the new N. A change that lands in the last three divn clocks of a count (six ring cycles) is taken one count later. The bench changes the select between every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge, a flop's clock-to-output after the reference edge) and at every input cycle of each old count, 79 changes in all. Because the ring changes band at the same reference edge, the period in progress can be short, so the pumps stay off for 2 cycles after the change.
+divn takes a new select only at the end of a count, through two latch ranks, so the period in progress ends at the old N and the next one counts the new N. A change that lands in the last three divn clocks of a count (six ring cycles) is taken one count later. The bench changes the select between every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge, a flop's clock-to-output after the reference edge) and at five classes of input cycle of each old count (a middle cycle, N−7, N−6, N−4 and N−1), 32 changes in one transient. Because the ring changes band at the same reference edge, the period in progress can be short, so the pumps stay off for 2 cycles after the change.
 
 A band can be forced with ctrl.band_override_enable and ctrl.override_band. The loop is then preset and released in that band with no search, and no new search follows a persistent error.
 
@@ -383,36 +387,41 @@ Lost reference
 
 When ref_clk stops, the reference monitor in the fb_clk domain drops cp_en and clears locked on the fourth fb_clk edge, counted from the one at the last reference edge, without waiting for ref_clk. status then shows locked = 0, ref_lost = 1 and lock_lost = 1. Until the drop the detector holds dn, so the output settles a little below its target and then holds on C1. When the reference returns, the sequencer presets vctrl, runs the 8-cycle acquisition and releases at the held band with no search.
 
-.. list-table:: Lost reference at 5.0 GHz (lostref bench)
+.. list-table:: Lost reference at 5.0 GHz (lostref bench, CI run of fdcfb6d)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
+     - ss_cold
      - ff
      - Kind
    * - cp_en low after the last reference edge
-     - 13.06 ns, 4th fb_clk edge
-     - 12.61 ns, 4th fb_clk edge
-     - 13.59 ns, 4th fb_clk edge
-     - schematic, trip edge from the RTL
+     - 13.27 ns
+     - 12.61 ns
+     - 13.05 ns
+     - 13.87 ns
+     - schematic, the 4th fb_clk edge, trip edge from the RTL
    * - vctrl step until then, output frequency change
-     - +3.96 mV, −2.68 %
-     - +3.03 mV, −1.35 %
-     - +6.98 mV, −5.47 %
+     - +6.39 mV, −3.99 %
+     - +4.20 mV, −1.66 %
+     - +4.83 mV, −3.15 %
+     - +8.16 mV, −6.70 %
      - schematic
-   * - holdover drift of the output frequency
-     - +476 ppm/µs
-     - −230 ppm/µs
-     - +135 ppm/µs
+   * - holdover drift of vctrl and of the output frequency
+     - −168 µV/µs, +1048 ppm/µs
+     - +1310 µV/µs, −5180 ppm/µs
+     - −2.7 µV/µs, +18 ppm/µs
+     - −14.7 µV/µs, +121 ppm/µs
      - schematic, 2 µs run
    * - relock from the first returning reference edge, after 2 µs of holdover
-     - 51 cycles
-     - 36 cycles
-     - 37 cycles
+     - 42 cycles
+     - 59 cycles
+     - 47 cycles
+     - 34 cycles
      - model around the RTL (limit 100 cycles, a row of the project's)
 
-The holdover drift is set by the preset switch's leakage into C1, which is balanced near 125 °C at the slow corner and pulls vctrl down elsewhere. Over a holdover of 100 µs at tt the output would move by about 5 %. A holdover of a few microseconds moves vctrl by a fraction of a millivolt, and the return presets vctrl in any case.
+The holdover drift is set by the preset's leakage into C1 when it is off. At ss (125 °C) it leaks about 301 nA into vctrl, which raises vctrl by 1.3 mV/µs, so the output falls by 0.5 % a microsecond in holdover, and by about 5 % over 10 µs. At the other corners the leakage is tens of nanoamperes or less. The return presets vctrl in any case.
 
 Reference too fast or too slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
