@@ -338,21 +338,24 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
 .. list-table::
    :header-rows: 1
 
-   * - Relock, from the write
+   * - Relock, from the write (relock bench, CI run of fdcfb6d)
      - Limit
      - tt
      - ss
+     - ss_cold
      - ff
-   * - worst of the 12 ordered pairs of N, band known
+   * - worst of the ordered pairs of N, band known
      - 100 cycles
-     - 56
-     - 91
-     - 41
+     - 46
+     - 67
+     - 49
+     - 40
    * - new N, or a stored band out of date
      - 300 cycles
-     - 192
-     - 230
-     - 195
+     - 164
+     - 189
+     - 169
+     - 160
 
 .. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic, CI run of fdcfb6d)
    :header-rows: 1
