@@ -301,7 +301,7 @@ With ref_clk running and rst_n released, one write starts the PLL.
      - locked
      - 3 to 66 after the Locked definition is met
 
-From the release of pd to lock the model around the controller's RTL gives 146, 168 and 170 cycles at tt, ss and ff (relock bench, cold start at N = 20), against the specification's stretch limit of 400.
+From the release of pd to lock the model around the controller's RTL gives 177, 194, 180 and 168 cycles at tt, ss, ss_cold and ff (relock bench, cold start at N = 20, CI run of fdcfb6d), against the specification's stretch limit of 400.
 
 Mode change
 ~~~~~~~~~~~
