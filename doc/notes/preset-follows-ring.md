@@ -118,3 +118,5 @@ At ss_cold the vco bench stopped on band 0's ramp, whose periods covered 0.155 t
 With the larger band capacitors the 5.0 GHz band at ss is band 6, whose preset frequency is 4.77 GHz, so the loop is released 7.7 % low in frequency where it was released within 0.5 % before. In the loop bench at ss (schematic) the acquisition slips a cycle, the settling run's phase error swings to 1.03 ns after release, and the model from the same state reaches 0.91 ns and comes back sooner. model_error_pct, taken against the 112.9 ps error at release, reads 120.5 % against the settling run and 34.2 % against the transistor run, over the 20 % of the row, while lock (50 cycles), static phase error (8.96 ps) and power (3.44 mW) are met. tt, ss_cold and ff agree within 7.4 %. The model's large-signal face does not follow a pull-in of this size at ss, and the row stands in signoff/pending with this as its first recorded attempt. A mend is either in the model (the proportional path and the bias generator's response during long detector pulses) or in the band plan, so that the 5.0 GHz band presets nearer its target at ss.
 
 The preset's effect on jitter: with the larger band capacitors the ring carries more current at 5.0 GHz (2.21 mW against 1.37 mW at tt, vco bench), and rj_ps fell from 3.30 to 2.80 ps at tt (model bench, estimate). The preset is off in lock and adds no noise source.
+
+The transistor run at ss, which starts at the 5.0 GHz point with no frequency error and fb_clk 303 ps behind, shows where the model parts from the circuit. In its first cycle the transistors take 10 ps off the lag and the model 26 ps, and after ten cycles the lag is 90 ps against the model's −13 ps. The first cycle's correction is set by the proportional path (the pump into vbp and vbn's share of it through the replica loop, kp −14.9 GHz/V with vbn's share −0.31), so the model's proportional gain at ss is about two and a half times the circuit's for pulses of this width. At tt, ss_cold and ff the two agree within 7.4 %, and on the earlier band plan they agreed at ss within 2.9 %. The lock point at ss is now 41 mV above the low end of the usable range (0.2607 against 0.220 V) where the bias generator's replica loop is slowest, which is where a next attempt should look first.
