@@ -918,8 +918,8 @@ Each block's bench and the vco, chain, spur and duty benches were run once, outs
      - not met
      - The preset level is 0.210 V, under the usable control range (0.220 to 0.405 V), since the preset follows the resistor's spread and the ring's capacitance does not follow it there. The vco, chain and spur benches stop on it. Duty, lock window (472 ps) and the detector (61.6 ps reset, 50.4 ps overlap) are met.
    * - ff, 0.735 V, −40 °C, slow passives
-     - met but two benches
-     - range 0.38 to 14.05 GHz, spur −76.5 dBc, duty met, lock window 361 ps, detector reset 43.2 ps. The d2s bench found no operating point, and the chain bench's shortened chirp ended before its last edge.
+     - met but the d2s bench
+     - range 0.38 to 14.05 GHz, runaway margin 2.00, spur −76.5 dBc, duty met, lock window 361 ps, detector reset 43.2 ps. The d2s bench found no operating point.
 
 Open items
 ----------

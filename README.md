@@ -57,7 +57,7 @@ Figures from the CI run of fdcfb6d (`bash .ci/run` in a fresh clone with an empt
 | setup_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.021 ns | | | | flow bench, routed | met |
 | hold_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.022 ns | | | | flow bench, routed | met |
 
-Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Beside model_agreement at ss it holds the project's own items, which no locked row names: the crossings' misses (the preset level under the usable range at ss with fast passives, the d2s bench's operating point and the chain bench's chirp at ff with slow passives, the duty bench at fast and hot), the preset's slow settling from vdd at the slow corners, the logic bench's listed miss, the CPU budget at four corners, the detector's reset pulse at ff, refmon's one-flop sampling, the relock bench's case of a stored band out of date, the model bench's noise decks that still set a shunt, and the items of the design review that later work takes up (the loop filter on vdd and the supply's share, the MOS capacitors' leakage, the static phase error under mismatch, the flow's fb_clk period, the delay cell's latch margin).
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Beside model_agreement at ss it holds the project's own items, which no locked row names: the crossings' misses (the preset level under the usable range at ss with fast passives, the d2s bench's operating point at ff with slow passives, the duty bench at fast and hot), the preset's slow settling from vdd at the slow corners, the logic bench's listed miss, the CPU budget at four corners, the detector's reset pulse at ff, refmon's one-flop sampling, the relock bench's case of a stored band out of date, the model bench's noise decks that still set a shunt, and the items of the design review that later work takes up (the loop filter on vdd and the supply's share, the MOS capacitors' leakage, the static phase error under mismatch, the flow's fb_clk period, the delay cell's latch margin).
 
 The logic bench keeps a case that fails as a listed miss (tests/cases/logic_listed_misses.txt): it still runs and is printed with its reason, it is left out of the failures, and a listed case that passes counts as a failure. reference_beyond_band7_tt is listed, because with the band tables of the preset that follows the ring a reference 1 % above band 7's top at tt is held with vctrl at its limit and the lock flag rises before the end band's cal_fail (design note "cal_fail during a pull-in at an end band").
 
@@ -315,7 +315,7 @@ The changes land half an input cycle clear of the divider's internal edges, so t
 
 ### The crossings
 
-`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the three crossings of the specification's ranges that the locked corners leave out: ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes its table in its run folder; crossings/results.md is the table of the last run, on the tree with the preset that follows the ring. Every block bench met its targets at all three, and so did the detector's reset pulse (43.2 to 61.6 ps) and overlap (35.8 to 50.4 ps). Four runs missed: at ss with fast passives the preset level (0.210 V) lies under the usable control range, so the vco, chain and spur benches stop; at ff with slow passives the d2s bench finds no operating point and the chain bench's shortened chirp ends before its last edge; at ff, 0.665 V and 125 °C the duty bench's nominal run at 2.5 GHz is too short. Each stands in signoff/pending. The preset leaks 119 nA into vctrl when off at ff, 0.665 V and 125 °C (the divider it replaced leaked 556 nA, about 14 ps of static phase error), and 301 nA at ss (design note "Crossings of the corners").
+`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the three crossings of the specification's ranges that the locked corners leave out: ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes its table in its run folder; crossings/results.md is the table of the last run, on the tree with the preset that follows the ring. Every block bench met its targets at all three, and so did the detector's reset pulse (43.2 to 61.6 ps) and overlap (35.8 to 50.4 ps). Three crossings have a run that missed: at ss with fast passives the preset level (0.210 V) lies under the usable control range, so the vco, chain and spur benches stop; at ff with slow passives the d2s bench finds no operating point; at ff, 0.665 V and 125 °C the duty bench's nominal run at 2.5 GHz is too short. Each stands in signoff/pending. The preset leaks 119 nA into vctrl when off at ff, 0.665 V and 125 °C (the divider it replaced leaked 556 nA, about 14 ps of static phase error), and 301 nA at ss (design note "Crossings of the corners").
 
 ### The exported model
 

@@ -16,17 +16,17 @@ The deck benches run two at a time and the command benches one after another. Ea
 
 ## Results
 
-The runs are `make crossings` with CROSSING_COMMANDS set to vco, chain and spur, and the duty bench run by crossings/run.sh at each crossing after the duty bench's fix for the larger band capacitors, on the tree with the preset that follows the ring (note "Preset level that follows the ring"), the larger band capacitors, and the cold operating points mended, on the schematic netlists with the doubled wire loads. crossings/results.md holds what signoff printed for each run.
+The runs are `make crossings` with CROSSING_COMMANDS set to vco, chain and spur, the duty bench run by crossings/run.sh at each crossing after the duty bench's fix for the larger band capacitors, and the chain bench at ff_slow_passives run again after its fix (below), on the tree with the preset that follows the ring (note "Preset level that follows the ring"), the larger band capacitors, and the cold operating points mended, on the schematic netlists with the doubled wire loads. crossings/results.md holds what signoff printed for each run.
 
 | Crossing | Met | Not met |
 |---|---|---|
 | fast_hot_low | every block bench; vco (range 0.87 to 13.06 GHz, overlap from 118 %), chain (runaway margin 2.00), spur (−61.0 dBc), the detector's reset pulse 44.3 ps and overlap 35.8 ps, lock window 417 ps | duty: the nominal run at 2.5 GHz with its trim 50 mV high held one whole cycle, two needed |
 | ss_fast_passives | every block bench; duty; the detector's reset pulse 61.6 ps and overlap 50.4 ps; lock window 472 ps | vco and chain: the preset level is 0.210 V, under the usable control range of 0.220 to 0.405 V; spur: band 4 spans 4.42 to 4.95 GHz within 100 mV of that level, short of 5.0 GHz |
-| ff_slow_passives | vco (range 0.38 to 14.05 GHz, overlap from 509 %), spur (−76.5 dBc in band 7), duty, the detector's reset pulse 43.2 ps and overlap 38.2 ps, lock window 361 ps | d2s: no operating point; chain: the shortened chirp stopped at 6.891 ns, before the last output edge at 6.915 ns |
+| ff_slow_passives | vco (range 0.38 to 14.05 GHz, overlap from 509 %), chain (runaway margin 2.00), spur (−76.5 dBc in band 7), duty, the detector's reset pulse 43.2 ps and overlap 38.2 ps, lock window 361 ps | d2s: no operating point |
 
 The preset's level follows the load conductance 1/rload, and rload is an ideal resistor with the passives' spread. With fast passives on slow silicon the preset asks for 25 % more current than at ss, so the level falls under the pumps' usable range. On the locked corners the resistor and the ring's fixed capacitor move together, which is why the law was chosen, and at this crossing they move apart. A mend needs the level held inside the usable range (a floor on the preset's sink, or a law that the passives move less), and the preset margin would then have to be judged again at every corner.
 
-The chain bench's chirp was shortened to the fewest cycles that keep the same reference edges at each locked corner (note "CPU time of the ring benches at four corners"), and at a crossing it falls back to a length that ends a few picoseconds short. The d2s bench's low-trim operating point at ff with slow passives is the one that the bench's shunt held before it was taken out (note "Operating points at slow and cold"). The duty bench's nominal run at fast_hot_low is one of the runs shortened for CPU. These four stand in signoff/pending.
+The chain bench's chirp was shortened to the fewest cycles that keep the same reference edges at each locked corner (note "CPU time of the ring benches at four corners"), and its first run here stopped on an fb_clk edge that landed 24 ps after the chirp's last input edge. The bench now leaves such an edge out, since its count is unfinished, and the run again met the row (the same fix mended the ff corner). The d2s bench's low-trim operating point at ff with slow passives is the one that the bench's shunt held before it was taken out (note "Operating points at slow and cold"). The duty bench's nominal run at fast_hot_low is one of the runs shortened for CPU. The other three stand in signoff/pending.
 
 ## Leakage at fast and hot
 
