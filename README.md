@@ -22,7 +22,7 @@ bunsync is a 2.5 to 5.0 GHz self-biased ring PLL on the ASAP7 predictive 0.7 V F
      ──► pd, preset, cp_en, band[2:0], div_sel[1:0]       ◄── ref_clk, fb_clk, inwin
 ```
 
-C1 and C2 are returned to vss in this tree.
+C1 and C2 are returned to vss in this tree. The preset holds vctrl where a replica of the ring's symmetric load runs at a fixed conductance, so that each band's preset frequency moves little over process, supply and temperature.
 
 ## Results
 
