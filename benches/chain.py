@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The ring's reach in band 7, and how far above it the chain to fb_clk still counts."""
 
-import importlib.util
 import resource
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import chain, measure, ngspice
-from bunsync.blocks import BENCH_DRIVER, preset_level
+from bunsync.blocks import BENCH_DRIVER, bench_module, preset_level
 from bunsync.waveform import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,14 +77,6 @@ def chirp_from(reach):
     return Chirp(reach, t0, t1, (top - reach) / (t1 - t0), t1 + TOP_CYCLES / top)
 
 
-
-
-def vco_bench():
-    """The vco bench's own definition of the usable range, so that both benches agree."""
-    spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def deck(inputs, title, body, tran, saves, data):
@@ -319,7 +310,7 @@ def main():
 
     # usable range and bias levels at this corner
     preset = preset_level(inputs)
-    low = usable_low(inputs, vco_bench(), preset)
+    low = usable_low(inputs, bench_module("vco"), preset)
     levels = bias_levels(inputs)
 
     # reach: band 7 from the low end of the usable range down to the floor

@@ -26,7 +26,7 @@ from bunsync.measure import NotLocked, bands_to_run, nearest_band
 from bunsync.model import BandTable, LargeSignalLoop, LinearLoop, UnstableLoop
 from bunsync.parameters import lockwin_input_stage, with_lockwin_input
 from bunsync.plant import LoopPlant
-from bunsync.ngspice import CONTROL, DONE, signoff_inputs
+from bunsync.ngspice import CONTROL, DONE, operating_point_failed, signoff_inputs
 from bunsync.waveform import SimulationError, check_log, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,7 +69,6 @@ RAMP = 20e-12
 TRANSISTOR_SAVES = ["v(ref_src)", "v(release_src)", "v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xdut.vctrl)",
                     "i(vsupply)"]
 PAUSE = "doAnalyses: pause requested"
-NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|initial timepoint", re.IGNORECASE)
 
 # ring runs
 FIRST_BAND = 5
@@ -406,7 +405,7 @@ def settling_simulation(inputs, oscillator, band, preset, cycles, acquisition, n
             cpu += getattr(error, "cpu", 0.0)
             log = (Path(inputs["folder"]) / f"{name}.log").read_text(errors="replace")
             # at slow and cold the operating point went NaN from zero in every stepping method
-            if not ramp and NO_OPERATING_POINT.search(log):
+            if not ramp and operating_point_failed(log):
                 print(f"{name}: no operating point, run again powered up from zero")
                 ramp = True
                 continue

@@ -13,7 +13,6 @@ counts of W = 32, and its figure is the worst over temperature. The usable contr
 the pumps' (the vco bench's range before its gain floor).
 """
 
-import importlib.util
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from bunsync import margin, ngspice
-from bunsync.blocks import top_capacitors
+from bunsync.blocks import bench_module, top_capacitors
 from bunsync.waveform import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,14 +49,6 @@ GUESS_B0 = 2.0e9
 GUESS_B7 = 6.0e9
 FAST_END = 1.5
 SLOW_END = 0.33
-
-
-def vco_bench():
-    """The vco bench's own dc sweep and usable range, so that both benches agree."""
-    spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def ring_cell():
@@ -104,6 +95,22 @@ xpreset vctrl preset vdd 0 preset
 c1 vctrl 0 {{{c1:.6e}*cap_scale}}"""
 
 
+def op_deck(inputs, header, title, body):
+    return f"""{title}
+.include {header}
+.include {inputs['netlist']}
+vsup vdd 0 {{vdd}}
+{body}
+.control
+set num_threads=1
+op
+print all
+{ngspice.DONE}
+.endc
+.end
+"""
+
+
 def preset_op_deck(inputs, header, temp):
     """The preset alone on C1, whose level then holds the rings at this temperature.
 
@@ -112,40 +119,12 @@ def preset_op_deck(inputs, header, temp):
     The preset holds C1 through some 20 ohm, and the ring's only load on vctrl is the bias
     generator's input, so the source changes nothing that the bench reads.
     """
-    return f"""margin bench, preset operating point at {temp} C
-.include {header}
-.include {inputs['netlist']}
-vsup vdd 0 {{vdd}}
-{preset_drive()}
-.control
-set num_threads=1
-op
-print all
-{ngspice.DONE}
-.endc
-.end
-"""
+    return op_deck(inputs, header, f"margin bench, preset operating point at {temp} C", preset_drive())
 
 
 def bias_op_deck(inputs, header, level):
-    return f"""margin bench, bias generator at {level:.4f} V
-.include {header}
-.include {inputs['netlist']}
-vsup vdd 0 {{vdd}}
-vctrl vctrl 0 {level:.5f}
-xbias vctrl vbp vbn 0 vdd 0 bias
-.control
-set num_threads=1
-op
-print all
-{ngspice.DONE}
-.endc
-.end
-"""
-
-
-def no_operating_point(log):
-    return "initial timepoint" in Path(log).read_text(errors="replace")
+    return op_deck(inputs, header, f"margin bench, bias generator at {level:.4f} V",
+                   f"vctrl vctrl 0 {level:.5f}\nxbias vctrl vbp vbn 0 vdd 0 bias")
 
 
 def held(inputs, header, name, title, drives, band, guess, skip, periods, spread=0.01):
@@ -167,7 +146,8 @@ def held(inputs, header, name, title, drives, band, guess, skip, periods, spread
                                                            data_path), name, folder, steps)
                 break
             except SimulationError:
-                if len(drives) == 1 or not no_operating_point(folder / f"{name}.log"):
+                if len(drives) == 1 or not ngspice.operating_point_failed(
+                        (folder / f"{name}.log").read_text(errors="replace")):
                     raise
                 print(f"{name}: no operating point, run again with the next start")
                 drives.pop(0)
@@ -189,7 +169,7 @@ def guess(band):
 def main():
     inputs = ngspice.signoff_inputs()
     folder = inputs["folder"]
-    vco = vco_bench()
+    vco = bench_module("vco")
     header_text = inputs["header"].read_text()
     pool = ThreadPoolExecutor(max_workers=2)
 

@@ -1,5 +1,5 @@
 outbuf testbench at 5 GHz into INVx8 plus 20 fF
-.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+.include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 
 .param per=200p
 

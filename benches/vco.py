@@ -11,7 +11,6 @@ from scipy.interpolate import PchipInterpolator
 
 from bunsync import measure, ngspice
 from bunsync.blocks import loaded_ring, preset_level
-from bunsync.lockwin import operating_point_failed
 from bunsync.waveform import SimulationError, read_wrdata
 
 BANDS = range(8)
@@ -302,7 +301,7 @@ def run_ring(deck_at, name, folder, steps):
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if position + 1 == len(OP_MEANS) or not log.is_file() or \
-                    not operating_point_failed(log.read_text(errors="replace")):
+                    not ngspice.operating_point_failed(log.read_text(errors="replace")):
                 raise
         print(f"{name}: no operating point with {' and '.join(means) or 'the default means'}, "
               f"run again with {' and '.join(OP_MEANS[position + 1])}")

@@ -15,8 +15,9 @@ run=$out/$corner/$bench
 rm -rf "$run"
 mkdir -p "$run"
 
-# /usr/bin/time counts the children that signoff waits for, so the CPU time includes every ngspice run
-/usr/bin/time -f 'cpu_s %U %S' -o "$run/cpu" \
+# GNU time counts the children that signoff waits for, so the CPU time includes every ngspice run;
+# env finds the program, not the shell's keyword
+env time -f 'cpu_s %U %S' -o "$run/cpu" \
 	signoff sim "$config" "$bench" --corner "$corner" --out "$run/sim" > "$run/sim.log" 2>&1
 status=$?
 echo "$status" > "$run/status"

@@ -3,7 +3,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:-$root/build/flow}")
-export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export FLOW_HOME=${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}
 # Two threads on any machine, because the router took the same CPU time at one thread and
 # at two, and other benches share the machine.
 export NUM_CORES=${NUM_CORES:-2}

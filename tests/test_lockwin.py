@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bunsync import lockwin
+from bunsync import lockwin, ngspice
 
 PS = 1e-12
 NS = 1e-9
@@ -265,14 +265,14 @@ doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20: trou
 
 
 def test_operating_point_failure_told_from_a_stopped_run():
-    assert lockwin.operating_point_failed(OP_FAILED)
-    assert not lockwin.operating_point_failed(STOPPED)
-    assert not lockwin.operating_point_failed("")
+    assert ngspice.operating_point_failed(OP_FAILED)
+    assert not ngspice.operating_point_failed(STOPPED)
+    assert not ngspice.operating_point_failed("")
 
 
 def test_operating_point_failed_needs_text():
     with pytest.raises(TypeError):
-        lockwin.operating_point_failed(None)
+        ngspice.operating_point_failed(None)
 
 
 def fake_runs(monkeypatch, tmp_path, outcomes):

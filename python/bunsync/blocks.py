@@ -1,5 +1,6 @@
 """Short block simulations that more than one bench needs, each run afresh by its bench."""
 
+import importlib.util
 import re
 from pathlib import Path
 
@@ -17,6 +18,14 @@ def project_file(*parts):
     if not path.is_file():
         raise FileNotFoundError(f"{path} not found; benches run from the project's root")
     return path
+
+
+def bench_module(name):
+    """Another bench's script as a module, so that two benches share its definitions."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", project_file("benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # bench-only drivers on their own supply: two inverters give real edges and a real source impedance

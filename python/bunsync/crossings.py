@@ -70,7 +70,7 @@ def read_run(folder, corner, bench):
         raise RunError(f"{folder}: exit status {status_text!r} unreadable")
     status = int(status_text)
 
-    # /usr/bin/time puts a line about a non-zero exit ahead of its format
+    # GNU time puts a line about a non-zero exit ahead of its format
     cpu = [CPU.match(line.strip()) for line in (folder / "cpu").read_text().splitlines()]
     cpu = [match for match in cpu if match]
     if len(cpu) != 1:

@@ -6,8 +6,10 @@ from pathlib import Path
 
 
 def library_netlist():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set, so the ASAP7 cell netlists cannot be found")
+    return Path(root) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
 
 def cell_netlist(name, path=None):

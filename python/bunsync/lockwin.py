@@ -34,10 +34,6 @@ STACK = ("rs1", "rs2", "rs3", "rsw")
 STACK_LEVEL = 0.5
 CORE_MEANS = ((), ("stack", "noopiter"), ("stack",), ("noopiter",))
 
-_NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed|"
-                                 r"initial timepoint: trouble with node", re.IGNORECASE)
-
-
 def core_holds(instance, means):
     """.ic terms and option lines for a deck that holds the window as `instance`."""
     unknown = set(means) - {"stack", "noopiter"}
@@ -54,13 +50,6 @@ def describe(means):
     words = ["latch node held"] + [{"stack": "stack held", "noopiter": "straight to gmin stepping"}[name]
                                    for name in means]
     return ", ".join(words)
-
-
-def operating_point_failed(text):
-    """Whether an ngspice log shows that the operating point was not found."""
-    if not isinstance(text, str):
-        raise TypeError("the log must be text")
-    return bool(_NO_OPERATING_POINT.search(text))
 
 
 def run_core(deck_at, name, folder, steps=None, first=0):
@@ -81,7 +70,7 @@ def run_core(deck_at, name, folder, steps=None, first=0):
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if position + 1 == len(order) or not log.is_file() or \
-                    not operating_point_failed(log.read_text(errors="replace")):
+                    not ngspice.operating_point_failed(log.read_text(errors="replace")):
                 raise
         print(f"{name}: no operating point with {describe(means)}, run again with "
               f"{describe(CORE_MEANS[order[position + 1]])}")

@@ -19,6 +19,8 @@ set wr_vecnames"""
 
 # a transient that stopped part way, as against one whose operating point failed
 _STOPPED_ON_STEP = re.compile(r"timestep too small; time\s*=", re.IGNORECASE)
+_NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed|"
+                                 r"initial timepoint: trouble with node", re.IGNORECASE)
 
 
 def run(deck, name, folder):
@@ -38,6 +40,13 @@ def run(deck, name, folder):
 def stopped_on_step(log):
     """Whether the log shows a transient stopped part way by too small a time step."""
     return bool(_STOPPED_ON_STEP.search(Path(log).read_text(errors="replace")))
+
+
+def operating_point_failed(text):
+    """Whether an ngspice log shows that the operating point was not found."""
+    if not isinstance(text, str):
+        raise TypeError("the log must be text")
+    return bool(_NO_OPERATING_POINT.search(text))
 
 
 def run_refined(deck_at, name, folder, steps):

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
-from .lockwin import operating_point_failed
 from .blocks import loaded_ring, project_file
 from .waveform import SimulationError, read_wrdata
 
@@ -356,7 +355,7 @@ def _solve_frozen(inputs, points, folder, tag):
         except SimulationError:
             log = folder / f"{name}.log"
             if level + 1 == len(FROZEN_MEANS) or not log.is_file() or \
-                    not operating_point_failed(log.read_text(errors="replace")):
+                    not ngspice.operating_point_failed(log.read_text(errors="replace")):
                 raise
         stray = {}
         for index in pending:
