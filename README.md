@@ -323,7 +323,7 @@ The exported loop model for the chip team is the bunsync package itself. `bunsyn
 
 ### CI time
 
-The CI run of fdcfb6d (a fresh clone, empty HOME, CI=true, 8 cores) took 1794 s of wall time in all, `make venv`, `make rtl` and pytest included, and ended SIGNOFF OPEN. One more simulation ran beside it for part of the run. The CPU time that the benches and the faults' runs printed adds to 164.6 minutes at four corners. The three-corner tree it is compared with is 59f1d74, whose `signoff run` on a fresh clone on the same machine, with six other simulation jobs beside it, added to 115.7 minutes (98.9 in the benches, 16.8 in the faults). Its modeswitch bench ran past its 20-minute limit under that load, so its three corners were run again alone, one after another, and their figures are used. So the four-corner sum is 1.42 times the three-corner one, against the 0.75 that the CI budget asks for, and the budget is not met (signoff/pending, ci-cpu-four-corners). The two runs were made under different loads, so the ratio is good to perhaps 20 %.
+The CI run of fdcfb6d (a fresh clone, empty HOME, CI=true, 8 cores) took 1794 s of wall time in all, `make venv`, `make rtl` and pytest included, and ended SIGNOFF OPEN. A second CI run, of 3771254 with nothing else running (the same benches, with the reading's mends of shared code and paths), printed the same figures at every row, took 1375 s and added to 137.3 CPU minutes. One more simulation ran beside it for part of the run. The CPU time that the benches and the faults' runs printed adds to 164.6 minutes at four corners. The three-corner tree it is compared with is 59f1d74, whose `signoff run` on a fresh clone on the same machine, with six other simulation jobs beside it, added to 115.7 minutes (98.9 in the benches, 16.8 in the faults). Its modeswitch bench ran past its 20-minute limit under that load, so its three corners were run again alone, one after another, and their figures are used. So the four-corner sum is 1.42 times the three-corner one (1.19 from the quieter second run), against the 0.75 that the CI budget asks for, and the budget is not met (signoff/pending, ci-cpu-four-corners). The two runs were made under different loads, so the ratio is good to perhaps 20 %.
 
 | Bench | 59f1d74, tt / ss / ff | fdcfb6d, tt / ss / ss_cold / ff |
 |---|---|---|

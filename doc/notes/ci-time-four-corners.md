@@ -6,7 +6,7 @@ The lock gained the slow and cold corner ss_cold, so every corner bench now runs
 
 The three-corner sum is a `signoff run signoff/bunsync.toml` of a fresh clone of 59f1d74 with a new virtual environment and an empty HOME, on the machine that later ran CI, while six other simulation jobs ran beside it (a load of 14 to 24 on 8 cores). Its modeswitch bench ran past its 20-minute limit under that load at all three corners and printed no CPU time, so those three runs were made again alone, one after another (341, 327 and 334 s), and their figures stand in. It came to 98.9 minutes in the benches and 16.8 in the faults, 115.7 in all.
 
-The four-corner sum is the CI run of fdcfb6d (`bash .ci/run` in a fresh clone with an empty HOME and CI=true), with one other simulation job beside it for part of the run: 164.6 minutes in all, of which the faults took 21.8. The per-bench figures of both runs are in the README. The two runs had different loads beside them, and single benches moved by 15 to 30 % between runs of the same deck on this machine, so the ratio of 1.42 is good to about 20 %, far from 0.75 either way.
+The four-corner sum is the CI run of fdcfb6d (`bash .ci/run` in a fresh clone with an empty HOME and CI=true), with one other simulation job beside it for part of the run: 164.6 minutes in all, of which the faults took 21.8. A second CI run, of 3771254 with nothing else running, printed the same figures and added to 137.3 minutes, 1.19 times the three-corner sum. The per-bench figures of the first run and of 59f1d74 are in the README. The two runs had different loads beside them, and single benches moved by 15 to 30 % between runs of the same deck on this machine, so the ratio of 1.42 is good to about 20 %, far from 0.75 either way.
 
 ## What was cut
 
