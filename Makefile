@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco margin chain modeswitch spur model relock lostref duty
+BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwin moscap vco margin chain modeswitch spur model relock lostref duty excursion hotlock
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
