@@ -65,6 +65,8 @@ cw_outn outn 0 {1.0f*cap_scale}
 
 
 def held_deck(inputs, header, title, drive, band, stop, step, data):
+    """drive is the vctrl source and its start, and whether the run starts from rest (uic)."""
+    drive, from_rest = drive
     vdd = inputs["vdd"]
     bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
     return f"""{title}
@@ -80,7 +82,7 @@ xring vctrl {bits} outp outn vdd margin_ring
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran {step * 1e12:.1f}p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p
+tran {step * 1e12:.1f}p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p{" uic" if from_rest else ""}
 wrdata {data} v(vctrl) v(outp,outn)
 {ngspice.DONE}
 .endc
@@ -190,7 +192,9 @@ def main():
     def hold(temp, level):
         # ngspice's operating point at -40 C is fickle with the ring around the bias generator, so
         # each run tries in turn: every bias node started at its level from a run of the bias
-        # generator alone, vbp and vbn alone started from the dc sweep, and no start
+        # generator alone, vbp and vbn alone started from the dc sweep, no start, and last the ring
+        # from rest with every bias node at that level, since the transient's first point can fail
+        # on the bias generator's pdb however the operating point was found
         name = f"bias_op_t{temp}_v{level * 1e3:.1f}"
         if name not in bias_ops:
             log = ngspice.run(bias_op_deck(inputs, headers[temp], level), name, folder)
@@ -198,8 +202,9 @@ def main():
         source = f"vctrl vctrl 0 {level:.5f}"
         every = " ".join(f"v(xring.{node})={value:.5f}" for node, value in sorted(bias_ops[name].items()))
         vbp, vbn = (np.interp(level, dcs[temp]["vctrl"], dcs[temp][node]) for node in ("vbp", "vbn"))
-        return [f"{source}\n.nodeset {every}", f"{source}\n.nodeset v(xring.vbp)={vbp:.5f} v(xring.vbn)={vbn:.5f}",
-                source]
+        return [(f"{source}\n.nodeset {every}", False),
+                (f"{source}\n.nodeset v(xring.vbp)={vbp:.5f} v(xring.vbn)={vbn:.5f}", False),
+                (source, False), (f"{source}\n.ic {every}", True)]
 
     # every band at the preset level
     preset_jobs = {}

@@ -37,8 +37,8 @@ Nrdia1 rdiamid rep vdd vdd pmos_slvt l=20n nfin=72 $ same as the cell load
 Nrdia2 rep rep rdiamid vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
 Nrbia1 rbiamid vbp vdd vdd pmos_slvt l=20n nfin=72 $ same as the cell load
 Nrbia2 rep vbp rbiamid vdd pmos_slvt l=20n nfin=72 $ lower half of the stack
-Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=36 $ the other side is high, so off
-Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
+Nrcro1 rcromid vdd vdd vdd pmos_slvt l=20n nfin=54 $ the other side is high, so off
+Nrcro2 rep vdd rcromid vdd pmos_slvt l=20n nfin=54 $ lower half of the stack
 Nrcla1 rclamid rep vdd vdd pmos_rvt l=20n nfin=24 $ same as the cell clamp
 Nrcla2 rep rep rclamid vdd pmos_rvt l=20n nfin=24 $ lower half of the stack
 
@@ -51,8 +51,8 @@ Nodia1 odiamid vbp vdd vdd pmos_slvt l=20n nfin=47 $ 47/72 of the cell load
 Nodia2 vbp vbp odiamid vdd pmos_slvt l=20n nfin=47 $ lower half of the stack
 Nobia1 obiamid vbp vdd vdd pmos_slvt l=20n nfin=47 $ 47/72 of the cell load, diode-connected
 Nobia2 vbp vbp obiamid vdd pmos_slvt l=20n nfin=47 $ lower half of the stack
-Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=23 $ off, keeps the node like the replica
-Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=23 $ lower half of the stack
+Nocro1 ocromid vdd vdd vdd pmos_slvt l=20n nfin=35 $ off, keeps the node like the replica
+Nocro2 vbp vdd ocromid vdd pmos_slvt l=20n nfin=35 $ lower half of the stack
 Nocla1 oclamid vbp vdd vdd pmos_rvt l=20n nfin=15 $ 47/72 of the cell clamp, rounded down
 Nocla2 vbp vbp oclamid vdd pmos_rvt l=20n nfin=15 $ lower half of the stack
 Npdvbp vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pulls vbp to vdd in power-down

@@ -18,11 +18,12 @@ Ndia2b outp outp diamid2 vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
 Nbia2a biamid2 vbp vdd vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
 Nbia2b outp vbp biamid2 vdd pmos_slvt l=20n nfin=72 $ mirror of the outn side
 
-* cross-coupled pair, half the diode so the stage never latches
-Ncro1a cromid1 outp vdd vdd pmos_slvt l=20n nfin=36 $ 36 against 72 + 24 fins of diode and clamp
-Ncro1b outn outp cromid1 vdd pmos_slvt l=20n nfin=36 $ lower half of the stack
-Ncro2a cromid2 outn vdd vdd pmos_slvt l=20n nfin=36 $ matched to ncro1
-Ncro2b outp outn cromid2 vdd pmos_slvt l=20n nfin=36 $ matched to ncro1
+* cross-coupled pair, three quarters of the diode, for the stage's gain at 125 c with pump 2's
+* pull on vbp (note "Ring stopping on fast silicon at 125 C")
+Ncro1a cromid1 outp vdd vdd pmos_slvt l=20n nfin=54 $ 54 against 72 + 24 fins of diode and clamp, no hysteresis at -40 c
+Ncro1b outn outp cromid1 vdd pmos_slvt l=20n nfin=54 $ lower half of the stack
+Ncro2a cromid2 outn vdd vdd pmos_slvt l=20n nfin=54 $ matched to ncro1
+Ncro2b outp outn cromid2 vdd pmos_slvt l=20n nfin=54 $ matched to ncro1
 
 * clamp, a higher-threshold diode that only conducts near the low level
 Ncla1a clamid1 outn vdd vdd pmos_rvt l=20n nfin=24 $ small, only shapes the low level

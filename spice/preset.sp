@@ -18,8 +18,8 @@ Ndiaa diamid vctrl rail vdd pmos_slvt l=20n nfin=576 $ eight times the cell's 72
 Ndiab vctrl vctrl diamid vdd pmos_slvt l=20n nfin=576 $ lower half of the stack
 Nbiaa biamid vctrl rail vdd pmos_slvt l=20n nfin=576 $ eight times the cell's bias half, gate on vctrl as vbp sits there
 Nbiab vctrl vctrl biamid vdd pmos_slvt l=20n nfin=576 $ lower half of the stack
-Ncroa cromid rail rail vdd pmos_slvt l=20n nfin=288 $ off, as the high side's gate is at the rail
-Ncrob vctrl rail cromid vdd pmos_slvt l=20n nfin=288 $ lower half of the stack
+Ncroa cromid rail rail vdd pmos_slvt l=20n nfin=432 $ off, as the high side's gate is at the rail
+Ncrob vctrl rail cromid vdd pmos_slvt l=20n nfin=432 $ lower half of the stack
 Nclaa clamid vctrl rail vdd pmos_rvt l=20n nfin=192 $ eight times the cell's 24-fin clamp
 Nclab vctrl vctrl clamid vdd pmos_rvt l=20n nfin=192 $ lower half of the stack
 

@@ -65,6 +65,8 @@ wrdata {data} {' '.join(saves)}
 
 # bias levels
 
+LEVELS_START = 0.05
+
 def bias_levels(inputs, name="levels"):
     """vbp, vbn, the cell's tail current and both pump currents against vctrl."""
     body = """
@@ -82,11 +84,33 @@ vdnout dnout vctrl 0
 xdn 0 vdd vdd 0 dnout vbn vbp vdd 0 cp
 """
     saves = ["v(vbp)", "v(vbn)", "i(vtail)", "i(vupout)", "i(vdnout)"]
-    deck = _head(inputs, "bias levels") + body + _control("dc vctl 0.05 0.6 0.005", saves, f"{name}.dat", "")
-    ngspice.run(deck, name, inputs["folder"])
-    data = read_wrdata(inputs["folder"] / f"{name}.dat")
+    folder = inputs["folder"]
+    try:
+        ngspice.run(_head(inputs, "bias levels") + body + _control(f"dc vctl {LEVELS_START} 0.6 0.005", saves,
+                                                                   f"{name}.dat", ""), name, folder)
+    except SimulationError:
+        if not ngspice.operating_point_failed((folder / f"{name}.log").read_text(errors="replace")):
+            raise
+        # At ss_cold the sweep's first point can fail on the bias generator's pdb where an op at the
+        # same vctrl converges, so the sweep is run again from that op's vbp and vbn.
+        start = _start_levels(inputs, body, f"{name}_start")
+        print(f"{name}: no operating point at the sweep's start, run again from vbp {start['vbp']:.4f} V "
+              f"and vbn {start['vbn']:.4f} V")
+        nodeset = f".nodeset v(vbp)={start['vbp']:.5f} v(vbn)={start['vbn']:.5f}\n"
+        ngspice.run(_head(inputs, "bias levels") + body + nodeset
+                    + _control(f"dc vctl {LEVELS_START} 0.6 0.005", saves, f"{name}.dat", ""), name, folder)
+    data = read_wrdata(folder / f"{name}.dat")
     return {"vctrl": data["v-sweep"], "vbp": data["v(vbp)"], "vbn": data["v(vbn)"],
             "id": np.abs(data["i(vtail)"]), "up": data["i(vupout)"], "down": -data["i(vdnout)"]}
+
+
+def _start_levels(inputs, body, name):
+    """vbp and vbn from an op of the bias-level deck at the sweep's first vctrl."""
+    deck = _head(inputs, "bias levels, op at the sweep's start") + body.replace(
+        "vctl vctrl 0 0.3", f"vctl vctrl 0 {LEVELS_START}") + _control("op", ["v(vbp)", "v(vbn)"], f"{name}.dat", "")
+    ngspice.run(deck, name, inputs["folder"])
+    data = read_wrdata(inputs["folder"] / f"{name}.dat")
+    return {"vbp": float(data["v(vbp)"][0]), "vbn": float(data["v(vbn)"][0])}
 
 
 def level(levels, name, vctrl):
