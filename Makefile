@@ -5,7 +5,7 @@ BLOCKS := pfd cp bias delay_cell band_cap preset d2s dcc outbuf div2 divn lockwi
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
-.PHONY: venv pins check test rtl signoff lock pending plots band-tables loop-parameters model-export bench-logic bench-flow flow controller-power crossings $(addprefix bench-,$(BLOCKS))
+.PHONY: venv pins check test rtl signoff lock hot-lock pending plots band-tables loop-parameters model-export bench-logic bench-flow flow controller-power crossings $(addprefix bench-,$(BLOCKS))
 
 $(VENV)/bin/python: pyproject.toml requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -66,6 +66,11 @@ lock: venv
 	if [ "$$status" = 1 ] && grep -Eq '^row lock_typical, (met|missed)' $(LOCK_OUT)/sim.log; then \
 		echo "the loop locked; rows missed above are recorded, not a failure of this target"; exit 0; fi; \
 	echo "the loop bench failed (signoff sim exit $$status)"; exit $$status
+
+# the whole transistor loop from the preset on fast silicon at 125 C and the bottom of the supply;
+# the lock_hot row holds the top of the supply in CI (about 15 CPU minutes)
+hot-lock: venv
+	signoff sim signoff/bunsync.toml hotlock --corner ff --at temp=125 --at vdd=0.665
 
 # README plots from the vco and loop runs at tt and the model run at ss, one bench a run so
 # that each keeps its own folder

@@ -132,11 +132,14 @@ def bias_op_deck(inputs, header, level):
 def held(inputs, header, name, title, drives, band, guess, skip, periods, spread=0.01):
     """Frequency of one band held by the first of drives whose operating point ngspice finds.
 
-    A run too short for its ring is run again, longer.
+    A run too short for its ring is run again, longer. A run with no edges at all first tries the
+    next start at the same length, since at ff and 70 C one start left a ring node stuck at 50 mV
+    from its first picoseconds to the end of a 29 ns run, while the ring ran from rest.
     """
     folder = inputs["folder"]
     drives = list(drives)
-    for attempt in range(RETRIES + 1):
+    attempt = 0
+    while True:
         # whole picoseconds, so that the deck and the reader agree on the end of the run
         stop = round((skip + periods + 1.5) / guess * 1e12) * 1e-12
         data_path = folder / f"{name}.txt"
@@ -157,8 +160,13 @@ def held(inputs, header, name, title, drives, band, guess, skip, periods, spread
         try:
             return margin.held_frequency(data["time"], data["v(outp,outn)"], skip, periods, spread)
         except margin.TooFewEdges as error:
+            if error.estimate is None and len(drives) > 1:
+                print(f"{name}: {error}, run again with the next start")
+                drives.pop(0)
+                continue
             if attempt == RETRIES:
                 raise SimulationError(f"{name}: {error} after {RETRIES} longer runs") from None
+            attempt += 1
             guess = 0.8 * error.estimate if error.estimate else guess / 3
         except SimulationError as error:
             raise SimulationError(f"{name}: {error}") from None
