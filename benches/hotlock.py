@@ -25,7 +25,7 @@ HOLD = 16
 
 # The first run lasts FIRST_CYCLES from release. A loop that has not locked by then runs again
 # for the whole limit of 100 cycles and the hold, so that a slow lock is still found.
-FIRST_CYCLES = 64
+FIRST_CYCLES = 48
 LIMIT_CYCLES = 100
 MAX_STEP = 2e-12
 

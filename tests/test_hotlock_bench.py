@@ -18,13 +18,13 @@ def hotlock():
 def test_times_follow_the_sequencer_from_a_reference_edge(hotlock, monkeypatch):
     monkeypatch.chdir(ROOT)
     period = 4e-9
-    edge, enable, release, stop = hotlock.times(8, 64, period)
+    edge, enable, release, stop = hotlock.times(8, 48, period)
     # the first reference edge at or after the settling time, on the reference's own grid
     assert edge >= hotlock.SETTLE_TIME and edge - hotlock.SETTLE_TIME < period
     assert edge / period == pytest.approx(round(edge / period), rel=1e-12)
     assert enable - edge == pytest.approx(50e-12, rel=1e-9)
     assert release - enable == pytest.approx(8 * period, rel=1e-12)
-    assert stop - release == pytest.approx(64.5 * period, rel=1e-12)
+    assert stop - release == pytest.approx(48.5 * period, rel=1e-12)
 
 
 def test_times_grow_with_the_acquisition_and_the_run(hotlock, monkeypatch):
