@@ -65,6 +65,8 @@ Operating conditions
 
 At 0.665 V the ring's overdrive is small and slow silicon runs slowest when cold, so the slow process is held at both ends of the temperature range.
 
+Fast silicon has the least oscillation margin when hot, where no locked corner lies. There the ring keeps its swing with the proportional path's full pull on vbp at 0.665 V and 0.735 V, and the whole loop on transistors locks from the preset at 0.735 V, both as rows of the project's (Performance). At 0.665 V the loop's lock there was shown by one run outside CI.
+
 Block diagram
 -------------
 
@@ -301,7 +303,7 @@ With ref_clk running and rst_n released, one write starts the PLL.
      - locked
      - 3 to 66 after the Locked definition is met
 
-From the release of pd to lock the model around the controller's RTL gives 177, 194, 180 and 168 cycles at tt, ss, ss_cold and ff (relock bench, cold start at N = 20, CI run of fdcfb6d), against the specification's stretch limit of 400.
+From the release of pd to lock the model around the controller's RTL gives 177, 200, 182 and 165 cycles at tt, ss, ss_cold and ff (relock bench, cold start at N = 20, CI run of 544472e), against the specification's stretch limit of 400.
 
 Mode change
 ~~~~~~~~~~~
@@ -338,7 +340,7 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
 .. list-table::
    :header-rows: 1
 
-   * - Relock, from the write (relock bench, CI run of fdcfb6d)
+   * - Relock, from the write (relock bench, CI run of 544472e)
      - Limit
      - tt
      - ss
@@ -346,18 +348,18 @@ The sequencer keeps the band last found for each N, so a change to an N used bef
      - ff
    * - worst of the ordered pairs of N, band known
      - 100 cycles
-     - 46
+     - 47
      - 67
-     - 49
+     - 51
      - 40
    * - new N, or a stored band out of date
      - 300 cycles
-     - 164
-     - 189
-     - 169
-     - 160
+     - 165
+     - 188
+     - 172
+     - 159
 
-.. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic, CI run of fdcfb6d)
+.. list-table:: Select changed part way through a count, 5.0 GHz (modeswitch bench, schematic, CI run of 544472e)
    :header-rows: 1
 
    * - Figure
@@ -390,7 +392,7 @@ Lost reference
 
 When ref_clk stops, the reference monitor in the fb_clk domain drops cp_en and clears locked on the fourth fb_clk edge, counted from the one at the last reference edge, without waiting for ref_clk. status then shows locked = 0, ref_lost = 1 and lock_lost = 1. Until the drop the detector holds dn, so the output settles a little below its target and then holds on C1. When the reference returns, the sequencer presets vctrl, runs the 8-cycle acquisition and releases at the held band with no search.
 
-.. list-table:: Lost reference at 5.0 GHz (lostref bench, CI run of fdcfb6d)
+.. list-table:: Lost reference at 5.0 GHz (lostref bench, CI run of 544472e)
    :header-rows: 1
 
    * - Figure
@@ -400,28 +402,28 @@ When ref_clk stops, the reference monitor in the fb_clk domain drops cp_en and c
      - ff
      - Kind
    * - cp_en low after the last reference edge
-     - 13.27 ns
-     - 12.61 ns
-     - 13.05 ns
-     - 13.87 ns
+     - 13.11 ns
+     - 12.59 ns
+     - 13.01 ns
+     - 13.57 ns
      - schematic, the 4th fb_clk edge, trip edge from the RTL
    * - vctrl step until then, output frequency change
-     - +6.39 mV, −3.99 %
-     - +4.20 mV, −1.66 %
-     - +4.83 mV, −3.15 %
-     - +8.16 mV, −6.70 %
+     - +6.51 mV, −3.40 %
+     - +4.19 mV, −1.55 %
+     - +4.63 mV, −2.82 %
+     - +8.12 mV, −5.46 %
      - schematic
    * - holdover drift of vctrl and of the output frequency
-     - −168 µV/µs, +1048 ppm/µs
-     - +1310 µV/µs, −5180 ppm/µs
-     - −2.7 µV/µs, +18 ppm/µs
-     - −14.7 µV/µs, +121 ppm/µs
+     - −166 µV/µs, +867 ppm/µs
+     - +1312 µV/µs, −4867 ppm/µs
+     - −2.8 µV/µs, +17 ppm/µs
+     - −14.6 µV/µs, +98 ppm/µs
      - schematic, 2 µs run
    * - relock from the first returning reference edge, after 2 µs of holdover
-     - 42 cycles
-     - 59 cycles
-     - 47 cycles
-     - 34 cycles
+     - 44 cycles
+     - 64 cycles
+     - 45 cycles
+     - 29 cycles
      - model around the RTL (limit 100 cycles, a row of the project's)
 
 The holdover drift is set by the preset's leakage into C1 when it is off. At ss (125 °C) it leaks about 301 nA into vctrl, which raises vctrl by 1.3 mV/µs, so the output falls by 0.5 % a microsecond in holdover, and by about 5 % over 10 µs. At the other corners the leakage is tens of nanoamperes or less. The return presets vctrl in any case.
@@ -439,7 +441,7 @@ Writing ctrl.enable = 0 raises pd straight from cfg_clk, so the PLL powers down 
 Performance
 -----------
 
-Every row of the specification at each corner it names. The figures are from the CI run of fdcfb6d (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Tables further on that name no run are from the CI run of 16bdf20 at three corners, before the preset followed the ring and the band capacitors grew, unless they say otherwise. Corners are those of the table above. The loop is locked when the edge time error at the detector stays within 1 % of the reference period and the mean output period within 0.1 % of 1/(N·250 MHz) for 16 consecutive reference cycles (the Locked definition). Lock counts from release, and relock from the register write's access phase on cfg_clk, to the first of those cycles.
+Every row of the specification at each corner it names. The figures are from the CI run of 544472e (`signoff run signoff/bunsync.toml` on a fresh clone), unless a row says otherwise. Tables further on that name no run are from the CI run of 16bdf20 at three corners, before the preset followed the ring and the band capacitors grew, unless they say otherwise. Corners are those of the table above. The loop is locked when the edge time error at the detector stays within 1 % of the reference period and the mean output period within 0.1 % of 1/(N·250 MHz) for 16 consecutive reference cycles (the Locked definition). Lock counts from release, and relock from the register write's access phase on cfg_clk, to the first of those cycles.
 
 .. list-table::
    :header-rows: 1
@@ -454,108 +456,108 @@ Every row of the specification at each corner it names. The figures are from the
      - Run, kind
    * - Lowest frequency of band 0
      - ≤ 2.5 GHz
-     - 0.67 GHz
-     - 0.72 GHz
-     - 0.57 GHz
-     - 0.63 GHz
+     - 0.75 GHz
+     - 0.80 GHz
+     - 0.65 GHz
+     - 0.71 GHz
      - vco bench, schematic
    * - Highest frequency of band 7
      - ≥ 5.0 GHz
-     - 11.27 GHz
-     - 6.94 GHz
-     - 8.21 GHz
-     - 17.38 GHz
+     - 11.64 GHz
+     - 7.32 GHz
+     - 8.83 GHz
+     - 17.41 GHz
      - vco bench, schematic
    * - Overlap of adjacent bands, smallest of seven pairs
      - ≥ 5 %
+     - 179 %
+     - 109 %
+     - 199 %
      - 212 %
-     - 129 %
-     - 224 %
-     - 274 %
      - vco bench, schematic
    * - Closed-loop bandwidth, N = 10 to 20
      - 5 to 25 MHz
-     - 16.4 to 17.1 MHz
-     - 11.0 to 12.9 MHz
-     - 14.6 to 16.7 MHz
-     - 19.0 to 20.4 MHz
+     - 14.3 to 15.7 MHz
+     - 10.5 to 12.0 MHz
+     - 14.5 to 16.0 MHz
+     - 17.8 to 18.0 MHz
      - model bench, model
    * - Jitter peaking, N = 10 to 20
      - ≤ 3 dB
-     - 1.86 to 2.10 dB
-     - 1.62 to 1.85 dB
-     - 1.70 to 2.06 dB
-     - 2.35 to 2.69 dB
+     - 1.84 to 2.24 dB
+     - 1.62 to 1.99 dB
+     - 1.62 to 1.94 dB
+     - 2.41 to 2.63 dB
      - model bench, model
    * - Random jitter, 10 kHz to 100 MHz, 5.0 GHz (estimate)
      - ≤ 5 ps, stretch ≤ 4 ps
-     - 2.80 ps
-     - 3.89 ps
-     - 2.46 ps
-     - 2.54 ps
+     - 2.34 ps
+     - 3.29 ps
+     - 2.35 ps
+     - 2.19 ps
      - model bench, model fed by .noise and the impulse sensitivity function
    * - Whole-IP power at 5.0 GHz in lock
      - ≤ 12 mW at tt
-     - 4.80 mW
+     - 4.96 mW
      - 
      - 
      - 
      - loop bench transistor run, schematic, plus the controller's power at tt from the routed design
    * - Static phase error, no trim
      - ≤ 25 ps
-     - 3.02 ps
-     - 8.96 ps
-     - 4.47 ps
-     - 2.24 ps
+     - 2.35 ps
+     - 8.72 ps
+     - 4.34 ps
+     - 2.27 ps
      - loop bench settling run, schematic
    * - Reference spur at 5.0 GHz
      - ≤ −35 dBc at ss and ss_cold
      - 
-     - −57.2 dBc
-     - −81.9 dBc
+     - −57.8 dBc
+     - −80.1 dBc
      - 
      - spur bench, schematic, with its measured Kvco
    * - Output duty cycle, 30 mismatch seeds at 2.5 and 5.0 GHz
      - 47 to 53 %
-     - 48.76 to 50.92 %
-     - 48.63 to 51.37 %
-     - 48.66 to 51.00 %
-     - 48.91 to 50.99 %
+     - 48.77 to 50.93 %
+     - 48.63 to 51.30 %
+     - 48.70 to 51.02 %
+     - 48.92 to 50.92 %
      - duty bench, schematic
    * - Relock in band, worst of every ordered pair of N, from the write
      - ≤ 100 cycles
-     - 46
+     - 47
      - 67
-     - 49
+     - 51
      - 40
      - relock bench, model on schematic block simulations around the RTL
    * - Relock with a band search, from the write
      - ≤ 300 cycles
-     - 164
-     - 189
-     - 169
-     - 160
+     - 165
+     - 188
+     - 172
+     - 159
      - relock bench, model around the RTL
    * - Cold start with band search (stretch)
      - ≤ 400 cycles
      - 177
-     - 194
-     - 180
-     - 168
+     - 200
+     - 182
+     - 165
      - relock bench, model around the RTL
    * - Lock on transistors from release, 5.0 GHz
      - ≤ 100 cycles
-     - 30
-     - 50
-     - 35
-     - 17
+     - 40
+     - 52
+     - 36
+     - 25
      - loop bench settling run, schematic
    * - Model against transistors, the larger of the two runs
      - ≤ 20 %
-     - 7.3 %
-     - 120.5 %
-     - 7.4 %
-     - 3.4 %
+     - 7.6 %
+     - 238.1 %
+     - 10.3 %
+     - 3.0 %
      - loop bench, model against the settling and transistor runs
    * - Logic bench cases that fail
      - 0
@@ -593,7 +595,7 @@ Every row of the specification at each corner it names. The figures are from the
      -
      - flow bench, routed
 
-model_agreement at ss is missed (120.5 %) and stands in the pending list as a recorded miss. With the larger band capacitors the 5.0 GHz band at ss presets at 4.77 GHz, the loop is released 7.7 % low in frequency, and the model's large-signal face pulls in faster than the transistors. The power row is held at tt only. At ss, ss_cold and ff the loop bench's transistor run draws 3.44, 3.93 and 5.60 mW with the controller's tt figure added.
+model_agreement at ss is missed (238.1 %) and stands in the pending list as a recorded miss. The 5.0 GHz band at ss presets at 4.81 GHz, the acquisition slips a cycle, and the settling run is released only 55 ps from the reference edge but 7.6 % low in frequency. Its error then swings out to 975 ps, which the model follows within 132 ps, and the figure takes that difference against the 55 ps at release. Against the transistor run the model is within 32.1 %. The power row is held at tt only. At ss, ss_cold and ff the loop bench's transistor run draws 3.45, 3.82 and 5.71 mW with the controller's tt figure added.
 
 The project holds these rows of its own as well.
 
@@ -610,10 +612,10 @@ The project holds these rows of its own as well.
      - Run, kind
    * - Preset margin of every N over −40 to 125 °C
      - ≥ 2 counts
-     - 5.45 counts
-     - 3.86 counts
-     - 3.86 counts
-     - 3.42 counts
+     - 4.49 counts
+     - 4.45 counts
+     - 4.45 counts
+     - 2.54 counts
      - margin bench, schematic
    * - Runaway margin (lower bound)
      - ≥ 1.1
@@ -631,10 +633,10 @@ The project holds these rows of its own as well.
      - modeswitch bench, schematic
    * - Relock after the reference returns
      - ≤ 100 cycles
-     - 42
-     - 59
-     - 47
-     - 34
+     - 44
+     - 64
+     - 45
+     - 29
      - lostref bench, model around the RTL
    * - Lock window, up and dn
      - 300 to 550 ps
@@ -643,6 +645,20 @@ The project holds these rows of its own as well.
      - 457 ps
      - 356 ps
      - lockwin bench, schematic
+   * - Ring swing with pump 2's sink held on, each band at the preset level, smallest
+     - ≥ 0.2 V
+     - 0.547 V
+     - 0.404 V
+     - 0.650 V
+     - 0.600 V; at 125 °C 0.326 V (0.665 V) and 0.287 V (0.735 V)
+     - excursion bench, schematic
+   * - Lock on transistors from the preset after the acquisition, 5.0 GHz, whole loop
+     - ≤ 100 cycles
+     -
+     -
+     -
+     - 25 cycles at 125 °C and 0.735 V
+     - hotlock bench, schematic
    * - Detector reset pulse at ff, overlap of up and dn at ss (block targets, not rows)
      - ≥ 40 ps, ≤ 80 ps
      -
@@ -656,7 +672,7 @@ Jitter and phase noise
 
 These are estimates. ngspice has no periodic noise analysis, so each source's noise comes from .noise at its operating points and the ring's from its impulse sensitivity function (20 to 50 charge kicks in one transient) with .noise of one stage frozen over the cycle. The loop model shapes each source and integrates the output phase noise from 10 kHz to 100 MHz at 5.0 GHz. The ASAP7 model cards set no noise parameters, so the flicker part of every source rests on the BSIM-CMG defaults. The reference floor of −150 dBc/Hz at 250 MHz is an assumption of this datasheet, not a requirement, and the reference's own jitter adds to these figures as its floor allows.
 
-.. list-table:: Random jitter at 5.0 GHz by source (model bench, model, estimate, CI run of fdcfb6d)
+.. list-table:: Random jitter at 5.0 GHz by source (model bench, model, estimate, CI run of 544472e)
    :header-rows: 1
 
    * - Source
@@ -665,65 +681,65 @@ These are estimates. ngspice has no periodic noise analysis, so each source's no
      - ss_cold
      - ff
    * - ring, thermal / flicker
-     - 1.70 / 0.09 ps
-     - 2.90 / 0.14 ps
-     - 1.29 / 0.11 ps
-     - 1.29 / 0.06 ps
+     - 1.26 / 0.09 ps
+     - 2.16 / 0.14 ps
+     - 1.16 / 0.11 ps
+     - 1.02 / 0.06 ps
    * - bias generator amplifier
-     - 1.21 ps
-     - 1.81 ps
-     - 1.22 ps
-     - 0.99 ps
-   * - bias generator replica
-     - 1.39 ps
-     - 1.32 ps
-     - 1.28 ps
-     - 1.45 ps
-   * - loop resistor (output half-buffer)
+     - 1.09 ps
+     - 1.73 ps
      - 1.13 ps
-     - 1.14 ps
-     - 1.06 ps
-     - 1.19 ps
+     - 0.86 ps
+   * - bias generator replica
+     - 1.20 ps
+     - 1.27 ps
+     - 1.26 ps
+     - 1.25 ps
+   * - loop resistor (output half-buffer)
+     - 1.03 ps
+     - 1.12 ps
+     - 1.10 ps
+     - 1.11 ps
    * - pump 1 / pump 2
-     - 0.05 / 0.07 ps
+     - 0.05 / 0.06 ps
      - 0.06 / 0.08 ps
      - 0.06 / 0.07 ps
      - 0.05 / 0.06 ps
    * - divider path (in the loop)
-     - 0.47 ps
-     - 0.54 ps
-     - 0.30 ps
-     - 0.48 ps
+     - 0.39 ps
+     - 0.44 ps
+     - 0.28 ps
+     - 0.41 ps
    * - output path (outside the loop)
-     - 0.16 ps
-     - 0.23 ps
-     - 0.11 ps
-     - 0.15 ps
+     - 0.14 ps
+     - 0.19 ps
+     - 0.10 ps
+     - 0.14 ps
    * - detector input edges
      - 0.02 ps
      - 0.03 ps
      - 0.02 ps
      - 0.02 ps
    * - reference floor, −150 dBc/Hz assumed
-     - 0.14 ps
+     - 0.13 ps
      - 0.11 ps
      - 0.13 ps
-     - 0.16 ps
+     - 0.15 ps
    * - total
-     - 2.80 ps
-     - 3.89 ps
-     - 2.46 ps
-     - 2.54 ps
+     - 2.34 ps
+     - 3.29 ps
+     - 2.35 ps
+     - 2.19 ps
    * - total with every flicker part times 10, times 100
-     - 3.37, 6.79 ps
-     - 4.62, 9.12 ps
-     - 3.37, 8.03 ps
-     - 2.95, 5.58 ps
+     - 2.93, 6.29 ps
+     - 4.09, 8.69 ps
+     - 3.25, 7.81 ps
+     - 2.60, 5.15 ps
    * - L(f) at 1 MHz offset
-     - −105.5 dBc/Hz
-     - −97.9 dBc/Hz
-     - −104.7 dBc/Hz
-     - −109.0 dBc/Hz
+     - −106.1 dBc/Hz
+     - −98.7 dBc/Hz
+     - −104.2 dBc/Hz
+     - −109.3 dBc/Hz
 
 If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch limit would be missed at ss, and at a hundred times the 5 ps limit at every corner. The path sources are from noise decks that still set a 1 GΩ shunt on every node (pending list).
 
@@ -733,7 +749,7 @@ If the kit's real flicker were ten times the BSIM-CMG default, the 4 ps stretch 
 Loop dynamics
 -------------
 
-.. list-table:: Loop parameters (loop bench extraction at 5.0 GHz, schematic, CI run of fdcfb6d)
+.. list-table:: Loop parameters (loop bench extraction at 5.0 GHz, schematic, CI run of 544472e)
    :header-rows: 1
 
    * - Parameter
@@ -742,34 +758,34 @@ Loop dynamics
      - ss_cold
      - ff
    * - band, preset frequency
-     - 5, 4.52 GHz
+     - 5, 4.47 GHz
+     - 6, 4.81 GHz
      - 6, 4.77 GHz
-     - 6, 4.59 GHz
-     - 5, 5.21 GHz
+     - 5, 5.10 GHz
    * - Kvco (integrating path)
-     - −31.3 GHz/V
-     - −19.8 GHz/V
-     - −32.6 GHz/V
-     - −41.2 GHz/V
+     - −26.2 GHz/V
+     - −18.5 GHz/V
+     - −30.5 GHz/V
+     - −33.8 GHz/V
    * - kp, proportional path through vbp and vbn
-     - −21.0 GHz/V
-     - −14.9 GHz/V
-     - −22.1 GHz/V
-     - −27.8 GHz/V
+     - −18.5 GHz/V
+     - −14.3 GHz/V
+     - −21.8 GHz/V
+     - −24.5 GHz/V
    * - pump current, C1, R, C2
-     - 173 µA, 200 pF, 316 Ω, 11.4 pF
-     - 128 µA, 230 pF, 419 Ω, 14.1 pF
-     - 150 µA, 230 pF, 310 Ω, 13.2 pF
-     - 189 µA, 170 pF, 259 Ω, 9.6 pF
+     - 179 µA, 200 pF, 303 Ω, 11.5 pF
+     - 128 µA, 230 pF, 420 Ω, 14.0 pF
+     - 144 µA, 230 pF, 329 Ω, 13.1 pF
+     - 193 µA, 170 pF, 256 Ω, 9.6 pF
    * - damping factor ζ, N = 10 to 20 (model bench)
-     - 0.78 to 0.85
-     - 0.85 to 0.96
-     - 0.78 to 0.92
-     - 0.64 to 0.71
+     - 0.73 to 0.85
+     - 0.80 to 0.94
+     - 0.82 to 0.95
+     - 0.64 to 0.69
    * - detector reset overlap, pump mismatch
-     - 54 ps, −0.33 %
-     - 78 ps, −0.12 %
-     - 66 ps, +0.46 %
+     - 54 ps, −0.28 %
+     - 78 ps, −0.09 %
+     - 66 ps, +0.37 %
      - 42 ps, −0.46 %
 
 .. image:: img/tuning_tt.png
@@ -867,42 +883,42 @@ Each parameter set holds the loop's parameters from the model bench at that corn
      - ss_cold
      - ff
    * - bandwidth (−3 dB)
-     - 16.5 MHz
-     - 11.0 MHz
-     - 14.6 MHz
-     - 20.4 MHz
+     - 14.3 MHz
+     - 10.6 MHz
+     - 14.5 MHz
+     - 17.9 MHz
    * - jitter peaking
-     - 2.10 dB
+     - 2.24 dB
      - 1.85 dB
-     - 2.06 dB
-     - 2.35 dB
+     - 1.89 dB
+     - 2.41 dB
    * - ζ
-     - 0.78
+     - 0.73
      - 0.85
-     - 0.78
-     - 0.71
+     - 0.84
+     - 0.69
    * - overshoot after a 100 ps phase step
-     - 22.0 %
-     - 20.0 %
-     - 21.6 %
-     - 23.7 %
+     - 22.9 %
+     - 19.9 %
+     - 20.2 %
+     - 24.1 %
    * - random jitter, 10 kHz to 100 MHz (estimate)
-     - 2.80 ps
-     - 3.89 ps
-     - 2.46 ps
-     - 2.54 ps
+     - 2.34 ps
+     - 3.29 ps
+     - 2.35 ps
+     - 2.19 ps
    * - in-band relock into N = 20 from N = 10, 12, 16, from the change of div_sel
-     - 39, 39, 39 cycles
-     - 58, 58, 55 cycles
-     - 43, 43, 43 cycles
-     - 29, 30, 30 cycles
+     - 41, 40, 40 cycles
+     - 59, 60, 57 cycles
+     - 45, 43, 43 cycles
+     - 27, 27, 29 cycles
 
-These come from examples/loop_model.py on the committed sets, generated on the tree of 7674b30, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in the CI run of fdcfb6d. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
+These come from examples/loop_model.py on the committed sets, generated on the tree of 544472e, whose generating runs printed the same bandwidth, peaking and jitter as the model bench in the CI run of 544472e. The relock counts start at the sequencer's change of div_sel and include the 2 quiet cycles, the 8 cycles of the acquisition and the release. They leave out the 6 to 7 cycles of the register write's crossing and the lock flag's latency, which the relock bench's figures above include. The noise sources are measured at 5.0 GHz only, so phase noise is given at N = 20.
 
 Crossings
 ---------
 
-Each block's bench and the vco, chain, spur and duty benches were run once, outside CI, at the three crossings that the specification's ranges allow beside the four locked corners (`make crossings` on the tree of fdcfb6d, schematic). Slow and cold is now the locked corner ss_cold. The design note "Crossings of the corners" and crossings/results.md give every figure.
+Each block's bench and the vco, chain, spur and duty benches were run once, outside CI, at the three crossings that the specification's ranges allow beside the four locked corners (`make crossings` on the tree of 544472e, schematic). Slow and cold is now the locked corner ss_cold. The design note "Crossings of the corners" and crossings/results.md give every figure.
 
 .. list-table::
    :header-rows: 1
@@ -912,14 +928,14 @@ Each block's bench and the vco, chain, spur and duty benches were run once, outs
      - Result
      - Findings
    * - ff, 0.665 V, 125 °C, fast passives
-     - met but the duty bench
-     - range 0.87 to 13.06 GHz, overlap from 118 %, runaway margin 2.00, spur −61.0 dBc, lock window 417 ps, detector reset 44.3 ps. The preset leaks 119 nA into vctrl when off. The duty bench's nominal run at 2.5 GHz was too short to read.
+     - met
+     - range 0.94 to 12.94 GHz, overlap from 92 %, runaway margin 2.00, spur −54.6 dBc, duty 48.79 to 51.40 %, lock window 417 ps, detector reset 44.3 ps. The preset leaks 119 nA into vctrl when off.
    * - ss, 0.665 V, 125 °C, fast passives
      - not met
-     - The preset level is 0.210 V, under the usable control range (0.220 to 0.405 V), since the preset follows the resistor's spread and the ring's capacitance does not follow it there. The vco, chain and spur benches stop on it. Duty, lock window (472 ps) and the detector (61.6 ps reset, 50.4 ps overlap) are met.
+     - The preset level is 0.210 V, under the usable control range (0.220 to 0.405 V), since the preset follows the resistor's spread and the ring's capacitance does not follow it there. The vco and chain benches stop on it. Spur (−54.2 dBc), duty, lock window (472 ps) and the detector (61.6 ps reset, 50.4 ps overlap) are met.
    * - ff, 0.735 V, −40 °C, slow passives
-     - met but the d2s bench
-     - range 0.38 to 14.05 GHz, runaway margin 2.00, spur −76.5 dBc, duty met, lock window 361 ps, detector reset 43.2 ps. The d2s bench found no operating point.
+     - met but the d2s and duty benches
+     - range 0.43 to 14.65 GHz, runaway margin 2.00, spur −76.1 dBc, lock window 361 ps, detector reset 43.2 ps. The d2s bench found no operating point, and the duty bench's dc sweep of seed 30 failed numerically.
 
 Open items
 ----------
@@ -931,13 +947,13 @@ Open items
    * - Item
      - State
    * - Model agreement at ss
-     - 120.5 % against the settling run and 34.2 % against the transistor run, over the 20 % of the row. The 5.0 GHz band at ss presets 4.6 % low, and the model's large-signal face pulls in faster than the transistors from a release that far off.
+     - 238.1 % against the settling run and 32.1 % against the transistor run, over the 20 % of the row. The settling run at ss is released 7.6 % low in frequency but only 55 ps from the reference edge, and the figure takes the model's largest difference (132 ps) against that small step.
    * - Preset at ss with fast passives
      - The preset level falls under the usable control range (crossings above).
    * - Preset settling from vdd
      - From C1 at vdd the preset is still 54.6 mV high at ss and 32.9 mV at ss_cold after ten reference cycles, so the first count of a cold start there starts off the level.
    * - Operating points at the crossings
-     - The d2s bench at ff with slow passives; every locked corner finds its operating points.
+     - The d2s bench at ff with slow passives, and the duty bench's dc sweep of one seed there; every locked corner finds its operating points.
    * - cal_fail for a reference just beyond band 7
      - A reference 1 % above band 7's top at tt gives the lock flag with vctrl at its limit and no cal_fail (logic bench, listed miss).
    * - Detector reset pulse at ff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures, DR19 to DR25 from a reading of the landed model, logic and layout stand-in with CI run again, and DR26 to DR34 from a reading of the whole built design, backed by short runs of the ring at the 5.0 GHz point with a supply step, of band 7 at the preset level over temperature, and of a MOS capacitor's gate current. A status of planned means that the part is not built yet and the case is on the pending list.
+Each case below is a concrete failure found in the plan before any circuit was drawn, by working it through by hand from the requirements and the plan alone. A row gives the case, the change made to the plan, the run that covers it and its status in the current tree. Cases R1 to R5 came from a second reading of the plan, DR12 to DR18 from a reading of the first transistor loop and of the revised plan with its measured figures, DR19 to DR25 from a reading of the landed model, logic and layout stand-in with CI run again, and DR26 to DR34 from a reading of the whole built design, backed by short runs of the ring at the 5.0 GHz point with a supply step, of band 7 at the preset level over temperature, and of a MOS capacitor's gate current. DR35 came from the whole loop on transistors on fast silicon at 125 °C. A status of planned means that the part is not built yet and the case is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,9 @@ Each case below is a concrete failure found in the plan before any circuit was d
      - The bench drives the stage at the ring's own frequency at its corner and prints a latch margin from a DC loop-gain check of the cross-coupled pair against the symmetric load.
      - delay_cell bench
      - planned (pending: delay-cell-latch-margin)
+   * - DR35
+     - On fast silicon at 125 °C the ring stopped after release under pump 2's pull on vbp, so the loop never locked at 5.0 GHz.
+     - serious
+     - Wider band switches, cross-coupled pair at 54 fins.
+     - excursion and hotlock benches
+     - covered

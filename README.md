@@ -26,30 +26,33 @@ C1 and C2 are returned to vss in this tree. The preset holds vctrl where a repli
 
 ## Results
 
-Figures from the CI run of fdcfb6d (`bash .ci/run` in a fresh clone with an empty HOME, CI=true, 8 cores), on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the four locked corners: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C), ss_cold (0.665 V, −40 °C) and ff (0.735 V, −40 °C), with the passives' spread of each. The run ended SIGNOFF OPEN: every row of the specification was met at every corner it names except model_agreement at ss, which stands in signoff/pending as a recorded miss. Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
+Figures from the CI run of 544472e (`bash .ci/run` in a fresh clone with an empty HOME, CI=true, 8 cores), on the schematic netlists with the doubled wire loads (pre-layout, no extraction), at the four locked corners: tt (0.7 V, 25 °C), ss (0.665 V, 125 °C), ss_cold (0.665 V, −40 °C) and ff (0.735 V, −40 °C), with the passives' spread of each. The run ended SIGNOFF OPEN: every row of the specification was met at every corner it names except model_agreement at ss, which stands in signoff/pending as a recorded miss. Fast silicon at 125 °C, which no locked corner holds, has rows of the project's too (ring_swing_hot, lock_hot). Jitter and phase noise are estimates from device noise (.noise at operating points and the impulse sensitivity of the ring), because ngspice has no periodic noise analysis and its devices are silent in transient. The ASAP7 cards set no noise parameters, so the flicker part of every estimate rests on the BSIM-CMG defaults.
 
 | Row | Limit | tt | ss | ss_cold | ff | Run, kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.67 GHz | 0.72 GHz | 0.57 GHz | 0.63 GHz | vco bench, schematic | met |
-| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.27 GHz | 6.94 GHz | 8.21 GHz | 17.38 GHz | vco bench, schematic | met |
-| band_overlap: smallest of the seven pairs | ≥ 5 % | 212 % | 129 % | 224 % | 274 % | vco bench, schematic | met |
-| preset_margin: every N's count margin over −40 to 125 °C | ≥ 2 counts | 5.45 | 3.86 | 3.86 | 3.42 | margin bench, schematic | met (project row) |
+| range_low: lowest frequency of band 0 | ≤ 2.5 GHz | 0.75 GHz | 0.80 GHz | 0.65 GHz | 0.71 GHz | vco bench, schematic | met |
+| range_high: highest frequency of band 7 | ≥ 5.0 GHz | 11.64 GHz | 7.32 GHz | 8.83 GHz | 17.41 GHz | vco bench, schematic | met |
+| band_overlap: smallest of the seven pairs | ≥ 5 % | 179 % | 109 % | 199 % | 212 % | vco bench, schematic | met |
+| preset_margin: every N's count margin over −40 to 125 °C | ≥ 2 counts | 4.49 | 4.45 | 4.45 | 2.54 | margin bench, schematic | met (project row) |
 | runaway_margin: counted and detected frequency over the reach (lower bound) | ≥ 1.1 | 2.00 | 2.00 | 2.00 | 2.00 | chain bench, schematic | met (project row) |
 | mode_switch: select changes with a runt or a lost or extra fb_clk edge | 0 of 32 | 0 | 0 | 0 | 0 | modeswitch bench, schematic | met (project row) |
-| ref_return: relock after the reference returns, from the held band | ≤ 100 cycles | 42 | 59 | 47 | 34 | lostref bench, model around the RTL | met (project row) |
-| bandwidth, N = 10 to 20 | 5 to 25 MHz | 16.4 to 17.1 MHz | 11.0 to 12.9 MHz | 14.6 to 16.7 MHz | 19.0 to 20.4 MHz | model bench, model on block simulations | met |
-| peaking, N = 10 to 20 | ≤ 3 dB | 1.86 to 2.10 dB | 1.62 to 1.85 dB | 1.70 to 2.06 dB | 2.35 to 2.69 dB | model bench, model | met |
-| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 2.80 ps | 3.89 ps | 2.46 ps | 2.54 ps | model bench, model fed by device-noise estimates | met |
-| jitter_stretch (estimate) | ≤ 4 ps | 2.80 ps | 3.89 ps | 2.46 ps | 2.54 ps | model bench | stretch, met |
-| lock_typical, lock: cycles from release to lock | ≤ 100 | 30 | 50 | 35 | 17 | loop bench, settling run after the acquisition, schematic | met |
-| phase_error: static phase error | ≤ 25 ps | 3.02 ps | 8.96 ps | 4.47 ps | 2.24 ps | loop bench, settling run, schematic | met |
-| power: whole IP at 5.0 GHz in lock, analog blocks plus the routed controller at tt (0.18 mW) | ≤ 12 mW | 4.80 mW | | | | loop bench, transistor run, schematic; flow bench, routed | met (tt row) |
-| model_agreement: the larger of the model against the settling run and against the transistor run | ≤ 20 % | 7.3 % | 120.5 % | 7.4 % | 3.4 % | loop bench, model from each run's state at release | missed at ss, pending |
-| spur at 5.0 GHz | ≤ −35 dBc at ss and ss_cold | | −57.2 dBc | −81.9 dBc | | spur bench, schematic, with its measured Kvco (−20.0 and −33.1 GHz/V) | met |
-| duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.76 to 50.92 % | 48.63 to 51.37 % | 48.66 to 51.00 % | 48.91 to 50.99 % | duty bench, schematic | met |
-| relock_in_band: worst ordered pair of N, from the write | ≤ 100 cycles | 46 | 67 | 49 | 40 | relock bench, model on schematic block simulations, RTL | met |
-| relock_search: new N and a drifted remembered band, from the write | ≤ 300 cycles | 164 | 189 | 169 | 160 | relock bench | met |
-| cold_start (stretch) | ≤ 400 cycles | 177 | 194 | 180 | 168 | relock bench | stretch, met |
+| ref_return: relock after the reference returns, from the held band | ≤ 100 cycles | 44 | 64 | 45 | 29 | lostref bench, model around the RTL | met (project row) |
+| ring_swing: smallest ring swing, each band at the preset level with pump 2's sink held on | ≥ 0.2 V | 0.547 V | 0.404 V | 0.650 V | 0.600 V | excursion bench, schematic | met (project row) |
+| ring_swing_hot: as ring_swing, ff at 125 °C, 0.665 and 0.735 V | ≥ 0.2 V | | | | 0.326, 0.287 V | excursion bench, schematic | met (project row) |
+| lock_hot: whole loop on transistors from the preset after the acquisition, ff at 125 °C and 0.735 V | ≤ 100 cycles | | | | 25 | hotlock bench, schematic | met (project row) |
+| bandwidth, N = 10 to 20 | 5 to 25 MHz | 14.3 to 15.7 MHz | 10.5 to 12.0 MHz | 14.5 to 16.0 MHz | 17.8 to 18.0 MHz | model bench, model on block simulations | met |
+| peaking, N = 10 to 20 | ≤ 3 dB | 1.84 to 2.24 dB | 1.62 to 1.99 dB | 1.62 to 1.94 dB | 2.41 to 2.63 dB | model bench, model | met |
+| jitter, 10 kHz to 100 MHz at 5.0 GHz (estimate) | ≤ 5 ps | 2.34 ps | 3.29 ps | 2.35 ps | 2.19 ps | model bench, model fed by device-noise estimates | met |
+| jitter_stretch (estimate) | ≤ 4 ps | 2.34 ps | 3.29 ps | 2.35 ps | 2.19 ps | model bench | stretch, met |
+| lock_typical, lock: cycles from release to lock | ≤ 100 | 40 | 52 | 36 | 25 | loop bench, settling run after the acquisition, schematic | met |
+| phase_error: static phase error | ≤ 25 ps | 2.35 ps | 8.72 ps | 4.34 ps | 2.27 ps | loop bench, settling run, schematic | met |
+| power: whole IP at 5.0 GHz in lock, analog blocks plus the routed controller at tt (0.18 mW) | ≤ 12 mW | 4.96 mW | | | | loop bench, transistor run, schematic; flow bench, routed | met (tt row) |
+| model_agreement: the larger of the model against the settling run and against the transistor run | ≤ 20 % | 7.6 % | 238.1 % | 10.3 % | 3.0 % | loop bench, model from each run's state at release | missed at ss, pending |
+| spur at 5.0 GHz | ≤ −35 dBc at ss and ss_cold | | −57.8 dBc | −80.1 dBc | | spur bench, schematic, with its measured Kvco (−18.7 and −31.0 GHz/V) | met |
+| duty, each of 30 seeds at 2.5 and 5.0 GHz | 47 to 53 % | 48.77 to 50.93 % | 48.63 to 51.30 % | 48.70 to 51.02 % | 48.92 to 50.92 % | duty bench, schematic | met |
+| relock_in_band: worst ordered pair of N, from the write | ≤ 100 cycles | 47 | 67 | 51 | 40 | relock bench, model on schematic block simulations, RTL | met |
+| relock_search: new N and a drifted remembered band, from the write | ≤ 300 cycles | 165 | 188 | 172 | 159 | relock bench | met |
+| cold_start (stretch) | ≤ 400 cycles | 177 | 200 | 182 | 165 | relock bench | stretch, met |
 | logic_bench: failing cases | 0 | 0 of 107, 1 listed miss | | | | logic bench, RTL around the model with the band tables of all four corners | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | | logic bench, Icarus reset test | met |
 | lockwin_window_up, lockwin_window_dn | 300 to 550 ps | 401 ps | 483 ps | 457 ps | 356 ps | lockwin bench, schematic | met (project rows) |
@@ -57,20 +60,20 @@ Figures from the CI run of fdcfb6d (`bash .ci/run` in a fresh clone with an empt
 | setup_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.021 ns | | | | flow bench, routed | met |
 | hold_slack: worst of the slow and fast corners, 5 % derate | ≥ 0 ns | 0.022 ns | | | | flow bench, routed | met |
 
-Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Beside model_agreement at ss it holds the project's own items, which no locked row names: the crossings' misses (the preset level under the usable range at ss with fast passives, the d2s bench's operating point at ff with slow passives, the duty bench at fast and hot), the preset's slow settling from vdd at the slow corners, the logic bench's listed miss, the CPU budget at four corners, the detector's reset pulse at ff, refmon's one-flop sampling, the relock bench's case of a stored band out of date, the model bench's noise decks that still set a shunt, and the items of the design review that later work takes up (the loop filter on vdd and the supply's share, the MOS capacitors' leakage, the static phase error under mismatch, the flow's fb_clk period, the delay cell's latch margin).
+Every row that is not met stands in signoff/pending with its reason, and so does every part of the specification not built yet. Beside model_agreement at ss it holds the project's own items, which no locked row names: the crossings' misses (the preset level under the usable range at ss with fast passives, the d2s bench's operating point and the duty bench's sweep of one seed at ff with slow passives), the preset's slow settling from vdd at the slow corners, the logic bench's listed miss, the CPU budget at four corners, the detector's reset pulse at ff, refmon's one-flop sampling, the relock bench's case of a stored band out of date, the model bench's noise decks that still set a shunt, and the items of the design review that later work takes up (the loop filter on vdd and the supply's share, the MOS capacitors' leakage, the static phase error under mismatch, the flow's fb_clk period, the delay cell's latch margin).
 
 The logic bench keeps a case that fails as a listed miss (tests/cases/logic_listed_misses.txt): it still runs and is printed with its reason, it is left out of the failures, and a listed case that passes counts as a failure. reference_beyond_band7_tt is listed, because with the band tables of the preset that follows the ring a reference 1 % above band 7's top at tt is held with vctrl at its limit and the lock flag rises before the end band's cal_fail (design note "cal_fail during a pull-in at an end band").
 
 Four faults are planted, each a patch applied by signoff to a copy of the tree:
 
-| Fault | Patch | Must fail | Caught in the CI run of fdcfb6d |
+| Fault | Patch | Must fail | Caught in the CI run of 544472e |
 |---|---|---|---|
-| pump 2 with up and dn swapped | tests/faults/pump2_swapped.patch | bandwidth (model bench) | bandwidth_mhz = 0 at all four corners, the loop unstable (48, 45, 56 and 64 CPU s) |
-| pump 2 with the detector's up and upb swapped, so its sink draws all cycle but the up pulse | tests/faults/pump2_sink_inverted.patch | spur (spur bench at ss and ss_cold) | spur_dbc = −29.57 dBc at ss and −25.90 dBc at ss_cold, with 0.76 and 0.75 mV of ripple on vbp (132 and 128 CPU s) |
-| count windows on rising reference edges | tests/faults/fcount_rising_window.patch | logic_bench | 62 cases failed (103 CPU s) |
-| the SDC's crossing constraints left out | tests/faults/flow_crossings_unconstrained.patch | setup_slack (flow bench) | setup_slack_ns = −2.296, from refmon's trip to locked (731 CPU s) |
+| pump 2 with up and dn swapped | tests/faults/pump2_swapped.patch | bandwidth (model bench) | bandwidth_mhz = 0 at all four corners, the loop unstable (52, 54, 79 and 68 CPU s) |
+| pump 2 with the detector's up and upb swapped, so its sink draws all cycle but the up pulse | tests/faults/pump2_sink_inverted.patch | spur (spur bench at ss and ss_cold) | spur_dbc = −30.15 dBc at ss and −26.44 dBc at ss_cold, with 0.76 and 0.75 mV of ripple on vbp (127 and 165 CPU s) |
+| count windows on rising reference edges | tests/faults/fcount_rising_window.patch | logic_bench | 58 cases failed (155 CPU s) |
+| the SDC's crossing constraints left out | tests/faults/flow_crossings_unconstrained.patch | setup_slack (flow bench) | setup_slack_ns = −2.296, from refmon's trip to locked (732 CPU s) |
 
-The spur fault is now caught by 5.4 dB at ss and 9.1 dB at ss_cold.
+The spur fault is caught by 4.9 dB at ss and 8.6 dB at ss_cold.
 
 ## Design and verification
 
@@ -98,7 +101,7 @@ The datasheet (doc/datasheet.rst) is the reference manual: ports, registers, seq
 | bunsync | ref_clk clk_out fb_clk inwin pd preset cp_en band0 band1 band2 sel0 sel1 vdd vss | top level |
 
 
-The per-bench sections below give the figures of the CI run of fdcfb6d where they name it. Those that name an earlier run are from three corners, on the preset divider at 0.48·vdd and the band capacitors as they were before the band plan over temperature was mended, and were not run again in that form; the results table above and the datasheet hold the four-corner figures.
+The per-bench sections below give the figures of the run that each names. Those of the CI run of fdcfb6d are from the four corners before the ring was mended for fast silicon at 125 °C (band switches and cross-coupled pair, design note "Ring stopping on fast silicon at 125 C"), and those that name an earlier run are from three corners, on the preset divider at 0.48·vdd and the band capacitors as they were before the band plan over temperature was mended, and were not run again in that form; the results table above and the datasheet hold the four-corner figures.
 
 ### The layout stand-in at ss
 
@@ -304,18 +307,33 @@ The drift is the preset switch's leakage into C1, balanced near 125 °C at ss. A
 
 The modeswitch bench (benches/modeswitch.py) runs the divider-path converter, div2 and divn on transistors at 5.0 GHz, with fb_clk loaded by the detector's input stage, a kit INVx1 for the controller and its wire, and each select pin driven by a kit INVx1. It changes the select 32 times in one transient: every ordered pair of N at the lock instant (17 to 63 ps after the fb_clk edge), and five classes of input cycle of each old count (a middle cycle, N−7, N−6, N−4 and N−1, the last three inside the window that is taken one count later), shared out so that every N is reached as often as it is left (design note on the dividers' mode switch). A change that lands outside its planned input cycle fails the bench.
 
-| Figure (modeswitch bench, schematic, CI run of fdcfb6d) | tt | ss | ss_cold | ff |
+| Figure (modeswitch bench, schematic, CI run of 544472e) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | edge_errors, of 32 changes | 0 | 0 | 0 | 0 |
 | shortest fb_clk pulse | 797.7 ps | 797.5 ps | 798.4 ps | 798.0 ps |
 | changes taken one count later | 12 | 12 | 12 | 12 |
-| CPU time | 129 s | 124 s | 147 s | 138 s |
+| CPU time | 142 s | 138 s | 134 s | 130 s |
 
 The changes land half an input cycle clear of the divider's internal edges, so the instant at which a latch rank closes is covered by the design's argument, not by a case. Only 5.0 GHz is run, and mismatch is not simulated.
 
+### Fast silicon at 125 °C
+
+The locked ff corner is cold, so two benches hold fast silicon hot as well. The excursion bench (benches/excursion.py) runs the bias generator, the ring and both converters at each band's preset level with pump 2 into vbp, its sink held on as the detector's up pulse holds it through a pull-in, and reads the ring's differential swing, peak to peak, once it has settled. That holds vbp under vctrl by the proportional path's largest excursion, pump 2's current times the bias generator's output resistance. The divider path's converter needs about 0.1 V of swing at 5.0 GHz at ff and 125 °C, so ring_swing (every corner) and ring_swing_hot (ff at 125 °C, 0.665 and 0.735 V) hold every band to 0.2 V. The hotlock bench (benches/hotlock.py) runs the top level with every analog block on transistors at ff, 0.735 V and 125 °C, N = 20: preset high and cp_en low at the preset level, cp_en raised 50 ps after a reference edge, preset dropped eight cycles later, in the band whose preset frequency lies nearest 5.0 GHz. It runs 48 cycles from release and, where the loop has not locked by then, the whole 100-cycle limit and the hold. lock_hot holds it to 100 cycles. `make hot-lock` runs the same bench at 0.665 V.
+
+| Figure (schematic) | ff, 0.665 V, 125 °C | ff, 0.735 V, 125 °C | Run |
+|---|---|---|---|
+| vbp under vctrl, pump 2's sink held on | 49.8 mV | 61.4 mV | excursion bench, CI run of 544472e |
+| smallest ring swing over the eight bands | 0.326 V | 0.287 V | excursion bench, CI run of 544472e |
+| band released, its preset frequency | 5, 5.41 GHz | 5, 5.27 GHz | hotlock bench |
+| lock from release | 39 cycles | 25 cycles | hotlock bench; 0.665 V from `signoff sim ... hotlock --corner ff --at temp=125 --at vdd=0.665` on the tree of 544472e with a 64-cycle first run, 0.735 V from the CI run of d5f88ac |
+| static phase error over the last 16 cycles of the run | 7.57 ps, of 64 cycles | 5.49 ps, of 48 cycles | hotlock bench, as above |
+| CPU time | 1263 s | 1087 s | |
+
+Before the mend the ring stopped in bands 0 to 6 with the sink held on at both supplies, and the whole loop released in band 4 at 0.735 V gave no fb_clk edge in the last 16 cycles of a 116-cycle run (design note "Ring stopping on fast silicon at 125 C"). At 0.665 V the loop slips one cycle just after release and then locks.
+
 ### The crossings
 
-`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the three crossings of the specification's ranges that the locked corners leave out: ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes its table in its run folder; crossings/results.md is the table of the last run, on the tree with the preset that follows the ring. Every block bench met its targets at all three, and so did the detector's reset pulse (43.2 to 61.6 ps) and overlap (35.8 to 50.4 ps). Three crossings have a run that missed: at ss with fast passives the preset level (0.210 V) lies under the usable control range, so the vco, chain and spur benches stop; at ff with slow passives the d2s bench finds no operating point; at ff, 0.665 V and 125 °C the duty bench's nominal run at 2.5 GHz is too short. Each stands in signoff/pending. The preset leaks 119 nA into vctrl when off at ff, 0.665 V and 125 °C (the divider it replaced leaked 556 nA, about 14 ps of static phase error), and 301 nA at ss (design note "Crossings of the corners").
+`make crossings` runs every block bench and the vco, chain, spur and duty benches once, outside CI, at the three crossings of the specification's ranges that the locked corners leave out: ff at 0.665 V and 125 °C, ss at 125 °C with fast passives, and ff at −40 °C with slow passives. It uses crossings/crossings.toml and writes its table in its run folder; crossings/results.md is the table of the last run, on the tree of 544472e, after the ring's mend for fast silicon at 125 °C. Every block bench met its targets at all three, and so did the detector's reset pulse (43.2 to 61.6 ps) and overlap (35.8 to 50.4 ps). Two crossings have runs that missed: at ss with fast passives the preset level (0.210 V) lies under the usable control range, so the vco and chain benches stop; at ff with slow passives the d2s bench finds no operating point, and the duty bench's dc sweep of one seed (s30) fails numerically, where it had met its row on the ring before the mend. At ff, 0.665 V and 125 °C every bench now meets its rows, the duty bench included, which had stopped there before. Each miss stands in signoff/pending. The preset leaks 119 nA into vctrl when off at ff, 0.665 V and 125 °C, and 301 nA at ss (design note "Crossings of the corners").
 
 ### The exported model
 
@@ -323,29 +341,31 @@ The exported loop model for the chip team is the bunsync package itself. `bunsyn
 
 ### CI time
 
-The CI run of fdcfb6d (a fresh clone, empty HOME, CI=true, 8 cores) took 1794 s of wall time in all, `make venv`, `make rtl` and pytest included, and ended SIGNOFF OPEN. A second CI run, of 3771254 with nothing else running (the same benches, with the reading's mends of shared code and paths), printed the same figures at every row, took 1375 s and added to 137.3 CPU minutes. One more simulation ran beside it for part of the run. The CPU time that the benches and the faults' runs printed adds to 164.6 minutes at four corners. The three-corner tree it is compared with is 59f1d74, whose `signoff run` on a fresh clone on the same machine, with six other simulation jobs beside it, added to 115.7 minutes (98.9 in the benches, 16.8 in the faults). Its modeswitch bench ran past its 20-minute limit under that load, so its three corners were run again alone, one after another, and their figures are used. So the four-corner sum is 1.42 times the three-corner one (1.19 from the quieter second run), against the 0.75 that the CI budget asks for, and the budget is not met (signoff/pending, ci-cpu-four-corners). The two runs were made under different loads, so the ratio is good to perhaps 20 %.
+The CI run of d5f88ac (a fresh clone, empty HOME, CI=true, 8 cores, nothing else running) took 2222 s of wall time in all, `make venv`, `make rtl` and pytest included, and ended SIGNOFF OPEN with the same figure at every row as the CI run of 544472e. The CPU time that the benches and the faults' runs printed adds to 156.4 minutes at four corners (136.7 in the benches, 19.7 in the faults), of which the hotlock and excursion benches take 22.9. signoff starts the benches in the order of the rows that name them, so the hotlock bench, the longest, started 624 s into the run and ended it; its row now comes first among the project's rows. In the CI run of 544472e the hotlock bench ran 64 cycles from release, and the run took 3040 s and 192.6 CPU minutes under a heavier load. Against the three-corner sum of 59f1d74 on the same machine (115.7 minutes, 98.9 in the benches and 16.8 in the faults, measured with six other simulation jobs beside it, its modeswitch bench run again alone) the four-corner sum is 1.35 times, against the 0.75 that the CI budget asks for, so the budget is not met (signoff/pending, ci-cpu-four-corners). The CI runs of fdcfb6d and 3771254, before the hot rows, took 1794 s and 1375 s and added to 164.6 and 137.3 CPU minutes. The runs were made under different loads, so the ratios are good to perhaps 20 %.
 
-| Bench | 59f1d74, tt / ss / ff | fdcfb6d, tt / ss / ss_cold / ff |
-|---|---|---|
-| vco | 156 / 150 / 161 s | 148 / 135 / 189 / 236 s |
-| margin (new) | | 169 / 239 / 234 / 181 s |
-| chain | 92 / 89 / 104 s | 74 / 82 / 90 / 97 s |
-| model | 190 / 183 / 206 s | 222 / 202 / 339 / 244 s |
-| loop (fitting, settling run and transistor run together) | 583 / 553 / 601 s | 668 / 674 / 686 / 681 s |
-| duty | 133 / 165 / 206 s | 154 / 203 / 234 / 219 s |
-| relock | 63 / 65 / 70 s | 78 / 65 / 71 / 63 s |
-| lostref | 106 / 115 / 122 s | 86 / 88 / 99 / 94 s |
-| modeswitch | 341 / 327 / 334 s | 129 / 124 / 147 / 138 s |
-| lockwin | 33 / 30 / 30 s | 32 / 34 / 39 / 28 s |
-| spur (ss, and ss_cold) | 122 s | 116 / 130 s |
-| logic (no corners) | 66 s | 75 s |
-| flow (no corners) | 539 s | 536 s |
-| pump fault (model bench) | 52 / 52 / 68 s | 48 / 45 / 56 / 64 s |
-| pump sink fault (spur bench) | 182 s | 132 / 128 s |
-| logic fault (logic bench) | 79 s | 103 s |
-| layout fault (flow bench) | 575 s | 731 s |
+| Bench | 59f1d74, tt / ss / ff | fdcfb6d, tt / ss / ss_cold / ff | d5f88ac, tt / ss / ss_cold / ff |
+|---|---|---|---|
+| vco | 156 / 150 / 161 s | 148 / 135 / 189 / 236 s | 102 / 73 / 111 / 158 s |
+| margin (new) | | 169 / 239 / 234 / 181 s | 156 / 209 / 208 / 208 s |
+| excursion (new; then ff at 125 °C, 0.665 and 0.735 V) | | | 47 / 37 / 37 / 39 s, then 38 and 41 s |
+| hotlock (new; ff at 125 °C, 0.735 V) | | | 1087 s |
+| chain | 92 / 89 / 104 s | 74 / 82 / 90 / 97 s | 78 / 76 / 87 / 90 s |
+| model | 190 / 183 / 206 s | 222 / 202 / 339 / 244 s | 128 / 125 / 161 / 154 s |
+| loop (fitting, settling run and transistor run together) | 583 / 553 / 601 s | 668 / 674 / 686 / 681 s | 533 / 517 / 581 / 546 s |
+| duty | 133 / 165 / 206 s | 154 / 203 / 234 / 219 s | 133 / 149 / 198 / 171 s |
+| relock | 63 / 65 / 70 s | 78 / 65 / 71 / 63 s | 57 / 58 / 80 / 59 s |
+| lostref | 106 / 115 / 122 s | 86 / 88 / 99 / 94 s | 85 / 84 / 102 / 79 s |
+| modeswitch | 341 / 327 / 334 s | 129 / 124 / 147 / 138 s | 107 / 106 / 111 / 110 s |
+| lockwin | 33 / 30 / 30 s | 32 / 34 / 39 / 28 s | 27 / 26 / 35 / 26 s |
+| spur (ss, and ss_cold) | 122 s | 116 / 130 s | 91 / 101 s |
+| logic (no corners) | 66 s | 75 s | 79 s |
+| flow (no corners) | 539 s | 536 s | 503 s |
+| pump fault (model bench) | 52 / 52 / 68 s | 48 / 45 / 56 / 64 s | 41 / 42 / 59 / 54 s |
+| pump sink fault (spur bench) | 182 s | 132 / 128 s | 108 / 129 s |
+| logic fault (logic bench) | 79 s | 103 s | 109 s |
+| layout fault (flow bench) | 575 s | 731 s | 641 s |
 
-The cuts that held are the modeswitch bench's (one transient with five classes of input cycle for each old count, 79 changes down to 32), the lostref bench's drop run, the spur bench's lock runs, the chain bench's chirp, the model bench's extraction runs, and the flow's reuse of the global router's access points. The larger band capacitors and the cold operating points took some of that back: the slow bands' vco runs are longer, the model bench solves a frozen bias point again where it leaves the rails, and the duty bench's slow bands need their longer search runs. The loop bench's settling and transistor runs were not cut and are the largest share. The design notes on the CPU time of each bench say what was cut and why.
+The cuts that held are the modeswitch bench's (one transient with five classes of input cycle for each old count, 79 changes down to 32), the lostref bench's drop run, the spur bench's lock runs, the chain bench's chirp, the model bench's extraction runs, and the flow's reuse of the global router's access points. The larger band capacitors and the cold operating points took some of that back: the slow bands' vco runs are longer, the model bench solves a frozen bias point again where it leaves the rails, and the duty bench's slow bands need their longer search runs. The loop bench's settling and transistor runs were not cut and are the largest share, and the hotlock bench, the whole loop on transistors for 8 cycles of acquisition and up to 48 from release, comes next. The design notes on the CPU time of each bench say what was cut and why.
 
 ### Notes on the figures
 
@@ -373,7 +393,7 @@ make lock     # the loop at 5.0 GHz at the typical corner, printing its figures
 make check    # the tests and sign-off, as CI runs them
 ```
 
-`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in the note "Control logic". `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make flow` runs the controller's OpenROAD flow into build/flow and `make controller-power` writes its power at tt into flow/controller_power.txt for the power row. `make crossings` runs the benches at the crossings, and `make model-export` writes the exported model's parameter sets. `make band-tables` runs the vco bench at tt, ss, ff and ss_cold in turn (about 2 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the four corners and rewrites the logic bench's loop parameters from it. `make pins` rewrites requirements.txt, the exact versions of every Python package that `make venv` installs, from what the registry serves for pyproject.toml's list.
+`make lock` runs the loop bench at tt and prints its figures under the run that made each. It exits 0 whenever the loop locks, even if a row misses. `make check` runs `make rtl`, then pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make rtl` synthesises the control logic (rtl/) with Yosys, fails on any latch or any problem that `check -assert` finds, and runs Verilator's lint with -Wall. The logic is described in the note "Control logic". `make bench-BENCH` runs one bench at the typical corner (for example `make bench-pfd` or `make bench-model`), and `make bench-logic` runs the logic bench. `make flow` runs the controller's OpenROAD flow into build/flow and `make controller-power` writes its power at tt into flow/controller_power.txt for the power row. `make crossings` runs the benches at the crossings, `make hot-lock` runs the whole transistor loop on fast silicon at 125 °C and 0.665 V (the lock_hot row holds 0.735 V in CI), and `make model-export` writes the exported model's parameter sets. `make band-tables` runs the vco bench at tt, ss, ff and ss_cold in turn (about 2 CPU minutes each) and rewrites the logic bench's band tables from it, and `make loop-parameters` runs the model bench at the four corners and rewrites the logic bench's loop parameters from it. `make pins` rewrites requirements.txt, the exact versions of every Python package that `make venv` installs, from what the registry serves for pyproject.toml's list.
 
 ## Tools
 

@@ -33,3 +33,7 @@ Every class of case was kept.
 ## What is left to try
 
 The loop bench's two runs and the margin bench are 55 % of the bench CPU. A larger time step on the settling run's behavioural ring where the edges allow it, one ring run per band and temperature in the margin bench at 50 steps a cycle once the bias generator's power-down node converges there, and a model bench noise estimate on fewer frozen bias points are the likely cuts.
+
+## The rows on fast silicon at 125 °C
+
+The hotlock and excursion benches added 18.1 and 4.8 CPU minutes in the CI run of d5f88ac, and the sum came to 156.4 minutes, 1.35 times the three-corner one. The hotlock bench runs the whole loop on transistors for 8 cycles of acquisition and 48 from release, and a longer run only where the loop has not locked by then. signoff starts the benches in the order of the rows that name them, and with lock_hot after the other project rows the hotlock bench started 624 s into the run and ended it (2222 s of wall time in all), so lock_hot is now the first of the project's rows.

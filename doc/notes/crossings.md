@@ -32,6 +32,10 @@ The chain bench's chirp was shortened to the fewest cycles that keep the same re
 
 With the preset that follows the ring, the preset leaks 119 nA into vctrl when off at fast_hot_low (the divider it replaced leaked 556 nA there), 301 nA at ss_fast_passives and at the locked ss corner (against 73 nA before), and 2.2 nA at ff_slow_passives (preset bench, schematic). At 125 °C on slow silicon that is about 9 ps of static phase error against 131.6 µA of pump current, the loop's share beside the 3 ps of the budget's leakage line, and the spur bench at ss locks with fb_clk 10.2 ps ahead and reads −57.2 dBc. The bias generator draws 4.35 µA in power-down at fast_hot_low.
 
+## After the ring's mend for fast silicon at 125 °C
+
+`make crossings` was run again on the tree of 544472e, with the wider band switches and the larger cross-coupled pair (note "Ring stopping on fast silicon at 125 C"). At ff, 0.665 V and 125 °C every bench now meets its rows, the duty bench included, whose nominal run had stopped there. At ss with fast passives the preset level still lies under the usable control range, so the vco and chain benches stop as before, while the spur bench meets its row (−54.2 dBc). At ff with slow passives the d2s bench still finds no operating point, and the duty bench now stops too: its dc sweep for seed 30 reads v(trim_s30) = 3.5e33 V at 0.131 V in either direction, where the same bench met its row on the ring before the mend.
+
 ## Not run
 
 The model, loop, relock, lostref, modeswitch, margin and logic benches were not run at the crossings. No bench was run with mismatch other than the duty bench's own seeds.
