@@ -68,8 +68,8 @@ lock: venv
 	echo "the loop bench failed (signoff sim exit $$status)"; exit $$status
 
 # the whole transistor loop from the preset on fast silicon at 125 C and the bottom of the supply;
-# the lock_hot row holds the top of the supply in CI; here the loop locks after cycle 32, so the
-# bench runs the whole limit as well (about 45 CPU minutes)
+# the lock_hot row holds the top of the supply in CI. Here the loop locks after cycle 32, so the
+# bench goes on to its run of the whole limit.
 hot-lock: venv
 	signoff sim signoff/bunsync.toml hotlock --corner ff --at temp=125 --at vdd=0.665
 
